@@ -1,10 +1,11 @@
 * Deskew line bench
+.include $ROOT/spice/master_line.sp
+.include $ROOT/spice/deskew_line.sp
 * The deck finds the code at which the master line locks to one period at this corner,
-* then sweeps the deskew line over its 32 codes on that bias.
+* then sweeps the deskew line over its 32 codes on that bias, one short run a code.
 
-* Set the supply and the code inputs
+* Set the supply and the master code
 .param master5=0 master4=0 master3=0 master2=0 master1=0 master0=0
-.param deskew4=0 deskew3=0 deskew2=0 deskew1=0 deskew0=0
 Vdd vdd 0 {vdd}
 Vmaster5 master_code5 0 {master5*vdd}
 Vmaster4 master_code4 0 {master4*vdd}
@@ -12,13 +13,8 @@ Vmaster3 master_code3 0 {master3*vdd}
 Vmaster2 master_code2 0 {master2*vdd}
 Vmaster1 master_code1 0 {master1*vdd}
 Vmaster0 master_code0 0 {master0*vdd}
-Vdeskew4 deskew_code4 0 {deskew4*vdd}
-Vdeskew3 deskew_code3 0 {deskew3*vdd}
-Vdeskew2 deskew_code2 0 {deskew2*vdd}
-Vdeskew1 deskew_code1 0 {deskew1*vdd}
-Vdeskew0 deskew_code0 0 {deskew0*vdd}
 
-* Bias the master and the deskew line from one DAC
+* Bias the master and the deskew lines from one DAC
 Xdac master_code5 master_code4 master_code3 master_code2 master_code1 master_code0 vbn vbp vdd 0 control_dac
 
 * Drive the master line from an 800 MHz reference
@@ -29,26 +25,45 @@ Xmaster ref master_out vbn vbp vdd 0 master_line
 * Load the master's output with the detector's clock buffer, as in the DLL
 Xmaster_load master_out master_load vdd 0 clock_buffer
 
-* Drive the deskew line from the same kind of source
+* Set the deskew code
+.param deskew4=0 deskew3=0 deskew2=0 deskew1=0 deskew0=0
+Vdeskew4 deskew_code4 0 {deskew4*vdd}
+Vdeskew3 deskew_code3 0 {deskew3*vdd}
+Vdeskew2 deskew_code2 0 {deskew2*vdd}
+Vdeskew1 deskew_code1 0 {deskew1*vdd}
+Vdeskew0 deskew_code0 0 {deskew0*vdd}
+
+* Drive one deskew line with a 50 % clock, 625 ps high at half supply
 Vin in_source 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
 Rin in_source in 50
 Xdeskew in deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 out vbn vbp vdd 0 deskew_line
 
-* Load the output with a clock_driver input and its wire, about 10 fF
+* Drive a second line with a clock 560 ps high, a 65 ps duty error from upstream
+* Bias it from its own DAC at the same code, so that its stages stop toggling without moving the first line's bias.
+Xdac_narrow master_code5 master_code4 master_code3 master_code2 master_code1 master_code0 vbn_narrow vbp_narrow vdd 0 control_dac
+Vnarrow narrow_source 0 pulse(0 {vdd} 0.2n 50p 50p 510p 1.25n)
+Rnarrow narrow_source narrow_in 50
+Xnarrow narrow_in deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 narrow_out vbn_narrow vbp_narrow vdd 0 deskew_line
+
+* Load each output with a clock_driver input and its wire, about 10 fF
 Cload out 0 10f
+Cnarrow narrow_out 0 10f
 
 .control
 set num_threads=1
 let period = 1.25e-9
-let edge = 4
 
-* Create the results before the first run, in the const plot that every run can see
-let delays = vector(32)
+* Keep the results in the const plot, which every run can see
 let lock_code = 0
 let lock_delay = 0
+let delays = vector(32)
+let duty_errors = vector(32)
+let narrow_highs = vector(32)
+let dead = vector(32)*0
 
 * Search the DAC code whose master delay is nearest one period
 * The delay falls with the code, so hi is the lowest code known at or below one period.
+* The line starts from its operating point, so its fourth rising edge answers the reference's fourth.
 let lo = -1
 let hi = 64
 let delay_lo = 1
@@ -68,7 +83,7 @@ while hi - lo gt 1
   alterparam master1 = $&bit1
   alterparam master0 = $&bit0
   reset
-  tran 2p 9n
+  tran 2p 6.5n 0 10p
   let threshold = v(vdd)[0]/2
 
   * Count the line's rising edges, since a starved line may drop pulses at low codes
@@ -76,7 +91,7 @@ while hi - lo gt 1
   let points = length(line)
   let high = line gt threshold
   let rises = mean(high[1,points-1] * (1 - high[0,points-2])) * (points - 1)
-  if rises ge edge
+  if rises ge 4
     meas tran master_delay trig v(ref) val=$&threshold rise=4 targ v(master_out) val=$&threshold rise=4
     let delay = master_delay
   else
@@ -125,6 +140,7 @@ alterparam master1 = $&bit1
 alterparam master0 = $&bit0
 
 * Sweep the deskew line over its codes at the lock bias
+* Each run measures the fourth pulse, as the line starts from its operating point and passes every pulse.
 let code = 0
 while code lt 32
   let bit4 = floor(code/16)
@@ -138,27 +154,67 @@ while code lt 32
   alterparam deskew1 = $&bit1
   alterparam deskew0 = $&bit0
   reset
-  tran 2p 7n
+  tran 2p 7n 0 10p
   let threshold = v(vdd)[0]/2
-  meas tran deskew_delay trig v(in) val=$&threshold rise=4 targ v(out) val=$&threshold rise=4
-  let delays[code] = deskew_delay
-  echo sweeping: code $&code delay $&deskew_delay
+  set thresholdv = "$&threshold"
+
+  * Check that both outputs still swing across half supply in the last two periods
+  meas tran out_top max v(out) from=4.5n to=7n
+  meas tran out_bottom min v(out) from=4.5n to=7n
+  meas tran narrow_top max v(narrow_out) from=4.5n to=7n
+  meas tran narrow_bottom min v(narrow_out) from=4.5n to=7n
+  let out_alive = (out_top gt threshold) and (out_bottom lt threshold)
+  let narrow_alive = (narrow_top gt threshold) and (narrow_bottom lt threshold)
+
+  * Measure the delay and the high time of the fourth pulse
+  if out_alive
+    meas tran in_rise when v(in)=$thresholdv rise=4
+    meas tran in_fall when v(in)=$thresholdv fall=4
+    meas tran out_rise when v(out)=$thresholdv rise=4
+    meas tran out_fall when v(out)=$thresholdv fall=1 td=$&out_rise
+    let delays[code] = out_rise - in_rise
+    let duty_errors[code] = (out_fall - out_rise) - (in_fall - in_rise)
+  else
+    let dead[code] = 1
+  end
+
+  * Measure the narrow clock's fourth output pulse
+  if narrow_alive
+    meas tran narrow_rise when v(narrow_out)=$thresholdv rise=4
+    meas tran narrow_fall when v(narrow_out)=$thresholdv fall=1 td=$&narrow_rise
+    let narrow_highs[code] = narrow_fall - narrow_rise
+  else
+    let narrow_highs[code] = 0
+  end
+  let delay_ps = delays[code]*1e12
+  let duty_ps = duty_errors[code]*1e12
+  let narrow_ps = narrow_highs[code]*1e12
+  echo sweeping: code $&code delay_ps $&delay_ps duty_error_ps $&duty_ps narrow_high_ps $&narrow_ps
   let code = code + 1
 end
 
-* Report the figures
-let steps = delays[1,31] - delays[0,30]
-let lock_delay_ps = lock_delay*1e12
-let range_ps = (delays[31] - delays[0])*1e12
-let max_step_ps = vecmax(steps)*1e12
-let min_step_ps = vecmin(steps)*1e12
-let delay0_ps = delays[0]*1e12
-print lock_code
-print lock_delay_ps
-print range_ps
-print max_step_ps
-print min_step_ps
-print delay0_ps
+* Report the figures, or none if the line dropped a pulse
+let dead_codes = mean(dead)*length(dead)
+if dead_codes gt 0
+  echo "error: the deskew line dropped the 50 % clock at $&dead_codes codes"
+else
+  let steps = delays[1,31] - delays[0,30]
+  let lock_delay_ps = lock_delay*1e12
+  let range_ps = (delays[31] - delays[0])*1e12
+  let max_step_ps = vecmax(steps)*1e12
+  let min_step_ps = vecmin(steps)*1e12
+  let delay0_ps = delays[0]*1e12
+  let duty_error_max_ps = vecmax(abs(duty_errors))*1e12
+  let narrow_high_min_ps = vecmin(narrow_highs)*1e12
+  echo "lock_code = $&lock_code"
+  echo "lock_delay_ps = $&lock_delay_ps"
+  echo "range_ps = $&range_ps"
+  echo "max_step_ps = $&max_step_ps"
+  echo "min_step_ps = $&min_step_ps"
+  echo "delay0_ps = $&delay0_ps"
+  echo "duty_error_max_ps = $&duty_error_max_ps"
+  echo "narrow_high_min_ps = $&narrow_high_min_ps"
+end
 .endc
 
 .end

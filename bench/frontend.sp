@@ -5,6 +5,7 @@ Vpad vddpad 0 {vdd}
 Vpre vddpre 0 {vdd}
 Vlad vddlad 0 {vdd}
 Vdqs vdddqs 0 {vdd}
+Vsharp vddsharp 0 {vdd}
 Vstep vddstep 0 {vdd}
 
 * drive DQ through 40 ohm, DC level set in the control block
@@ -34,15 +35,36 @@ Xslicerf outp outn clkb trimh 0 0 0 0 0 qf qbf vddslc 0 slicer
 Cwirep outp 0 10f
 Cwiren outn 0 10f
 
-* drive DQS_t and DQS_c, 0 V at both ends as an undriven strobe
-Vdqst dqstsrc 0 PULSE(0 {vddq} 2n 80p 80p 545p 1.25n 6)
-Vdqsc dqscsrc 0 PULSE(0 {vddq} 2.625n 80p 80p 545p 1.25n 6)
+* set the strobe pad levels through the 40 ohm driver and the 60 ohm termination
+* The slow burst swings each pad from 50 to 250 mV, +-200 mV differential with 150 ps 20-80 % edges.
+.param slow_low = {0.05/0.6}
+.param slow_high = {0.25/0.6}
+
+* hold idle high while the strobe is undriven, low from 0.5 ns after it is driven low until the postamble
+Vidle idle 0 PWL(0 {vdd} 1.5n {vdd} 1.55n 0 14n 0 14.05n {vdd})
+
+* drive the slow burst, undriven to 1 ns, low for 2T, eight cycles, low, released at 14.5 ns
+Vslowtbase slowtbase 0 PWL(0 0 1n 0 1.02n {slow_low} 14.5n {slow_low} 14.52n 0)
+Vslowcbase slowcbase 0 PWL(0 0 1n 0 1.02n {slow_high} 14.5n {slow_high} 14.52n 0)
+Vslowt dqstsrc slowtbase PULSE(0 {slow_high - slow_low} 3.5n 250p 250p 375p 1.25n 8)
+Vslowc dqscsrc slowcbase PULSE(0 {slow_low - slow_high} 3.5n 250p 250p 375p 1.25n 8)
 Rdqst dqstsrc dqstpad 40
 Rdqsc dqscsrc dqscpad 40
 Xpadt dqstpad dqstin vddpad 0 pad_rx
 Xpadc dqscpad dqscin vddpad 0 pad_rx
-Xdqs dqstin dqscin dqsout vdddqs 0 dqs_rx
+Xdqs dqstin dqscin idle dqsout vdddqs 0 dqs_rx
 Cdqs dqsout 0 10f
+
+* drive the sharp burst, 0 V to vddq behind the driver (300 mV on each pad at tt) with 80 ps edges, same sequence
+Vsharpcbase sharpcbase 0 PWL(0 0 1n 0 1.02n {vddq} 14.5n {vddq} 14.52n 0)
+Vsharpt sharptsrc 0 PULSE(0 {vddq} 3.5n 80p 80p 545p 1.25n 8)
+Vsharpc sharpcsrc sharpcbase PULSE(0 {-vddq} 3.5n 80p 80p 545p 1.25n 8)
+Rsharpt sharptsrc sharptpad 40
+Rsharpc sharpcsrc sharpcpad 40
+Xpadst sharptpad sharptin vddpad 0 pad_rx
+Xpadsc sharpcpad sharpcin vddpad 0 pad_rx
+Xdqssharp sharptin sharpcin idle sharpout vddsharp 0 dqs_rx
+Csharp sharpout 0 10f
 
 * step a second ladder from code 0 to 63 into a preamp's inn
 Vcode stepcode 0 PULSE(0 {vdd} 1n 50p 50p 100n 200n)
@@ -140,10 +162,13 @@ let halfv = vddv/2
 let lsb = vr[63]/63
 set halfv = "$&halfv"
 tran 2p 24n 0 5p
-meas tran dqs_high trig v(dqsout) val=$halfv rise=3 targ v(dqsout) val=$halfv fall=3
-meas tran dqs_period trig v(dqsout) val=$halfv rise=3 targ v(dqsout) val=$halfv rise=4
-meas tran dqs_idle_start find v(dqsout) at=1.9n
-meas tran dqs_idle_end find v(dqsout) at=14n
+meas tran dqs_high trig v(dqsout) val=$halfv td=7.375n rise=1 targ v(dqsout) val=$halfv td=7.375n fall=1
+meas tran dqs_period trig v(dqsout) val=$halfv td=7.375n rise=1 targ v(dqsout) val=$halfv td=7.375n rise=2
+meas tran dqs_sharp_high trig v(sharpout) val=$halfv td=7.29n rise=1 targ v(sharpout) val=$halfv td=7.29n fall=1
+meas tran dqs_idle_start find v(dqsout) at=0.9n
+meas tran dqs_idle_end find v(dqsout) at=17n
+meas tran dqs_sharp_idle_start find v(sharpout) at=0.9n
+meas tran dqs_sharp_idle_end find v(sharpout) at=17n
 meas tran vref_final find v(vrefstep) at=24n
 set opname = $curplot
 setplot const
@@ -154,9 +179,11 @@ meas tran ladder_done when v(vrefstep)=$vref_settled cross=last
 setplot const
 let dqs_duty_error_ps = 1e12*({$opname}.dqs_high - 625e-12)
 let dqs_period_ps = 1e12*{$opname}.dqs_period
-let dqs_idle_v = max({$opname}.dqs_idle_start, {$opname}.dqs_idle_end)
+let dqs_duty_sharp_ps = 1e12*({$opname}.dqs_sharp_high - 625e-12)
+let dqs_idle_v = max(max({$opname}.dqs_idle_start, {$opname}.dqs_idle_end), max({$opname}.dqs_sharp_idle_start, {$opname}.dqs_sharp_idle_end))
 let ladder_settle_ns = 1e9*({$opname}.ladder_done - 1e-9)
 echo "dqs_duty_error_ps = $&dqs_duty_error_ps"
+echo "dqs_duty_sharp_ps = $&dqs_duty_sharp_ps"
 echo "dqs_period_ps = $&dqs_period_ps"
 echo "dqs_idle_v = $&dqs_idle_v"
 echo "ladder_settle_ns = $&ladder_settle_ns"

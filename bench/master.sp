@@ -1,4 +1,6 @@
 * Master and slave delay lines against the DAC code
+.include $ROOT/spice/master_line.sp
+.include $ROOT/spice/slave_line.sp
 
 * Supplies, the DAC on its own source for its current
 Vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * Slicer and phase detector testbench
+.include $ROOT/spice/phase_detector.sp
 
 * Supplies, slicer and detector apart
 Vsupply vdd 0 {vdd}
@@ -52,15 +53,87 @@ op
 setplot const
 let vdd_value = op1.v(vdd)
 let half = vdd_value/2
-let quarter_low = 0.25*vdd_value
 destroy op1
 
-* Find the threshold at the end codes and on both sides of each major carry
-compose codes values 0 1 15 16 17 31 32 33 47 48 62 63
-let thresholds = vector(12)
+* Create every value kept across runs while const is the current plot
+* A value first set after a tran lives in that run's plot and goes when the plot is destroyed.
+let thresholds = 0*vector(65)
+let window_hit = 0
 let index = 0
-while index < 12
+let code = 0
+let rest = 0
+let bit = 0
+let weight = 0
+let level = 0
+let pin = 0
+let centre = 0
+let low = 0
+let high = 0
+let middle = 0
+let inp_value = 0
+let inn_value = 0
+let k = 0
+let decision = 0
+let missing = 0
+let clock_first = 0
+let clock_second = 0
+let clock_third = 0
+let arrival = 0
+let fb_edge = 0
+let ref_edge = 0
+let resolve_fall = 0
+let resolve_rise = 0
+let q_fall = 0
+let q_rise = 0
+let current_ua = 0
+let early_step = 0
+let late_step = 0
+let step_time = 0
+let aperture_hit = 0
+let ref_early = 0
+let ref_late = 0
+let ref_time = 0
+let detector_hit = 0
+let steps_mv = vector(4)
+let reference = 0
+let window_low = 0
+let window_high = 0
+let step_largest = 0
+let step_smallest = 0
+let reach_up = 0
+let reach_down = 0
+let reach_least = 0
+let offset_mv = 0
+
+* Search the threshold of each code on the first clock edge, 0.325 ns, from the settled reset state
+* Each window lies between two offsets, in volts, from a code already found (64 holds zero for code 32).
+* Code 32 resolves to 0.25 mV, the end codes to 0.75 mV and their neighbours to 0.19 mV.
+* A search that ends on its window edge voids the trim figures, which also catches a step of the wrong sign.
+echo searching the trim thresholds
+compose codes values 32 0 63 1 31 33 62
+compose references values 64 32 32 0 32 32 63
+let lows = vector(7)
+let highs = vector(7)
+let lows[0] = -0.016
+let highs[0] = 0.016
+let lows[1] = -0.208
+let highs[1] = -0.112
+let lows[2] = 0.112
+let highs[2] = 0.208
+let lows[3] = 0
+let highs[3] = 0.012
+let lows[4] = -0.012
+let highs[4] = 0
+let lows[5] = 0
+let highs[5] = 0.012
+let lows[6] = -0.012
+let highs[6] = 0
+compose halvings values 7 7 7 6 6 6 6
+let index = 0
+while index < 7
   let code = codes[index]
+
+  * Apply the code, most significant bit first
   let rest = code
   let bit = 0
   while bit < 6
@@ -75,17 +148,23 @@ while index < 12
     let bit = bit + 1
   end
 
-  * Bisect a DC input over +-300 mV, two decisions a run
-  let low = -0.3
-  let high = 0.3
+  * Place the window
+  let reference = references[index]
+  let centre = thresholds[reference]
+  let window_low = centre + lows[index]
+  let window_high = centre + highs[index]
+  let low = window_low
+  let high = window_high
+
+  * Halve the window
   let k = 0
-  while k < 13
+  while k < halvings[index]
     let middle = (low + high)/2
     let inp_value = 0.5 + middle/2
     let inn_value = 0.5 - middle/2
     alter vinp_dc dc = $&inp_value
     alter vinn_dc dc = $&inn_value
-    tran 5p 2.4n
+    tran 5p 0.95n
     let decision = v(q)[length(v(q))-1]
     if decision > half
       let high = middle
@@ -95,42 +174,40 @@ while index < 12
     destroy $curplot
     let k = k + 1
   end
-  let thresholds[index] = (low + high)/2
-  let threshold_mv = 1000*thresholds[index]
+  if low = window_low
+    let window_hit = 1
+  end
+  if high = window_high
+    let window_hit = 1
+  end
+  let thresholds[code] = (low + high)/2
+  let threshold_mv = 1000*thresholds[code]
   echo trim code $&code threshold $&threshold_mv mV
   let index = index + 1
 end
 
-* Summarise the trim curve
-let steps_mv = vector(6)
+* Summarise the trim curve, steps at both ends and on both sides of code 32
 let steps_mv[0] = 1000*(thresholds[1] - thresholds[0])
-let steps_mv[1] = 1000*(thresholds[3] - thresholds[2])
-let steps_mv[2] = 1000*(thresholds[4] - thresholds[3])
-let steps_mv[3] = 1000*(thresholds[6] - thresholds[5])
-let steps_mv[4] = 1000*(thresholds[7] - thresholds[6])
-let steps_mv[5] = 1000*(thresholds[9] - thresholds[8])
-let trim_step_max_mv = vecmax(steps_mv)
-let trim_step_min_mv = vecmin(steps_mv)
-let last_step = 1000*(thresholds[11] - thresholds[10])
-if last_step > trim_step_max_mv
-  let trim_step_max_mv = last_step
+let steps_mv[1] = 1000*(thresholds[32] - thresholds[31])
+let steps_mv[2] = 1000*(thresholds[33] - thresholds[32])
+let steps_mv[3] = 1000*(thresholds[63] - thresholds[62])
+let step_largest = vecmax(steps_mv)
+let step_smallest = vecmin(steps_mv)
+let reach_up = 1000*(thresholds[63] - thresholds[32])
+let reach_down = 1000*(thresholds[32] - thresholds[0])
+let reach_least = reach_up
+if reach_down < reach_up
+  let reach_least = reach_down
 end
-if last_step < trim_step_min_mv
-  let trim_step_min_mv = last_step
+let offset_mv = 1000*thresholds[32]
+echo trim step smallest $&step_smallest mV, reach up $&reach_up mV, down $&reach_down mV
+if window_hit = 0
+  echo trim_step_max_mv = $&step_largest
+  echo trim_range_mv = $&reach_least
+  echo offset_code32_mv = $&offset_mv
+else
+  echo a threshold search ended on its window edge, no trim figures
 end
-let trim_up_mv = 1000*(thresholds[11] - thresholds[6])
-let trim_down_mv = 1000*(thresholds[6] - thresholds[0])
-let trim_range_mv = trim_up_mv
-if trim_down_mv < trim_up_mv
-  let trim_range_mv = trim_down_mv
-end
-let offset_code32_mv = 1000*thresholds[6]
-echo trim_step_max_mv = $&trim_step_max_mv
-echo trim_step_min_mv = $&trim_step_min_mv
-echo trim_range_mv = $&trim_range_mv
-echo trim_up_mv = $&trim_up_mv
-echo trim_down_mv = $&trim_down_mv
-echo offset_code32_mv = $&offset_code32_mv
 
 * Set trim code 32 for the timing runs
 alter vtrim5 dc = $&vdd_value
@@ -143,40 +220,76 @@ alter vinp_dc dc = 0.5
 alter vinn_dc dc = 0.5
 
 * Resolve 6 mV alternating, clk 50 % to q 50 %, and the supply charge of two decisions
-echo measuring resolve time and supply charge
+echo measuring resolve time and supply current
 alter @vinp_step[pulse] = [ 0.003 -0.003 0.9n 20p 20p 1.23n 2.5n ]
 alter @vinn_step[pulse] = [ -0.003 0.003 0.9n 20p 20p 1.23n 2.5n ]
 tran 2p 4.2n
-meas tran resolve_fall_s trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1 td=1.5n
-meas tran resolve_rise_s trig v(clk) val=$&half rise=3 targ v(q) val=$&half rise=1 td=2.75n
-meas tran charge_c integ i(vsupply) from=1.5n to=4.0n
-let resolve_ps = 1e12*resolve_fall_s
-if resolve_rise_s > resolve_fall_s
-  let resolve_ps = 1e12*resolve_rise_s
+let count = length(time)
+let positions = vector(count)
+let clock_high = v(clk) gt half
+let q_high = v(q) gt half
+
+* Take the clock edges at 0.325, 1.575 and 2.825 ns
+let edge = clock_high[1,count-1] * (1 - clock_high[0,count-2]) * (time[1,count-1] gt 0.2n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let clock_first = time[index-1] + (half - v(clk)[index-1])*(time[index] - time[index-1])/(v(clk)[index] - v(clk)[index-1])
+let edge = clock_high[1,count-1] * (1 - clock_high[0,count-2]) * (time[1,count-1] gt 1.5n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let clock_second = time[index-1] + (half - v(clk)[index-1])*(time[index] - time[index-1])/(v(clk)[index] - v(clk)[index-1])
+let edge = clock_high[1,count-1] * (1 - clock_high[0,count-2]) * (time[1,count-1] gt 2.75n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let clock_third = time[index-1] + (half - v(clk)[index-1])*(time[index] - time[index-1])/(v(clk)[index] - v(clk)[index-1])
+
+* Take q falling after the second edge and rising after the third
+let edge = (1 - q_high[1,count-1]) * q_high[0,count-2] * (time[1,count-1] gt 1.5n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let q_fall = time[index-1] + (half - v(q)[index-1])*(time[index] - time[index-1])/(v(q)[index] - v(q)[index-1])
+let edge = q_high[1,count-1] * (1 - q_high[0,count-2]) * (time[1,count-1] gt 2.75n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let q_rise = time[index-1] + (half - v(q)[index-1])*(time[index] - time[index-1])/(v(q)[index] - v(q)[index-1])
+let resolve_fall = q_fall - clock_second
+let resolve_rise = q_rise - clock_third
+echo q falls $&resolve_fall s and rises $&resolve_rise s after the clock
+
+* Average the supply current over two clock periods from 1.5 ns
+let charge = integ(i(vsupply))
+let start = vecmin((time ge 1.5n)*positions + (time lt 1.5n)*count)
+let stop = vecmin((time ge 4.0n)*positions + (time lt 4.0n)*count)
+let current_ua = -1e6*(charge[stop] - charge[start])/(time[stop] - time[start])
+let resolve_worst = resolve_fall
+if resolve_rise > resolve_fall
+  let resolve_worst = resolve_rise
 end
-let slicer_ua = -1e6*charge_c/2.5e-9
-let slicer_fj_per_decision = -1e15*charge_c*vdd_value/2
-echo resolve_ps = $&resolve_ps
-echo slicer_ua = $&slicer_ua
-echo slicer_fj_per_decision = $&slicer_fj_per_decision
+let resolve_worst_ps = 1e12*resolve_worst
+if missing = 0
+  echo resolve_ps = $&resolve_worst_ps
+else
+  echo q missed a decision, no resolve figure
+end
+echo slicer_ua = $&current_ua
 destroy $curplot
 
-* Bisect the arrival of a -20 to +20 mV step against the second clock edge
+* Bisect the arrival of a -20 to +20 mV step against the first clock edge
+* The window runs from 100 ps before to 300 ps after the edge, 1.6 ps after eight halvings.
 echo searching the aperture
-let clock_edge = 0
-let arrival = 0
-tran 2p 1.9n
-meas tran clock_edge_s when v(clk)=$&half rise=2
-let clock_edge = clock_edge_s
-destroy $curplot
-let early_step = clock_edge - 300p
-let late_step = clock_edge + 300p
+let early_step = clock_first - 100p
+let late_step = clock_first + 300p
 let k = 0
-while k < 10
+while k < 8
   let step_time = (early_step + late_step)/2
   alter @vinp_step[pulse] = [ -0.01 0.01 $&step_time 20p 20p 10n 20n ]
   alter @vinn_step[pulse] = [ 0.01 -0.01 $&step_time 20p 20p 10n 20n ]
-  tran 2p 2.4n
+  tran 2p 1.0n
   let decision = v(q)[length(v(q))-1]
   if decision > half
     let early_step = step_time
@@ -186,29 +299,51 @@ while k < 10
   destroy $curplot
   let k = k + 1
 end
+let aperture_hit = 0
+if early_step = clock_first - 100p
+  let aperture_hit = 1
+end
+if late_step = clock_first + 300p
+  let aperture_hit = 1
+end
 
 * Take the step's arrival at the slicer pins
 let step_time = (early_step + late_step)/2
 alter @vinp_step[pulse] = [ -0.01 0.01 $&step_time 20p 20p 10n 20n ]
 alter @vinn_step[pulse] = [ 0.01 -0.01 $&step_time 20p 20p 10n 20n ]
-tran 2p 2.4n
-meas tran arrival_s when v(inp)=v(inn) cross=1 td=1n
-let arrival = arrival_s
-let aperture_ps = 1e12*(arrival - clock_edge)
-echo aperture_ps = $&aperture_ps
+tran 2p 1.0n
+let count = length(time)
+let positions = vector(count)
+let difference = v(inp) - v(inn)
+let positive = difference gt 0
+let edge = positive[1,count-1] * (1 - positive[0,count-2]) * (time[1,count-1] gt 0.1n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let arrival = time[index-1] - difference[index-1]*(time[index] - time[index-1])/(difference[index] - difference[index-1])
+let aperture_value_ps = 1e12*(arrival - clock_first)
+if missing > 0
+  let aperture_hit = 1
+end
+if aperture_hit = 0
+  echo aperture_ps = $&aperture_value_ps
+else
+  echo the aperture search ended on its window edge or missed an edge, no aperture figure
+end
 destroy $curplot
 alter @vinp_step[pulse] = [ 0 0 1n 20p 20p 10n 20n ]
 alter @vinn_step[pulse] = [ 0 0 1n 20p 20p 10n 20n ]
 
-* Bisect the ref delay against fb at the detector, two fb edges a run
+* Bisect the ref delay against the first fb edge at the detector
+* The window runs 300 ps either side of fb, 2.3 ps after eight halvings.
 echo searching the detector aperture
 let ref_early = 200p
 let ref_late = 800p
 let k = 0
-while k < 10
+while k < 8
   let ref_time = (ref_early + ref_late)/2
   alter @vref[pulse] = [ 0 $&vdd_value $&ref_time 50p 50p 575p 1.25n ]
-  tran 2p 2.4n
+  tran 5p 1.3n
   let decision = v(early)[length(v(early))-1]
   if decision > half
     let ref_late = ref_time
@@ -218,14 +353,40 @@ while k < 10
   destroy $curplot
   let k = k + 1
 end
+let detector_hit = 0
+if ref_early = 200p
+  let detector_hit = 1
+end
+if ref_late = 800p
+  let detector_hit = 1
+end
 
 * Take both edges at the detector pins
 let ref_time = (ref_early + ref_late)/2
 alter @vref[pulse] = [ 0 $&vdd_value $&ref_time 50p 50p 575p 1.25n ]
-tran 2p 2.4n
-meas tran fb_edge_s when v(fb)=$&half rise=2
-meas tran ref_edge_s when v(ref)=$&half rise=2
-let pd_aperture_ps = 1e12*(fb_edge_s - ref_edge_s)
-echo pd_aperture_ps = $&pd_aperture_ps
+tran 2p 1.3n
+let count = length(time)
+let positions = vector(count)
+let fb_high = v(fb) gt half
+let ref_high = v(ref) gt half
+let edge = fb_high[1,count-1] * (1 - fb_high[0,count-2]) * (time[1,count-1] gt 0.2n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let fb_edge = time[index-1] + (half - v(fb)[index-1])*(time[index] - time[index-1])/(v(fb)[index] - v(fb)[index-1])
+let edge = ref_high[1,count-1] * (1 - ref_high[0,count-2]) * (time[1,count-1] gt 0.2n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let missing = missing + (index ge count)
+let index = index - (index ge count)
+let ref_edge = time[index-1] + (half - v(ref)[index-1])*(time[index] - time[index-1])/(v(ref)[index] - v(ref)[index-1])
+let detector_value_ps = 1e12*(fb_edge - ref_edge)
+if missing > 0
+  let detector_hit = 1
+end
+if detector_hit = 0
+  echo pd_aperture_ps = $&detector_value_ps
+else
+  echo the detector search ended on its window edge or missed an edge, no detector figure
+end
 .endc
 .end

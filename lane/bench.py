@@ -92,7 +92,8 @@ def figures(log, names, source):
 def block_bench(setup, name, wanted):
     """Run a committed block bench at this corner and return the figures wanted."""
     lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
-    deck = "\n".join([lines[0], f".include {setup['header']}", f".include {setup['netlist']}", *lines[1:]]) + "\n"
+    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
+    deck = "\n".join([lines[0], f".include {setup['header']}", f".include {setup['netlist']}", *body]) + "\n"
     return figures(run_spice(deck, setup["folder"] / "blocks", name, searches=True), wanted, f"bench {name}")
 
 
@@ -147,6 +148,7 @@ def lane_deck(setup, codes, data, stop, probes, reference_lines):
     aggressor_high = bit_source(data["aggressor_high"], data_start, vddq)
     strobe_true, strobe_complement = strobe_sources(start, PREAMBLE_UI + len(data["victim"]) + 8, vddq)
     release = start - 1e-9
+    quiet = start - 2 * PERIOD
     high_dq = "vdd_dq"
     saves = " ".join(dict.fromkeys(re.findall(r"[vi]\([^)]*\)", " ".join(probes.values()))))
     lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
@@ -165,6 +167,10 @@ def lane_deck(setup, codes, data, stop, probes, reference_lines):
 .include {setup['header']}
 .include {setup['netlist']}
 .include {ROOT / 'channel' / 'channel.sp'}
+.include {ROOT / 'spice' / 'master_line.sp'}
+.include {ROOT / 'spice' / 'slave_line.sp'}
+.include {ROOT / 'spice' / 'deskew_line.sp'}
+.include {ROOT / 'spice' / 'phase_detector.sp'}
 .include {ROOT / 'spice' / 'dq_slice.sp'}
 .include {ROOT / 'spice' / 'strobe_path.sp'}
 .include {ROOT / 'spice' / 'master_dll.sp'}
@@ -206,8 +212,9 @@ Rreference reference_source reference 50
 * Master DLL at its code
 Xdll reference {code_nodes(codes['dll'], 6, 'vdd_strobe')} early vbn vbp vdd_strobe 0 master_dll
 
-* Strobe path and spine
-Xstrobe dqs_t_far dqs_c_far vdd_strobe 0 spine vbn vbp vdd_strobe 0 strobe_path
+* Strobe path and spine, with the receiver's idle offset released once the DRAM drives DQS low
+Vidle idle 0 {pwl([(0.0, vdd), (quiet + 1.5e-9, vdd), (quiet + 1.6e-9, 0.0)])}
+Xstrobe dqs_t_far dqs_c_far vdd_strobe idle 0 spine vbn vbp vdd_strobe 0 strobe_path
 
 * DQ slice under test
 Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}
@@ -258,15 +265,18 @@ REFERENCE_PROBES = {"deskew_first": "v(other_out0)", "deskew_last": "v(other_out
 
 
 def deskew_step(waves, vdd):
-    """Mean deskew step from the two reference lines at codes 0 and 31, both fed by the spine."""
-    spine = waveform.crossings(waves["time"], waves["spine"], vdd / 2, "rise")
+    """Mean deskew step from the two reference lines at codes 0 and 31, both fed by the spine.
+
+    The last eight edges are paired, as in strobe_stages, because a first pulse can be narrowed away.
+    """
+    spine = waveform.crossings(waves["time"], waves["spine"], vdd / 2, "rise")[-8:]
     delays = []
     for node in ("deskew_first", "deskew_last"):
-        edges = waveform.crossings(waves["time"], waves[node], vdd / 2, "rise")
-        edges = edges[edges > spine[0]][:8]
-        if len(edges) < 8:
-            raise BenchError(f"the reference deskew line {node} did not pass the strobe")
-        delays.append(float(numpy.median(edges - spine[:8])))
+        edges = waveform.crossings(waves["time"], waves[node], vdd / 2, "rise")[-8:]
+        stage = edges - spine
+        if len(edges) < 8 or stage.min() <= 0 or stage.max() - stage.min() > 50e-12:
+            raise BenchError(f"the reference deskew line {node} does not follow the spine by one steady delay")
+        delays.append(float(numpy.median(stage)))
     step = (delays[1] - delays[0]) / 31
     if step <= 0:
         raise BenchError(f"the deskew line at code 31 is not slower than at code 0 ({delays[0]:.4e} s, {delays[1]:.4e} s)")

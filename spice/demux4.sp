@@ -33,6 +33,7 @@ XMNB out b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0
 
 * Static flip-flop on the falling clock edge, without set or clear
 * The master node m, its inverse mb and the slave node s (the inverse of q) serve as outputs too.
+* Inverters doubled, since each drives a keeper's 3 um gate besides its load.
 .subckt flipflop d m mb s q ck ckb vdd vss
 Xmasterin d m ck ckb vdd vss pass
 Xmaster m mb vdd vss inverter wn=0.84 wp=1.68
@@ -45,6 +46,7 @@ Xslavekeep q s vdd vss keeper
 * Shift register stage, static master and dynamic slave
 * The slave node s holds its charge only while the clock is high, at most 625 ps between refreshes.
 * The master keeps its sample while the clock is stopped low, since a word latch may read it then.
+* Master inverter doubled for its keeper's gate, slave inverter minimum for one transmission gate.
 .subckt shiftstage d s q ck ckb vdd vss
 Xmasterin d m ck ckb vdd vss pass
 Xmaster m mb vdd vss inverter wn=0.84 wp=1.68
@@ -61,9 +63,10 @@ Xmasterkeep mb m vdd vss keeper
 Xslavein mb s ckb ck vdd vss pass
 .ends shiftend
 
-* Static word latch, open while en is high, output buffer as the old flip-flop's q buffer
-* Its input comes through two transmission gates, too weak against the keeper's nfet, so that
-* nfet is switched off by enb while the latch is open.
+* Static word latch, open while en is high
+* Its input comes through two transmission gates, too weak against a keeper's nfet, so that nfet
+* is switched off by enb while the latch is open. The keeper's pfet is 1 um long, as in keeper.
+* The output inverter is 0.64/1.28 um for the wire to the word logic.
 .subckt wordlatch d q en enb vdd vss
 Xin d store en enb vdd vss pass
 Xout store q vdd vss inverter wn=0.64 wp=1.28
@@ -139,7 +142,7 @@ XMEP2 seenb armed seentop vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.48
 XMEP3 seenb leadb seentop vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMEP4 seenb lagb seentop vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* Drive clk200 = lag and seen, as strong as the old flip-flop's q buffer
+* Drive clk200 = lag and seen, as strong as a 0.64/1.28 um inverter for the wire to the word logic
 Xclk200 lagb seenb clk200 vdd vss nor2 wn=0.64 wp=2.56
 
 * Shift in samples, newest in shift0

@@ -1,5 +1,5 @@
 * Strobe receiver
-.subckt dqs_rx inp inn out vdd vss
+.subckt dqs_rx inp inn idle out vdd vss
 
 * bias reference, as in the preamp
 XRB vdd nb vss sky130_fd_pr__res_high_po w=0.5 l=60
@@ -12,8 +12,15 @@ XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=13.92 as=13.92 p
 XMP1 sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
 XMP2 sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
 XRLN sn vss vss sky130_fd_pr__res_high_po w=2 l=8.3
-* shorten the sp load to 55 % so that out idles low, 33 to 47 mV of input offset over the corners
-XRLP sp vss vss sky130_fd_pr__res_high_po w=2 l=4.0
+XRLP sp vss vss sky130_fd_pr__res_high_po w=2 l=8.3
+
+* switch the idle offset, a 1.2x load leg on sp that gives 48 to 68 mV of input offset over the corners
+* Apply the offset only while idle is high, so that an undriven strobe reads low and a driven one has no offset.
+XROP sp op vss sky130_fd_pr__res_high_po w=2 l=10
+XMOP op idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* match the leg's capacitance on sn with a dummy that is always off
+XRON sn on vss sky130_fd_pr__res_high_po w=2 l=10
+XMON on vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * convert, PMOS pair on the 0.5 V stage output with an NMOS mirror, 8 times the reference
 XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
@@ -22,10 +29,13 @@ XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32
 XMM1 mn mn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMM2 o1 mn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* restore full swing, o1 rises when inp leads
-* Widen the first NMOS to 3.6 um to lower its threshold, which balances the mirror's slow fall and the offset to within 3 ps of duty.
-XMI1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
-XMI1P o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* gain on o1, five copies of the mirror diode against five copies of half the converter tail
+* Trip where the mirror balances at every corner, because an inverter's trip sits 0.15 V below the diode and gave 11 to 19 mV of offset.
+XMG1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG1P o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 m=5 ad=2.32 as=2.32 pd=10.32 ps=10.32
+
+* restore full swing, out rises when inp leads
+* Set the trip high with an 8 to 1 um ratio, which lengthens the high time by about 35 ps and makes up what the mirror and the o2 pull-up take off.
+XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends

@@ -1,12 +1,12 @@
 * Strobe path
 * DQS pads to the spine that feeds the byte's eight deskew lines.
 * This level is included by the lane deck, not listed as a cell.
-.subckt strobe_path dqs_t dqs_c gate_en tap_sel spine vbn vbp vdd vss
+.subckt strobe_path dqs_t dqs_c gate_en idle tap_sel spine vbn vbp vdd vss
 
 * Receive DQS
 Xpad_t dqs_t pad_t vdd vss pad_rx
 Xpad_c dqs_c pad_c vdd vss pad_rx
-Xreceiver pad_t pad_c strobe_rx vdd vss dqs_rx
+Xreceiver pad_t pad_c idle strobe_rx vdd vss dqs_rx
 
 * Gate and quarter-period shift
 Xgate strobe_rx gate_en strobe_gated vdd vss dqs_gate

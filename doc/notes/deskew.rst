@@ -71,3 +71,66 @@ At ss_cold an LSB step is 13 ps and a segment boundary step 22 ps. At ff they
 are 17 ps and 9 to 16 ps. X1 sees the sharp input edge and the later stages see
 slow ramps, and the two cases scale differently with the corner. Longer
 varactors for a 580 ps reach made the line drop pulses at the top codes at ss.
+
+Bench took eight minutes a corner
+---------------------------------
+
+Cause. Every run forced a 2 ps time step, and the master search ran 9 ns a code.
+
+Fix. The runs keep 2 ps as the first step and allow 10 ps as the largest,
+which moved no delay by more than 1 ps at tt. The search measures the fourth
+edge in 6.5 ns runs. The bench takes about three minutes a corner.
+
+A one-run code sweep measured the wrong steps
+---------------------------------------------
+
+Cause. Stepping the code every four periods inside one transient leaves the
+lock bias still moving, and the steps no longer match separate runs. At ss the
+step from code 28 to 29 read 29 ps in one run against 17 ps in scratch runs of
+one code.
+
+Fix. The bench keeps one short run a code. A second line, on its own DAC at the
+same code, carries the 560 ps clock, so that its dying stages do not move the
+first line's bias.
+
+Open: duty-cycle error grows through the line
+---------------------------------------------
+
+The line shortens the high time of a 50 % clock, and a clock 560 ps high dies
+in it at the top codes. The design goal is an error within 20 ps at every code
+and a surviving 560 ps pulse. The table gives the deskew bench's figures
+(schematic, ``signoff sim`` at each corner).
+
+========  =====================  ======================
+corner    ``duty_error_max_ps``  ``narrow_high_min_ps``
+========  =====================  ======================
+tt        72                     0, from code 29
+ss        54                     0, from code 28
+ss_cold   19                     453
+ff        93                     0, from code 29
+========  =====================  ======================
+
+Cause. At the upper codes a loaded node does not settle to its rail within a
+short phase, so its next edge comes early and the short phase shrinks again at
+the next stage. The error grows by about 1.5 times every two stages at tt code
+31 in the ten-stage line of the first attempt below. Started from a 20 ps short
+pulse, the high time fell from 577 ps at n2 to 471 ps at n8, and from a 20 ps
+long pulse it grew the other way.
+
+Attempts, each a scratch schematic run of the lock bias without the master:
+
+#. Ten stages with every bit on pairs of adjacent nodes, n2 to n9, so that each
+   load sits on one rising and one falling node. The error still reached 71 ps
+   at tt code 31, and 27 ps at code 16.
+#. Sixteen stages with the loads spread over 14 nodes. The error reached
+   85 ps at tt, and a 560 ps pulse died at ss code 31.
+#. Heavier loads on the odd nodes than on the even ones, 30 % apart. The error
+   fell to 39 ps at tt and 15 ps at ss, but the 560 ps pulse still died at ss
+   code 31, and the smallest step fell to 7 ps.
+#. A weak keeper from each node's next stage back onto the node. The keeper
+   fights the node's next edge, and the 560 ps pulse was gone by n6 at ss
+   code 31.
+
+The line keeps its eight-stage netlist until the short phase is made to settle
+at the top codes, or the strobe reaches the line within a few picoseconds of a
+50 % duty cycle.

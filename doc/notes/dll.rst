@@ -64,3 +64,37 @@ Fix: the diodes carry four times a stage's current and the unit sources get
 2 LSB of reference per unit. The same step then settles in 7.4 ns (cycle
 average of ``vbn``, tt, schematic). A full-scale step (code 0 to 63) still
 takes 17.9 ns.
+
+Slave line shortens the strobe's high time
+------------------------------------------
+
+Cause: a tap buffer reads the slow edge of a starved stage, about 300 ps from
+10 to 90 %, so a small shift of its threshold moves one edge against the
+other. Its output then drove both transmission gates of the mux and the output
+inverter read their slow edge again. The select's true phase came straight
+from ``tap_sel`` and its complement from a small inverter, so the two
+selections saw unequal gate drive. The slave's high time fell short of its
+input's by up to 30 ps at ss and rose by 10 ps at ss_cold, and the tap
+buffer, mux and inverter added about 190 ps behind the two stages at tt.
+
+Fix: each tap buffer keeps the master's size and drives only a restoring
+inverter whose PMOS is 3.2 times its NMOS, skewed to cancel the buffer's error.
+The restoring inverters drive two identical transmission gates straight into
+``out``, and both select phases come from equal inverters. With the master's
+lock code at each corner, a 50 % input with 50 ps edges through 100 ohm and
+the spine's first inverter as load, the schematic gives:
+
+=========  ==================  ==================  ==================
+corner     tap 2 duty (ps)     tap 4 duty (ps)     tap 4 - tap 2 (ps)
+=========  ==================  ==================  ==================
+tt         +6.6                -0.9                318.2
+ss         +3.4                -2.3                321.1
+ss_cold    +2.8                -1.3                318.4
+ff         +9.2                +0.6                315.5
+=========  ==================  ==================  ==================
+
+Duty is the output's high time minus the input's. Tap 4 reads about 8 ps
+lower than tap 2 at every corner, which is the second stage pair's own loss.
+With a scale-2 delay stage as load instead, the duty stays between -7.9 and
++7.2 ps. Behind the two stages the mux now adds about 150 ps at tt (rising
+edge 454 ps from ``in`` against 303 ps at the second stage).
