@@ -27,9 +27,10 @@ Findings of the first review
      - The path is budgeted to two UI (bit n sampled by the edge that began
        bit n-2). Slave buffers and spine are scaled ``delay_stage`` cells on
        the master's bias.
-     - The ``strobe`` bench prints each stage's delay from the DQS pad to the
-       slicer clock at mid deskew code (table in ``doc/strobe_budget.rst``).
-       The lane's ``sampling_error`` row.
+     - The lane bench's calibration run prints each stage's delay from the DQS
+       pads to the slicer clock at mid deskew code at every corner (table in
+       ``doc/strobe_budget.rst``), and the lane's ``sampling_error`` row.
+       Still open: the path takes 1950 ps at tt against 1250 ps, and is listed.
    * - DR2
      - The passing window (at least 0.55 UI) is wider than the deskew sweep,
        so centring on it misses the eye centre by up to 83 ps.
@@ -121,7 +122,7 @@ Cases of the second review
        last word of a burst reaches the read FIFO.
      - serious
      - ``demux4`` holds its outputs through reset, so the last word stays
-       readable. Its ``clk200`` still rises only two samples after a word is
+       readable (the ``demux`` bench checks the held word). Its ``clk200`` still rises only two samples after a word is
        loaded, so the last word of a burst gets no edge. The word logic must
        take it by another way.
      - Still open. The ``demux`` bench shows the held word. A single BL16
@@ -140,8 +141,9 @@ Cases of the second review
      - serious
      - The deskew line is designed for a reach of at least 580 ps with steps
        under 20 ps.
-     - The ``deskew`` bench at every corner. Training at ``ss`` with both
-       skew extremes needs the logic and the model.
+     - Still open and listed. The ``deskew`` bench gives 444 to 518 ps over
+       the corners, short of 580 ps. Training at ``ss`` with both skew
+       extremes needs the logic and the model.
    * - R4
      - A self-synchronising PRBS7 checker reads a stuck-low DQ, or a Vref
        above the eye, as error-free.

@@ -7,18 +7,31 @@ period, to two UI (1250 ps, or 8 T/8), so that bit n is sampled by the strobe
 edge that began bit n-2. The table gives each stage's delay from the DQS pads
 to the rising-edge slicer clock, with the deskew line at code 16 (mid code).
 
-The figures come from the lane bench's calibration run at tt (schematic,
-``make lane``, 64 PRBS7 bits at deskew code 16). Each is the median over the
-last eight rising strobe edges, from 50 % to 50 % (the pads from their
-differential zero crossing). One T/8 is 156.25 ps.
+The figures come from the lane bench's calibration runs (schematic,
+``signoff sim signoff/levar.toml lane`` at each corner, 96 PRBS7 bits at
+deskew code 16). Each is the median over the last eight rising strobe edges,
+from 50 % to 50 % (the pads from their differential zero crossing). One T/8
+is 156.25 ps.
 
-STAGES
+========================================  ==========  ========  ========  ========  ========
+Stage                                     tt (T/8)    tt (ps)   ss        ss_cold   ff
+========================================  ==========  ========  ========  ========  ========
+Receiver (pads to ``dqs_rx`` output)      1.99        312       407       323       240
+Gate                                      0.53        83        108       103       62
+Slave line, tap 2, with its mux           2.90        453       495       484       422
+Spine (four inverters)                    1.48        232       298       295       180
+Deskew line at code 16                    7.33        1145      1202      1120      1076
+Clock driver                              1.14        179       226       222       146
+Total                                     15.38       2403      2735      2547      2126
+Total without the slave line              12.48       1950      2241      2062      1704
+Budget (two UI)                           8.00        1250      1250      1250      1250
+========================================  ==========  ========  ========  ========  ========
 
-The path misses its two-UI budget by BUDGETMISS. The spine had to be built
-from plain inverters, because a starved stage at the locked current stalls
+The path misses its two-UI budget by 700 ps at tt (4.5 T/8). The spine had
+to be built from plain inverters, because a starved stage at the locked current stalls
 above a fanout of about 1.2, and the deskew line's shortest delay is long
 because six loaded nodes are needed to keep every stage below its speed limit
 at code 31. The lane still samples every bit, since the bit that each strobe
 edge samples is found by the alignment, and the deskew takes up the rest of
 the delay modulo one UI. The tracked share (slave line and deskew line, built
-of starved stages on the master's bias) is TRACKED of the total.
+of starved stages on the master's bias) is 67 % of the total.

@@ -1,6 +1,4 @@
 * DQ slice
-* One DQ from its pad to the two 1:4 demultiplexers, clocked by one output of the strobe spine.
-* This level is included by the lane deck, not listed as a cell, so its leaf blocks keep their own netlists.
 .subckt dq_slice pad strobe cal rst start1 start0
 + vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0

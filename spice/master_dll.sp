@@ -1,6 +1,4 @@
 * Master DLL
-* Master line, its detector behind two identical clock buffers, and the control DAC.
-* This level is included by the lane deck, not listed as a cell.
 .subckt master_dll ref code5 code4 code3 code2 code1 code0 early vbn vbp vdd vss
 
 * Line and bias

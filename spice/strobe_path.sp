@@ -1,6 +1,4 @@
 * Strobe path
-* DQS pads to the spine that feeds the byte's eight deskew lines.
-* This level is included by the lane deck, not listed as a cell.
 .subckt strobe_path dqs_t dqs_c gate_en idle tap_sel spine vbn vbp vdd vss
 
 * Receive DQS

@@ -2,9 +2,9 @@ Lane design notes
 =================
 
 These notes cover the levels above the blocks (``dq_slice``, ``strobe_path``,
-``master_dll``) and the lane bench. Every figure comes from schematic
-simulation of the lane deck at tt, on a calibration run of 64 PRBS7 bits at
-deskew code 16 unless stated otherwise.
+``master_dll``) and the lane bench. Every figure comes from scratch schematic
+runs of the lane deck at tt, with 64 PRBS7 bits at deskew code 16, unless
+stated otherwise.
 
 Design failures and fixes
 -------------------------

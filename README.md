@@ -32,7 +32,20 @@ and the unit tests of the project's own measurement and channel code with
 
 ## Results
 
-RESULTS
+Every figure here is from schematic simulation with estimated wire loads. None comes from the model or an extracted layout, which are not built yet. The lane figures come from `signoff sim signoff/levar.toml lane` at each corner, which runs the same bench as `signoff run`. Each lane run compares about 515 bits of PRBS7 after alignment. ngspice's devices are noiseless in transient, so these counts prove no low error rate.
+
+| Row of the specification | Limit | tt | ss | ss_cold | ff |
+|---|---|---|---|---|---|
+| PRBS7 bit errors (`prbs7_errors`) | 0 | 0 | 2 | 72 | no value, the run exceeds 60 minutes |
+| PRBS7 bits compared (`prbs7_bits`) | at least 127 | 513 | 520 | 513 | no value |
+| Sampling point from eye centre (`sampling_error`) | within 45 ps | 18.1 ps | -121.5 ps | -303.1 ps | no value |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 239 mV | 256 mV | 424 mV | no value |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.749 UI | 0.758 UI | 0.768 UI | no value |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.63 pJ/bit | 2.35 | 2.17 | no value |
+| Deskew range (`deskew_range`), `deskew` bench | at least 200 ps | 515 ps | 518 ps | 444 ps | 508 ps |
+| Largest deskew step (`deskew_step`), `deskew` bench | at most 25 ps | 19.8 ps | 21.8 ps | 22.2 ps | 19.4 ps |
+
+The eye is the preamp's differential output folded on the sent UI grid, the worse of the two half-rate eyes. The lane's codes come from block runs that the same bench makes at the corner (Vref from the `frontend` bench, the master's code from the `master` bench, the aperture from the `slicer` bench, and the deskew code from a calibration run at mid code), not yet from the logic on the model. At ss and ss_cold the strobe loses duty cycle in the starved deskew line, so the two slicers sample too far apart. The rows of the model, the logic, the DLL loop, the offset bench, training and the flow are not built yet. Every open item is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the strobe path's stage delays in `doc/strobe_budget.rst`.
 
 ## Layout of the repository
 
