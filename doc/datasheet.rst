@@ -124,8 +124,10 @@ transistor DQ, with the strobe path, the master DLL and a spine loaded by the
 byte's eight deskew lines. The victim's two neighbours carry other patterns.
 The bits out of both ``demux4`` are merged in time order, aligned to the sent
 PRBS7 and compared bit by bit. The runs are ``signoff sim signoff/levar.toml
-lane`` at each corner (schematic). The ff run did not finish within the
-bench's 60-minute limit.
+lane`` at each corner (schematic), with 524 bits sent. The ff run did not
+finish within the bench's limit at that time (60 minutes). The bench now
+sends 484 bits (302.5 ns) with a limit of 105 minutes, and the table has not
+been remade since.
 
 =======================================  =========  =========  =========
 Figure                                   tt         ss         ss_cold

@@ -1,6 +1,6 @@
 # LEVAR
 
-LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ and trains itself. One DQ with the strobe path is built in transistors. The strobe is shifted by a quarter period by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers, so the detector's setup time and the buffers' drift cancel.
+LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors. The training logic and the real-number model of the byte are not built yet. The strobe is shifted by a quarter period by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers, so the detector's setup time and the buffers' drift cancel.
 
 ```
  DRAM bench (40 ohm, VDDQ 0.5 V, 80 ps edges)            800 MHz reference
@@ -11,7 +11,7 @@ LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at
  preamp <- vref_ladder  dqs_rx                                \      /
    |                    dqs_gate                          phase_detector (dummy slicer)
  slicer_r  slicer_f     slave_line (tap 2)  <- vbn, vbp <- control_dac
-   |         |          spine (4 delay_stage)
+   |         |          spine (4 inverters)
  demux4    demux4       deskew_line -> clock_driver -> both slicers and demux4
    8 bits at 200 MHz
 ```
@@ -32,11 +32,11 @@ and the unit tests of the project's own measurement and channel code with
 
 ## Results
 
-Every figure here is from schematic simulation with estimated wire loads. None comes from the model or an extracted layout, which are not built yet. The lane figures come from `signoff sim signoff/levar.toml lane` at each corner, which runs the same bench as `signoff run`. Each lane run compares about 515 bits of PRBS7 after alignment. ngspice's devices are noiseless in transient, so these counts prove no low error rate.
+Every figure here is from schematic simulation with estimated wire loads. None comes from the model or an extracted layout, which are not built yet. The lane figures come from `signoff sim signoff/levar.toml lane` at each corner, which runs the same bench as `signoff run`, with 524 PRBS7 bits sent and about 515 compared after alignment. The ff run did not finish within the bench's limit of that time (60 minutes), so it has no values yet. The bench now sends 484 bits (302.5 ns) with a limit of 105 minutes, and these figures have not been remade since. ngspice's devices are noiseless in transient, so these counts prove no low error rate.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors (`prbs7_errors`) | 0 | 0 | 2 | 72 | no value, the run exceeds 60 minutes |
+| PRBS7 bit errors (`prbs7_errors`) | 0 | 0 | 2 | 72 | no value |
 | PRBS7 bits compared (`prbs7_bits`) | at least 127 | 513 | 520 | 513 | no value |
 | Sampling point from eye centre (`sampling_error`) | within 45 ps | 18.1 ps | -121.5 ps | -303.1 ps | no value |
 | Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 239 mV | 256 mV | 424 mV | no value |
