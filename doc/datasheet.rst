@@ -6,9 +6,11 @@ differential DQS) at 1.6 Gb/s per DQ, on SKY130 at 1.8 V. Each DQ is compared
 against a register-set Vref by a PMOS-input preamp, sampled at half rate by two
 StrongARM slicers with trim DACs, one on each strobe edge, and deserialised 1:4
 by a transistor demultiplexer, giving eight bits at 200 MHz. The strobe is
-received, gated, delayed by a quarter period in a slave line, spread along the
-byte by a spine, and delayed once more per DQ by a deskew line. The slave and
-deskew lines copy the control of a master DLL that locks eight matched
+received, gated, delayed by a quarter period in a slave line and spread along
+the byte by a spine. At each DQ it is split into its two phases, and each phase
+is delayed by its own deskew line to the clock of its own slicer, so that the
+two slicers are placed on their eyes separately. The slave and deskew lines
+copy the control of a master DLL that locks eight matched
 current-starved stages to the 800 MHz reference over one period. The master's
 phase detector is a copy of the data slicer behind two identical clock
 buffers, so its setup time and the buffers' drift cancel.
@@ -45,8 +47,8 @@ Block               Ports                                                   Func
 ``dqs_rx``          inp inn idle out vdd vss                                strobe receiver, idles low while ``idle`` is high
 ``slicer``          inp inn clk trim5..trim0 q qb vdd vss                   StrongARM, decides on clk rising, code 32 is zero trim
 ``phase_detector``  ref fb early vdd vss                                    a slicer clocked by fb, sampling ref
-``clock_buffer``    in out vdd vss                                          the detector's two identical buffers
-``clock_driver``    in outp outn vdd vss                                    matched phase split for the two slicers
+``clock_buffer``    in out vdd vss                                          the detector's two buffers, and each slicer clock
+``clock_driver``    in outp outn vdd vss                                    matched split of the strobe into its two phases
 ``demux4``          d clk rst start1 start0 q3..q0 clk200 vdd vss           1:4, skips ``start`` samples after reset
 ``dqs_gate``        in en out vdd vss                                       opens and closes only while DQS is low
 ``delay_stage``     in out vbn vbp vdd vss (scale)                          current-starved inverter

@@ -22,6 +22,7 @@ CALIBRATION_BITS = 64
 LANE_BITS = 484
 ENERGY_PERIODS = 3
 MID_DESKEW = 16
+MID_VREF = 32
 TRIM_ZERO = 32
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
 MEASURE_FAILURE = re.compile(r"^\s*error: measure\b", re.IGNORECASE)
@@ -154,14 +155,17 @@ def lane_deck(setup, codes, data, stop, probes, reference_lines):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
     other_lines = []
     for index in range(7):
+        other_lines.append(f"Xother_split{index} spine other_true{index} other_complement{index} vdd_other 0 clock_driver")
         if reference_lines and index < 2:
-            # Measure the deskew step on two of the other lines, held at the end codes
+            # Measure the deskew step on two of the other slices, held at the end codes
             end_code = 31 * index
-            other_lines.append(f"Xother_line{index} spine {code_nodes(end_code, 5, 'vdd_other')} other_out{index} vbn vbp vdd_other 0 deskew_line\n"
-                               f"Cwire_other{index} other_out{index} 0 10f")
+            other_lines.append(f"Xother_line{index} other_true{index} {code_nodes(end_code, 5, 'vdd_other')} other_out{index} "
+                               f"vbn vbp vdd_other 0 deskew_line\n"
+                               f"Xother_buffer{index} other_out{index} other_clock{index} vdd_other 0 clock_buffer")
         else:
-            other_lines.append(f"Xother_first{index} spine other_first{index} vbn vbp vdd_other 0 delay_stage scale=4\n"
-                               f"Xother_second{index} other_first{index} other_second{index} vbn vbp vdd_other 0 delay_stage scale=4")
+            other_lines.append(f"Xother_first{index} other_true{index} other_first{index} vbn vbp vdd_other 0 delay_stage scale=4")
+        other_lines.append(f"Xother_first_complement{index} other_complement{index} other_first_complement{index} "
+                           f"vbn vbp vdd_other 0 delay_stage scale=4")
     dummy_lines = "\n".join(other_lines)
     return f"""* LEVAR lane, corner {setup['name']}
 .include {setup['header']}
@@ -212,18 +216,18 @@ Rreference reference_source reference 50
 * Master DLL at its code
 Xdll reference {code_nodes(codes['dll'], 6, 'vdd_strobe')} early vbn vbp vdd_strobe 0 master_dll
 
-* Strobe path and spine, with the receiver's idle offset released once the DRAM drives DQS low
+* Strobe path and spine, with the receiver's idle offset released once the DRAM drives DQS low, on the chosen slave tap
 Vidle idle 0 {pwl([(0.0, vdd), (quiet + 1.5e-9, vdd), (quiet + 1.6e-9, 0.0)])}
-Xstrobe dqs_t_far dqs_c_far vdd_strobe idle 0 spine vbn vbp vdd_strobe 0 strobe_path
+Xstrobe dqs_t_far dqs_c_far vdd_strobe idle {'vdd_strobe' if codes['tap'] == 4 else 0} spine vbn vbp vdd_strobe 0 strobe_path
 
 * DQ slice under test
 Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}
 Xdq dq1_far spine 0 reset 0 0 {code_nodes(codes['vref'], 6, high_dq)}
 + {code_nodes(codes['trim_r'], 6, high_dq)} {code_nodes(codes['trim_f'], 6, high_dq)}
-+ {code_nodes(codes['deskew'], 5, high_dq)}
++ {code_nodes(codes['deskew_r'], 5, high_dq)} {code_nodes(codes['deskew_f'], 5, high_dq)}
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq 0 dq_slice
 
-* Seven other deskew lines load the spine, each through at least its first two stages
+* Seven other slices load the spine through their strobe splits, each output through at least one line stage
 {dummy_lines}
 
 .control
@@ -249,8 +253,10 @@ PROBES = {
     "strobe_gated": "v(xstrobe.strobe_gated)",
     "strobe_shifted": "v(xstrobe.strobe_shifted)",
     "spine": "v(spine)",
-    "strobe_late": "v(xdq.strobe_late)",
-    "deskew_n1": "v(xdq.xdeskew.n1)", "deskew_n4": "v(xdq.xdeskew.n4)", "deskew_n7": "v(xdq.xdeskew.n7)",
+    "strobe_true": "v(xdq.strobe_true)",
+    "strobe_complement": "v(xdq.strobe_complement)",
+    "late_r": "v(xdq.late_r)",
+    "late_f": "v(xdq.late_f)",
     "vbn": "v(vbn)", "vbp": "v(vbp)",
     "clkr": "v(xdq.clkr)",
     "clkf": "v(xdq.clkf)",
@@ -265,7 +271,7 @@ REFERENCE_PROBES = {"deskew_first": "v(other_out0)", "deskew_last": "v(other_out
 
 
 def deskew_step(waves, vdd):
-    """Mean deskew step from the two reference lines at codes 0 and 31, both fed by the spine.
+    """Mean deskew step from the two reference lines at codes 0 and 31, both fed from the spine through a split.
 
     The last eight edges are paired, as in strobe_stages, because a first pulse can be narrowed away.
     """
@@ -306,8 +312,8 @@ def strobe_stages(waves, vdd):
     while the run ends long enough after the last strobe edge for it to reach the slicer clock.
     """
     nodes = [("pad", "dqs_pad", 0.0), ("receiver", "strobe_rx", vdd / 2), ("gate", "strobe_gated", vdd / 2),
-             ("slave", "strobe_shifted", vdd / 2), ("spine", "spine", vdd / 2), ("deskew", "strobe_late", vdd / 2),
-             ("driver", "clkr", vdd / 2)]
+             ("slave", "strobe_shifted", vdd / 2), ("spine", "spine", vdd / 2), ("split", "strobe_true", vdd / 2),
+             ("deskew", "late_r", vdd / 2), ("buffer", "clkr", vdd / 2)]
     edges = {}
     for label, node, level in nodes:
         found = waveform.crossings(waves["time"], waves[node], level, "rise")
@@ -325,14 +331,10 @@ def strobe_stages(waves, vdd):
     return delays
 
 
-def duty_error(waves, node, vdd):
-    """High time minus half a period at a strobe node, over its last eight full pulses."""
-    rises = waveform.crossings(waves["time"], waves[node], vdd / 2, "rise")
-    falls = waveform.crossings(waves["time"], waves[node], vdd / 2, "fall")
-    highs = [falls[falls > rise][0] - rise for rise in rises[-9:-1] if numpy.any(falls > rise)]
-    if len(highs) < 8:
-        raise BenchError(f"fewer than eight full strobe pulses at {node}")
-    return float(numpy.median(highs)) - PERIOD / 2
+def clock_skew(waves, vdd):
+    """Time from a rising-slicer clock edge to the next falling-slicer clock edge, less one unit interval."""
+    edges = [waveform.crossings(waves["time"], waves[node], vdd / 2, "rise") for node in ("clkr", "clkf")]
+    return timing.edge_spacing(*[found[found > SETTLE] for found in edges]) - UI
 
 
 def eye_alignment(waves, sent):
@@ -379,7 +381,7 @@ def sampling(waves, first, eyes, aperture, vdd):
 
 
 def received(waves, setup, data_start, stop_time, delay):
-    """Bits out of both demultiplexers, in time order, from words captured after the data arrived."""
+    """Bits out of both demultiplexers as (time, bit) in time order, from words captured after the data arrived."""
     vdd = setup["vdd"]
     words = {}
     for side in ("r", "f"):
@@ -389,18 +391,34 @@ def received(waves, setup, data_start, stop_time, delay):
         if len(captured) != len(edges):
             raise BenchError(f"demux4 {side} gave {len(captured)} words for {len(edges)} clock edges")
         words[side] = [(edge, word) for edge, word in zip(edges, captured) if data_start + delay < edge < stop_time + delay]
-    return stream.merge_words(words["r"], words["f"], PERIOD)
+    return stream.place_words(words["r"], words["f"], PERIOD)
 
 
-def deskew_code(error, step):
-    """Deskew code that moves the sampling point by -error, or onto the next bit's centre where that is closer."""
+def line_code(target, step):
+    """Deskew code that moves a sampling point by -target, and the error left at it."""
+    code = min(31, max(0, MID_DESKEW - round(target / step)))
+    return code, target - (MID_DESKEW - code) * step
+
+
+def slave_tap_and_deskew(errors, step):
+    """Slave tap (2 or 4) and a deskew code for each slicer from their sampling errors on tap 2 at mid code.
+
+    Tap 4 is two master stages, half a UI, later than tap 2, so the tap is a coarse half-UI step and each line
+    has to cover only a quarter of a UI each way. Each slicer is moved by its own offset from the slicers'
+    circular mean, so that the two keep sampling alternate bits. Tap 2 is kept when both taps leave the same
+    error. Returns the tap and the codes in the order of errors.
+    """
+    def wrapped(value):
+        return (value + UI / 2) % UI - UI / 2
+
+    mean = timing.circular_mean(errors, UI)
     best = None
-    for target in (error, error - UI, error + UI):
-        code = min(31, max(0, MID_DESKEW - round(target / step)))
-        residual = target - (MID_DESKEW - code) * step
-        if best is None or abs(residual) < abs(best[1]):
-            best = (code, residual)
-    return best[0]
+    for tap, shift in ((2, 0.0), (4, UI / 2)):
+        settings = [line_code(wrapped(mean + shift) + wrapped(error - mean), step) for error in errors]
+        worst = max(abs(residual) for _, residual in settings)
+        if best is None or worst < best[0] - 1e-15:
+            best = (worst, tap, [code for code, _ in settings])
+    return best[1], best[2]
 
 
 def choose_vref(setup, frontend):
@@ -416,14 +434,18 @@ def lane(mode):
     say(f"corner {setup['name']}, vdd {setup['vdd']} V, vddq {setup['vddq']} V")
 
     # Measure the blocks at this corner
-    frontend = block_bench(setup, "frontend", ["term_ohm", "vref_code0_mv", "vref_code63_mv"])
     master = block_bench(setup, "master", ["lock_code", "lock_delay_ps"])
-    slicer = block_bench(setup, "slicer", ["aperture_ps"])
-    vref_code, swing = choose_vref(setup, frontend)
-    aperture = slicer["aperture_ps"] * 1e-12
-    say(f"pad swing {swing * 1e3:.1f} mV, vref code {vref_code}, master code {int(master['lock_code'])}, "
-        f"aperture {aperture * 1e12:.1f} ps")
-    codes = {"vref": vref_code, "dll": int(master["lock_code"]), "trim_r": TRIM_ZERO, "trim_f": TRIM_ZERO, "deskew": MID_DESKEW}
+    codes = {"vref": MID_VREF, "dll": int(master["lock_code"]), "trim_r": TRIM_ZERO, "trim_f": TRIM_ZERO,
+             "deskew_r": MID_DESKEW, "deskew_f": MID_DESKEW, "tap": 2}
+    say(f"master code {codes['dll']}")
+
+    # Skip the DQ's own blocks for the strobe path alone, whose delays do not depend on the DQ's codes
+    if mode == "lane":
+        frontend = block_bench(setup, "frontend", ["term_ohm", "vref_code0_mv", "vref_code63_mv"])
+        slicer = block_bench(setup, "slicer", ["aperture_ps"])
+        codes["vref"], swing = choose_vref(setup, frontend)
+        aperture = slicer["aperture_ps"] * 1e-12
+        say(f"pad swing {swing * 1e3:.1f} mV, vref code {codes['vref']}, aperture {aperture * 1e12:.1f} ps")
 
     # Calibrate the deskew on a short run at mid code
     data, waves = run_lane(setup, codes, CALIBRATION_BITS, "calibration", reference_lines=True)
@@ -435,14 +457,17 @@ def lane(mode):
     for label, value in stages.items():
         if label != "total":
             print(f"stage_{label}_ps = {value * 1e12:.1f}")
-    first, eyes = eye_alignment(waves, data["victim"])
-    errors = sampling(waves, first, eyes, aperture, setup["vdd"])
-    mean_error = (errors["clkr"] + errors["clkf"]) / 2
-    print(f"mid_code_sampling_error_ps = {mean_error * 1e12:.1f}")
+    print(f"slicer_clock_skew_ps = {clock_skew(waves, setup['vdd']) * 1e12:.1f}")
     if mode == "strobe":
         return
-    codes["deskew"] = deskew_code(mean_error, step)
-    say(f"deskew code {codes['deskew']} from a mean sampling error of {mean_error * 1e12:.1f} ps at mid code")
+    first, eyes = eye_alignment(waves, data["victim"])
+    errors = sampling(waves, first, eyes, aperture, setup["vdd"])
+    mean_error = timing.circular_mean([errors["clkr"], errors["clkf"]], UI)
+    print(f"mid_code_sampling_error_ps = {mean_error * 1e12:.1f}")
+    print(f"mid_code_sampling_error_rising_ps = {errors['clkr'] * 1e12:.1f}")
+    print(f"mid_code_sampling_error_falling_ps = {errors['clkf'] * 1e12:.1f}")
+    codes["tap"], (codes["deskew_r"], codes["deskew_f"]) = slave_tap_and_deskew([errors["clkr"], errors["clkf"]], step)
+    say(f"slave tap {codes['tap']}, deskew codes {codes['deskew_r']} (rising) and {codes['deskew_f']} (falling)")
 
     # Run the lane on PRBS7
     data, waves = run_lane(setup, codes, LANE_BITS, "prbs")
@@ -455,10 +480,16 @@ def lane(mode):
     data_start = SETTLE + PREAMBLE_UI * UI
     data_stop = data_start + LANE_BITS * UI
     latency = stages["total"] + 4 * PERIOD
-    stream_bits = received(waves, setup, data_start + 4 * PERIOD, data_stop, latency)
-    errors_count, compared, shift, inverted = bits.align_and_compare(stream_bits, prbs.prbs7(prbs.PERIOD), prbs.PERIOD)
+    placed = received(waves, setup, data_start + 4 * PERIOD, data_stop, latency)
+    times = [time for time, _ in placed]
+    stream_bits = [bit for _, bit in placed]
+    _, _, shift, inverted = bits.align_and_compare(stream_bits, prbs.prbs7(prbs.PERIOD), prbs.PERIOD)
     if inverted:
         raise BenchError("the received stream matches the inverted PRBS7")
+
+    # Count errors only on bits that were sent, because the last words can hold the level after the pattern
+    errors_count, compared = bits.compare_sent(stream_bits, times, data["victim"], prbs.PERIOD, shift, data_start,
+                                               UI, latency)
 
     # Energy over whole PRBS periods
     window = ENERGY_PERIODS * prbs.PERIOD * UI
@@ -468,9 +499,11 @@ def lane(mode):
     per_bit += energy.energy_per_bit(waves["time"], waves["current_strobe"], setup["vdd"], window_start,
                                      window_start + window, ENERGY_PERIODS * prbs.PERIOD) / 8
 
-    print(f"vref_code = {vref_code}")
+    print(f"vref_code = {codes['vref']}")
     print(f"dll_code = {codes['dll']}")
-    print(f"deskew_code = {codes['deskew']}")
+    print(f"slave_tap = {codes['tap']}")
+    print(f"deskew_code_rising = {codes['deskew_r']}")
+    print(f"deskew_code_falling = {codes['deskew_f']}")
     print(f"bit_errors = {errors_count}")
     print(f"bits_compared = {compared}")
     print(f"eye_height_mv = {worse_eye['height'] * 1e3:.1f}")

@@ -101,3 +101,45 @@ def align_and_compare(received, sent_period, min_bits):
     if inverse.min() < straight.min():
         return int(straight.min()), int(received.size), int(np.argmin(inverse)), True
     return int(straight[shift]), int(received.size), shift, False
+
+
+def compare_sent(received, times, sent, period, shift, start, unit, latency):
+    """Compare each received bit with the bit sent at the same index, and count errors over the sent range.
+
+    sent repeats every period bits, received[k] must already match that repetition at rotation shift, as
+    align_and_compare reports it, and times[k] is the time of received[k]. The index of received[0] is the
+    number congruent to shift modulo period that lies nearest to (times[0] - start - latency) / unit, so
+    latency has to be known only within half a period. Bits received before the first or after the last sent
+    bit are not compared. Returns (errors, compared).
+    """
+    received = _bit_list(received, "received")
+    sent = _bit_list(sent, "sent")
+    times = np.asarray(times, dtype=float)
+    if times.shape != received.shape:
+        raise ValueError(f"{times.size} times are given for {received.size} received bits")
+    for name, value in (("start", start), ("unit", unit), ("latency", latency)):
+        if not np.isfinite(value):
+            raise ValueError(f"{name} is NaN or infinity")
+    if unit <= 0:
+        raise ValueError(f"unit must be positive, not {unit}")
+    if isinstance(period, bool) or not isinstance(period, numbers.Integral) or period <= 0:
+        raise ValueError(f"period must be a positive integer, not {period!r}")
+    if not np.all(np.isfinite(times)):
+        raise ValueError("a received bit has no valid time")
+
+    # Demand rising times at one bit a unit interval on average
+    if received.size > 1:
+        if np.any(np.diff(times) <= 0):
+            raise ValueError("the received bits are not in time order")
+        mean = (times[-1] - times[0]) / (received.size - 1)
+        if abs(mean - unit) > unit / 10:
+            raise ValueError(f"the received bits come every {mean:.4e} s on average, not every {unit:.4e} s")
+
+    # Number the received bits by the sent pattern
+    estimate = (times[0] - start - latency) / unit
+    first = shift + period * round((estimate - shift) / period)
+    indices = first + np.arange(received.size)
+    inside = (indices >= 0) & (indices < sent.size)
+    if not np.any(inside):
+        raise ValueError(f"no received bit falls inside the {sent.size} bits sent (first index {first})")
+    return int(np.count_nonzero(received[inside] != sent[indices[inside]])), int(np.count_nonzero(inside))

@@ -3,12 +3,12 @@
 import numpy
 
 
-def merge_words(rising, falling, period):
-    """Merge the words of the rising- and falling-edge demultiplexers into one bit stream in time order.
+def place_words(rising, falling, period):
+    """Place the words of the rising- and falling-edge demultiplexers in one time-ordered list of (time, bit).
 
     Each side is a list of (clock_edge_time, [q0, q1, q2, q3]) with q0 the earliest sample, and period is the
     strobe period. Bit i of a word is placed at edge - (3 - i) * period, the two sides are sorted together, and
-    the stream is cut to the span where both sides deliver. The sides must then alternate bit by bit.
+    the list is cut to the span where both sides deliver. The sides must then alternate bit by bit.
     """
     if period <= 0:
         raise ValueError("the strobe period must be positive")
@@ -31,4 +31,5 @@ def merge_words(rising, falling, period):
     for before, after in zip(span, span[1:]):
         if before[1] == after[1]:
             raise ValueError(f"two bits of the {before[1]} side follow each other near {before[0]:.4e} s")
-    return [bit for _, _, bit in span]
+    return [(time, bit) for time, _, bit in span]
+

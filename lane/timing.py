@@ -65,3 +65,43 @@ def sampling_error(clock_edges, aperture, eye_centre_times):
     # Keep the larger magnitude
     worst = max(means, key=abs)
     return worst, means
+
+
+def circular_mean(errors, unit):
+    """Mean of sampling errors taken on a circle of one unit interval, in (-unit/2, unit/2].
+
+    A sampling point half a unit early is as far from the eye centre as one half a unit late, so two slicers at
+    -0.48 and +0.47 UI sit together on the eye's edge, where an arithmetic mean would put them in its middle.
+    """
+    values = _times(errors, "errors")
+    if not np.isfinite(unit) or unit <= 0:
+        raise ValueError(f"unit must be a positive time, not {unit}")
+
+    # Average the points as unit vectors
+    angles = 2 * np.pi * values / unit
+    sine, cosine = np.sin(angles).mean(), np.cos(angles).mean()
+    if np.hypot(sine, cosine) < 1e-6:
+        raise ValueError("the errors spread evenly round the unit interval, so they have no mean")
+    mean = np.arctan2(sine, cosine) * unit / (2 * np.pi)
+    return float(unit / 2 if mean <= -unit / 2 else mean)
+
+
+def edge_spacing(first_edges, second_edges, count=8):
+    """Median time from each of the last count edges of one clock to the next edge of another.
+
+    Two slicer clocks meant to sample alternate bits should read one unit interval, whatever delay they share.
+    """
+    first = _times(first_edges, "first edges")
+    second = _times(second_edges, "second edges")
+    if np.any(np.diff(first) <= 0) or np.any(np.diff(second) <= 0):
+        raise ValueError("clock edges must be increasing times")
+
+    # Pair each of the last edges with the next edge of the other clock
+    spacings = []
+    for edge in first:
+        later = second[second > edge]
+        if later.size:
+            spacings.append(later[0] - edge)
+    if len(spacings) < count:
+        raise ValueError(f"only {len(spacings)} edges are followed by an edge of the other clock, {count} are needed")
+    return float(np.median(spacings[-count:]))

@@ -473,3 +473,95 @@ def test_sampling_error_rejects():
         timing.sampling_error([broken, edges[1]], 0.0, centres)
     with pytest.raises(ValueError):
         timing.sampling_error(edges, 0.0, [centres[0][:1], centres[1]])
+
+
+def timed_stream(sent_indices, sent, start, latency):
+    """Received bits and their times for the given sent indices, one unit interval apart."""
+    received = [sent[index % len(sent)] for index in sent_indices]
+    times = [start + latency + index * UI for index in sent_indices]
+    return received, times
+
+
+def test_compare_sent_leaves_out_bits_after_the_pattern():
+    print("compare_sent: 20 bits held low after 300 sent bits are not compared, a flipped bit inside counts")
+    sent = prbs.prbs7(300)
+    received, times = timed_stream(range(12, 320), prbs.prbs7(400), 6e-9, 7e-9)
+    received[-20:] = [0] * 20
+    errors, compared, shift, _ = bits.align_and_compare(received, prbs.prbs7(prbs.PERIOD), prbs.PERIOD)
+    assert shift == 12 and errors > 0, (shift, errors)
+    result = bits.compare_sent(received, times, sent, prbs.PERIOD, shift, 6e-9, UI, 7e-9)
+    print(f"  aligned over all bits: {errors} errors, by index: {result}")
+    assert result == (0, 288), result
+    received[100] ^= 1
+    assert bits.compare_sent(received, times, sent, prbs.PERIOD, shift, 6e-9, UI, 7e-9) == (1, 288)
+
+
+def test_compare_sent_numbers_bits_from_a_rough_latency():
+    print("compare_sent: a latency 40 UI early or late numbers the bits alike, a wrong shift counts errors")
+    sent = prbs.prbs7(300)
+    received, times = timed_stream(range(140, 300), sent, 6e-9, 7e-9)
+    shift = 140 % prbs.PERIOD
+    for latency in (7e-9 - 40 * UI, 7e-9, 7e-9 + 40 * UI):
+        assert bits.compare_sent(received, times, sent, prbs.PERIOD, shift, 6e-9, UI, latency) == (0, 160)
+    errors, compared = bits.compare_sent(received, times, sent, prbs.PERIOD, shift + 1, 6e-9, UI, 7e-9)
+    print(f"  shift one bit off: {errors} errors of {compared}")
+    assert compared == 159 and errors > 50
+
+
+@pytest.mark.parametrize("case, change", [
+    ("one time too few", lambda r, t: (r, t[:-1])),
+    ("times out of order", lambda r, t: (r, t[:5] + [t[6], t[5]] + t[7:])),
+    ("bits two units apart", lambda r, t: (r, [2 * value for value in t])),
+    ("a missing time", lambda r, t: (r, t[:3] + [float("nan")] + t[4:])),
+    ("garbled bit", lambda r, t: (r[:3] + [2] + r[4:], t)),
+    ("nothing inside the pattern", lambda r, t: (r, [value + 400 * UI for value in t])),
+])
+def test_compare_sent_rejects(case, change):
+    print(f"compare_sent: {case} must raise ValueError")
+    sent = prbs.prbs7(300)
+    received, times = change(*timed_stream(range(10, 100), sent, 6e-9, 7e-9))
+    with pytest.raises(ValueError):
+        bits.compare_sent(received, times, sent, prbs.PERIOD, 10, 6e-9, UI, 7e-9)
+
+
+@pytest.mark.parametrize("errors, mean", [
+    ([12e-12, -30e-12], -9e-12),
+    ([-30e-12, 12e-12], -9e-12),
+    ([-303e-12, 291e-12], 306.5e-12),
+    ([291e-12, -303e-12], 306.5e-12),
+    ([100e-12, 100e-12 - UI], 100e-12),
+])
+def test_circular_mean_wraps_at_half_a_unit(errors, mean):
+    print(f"circular_mean: {[round(value * 1e12, 1) for value in errors]} ps average to {mean * 1e12:.1f} ps")
+    result = timing.circular_mean(errors, UI)
+    print(f"  got {result * 1e12:.2f} ps")
+    assert abs(result - mean) < 0.6e-12, result
+
+
+def test_circular_mean_rejects():
+    print("circular_mean: no errors, NaN, a zero unit and opposite points must raise ValueError")
+    for errors, unit in (([], UI), ([np.nan, 0.0], UI), ([0.0], 0.0), ([0.0, UI / 2], UI)):
+        with pytest.raises(ValueError):
+            timing.circular_mean(errors, unit)
+
+
+def test_edge_spacing_reads_the_gap_in_either_order():
+    print("edge_spacing: clocks 600 ps apart read 600 ps one way and 650 ps the other")
+    period = 2 * UI
+    first = 1e-9 + period * np.arange(20)
+    second = first + 600e-12 + 2e-12 * np.sin(np.arange(20))
+    forward = timing.edge_spacing(first, second)
+    backward = timing.edge_spacing(second, first)
+    print(f"  forward {forward * 1e12:.2f} ps, backward {backward * 1e12:.2f} ps")
+    assert abs(forward - 600e-12) < 2.1e-12 and abs(backward - 650e-12) < 2.1e-12
+
+
+def test_edge_spacing_rejects():
+    print("edge_spacing: too few pairs, unordered edges and NaN must raise ValueError")
+    first = 1e-9 + 2 * UI * np.arange(20)
+    with pytest.raises(ValueError):
+        timing.edge_spacing(first, first[:5] + 1e-10)
+    with pytest.raises(ValueError):
+        timing.edge_spacing(first[::-1], first + 1e-10)
+    with pytest.raises(ValueError):
+        timing.edge_spacing(np.append(first, np.nan), first + 1e-10)

@@ -2,9 +2,14 @@
 
 import pytest
 
-from lane.stream import merge_words
+from lane.stream import place_words
 
 PERIOD = 1.25e-9
+
+
+def merge_words(rising, falling, period):
+    """Bits of place_words alone, in time order."""
+    return [bit for _, bit in place_words(rising, falling, period)]
 
 
 def words_of(bits_in_order, offset):
@@ -22,7 +27,11 @@ def test_order_is_restored():
     print("checking that rising and falling words merge into the sent order")
     sent = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0, 1, 1]
     rising, falling = words_of(sent, 3e-9)
-    assert merge_words(rising, falling, PERIOD) == sent
+    placed = place_words(rising, falling, PERIOD)
+    assert [bit for _, bit in placed] == sent
+    print("checking that the bits are placed half a period apart")
+    times = [time for time, _ in placed]
+    assert all(abs(after - before - PERIOD / 2) < 1e-15 for before, after in zip(times, times[1:])), times
 
 
 def test_sides_swapped_in_time_change_the_order():

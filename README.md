@@ -10,10 +10,10 @@ LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at
    |DQ1              |DQS                            clock_buffer   clock_buffer
  preamp <- vref_ladder  dqs_rx                                \      /
    |                    dqs_gate                          phase_detector (dummy slicer)
- slicer_r  slicer_f     slave_line (tap 2)  <- vbn, vbp <- control_dac
+ slicer_r  slicer_f     slave_line (tap 2 or 4)  <- vbn, vbp <- control_dac
    |         |          spine (4 inverters)
- demux4    demux4       deskew_line -> clock_driver -> both slicers and demux4
-   8 bits at 200 MHz
+ demux4    demux4       clock_driver (split into both phases)
+   8 bits at 200 MHz    deskew_line, one per phase -> clock_buffer -> its slicer and demux4
 ```
 
 You need these tools on the path: `ngspice` (45), `signoff`, `make` and Python 3.11 with numpy, scipy, matplotlib and pytest. `signoff` is the project's sign-off tool. Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has every failure listed in `signoff/pending`.
