@@ -6,11 +6,9 @@ differential DQS) at 1.6 Gb/s per DQ, on SKY130 at 1.8 V. Each DQ is compared
 against a register-set Vref by a PMOS-input preamp, sampled at half rate by two
 StrongARM slicers with trim DACs, one on each strobe edge, and deserialised 1:4
 by a transistor demultiplexer, giving eight bits at 200 MHz. The strobe is
-received, gated, delayed by a quarter period in a slave line and spread along
-the byte by a spine. At each DQ it is split into its two phases, and each phase
-is delayed by its own deskew line to the clock of its own slicer, so that the
-two slicers are placed on their eyes separately. The slave and deskew lines
-copy the control of a master DLL that locks eight matched
+received, gated, delayed by a quarter period in a slave line, spread along the
+byte by a spine, and delayed once more per DQ by a deskew line. The slave and
+deskew lines copy the control of a master DLL that locks eight matched
 current-starved stages to the 800 MHz reference over one period. The master's
 phase detector is a copy of the data slicer behind two identical clock
 buffers, so its setup time and the buffers' drift cancel.
@@ -47,8 +45,8 @@ Block               Ports                                                   Func
 ``dqs_rx``          inp inn idle out vdd vss                                strobe receiver, idles low while ``idle`` is high
 ``slicer``          inp inn clk trim5..trim0 q qb vdd vss                   StrongARM, decides on clk rising, code 32 is zero trim
 ``phase_detector``  ref fb early vdd vss                                    a slicer clocked by fb, sampling ref
-``clock_buffer``    in out vdd vss                                          the detector's two buffers, and each slicer clock
-``clock_driver``    in outp outn vdd vss                                    matched split of the strobe into its two phases
+``clock_buffer``    in out vdd vss                                          the detector's two identical buffers
+``clock_driver``    in outp outn vdd vss                                    matched phase split for the two slicers
 ``demux4``          d clk rst start1 start0 q3..q0 clk200 vdd vss           1:4, skips ``start`` samples after reset
 ``dqs_gate``        in en out vdd vss                                       opens and closes only while DQS is low
 ``delay_stage``     in out vbn vbp vdd vss (scale)                          current-starved inverter
@@ -125,26 +123,28 @@ The lane carries PRBS7 from the DRAM bench through the channel into one
 transistor DQ, with the strobe path, the master DLL and a spine loaded by the
 byte's eight deskew lines. The victim's two neighbours carry other patterns.
 The bits out of both ``demux4`` are merged in time order, aligned to the sent
-PRBS7 and compared bit by bit. The runs are ``signoff sim signoff/levar.toml
-lane`` at each corner (schematic), with 524 bits sent. The ff run did not
-finish within the bench's limit at that time (60 minutes). The bench now
-sends 484 bits (302.5 ns) with a limit of 105 minutes, and the table has not
-been remade since.
+PRBS7 and compared bit by bit. The tt column comes from ``signoff sim
+signoff/levar.toml lane --corner tt`` with 484 bits sent, its bits compared by
+the current measurement code on that run's recorded waveforms. The ss and
+ss_cold columns come from earlier runs of the bench with 524 bits sent and the
+arithmetic mean at calibration, and have not been remade. ff has no lane
+figures from this machine, where its run has not finished within the bench's
+limit.
 
 =======================================  =========  =========  =========
 Figure                                   tt         ss         ss_cold
 =======================================  =========  =========  =========
 Bit errors                               0          2          72
-Bits compared                            513        520        513
-Eye height at the slicer input (mV)      239        256        424
-Eye width at the slicer input (UI)       0.749      0.758      0.768
-Sampling error, rising slicer (ps)       18.1       45.4       -303.1
-Sampling error, falling slicer (ps)      -12.0      -121.5     290.9
-Energy (pJ/bit)                          2.63       2.35       2.17
+Bits compared                            471        520        513
+Eye height at the slicer input (mV)      244        256        424
+Eye width at the slicer input (UI)       0.748      0.758      0.768
+Sampling error, rising slicer (ps)       34.8       45.4       -303.1
+Sampling error, falling slicer (ps)      0.8        -121.5     290.9
+Energy (pJ/bit)                          2.64       2.35       2.17
 Vref code                                33         35         33
 Master code                              14         25         35
-Deskew code                              8          26         16
-Strobe path delay at code 16 (ps)        2403       2735       2547
+Deskew code                              9          26         16
+Strobe path delay at code 16 (ps)        2401       2735       2547
 =======================================  =========  =========  =========
 
 Energy is vdd times the charge drawn by the DQ slice plus an eighth of the

@@ -30,7 +30,7 @@ Findings of the first review
      - The lane bench's calibration run prints each stage's delay from the DQS
        pads to the slicer clock at mid deskew code at every corner (table in
        ``doc/strobe_budget.rst``), and the lane's ``sampling_error`` row.
-       Still open: the path takes 2012 ps at tt against 1250 ps, and is listed.
+       Still open: the path takes 1950 ps at tt against 1250 ps, and is listed.
    * - DR2
      - The passing window (at least 0.55 UI) is wider than the deskew sweep,
        so centring on it misses the eye centre by up to 83 ps.
@@ -140,12 +140,9 @@ Cases of the second review
        ``ss`` with 50 ps of skew.
      - serious
      - The deskew line is designed for a reach of at least 580 ps with steps
-       under 20 ps. The slave line's tap 4, half a UI behind tap 2, serves as
-       a coarse half-UI step, so each deskew line needs a quarter of a UI each
-       way plus the skew.
+       under 20 ps.
      - Still open and listed. The ``deskew`` bench gives 444 to 518 ps over
-       the corners, short of 580 ps. The lane bench chooses the tap and both
-       deskew codes at every corner. Training at ``ss`` with both skew
+       the corners, short of 580 ps. Training at ``ss`` with both skew
        extremes needs the logic and the model.
    * - R4
      - A self-synchronising PRBS7 checker reads a stuck-low DQ, or a Vref

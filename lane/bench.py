@@ -155,17 +155,14 @@ def lane_deck(setup, codes, data, stop, probes, reference_lines):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
     other_lines = []
     for index in range(7):
-        other_lines.append(f"Xother_split{index} spine other_true{index} other_complement{index} vdd_other 0 clock_driver")
         if reference_lines and index < 2:
-            # Measure the deskew step on two of the other slices, held at the end codes
+            # Measure the deskew step on two of the other lines, held at the end codes
             end_code = 31 * index
-            other_lines.append(f"Xother_line{index} other_true{index} {code_nodes(end_code, 5, 'vdd_other')} other_out{index} "
-                               f"vbn vbp vdd_other 0 deskew_line\n"
-                               f"Xother_buffer{index} other_out{index} other_clock{index} vdd_other 0 clock_buffer")
+            other_lines.append(f"Xother_line{index} spine {code_nodes(end_code, 5, 'vdd_other')} other_out{index} vbn vbp vdd_other 0 deskew_line\n"
+                               f"Cwire_other{index} other_out{index} 0 10f")
         else:
-            other_lines.append(f"Xother_first{index} other_true{index} other_first{index} vbn vbp vdd_other 0 delay_stage scale=4")
-        other_lines.append(f"Xother_first_complement{index} other_complement{index} other_first_complement{index} "
-                           f"vbn vbp vdd_other 0 delay_stage scale=4")
+            other_lines.append(f"Xother_first{index} spine other_first{index} vbn vbp vdd_other 0 delay_stage scale=4\n"
+                               f"Xother_second{index} other_first{index} other_second{index} vbn vbp vdd_other 0 delay_stage scale=4")
     dummy_lines = "\n".join(other_lines)
     return f"""* LEVAR lane, corner {setup['name']}
 .include {setup['header']}
@@ -216,18 +213,18 @@ Rreference reference_source reference 50
 * Master DLL at its code
 Xdll reference {code_nodes(codes['dll'], 6, 'vdd_strobe')} early vbn vbp vdd_strobe 0 master_dll
 
-* Strobe path and spine, with the receiver's idle offset released once the DRAM drives DQS low, on the chosen slave tap
+* Strobe path and spine, with the receiver's idle offset released once the DRAM drives DQS low
 Vidle idle 0 {pwl([(0.0, vdd), (quiet + 1.5e-9, vdd), (quiet + 1.6e-9, 0.0)])}
-Xstrobe dqs_t_far dqs_c_far vdd_strobe idle {'vdd_strobe' if codes['tap'] == 4 else 0} spine vbn vbp vdd_strobe 0 strobe_path
+Xstrobe dqs_t_far dqs_c_far vdd_strobe idle 0 spine vbn vbp vdd_strobe 0 strobe_path
 
 * DQ slice under test
 Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}
 Xdq dq1_far spine 0 reset 0 0 {code_nodes(codes['vref'], 6, high_dq)}
 + {code_nodes(codes['trim_r'], 6, high_dq)} {code_nodes(codes['trim_f'], 6, high_dq)}
-+ {code_nodes(codes['deskew_r'], 5, high_dq)} {code_nodes(codes['deskew_f'], 5, high_dq)}
++ {code_nodes(codes['deskew'], 5, high_dq)}
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq 0 dq_slice
 
-* Seven other slices load the spine through their strobe splits, each output through at least one line stage
+* Seven other deskew lines load the spine, each through at least its first two stages
 {dummy_lines}
 
 .control
@@ -253,10 +250,8 @@ PROBES = {
     "strobe_gated": "v(xstrobe.strobe_gated)",
     "strobe_shifted": "v(xstrobe.strobe_shifted)",
     "spine": "v(spine)",
-    "strobe_true": "v(xdq.strobe_true)",
-    "strobe_complement": "v(xdq.strobe_complement)",
-    "late_r": "v(xdq.late_r)",
-    "late_f": "v(xdq.late_f)",
+    "strobe_late": "v(xdq.strobe_late)",
+    "deskew_n1": "v(xdq.xdeskew.n1)", "deskew_n4": "v(xdq.xdeskew.n4)", "deskew_n7": "v(xdq.xdeskew.n7)",
     "vbn": "v(vbn)", "vbp": "v(vbp)",
     "clkr": "v(xdq.clkr)",
     "clkf": "v(xdq.clkf)",
@@ -271,7 +266,7 @@ REFERENCE_PROBES = {"deskew_first": "v(other_out0)", "deskew_last": "v(other_out
 
 
 def deskew_step(waves, vdd):
-    """Mean deskew step from the two reference lines at codes 0 and 31, both fed from the spine through a split.
+    """Mean deskew step from the two reference lines at codes 0 and 31, both fed by the spine.
 
     The last eight edges are paired, as in strobe_stages, because a first pulse can be narrowed away.
     """
@@ -312,8 +307,8 @@ def strobe_stages(waves, vdd):
     while the run ends long enough after the last strobe edge for it to reach the slicer clock.
     """
     nodes = [("pad", "dqs_pad", 0.0), ("receiver", "strobe_rx", vdd / 2), ("gate", "strobe_gated", vdd / 2),
-             ("slave", "strobe_shifted", vdd / 2), ("spine", "spine", vdd / 2), ("split", "strobe_true", vdd / 2),
-             ("deskew", "late_r", vdd / 2), ("buffer", "clkr", vdd / 2)]
+             ("slave", "strobe_shifted", vdd / 2), ("spine", "spine", vdd / 2), ("deskew", "strobe_late", vdd / 2),
+             ("driver", "clkr", vdd / 2)]
     edges = {}
     for label, node, level in nodes:
         found = waveform.crossings(waves["time"], waves[node], level, "rise")
@@ -394,31 +389,15 @@ def received(waves, setup, data_start, stop_time, delay):
     return stream.place_words(words["r"], words["f"], PERIOD)
 
 
-def line_code(target, step):
-    """Deskew code that moves a sampling point by -target, and the error left at it."""
-    code = min(31, max(0, MID_DESKEW - round(target / step)))
-    return code, target - (MID_DESKEW - code) * step
-
-
-def slave_tap_and_deskew(errors, step):
-    """Slave tap (2 or 4) and a deskew code for each slicer from their sampling errors on tap 2 at mid code.
-
-    Tap 4 is two master stages, half a UI, later than tap 2, so the tap is a coarse half-UI step and each line
-    has to cover only a quarter of a UI each way. Each slicer is moved by its own offset from the slicers'
-    circular mean, so that the two keep sampling alternate bits. Tap 2 is kept when both taps leave the same
-    error. Returns the tap and the codes in the order of errors.
-    """
-    def wrapped(value):
-        return (value + UI / 2) % UI - UI / 2
-
-    mean = timing.circular_mean(errors, UI)
+def deskew_code(error, step):
+    """Deskew code that moves the sampling point by -error, or onto the next bit's centre where that is closer."""
     best = None
-    for tap, shift in ((2, 0.0), (4, UI / 2)):
-        settings = [line_code(wrapped(mean + shift) + wrapped(error - mean), step) for error in errors]
-        worst = max(abs(residual) for _, residual in settings)
-        if best is None or worst < best[0] - 1e-15:
-            best = (worst, tap, [code for code, _ in settings])
-    return best[1], best[2]
+    for target in (error, error - UI, error + UI):
+        code = min(31, max(0, MID_DESKEW - round(target / step)))
+        residual = target - (MID_DESKEW - code) * step
+        if best is None or abs(residual) < abs(best[1]):
+            best = (code, residual)
+    return best[0]
 
 
 def choose_vref(setup, frontend):
@@ -436,7 +415,7 @@ def lane(mode):
     # Measure the blocks at this corner
     master = block_bench(setup, "master", ["lock_code", "lock_delay_ps"])
     codes = {"vref": MID_VREF, "dll": int(master["lock_code"]), "trim_r": TRIM_ZERO, "trim_f": TRIM_ZERO,
-             "deskew_r": MID_DESKEW, "deskew_f": MID_DESKEW, "tap": 2}
+             "deskew": MID_DESKEW}
     say(f"master code {codes['dll']}")
 
     # Skip the DQ's own blocks for the strobe path alone, whose delays do not depend on the DQ's codes
@@ -466,8 +445,8 @@ def lane(mode):
     print(f"mid_code_sampling_error_ps = {mean_error * 1e12:.1f}")
     print(f"mid_code_sampling_error_rising_ps = {errors['clkr'] * 1e12:.1f}")
     print(f"mid_code_sampling_error_falling_ps = {errors['clkf'] * 1e12:.1f}")
-    codes["tap"], (codes["deskew_r"], codes["deskew_f"]) = slave_tap_and_deskew([errors["clkr"], errors["clkf"]], step)
-    say(f"slave tap {codes['tap']}, deskew codes {codes['deskew_r']} (rising) and {codes['deskew_f']} (falling)")
+    codes["deskew"] = deskew_code(mean_error, step)
+    say(f"deskew code {codes['deskew']} from a mean sampling error of {mean_error * 1e12:.1f} ps at mid code")
 
     # Run the lane on PRBS7
     data, waves = run_lane(setup, codes, LANE_BITS, "prbs")
@@ -501,9 +480,7 @@ def lane(mode):
 
     print(f"vref_code = {codes['vref']}")
     print(f"dll_code = {codes['dll']}")
-    print(f"slave_tap = {codes['tap']}")
-    print(f"deskew_code_rising = {codes['deskew_r']}")
-    print(f"deskew_code_falling = {codes['deskew_f']}")
+    print(f"deskew_code = {codes['deskew']}")
     print(f"bit_errors = {errors_count}")
     print(f"bits_compared = {compared}")
     print(f"eye_height_mv = {worse_eye['height'] * 1e3:.1f}")

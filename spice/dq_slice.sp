@@ -3,8 +3,7 @@
 + vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0
 + trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
-+ deskewr4 deskewr3 deskewr2 deskewr1 deskewr0
-+ deskewf4 deskewf3 deskewf2 deskewf1 deskewf0
++ deskew4 deskew3 deskew2 deskew1 deskew0
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200
 + vbn vbp vdd vss
 
@@ -21,17 +20,9 @@ Cwire_outn outn vss 8f
 Xslicer_r outp outn clkr trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 qr qrb vdd vss slicer
 Xslicer_f outp outn clkf trimf5 trimf4 trimf3 trimf2 trimf1 trimf0 qf qfb vdd vss slicer
 
-* Split the strobe, then deskew each phase on its own line and code
-* Each slicer clock is the rising edge of its own line. A starved line near its speed limit delays a rising edge
-* by an amount that depends on the duty cycle, so the two edges drift apart by about twice the duty error
-* at the split. Each line's code is trained to its own slicer's eye, which takes that drift out.
-Xsplit strobe strobe_true strobe_complement vdd vss clock_driver
-Xdeskew_r strobe_true deskewr4 deskewr3 deskewr2 deskewr1 deskewr0 late_r vbn vbp vdd vss deskew_line
-Xdeskew_f strobe_complement deskewf4 deskewf3 deskewf2 deskewf1 deskewf0 late_f vbn vbp vdd vss deskew_line
-
-* Buffer each line to its slicer and demultiplexer
-Xbuffer_r late_r clkr vdd vss clock_buffer
-Xbuffer_f late_f clkf vdd vss clock_buffer
+* Deskew and clock split
+Xdeskew strobe deskew4 deskew3 deskew2 deskew1 deskew0 strobe_late vbn vbp vdd vss deskew_line
+Xdriver strobe_late clkr clkf vdd vss clock_driver
 
 * Clock wires to the slicers and demultiplexers, about 60 um each
 Cwire_clkr clkr vss 10f

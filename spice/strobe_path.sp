@@ -10,11 +10,10 @@ Xreceiver pad_t pad_c idle strobe_rx vdd vss dqs_rx
 Xgate strobe_rx gate_en strobe_gated vdd vss dqs_gate
 Xslave strobe_gated tap_sel strobe_shifted vbn vbp vdd vss slave_line
 
-* Spine, tapered to the eight DQ slices
+* Spine, tapered to eight deskew lines
 * Plain inverters, not starved stages: at the locked current a starved stage stalls above a fanout of about 1.2,
-* so a starved taper to eight slices would need some twenty stages. The untracked delay is taken up by the deskew.
-* Each slice's strobe split is about 5 fF of gate, so the last stage drives about 40 fF and the 80 fF wire,
-* with a taper of about 3 up to it.
+* so a starved taper to eight deskew inputs would need some twenty stages. The untracked delay is taken up by the deskew.
+* Each deskew input is about 12 fF of gate, so the last stage drives about 96 fF plus the wire, with a taper of about 3.
 XMspine1p spine_first strobe_shifted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMspine1n spine_first strobe_shifted vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMspine2p spine_second spine_first vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58

@@ -7,36 +7,19 @@ from lane import bench
 PS = 1e-12
 
 
-def test_line_code_moves_against_the_error():
-    print("checking that a late sample lowers the deskew code and an early one raises it, within 0 to 31")
-    assert bench.line_code(45 * PS, 20 * PS)[0] == 14
-    assert bench.line_code(-45 * PS, 20 * PS)[0] == 18
-    assert bench.line_code(0.0, 20 * PS) == (16, 0.0)
-    code, residual = bench.line_code(400 * PS, 20 * PS)
-    assert code == 0 and residual == pytest.approx(80 * PS)
-    code, residual = bench.line_code(-400 * PS, 20 * PS)
-    assert code == 31 and residual == pytest.approx(-100 * PS)
+def test_deskew_code_moves_against_the_error():
+    print("checking that a late sample lowers the deskew code and an early one raises it")
+    assert bench.deskew_code(45 * PS, 20 * PS) == 14
+    assert bench.deskew_code(-45 * PS, 20 * PS) == 18
+    assert bench.deskew_code(0.0, 20 * PS) == 16
 
 
-def test_each_slicer_gets_its_own_code():
-    print("checking that slicers 90 ps apart get codes about 90 ps apart, in either order")
-    assert bench.slave_tap_and_deskew([45 * PS, 45 * PS], 14.5 * PS) == (2, [13, 13])
-    assert bench.slave_tap_and_deskew([45 * PS, -45 * PS], 14.5 * PS) == (2, [13, 19])
-    assert bench.slave_tap_and_deskew([-45 * PS, 45 * PS], 14.5 * PS) == (2, [19, 13])
-
-
-def test_slave_tap_takes_half_a_ui_off_the_deskew():
-    print("checking that errors beyond a quarter UI move to tap 4")
-    assert bench.slave_tap_and_deskew([300 * PS, 280 * PS], 14.5 * PS) == (4, [17, 18])
-    assert bench.slave_tap_and_deskew([-250 * PS, -250 * PS], 14.5 * PS) == (4, [12, 12])
-    print("checking that tap 2 is kept on a tie")
-    assert bench.slave_tap_and_deskew([-156.25 * PS, -156.25 * PS], 25 * PS) == (2, [22, 22])
-
-
-def test_slicers_on_both_sides_of_an_edge_move_together():
-    print("checking that slicers at -303 and +291 ps, on the two edges of one bit, keep alternate bits")
-    assert bench.slave_tap_and_deskew([-303 * PS, 291 * PS], 14.5 * PS) == (4, [15, 17])
-    assert bench.slave_tap_and_deskew([291 * PS, -303 * PS], 14.5 * PS) == (4, [17, 15])
+def test_deskew_code_takes_the_next_bit_when_closer():
+    print("checking that an error beyond the reach moves to the neighbouring bit's centre")
+    assert bench.deskew_code(300 * PS, 16 * PS) == 0
+    assert bench.deskew_code(-300 * PS, 16 * PS) == 31
+    assert bench.deskew_code(400 * PS, 16 * PS) == 30
+    assert bench.deskew_code(-400 * PS, 16 * PS) == 2
 
 
 def test_vref_code_sits_at_mid_swing():

@@ -131,8 +131,6 @@ Attempts, each a scratch schematic run of the lock bias without the master:
    fights the node's next edge, and the 560 ps pulse was gone by n6 at ss
    code 31.
 
-The DQ slice no longer takes a sampling instant from the line's falling edge.
-Each slicer is clocked by the rising edge of its own line, fed by one phase of
-a split, and each line has its own code (see the lane notes). The line keeps
-its eight-stage netlist, and a phase that reaches it 65 ps short still dies at
-the top codes until the short phase is made to settle there.
+The line keeps its eight-stage netlist until the short phase is made to settle
+at the top codes, or the strobe reaches the line within a few picoseconds of a
+50 % duty cycle.

@@ -47,9 +47,10 @@ Strobe edges paired across a lost pulse
 Last word compared with the level held after the pattern
    The DRAM bench holds the victim at its last level once the pattern ends,
    while the strobe keeps toggling. The window of captured words was set from
-   the clock edges, and its last word could hold up to four samples of that
-   held level, which were then compared with the PRBS7 that would have come
-   next. The 484-bit record counted one such error at tt. Every received bit
+   the clock edges, and its last word could hold samples of that held level,
+   which were then compared with the PRBS7 that would have come next. The
+   484-bit record at tt counted one error, on the second bit after the
+   pattern. Every received bit
    is now numbered by the sent bit it should match, from the alignment and a
    rough latency, and only bits inside the sent pattern are compared.
 
@@ -57,26 +58,22 @@ Calibration averaged two slicers across the eye edge
    The deskew code was set from the arithmetic mean of the two slicers'
    sampling errors at mid code. At ss_cold they read -302.7 ps and +288.4 ps,
    which are the two edges of one bit, since an error near half a UI wraps
-   to the other sign. The mean read -7 ps, the code stayed at 16, and the lane
-   sampled on the crossings with 72 errors. The bench now takes the circular
-   mean over one UI.
+   to the other sign. The mean read -7 ps, the code stayed at 16, and the
+   earlier 524-bit lane run sampled on the crossings with 72 errors. The bench
+   now takes the circular mean over one UI, which moves ss_cold to code 0.
 
-Slicer clocks drifted apart with the strobe's duty cycle
-   One deskew line fed a phase split, so the falling slicer sampled on the
-   line's falling edge. The starved line shortens its short phase near its
-   speed limit, so the rising and falling slicers moved apart with the code
-   (up to 72 ps of duty error at tt in the ``deskew`` bench). A split
-   ahead of two lines with one code, each slicer clocked by its line's rising
-   edge, still left the two clocks 38 ps short of one UI apart at tt (scratch
-   ``signoff sim`` of the strobe bench), because a starved line's rising-edge
-   delay also depends on the duty cycle it is fed, and the split's two phases
-   differ by the duty error that reaches it. Each line now has its own code,
-   which the calibration sets from its own slicer's error.
-
-Deskew reach short of a full UI
-   The bit that each strobe edge samples is found by the alignment, so the
-   deskew has to take up the strobe's error modulo one UI, up to half a UI
-   each way. The line reaches 444 ps at ss_cold, 222 ps each way. Tap 4 of the
-   slave line is two master stages, half a UI, behind tap 2, so the bench
-   chooses the tap as a coarse half-UI step and leaves each line a quarter of
-   a UI each way, plus the drift between the slicers.
+Open: slicer clocks drift apart with the strobe's duty cycle
+   The falling slicer samples on the deskew line's falling edge, and the
+   starved line shortens its short phase near its speed limit, so the two
+   slicers move apart with the code (up to 72 ps of duty error at tt in the
+   ``deskew`` bench). One attempt split the strobe into its two phases ahead
+   of two deskew lines, each with its own code and each slicer clocked by its
+   own line's rising edge, and used the slave's tap 4, half a UI behind tap 2,
+   as a coarse half-UI step. Its calibration runs (``signoff sim`` of the lane
+   at each corner, both lines at code 16) put the two slicer clocks 38, 75,
+   21 and 7 ps short of one UI apart at tt, ss, ss_cold and ff, because a
+   starved line's rising-edge delay also depends on the duty cycle it is fed.
+   Separate codes take that out, but the lane with a second line and seven
+   more strobe splits did not finish its PRBS7 run at any corner within the
+   bench's 105-minute limit on this machine, so it has no lane figures and
+   the slice keeps one line.
