@@ -32,4 +32,3 @@ def place_words(rising, falling, period):
         if before[1] == after[1]:
             raise ValueError(f"two bits of the {before[1]} side follow each other near {before[0]:.4e} s")
     return [(time, bit) for time, _, bit in span]
-
