@@ -45,7 +45,7 @@ Every figure here is from schematic simulation with estimated wire loads. None c
 | Deskew range (`deskew_range`), `deskew` bench | at least 200 ps | 515 ps | 518 ps | 444 ps | 508 ps |
 | Largest deskew step (`deskew_step`), `deskew` bench | at most 25 ps | 19.8 ps | 21.8 ps | 22.2 ps | 19.4 ps |
 
-The eye is the preamp's differential output folded on the sent UI grid, the worse of the two half-rate eyes. The lane's codes come from block runs that the same bench makes at the corner (Vref from the `frontend` bench, the master's code from the `master` bench, the aperture from the `slicer` bench, and the deskew code from a calibration run at mid code), not yet from the logic on the model. At ss the falling slicer samples on the deskew line's falling edge, which the starved line moves with its duty error at the upper codes, so the two slicers sample too far apart. At ss_cold the earlier calibration averaged two slicers that sat on the two edges of one bit, which the circular mean now avoids (`doc/notes/lane.rst`). The earlier ss count of 2 errors is what the old comparison gives when five samples of the level held after a 524-bit pattern are compared, and the bench now compares only the bits inside the pattern. `prbs7_errors` is therefore no longer listed as open. A `signoff run` of the bench as it stands on a clean clone counted 0 errors at ss (475 bits, sampling error -111.7 ps) and at ss_cold (471 bits, 79.0 ps), and its ff run had not finished when these figures were written. The rows of the model, the logic, the DLL loop, the offset bench, training and the flow are not built yet. Every open item is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the strobe path's stage delays in `doc/strobe_budget.rst`.
+The eye is the preamp's differential output folded on the sent UI grid, the worse of the two half-rate eyes. The lane's codes come from block runs that the same bench makes at the corner (Vref from the `frontend` bench, the master's code from the `master` bench, the aperture from the `slicer` bench, and the deskew code from a calibration run at mid code), not yet from the logic on the model. At ss the falling slicer samples on the deskew line's falling edge, which the starved line moves with its duty error at the upper codes, so the two slicers sample too far apart. At ss_cold the earlier calibration averaged two slicers that sat on the two edges of one bit, which the circular mean now avoids (`doc/notes/lane.rst`). The earlier ss count of 2 errors matches what the old comparison would give if five samples of the level held after a 524-bit pattern were compared (worked out from the pattern, not rerun), and the bench now compares only the bits inside the pattern. `prbs7_errors` is therefore no longer listed as open. A `signoff run` of the bench as it stands on a clean clone counted 0 errors at ss (475 bits, sampling error -111.7 ps) and at ss_cold (471 bits, 79.0 ps), and its ff run had not finished when these figures were written. The rows of the model, the logic, the DLL loop, the offset bench, training and the flow are not built yet. Every open item is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the strobe path's stage delays in `doc/strobe_budget.rst`.
 
 ## Layout of the repository
 
