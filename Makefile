@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CONFIG := signoff/levar.toml
+BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
 .PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean
@@ -23,11 +24,14 @@ lane: channel
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 strobe: channel
-	signoff sim $(CONFIG) strobe --corner $(CORNER)
+	signoff sim $(BLOCKS) strobe --corner $(CORNER)
 
-# Block benches at one corner
-frontend slicer demux master deskew:
+# Block benches at one corner, those that no row reads from their own configuration
+deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+frontend slicer demux master:
+	signoff sim $(BLOCKS) $@ --corner $(CORNER)
 
 # Whole sign-off
 signoff: channel

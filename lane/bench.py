@@ -1,108 +1,20 @@
 """Lane bench"""
 
 import math
-import os
-import pathlib
 import re
-import subprocess
 import sys
 
 import numpy
 
-from lane import bits, energy, eye, prbs, stream, timing, waveform
+from lane import bits, energy, eye, loop, prbs, stream, timing, training, waveform
+from lane.simulation import PERIOD, ROOT, UI, BenchError, code_nodes, corner, deck, figures, run_spice
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-UI = 625e-12
-PERIOD = 2 * UI
-DRIVER_OHM = 40.0
 EDGE = 80e-12
 SETTLE = 6e-9
 PREAMBLE_UI = 4
-CALIBRATION_BITS = 64
-LANE_BITS = 484
-ENERGY_PERIODS = 3
-MID_DESKEW = 16
-MID_VREF = 32
-TRIM_ZERO = 32
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\b")
-MEASURE_FAILURE = re.compile(r"^\s*error: measure\b", re.IGNORECASE)
-FAILURE = re.compile(r"^\s*(error|fatal)\b|timestep too small|could not find|unknown subckt|no such vector", re.IGNORECASE)
-
-
-class BenchError(RuntimeError):
-    """A simulation or measurement of the lane that cannot give a figure."""
-
-
-def say(text):
-    print(f"lane: {text}", flush=True)
-
-
-def corner():
-    """Read the corner that signoff sets, failing on anything missing."""
-    wanted = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VDDQ"]
-    missing = [name for name in wanted if not os.environ.get(name)]
-    if missing:
-        raise BenchError(f"environment lacks {', '.join(missing)}; run this bench through signoff")
-    for name in ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"]:
-        if not pathlib.Path(os.environ[name]).is_file():
-            raise BenchError(f"{name} names a missing file {os.environ[name]}")
-    return {
-        "name": os.environ["SIGNOFF_CORNER"],
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": pathlib.Path(os.environ["SIGNOFF_DIR"]),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "vddq": float(os.environ["SIGNOFF_VDDQ"]),
-    }
-
-
-def run_spice(deck, folder, name, searches=False):
-    """Run one ngspice deck with one thread and return its log.
-
-    A block bench that searches (bisection, sweeps) is expected to fail some measures on the way, so with
-    searches set a failed measure is left to the bench, which must still print every figure asked of it.
-    """
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    say(f"running {name} in ngspice")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped with code {result.returncode} on {name}; see {name}.log")
-    failed = [line for line in log.splitlines() if FAILURE.search(line) and not (searches and MEASURE_FAILURE.search(line))]
-    if failed:
-        raise BenchError(f"ngspice reported a failure on {name}: {failed[0].strip()}")
-    return log
-
-
-def figures(log, names, source):
-    """Pick named figures out of a log, failing on any that is missing."""
-    found = {}
-    for line in log.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            found.setdefault(match.group(1).lower(), float(match.group(2)))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"{source} printed no {', '.join(missing)}")
-    return {name: found[name] for name in names}
-
-
-def block_bench(setup, name, wanted):
-    """Run a committed block bench at this corner and return the figures wanted."""
-    lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
-    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:]]
-    deck = "\n".join([lines[0], f".include {setup['header']}", f".include {setup['netlist']}", *body]) + "\n"
-    return figures(run_spice(deck, setup["folder"] / "blocks", name, searches=True), wanted, f"bench {name}")
-
-
-def code_nodes(value, width, high, low="0"):
-    """Static register outputs for a code, most significant bit first."""
-    if not 0 <= value < 2 ** width:
-        raise BenchError(f"code {value} does not fit {width} bits")
-    return " ".join(high if value >> bit & 1 else low for bit in reversed(range(width)))
+LANE_BITS = 152
+ENERGY_PERIODS = 1
+VICTIM = 1
 
 
 def pwl(times_levels):
@@ -138,95 +50,44 @@ def strobe_sources(start, count, high):
     return pwl(true_points), pwl(complement_points)
 
 
-def lane_deck(setup, codes, data, stop, probes, reference_lines):
-    """The whole transistor lane: DRAM bench, channel, pads, DQ slice, strobe path and master DLL."""
+def stimulus(setup, codes, data):
+    """Sources and register codes of one lane run, for stimulus.sp in the run folder."""
     vdd = setup["vdd"]
     vddq = setup["vddq"]
     start = SETTLE
     data_start = start + PREAMBLE_UI * UI
-    victim = bit_source(data["victim"], data_start, vddq)
-    aggressor_low = bit_source(data["aggressor_low"], data_start, vddq)
-    aggressor_high = bit_source(data["aggressor_high"], data_start, vddq)
     strobe_true, strobe_complement = strobe_sources(start, PREAMBLE_UI + len(data["victim"]) + 8, vddq)
     release = start - 1e-9
     quiet = start - 2 * PERIOD
-    high_dq = "vdd_dq"
+    lines = ["* Lane stimulus, written by lane/bench.py", ""]
+
+    # DRAM drivers on vddq
+    lines.append("* DRAM bench sources")
+    for node, pattern in (("dq0", data["aggressor_low"]), ("dq1", data["victim"]), ("dq2", data["aggressor_high"])):
+        lines.append(f"V{node} {node}_source 0 {bit_source(pattern, data_start, vddq)}")
+    lines.append(f"Vdqs_t dqs_t_source 0 {strobe_true}")
+    lines.append(f"Vdqs_c dqs_c_source 0 {strobe_complement}")
+
+    # Release the receiver's idle offset once the DRAM drives DQS low, and the demultiplexers' reset
+    lines += ["", "* Idle offset and reset",
+              f"Vidle idle 0 {pwl([(0.0, vdd), (quiet + 1.5e-9, vdd), (quiet + 1.6e-9, 0.0)])}",
+              f"Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}"]
+
+    # Static register outputs
+    lines += ["", "* Register codes", "Vgate_enable gate_enable 0 {vdd}", "Vtap_select tap_select 0 0"]
+    for name, width in (("dll", 6), ("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5)):
+        key = {"trimr": "trim_r", "trimf": "trim_f"}.get(name, name)
+        levels = code_nodes(codes[key], width, "{vdd}").split()
+        for bit, level in zip(reversed(range(width)), levels):
+            lines.append(f"V{name}{bit} {name}{bit} 0 {level}")
+    return "\n".join(lines) + "\n"
+
+
+def analysis(stop, probes):
+    """The transient and the probes written to lane.dat, for analysis.sp in the run folder."""
     saves = " ".join(dict.fromkeys(re.findall(r"[vi]\([^)]*\)", " ".join(probes.values()))))
     lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
-    other_lines = []
-    for index in range(7):
-        if reference_lines and index < 2:
-            # Measure the deskew step on two of the other lines, held at the end codes
-            end_code = 31 * index
-            other_lines.append(f"Xother_line{index} spine {code_nodes(end_code, 5, 'vdd_other')} other_out{index} vbn vbp vdd_other 0 deskew_line\n"
-                               f"Cwire_other{index} other_out{index} 0 10f")
-        else:
-            other_lines.append(f"Xother_first{index} spine other_first{index} vbn vbp vdd_other 0 delay_stage scale=4\n"
-                               f"Xother_second{index} other_first{index} other_second{index} vbn vbp vdd_other 0 delay_stage scale=4")
-    dummy_lines = "\n".join(other_lines)
-    return f"""* LEVAR lane, corner {setup['name']}
-.include {setup['header']}
-.include {setup['netlist']}
-.include {ROOT / 'channel' / 'channel.sp'}
-.include {ROOT / 'spice' / 'master_line.sp'}
-.include {ROOT / 'spice' / 'slave_line.sp'}
-.include {ROOT / 'spice' / 'deskew_line.sp'}
-.include {ROOT / 'spice' / 'phase_detector.sp'}
-.include {ROOT / 'spice' / 'dq_slice.sp'}
-.include {ROOT / 'spice' / 'strobe_path.sp'}
-.include {ROOT / 'spice' / 'master_dll.sp'}
-
-* Supplies, one for each part whose energy is counted
-Vdq vdd_dq 0 {{vdd}}
-Vstrobe vdd_strobe 0 {{vdd}}
-Vother vdd_other 0 {{vdd}}
-Vdram vddq_bench 0 {{vddq}}
-
-* DRAM bench: 40 ohm drivers with 80 ps edges, and 200 fF of pad at the DRAM end
-Vdq0 dq0_source 0 {aggressor_low}
-Vdq1 dq1_source 0 {victim}
-Vdq2 dq2_source 0 {aggressor_high}
-Vdqs_t dqs_t_source 0 {strobe_true}
-Vdqs_c dqs_c_source 0 {strobe_complement}
-Rdq0 dq0_source dq0_near {DRIVER_OHM}
-Rdq1 dq1_source dq1_near {DRIVER_OHM}
-Rdq2 dq2_source dq2_near {DRIVER_OHM}
-Rdqs_t dqs_t_source dqs_t_near {DRIVER_OHM}
-Rdqs_c dqs_c_source dqs_c_near {DRIVER_OHM}
-Cdram0 dq0_near 0 200f
-Cdram1 dq1_near 0 200f
-Cdram2 dq2_near 0 200f
-Cdram_t dqs_t_near 0 200f
-Cdram_c dqs_c_near 0 200f
-
-* Channel
-Xchannel dq0_near dq1_near dq2_near dqs_t_near dqs_c_near dq0_far dq1_far dq2_far dqs_t_far dqs_c_far 0 channel
-
-* Aggressors end in their own receivers' pads
-Xpad_dq0 dq0_far dq0_in vdd_other 0 pad_rx
-Xpad_dq2 dq2_far dq2_in vdd_other 0 pad_rx
-
-* 800 MHz reference through 50 ohm
-Vreference reference_source 0 pulse(0 {{vdd}} 0.2n 50p 50p {PERIOD / 2 - 50e-12:.4e} {PERIOD:.4e})
-Rreference reference_source reference 50
-
-* Master DLL at its code
-Xdll reference {code_nodes(codes['dll'], 6, 'vdd_strobe')} early vbn vbp vdd_strobe 0 master_dll
-
-* Strobe path and spine, with the receiver's idle offset released once the DRAM drives DQS low
-Vidle idle 0 {pwl([(0.0, vdd), (quiet + 1.5e-9, vdd), (quiet + 1.6e-9, 0.0)])}
-Xstrobe dqs_t_far dqs_c_far vdd_strobe idle 0 spine vbn vbp vdd_strobe 0 strobe_path
-
-* DQ slice under test
-Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}
-Xdq dq1_far spine 0 reset 0 0 {code_nodes(codes['vref'], 6, high_dq)}
-+ {code_nodes(codes['trim_r'], 6, high_dq)} {code_nodes(codes['trim_f'], 6, high_dq)}
-+ {code_nodes(codes['deskew'], 5, high_dq)}
-+ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq 0 dq_slice
-
-* Seven other deskew lines load the spine, each through at least its first two stages
-{dummy_lines}
-
+    return f"""* Lane analysis, written by lane/bench.py
 .control
 set num_threads=1
 save {saves}
@@ -237,7 +98,6 @@ set wr_vecnames
 wrdata lane.dat {' '.join(probes)}
 quit
 .endc
-.end
 """
 
 
@@ -262,29 +122,7 @@ PROBES = {
 }
 
 
-REFERENCE_PROBES = {"deskew_first": "v(other_out0)", "deskew_last": "v(other_out1)"}
-
-
-def deskew_step(waves, vdd):
-    """Mean deskew step from the two reference lines at codes 0 and 31, both fed by the spine.
-
-    The last eight edges are paired, as in strobe_stages, because a first pulse can be narrowed away.
-    """
-    spine = waveform.crossings(waves["time"], waves["spine"], vdd / 2, "rise")[-8:]
-    delays = []
-    for node in ("deskew_first", "deskew_last"):
-        edges = waveform.crossings(waves["time"], waves[node], vdd / 2, "rise")[-8:]
-        stage = edges - spine
-        if len(edges) < 8 or stage.min() <= 0 or stage.max() - stage.min() > 50e-12:
-            raise BenchError(f"the reference deskew line {node} does not follow the spine by one steady delay")
-        delays.append(float(numpy.median(stage)))
-    step = (delays[1] - delays[0]) / 31
-    if step <= 0:
-        raise BenchError(f"the deskew line at code 31 is not slower than at code 0 ({delays[0]:.4e} s, {delays[1]:.4e} s)")
-    return step, delays
-
-
-def run_lane(setup, codes, count, name, reference_lines=False):
+def run_lane(setup, codes, count, name):
     """Simulate the lane on `count` PRBS7 bits and return the sent data and the waveforms."""
     data = {
         "victim": prbs.prbs7(count),
@@ -292,10 +130,12 @@ def run_lane(setup, codes, count, name, reference_lines=False):
         "aggressor_high": prbs.pattern("prbs7", count, 0x35),
     }
     stop = SETTLE + (PREAMBLE_UI + count) * UI + 12e-9
-    probes = dict(PROBES, **(REFERENCE_PROBES if reference_lines else {}))
-    deck = lane_deck(setup, codes, data, stop, probes, reference_lines)
+    probes = PROBES
     folder = setup["folder"] / name
-    run_spice(deck, folder, "lane")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.sp").write_text(stimulus(setup, codes, data))
+    (folder / "analysis.sp").write_text(analysis(stop, probes))
+    run_spice(deck(setup, "lane"), folder, "lane")
     waves = waveform.read_wrdata(folder / "lane.dat", list(probes))
     return data, waves
 
@@ -361,7 +201,7 @@ def eye_alignment(waves, sent):
 
 
 def sampling(waves, first, eyes, aperture, vdd):
-    """Signed sampling error of each slicer against the centre of the eye it samples."""
+    """Signed sampling error of each slicer against the centre of the eye it samples, with that eye's parity."""
     errors = {}
     for slicer in ("clkr", "clkf"):
         edges = waveform.crossings(waves["time"], waves[slicer], vdd / 2, "rise")
@@ -370,8 +210,8 @@ def sampling(waves, first, eyes, aperture, vdd):
         for parity, result in enumerate(eyes):
             count = int((waves["time"][-1] - first) / UI)
             centres = numpy.array([first + index * UI + result["centre"] for index in range(parity, count, 2)])
-            candidates.append(timing.sampling_error(edges, aperture, centres)[0])
-        errors[slicer] = min(candidates, key=abs)
+            candidates.append((timing.sampling_error(edges, aperture, centres)[0], parity))
+        errors[slicer] = min(candidates, key=lambda candidate: abs(candidate[0]))
     return errors
 
 
@@ -389,71 +229,32 @@ def received(waves, setup, data_start, stop_time, delay):
     return stream.place_words(words["r"], words["f"], PERIOD)
 
 
-def deskew_code(error, step):
-    """Deskew code that moves the sampling point by -error, or onto the next bit's centre where that is closer."""
-    best = None
-    for target in (error, error - UI, error + UI):
-        code = min(31, max(0, MID_DESKEW - round(target / step)))
-        residual = target - (MID_DESKEW - code) * step
-        if best is None or abs(residual) < abs(best[1]):
-            best = (code, residual)
-    return best[0]
-
-
-def choose_vref(setup, frontend):
-    """Vref code nearest the middle of the pad swing, from the ladder's measured span."""
-    swing = setup["vddq"] * frontend["term_ohm"] / (frontend["term_ohm"] + DRIVER_OHM)
-    low, high = frontend["vref_code0_mv"] * 1e-3, frontend["vref_code63_mv"] * 1e-3
-    code = round((swing / 2 - low) / (high - low) * 63)
-    return min(63, max(0, code)), swing
-
-
-def lane(mode):
+def lane():
     setup = corner()
     say(f"corner {setup['name']}, vdd {setup['vdd']} V, vddq {setup['vddq']} V")
 
-    # Measure the blocks at this corner
-    master = block_bench(setup, "master", ["lock_code", "lock_delay_ps"])
-    codes = {"vref": MID_VREF, "dll": int(master["lock_code"]), "trim_r": TRIM_ZERO, "trim_f": TRIM_ZERO,
-             "deskew": MID_DESKEW}
-    say(f"master code {codes['dll']}")
+    # Train the logic on the model, from block runs at this corner
+    trained = training.train(setup)
+    parameters = training.read_parameters(setup["folder"] / "model_parameters.txt")
+    codes = {"dll": int(trained["dll_code"]), "tap": int(trained["coarse_tap"])}
+    for name, key in (("vref", "vref_code"), ("deskew", "deskew_code"), ("trim_r", "trim_rise"),
+                      ("trim_f", "trim_fall"), ("phase_r", "phase_rise"), ("phase_f", "phase_fall")):
+        codes[name] = int(trained[f"{key}_dq{VICTIM}"])
+    aperture = parameters["slicer_aperture"]
+    say("codes from the logic on the model: " + ", ".join(f"{name} {value}" for name, value in codes.items()))
+    for name in ("time_us", "margin_model_ps", "margin_1e12_ui"):
+        print(f"{name} = {trained[name]:g}")
 
-    # Skip the DQ's own blocks for the strobe path alone, whose delays do not depend on the DQ's codes
-    if mode == "lane":
-        frontend = block_bench(setup, "frontend", ["term_ohm", "vref_code0_mv", "vref_code63_mv"])
-        slicer = block_bench(setup, "slicer", ["aperture_ps"])
-        codes["vref"], swing = choose_vref(setup, frontend)
-        aperture = slicer["aperture_ps"] * 1e-12
-        say(f"pad swing {swing * 1e3:.1f} mV, vref code {codes['vref']}, aperture {aperture * 1e12:.1f} ps")
-
-    # Calibrate the deskew on a short run at mid code
-    data, waves = run_lane(setup, codes, CALIBRATION_BITS, "calibration", reference_lines=True)
-    stages = strobe_stages(waves, setup["vdd"])
-    step, ends = deskew_step(waves, setup["vdd"])
-    print(f"deskew_step_ps = {step * 1e12:.2f}")
-    print(f"strobe_delay_ps = {stages['total'] * 1e12:.1f}")
-    print(f"strobe_budget_ps = {(stages['total'] - stages['slave']) * 1e12:.1f}")
-    for label, value in stages.items():
-        if label != "total":
-            print(f"stage_{label}_ps = {value * 1e12:.1f}")
-    print(f"slicer_clock_skew_ps = {clock_skew(waves, setup['vdd']) * 1e12:.1f}")
-    if mode == "strobe":
-        return
-    first, eyes = eye_alignment(waves, data["victim"])
-    errors = sampling(waves, first, eyes, aperture, setup["vdd"])
-    mean_error = timing.circular_mean([errors["clkr"], errors["clkf"]], UI)
-    print(f"mid_code_sampling_error_ps = {mean_error * 1e12:.1f}")
-    print(f"mid_code_sampling_error_rising_ps = {errors['clkr'] * 1e12:.1f}")
-    print(f"mid_code_sampling_error_falling_ps = {errors['clkf'] * 1e12:.1f}")
-    codes["deskew"] = deskew_code(mean_error, step)
-    say(f"deskew code {codes['deskew']} from a mean sampling error of {mean_error * 1e12:.1f} ps at mid code")
-
-    # Run the lane on PRBS7
+    # Run the lane on PRBS7 at those codes
     data, waves = run_lane(setup, codes, LANE_BITS, "prbs")
+    stages = strobe_stages(waves, setup["vdd"])
     first, eyes = eye_alignment(waves, data["victim"])
     errors = sampling(waves, first, eyes, aperture, setup["vdd"])
-    worst = max(errors.values(), key=abs)
+    worst = max((error for error, _ in errors.values()), key=abs)
     worse_eye = eye.worse(eyes)
+    margin = min(timing.sampling_margin(error, eyes[parity]["edges"], UI) for error, parity in errors.values())
+    if margin <= 0:
+        raise BenchError(f"a slicer samples outside its eye (margin {margin * 1e12:.1f} ps)")
 
     # Compare bits with those sent
     data_start = SETTLE + PREAMBLE_UI * UI
@@ -470,7 +271,13 @@ def lane(mode):
     errors_count, compared = bits.compare_sent(stream_bits, times, data["victim"], prbs.PERIOD, shift, data_start,
                                                UI, latency)
 
-    # Energy over whole PRBS periods
+    # Read the loop around the transistor master
+    share, decisions = loop.early_share(waves["time"], waves["early"], waves["decided"], setup["vdd"], SETTLE)
+    read = loop.codes(waves["time"], [waves[f"dll{bit}"] for bit in reversed(range(6))], setup["vdd"], SETTLE,
+                      PERIOD)
+    offset, changes = loop.code_offset(read, codes["dll"])
+
+    # Energy over one whole PRBS period
     window = ENERGY_PERIODS * prbs.PERIOD * UI
     window_start = data_start + 8 * UI
     per_bit = energy.energy_per_bit(waves["time"], waves["current_dq"], setup["vdd"], window_start, window_start + window,
@@ -478,26 +285,34 @@ def lane(mode):
     per_bit += energy.energy_per_bit(waves["time"], waves["current_strobe"], setup["vdd"], window_start,
                                      window_start + window, ENERGY_PERIODS * prbs.PERIOD) / 8
 
-    print(f"vref_code = {codes['vref']}")
-    print(f"dll_code = {codes['dll']}")
-    print(f"deskew_code = {codes['deskew']}")
+    # Print the lane's figures
+    for name, value in codes.items():
+        print(f"{name}_code = {value}")
     print(f"bit_errors = {errors_count}")
     print(f"bits_compared = {compared}")
     print(f"eye_height_mv = {worse_eye['height'] * 1e3:.1f}")
     print(f"eye_width_ui = {worse_eye['width_ui']:.3f}")
     print(f"sampling_error_ps = {worst * 1e12:.1f}")
-    print(f"sampling_error_rising_ps = {errors['clkr'] * 1e12:.1f}")
-    print(f"sampling_error_falling_ps = {errors['clkf'] * 1e12:.1f}")
+    print(f"sampling_error_rising_ps = {errors['clkr'][0] * 1e12:.1f}")
+    print(f"sampling_error_falling_ps = {errors['clkf'][0] * 1e12:.1f}")
+    print(f"aperture_ps = {aperture * 1e12:.1f}")
+    print(f"margin_lane_ps = {margin * 1e12:.1f}")
+    print(f"margin_model_error_pct = {abs(trained['margin_model_ps'] * 1e-12 - margin) / margin * 100:.1f}")
+    print(f"pd_early_share = {share:.3f}")
+    print(f"pd_decisions = {decisions}")
+    print(f"dll_code_offset_lsb = {offset}")
+    print(f"dll_code_changes = {changes}")
     print(f"energy_pj_per_bit = {per_bit * 1e12:.3f}")
+    print(f"strobe_delay_ps = {stages['total'] * 1e12:.1f}")
+    for label, value in stages.items():
+        if label != "total":
+            print(f"stage_{label}_ps = {value * 1e12:.1f}")
+    print(f"slicer_clock_skew_ps = {clock_skew(waves, setup['vdd']) * 1e12:.1f}")
 
 
 def main():
-    mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("lane", "strobe"):
-        print("usage: python3 -m lane.bench lane|strobe", file=sys.stderr)
-        return 2
     try:
-        lane(mode)
+        lane()
     except (BenchError, ValueError) as failure:
         print(f"lane: failed: {failure}", file=sys.stderr)
         return 1

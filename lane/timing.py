@@ -105,3 +105,18 @@ def edge_spacing(first_edges, second_edges, count=8):
     if len(spacings) < count:
         raise ValueError(f"only {len(spacings)} edges are followed by an edge of the other clock, {count} are needed")
     return float(np.median(spacings[-count:]))
+
+
+def sampling_margin(error, edges, unit):
+    """Shorter distance from a sampling point to its eye's edges at 0 V, in seconds.
+
+    error is the sampling point less the middle of the eye width, and edges the eye's opening (start, end) within
+    the unit interval, as eye.fold_eye gives them. A point outside the opening gives a negative margin.
+    """
+    start, end = (float(edge) for edge in edges)
+    if not all(np.isfinite([error, start, end, unit])) or unit <= 0:
+        raise ValueError("error, edges and unit must be finite, and unit positive")
+    if not 0 <= start < end <= unit:
+        raise ValueError(f"the eye's edges {start:.4g} s and {end:.4g} s do not open inside one unit interval")
+    half = (end - start) / 2
+    return float(half - abs(error))

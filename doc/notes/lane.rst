@@ -62,6 +62,15 @@ Calibration averaged two slicers across the eye edge
    earlier 524-bit lane run sampled on the crossings with 72 errors. The bench
    now takes the circular mean over one UI, which moves ss_cold to code 0.
 
+KLU stopped the lane under the sign-off's start-up file
+   ``.option klu`` ran a 30 ns scratch lane in 133 s against 171 s with the
+   default solver, so the lane deck took it up. Under ``signoff sim``, whose
+   start-up file sets ``ngbehavior=hsa``, the 64-bit calibration run at tt then
+   stopped at 12.75 ns with "Timestep too small" on the pad's ESD diode, while
+   the same deck without that start-up file ran through 39 ns. The lane runs
+   with the default solver again, and its cost is cut by the shorter record
+   instead (152 bits).
+
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
    starved line shortens its short phase near its speed limit, so the two

@@ -1,0 +1,71 @@
+* Transistor lane
+.include $ROOT/channel/channel.sp
+.include $ROOT/spice/master_line.sp
+.include $ROOT/spice/slave_line.sp
+.include $ROOT/spice/deskew_line.sp
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/dq_slice.sp
+.include $ROOT/spice/strobe_path.sp
+.include $ROOT/spice/master_dll.sp
+* The script writes the sources, the register codes and the analysis into the run folder.
+* stimulus.sp drives every node below that has no driver here.
+
+* Supplies, one for each part whose energy is counted
+Vdq vdd_dq 0 {vdd}
+Vstrobe vdd_strobe 0 {vdd}
+Vother vdd_other 0 {vdd}
+
+* DRAM bench, 40 ohm drivers and 200 fF of pad at the DRAM end
+Rdq0 dq0_source dq0_near 40
+Rdq1 dq1_source dq1_near 40
+Rdq2 dq2_source dq2_near 40
+Rdqs_t dqs_t_source dqs_t_near 40
+Rdqs_c dqs_c_source dqs_c_near 40
+Cdram0 dq0_near 0 200f
+Cdram1 dq1_near 0 200f
+Cdram2 dq2_near 0 200f
+Cdram_t dqs_t_near 0 200f
+Cdram_c dqs_c_near 0 200f
+
+* Channel
+Xchannel dq0_near dq1_near dq2_near dqs_t_near dqs_c_near dq0_far dq1_far dq2_far dqs_t_far dqs_c_far 0 channel
+
+* Aggressors end in their own receivers' pads
+Xpad_dq0 dq0_far dq0_in vdd_other 0 pad_rx
+Xpad_dq2 dq2_far dq2_in vdd_other 0 pad_rx
+
+* 800 MHz reference through 50 ohm
+Vreference reference_source 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
+Rreference reference_source reference 50
+
+* Master DLL
+Xdll reference dll5 dll4 dll3 dll2 dll1 dll0 early vbn vbp vdd_strobe 0 master_dll
+
+* Strobe path and spine
+Xstrobe dqs_t_far dqs_c_far gate_enable idle tap_select spine vbn vbp vdd_strobe 0 strobe_path
+
+* DQ slice under test
+Xdq dq1_far spine 0 reset 0 0 vref5 vref4 vref3 vref2 vref1 vref0
++ trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
++ deskew4 deskew3 deskew2 deskew1 deskew0
++ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq 0 dq_slice
+
+* The other seven deskew lines, each modelled by its first two stages
+Xother_first0 spine other_first0 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second0 other_first0 other_second0 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_first1 spine other_first1 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second1 other_first1 other_second1 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_first2 spine other_first2 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second2 other_first2 other_second2 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_first3 spine other_first3 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second3 other_first3 other_second3 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_first4 spine other_first4 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second4 other_first4 other_second4 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_first5 spine other_first5 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second5 other_first5 other_second5 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_first6 spine other_first6 vbn vbp vdd_other 0 delay_stage scale=4
+Xother_second6 other_first6 other_second6 vbn vbp vdd_other 0 delay_stage scale=4
+
+.include stimulus.sp
+.include analysis.sp
+.end
