@@ -8,6 +8,14 @@ XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 nf=1 ad={0.29*wp} as={0
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 .ends inverter
 
+* Delay stage, minimum width and 0.5 um long
+* Two of them hold the shift until the slicer has decided, and their delay follows the slicer's over
+* the corners.
+.subckt delaystage in out vdd vss params: wn=0.42 wp=0.84
+XMP out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.5 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+.ends delaystage
+
 * Weak inverter that keeps a latch node
 * The nfet is 3 um long, so that a transmission gate lifts the node above 1.3 V against it at
 * ss_cold, and the pfet 1 um long, since the gate's nfet alone outpulls it.
@@ -55,6 +63,21 @@ Xslavein mb s ckb ck vdd vss pass
 Xslave s q vdd vss inverter
 .ends shiftstage
 
+* First shift register stage, with a clocked keeper in its master
+* The slicer's decision arrives late in the open phase. The keeper is off while the master is open,
+* so that it does not slow the master node, and on while it is shut, so that the stage stays static.
+* Keeper devices minimum, since nothing fights them.
+.subckt inputstage d s q ck ckb vdd vss
+Xmasterin d m ck ckb vdd vss pass
+Xmaster m mb vdd vss inverter wn=0.84 wp=1.68
+XMKP1 keeptop mb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP2 m ck keeptop vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN2 m ckb keepfoot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN1 keepfoot mb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xslavein mb s ckb ck vdd vss pass
+Xslave s q vdd vss inverter
+.ends inputstage
+
 * Last shift register stage, read only at its slave node
 .subckt shiftend d s ck ckb vdd vss
 Xmasterin d m ck ckb vdd vss pass
@@ -75,13 +98,23 @@ XMKN store q keepstack vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 XMKS keepstack enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends wordlatch
 
+* Delay and invert the clock
+* The register shifts on the falling edge of clocklate, 330 to 580 ps after clk rises over the
+* corners, once the slicer clocked by clk has decided. The falling slicer's last bit of a burst is
+* taken this way, though the postamble gives its clock no further edge.
+* The third stage is doubled for the clock gate and the word window that it drives.
+Xdelay1 clk delay1 vdd vss delaystage
+Xdelay2 delay1 delay2 vdd vss delaystage
+Xdelay3 delay2 clocklate vdd vss inverter wn=0.84 wp=1.68
+
 * Gate the clock with reset
-* ck follows clk while rst is low and stays low in reset, so that every counter master is shut then.
-* Each carries fourteen transmission gates, about 20 fF. Series nfets of the NAND gate doubled.
+* ck follows clocklate while rst is low and stays low in reset, so that every counter master is shut
+* then. Each carries fourteen transmission gates and a keeper device, about 20 fF. Series nfets of
+* the NAND gate doubled.
 Xrstb rst rstb vdd vss inverter
-XMCKP1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMCKP1 ckb clocklate vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMCKP2 ckb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMCKN1 ckb clk clkstack vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMCKN1 ckb clocklate clkstack vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMCKN2 clkstack rstb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 Xck ckb ck vdd vss inverter wn=1.26 wp=2.52
 
@@ -116,7 +149,7 @@ XMAP1 armednext armedb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2
 XMAP2 armednext lead armtop vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMAP3 armtop lag vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* Open the word latches while clk is low after a load
+* Open the word latches while clocklate is low after a load
 * A load is the step from 01 to 00 once armed. The masters hold the state after the last falling
 * edge through the whole low phase, so the window cannot open at another edge. Series nfets tripled.
 XMWP1 wordb armedmaster vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -125,7 +158,7 @@ XMWP3 wordb lagnextb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.243
 XMWN1 wordb armedmaster wordstack1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMWN2 wordstack1 leadnextb wordstack2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMWN3 wordstack2 lagnextb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-Xtake clk wordb take vdd vss nor2
+Xtake clocklate wordb take vdd vss nor2
 Xtakeb take takeb vdd vss inverter
 
 * Mark the first word, cleared while rst is high
@@ -146,7 +179,7 @@ XMEP4 seenb lagb seentop vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.487
 Xclk200 lagb seenb clk200 vdd vss nor2 wn=0.64 wp=2.56
 
 * Shift in samples, newest in shift0
-Xshift0 d shift0slave shift0 ck ckb vdd vss shiftstage
+Xshift0 d shift0slave shift0 ck ckb vdd vss inputstage
 Xshift1 shift0 shift1slave shift1 ck ckb vdd vss shiftstage
 Xshift2 shift1 shift2slave shift2 ck ckb vdd vss shiftstage
 Xshift3 shift2 shift3slave ck ckb vdd vss shiftend

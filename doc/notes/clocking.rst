@@ -9,16 +9,42 @@ each note.
 Demultiplexer design
 --------------------
 
-``demux4`` shifts ``d`` into a four-stage shift register on each falling
-edge of ``clk`` and copies the register into four word latches once every
-four samples, earliest sample in ``q0``. A two-bit Johnson counter (``lead``
-takes not ``lag``, ``lag`` takes ``lead``) counts the samples. Its states
-run 00, 10, 11, 01, and a word is loaded on leaving 01 once the ``armed``
-flip-flop is set. ``clk200`` is ``lag`` gated by the ``seen`` latch, so it
-is a 50 % clock that rises two samples after each load.
+``demux4`` takes ``d`` a delay after each rising edge of ``clk``,
+shifts it into a four-stage shift register and copies the register into four
+word latches once every four samples, earliest sample in ``q0``. ``clk`` is
+the clock of the slicer that drives ``d``, so each demultiplexer takes its
+slicer's decision inside the strobe phase that made it. The rising and the
+falling slicer use the same cell, on ``outp`` and ``outn`` of the clock
+driver.
 
-The counter clock ``ck`` is ``clk`` gated off by ``rst``. In reset every
-counter master is shut and every slave open, so ``rst`` acts in either
+Three inverters delay and invert ``clk`` into ``clocklate``, and the
+register shifts on its falling edge. The first two are 0.5 um long, so the
+delay follows the slicer's resolve time over the corners:
+
+=========  ======================  ======================  ==========
+corner     ``clk`` to shift (ps)   slicer resolve, 6 mV    difference
+=========  ======================  ======================  ==========
+tt         436                     255                     181
+ss         578                     332                     246
+ss_cold    540                     317                     223
+ff         329                     197                     132
+=========  ======================  ======================  ==========
+
+The shift delay is from ``clk`` rising to the gated clock ``ck`` falling,
+on a scratch deck of ``demux4`` alone with its clock through 100 ohm and
+50 ps edges. The resolve times are the datasheet's, from the ``slicer``
+bench. The falling slicer decides on the burst's last falling strobe edge,
+and its demultiplexer takes that bit on this delayed edge, though the
+postamble gives ``outn`` no further edge.
+
+A two-bit Johnson counter (``lead`` takes not ``lag``, ``lag`` takes
+``lead``) counts the samples. Its states run 00, 10, 11, 01, and a word is
+loaded on leaving 01 once the ``armed`` flip-flop is set. ``clk200`` is
+``lag`` gated by the ``seen`` latch, so it is a 50 % clock that rises two
+samples after each load.
+
+The counter clock ``ck`` is ``clocklate`` gated off by ``rst``. In reset
+every counter master is shut and every slave open, so ``rst`` acts in either
 clock phase. It forces the masters of ``lead`` and ``lag`` to the start
 state through transmission gates and clears ``armed`` and ``seen``:
 
@@ -32,14 +58,23 @@ state through transmission gates and clears ``armed`` and ``seen``:
 3          10                   4 to 7
 =========  ===================  ======================
 
-The word latches open while ``clk`` is low after a load. The window is
-decoded from the counter's master nodes, which hold the state after the
-last falling edge through the whole low phase, so it cannot open at another
-edge. The latches read the inverted slave nodes of the shift stages.
+A sample is a decision of the slicer after the gate opens. Each
+demultiplexer has its own start pins, and training sets each count to the
+number of preamble decisions before bit 0 on that side. If bit n is sampled
+by the edge that began bit n - m, with m from 0 to 4, the rising side skips
+2 - m/2 samples and the falling side 2 - (m + 1)/2, both rounded up, so the
+counts run from 0 to 2. A preamble pulse that the strobe path narrows away
+takes one sample off its side's count, which training finds the same way.
+
+The word latches open while ``clocklate`` is low after a load. The window
+is decoded from the counter's master nodes, which hold the state after the
+last shift through the whole low phase, so it cannot open at another edge.
+The latches read the inverted slave nodes of the shift stages.
 
 ========================  =======  ===========================================
 part                      devices  storage
 ========================  =======  ===========================================
+clock delay               6
 clock gating, ``rstb``    8
 start decode              6
 ``lead``, ``lag``         30       static flip-flops, masters forced in reset
@@ -47,17 +82,20 @@ start decode              6
 word window               12
 ``seen``                  12       set-reset latch, cleared by ``rst``
 ``clk200`` gate           4
-shift register            38       static masters, slaves refreshed every
+shift register            40       static masters, slaves refreshed every
                                    625 ps
 word latches              28       static, hold ``q3`` to ``q0`` through reset
-total                     157      436 in the first version
+total                     165      436 in the first version
 ========================  =======  ===========================================
 
 The devices were counted by expanding the local cells of ``spice/demux4.sp``.
 The flip-flops and shift masters keep their nodes with keepers whose nfet is
-3 um long. The word latches switch their keeper's nfet off while open. The
-shift masters are static because the word latches still read them while the
-clock stops low right after a load, until ``rst`` closes the window.
+3 um long, except the first shift master, whose keeper is clocked. The
+slicer's decision reaches that master only 140 to 260 ps before the shift
+(``shift_margin_ps`` below), so its keeper is off while the master is open
+and on while it is shut. The word latches switch their keeper's nfet off while open. The shift masters
+are static because the word latches still read them while the clock stops
+after a load, until ``rst`` closes the window.
 
 Design failures and fixes
 -------------------------
@@ -132,56 +170,114 @@ Intermediate measures read as figures
    ``name = number`` lines, which ``signoff`` reads as figures. They now go
    to ``/dev/null``, and the bench prints its three figures alone.
 
+Falling slicer's last bit left in the slicer
+   The previous ``demux4`` shifted on the falling edge of ``clk``. For the
+   falling slicer that is the next rising strobe edge, which the postamble
+   never gives, so bit 15 of every burst stayed in the slicer, and the
+   falling side shifted one stale sample first. The ``demux`` bench as it
+   stands gives 14 order errors at ``tt`` with that version (the bench's
+   deck run on a copy of the cells with the previous ``demux4``). Each
+   demultiplexer now shifts a delay after the rising edge of its own clock,
+   and takes its slicer's decision inside the same phase.
+
+Last bit lost at a load
+   With the delayed clock, the first shift master still had a 3 um keeper,
+   against which its transmission gate pulls the node up slowly. The
+   falling slicer's last decision of the first burst changed ``q`` from 0
+   to 1 at a load, 190 ps before the shift, and bit 15 came out 0 (2 order
+   errors, ``demux`` bench at ``tt``). A scratch deck of ``demux4`` alone
+   with the same timing showed the master node at 1.37 V when the master
+   shut, dipping to 1.28 V as the slave and the open word latch loaded the
+   master's inverter, so the capture was marginal. The first master's
+   keeper is now clocked, off while the master is open, and the node
+   reaches 1.83 V 100 ps after ``d`` rises (same scratch deck).
+
+Held word read at the end of the run
+   The bench read the second burst's held word at 40 ns, the last point of
+   the transient. Those eight measures failed and counted as wrong bits.
+   The bench now reads the word at 39.8 ns.
+
 Behaviour that you must allow for
 ---------------------------------
 
-``clk200`` rises two clock periods after a word is loaded, so the last word
-of a burst gets its rising edge only if two more samples follow inside the
-burst. With exactly ``start`` plus a multiple of 4 samples, the last word is
-held on ``q3`` to ``q0`` through the reset, without a ``clk200`` edge.
+``clk200`` rises two samples after a word is loaded, so a word gets its
+rising edge only if two more samples follow inside the burst. The last word
+of a burst usually has none. It stays on ``q3`` to ``q0`` through the reset
+until the next gate opening, and the word logic takes it from there once the
+gate has closed.
 
-``q3`` to ``q0`` change 0.22 ns (``ff``) to 0.40 ns (``ss_cold``) after the
-load edge, and ``clk200`` rises 2T + 0.33 ns to 2T + 0.57 ns after it, so a
-word is 2.6 to 2.7 ns old at the ``clk200`` rising edge (scratch copy of the
-``demux`` bench with waveforms).
+The last word settles after the last shift, so ``rst`` must not rise before
+then. Measured from the last strobe edge at the gate's input, on copies of
+the ``demux`` bench's deck that write waveforms, with only the gate and the
+driver in the clock path:
+
+===========================================  =====  =====  =======  =====
+event after the burst's last strobe edge     tt     ss     ss_cold  ff
+===========================================  =====  =====  =======  =====
+falling side's last shift (ps)               704    921    881      545
+last word settled on ``q3`` to ``q0`` (ps)   854    1126   1108     654
+===========================================  =====  =====  =======  =====
+
+The shift row is the later of the two bursts. The settled row is the first
+burst's, since the second burst's last word is loaded before its last edge.
+The bench raises ``rst`` 1400 ps after that edge, and the window then shuts
+124 ps (``ff``) to 244 ps (``ss``) later. In a DQ slice the slave line, the
+spine and the deskew line lie between the gate and the driver as well, so
+``rst`` must follow the gate's closing by their delay too.
+
+Within a burst, ``q3`` to ``q0`` settle 101 ps (``ff``) to 240 ps
+(``ss_cold``) after the shift that loads them, and ``clk200`` rises
+2T + 227 ps (``ff``) to 2T + 417 ps (``ss_cold``) after that shift.
 
 ``rst`` presets the counter asynchronously, in either clock phase. The
-falling-edge demultiplexer's clock (``outn``) is high while the gate is
-closed, so its ``rst`` changes while its clock is high. The forced ``lag``
-master crossed half 355 ps after ``rst`` rose at ``ss_cold`` in that case
-(same scratch copy).
+rising side's ``clocklate`` is high while the gate is closed and the falling
+side's is low, so the two sides leave reset in opposite clock phases.
 
 Until the first word after power-up, ``q3`` to ``q0`` are unknown. At
-``ss_cold`` the operating point left one word latch at 0.69 V until its
-first load (equivalence deck below).
+``ss_cold`` the operating point left one word latch of the previous version
+at 0.69 V until its first load (its equivalence deck), and the word latches
+are unchanged.
 
 Results
 -------
 
-The ``demux`` bench runs two bursts of eight rising strobe edges with
-``start`` = 1, so each demultiplexer gives one word a burst and drops three
-samples at the reset. It compares the words at the ``clk200`` rising edges,
-the words held into the second burst, and the count of ``clk200`` rising
-edges. Schematic simulation, ``demux`` bench run by ``signoff sim`` at each
-corner:
+The ``demux`` bench carries two BL16 bursts through ``dqs_gate``,
+``clock_driver``, both slicers and both demultiplexers. Each burst has 2T
+of static low, a 2T preamble and a static postamble low, and the gate and
+``rst`` close 1.4 ns after the last strobe edge. The slicers see 6 mV of
+differential data, the condition of the datasheet's resolve time. In the first burst the edge that
+begins each bit samples it (m = 0) and both start counts are 2. In the
+second, the data lead the strobe by three UI (m = 3), and the start counts are 1
+(rising) and 0 (falling). The bench checks every bit of both bursts in
+order, in the first word of each side at its ``clk200`` rising edge and in
+the held last word after the reset, reads the first burst's held words again
+after the second gate opening, and counts the ``clk200`` rising edges.
+Schematic simulation, ``signoff sim signoff/levar.toml demux --corner X``:
 
-=========  ==============  ===============  =====================
-corner     order_errors    words_checked    outp_outn_skew_ps
-=========  ==============  ===============  =====================
-tt         0               6                0.54
-ss         0               6                -1.345
-ss_cold    0               6                0.98
-ff         0               6                4.6
-=========  ==============  ===============  =====================
+=========  ======  ======  =====  ======  ======  ======  ===========
+corner     order   bits    words  skew    margin  last    CPU seconds
+=========  ======  ======  =====  ======  ======  ======  ===========
+tt         0       32      10     0.58    191.9   704.0   111
+ss         0       32      10     -1.41   260.2   921.4   95
+ss_cold    0       32      10     1.25    232.3   881.1   111
+ff         0       32      10     5.02    139.9   545.1   132
+=========  ======  ======  =====  ======  ======  ======  ===========
 
-The ``demux`` bench tries only ``start`` = 1. A scratch deck therefore
-drives the first version of ``demux4`` and this one side by side from one
-clock, data and ``rst``, for each ``start`` from 0 to 3 at each corner. It
-runs five bursts of ``start`` + 5 to ``start`` + 9 samples, with the clock
-stopped high or low and ``rst`` rising 0.3 to 10 ns after the last edge.
-From the first word on, ``q3`` to ``q0`` and ``clk200`` of the two agree
-1 ns after every falling edge and around every ``rst`` edge, and both give
-four ``clk200`` rising edges (schematic simulation).
+The columns are ``order_errors``, ``bits_checked``, ``words_checked``,
+``outp_outn_skew_ps`` (the worst spacing error of the ``outp`` and ``outn``
+rising edges), ``shift_margin_ps`` (the least time from a change of a
+slicer's ``q`` to the shift that takes it) and ``last_shift_ps`` (from the
+last strobe edge to the falling side's last shift). CPU seconds are the
+user and system time of each ``signoff sim`` command, on a machine shared
+with other runs. The previous bench,
+35 ns long and without the slicers, took 31 CPU seconds at ``tt``.
 
-The slicer clock load is a 15 fF MIM capacitor in the bench, not the
-slicer itself.
+The bench tries start counts 0 to 2. A scratch deck of two ``demux4``,
+one with its clock stopped low and one stopped high as ``outp`` and
+``outn`` stop, runs four bursts of ``start`` + 4, + 5, + 7 and + 8 samples
+for each ``start`` from 0 to 3 at each corner. Its data change 197 to 332 ps
+after each rising clock edge, the slicer's resolve time at the corner, and
+``rst`` rises 1.4 ns after the falling side's last rising clock edge. Each
+burst's last whole word, read 2.8 ns after ``rst`` rises, was right on both
+sides in all 16 runs (schematic simulation). The scratch deck checks only
+the held words, not the words at the ``clk200`` edges.
