@@ -1,5 +1,5 @@
 * DQ slice
-.subckt dq_slice pad strobe cal rst start1 start0
+.subckt dq_slice pad strobe cal rst start_rise1 start_rise0 start_fall1 start_fall0
 + vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0
 + trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
@@ -29,6 +29,6 @@ Cwire_clkr clkr vss 10f
 Cwire_clkf clkf vss 10f
 
 * Demultiplex 1:4
-Xdemux_r qr clkr rst start1 start0 qr3 qr2 qr1 qr0 clkr200 vdd vss demux4
-Xdemux_f qf clkf rst start1 start0 qf3 qf2 qf1 qf0 clkf200 vdd vss demux4
+Xdemux_r qr clkr rst start_rise1 start_rise0 qr3 qr2 qr1 qr0 clkr200 vdd vss demux4
+Xdemux_f qf clkf rst start_fall1 start_fall0 qf3 qf2 qf1 qf0 clkf200 vdd vss demux4
 .ends dq_slice
