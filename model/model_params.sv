@@ -1,0 +1,139 @@
+// Model parameter store
+//
+// The parameter file is read once, at time 0, from the path given as +params=PATH.
+// Each line is "name value" or "name[index] value", in SI units, and a line that
+// begins with # is a comment. A missing name, a garbled line or a value out of its
+// table's bounds stops the simulation.
+//
+// Names the model reads, one a line:
+//
+//   ui                      s     unit interval, 625e-12 at 1.6 Gb/s
+//   temperature             C     temperature at which the file's delays were measured
+//   vdd                     V     core supply
+//   vddq                    V     DRAM driver supply
+//   channel_step            s     time step of the three pulse responses
+//   channel_victim[i]       V     a DQ's pad voltage at i*channel_step after its own driver starts a one-UI high pulse, driver idle low
+//   channel_lower[i]        V     the same pad's voltage for a one-UI high pulse on its lower neighbour
+//   channel_upper[i]        V     the same pad's voltage for a one-UI high pulse on its upper neighbour
+//   channel_dqs_delay       s     driver's DQS edge to the differential zero crossing at the DQS pads
+//   preamp_gain             V/V   differential gain at low frequency
+//   preamp_pole_hz          Hz    the preamp's one pole
+//   preamp_offset           V     input-referred offset, added to the pad voltage
+//   vref_volts[0..63]       V     Vref ladder output per code
+//   slicer_aperture         s     time after the clock's 50 % crossing at which the slicer takes its input
+//   slicer_resolve_delay    s     clock's 50 % crossing to a settled decision
+//   slicer_trim_step        V     threshold change per trim code at the slicer input, code 32 is zero trim and a higher code raises the threshold
+//   slicer_offset_rise      V     rising slicer's threshold at trim code 32, at its input
+//   slicer_offset_fall      V     falling slicer's threshold at trim code 32, at its input
+//   pd_aperture             s     the detector's aperture offset, negative when it samples ref before fb's crossing
+//   pd_resolve_delay        s     fb's rising edge to the detector's settled decision
+//   dac_settle_time         s     a DLL code step to the new line delay
+//   master_delay[0..63]     s     master line delay from ref to out per DLL code, negative for a code that stalls the line
+//   slave_ratio             1     one slave stage's delay over one master stage's
+//   slave_mux_delay         s     slave selector and output buffer, added to every tap
+//   deskew_delay[0..31]     s     deskew line delay per code
+//   phase_rise_delay[0..7]  s     clock driver trim, added from its input's rising edge to outp rising, per code
+//   phase_fall_delay[0..7]  s     clock driver trim, added from its input's falling edge to outn rising, per code
+//   receiver_delay          s     DQS pads' zero crossing to the dqs_rx output, rising edge
+//   receiver_duty_error     s     dqs_rx output's high time minus the input's
+//   gate_delay              s     dqs_gate, in to out
+//   gate_enable_delay       s     master-line tap to the gate enable at dqs_gate
+//   spine_delay             s     slave line output to a deskew line input
+//   driver_delay            s     clock driver, input to outp at trim code 0, and falling input to outn at code 0
+//   drift_per_kelvin        s/K   change of the untracked delay (receiver, gate, spine, driver) per kelvin above temperature
+//
+// Times are returned in picoseconds, because the model runs on a 1 ps time unit.
+// Every other value is returned as written.
+
+`timescale 1ps/1fs
+
+module model_params;
+
+  localparam integer CAPACITY = 4096;
+
+  string names [0:CAPACITY-1];
+  real values [0:CAPACITY-1];
+  integer count = 0;
+  bit loaded = 0;
+  string path;
+
+  // Read the file once
+  function automatic void load();
+    integer fd;
+    integer fields;
+    integer line_number;
+    string line;
+    string name;
+    real value;
+    if (loaded)
+      return;
+    if (!$value$plusargs("params=%s", path))
+      $fatal(1, "model_params: no +params=PATH given");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "model_params: cannot open %s", path);
+    line_number = 0;
+    while ($fgets(line, fd) != 0) begin
+      line_number = line_number + 1;
+      if (line.len() == 0 || line.substr(0, 0) == "#" || line == "\n")
+        continue;
+      fields = $sscanf(line, "%s %f", name, value);
+      if (fields != 2)
+        $fatal(1, "model_params: %s line %0d is not 'name value': %s", path, line_number, line);
+      if (count == CAPACITY)
+        $fatal(1, "model_params: %s holds more than %0d values", path, CAPACITY);
+      names[count] = name;
+      values[count] = value;
+      count = count + 1;
+    end
+    $fclose(fd);
+    loaded = 1;
+    $display("model_params: %0d values from %s", count, path);
+  endfunction
+
+  // Find a name, -1 when absent
+  function automatic integer find(input string name);
+    integer i;
+    load();
+    find = -1;
+    for (i = 0; i < count; i = i + 1)
+      if (names[i] == name) begin
+        find = i;
+        break;
+      end
+  endfunction
+
+  // Return a scalar, stopping when it is missing
+  function automatic real value(input string name);
+    integer i;
+    i = find(name);
+    if (i < 0)
+      $fatal(1, "model_params: %s has no value for %s", path, name);
+    value = values[i];
+  endfunction
+
+  // Return a time in picoseconds
+  function automatic real time_ps(input string name);
+    time_ps = value(name) * 1.0e12;
+  endfunction
+
+  // Return one table entry
+  function automatic real entry(input string name, input integer index);
+    entry = value($sformatf("%s[%0d]", name, index));
+  endfunction
+
+  // Return one table entry as a time in picoseconds
+  function automatic real entry_ps(input string name, input integer index);
+    entry_ps = entry(name, index) * 1.0e12;
+  endfunction
+
+  // Count a table's entries from index 0
+  function automatic integer length(input string name);
+    integer n;
+    n = 0;
+    while (find($sformatf("%s[%0d]", name, n)) >= 0)
+      n = n + 1;
+    length = n;
+  endfunction
+
+endmodule

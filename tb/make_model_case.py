@@ -1,0 +1,124 @@
+"""Model parameter files for the logic bench."""
+
+import math
+import pathlib
+import sys
+
+UI = 625e-12
+STEP = 10e-12
+TABLE_LENGTH = 280
+
+# Typical values of each corner, typed from the datasheet's block figures and
+# the strobe path budget (schematic), and from the design notes of the DLL.
+CORNERS = {
+    "tt": dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0.290,
+               aperture=61.8e-12, resolve=255e-12, trim_range=152.9e-3, pd_aperture=-54.8e-12,
+               master63=775e-12, lock_code=14, stall_codes=4, slave_mux=145e-12,
+               deskew_mid=1145e-12, deskew_range=515e-12, receiver=312e-12, duty=-6.8e-12,
+               gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9),
+    "ss": dict(temperature=105, vdd=1.71, vddq=0.475, gain=2.7, pole=1.5e9, vref63=0.270,
+               aperture=75.9e-12, resolve=332e-12, trim_range=146.9e-3, pd_aperture=-66.5e-12,
+               master63=963e-12, lock_code=25, stall_codes=12, slave_mux=182e-12,
+               deskew_mid=1202e-12, deskew_range=518e-12, receiver=407e-12, duty=-10.3e-12,
+               gate=108e-12, spine=298e-12, driver=226e-12, settle=9.0e-9),
+    "ss_cold": dict(temperature=-40, vdd=1.71, vddq=0.475, gain=3.6, pole=1.9e9, vref63=0.280,
+                    aperture=79.0e-12, resolve=317e-12, trim_range=147.6e-3, pd_aperture=-68.9e-12,
+                    master63=1031e-12, lock_code=35, stall_codes=22, slave_mux=177e-12,
+                    deskew_mid=1120e-12, deskew_range=444e-12, receiver=323e-12, duty=2.2e-12,
+                    gate=103e-12, spine=295e-12, driver=222e-12, settle=9.0e-9),
+    "ff": dict(temperature=-40, vdd=1.89, vddq=0.525, gain=3.2, pole=2.0e9, vref63=0.310,
+               aperture=47.6e-12, resolve=197e-12, trim_range=159.6e-3, pd_aperture=-43.0e-12,
+               master63=614e-12, lock_code=6, stall_codes=0, slave_mux=114e-12,
+               deskew_mid=1076e-12, deskew_range=508e-12, receiver=240e-12, duty=-3.7e-12,
+               gate=62e-12, spine=180e-12, driver=146e-12, settle=6.0e-9),
+}
+
+# Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at
+# 800 MHz, 60 ohm against a 40 ohm driver, and far-end crosstalk of the
+# coupled line's inductive excess, (0.123 - 0.035) / 2 of its 600 ps delay
+# times the slope of the victim's own response.
+FLIGHT = 600e-12
+POLE_TAU = 1.0 / (2 * math.pi * 0.902e9)
+FEXT_TIME = -(0.123 - 0.035) / 2 * 600e-12
+
+
+def step_response(t):
+    """Two-pole step from 0 to 1."""
+    if t <= 0:
+        return 0.0
+    x = t / POLE_TAU
+    return 1.0 - (1.0 + x) * math.exp(-x)
+
+
+def step_slope(t):
+    """Slope of the two-pole step, per second."""
+    if t <= 0:
+        return 0.0
+    x = t / POLE_TAU
+    return x * math.exp(-x) / POLE_TAU
+
+
+def master_delay(corner, code):
+    """Master delay of the form a / (b + code), through the lock point."""
+    lock = 1250e-12 - corner["pd_aperture"]
+    top = corner["master63"]
+    ratio = lock / top
+    b = (63 - ratio * corner["lock_code"]) / (ratio - 1)
+    a = top * (b + 63)
+    return a / (b + code)
+
+
+def write_case(name, corner, out):
+    swing = corner["vddq"] * 60 / (40 + 60)
+    print("# Hand-written test input: typical values typed into tb/make_model_case.py, which writes this file", file=out)
+    print(f"# corner {name}, until the training bench's generator writes the corner's measured file", file=out)
+    scalars = [
+        ("ui", UI), ("temperature", corner["temperature"]), ("vdd", corner["vdd"]),
+        ("vddq", corner["vddq"]), ("channel_step", STEP),
+        ("channel_dqs_delay", FLIGHT + 1.678 * POLE_TAU),
+        ("preamp_gain", corner["gain"]), ("preamp_pole_hz", corner["pole"]), ("preamp_offset", 0.0),
+        ("slicer_aperture", corner["aperture"]), ("slicer_resolve_delay", corner["resolve"]),
+        ("slicer_trim_step", corner["trim_range"] / 63), ("slicer_offset_rise", -0.38e-3),
+        ("slicer_offset_fall", -0.38e-3), ("pd_aperture", corner["pd_aperture"]),
+        ("pd_resolve_delay", corner["resolve"]), ("dac_settle_time", corner["settle"]),
+        ("slave_ratio", 1.0), ("slave_mux_delay", corner["slave_mux"]),
+        ("receiver_delay", corner["receiver"]), ("receiver_duty_error", corner["duty"]),
+        ("gate_delay", corner["gate"]), ("gate_enable_delay", 100e-12),
+        ("spine_delay", corner["spine"]), ("driver_delay", corner["driver"]),
+        ("drift_per_kelvin", 0.7e-12),
+    ]
+    for key, value in scalars:
+        print(f"{key} {value:.6g}", file=out)
+    for code in range(64):
+        print(f"vref_volts[{code}] {corner['vref63'] * code / 63:.6g}", file=out)
+    for code in range(64):
+        delay = -1.0 if code < corner["stall_codes"] else master_delay(corner, code)
+        print(f"master_delay[{code}] {delay:.6g}", file=out)
+    for code in range(32):
+        step = corner["deskew_range"] / 31
+        bow = 0.04 * corner["deskew_range"] * math.sin(math.pi * code / 31)
+        delay = corner["deskew_mid"] + (code - 16) * step + bow
+        print(f"deskew_delay[{code}] {delay:.6g}", file=out)
+    for code in range(8):
+        print(f"phase_rise_delay[{code}] {code * 16e-12:.6g}", file=out)
+        print(f"phase_fall_delay[{code}] {code * 17e-12:.6g}", file=out)
+    for i in range(TABLE_LENGTH):
+        t = i * STEP - FLIGHT
+        victim = swing * (step_response(t) - step_response(t - UI))
+        cross = swing * FEXT_TIME * (step_slope(t) - step_slope(t - UI))
+        print(f"channel_victim[{i}] {victim:.6g}", file=out)
+        print(f"channel_lower[{i}] {cross:.6g}", file=out)
+        print(f"channel_upper[{i}] {cross:.6g}", file=out)
+
+
+def main():
+    folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
+    for name, corner in CORNERS.items():
+        path = folder / f"model_{name}.txt"
+        with path.open("w") as out:
+            write_case(name, corner, out)
+        print(f"wrote {path}")
+
+
+if __name__ == "__main__":
+    main()
