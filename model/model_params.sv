@@ -57,6 +57,14 @@ module model_params;
   bit loaded = 0;
   string path;
 
+  // Count the model's assertion failures, which every bench reads
+  integer assertion_failures = 0;
+
+  function automatic void fail(input string message);
+    assertion_failures = assertion_failures + 1;
+    $display("MODEL ASSERTION at %0.1f ps: %s", $realtime, message);
+  endfunction
+
   // Read the file once
   function automatic void load();
     integer fd;
@@ -92,15 +100,22 @@ module model_params;
   endfunction
 
   // Find a name, -1 when absent
+  // The search starts after the last name found, because tables are read in file order.
+  integer last_found = 0;
+
   function automatic integer find(input string name);
     integer i;
+    integer n;
     load();
     find = -1;
-    for (i = 0; i < count; i = i + 1)
+    for (n = 0; n < count; n = n + 1) begin
+      i = (last_found + 1 + n) % count;
       if (names[i] == name) begin
         find = i;
+        last_found = i;
         break;
       end
+    end
   endfunction
 
   // Return a scalar, stopping when it is missing

@@ -1,0 +1,33 @@
+// Slave delay line
+`timescale 1ps/1fs
+
+module slave_line_model (
+  input  logic       in,
+  input  logic [2:0] tap,              // tap c passes the output of stage c+1
+  input  real        master_delay,     // the master line's delay at its present code, negative when stalled
+  output logic       out
+);
+
+  real ratio;
+  real mux_delay;
+
+  initial begin
+    ratio = model_params.value("slave_ratio");
+    mux_delay = model_params.time_ps("slave_mux_delay");
+    out = 1'b0;
+  end
+
+  // Tap delay, (c + 1) master stages scaled by the slave's ratio
+  function automatic real tap_delay(input logic [2:0] code);
+    tap_delay = mux_delay + (real'(code) + 1.0) * ratio * master_delay / 8.0;
+  endfunction
+
+  // Delay each edge, and pass nothing while the line is stalled
+  always @(in) begin
+    if ($isunknown(tap))
+      model_params.fail("slave_line: tap unknown");
+    else if (master_delay > 0.0)
+      out <= #(tap_delay(tap)) in;
+  end
+
+endmodule
