@@ -20,6 +20,13 @@ module dram_model (
   integer releases = 0;
   real last_release = -1.0e9;
 
+  // Settings that the bench may change
+  bit strobe_absent = 0;               // the DRAM never drives DQS
+
+  // Launch time of each burst's bit 0, for the bench's eye measurement
+  localparam integer RECORD = 4096;
+  real data_start [0:RECORD-1];
+
   // Start idle and released
   integer lane;
   initial begin
@@ -73,9 +80,12 @@ module dram_model (
       model_params.fail("dram: read request overlaps the previous burst");
 
     // Drive the static low and the strobe edges
-    dqs <= #(start - now) -1.0;
-    for (edge_index = 0; edge_index < 4 + BURST; edge_index = edge_index + 1)
-      dqs <= #(start - now + 4.0 * ui + edge_index * ui) ((edge_index % 2) == 0 ? 1.0 : -1.0);
+    if (!strobe_absent) begin
+      dqs <= #(start - now) -1.0;
+      for (edge_index = 0; edge_index < 4 + BURST; edge_index = edge_index + 1)
+        dqs <= #(start - now + 4.0 * ui + edge_index * ui) ((edge_index % 2) == 0 ? 1.0 : -1.0);
+    end
+    data_start[(this_burst - 1) % RECORD] = start + 8.0 * ui;
 
     // Drive the data, edge-aligned with the strobe
     for (lane = 0; lane < 8; lane = lane + 1)

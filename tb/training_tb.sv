@@ -1,0 +1,90 @@
+// Training on the model
+`timescale 1ps/1fs
+
+module training_tb;
+
+  localparam real LIMIT_US = 60.0;
+  localparam real JITTER_PS = 3.0;
+  localparam real Q_1E12 = 7.034;
+  localparam real TEMPERATURE_STEP = 65.0;
+
+  levar_harness harness ();
+
+  integer dq;
+  integer slicer;
+  real worst_margin;
+  real worst_width;
+  real width;
+  real phase_cold [0:1];
+  logic [15:0] status;
+
+  initial begin
+    $display("training: reset, then train from the start pulse");
+    harness.reset();
+    harness.train(LIMIT_US);
+    harness.read_register(6'h01, status);
+    if (!harness.train_finished) begin
+      $display("training: no train_done within %0.1f us", LIMIT_US);
+      $fatal(1, "training timed out");
+    end
+    if (harness.gate_timeout || harness.step_timeout) begin
+      $display("training: ended in a time-out, status 0x%h", status);
+      $fatal(1, "training ended in a time-out");
+    end
+
+    // Print the codes
+    $display("time_us = %0.3f", harness.train_time_us);
+    $display("dll_code = %0d", harness.dll_code);
+    $display("coarse_tap = %0d", harness.coarse_tap);
+    for (dq = 0; dq < 8; dq = dq + 1) begin
+      $display("vref_code_dq%0d = %0d", dq, harness.vref_code[6 * dq +: 6]);
+      $display("deskew_code_dq%0d = %0d", dq, harness.deskew_code[5 * dq +: 5]);
+      $display("phase_rise_dq%0d = %0d", dq, harness.phase_rise[3 * dq +: 3]);
+      $display("phase_fall_dq%0d = %0d", dq, harness.phase_fall[3 * dq +: 3]);
+      $display("trim_rise_dq%0d = %0d", dq, harness.trim_rise[6 * dq +: 6]);
+      $display("trim_fall_dq%0d = %0d", dq, harness.trim_fall[6 * dq +: 6]);
+      $display("start_rise_dq%0d = %0d", dq, harness.start_rise[2 * dq +: 2]);
+      $display("start_fall_dq%0d = %0d", dq, harness.start_fall[2 * dq +: 2]);
+    end
+    $display("cal_fail = 0x%h", harness.cal_fail);
+    $display("deskew_flag = 0x%h", harness.deskew_flag);
+
+    // Measure DQ1's eyes on PRBS7 at the trained codes, with the bit order checked
+    $display("training: measuring on PRBS7");
+    harness.byte_model.check_bit_order = 1;
+    harness.measure(12);
+    $display("prbs_errors = %0d", harness.measured_errors);
+    $display("prbs_locked = %0d", harness.measured_locked);
+    for (slicer = 0; slicer < 16; slicer = slicer + 1)
+      $display("bit_order_%s_dq%0d = %0d", slicer < 8 ? "rise" : "fall", slicer % 8,
+               harness.byte_model.bit_order(slicer % 8, slicer >= 8));
+    worst_margin = 1.0e9;
+    worst_width = 1.0e9;
+    foreach (phase_cold[edge_index]) begin
+      slicer = 1 + 8 * edge_index;
+      $display("eye_centre_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise", harness.eye_centre[slicer]);
+      $display("sampling_point_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise", harness.sampling_phase[slicer]);
+      $display("sampled_bits_%s_dq1 = %0d", edge_index ? "fall" : "rise", harness.eye_instances[slicer]);
+      phase_cold[edge_index] = harness.sampling_phase[slicer];
+      if (harness.margin(slicer) < worst_margin)
+        worst_margin = harness.margin(slicer);
+      width = harness.eye_left[slicer] + harness.eye_right[slicer];
+      if (width < worst_width)
+        worst_width = width;
+    end
+    $display("margin_model_ps = %0.1f", worst_margin);
+    $display("margin_1e12_ui = %0.3f", (worst_width - 2.0 * Q_1E12 * JITTER_PS) / harness.UI);
+
+    // Step the temperature without retraining
+    harness.byte_model.operating_temperature = harness.byte_model.operating_temperature + TEMPERATURE_STEP;
+    harness.measure(4);
+    foreach (phase_cold[edge_index])
+      $display("sampling_shift_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise",
+               harness.sampling_phase[1 + 8 * edge_index] - phase_cold[edge_index]);
+    $display("model_assertions = %0d", harness.model_params.assertion_failures);
+    if (harness.model_params.assertion_failures != 0)
+      $fatal(1, "model assertions failed");
+    $finish;
+  end
+
+endmodule
