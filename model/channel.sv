@@ -10,70 +10,38 @@ module channel_model (
   localparam integer TABLE = 4096;
   localparam integer HISTORY = 64;
 
-  // Step responses of the pad to each driver, raw and through the receiver's pole
+  // Step responses of the pad to each driver, raw (0 to 2) and through the receiver's pole (3 to 5),
+  // victim, lower and upper in that order, in one array for speed
   real step;
   integer length;
-  real victim_step [0:TABLE-1];
-  real lower_step [0:TABLE-1];
-  real upper_step [0:TABLE-1];
-  real victim_filtered [0:TABLE-1];
-  real lower_filtered [0:TABLE-1];
-  real upper_filtered [0:TABLE-1];
-  integer filtered_length;
+  integer filtered_length = 0;
+  real steps [0:6*TABLE-1];
 
-  // Level changes of the three drivers, newest last
-  real change_time [0:2][0:HISTORY-1];
-  integer change_sign [0:2][0:HISTORY-1];
+  // Level changes of the three drivers, in a ring, newest at head - 1
+  real change_time [0:3*HISTORY-1];
+  integer change_sign [0:3*HISTORY-1];
   integer change_count [0:2];
+  integer change_head [0:2];
   logic settled_level [0:2];
 
   // Build a step response from a one-UI pulse response, s(t) = p(t) + s(t - UI)
   function automatic void build_step(input string name, input integer which);
     integer i;
+    integer j;
     real ui;
     real back;
     real earlier;
-    real pulse;
-    integer j;
     ui = model_params.time_ps("ui");
     for (i = 0; i < length; i = i + 1) begin
-      pulse = model_params.entry(name, i);
       back = (i * step - ui) / step;
       if (back < 0.0)
         earlier = 0.0;
       else begin
         j = $rtoi(back);
-        earlier = table_value(which, 0, j) + (back - j) * (table_value(which, 0, j + 1) - table_value(which, 0, j));
+        earlier = steps[which * TABLE + j] + (back - j) * (steps[which * TABLE + j + 1] - steps[which * TABLE + j]);
       end
-      set_table(which, 0, i, pulse + earlier);
+      steps[which * TABLE + i] = model_params.entry(name, i) + earlier;
     end
-  endfunction
-
-  // Read and write one table
-  function automatic real table_value(input integer which, input integer filtered, input integer i);
-    integer last;
-    last = filtered ? filtered_length - 1 : length - 1;
-    if (i > last)
-      i = last;
-    case ({filtered[0], 2'(which)})
-      3'b000: table_value = victim_step[i];
-      3'b001: table_value = lower_step[i];
-      3'b010: table_value = upper_step[i];
-      3'b100: table_value = victim_filtered[i];
-      3'b101: table_value = lower_filtered[i];
-      default: table_value = upper_filtered[i];
-    endcase
-  endfunction
-
-  function automatic void set_table(input integer which, input integer filtered, input integer i, input real value);
-    case ({filtered[0], 2'(which)})
-      3'b000: victim_step[i] = value;
-      3'b001: lower_step[i] = value;
-      3'b010: upper_step[i] = value;
-      3'b100: victim_filtered[i] = value;
-      3'b101: lower_filtered[i] = value;
-      default: upper_filtered[i] = value;
-    endcase
   endfunction
 
   // Read the pulse responses
@@ -90,9 +58,9 @@ module channel_model (
     build_step("channel_upper", 2);
     for (which = 0; which < 3; which = which + 1) begin
       change_count[which] = 0;
+      change_head[which] = 0;
       settled_level[which] = 1'b0;
     end
-    filtered_length = 0;
   end
 
   // Filter the step responses by the receiver's pole, once, because the preamp is linear
@@ -113,10 +81,10 @@ module channel_model (
       output_value = 0.0;
       input_before = 0.0;
       for (i = 0; i < filtered_length; i = i + 1) begin
-        input_now = table_value(which, 0, i);
+        input_now = steps[which * TABLE + (i < length ? i : length - 1)];
         output_value = decay * output_value + (1.0 - decay) * 0.5 * (input_now + input_before);
         input_before = input_now;
-        set_table(which, 1, i, output_value);
+        steps[(3 + which) * TABLE + i] = output_value;
       end
     end
   endfunction
@@ -127,74 +95,73 @@ module channel_model (
   always @(upper) record(2, upper);
 
   function automatic void record(input integer which, input logic level);
-    integer i;
+    integer slot;
     if ($isunknown(level)) begin
       model_params.fail("channel: driver level unknown");
       return;
     end
-    if (change_count[which] == HISTORY) begin
-      settled_level[which] = change_sign[which][0] > 0;
-      for (i = 1; i < HISTORY; i = i + 1) begin
-        change_time[which][i - 1] = change_time[which][i];
-        change_sign[which][i - 1] = change_sign[which][i];
-      end
-      change_count[which] = HISTORY - 1;
-    end
-    change_time[which][change_count[which]] = $realtime;
-    change_sign[which][change_count[which]] = level ? 1 : -1;
-    change_count[which] = change_count[which] + 1;
+    slot = which * HISTORY + change_head[which];
+    if (change_count[which] == HISTORY)
+      settled_level[which] = change_sign[slot] > 0;
+    else
+      change_count[which] = change_count[which] + 1;
+    change_time[slot] = $realtime;
+    change_sign[slot] = level ? 1 : -1;
+    change_head[which] = (change_head[which] + 1) % HISTORY;
   endfunction
 
-  // Interpolate a table at a time after a change
-  function automatic real response(input integer which, input integer filtered, input real age);
-    real position;
-    integer i;
-    if (age <= 0.0)
-      response = 0.0;
-    else begin
-      position = age / step;
-      i = $rtoi(position);
-      response = table_value(which, filtered, i) + (position - i) * (table_value(which, filtered, i + 1) - table_value(which, filtered, i));
-    end
-  endfunction
-
-  // Superpose the three drivers' steps at time t
+  // Superpose the three drivers' steps at time t, from set 0 (raw) or 1 (filtered)
   // A change older than the table has settled, and so has every change before it.
-  function automatic real superpose(input real t, input integer filtered);
-    integer which;
-    integer i;
-    real total;
-    real final_value;
-    real age;
-    real table_span;
-    bit settled;
-    total = 0.0;
-    table_span = (filtered ? filtered_length - 1 : length - 1) * step;
-    for (which = 0; which < 3; which = which + 1) begin
-      final_value = table_value(which, filtered, filtered ? filtered_length - 1 : length - 1);
-      settled = 0;
-      for (i = change_count[which] - 1; i >= 0 && !settled; i = i - 1) begin
-        age = t - change_time[which][i];
-        if (age >= table_span) begin
-          if (change_sign[which][i] > 0)
-            total = total + final_value;
-          settled = 1;
-        end else if (age > 0.0)
-          total = total + change_sign[which][i] * response(which, filtered, age);
+  // The function is static, because Icarus calls static functions much faster.
+  integer s_which;
+  integer s_n;
+  integer s_slot;
+  integer s_base;
+  integer s_last;
+  integer s_index;
+  real s_total;
+  real s_final;
+  real s_age;
+  real s_span;
+  real s_position;
+  bit s_settled;
+
+  function real superpose(input real t, input integer filtered);
+    s_total = 0.0;
+    s_last = (filtered ? filtered_length : length) - 1;
+    s_span = s_last * step;
+    for (s_which = 0; s_which < 3; s_which = s_which + 1) begin
+      s_base = (3 * filtered + s_which) * TABLE;
+      s_final = steps[s_base + s_last];
+      s_settled = 0;
+      s_slot = change_head[s_which];
+      for (s_n = 0; s_n < change_count[s_which] && !s_settled; s_n = s_n + 1) begin
+        s_slot = (s_slot == 0) ? HISTORY - 1 : s_slot - 1;
+        s_age = t - change_time[s_which * HISTORY + s_slot];
+        if (s_age >= s_span) begin
+          if (change_sign[s_which * HISTORY + s_slot] > 0)
+            s_total = s_total + s_final;
+          s_settled = 1;
+        end else if (s_age > 0.0) begin
+          s_position = s_age / step;
+          s_index = $rtoi(s_position);
+          s_total = s_total + change_sign[s_which * HISTORY + s_slot]
+                  * (steps[s_base + s_index] + (s_position - s_index) * (steps[s_base + s_index + 1] - steps[s_base + s_index]));
+        end
       end
-      if (!settled && settled_level[which])
-        total = total + final_value;
+      if (!s_settled && settled_level[s_which])
+        s_total = s_total + s_final;
     end
-    superpose = total;
+    superpose = s_total;
   endfunction
 
   // Pad voltage
-  function automatic real pad_voltage(input real t);
+  function real pad_voltage(input real t);
     pad_voltage = superpose(t, 0);
   endfunction
 
   // Pad voltage through the receiver's pole, at unit gain
-  function automatic real filtered_voltage(input real t);
+  function real filtered_voltage(input real t);
     if (filtered_length == 0)
       $fatal(1, "channel_model: the receiver's pole was never set");
     filtered_voltage = superpose(t, 1);

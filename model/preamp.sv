@@ -30,7 +30,7 @@ module preamp_model (
 
   // Differential output at time t: gain times the pole-filtered input, offset input-referred.
   // Vref is taken as settled, because the ladder settles within 20 ns of a code step.
-  function automatic real output_voltage(input real t);
+  function real output_voltage(input real t);
     if (cal)
       output_voltage = gain * offset;
     else
