@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/levar.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean
+.PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean rtl reset
 
 all: channel
 
@@ -28,6 +28,32 @@ strobe: channel
 # Block benches at one corner
 frontend slicer demux master deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Training logic: lint, Icarus compile, and a synthesis check on sky130_fd_sc_hd
+RTL := $(sort $(wildcard rtl/*.sv))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl:
+	@mkdir -p build/rtl
+	@echo "rtl: Verilator lint"
+	verilator --lint-only -Wall --top-module levar_logic $(RTL)
+	@echo "rtl: Icarus compile"
+	iverilog -g2012 -o build/rtl/levar_logic -s levar_logic $(RTL) 2> build/rtl/icarus.log \
+		|| { cat build/rtl/icarus.log; exit 1; }
+	@echo "rtl: Yosys synthesis, failing on any latch"
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top levar_logic; \
+		synth -top levar_logic -flatten; \
+		select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
+		dfflibmap -liberty $(LIBERTY); \
+		abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean; \
+		select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__lpflow_*; \
+		tee -q -o build/rtl/cells.txt stat -liberty $(LIBERTY)"
+	@awk '/cells$$/ && !done { print "rtl: " $$1 " cells"; done = 1 } \
+		/Chip area/ { print "rtl: area " $$NF " um2" }' build/rtl/cells.txt
+
+# Logic reset test
+reset:
+	sh tb/reset_run.sh
 
 # Whole sign-off
 signoff: channel

@@ -1,4 +1,5 @@
 // LEVAR training logic
+`timescale 1ns / 1ps
 
 module levar_logic (
     // Clocks and reset
@@ -85,5 +86,346 @@ module levar_logic (
     output logic [15:0]  prbs_errors,
     output logic         prbs_locked
 );
+
+    // Register block
+    logic         start_request;
+    logic         prbs_run;
+    logic         prbs_clear;
+    logic         dll_preset;
+    logic [5:0]   dll_preset_code;
+    logic [4:0]   deskew_limit;
+    logic [3:0]   gate_word_delay;
+    logic [7:0]   bit0_fall;
+    logic [2:0]   failed_step;
+    logic [15:0]  train_time;
+    logic [7:0]   vref_fail;
+    logic [23:0]  bit_order;
+
+    logic         gate_load_gate;
+    logic [3:0]   gate_new_word_delay;
+    logic [2:0]   gate_new_ref_cycles;
+    logic [2:0]   gate_new_tap;
+    logic [5:0]   gate_new_length_cycles;
+    logic         gate_load_frame;
+    logic [15:0]  gate_new_start_rise;
+    logic [15:0]  gate_new_start_fall;
+    logic [7:0]   gate_new_bit0_fall;
+    logic         offset_load_trim;
+    logic [47:0]  offset_trim_rise;
+    logic [47:0]  offset_trim_fall;
+    logic         vref_load;
+    logic [47:0]  vref_new_code;
+    logic         deskew_load;
+    logic [2:0]   deskew_new_tap;
+    logic [39:0]  deskew_new_code;
+    logic [23:0]  deskew_new_phase_rise;
+    logic [23:0]  deskew_new_phase_fall;
+
+    levar_regs registers (
+        .clk_word               (clk_word),
+        .rst_n                  (rst_n),
+        .reg_address            (reg_address),
+        .reg_write              (reg_write),
+        .reg_write_data         (reg_write_data),
+        .reg_read_data          (reg_read_data),
+        .train_busy             (train_busy),
+        .train_done             (train_done),
+        .dll_locked             (dll_locked),
+        .dll_range_error        (dll_range_error),
+        .gate_timeout           (gate_timeout),
+        .step_timeout           (step_timeout),
+        .failed_step            (failed_step),
+        .prbs_locked            (prbs_locked),
+        .prbs_errors            (prbs_errors),
+        .cal_fail               (cal_fail),
+        .deskew_flag            (deskew_flag),
+        .vref_fail              (vref_fail),
+        .dll_code               (dll_code),
+        .train_time             (train_time),
+        .bit_order              (bit_order),
+        .load_gate              (gate_load_gate),
+        .new_gate_word_delay    (gate_new_word_delay),
+        .new_gate_ref_cycles    (gate_new_ref_cycles),
+        .new_gate_tap           (gate_new_tap),
+        .new_gate_length_cycles (gate_new_length_cycles),
+        .load_frame             (gate_load_frame),
+        .new_start_rise         (gate_new_start_rise),
+        .new_start_fall         (gate_new_start_fall),
+        .new_bit0_fall          (gate_new_bit0_fall),
+        .load_trim              (offset_load_trim),
+        .new_trim_rise          (offset_trim_rise),
+        .new_trim_fall          (offset_trim_fall),
+        .load_vref              (vref_load),
+        .new_vref_code          (vref_new_code),
+        .load_deskew            (deskew_load),
+        .new_coarse_tap         (deskew_new_tap),
+        .new_deskew_code        (deskew_new_code),
+        .new_phase_rise         (deskew_new_phase_rise),
+        .new_phase_fall         (deskew_new_phase_fall),
+        .start_request          (start_request),
+        .prbs_run               (prbs_run),
+        .prbs_clear             (prbs_clear),
+        .dll_preset             (dll_preset),
+        .dll_preset_code        (dll_preset_code),
+        .deskew_limit           (deskew_limit),
+        .gate_word_delay        (gate_word_delay),
+        .gate_ref_cycles        (gate_ref_cycles),
+        .gate_tap               (gate_tap),
+        .gate_length_cycles     (gate_length_cycles),
+        .start_rise             (start_rise),
+        .start_fall             (start_fall),
+        .bit0_fall              (bit0_fall),
+        .trim_rise              (trim_rise),
+        .trim_fall              (trim_fall),
+        .vref_code              (vref_code),
+        .coarse_tap             (coarse_tap),
+        .deskew_code            (deskew_code),
+        .phase_rise             (phase_rise),
+        .phase_fall             (phase_fall)
+    );
+
+    // Sequencer
+    logic dll_enable;
+    logic gate_train_start;
+    logic frame_start;
+    logic offset_start;
+    logic vref_start;
+    logic deskew_start;
+    logic abort;
+    logic gate_done;
+    logic offset_done;
+    logic vref_done;
+    logic deskew_done;
+
+    levar_sequencer sequencer (
+        .clk_word        (clk_word),
+        .rst_n           (rst_n),
+        .start           (train_start || start_request),
+        .dll_locked      (dll_locked),
+        .dll_range_error (dll_range_error),
+        .gate_done       (gate_done),
+        .gate_timeout    (gate_timeout),
+        .offset_done     (offset_done),
+        .vref_done       (vref_done),
+        .deskew_done     (deskew_done),
+        .dll_enable      (dll_enable),
+        .gate_start      (gate_train_start),
+        .frame_start     (frame_start),
+        .offset_start    (offset_start),
+        .vref_start      (vref_start),
+        .deskew_start    (deskew_start),
+        .abort           (abort),
+        .train_busy      (train_busy),
+        .train_done      (train_done),
+        .step_timeout    (step_timeout),
+        .failed_step     (failed_step),
+        .train_time      (train_time)
+    );
+
+    // Master DLL loop
+    dll_loop master_loop (
+        .clk_word    (clk_word),
+        .rst_n       (rst_n),
+        .enable      (dll_enable),
+        .preset      (dll_preset),
+        .preset_code (dll_preset_code),
+        .pd_early    (pd_early),
+        .pd_decided  (pd_decided),
+        .code        (dll_code),
+        .locked      (dll_locked),
+        .range_error (dll_range_error)
+    );
+
+    // Burst reader
+    logic         burst_ready;
+    logic         burst_done;
+    logic [1:0]   burst_words;
+    logic [31:0]  first_rise;
+    logic [31:0]  first_fall;
+    logic [31:0]  last_rise;
+    logic [31:0]  last_fall;
+    logic         burst_request;
+    logic [2:0]   burst_pattern;
+    logic         burst_cal;
+
+    deser16 reader (
+        .clk_word           (clk_word),
+        .rst_n              (rst_n),
+        .rclk200            (rclk200),
+        .data_rise          (data_rise),
+        .data_fall          (data_fall),
+        .burst_request      (burst_request),
+        .burst_pattern      (burst_pattern),
+        .burst_cal          (burst_cal),
+        .gate_word_delay    (gate_word_delay),
+        .gate_ref_cycles    (gate_ref_cycles),
+        .gate_tap           (gate_tap),
+        .gate_length_cycles (gate_length_cycles),
+        .bit0_fall          (bit0_fall),
+        .ready              (burst_ready),
+        .read_request       (read_request),
+        .read_pattern       (read_pattern),
+        .cal                (cal),
+        .gate_start         (gate_start),
+        .burst_done         (burst_done),
+        .burst_words        (burst_words),
+        .first_rise         (first_rise),
+        .first_fall         (first_fall),
+        .last_rise          (last_rise),
+        .last_fall          (last_fall),
+        .read_word          (read_word),
+        .read_valid         (read_valid)
+    );
+
+    // Gate training
+    logic         gate_busy;
+    logic         gate_request;
+    logic [2:0]   gate_pattern;
+
+    gate_train gate_search (
+        .clk_word           (clk_word),
+        .rst_n              (rst_n),
+        .start              (gate_train_start),
+        .frame              (frame_start),
+        .abort              (abort),
+        .burst_ready        (burst_ready),
+        .burst_done         (burst_done),
+        .burst_words        (burst_words),
+        .first_rise         (first_rise),
+        .first_fall         (first_fall),
+        .burst_request      (gate_request),
+        .burst_pattern      (gate_pattern),
+        .load_gate          (gate_load_gate),
+        .gate_word_delay    (gate_new_word_delay),
+        .gate_ref_cycles    (gate_new_ref_cycles),
+        .gate_tap           (gate_new_tap),
+        .gate_length_cycles (gate_new_length_cycles),
+        .load_frame         (gate_load_frame),
+        .start_rise         (gate_new_start_rise),
+        .start_fall         (gate_new_start_fall),
+        .bit0_fall          (gate_new_bit0_fall),
+        .bit_order          (bit_order),
+        .busy               (gate_busy),
+        .done               (gate_done),
+        .gate_timeout       (gate_timeout)
+    );
+
+    // Offset calibration
+    logic         offset_busy;
+    logic         offset_request;
+    logic [2:0]   offset_pattern;
+    logic         offset_cal_input;
+
+    offset_cal offset_search (
+        .clk_word      (clk_word),
+        .rst_n         (rst_n),
+        .start         (offset_start),
+        .abort         (abort),
+        .burst_ready   (burst_ready),
+        .burst_done    (burst_done),
+        .first_rise    (first_rise),
+        .first_fall    (first_fall),
+        .last_rise     (last_rise),
+        .last_fall     (last_fall),
+        .burst_request (offset_request),
+        .burst_pattern (offset_pattern),
+        .burst_cal     (offset_cal_input),
+        .load_trim     (offset_load_trim),
+        .trim_rise     (offset_trim_rise),
+        .trim_fall     (offset_trim_fall),
+        .cal_fail      (cal_fail),
+        .busy          (offset_busy),
+        .done          (offset_done)
+    );
+
+    // Vref training
+    logic         vref_busy;
+    logic         vref_request;
+    logic [2:0]   vref_pattern;
+
+    vref_train vref_search (
+        .clk_word      (clk_word),
+        .rst_n         (rst_n),
+        .start         (vref_start),
+        .abort         (abort),
+        .burst_ready   (burst_ready),
+        .burst_done    (burst_done),
+        .first_rise    (first_rise),
+        .first_fall    (first_fall),
+        .last_rise     (last_rise),
+        .last_fall     (last_fall),
+        .burst_request (vref_request),
+        .burst_pattern (vref_pattern),
+        .load_vref     (vref_load),
+        .vref_code     (vref_new_code),
+        .vref_fail     (vref_fail),
+        .busy          (vref_busy),
+        .done          (vref_done)
+    );
+
+    // Deskew training
+    logic         deskew_busy;
+    logic         deskew_request;
+    logic [2:0]   deskew_pattern;
+
+    deskew_train deskew_search (
+        .clk_word      (clk_word),
+        .rst_n         (rst_n),
+        .start         (deskew_start),
+        .abort         (abort),
+        .deskew_limit  (deskew_limit),
+        .burst_ready   (burst_ready),
+        .burst_done    (burst_done),
+        .first_rise    (first_rise),
+        .first_fall    (first_fall),
+        .last_rise     (last_rise),
+        .last_fall     (last_fall),
+        .burst_request (deskew_request),
+        .burst_pattern (deskew_pattern),
+        .load_deskew   (deskew_load),
+        .coarse_tap    (deskew_new_tap),
+        .deskew_code   (deskew_new_code),
+        .phase_rise    (deskew_new_phase_rise),
+        .phase_fall    (deskew_new_phase_fall),
+        .deskew_flag   (deskew_flag),
+        .busy          (deskew_busy),
+        .done          (deskew_done)
+    );
+
+    // Request bursts for the busy trainer, or PRBS7 bursts while idle
+    localparam logic [2:0] PATTERN_PRBS7 = 3'd4;
+
+    logic prbs_request;
+
+    assign prbs_request = prbs_run && !train_busy && burst_ready;
+
+    always_comb begin
+        burst_request = gate_request || offset_request || vref_request || deskew_request
+                        || prbs_request;
+        burst_cal     = 1'b0;
+        if (gate_busy) begin
+            burst_pattern = gate_pattern;
+        end else if (offset_busy) begin
+            burst_pattern = offset_pattern;
+            burst_cal     = offset_cal_input;
+        end else if (vref_busy) begin
+            burst_pattern = vref_pattern;
+        end else if (deskew_busy) begin
+            burst_pattern = deskew_pattern;
+        end else begin
+            burst_pattern = PATTERN_PRBS7;
+        end
+    end
+
+    // Check PRBS7 bursts
+    prbs_check prbs_checker (
+        .clk_word   (clk_word),
+        .rst_n      (rst_n),
+        .clear      (prbs_clear || (train_start || start_request)),
+        .word_valid (read_valid && read_pattern == PATTERN_PRBS7),
+        .word       (read_word),
+        .errors     (prbs_errors),
+        .locked     (prbs_locked)
+    );
 
 endmodule

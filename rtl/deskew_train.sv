@@ -1,0 +1,374 @@
+// Deskew training
+`timescale 1ns / 1ps
+
+module deskew_train (
+    input  logic         clk_word,
+    input  logic         rst_n,
+    input  logic         start,
+    input  logic         abort,
+    input  logic [4:0]   deskew_limit,
+
+    // Burst reader
+    input  logic         burst_ready,
+    input  logic         burst_done,
+    input  logic [31:0]  first_rise,
+    input  logic [31:0]  first_fall,
+    input  logic [31:0]  last_rise,
+    input  logic [31:0]  last_fall,
+    output logic         burst_request,
+    output logic [2:0]   burst_pattern,
+
+    // Strobe phase codes
+    output logic         load_deskew,
+    output logic [2:0]   coarse_tap,
+    output logic [39:0]  deskew_code,
+    output logic [23:0]  phase_rise,
+    output logic [23:0]  phase_fall,
+
+    output logic [15:0]  deskew_flag,
+    output logic         busy,
+    output logic         done
+);
+
+    localparam logic [2:0] PATTERN_CLOCK = 3'd2;
+    localparam logic [2:0] PHASE_MIDDLE  = 3'd4;
+
+    localparam logic [2:0] IDLE     = 3'd0;
+    localparam logic [2:0] SET      = 3'd1;
+    localparam logic [2:0] REQUEST  = 3'd2;
+    localparam logic [2:0] LISTEN   = 3'd3;
+    localparam logic [2:0] EVALUATE = 3'd4;
+    localparam logic [2:0] CENTRE   = 3'd5;
+    localparam logic [2:0] FINISH   = 3'd6;
+
+    // Searches: rising slicers at taps k - 2 and k + 2, then falling slicers at both
+    localparam logic [2:0] STEP_BOTTOM = 3'd0;
+    localparam logic [2:0] STEP_TOP    = 3'd1;
+    localparam logic [2:0] STEP_LAST   = 3'd6;
+
+    logic [2:0]  state;
+    logic        coarse;
+    logic [2:0]  tap_probe;
+    logic [1:0]  search;
+    logic [2:0]  step;
+    logic [2:0]  tap;
+    logic [2:0]  operating_tap;
+    logic [4:0]  code        [8];
+    logic [4:0]  low         [8];
+    logic [4:0]  high        [8];
+    logic [4:0]  crossing    [4][8];
+    logic [3:0]  found       [8];
+    logic [7:0]  bottom_value;
+    logic [15:0] tap_values  [8];
+    logic [2:0]  trim_rise   [8];
+    logic [2:0]  trim_fall   [8];
+    logic [15:0] value;
+    logic [15:0] flags;
+
+    assign burst_pattern = PATTERN_CLOCK;
+    assign busy          = (state != IDLE);
+    assign coarse_tap    = tap;
+    assign deskew_flag   = flags;
+
+    for (genvar dq = 0; dq < 8; dq++) begin : dq_codes
+        assign deskew_code[dq * 5 +: 5] = code[dq];
+        assign phase_rise[dq * 3 +: 3]  = trim_rise[dq];
+        assign phase_fall[dq * 3 +: 3]  = trim_fall[dq];
+    end
+
+    // Read each slicer's bit on the clock pattern
+    // A slicer sees one bit value all through the burst. Its samples 2 to 5 are judged,
+    // which stay inside the data while the strobe moves by less than two bits.
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            logic [2:0] rise_ones;
+            logic [2:0] fall_ones;
+            rise_ones = 3'(first_rise[dq * 4 + 2]) + 3'(first_rise[dq * 4 + 3])
+                        + 3'(last_rise[dq * 4]) + 3'(last_rise[dq * 4 + 1]);
+            fall_ones = 3'(first_fall[dq * 4 + 2]) + 3'(first_fall[dq * 4 + 3])
+                        + 3'(last_fall[dq * 4]) + 3'(last_fall[dq * 4 + 1]);
+            value[dq]     = (rise_ones >= 3'd3);
+            value[8 + dq] = (fall_ones >= 3'd3);
+        end
+    end
+
+    // Keep the code pair that reads different bits
+    // The top probe opens the search over the whole range.
+    logic [7:0] here;
+    logic [4:0] next_low  [8];
+    logic [4:0] next_high [8];
+
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            here[dq]      = search[1] ? value[8 + dq] : value[dq];
+            next_low[dq]  = low[dq];
+            next_high[dq] = high[dq];
+            if (step == STEP_TOP) begin
+                next_low[dq]  = '0;
+                next_high[dq] = deskew_limit;
+            end else if (step != STEP_BOTTOM) begin
+                if (here[dq] == bottom_value[dq]) next_low[dq]  = code[dq];
+                else                              next_high[dq] = code[dq];
+            end
+        end
+    end
+
+    // Score each tap by its slicers' distance from the nearest change of bit
+    // The clock pattern repeats every strobe period, so the taps are taken as a circle.
+    // Taps four apart are one bit apart, so taps 0, 1, 6 and 7 count for the tap four away
+    // from them, which has both of its training taps inside the line.
+    logic [5:0] tap_score     [8];
+    logic [6:0] operating_score [4];
+    logic [2:0] best_tap;
+    logic [6:0] best_score;
+
+    always_comb begin
+        for (int t = 0; t < 8; t++) begin
+            tap_score[t] = '0;
+            for (int s = 0; s < 16; s++) begin
+                logic tap_value;
+                logic near_change;
+                logic far_change;
+                tap_value        = tap_values[t][s];
+                near_change = (tap_values[(t + 7) % 8][s] != tap_value)
+                              || (tap_values[(t + 1) % 8][s] != tap_value);
+                far_change  = (tap_values[(t + 6) % 8][s] != tap_value)
+                              || (tap_values[(t + 2) % 8][s] != tap_value);
+                if (!near_change) begin
+                    tap_score[t] = tap_score[t] + (far_change ? 6'd1 : 6'd2);
+                end
+            end
+        end
+
+        for (int j = 0; j < 4; j++) begin
+            operating_score[j] = 7'(tap_score[j + 2]) + 7'(tap_score[(j + 6) % 8]);
+        end
+
+        // Take the shortest of the best taps
+        best_tap = 3'd2;
+        best_score = operating_score[0];
+        for (int j = 1; j < 4; j++) begin
+            if (operating_score[j] > best_score) begin
+                best_tap   = 3'(j + 2);
+                best_score = operating_score[j];
+            end
+        end
+    end
+
+    // Centre each slicer between its two crossings
+    // The crossings at taps k - 2 and k + 2 are one bit apart in the data, so the eye at
+    // tap k lies halfway between them in deskew codes, whatever a tap's length. Sums are
+    // in half codes. The shared deskew code takes the mean of the DQ's two slicers, and each
+    // slicer's phase trim takes up its own remainder, taken as one trim step a code.
+    logic [4:0]  centre_code [8];
+    logic [2:0]  centre_rise [8];
+    logic [2:0]  centre_fall [8];
+    logic [15:0] centre_flags;
+
+    function automatic logic [3:0] trim_for(input logic [6:0] half_codes,
+                                            input logic [4:0] shared_code);
+        logic signed [8:0] difference;
+        logic signed [8:0] rounded;
+        logic signed [8:0] trimmed;
+        difference = $signed({2'b00, half_codes}) - $signed({3'b000, shared_code, 1'b0});
+        rounded    = (difference + 9'sd1) >>> 1;
+        trimmed    = rounded + 9'sd4;
+        if (trimmed < 9'sd0)      return {1'b1, 3'd0};
+        else if (trimmed > 9'sd7) return {1'b1, 3'd7};
+        else                      return {1'b0, trimmed[2:0]};
+    endfunction
+
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            logic [6:0] rise_half;
+            logic [6:0] fall_half;
+            logic [3:0] rise_trim;
+            logic [3:0] fall_trim;
+            logic       rise_found;
+            logic       fall_found;
+            rise_found = found[dq][0] && found[dq][1];
+            fall_found = found[dq][2] && found[dq][3];
+            rise_half  = 7'(crossing[0][dq]) + 7'(crossing[1][dq]) + 7'd1;
+            fall_half  = 7'(crossing[2][dq]) + 7'(crossing[3][dq]) + 7'd1;
+            if (rise_found && fall_found) begin
+                centre_code[dq] = 5'((8'(rise_half) + 8'(fall_half) + 8'd2) >> 2);
+            end else if (rise_found) begin
+                centre_code[dq] = 5'((8'(rise_half) + 8'd1) >> 1);
+            end else if (fall_found) begin
+                centre_code[dq] = 5'((8'(fall_half) + 8'd1) >> 1);
+            end else begin
+                centre_code[dq] = deskew_limit >> 1;
+            end
+            rise_trim = trim_for(rise_half, centre_code[dq]);
+            fall_trim = trim_for(fall_half, centre_code[dq]);
+            centre_rise[dq] = rise_found ? rise_trim[2:0] : PHASE_MIDDLE;
+            centre_fall[dq] = fall_found ? fall_trim[2:0] : PHASE_MIDDLE;
+            centre_flags[dq]     = rise_found && rise_trim[3];
+            centre_flags[8 + dq] = fall_found && fall_trim[3];
+        end
+    end
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            state         <= IDLE;
+            coarse        <= 1'b0;
+            tap_probe     <= '0;
+            search        <= '0;
+            step          <= '0;
+            tap           <= 3'd1;
+            operating_tap <= 3'd2;
+            burst_request <= 1'b0;
+            load_deskew   <= 1'b0;
+            done          <= 1'b0;
+            flags         <= '0;
+            bottom_value  <= '0;
+            for (int dq = 0; dq < 8; dq++) begin
+                code[dq]      <= 5'd16;
+                low[dq]       <= '0;
+                high[dq]      <= '0;
+                found[dq]     <= '0;
+                trim_rise[dq] <= PHASE_MIDDLE;
+                trim_fall[dq] <= PHASE_MIDDLE;
+                for (int i = 0; i < 4; i++) crossing[i][dq] <= '0;
+            end
+            for (int t = 0; t < 8; t++) tap_values[t] <= '0;
+        end else begin
+            burst_request <= 1'b0;
+            load_deskew   <= 1'b0;
+            done          <= 1'b0;
+
+            if (abort) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    // Sweep the coarse tap with every deskew code at mid range
+                    IDLE: begin
+                        if (start) begin
+                            flags     <= '0;
+                            coarse    <= 1'b1;
+                            tap_probe <= '0;
+                            tap       <= '0;
+                            for (int dq = 0; dq < 8; dq++) begin
+                                code[dq]      <= deskew_limit >> 1;
+                                found[dq]     <= '0;
+                                trim_rise[dq] <= PHASE_MIDDLE;
+                                trim_fall[dq] <= PHASE_MIDDLE;
+                            end
+                            load_deskew <= 1'b1;
+                            state       <= SET;
+                        end
+                    end
+
+                    SET: state <= REQUEST;
+
+                    REQUEST: begin
+                        if (burst_ready) begin
+                            burst_request <= 1'b1;
+                            state         <= LISTEN;
+                        end
+                    end
+
+                    LISTEN: begin
+                        if (burst_done) begin
+                            state <= EVALUATE;
+                        end
+                    end
+
+                    EVALUATE: begin
+                        if (coarse) begin
+                            tap_values[tap_probe] <= value;
+                            if (tap_probe == 3'd7) begin
+                                state <= CENTRE;
+                            end else begin
+                                tap_probe   <= tap_probe + 3'd1;
+                                tap         <= tap_probe + 3'd1;
+                                load_deskew <= 1'b1;
+                                state       <= SET;
+                            end
+                        end else begin
+                            for (int dq = 0; dq < 8; dq++) begin
+                                case (step)
+                                    STEP_BOTTOM: begin
+                                        bottom_value[dq] <= here[dq];
+                                        code[dq]         <= deskew_limit;
+                                    end
+
+                                    // Look for one crossing inside the deskew range
+                                    STEP_TOP: begin
+                                        found[dq][search] <= (here[dq] != bottom_value[dq]);
+                                        code[dq] <= deskew_limit >> 1;
+                                    end
+
+                                    default: begin
+                                        code[dq] <= 5'((6'(next_low[dq]) + 6'(next_high[dq])) >> 1);
+                                    end
+                                endcase
+                                low[dq]  <= next_low[dq];
+                                high[dq] <= next_high[dq];
+
+                                // Note the crossing, flagged at an end code
+                                if (step == STEP_LAST) begin
+                                    crossing[search][dq] <= next_low[dq];
+                                    if (found[dq][search] && (next_low[dq] == 5'd0
+                                        || next_high[dq] == deskew_limit)) begin
+                                        flags[search[1] ? 8 + dq : dq] <= 1'b1;
+                                    end
+                                    if (!found[dq][search]) begin
+                                        flags[search[1] ? 8 + dq : dq] <= 1'b1;
+                                    end
+                                end
+                            end
+
+                            if (step == STEP_LAST) begin
+                                if (search == 2'd3) begin
+                                    state <= FINISH;
+                                end else begin
+                                    search <= search + 2'd1;
+                                    step   <= STEP_BOTTOM;
+                                    tap    <= search[0] ? operating_tap - 3'd2
+                                                        : operating_tap + 3'd2;
+                                    for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
+                                    load_deskew <= 1'b1;
+                                    state       <= SET;
+                                end
+                            end else begin
+                                step        <= step + 3'd1;
+                                load_deskew <= 1'b1;
+                                state       <= SET;
+                            end
+                        end
+                    end
+
+                    // Choose the operating tap and start the crossing searches below it
+                    CENTRE: begin
+                        coarse        <= 1'b0;
+                        operating_tap <= best_tap;
+                        tap           <= best_tap - 3'd2;
+                        search        <= '0;
+                        step          <= STEP_BOTTOM;
+                        for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
+                        load_deskew <= 1'b1;
+                        state       <= SET;
+                    end
+
+                    // Set the operating tap, the shared codes and the trims
+                    FINISH: begin
+                        tap <= operating_tap;
+                        for (int dq = 0; dq < 8; dq++) begin
+                            code[dq]      <= centre_code[dq];
+                            trim_rise[dq] <= centre_rise[dq];
+                            trim_fall[dq] <= centre_fall[dq];
+                        end
+                        flags       <= flags | centre_flags;
+                        load_deskew <= 1'b1;
+                        done        <= 1'b1;
+                        state       <= IDLE;
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

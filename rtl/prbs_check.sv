@@ -1,0 +1,119 @@
+// PRBS7 checker
+`timescale 1ns / 1ps
+
+module prbs_check (
+    input  logic         clk_word,
+    input  logic         rst_n,
+    input  logic         clear,
+    input  logic         word_valid,
+    input  logic [127:0] word,
+
+    output logic [15:0]  errors,
+    output logic         locked
+);
+
+    // Check each DQ on its own
+    // A DQ locks on a word of 16 bits that all follow x^7 + x^6 + 1 from the bits before them,
+    // and then runs its own generator, so that one flipped bit counts once. Until it locks,
+    // every bit that ends seven zeros in a row counts as an error, since a stuck-low DQ would
+    // otherwise satisfy the recurrence and read error-free.
+    logic [7:0]  dq_locked;
+    logic [4:0]  dq_errors [8];
+
+    for (genvar dq = 0; dq < 8; dq++) begin : lane
+        logic [15:0] received;
+        logic [16:0] received_history;
+        logic [22:0] generated;
+        logic [15:0] mismatch;
+        logic [15:0] follows;
+        logic [15:0] zero_run;
+        logic [15:0] error_bits;
+        logic [4:0]  word_errors;
+        logic [6:0]  history;
+        logic [5:0]  zeros_before;
+        logic        lane_locked;
+
+        assign received = word[dq * 16 +: 16];
+        assign dq_locked[dq] = lane_locked;
+
+        // Predict each bit from the received bits and from the free-running generator
+        // Bit i of the histories is bit i - 7 of the word.
+        assign received_history = {received[9:0], history};
+        assign generated[6:0] = history;
+
+        for (genvar i = 0; i < 16; i++) begin : bit_check
+            assign follows[i]       = received[i] == (received_history[i] ^ received_history[i + 1]);
+            assign generated[i + 7] = generated[i] ^ generated[i + 1];
+            assign mismatch[i]      = received[i] != generated[i + 7];
+        end
+
+        // Mark each bit that ends seven zeros in a row
+        logic [21:0] zero_history;
+
+        assign zero_history = {~received, zeros_before};
+
+        for (genvar i = 0; i < 16; i++) begin : zero_check
+            assign zero_run[i] = &zero_history[i + 6 -: 7];
+        end
+
+        assign error_bits  = lane_locked ? mismatch : zero_run;
+        assign word_errors = popcount(error_bits);
+
+        always_ff @(posedge clk_word or negedge rst_n) begin
+            if (!rst_n) begin
+                history      <= '0;
+                zeros_before <= '0;
+                lane_locked  <= 1'b0;
+            end else if (clear) begin
+                history      <= '0;
+                zeros_before <= '0;
+                lane_locked  <= 1'b0;
+            end else if (word_valid) begin
+                history      <= lane_locked ? generated[22:16] : received[15:9];
+                zeros_before <= ~received[15:10];
+
+                // Lock on a clean word, drop lock on a word with more than four errors
+                if (!lane_locked) begin
+                    lane_locked <= (&follows) && (zero_run == 16'd0);
+                end else if (word_errors > 5'd4) begin
+                    lane_locked <= 1'b0;
+                end
+            end
+        end
+
+        assign dq_errors[dq] = word_valid ? word_errors : 5'd0;
+    end
+
+    // Sum the byte's errors
+    logic [7:0] byte_errors;
+
+    always_comb begin
+        byte_errors = '0;
+        for (int dq = 0; dq < 8; dq++) begin
+            byte_errors = byte_errors + {3'd0, dq_errors[dq]};
+        end
+    end
+
+    // Count, saturating
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            errors <= '0;
+        end else if (clear) begin
+            errors <= '0;
+        end else if ({1'b0, errors} + {9'd0, byte_errors} > 17'hffff) begin
+            errors <= 16'hffff;
+        end else begin
+            errors <= errors + {8'd0, byte_errors};
+        end
+    end
+
+    assign locked = &dq_locked;
+
+    function automatic logic [4:0] popcount(input logic [15:0] bits);
+        logic [4:0] count;
+        count = '0;
+        for (int i = 0; i < 16; i++) count = count + {4'd0, bits[i]};
+        return count;
+    endfunction
+
+endmodule
