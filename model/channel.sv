@@ -8,7 +8,7 @@ module channel_model (
 );
 
   localparam integer TABLE = 4096;
-  localparam integer HISTORY = 64;
+  localparam integer HISTORY = 512;
 
   // Step responses of the pad to each driver, raw (0 to 2) and through the receiver's pole (3 to 5),
   // victim, lower and upper in that order, in one array for speed
@@ -126,6 +126,17 @@ module channel_model (
   real s_position;
   bit s_settled;
 
+  integer s_low;
+  integer s_high;
+  integer s_middle;
+
+  // Return the ring slot of the change that lies n changes before the newest
+  function integer ring_slot(input integer which, input integer n);
+    ring_slot = change_head[which] - 1 - n;
+    if (ring_slot < 0)
+      ring_slot = ring_slot + HISTORY;
+  endfunction
+
   function real superpose(input real t, input integer filtered);
     s_total = 0.0;
     s_last = (filtered ? filtered_length : length) - 1;
@@ -134,23 +145,38 @@ module channel_model (
       s_base = (3 * filtered + s_which) * TABLE;
       s_final = steps[s_base + s_last];
       s_settled = 0;
-      s_slot = change_head[s_which];
-      for (s_n = 0; s_n < change_count[s_which] && !s_settled; s_n = s_n + 1) begin
-        s_slot = (s_slot == 0) ? HISTORY - 1 : s_slot - 1;
+
+      // Find the newest change before t, because the bench also asks about past times
+      s_low = 0;
+      s_high = change_count[s_which];
+      while (s_low < s_high) begin
+        s_middle = (s_low + s_high) / 2;
+        if (change_time[s_which * HISTORY + ring_slot(s_which, s_middle)] < t)
+          s_high = s_middle;
+        else
+          s_low = s_middle + 1;
+      end
+
+      for (s_n = s_low; s_n < change_count[s_which] && !s_settled; s_n = s_n + 1) begin
+        s_slot = ring_slot(s_which, s_n);
         s_age = t - change_time[s_which * HISTORY + s_slot];
         if (s_age >= s_span) begin
           if (change_sign[s_which * HISTORY + s_slot] > 0)
             s_total = s_total + s_final;
           s_settled = 1;
-        end else if (s_age > 0.0) begin
+        end else begin
           s_position = s_age / step;
           s_index = $rtoi(s_position);
           s_total = s_total + change_sign[s_which * HISTORY + s_slot]
                   * (steps[s_base + s_index] + (s_position - s_index) * (steps[s_base + s_index + 1] - steps[s_base + s_index]));
         end
       end
-      if (!s_settled && settled_level[s_which])
-        s_total = s_total + s_final;
+      if (!s_settled) begin
+        if (change_count[s_which] == HISTORY)
+          model_params.fail("channel: asked about a time older than the recorded changes");
+        if (settled_level[s_which])
+          s_total = s_total + s_final;
+      end
     end
     superpose = s_total;
   endfunction

@@ -9,8 +9,11 @@ module levar_harness;
   // Clocks, the word clock rising on every eighth reference edge
   logic ref_clock = 1'b0;
   logic clk_word = 1'b0;
-  logic rst_n = 1'b0;
+  logic rst_n;
   integer reference_count = 0;
+
+  // Assert reset at time 0 with an edge, so the asynchronous reset acts at once
+  initial rst_n = 1'b0;
 
   always #(PERIOD / 2.0) begin
     ref_clock = ~ref_clock;
@@ -154,19 +157,24 @@ module levar_harness;
     endcase
   endfunction
 
-  // Distance from t to the first 0 V crossing in one direction, up to a limit
-  function automatic real crossing_distance(input integer which_lane, input real t, input real direction);
+  // Distance from t to the first 0 V crossing in one direction, searched up to a limit.
+  // Steps of 8 ps are interpolated linearly, which holds on edges of 100 ps and more.
+  localparam real SCAN_STEP = 8.0;
+
+  function automatic real crossing_distance(input integer which_lane, input real t, input real direction, input real limit);
     real reference;
     real previous;
     real following;
     real distance;
     reference = slicer_input(which_lane, t);
     previous = reference;
-    crossing_distance = 1.5 * UI;
-    for (distance = 2.0; distance <= 1.5 * UI; distance = distance + 2.0) begin
+    crossing_distance = limit;
+    for (distance = SCAN_STEP; distance <= limit + SCAN_STEP; distance = distance + SCAN_STEP) begin
       following = slicer_input(which_lane, t + direction * distance);
       if ((following > 0.0) != (reference > 0.0)) begin
-        crossing_distance = distance - 2.0 + 2.0 * previous / (previous - following);
+        crossing_distance = distance - SCAN_STEP + SCAN_STEP * previous / (previous - following);
+        if (crossing_distance > limit)
+          crossing_distance = limit;
         break;
       end
       previous = following;
@@ -204,8 +212,8 @@ module levar_harness;
       bit_start = byte_model.dram.data_start[burst] + flight;
       position = (sample_time[slicer][k] - bit_start) / UI;
       if (position >= 0.0 && position < 16.0) begin
-        left = crossing_distance(which_lane, sample_time[slicer][k], -1.0);
-        right = crossing_distance(which_lane, sample_time[slicer][k], 1.0);
+        left = crossing_distance(which_lane, sample_time[slicer][k], -1.0, eye_left[slicer]);
+        right = crossing_distance(which_lane, sample_time[slicer][k], 1.0, eye_right[slicer]);
         if (left < eye_left[slicer])
           eye_left[slicer] = left;
         if (right < eye_right[slicer])
@@ -225,15 +233,17 @@ module levar_harness;
   logic [15:0] measured_errors;
   logic measured_locked;
 
-  task automatic measure(input integer bursts);
+  task automatic measure(input integer bursts, input logic [15:0] slicers);
     integer slicer;
     for (slicer = 0; slicer < 16; slicer = slicer + 1)
       sample_count[slicer] = 0;
     recording = 1;
     check_prbs(bursts, measured_errors, measured_locked);
     recording = 0;
+    $display("harness: %0d bursts checked, measuring eyes", checked_bursts);
     for (slicer = 0; slicer < 16; slicer = slicer + 1)
-      measure_slicer(slicer);
+      if (slicers[slicer])
+        measure_slicer(slicer);
   endtask
 
   // Sampling margin of one slicer, the shorter distance to its eye's edges

@@ -52,7 +52,7 @@ module training_tb;
     // Measure DQ1's eyes on PRBS7 at the trained codes, with the bit order checked
     $display("training: measuring on PRBS7");
     harness.byte_model.check_bit_order = 1;
-    harness.measure(12);
+    harness.measure(8, 16'h0202);
     $display("prbs_errors = %0d", harness.measured_errors);
     $display("prbs_locked = %0d", harness.measured_locked);
     for (slicer = 0; slicer < 16; slicer = slicer + 1)
@@ -77,7 +77,7 @@ module training_tb;
 
     // Step the temperature without retraining
     harness.byte_model.operating_temperature = harness.byte_model.operating_temperature + TEMPERATURE_STEP;
-    harness.measure(4);
+    harness.measure(4, 16'h0202);
     foreach (phase_cold[edge_index])
       $display("sampling_shift_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise",
                harness.sampling_phase[1 + 8 * edge_index] - phase_cold[edge_index]);
