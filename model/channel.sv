@@ -130,13 +130,6 @@ module channel_model (
   integer s_high;
   integer s_middle;
 
-  // Return the ring slot of the change that lies n changes before the newest
-  function integer ring_slot(input integer which, input integer n);
-    ring_slot = change_head[which] - 1 - n;
-    if (ring_slot < 0)
-      ring_slot = ring_slot + HISTORY;
-  endfunction
-
   function real superpose(input real t, input integer filtered);
     s_total = 0.0;
     s_last = (filtered ? filtered_length : length) - 1;
@@ -149,16 +142,24 @@ module channel_model (
       // Find the newest change before t, because the bench also asks about past times
       s_low = 0;
       s_high = change_count[s_which];
+      s_slot = change_head[s_which] == 0 ? HISTORY - 1 : change_head[s_which] - 1;
+      if (s_high == 0 || change_time[s_which * HISTORY + s_slot] < t)
+        s_high = 0;
       while (s_low < s_high) begin
         s_middle = (s_low + s_high) / 2;
-        if (change_time[s_which * HISTORY + ring_slot(s_which, s_middle)] < t)
+        s_slot = change_head[s_which] - 1 - s_middle;
+        if (s_slot < 0)
+          s_slot = s_slot + HISTORY;
+        if (change_time[s_which * HISTORY + s_slot] < t)
           s_high = s_middle;
         else
           s_low = s_middle + 1;
       end
 
       for (s_n = s_low; s_n < change_count[s_which] && !s_settled; s_n = s_n + 1) begin
-        s_slot = ring_slot(s_which, s_n);
+        s_slot = change_head[s_which] - 1 - s_n;
+        if (s_slot < 0)
+          s_slot = s_slot + HISTORY;
         s_age = t - change_time[s_which * HISTORY + s_slot];
         if (s_age >= s_span) begin
           if (change_sign[s_which * HISTORY + s_slot] > 0)

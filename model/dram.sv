@@ -3,7 +3,8 @@
 
 module dram_model (
   input  logic       read,             // a rising edge requests one BL16 burst
-  input  logic [2:0] pattern,          // 0 zeros, 1 ones, 2 clock 1010, 3 pairs 1100, 4 PRBS7
+  input  logic [2:0] pattern,          // 0 zeros, 1 ones, 2 clock 1010, 3 pairs 1100, 4 PRBS7,
+                                       // 5 clock on even DQ with odd DQ low, 6 clock on odd DQ with even DQ low
   input  logic [7:0] stuck_low,        // DQ held at 0 V whatever the pattern
   input  real        read_latency,     // request to the start of the static low, ps
   input  real        return_delay,     // strobe return delay, ps
@@ -26,6 +27,9 @@ module dram_model (
   // Launch time of each burst's bit 0, for the bench's eye measurement
   localparam integer RECORD = 4096;
   real data_start [0:RECORD-1];
+
+  // Bits of each burst in the read FIFO's order, 16 a DQ, bit 0 of each field first in time
+  logic [127:0] sent_word [0:RECORD-1];
 
   // Start idle and released
   integer lane;
@@ -52,8 +56,10 @@ module dram_model (
         prbs[lane] = {prbs[lane][5:0], feedback};
         next_bit = feedback;
       end
+      3'd5: next_bit = (lane % 2) == 0 && (bit_index % 2) == 0;
+      3'd6: next_bit = (lane % 2) == 1 && (bit_index % 2) == 0;
       default: begin
-        model_params.fail("dram: unknown read pattern");
+        model_params.fail($sformatf("dram: read pattern %b is not defined", pattern));
         next_bit = 1'b0;
       end
     endcase
@@ -91,6 +97,7 @@ module dram_model (
     for (lane = 0; lane < 8; lane = lane + 1)
       for (bit_index = 0; bit_index < BURST; bit_index = bit_index + 1) begin
         value = next_bit(lane, bit_index);
+        sent_word[(this_burst - 1) % RECORD][16 * lane + bit_index] = value;
         schedule_bit(lane, start - now + 8.0 * ui + bit_index * ui + skew[lane], value);
       end
     for (lane = 0; lane < 8; lane = lane + 1)

@@ -116,6 +116,49 @@ module levar_harness;
     write_register(6'h00, 16'h0000);
   endtask
 
+  // Compare every burst read with the one the DRAM sent, while comparing is on
+  bit comparing = 0;
+  integer compared_bursts = 0;
+  integer mismatched_bits = 0;
+  logic [127:0] difference;
+
+  // One burst is in flight at a time, so the word read is the DRAM's latest burst
+  always @(posedge clk_word)
+    if (read_valid === 1'b1 && comparing) begin
+      difference = read_word ^ byte_model.dram.sent_word[(byte_model.dram.bursts - 1) % byte_model.dram.RECORD];
+      mismatched_bits = mismatched_bits + $countones(difference);
+      compared_bursts = compared_bursts + 1;
+    end
+
+  // Count the strobe edges that pass each gate opening, and time its close after the last edge
+  integer gate_openings = 0;
+  integer misplaced_gates = 0;
+  integer passed_edges = 0;
+  real last_falling_edge = 0.0;
+  real close_after_last_edge = 0.0;
+  bit checking_gate = 0;
+
+  always @(posedge byte_model.gate_open)
+    passed_edges = 0;
+
+  always @(posedge byte_model.gated)
+    passed_edges = passed_edges + 1;
+
+  always @(negedge byte_model.received)
+    if (byte_model.gate_open)
+      last_falling_edge = $realtime;
+
+  always @(negedge byte_model.gate_open) begin
+    close_after_last_edge = $realtime - last_falling_edge;
+    if (checking_gate) begin
+      gate_openings = gate_openings + 1;
+      if (passed_edges != 10) begin
+        misplaced_gates = misplaced_gates + 1;
+        $display("harness: a gate opening passed %0d rising strobe edges, not 10", passed_edges);
+      end
+    end
+  end
+
   // Record each slicer's sampling instants while measuring
   localparam integer SAMPLES = 1024;
   bit recording = 0;
@@ -144,7 +187,7 @@ module levar_harness;
   endgenerate
 
   // Differential preamp output of one DQ
-  function automatic real slicer_input(input integer which_lane, input real t);
+  function real slicer_input(input integer which_lane, input real t);
     case (which_lane)
       0: slicer_input = byte_model.dq_lane[0].dq_slice.preamp.output_voltage(t);
       1: slicer_input = byte_model.dq_lane[1].dq_slice.preamp.output_voltage(t);
@@ -161,7 +204,7 @@ module levar_harness;
   // Steps of 8 ps are interpolated linearly, which holds on edges of 100 ps and more.
   localparam real SCAN_STEP = 8.0;
 
-  function automatic real crossing_distance(input integer which_lane, input real t, input real direction, input real limit);
+  function real crossing_distance(input integer which_lane, input real t, input real direction, input real limit);
     real reference;
     real previous;
     real following;
@@ -169,6 +212,15 @@ module levar_harness;
     reference = slicer_input(which_lane, t);
     previous = reference;
     crossing_distance = limit;
+
+    // Skip an instance whose level at the present limit has not crossed.
+    // This misses a crossing that returns within the limit, which a smooth eye does not give.
+    if (limit < 1.5 * UI) begin
+      following = slicer_input(which_lane, t + direction * limit);
+      if ((following > 0.0) == (reference > 0.0))
+        return limit;
+    end
+
     for (distance = SCAN_STEP; distance <= limit + SCAN_STEP; distance = distance + SCAN_STEP) begin
       following = slicer_input(which_lane, t + direction * distance);
       if ((following > 0.0) != (reference > 0.0)) begin

@@ -34,12 +34,14 @@ CORNERS = {
 }
 
 # Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at
-# 800 MHz, 60 ohm against a 40 ohm driver, and far-end crosstalk of the
-# coupled line's inductive excess, (0.123 - 0.035) / 2 of its 600 ps delay
-# times the slope of the victim's own response.
+# 800 MHz, 60 ohm against a 40 ohm driver, and far-end crosstalk that is the
+# slope of the victim's own response times a time constant. The constant gives
+# the datasheet's -32.5 dB per aggressor at 800 MHz against the victim's -5 dB,
+# and its sign is that of a coupled line whose inductive coupling (0.123)
+# exceeds its capacitive one (0.035).
 FLIGHT = 600e-12
 POLE_TAU = 1.0 / (2 * math.pi * 0.902e9)
-FEXT_TIME = -(0.123 - 0.035) / 2 * 600e-12
+FEXT_TIME = -10 ** ((-32.5 + 5.0) / 20) / (2 * math.pi * 800e6)
 
 
 def step_response(t):

@@ -1,0 +1,329 @@
+// Self-checking logic bench
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  localparam real LIMIT_US = 60.0;
+  localparam real ROW_PS = 45.0;
+  localparam real T = 1250.0;
+
+  levar_harness harness ();
+
+  string case_name;
+  string failure;
+  integer checks = 0;
+  integer failed_checks = 0;
+
+  // Record one check of the case
+  task automatic check(input bit condition, input string what);
+    checks = checks + 1;
+    if (!condition) begin
+      failed_checks = failed_checks + 1;
+      $display("logic: %s: check failed: %s", case_name, what);
+    end
+  endtask
+
+  // Read the case's settings
+  real return_delay = 0.0;
+  real receiver_offset = -0.05;
+  real skew = 0.0;
+  real offset_volts = 0.0;
+  integer stuck_lane = -1;
+  integer offset_slicer = -1;
+  integer stall_below = -1;
+  real span_low = 0.0;
+  real span_high = 0.0;
+
+  initial begin
+    if (!$value$plusargs("case=%s", case_name))
+      $fatal(1, "logic: no +case=NAME given");
+    void'($value$plusargs("return_delay=%f", return_delay));
+    void'($value$plusargs("receiver_offset=%f", receiver_offset));
+    void'($value$plusargs("skew=%f", skew));
+    void'($value$plusargs("stuck_lane=%d", stuck_lane));
+    void'($value$plusargs("offset_slicer=%d", offset_slicer));
+    void'($value$plusargs("offset_volts=%f", offset_volts));
+    void'($value$plusargs("stall_below=%d", stall_below));
+    void'($value$plusargs("span_low=%f", span_low));
+    void'($value$plusargs("span_high=%f", span_high));
+    $display("logic: %s: starting", case_name);
+  end
+
+  // Set the model, after its blocks have read their parameters
+  integer lane;
+  integer code;
+  initial begin
+    #1;
+    harness.byte_model.return_delay = return_delay;
+    harness.byte_model.receiver_offset = receiver_offset;
+    for (lane = 0; lane < 8; lane = lane + 1)
+      harness.byte_model.dram.skew[lane] = (lane % 2) ? -skew : skew;
+    if (offset_slicer >= 0)
+      set_slicer_offset(offset_slicer, offset_volts);
+    if (stall_below >= 0)
+      for (code = 0; code < stall_below; code = code + 1)
+        harness.byte_model.master_line.table_delay[code] = -1.0;
+    if (span_high > 0.0)
+      for (code = 0; code < 64; code = code + 1)
+        harness.byte_model.master_line.table_delay[code] = T * span_high * $pow(span_low / span_high, code / 63.0);
+  end
+
+  // Move one slicer's offset, rising slicers 0 to 7 and falling 8 to 15
+  task automatic set_slicer_offset(input integer slicer, input real volts);
+    case (slicer)
+      0: harness.byte_model.dq_lane[0].dq_slice.slicer_rise.offset = volts;
+      1: harness.byte_model.dq_lane[1].dq_slice.slicer_rise.offset = volts;
+      2: harness.byte_model.dq_lane[2].dq_slice.slicer_rise.offset = volts;
+      3: harness.byte_model.dq_lane[3].dq_slice.slicer_rise.offset = volts;
+      4: harness.byte_model.dq_lane[4].dq_slice.slicer_rise.offset = volts;
+      5: harness.byte_model.dq_lane[5].dq_slice.slicer_rise.offset = volts;
+      6: harness.byte_model.dq_lane[6].dq_slice.slicer_rise.offset = volts;
+      7: harness.byte_model.dq_lane[7].dq_slice.slicer_rise.offset = volts;
+      8: harness.byte_model.dq_lane[0].dq_slice.slicer_fall.offset = volts;
+      9: harness.byte_model.dq_lane[1].dq_slice.slicer_fall.offset = volts;
+      10: harness.byte_model.dq_lane[2].dq_slice.slicer_fall.offset = volts;
+      11: harness.byte_model.dq_lane[3].dq_slice.slicer_fall.offset = volts;
+      12: harness.byte_model.dq_lane[4].dq_slice.slicer_fall.offset = volts;
+      13: harness.byte_model.dq_lane[5].dq_slice.slicer_fall.offset = volts;
+      14: harness.byte_model.dq_lane[6].dq_slice.slicer_fall.offset = volts;
+      default: harness.byte_model.dq_lane[7].dq_slice.slicer_fall.offset = volts;
+    endcase
+  endtask
+
+  // Train and check that training ended cleanly
+  task automatic train_cleanly(input bit expect_gate_timeout, input logic [15:0] expect_cal_fail);
+    harness.reset();
+    harness.train(LIMIT_US);
+    $display("logic: %s: trained in %0.2f us, dll_code %0d, coarse_tap %0d, cal_fail 0x%h, deskew_flag 0x%h",
+             case_name, harness.train_time_us, harness.dll_code, harness.coarse_tap, harness.cal_fail, harness.deskew_flag);
+    check(harness.train_finished, "train_done within the limit");
+    check(harness.train_time_us <= 40.0, "training within 40 us");
+    check(!harness.step_timeout, "no step time-out");
+    check(harness.gate_timeout == expect_gate_timeout, "gate time-out as expected");
+    if (!expect_gate_timeout) begin
+      check(harness.dll_locked && !harness.dll_range_error, "DLL locked without a range error");
+      check(harness.cal_fail == expect_cal_fail, "cal_fail as expected");
+      check(harness.deskew_flag == 16'h0000, "no deskew flag");
+    end
+  endtask
+
+  // Check every slicer's sampling point against the model's eye centre on PRBS7
+  task automatic check_sampling(input integer bursts);
+    integer slicer;
+    real error;
+    harness.byte_model.check_bit_order = 1;
+    harness.checking_gate = 1;
+    harness.comparing = 1;
+    harness.measure(bursts, 16'hffff);
+    check(harness.measured_errors == 0 && harness.measured_locked, "PRBS7 error-free and locked");
+    check(harness.mismatched_bits == 0 && harness.compared_bursts >= bursts, "every burst read as sent");
+    check(harness.misplaced_gates == 0, "every gate passes exactly one burst's edges");
+    for (slicer = 0; slicer < 16; slicer = slicer + 1) begin
+      error = harness.sampling_phase[slicer] - harness.eye_centre[slicer];
+      $display("logic: %s: %s slicer of DQ%0d samples %0.1f ps from its eye centre, order m = %0d",
+               case_name, slicer < 8 ? "rising" : "falling", slicer % 8, error,
+               harness.byte_model.bit_order(slicer % 8, slicer >= 8));
+      check(error <= ROW_PS && error >= -ROW_PS, "sampling point within 45 ps of the eye centre");
+    end
+  endtask
+
+  // Run the case
+  logic [15:0] errors;
+  logic locked;
+  logic [15:0] register;
+
+  initial begin
+    #2;
+    if (case_name == "train")
+      run_train();
+    else if (case_name == "cal_fail")
+      train_cleanly(0, 16'h0001 << offset_slicer);
+    else if (case_name == "no_dqs")
+      run_no_dqs();
+    else if (case_name == "dll_line")
+      run_dll_line();
+    else if (case_name == "stuck_low")
+      run_stuck_low();
+    else if (case_name == "vref_high")
+      run_vref_high();
+    else if (case_name == "gate_sweep")
+      run_gate_sweep();
+    else if (case_name == "bursts")
+      run_bursts();
+    else if (case_name == "single_burst")
+      run_single_burst();
+    else
+      $fatal(1, "logic: unknown case %s", case_name);
+
+    check(harness.model_params.assertion_failures == 0, "no model assertion failed");
+    if (failed_checks == 0)
+      $display("logic: %s: result pass, %0d checks", case_name, checks);
+    else
+      $display("logic: %s: result fail, %0d of %0d checks failed", case_name, failed_checks, checks);
+    $finish;
+  end
+
+  // Train at a corner's parameters and check the sampling points
+  task automatic run_train();
+    train_cleanly(0, 16'h0000);
+    check_sampling(4);
+  endtask
+
+  // End in the gate time-out when no strobe comes
+  task automatic run_no_dqs();
+    harness.byte_model.dram.strobe_absent = 1;
+    train_cleanly(1, 16'h0000);
+  endtask
+
+  // Lock at T less the detector's aperture offset on a wide or stalling master line
+  task automatic run_dll_line();
+    real target;
+    real above;
+    real below;
+    train_cleanly(0, 16'h0000);
+    target = T - harness.byte_model.phase_detector.aperture;
+    above = harness.dll_code < 63 ? harness.byte_model.master_line.table_delay[harness.dll_code + 1] : 0.0;
+    below = harness.dll_code > 0 ? harness.byte_model.master_line.table_delay[harness.dll_code - 1] : 1.0e9;
+    $display("logic: %s: locked at code %0d, %0.1f ps against a target of %0.1f ps", case_name,
+             harness.dll_code, harness.byte_model.master_delay, target);
+    check(harness.byte_model.master_delay > 0.0, "the locked code does not stall");
+    check(above <= target && (below < 0.0 || below >= target), "the locked code is within one code of the target");
+    check_sampling(4);
+  endtask
+
+  // Count the errors of a stuck-low DQ
+  task automatic run_stuck_low();
+    train_cleanly(0, 16'h0000);
+    harness.byte_model.stuck_low = 8'h01 << stuck_lane;
+    harness.check_prbs(8, errors, locked);
+    $display("logic: %s: %0d PRBS errors with DQ%0d stuck low", case_name, errors, stuck_lane);
+    check(errors > 0, "the checker counts the stuck-low DQ");
+  endtask
+
+  // Count the errors of a Vref above the eye
+  task automatic run_vref_high();
+    train_cleanly(0, 16'h0000);
+    harness.read_register(6'h10 + stuck_lane, register);
+    harness.write_register(6'h10 + stuck_lane, {register[15:6], 6'd63});
+    harness.check_prbs(8, errors, locked);
+    $display("logic: %s: %0d PRBS errors with DQ%0d's Vref at %0.1f mV", case_name, errors, stuck_lane,
+             1000.0 * harness.byte_model.dq_lane[0].dq_slice.vref_ladder.volts[63]);
+    check(errors > 0, "the checker counts the errors of a Vref above the eye");
+  endtask
+
+  // Step the return delay over one word clock in T/8 steps, the receiver offset's sign alternating,
+  // and check the trained gate on the offset calibration's own bursts
+  task automatic run_gate_sweep();
+    integer step;
+    integer openings;
+    integer misplaced;
+    for (step = 0; step < 64; step = step + 1) begin
+      harness.byte_model.return_delay = return_delay + step * T / 8.0;
+      harness.byte_model.receiver_offset = (step % 2) ? 0.05 : -0.05;
+      harness.checking_gate = 0;
+      harness.reset();
+      train_until_gate_trained();
+      openings = harness.gate_openings;
+      misplaced = harness.misplaced_gates;
+      harness.checking_gate = 1;
+      wait_openings(2);
+      harness.checking_gate = 0;
+      $display("logic: %s: return delay %0.1f ps, receiver offset %s, gate at 0x%h, %0d of %0d openings misplaced",
+               case_name, harness.byte_model.return_delay, (step % 2) ? "positive" : "negative",
+               {harness.logic_top.gate_word_delay, harness.gate_ref_cycles, harness.gate_tap},
+               harness.misplaced_gates - misplaced, harness.gate_openings - openings);
+      check(!harness.gate_timeout, "no gate time-out");
+      check(harness.gate_openings - openings == 2 && harness.misplaced_gates == misplaced,
+            "both openings pass exactly one burst's edges");
+    end
+  endtask
+
+  // Train through the DLL and the gate only
+  task automatic train_until_gate_trained();
+    real started;
+    @(negedge harness.clk_word);
+    harness.train_start = 1'b1;
+    @(negedge harness.clk_word);
+    harness.train_start = 1'b0;
+    started = $realtime;
+    while (!harness.logic_top.sequencer.offset_start && !harness.train_done && ($realtime - started) < LIMIT_US * 1.0e6)
+      @(posedge harness.clk_word);
+  endtask
+
+  // Wait for a count of checked gate openings, within a limit
+  task automatic wait_openings(input integer count);
+    integer first;
+    real started;
+    first = harness.gate_openings;
+    started = $realtime;
+    while (harness.gate_openings - first < count && ($realtime - started) < 10.0e6)
+      @(posedge harness.clk_word);
+  endtask
+
+  // Read three bursts with unequal gaps, each framed alike
+  task automatic run_bursts();
+    integer burst;
+    integer gap [0:2];
+    gap[0] = 0;
+    gap[1] = 3;
+    gap[2] = 17;
+    train_cleanly(0, 16'h0000);
+    harness.checking_gate = 1;
+    harness.comparing = 1;
+    for (burst = 0; burst < 3; burst = burst + 1) begin
+      repeat (gap[burst]) @(negedge harness.clk_word);
+      harness.write_register(6'h00, 16'h0002);
+      @(posedge harness.read_request);
+      harness.write_register(6'h00, 16'h0000);
+      wait_reads(1);
+    end
+    $display("logic: %s: %0d bursts compared, %0d bits differ, %0d of %0d openings misplaced", case_name,
+             harness.compared_bursts, harness.mismatched_bits, harness.misplaced_gates, harness.gate_openings);
+    check(harness.compared_bursts == 3 && harness.mismatched_bits == 0, "all three bursts read as sent");
+    check(harness.misplaced_gates == 0, "every gate passes exactly one burst's edges");
+  endtask
+
+  // Wait for a count of compared bursts, within a limit
+  task automatic wait_reads(input integer count);
+    integer first;
+    real started;
+    first = harness.compared_bursts;
+    started = $realtime;
+    while (harness.compared_bursts - first < count && ($realtime - started) < 10.0e6)
+      @(posedge harness.clk_word);
+  endtask
+
+  // Carry one burst whole into the FIFO with m = 4 and the gate closing at its earliest allowed point
+  task automatic run_single_burst();
+    integer position;
+    integer shift;
+    integer slicer;
+    real tap;
+    train_cleanly(0, 16'h0000);
+    harness.comparing = 1;
+    harness.byte_model.check_bit_order = 1;
+    harness.check_prbs(1, errors, locked);
+    tap = harness.byte_model.master_tap;
+    harness.read_register(6'h06, register);
+    position = register[9:0];
+    shift = $rtoi($floor((harness.close_after_last_edge - 1400.0) / tap));
+    $display("logic: %s: trained gate closes %0.1f ps after the last strobe edge, moved %0d taps of %0.1f ps earlier",
+             case_name, harness.close_after_last_edge, shift, tap);
+    check(shift >= 0, "the trained gate closes at least 1.4 ns after the last strobe edge");
+    if (shift > 0)
+      harness.write_register(6'h06, {register[15:10], 10'(position - shift)});
+    harness.checking_gate = 1;
+    harness.mismatched_bits = 0;
+    harness.compared_bursts = 0;
+    harness.check_prbs(1, errors, locked);
+    $display("logic: %s: gate closes %0.1f ps after the last strobe edge, %0d bits differ", case_name,
+             harness.close_after_last_edge, harness.mismatched_bits);
+    check(harness.close_after_last_edge >= 1400.0 && harness.close_after_last_edge < 1400.0 + tap,
+          "the gate closes within one tap after 1.4 ns");
+    check(harness.compared_bursts == 1 && harness.mismatched_bits == 0, "all 16 bits of every DQ reach the FIFO");
+    check(harness.misplaced_gates == 0, "the gate passes exactly one burst's edges");
+    for (slicer = 0; slicer < 16; slicer = slicer + 1)
+      check(harness.byte_model.bit_order(slicer % 8, slicer >= 8) == 4, "every slicer has m = 4");
+  endtask
+
+endmodule
