@@ -30,7 +30,8 @@ module deskew_train (
     output logic         done
 );
 
-    localparam logic [2:0] PATTERN_CLOCK = 3'd2;
+    localparam logic [2:0] PATTERN_CLOCK_EVEN = 3'd5;
+    localparam logic [2:0] PATTERN_CLOCK_ODD  = 3'd6;
     localparam logic [2:0] PHASE_MIDDLE  = 3'd4;
 
     localparam logic [2:0] IDLE     = 3'd0;
@@ -40,6 +41,7 @@ module deskew_train (
     localparam logic [2:0] EVALUATE = 3'd4;
     localparam logic [2:0] CENTRE   = 3'd5;
     localparam logic [2:0] FINISH   = 3'd6;
+    localparam logic [2:0] HOLD     = 3'd7;
 
     // Searches: rising slicers at taps k - 2 and k + 2, then falling slicers at both
     localparam logic [2:0] STEP_BOTTOM = 3'd0;
@@ -62,10 +64,13 @@ module deskew_train (
     logic [15:0] tap_values  [8];
     logic [2:0]  trim_rise   [8];
     logic [2:0]  trim_fall   [8];
+    logic [15:0] burst_value;
+    logic [15:0] even_value;
     logic [15:0] value;
+    logic        odd_half;
     logic [15:0] flags;
 
-    assign burst_pattern = PATTERN_CLOCK;
+    assign burst_pattern = odd_half ? PATTERN_CLOCK_ODD : PATTERN_CLOCK_EVEN;
     assign busy          = (state != IDLE);
     assign coarse_tap    = tap;
     assign deskew_flag   = flags;
@@ -87,8 +92,19 @@ module deskew_train (
                         + 3'(last_rise[dq * 4]) + 3'(last_rise[dq * 4 + 1]);
             fall_ones = 3'(first_fall[dq * 4 + 2]) + 3'(first_fall[dq * 4 + 3])
                         + 3'(last_fall[dq * 4]) + 3'(last_fall[dq * 4 + 1]);
-            value[dq]     = (rise_ones >= 3'd3);
-            value[8 + dq] = (fall_ones >= 3'd3);
+            burst_value[dq]     = (rise_ones >= 3'd3);
+            burst_value[8 + dq] = (fall_ones >= 3'd3);
+        end
+    end
+
+    // Take each DQ from the burst in which its neighbours were held low
+    // A probe is two bursts, the clock pattern on the even DQ and then on the odd DQ, because
+    // neighbours that toggle in step move the crossings by their crosstalk, which PRBS7 data
+    // averages out.
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            value[dq]     = (dq % 2 == 0) ? even_value[dq] : burst_value[dq];
+            value[8 + dq] = (dq % 2 == 0) ? even_value[8 + dq] : burst_value[8 + dq];
         end
     end
 
@@ -222,6 +238,8 @@ module deskew_train (
             done          <= 1'b0;
             flags         <= '0;
             bottom_value  <= '0;
+            even_value    <= '0;
+            odd_half      <= 1'b0;
             for (int dq = 0; dq < 8; dq++) begin
                 code[dq]      <= 5'd16;
                 low[dq]       <= '0;
@@ -245,6 +263,7 @@ module deskew_train (
                     IDLE: begin
                         if (start) begin
                             flags     <= '0;
+                            odd_half  <= 1'b0;
                             coarse    <= 1'b1;
                             tap_probe <= '0;
                             tap       <= '0;
@@ -270,11 +289,19 @@ module deskew_train (
 
                     LISTEN: begin
                         if (burst_done) begin
-                            state <= EVALUATE;
+                            state <= odd_half ? EVALUATE : HOLD;
                         end
                     end
 
+                    // Keep the even DQ's bits and read the odd DQ in a second burst
+                    HOLD: begin
+                        even_value <= burst_value;
+                        odd_half   <= 1'b1;
+                        state      <= REQUEST;
+                    end
+
                     EVALUATE: begin
+                        odd_half <= 1'b0;
                         if (coarse) begin
                             tap_values[tap_probe] <= value;
                             if (tap_probe == 3'd7) begin

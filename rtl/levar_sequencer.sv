@@ -40,13 +40,13 @@ module levar_sequencer (
     localparam logic [2:0] FRAME  = 3'd6;
 
     // Time-outs in word clocks
-    // The budget is 21 us in all (DLL 0.5, gate 4, offset 2, Vref 8, deskew 6). Each step
-    // may take about twice its share, and the time-outs add up to 35.5 us, inside 40 us.
+    // Each step may take about twice its share of the 21 us budget, the deskew step more,
+    // since each of its probes is two bursts. The time-outs add up to 33.5 us, inside 40 us.
     localparam logic [11:0] DLL_LIMIT    = 12'd150;
-    localparam logic [11:0] GATE_LIMIT   = 12'd700;
-    localparam logic [11:0] OFFSET_LIMIT = 12'd400;
-    localparam logic [11:0] VREF_LIMIT   = 12'd1200;
-    localparam logic [11:0] DESKEW_LIMIT = 12'd1000;
+    localparam logic [11:0] GATE_LIMIT   = 12'd600;
+    localparam logic [11:0] OFFSET_LIMIT = 12'd300;
+    localparam logic [11:0] VREF_LIMIT   = 12'd600;
+    localparam logic [11:0] DESKEW_LIMIT = 12'd1600;
     localparam logic [11:0] FRAME_LIMIT  = 12'd100;
 
     logic [2:0]  step;

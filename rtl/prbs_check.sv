@@ -16,7 +16,8 @@ module prbs_check (
     // A DQ locks on a word of 16 bits that all follow x^7 + x^6 + 1 from the bits before them,
     // and then runs its own generator, so that one flipped bit counts once. Until it locks,
     // every bit that ends seven zeros in a row counts as an error, since a stuck-low DQ would
-    // otherwise satisfy the recurrence and read error-free.
+    // otherwise satisfy the recurrence and read error-free. Eight ones in a row, which PRBS7
+    // never sends either, count alike, so that a stuck-high DQ reads errors as well.
     logic [7:0]  dq_locked;
     logic [4:0]  dq_errors [8];
 
@@ -27,10 +28,12 @@ module prbs_check (
         logic [15:0] mismatch;
         logic [15:0] follows;
         logic [15:0] zero_run;
+        logic [15:0] one_run;
         logic [15:0] error_bits;
         logic [4:0]  word_errors;
         logic [6:0]  history;
         logic [5:0]  zeros_before;
+        logic [6:0]  ones_before;
         logic        lane_locked;
 
         assign received = word[dq * 16 +: 16];
@@ -47,34 +50,40 @@ module prbs_check (
             assign mismatch[i]      = received[i] != generated[i + 7];
         end
 
-        // Mark each bit that ends seven zeros in a row
+        // Mark each bit that ends seven zeros or eight ones in a row
         logic [21:0] zero_history;
+        logic [22:0] one_history;
 
         assign zero_history = {~received, zeros_before};
+        assign one_history  = {received, ones_before};
 
-        for (genvar i = 0; i < 16; i++) begin : zero_check
+        for (genvar i = 0; i < 16; i++) begin : run_check
             assign zero_run[i] = &zero_history[i + 6 -: 7];
+            assign one_run[i]  = &one_history[i + 7 -: 8];
         end
 
-        assign error_bits  = lane_locked ? mismatch : zero_run;
+        assign error_bits  = lane_locked ? mismatch : (zero_run | one_run);
         assign word_errors = popcount(error_bits);
 
         always_ff @(posedge clk_word or negedge rst_n) begin
             if (!rst_n) begin
                 history      <= '0;
                 zeros_before <= '0;
+                ones_before  <= '0;
                 lane_locked  <= 1'b0;
             end else if (clear) begin
                 history      <= '0;
                 zeros_before <= '0;
+                ones_before  <= '0;
                 lane_locked  <= 1'b0;
             end else if (word_valid) begin
                 history      <= lane_locked ? generated[22:16] : received[15:9];
                 zeros_before <= ~received[15:10];
+                ones_before  <= received[15:9];
 
                 // Lock on a clean word, drop lock on a word with more than four errors
                 if (!lane_locked) begin
-                    lane_locked <= (&follows) && (zero_run == 16'd0);
+                    lane_locked <= (&follows) && (zero_run == 16'd0) && (one_run == 16'd0);
                 end else if (word_errors > 5'd4) begin
                     lane_locked <= 1'b0;
                 end
