@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/levar.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean rtl reset
+.PHONY: all channel test lane strobe frontend slicer demux master deskew training model-params signoff clean rtl reset
 
 all: channel
 
@@ -54,6 +54,18 @@ rtl:
 # Logic reset test
 reset:
 	sh tb/reset_run.sh
+
+# Training of the logic on the model at one corner
+training: channel
+	signoff sim $(CONFIG) training --corner $(CORNER)
+
+# Model parameter files of the logic bench, measured at every corner and stopped before the model run
+MODEL_CORNERS := tt ss ss_cold ff
+
+model-params: channel
+	for corner in $(MODEL_CORNERS); do \
+		LEVAR_PARAMETERS=$(CURDIR)/tests/cases/model_$$corner.txt signoff sim $(CONFIG) training --corner $$corner || exit 1; \
+	done
 
 # Whole sign-off
 signoff: channel

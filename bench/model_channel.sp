@@ -1,0 +1,93 @@
+* Channel pulse responses and strobe receiver for the model
+.include $ROOT/channel/channel.sp
+
+* Supplies
+Vdd vdd 0 {vdd}
+Vdram vddq_bench 0 {vddq}
+
+* DRAM bench: 40 ohm drivers with 80 ps edges and 200 fF of pad at the DRAM end
+* Three copies of the channel each carry one DQ's one-UI pulse from 1 ns, so every response starts from rest.
+Vvictim victim_source 0 pulse(0 {vddq} 1n 80p 80p 545p 100n)
+Vlower lower_source 0 pulse(0 {vddq} 1n 80p 80p 545p 100n)
+Vupper upper_source 0 pulse(0 {vddq} 1n 80p 80p 545p 100n)
+Rvictim_dq1 victim_source victim_dq1_near 40
+Rvictim_dq0 victim_dq0_near 0 40
+Rvictim_dq2 victim_dq2_near 0 40
+Rlower_dq0 lower_source lower_dq0_near 40
+Rlower_dq1 lower_dq1_near 0 40
+Rlower_dq2 lower_dq2_near 0 40
+Rupper_dq2 upper_source upper_dq2_near 40
+Rupper_dq0 upper_dq0_near 0 40
+Rupper_dq1 upper_dq1_near 0 40
+Cvictim_dram0 victim_dq0_near 0 200f
+Cvictim_dram1 victim_dq1_near 0 200f
+Cvictim_dram2 victim_dq2_near 0 200f
+Clower_dram0 lower_dq0_near 0 200f
+Clower_dram1 lower_dq1_near 0 200f
+Clower_dram2 lower_dq2_near 0 200f
+Cupper_dram0 upper_dq0_near 0 200f
+Cupper_dram1 upper_dq1_near 0 200f
+Cupper_dram2 upper_dq2_near 0 200f
+
+* DQS driven low from the start and toggling from 2 ns, 800 MHz, on the victim's copy
+Vdqs_t dqs_t_source 0 pulse(0 {vddq} 2n 80p 80p 545p 1.25n 4)
+Vdqs_c dqs_c_source 0 pulse({vddq} 0 2n 80p 80p 545p 1.25n 4)
+Rdqs_t dqs_t_source dqs_t_near 40
+Rdqs_c dqs_c_source dqs_c_near 40
+Cdram_t dqs_t_near 0 200f
+Cdram_c dqs_c_near 0 200f
+
+* Channels, the idle DQS pairs of the aggressors' copies held low through their drivers
+Xvictim victim_dq0_near victim_dq1_near victim_dq2_near dqs_t_near dqs_c_near
++ victim_dq0_far dq1_far victim_dq2_far dqs_t_far dqs_c_far 0 channel
+Xlower lower_dq0_near lower_dq1_near lower_dq2_near lower_t_near lower_c_near
++ lower_dq0_far lower_dq1_far lower_dq2_far lower_t_far lower_c_far 0 channel
+Xupper upper_dq0_near upper_dq1_near upper_dq2_near upper_t_near upper_c_near
++ upper_dq0_far upper_dq1_far upper_dq2_far upper_t_far upper_c_far 0 channel
+Rlower_t lower_t_near 0 40
+Rlower_c lower_c_near 0 40
+Rupper_t upper_t_near 0 40
+Rupper_c upper_c_near 0 40
+Rlower_t_far lower_t_far 0 60
+Rlower_c_far lower_c_far 0 60
+Rupper_t_far upper_t_far 0 60
+Rupper_c_far upper_c_far 0 60
+
+* Receiver pads at the far end of every DQ and of the victim's DQS
+Xpad_victim0 victim_dq0_far victim_in0 vdd 0 pad_rx
+Xpad_victim1 dq1_far victim_in1 vdd 0 pad_rx
+Xpad_victim2 victim_dq2_far victim_in2 vdd 0 pad_rx
+Xpad_lower0 lower_dq0_far lower_in0 vdd 0 pad_rx
+Xpad_lower1 lower_dq1_far lower_in1 vdd 0 pad_rx
+Xpad_lower2 lower_dq2_far lower_in2 vdd 0 pad_rx
+Xpad_upper0 upper_dq0_far upper_in0 vdd 0 pad_rx
+Xpad_upper1 upper_dq1_far upper_in1 vdd 0 pad_rx
+Xpad_upper2 upper_dq2_far upper_in2 vdd 0 pad_rx
+Xpad_t dqs_t_far dqs_t_in vdd 0 pad_rx
+Xpad_c dqs_c_far dqs_c_in vdd 0 pad_rx
+
+* Strobe receiver and gate, the gate held open, the receiver's idle offset released
+Vidle idle 0 0
+Venable enable 0 {vdd}
+Xreceiver dqs_t_in dqs_c_in idle strobe_rx vdd 0 dqs_rx
+Xgate strobe_rx enable strobe_gated vdd 0 dqs_gate
+
+* Load the gate with the slave line's first stage at the bias of a mid code
+Vcode5 code5 0 {vdd}
+Vcode4 code4 0 0
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 0
+Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
+Xslave_first strobe_gated slave_first vbn vbp vdd 0 delay_stage
+Cwire_gated strobe_gated 0 5f
+
+.control
+set num_threads=1
+tran 10p 7.1n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata model_channel.dat v(dq1_far) v(lower_dq1_far) v(upper_dq1_far) v(dqs_t_far) v(dqs_c_far) v(strobe_rx) v(strobe_gated)
+.endc
+.end

@@ -1,0 +1,75 @@
+* Deskew line delay at each code for the model
+.include $ROOT/spice/deskew_line.sp
+.include model_codes.inc
+
+* Supply
+Vdd vdd 0 {vdd}
+
+* Bias at the master's lock code
+Vcode5 code5 0 {lock5*vdd}
+Vcode4 code4 0 {lock4*vdd}
+Vcode3 code3 0 {lock3*vdd}
+Vcode2 code2 0 {lock2*vdd}
+Vcode1 code1 0 {lock1*vdd}
+Vcode0 code0 0 {lock0*vdd}
+Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
+
+* Spine clock, 800 MHz through 50 ohm with 50 ps edges
+Vspine spine_source 0 pulse(0 {vdd} 100p 50p 50p 575p 1.25n)
+Rspine spine_source in 50
+
+* Deskew code pins, set by the sweep
+Vdeskew4 deskew4 0 0
+Vdeskew3 deskew3 0 0
+Vdeskew2 deskew2 0 0
+Vdeskew1 deskew1 0 0
+Vdeskew0 deskew0 0 0
+Xdeskew in deskew4 deskew3 deskew2 deskew1 deskew0 out vbn vbp vdd 0 deskew_line
+
+* Load the output with a clock_driver input and its wire
+Cload out 0 10f
+
+.control
+set num_threads=1
+
+* Read the supply
+op
+let supply = v(vdd)
+set supply_value = "$&supply"
+setplot const
+let supply = $supply_value
+let half = supply/2
+destroy all
+let code = 0
+
+* Sweep every code, pairing the second rising edges of the input and the output
+while code < 32
+  setplot const
+  let level4 = supply*(floor(code/16) - 2*floor(code/32))
+  let level3 = supply*(floor(code/8) - 2*floor(code/16))
+  let level2 = supply*(floor(code/4) - 2*floor(code/8))
+  let level1 = supply*(floor(code/2) - 2*floor(code/4))
+  let level0 = supply*(code - 2*floor(code/2))
+  alter vdeskew4 dc = $&level4
+  alter vdeskew3 dc = $&level3
+  alter vdeskew2 dc = $&level2
+  alter vdeskew1 dc = $&level1
+  alter vdeskew0 dc = $&level0
+  tran 5p 3.4n 0 20p
+  let edge_in = -1
+  let edge_out = -1
+  let delay_ps = -1
+  meas tran edge_in when v(in)=$&const.half rise=2
+  meas tran edge_out when v(out)=$&const.half rise=2
+  if edge_out > edge_in
+    let delay_ps = 1e12*(edge_out - edge_in)
+  end
+  set delay_value = "$&delay_ps"
+  set code_value = "$&const.code"
+  setplot const
+  destroy all
+  echo "deskew_delay_ps_$code_value = $delay_value"
+  let code = code + 1
+end
+.endc
+.end

@@ -1,0 +1,80 @@
+* Master line delay at each DLL code
+.include $ROOT/spice/master_line.sp
+
+* Supply
+Vdd vdd 0 {vdd}
+
+* Reference clock, 800 MHz through 50 ohm with 50 ps edges
+Vclock clock_source 0 pulse(0 {vdd} 100p 50p 50p 575p 1.25n)
+Rclock clock_source ref 50
+
+* DAC code pins, set by the sweep
+Vcode5 code5 0 0
+Vcode4 code4 0 0
+Vcode3 code3 0 0
+Vcode2 code2 0 0
+Vcode1 code1 0 0
+Vcode0 code0 0 0
+Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
+
+* Line with the detector's clock buffer on its output, as in master_dll
+Xline ref out vbn vbp vdd 0 master_line
+Xbuffer out buffered vdd 0 clock_buffer
+Cwire_buffered buffered 0 10f
+
+* Bias load of the slave, the spine and eight deskew lines, held static
+Xbias 0 bias_out vbn vbp vdd 0 delay_stage scale=96
+
+.control
+set num_threads=1
+
+* Read the supply
+op
+let supply = v(vdd)
+set supply_value = "$&supply"
+setplot const
+let supply = $supply_value
+let half = supply/2
+let code = 0
+
+* Sweep every code, pairing the second edges of the reference and the output
+* The line starts from rest with its output low, so its second rising edge answers the reference's second.
+* A code counts as stalled when the output no longer swings across the rails in the last 1.25 ns.
+while code < 64
+  setplot const
+  let level5 = supply*(floor(code/32) - 2*floor(code/64))
+  let level4 = supply*(floor(code/16) - 2*floor(code/32))
+  let level3 = supply*(floor(code/8) - 2*floor(code/16))
+  let level2 = supply*(floor(code/4) - 2*floor(code/8))
+  let level1 = supply*(floor(code/2) - 2*floor(code/4))
+  let level0 = supply*(code - 2*floor(code/2))
+  alter vcode5 dc = $&level5
+  alter vcode4 dc = $&level4
+  alter vcode3 dc = $&level3
+  alter vcode2 dc = $&level2
+  alter vcode1 dc = $&level1
+  alter vcode0 dc = $&level0
+  tran 5p 4.6n 0 20p
+  meas tran top max v(out) from=3.35n to=4.6n
+  meas tran bottom min v(out) from=3.35n to=4.6n
+  let toggling = (top gt 0.75*const.supply) and (bottom lt 0.25*const.supply)
+  let delay_ps = -1
+  if toggling
+    let edge_in = -1
+    let edge_out = -1
+    meas tran edge_in when v(ref)=$&const.half rise=2
+    meas tran edge_out when v(out)=$&const.half rise=2
+    if edge_out gt edge_in
+      let delay_ps = 1e12*(edge_out - edge_in)
+    end
+  end
+  set delay_value = "$&delay_ps"
+  set code_value = "$&const.code"
+  setplot const
+  destroy all
+  echo "master_delay_ps_$code_value = $delay_value"
+  let code = code + 1
+end
+.endc
+
+.end

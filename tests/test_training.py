@@ -1,0 +1,262 @@
+"""Tests of the training bench's measurements and parameter file"""
+
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from lane import training
+from lane.bench import BenchError
+
+PS = 1e-12
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def square(time, period, high, delay, low_level=0.0, high_level=1.8):
+    """A square wave of the given period and high time, first rising at delay, with 20 ps linear edges."""
+    phase = np.mod(time - delay, period)
+    edge = 20 * PS
+    rising = np.clip(phase / edge, 0.0, 1.0)
+    falling = np.clip((phase - high) / edge, 0.0, 1.0)
+    level = np.where(phase < high, rising, 1.0 - falling)
+    level = np.where(time < delay, 0.0, level)
+    return low_level + (high_level - low_level) * level
+
+
+def test_master_delays_keep_stalls_and_convert_to_seconds():
+    print("checking a master table with two stalled codes")
+    values = [-1, -1] + [2000 - 20 * code for code in range(2, 64)]
+    delays = training.master_delays(values)
+    assert delays[:2] == [-1.0, -1.0]
+    assert delays[2] == pytest.approx(1960 * PS)
+    assert delays[63] == pytest.approx(740 * PS)
+
+
+@pytest.mark.parametrize("values, reason", [
+    ([-1] * 64, "every code stalled"),
+    ([1000.0] * 10 + [-1] + [900 - code for code in range(53)], "a stall above a toggling code"),
+    ([0.0] + [1000 - code for code in range(63)], "a zero delay"),
+    ([1000 - code for code in range(62)] + [700.0, 800.0], "a delay rising with the code"),
+])
+def test_master_delays_refuse_a_garbled_table(values, reason):
+    print(f"checking that {reason} fails")
+    with pytest.raises(BenchError):
+        training.master_delays(values)
+
+
+def test_lock_code_takes_the_delay_nearest_one_period_from_either_side():
+    print("checking the lock code with the nearer delay below and then above one period")
+    period = 1250 * PS
+    assert training.lock_code([-1.0, 1300 * PS, 1240 * PS, 1100 * PS], period) == 2
+    assert training.lock_code([-1.0, 1260 * PS, 1200 * PS, 1100 * PS], period) == 1
+    with pytest.raises(BenchError):
+        training.lock_code([-1.0, -1.0], period)
+
+
+def test_slave_fit_recovers_ratio_and_selector_delay():
+    print("checking the slave fit on taps of 1.1 master stages and a 120 ps selector")
+    stage = 150 * PS
+    taps = [120 * PS + (code + 1) * 1.1 * stage for code in range(8)]
+    ratio, mux = training.slave_fit(taps, stage)
+    assert ratio == pytest.approx(1.1, rel=1e-6)
+    assert mux == pytest.approx(120 * PS, rel=1e-6)
+    ratio, _ = training.slave_fit(taps, 2 * stage)
+    assert ratio == pytest.approx(0.55, rel=1e-6)
+
+
+def test_slave_fit_refuses_taps_that_do_not_grow():
+    print("checking that taps growing earlier with the code fail")
+    with pytest.raises(BenchError):
+        training.slave_fit([500 * PS - code * 50 * PS for code in range(8)], 150 * PS)
+    with pytest.raises(BenchError):
+        training.slave_fit([100 * PS], 150 * PS)
+
+
+def test_settle_time_of_an_exponential():
+    print("checking the settling of a 2 ns exponential to 1 % of its step")
+    time = np.linspace(0, 25e-9, 25001)
+    tau = 2e-9
+    values = np.where(time < 1e-9, 1.0, 0.9 + 0.1 * np.exp(-(time - 1e-9) / tau))
+    settle = training.settle_time(time, values, 1e-9, 0.001)
+    assert settle == pytest.approx(tau * math.log(100), abs=2e-12)
+    rising = np.where(time < 1e-9, 0.9, 1.0 - 0.1 * np.exp(-(time - 1e-9) / tau))
+    assert training.settle_time(time, rising, 1e-9, 0.001) == pytest.approx(settle, abs=2e-12)
+
+
+def test_settle_time_refuses_a_record_still_moving():
+    print("checking that a ramp to the record's end fails")
+    time = np.linspace(0, 10e-9, 1001)
+    values = time * 1e8
+    with pytest.raises(BenchError):
+        training.settle_time(time, values, 1e-9, 1e-3)
+
+
+def test_pulse_response_samples_on_the_grid():
+    print("checking pulse samples of a ramp at 10 ps steps from 1 ns")
+    time = np.linspace(0, 5e-9, 5001)
+    values = 1e9 * time
+    samples = training.pulse_response(time, values, 1e-9, 10 * PS, 100)
+    assert samples[0] == pytest.approx(1.0)
+    assert samples[99] == pytest.approx(1.99)
+    with pytest.raises(BenchError):
+        training.pulse_response(time, values, 1e-9, 10 * PS, 500)
+
+
+def test_stage_delay_between_two_clocks():
+    print("checking a 180 ps stage between two square waves, and a ragged one")
+    time = np.arange(0, 12e-9, 2 * PS)
+    before = square(time, 1.25e-9, 625 * PS, 1e-9)
+    after = square(time, 1.25e-9, 625 * PS, 1.18e-9)
+    assert training.stage_delay(time, before, after, 0.9, 0.9) == pytest.approx(180 * PS, abs=1 * PS)
+    assert training.stage_delay(time, after, before, 0.9, 0.9) == pytest.approx(1070 * PS, abs=1 * PS)
+    ragged = np.where(time > 9.5e-9, square(time, 1.25e-9, 625 * PS, 1.24e-9), after)
+    with pytest.raises(BenchError):
+        training.stage_delay(time, before, ragged, 0.9, 0.9)
+
+
+def test_high_time_error_keeps_its_sign():
+    print("checking a receiver that adds 30 ps of high time, and one that takes 30 ps away")
+    time = np.arange(0, 10e-9, 2 * PS)
+    pad = square(time, 1.25e-9, 625 * PS, 1e-9, -0.2, 0.2)
+    wide = square(time, 1.25e-9, 655 * PS, 1.3e-9)
+    narrow = square(time, 1.25e-9, 595 * PS, 1.3e-9)
+    assert training.high_time_error(time, pad, wide, 0.0, 0.9) == pytest.approx(30 * PS, abs=1 * PS)
+    assert training.high_time_error(time, pad, narrow, 0.0, 0.9) == pytest.approx(-30 * PS, abs=1 * PS)
+    with pytest.raises(BenchError):
+        training.high_time_error(time, pad, wide, 0.0, 0.9, count=20)
+
+
+def test_pole_of_a_single_pole_curve():
+    print("checking the -3 dB point of a gain of 3 with a 1.5 GHz pole")
+    frequency = np.logspace(6, 10.3, 87)
+    gain = 3 / np.sqrt(1 + (frequency / 1.5e9) ** 2)
+    assert training.pole_from_points(frequency, gain) == pytest.approx(1.5e9, rel=0.01)
+    with pytest.raises(BenchError):
+        training.pole_from_points(frequency[:10], gain[:10])
+
+
+def test_first_after_pairs_each_time_with_the_next_edge():
+    print("checking edge pairing")
+    assert list(training.first_after([1.0, 2.0, 3.0], [0.5, 2.5])) == [1.0, 3.0]
+    with pytest.raises(BenchError):
+        training.first_after([1.0], [2.0])
+
+
+def channel_record(victim_tail=0.0):
+    """Synthetic far-end pads with a known victim pulse and aggressor crosstalk, and a strobe behind the channel."""
+    time = np.arange(0, 7.1e-9, 5 * PS)
+    start = training.CHANNEL_START
+    victim = 0.2 * np.exp(-((time - start - 1.0e-9) / 0.2e-9) ** 2) + victim_tail * (time > start + 5e-9)
+    lower = 0.01 * np.exp(-((time - start - 1.1e-9) / 0.2e-9) ** 2)
+    pad_true = square(time, 1.25e-9, 625 * PS, training.DQS_START + 640 * PS, 0.0, 0.3)
+    pad_complement = 0.3 - pad_true
+    receiver = square(time, 1.25e-9, 615 * PS, training.DQS_START + 940 * PS)
+    gate = square(time, 1.25e-9, 615 * PS, training.DQS_START + 1030 * PS)
+    return {"time": time, "v(dq1_far)": victim, "v(lower_dq1_far)": lower, "v(upper_dq1_far)": -lower,
+            "v(dqs_t_far)": pad_true, "v(dqs_c_far)": pad_complement, "v(strobe_rx)": receiver,
+            "v(strobe_gated)": gate}
+
+
+def test_channel_figures_of_a_known_record():
+    print("checking pulse tables, DQS flight and receiver timing on a synthetic record")
+    found = training.channel_figures(channel_record(), 1.8)
+    assert len(found["channel_victim"]) == training.CHANNEL_POINTS
+    assert max(found["channel_victim"]) == pytest.approx(0.2, rel=1e-3)
+    assert int(np.argmax(found["channel_victim"])) == 100
+    assert min(found["channel_upper"]) == pytest.approx(-0.01, rel=1e-3)
+    pad_edge = training.DQS_START + 640 * PS + 10 * PS
+    assert found["channel_dqs_delay"] == pytest.approx(pad_edge - training.DQS_START - 40 * PS, abs=1 * PS)
+    assert found["receiver_delay"] == pytest.approx(300 * PS, abs=1 * PS)
+    assert found["receiver_duty_error"] == pytest.approx(-10 * PS, abs=1 * PS)
+    assert found["gate_delay"] == pytest.approx(90 * PS, abs=1 * PS)
+
+
+def test_channel_figures_refuse_a_response_still_ringing():
+    print("checking that a victim response not at rest at the window's end fails")
+    with pytest.raises(BenchError):
+        training.channel_figures(channel_record(victim_tail=0.02), 1.8)
+
+
+def parameters_for(names):
+    """A value of the right shape for every name."""
+    return {name: [1e-12 * index for index in range(4)] if is_table else 1.5 for name, is_table in names.items()}
+
+
+def test_parameter_file_round_trip():
+    print("checking that a written parameter file reads back with every name")
+    names = {"ui": False, "master_delay": True}
+    text = training.parameter_text({"ui": 625e-12, "master_delay": [-1.0, 1.3e-9]}, names, "test file")
+    assert text.splitlines()[0] == "# test file"
+    assert "master_delay[1] 1.3e-09" in text
+    path = CASES / "training_parameters_roundtrip.txt"
+    assert training.read_parameters(path) == {"ui": 625e-12, "master_delay": [-1.0, 1.3e-9]}
+    assert path.read_text() == text
+
+
+def test_parameter_file_refuses_missing_extra_and_misshaped_values():
+    print("checking that a missing, an extra, a scalar-for-table and a NaN value fail")
+    names = {"ui": False, "master_delay": True}
+    with pytest.raises(BenchError):
+        training.parameter_text({"ui": 1.0}, names, "missing")
+    with pytest.raises(BenchError):
+        training.parameter_text({"ui": 1.0, "master_delay": [1.0], "other": 2.0}, names, "extra")
+    with pytest.raises(BenchError):
+        training.parameter_text({"ui": 1.0, "master_delay": 1.0}, names, "shape")
+    with pytest.raises(BenchError):
+        training.parameter_text({"ui": math.nan, "master_delay": [1.0]}, names, "nan")
+
+
+def test_garbled_parameter_file_fails():
+    print("checking a parameter file with a garbled line")
+    with pytest.raises(BenchError):
+        training.read_parameters(CASES / "training_parameters_garbled.txt")
+    with pytest.raises(BenchError):
+        training.read_parameters(CASES / "no_such_parameter_file.txt")
+
+
+def test_model_names_come_from_the_parameter_store():
+    print("checking the names read from the model's parameter store")
+    names = training.model_names()
+    assert names["master_delay"] is True
+    assert names["ui"] is False
+    assert names["channel_victim"] is True
+    text = training.parameter_text(parameters_for(names), names, "every name")
+    assert set(training.read_parameters_text(text)) == set(names)
+    with pytest.raises(BenchError):
+        training.model_names(CASES / "no_such_store.sv")
+
+
+def test_training_results_are_read_with_hex_codes():
+    print("checking the training top's printed figures")
+    log = (CASES / "training_log.txt").read_text()
+    found = training.results(log)
+    assert found["time_us"] == pytest.approx(12.04)
+    assert found["dll_code"] == 15
+    assert found["cal_fail"] == 0x0a
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("dll_code = 15\n", "no time_us"),
+    ("time_us = 1.0\ntime_us = 2.0\n", "time_us twice"),
+    ("time_us = 1.0\nFATAL: training_tb.sv:30: training timed out\n", "a fatal line"),
+])
+def test_training_results_refuse_a_bad_log(log, reason):
+    print(f"checking that a log with {reason} fails")
+    with pytest.raises(BenchError):
+        training.results(log)
+
+
+def test_bits_of_a_code():
+    print("checking deck parameters for a code")
+    assert training.bits_of("lock", 14) == {"lock5": 0, "lock4": 0, "lock3": 1, "lock2": 1, "lock1": 1, "lock0": 0}
+    with pytest.raises(BenchError):
+        training.bits_of("lock", 64)
+
+
+def test_table_refuses_a_missing_entry():
+    print("checking that a table with a gap fails")
+    found = {"delay_0": 1.0, "delay_2": 3.0}
+    with pytest.raises(BenchError):
+        training.table(found, "delay", 3, 1.0)
+    assert training.table({"delay_0": 1.0, "delay_1": 2.0}, "delay", 2, 1e-12) == [1e-12, 2e-12]
