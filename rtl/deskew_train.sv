@@ -43,7 +43,7 @@ module deskew_train (
     localparam logic [2:0] FINISH   = 3'd6;
     localparam logic [2:0] HOLD     = 3'd7;
 
-    // Searches: rising slicers at taps k - 2 and k + 2, then falling slicers at both
+    // Searches: rising slicers at the two training taps, then falling slicers at both
     localparam logic [2:0] STEP_BOTTOM = 3'd0;
     localparam logic [2:0] STEP_TOP    = 3'd1;
     localparam logic [2:0] STEP_LAST   = 3'd6;
@@ -130,9 +130,8 @@ module deskew_train (
     end
 
     // Score each tap by its slicers' distance from the nearest change of bit
-    // The clock pattern repeats every strobe period, so the taps are taken as a circle.
-    // Taps four apart are one bit apart, so taps 0, 1, 6 and 7 count for the tap four away
-    // from them, which has both of its training taps inside the line.
+    // The clock pattern repeats every strobe period, so the taps are taken as a circle, and
+    // taps four apart sample the same bit position one bit apart.
     logic [5:0] tap_score     [8];
     logic [6:0] operating_score [4];
     logic [2:0] best_tap;
@@ -145,7 +144,7 @@ module deskew_train (
                 logic tap_value;
                 logic near_change;
                 logic far_change;
-                tap_value        = tap_values[t][s];
+                tap_value   = tap_values[t][s];
                 near_change = (tap_values[(t + 7) % 8][s] != tap_value)
                               || (tap_values[(t + 1) % 8][s] != tap_value);
                 far_change  = (tap_values[(t + 6) % 8][s] != tap_value)
@@ -157,38 +156,65 @@ module deskew_train (
         end
 
         for (int j = 0; j < 4; j++) begin
-            operating_score[j] = 7'(tap_score[j + 2]) + 7'(tap_score[(j + 6) % 8]);
+            operating_score[j] = 7'(tap_score[j]) + 7'(tap_score[j + 4]);
         end
 
-        // Take the shortest of the best taps
-        best_tap = 3'd2;
+        // Take the shortest of the best taps, 0 to 3, so that bit 0 has a preamble edge
+        best_tap   = 3'd0;
         best_score = operating_score[0];
         for (int j = 1; j < 4; j++) begin
             if (operating_score[j] > best_score) begin
-                best_tap   = 3'(j + 2);
+                best_tap   = 3'(j);
                 best_score = operating_score[j];
             end
         end
     end
 
-    // Centre each slicer between its two crossings
-    // The crossings at taps k - 2 and k + 2 are one bit apart in the data, so the eye at
-    // tap k lies halfway between them in deskew codes, whatever a tap's length. Sums are
-    // in half codes. The shared deskew code takes the mean of the DQ's two slicers, and each
-    // slicer's phase trim takes up its own remainder, taken as one trim step a code.
-    logic [4:0]  centre_code [8];
-    logic [2:0]  centre_rise [8];
-    logic [2:0]  centre_fall [8];
-    logic [15:0] centre_flags;
+    // Pick the two training taps four apart, inside the line
+    logic [2:0] first_tap;
+    logic [2:0] second_tap;
 
-    function automatic logic [3:0] trim_for(input logic [6:0] half_codes,
+    assign first_tap  = (operating_tap < 3'd2) ? operating_tap + 3'd2 : operating_tap - 3'd2;
+    assign second_tap = (operating_tap < 3'd2) ? operating_tap + 3'd6 : operating_tap + 3'd2;
+
+    // Centre each slicer from its two crossings
+    // The crossings x1 at the first tap and x2 at the second are one bit apart in the data.
+    // With the training taps at k - 2 and k + 2 the eye at tap k lies halfway between them,
+    // (x1 + x2) / 2, whatever a tap's length. With taps k + 2 and k + 6 the midpoint is the eye
+    // at tap k + 4, and the eye at tap k lies one bit earlier in the data, which is four taps
+    // less one bit, x1 - x2, later in deskew codes. The two slicers of a DQ see crossings of
+    // opposite direction at the same tap, so their mean of x1 - x2 cancels the difference
+    // between rising and falling crossings, and the byte's mean is used when every crossing
+    // was found. Codes are in half codes, a crossing between codes c and c + 1 being 2c + 1.
+    // The shared deskew code takes the mean of the DQ's two slicers, and each slicer's phase
+    // trim takes up its own remainder, taken as one trim step a code.
+    logic [4:0]        centre_code [8];
+    logic [2:0]        centre_rise [8];
+    logic [2:0]        centre_fall [8];
+    logic [15:0]       centre_flags;
+    logic signed [8:0] tap_excess  [8];
+    logic signed [8:0] byte_excess;
+    logic              all_found;
+
+    always_comb begin
+        logic signed [11:0] excess_sum;
+        excess_sum = '0;
+        all_found  = 1'b1;
+        for (int dq = 0; dq < 8; dq++) begin
+            tap_excess[dq] = $signed({4'd0, crossing[0][dq]}) - $signed({4'd0, crossing[1][dq]})
+                             + $signed({4'd0, crossing[2][dq]}) - $signed({4'd0, crossing[3][dq]});
+            excess_sum = excess_sum + 12'(tap_excess[dq]);
+            all_found  = all_found && (&found[dq]);
+        end
+        byte_excess = 9'((excess_sum + 12'sd4) >>> 3);
+    end
+
+    function automatic logic [3:0] trim_for(input logic signed [8:0] half_codes,
                                             input logic [4:0] shared_code);
-        logic signed [8:0] difference;
         logic signed [8:0] rounded;
         logic signed [8:0] trimmed;
-        difference = $signed({2'b00, half_codes}) - $signed({3'b000, shared_code, 1'b0});
-        rounded    = (difference + 9'sd1) >>> 1;
-        trimmed    = rounded + 9'sd4;
+        rounded = (half_codes - $signed({3'b000, shared_code, 1'b0}) + 9'sd1) >>> 1;
+        trimmed = rounded + 9'sd4;
         if (trimmed < 9'sd0)      return {1'b1, 3'd0};
         else if (trimmed > 9'sd7) return {1'b1, 3'd7};
         else                      return {1'b0, trimmed[2:0]};
@@ -196,31 +222,47 @@ module deskew_train (
 
     always_comb begin
         for (int dq = 0; dq < 8; dq++) begin
-            logic [6:0] rise_half;
-            logic [6:0] fall_half;
-            logic [3:0] rise_trim;
-            logic [3:0] fall_trim;
-            logic       rise_found;
-            logic       fall_found;
+            logic signed [8:0] rise_half;
+            logic signed [8:0] fall_half;
+            logic signed [8:0] top_half;
+            logic [3:0]        rise_trim;
+            logic [3:0]        fall_trim;
+            logic              rise_found;
+            logic              fall_found;
+            logic              rise_outside;
+            logic              fall_outside;
             rise_found = found[dq][0] && found[dq][1];
             fall_found = found[dq][2] && found[dq][3];
-            rise_half  = 7'(crossing[0][dq]) + 7'(crossing[1][dq]) + 7'd1;
-            fall_half  = 7'(crossing[2][dq]) + 7'(crossing[3][dq]) + 7'd1;
-            if (rise_found && fall_found) begin
-                centre_code[dq] = 5'((8'(rise_half) + 8'(fall_half) + 8'd2) >> 2);
-            end else if (rise_found) begin
-                centre_code[dq] = 5'((8'(rise_half) + 8'd1) >> 1);
-            end else if (fall_found) begin
-                centre_code[dq] = 5'((8'(fall_half) + 8'd1) >> 1);
-            end else begin
-                centre_code[dq] = deskew_limit >> 1;
+            top_half   = $signed({3'd0, deskew_limit, 1'b0});
+            rise_half  = $signed({4'd0, crossing[0][dq]}) + $signed({4'd0, crossing[1][dq]}) + 9'sd1;
+            fall_half  = $signed({4'd0, crossing[2][dq]}) + $signed({4'd0, crossing[3][dq]}) + 9'sd1;
+
+            // Step back one bit from the eye at tap k + 4
+            if (operating_tap < 3'd2) begin
+                rise_half = rise_half + (all_found ? byte_excess : tap_excess[dq]);
+                fall_half = fall_half + (all_found ? byte_excess : tap_excess[dq]);
             end
+
+            // Flag a centre beyond the deskew range
+            rise_outside = (rise_half < 9'sd0) || (rise_half > top_half);
+            fall_outside = (fall_half < 9'sd0) || (fall_half > top_half);
+            if (rise_half < 9'sd0)     rise_half = 9'sd0;
+            if (rise_half > top_half)  rise_half = top_half;
+            if (fall_half < 9'sd0)     fall_half = 9'sd0;
+            if (fall_half > top_half)  fall_half = top_half;
+
+            // Share the mean, rounded
+            if (rise_found && fall_found)  centre_code[dq] = 5'((rise_half + fall_half + 9'sd2) >>> 2);
+            else if (rise_found)           centre_code[dq] = 5'((rise_half + 9'sd1) >>> 1);
+            else if (fall_found)           centre_code[dq] = 5'((fall_half + 9'sd1) >>> 1);
+            else                           centre_code[dq] = deskew_limit >> 1;
+
             rise_trim = trim_for(rise_half, centre_code[dq]);
             fall_trim = trim_for(fall_half, centre_code[dq]);
             centre_rise[dq] = rise_found ? rise_trim[2:0] : PHASE_MIDDLE;
             centre_fall[dq] = fall_found ? fall_trim[2:0] : PHASE_MIDDLE;
-            centre_flags[dq]     = rise_found && rise_trim[3];
-            centre_flags[8 + dq] = fall_found && fall_trim[3];
+            centre_flags[dq]     = rise_found && (rise_trim[3] || rise_outside);
+            centre_flags[8 + dq] = fall_found && (fall_trim[3] || fall_outside);
         end
     end
 
@@ -232,7 +274,7 @@ module deskew_train (
             search        <= '0;
             step          <= '0;
             tap           <= 3'd1;
-            operating_tap <= 3'd2;
+            operating_tap <= 3'd0;
             burst_request <= 1'b0;
             load_deskew   <= 1'b0;
             done          <= 1'b0;
@@ -352,8 +394,7 @@ module deskew_train (
                                 end else begin
                                     search <= search + 2'd1;
                                     step   <= STEP_BOTTOM;
-                                    tap    <= search[0] ? operating_tap - 3'd2
-                                                        : operating_tap + 3'd2;
+                                    tap    <= search[0] ? first_tap : second_tap;
                                     for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
                                     load_deskew <= 1'b1;
                                     state       <= SET;
@@ -366,11 +407,11 @@ module deskew_train (
                         end
                     end
 
-                    // Choose the operating tap and start the crossing searches below it
+                    // Choose the operating tap and start the crossing searches at its first training tap
                     CENTRE: begin
                         coarse        <= 1'b0;
                         operating_tap <= best_tap;
-                        tap           <= best_tap - 3'd2;
+                        tap           <= (best_tap < 3'd2) ? best_tap + 3'd2 : best_tap - 3'd2;
                         search        <= '0;
                         step          <= STEP_BOTTOM;
                         for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
