@@ -1,0 +1,151 @@
+Training logic design notes
+===========================
+
+These notes cover the training logic in ``rtl/``. The figures come from Icarus
+runs of the training top ``tb/training_tb.sv`` around the real-number model,
+with the model parameters of ``tests/cases/model_CORNER.txt`` as they stood on
+the day of each run. They are model figures. The sampling error is the
+harness's sampling point of DQ1 less its eye centre, for each slicer.
+
+How training runs
+-----------------
+
+The sequencer enables the DLL loop and waits for lock, then runs gate
+training, offset calibration, Vref training and deskew training, and frames
+the bursts again at the trained strobe phase. Every step has a time-out. One
+BL16 read is in flight at a time. ``deser16`` sends the request and the gate
+start, waits until the gate has surely closed, then takes the burst's first
+word from the gray-pointer FIFO written on ``rclk200`` and its last word
+straight from the static ``q`` outputs.
+
+Gate training searches with a 63 T gate for the first position that loses the
+first preamble cycle. A whole burst gives the demux4 clocking ``rclk200`` ten
+samples and two ``rclk200`` edges, one cycle less gives one edge, so the count
+of FIFO words falls at that position. The gate then opens 10 steps earlier and
+closes 12 T later. The framing burst reads all ones behind a low preamble, so
+each slicer's leading zeros are its start count.
+
+Offset calibration probes every trim at code 0 and code 63 with ``cal`` set,
+fails a slicer that decides alike at both, and halves the others' intervals six
+times. Vref training halves two intervals per DQ, zeros read as zeros from the
+window's bottom up and ones read as ones from its top down, and sets the centre.
+Deskew training is described in the notes below.
+
+========================================  ===========  ===========  ===========  ===========
+Figure (model)                            tt           ss           ss_cold      ff
+========================================  ===========  ===========  ===========  ===========
+Training time, DLL lock included (us)     17.44        17.37        17.32        17.50
+Sampling error of DQ1, rise / fall (ps)   -7.9 / -1.3  9.0 / -8.4   -4.5 / -5.7  -12.2 / -5.4
+PRBS7 errors after training               0            0            0            0
+Trained gate opens before the first       1.54 to      1.47 to      1.54 to      1.48 to
+DQS rising edge (ns)                      1.60         1.53         1.61         1.54
+Trained gate closes after the last DQS    1.53         1.61         1.52         1.59
+edge, at least (ns)
+========================================  ===========  ===========  ===========  ===========
+
+The gate figures come from a monitor of the model's ``gate_enable`` against its
+receiver output, a scratch top that is not kept in the repository, with the
+strobe return delay at 0 and at 4.84 ns. With a
+slicer offset of 0.2 V on DQ3's falling slicer, training ends with ``cal_fail``
+0x0800 alone. With the DQS pad forced to 0 V, training ends with
+``gate_timeout`` and ``train_done`` set. Both cases ran at tt from scratch tops
+that set the model's variables, which are not kept in the repository either.
+
+Registers
+---------
+
+Writes are taken only while training is idle.
+
+=======  ================================================================
+Address  Contents
+=======  ================================================================
+0x00     bit 0 start training, bit 1 run PRBS7 bursts, bit 2 preset the
+         DLL, bit 3 clear the PRBS7 counter (bits 0 and 3 self-clearing)
+0x01     status: bit 0 busy, 1 done, 2 DLL locked, 3 DLL range error,
+         4 gate time-out, 5 step time-out, 6 PRBS7 locked, 10:8 failed step
+0x02     ``cal_fail``
+0x03     ``deskew_flag``
+0x04     5:0 DLL code, 13:8 DLL preset code
+0x05     2:0 coarse tap, 12:8 highest deskew code that training may use
+0x06     2:0 gate tap, 5:3 gate reference cycles, 9:6 gate word delay,
+         15:10 gate length in reference cycles
+0x07     PRBS7 errors
+0x08     training time in word clocks
+0x09     Vref windows found empty, one bit a DQ
+0x0a     bit 0 taken by the falling slicer, one bit a DQ
+0x0b     bit order m of DQ0 to DQ3, 3 bits each
+0x0c     bit order m of DQ4 to DQ7
+0x10+i   DQ i: 5:0 Vref code, 12:8 deskew code
+0x18+i   DQ i: 5:0 rising trim, 13:8 falling trim
+0x20+i   DQ i: 2:0 rising phase trim, 6:4 falling phase trim, 9:8 rising
+         start count, 13:12 falling start count
+=======  ================================================================
+
+Design failures
+---------------
+
+Crossings moved by neighbours toggling in step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The crossing search read the clock pattern 1010 on every DQ at once. The
+neighbours' crosstalk then moves each crossing by the same amount in one
+direction, which PRBS7 data averages out. DQ1 sampled 57.9 ps (rising slicer)
+and 39.5 ps (falling slicer) from its eye centre at tt.
+
+Fix. Each probe is two bursts, the clock pattern on the even DQ with the odd DQ
+low (read pattern 5) and then the reverse (pattern 6), and each DQ is read from
+the burst in which its neighbours were quiet. The error fell to -7.9 and
+-1.3 ps at tt.
+
+Bit 0 left without a strobe edge at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The operating tap was taken from taps 2 to 5, so that both training taps
+k - 2 and k + 2 exist. At ss the best eye lay at tap 1 and at tap 5, and tap 5
+gave m = 5 on every slicer. The model asserted 192 times and PRBS7 counted 15
+errors.
+
+Fix. The operating tap is the best of taps 0 to 3, the shorter path. Taps 0 and
+1 train at k + 2 and k + 6 and step back one bit from the eye at k + 4.
+
+Stepping back one bit carried the crossing asymmetry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The first step back used (3 x1 - x2) / 2 for each slicer. Rising and
+falling data crossings are not exactly one bit apart, and a slicer's x1 - x2
+holds that difference as well as four taps less one bit. At ss DQ1 sampled
+40.3 ps late on its rising slicer and 59.1 ps early on its falling slicer.
+
+Fix. The two slicers of a DQ see crossings of opposite direction at one tap, so
+the mean of x1 - x2 over both (and over the byte when every crossing was found)
+holds the tap excess alone. The errors at ss fell to 9.0 and -8.4 ps.
+
+Deskew step over its time-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. With two bursts a probe the deskew step takes 72 bursts, about 11.2 us,
+and ended in its 10 us time-out.
+
+Fix. The deskew time-out is 16 us and the others shorter, 33.5 us in all. The
+deskew step still takes more than its 6 us share of the 21 us budget, and the
+whole training stays within the budget.
+
+Block-local temporaries in clocked processes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. Search temporaries declared inside an ``always_ff`` with an asynchronous
+reset made ``read_slang`` warn that their asynchronous load value was missing,
+and loop bounds that depend on a loop variable made Icarus warn that the
+``always_comb`` cannot be synthesised.
+
+Fix. The temporaries are ``always_comb`` arrays, and the tap choice is one loop
+with constant bounds.
+
+Reset test read too few outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The vector that gathers the outputs was sized by an expression that came
+to 444 bits, and the 47 most significant bits of the 491 were dropped.
+
+Fix. The vector is 491 bits wide, and the test prints the number of bits it
+checked.
