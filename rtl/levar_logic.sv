@@ -49,8 +49,11 @@ module levar_logic (
     // samples it high (the edge that ends the cycle in which it is high). The gate opens at
     // E + gate_ref_cycles * T + gate_tap * t and closes gate_length_cycles * T after it opens,
     // where T = 1.25 ns is the reference period and t is one master-line tap (about T/8).
-    // gate_start follows read_request by a trained number of word clocks. gate_ref_cycles,
-    // gate_tap and gate_length_cycles are static from gate_start until the gate has closed.
+    // gate_start is high W + 1 word clocks after read_request, W being the trained word delay
+    // (register 0x06). gate_ref_cycles, gate_tap and gate_length_cycles are static from
+    // gate_start until the gate has closed. Gate training opens a 63 T gate from the first
+    // word clock on, so the first preamble rising edge must reach the gate 20 to 65 ns after
+    // the edge that samples read_request.
     output logic         gate_start,
     output logic [2:0]   gate_ref_cycles,
     output logic [2:0]   gate_tap,
@@ -73,6 +76,9 @@ module levar_logic (
     // Analog side
     // data_rise and data_fall are each demux4's q3..q0 (q0 the earliest sample), 4 bits a DQ,
     // sampled in rclk200 and, for a burst's last word, in clk_word after the gate has closed.
+    // rclk200 is the clk200 of a demux4 that takes one sample a strobe cycle. Gate training
+    // counts its rising edges: two for a whole burst (ten cycles at start count 0), one for a
+    // burst that lost its first preamble cycle.
     // pd_early and pd_decided come straight from the phase detector and are synchronised inside.
     input  logic [31:0]  data_rise,
     input  logic [31:0]  data_fall,
