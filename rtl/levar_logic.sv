@@ -52,7 +52,7 @@ module levar_logic (
     // gate_start is high W + 1 word clocks after read_request, W being the trained word delay
     // (register 0x06). gate_ref_cycles, gate_tap and gate_length_cycles are static from
     // gate_start until the gate has closed. Gate training opens a 63 T gate from the first
-    // word clock on, so the first preamble rising edge must reach the gate 20 to 65 ns after
+    // word clock on, so the first preamble rising edge must reach the gate 12 to 75 ns after
     // the edge that samples read_request.
     output logic         gate_start,
     output logic [2:0]   gate_ref_cycles,
