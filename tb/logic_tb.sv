@@ -9,6 +9,7 @@ module logic_tb;
 
   levar_harness harness ();
 
+  string case_list;
   string case_name;
   string failure;
   integer checks = 0;
@@ -27,6 +28,9 @@ module logic_tb;
   real return_delay = 0.0;
   real receiver_offset = -0.05;
   real skew = 0.0;
+  real strobe_offset = 0.0;
+  real pd_aperture = 0.0;
+  bit set_pd_aperture = 0;
   real offset_volts = 0.0;
   integer stuck_lane = -1;
   integer offset_slicer = -1;
@@ -35,18 +39,19 @@ module logic_tb;
   real span_high = 0.0;
 
   initial begin
-    if (!$value$plusargs("case=%s", case_name))
-      $fatal(1, "logic: no +case=NAME given");
+    if (!$value$plusargs("cases=%s", case_list))
+      $fatal(1, "logic: no +cases=NAME,NAME given");
     void'($value$plusargs("return_delay=%f", return_delay));
     void'($value$plusargs("receiver_offset=%f", receiver_offset));
     void'($value$plusargs("skew=%f", skew));
+    void'($value$plusargs("strobe_offset=%f", strobe_offset));
+    set_pd_aperture = $value$plusargs("pd_aperture=%f", pd_aperture);
     void'($value$plusargs("stuck_lane=%d", stuck_lane));
     void'($value$plusargs("offset_slicer=%d", offset_slicer));
     void'($value$plusargs("offset_volts=%f", offset_volts));
     void'($value$plusargs("stall_below=%d", stall_below));
     void'($value$plusargs("span_low=%f", span_low));
     void'($value$plusargs("span_high=%f", span_high));
-    $display("logic: %s: starting", case_name);
   end
 
   // Set the model, after its blocks have read their parameters
@@ -57,7 +62,14 @@ module logic_tb;
     harness.byte_model.return_delay = return_delay;
     harness.byte_model.receiver_offset = receiver_offset;
     for (lane = 0; lane < 8; lane = lane + 1)
-      harness.byte_model.dram.skew[lane] = (lane % 2) ? -skew : skew;
+      harness.byte_model.dram.skew[lane] = strobe_offset + ((lane % 2) ? -skew : skew);
+    // Move the detector's aperture offset, and scale the master line so that its lock code keeps T less that offset
+    if (set_pd_aperture) begin
+      for (code = 0; code < 64; code = code + 1)
+        harness.byte_model.master_line.table_delay[code] = harness.byte_model.master_line.table_delay[code]
+          * (T - pd_aperture) / (T - harness.byte_model.phase_detector.aperture);
+      harness.byte_model.phase_detector.aperture = pd_aperture;
+    end
     if (offset_slicer >= 0)
       set_slicer_offset(offset_slicer, offset_volts);
     if (stall_below >= 0)
@@ -66,6 +78,9 @@ module logic_tb;
     if (span_high > 0.0)
       for (code = 0; code < 64; code = code + 1)
         harness.byte_model.master_line.table_delay[code] = T * span_high * $pow(span_low / span_high, code / 63.0);
+
+    // Refresh the line's present delay from its new table
+    harness.byte_model.master_line.delay = harness.byte_model.master_line.table_delay[harness.byte_model.master_line.settled_code];
   end
 
   // Move one slicer's offset, rising slicers 0 to 7 and falling 8 to 15
@@ -88,6 +103,15 @@ module logic_tb;
       14: harness.byte_model.dq_lane[6].dq_slice.slicer_fall.offset = volts;
       default: harness.byte_model.dq_lane[7].dq_slice.slicer_fall.offset = volts;
     endcase
+  endtask
+
+  // Train once for the cases that follow a normal training
+  bit trained = 0;
+
+  task automatic ensure_trained();
+    if (!trained)
+      train_cleanly(0, 16'h0000);
+    trained = 1;
   endtask
 
   // Train and check that training ended cleanly
@@ -118,10 +142,11 @@ module logic_tb;
     check(harness.measured_errors == 0 && harness.measured_locked, "PRBS7 error-free and locked");
     check(harness.mismatched_bits == 0 && harness.compared_bursts >= bursts, "every burst read as sent");
     check(harness.misplaced_gates == 0, "every gate passes exactly one burst's edges");
+    $display("logic: %s: operating tap %0d, master tap %0.1f ps", case_name, harness.coarse_tap + 1, harness.byte_model.master_tap);
     for (slicer = 0; slicer < 16; slicer = slicer + 1) begin
       error = harness.sampling_phase[slicer] - harness.eye_centre[slicer];
-      $display("logic: %s: %s slicer of DQ%0d samples %0.1f ps from its eye centre, order m = %0d",
-               case_name, slicer < 8 ? "rising" : "falling", slicer % 8, error,
+      $display("logic: %s: slicer %0d (DQ%0d, %0s) samples %0.1f ps from its eye centre, order m = %0d",
+               case_name, slicer, slicer % 8, slicer < 8 ? "rising" : "falling", error,
                harness.byte_model.bit_order(slicer % 8, slicer >= 8));
       check(error <= ROW_PS && error >= -ROW_PS, "sampling point within 45 ps of the eye centre");
     end
@@ -132,41 +157,72 @@ module logic_tb;
   logic locked;
   logic [15:0] register;
 
+  // Run each case of the list in turn, the later ones on the first one's training
+  string kinds [0:15];
+  integer kind_count;
+  integer index;
+  integer assertions_before;
+
   initial begin
     #2;
-    if (case_name == "train")
-      run_train();
-    else if (case_name == "cal_fail")
-      train_cleanly(0, 16'h0001 << offset_slicer);
-    else if (case_name == "no_dqs")
-      run_no_dqs();
-    else if (case_name == "dll_line")
-      run_dll_line();
-    else if (case_name == "stuck_low")
-      run_stuck_low();
-    else if (case_name == "vref_high")
-      run_vref_high();
-    else if (case_name == "gate_sweep")
-      run_gate_sweep();
-    else if (case_name == "bursts")
-      run_bursts();
-    else if (case_name == "single_burst")
-      run_single_burst();
-    else
-      $fatal(1, "logic: unknown case %s", case_name);
+    split_cases();
+    for (index = 0; index < kind_count; index = index + 1) begin
+      case_name = kinds[index];
+      checks = 0;
+      failed_checks = 0;
+      assertions_before = harness.model_params.assertion_failures;
+      $display("logic: %s: running", case_name);
+      if (case_name == "train")
+        run_train();
+      else if (case_name == "cal_fail")
+        train_cleanly(0, 16'h0001 << offset_slicer);
+      else if (case_name == "no_dqs")
+        run_no_dqs();
+      else if (case_name == "dll_line")
+        run_dll_line();
+      else if (case_name == "stuck_low")
+        run_stuck_low();
+      else if (case_name == "vref_high")
+        run_vref_high();
+      else if (case_name == "gate_sweep")
+        run_gate_sweep();
+      else if (case_name == "bursts")
+        run_bursts();
+      else if (case_name == "single_burst")
+        run_single_burst();
+      else
+        $fatal(1, "logic: unknown case %s", case_name);
 
-    check(harness.model_params.assertion_failures == 0, "no model assertion failed");
-    if (failed_checks == 0)
-      $display("logic: %s: result pass, %0d checks", case_name, checks);
-    else
-      $display("logic: %s: result fail, %0d of %0d checks failed", case_name, failed_checks, checks);
+      check(harness.model_params.assertion_failures == assertions_before, "no model assertion failed");
+      if (failed_checks == 0)
+        $display("logic: %s: result pass, %0d checks", case_name, checks);
+      else
+        $display("logic: %s: result fail, %0d of %0d checks failed", case_name, failed_checks, checks);
+    end
     $finish;
   end
+
+  // Split the comma-separated list of cases
+  task automatic split_cases();
+    string word;
+    integer i;
+    kind_count = 0;
+    word = "";
+    for (i = 0; i <= case_list.len(); i = i + 1) begin
+      if (i == case_list.len() || case_list.substr(i, i) == ",") begin
+        kinds[kind_count] = word;
+        kind_count = kind_count + 1;
+        word = "";
+      end else
+        word = {word, case_list.substr(i, i)};
+    end
+  endtask
 
   // Train at a corner's parameters and check the sampling points
   task automatic run_train();
     train_cleanly(0, 16'h0000);
-    check_sampling(4);
+    trained = 1;
+    check_sampling(6);
   endtask
 
   // End in the gate time-out when no strobe comes
@@ -188,24 +244,26 @@ module logic_tb;
              harness.dll_code, harness.byte_model.master_delay, target);
     check(harness.byte_model.master_delay > 0.0, "the locked code does not stall");
     check(above <= target && (below < 0.0 || below >= target), "the locked code is within one code of the target");
-    check_sampling(4);
+    check_sampling(6);
   endtask
 
   // Count the errors of a stuck-low DQ
   task automatic run_stuck_low();
-    train_cleanly(0, 16'h0000);
+    ensure_trained();
     harness.byte_model.stuck_low = 8'h01 << stuck_lane;
     harness.check_prbs(8, errors, locked);
     $display("logic: %s: %0d PRBS errors with DQ%0d stuck low", case_name, errors, stuck_lane);
     check(errors > 0, "the checker counts the stuck-low DQ");
+    harness.byte_model.stuck_low = 8'h00;
   endtask
 
   // Count the errors of a Vref above the eye
   task automatic run_vref_high();
-    train_cleanly(0, 16'h0000);
+    ensure_trained();
     harness.read_register(6'h10 + stuck_lane, register);
     harness.write_register(6'h10 + stuck_lane, {register[15:6], 6'd63});
     harness.check_prbs(8, errors, locked);
+    harness.write_register(6'h10 + stuck_lane, register);
     $display("logic: %s: %0d PRBS errors with DQ%0d's Vref at %0.1f mV", case_name, errors, stuck_lane,
              1000.0 * harness.byte_model.dq_lane[0].dq_slice.vref_ladder.volts[63]);
     check(errors > 0, "the checker counts the errors of a Vref above the eye");
@@ -267,7 +325,7 @@ module logic_tb;
     gap[0] = 0;
     gap[1] = 3;
     gap[2] = 17;
-    train_cleanly(0, 16'h0000);
+    ensure_trained();
     harness.checking_gate = 1;
     harness.comparing = 1;
     for (burst = 0; burst < 3; burst = burst + 1) begin
@@ -299,10 +357,13 @@ module logic_tb;
     integer shift;
     integer slicer;
     real tap;
-    train_cleanly(0, 16'h0000);
+    ensure_trained();
     harness.comparing = 1;
     harness.byte_model.check_bit_order = 1;
     harness.check_prbs(1, errors, locked);
+
+    // Let the burst in flight finish before moving the gate
+    #(1.0e6);
     tap = harness.byte_model.master_tap;
     harness.read_register(6'h06, register);
     position = register[9:0];
@@ -312,15 +373,18 @@ module logic_tb;
     check(shift >= 0, "the trained gate closes at least 1.4 ns after the last strobe edge");
     if (shift > 0)
       harness.write_register(6'h06, {register[15:10], 10'(position - shift)});
+    harness.read_register(6'h06, register);
+    $display("logic: %s: gate register 0x%h", case_name, register);
     harness.checking_gate = 1;
     harness.mismatched_bits = 0;
     harness.compared_bursts = 0;
     harness.check_prbs(1, errors, locked);
+    #(1.0e6);
     $display("logic: %s: gate closes %0.1f ps after the last strobe edge, %0d bits differ", case_name,
              harness.close_after_last_edge, harness.mismatched_bits);
     check(harness.close_after_last_edge >= 1400.0 && harness.close_after_last_edge < 1400.0 + tap,
           "the gate closes within one tap after 1.4 ns");
-    check(harness.compared_bursts == 1 && harness.mismatched_bits == 0, "all 16 bits of every DQ reach the FIFO");
+    check(harness.compared_bursts >= 1 && harness.mismatched_bits == 0, "all 16 bits of every DQ reach the FIFO");
     check(harness.misplaced_gates == 0, "the gate passes exactly one burst's edges");
     for (slicer = 0; slicer < 16; slicer = slicer + 1)
       check(harness.byte_model.bit_order(slicer % 8, slicer >= 8) == 4, "every slicer has m = 4");

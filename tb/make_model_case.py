@@ -40,24 +40,24 @@ CORNERS = {
 # and its sign is that of a coupled line whose inductive coupling (0.123)
 # exceeds its capacitive one (0.035).
 FLIGHT = 600e-12
-POLE_TAU = 1.0 / (2 * math.pi * 0.902e9)
+CHANNEL_POLE = 0.902e9
 FEXT_TIME = -10 ** ((-32.5 + 5.0) / 20) / (2 * math.pi * 800e6)
 
 
-def step_response(t):
+def step_response(t, tau):
     """Two-pole step from 0 to 1."""
     if t <= 0:
         return 0.0
-    x = t / POLE_TAU
+    x = t / tau
     return 1.0 - (1.0 + x) * math.exp(-x)
 
 
-def step_slope(t):
+def step_slope(t, tau):
     """Slope of the two-pole step, per second."""
     if t <= 0:
         return 0.0
-    x = t / POLE_TAU
-    return x * math.exp(-x) / POLE_TAU
+    x = t / tau
+    return x * math.exp(-x) / tau
 
 
 def master_delay(corner, code):
@@ -70,14 +70,15 @@ def master_delay(corner, code):
     return a / (b + code)
 
 
-def write_case(name, corner, out):
+def write_case(name, corner, out, channel_pole=CHANNEL_POLE):
     swing = corner["vddq"] * 60 / (40 + 60)
+    tau = 1.0 / (2 * math.pi * channel_pole)
     print("# Hand-written test input: typical values typed into tb/make_model_case.py, which writes this file", file=out)
     print(f"# corner {name}, until the training bench's generator writes the corner's measured file", file=out)
     scalars = [
         ("ui", UI), ("temperature", corner["temperature"]), ("vdd", corner["vdd"]),
         ("vddq", corner["vddq"]), ("channel_step", STEP),
-        ("channel_dqs_delay", FLIGHT + 1.678 * POLE_TAU),
+        ("channel_dqs_delay", FLIGHT + 1.678 * tau),
         ("preamp_gain", corner["gain"]), ("preamp_pole_hz", corner["pole"]), ("preamp_offset", 0.0),
         ("slicer_aperture", corner["aperture"]), ("slicer_resolve_delay", corner["resolve"]),
         ("slicer_trim_step", corner["trim_range"] / 63), ("slicer_offset_rise", -0.38e-3),
@@ -102,15 +103,20 @@ def write_case(name, corner, out):
         delay = corner["deskew_mid"] + (code - 16) * step + bow
         print(f"deskew_delay[{code}] {delay:.6g}", file=out)
     for code in range(8):
-        print(f"phase_rise_delay[{code}] {code * 16e-12:.6g}", file=out)
-        print(f"phase_fall_delay[{code}] {code * 17e-12:.6g}", file=out)
+        print(f"phase_rise_delay[{code}] {(code - 4) * 16e-12:.6g}", file=out)
+        print(f"phase_fall_delay[{code}] {(code - 4) * 17e-12:.6g}", file=out)
     for i in range(TABLE_LENGTH):
         t = i * STEP - FLIGHT
-        victim = swing * (step_response(t) - step_response(t - UI))
-        cross = swing * FEXT_TIME * (step_slope(t) - step_slope(t - UI))
+        victim = swing * (step_response(t, tau) - step_response(t - UI, tau))
+        cross = swing * FEXT_TIME * (step_slope(t, tau) - step_slope(t - UI, tau))
         print(f"channel_victim[{i}] {victim:.6g}", file=out)
         print(f"channel_lower[{i}] {cross:.6g}", file=out)
         print(f"channel_upper[{i}] {cross:.6g}", file=out)
+
+
+# Channels of the logic bench's eye cases, the typical corner with a slower
+# channel pole, chosen by measuring DQ1's PRBS7 eye with the training top
+EYES = {"eye055": 0.492e9, "eye080": 0.718e9}
 
 
 def main():
@@ -119,6 +125,11 @@ def main():
         path = folder / f"model_{name}.txt"
         with path.open("w") as out:
             write_case(name, corner, out)
+        print(f"wrote {path}")
+    for name, pole in EYES.items():
+        path = folder / f"model_{name}.txt"
+        with path.open("w") as out:
+            write_case(f"tt with a channel pole of {pole / 1e9:.3f} GHz", CORNERS["tt"], out, pole)
         print(f"wrote {path}")
 
 

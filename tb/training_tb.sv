@@ -73,6 +73,7 @@ module training_tb;
         worst_width = width;
     end
     $display("margin_model_ps = %0.1f", worst_margin);
+    $display("eye_width_dq1_ui = %0.3f", worst_width / harness.UI);
     $display("margin_1e12_ui = %0.3f", (worst_width - 2.0 * Q_1E12 * JITTER_PS) / harness.UI);
 
     // Step the temperature without retraining
