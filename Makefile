@@ -73,3 +73,8 @@ signoff: channel
 
 clean:
 	rm -rf build
+
+# Self-checking logic bench on the model
+.PHONY: logic
+logic:
+	$(PYTHON) tb/run_logic.py
