@@ -326,6 +326,7 @@ module logic_tb;
     gap[1] = 3;
     gap[2] = 17;
     ensure_trained();
+    clear_counts();
     harness.checking_gate = 1;
     harness.comparing = 1;
     for (burst = 0; burst < 3; burst = burst + 1) begin
@@ -339,6 +340,16 @@ module logic_tb;
              harness.compared_bursts, harness.mismatched_bits, harness.misplaced_gates, harness.gate_openings);
     check(harness.compared_bursts == 3 && harness.mismatched_bits == 0, "all three bursts read as sent");
     check(harness.misplaced_gates == 0, "every gate passes exactly one burst's edges");
+  endtask
+
+  // Clear the harness's burst and gate counts, and stop comparing
+  task automatic clear_counts();
+    harness.comparing = 0;
+    harness.checking_gate = 0;
+    harness.compared_bursts = 0;
+    harness.mismatched_bits = 0;
+    harness.gate_openings = 0;
+    harness.misplaced_gates = 0;
   endtask
 
   // Wait for a count of compared bursts, within a limit
@@ -358,6 +369,7 @@ module logic_tb;
     integer slicer;
     real tap;
     ensure_trained();
+    clear_counts();
     harness.comparing = 1;
     harness.byte_model.check_bit_order = 1;
     harness.check_prbs(1, errors, locked);

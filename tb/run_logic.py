@@ -15,9 +15,8 @@ T = 1250.0
 # Each run: parameter file, plusargs, and the names of its cases in order.
 # The cases after the first in a run use the first one's training.
 RUNS = [
-    ("model_tt.txt", ["+cases=train,bursts,stuck_low,vref_high,single_burst", "+stuck_lane=2"],
-     ["train_tt", "bursts_varied_gaps", "prbs_stuck_low_dq2", "prbs_vref_above_eye_dq2",
-      "single_burst_m4_earliest_close"]),
+    ("model_tt.txt", ["+cases=train,bursts,stuck_low,vref_high", "+stuck_lane=2"],
+     ["train_tt", "bursts_varied_gaps", "prbs_stuck_low_dq2", "prbs_vref_above_eye_dq2"]),
     ("model_ss.txt", ["+cases=train"], ["train_ss"]),
     ("model_ss_cold.txt", ["+cases=train"], ["train_ss_cold"]),
     ("model_ff.txt", ["+cases=train"], ["train_ff"]),
@@ -26,6 +25,9 @@ RUNS = [
     ("model_tt.txt", ["+cases=dll_line", "+span_low=0.4", "+span_high=2.3"], ["dll_span_0p4t_2p3t"]),
     ("model_tt.txt", ["+cases=dll_line", "+stall_below=12"], ["dll_stall_slow_codes"]),
     ("model_tt.txt", ["+cases=gate_sweep"], ["gate_return_sweep"]),
+
+    # Data half a UI ahead of the strobe, so that the shortest centring path has m = 4
+    ("model_tt.txt", ["+cases=single_burst", "+strobe_offset=-312.5"], ["single_burst_m4_earliest_close"]),
 ]
 
 # Deskew runs: both eyes and both tap lengths, with the data delayed against
@@ -49,6 +51,7 @@ SOURCES = ["tb/logic_tb.sv", "tb/levar_harness.sv"] + sorted(
 
 RESULT = re.compile(r"^logic: (\S+): result (pass|fail)")
 TAP = re.compile(r"^logic: \S+: operating tap (\d+)")
+SAMPLING = re.compile(r"^logic: \S+: slicer (\d+) .* samples (\S+) ps from its eye centre, order m = (\d+)")
 
 
 def compile_bench(folder):
@@ -82,7 +85,16 @@ def run(binary, parameters, plusargs, names):
     print("logic: running", " ".join(names), flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     assertions = 0
+    worst = None
+    orders = set()
     for line in result.stdout.splitlines():
+        match = SAMPLING.match(line)
+        if match:
+            error = float(match.group(2))
+            orders.add(int(match.group(3)))
+            if worst is None or abs(error) > abs(worst[1]):
+                worst = (int(match.group(1)), error)
+            continue
         if "MODEL ASSERTION" in line:
             assertions += 1
             if assertions <= 5:
@@ -96,6 +108,8 @@ def run(binary, parameters, plusargs, names):
         match = TAP.match(line)
         if match:
             tap = int(match.group(1))
+    if worst is not None:
+        print(f"logic: worst sampling point {worst[1]:.1f} ps from the eye centre (slicer {worst[0]}), bit orders m {sorted(orders)}")
     if assertions > 5:
         print(f"logic: {assertions - 5} more model assertions")
     complete = result.returncode == 0 and len(results) == len(names)
