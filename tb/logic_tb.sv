@@ -342,8 +342,9 @@ module logic_tb;
     check(harness.misplaced_gates == 0, "every gate passes exactly one burst's edges");
   endtask
 
-  // Clear the harness's burst and gate counts, and stop comparing
+  // Clear the harness's burst and gate counts once the burst in flight has been read
   task automatic clear_counts();
+    #(1.0e6);
     harness.comparing = 0;
     harness.checking_gate = 0;
     harness.compared_bursts = 0;
