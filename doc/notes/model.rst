@@ -1,0 +1,243 @@
+Real-number model and logic bench
+=================================
+
+The model in ``model/`` is one SystemVerilog module a block, written as the
+block's equations with real values, and it runs in Icarus Verilog
+(``iverilog -g2012``) around the real training logic of ``rtl/``. Each block
+checks its inputs and counts every failed check in the parameter store's
+``assertion_failures``, which every bench reads. The model runs on a 1 ps time
+unit and all its delays are transport delays.
+
+Design
+------
+
+================================  =========================================================================
+Module                            Equation
+================================  =========================================================================
+``dram_model``                    per read request, 2T of static DQS low, a 2T preamble, BL16 edge-aligned
+                                  with the strobe, a 1.5T postamble low, then DQS released (both legs 0 V).
+                                  The burst starts a read latency plus a strobe return delay after the request.
+                                  Each DQ carries its own skew.
+``channel_model``                 pad voltage v(t) = sum over level changes of +-s(t - t_change), with
+                                  s(t) = p(t) + s(t - UI) built from the one-UI pulse response p, for the
+                                  victim and both neighbours
+``preamp_model``                  out(t) = gain x (pole-filtered v(t) - Vref + offset), and
+                                  out = gain x offset while ``cal`` is high. The channel's step responses are
+                                  filtered by the pole once, at time 0, since the preamp is linear.
+``vref_ladder_model``             Vref = table[code]
+``slicer_model``                  decides out(t_clk + aperture) > offset + (trim - 32) x trim step, and
+                                  presents the decision one resolve delay after the clock
+``demux4_model``                  held in reset while the gate is closed, skips ``start`` samples, loads four
+                                  samples (earliest in q0), holds q until the next opening, and raises
+                                  ``clk200`` two samples after each load
+``dqs_rx_model``                  out = (DQS + offset > 0), delayed by the receiver delay plus the untracked
+                                  drift, falling edges also by the duty error
+``dqs_gate_model``                takes the enable only while its input is low
+``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, no output while
+                                  the master line stalls
+``deskew_line_model``             delay = table[code]
+``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
+                                  driver delay plus its own phase trim
+``master_line_model``             delay = table[code] one DAC settling time after a code step, no output on a
+                                  stalled code (a negative table entry)
+``phase_detector_model``          on each rising line edge, ``early`` = reference low at the edge plus the
+                                  aperture offset, and ``decided`` toggles, both one resolve delay later
+``gate_retimer_model``            enable rises at E + ``gate_ref_cycles`` x T + ``gate_tap`` x (master delay / 8)
+                                  + enable delay, and falls ``gate_length_cycles`` x T later
+``byte_model``                    the byte: DRAM, channel of the strobe (a delay), strobe path, master line,
+                                  detector, retimer and eight DQ
+================================  =========================================================================
+
+The untracked drift of DR15 is ``drift_per_kelvin`` times the difference
+between ``byte_model.operating_temperature`` and the temperature at which the
+parameters were measured, lumped into the receiver.
+
+The bit-order rule of DR23 is checked at every gate opening once a bench sets
+``byte_model.check_bit_order``. For each slicer the model computes
+m = floor((strobe delay from the driver to the sampling instant - data flight
+- DQ skew) / UI), where bit n is sampled by the edge that began bit n - m, and
+fails when m exceeds 4. The data flight is taken as the strobe channel's delay,
+since the DQ and DQS lines of the channel are alike.
+
+Parameter file
+--------------
+
+You pass the file as ``+params=PATH``. Each line is ``name value`` or
+``name[index] value`` in SI units, and a line that begins with ``#`` is a
+comment. The names, their units and their meaning are listed once, in the
+comments of ``model/model_params.sv``. A missing name or a line that does not
+parse stops the simulation.
+
+Until the training bench writes the measured file of each corner, the benches
+use hand-written files in ``tests/cases/`` (``model_tt.txt``, ``model_ss.txt``,
+``model_ss_cold.txt``, ``model_ff.txt``), written by ``tb/make_model_case.py``
+from the datasheet's block figures, the strobe path budget and the DLL notes.
+Their channel is a two-pole response with 600 ps of flight and 5 dB of loss at
+800 MHz, and far-end crosstalk at the datasheet's -32.5 dB per aggressor. The
+same script writes ``model_eye055.txt`` and ``model_eye080.txt``, the typical
+corner with a slower channel pole (0.492 and 0.718 GHz), whose PRBS7 eyes at DQ1
+measure 0.555 and 0.802 UI with the training top.
+
+Training top
+------------
+
+``tb/training_tb.sv`` resets the logic, trains from ``train_start`` to
+``train_done``, and prints the time and the codes as ``name = value`` lines.
+It then runs the logic's PRBS7 checker for eight bursts (one PRBS7 period per
+DQ) with the bit order checked, measures DQ1's eyes at the trained codes, steps
+the temperature by 65 K without retraining, and measures again. It exits
+non-zero when training ends in a time-out, when ``train_done`` does not come
+within 60 us, or when a model check failed. Compile and run it with
+
+    iverilog -g2012 -o training_tb tb/training_tb.sv tb/levar_harness.sv model/*.sv rtl/*.sv
+    vvp -n training_tb +params=PATH
+
+=============================  ====================================================================
+Figure                         Meaning
+=============================  ====================================================================
+``time_us``                    reset release to ``train_done``
+codes                          ``dll_code``, ``coarse_tap``, and per DQ ``vref_code_dqN``,
+                               ``deskew_code_dqN``, ``phase_rise_dqN``, ``phase_fall_dqN``,
+                               ``trim_rise_dqN``, ``trim_fall_dqN``, ``start_rise_dqN``, ``start_fall_dqN``
+``bit_order_rise_dqN``         m of each slicer
+``eye_centre_*_dq1_ps``        the middle of the slicer's eye at 0 V, from the bit's start at the pad
+``sampling_point_*_dq1_ps``    the clock edge plus the slicer's aperture, from the bit's start at the pad
+``margin_model_ps``            the shorter distance from a sampling point to its eye's edges, worse slicer
+``eye_width_dq1_ui``           the eye's opening at 0 V around the sampling point, worse slicer
+``margin_1e12_ui``             that opening less 2 x 7.03 x 3 ps of random jitter, in UI
+``sampling_shift_*_dq1_ps``    the sampling point's move after +65 K, untrained (DR15)
+=============================  ====================================================================
+
+The eye is the preamp's differential output around each slicer's own sampling
+instants on the data bits of the PRBS7 bursts, its edges the nearest 0 V
+crossings on either side over all instants, found in 8 ps steps and
+interpolated. The crosstalk in the 1e-12 estimate is what the neighbours'
+own PRBS7 sequences give over those bursts, not a worst-case alignment.
+
+The figures below come from the training top on the hand-written parameter
+files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``),
+with the logic as it stood at the last run of this note.
+
+=============================  =======  =======  =======  =======
+Figure                         tt       ss       ss_cold  ff
+=============================  =======  =======  =======  =======
+``time_us``                    17.57    17.49    17.48    17.62
+``dll_code``                   15       25       36       6
+``coarse_tap``                 0        1        2        1
+m, DQ1 rising                  3        4        4        3
+PRBS7 errors, 8 bursts         0        0        0        0
+Sampling error, rising (ps)    7.9      -8.1     1.3      -9.4
+Sampling error, falling (ps)   11.4     -7.4     -3.9     -1.5
+``margin_model_ps``            262.8    256.2    272.5    266.7
+``eye_width_dq1_ui``           0.866    0.844    0.884    0.883
+``margin_1e12_ui``             0.799    0.776    0.817    0.816
+Shift after +65 K (ps)         45.1     45.8     46.3     45.3
+CPU time (s)                   6.0      5.8      5.2      5.5
+=============================  =======  =======  =======  =======
+
+The sampling error is the sampling point less the eye centre. ``dll_code`` is
+the code at the moment of printing, one of the two that the loop dithers
+between.
+
+Logic bench
+-----------
+
+``tb/run_logic.py`` compiles the bench once and runs it case by case. You run
+it with ``make logic`` or ``signoff sim signoff/levar.toml logic --corner tt``.
+Each case prints its name and ``pass`` or ``FAIL`` as it ends, and the run ends
+with ``failures = N`` and ``cases = M``. A failing case stays in the count.
+The bench exits non-zero when Icarus is missing, when the compile fails, or
+when a simulation ends without its results. Cases on one line of the table
+below share one training.
+
+====================================  =================================================================  =============
+Case                                  Checks                                                             Review item
+====================================  =================================================================  =============
+``train_tt``, ``train_ss``,           clean training at the corner's parameters, no flag, PRBS7          DR4, DR12
+``train_ss_cold``, ``train_ff``       error-free over six bursts, every burst read as sent, every gate
+                                      passing exactly ten rising strobe edges, m <= 4, and every slicer
+                                      within 45 ps of its eye centre
+``bursts_varied_gaps``                three bursts with gaps of 0, 3 and 17 word clocks, all read as     DR7
+                                      sent, every gate placed
+``prbs_stuck_low_dq2``,               the checker counts errors of a stuck-low DQ and of a Vref at       review_prbs_stuck_low
+``prbs_vref_above_eye_dq2``           code 63
+``cal_fail_dq3_rising``               a slicer offset of 100 mV, outside the trim range, gives           DR4
+                                      ``cal_fail`` on that slicer alone and a clean end
+``no_dqs``                            no strobe at all gives the gate time-out and a clean end           DR3
+``dll_span_0p4t_2p3t``                a master line from 0.4T to 2.3T locks within one code of T less    DR6
+                                      the detector's aperture offset
+``dll_stall_slow_codes``              a master line stalled at codes 0 to 11 locks the same way          DR16, DR24
+``gate_return_sweep``                 the return delay stepped over one word clock in 64 steps of T/8,   DR3
+                                      the receiver offset's sign alternating, DQS released between
+                                      bursts, two gates after each gate training passing exactly one
+                                      burst's edges
+``single_burst_m4_earliest_close``    data half a UI ahead of the strobe so that training takes m = 4,   DR17, DR23
+                                      the gate moved to close within one tap after 1.4 ns from the last
+                                      strobe edge, all 16 bits of every DQ read as sent
+``deskew_eyeE_tapL_offsetK``          eyes of 0.55 and 0.8 UI, taps of 161.6 and 164.9 ps, the data      DR2, DR12,
+                                      delayed by 0 to 3 T/8 against the strobe, +50 ps of skew on the    DR22, DR25
+                                      even DQ and -50 ps on the odd DQ, every slicer within 45 ps
+``deskew_operating_taps_1_4_8``       the deskew cases together trained onto operating taps 1, 4 and 8   DR22
+====================================  =================================================================  =============
+
+Results of ``signoff sim signoff/levar.toml logic --corner tt`` (model,
+hand-written parameter files): 22 cases, 4 failures, 125 CPU seconds. The
+worst sampling point of the corner cases lies 17.0 ps from its eye centre
+(``train_ss``).
+
+Listed misses
+~~~~~~~~~~~~~
+
+These cases fail on the logic as it stands and stay in the bench.
+
+* ``gate_return_sweep``: every step with a positive receiver offset trains a
+  gate about ten taps late, which closes after DQS is released. The undriven
+  strobe then reads high, and the release's rising edge passes the gate as an
+  eleventh edge. Every step with a negative offset passes.
+* ``deskew_eye055_tap164p9_offset1`` and ``deskew_eye055_tap164p9_offset3``:
+  on the 0.555 UI eye the worst trained sampling points lie 49.0 and 51.6 ps
+  early of the PRBS7 eye centre, and the two cases with 161.6 ps taps reach
+  -40.4 and -44.3 ps. Training centres each slicer between two crossings of a
+  clock pattern, and the channel's tail moves the PRBS7 eye's edges later than
+  those crossings. On the 0.802 UI eye the worst is -34.6 ps.
+* ``deskew_operating_taps_1_4_8``: training takes the shortest path that
+  centres the byte, so the operating taps seen are 1 to 4, and taps 5 to 8 are
+  never exercised.
+
+Design failures
+---------------
+
+Slow start. Each block read its parameters through a linear search of about
+a thousand names, and the channels' tables alone took 13 s to read. The search
+now starts after the name found last, because tables are read in file order,
+and a start takes 0.7 s.
+
+History lost behind a shifting array. The channel kept 64 level changes and
+shifted the whole array on every change, which cost 9 s in 200 bursts, and
+evaluating a time eight bursts back read a truncated history, so the
+measured eye changed with the number of bursts. The changes now sit in a ring
+of 512 with a binary search for the newest change before the asked time, and
+the channel fails a check when asked about a time older than its ring.
+
+Crosstalk three times too large. The first hand-written channel took the far-end
+crosstalk from the coupled line's coupling coefficients and gave -17.5 dB
+against the victim at 800 MHz. On a clock pattern sent on every DQ at once,
+every crossing moved by the same crosstalk, and the trained sampling points sat
+17 to 57 ps late of the PRBS7 eye centre. The crosstalk now follows the
+datasheet's -32.5 dB per aggressor, and training uses clock patterns on half
+the byte at a time.
+
+Checks on unknown inputs at time 0. Every input of the model is unknown until
+the logic's asynchronous reset has acted, so the first run failed the checks of every block
+at time 0. The harness now asserts reset with an edge at time 0, and the
+checks skip time 0.
+
+Not run
+-------
+
+The model has not been compared with the transistor lane
+(``margin_model_error_pct``), because the lane does not yet run at the codes
+that the logic finds on the model. No file measured by the block benches has
+been run here, only the hand-written ones. The eye measurement scans in 8 ps
+steps and skips an instant whose level has not crossed at the present edge
+distance, which misses a crossing that returns within that distance.
