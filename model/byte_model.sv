@@ -68,7 +68,6 @@ module byte_model (
     operating_temperature = model_params.value("temperature");
     read = 1'b0;
     dqs_pad = 0.0;
-    spine_out = 1'b0;
   end
 
   // Pass each read request to the DRAM at the word clock
@@ -96,8 +95,7 @@ module byte_model (
 
   slave_line_model slave_line (.in(gated), .tap(coarse_tap), .master_delay(master_delay), .out(slave_out));
 
-  always @(slave_out)
-    spine_out <= #(spine_delay) slave_out;
+  spine_model spine (.in(slave_out), .out(spine_out));
 
   // Master line, detector and gate retimer
   master_line_model master_line (.ref_clock(ref_clock), .code(dll_code), .out(master_out), .delay(master_delay));

@@ -17,8 +17,9 @@ T = 1250.0
 RUNS = [
     ("model_tt.txt", ["+cases=train,bursts,stuck_low,vref_high", "+stuck_lane=2"],
      ["train_tt", "bursts_varied_gaps", "prbs_stuck_low_dq2", "prbs_vref_above_eye_dq2"]),
-    ("model_ss.txt", ["+cases=train"], ["train_ss"]),
-    ("model_ss_cold.txt", ["+cases=train"], ["train_ss_cold"]),
+    # The slow corners with +50 ps of skew on the even DQ and -50 ps on the odd DQ
+    ("model_ss.txt", ["+cases=train", "+skew=50"], ["train_ss_skew50"]),
+    ("model_ss_cold.txt", ["+cases=train", "+skew=50"], ["train_ss_cold_skew50"]),
     ("model_ff.txt", ["+cases=train"], ["train_ff"]),
     ("model_tt.txt", ["+cases=cal_fail", "+offset_slicer=3", "+offset_volts=0.1"], ["cal_fail_dq3_rising"]),
     ("model_tt.txt", ["+cases=no_dqs"], ["no_dqs"]),

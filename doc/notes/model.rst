@@ -35,6 +35,7 @@ Module                            Equation
 ``dqs_gate_model``                takes the enable only while its input is low
 ``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, no output while
                                   the master line stalls
+``spine_model``                   delay = spine delay
 ``deskew_line_model``             delay = table[code]
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
                                   driver delay plus its own phase trim
@@ -153,10 +154,11 @@ below share one training.
 ====================================  =================================================================  =============
 Case                                  Checks                                                             Review item
 ====================================  =================================================================  =============
-``train_tt``, ``train_ss``,           clean training at the corner's parameters, no flag, PRBS7          DR4, DR12
-``train_ss_cold``, ``train_ff``       error-free over six bursts, every burst read as sent, every gate
-                                      passing exactly ten rising strobe edges, m <= 4, and every slicer
-                                      within 45 ps of its eye centre
+``train_tt``, ``train_ff``,           clean training at the corner's parameters, no flag, PRBS7          DR4, DR12,
+``train_ss_skew50``,                  error-free over six bursts, every burst read as sent, every gate   DR25
+``train_ss_cold_skew50``              passing exactly ten rising strobe edges, m <= 4, and every slicer
+                                      within 45 ps of its eye centre, the slow corners with +50 ps of
+                                      skew on the even DQ and -50 ps on the odd DQ
 ``bursts_varied_gaps``                three bursts with gaps of 0, 3 and 17 word clocks, all read as     DR7
                                       sent, every gate placed
 ``prbs_stuck_low_dq2``,               the checker counts errors of a stuck-low DQ and of a Vref at       review_prbs_stuck_low
