@@ -183,9 +183,9 @@ Case                                  Checks                                    
 ====================================  =================================================================  =============
 
 Results of ``signoff sim signoff/levar.toml logic --corner tt`` (model,
-hand-written parameter files): 22 cases, 4 failures, 125 CPU seconds. The
-worst sampling point of the corner cases lies 17.0 ps from its eye centre
-(``train_ss``).
+hand-written parameter files): 22 cases, 4 failures, 138 CPU seconds. The
+worst sampling point of the corner cases lies 14.8 ps from its eye centre
+(``train_ff``).
 
 Listed misses
 ~~~~~~~~~~~~~
@@ -193,9 +193,12 @@ Listed misses
 These cases fail on the logic as it stands and stay in the bench.
 
 * ``gate_return_sweep``: every step with a positive receiver offset trains a
-  gate about ten taps late, which closes after DQS is released. The undriven
-  strobe then reads high, and the release's rising edge passes the gate as an
-  eleventh edge. Every step with a negative offset passes.
+  gate about ten taps late, which closes after DQS is released. The released
+  strobe reads high and the gate follows its enable only while the strobe is
+  low, so a search gate whose enable falls after the release stays open until
+  the next burst's static low, and the next probe sees the previous probe's
+  gate. The trained gate then passes the release's rising edge as an eleventh
+  edge. Every step with a negative offset passes.
 * ``deskew_eye055_tap164p9_offset1`` and ``deskew_eye055_tap164p9_offset3``:
   on the 0.555 UI eye the worst trained sampling points lie 49.0 and 51.6 ps
   early of the PRBS7 eye centre, and the two cases with 161.6 ps taps reach
