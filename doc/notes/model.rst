@@ -116,8 +116,7 @@ interpolated. The crosstalk in the 1e-12 estimate is what the neighbours'
 own PRBS7 sequences give over those bursts, not a worst-case alignment.
 
 The figures below come from the training top on the hand-written parameter
-files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``),
-with the logic as it stood at the last run of this note.
+files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``).
 
 =============================  =======  =======  =======  =======
 Figure                         tt       ss       ss_cold  ff
@@ -182,10 +181,10 @@ Case                                  Checks                                    
 ``deskew_operating_taps_1_4_8``       the deskew cases together trained onto operating taps 1, 4 and 8   DR22
 ====================================  =================================================================  =============
 
-Results of ``signoff sim signoff/levar.toml logic --corner tt`` (model,
-hand-written parameter files): 22 cases, 4 failures, 138 CPU seconds. The
-worst sampling point of the corner cases lies 14.8 ps from its eye centre
-(``train_ff``).
+Results of ``make logic`` on a clean clone of this revision (model,
+hand-written parameter files): 22 cases, 6 failures, 110 CPU seconds. The
+worst sampling point of the corner cases lies 18.6 ps from its eye centre
+(``train_ss_cold_skew50``).
 
 Listed misses
 ~~~~~~~~~~~~~
@@ -199,15 +198,14 @@ These cases fail on the logic as it stands and stay in the bench.
   the next burst's static low, and the next probe sees the previous probe's
   gate. The trained gate then passes the release's rising edge as an eleventh
   edge. Every step with a negative offset passes.
-* ``deskew_eye055_tap164p9_offset1`` and ``deskew_eye055_tap164p9_offset3``:
-  on the 0.555 UI eye the worst trained sampling points lie 49.0 and 51.6 ps
-  early of the PRBS7 eye centre, and the two cases with 161.6 ps taps reach
-  -40.4 and -44.3 ps. Training centres each slicer between two crossings of a
-  clock pattern, and the channel's tail moves the PRBS7 eye's edges later than
-  those crossings. On the 0.802 UI eye the worst is -34.6 ps.
+* ``deskew_eye055_*`` (four cases): on the 0.555 UI eye the worst trained
+  sampling points lie 48.0 to 51.5 ps early of the PRBS7 eye centre. Training
+  centres each slicer between two crossings of a clock pattern, and the
+  channel's tail moves the PRBS7 eye's edges later than those crossings. On the
+  0.802 UI eye the worst is -35.8 ps.
 * ``deskew_operating_taps_1_4_8``: training takes the shortest path that
-  centres the byte, so the operating taps seen are 1 to 4, and taps 5 to 8 are
-  never exercised.
+  centres the byte, on operating taps 1 to 4 (tap codes 0 to 3), so taps 5 to 8
+  are never exercised.
 
 Design failures
 ---------------
