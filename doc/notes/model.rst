@@ -116,23 +116,24 @@ interpolated. The crosstalk in the 1e-12 estimate is what the neighbours'
 own PRBS7 sequences give over those bursts, not a worst-case alignment.
 
 The figures below come from the training top on the hand-written parameter
-files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``).
+files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``, on a
+clean clone of this revision).
 
 =============================  =======  =======  =======  =======
 Figure                         tt       ss       ss_cold  ff
 =============================  =======  =======  =======  =======
-``time_us``                    17.57    17.49    17.48    17.62
-``dll_code``                   15       25       36       6
+``time_us``                    17.45    17.37    17.36    17.50
+``dll_code``                   14       26       35       7
 ``coarse_tap``                 0        1        2        1
 m, DQ1 rising                  3        4        4        3
 PRBS7 errors, 8 bursts         0        0        0        0
-Sampling error, rising (ps)    7.9      -8.1     1.3      -9.4
-Sampling error, falling (ps)   11.4     -7.4     -3.9     -1.5
-``margin_model_ps``            262.8    256.2    272.5    266.7
-``eye_width_dq1_ui``           0.866    0.844    0.884    0.883
-``margin_1e12_ui``             0.799    0.776    0.817    0.816
-Shift after +65 K (ps)         45.1     45.8     46.3     45.3
-CPU time (s)                   6.0      5.8      5.2      5.5
+Sampling error, rising (ps)    -7.1     9.8      1.3      -7.0
+Sampling error, falling (ps)   -7.4     5.4      -4.6     12.8
+``margin_model_ps``            263.6    258.2    270.0    269.1
+``eye_width_dq1_ui``           0.866    0.843    0.879    0.883
+``margin_1e12_ui``             0.799    0.776    0.811    0.816
+Shift after +65 K (ps)         45.9     45.2     44.7     45.7
+CPU time (s)                   4.3      5.7      5.5      5.4
 =============================  =======  =======  =======  =======
 
 The sampling error is the sampling point less the eye centre. ``dll_code`` is
