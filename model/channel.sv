@@ -7,7 +7,7 @@ module channel_model (
   input logic upper                    // driver level of the upper neighbour
 );
 
-  localparam integer TABLE = 4096;
+  localparam integer TABLE = 8192;
   localparam integer HISTORY = 512;
 
   // Step responses of the pad to each driver, raw (0 to 2) and through the receiver's pole (3 to 5),
@@ -70,6 +70,7 @@ module channel_model (
     real input_now;
     real input_before;
     real output_value;
+    real slope_tau;
     integer i;
     integer which;
     tau = 1.0e12 / (2.0 * 3.14159265358979 * pole_hz);
@@ -77,12 +78,14 @@ module channel_model (
     filtered_length = length + $rtoi(12.0 * tau / step);
     if (filtered_length > TABLE)
       filtered_length = TABLE;
+    // Step the pole exactly over each interval, the input linear between samples
     for (which = 0; which < 3; which = which + 1) begin
       output_value = 0.0;
       input_before = 0.0;
       for (i = 0; i < filtered_length; i = i + 1) begin
         input_now = steps[which * TABLE + (i < length ? i : length - 1)];
-        output_value = decay * output_value + (1.0 - decay) * 0.5 * (input_now + input_before);
+        slope_tau = (input_now - input_before) * tau / step;
+        output_value = input_now - slope_tau + (output_value - input_before + slope_tau) * decay;
         input_before = input_now;
         steps[(3 + which) * TABLE + i] = output_value;
       end

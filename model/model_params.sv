@@ -49,7 +49,7 @@
 
 module model_params;
 
-  localparam integer CAPACITY = 4096;
+  localparam integer CAPACITY = 16384;
 
   string names [0:CAPACITY-1];
   real values [0:CAPACITY-1];

@@ -32,8 +32,12 @@ module levar_harness;
   logic train_start = 1'b0;
   logic train_done, train_busy, dll_locked, dll_range_error, gate_timeout, step_timeout;
   logic [15:0] cal_fail, deskew_flag;
-  logic read_request, cal, gate_start;
-  logic [2:0] read_pattern, gate_ref_cycles, gate_tap, coarse_tap;
+  logic cal, gate_start;
+  logic [2:0] gate_ref_cycles, gate_tap, coarse_tap;
+
+  // Nets, so that a bench may force a read from the DRAM alone
+  wire read_request;
+  wire [2:0] read_pattern;
   logic [5:0] gate_length_cycles, dll_code;
   logic [47:0] vref_code, trim_rise, trim_fall;
   logic [39:0] deskew_code;

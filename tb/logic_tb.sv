@@ -190,6 +190,8 @@ module logic_tb;
         run_bursts();
       else if (case_name == "single_burst")
         run_single_burst();
+      else if (case_name == "eye_known")
+        run_eye_known();
       else
         $fatal(1, "logic: unknown case %s", case_name);
 
@@ -402,5 +404,66 @@ module logic_tb;
     for (slicer = 0; slicer < 16; slicer = slicer + 1)
       check(harness.byte_model.bit_order(slicer % 8, slicer >= 8) == 4, "every slicer has m = 4");
   endtask
+
+  // Measure eyes of known width and centre on a trapezoid channel, with the logic held in reset.
+  // Every 0 V crossing lies on a bit boundary, so a sampling instant at phase p of its bit
+  // sees its eye's edges p before and one UI less p after it.
+  task automatic run_eye_known();
+    integer burst;
+    integer slicer;
+    real phase [0:1];
+    real expected_margin;
+    phase[0] = 200.0;
+    phase[1] = 500.0;
+
+    // Send eight PRBS7 bursts from the DRAM alone
+    force harness.read_pattern = 3'd4;
+    for (burst = 0; burst < 8; burst = burst + 1) begin
+      @(negedge harness.clk_word);
+      force harness.read_request = 1'b1;
+      @(negedge harness.clk_word);
+      force harness.read_request = 1'b0;
+      repeat (6) @(negedge harness.clk_word);
+    end
+    #(100000.0);
+    release harness.read_request;
+    release harness.read_pattern;
+
+    // Place DQ1's sampling instants, the rising slicer early in each bit and the falling one late
+    foreach (phase[edge_index]) begin
+      slicer = 1 + 8 * edge_index;
+      place_samples(slicer, phase[edge_index]);
+      harness.measure_slicer(slicer);
+      expected_margin = phase[edge_index] < T / 2.0 - phase[edge_index] ? phase[edge_index] : T / 2.0 - phase[edge_index];
+      $display("logic: %s: slicer %0d at %0.1f ps: edges %0.2f ps before and %0.2f ps after, centre %0.2f ps, margin %0.2f ps, %0d bits",
+               case_name, slicer, harness.sampling_phase[slicer], harness.eye_left[slicer], harness.eye_right[slicer],
+               harness.eye_centre[slicer], harness.margin(slicer), harness.eye_instances[slicer]);
+      check(harness.eye_instances[slicer] == 128, "every placed instant measured");
+      check(near(harness.eye_left[slicer], phase[edge_index]), "left edge at the bit boundary");
+      check(near(harness.eye_right[slicer], T / 2.0 - phase[edge_index]), "right edge at the next bit boundary");
+      check(near(harness.eye_centre[slicer], T / 4.0), "centre half a UI after the boundary");
+      check(near(harness.margin(slicer), expected_margin), "margin the shorter distance");
+    end
+  endtask
+
+  // Place one sampling instant at a phase of every data bit of the DRAM's bursts
+  task automatic place_samples(input integer slicer, input real phase);
+    integer burst;
+    integer bit_index;
+    real flight;
+    flight = harness.byte_model.channel_dqs_delay + harness.byte_model.dram.skew[slicer % 8];
+    harness.sample_count[slicer] = 0;
+    for (burst = 0; burst < harness.byte_model.dram.bursts; burst = burst + 1)
+      for (bit_index = 0; bit_index < 16; bit_index = bit_index + 1) begin
+        harness.sample_time[slicer][harness.sample_count[slicer]] =
+          harness.byte_model.dram.data_start[burst] + flight + bit_index * T / 2.0 + phase;
+        harness.sample_count[slicer] = harness.sample_count[slicer] + 1;
+      end
+  endtask
+
+  // Compare two times within half a picosecond
+  function automatic bit near(input real value, input real expected);
+    near = value - expected < 0.5 && expected - value < 0.5;
+  endfunction
 
 endmodule

@@ -70,11 +70,11 @@ def master_delay(corner, code):
     return a / (b + code)
 
 
-def write_case(name, corner, out, channel_pole=CHANNEL_POLE):
+def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
     swing = corner["vddq"] * 60 / (40 + 60)
     tau = 1.0 / (2 * math.pi * channel_pole)
     print("# Hand-written test input: typical values typed into tb/make_model_case.py, which writes this file", file=out)
-    print(f"# corner {name}, until the training bench's generator writes the corner's measured file", file=out)
+    print(note or f"# corner {name}, until the training bench's generator writes the corner's measured file", file=out)
     scalars = [
         ("ui", UI), ("temperature", corner["temperature"]), ("vdd", corner["vdd"]),
         ("vddq", corner["vddq"]), ("channel_step", STEP),
@@ -119,6 +119,41 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE):
 EYES = {"eye055": 0.492e9, "eye080": 0.718e9}
 
 
+def write_known_eye(out):
+    """Typical values with a trapezoid channel of 100 ps ramps, no crosstalk and no preamp pole.
+
+    With Vref at half the swing, every 0 V crossing lies on a bit boundary at the
+    pad, so each eye is exactly one UI wide and its centre half a UI after the boundary.
+    """
+    corner = dict(CORNERS["tt"], gain=1.0, pole=1e14)
+    lines = []
+
+    class Collect:
+        def write(self, text):
+            lines.append(text)
+
+    write_case("tt", corner, Collect(), note="# the typical corner with a trapezoid channel, whose eyes are known")
+    text = "".join(lines).splitlines()
+    swing = 0.3
+    ramp = 100e-12
+    kept = []
+    for line in text:
+        name = line.split(" ")[0]
+        if name.startswith(("channel_victim[", "channel_lower[", "channel_upper[", "channel_dqs_delay", "vref_volts[32]")):
+            continue
+        kept.append(line)
+    kept.append(f"channel_dqs_delay {FLIGHT + ramp / 2:.6g}")
+    kept.append(f"vref_volts[32] {swing / 2:.6g}")
+    for i in range(TABLE_LENGTH):
+        t = i * STEP - FLIGHT
+        rise = min(max(t / ramp, 0.0), 1.0)
+        fall = min(max((t - UI) / ramp, 0.0), 1.0)
+        kept.append(f"channel_victim[{i}] {swing * (rise - fall):.6g}")
+        kept.append(f"channel_lower[{i}] 0")
+        kept.append(f"channel_upper[{i}] 0")
+    print("\n".join(kept), file=out)
+
+
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
     for name, corner in CORNERS.items():
@@ -126,6 +161,23 @@ def main():
         with path.open("w") as out:
             write_case(name, corner, out)
         print(f"wrote {path}")
+    path = folder / "model_eye_known.txt"
+    with path.open("w") as out:
+        write_known_eye(out)
+    print(f"wrote {path}")
+
+    # Broken files, which the model must refuse
+    typical = (folder / "model_tt.txt").read_text().splitlines()
+    path = folder / "model_garbled.txt"
+    typical[1] = "# a broken copy of the typical file, which the model must refuse"
+    garbled = [line if not line.startswith("slicer_aperture ") else "slicer_aperture sixty-two picoseconds" for line in typical]
+    path.write_text("\n".join(garbled) + "\n")
+    print(f"wrote {path}")
+    path = folder / "model_missing.txt"
+    missing = [line for line in typical if not line.startswith("preamp_gain ")]
+    path.write_text("\n".join(missing) + "\n")
+    print(f"wrote {path}")
+
     for name, pole in EYES.items():
         path = folder / f"model_{name}.txt"
         with path.open("w") as out:

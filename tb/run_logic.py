@@ -29,6 +29,15 @@ RUNS = [
 
     # Data half a UI ahead of the strobe, so that the shortest centring path has m = 4
     ("model_tt.txt", ["+cases=single_burst", "+strobe_offset=-312.5"], ["single_burst_m4_earliest_close"]),
+
+    # The eye measurement on a channel whose eyes are known
+    ("model_eye_known.txt", ["+cases=eye_known"], ["eye_measurement_known_answer"]),
+]
+
+# Broken parameter files, which the model must refuse with these messages
+REFUSALS = [
+    ("model_garbled.txt", "is not 'name value'", "params_garbled_line_refused"),
+    ("model_missing.txt", "has no value for preamp_gain", "params_missing_name_refused"),
 ]
 
 # Deskew runs: both eyes and both tap lengths, with the data delayed against
@@ -122,6 +131,17 @@ def run(binary, parameters, plusargs, names):
     return results, tap, complete
 
 
+def refused(binary, parameters, message):
+    """Run the bench on a broken parameter file and return whether the model stopped with the message."""
+    command = ["vvp", "-n", str(binary), f"+params={CASES_FOLDER / parameters}", "+cases=train"]
+    print("logic: running on", parameters, flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    stopped = result.returncode != 0 and message in output
+    print(f"logic: exit {result.returncode}, {'with' if message in output else 'without'} \"{message}\"")
+    return stopped
+
+
 def main():
     with tempfile.TemporaryDirectory() as scratch:
         binary = compile_bench(pathlib.Path(scratch))
@@ -138,6 +158,12 @@ def main():
                 cases += 1
                 failures += 0 if passed else 1
                 print(f"case {name}: {'pass' if passed else 'FAIL'}", flush=True)
+
+        for parameters, message, name in REFUSALS:
+            passed = refused(binary, parameters, message)
+            cases += 1
+            failures += 0 if passed else 1
+            print(f"case {name}: {'pass' if passed else 'FAIL'}", flush=True)
 
         # Check that the deskew cases trained the byte onto operating taps 1, 4 and 8
         name = "deskew_operating_taps_1_4_8"
