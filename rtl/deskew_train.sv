@@ -34,21 +34,23 @@ module deskew_train (
     localparam logic [2:0] PATTERN_CLOCK_ODD  = 3'd6;
     localparam logic [2:0] PHASE_MIDDLE  = 3'd4;
 
-    localparam logic [2:0] IDLE     = 3'd0;
-    localparam logic [2:0] SET      = 3'd1;
-    localparam logic [2:0] REQUEST  = 3'd2;
-    localparam logic [2:0] LISTEN   = 3'd3;
-    localparam logic [2:0] EVALUATE = 3'd4;
-    localparam logic [2:0] CENTRE   = 3'd5;
-    localparam logic [2:0] FINISH   = 3'd6;
-    localparam logic [2:0] HOLD     = 3'd7;
+    localparam logic [3:0] IDLE     = 4'd0;
+    localparam logic [3:0] SET      = 4'd1;
+    localparam logic [3:0] REQUEST  = 4'd2;
+    localparam logic [3:0] LISTEN   = 4'd3;
+    localparam logic [3:0] EVALUATE = 4'd4;
+    localparam logic [3:0] CENTRE   = 4'd5;
+    localparam logic [3:0] FINISH   = 4'd6;
+    localparam logic [3:0] HOLD     = 4'd7;
+    localparam logic [3:0] SETTLE   = 4'd8;
 
     // Searches: rising slicers at the two training taps, then falling slicers at both
     localparam logic [2:0] STEP_BOTTOM = 3'd0;
     localparam logic [2:0] STEP_TOP    = 3'd1;
     localparam logic [2:0] STEP_LAST   = 3'd6;
 
-    logic [2:0]  state;
+    logic [3:0]  state;
+    logic [2:0]  settle;
     logic        coarse;
     logic [2:0]  tap_probe;
     logic [1:0]  search;
@@ -131,41 +133,67 @@ module deskew_train (
 
     // Score each tap by its slicers' distance from the nearest change of bit
     // The clock pattern repeats every strobe period, so the taps are taken as a circle, and
-    // taps four apart sample the same bit position one bit apart.
-    logic [5:0] tap_score     [8];
+    // taps four apart sample the same bit position one bit apart. The scores and the choice
+    // are registered and settle in SETTLE before the operating tap is taken.
+    logic [4:0] rise_score      [8];
+    logic [4:0] fall_score      [8];
+    logic [4:0] next_rise_score [8];
+    logic [4:0] next_fall_score [8];
     logic [6:0] operating_score [4];
     logic [2:0] best_tap;
+    logic [2:0] next_best_tap;
     logic [6:0] best_score;
 
     always_comb begin
         for (int t = 0; t < 8; t++) begin
-            tap_score[t] = '0;
+            next_rise_score[t] = '0;
+            next_fall_score[t] = '0;
             for (int s = 0; s < 16; s++) begin
-                logic tap_value;
-                logic near_change;
-                logic far_change;
+                logic       tap_value;
+                logic       near_change;
+                logic       far_change;
+                logic [4:0] points;
                 tap_value   = tap_values[t][s];
                 near_change = (tap_values[(t + 7) % 8][s] != tap_value)
                               || (tap_values[(t + 1) % 8][s] != tap_value);
                 far_change  = (tap_values[(t + 6) % 8][s] != tap_value)
                               || (tap_values[(t + 2) % 8][s] != tap_value);
-                if (!near_change) begin
-                    tap_score[t] = tap_score[t] + (far_change ? 6'd1 : 6'd2);
-                end
+                points = near_change ? 5'd0 : (far_change ? 5'd1 : 5'd2);
+                if (s < 8) next_rise_score[t] = next_rise_score[t] + points;
+                else       next_fall_score[t] = next_fall_score[t] + points;
             end
         end
+    end
 
-        for (int j = 0; j < 4; j++) begin
-            operating_score[j] = 7'(tap_score[j]) + 7'(tap_score[j + 4]);
-        end
-
-        // Take the shortest of the best taps, 0 to 3, so that bit 0 has a preamble edge
-        best_tap   = 3'd0;
-        best_score = operating_score[0];
+    // Take the shortest of the best taps, 0 to 3, so that bit 0 has a preamble edge
+    always_comb begin
+        next_best_tap = 3'd0;
+        best_score    = operating_score[0];
         for (int j = 1; j < 4; j++) begin
             if (operating_score[j] > best_score) begin
-                best_tap   = 3'(j);
-                best_score = operating_score[j];
+                next_best_tap = 3'(j);
+                best_score    = operating_score[j];
+            end
+        end
+    end
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            best_tap <= '0;
+            for (int j = 0; j < 4; j++) operating_score[j] <= '0;
+            for (int t = 0; t < 8; t++) begin
+                rise_score[t] <= '0;
+                fall_score[t] <= '0;
+            end
+        end else begin
+            best_tap <= next_best_tap;
+            for (int j = 0; j < 4; j++) begin
+                operating_score[j] <= 7'(rise_score[j]) + 7'(fall_score[j])
+                                      + 7'(rise_score[j + 4]) + 7'(fall_score[j + 4]);
+            end
+            for (int t = 0; t < 8; t++) begin
+                rise_score[t] <= next_rise_score[t];
+                fall_score[t] <= next_fall_score[t];
             end
         end
     end
@@ -188,26 +216,27 @@ module deskew_train (
     // was found. Codes are in half codes, a crossing between codes c and c + 1 being 2c + 1.
     // The shared deskew code takes the mean of the DQ's two slicers, and each slicer's phase
     // trim takes up its own remainder, taken as one trim step a code.
-    logic [4:0]        centre_code [8];
-    logic [2:0]        centre_rise [8];
-    logic [2:0]        centre_fall [8];
-    logic [15:0]       centre_flags;
-    logic signed [8:0] tap_excess  [8];
-    logic signed [8:0] byte_excess;
+    // The arithmetic runs in four registered stages, which settle while the FSM waits in
+    // SETTLE, so that no path through it takes more than a word clock.
+    logic signed [8:0] tap_excess    [8];
+    logic signed [8:0] rise_middle   [8];
+    logic signed [8:0] fall_middle   [8];
+    logic [7:0]        rise_found;
+    logic [7:0]        fall_found;
     logic              all_found;
+    logic signed [8:0] byte_excess;
+    logic signed [8:0] rise_half     [8];
+    logic signed [8:0] fall_half     [8];
+    logic [7:0]        rise_outside;
+    logic [7:0]        fall_outside;
+    logic [4:0]        centre_code   [8];
+    logic [2:0]        centre_rise   [8];
+    logic [2:0]        centre_fall   [8];
+    logic [15:0]       centre_flags;
 
-    always_comb begin
-        logic signed [11:0] excess_sum;
-        excess_sum = '0;
-        all_found  = 1'b1;
-        for (int dq = 0; dq < 8; dq++) begin
-            tap_excess[dq] = $signed({4'd0, crossing[0][dq]}) - $signed({4'd0, crossing[1][dq]})
-                             + $signed({4'd0, crossing[2][dq]}) - $signed({4'd0, crossing[3][dq]});
-            excess_sum = excess_sum + 12'(tap_excess[dq]);
-            all_found  = all_found && (&found[dq]);
-        end
-        byte_excess = 9'((excess_sum + 12'sd4) >>> 3);
-    end
+    function automatic logic signed [8:0] extend(input logic [4:0] crossing_code);
+        return $signed({4'd0, crossing_code});
+    endfunction
 
     function automatic logic [3:0] trim_for(input logic signed [8:0] half_codes,
                                             input logic [4:0] shared_code);
@@ -220,55 +249,99 @@ module deskew_train (
         else                      return {1'b0, trimmed[2:0]};
     endfunction
 
-    always_comb begin
-        for (int dq = 0; dq < 8; dq++) begin
-            logic signed [8:0] rise_half;
-            logic signed [8:0] fall_half;
-            logic signed [8:0] top_half;
-            logic [3:0]        rise_trim;
-            logic [3:0]        fall_trim;
-            logic              rise_found;
-            logic              fall_found;
-            logic              rise_outside;
-            logic              fall_outside;
-            rise_found = found[dq][0] && found[dq][1];
-            fall_found = found[dq][2] && found[dq][3];
-            top_half   = $signed({3'd0, deskew_limit, 1'b0});
-            rise_half  = $signed({4'd0, crossing[0][dq]}) + $signed({4'd0, crossing[1][dq]}) + 9'sd1;
-            fall_half  = $signed({4'd0, crossing[2][dq]}) + $signed({4'd0, crossing[3][dq]}) + 9'sd1;
+    logic signed [11:0] excess_sum;
+    logic signed [8:0]  top_half;
+    logic signed [8:0]  rise_step [8];
+    logic signed [8:0]  fall_step [8];
 
-            // Step back one bit from the eye at tap k + 4
+    always_comb begin
+        excess_sum = '0;
+        for (int dq = 0; dq < 8; dq++) excess_sum = excess_sum + 12'(tap_excess[dq]);
+        top_half = $signed({3'd0, deskew_limit, 1'b0});
+        for (int dq = 0; dq < 8; dq++) begin
+            rise_step[dq] = rise_middle[dq];
+            fall_step[dq] = fall_middle[dq];
             if (operating_tap < 3'd2) begin
-                rise_half = rise_half + (all_found ? byte_excess : tap_excess[dq]);
-                fall_half = fall_half + (all_found ? byte_excess : tap_excess[dq]);
+                rise_step[dq] = rise_middle[dq] + (all_found ? byte_excess : tap_excess[dq]);
+                fall_step[dq] = fall_middle[dq] + (all_found ? byte_excess : tap_excess[dq]);
+            end
+        end
+    end
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            all_found   <= 1'b0;
+            byte_excess <= '0;
+            rise_found  <= '0;
+            fall_found  <= '0;
+            rise_outside <= '0;
+            fall_outside <= '0;
+            for (int dq = 0; dq < 8; dq++) begin
+                tap_excess[dq]  <= '0;
+                rise_middle[dq] <= '0;
+                fall_middle[dq] <= '0;
+                rise_half[dq]   <= '0;
+                fall_half[dq]   <= '0;
+                centre_code[dq] <= '0;
+            end
+        end else begin
+            // Take the midpoints and each DQ's tap excess
+            all_found <= 1'b1;
+            for (int dq = 0; dq < 8; dq++) begin
+                tap_excess[dq]  <= extend(crossing[0][dq]) - extend(crossing[1][dq])
+                                   + extend(crossing[2][dq]) - extend(crossing[3][dq]);
+                rise_middle[dq] <= extend(crossing[0][dq]) + extend(crossing[1][dq]) + 9'sd1;
+                fall_middle[dq] <= extend(crossing[2][dq]) + extend(crossing[3][dq]) + 9'sd1;
+                rise_found[dq]  <= found[dq][0] && found[dq][1];
+                fall_found[dq]  <= found[dq][2] && found[dq][3];
+                if (!(&found[dq])) all_found <= 1'b0;
             end
 
-            // Flag a centre beyond the deskew range
-            rise_outside = (rise_half < 9'sd0) || (rise_half > top_half);
-            fall_outside = (fall_half < 9'sd0) || (fall_half > top_half);
-            if (rise_half < 9'sd0)     rise_half = 9'sd0;
-            if (rise_half > top_half)  rise_half = top_half;
-            if (fall_half < 9'sd0)     fall_half = 9'sd0;
-            if (fall_half > top_half)  fall_half = top_half;
+            // Average the tap excess over the byte
+            byte_excess <= 9'((excess_sum + 12'sd4) >>> 3);
+
+            // Step back one bit from the eye at tap k + 4, and flag a centre out of range
+            for (int dq = 0; dq < 8; dq++) begin
+                rise_outside[dq] <= (rise_step[dq] < 9'sd0) || (rise_step[dq] > top_half);
+                fall_outside[dq] <= (fall_step[dq] < 9'sd0) || (fall_step[dq] > top_half);
+                rise_half[dq] <= (rise_step[dq] < 9'sd0) ? 9'sd0
+                                 : (rise_step[dq] > top_half) ? top_half : rise_step[dq];
+                fall_half[dq] <= (fall_step[dq] < 9'sd0) ? 9'sd0
+                                 : (fall_step[dq] > top_half) ? top_half : fall_step[dq];
+            end
 
             // Share the mean, rounded
-            if (rise_found && fall_found)  centre_code[dq] = 5'((rise_half + fall_half + 9'sd2) >>> 2);
-            else if (rise_found)           centre_code[dq] = 5'((rise_half + 9'sd1) >>> 1);
-            else if (fall_found)           centre_code[dq] = 5'((fall_half + 9'sd1) >>> 1);
-            else                           centre_code[dq] = deskew_limit >> 1;
+            for (int dq = 0; dq < 8; dq++) begin
+                if (rise_found[dq] && fall_found[dq])
+                    centre_code[dq] <= 5'((rise_half[dq] + fall_half[dq] + 9'sd2) >>> 2);
+                else if (rise_found[dq])
+                    centre_code[dq] <= 5'((rise_half[dq] + 9'sd1) >>> 1);
+                else if (fall_found[dq])
+                    centre_code[dq] <= 5'((fall_half[dq] + 9'sd1) >>> 1);
+                else
+                    centre_code[dq] <= deskew_limit >> 1;
+            end
+        end
+    end
 
-            rise_trim = trim_for(rise_half, centre_code[dq]);
-            fall_trim = trim_for(fall_half, centre_code[dq]);
-            centre_rise[dq] = rise_found ? rise_trim[2:0] : PHASE_MIDDLE;
-            centre_fall[dq] = fall_found ? fall_trim[2:0] : PHASE_MIDDLE;
-            centre_flags[dq]     = rise_found && (rise_trim[3] || rise_outside);
-            centre_flags[8 + dq] = fall_found && (fall_trim[3] || fall_outside);
+    // Trim each slicer's remainder
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            logic [3:0] rise_trim;
+            logic [3:0] fall_trim;
+            rise_trim = trim_for(rise_half[dq], centre_code[dq]);
+            fall_trim = trim_for(fall_half[dq], centre_code[dq]);
+            centre_rise[dq] = rise_found[dq] ? rise_trim[2:0] : PHASE_MIDDLE;
+            centre_fall[dq] = fall_found[dq] ? fall_trim[2:0] : PHASE_MIDDLE;
+            centre_flags[dq]     = rise_found[dq] && (rise_trim[3] || rise_outside[dq]);
+            centre_flags[8 + dq] = fall_found[dq] && (fall_trim[3] || fall_outside[dq]);
         end
     end
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             state         <= IDLE;
+            settle        <= '0;
             coarse        <= 1'b0;
             tap_probe     <= '0;
             search        <= '0;
@@ -347,7 +420,8 @@ module deskew_train (
                         if (coarse) begin
                             tap_values[tap_probe] <= value;
                             if (tap_probe == 3'd7) begin
-                                state <= CENTRE;
+                                settle <= '0;
+                                state  <= SETTLE;
                             end else begin
                                 tap_probe   <= tap_probe + 3'd1;
                                 tap         <= tap_probe + 3'd1;
@@ -390,7 +464,8 @@ module deskew_train (
 
                             if (step == STEP_LAST) begin
                                 if (search == 2'd3) begin
-                                    state <= FINISH;
+                                    settle <= '0;
+                                    state  <= SETTLE;
                                 end else begin
                                     search <= search + 2'd1;
                                     step   <= STEP_BOTTOM;
@@ -417,6 +492,12 @@ module deskew_train (
                         for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
                         load_deskew <= 1'b1;
                         state       <= SET;
+                    end
+
+                    // Let the tap choice or the centre arithmetic settle
+                    SETTLE: begin
+                        settle <= settle + 3'd1;
+                        if (settle == 3'd5) state <= coarse ? CENTRE : FINISH;
                     end
 
                     // Set the operating tap, the shared codes and the trims

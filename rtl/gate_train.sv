@@ -39,12 +39,12 @@ module gate_train (
     localparam logic [2:0] PATTERN_ONES = 3'd1;
 
     // The search gate is 63 T long, so that it holds a whole burst from far ahead of it.
-    // The trained gate opens 10 steps before the first step that loses the first preamble
-    // cycle, 1.35 to 1.58 ns ahead of the first DQS rising edge for taps of 150 to 165 ps,
+    // The trained gate opens 9 steps before the last full position, 10 before the first that
+    // loses the first preamble cycle, 1.35 to 1.58 ns ahead of the first DQS rising edge for taps of 150 to 165 ps,
     // and closes 12 T later, 1.55 to 1.78 ns after the last DQS falling edge.
     localparam logic [5:0] SEARCH_LENGTH = 6'd63;
     localparam logic [5:0] GATE_LENGTH   = 6'd12;
-    localparam logic [10:0] OPEN_MARGIN  = 11'd10;
+    localparam logic [9:0]  OPEN_MARGIN  = 10'd9;
 
     localparam logic [2:0] IDLE     = 3'd0;
     localparam logic [2:0] SET      = 3'd1;
@@ -52,6 +52,7 @@ module gate_train (
     localparam logic [2:0] LISTEN   = 3'd3;
     localparam logic [2:0] EVALUATE = 3'd4;
     localparam logic [2:0] FINISH   = 3'd5;
+    localparam logic [2:0] JUDGE    = 3'd6;
 
     localparam logic [1:0] FIRST  = 2'd0;
     localparam logic [1:0] SEARCH = 2'd1;
@@ -59,20 +60,23 @@ module gate_train (
 
     logic [2:0]  state;
     logic [1:0]  phase;
-    logic [10:0] low;
-    logic [10:0] high;
-    logic [10:0] position;
+    logic [9:0]  low;
+    logic [3:0]  search_bit;
+    logic [9:0]  position;
     logic [5:0]  length;
-    logic [10:0] middle;
     logic        full_pass;
 
-    logic [10:0] next_low;
-    logic [10:0] next_high;
+    logic [9:0]  next_low;
 
-    assign middle    = (low + high) >> 1;
-    assign next_low  = full_pass ? position : low;
-    assign next_high = full_pass ? high : position;
-    assign full_pass = (burst_words >= 2'd2);
+    // Find the last full position one bit at a time, from the most significant
+    // The first position that loses the first preamble cycle is the next one.
+    assign next_low = full_pass ? position : low;
+
+    // Register the burst's verdict, which JUDGE waits for
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) full_pass <= 1'b0;
+        else        full_pass <= (burst_words >= 2'd2);
+    end
 
     assign gate_word_delay    = position[9:6];
     assign gate_ref_cycles    = position[5:3];
@@ -120,7 +124,7 @@ module gate_train (
             state         <= IDLE;
             phase         <= FIRST;
             low           <= '0;
-            high          <= '0;
+            search_bit    <= '0;
             position      <= '0;
             length        <= GATE_LENGTH;
             burst_request <= 1'b0;
@@ -156,7 +160,7 @@ module gate_train (
                                 position     <= '0;
                                 length       <= SEARCH_LENGTH;
                                 low          <= '0;
-                                high         <= 11'd1024;
+                                search_bit   <= 4'd9;
                                 load_gate    <= 1'b1;
                             end else begin
                                 phase <= FRAME;
@@ -177,9 +181,11 @@ module gate_train (
 
                     LISTEN: begin
                         if (burst_done) begin
-                            state <= EVALUATE;
+                            state <= JUDGE;
                         end
                     end
+
+                    JUDGE: state <= EVALUATE;
 
                     EVALUATE: begin
                         case (phase)
@@ -190,31 +196,30 @@ module gate_train (
                                     state        <= FINISH;
                                 end else begin
                                     phase     <= SEARCH;
-                                    position  <= middle;
+                                    position  <= 10'd512;
                                     load_gate <= 1'b1;
                                     state     <= SET;
                                 end
                             end
 
-                            // Halve the interval around the first preamble rising edge
+                            // Keep each bit that still passes the whole burst
                             SEARCH: begin
-                                low  <= next_low;
-                                high <= next_high;
-                                if (next_high - next_low == 11'd1) begin
-                                    if (next_high < OPEN_MARGIN) begin
+                                low <= next_low;
+                                if (search_bit == 4'd0) begin
+                                    if (next_low < OPEN_MARGIN) begin
                                         gate_timeout <= 1'b1;
                                         position     <= '0;
                                     end else begin
-                                        position <= next_high - OPEN_MARGIN;
+                                        position <= next_low - OPEN_MARGIN;
                                     end
-                                    length    <= GATE_LENGTH;
-                                    load_gate <= 1'b1;
-                                    phase     <= FRAME;
+                                    length <= GATE_LENGTH;
+                                    phase  <= FRAME;
                                 end else begin
-                                    position  <= (next_low + next_high) >> 1;
-                                    load_gate <= 1'b1;
+                                    position   <= next_low | (10'd1 << (search_bit - 4'd1));
+                                    search_bit <= search_bit - 4'd1;
                                 end
-                                state <= SET;
+                                load_gate <= 1'b1;
+                                state     <= SET;
                             end
 
                             // Set each demux4's start count from its preamble samples

@@ -36,6 +36,7 @@ module offset_cal (
     localparam logic [2:0] LISTEN   = 3'd3;
     localparam logic [2:0] EVALUATE = 3'd4;
     localparam logic [2:0] FINISH   = 3'd5;
+    localparam logic [2:0] JUDGE    = 3'd6;
 
     // Probes: code 0 on every slicer, code 63, then six halvings
     localparam logic [3:0] PROBE_BOTTOM = 4'd0;
@@ -51,6 +52,8 @@ module offset_cal (
     logic [15:0] low_is_high;
     logic [15:0] failed;
     logic [15:0] decides_high;
+    logic [15:0] burst_high;
+    logic [3:0]  counted     [16];
     logic [3:0]  ones        [16];
 
     assign burst_pattern = PATTERN_ZEROS;
@@ -75,7 +78,19 @@ module offset_cal (
             for (int i = 0; i < 8; i++) begin
                 ones[s] = ones[s] + {3'd0, decisions[i]};
             end
-            decides_high[s] = (ones[s] >= 4'd5);
+            burst_high[s] = (ones[s] >= 4'd5);
+        end
+    end
+
+    // Register the decisions, which JUDGE waits for
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            decides_high <= '0;
+            for (int s = 0; s < 16; s++) counted[s] <= '0;
+        end else begin
+            decides_high <= burst_high;
+            for (int s = 0; s < 16; s++) counted[s] <= ones[s];
         end
     end
 
@@ -137,16 +152,18 @@ module offset_cal (
 
                     LISTEN: begin
                         if (burst_done) begin
-                            state <= EVALUATE;
+                            state <= JUDGE;
                         end
                     end
+
+                    JUDGE: state <= EVALUATE;
 
                     EVALUATE: begin
                         for (int s = 0; s < 16; s++) begin
                             case (probe)
                                 // Note where each slicer decides at the bottom code
                                 PROBE_BOTTOM: begin
-                                    bottom_ones[s] <= ones[s];
+                                    bottom_ones[s] <= counted[s];
                                     low_is_high[s] <= decides_high[s];
                                     trim[s]        <= 6'd63;
                                 end
@@ -158,7 +175,7 @@ module offset_cal (
                                     high[s] <= 6'd63;
                                     if (decides_high[s] == low_is_high[s]) begin
                                         failed[s] <= 1'b1;
-                                        trim[s]   <= (distance(bottom_ones[s]) <= distance(ones[s]))
+                                        trim[s]   <= (distance(bottom_ones[s]) <= distance(counted[s]))
                                                      ? 6'd0 : 6'd63;
                                     end else begin
                                         trim[s] <= 6'd31;

@@ -90,30 +90,39 @@ module prbs_check (
             end
         end
 
-        assign dq_errors[dq] = word_valid ? word_errors : 5'd0;
+        // Register the word's count, summed over the byte one clock later
+        always_ff @(posedge clk_word or negedge rst_n) begin
+            if (!rst_n)              dq_errors[dq] <= '0;
+            else if (clear)          dq_errors[dq] <= '0;
+            else                     dq_errors[dq] <= word_valid ? word_errors : 5'd0;
+        end
     end
 
-    // Sum the byte's errors
-    logic [7:0] byte_errors;
+    // Sum the byte's errors, registered
+    logic [7:0]  byte_errors;
+    logic [16:0] total;
 
-    always_comb begin
-        byte_errors = '0;
-        for (int dq = 0; dq < 8; dq++) begin
-            byte_errors = byte_errors + {3'd0, dq_errors[dq]};
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            byte_errors <= '0;
+        end else if (clear) begin
+            byte_errors <= '0;
+        end else begin
+            byte_errors <= ({3'd0, dq_errors[0]} + {3'd0, dq_errors[1]})
+                           + ({3'd0, dq_errors[2]} + {3'd0, dq_errors[3]})
+                           + ({3'd0, dq_errors[4]} + {3'd0, dq_errors[5]})
+                           + ({3'd0, dq_errors[6]} + {3'd0, dq_errors[7]});
         end
     end
 
     // Count, saturating
+    assign total = {1'b0, errors} + {9'd0, byte_errors};
+
     always_ff @(posedge clk_word or negedge rst_n) begin
-        if (!rst_n) begin
-            errors <= '0;
-        end else if (clear) begin
-            errors <= '0;
-        end else if ({1'b0, errors} + {9'd0, byte_errors} > 17'hffff) begin
-            errors <= 16'hffff;
-        end else begin
-            errors <= errors + {8'd0, byte_errors};
-        end
+        if (!rst_n)        errors <= '0;
+        else if (clear)    errors <= '0;
+        else if (total[16]) errors <= 16'hffff;
+        else               errors <= total[15:0];
     end
 
     assign locked = &dq_locked;

@@ -51,7 +51,9 @@ module prbs_check_tb;
             @(negedge clk_word);
             word_valid = 1'b0;
         end
-        @(negedge clk_word);
+
+        // Wait out the two registered stages of the count
+        repeat (3) @(negedge clk_word);
     endtask
 
     task automatic expect_result(input string name, input integer low, input integer high,
