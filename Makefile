@@ -60,11 +60,14 @@ training: channel
 	signoff sim $(CONFIG) training --corner $(CORNER)
 
 # Model parameter files of the logic bench, measured at every corner and stopped before the model run
+# The run prints no training_time, so signoff's verdict is not read, and each file must be written anew.
 MODEL_CORNERS := tt ss ss_cold ff
 
 model-params: channel
 	for corner in $(MODEL_CORNERS); do \
-		LEVAR_PARAMETERS=$(CURDIR)/tests/cases/model_$$corner.txt signoff sim $(CONFIG) training --corner $$corner || exit 1; \
+		rm -f tests/cases/model_$$corner.txt; \
+		LEVAR_PARAMETERS=$(CURDIR)/tests/cases/model_$$corner.txt signoff sim $(CONFIG) training --corner $$corner; \
+		test -s tests/cases/model_$$corner.txt || { echo "no parameter file at $$corner"; exit 1; }; \
 	done
 
 # Whole sign-off

@@ -34,6 +34,9 @@ Xslicer_f outp outn 0 trim_high 0 0 0 0 0 qf qfb vdd 0 slicer
 Cload_q q 0 5f
 Cload_qb qb 0 5f
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

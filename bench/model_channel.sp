@@ -83,6 +83,9 @@ Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
 Xslave_first strobe_gated slave_first vbn vbp vdd 0 delay_stage
 Cwire_gated strobe_gated 0 5f
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 tran 10p 7.1n 0 10p

@@ -19,6 +19,9 @@ Xbias1 0 bias_out1 vbn vbp vdd 0 delay_stage scale=96
 Xbias2 0 bias_out2 vbn vbp vdd 0 delay_stage scale=96
 Xbias3 0 bias_out3 vbn vbp vdd 0 delay_stage scale=82
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 tran 10p 30n 0 50p

@@ -29,6 +29,9 @@ Xdeskew in deskew4 deskew3 deskew2 deskew1 deskew0 out vbn vbp vdd 0 deskew_line
 * Load the output with a clock_driver input and its wire
 Cload out 0 10f
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

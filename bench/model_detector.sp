@@ -19,6 +19,9 @@ Xdetector ref fb early decided vdd 0 phase_detector
 Cload_early early 0 5f
 Cload_decided decided 0 5f
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

@@ -24,6 +24,9 @@ Cdemux_outn outn 0 5f
 Cwire_outp outp 0 20f
 Cwire_outn outn 0 20f
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

@@ -25,6 +25,9 @@ Vtrim trim_high 0 {vdd}
 Xslicer_r outp outn 0 trim_high 0 0 0 0 0 qr qrb vdd 0 slicer
 Xslicer_f outp outn 0 trim_high 0 0 0 0 0 qf qfb vdd 0 slicer
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

@@ -25,6 +25,9 @@ Cwire_buffered buffered 0 10f
 * Bias load of the slave, the spine and eight deskew lines, held static
 Xbias 0 bias_out vbn vbp vdd 0 delay_stage scale=96
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

@@ -32,6 +32,9 @@ Xslicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
 Cload_q q 0 5f
 Cload_qb qb 0 5f
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 

@@ -60,6 +60,9 @@ Xother_second7 other_first7 other_second7 vbn vbp vdd 0 delay_stage scale=4
 Vdrift drift_node 0 {drift_temperature}
 Rdrift drift_node 0 1k
 
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
 .control
 set num_threads=1
 
