@@ -127,13 +127,13 @@ Figure                         tt       ss       ss_cold  ff
 ``coarse_tap``                 0        1        2        1
 m, DQ1 rising                  3        4        4        3
 PRBS7 errors, 8 bursts         0        0        0        0
-Sampling error, rising (ps)    -7.1     9.8      1.3      -7.0
-Sampling error, falling (ps)   -7.4     5.4      -4.6     12.8
-``margin_model_ps``            263.6    258.2    270.0    269.1
+Sampling error, rising (ps)    -7.0     9.9      1.4      -6.9
+Sampling error, falling (ps)   -7.3     5.5      -4.5     12.9
+``margin_model_ps``            263.7    258.1    270.1    269.2
 ``eye_width_dq1_ui``           0.866    0.843    0.879    0.883
 ``margin_1e12_ui``             0.799    0.776    0.811    0.816
 Shift after +65 K (ps)         45.9     45.2     44.7     45.7
-CPU time (s)                   4.3      5.7      5.5      5.4
+CPU time (s)                   3.1      2.9      3.8      3.4
 =============================  =======  =======  =======  =======
 
 The sampling error is the sampling point less the eye centre. ``dll_code`` is
@@ -180,11 +180,17 @@ Case                                  Checks                                    
                                       delayed by 0 to 3 T/8 against the strobe, +50 ps of skew on the    DR22, DR25
                                       even DQ and -50 ps on the odd DQ, every slicer within 45 ps
 ``deskew_operating_taps_1_4_8``       the deskew cases together trained onto operating taps 1, 4 and 8   DR22
+``eye_measurement_known_answer``      on a trapezoid channel without crosstalk or preamp pole, sampling
+                                      instants placed 200 ps and 500 ps into every bit find their eye's
+                                      edges on the bit boundaries, the centre at 312.5 ps and the
+                                      shorter distance as margin, each within 0.5 ps
+``params_garbled_line_refused``,      a parameter file with a garbled line, or without
+``params_missing_name_refused``       ``preamp_gain``, stops the simulation with its message
 ====================================  =================================================================  =============
 
 Results of ``make logic`` on a clean clone of this revision (model,
-hand-written parameter files): 22 cases, 6 failures, 110 CPU seconds. The
-worst sampling point of the corner cases lies 18.6 ps from its eye centre
+hand-written parameter files): 25 cases, 6 failures, 100 CPU seconds. The
+worst sampling point of the corner cases lies 18.5 ps from its eye centre
 (``train_ss_cold_skew50``).
 
 Listed misses
@@ -200,10 +206,10 @@ These cases fail on the logic as it stands and stay in the bench.
   gate. The trained gate then passes the release's rising edge as an eleventh
   edge. Every step with a negative offset passes.
 * ``deskew_eye055_*`` (four cases): on the 0.555 UI eye the worst trained
-  sampling points lie 48.0 to 51.5 ps early of the PRBS7 eye centre. Training
+  sampling points lie 47.9 to 51.5 ps early of the PRBS7 eye centre. Training
   centres each slicer between two crossings of a clock pattern, and the
   channel's tail moves the PRBS7 eye's edges later than those crossings. On the
-  0.802 UI eye the worst is -35.8 ps.
+  0.802 UI eye the worst is -35.7 ps.
 * ``deskew_operating_taps_1_4_8``: training takes the shortest path that
   centres the byte, on operating taps 1 to 4 (tap codes 0 to 3), so taps 5 to 8
   are never exercised.
