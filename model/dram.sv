@@ -18,7 +18,6 @@ module dram_model (
   real skew [0:7];
   logic [6:0] prbs [0:7];
   integer bursts = 0;
-  integer releases = 0;
   real last_release = -1.0e9;
 
   // Settings that the bench may change
@@ -120,10 +119,8 @@ module dram_model (
     fork
       begin
         #(delay);
-        if (bursts == burst_number || start > $realtime) begin
+        if (bursts == burst_number || start > $realtime)
           dqs = 0.0;
-          releases = releases + 1;
-        end
       end
     join_none
   endtask

@@ -17,7 +17,6 @@ module slicer_model #(
   real sampled;
   real threshold;
   logic decision;
-  real last_sample_time = -1.0;
 
   // Read the offset, aperture and trim
   initial begin
@@ -41,7 +40,6 @@ module slicer_model #(
     if ($isunknown(trim))
       model_params.fail("slicer: trim unknown at a clock edge");
     #(aperture);
-    last_sample_time = $realtime;
     sampled = preamp.output_voltage($realtime);
     threshold = threshold_at(trim);
     decision = sampled > threshold;
