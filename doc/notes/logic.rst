@@ -3,9 +3,11 @@ Training logic design notes
 
 These notes cover the training logic in ``rtl/``. The figures come from Icarus
 runs of the training top ``tb/training_tb.sv`` around the real-number model,
-with the model parameters of ``tests/cases/model_CORNER.txt`` as they stood on
-the day of each run. They are model figures. The sampling error is the
-harness's sampling point of DQ1 less its eye centre, for each slicer.
+with the model parameters of ``tests/cases/model_CORNER.txt``. They are model
+figures. The table and the cases below it were run on the logic of commit
+fc7222e with the model of commit e887338. The sampling error is the harness's
+sampling point of DQ1 less its eye centre, for each slicer. Figures quoted in
+the design failures come from the model as it stood when each failure was met.
 
 How training runs
 -----------------
@@ -31,25 +33,32 @@ times. Vref training halves two intervals per DQ, zeros read as zeros from the
 window's bottom up and ones read as ones from its top down, and sets the centre.
 Deskew training is described in the notes below.
 
-========================================  ===========  ===========  ===========  ===========
-Figure (model)                            tt           ss           ss_cold      ff
-========================================  ===========  ===========  ===========  ===========
-Training time, DLL lock included (us)     17.44        17.37        17.32        17.50
-Sampling error of DQ1, rise / fall (ps)   -7.9 / -1.3  9.0 / -8.4   -4.5 / -5.7  -12.2 / -5.4
-PRBS7 errors after training               0            0            0            0
-Trained gate opens before the first       1.54 to      1.47 to      1.54 to      1.48 to
-DQS rising edge (ns)                      1.60         1.53         1.61         1.54
-Trained gate closes after the last DQS    1.53         1.61         1.52         1.59
+==========================================  =============  =============  =============  =============
+Figure (model)                              tt             ss             ss_cold        ff
+==========================================  =============  =============  =============  =============
+Training time, DLL lock included (us)       17.78, 18.74   17.70, 18.65   17.69, 18.65   17.83, 18.79
+Sampling error of DQ1, rise (ps)            -23.0, 9.1     9.9, -9.2      -12.6, -9.8    -7.4, -7.9
+Sampling error of DQ1, fall (ps)            -7.3, 11.5     -11.5, -8.9    1.3, 0.8       12.9, -19.5
+PRBS7 errors after training                 0, 0           0, 0           0, 0           0, 0
+Trained gate opens before the first DQS     1.54 to 1.60   1.47 to 1.53   1.54 to 1.61   1.48 to 1.54
+rising edge (ns)
+Trained gate closes after the last DQS      1.53           1.61           1.52           1.59
 edge, at least (ns)
-========================================  ===========  ===========  ===========  ===========
+==========================================  =============  =============  =============  =============
+
+Each pair of figures is for a strobe return delay of 0 and of 4.84 ns. The
+hand-written eye cases of 0.55 UI and 0.8 UI (``model_eye055.txt`` and
+``model_eye080.txt``) trained with no PRBS7 error. The 0.8 UI eye sampled
+within 26.5 ps of its centre. The 0.55 UI eye sampled 28.4 to 45.4 ps early,
+which is listed as an open failure below.
 
 The gate figures come from a monitor of the model's ``gate_enable`` against its
-receiver output, a scratch top that is not kept in the repository, with the
-strobe return delay at 0 and at 4.84 ns. With a
-slicer offset of 0.2 V on DQ3's falling slicer, training ends with ``cal_fail``
-0x0800 alone. With the DQS pad forced to 0 V, training ends with
-``gate_timeout`` and ``train_done`` set. Both cases ran at tt from scratch tops
-that set the model's variables, which are not kept in the repository either.
+receiver output. The monitor and the return delay were set from scratch tops
+that are not kept in the repository. Two more cases ran at tt the same way.
+With a slicer offset of 0.2 V on DQ3's falling slicer, training ends with
+``cal_fail`` 0x0800 alone and no PRBS7 error. With the DQS pad forced to 0 V,
+training ends with ``gate_timeout`` and ``train_done`` set and status 0x0216
+(failed step 2, the gate).
 
 Registers
 ---------
@@ -129,6 +138,37 @@ and ended in its 10 us time-out.
 Fix. The deskew time-out is 16 us and the others shorter, 33.5 us in all. The
 deskew step still takes more than its 6 us share of the 21 us budget, and the
 whole training stays within the budget.
+
+Heavy ISI puts the eye's centre after the clock pattern's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The clock pattern crosses after one-bit runs, the earliest crossings
+there are. The eye of PRBS7 data opens after the latest crossing, which follows
+the longest runs, so the centre found from clock-pattern crossings lies early by
+about half the spread of the crossings. On the hand-written 0.55 UI eye the
+slicers sampled 28.4 to 45.4 ps early, against 20 ps for training.
+
+Not fixed. The eye's opening edge can be found on a step after a long run, read
+with the neighbours held low, and its closing edge on the clock pattern. That
+needs four more read patterns (a step at bit 0 and at bit 1, on the even and on
+the odd DQ), so ``read_pattern`` must grow to four bits, and the model's DRAM
+must send them.
+
+Paths longer than a word clock at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. A trial synthesis on the ss 100 C 1.60 V library, buffered by the
+resizer without placement and timed with ideal clocks, showed paths of up to
+21 ns against the 10 ns word clock: the deskew centre arithmetic, the tap
+scores, the offset search's counts of ones, the PRBS7 error sum and the gate
+search's interval arithmetic.
+
+Fix. Each trainer registers its burst verdict and waits a clock for it, the
+deskew arithmetic runs in registered stages that settle in a wait state, the
+PRBS7 sum is registered, and the gate search finds its position one bit at a
+time, which needs no adder. The same trial then met every path with 0.59 ns to
+spare. That trial is no sign-off: the flow's placement, clock tree and 5 %
+derate are still to come.
 
 Block-local temporaries in clocked processes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
