@@ -11,7 +11,7 @@ import sys
 import numpy
 
 from lane import waveform
-from lane.bench import PERIOD, ROOT, UI, BenchError, block_bench, corner, strobe_stages
+from lane.bench import PERIOD, ROOT, UI, BenchError, block_bench, corner
 
 DQS_EDGE = 80e-12
 CHANNEL_STEP = 10e-12
@@ -82,9 +82,9 @@ def master_delays(delays_ps):
     return delays
 
 
-def lock_code(delays, period):
-    """Toggling code whose master delay is nearest one period."""
-    live = [(abs(delay - period), code) for code, delay in enumerate(delays) if delay > 0]
+def lock_code(delays, target):
+    """Toggling code whose master delay is nearest the target."""
+    live = [(abs(delay - target), code) for code, delay in enumerate(delays) if delay > 0]
     if not live:
         raise BenchError("no master code toggles")
     return min(live)[1]
@@ -296,9 +296,11 @@ def measure(setup, decks, parameters):
     master = decks.run("model_master", [f"master_delay_ps_{code}" for code in range(DLL_CODES)])
     delays = master_delays(table(master, "master_delay_ps", DLL_CODES, 1.0))
     parameters["master_delay"] = delays
-    lock = lock_code(delays, PERIOD)
+    # Lock where the detector, sampling the reference one aperture after the line's edge, sees its crossing
+    lock = lock_code(delays, PERIOD - parameters["pd_aperture"])
     start = lock + SETTLE_STEP if lock + SETTLE_STEP < DLL_CODES else lock - SETTLE_STEP
-    say(f"master line {delays[-1] * 1e12:.0f} ps at code 63, lock code {lock} at {delays[lock] * 1e12:.0f} ps")
+    say(f"master line {delays[-1] * 1e12:.0f} ps at code 63, lock code {lock} at {delays[lock] * 1e12:.0f} ps, "
+        f"which biases the slave, deskew and strobe decks")
     codes = dict(bits_of("lock", lock), **bits_of("start", start))
 
     # Bias settling after a search step
