@@ -31,6 +31,7 @@ module gate_train (
     output logic [7:0]   bit0_fall,
     output logic [23:0]  bit_order,
 
+    output logic         searching,
     output logic         busy,
     output logic         done,
     output logic         gate_timeout
@@ -84,6 +85,7 @@ module gate_train (
     assign gate_length_cycles = length;
     assign burst_pattern      = PATTERN_ONES;
     assign busy               = (state != IDLE);
+    assign searching          = busy && (phase != FRAME);
 
     // Frame each slicer on the ones pattern
     // DQ is low before the burst, so a slicer's leading zeros in its first word are its

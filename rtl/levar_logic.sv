@@ -59,6 +59,13 @@ module levar_logic (
     output logic [2:0]   gate_tap,
     output logic [5:0]   gate_length_cycles,
 
+    // Strobe receiver's idle offset, clk_word, added after the first port list
+    // gate_search is high for the bursts of the gate search and static across each of them.
+    // While it is high the receiver's idle input stays high through the gate, so that the
+    // undriven strobe around a search gate reads low. While it is low, idle is the inverse of
+    // the retimed gate enable, which the trained gate keeps inside the driven strobe.
+    output logic         gate_search,
+
     // Static codes, clk_word
     // Field i of each vector (i * width upward) belongs to DQ i. Trim code 32 is zero offset,
     // phase code 4 the middle of the clock driver's trim, deskew code 0 the shortest delay.
@@ -290,7 +297,7 @@ module levar_logic (
     logic         gate_request;
     logic [2:0]   gate_pattern;
 
-    gate_train gate_search (
+    gate_train gate_trainer (
         .clk_word           (clk_word),
         .rst_n              (rst_n),
         .start              (gate_train_start),
@@ -313,6 +320,7 @@ module levar_logic (
         .start_fall         (gate_new_start_fall),
         .bit0_fall          (gate_new_bit0_fall),
         .bit_order          (bit_order),
+        .searching          (gate_search),
         .busy               (gate_busy),
         .done               (gate_done),
         .gate_timeout       (gate_timeout)

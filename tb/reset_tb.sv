@@ -32,6 +32,7 @@ module reset_tb;
     logic [2:0]   gate_ref_cycles;
     logic [2:0]   gate_tap;
     logic [5:0]   gate_length_cycles;
+    logic         gate_search;
     logic [5:0]   dll_code;
     logic [2:0]   coarse_tap;
     logic [47:0]  vref_code;
@@ -53,12 +54,12 @@ module reset_tb;
     always #5 clk_word = ~clk_word;
 
     // Gather every output bit
-    logic [490:0] outputs;
+    logic [491:0] outputs;
 
     assign outputs = {reg_read_data, train_done, train_busy, dll_locked, dll_range_error,
                       gate_timeout, cal_fail, deskew_flag, step_timeout, read_request,
                       read_pattern, cal, gate_start, gate_ref_cycles, gate_tap,
-                      gate_length_cycles, dll_code, coarse_tap, vref_code, deskew_code,
+                      gate_length_cycles, gate_search, dll_code, coarse_tap, vref_code, deskew_code,
                       trim_rise, trim_fall, phase_rise, phase_fall, start_rise, start_fall,
                       read_word, read_valid, prbs_errors, prbs_locked};
 
