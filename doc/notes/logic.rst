@@ -139,6 +139,26 @@ Fix. The deskew time-out is 16 us and the others shorter, 33.5 us in all. The
 deskew step still takes more than its 6 us share of the 21 us budget, and the
 whole training stays within the budget.
 
+Search gates read a released strobe at the receiver's own offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. ``dqs_rx`` reads an undriven strobe low only while its ``idle`` input
+switches its idle offset in, and the gate search's 63 T gates stay open long
+after DQS is released. With the idle offset off whenever the gate was open, a
+receiver whose own offset is positive read the released strobe high. The gate
+then waited for a low, passed the release's rising edge as an eleventh edge
+and stayed open into the next probe, and the search placed the gate a cycle
+late. The trained gate opened 0.29 ns before the first DQS rising edge and
+closed 0.27 ns after the last edge (tt, +50 mV, return delays 0 and 4.84 ns).
+
+Fix. The logic drives ``gate_search`` high for the search's bursts, and the
+receiver keeps its idle offset on through those gates. The trained gate then
+opened 1.54 to 1.60 ns before the first edge and closed at least 1.53 ns after
+the last, as with a negative offset, and tt and ss trained with no PRBS7 error
+at return delays of 0, 2.5, 4.84 and 7.5 ns. These runs used a scratch copy of
+the model whose receiver takes the idle offset from ``gate_search`` and the
+gate enable. The model in the repository has no ``idle`` input yet.
+
 Heavy ISI puts the eye's centre after the clock pattern's
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
