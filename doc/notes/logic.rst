@@ -5,7 +5,9 @@ These notes cover the training logic in ``rtl/``. The figures come from Icarus
 runs of the training top ``tb/training_tb.sv`` around the real-number model,
 with the model parameters of ``tests/cases/model_CORNER.txt``. They are model
 figures. The table and the cases below it were run on the logic of commit
-fc7222e with the model of commit e887338. The sampling error is the harness's
+fc7222e with the model of commit e887338. The tt and ss runs at a return
+delay of 0 gave the same figures on the logic of commit d19795d with the model
+of commit 5e39543. The sampling error is the harness's
 sampling point of DQ1 less its eye centre, for each slicer. Figures quoted in
 the design failures come from the model as it stood when each failure was met.
 
@@ -168,11 +170,17 @@ the longest runs, so the centre found from clock-pattern crossings lies early by
 about half the spread of the crossings. On the hand-written 0.55 UI eye the
 slicers sampled 28.4 to 45.4 ps early, against 20 ps for training.
 
-Not fixed. The eye's opening edge can be found on a step after a long run, read
-with the neighbours held low, and its closing edge on the clock pattern. That
-needs four more read patterns (a step at bit 0 and at bit 1, on the even and on
-the odd DQ), so ``read_pattern`` must grow to four bits, and the model's DRAM
-must send them.
+Not fixed. One attempt read the later crossing from bit 0 of the same clock
+bursts, which follows the low preamble, and moved each centre later by half
+the distance between the two crossings. On the 0.55 UI eye the slicers then
+sampled 33.0 to 53.6 ps late, and at tt one slicer 28.5 ps late, so the change
+was taken out. Bit 0 is sampled by the first strobe edge after the static low
+when m = 4, whose delay differs from the later edges', and the preamble's low
+run is longer than any run of PRBS7. The eye's opening edge could instead be
+found on a step inside the burst after a run of PRBS7's length, read with the
+neighbours held low, and its closing edge after an isolated bit. That needs
+more read patterns, so ``read_pattern`` must grow to four bits, and the
+model's DRAM must send them.
 
 Paths longer than a word clock at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
