@@ -40,9 +40,10 @@ let supply = $supply_value
 let half = supply/2
 let code = 0
 
-* Sweep every code, pairing the second edges of the reference and the output
-* The line starts from rest with its output low, so its second rising edge answers the reference's second.
-* A code counts as stalled when the output no longer swings across the rails in the last 1.25 ns.
+* Sweep every code, following the reference's second rising edge through the line stage by stage
+* Each stage's following edge answers the edge before it while no stage takes half a period, so a pulse that the
+* line dropped while it started from rest is not counted. A code counts as stalled when the output no longer
+* swings across the rails in the last 1.25 ns, or when a stage takes half a period or more.
 while code < 64
   setplot const
   let level5 = supply*(floor(code/32) - 2*floor(code/64))
@@ -64,11 +65,33 @@ while code < 64
   let delay_ps = -1
   if toggling
     let edge_in = -1
-    let edge_out = -1
     meas tran edge_in when v(ref)=$&const.half rise=2
-    meas tran edge_out when v(out)=$&const.half rise=2
-    if edge_out gt edge_in
-      let delay_ps = 1e12*(edge_out - edge_in)
+    let edge = edge_in
+    let longest = 0
+    let stage = 1
+    while stage le 8
+      let following = -1
+      if stage eq 8
+        meas tran following when v(out)=$&const.half rise=1 td=$&edge
+      else
+        if stage eq 2*floor(stage/2)
+          meas tran following when v(xline.t$&stage)=$&const.half rise=1 td=$&edge
+        else
+          meas tran following when v(xline.t$&stage)=$&const.half fall=1 td=$&edge
+        end
+      end
+      if following le edge
+        let longest = 1
+      else
+        if following - edge gt 0.625n
+          let longest = 1
+        end
+        let edge = following
+      end
+      let stage = stage + 1
+    end
+    if longest eq 0
+      let delay_ps = 1e12*(edge - edge_in)
     end
   end
   set delay_value = "$&delay_ps"

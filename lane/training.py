@@ -79,6 +79,23 @@ def master_delays(delays_ps):
         if delays[code] >= delays[code - 1]:
             raise BenchError(f"the master delay rises from code {code - 1} to code {code}, "
                              "against the DAC's direction")
+
+        # Refuse a step of a quarter period, which only an edge paired with the wrong period gives
+        if delays[code - 1] - delays[code] > PERIOD / 4:
+            raise BenchError(f"the master delay falls by {(delays[code - 1] - delays[code]) * 1e12:.0f} ps "
+                             f"from code {code - 1} to code {code}")
+    return delays
+
+
+def deskew_delays(delays):
+    """Deskew delays per code, which must pass an edge at every code and grow in steps under a quarter period."""
+    for code, delay in enumerate(delays):
+        if delay <= 0:
+            raise BenchError(f"the deskew line passed no edge at code {code}")
+    for code in range(1, len(delays)):
+        step = delays[code] - delays[code - 1]
+        if not 0 < step < PERIOD / 4:
+            raise BenchError(f"the deskew delay moves by {step * 1e12:.0f} ps from code {code - 1} to code {code}")
     return delays
 
 
@@ -321,9 +338,7 @@ def measure(setup, decks, parameters):
 
     # Deskew line on the lock bias
     deskew = decks.run("model_deskew", [f"deskew_delay_ps_{code}" for code in range(DESKEW_CODES)], codes)
-    parameters["deskew_delay"] = table(deskew, "deskew_delay_ps", DESKEW_CODES, 1e-12)
-    if min(parameters["deskew_delay"]) <= 0:
-        raise BenchError("the deskew line passed no edge at some code")
+    parameters["deskew_delay"] = deskew_delays(table(deskew, "deskew_delay_ps", DESKEW_CODES, 1e-12))
 
     # Clock driver trims
     names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]

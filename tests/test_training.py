@@ -38,11 +38,24 @@ def test_master_delays_keep_stalls_and_convert_to_seconds():
     ([1000.0] * 10 + [-1] + [900 - code for code in range(53)], "a stall above a toggling code"),
     ([0.0] + [1000 - code for code in range(63)], "a zero delay"),
     ([1000 - code for code in range(62)] + [700.0, 800.0], "a delay rising with the code"),
+    ([-1] * 8 + [2900.0] + [1630 - 10 * code for code in range(55)], "a code paired with the next period"),
 ])
 def test_master_delays_refuse_a_garbled_table(values, reason):
     print(f"checking that {reason} fails")
     with pytest.raises(BenchError):
         training.master_delays(values)
+
+
+def test_deskew_delays_grow_in_small_steps():
+    print("checking a deskew table, one with a missing edge, one that falls and one that skips a period")
+    good = [(900 + 16 * code) * PS for code in range(32)]
+    assert training.deskew_delays(good) == good
+    with pytest.raises(BenchError):
+        training.deskew_delays(good[:5] + [-1.0] + good[6:])
+    with pytest.raises(BenchError):
+        training.deskew_delays(list(reversed(good)))
+    with pytest.raises(BenchError):
+        training.deskew_delays(good[:31] + [good[30] + 1250 * PS])
 
 
 def test_lock_code_takes_the_delay_nearest_one_period_from_either_side():
