@@ -2,29 +2,38 @@
 .subckt control_dac code5 code4 code3 code2 code1 code0 vbn vbp vdd vss
 
 * Hold the resistor at one gate-source voltage, so the reference drops little at ss
+* 22 squares of xhigh_po, about 44 kohm, for a reference near 13 uA
 XRREF sense vss vss sky130_fd_pr__res_xhigh_po w=0.69 l=15.3
+* Long lvt device, low gate-source voltage and little spread
 XMSET loop sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 m=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Wide lvt follower, small gate-source voltage
 XMFOL top loop sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Mirror with low gate drive, for headroom at ss_cold
-XMPD top top vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=4
+* Mirror in lvt, about 0.3 V less gate-source voltage than the plain device, for headroom over sense at ss_cold
+* 2 um long, for a small copy error into ref, which sits at about twice the drain-source voltage
+XMPD top top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPL loop top vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=4
+XMPL loop top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Start the loop from zero current, then switch off
-XMSL kick vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
+* Weak pull-up, 8 um long, on whenever vdd is up
+XMSL kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSO kick sense vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Turned on by sense, which the resistor holds at 0 V until current flows
+* lvt and 2 um wide, so 0.5 V on sense overpowers the pull-up at ss_cold
+XMSO kick sense vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Pulls the mirror's gate down while kick is high
 XMSK top kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1
 + ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Copy the reference into the unit gate, 2 LSB
-XMPR ref top vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 m=4
+* Copy the reference into the unit gate, 2 LSB, same lvt device as the mirror
+XMPR ref top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 m=4
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Unit gate diode, 2 um long to match the unit sources
 XMREF ref ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 m=2
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
