@@ -62,6 +62,17 @@ With a slicer offset of 0.2 V on DQ3's falling slicer, training ends with
 training ends with ``gate_timeout`` and ``train_done`` set and status 0x0216
 (failed step 2, the gate).
 
+The self-checking logic bench (``tb/run_logic.py``) was run on a scratch copy
+of the logic of commit d19795d, with ``gate_search`` declared in the harness
+and the model's receiver taking its idle offset from ``gate_search`` and the
+gate enable. 20 of its 25 cases passed, ``gate_return_sweep`` with both signs
+of receiver offset among them, in 143 CPU seconds. The four cases on the
+0.55 UI eye failed (see the design failures), and so did
+``deskew_operating_taps_1_4_8``, because training takes operating taps 0 to 3
+(taps 1 to 4 counted from 1), each of which has a twin four taps later one bit
+further along. The worst sampling point of the corner cases lay 24.8 ps from
+its eye centre (``train_tt``).
+
 Registers
 ---------
 
