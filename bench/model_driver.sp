@@ -1,4 +1,5 @@
-* Clock driver phase trims for the model
+* Clock driver phase trims and drift for the model
+.include model_codes.inc
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -6,6 +7,10 @@ Vdd vdd 0 {vdd}
 * Deskewed strobe, 800 MHz through 50 ohm with 100 ps edges, as the deskew line's last stage gives
 Vstrobe strobe_source 0 pulse(0 {vdd} 100p 100p 100p 525p 1.25n)
 Rstrobe strobe_source in 50
+
+* Carry the drift temperature into the control section
+Vdrift drift_node 0 {drift_temperature}
+Rdrift drift_node 0 1k
 
 * Trim code pins, both outputs at the same code
 Vphase_r2 phase_r2 0 0
@@ -30,10 +35,12 @@ Cwire_outn outn 0 20f
 .control
 set num_threads=1
 
-* Read the supply
+* Read the supply and the drift temperature
 op
 let supply = v(vdd)
+let other = v(drift_node)
 set supply_value = "$&supply"
+set other_value = "$&other"
 setplot const
 let supply = $supply_value
 let half = supply/2
@@ -81,5 +88,24 @@ while code < 8
   echo "phase_fall_ps_$code_value = $fall_value"
   let code = code + 1
 end
+
+* Repeat code 0 at the drift temperature
+alter vphase_r2 dc = 0
+alter vphase_r1 dc = 0
+alter vphase_r0 dc = 0
+alter vphase_f2 dc = 0
+alter vphase_f1 dc = 0
+alter vphase_f0 dc = 0
+option temp = $other_value
+tran 5p 3.4n 0 20p
+let in_rise = -1
+let outp_rise = -1
+let drift_ps = -1
+meas tran in_rise when v(in)=$&const.half rise=2
+meas tran outp_rise when v(outp)=$&const.half rise=2
+if outp_rise > in_rise
+  let drift_ps = 1e12*(outp_rise - in_rise)
+end
+echo "phase_rise_drift_ps = $&drift_ps"
 .endc
 .end

@@ -1,4 +1,4 @@
-* Vref ladder and preamp for the model
+* Preamp gain, pole and offset for the model
 
 * Supply
 Vdd vdd 0 {vdd}
@@ -8,8 +8,8 @@ Vdq dq_source 0 dc 0.15 ac 1
 Rdq dq_source pad 40
 Xpad pad pad_in vdd 0 pad_rx
 
-* Ladder, code set by the sweep
-Vcode5 code5 0 0
+* Ladder at code 32
+Vcode5 code5 0 {vdd}
 Vcode4 code4 0 0
 Vcode3 code3 0 0
 Vcode2 code2 0 0
@@ -31,46 +31,7 @@ Xslicer_f outp outn 0 trim_high 0 0 0 0 0 qf qfb vdd 0 slicer
 .control
 set num_threads=1
 
-* Read the supply
-op
-let supply = v(vdd)
-set supply_value = "$&supply"
-setplot const
-let supply = $supply_value
-let code = 0
-
-* Sweep every Vref code
-while code < 64
-  setplot const
-  let level5 = supply*(floor(code/32) - 2*floor(code/64))
-  let level4 = supply*(floor(code/16) - 2*floor(code/32))
-  let level3 = supply*(floor(code/8) - 2*floor(code/16))
-  let level2 = supply*(floor(code/4) - 2*floor(code/8))
-  let level1 = supply*(floor(code/2) - 2*floor(code/4))
-  let level0 = supply*(code - 2*floor(code/2))
-  alter vcode5 dc = $&level5
-  alter vcode4 dc = $&level4
-  alter vcode3 dc = $&level3
-  alter vcode2 dc = $&level2
-  alter vcode1 dc = $&level1
-  alter vcode0 dc = $&level0
-  op
-  let vref_mv = 1000*v(vref)
-  set vref_value = "$&vref_mv"
-  set code_value = "$&const.code"
-  setplot const
-  destroy all
-  echo "vref_mv_$code_value = $vref_value"
-  let code = code + 1
-end
-
-* Hold Vref at code 32 and put the pad on it, through the termination's divider
-alter vcode5 dc = $&supply
-alter vcode4 dc = 0
-alter vcode3 dc = 0
-alter vcode2 dc = 0
-alter vcode1 dc = 0
-alter vcode0 dc = 0
+* Put the pad on Vref, through the termination's divider
 op
 let ratio = v(pad)/v(dq_source)
 let target = v(vref)/ratio

@@ -1,6 +1,5 @@
 * Strobe path stage delays and their drift for the model
 .include $ROOT/spice/slave_line.sp
-.include $ROOT/spice/deskew_line.sp
 .include $ROOT/spice/strobe_path.sp
 .include model_codes.inc
 
@@ -32,29 +31,9 @@ Vlow low 0 0
 Vhigh high 0 {vdd}
 Xstrobe dqs_t dqs_c enable idle low low high spine vbn vbp vdd 0 strobe_path
 
-* One deskew line at code 16 into a clock driver at trim code 0
-Xdeskew spine high low low low low strobe_late vbn vbp vdd 0 deskew_line
-Xdriver strobe_late low low low low low low clkr clkf vdd 0 clock_driver
-Xslicer_clock_r clkr 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 mult=1
-Xslicer_clock_f clkf 0 sky130_fd_pr__cap_mim_m3_1 w=2.7 l=2.7 mult=1
-Cwire_clkr clkr 0 25f
-Cwire_clkf clkf 0 25f
-
-* Seven other deskew lines load the spine through their first two stages
-Xother_first1 spine other_first1 vbn vbp vdd 0 delay_stage scale=4
-Xother_second1 other_first1 other_second1 vbn vbp vdd 0 delay_stage scale=4
-Xother_first2 spine other_first2 vbn vbp vdd 0 delay_stage scale=4
-Xother_second2 other_first2 other_second2 vbn vbp vdd 0 delay_stage scale=4
-Xother_first3 spine other_first3 vbn vbp vdd 0 delay_stage scale=4
-Xother_second3 other_first3 other_second3 vbn vbp vdd 0 delay_stage scale=4
-Xother_first4 spine other_first4 vbn vbp vdd 0 delay_stage scale=4
-Xother_second4 other_first4 other_second4 vbn vbp vdd 0 delay_stage scale=4
-Xother_first5 spine other_first5 vbn vbp vdd 0 delay_stage scale=4
-Xother_second5 other_first5 other_second5 vbn vbp vdd 0 delay_stage scale=4
-Xother_first6 spine other_first6 vbn vbp vdd 0 delay_stage scale=4
-Xother_second6 other_first6 other_second6 vbn vbp vdd 0 delay_stage scale=4
-Xother_first7 spine other_first7 vbn vbp vdd 0 delay_stage scale=4
-Xother_second7 other_first7 other_second7 vbn vbp vdd 0 delay_stage scale=4
+* Load the spine with the first stages of eight deskew lines
+Xdeskew_first spine deskew_first vbn vbp vdd 0 delay_stage scale=32
+Cwire_first deskew_first 0 20f
 
 * Carry the drift temperature into the control section
 Vdrift drift_node 0 {drift_temperature}
@@ -71,13 +50,13 @@ op
 let other = v(drift_node)
 set other_value = "$&other"
 destroy all
-tran 10p 8n 0 10p
+tran 10p 6.5n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata model_strobe.dat v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine) v(strobe_late) v(clkr) v(clkf)
+wrdata model_strobe.dat v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine)
 destroy all
 option temp = $other_value
-tran 10p 8n 0 10p
-wrdata model_strobe_drift.dat v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine) v(strobe_late) v(clkr) v(clkf)
+tran 10p 6.5n 0 10p
+wrdata model_strobe_drift.dat v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine)
 .endc
 .end

@@ -203,22 +203,6 @@ def stage_delay(time, before, after, level_before, level_after, count=3):
     return float(numpy.median(delays))
 
 
-def pole_from_points(frequency, gain):
-    """Frequency at which gain first falls to its low-frequency value over the square root of two."""
-    frequency = numpy.asarray(frequency, dtype=float)
-    gain = numpy.asarray(gain, dtype=float)
-    if frequency.size < 2 or frequency.size != gain.size or numpy.any(numpy.diff(frequency) <= 0):
-        raise BenchError("the gain curve needs increasing frequencies, one gain each")
-    corner_gain = gain[0] / math.sqrt(2)
-    below = numpy.flatnonzero(gain < corner_gain)
-    if below.size == 0 or below[0] == 0:
-        raise BenchError("the gain never falls by 3 dB inside the curve")
-    high = below[0]
-    low = high - 1
-    share = (gain[low] - corner_gain) / (gain[low] - gain[high])
-    return float(math.exp(math.log(frequency[low]) + share * math.log(frequency[high] / frequency[low])))
-
-
 # Characterisation decks
 
 class Characterisation:
@@ -264,10 +248,10 @@ def measure(setup, decks, parameters):
     parameters.update(ui=UI, temperature=temperature, vdd=vdd, vddq=vddq)
 
     # Vref ladder and preamp
-    names = [f"vref_mv_{code}" for code in range(64)] + ["pad_ratio", "balanced_output_mv", "common_mode_mv",
-                                                          "preamp_gain", "preamp_pole_hz"]
-    frontend = decks.run("model_frontend", names)
-    parameters["vref_volts"] = table(frontend, "vref_mv", 64, 1e-3)
+    ladder = decks.run("model_vref", [f"vref_mv_{code}" for code in range(64)])
+    parameters["vref_volts"] = table(ladder, "vref_mv", 64, 1e-3)
+    frontend = decks.run("model_frontend", ["pad_ratio", "balanced_output_mv", "common_mode_mv", "preamp_gain",
+                                            "preamp_pole_hz"])
     if frontend["preamp_gain"] <= 1 or frontend["preamp_pole_hz"] <= 0:
         raise BenchError(f"preamp gain {frontend['preamp_gain']} or pole {frontend['preamp_pole_hz']} Hz is not usable")
     parameters["preamp_gain"] = frontend["preamp_gain"]
@@ -340,26 +324,27 @@ def measure(setup, decks, parameters):
     deskew = decks.run("model_deskew", [f"deskew_delay_ps_{code}" for code in range(DESKEW_CODES)], codes)
     parameters["deskew_delay"] = deskew_delays(table(deskew, "deskew_delay_ps", DESKEW_CODES, 1e-12))
 
-    # Clock driver trims
+    # Clock driver trims, and its delay at code 0 at the drift temperature
+    drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP
     names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]
-    driver = decks.run("model_driver", names)
+    driver = decks.run("model_driver", names + ["phase_rise_drift_ps"], {"drift_temperature": drift_temperature})
     rises = table(driver, "phase_rise_ps", PHASE_CODES, 1e-12)
     falls = table(driver, "phase_fall_ps", PHASE_CODES, 1e-12)
-    if min(rises + falls) <= 0:
+    if min(rises + falls + [driver["phase_rise_drift_ps"]]) <= 0:
         raise BenchError("the clock driver passed no edge at some trim code")
+    parameters["driver_delay"] = rises[0]
     parameters["phase_rise_delay"] = [delay - rises[0] for delay in rises]
     parameters["phase_fall_delay"] = [delay - rises[0] for delay in falls]
 
     # Strobe path at the corner's temperature and at the drift temperature
-    drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP
     decks.run("model_strobe", [], dict(codes, drift_temperature=drift_temperature))
     untracked = []
     for file_name in ("model_strobe.dat", "model_strobe_drift.dat"):
         stages = strobe_delays(decks.waves(file_name, STROBE_NODES), vdd)
-        untracked.append(stages["receiver"] + stages["gate"] + stages["spine"] + stages["driver"])
+        untracked.append(stages["receiver"] + stages["gate"] + stages["spine"])
         if file_name == "model_strobe.dat":
             parameters["spine_delay"] = stages["spine"]
-            parameters["driver_delay"] = stages["driver"]
+    untracked[1] += driver["phase_rise_drift_ps"] * 1e-12 - rises[0]
     parameters["drift_per_kelvin"] = (untracked[1] - untracked[0]) / (drift_temperature - temperature)
 
     # Channel pulse responses and the strobe receiver behind the channel
@@ -369,12 +354,12 @@ def measure(setup, decks, parameters):
 
 
 STROBE_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)",
-                "v(spine)", "v(strobe_late)", "v(clkr)", "v(clkf)"]
+                "v(spine)"]
 CHANNEL_NODES = ["v(dq1_far)", "v(lower_dq1_far)", "v(upper_dq1_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(strobe_rx)", "v(strobe_gated)"]
 
 
 def strobe_delays(waves, vdd):
-    """Receiver, gate, spine and driver delays of the strobe path on its last edges."""
+    """Receiver, gate and spine delays of the strobe path on its last edges."""
     time = waves["time"]
     pad = waves["v(dqs_t)"] - waves["v(dqs_c)"]
     half = vdd / 2
@@ -382,7 +367,6 @@ def strobe_delays(waves, vdd):
         "receiver": stage_delay(time, pad, waves["v(xstrobe.strobe_rx)"], 0.0, half),
         "gate": stage_delay(time, waves["v(xstrobe.strobe_rx)"], waves["v(xstrobe.strobe_gated)"], half, half),
         "spine": stage_delay(time, waves["v(xstrobe.strobe_shifted)"], waves["v(spine)"], half, half),
-        "driver": stage_delay(time, waves["v(strobe_late)"], waves["v(clkr)"], half, half),
     }
 
 

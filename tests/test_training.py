@@ -140,15 +140,6 @@ def test_high_time_error_keeps_its_sign():
         training.high_time_error(time, pad, wide, 0.0, 0.9, count=20)
 
 
-def test_pole_of_a_single_pole_curve():
-    print("checking the -3 dB point of a gain of 3 with a 1.5 GHz pole")
-    frequency = np.logspace(6, 10.3, 87)
-    gain = 3 / np.sqrt(1 + (frequency / 1.5e9) ** 2)
-    assert training.pole_from_points(frequency, gain) == pytest.approx(1.5e9, rel=0.01)
-    with pytest.raises(BenchError):
-        training.pole_from_points(frequency[:10], gain[:10])
-
-
 def test_first_after_pairs_each_time_with_the_next_edge():
     print("checking edge pairing")
     assert list(training.first_after([1.0, 2.0, 3.0], [0.5, 2.5])) == [1.0, 3.0]
