@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean
+.PHONY: all channel test lane frontend slicer demux master deskew training model-params signoff clean rtl reset
 
 all: channel
 
@@ -19,12 +19,9 @@ channel/channel.sp: channel/make_channel.py
 test: channel
 	$(PYTHON) -m pytest -q tests
 
-# Transistor lane and strobe path at one corner
+# Transistor lane at one corner
 lane: channel
 	signoff sim $(CONFIG) lane --corner $(CORNER)
-
-strobe: channel
-	signoff sim $(BLOCKS) strobe --corner $(CORNER)
 
 # Block benches at one corner, those that no row reads from their own configuration
 deskew:
@@ -33,9 +30,55 @@ deskew:
 frontend slicer demux master:
 	signoff sim $(BLOCKS) $@ --corner $(CORNER)
 
+# Training logic: lint, Icarus compile, and a synthesis check on sky130_fd_sc_hd
+RTL := $(sort $(wildcard rtl/*.sv))
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+rtl:
+	@mkdir -p build/rtl
+	@echo "rtl: Verilator lint"
+	verilator --lint-only -Wall --top-module levar_logic $(RTL)
+	@echo "rtl: Icarus compile"
+	iverilog -g2012 -o build/rtl/levar_logic -s levar_logic $(RTL) 2> build/rtl/icarus.log \
+		|| { cat build/rtl/icarus.log; exit 1; }
+	@echo "rtl: Yosys synthesis, failing on any latch"
+	yosys -q -l build/rtl/synth.log -p "read_slang $(RTL) --top levar_logic; \
+		synth -top levar_logic -flatten; \
+		select -assert-none t:\$$dlatch t:\$$adlatch t:\$$dlatchsr t:\$$_DLATCH* t:\$$_DLATCHSR*; \
+		dfflibmap -liberty $(LIBERTY); \
+		abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean; \
+		select -assert-none t:sky130_fd_sc_hd__dl* t:sky130_fd_sc_hd__lpflow_*; \
+		tee -q -o build/rtl/cells.txt stat -liberty $(LIBERTY)"
+	@awk '/cells$$/ && !done { print "rtl: " $$1 " cells"; done = 1 } \
+		/Chip area/ { print "rtl: area " $$NF " um2" }' build/rtl/cells.txt
+
+# Logic reset test
+reset:
+	sh tb/reset_run.sh
+
+# Training of the logic on the model at one corner
+training: channel
+	signoff sim $(CONFIG) training --corner $(CORNER)
+
+# Model parameter files of the logic bench, measured at every corner and stopped before the model run
+# The run prints no training_time, so signoff's verdict is not read, and each file must be written anew.
+MODEL_CORNERS := tt ss ss_cold ff
+
+model-params: channel
+	for corner in $(MODEL_CORNERS); do \
+		rm -f tests/cases/model_$$corner.txt; \
+		LEVAR_PARAMETERS=$(CURDIR)/tests/cases/model_$$corner.txt signoff sim $(CONFIG) training --corner $$corner; \
+		test -s tests/cases/model_$$corner.txt || { echo "no parameter file at $$corner"; exit 1; }; \
+	done
+
 # Whole sign-off
 signoff: channel
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf build
+
+# Self-checking logic bench on the model
+.PHONY: logic
+logic:
+	$(PYTHON) tb/run_logic.py

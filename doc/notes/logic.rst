@@ -1,0 +1,230 @@
+Training logic design notes
+===========================
+
+These notes cover the training logic in ``rtl/``. The figures come from Icarus
+runs of the training top ``tb/training_tb.sv`` around the real-number model,
+with the model parameters of ``tests/cases/model_CORNER.txt``. They are model
+figures. The table and the cases below it were run on the logic of commit
+fc7222e with the model of commit e887338. The tt and ss runs at a return
+delay of 0 gave the same figures on the logic of commit d19795d with the model
+of commit 5e39543. The sampling error is the harness's
+sampling point of DQ1 less its eye centre, for each slicer. Figures quoted in
+the design failures come from the model as it stood when each failure was met.
+
+How training runs
+-----------------
+
+The sequencer enables the DLL loop and waits for lock, then runs gate
+training, offset calibration, Vref training and deskew training, and frames
+the bursts again at the trained strobe phase. Every step has a time-out. One
+BL16 read is in flight at a time. ``deser16`` sends the request and the gate
+start, waits until the gate has surely closed, then takes the burst's first
+word from the gray-pointer FIFO written on ``rclk200`` and its last word
+straight from the static ``q`` outputs.
+
+Gate training searches with a 63 T gate for the first position that loses the
+first preamble cycle. A whole burst gives the demux4 clocking ``rclk200`` ten
+samples and two ``rclk200`` edges, one cycle less gives one edge, so the count
+of FIFO words falls at that position. The gate then opens 10 steps earlier and
+closes 12 T later. The framing burst reads all ones behind a low preamble, so
+each slicer's leading zeros are its start count.
+
+Offset calibration probes every trim at code 0 and code 63 with ``cal`` set,
+fails a slicer that decides alike at both, and halves the others' intervals six
+times. Vref training halves two intervals per DQ, zeros read as zeros from the
+window's bottom up and ones read as ones from its top down, and sets the centre.
+Deskew training is described in the notes below.
+
+==========================================  =============  =============  =============  =============
+Figure (model)                              tt             ss             ss_cold        ff
+==========================================  =============  =============  =============  =============
+Training time, DLL lock included (us)       17.78, 18.74   17.70, 18.65   17.69, 18.65   17.83, 18.79
+Sampling error of DQ1, rise (ps)            -23.0, 9.1     9.9, -9.2      -12.6, -9.8    -7.4, -7.9
+Sampling error of DQ1, fall (ps)            -7.3, 11.5     -11.5, -8.9    1.3, 0.8       12.9, -19.5
+PRBS7 errors after training                 0, 0           0, 0           0, 0           0, 0
+Trained gate opens before the first DQS     1.54 to 1.60   1.47 to 1.53   1.54 to 1.61   1.48 to 1.54
+rising edge (ns)
+Trained gate closes after the last DQS      1.53           1.61           1.52           1.59
+edge, at least (ns)
+==========================================  =============  =============  =============  =============
+
+Each pair of figures is for a strobe return delay of 0 and of 4.84 ns. The
+hand-written eye cases of 0.55 UI and 0.8 UI (``model_eye055.txt`` and
+``model_eye080.txt``) trained with no PRBS7 error. The 0.8 UI eye sampled
+within 26.5 ps of its centre. The 0.55 UI eye sampled 28.4 to 45.4 ps early,
+which is listed as an open failure below.
+
+The gate figures come from a monitor of the model's ``gate_enable`` against its
+receiver output. The monitor and the return delay were set from scratch tops
+that are not kept in the repository. Two more cases ran at tt the same way.
+With a slicer offset of 0.2 V on DQ3's falling slicer, training ends with
+``cal_fail`` 0x0800 alone and no PRBS7 error. With the DQS pad forced to 0 V,
+training ends with ``gate_timeout`` and ``train_done`` set and status 0x0216
+(failed step 2, the gate).
+
+The self-checking logic bench (``tb/run_logic.py``) was run on a scratch copy
+of the logic of commit d19795d, with ``gate_search`` declared in the harness
+and the model's receiver taking its idle offset from ``gate_search`` and the
+gate enable. 20 of its 25 cases passed, ``gate_return_sweep`` with both signs
+of receiver offset among them, in 143 CPU seconds. The four cases on the
+0.55 UI eye failed (see the design failures), and so did
+``deskew_operating_taps_1_4_8``, because training takes operating taps 0 to 3
+(taps 1 to 4 counted from 1), each of which has a twin four taps later one bit
+further along. The worst sampling point of the corner cases lay 24.8 ps from
+its eye centre (``train_tt``).
+
+Registers
+---------
+
+Writes are taken only while training is idle.
+
+=======  ================================================================
+Address  Contents
+=======  ================================================================
+0x00     bit 0 start training, bit 1 run PRBS7 bursts, bit 2 preset the
+         DLL, bit 3 clear the PRBS7 counter (bits 0 and 3 self-clearing)
+0x01     status: bit 0 busy, 1 done, 2 DLL locked, 3 DLL range error,
+         4 gate time-out, 5 step time-out, 6 PRBS7 locked, 10:8 failed step
+0x02     ``cal_fail``
+0x03     ``deskew_flag``
+0x04     5:0 DLL code, 13:8 DLL preset code
+0x05     2:0 coarse tap, 12:8 highest deskew code that training may use
+0x06     2:0 gate tap, 5:3 gate reference cycles, 9:6 gate word delay,
+         15:10 gate length in reference cycles
+0x07     PRBS7 errors
+0x08     training time in word clocks
+0x09     Vref windows found empty, one bit a DQ
+0x0a     bit 0 taken by the falling slicer, one bit a DQ
+0x0b     bit order m of DQ0 to DQ3, 3 bits each
+0x0c     bit order m of DQ4 to DQ7
+0x10+i   DQ i: 5:0 Vref code, 12:8 deskew code
+0x18+i   DQ i: 5:0 rising trim, 13:8 falling trim
+0x20+i   DQ i: 2:0 rising phase trim, 6:4 falling phase trim, 9:8 rising
+         start count, 13:12 falling start count
+=======  ================================================================
+
+Design failures
+---------------
+
+Crossings moved by neighbours toggling in step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The crossing search read the clock pattern 1010 on every DQ at once. The
+neighbours' crosstalk then moves each crossing by the same amount in one
+direction, which PRBS7 data averages out. DQ1 sampled 57.9 ps (rising slicer)
+and 39.5 ps (falling slicer) from its eye centre at tt.
+
+Fix. Each probe is two bursts, the clock pattern on the even DQ with the odd DQ
+low (read pattern 5) and then the reverse (pattern 6), and each DQ is read from
+the burst in which its neighbours were quiet. The error fell to -7.9 and
+-1.3 ps at tt.
+
+Bit 0 left without a strobe edge at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The operating tap was taken from taps 2 to 5, so that both training taps
+k - 2 and k + 2 exist. At ss the best eye lay at tap 1 and at tap 5, and tap 5
+gave m = 5 on every slicer. The model asserted 192 times and PRBS7 counted 15
+errors.
+
+Fix. The operating tap is the best of taps 0 to 3, the shorter path. Taps 0 and
+1 train at k + 2 and k + 6 and step back one bit from the eye at k + 4.
+
+Stepping back one bit carried the crossing asymmetry
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The first step back used (3 x1 - x2) / 2 for each slicer. Rising and
+falling data crossings are not exactly one bit apart, and a slicer's x1 - x2
+holds that difference as well as four taps less one bit. At ss DQ1 sampled
+40.3 ps late on its rising slicer and 59.1 ps early on its falling slicer.
+
+Fix. The two slicers of a DQ see crossings of opposite direction at one tap, so
+the mean of x1 - x2 over both (and over the byte when every crossing was found)
+holds the tap excess alone. The errors at ss fell to 9.0 and -8.4 ps.
+
+Deskew step over its time-out
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. With two bursts a probe the deskew step takes 72 bursts, about 11.2 us,
+and ended in its 10 us time-out.
+
+Fix. The deskew time-out is 16 us and the others shorter, 33.5 us in all. The
+deskew step still takes more than its 6 us share of the 21 us budget, and the
+whole training stays within the budget.
+
+Search gates read a released strobe at the receiver's own offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. ``dqs_rx`` reads an undriven strobe low only while its ``idle`` input
+switches its idle offset in, and the gate search's 63 T gates stay open long
+after DQS is released. With the idle offset off whenever the gate was open, a
+receiver whose own offset is positive read the released strobe high. The gate
+then waited for a low, passed the release's rising edge as an eleventh edge
+and stayed open into the next probe, and the search placed the gate a cycle
+late. The trained gate opened 0.29 ns before the first DQS rising edge and
+closed 0.27 ns after the last edge (tt, +50 mV, return delays 0 and 4.84 ns).
+
+Fix. The logic drives ``gate_search`` high for the search's bursts, and the
+receiver keeps its idle offset on through those gates. The trained gate then
+opened 1.54 to 1.60 ns before the first edge and closed at least 1.53 ns after
+the last, as with a negative offset, and tt and ss trained with no PRBS7 error
+at return delays of 0, 2.5, 4.84 and 7.5 ns. These runs used a scratch copy of
+the model whose receiver takes the idle offset from ``gate_search`` and the
+gate enable. The model in the repository has no ``idle`` input yet.
+
+Heavy ISI puts the eye's centre after the clock pattern's
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The clock pattern crosses after one-bit runs, the earliest crossings
+there are. The eye of PRBS7 data opens after the latest crossing, which follows
+the longest runs, so the centre found from clock-pattern crossings lies early by
+about half the spread of the crossings. On the hand-written 0.55 UI eye the
+slicers sampled 28.4 to 45.4 ps early, against 20 ps for training.
+
+Not fixed. One attempt read the later crossing from bit 0 of the same clock
+bursts, which follows the low preamble, and moved each centre later by half
+the distance between the two crossings. On the 0.55 UI eye the slicers then
+sampled 33.0 to 53.6 ps late, and at tt one slicer 28.5 ps late, so the change
+was taken out. Bit 0 is sampled by the first strobe edge after the static low
+when m = 4, whose delay differs from the later edges', and the preamble's low
+run is longer than any run of PRBS7. The eye's opening edge could instead be
+found on a step inside the burst after a run of PRBS7's length, read with the
+neighbours held low, and its closing edge after an isolated bit. That needs
+more read patterns, so ``read_pattern`` must grow to four bits, and the
+model's DRAM must send them.
+
+Paths longer than a word clock at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. A trial synthesis on the ss 100 C 1.60 V library, buffered by the
+resizer without placement and timed with ideal clocks, showed paths of up to
+21 ns against the 10 ns word clock: the deskew centre arithmetic, the tap
+scores, the offset search's counts of ones, the PRBS7 error sum and the gate
+search's interval arithmetic.
+
+Fix. Each trainer registers its burst verdict and waits a clock for it, the
+deskew arithmetic runs in registered stages that settle in a wait state, the
+PRBS7 sum is registered, and the gate search finds its position one bit at a
+time, which needs no adder. The same trial then met every path with 0.59 ns to
+spare. That trial is no sign-off: the flow's placement, clock tree and 5 %
+derate are still to come.
+
+Block-local temporaries in clocked processes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. Search temporaries declared inside an ``always_ff`` with an asynchronous
+reset made ``read_slang`` warn that their asynchronous load value was missing,
+and loop bounds that depend on a loop variable made Icarus warn that the
+``always_comb`` cannot be synthesised.
+
+Fix. The temporaries are ``always_comb`` arrays, and the tap choice is one loop
+with constant bounds.
+
+Reset test read too few outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The vector that gathers the outputs was sized by an expression that came
+to 444 bits, and the 47 most significant bits of the 491 were dropped.
+
+Fix. The vector is 491 bits wide, and the test prints the number of bits it
+checked.
