@@ -39,7 +39,21 @@ Vreference reference_source 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
 Rreference reference_source reference 50
 
 * Master DLL
-Xdll reference dll5 dll4 dll3 dll2 dll1 dll0 early vbn vbp vdd_strobe 0 master_dll
+Xdll reference dll5 dll4 dll3 dll2 dll1 dll0 early decided vbn vbp vdd_strobe 0 master_dll
+
+* Wires from the detector to the loop logic
+Cearly early 0 5f
+Cdecided decided 0 5f
+
+* DLL loop in Icarus, preset to the code that training found, built into the run folder as lane_dll
+* The bridges' delays are set, because XSPICE's default is 1 ns. The loop's output delay is four times the
+* longest time step, so that d_cosim never cuts back an accepted step and replays inputs behind Icarus's time.
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+Adll_in [reference early decided] [reference_logic early_logic decided_logic] to_logic
+Adll_loop [reference_logic early_logic decided_logic] [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] dll_logic
+.model dll_logic d_cosim simulation="ivlng" sim_args=["lane_dll"] delay=100p
+Adll_out [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] [dll5 dll4 dll3 dll2 dll1 dll0 clk_word] to_analog
 
 * Strobe path and spine
 Xstrobe dqs_t_far dqs_c_far gate_enable idle tap_select spine vbn vbp vdd_strobe 0 strobe_path

@@ -2,6 +2,7 @@
 
 import math
 import re
+import subprocess
 import sys
 
 import numpy
@@ -75,7 +76,7 @@ def stimulus(setup, codes, data):
 
     # Static register outputs
     lines += ["", "* Register codes", "Vgate_enable gate_enable 0 {vdd}", "Vtap_select tap_select 0 0"]
-    for name, width in (("dll", 6), ("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5)):
+    for name, width in (("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5)):
         key = {"trimr": "trim_r", "trimf": "trim_f"}.get(name, name)
         levels = code_nodes(codes[key], width, "{vdd}").split()
         for bit, level in zip(reversed(range(width)), levels):
@@ -91,6 +92,8 @@ def analysis(stop, probes):
 .control
 set num_threads=1
 save {saves}
+* Keep the analog truncation tolerance, which XSPICE lowers from 7 to 1 in a deck with A devices
+set xtrtol=7
 tran 10p {stop:.6e} 0 25p
 {lets}
 set wr_singlescale
@@ -117,9 +120,24 @@ PROBES = {
     "clkf": "v(xdq.clkf)",
     "qr0": "v(qr0)", "qr1": "v(qr1)", "qr2": "v(qr2)", "qr3": "v(qr3)", "clkr200": "v(clkr200)",
     "qf0": "v(qf0)", "qf1": "v(qf1)", "qf2": "v(qf2)", "qf3": "v(qf3)", "clkf200": "v(clkf200)",
+    "early": "v(early)", "decided": "v(decided)",
+    "dll5": "v(dll5)", "dll4": "v(dll4)", "dll3": "v(dll3)", "dll2": "v(dll2)", "dll1": "v(dll1)", "dll0": "v(dll0)",
     "current_dq": "-i(vdq)",
     "current_strobe": "-i(vstrobe)",
 }
+
+
+def build_loop(folder, preset):
+    """Compile the DLL loop for d_cosim into folder, preset to a code; d_cosim itself runs on without its file."""
+    command = ["iverilog", "-g2012", "-s", "lane_dll", f"-Plane_dll.PRESET={preset}", "-o", "lane_dll",
+               str(ROOT / "bench" / "lane_dll.sv"), str(ROOT / "rtl" / "dll_loop.sv")]
+    try:
+        built = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError("iverilog is not installed") from None
+    (folder / "lane_dll.log").write_text(built.stdout + built.stderr)
+    if built.returncode != 0 or not (folder / "lane_dll").is_file():
+        raise BenchError(f"iverilog could not build the DLL loop (code {built.returncode}); see lane_dll.log")
 
 
 def run_lane(setup, codes, count, name):
@@ -133,6 +151,7 @@ def run_lane(setup, codes, count, name):
     probes = PROBES
     folder = setup["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
+    build_loop(folder, codes["dll"])
     (folder / "stimulus.sp").write_text(stimulus(setup, codes, data))
     (folder / "analysis.sp").write_text(analysis(stop, probes))
     run_spice(deck(setup, "lane"), folder, "lane")
