@@ -65,7 +65,7 @@ while halving < 8
   setplot const
   let step_time = (early_step + late_step)/2
   alter @vdq[pulse] = [ $&source_low $&source_high $&step_time 150p 150p 10n 20n ]
-  tran 5p 1.3n
+  tran 5p 1.1n
   let decision = v(q)[length(v(q)) - 1]
   set decision_value = "$&decision"
   setplot const
@@ -81,7 +81,7 @@ end
 * Take the step's zero crossing at the slicer inputs
 let step_time = (early_step + late_step)/2
 alter @vdq[pulse] = [ $&source_low $&source_high $&step_time 150p 150p 10n 20n ]
-tran 2p 1.3n
+tran 2p 1.1n
 let arrival = -1
 let clock_crossing = -1
 meas tran arrival when v(outp)=v(outn) cross=1
