@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/levar.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane strobe frontend slicer demux master deskew training model-params signoff clean rtl reset
+.PHONY: all channel test lane strobe frontend slicer demux master deskew dll training model-params signoff clean rtl reset
 
 all: channel
 
@@ -28,6 +28,10 @@ strobe: channel
 # Block benches at one corner
 frontend slicer demux master deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Master DLL with its loop RTL in d_cosim, at one corner
+dll:
+	signoff sim $(CONFIG) dll --corner $(CORNER)
 
 # Training logic: lint, Icarus compile, and a synthesis check on sky130_fd_sc_hd
 RTL := $(sort $(wildcard rtl/*.sv))

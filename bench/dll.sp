@@ -1,0 +1,163 @@
+* Master DLL with its loop, from a supply ramp and reset
+.include $ROOT/spice/master_line.sp
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/master_dll.sp
+
+* Ramp the supply from 0 to vdd in 50 ns
+Vdd vdd 0 pwl(0 0 50n {vdd})
+
+* Reference clock, 800 MHz through 50 ohm with 50 ps edges
+Vclk clk 0 pulse(0 {vdd} 100p 50p 50p 575p 1.25n)
+Rclk clk ref 50
+
+* Release the reset at 150 ns
+Vrst rst 0 pwl(0 0 150n 0 150.1n {vdd})
+
+* Master line, detector and DAC
+Xdll ref code5 code4 code3 code2 code1 code0 early decided vbn vbp vdd 0 master_dll
+
+* Wires from the detector to the loop logic
+Cearly early 0 5f
+Cdecided decided 0 5f
+
+* Bias load of the slave line, spine and eight deskew lines, held static
+Xbias 0 biasout vbn vbp vdd 0 delay_stage scale=104
+
+* Second DAC on its own supply for the reference's supply sensitivity
+* Steps to +5 % at 300 ns and to -5 % at 400 ns, 10 ns each.
+Vaux vaux 0 pwl(0 0 50n {vdd} 300n {vdd} 310n {1.05*vdd} 400n {1.05*vdd} 410n {0.95*vdd} 500n {0.95*vdd} 510n {vdd})
+Xaux code5 code4 code3 code2 code1 code0 auxbn auxbp vaux 0 control_dac
+
+* Bridges with 10 ps delays in place of XSPICE's 1 ns defaults
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
+Ain [ref rst early decided] [ref_d rst_d early_d decided_d] to_logic
+
+* Loop logic in Icarus, built by bench/dll_build.sh before the transient
+* Inputs and outputs follow the ports of dll_bench, each vector's most significant bit first.
+* Give the outputs 100 ps, twice the longest time step, so that d_cosim never cuts back an
+* accepted step. A cut step replays inputs behind Icarus's time and logs a time reversal.
+Aloop [ref_d rst_d early_d decided_d] [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d] dll_logic
+.model dll_logic d_cosim simulation="ivlng" sim_args=["dll_bench"] delay=100p
+Aout [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d] [code5 code4 code3 code2 code1 code0 locked range_error word hold] to_analog
+
+.control
+set num_threads=1
+
+* Build the logic, and stop here if the build failed
+shell sh $ROOT/bench/dll_build.sh $ROOT
+source dll_built.cmd
+remcirc
+
+* Keep the analog truncation tolerance of the other benches.
+* XSPICE drops trtol from 7 to 1 when a deck holds A devices, which about doubles the time points here.
+set xtrtol=7
+
+* Run from the ramp through lock, one microsecond of tracking and the hold at code 0
+echo "dll: transient to 1.8 us"
+tran 10p 1.8u 0 50p
+
+* Read the supply and the reset release
+meas tran supply find v(vdd) at=140n
+let half = supply/2
+let reset_at = 150.1e-9
+let codev = (32*v(code5) + 16*v(code4) + 8*v(code3) + 4*v(code2) + 2*v(code1) + v(code0))/supply
+let headroom = v(xdll.xdac.top) - v(xdll.xdac.sense)
+
+* Find the reference's start
+meas tran sense_final find v(xdll.xdac.sense) at=145n
+let sense_start = 0.9*sense_final
+meas tran reference_start when v(xdll.xdac.sense)=$&sense_start rise=1
+
+* Reference change for +-5 % supply, seen across its resistor
+meas tran sense_nominal avg v(xaux.sense) from=250n to=300n
+meas tran sense_high avg v(xaux.sense) from=350n to=400n
+meas tran sense_low avg v(xaux.sense) from=450n to=500n
+
+* Follow one edge through the line at code 63, each stage being shorter than T/2
+meas tran edge_start when v(ref)=$&half rise=1 td=120n
+set tprev = "$&edge_start"
+meas tran tnext when v(xdll.xline.t1)=$&half fall=1 td=$tprev
+set tprev = "$&tnext"
+meas tran tnext when v(xdll.xline.t2)=$&half rise=1 td=$tprev
+set tprev = "$&tnext"
+meas tran tnext when v(xdll.xline.t3)=$&half fall=1 td=$tprev
+set tprev = "$&tnext"
+meas tran tnext when v(xdll.xline.t4)=$&half rise=1 td=$tprev
+set tprev = "$&tnext"
+meas tran tnext when v(xdll.xline.t5)=$&half fall=1 td=$tprev
+set tprev = "$&tnext"
+meas tran tnext when v(xdll.xline.t6)=$&half rise=1 td=$tprev
+set tprev = "$&tnext"
+meas tran tnext when v(xdll.xline.t7)=$&half fall=1 td=$tprev
+set tprev = "$&tnext"
+meas tran shortest_end when v(xdll.line_out)=$&half rise=1 td=$tprev
+let delay_min_ps = (shortest_end - edge_start)*1e12
+
+* Find the lock and the code there
+meas tran locked_at when v(locked)=$&half rise=1
+let lock_ns = (locked_at - reset_at)*1e9
+let settled_at = locked_at + 5e-9
+meas tran lock_code find codev at=$&settled_at
+
+* Read the span of codes and the follower over the microsecond after lock
+let window_end = locked_at + 1e-6
+meas tran code_high max codev from=$&locked_at to=$&window_end
+meas tran code_low min codev from=$&locked_at to=$&window_end
+meas tran follower avg headroom from=$&locked_at to=$&window_end
+meas tran startup_gate avg v(xdll.xdac.kick) from=$&locked_at to=$&window_end
+let dither_span_codes = code_high - code_low + 1
+
+* Check that the line toggles at code 0, held 40 ns to settle
+meas tran hold_at when v(hold)=$&half rise=1
+let probe_from = hold_at + 40e-9
+let probe_to = hold_at + 75e-9
+meas tran longest_high max v(xdll.line_out) from=$&probe_from to=$&probe_to
+meas tran longest_low min v(xdll.line_out) from=$&probe_from to=$&probe_to
+let longest_code_toggles = (longest_high gt 0.75*supply) and (longest_low lt 0.25*supply)
+
+* Print the figures
+let follower_headroom_mv = follower*1e3
+let startup_gate_mv = startup_gate*1e3
+let reference_start_ns = reference_start*1e9
+let reference_change_high_pct = (sense_high/sense_nominal - 1)*100
+let reference_change_low_pct = (sense_low/sense_nominal - 1)*100
+meas tran range_flag max v(range_error)
+let range_error_seen = range_flag gt half
+echo "lock_ns = $&lock_ns"
+echo "lock_code = $&lock_code"
+echo "dither_span_codes = $&dither_span_codes"
+echo "follower_headroom_mv = $&follower_headroom_mv"
+echo "startup_gate_mv = $&startup_gate_mv"
+echo "reference_start_ns = $&reference_start_ns"
+echo "reference_change_high_pct = $&reference_change_high_pct"
+echo "reference_change_low_pct = $&reference_change_low_pct"
+echo "delay_min_ps = $&delay_min_ps"
+echo "longest_code_toggles = $&longest_code_toggles"
+echo "range_error_seen = $&range_error_seen"
+
+* Follow one edge through the line at code 0 when it toggles
+if longest_code_toggles
+  meas tran edge_start when v(ref)=$&half rise=1 td=$&probe_from
+  set tprev = "$&edge_start"
+  meas tran tnext when v(xdll.xline.t1)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t2)=$&half rise=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t3)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t4)=$&half rise=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t5)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t6)=$&half rise=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t7)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran longest_end when v(xdll.line_out)=$&half rise=1 td=$tprev
+  let delay_max_ps = (longest_end - edge_start)*1e12
+  echo "delay_max_ps = $&delay_max_ps"
+end
+.endc
+
+.end
