@@ -15,6 +15,7 @@ module byte_model (
   input  logic [2:0]   gate_ref_cycles,
   input  logic [2:0]   gate_tap,
   input  logic [5:0]   gate_length_cycles,
+  input  logic         gate_search,    // holds the receiver's idle leg in through the gate
 
   // Codes, field i for DQ i
   input  logic [5:0]   dll_code,
@@ -44,11 +45,16 @@ module byte_model (
   logic [7:0] stuck_low = 8'h00;
   bit check_bit_order = 0;
 
+  // Take the receiver's idle leg as its least offset, 48 mV, against the strobe's +-200 mV behind the channel.
+  // The block benches do not measure it, so it is a setting and not a parameter.
+  real receiver_idle_offset = -0.24;
+
   // Inner nets
   logic read;
   logic [7:0] dq;
   real dqs_driver;
   real dqs_pad;
+  logic receiver_idle;
   logic received;
   logic gate_enable;
   logic gated;
@@ -86,9 +92,12 @@ module byte_model (
   always @(dqs_driver)
     dqs_pad <= #(channel_dqs_delay) dqs_driver;
 
-  // Strobe path shared by the byte
+  // Strobe path shared by the byte, the receiver idle through a search gate and while the gate is closed
+  assign receiver_idle = gate_search | ~gate_enable;
+
   dqs_rx_model dqs_rx (
-    .pad(dqs_pad), .offset(receiver_offset), .temperature(operating_temperature), .out(received)
+    .pad(dqs_pad), .offset(receiver_offset), .idle_offset(receiver_idle_offset), .idle(receiver_idle),
+    .temperature(operating_temperature), .out(received)
   );
 
   dqs_gate_model dqs_gate (.in(received), .en(gate_enable), .out(gated), .open(gate_open));

@@ -32,7 +32,7 @@ module levar_harness;
   logic train_start = 1'b0;
   logic train_done, train_busy, dll_locked, dll_range_error, gate_timeout, step_timeout;
   logic [15:0] cal_fail, deskew_flag;
-  logic cal, gate_start;
+  logic cal, gate_start, gate_search;
   logic [2:0] gate_ref_cycles, gate_tap, coarse_tap;
 
   // Nets, so that a bench may force a read from the DRAM alone

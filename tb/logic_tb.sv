@@ -163,14 +163,15 @@ module logic_tb;
   integer index;
   integer assertions_before;
 
+  // Count the model's assertions from time 0 for the first case, so that a failed check of the settings counts
   initial begin
     #2;
     split_cases();
+    assertions_before = 0;
     for (index = 0; index < kind_count; index = index + 1) begin
       case_name = kinds[index];
       checks = 0;
       failed_checks = 0;
-      assertions_before = harness.model_params.assertion_failures;
       $display("logic: %s: running", case_name);
       if (case_name == "train")
         run_train();
@@ -196,6 +197,7 @@ module logic_tb;
         $fatal(1, "logic: unknown case %s", case_name);
 
       check(harness.model_params.assertion_failures == assertions_before, "no model assertion failed");
+      assertions_before = harness.model_params.assertion_failures;
       if (failed_checks == 0)
         $display("logic: %s: result pass, %0d checks", case_name, checks);
       else
