@@ -39,10 +39,13 @@ runs. All decks use the KLU solver.
    * - Deck
      - Stimulus
      - Parameters it gives
+   * - ``model_vref``
+     - every Vref code (operating points), the ladder loaded by the preamp
+     - ``vref_volts``
    * - ``model_frontend``
-     - every Vref code (operating points), then the pad on Vref at code 32 and
-       an AC sweep from the pad to the preamp's output, both slicers loading it
-     - ``vref_volts``, ``preamp_gain``, ``preamp_pole_hz`` (the -3 dB point),
+     - the pad on Vref at code 32, then an AC sweep from the pad to the
+       preamp's output, both slicers loading it
+     - ``preamp_gain``, ``preamp_pole_hz`` (the -3 dB point),
        ``preamp_offset``
    * - ``model_slicer``
      - DC differential inputs at the preamp's output common mode, threshold
@@ -58,9 +61,10 @@ runs. All decks use the KLU solver.
      - ``pd_aperture``, ``pd_resolve_delay`` (line edge to a ``decided``
        toggle), ``gate_enable_delay``
    * - ``model_master``
-     - every DLL code, second reference edge against the line's second rising
-       edge
-     - ``master_delay``, -1 where the line no longer swings rail to rail
+     - every DLL code, the reference's second rising edge followed through the
+       line stage by stage
+     - ``master_delay``, -1 where the line no longer swings rail to rail in
+       the last period or a stage takes half a period
    * - ``model_dac``
      - a code step of eight onto the lock code
      - ``dac_settle_time``, until ``vbn`` and ``vbp`` stay within half an LSB
@@ -71,14 +75,16 @@ runs. All decks use the KLU solver.
      - every deskew code on the lock code's bias
      - ``deskew_delay``
    * - ``model_driver``
-     - every trim code of the clock driver, both outputs at once
-     - ``phase_rise_delay``, ``phase_fall_delay``, each against outp's delay
-       at code 0
+     - every trim code of the clock driver, both outputs at once, then code 0
+       at the drift temperature
+     - ``driver_delay`` (outp at code 0), ``phase_rise_delay``,
+       ``phase_fall_delay``, each against outp's delay at code 0
    * - ``model_strobe``
-     - DQS through the 40 ohm drivers into the strobe path, one deskew line
-       and a clock driver, at the corner's temperature and 20 degrees from it
-     - ``spine_delay``, ``driver_delay``, ``drift_per_kelvin`` (receiver,
-       gate, spine and driver)
+     - DQS through the 40 ohm drivers into the strobe path, the spine loaded
+       by eight deskew inputs, at the corner's temperature and at the drift
+       temperature, 20 degrees from it
+     - ``spine_delay``, ``drift_per_kelvin`` (receiver, gate and spine, with
+       the driver's drift from ``model_driver``)
    * - ``model_channel``
      - three copies of the channel, each carrying one DQ's one-UI pulse from
        rest, with pads at both ends, and DQS into the receiver and gate
@@ -90,48 +96,59 @@ The lock code that biases the slave, deskew and strobe decks is the code whose
 master delay is nearest one period less the detector's aperture, because the
 detector samples the reference one aperture after the line's edge.
 
+The line decks time the second edge after rest. On the deskew line at tt the
+second edge was within 6.5 ps of the third at every code, and the first edge
+was up to 53 ps later, so the first edge is never used. A master or deskew
+table whose delay moves the wrong way, or by a quarter period between two
+codes, stops the bench, because only an edge paired with the wrong period
+gives such a step.
+
 Cost
 ----
 
-The table gives the CPU seconds of each deck at tt. The first four come from
-``signoff sim signoff/levar.toml training --corner tt`` (schematic), which then
-stopped at the detector deck. The others come from a run of the same decks
-through the bench's own runner at tt, with the kit's tt header and the blocks
-of the working tree, in which the slave line and clock driver were stand-ins
-with the agreed ports and the detector's figures were taken from its earlier
-run. That run is no sign-off run, and its parameters are not used anywhere.
+The table gives the CPU seconds of each deck at tt, from one run of the decks
+through the bench's own runner with the corner header and ``.spiceinit`` that
+``signoff sim`` writes. In that run the slave line and the clock driver, which
+are not in this tree yet, were their designs in progress with the agreed ports,
+and the detector deck was left out because it stops the bench (below). The
+detector's figure comes from ``signoff sim signoff/levar.toml training --corner
+tt`` (schematic). The run is no sign-off run, and its parameters are not used
+anywhere. The same decks took up to 40 % more CPU time while the machine was
+busy with other runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
      - CPU s
+   * - ``model_vref``
+     - 2.3
    * - ``model_frontend``
-     - 14.6
+     - 1.4
    * - ``model_slicer``
-     - 20.2
+     - 18.9
    * - ``model_aperture``
-     - 22.8
+     - 15.8
    * - ``model_detector``
      - 11.2
    * - ``model_master``
-     - 24.9
+     - 19.2
    * - ``model_dac``
-     - 1.0
+     - 0.6
    * - ``model_slave``
-     - 2.9, on the stand-in
+     - 8.7
    * - ``model_deskew``
-     - 25.4
+     - 28.9
    * - ``model_driver``
-     - 1.0, on the stand-in
+     - 2.7
    * - ``model_strobe``
-     - 15.4, on the stand-in slave line and clock driver
+     - 10.5
    * - ``model_channel``
-     - 22.2
+     - 24.7
    * - all decks
-     - 161.6, against 180 for block benches in the command
+     - 144.9, against 180 for block benches in the command
    * - Icarus model run
-     - 5.7
+     - 8.6
 
 Failures met while building the decks
 -------------------------------------
@@ -142,6 +159,20 @@ The strobe deck took 186 CPU seconds
    Fix. Every deck sets ``.option klu``. The strobe deck then took 15 s, the
    channel deck 22 s instead of 32 s, and the parameters moved by at most
    1.4 ps and 53 uV.
+
+The Vref sweep took 13 CPU seconds
+   Cause. Each of its 64 operating points solved both slicers behind the
+   preamp, which took five times as long as the rest of the circuit.
+   Fix. The sweep has its own deck with the ladder and the preamp, and the
+   slicers load the preamp only in ``model_frontend``.
+
+A master code was paired with the next period
+   Cause. At ss_cold the line at code 8 dropped its first pulse while it
+   started from rest, so its second output edge answered the reference's third
+   edge and the table read 2909 ps between 1631 ps and a stalled code.
+   Fix. The deck follows the reference's second edge through the eight stages,
+   and the bench refuses a table with a step of a quarter period. Code 8 then
+   read 1667 ps.
 
 Trim windows read as differences
    Cause. ``compose lows values -0.02 -0.25 0.08`` makes two values, because
@@ -181,7 +212,8 @@ Open items
 
 * ``model_slave``, ``model_driver`` and ``model_strobe`` are written to the
   slave line's, clock driver's and strobe path's agreed ports, which the
-  blocks of the working tree do not have yet. They ran only on stand-ins.
+  blocks of this tree do not have yet. They ran on those blocks' designs in
+  progress, with a copy of the strobe path whose slave line has the new ports.
 * The gate enable's retiming flop is standard-cell logic with no transistor
   netlist, so ``gate_enable_delay`` is one clock buffer on a master-line tap.
 * The deskew table and the slave taps are measured on the lock code's bias
