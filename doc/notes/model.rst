@@ -30,8 +30,8 @@ Module                            Equation
 ``demux4_model``                  held in reset while the gate is closed, skips ``start`` samples, loads four
                                   samples (earliest in q0), holds q until the next opening, and raises
                                   ``clk200`` two samples after each load
-``dqs_rx_model``                  out = (DQS + offset > 0), delayed by the receiver delay plus the untracked
-                                  drift, falling edges also by the duty error
+``dqs_rx_model``                  out = (DQS + offset + idle x idle offset > 0), delayed by the receiver delay
+                                  plus the untracked drift, falling edges also by the duty error
 ``dqs_gate_model``                takes the enable only while its input is low
 ``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, no output while
                                   the master line stalls
@@ -46,12 +46,22 @@ Module                            Equation
 ``gate_retimer_model``            enable rises at E + ``gate_ref_cycles`` x T + ``gate_tap`` x (master delay / 8)
                                   + enable delay, and falls ``gate_length_cycles`` x T later
 ``byte_model``                    the byte: DRAM, channel of the strobe (a delay), strobe path, master line,
-                                  detector, retimer and eight DQ
+                                  detector, retimer and eight DQ, with the receiver's idle = ``gate_search``
+                                  or not the gate enable
 ================================  =========================================================================
 
 The untracked drift of DR15 is ``drift_per_kelvin`` times the difference
 between ``byte_model.operating_temperature`` and the temperature at which the
 parameters were measured, lumped into the receiver.
+
+The strobe receiver's idle leg is a setting of ``byte_model``,
+``receiver_idle_offset``, at -0.24 of the swing. That is the transistor
+receiver's least idle offset, 48 mV, against the strobe's +-200 mV behind the
+channel. The block benches do not measure it. The receiver's own offset,
+``receiver_offset``, is -0.05 unless a bench sets it. The receiver fails a
+check when ``idle`` is unknown, when its own offset lies outside -1 to 1, or
+when its offset with the idle leg in lies outside -1 to 0, since an undriven
+strobe must then read low and a driven one must still toggle.
 
 The bit-order rule of DR23 is checked at every gate opening once a bench sets
 ``byte_model.check_bit_order``. For each slicer the model computes
@@ -117,28 +127,30 @@ own PRBS7 sequences give over those bursts, not a worst-case alignment.
 
 The figures below come from the training top on the hand-written parameter
 files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``, on a
-clean clone of this revision).
+clean clone of commit bbb2ae7, the final training logic with the receiver's
+idle leg). Every run ended with ``model_assertions = 0`` and exit status 0.
 
-=============================  =======  =======  =======  =======
-Figure                         tt       ss       ss_cold  ff
-=============================  =======  =======  =======  =======
-``time_us``                    17.45    17.37    17.36    17.50
-``dll_code``                   14       26       35       7
-``coarse_tap``                 0        1        2        1
-m, DQ1 rising                  3        4        4        3
-PRBS7 errors, 8 bursts         0        0        0        0
-Sampling error, rising (ps)    -7.0     9.9      1.4      -6.9
-Sampling error, falling (ps)   -7.3     5.5      -4.5     12.9
-``margin_model_ps``            263.7    258.1    270.1    269.2
-``eye_width_dq1_ui``           0.866    0.843    0.879    0.883
-``margin_1e12_ui``             0.799    0.776    0.811    0.816
-Shift after +65 K (ps)         45.9     45.2     44.7     45.7
-CPU time (s)                   3.1      2.9      3.8      3.4
-=============================  =======  =======  =======  =======
+=============================  ===========  ===========  ===========  ===========
+Figure                         tt           ss           ss_cold      ff
+=============================  ===========  ===========  ===========  ===========
+``time_us``                    17.78        17.70        17.69        17.83
+``dll_code``                   15           25           35           7
+``coarse_tap``                 0            1            2            1
+m, DQ1 rising                  3            4            4            3
+PRBS7 errors, 8 bursts         0            0            0            0
+Sampling error, rising (ps)    -23.0        9.9          -12.6        -7.4
+Sampling error, falling (ps)   -7.3         -11.5        1.3          12.9
+``margin_model_ps``            247.7        252.1        270.8        269.2
+``eye_width_dq1_ui``           0.866        0.843        0.887        0.885
+``margin_1e12_ui``             0.799        0.776        0.819        0.817
+Shift after +65 K (ps)         45.6, 45.7   45.0, 45.1   46.0, 46.1   46.8, 46.7
+CPU time (s)                   3.8          5.0          5.4          5.5
+=============================  ===========  ===========  ===========  ===========
 
-The sampling error is the sampling point less the eye centre. ``dll_code`` is
-the code at the moment of printing, one of the two that the loop dithers
-between.
+The sampling error is the sampling point less the eye centre. The shift is
+given for the rising and then the falling slicer. ``dll_code`` is the code at
+the moment of printing, one of the two that the loop dithers between. The machine was shared with other simulations, and the same runs took
+6.0 to 7.1 CPU seconds in the worktree shortly before, with the same figures.
 
 Logic bench
 -----------
@@ -149,7 +161,8 @@ Each case prints its name and ``pass`` or ``FAIL`` as it ends, and the run ends
 with ``failures = N`` and ``cases = M``. A failing case stays in the count.
 The bench exits non-zero when Icarus is missing, when the compile fails, or
 when a simulation ends without its results. Cases on one line of the table
-below share one training.
+below share one training. Every case also checks that no model assertion
+failed, the first case of a simulation counting from time 0.
 
 ====================================  =================================================================  =============
 Case                                  Checks                                                             Review item
@@ -188,34 +201,79 @@ Case                                  Checks                                    
 ``params_missing_name_refused``       ``preamp_gain``, stops the simulation with its message
 ====================================  =================================================================  =============
 
-Results of ``make logic`` on a clean clone of this revision (model,
-hand-written parameter files): 25 cases, 6 failures, 100 CPU seconds. The
-worst sampling point of the corner cases lies 18.5 ps from its eye centre
-(``train_ss_cold_skew50``).
+Results of ``make logic`` on a clean clone of commit bbb2ae7 (model,
+hand-written parameter files, the final training logic).
+
+=========================================  ======  ===============================================
+Case                                       Result  Worst sampling point from its eye centre (ps)
+=========================================  ======  ===============================================
+``train_tt``                               pass    -24.8
+``bursts_varied_gaps``                     pass
+``prbs_stuck_low_dq2``                     pass
+``prbs_vref_above_eye_dq2``                pass
+``train_ss_skew50``                        pass    -13.3
+``train_ss_cold_skew50``                   pass    -18.3
+``train_ff``                               pass    13.0
+``cal_fail_dq3_rising``                    pass
+``no_dqs``                                 pass
+``dll_span_0p4t_2p3t``                     pass    -28.7
+``dll_stall_slow_codes``                   pass    -24.8
+``gate_return_sweep``                      pass
+``single_burst_m4_earliest_close``         pass
+``eye_measurement_known_answer``           pass
+``deskew_eye055_tap161p6_offset0``         FAIL    -49.5
+``deskew_eye055_tap161p6_offset2``         FAIL    -53.1
+``deskew_eye055_tap164p9_offset1``         FAIL    -48.9
+``deskew_eye055_tap164p9_offset3``         FAIL    -47.8
+``deskew_eye080_tap161p6_offset0``         pass    -25.1
+``deskew_eye080_tap161p6_offset2``         pass    -26.4
+``deskew_eye080_tap164p9_offset1``         pass    -24.4
+``deskew_eye080_tap164p9_offset3``         pass    -22.3
+``params_garbled_line_refused``            pass
+``params_missing_name_refused``            pass
+``deskew_operating_taps_1_4_8``            FAIL
+=========================================  ======  ===============================================
+
+That is 25 cases and 5 failures in 131 CPU seconds. No model assertion failed.
+Every one of the 64 steps of ``gate_return_sweep`` trained a gate whose two
+checked openings passed exactly ten rising strobe edges, with either sign of
+receiver offset.
 
 Listed misses
 ~~~~~~~~~~~~~
 
-These cases fail on the logic as it stands and stay in the bench.
+These cases fail on the final logic and stay in the bench.
 
-* ``gate_return_sweep``: every step with a positive receiver offset trains a
-  gate about ten taps late, which closes after DQS is released. The released
-  strobe reads high and the gate follows its enable only while the strobe is
-  low, so a search gate whose enable falls after the release stays open until
-  the next burst's static low, and the next probe sees the previous probe's
-  gate. The trained gate then passes the release's rising edge as an eleventh
-  edge. Every step with a negative offset passes.
 * ``deskew_eye055_*`` (four cases): on the 0.555 UI eye the worst trained
-  sampling points lie 47.9 to 51.5 ps early of the PRBS7 eye centre. Training
-  centres each slicer between two crossings of a clock pattern, and the
-  channel's tail moves the PRBS7 eye's edges later than those crossings. On the
-  0.802 UI eye the worst is -35.7 ps.
-* ``deskew_operating_taps_1_4_8``: training takes the shortest path that
-  centres the byte, on operating taps 1 to 4 (tap codes 0 to 3), so taps 5 to 8
-  are never exercised.
+  sampling points lie 47.8 to 53.1 ps early of the PRBS7 eye centre. Training
+  centres each slicer between two crossings of a clock pattern, which follow
+  one-bit runs, and the channel's tail moves the PRBS7 eye's opening edge later
+  than those crossings. The bias grows with the channel's tail. With the
+  settings of ``deskew_eye055_tap161p6_offset0`` (``+cases=train +skew=50
+  +pd_aperture=-42.8``) the mean error of the 16 slicers was -3.0 ps on
+  ``model_tt.txt``, -12.9 ps on ``model_eye080.txt`` and -39.9 ps on
+  ``model_eye055.txt``. A scratch calculation that is not kept, on the victim's
+  pulse response through the preamp's pole with Vref at half a long run's
+  level and no crosstalk, put the steady PRBS7 eye's centre 12.4, 25.9 and
+  70.6 ps after the clock pattern's on the same three files. The fix lies in
+  the training logic, as the training logic design notes describe under
+  "Heavy ISI puts the eye's centre after the clock pattern's".
+* ``deskew_operating_taps_1_4_8``: training takes the best of operating taps
+  1 to 4 (tap codes 0 to 3, the shorter path that keeps a preamble edge for
+  bit 0), so taps 5 to 8 are never exercised. The deskew cases saw operating
+  taps 1, 2, 3 and 4.
 
 Design failures
 ---------------
+
+Receiver without an idle input. The model's receiver compared the strobe
+against its own offset alone, and the harness did not declare the logic's
+``gate_search``, so the logic bench and the training top stopped compiling
+once the logic drove it. Before that output, ``gate_return_sweep`` failed on
+every step with a positive receiver offset, because a released strobe read
+high inside a search gate. The receiver now has the transistor receiver's
+``idle`` input and idle leg, and ``byte_model`` drives ``idle`` from
+``gate_search`` or a closed gate.
 
 Slow start. Each block read its parameters through a linear search of about
 a thousand names, and the channels' tables alone took 13 s to read. The search
@@ -245,9 +303,11 @@ checks skip time 0.
 Not run
 -------
 
-The model has not been compared with the transistor lane
-(``margin_model_error_pct``), because the lane does not yet run at the codes
-that the logic finds on the model. No file measured by the block benches has
+The model's strobe edges are steps, so the idle leg that a search gate keeps
+in moves no strobe edge in the model, while the transistor receiver's
+crossings move on the channel's slow edges. The model has not been compared
+with the transistor lane (``margin_model_error_pct``), because the lane does
+not yet run at the codes that the logic finds on the model. No file measured by the block benches has
 been run here, only the hand-written ones. The eye measurement scans in 8 ps
 steps and skips an instant whose level has not crossed at the present edge
 distance, which misses a crossing that returns within that distance.
