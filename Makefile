@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane frontend slicer demux master deskew training model-params signoff clean rtl reset
+.PHONY: all channel test lane frontend slicer demux master deskew dll training model-params signoff clean rtl reset
 
 all: channel
 
@@ -29,6 +29,10 @@ deskew:
 
 frontend slicer demux master:
 	signoff sim $(BLOCKS) $@ --corner $(CORNER)
+
+# Master DLL with its loop RTL in d_cosim, at one corner
+dll:
+	signoff sim $(CONFIG) dll --corner $(CORNER)
 
 # Training logic: lint, Icarus compile, and a synthesis check on sky130_fd_sc_hd
 RTL := $(sort $(wildcard rtl/*.sv))
