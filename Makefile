@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/levar.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean
+.PHONY: all channel test lane strobe frontend slicer demux master deskew driver signoff clean
 
 all: channel
 
@@ -26,7 +26,7 @@ strobe: channel
 	signoff sim $(CONFIG) strobe --corner $(CORNER)
 
 # Block benches at one corner
-frontend slicer demux master deskew:
+frontend slicer demux master deskew driver:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # Whole sign-off

@@ -1,42 +1,80 @@
 * Clock driver
-.subckt clock_driver in outp outn vdd vss
+.subckt clock_driver in phase_r2 phase_r1 phase_r0 phase_f2 phase_f1 phase_f0 outp outn vdd vss
 
 * Split the clock
 * The always-on transmission gate stands in for an inverter's delay, so both paths have four stages.
-* Its width and the first inverter's were swept over the four corners to keep the rising edges of
-* outp and outn 625 ps apart for a 50 % duty input.
+* Its width keeps the outp to outn spacing within 6 ps of 625 ps for a 50 % input at code 4 on both.
 XMP1 p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN1 p1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2 n1 vdd in vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP2 n1 vss in vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 n1 vdd in vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMP2 n1 vss in vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98
 
-* Second stage
+* Drive the trimmed nodes p2 and n2, whose strength against the unit load sets the step
 XMP3 p2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN3 p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP4 n2 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN4 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Align the second stage, a quarter of its strength each way
-XMP5 n2 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN5 n2 p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP6 p2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMN6 p2 n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Restore the edge after the trimmed node, fanout of about two into the output stage
+XMP7 p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=10.58
+XMN7 p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.38
+XMP8 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=10.58
+XMN8 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 nf=2 ad=0.348 as=0.696 pd=2.98 ps=5.38
 
-* Third stage, fanout of two
-XMP7 p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMN7 p3 p2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
-XMP8 n3 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.2 l=0.15 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
-XMN8 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* Drive a slicer clock, a demux4 clock and 10 fF of wire with rising edges within about 50 ps
+* The pull-up is three times the pull-down, because the slicer resolves on the rising edge.
+XMP11 outp p3 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=2 ad=1.827 as=3.654 pd=13.18 ps=25.78
+XMN11 outp p3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=8.98
+XMP12 outn n3 vdd vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 nf=2 ad=1.827 as=3.654 pd=13.18 ps=25.78
+XMN12 outn n3 vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 nf=2 ad=0.609 as=1.218 pd=4.78 ps=8.98
 
-* Align the third stage, a quarter of its strength each way
-XMP9 n3 p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN9 n3 p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMP10 p3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN10 p3 n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Drive the outp trim gate lines, one inverter four times minimum for each unit load
+* A node edge kicks the gate lines through the varactors, so every line is held equally stiff.
+XR0BP r0_b phase_r0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XR0BN r0_b phase_r0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR0TP r0_t r0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XR0TN r0_t r0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR1BP r1_b phase_r1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XR1BN r1_b phase_r1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR1TP r1_t r1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XR1TN r1_t r1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR2BP r2_b phase_r2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XR2BN r2_b phase_r2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XR2TP r2_t r2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XR2TN r2_t r2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Drive a slicer clock, a demux4 clock and 20 fF of wire with about 50 ps edges
-XMP11 outp p3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMN11 outp p3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMP12 outn n3 vdd vdd sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 nf=1 ad=2.088 as=2.088 pd=14.98 ps=14.98
-XMN12 outn n3 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Load p2 with binary varactor pairs, 1, 2 and 4 units for phase_r0 to phase_r2
+* An NMOS varactor gated by the bit and a PMOS one gated by its complement add about the same
+* charge on both edges. The 0.7/0.5 um unit keeps the step within 20 ps at ss and ss_cold.
+XVR0N p2 r0_t p2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVR0P p2 r0_b p2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVR1N p2 r1_t p2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVR1P p2 r1_b p2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVR2N p2 r2_t p2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVR2P p2 r2_b p2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* Drive the outn trim gate lines, one inverter four times minimum for each unit load
+* A node edge kicks the gate lines through the varactors, so every line is held equally stiff.
+XF0BP f0_b phase_f0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XF0BN f0_b phase_f0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XF0TP f0_t f0_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XF0TN f0_t f0_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XF1BP f1_b phase_f1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XF1BN f1_b phase_f1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XF1TP f1_t f1_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=2 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XF1TN f1_t f1_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XF2BP f2_b phase_f2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XF2BN f2_b phase_f2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XF2TP f2_t f2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 m=4 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XF2TN f2_t f2_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 m=4 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Load n2 with binary varactor pairs, 1, 2 and 4 units for phase_f0 to phase_f2
+* An NMOS varactor gated by the bit and a PMOS one gated by its complement add about the same
+* charge on both edges. The 0.7/0.5 um unit keeps the step within 20 ps at ss and ss_cold.
+XVF0N n2 f0_t n2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVF0P n2 f0_b n2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVF1N n2 f1_t n2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVF1P n2 f1_b n2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 m=2 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVF2N n2 f2_t n2 vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XVF2P n2 f2_b n2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=0.5 nf=1 m=4 ad=0.203 as=0.203 pd=1.98 ps=1.98
 .ends clock_driver

@@ -1,0 +1,172 @@
+Clock driver design notes
+=========================
+
+``clock_driver`` splits the deskewed strobe into the two slicer clocks and
+gives each of them a phase trim of its own. Training sets each trim on its own
+slicer's data crossings, so the strobe's duty error and the duty distortion of
+the path ahead of the driver are trained out rather than budgeted. Every
+figure below comes from schematic simulation.
+
+Design
+------
+
+The driver has two paths of four stages. ``outp`` follows ``in`` through four
+inverters and rises on the strobe's rising edge. ``outn`` follows ``in``
+through an always-on transmission gate and three inverters, so it is the
+inverse of ``in`` and rises on the strobe's falling edge. Each output
+therefore rises once a strobe period and clocks its slicer on that edge.
+
+The second stage of each path drives a trimmed node, ``p2`` for ``outp`` and
+``n2`` for ``outn``. Three binary-weighted loads of 1, 2 and 4 units sit on
+each trimmed node. A unit is a pair of MOS varactors, an NMOS one gated by the
+bit and a PMOS one gated by its complement, so the load adds about the same
+charge on both edges. Every gate line has its own inverter, four times
+minimum for each unit, so that an edge on the node kicks every line by the
+same share. A third stage restores the edge before the output stage, so the
+output edge hardly depends on the code.
+
+======================  ====== =============================================
+Port                    Dir    Function
+======================  ====== =============================================
+``in``                  in     deskewed strobe
+``phase_r2..phase_r0``  in     phase code of ``outp``, static, 4 at mid range
+``phase_f2..phase_f0``  in     phase code of ``outn``, static, 4 at mid range
+``outp``                out    rising slicer's clock, rises with ``in``
+``outn``                out    falling slicer's clock, rises as ``in`` falls
+``vdd``, ``vss``        supply 1.8 V
+======================  ====== =============================================
+
+A higher code delays its output. Code 4 is the start of training. The two
+paths share only their input, so one output's code leaves the other
+output's phase alone (``phase_cross_ps`` below).
+
+Results
+-------
+
+The ``driver`` bench drives ``in`` with a 50 % clock with 100 ps edges
+through 200 ohm and loads each output as ``dq_slice`` does, with 10 fF of
+wire, a ``demux4`` and a copy of the slicer's clock inverter with the gates
+that inverter drives. It sets both outputs to each code in turn and measures
+the third period. A last run sets ``outp`` to code 7 and ``outn`` to code 0,
+and ``phase_cross_ps`` is the change of ``outn``'s delay from code 0 on
+both. The figures come from ``signoff sim signoff/levar.toml
+driver --corner X`` at each corner, schematic.
+
+Delay from the input's 50 % crossing to each output's rising 50 % crossing,
+in ps:
+
+====  ======  ======  ======  ======  =======  =======  ======  ======
+code  outp    outn    outp    outn    outp     outn     outp    outn
+      tt      tt      ss      ss      ss_cold  ss_cold  ff      ff
+====  ======  ======  ======  ======  =======  =======  ======  ======
+0     209.9   210.9   266.1   264.1   278.4    281.9    168.5   172.2
+1     223.9   224.9   283.2   281.2   296.0    299.7    180.3   184.0
+2     237.4   238.5   299.8   297.9   313.3    317.2    192.0   195.4
+3     250.9   252.0   316.4   314.5   330.8    334.5    203.3   206.7
+4     264.1   265.2   332.7   330.6   347.8    351.5    214.4   217.8
+5     277.0   278.1   348.5   346.5   364.6    368.5    225.3   228.8
+6     289.9   291.1   364.0   361.9   381.6    385.3    236.1   239.7
+7     302.5   303.8   379.2   376.9   398.3    401.9    246.8   250.4
+====  ======  ======  ======  ======  =======  =======  ======  ======
+
+=================================  =====  =====  =======  =====
+Figure                             tt     ss     ss_cold  ff
+=================================  =====  =====  =======  =====
+``phase_range_ps``, code 0 to 7    92.6   112.8  119.8    78.2
+``phase_early_ps``, code 4 to 0    54.2   66.5   69.4     45.6
+``phase_late_ps``, code 4 to 7     38.4   46.2   50.4     32.4
+``phase_step_max_ps``              14.0   17.1   17.7     11.8
+``phase_step_min_ps``              12.6   14.9   16.6     10.7
+``outp_outn_spacing_code4_ps``     626.0  622.9  628.6    628.3
+``edge_max_ps``, 10-90 %           46.6   57.1   48.4     40.9
+``phase_cross_ps``                 0.003  0.001  0.002    0.002
+CPU seconds a run                  47.7   45.9   44.0     54.5
+=================================  =====  =====  =======  =====
+
+Every step is positive at every corner, so the trim is monotonic. The
+figures ending in ``_ps`` are the worse of the two outputs. The spacing with both
+outputs at code 3 equals that at code 4 within 0.3 ps. The slowest
+edge is the rising edge of an output at code 7. At code 0 it is 40 ps at tt
+and 49 ps at ss.
+
+What the trim covers
+--------------------
+
+Training sets the pair's common phase with the deskew code and the
+difference with the two trims. The falling slicer's clock can then move
+against the rising slicer's by any amount up to the range, less one deskew
+step (at most 25 ps), which the trims must still take up for the pair's
+common phase. That leaves 68 ps at tt, 88 ps at ss, 95 ps at ss_cold and
+53 ps at ff for the duty error of the strobe at the driver input. The strobe
+receiver's duty error at 3 sigma is 44 ps before its repair and about 15 ps
+after (design review, DR19), so the rest is left for the deskew line's duty
+distortion at its usable codes. The deskew line as it stands distorts the
+duty by up to 93 ps at ff (deskew design notes), which the trim does not
+cover at ff.
+
+The trim adds to the untracked part of the strobe path. At code 4 the driver
+takes 264 ps at tt, 348 ps at ss_cold and 214 ps at ff on this bench, so
+the spread from ff to ss_cold is 134 ps. The old driver's delay in the lane
+was 179 ps at tt, 222 ps at ss_cold and 146 ps at ff (strobe budget), a
+spread of 76 ps, measured with the deskew line's edge in front rather than
+this bench's input.
+
+Design failures and fixes
+-------------------------
+
+Trimmed node on the output stage's gate
+   The first version loaded the third-stage nodes, which drove the output
+   stage directly. The output edge slowed with the code, from 58 ps at
+   code 0 to 94 ps at code 7 (10-90 %, tt, scratch copy of the bench). The
+   loads now sit on the second-stage nodes, and the third stage restores
+   the edge.
+
+Alignment inverters fought the trim
+   The old driver tied the two paths together with quarter-strength
+   inverters after the second and third stages, to hold the outputs 625 ps
+   apart. Any trim ahead of them would be pulled back and would move the
+   other output as well. They are gone, since training now takes out the
+   spacing error, and the transmission gate was resized instead (below).
+
+Spacing off by up to 14 ps without the alignment inverters
+   With the old 0.42/0.84 um transmission gate, ``outn`` came 7 ps late at
+   tt and 14 ps late at ss_cold at code 4, and with 0.84/1.68 um it came
+   6 ps early (scratch copies of the bench). At 0.6/1.2 um the spacing is
+   within -2.1 to +3.6 ps of 625 ps at every corner.
+
+Slow rising edge at ss_cold
+   With the old 7.2/3 um output stage the rising edge took 66 ps at
+   ss_cold (10-90 %, scratch copy of the bench). The slicer resolves on
+   that edge. The output stage is now 12.6/4.2 um in two fingers, behind a
+   5/2.4 um third stage.
+
+Sizing without junction areas
+   The sizes were first found with no drain and source areas on the new
+   devices. With the areas in, the delays grew by about 35 ps at tt and
+   the slowest edge by 5 ps at ss. Every device now carries its junction
+   geometry, and the tables above come from that netlist.
+
+Open
+----
+
+The design goal was a range of about +-60 ps around code 4 at every corner,
+with no step above 20 ps. The unit load is set by the largest step, 17.7 ps
+at ss_cold. The step follows the second stage's drive, which is 1.5 times
+stronger at ff than at ss_cold, so at ff the range is -45.6/+32.4 ps around
+code 4. A larger unit would pass 20 ps at ss_cold. A step that tracks the
+corners needs a bias that follows the process, which the driver's ports do
+not carry.
+
+The edge at ss, code 7, is 57 ps against the goal of about 50 ps.
+
+Not run
+-------
+
+* Varactor and gate-line mismatch. The steps are measured at nominal
+  devices only.
+* The driver behind the deskew line. The bench's input is a 100 ps ramp
+  through 200 ohm, and the deskew line's starved last stage gives a slower
+  edge that changes with the bias.
+* Supply droop on the driver.
+* The bench moves both codes together. One run with ``outp`` at code 7 and
+  ``outn`` at code 0 gives ``phase_cross_ps``.
