@@ -33,6 +33,35 @@ Xslicer inp inn clk trim5 trim4 trim3 trim2 trim1 trim0 q qb vdd 0 slicer
 Cload_q q 0 5f
 Cload_qb qb 0 5f
 
+* Lane stimulus on its own supply, so that slicer_ua counts the slicer alone
+Vsupply_lane vdd_lane 0 {vdd}
+
+* Drive the pad as the lane does, a 40 ohm DRAM driver from vddq behind the channel's 9 ohm of DC resistance
+* The channel's step response at the pad crosses its middle at 0.57 mV/ps (scratch run at tt), which a
+* linear 480 ps ramp of the full swing matches. The search places the step.
+Vpad_step pad_step 0 pulse(0 0 1n 480p 480p 10n 20n)
+Vpad_hold pad_source pad_step dc 0
+Vvddq_level vddq_level 0 {vddq}
+Rpad_source pad_source pad 49
+Xpad pad padin vdd_lane 0 pad_rx
+
+* Vref ladder, code set by the bench to the middle of the pad swing
+Vvref5 vref5 0 dc 0
+Vvref4 vref4 0 dc 0
+Vvref3 vref3 0 dc 0
+Vvref2 vref2 0 dc 0
+Vvref1 vref1 0 dc 0
+Vvref0 vref0 0 dc 0
+Xvref vref5 vref4 vref3 vref2 vref1 vref0 lane_vref vdd_lane 0 vref_ladder
+
+* Preamp, joined to the slicer's inputs only for the lane search
+* The joins stand open until then, and the lane search opens Rinp and Rinn instead, so the slicer
+* under the lane stimulus is the slicer of every other figure and no second slicer slows the bench.
+* The 8 fF wires on inp and inn stand for the preamp's wires to the slicer pair.
+Xpreamp padin lane_vref 0 lane_p lane_n vdd_lane 0 preamp
+Rjoin_p lane_p inp 1e12
+Rjoin_n lane_n inn 1e12
+
 * Detector clocks through 50 ohm with 50 ps edges
 Vfb fb_source 0 pulse(0 {vdd} 500p 50p 50p 575p 1.25n)
 Vref ref_source 0 pulse(0 {vdd} 500p 50p 50p 575p 1.25n)
@@ -52,6 +81,7 @@ set num_threads=1
 op
 setplot const
 let vdd_value = op1.v(vdd)
+let vddq_value = op1.v(vddq_level)
 let half = vdd_value/2
 destroy op1
 
@@ -104,6 +134,19 @@ let reach_up = 0
 let reach_down = 0
 let reach_least = 0
 let offset_mv = 0
+let pad_high = 0
+let vref_target = 0
+let vref_code = 0
+let trial = 0
+let vref_level = 0
+let vref_next = 0
+let clock_lane = 0
+let lane_early = 0
+let lane_late = 0
+let lane_hit = 0
+let lane_missing = 0
+let clock_lane_first = 0
+let arrival_lane = 0
 
 * Search the threshold of each code on the first clock edge, 0.325 ns, from the settled reset state
 * Each window lies between two offsets, in volts, from a code already found (64 holds zero for code 32).
@@ -387,6 +430,179 @@ if detector_hit = 0
   echo pd_aperture_ps = $&detector_value_ps
 else
   echo the detector search ended on its window edge or missed an edge, no detector figure
+end
+
+* Read the pad's high level with the driver held high
+echo choosing the vref code for the lane stimulus
+alter vpad_hold dc = $&vddq_value
+op
+let pad_high = v(pad)
+destroy $curplot
+alter vpad_hold dc = 0
+let vref_target = pad_high/2
+
+* Find the largest Vref code at or below the middle of the swing, most significant bit first
+let vref_code = 0
+let bit = 0
+while bit < 6
+  let trial = vref_code + 2^(5 - bit)
+  let rest = trial
+  let k = 0
+  while k < 6
+    let weight = 2^(5 - k)
+    let level = 0
+    if rest >= weight
+      let level = vdd_value
+      let rest = rest - weight
+    end
+    let pin = 5 - k
+    alter vvref$&pin dc = $&level
+    let k = k + 1
+  end
+  op
+  let vref_level = v(lane_vref)
+  destroy $curplot
+  if vref_level le vref_target
+    let vref_code = trial
+  end
+  let bit = bit + 1
+end
+
+* Take the nearer of that code and the next, as the lane does
+let vref_next = 0
+if vref_code < 63
+  let trial = vref_code + 1
+else
+  let trial = vref_code
+end
+let rest = trial
+let k = 0
+while k < 6
+  let weight = 2^(5 - k)
+  let level = 0
+  if rest >= weight
+    let level = vdd_value
+    let rest = rest - weight
+  end
+  let pin = 5 - k
+  alter vvref$&pin dc = $&level
+  let k = k + 1
+end
+op
+let vref_next = v(lane_vref)
+destroy $curplot
+let rest = vref_code
+let k = 0
+while k < 6
+  let weight = 2^(5 - k)
+  let level = 0
+  if rest >= weight
+    let level = vdd_value
+    let rest = rest - weight
+  end
+  let pin = 5 - k
+  alter vvref$&pin dc = $&level
+  let k = k + 1
+end
+op
+let vref_level = v(lane_vref)
+destroy $curplot
+if abs(vref_next - vref_target) < abs(vref_level - vref_target)
+  let vref_code = trial
+  let vref_level = vref_next
+  let rest = vref_code
+  let k = 0
+  while k < 6
+    let weight = 2^(5 - k)
+    let level = 0
+    if rest >= weight
+      let level = vdd_value
+      let rest = rest - weight
+    end
+    let pin = 5 - k
+    alter vvref$&pin dc = $&level
+    let k = k + 1
+  end
+end
+let pad_high_mv = 1000*pad_high
+let vref_mv = 1000*vref_level
+echo pad swing $&pad_high_mv mV, vref code $&vref_code at $&vref_mv mV
+
+* Join the preamp to the slicer and move the slicer clock's first edge 0.7 ns later
+* The later edge leaves room for the pad step and the preamp's delay. The detector's clocks stop, so
+* that its decisions add no time steps.
+echo searching the aperture under the lane stimulus
+alter rinp = 1e12
+alter rinn = 1e12
+alter rjoin_p = 1m
+alter rjoin_n = 1m
+alter @vclock[pulse] = [ 0 $&vdd_value 1.0n 50p 50p 575p 1.25n ]
+alter @vfb[pulse] = [ 0 0 500p 50p 50p 575p 1.25n ]
+alter @vref[pulse] = [ 0 0 500p 50p 50p 575p 1.25n ]
+
+* Bisect the pad step's start against the slicer clock's first edge
+* The window runs from 900 ps before to 100 ps after the edge, 2 ps after nine halvings, and covers
+* the ramp and the preamp's delay.
+let clock_lane = clock_first + 0.7n
+let lane_early = clock_lane - 900p
+let lane_late = clock_lane + 100p
+let k = 0
+while k < 9
+  let step_time = (lane_early + lane_late)/2
+  alter @vpad_step[pulse] = [ 0 $&vddq_value $&step_time 480p 480p 10n 20n ]
+  tran 5p 1.7n
+  let decision = v(q)[length(v(q))-1]
+  if decision > half
+    let lane_early = step_time
+  else
+    let lane_late = step_time
+  end
+  destroy $curplot
+  let k = k + 1
+end
+let lane_hit = 0
+if lane_early = clock_lane - 900p
+  let lane_hit = 1
+end
+if lane_late = clock_lane + 100p
+  let lane_hit = 1
+end
+
+* Take the clock's edge and the preamp output's crossing at the slicer pins
+let step_time = (lane_early + lane_late)/2
+alter @vpad_step[pulse] = [ 0 $&vddq_value $&step_time 480p 480p 10n 20n ]
+tran 5p 1.7n
+let count = length(time)
+let positions = vector(count)
+let clock_high = v(clk) gt half
+let edge = clock_high[1,count-1] * (1 - clock_high[0,count-2]) * (time[1,count-1] gt 0.9n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let lane_missing = lane_missing + (index ge count)
+let index = index - (index ge count)
+let clock_lane_first = time[index-1] + (half - v(clk)[index-1])*(time[index] - time[index-1])/(v(clk)[index] - v(clk)[index-1])
+let difference = v(inp) - v(inn)
+let positive = difference gt 0
+let edge = positive[1,count-1] * (1 - positive[0,count-2]) * (time[1,count-1] gt 0.1n)
+let index = vecmin(edge*positions[1,count-1] + (1 - edge)*count)
+let lane_missing = lane_missing + (index ge count)
+let index = index - (index ge count)
+let arrival_lane = time[index-1] - difference[index-1]*(time[index] - time[index-1])/(difference[index] - difference[index-1])
+
+* Report the stimulus the slicer saw, at rest, at the crossing and at the end of the run
+let common_mv = 500*(v(inp)[index] + v(inn)[index])
+let resting_mv = 500*(v(inp)[0] + v(inn)[0])
+let before_mv = 1000*difference[0]
+let after_mv = 1000*difference[count-1]
+echo lane stimulus at the slicer, common mode $&resting_mv mV at rest and $&common_mv mV at the crossing
+echo lane stimulus at the slicer, difference from $&before_mv to $&after_mv mV
+let aperture_lane_value_ps = 1e12*(arrival_lane - clock_lane_first)
+if lane_missing > 0
+  let lane_hit = 1
+end
+if lane_hit = 0
+  echo aperture_lane_ps = $&aperture_lane_value_ps
+else
+  echo the lane aperture search ended on its window edge or missed an edge, no lane aperture figure
 end
 .endc
 .end

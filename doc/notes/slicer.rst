@@ -10,7 +10,7 @@ The slicer has two stages. The first stage is a PMOS input pair on a tail switch
 
 The trim is a second PMOS pair, half the size of the input pair, on the same tail. Two R-2R ladders set its gates, ladder A to ``vdd*(64 - code)/64`` and ladder B to ``vdd*code/64``. A resistor to ``vss`` on each gate and one across them bring the common mode to 0.28 of ``vdd`` and the difference to 0.17 of the ladder difference.
 
-The following figures come from ``signoff sim`` of the slicer bench, schematic.
+The following figures come from ``signoff sim signoff/levar.toml slicer --corner X`` at each corner, schematic. The CPU seconds are the user time of each whole run.
 
 =================== ===== ===== ======= =====
 Figure              tt    ss    ss_cold ff
@@ -20,11 +20,39 @@ trim_step_max_mv    5.34  4.97  5.16    5.16
 trim_range_mv       152.9 146.9 147.6   159.6
 offset_code32_mv    -0.38 -0.38 -0.38   -0.38
 aperture_ps         61.8  75.9  79.0    47.6
+aperture_lane_ps    61.9  73.6  77.1    47.8
 pd_aperture_ps      -54.8 -66.5 -68.9   -43.0
-slicer_ua           184.8 176.7 150.9   195.5
+slicer_ua           184.7 176.7 150.8   195.4
+CPU seconds         429   402   454     614
 =================== ===== ===== ======= =====
 
+Both apertures are the time from the clock's 50 % crossing to the crossing of the input difference at the slicer's pins that the slicer just resolves. A positive aperture means that the slicer still takes a data crossing that comes after the clock edge. The bench bisects the arrival of a step until the decision flips, then takes both crossings from one run at the boundary. ``aperture_ps`` uses a -10 to +10 mV step at 0.5 V common mode through 300 ohm. ``aperture_lane_ps`` uses the lane's stimulus, described below. Against the table before the lane search was added, ``slicer_ua`` moved by 0.1 uA at tt and ss_cold, with the time steps that the larger circuit takes, and every other figure is unchanged.
+
 The offset search resolves 0.25 mV. The smallest trim step the bench found is 4.0 mV (ss and ss_cold), so the trim is monotonic at the sampled codes at every corner. The bench samples the steps at both ends and on both sides of code 32. The ladders are linear in the schematic and the trim pair compresses towards the ends of the range, so the largest step lies at mid-scale and the smallest at the ends. Ladder mismatch at the major carry needs the mismatch bench, which is not built yet.
+
+Aperture under the lane stimulus
+--------------------------------
+
+In the lane the slicer sees the preamp's output, a large difference with slow edges at the preamp's common mode, not a small step. For ``aperture_lane_ps`` the bench drives the pad as the lane does and puts the pad receiver, the Vref ladder and the preamp in front of the slicer, as in ``dq_slice``. A source steps from 0 to vddq through 49 ohm, the DRAM's 40 ohm driver and the channel's 9 ohm of DC resistance, with a linear 480 ps ramp. The channel's step response at the pad crosses its middle at 0.57 mV/ps and settles at 275.7 mV (scratch run of the channel with the DRAM bench and three pad receivers at tt), and the ramp has that slope at the middle. The bench sets the Vref code nearest half the pad's high level, as the lane does. The preamp output reaches the slicer's own pins through two joins that stand open in every other search, and the 300 ohm sources stand open during the lane search. The slicer's clock then fires its first edge 0.7 ns later, which leaves room for the ramp and the preamp's delay.
+
+The stimulus at each corner, from the same runs:
+
+=================================== ===== ===== ======= =====
+Quantity                            tt    ss    ss_cold ff
+=================================== ===== ===== ======= =====
+Pad high level, mV                  275.3 280.2 273.4   266.4
+Vref code                           30    33    31      27
+Difference before the step, mV      -290  -263  -447    -298
+Difference at the run's end, mV     332   303   431     349
+Common mode at rest, mV             483   466   413     501
+Common mode at the crossing, mV     625   601   528     656
+=================================== ===== ===== ======= =====
+
+The resting common mode is the preamp's output common mode. The ff column comes from the ff run. The other three come from scratch copies of the bench that stop after the Vref choice, since the runs above printed only the common mode at the crossing. The common mode at the crossing includes the slicer's kickback, which lifts both inputs when the tail fires.
+
+Under this stimulus the aperture moves by +0.1 ps at tt, -2.2 ps at ss, -1.9 ps at ss_cold and +0.2 ps at ff against the small step. The difference is smaller than the 10 ps between the small step and the detector's sharp ramp. The lane's sampling error must add ``aperture_lane_ps``.
+
+The bench steps the pad one way only, low to high, as the small step runs one way. A scan of the pad step's start in 40 ps steps, from 600 ps before the clock edge to the edge, gave one change of decision at tt, so the bisection meets a monotonic decision there (scratch copy of the bench, 16 runs). The other corners were not scanned.
 
 Offset from series steering switches
 ------------------------------------
@@ -71,9 +99,21 @@ Bench run time
 --------------
 
 The bench took 5.2 minutes a corner. It bisected 12 codes over +-300 mV with 13 runs each, and every run carried the detector, its slicer copy and two sets of trim ladders, whose kit resistors are costly to evaluate.
-Each threshold search now takes the first clock edge, from the settled reset state, in a window placed from a code already found, with six or seven halvings. The aperture and detector searches also take the first edge with eight halvings. A search that ends on its window edge prints no figure. The bench takes 77 to 103 s a corner under ``signoff sim``.
+Each threshold search now takes the first clock edge, from the settled reset state, in a window placed from a code already found, with six or seven halvings. The aperture and detector searches also take the first edge with eight halvings. A search that ends on its window edge prints no figure. The bench took 77 to 103 s a corner under ``signoff sim``.
+
+Lane stimulus slowed every search
+---------------------------------
+
+The first lane search hung the preamp on a second slicer pair of its own, clocked apart. Every search then carried two more slicers with their trim ladders besides the pad receiver, the Vref ladder and the preamp, and the searches before the lane search alone took about 9 minutes at tt. The preamp now joins the bench's own slicer only for the lane search, and the lane's clocks are gone. The lane's circuit still doubles the cost of each iteration of the other searches, since the Vref ladder alone holds 138 transistors (scratch run, 3.8 s against 1.8 s for one 0.95 ns threshold run). The bench now takes 402 to 614 CPU seconds a corner, of which the lane search takes about 73 s at tt.
+
+Operating point ignored the pulse's first value
+-----------------------------------------------
+
+The bench first read the pad's high level from an operating point with the step source's first value set to vddq, and read 0 V. The operating point took the source's DC value. A DC source in series with the step now holds the pad high for that operating point.
 
 Not run
 -------
+
+The lane stimulus leaves out the falling slicer that shares the preamp output in ``dq_slice``, so its input load and its kickback half a period earlier are missing. The 8 fF wires on the slicer's pins stand for the preamp's wires. The aperture was not measured for a falling pad step, nor for the smaller and slower crossings that follow a single bit behind the channel.
 
 The trim step was measured at an input common mode of 0.5 V only. At 0.3 V and 0.8 V the slicer resolves 6 mV within 341 ps at ss and ss_cold (schematic, a scratch transient), but the trim pair then sits at a different common mode from the input pair, and the step there was not measured.
