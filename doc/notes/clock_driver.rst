@@ -104,12 +104,14 @@ distortion at its usable codes. The deskew line as it stands distorts the
 duty by up to 93 ps at ff (deskew design notes), which the trim does not
 cover at ff.
 
-The trim adds to the untracked part of the strobe path. At code 4 the driver
-takes 264 ps at tt, 348 ps at ss_cold and 214 ps at ff on this bench, so
-the spread from ff to ss_cold is 134 ps. The old driver's delay in the lane
-was 179 ps at tt, 222 ps at ss_cold and 146 ps at ff (strobe budget), a
-spread of 76 ps, measured with the deskew line's edge in front rather than
-this bench's input.
+The trim adds to the untracked part of the strobe path. The old driver,
+without trim, run on a scratch copy of this bench, took 166 ps at tt,
+207 ps at ss, 206 ps at ss_cold and 136 ps at ff from ``in`` to ``outp``.
+At code 4 the new driver takes 98, 126, 142 and 78 ps longer. About 44 ps
+of that at tt is the fixed load of the varactors, which are off at code 0,
+and the larger last two stages, and the rest is the four units of code 4.
+The spread of the driver's delay from ff to ss_cold grows from 70 ps to
+133 ps, which the byte's coarse tap and the deskew reach must take up.
 
 Design failures and fixes
 -------------------------
