@@ -3,7 +3,7 @@
 
 * Split the clock
 * The always-on transmission gate stands in for an inverter's delay, so both paths have four stages.
-* Its width keeps the outp to outn spacing within 6 ps of 625 ps for a 50 % input at code 4 on both.
+* Its width keeps the outp to outn spacing within 4 ps of 625 ps for a 50 % input at code 4 on both.
 XMP1 p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN1 p1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMN2 n1 vdd in vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
