@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane frontend slicer demux master deskew dll training model-params signoff clean rtl reset
+.PHONY: all channel test lane frontend slicer demux master driver deskew dll training model-params signoff clean rtl reset
 
 all: channel
 
@@ -27,7 +27,7 @@ lane: channel
 deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-frontend slicer demux master:
+frontend slicer demux master driver:
 	signoff sim $(BLOCKS) $@ --corner $(CORNER)
 
 # Master DLL with its loop RTL in d_cosim, at one corner

@@ -18,7 +18,8 @@ Vreset rst 0 pwl(0 {vdd} 3.5n {vdd} 3.55n 0 18.275n 0 18.325n {vdd} 23.5n {vdd} 
 
 * Gate and split the strobe
 Xgate strobe en gated vdd 0 dqs_gate
-Xdriver gated outp outn vdd 0 clock_driver
+* Both phase trims at the middle code 4
+Xdriver gated vdd 0 0 vdd 0 0 outp outn vdd 0 clock_driver
 
 * Clock wire to each slicer and its demultiplexer
 Cwire_outp outp 0 20f

@@ -61,7 +61,7 @@ Xstrobe dqs_t_far dqs_c_far gate_enable idle tap_select spine vbn vbp vdd_strobe
 * DQ slice under test
 Xdq dq1_far spine 0 reset 0 0 0 0 vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
-+ deskew4 deskew3 deskew2 deskew1 deskew0
++ deskew4 deskew3 deskew2 deskew1 deskew0 phaser2 phaser1 phaser0 phasef2 phasef1 phasef0
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq 0 dq_slice
 
 * The other seven deskew lines, each modelled by its first two stages

@@ -76,8 +76,8 @@ def stimulus(setup, codes, data):
 
     # Static register outputs
     lines += ["", "* Register codes", "Vgate_enable gate_enable 0 {vdd}", "Vtap_select tap_select 0 0"]
-    for name, width in (("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5)):
-        key = {"trimr": "trim_r", "trimf": "trim_f"}.get(name, name)
+    for name, width in (("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5), ("phaser", 3), ("phasef", 3)):
+        key = {"trimr": "trim_r", "trimf": "trim_f", "phaser": "phase_r", "phasef": "phase_f"}.get(name, name)
         levels = code_nodes(codes[key], width, "{vdd}").split()
         for bit, level in zip(reversed(range(width)), levels):
             lines.append(f"V{name}{bit} {name}{bit} 0 {level}")

@@ -4,6 +4,7 @@
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0
 + trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
 + deskew4 deskew3 deskew2 deskew1 deskew0
++ phaser2 phaser1 phaser0 phasef2 phasef1 phasef0
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200
 + vbn vbp vdd vss
 
@@ -22,7 +23,7 @@ Xslicer_f outp outn clkf trimf5 trimf4 trimf3 trimf2 trimf1 trimf0 qf qfb vdd vs
 
 * Deskew and clock split
 Xdeskew strobe deskew4 deskew3 deskew2 deskew1 deskew0 strobe_late vbn vbp vdd vss deskew_line
-Xdriver strobe_late clkr clkf vdd vss clock_driver
+Xdriver strobe_late phaser2 phaser1 phaser0 phasef2 phasef1 phasef0 clkr clkf vdd vss clock_driver
 
 * Clock wires to the slicers and demultiplexers, about 60 um each
 Cwire_clkr clkr vss 10f
