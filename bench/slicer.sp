@@ -71,7 +71,7 @@ Cwire_fb fb 0 10f
 Cwire_ref ref 0 10f
 
 * Phase detector with a synchroniser input on early
-Xdetector ref fb early vdd_detector 0 phase_detector
+Xdetector ref fb early decided vdd_detector 0 phase_detector
 Cload_early early 0 5f
 
 .control
