@@ -26,8 +26,15 @@ strobe: channel
 	signoff sim $(CONFIG) strobe --corner $(CORNER)
 
 # Block benches at one corner
-frontend slicer demux master deskew:
+frontend slicer demux deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Master and slave lines at one corner
+# No row of the sign-off reads this bench, so it runs from a configuration written here.
+master:
+	mkdir -p build
+	printf 'include = "$(CONFIG)"\n\n[[bench]]\nname = "master"\ndeck = "bench/master.sp"\n' > build/master.toml
+	signoff sim build/master.toml master --corner $(CORNER)
 
 # Whole sign-off
 signoff: channel

@@ -19,19 +19,27 @@ Vc1 code1 0 0
 Vc0 code0 0 0
 Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdac 0 control_dac
 
-* Master line, one stage standing in for the clock buffer
+* Master line, loaded by the detector's clock buffer as in master_dll
 Xmaster ref out vbn vbp vdd 0 master_line
-Xmload out mload vbn vbp vdd 0 delay_stage
+Xmload out mload vdd 0 clock_buffer
 
-* Slave lines on both taps, each loaded by a spine stage of scale 2
-Vsel4 sel4 0 {vdd}
-Xslave2 ref 0 tap2 vbn vbp vdd 0 slave_line
-Xslave4 ref sel4 tap4 vbn vbp vdd 0 slave_line
-Xs2load tap2 s2load vbn vbp vdd 0 delay_stage scale=2
-Xs4load tap4 s4load vbn vbp vdd 0 delay_stage scale=2
+* Slave line on its tap code, loaded by the spine's first inverter
+Vtap2 tap2 0 0
+Vtap1 tap1 0 0
+Vtap0 tap0 0 {vdd}
+Xslave ref tap2 tap1 tap0 shifted vbn vbp vdd 0 slave_line
+XLP spine_first shifted vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XLN spine_first shifted 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Bias load of the spine and eight deskew lines, 96 stages held static
-Xbias 0 biasout vbn vbp vdd 0 delay_stage scale=96
+* Bias load of eight deskew lines, eight stages of scale 4 each, held static
+Xbias1 0 biasout1 vbn vbp vdd 0 delay_stage scale=32
+Xbias2 0 biasout2 vbn vbp vdd 0 delay_stage scale=32
+Xbias3 0 biasout3 vbn vbp vdd 0 delay_stage scale=32
+Xbias4 0 biasout4 vbn vbp vdd 0 delay_stage scale=32
+Xbias5 0 biasout5 vbn vbp vdd 0 delay_stage scale=32
+Xbias6 0 biasout6 vbn vbp vdd 0 delay_stage scale=32
+Xbias7 0 biasout7 vbn vbp vdd 0 delay_stage scale=32
+Xbias8 0 biasout8 vbn vbp vdd 0 delay_stage scale=32
 
 .control
 set num_threads=1
@@ -45,8 +53,6 @@ let supply = $supplyv
 let half = supply/2
 let period = 1.25e-9
 let delay = vector(64)*0
-let tap2delay = vector(64)*0
-let tap4delay = vector(64)*0
 let dacamps = vector(64)*0
 let stalled = 0
 let code = 0
@@ -100,33 +106,11 @@ while code < 64
     meas tran tnext when v(out)=$&const.half rise=1 td=$tprev
     set tprev = "$&tnext"
     set endline = "$tprev"
-    set tprev = "$startv"
-    meas tran tnext when v(xslave2.s1)=$&const.half fall=1 td=$tprev
-    set tprev = "$&tnext"
-    meas tran tnext when v(xslave2.s2)=$&const.half rise=1 td=$tprev
-    set tprev = "$&tnext"
-    meas tran tnext when v(tap2)=$&const.half rise=1 td=$tprev
-    set tprev = "$&tnext"
-    set endtap2 = "$tprev"
-    set tprev = "$startv"
-    meas tran tnext when v(xslave4.s1)=$&const.half fall=1 td=$tprev
-    set tprev = "$&tnext"
-    meas tran tnext when v(xslave4.s2)=$&const.half rise=1 td=$tprev
-    set tprev = "$&tnext"
-    meas tran tnext when v(xslave4.s3)=$&const.half fall=1 td=$tprev
-    set tprev = "$&tnext"
-    meas tran tnext when v(xslave4.s4)=$&const.half rise=1 td=$tprev
-    set tprev = "$&tnext"
-    meas tran tnext when v(tap4)=$&const.half rise=1 td=$tprev
-    set tprev = "$&tnext"
-    set endtap4 = "$tprev"
   end
   setplot const
   let dacamps[code] = -$idacv
   if $togglingv
     let delay[code] = $endline - $startv
-    let tap2delay[code] = $endtap2 - $startv
-    let tap4delay[code] = $endtap4 - $startv
   else
     let stalled = stalled + 1
   end
@@ -153,12 +137,107 @@ while code >= 0
   let code = code - 1
 end
 
+* Sweep the slave's tap codes at the lock code
+* Each tap's edge is followed stage by stage, then to the output, so the selector's own delay is
+* the output's edge less the tapped stage's. The duty figure is the output's high time less the reference's.
+let taps = vector(8)*0
+let selectors = vector(8)*0
+let duties = vector(8)*0
+let code = lock
+let v5 = supply*(floor(code/32) - 2*floor(code/64))
+let v4 = supply*(floor(code/16) - 2*floor(code/32))
+let v3 = supply*(floor(code/8) - 2*floor(code/16))
+let v2 = supply*(floor(code/4) - 2*floor(code/8))
+let v1 = supply*(floor(code/2) - 2*floor(code/4))
+let v0 = supply*(code - 2*floor(code/2))
+alter vc5 dc = $&v5
+alter vc4 dc = $&v4
+alter vc3 dc = $&v3
+alter vc2 dc = $&v2
+alter vc1 dc = $&v1
+alter vc0 dc = $&v0
+let tap = 0
+while tap < 8
+  setplot const
+  let t2 = supply*floor(tap/4)
+  let t1 = supply*(floor(tap/2) - 2*floor(tap/4))
+  let t0 = supply*(tap - 2*floor(tap/2))
+  alter vtap2 dc = $&t2
+  alter vtap1 dc = $&t1
+  alter vtap0 dc = $&t0
+  tran 2p 7n 0 10p
+  meas tran tstart when v(ref)=$&const.half rise=4
+  set tprev = "$&tstart"
+  set startv = "$&tstart"
+
+  * Follow the edge to the tapped stage
+  meas tran tnext when v(xslave.s1)=$&const.half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  if tap > 0
+    meas tran tnext when v(xslave.s2)=$&const.half rise=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  if tap > 1
+    meas tran tnext when v(xslave.s3)=$&const.half fall=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  if tap > 2
+    meas tran tnext when v(xslave.s4)=$&const.half rise=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  if tap > 3
+    meas tran tnext when v(xslave.s5)=$&const.half fall=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  if tap > 4
+    meas tran tnext when v(xslave.s6)=$&const.half rise=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  if tap > 5
+    meas tran tnext when v(xslave.s7)=$&const.half fall=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  if tap > 6
+    meas tran tnext when v(xslave.s8)=$&const.half rise=1 td=$tprev
+    set tprev = "$&tnext"
+  end
+  set endstage = "$tprev"
+
+  * Follow it through the selector
+  meas tran tout when v(shifted)=$&const.half rise=1 td=$tprev
+  set endtap = "$&tout"
+
+  * Compare the output's high time with the reference's
+  meas tran toutfall when v(shifted)=$&const.half fall=1 td=$&tout
+  meas tran treffall when v(ref)=$&const.half fall=1 td=$&tstart
+  let duty = (toutfall - tout) - (treffall - tstart)
+  set dutyv = "$&duty"
+  setplot const
+  let taps[tap] = $endtap - $startv
+  let selectors[tap] = $endtap - $endstage
+  let duties[tap] = $dutyv
+  destroy all
+  let tap = tap + 1
+end
+
 * Print in ps and uA
 let delay_min_ps = delay[63]*1e12
 let delay_max_ps = delay[longest]*1e12
 let lock_delay_ps = delay[lock]*1e12
-let slave_tap2_ps = tap2delay[lock]*1e12
-let slave_tap4_ps = tap4delay[lock]*1e12
+let slave_tap1_ps = taps[0]*1e12
+let slave_tap2_ps = taps[1]*1e12
+let slave_tap3_ps = taps[2]*1e12
+let slave_tap4_ps = taps[3]*1e12
+let slave_tap5_ps = taps[4]*1e12
+let slave_tap6_ps = taps[5]*1e12
+let slave_tap7_ps = taps[6]*1e12
+let slave_tap8_ps = taps[7]*1e12
+let slave_tap_length_ps = (taps[7] - taps[0])/7*1e12
+let slave_selector_min_ps = vecmin(selectors)*1e12
+let slave_selector_max_ps = vecmax(selectors)*1e12
+let slave_selector_spread_ps = slave_selector_max_ps - slave_selector_min_ps
+let slave_duty_min_ps = vecmin(duties)*1e12
+let slave_duty_max_ps = vecmax(duties)*1e12
 let dac_ua = dacamps[lock]*1e6
 echo "delay_min_ps = $&delay_min_ps"
 echo "delay_max_ps = $&delay_max_ps"
@@ -167,8 +246,20 @@ echo "stalled_codes = $&stalled"
 echo "nonmonotonic_steps = $&nonmonotonic"
 echo "lock_code = $&lock"
 echo "lock_delay_ps = $&lock_delay_ps"
+echo "slave_tap1_ps = $&slave_tap1_ps"
 echo "slave_tap2_ps = $&slave_tap2_ps"
+echo "slave_tap3_ps = $&slave_tap3_ps"
 echo "slave_tap4_ps = $&slave_tap4_ps"
+echo "slave_tap5_ps = $&slave_tap5_ps"
+echo "slave_tap6_ps = $&slave_tap6_ps"
+echo "slave_tap7_ps = $&slave_tap7_ps"
+echo "slave_tap8_ps = $&slave_tap8_ps"
+echo "slave_tap_length_ps = $&slave_tap_length_ps"
+echo "slave_selector_min_ps = $&slave_selector_min_ps"
+echo "slave_selector_max_ps = $&slave_selector_max_ps"
+echo "slave_selector_spread_ps = $&slave_selector_spread_ps"
+echo "slave_duty_min_ps = $&slave_duty_min_ps"
+echo "slave_duty_max_ps = $&slave_duty_max_ps"
 echo "dac_ua = $&dac_ua"
 .endc
 

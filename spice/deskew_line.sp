@@ -2,8 +2,10 @@
 .subckt deskew_line in code4 code3 code2 code1 code0 out vbn vbp vdd vss
 
 * Eight starved stages on the master's bias, non-inverting
-* Six loaded nodes share the reach, so no stage passes about 200 ps at code 31 and the line
-* keeps toggling at 800 MHz. The last stage carries no load, so the output edge does not depend on the code.
+* Six loaded nodes share the reach, and the varactors are two thirds of the length that once gave
+* a 444 to 518 ps reach. The shorter reach, about 300 ps at ss_cold, keeps a 562 ps high phase
+* through every code, where the longer one lost it from code 28.
+* The last stage carries no load, so the output edge does not depend on the code.
 * Scale 4 keeps the varactors' fixed junction load small against each node.
 X1 in n1 vbn vbp vdd vss delay_stage scale=4
 X2 n1 n2 vbn vbp vdd vss delay_stage scale=4
@@ -103,114 +105,120 @@ XT7N t7 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XB7P tb7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XB7N tb7 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Load n1 with the binary bits, one LSB for code0 and two for code1
+* Load n1 with the binary bits, one LSB for code0 and two for code1, two thirds of the first tuning
 * Each load is an NMOS varactor gated by the bit and a PMOS varactor gated by its complement,
 * so the added charge is about the same for rising and falling edges.
 * n1 carries no segment, so the LSB stays the same size as the segments fill.
-XL0N n1 c0_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.83 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL0P n1 c0_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.83 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1N n1 c1_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.86 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1P n1 c1_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.86 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL0N n1 c0_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL0P n1 c0_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1N n1 c1_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.57 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1P n1 c1_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.57 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Slow the rise of n1 with an NMOS varactor held on
+* X1 alone sees the sharp input edge, and without this load n1's low phase came out 23 ps short
+* of the input's high phase at tt. The varactor loads n1 mostly while it is low, so it delays
+* the rise more than the fall, and it brings a 50 % clock's duty error within 4 ps at codes 0 and 31 at tt.
+XFN n1 vdd n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 nf=1 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Load n2 to n7 with the thermometer segments, four LSB each, one varactor pair a node
 * A later segment lands on nodes already slowed by the earlier ones and adds less per um,
 * so the lengths rise from segment 1 to 6. Segment 7 is shorter again, because a longer one
-* added more than four LSB in simulation.
+* added more than four LSB in simulation. Every length is two thirds of that first tuning.
 * Segment 1
-XSN1_2 n2 t1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP1_2 n2 tb1 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1_3 n3 t1 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP1_3 n3 tb1 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1_4 n4 t1 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP1_4 n4 tb1 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1_5 n5 t1 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP1_5 n5 tb1 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1_6 n6 t1 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP1_6 n6 tb1 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN1_7 n7 t1 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP1_7 n7 tb1 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.63 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1_2 n2 t1 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1_2 n2 tb1 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1_3 n3 t1 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1_3 n3 tb1 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1_4 n4 t1 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1_4 n4 tb1 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1_5 n5 t1 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1_5 n5 tb1 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1_6 n6 t1 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1_6 n6 tb1 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1_7 n7 t1 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1_7 n7 tb1 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Segment 2
-XSN2_2 n2 t2 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2_2 n2 tb2 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2_3 n3 t2 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2_3 n3 tb2 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2_4 n4 t2 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2_4 n4 tb2 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2_5 n5 t2 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2_5 n5 tb2 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2_6 n6 t2 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2_6 n6 tb2 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN2_7 n7 t2 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP2_7 n7 tb2 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.64 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2_2 n2 t2 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2_2 n2 tb2 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2_3 n3 t2 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2_3 n3 tb2 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2_4 n4 t2 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2_4 n4 tb2 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2_5 n5 t2 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2_5 n5 tb2 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2_6 n6 t2 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2_6 n6 tb2 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2_7 n7 t2 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2_7 n7 tb2 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Segment 3
-XSN3_2 n2 t3 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3_2 n2 tb3 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3_3 n3 t3 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3_3 n3 tb3 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3_4 n4 t3 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3_4 n4 tb3 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3_5 n5 t3 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3_5 n5 tb3 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3_6 n6 t3 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3_6 n6 tb3 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN3_7 n7 t3 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP3_7 n7 tb3 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3_2 n2 t3 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3_2 n2 tb3 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3_3 n3 t3 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3_3 n3 tb3 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3_4 n4 t3 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3_4 n4 tb3 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3_5 n5 t3 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3_5 n5 tb3 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3_6 n6 t3 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3_6 n6 tb3 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3_7 n7 t3 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3_7 n7 tb3 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.43 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Segment 4
-XSN4_2 n2 t4 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP4_2 n2 tb4 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN4_3 n3 t4 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP4_3 n3 tb4 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN4_4 n4 t4 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP4_4 n4 tb4 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN4_5 n5 t4 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP4_5 n5 tb4 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN4_6 n6 t4 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP4_6 n6 tb4 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN4_7 n7 t4 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP4_7 n7 tb4 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.68 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4_2 n2 t4 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4_2 n2 tb4 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4_3 n3 t4 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4_3 n3 tb4 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4_4 n4 t4 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4_4 n4 tb4 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4_5 n5 t4 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4_5 n5 tb4 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4_6 n6 t4 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4_6 n6 tb4 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4_7 n7 t4 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4_7 n7 tb4 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.45 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Segment 5
-XSN5_2 n2 t5 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP5_2 n2 tb5 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN5_3 n3 t5 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP5_3 n3 tb5 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN5_4 n4 t5 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP5_4 n4 tb5 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN5_5 n5 t5 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP5_5 n5 tb5 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN5_6 n6 t5 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP5_6 n6 tb5 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN5_7 n7 t5 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP5_7 n7 tb5 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5_2 n2 t5 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5_2 n2 tb5 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5_3 n3 t5 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5_3 n3 tb5 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5_4 n4 t5 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5_4 n4 tb5 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5_5 n5 t5 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5_5 n5 tb5 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5_6 n6 t5 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5_6 n6 tb5 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5_7 n7 t5 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5_7 n7 tb5 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Segment 6
-XSN6_2 n2 t6 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP6_2 n2 tb6 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN6_3 n3 t6 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP6_3 n3 tb6 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN6_4 n4 t6 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP6_4 n4 tb6 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN6_5 n5 t6 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP6_5 n5 tb6 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN6_6 n6 t6 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP6_6 n6 tb6 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN6_7 n7 t6 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP6_7 n7 tb6 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.73 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6_2 n2 t6 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6_2 n2 tb6 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6_3 n3 t6 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6_3 n3 tb6 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6_4 n4 t6 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6_4 n4 tb6 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6_5 n5 t6 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6_5 n5 tb6 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6_6 n6 t6 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6_6 n6 tb6 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6_7 n7 t6 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6_7 n7 tb6 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.48 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Segment 7
-XSN7_2 n2 t7 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP7_2 n2 tb7 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN7_3 n3 t7 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP7_3 n3 tb7 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN7_4 n4 t7 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP7_4 n4 tb7 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN7_5 n5 t7 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP7_5 n5 tb7 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN7_6 n6 t7 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP7_6 n6 tb7 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSN7_7 n7 t7 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSP7_7 n7 tb7 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.71 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN7_2 n2 t7 n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP7_2 n2 tb7 n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN7_3 n3 t7 n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP7_3 n3 tb7 n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN7_4 n4 t7 n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP7_4 n4 tb7 n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN7_5 n5 t7 n5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP7_5 n5 tb7 n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN7_6 n6 t7 n6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP7_6 n6 tb7 n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN7_7 n7 t7 n7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP7_7 n7 tb7 n7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.47 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends deskew_line
