@@ -56,7 +56,7 @@ Adll_loop [reference_logic early_logic decided_logic] [dll5_logic dll4_logic dll
 Adll_out [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] [dll5 dll4 dll3 dll2 dll1 dll0 clk_word] to_analog
 
 * Strobe path and spine
-Xstrobe dqs_t_far dqs_c_far gate_enable idle tap_select spine vbn vbp vdd_strobe 0 strobe_path
+Xstrobe dqs_t_far dqs_c_far gate_enable idle tap2 tap1 tap0 spine vbn vbp vdd_strobe 0 strobe_path
 
 * DQ slice under test
 Xdq dq1_far spine 0 reset 0 0 0 0 vref5 vref4 vref3 vref2 vref1 vref0

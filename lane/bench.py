@@ -75,8 +75,8 @@ def stimulus(setup, codes, data):
               f"Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}"]
 
     # Static register outputs
-    lines += ["", "* Register codes", "Vgate_enable gate_enable 0 {vdd}", "Vtap_select tap_select 0 0"]
-    for name, width in (("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5), ("phaser", 3), ("phasef", 3)):
+    lines += ["", "* Register codes", "Vgate_enable gate_enable 0 {vdd}"]
+    for name, width in (("tap", 3), ("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5), ("phaser", 3), ("phasef", 3)):
         key = {"trimr": "trim_r", "trimf": "trim_f", "phaser": "phase_r", "phasef": "phase_f"}.get(name, name)
         levels = code_nodes(codes[key], width, "{vdd}").split()
         for bit, level in zip(reversed(range(width)), levels):

@@ -1,14 +1,14 @@
 * Strobe path
-.subckt strobe_path dqs_t dqs_c gate_en idle tap_sel spine vbn vbp vdd vss
+.subckt strobe_path dqs_t dqs_c gate_en idle tap2 tap1 tap0 spine vbn vbp vdd vss
 
 * Receive DQS
 Xpad_t dqs_t pad_t vdd vss pad_rx
 Xpad_c dqs_c pad_c vdd vss pad_rx
 Xreceiver pad_t pad_c idle strobe_rx vdd vss dqs_rx
 
-* Gate and quarter-period shift
+* Gate, and the byte's coarse tap in eighths of the period
 Xgate strobe_rx gate_en strobe_gated vdd vss dqs_gate
-Xslave strobe_gated tap_sel strobe_shifted vbn vbp vdd vss slave_line
+Xslave strobe_gated tap2 tap1 tap0 strobe_shifted vbn vbp vdd vss slave_line
 
 * Spine, tapered to eight deskew lines
 * Plain inverters, not starved stages: at the locked current a starved stage stalls above a fanout of about 1.2,
