@@ -8,7 +8,7 @@ import sys
 import numpy
 
 from lane import bits, energy, eye, loop, prbs, stream, timing, training, waveform
-from lane.simulation import PERIOD, ROOT, UI, BenchError, code_nodes, corner, deck, figures, run_spice
+from lane.simulation import PERIOD, ROOT, UI, BenchError, code_nodes, corner, deck, run_spice
 
 EDGE = 80e-12
 SETTLE = 6e-9
@@ -16,6 +16,10 @@ PREAMBLE_UI = 4
 LANE_BITS = 152
 ENERGY_PERIODS = 1
 VICTIM = 1
+
+
+def say(text):
+    print(f"lane: {text}", flush=True)
 
 
 def pwl(times_levels):

@@ -1,6 +1,5 @@
 """Self-checking logic bench: the training logic around the model, case by case."""
 
-import os
 import pathlib
 import re
 import shutil
