@@ -7,7 +7,8 @@ period, to two UI (1250 ps, or 8 T/8), so that bit n is sampled by the strobe
 edge that began bit n-2. The table gives each stage's delay from the DQS pads
 to the rising-edge slicer clock, with the deskew line at code 16 (mid code).
 
-The figures come from the lane bench's calibration runs (schematic,
+The table below is the earlier path, with the slave at tap 2 behind a 2:1 mux
+and the first deskew line. Its figures come from the lane bench's calibration runs (schematic,
 ``signoff sim signoff/levar.toml lane`` at each corner, 96 PRBS7 bits at
 deskew code 16). Each is the median over the last eight rising strobe edges,
 from 50 % to 50 % (the pads from their differential zero crossing). One T/8
@@ -35,3 +36,28 @@ at code 31. The lane still samples every bit, since the bit that each strobe
 edge samples is found by the alignment, and the deskew takes up the rest of
 the delay modulo one UI. The tracked share (slave line and deskew line, built
 of starved stages on the master's bias) is 67 % of the total.
+
+Byte coarse tap
+---------------
+
+The slave line now has eight taps one master stage apart, and training picks
+the byte's tap code, so the strobe's phase against the data is set in T/8
+steps for the whole byte and each deskew line takes up only the rest. The
+path's total delay then matters only for the bit order (bit n sampled by the
+edge that began bit n - m, with m at most 4) and for its drift, not for
+coverage. The new blocks change the path against the table above as follows,
+each from its block bench (schematic, ``signoff sim signoff/levar.toml``
+``master`` and ``deskew`` at each corner, figures in the coarse tap and
+deskew line design notes):
+
+* The slave's selector adds 338 to 360 ps behind the tapped stage at tt,
+  248 to 287 ps at ff and up to 462 ps at ss_cold, against about 150 ps at
+  tt for the 2:1 mux. It is plain CMOS, so it adds to the untracked share.
+* The deskew line's varactors are two thirds of their earlier length and n1
+  carries one fixed varactor. On its block bench, driven through 50 ohm with
+  50 ps edges, the line at code 16 takes 1070, 1124, 1068 and 1014 ps at tt,
+  ss, ss_cold and ff. The table's row was measured behind the spine, so the
+  two are not the same measurement.
+
+The lane has not been rerun with the new blocks, so the table above is not
+remade and the path's total with the coarse tap is not measured yet.

@@ -43,24 +43,25 @@ Cwire6 s6 vss 2f
 Cwire7 s7 vss 2f
 Cwire8 s8 vss 2f
 
-* Restore each tap, PMOS 2.45 times the NMOS
+* Restore each tap, PMOS 2.8 times the NMOS
 * An odd tap meets the strobe's edges the other way round, so a skew here moves the high time of
-* odd and even taps in opposite directions. This ratio gives both parities the same high time at tt.
-XRP1 r1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+* odd and even taps in opposite directions. Scratch runs of taps 1 and 2 from 1.8 to 3.2 found no
+* ratio that keeps both parities alike at every corner, and 2.8 gave the smallest worst case.
+XRP1 r1 tb1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN1 r1 tb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP2 r2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP2 r2 tb2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN2 r2 tb2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP3 r3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP3 r3 tb3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN3 r3 tb3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP4 r4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP4 r4 tb4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN4 r4 tb4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP5 r5 tb5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP5 r5 tb5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN5 r5 tb5 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP6 r6 tb6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP6 r6 tb6 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN6 r6 tb6 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP7 r7 tb7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP7 r7 tb7 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN7 r7 tb7 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP8 r8 tb8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.45 l=0.15 nf=1 ad=0.7105 as=0.7105 pd=5.48 ps=5.48
+XRP8 r8 tb8 vdd vdd sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 XRN8 r8 tb8 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Buffer each tap bit, true and complement
@@ -189,8 +190,9 @@ XS0TN sel0 sel0b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as
 
 * Split the selected tap into both phases, as in clock_driver
 * An odd stage inverts, so the polarity is chosen after the selection and every tap shares one splitter.
-* The always-on transmission gate stands in for the inverter's delay on the other phase. At twice
-* clock_driver's width it brings odd and even taps within 8 ps of each other at tt.
+* The always-on transmission gate stands in for the inverter's delay on the other phase. Twice
+* clock_driver's width brought the selector delays of odd and even taps 7 ps apart at tt, against
+* 18 ps at its width.
 XPP1 p1 m vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XPN1 p1 m vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XQN1 n1 vdd m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
