@@ -238,7 +238,10 @@ The first strobe pulse after static low is narrower than the steady strobe
    each node later than the steady strobe's (4.7 ps at n1, 17.5 ps at n4), and
    its high phase falls further behind from node to node (557.5 ps against
    564.3 ps at n1, 485.5 against 520.6 at n4, 404.1 against 470.5 at
-   ``out``). What holds that memory is not found yet.
+   ``out``). With vbn and vbp held by ideal sources at the DAC's operating
+   point, the same run still gave 395.4 ps against 451.4 ps at ``out``, so the
+   line's own nodes, not the bias, hold most of that memory. Which node
+   charge holds it is not found yet.
 
    Attempts, each at tt on the ``deskew`` bench or a scratch run:
 
