@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/levar.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane strobe frontend slicer demux master deskew signoff clean
+.PHONY: all channel test lane strobe frontend slicer demux master deskew offset signoff clean
 
 all: channel
 
@@ -28,6 +28,10 @@ strobe: channel
 # Block benches at one corner
 frontend slicer demux master deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Offset mismatch bench, 20 samples at one corner
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER)
 
 # Whole sign-off
 signoff: channel

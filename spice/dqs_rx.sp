@@ -23,19 +23,24 @@ XRON sn on vss sky130_fd_pr__res_high_po w=2 l=10
 XMON on vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * convert, PMOS pair on the 0.5 V stage output with an NMOS mirror, 8 times the reference
+* Size the pair and the mirror so that the input pair sets the offset, about 3 mV sigma at the pads.
 XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
-XMM1 mn mn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM2 o1 mn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pair 16 x 0.5 um lvt, 8 um2 a side, about 1 mV at the pads behind the input stage's gain of 2.7
+XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+* mirror 8 x 0.35 um in two 4 um fingers, nine times the old gate area
+* A mirror at 0.5 um length slowed the diode side and shortened the high phase by 60 to 85 ps.
+XMM1 mn mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+XMM2 o1 mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
 
-* gain on o1, five copies of the mirror diode against five copies of half the converter tail
+* gain on o1, two copies of one mirror finger against two copies of a quarter of the converter tail
 * Trip where the mirror balances at every corner, because an inverter's trip sits 0.15 V below the diode and gave 11 to 19 mV of offset.
-XMG1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMG1P o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=4 m=5 ad=2.32 as=2.32 pd=10.32 ps=10.32
+* Keep to two copies, since five loaded o1 enough to spread the duty error to 32 ps sigma at ss.
+XMG1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1P o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 m=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
 * restore full swing, out rises when inp leads
-* Set the trip high with an 8 to 1 um ratio, which lengthens the high time by about 35 ps and makes up what the mirror and the o2 pull-up take off.
-XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Set the trip low with a 2 to 1.15 um ratio, so that the slow rise of o2 on its 120 uA pull-up ends the high phase on time at tt.
+XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 .ends

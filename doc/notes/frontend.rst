@@ -75,6 +75,67 @@ Pad capacitance over budget
    with the preamp is now 200 to 221 fF over the corners (``frontend``
    bench). The diodes' ESD rating was not checked.
 
+Strobe receiver offset from its converter and mirror
+   With a 2 x 0.15 um mirror and an 8 x 0.35 um converter pair, the
+   receiver's offset sigma at the pads was 7.3 to 12.0 mV over the corners,
+   and its duty error sigma 17 to 31 ps (table below). A run with only the
+   mirror enlarged gave 3.1 mV at ss_cold, and one with only the converter
+   pair enlarged 5.7 mV, so the mirror set most of it. The converter pair is
+   now 16 x 0.5 um lvt and the mirror 8 x 0.35 um, and the offset sigma is
+   2.9 to 3.5 mV, near the input pair's 2.8 mV estimate.
+
+Mirror at 0.5 um length shortened the high phase
+   A 10 x 0.5 um mirror gave 2.8 mV of offset sigma at ss_cold, but its
+   slower diode side shortened the high phase by 60 to 108 ps. The mirror is
+   now 8 x 0.35 um.
+
+Gain stage no longer matched the mirror
+   With the old gain stage of 2 x 0.15 um copies beside the new mirror, the
+   mean offset moved with the corner, to +7 mV at ss. The gain stage is now
+   built of copies of one 4 x 0.35 um mirror finger against copies of a
+   quarter of the converter tail, which hold the same current density.
+
+Five gain-stage copies spread the duty error
+   Five copies of the mirror finger loaded ``o1`` with about 60 fF of gate and
+   spread the duty error to 17 ps sigma at tt and 32 ps at ss. With two copies
+   it is 8 to 12 ps. Two copies pull ``o2`` up with only 120 uA, which made the
+   high phase 160 ps long with the old 8 to 1 um output inverter. The output
+   inverter is now 2 um nfet to 1.15 um pfet, which trips low on the slow rise
+   of ``o2``.
+
+The table comes from a scratch deck that holds the ``offset`` bench's strobe
+section alone, 20 mismatch samples a corner under ``signoff sim``
+(schematic). The stimulus is the bench's +-200 mV strobe at 1 V/ns at the pads.
+
+===========================  ======  ======  =======  ======
+Receiver, 20 samples         tt      ss      ss_cold  ff
+===========================  ======  ======  =======  ======
+Offset sigma before (mV)     10.3    12.0    7.3      9.2
+Worst offset before (mV)     20.7    23.6    14.7     18.8
+Offset sigma after (mV)      3.2     3.5     2.9      3.1
+Worst offset after (mV)      7.6     8.1     6.4      7.0
+Duty mean before (ps)        0.2     0.0     9.1      1.7
+Duty sigma before (ps)       25.0    30.6    17.3     22.9
+Duty range before (ps)       -55/43  -66/51  -31/40   -49/43
+Duty mean after (ps)         -0.7    3.0     18.2     -10.5
+Duty sigma after (ps)        9.3     11.5    10.4     8.4
+Duty range after (ps)        -17/20  -17/27  2/40     -25/9
+===========================  ======  ======  =======  ======
+
+The ``frontend`` bench at tt (``signoff sim signoff/levar.toml frontend
+--corner tt``, schematic) gives a duty error of +0.3 ps on the slow-edged
+burst (-6.8 ps before) and +14.4 ps on the sharp one, and the undriven strobe
+reads 0.14 uV with ``idle`` high. The receiver draws 882 uA at tt with ``out``
+low, as before. ss, ss_cold and ff were not rerun on the ``frontend`` bench.
+
+The duty error sigma stays at 8.4 to 11.5 ps although the offset sigma fell to
+about 3 mV, which at 1 V/ns accounts for about 6 ps. The rest comes from the
+stages after the converter, where mismatch moves the slow edges of ``o1`` and
+``o2``. At 3 sigma the spread is 25 to 34 ps about a mean that runs from
+-10.5 ps (ff) to +18.2 ps (ss_cold), and the worst sample is 40 ps at
+ss_cold. That is above the plan's 20 ps, so each slicer's own phase trim must
+cover it.
+
 Open points
 -----------
 
@@ -93,7 +154,7 @@ Open points
 * The slow-edged strobe on the ``frontend`` bench is a linear ramp with 150 ps
   20-80 % edges, not the channel's waveform. A scratch run with 240 ps edges
   (1 V/ns differential) gave -13.0 to +2.4 ps over the four corners.
-* The gain stage of ``dqs_rx`` draws five times half the converter tail
-  while ``out`` is high, and nothing while it is low. The receiver draws
-  0.88 mA with ``out`` low and 1.42 mA with ``out`` high at tt, and 0.41 to
-  0.67 mA more with ``out`` high over the corners (scratch DC run).
+* The gain stage of ``dqs_rx`` draws two quarters of the converter tail,
+  about 120 uA, while ``out`` is high, and nothing while it is low. The
+  receiver draws 0.88 mA with ``out`` low at tt (``frontend`` bench). The
+  current with ``out`` high was not measured after the gain stage changed.

@@ -1,0 +1,325 @@
+* Offset mismatch bench
+
+* Supply
+Vsupply vdd 0 {vdd}
+
+* Drive DQ through 40 ohm, level set by the searches
+Vdq dq_source 0 dc 0.25
+Rdq dq_source dq_pad 40
+Xpad_dq dq_pad dq_in vdd 0 pad_rx
+
+* Set Vref at code 32
+Vvref5 vref5 0 {vdd}
+Vvref4 vref4 0 dc 0
+Vvref3 vref3 0 dc 0
+Vvref2 vref2 0 dc 0
+Vvref1 vref1 0 dc 0
+Vvref0 vref0 0 dc 0
+Xladder vref5 vref4 vref3 vref2 vref1 vref0 vref vdd 0 vref_ladder
+
+* Preamp, cal set by the trim search
+Vcal cal 0 dc 0
+Xpreamp dq_in vref cal outp outn vdd 0 preamp
+
+* Preamp outputs run about 40 um to the slicer pair, as in the slice
+Cwire_outp outp 0 8f
+Cwire_outn outn 0 8f
+
+* Clock the slicers through 600 ohm, an estimate of the clock driver's last stage on, rising slicer first
+* Both clocks idle low at the operating point, so both slicers start in reset.
+* The falling slicer's clock rises as the rising slicer's falls, as the two driver outputs do in the slice.
+Vclock_r clock_r_source 0 pulse(0 {vdd} 0.3n 30p 30p 595p 1.25n)
+Vclock_f clock_f_source 0 pulse(0 {vdd} 0.925n 30p 30p 595p 1.25n)
+Rclock_r clock_r_source clk_r 600
+Rclock_f clock_f_source clk_f 600
+
+* Load each clock with 60 um of wire and a demux4 clock input, about 5 um of gate
+* The demux4 loads are capacitors, because two demux4 cells doubled the time of every search step.
+Cwire_clk_r clk_r 0 10f
+Cwire_clk_f clk_f 0 10f
+Cdemux_clk_r clk_r 0 9f
+Cdemux_clk_f clk_f 0 9f
+
+* Trim codes, 32 to start
+Vtrim_r5 trim_r5 0 {vdd}
+Vtrim_r4 trim_r4 0 dc 0
+Vtrim_r3 trim_r3 0 dc 0
+Vtrim_r2 trim_r2 0 dc 0
+Vtrim_r1 trim_r1 0 dc 0
+Vtrim_r0 trim_r0 0 dc 0
+Vtrim_f5 trim_f5 0 {vdd}
+Vtrim_f4 trim_f4 0 dc 0
+Vtrim_f3 trim_f3 0 dc 0
+Vtrim_f2 trim_f2 0 dc 0
+Vtrim_f1 trim_f1 0 dc 0
+Vtrim_f0 trim_f0 0 dc 0
+
+* Slicer pair, each output into one demux4 input
+Xslicer_r outp outn clk_r trim_r5 trim_r4 trim_r3 trim_r2 trim_r1 trim_r0 q_r qb_r vdd 0 slicer
+Xslicer_f outp outn clk_f trim_f5 trim_f4 trim_f3 trim_f2 trim_f1 trim_f0 q_f qb_f vdd 0 slicer
+Cdemux_r q_r 0 5f
+Cdemux_f q_f 0 5f
+
+* Drive the strobe pads through 40 ohm, common mode and difference set by the control block
+Vstrobe_cm strobe_cm 0 dc 0
+Vstrobe_diff strobe_diff 0 dc 0 pulse(0 0 0.1n 400p 400p 225p 1.25n)
+Estrobe_t strobe_t_source strobe_cm strobe_diff 0 0.5
+Estrobe_c strobe_c_source strobe_cm strobe_diff 0 -0.5
+Rstrobe_t strobe_t_source strobe_t_pad 40
+Rstrobe_c strobe_c_source strobe_c_pad 40
+Xpad_t strobe_t_pad strobe_t_in vdd 0 pad_rx
+Xpad_c strobe_c_pad strobe_c_in vdd 0 pad_rx
+
+* Strobe receiver, idle high while the strobe is undriven
+Vidle idle 0 {vdd}
+Xreceiver strobe_t_in strobe_c_in idle strobe vdd 0 dqs_rx
+Cwire_strobe strobe 0 10f
+
+* Skip the direct Newton start of each operating point, which ended in gmin stepping anyway and took a sixth of each step.
+* Integrate with Gear, since the trapezoidal rule stalled for minutes on a probe near one slicer's balance point.
+.option noopiter method=gear
+
+.control
+set num_threads=1
+
+* Read the undriven strobe with idle high, and the DQ pad's share of its source
+op
+setplot const
+let vdd_value = op1.v(vdd)
+let half = vdd_value/2
+let dqs_idle_v = op1.v(strobe)
+let pad_share = op1.v(dq_pad)/op1.v(dq_source)
+let vref_value = op1.v(vref)
+destroy op1
+
+* Create every value kept across runs while const is the current plot
+* A value first set after a tran lives in that run's plot and goes when the plot is destroyed.
+let window_hit = 0
+let strobe_hit = 0
+let steps = 0
+let k = 0
+let side = 0
+let last = 0
+let width = 0
+let probe = 0
+let level = 0
+let decision = 0
+let lows = vector(2)
+let highs = vector(2)
+let decisions = vector(2)
+let untrimmed = vector(2)
+let trimmed = vector(2)
+let codes = vector(2)
+let trial = vector(2)
+let bit = 0
+let weight = 0
+let pin = 0
+let untrimmed_mv = 0
+let trimmed_mv = 0
+let resolution = 0
+let window = 0
+let dqs_offset_mv = 0
+let dqs_duty_error_ps = 0
+
+* Search both pad-referred thresholds at trim code 32, then at the trimmed codes
+* Each step fires both slicers at one pad level, the middle of the wider of the two open windows, and
+* narrows every window that holds the level. The untrimmed window is +-64 mV, closed to 2 mV, and the
+* trimmed window +-4 mV, closed to 0.5 mV. A search that ends on its window edge voids the figures.
+let pass = 0
+while pass < 2
+  if pass = 0
+    echo searching the untrimmed thresholds at trim code 32
+    let window = 0.064
+    let resolution = 0.002
+  else
+    echo searching the trimmed thresholds at codes $&codes
+    alter vcal dc = 0
+    let window = 0.004
+    let resolution = 0.0005
+  end
+  let lows[0] = -window
+  let lows[1] = -window
+  let highs[0] = window
+  let highs[1] = window
+  let width = 2*window
+  while width > resolution*1.01
+    let side = 0
+    if highs[1] - lows[1] > highs[0] - lows[0]
+      let side = 1
+    end
+    let probe = (lows[side] + highs[side])/2
+    let level = (vref_value + probe)/pad_share
+    alter vdq dc = $&level
+
+    * End the run once the rising slicer has decided when only its window is open
+    let last = 1
+    if side = 0 & highs[1] - lows[1] < resolution*1.01
+      let last = 0
+      tran 20p 1n
+    else
+      tran 20p 1.5n
+    end
+    let decisions[0] = v(q_r)[length(v(q_r))-1]
+    let decisions[1] = v(q_f)[length(v(q_f))-1]
+    destroy $curplot
+    let k = 0
+    while k <= last
+      if decisions[k] > half
+        if probe < highs[k]
+          let highs[k] = probe
+        end
+      else
+        if probe > lows[k]
+          let lows[k] = probe
+        end
+      end
+      let k = k + 1
+    end
+    let steps = steps + 1
+    let width = highs[0] - lows[0]
+    if highs[1] - lows[1] > width
+      let width = highs[1] - lows[1]
+    end
+  end
+
+  * Check the window edges and keep the thresholds
+  let k = 0
+  while k < 2
+    if lows[k] = -window
+      let window_hit = 1
+    end
+    if highs[k] = window
+      let window_hit = 1
+    end
+    if lows[k] > highs[k]
+      let window_hit = 1
+    end
+    if pass = 0
+      let untrimmed[k] = 1000*(lows[k] + highs[k])/2
+    else
+      let trimmed[k] = 1000*(lows[k] + highs[k])/2
+    end
+    let k = k + 1
+  end
+
+  * Search both trim codes on the slicers' own decisions with cal tying both inputs to Vref
+  * Keep each bit while the slicer still decides high, that is while its threshold lies below Vref.
+  if pass = 0
+    echo untrimmed thresholds $&untrimmed mV after $&steps steps
+    echo searching the trim codes with cal set
+    alter vcal dc = $&vdd_value
+    let codes[0] = 0
+    let codes[1] = 0
+    let bit = 5
+    while bit >= 0
+      let weight = 2^bit
+      let k = 0
+      while k < 2
+        let trial[k] = codes[k] + weight
+        let k = k + 1
+      end
+
+      * Apply both trial codes
+      let pin = 0
+      while pin < 6
+        let level = vdd_value*(floor(trial[0]/2^pin) - 2*floor(trial[0]/2^(pin + 1)))
+        alter vtrim_r$&pin dc = $&level
+        let level = vdd_value*(floor(trial[1]/2^pin) - 2*floor(trial[1]/2^(pin + 1)))
+        alter vtrim_f$&pin dc = $&level
+        let pin = pin + 1
+      end
+      tran 20p 1.5n
+      let decisions[0] = v(q_r)[length(v(q_r))-1]
+      let decisions[1] = v(q_f)[length(v(q_f))-1]
+      destroy $curplot
+      let steps = steps + 1
+      let k = 0
+      while k < 2
+        if decisions[k] > half
+          let codes[k] = trial[k]
+        end
+        let k = k + 1
+      end
+      let bit = bit - 1
+    end
+
+    * Apply the codes found
+    let pin = 0
+    while pin < 6
+      let level = vdd_value*(floor(codes[0]/2^pin) - 2*floor(codes[0]/2^(pin + 1)))
+      alter vtrim_r$&pin dc = $&level
+      let level = vdd_value*(floor(codes[1]/2^pin) - 2*floor(codes[1]/2^(pin + 1)))
+      alter vtrim_f$&pin dc = $&level
+      let pin = pin + 1
+    end
+  end
+  let pass = pass + 1
+end
+echo trimmed thresholds $&trimmed mV after $&steps steps in all
+
+* Report the worse slicer in absolute value
+let untrimmed_mv = vecmax(abs(untrimmed))
+let trimmed_mv = vecmax(abs(trimmed))
+if window_hit = 0
+  echo untrimmed_mv = $&untrimmed_mv
+  echo trimmed_mv = $&trimmed_mv
+else
+  echo a threshold search ended on its window edge, no offset figures
+end
+
+* Stop the slicer clocks and drive the strobe pads about a 150 mV common mode, idle low
+alter @vclock_r[pulse] = [ 0 0 0.3n 30p 30p 595p 1.25n ]
+alter @vclock_f[pulse] = [ 0 0 0.925n 30p 30p 595p 1.25n ]
+alter vidle dc = 0
+alter vstrobe_cm dc = 0.25
+
+* Search the receiver's offset on operating points, pad-referred
+* The window is +-100 mV of source difference, +-60 mV at the pads, closed to 0.8 mV after eight halvings.
+echo searching the strobe receiver's offset
+let low = -0.1
+let high = 0.1
+let k = 0
+while k < 8
+  let probe = (low + high)/2
+  alter vstrobe_diff dc = $&probe
+  op
+  let decision = v(strobe)
+  destroy $curplot
+  if decision > half
+    let high = probe
+  else
+    let low = probe
+  end
+  let k = k + 1
+end
+if low = -0.1
+  let strobe_hit = 1
+end
+if high = 0.1
+  let strobe_hit = 1
+end
+
+* Take the pad difference at the middle of the last window
+let probe = (low + high)/2
+alter vstrobe_diff dc = $&probe
+op
+let dqs_offset_mv = 1000*(v(strobe_t_pad) - v(strobe_c_pad))
+destroy $curplot
+
+* Drive a +-200 mV strobe at the pads with 400 ps edges, 1 V/ns, about the slew behind the channel
+* The difference crosses zero 625 ps apart, so each high phase at the output is 625 ps plus the error.
+* Take the second, since the first comes 2.5 ps shorter out of the long low state before it.
+echo running the strobe burst
+alter @vstrobe_diff[pulse] = [ -0.3333 0.3333 0.1n 400p 400p 225p 1.25n ]
+tran 10p 3n
+meas tran dqs_high trig v(strobe) val=$&half rise=2 targ v(strobe) val=$&half fall=2
+let dqs_duty_error_ps = 1e12*dqs_high - 625
+if strobe_hit = 0
+  echo dqs_offset_mv = $&dqs_offset_mv
+  echo dqs_duty_error_ps = $&dqs_duty_error_ps
+else
+  echo the strobe receiver's offset search ended on its window edge, no strobe figures
+end
+echo dqs_idle_v = $&dqs_idle_v
+.endc
+.end
