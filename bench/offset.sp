@@ -274,7 +274,7 @@ alter vidle dc = 0
 alter vstrobe_cm dc = 0.25
 
 * Search the receiver's offset on operating points, pad-referred
-* The window is +-100 mV of source difference, +-60 mV at the pads, closed to 0.8 mV after eight halvings.
+* The window is +-100 mV of source difference, +-60 mV at the pads, closed to about 0.5 mV at the pads.
 echo searching the strobe receiver's offset
 let low = -0.1
 let high = 0.1
@@ -308,7 +308,7 @@ destroy $curplot
 
 * Drive a +-200 mV strobe at the pads with 400 ps edges, 1 V/ns, about the slew behind the channel
 * The difference crosses zero 625 ps apart, so each high phase at the output is 625 ps plus the error.
-* Take the second, since the first comes 2.5 ps shorter out of the long low state before it.
+* Take the second, since the first follows the long low state before the burst.
 echo running the strobe burst
 alter @vstrobe_diff[pulse] = [ -0.3333 0.3333 0.1n 400p 400p 225p 1.25n ]
 tran 10p 3n
