@@ -29,7 +29,7 @@ XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd
 XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
 XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
 * mirror 8 x 0.35 um in two 4 um fingers, nine times the old gate area
-* A mirror at 0.5 um length slowed the diode side and shortened the high phase by 60 to 85 ps.
+* A 10 x 0.5 um mirror shortened the high phase by 60 to 108 ps at ss_cold.
 XMM1 mn mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
 XMM2 o1 mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
 

@@ -84,14 +84,17 @@ Strobe receiver offset from its converter and mirror
    now 16 x 0.5 um lvt and the mirror 8 x 0.35 um, and the offset sigma is
    2.9 to 3.5 mV, near the input pair's 2.8 mV estimate.
 
-Mirror at 0.5 um length shortened the high phase
-   A 10 x 0.5 um mirror gave 2.8 mV of offset sigma at ss_cold, but its
-   slower diode side shortened the high phase by 60 to 108 ps. The mirror is
-   now 8 x 0.35 um.
+Larger mirror shortened the high phase
+   A 10 x 0.5 um mirror gave 2.8 mV of offset sigma at ss_cold but shortened
+   the high phase by 60 to 108 ps, and an 8 x 0.35 um mirror by 40 to 83 ps,
+   both with the old gain stage and output inverter. A 30 uA current into
+   each side of the mirror did not change this. The mirror is now
+   8 x 0.35 um, and the output inverter takes up the shift (below).
 
 Gain stage no longer matched the mirror
    With the old gain stage of 2 x 0.15 um copies beside the new mirror, the
-   mean offset moved with the corner, to +7 mV at ss. The gain stage is now
+   mean offset moved with the corner, from +2.6 mV at ss_cold to +8.3 mV at
+   ss. The gain stage is now
    built of copies of one 4 x 0.35 um mirror finger against copies of a
    quarter of the converter tail, which hold the same current density.
 
@@ -122,16 +125,29 @@ Duty sigma after (ps)        9.3     11.5    10.4     8.4
 Duty range after (ps)        -17/20  -17/27  2/40     -25/9
 ===========================  ======  ======  =======  ======
 
-The ``frontend`` bench at tt (``signoff sim signoff/levar.toml frontend
---corner tt``, schematic) gives a duty error of +0.3 ps on the slow-edged
-burst (-6.8 ps before) and +14.4 ps on the sharp one, and the undriven strobe
-reads 0.14 uV with ``idle`` high. The receiver draws 882 uA at tt with ``out``
-low, as before. ss, ss_cold and ff were not rerun on the ``frontend`` bench.
+The ``frontend`` bench (``signoff sim signoff/levar.toml frontend --corner
+CORNER``, schematic, no mismatch) gives these figures for the receiver. The
+figures before are the datasheet's.
+
+===================================  ======  ======  =======  ======
+Receiver, ``frontend`` bench         tt      ss      ss_cold  ff
+===================================  ======  ======  =======  ======
+Duty error, slow burst, before (ps)  -6.8    -10.3   2.2      -3.7
+Duty error, slow burst, after (ps)   0.3     6.4     15.4     -9.5
+Duty error, sharp burst, after (ps)  14.4    26.9    22.7     -0.3
+Undriven strobe, after (uV)          0.14    1.5     0.009    0.019
+Current, ``out`` low, after (uA)     882     721     685      1094
+===================================  ======  ======  =======  ======
+
+The duty error at tt improved, but its spread over the corners grew from 12.5
+to 25 ps on the slow burst. The weaker gain stage's slow ``o2`` edge is the
+likely cause, which no run isolated. The sharp burst before this change was
+not rerun on the ``frontend`` bench.
 
 The duty error sigma stays at 8.4 to 11.5 ps although the offset sigma fell to
-about 3 mV, which at 1 V/ns accounts for about 6 ps. The rest comes from the
-stages after the converter, where mismatch moves the slow edges of ``o1`` and
-``o2``. At 3 sigma the spread is 25 to 34 ps about a mean that runs from
+about 3 mV, which at 1 V/ns accounts for about 6 ps. The rest comes from
+mismatch that the DC offset does not show, most likely against the slow edges
+of ``o1`` and ``o2``, which no run isolated. At 3 sigma the spread is 25 to 34 ps about a mean that runs from
 -10.5 ps (ff) to +18.2 ps (ss_cold), and the worst sample is 40 ps at
 ss_cold. That is above the plan's 20 ps, so each slicer's own phase trim must
 cover it.
