@@ -33,7 +33,9 @@ Both slicer clocks idle low at the operating point. The rising slicer's clock
 rises at 0.3 ns, and the falling slicer's rises at 0.925 ns as the rising
 slicer's falls, so the falling slicer decides while the rising one resets, as
 in the slice. Every search step is one transient from the operating point at a
-new input, and reads both decisions at its end.
+new input, and reads both decisions at its end. A step in which only the
+rising slicer's window is still open ends at 1 ns, after that slicer's
+decision.
 
 A search runs in four parts.
 
@@ -92,7 +94,7 @@ Figure over 20 samples at tt       Mean      Sigma     Least     Most
 
 Every sample meets ``offset_trimmed`` (at most 12 mV) and its 6 mV stretch.
 The trim codes found lie between 26 and 38. Each search took 17 to 23 steps.
-Two samples each at ss_cold and ff are in the next section.
+Two samples each at ss, ss_cold and ff are in the next section.
 
 Cost
 ----
@@ -103,11 +105,12 @@ plan's 30 s a sample. The run at ss_cold with two samples
 took 153 CPU seconds, 76 s a sample, and gave ``trimmed_mv`` of 0.75 and
 1.25 mV and ``untrimmed_mv`` of 5 mV in both. The same run at ff took 205 CPU
 seconds, 102 s a sample, and gave ``trimmed_mv`` of 1.75 and 2.25 mV and
-``untrimmed_mv`` of 5 and 7 mV. Other simulations shared the machine's eight
-cores during these runs.
+``untrimmed_mv`` of 5 and 7 mV, and at ss 105 CPU seconds, 52 s a sample,
+with ``trimmed_mv`` of 1.25 and 1.75 mV and ``untrimmed_mv`` of 7 and 9 mV.
+Other simulations shared the machine's eight cores during these runs.
 
-At 70 to 102 s a sample, the 80 runs of the rows cost about 110 CPU minutes
-if ss costs as much as ss_cold, where the plan allows 40. A search step costs 2 to 3.5 CPU seconds, and a
+At 52 to 102 s a sample, the 80 runs of the rows cost about 100 CPU minutes,
+where the plan allows 40. A search step costs 2 to 3.5 CPU seconds, and a
 sample takes 17 to 23 steps and about 10 s more for its strobe figures and
 start-up. The Vref ladder's 126 switches and the slicers' trim drivers hold
 still through every step but are evaluated at every time point. A scratch
@@ -138,8 +141,7 @@ Slow preamp settling after a level step
 Not run
 -------
 
-* The bench ran 20 samples at tt only, two at ss_cold and ff, and none at
-  ss.
+* The bench ran 20 samples at tt only, and two at ss, ss_cold and ff.
 * The trim search takes the code below the threshold's zero crossing. Whether
   the logic takes that code or the nearer of the two is for ``offset_cal`` to
   settle, and the residual here is up to one trim step plus the difference
