@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane frontend slicer demux master driver deskew dll training model-params signoff clean rtl reset
+.PHONY: all channel test lane frontend slicer demux master driver deskew offset dll training model-params signoff clean rtl reset
 
 all: channel
 
@@ -29,6 +29,10 @@ deskew:
 
 frontend slicer demux master driver:
 	signoff sim $(BLOCKS) $@ --corner $(CORNER)
+
+# Offset mismatch bench at one corner, 20 samples
+offset:
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 20
 
 # Master DLL with its loop RTL in d_cosim, at one corner
 dll:
