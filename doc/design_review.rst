@@ -27,10 +27,11 @@ Findings of the first review
      - The path is budgeted to two UI (bit n sampled by the edge that began
        bit n-2). Slave buffers and spine are scaled ``delay_stage`` cells on
        the master's bias.
-     - The lane bench's calibration run prints each stage's delay from the DQS
-       pads to the slicer clock at mid deskew code at every corner (table in
-       ``doc/strobe_budget.rst``), and the lane's ``sampling_error`` row.
-       Still open: the path takes 1950 ps at tt against 1250 ps, and is listed.
+     - The lane prints each stage's delay from the DQS pads to the slicer
+       clock at every corner, and its ``sampling_error`` row. The path is
+       longer than two UI, so training picks which strobe edge samples each
+       bit (m <= 4, DR23) and the byte's coarse tap takes up the untracked
+       delay (DR12).
    * - DR2
      - The passing window (at least 0.55 UI) is wider than the deskew sweep,
        so centring on it misses the eye centre by up to 83 ps.
@@ -39,7 +40,9 @@ Findings of the first review
        then returns to tap 2. The deskew line is designed for a reach of at
        least 580 ps in steps of at most 20 ps.
      - Reach and step at every corner: the ``deskew`` bench. Crossing
-       training: not yet covered, because the logic and model are not built.
+       training: the logic bench's ``deskew_eye*`` cases, of which the four
+       on the 0.55 UI eye are listed misses (about 50 ps early), and the
+       lane's ``sampling_error`` row.
    * - DR3
      - Before a burst the logic has only the word clock, so the gate enable
        moves in 10 ns steps and serves about one arrival phase in eight.
@@ -47,40 +50,46 @@ Findings of the first review
      - The enable is retimed on the reference with a cycle count and a master
        tap (T/8 steps). ``dqs_rx`` idles low on an undriven strobe.
      - Idle level at every corner: the ``frontend`` bench (``dqs_idle_v``).
-       Gate training: not yet covered, because the logic is not built.
+       Gate training: the logic bench's ``gate_return_sweep`` (64 steps of
+       T/8, both signs of receiver offset, DQS released between bursts) and
+       ``no_dqs`` cases.
    * - DR4
      - Offset calibration ran before gate training, when no strobe clocks the
        slicers.
      - serious
      - The sequence is DLL, gate, offset, Vref, deskew. Calibration runs on
        read bursts with the preamp's ``cal`` input set.
-     - Not yet covered. The ``cal`` switch is built in ``preamp``. The
-       sequencer and its bench are not built.
+     - The logic bench's ``train_*`` cases (DQS only inside bursts) and
+       ``cal_fail_dq3_rising`` (``cal_fail`` on that slicer alone, clean
+       end). The ``offset`` bench runs the trim search with ``cal`` set.
    * - DR5
      - With the master held at a code, noiseless ngspice makes the same
        detector decision every cycle, so no dither can be shown.
      - serious
      - The DLL loop runs as RTL in ``d_cosim`` in the lane, preset to the
        model's code, updating every 4 word clocks, for at least 300 ns.
-     - Not yet covered. The loop RTL is not built, and the lane holds the
-       master at the code that its own block run finds.
+     - The lane runs ``dll_loop`` in ``d_cosim`` preset to the trained code
+       and prints ``pd_early_share`` and ``dll_code_offset_lsb`` (rows
+       ``dll_dither`` and ``dll_code_match``). The lane record is about
+       110 ns, not 300 ns, by the revised budget (DR26).
    * - DR6
      - A binary search from mid code at ``ss`` probes past 3T/2 and locks at
        2T or runs to the top code without a flag.
      - serious
      - The loop starts at the shortest delay and steps up 8 codes until the
        detector has said early and then late, then halves the step.
-     - The ``master`` bench prints the shortest and longest delay at every
-       corner. The search itself is not yet covered (logic not built).
+     - The ``dll`` bench locks from a supply ramp and reset at every corner.
+       The logic bench's ``dll_span_0p4t_2p3t`` case.
    * - DR7
      - The gate also passes a preamble and a postamble sample, so the word
        boundary moves from burst to burst.
      - serious
      - ``demux4`` is held in reset while the gate is closed and skips its
        trained start count of samples after it opens.
-     - The ``demux`` bench: two bursts with a gap through ``dqs_gate``,
-       ``clock_driver`` and both ``demux4``, checking bit order at every
-       corner. The logic bench case is not yet covered.
+     - The ``demux`` bench: two BL16 bursts with a gap through ``dqs_gate``,
+       ``clock_driver``, two slicers and both ``demux4``, each with its own
+       start count, checking all 32 bits in order at every corner. The logic
+       bench's ``bursts_varied_gaps`` case.
    * - DR8
      - About 167 bits were to be sent, and the demultiplexers and a
        self-synchronising checker hold back enough that at most 120 of the
@@ -89,7 +98,8 @@ Findings of the first review
      - PRBS7 repeats for at least 300 ns and bits are counted only after
        alignment.
      - The comparator's unit test (127 compared and no error, then one flipped
-       bit gives one error). The lane's ``prbs7_bits`` rows.
+       bit gives one error). The lane's ``prbs7_bits`` rows, on a record of
+       152 bits.
    * - DR9
      - The loop locks to T minus the detector's aperture offset and the data
        slicer adds its whole aperture, so three quarters of it remain in the
@@ -97,8 +107,9 @@ Findings of the first review
      - minor
      - The plan is corrected. The detector stays an exact copy of the slicer,
        and the residual counts in the 45 ps budget.
-     - The ``slicer`` bench prints the aperture offset at every corner, and
-       the lane uses it in ``sampling_error``.
+     - The training bench measures the aperture behind the preamp on the
+       lane's pad swing at every corner, and the lane uses it in
+       ``sampling_error`` (DR21).
    * - DR10
      - No corner holds the PMOS input pairs at 1.71 V and -40 C.
      - serious
@@ -125,8 +136,12 @@ Cases of the second review
        readable (the ``demux`` bench checks the held word). Its ``clk200`` still rises only two samples after a word is
        loaded, so the last word of a burst gets no edge. The word logic must
        take it by another way.
-     - Still open. The ``demux`` bench shows the held word. A single BL16
-       burst through to the read FIFO with transistor delays needs the logic.
+     - The ``demux`` bench takes all 16 bits of a BL16 burst with a static
+       postamble into both ``demux4``, and the logic bench's
+       ``single_burst_m4_earliest_close`` carries the burst whole into the
+       FIFO on the model. Not covered with transistor delays: ``rst`` must
+       rise after the last word settles (up to 1126 ps after the last DQS
+       edge at the gate's input, ``demux`` bench at ss), listed.
    * - R2
      - The lane could pass with the schematic slicer pair while the binding
        rows require the extracted one.
@@ -141,9 +156,10 @@ Cases of the second review
      - serious
      - The deskew line is designed for a reach of at least 580 ps with steps
        under 20 ps.
-     - Still open and listed. The ``deskew`` bench gives 444 to 518 ps over
-       the corners, short of 580 ps. Training at ``ss`` with both skew
-       extremes needs the logic and the model.
+     - Replaced by the coarse tap (DR12, DR25): the deskew line now needs
+       about 300 ps and reaches 301 to 343 ps. The logic bench's
+       ``train_ss_skew50`` and ``train_ss_cold_skew50`` train with +-50 ps
+       of skew.
    * - R4
      - A self-synchronising PRBS7 checker reads a stuck-low DQ, or a Vref
        above the eye, as error-free.
@@ -151,4 +167,151 @@ Cases of the second review
      - The checker counts an error whenever seven received bits in a row are
        zero, which PRBS7 never sends. The logic bench gets a stuck-low DQ and
        a Vref above the eye.
-     - Not yet covered. The checker is not built.
+     - The logic bench's ``prbs_stuck_low_dq2`` and
+       ``prbs_vref_above_eye_dq2`` cases, and the checker's unit test.
+
+Findings of the review of the first lane
+----------------------------------------
+
+The first transistor lane's netlists, runs and notes were read against the
+plan, and the revised plan was reviewed once more. Each finding below was
+checked against a netlist, a figure of the project or a short run before it
+was recorded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - One deskew line fed both slicers and the falling slicer decided on its
+       falling edge, so its phase moved with the line's duty error (112 ps
+       off its eye centre at ss).
+     - serious
+     - Each slicer's phase is trained on its own. ``clock_driver`` has a
+       3-bit phase trim on each output, and ``deskew_train`` sets each
+       slicer's trim on its own crossings.
+     - The lane's ``sampling_error`` row, the worse of both slicers, at every
+       corner. The ``driver`` bench prints each output's trim at every code.
+   * - DR12
+     - The deskew reach (444 ps at ss_cold) could not cover the spread of the
+       untracked strobe delay over the corners, the crossing region and the
+       skew.
+     - serious
+     - A byte-level coarse tap in the slave line (eight taps behind a
+       symmetric selector) takes up the spread, and each DQ's deskew line
+       covers one coarse step, the skew and two codes.
+     - The logic bench's ``train_*`` and ``deskew_eye*`` cases, and the
+       lane's ``sampling_error`` row at every corner.
+   * - DR13
+     - The deskew line lost a 560 ps high phase at its top codes.
+     - serious
+     - The line's reach was cut to about 300 ps with every code usable.
+     - The ``deskew`` bench prints the usable codes and the shortest
+       surviving high phase, with the project's rows ``deskew_narrow_high``
+       and ``deskew_duty_error``. The first pulse after 2T of static low keeps
+       only 380 to 412 ps at tt, ss and ff against 450 ps, listed.
+   * - DR14
+     - The lane cost too much for CI to hold the rest of the specification.
+     - fatal
+     - The lane runs one record of 152 bits at the trained codes, with no
+       calibration run, and block benches that no row reads left the
+       sign-off configuration.
+     - The README's table of CPU minutes per bench and corner from the last
+       ``signoff run``.
+   * - DR15
+     - The untracked strobe delay drifts after training (about 0.7 ps/K).
+     - serious in operation, no row
+     - The datasheet states the drift and the retraining it implies, and the
+       model carries it (``drift_per_kelvin``, measured by the training
+       bench).
+     - The training top prints the sampling point's shift after +65 K on the
+       model.
+   * - DR16
+     - A stalled master line gives the detector no clock, so a loop waiting
+       for a decision hangs.
+     - serious
+     - ``dll_loop`` reads a word-clock window with no decision as a line that
+       is too slow.
+     - The logic bench's ``dll_stall_slow_codes`` case. The ``dll`` bench
+       from reset at every corner.
+   * - DR17
+     - The falling slicer's last bit of every burst never entered its
+       ``demux4``.
+     - fatal
+     - ``demux4`` shifts a fixed delay after its own clock's rising edge, and
+       each ``demux4`` has its own start count.
+     - The ``demux`` bench (BL16 bursts with a static postamble, 32 bits
+       checked at every corner; the earlier ``demux4`` gives 14 order errors
+       on it). The logic bench's ``single_burst_m4_earliest_close``.
+   * - DR18
+     - ``control_dac`` had 7.5 mV across its follower at ss_cold and a dead
+       start-up device.
+     - serious
+     - The reference's headroom and start-up were redesigned.
+     - The ``dll`` bench prints the follower's headroom at the locked code
+       and starts from a supply ramp at every corner.
+   * - DR19
+     - The strobe receiver's mismatch offset (7.3 mV sigma at ss_cold)
+       became strobe duty error.
+     - serious
+     - The converter pair and mirror were enlarged, so the input pair sets
+       the offset (2.9 to 3.5 mV sigma). The phase trims of DR11 take out
+       the rest.
+     - The ``offset`` bench prints the receiver's duty error for every
+       mismatch sample. Its duty error is still 25 to 34 ps at 3 sigma
+       against the plan's 20 ps, listed.
+   * - DR20
+     - The bias is a voltage against the DAC's supply, while each deskew
+       line sits on its DQ's supply.
+     - serious
+     - Not yet chosen between a locally mirrored current and one supply.
+     - Not yet covered, listed. No bench applies a static droop to a DQ's
+       supply yet.
+   * - DR21
+     - The sampling error added an aperture measured under another stimulus.
+     - serious
+     - The aperture is measured behind the pad receiver, Vref ladder and
+       preamp on the lane's pad swing.
+     - The training bench's ``model_aperture`` deck at every corner, which
+       the lane uses. The ``slicer`` bench prints both apertures
+       (``aperture_ps``, ``aperture_lane_ps``), 2.2 ps apart at most.
+   * - DR22
+     - Two slave taps are not UI/2, and a training tap past tap 8 wraps.
+     - serious
+     - Training finds crossings at taps four apart and assumes no tap length.
+     - The logic bench's ``deskew_eye*`` cases with taps of 161.6 and
+       164.9 ps. ``deskew_operating_taps_1_4_8`` is a listed miss, because
+       training takes the shortest path on taps 0 to 3.
+   * - DR23
+     - A burst frames only if bit 0 is sampled by a preamble edge (m <= 4).
+     - serious
+     - Training picks the shortest path, the model asserts m <= 4, and the
+       gate closes 1.4 ns or more after the last DQS edge.
+     - The logic bench's ``single_burst_m4_earliest_close``. The ``deskew``
+       bench's first pulse after 2T of static low.
+   * - DR24
+     - A silent detector could not be told from an early one.
+     - serious
+     - The detector gives a ``decided`` flag that toggles with each resolved
+       decision.
+     - The logic bench's ``dll_stall_slow_codes``. The ``dll`` bench, and the
+       lane's ``pd_early_share``, count decisions by ``decided``.
+   * - DR25
+     - The revised deskew reach did not add up.
+     - serious
+     - A crossing search may run across two adjacent coarse taps, so the
+       deskew line needs about 300 ps.
+     - The ``deskew`` bench (301 ps at ss_cold, 8 ps short of what a 177 ps
+       coarse step needs, listed). The logic bench's ``deskew_eye*`` cases.
+   * - DR26
+     - The first simulation budget could not hold.
+     - serious
+     - One PRBS7 period compared after alignment and two loop updates; every
+       fault aimed at a short bench.
+     - The README's table of CPU minutes per bench and corner from the last
+       ``signoff run``.

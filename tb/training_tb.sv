@@ -7,6 +7,7 @@ module training_tb;
   localparam real JITTER_PS = 3.0;
   localparam real Q_1E12 = 7.034;
   localparam real TEMPERATURE_STEP = 65.0;
+  localparam real HOT_LIMIT = 105.0;
 
   levar_harness harness ();
 
@@ -15,6 +16,7 @@ module training_tb;
   real worst_margin;
   real worst_width;
   real width;
+  real step;
   real phase_cold [0:1];
   logic [15:0] status;
 
@@ -77,7 +79,13 @@ module training_tb;
     $display("margin_1e12_ui = %0.3f", (worst_width - 2.0 * Q_1E12 * JITTER_PS) / harness.UI);
 
     // Step the temperature without retraining
-    harness.byte_model.operating_temperature = harness.byte_model.operating_temperature + TEMPERATURE_STEP;
+    // Step towards the cold end from a corner whose step would leave the operating range.
+    if (harness.byte_model.operating_temperature + TEMPERATURE_STEP > HOT_LIMIT)
+      step = -TEMPERATURE_STEP;
+    else
+      step = TEMPERATURE_STEP;
+    $display("temperature_step_c = %0.1f", step);
+    harness.byte_model.operating_temperature = harness.byte_model.operating_temperature + step;
     harness.measure(4, 16'h0202);
     foreach (phase_cold[edge_index])
       $display("sampling_shift_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise",
