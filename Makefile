@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane frontend slicer demux master driver deskew offset dll training model-params signoff clean rtl reset
+.PHONY: all channel test lane budget frontend slicer demux master driver deskew offset dll training model-params signoff clean rtl reset
 
 all: channel
 
@@ -22,6 +22,10 @@ test: channel
 # Transistor lane at one corner
 lane: channel
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# Strobe-path stage delays and energy per bit from the lane run at one corner
+budget: lane
+	grep -E "^(stage_|strobe_delay_ps|slicer_clock_skew_ps|energy_pj_per_bit)" build/signoff/levar.sim.lane/spec/lane/$(CORNER)/command.log
 
 # Block benches at one corner, those that no row reads from their own configuration
 deskew:

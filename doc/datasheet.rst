@@ -44,16 +44,16 @@ Block               Ports                                                   Func
 ``preamp``          inp inn cal outp outn vdd vss                           PMOS-input preamp, ``cal`` ties both inputs to Vref
 ``dqs_rx``          inp inn idle out vdd vss                                strobe receiver, idles low while ``idle`` is high
 ``slicer``          inp inn clk trim5..trim0 q qb vdd vss                   StrongARM, decides on clk rising, code 32 is zero trim
-``phase_detector``  ref fb early vdd vss                                    a slicer clocked by fb, sampling ref
+``phase_detector``  ref fb early decided vdd vss                            a slicer clocked by fb, sampling ref, ``decided`` toggles on each decision
 ``clock_buffer``    in out vdd vss                                          the detector's two identical buffers
-``clock_driver``    in outp outn vdd vss                                    matched phase split for the two slicers
-``demux4``          d clk rst start1 start0 q3..q0 clk200 vdd vss           1:4, skips ``start`` samples after reset
+``clock_driver``    in phase_r2..0 phase_f2..0 outp outn vdd vss            phase split, each output trimmed by its own 3-bit code
+``demux4``          d clk rst start1 start0 q3..q0 clk200 vdd vss           1:4, takes d 329 to 578 ps after each rising clk edge, skips ``start`` samples after reset
 ``dqs_gate``        in en out vdd vss                                       opens and closes only while DQS is low
 ``delay_stage``     in out vbn vbp vdd vss (scale)                          current-starved inverter
 ``master_line``     ref out vbn vbp vdd vss                                 eight stages, locks to T
-``slave_line``      in tap_sel out vbn vbp vdd vss                          tap 2 (T/4) or tap 4 (T/2)
+``slave_line``      in tap2..0 out vbn vbp vdd vss                          eight taps behind a one-hot selector, code c passes stage c+1
 ``control_dac``     code5..code0 vbn vbp vdd vss                            6-bit bias DAC, larger code is faster
-``deskew_line``     in code4..code0 out vbn vbp vdd vss                     32 codes on the master's bias
+``deskew_line``     in code4..code0 out vbn vbp vdd vss                     32 codes on the master's bias, about 300 ps of reach
 ==================  ======================================================  =====================================
 
 Channel
