@@ -45,25 +45,29 @@ module deskew_train (
     localparam logic [3:0] SETTLE   = 4'd8;
 
     // Searches: rising slicers at the two training taps, then falling slicers at both
-    localparam logic [2:0] STEP_BOTTOM = 3'd0;
-    localparam logic [2:0] STEP_TOP    = 3'd1;
-    localparam logic [2:0] STEP_LAST   = 3'd6;
+    localparam logic [2:0] STEP_LAST   = 3'd5;
+
+    // Extend the search range by the trim, four steps below code 0 and three above the limit
+    localparam logic signed [6:0] POSITION_BOTTOM = -7'sd4;
 
     logic [3:0]  state;
     logic [2:0]  settle;
     logic        coarse;
+    logic        coarse_top;
     logic [2:0]  tap_probe;
     logic [1:0]  search;
     logic [2:0]  step;
     logic [2:0]  tap;
     logic [2:0]  operating_tap;
     logic [4:0]  code        [8];
-    logic [4:0]  low         [8];
-    logic [4:0]  high        [8];
-    logic [4:0]  crossing    [4][8];
+    logic signed [6:0] position [8];
+    logic signed [6:0] low      [8];
+    logic signed [6:0] high     [8];
+    logic signed [6:0] crossing [4][8];
     logic [3:0]  found       [8];
     logic [7:0]  bottom_value;
-    logic [15:0] tap_values  [8];
+    logic [15:0] tap_bottom  [8];
+    logic [15:0] tap_top     [8];
     logic [2:0]  trim_rise   [8];
     logic [2:0]  trim_fall   [8];
     logic [15:0] burst_value;
@@ -110,100 +114,140 @@ module deskew_train (
         end
     end
 
-    // Keep the code pair that reads different bits
-    // The top probe opens the search over the whole range.
-    logic [7:0] here;
-    logic [4:0] next_low  [8];
-    logic [4:0] next_high [8];
+    // Map a search position onto the deskew code and the phase trim
+    // Positions 0 to the limit are deskew codes at the middle trim. Below code 0 and above the
+    // limit a position is one trim step, so that the search reaches as far as the trim does.
+    function automatic logic [4:0] code_at(input logic signed [6:0] at, input logic [4:0] limit);
+        if (at < 7'sd0)                           return 5'd0;
+        else if (at > $signed({2'b00, limit}))    return limit;
+        else                                      return at[4:0];
+    endfunction
+
+    function automatic logic [2:0] trim_at(input logic signed [6:0] at, input logic [4:0] limit);
+        logic signed [6:0] trim;
+        trim = $signed({4'd0, PHASE_MIDDLE});
+        if (at < 7'sd0)                           trim = at + trim;
+        else if (at > $signed({2'b00, limit}))    trim = at - $signed({2'b00, limit}) + trim;
+        return trim[2:0];
+    endfunction
+
+    logic signed [6:0] top_position;
+    logic signed [6:0] sweep_bottom;
+    logic signed [6:0] sweep_top;
+    logic signed [6:0] start_position;
+    logic signed [7:0] range_sum;
+
+    assign top_position   = $signed({2'b00, deskew_limit}) + 7'sd3;
+    assign sweep_bottom   = POSITION_BOTTOM + 7'sd1;
+    assign sweep_top      = top_position - 7'sd1;
+    assign range_sum      = $signed({POSITION_BOTTOM[6], POSITION_BOTTOM})
+                            + $signed({top_position[6], top_position});
+    assign start_position = 7'(range_sum >>> 1);
+
+    // Keep the position pair that reads different bits
+    logic [7:0]        here;
+    logic signed [6:0] next_low      [8];
+    logic signed [6:0] next_high     [8];
+    logic signed [6:0] next_position [8];
 
     always_comb begin
         for (int dq = 0; dq < 8; dq++) begin
+            logic signed [7:0] sum;
             here[dq]      = search[1] ? value[8 + dq] : value[dq];
             next_low[dq]  = low[dq];
             next_high[dq] = high[dq];
-            if (step == STEP_TOP) begin
-                next_low[dq]  = '0;
-                next_high[dq] = deskew_limit;
-            end else if (step != STEP_BOTTOM) begin
-                if (here[dq] == bottom_value[dq]) next_low[dq]  = code[dq];
-                else                              next_high[dq] = code[dq];
-            end
+            if (here[dq] == bottom_value[dq]) next_low[dq]  = position[dq];
+            else                              next_high[dq] = position[dq];
+            sum = $signed({next_low[dq][6], next_low[dq]}) + $signed({next_high[dq][6], next_high[dq]});
+            next_position[dq] = 7'(sum >>> 1);
         end
     end
 
-    // Score each tap by its slicers' distance from the nearest change of bit
-    // The clock pattern repeats every strobe period, so the taps are taken as a circle, and
-    // taps four apart sample the same bit position one bit apart. The scores and the choice
-    // are registered and settle in SETTLE before the operating tap is taken.
-    logic [4:0] rise_score      [8];
-    logic [4:0] fall_score      [8];
-    logic [4:0] next_rise_score [8];
-    logic [4:0] next_fall_score [8];
-    logic [6:0] operating_score [4];
+    // Mark the slicers whose crossing lies within reach at each tap
+    // The coarse sweep reads every tap one position inside each end of the extended range. A
+    // slicer whose two probes read different bits has a crossing that the search finds clear of
+    // the end positions, which would flag it.
+    logic [15:0] in_reach [8];
+
+    always_comb begin
+        for (int t = 0; t < 8; t++) in_reach[t] = tap_bottom[t] ^ tap_top[t];
+    end
+
+    // Pick the two training taps four apart of an operating tap, inside the line
+    function automatic logic [2:0] first_of(input logic [2:0] k);
+        return (k < 3'd2) ? k + 3'd2 : k - 3'd2;
+    endfunction
+
+    function automatic logic [2:0] second_of(input logic [2:0] k);
+        return (k < 3'd2) ? k + 3'd6 : k + 3'd2;
+    endfunction
+
+    function automatic logic [4:0] count_ones(input logic [15:0] bits);
+        logic [4:0] count;
+        count = '0;
+        for (int s = 0; s < 16; s++) count = count + 5'(bits[s]);
+        return count;
+    endfunction
+
+    // Take the lowest operating tap whose training taps reach every slicer's crossing
+    // A lower tap samples with a shorter path, and so with an earlier strobe edge, and its
+    // eye lies within the deskew and trim reach when both its crossings do. The lowest such tap
+    // gives the smallest bit order m. When no tap reaches the whole byte, the tap that reaches
+    // the most slicers is taken, and the others end flagged. The counts are registered and
+    // settle in SETTLE before the operating tap is taken.
+    logic [4:0] reach_count [4];
+    logic [3:0] reach_all;
     logic [2:0] best_tap;
     logic [2:0] next_best_tap;
-    logic [6:0] best_score;
+    logic [4:0] best_count;
 
-    always_comb begin
-        for (int t = 0; t < 8; t++) begin
-            next_rise_score[t] = '0;
-            next_fall_score[t] = '0;
-            for (int s = 0; s < 16; s++) begin
-                logic       tap_value;
-                logic       near_change;
-                logic       far_change;
-                logic [4:0] points;
-                tap_value   = tap_values[t][s];
-                near_change = (tap_values[(t + 7) % 8][s] != tap_value)
-                              || (tap_values[(t + 1) % 8][s] != tap_value);
-                far_change  = (tap_values[(t + 6) % 8][s] != tap_value)
-                              || (tap_values[(t + 2) % 8][s] != tap_value);
-                points = near_change ? 5'd0 : (far_change ? 5'd1 : 5'd2);
-                if (s < 8) next_rise_score[t] = next_rise_score[t] + points;
-                else       next_fall_score[t] = next_fall_score[t] + points;
-            end
-        end
-    end
-
-    // Take the shortest of the best taps, 0 to 3, so that bit 0 has a preamble edge
     always_comb begin
         next_best_tap = 3'd0;
-        best_score    = operating_score[0];
-        for (int j = 1; j < 4; j++) begin
-            if (operating_score[j] > best_score) begin
-                next_best_tap = 3'(j);
-                best_score    = operating_score[j];
+        best_count    = reach_count[0];
+        for (int k = 1; k < 4; k++) begin
+            if (reach_count[k] > best_count) begin
+                next_best_tap = 3'(k);
+                best_count    = reach_count[k];
             end
+        end
+        for (int k = 3; k >= 0; k--) begin
+            if (reach_all[k]) next_best_tap = 3'(k);
         end
     end
 
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
-            best_tap <= '0;
-            for (int j = 0; j < 4; j++) operating_score[j] <= '0;
-            for (int t = 0; t < 8; t++) begin
-                rise_score[t] <= '0;
-                fall_score[t] <= '0;
-            end
+            best_tap  <= '0;
+            reach_all <= '0;
+            for (int k = 0; k < 4; k++) reach_count[k] <= '0;
         end else begin
             best_tap <= next_best_tap;
-            for (int j = 0; j < 4; j++) begin
-                operating_score[j] <= 7'(rise_score[j]) + 7'(fall_score[j])
-                                      + 7'(rise_score[j + 4]) + 7'(fall_score[j + 4]);
-            end
-            for (int t = 0; t < 8; t++) begin
-                rise_score[t] <= next_rise_score[t];
-                fall_score[t] <= next_fall_score[t];
+            for (int k = 0; k < 4; k++) begin
+                reach_all[k]   <= &(in_reach[first_of(3'(k))] & in_reach[second_of(3'(k))]);
+                reach_count[k] <= count_ones(in_reach[first_of(3'(k))] & in_reach[second_of(3'(k))]);
             end
         end
     end
 
-    // Pick the two training taps four apart, inside the line
+    // Start each search from the sweep's two probes at its tap
     logic [2:0] first_tap;
     logic [2:0] second_tap;
+    logic [1:0] next_search;
+    logic [2:0] start_tap;
+    logic [7:0] start_bottom;
+    logic [7:0] start_found;
 
-    assign first_tap  = (operating_tap < 3'd2) ? operating_tap + 3'd2 : operating_tap - 3'd2;
-    assign second_tap = (operating_tap < 3'd2) ? operating_tap + 3'd6 : operating_tap + 3'd2;
+    assign first_tap   = first_of(operating_tap);
+    assign second_tap  = second_of(operating_tap);
+    assign next_search = coarse ? 2'd0 : search + 2'd1;
+    assign start_tap   = coarse ? first_of(best_tap) : (search[0] ? first_tap : second_tap);
+
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            start_bottom[dq] = next_search[1] ? tap_bottom[start_tap][8 + dq] : tap_bottom[start_tap][dq];
+            start_found[dq]  = next_search[1] ? in_reach[start_tap][8 + dq] : in_reach[start_tap][dq];
+        end
+    end
 
     // Centre each slicer from its two crossings
     // The crossings x1 at the first tap and x2 at the second are one bit apart in the data.
@@ -213,9 +257,10 @@ module deskew_train (
     // less one bit, x1 - x2, later in deskew codes. The two slicers of a DQ see crossings of
     // opposite direction at the same tap, so their mean of x1 - x2 cancels the difference
     // between rising and falling crossings, and the byte's mean is used when every crossing
-    // was found. Codes are in half codes, a crossing between codes c and c + 1 being 2c + 1.
-    // The shared deskew code takes the mean of the DQ's two slicers, and each slicer's phase
-    // trim takes up its own remainder, taken as one trim step a code.
+    // was found. Positions are in half positions, a crossing between positions c and c + 1
+    // being 2c + 1. The shared deskew code takes the mean of the DQ's two slicers, inside the
+    // code range, and each slicer's phase trim takes up its own remainder, taken as one trim
+    // step a position.
     // The arithmetic runs in four registered stages, which settle while the FSM waits in
     // SETTLE, so that no path through it takes more than a word clock.
     logic signed [8:0] tap_excess    [8];
@@ -234,8 +279,14 @@ module deskew_train (
     logic [2:0]        centre_fall   [8];
     logic [15:0]       centre_flags;
 
-    function automatic logic signed [8:0] extend(input logic [4:0] crossing_code);
-        return $signed({4'd0, crossing_code});
+    function automatic logic signed [8:0] extend(input logic signed [6:0] crossing_position);
+        return $signed({{2{crossing_position[6]}}, crossing_position});
+    endfunction
+
+    function automatic logic [4:0] code_of(input logic signed [8:0] centre, input logic [4:0] limit);
+        if (centre < 9'sd0)                          return 5'd0;
+        else if (centre > $signed({4'd0, limit}))    return limit;
+        else                                         return centre[4:0];
     endfunction
 
     function automatic logic [3:0] trim_for(input logic signed [8:0] half_codes,
@@ -251,13 +302,15 @@ module deskew_train (
 
     logic signed [11:0] excess_sum;
     logic signed [8:0]  top_half;
+    logic signed [8:0]  bottom_half;
     logic signed [8:0]  rise_step [8];
     logic signed [8:0]  fall_step [8];
 
     always_comb begin
         excess_sum = '0;
         for (int dq = 0; dq < 8; dq++) excess_sum = excess_sum + 12'(tap_excess[dq]);
-        top_half = $signed({3'd0, deskew_limit, 1'b0});
+        top_half    = $signed({top_position[6], top_position, 1'b0});
+        bottom_half = $signed({POSITION_BOTTOM[6], POSITION_BOTTOM, 1'b0});
         for (int dq = 0; dq < 8; dq++) begin
             rise_step[dq] = rise_middle[dq];
             fall_step[dq] = fall_middle[dq];
@@ -302,22 +355,22 @@ module deskew_train (
 
             // Step back one bit from the eye at tap k + 4, and flag a centre out of range
             for (int dq = 0; dq < 8; dq++) begin
-                rise_outside[dq] <= (rise_step[dq] < 9'sd0) || (rise_step[dq] > top_half);
-                fall_outside[dq] <= (fall_step[dq] < 9'sd0) || (fall_step[dq] > top_half);
-                rise_half[dq] <= (rise_step[dq] < 9'sd0) ? 9'sd0
+                rise_outside[dq] <= (rise_step[dq] < bottom_half) || (rise_step[dq] > top_half);
+                fall_outside[dq] <= (fall_step[dq] < bottom_half) || (fall_step[dq] > top_half);
+                rise_half[dq] <= (rise_step[dq] < bottom_half) ? bottom_half
                                  : (rise_step[dq] > top_half) ? top_half : rise_step[dq];
-                fall_half[dq] <= (fall_step[dq] < 9'sd0) ? 9'sd0
+                fall_half[dq] <= (fall_step[dq] < bottom_half) ? bottom_half
                                  : (fall_step[dq] > top_half) ? top_half : fall_step[dq];
             end
 
-            // Share the mean, rounded
+            // Share the mean, rounded, inside the code range
             for (int dq = 0; dq < 8; dq++) begin
                 if (rise_found[dq] && fall_found[dq])
-                    centre_code[dq] <= 5'((rise_half[dq] + fall_half[dq] + 9'sd2) >>> 2);
+                    centre_code[dq] <= code_of((rise_half[dq] + fall_half[dq] + 9'sd2) >>> 2, deskew_limit);
                 else if (rise_found[dq])
-                    centre_code[dq] <= 5'((rise_half[dq] + 9'sd1) >>> 1);
+                    centre_code[dq] <= code_of((rise_half[dq] + 9'sd1) >>> 1, deskew_limit);
                 else if (fall_found[dq])
-                    centre_code[dq] <= 5'((fall_half[dq] + 9'sd1) >>> 1);
+                    centre_code[dq] <= code_of((fall_half[dq] + 9'sd1) >>> 1, deskew_limit);
                 else
                     centre_code[dq] <= deskew_limit >> 1;
             end
@@ -343,6 +396,7 @@ module deskew_train (
             state         <= IDLE;
             settle        <= '0;
             coarse        <= 1'b0;
+            coarse_top    <= 1'b0;
             tap_probe     <= '0;
             search        <= '0;
             step          <= '0;
@@ -357,6 +411,7 @@ module deskew_train (
             odd_half      <= 1'b0;
             for (int dq = 0; dq < 8; dq++) begin
                 code[dq]      <= 5'd16;
+                position[dq]  <= '0;
                 low[dq]       <= '0;
                 high[dq]      <= '0;
                 found[dq]     <= '0;
@@ -364,7 +419,10 @@ module deskew_train (
                 trim_fall[dq] <= PHASE_MIDDLE;
                 for (int i = 0; i < 4; i++) crossing[i][dq] <= '0;
             end
-            for (int t = 0; t < 8; t++) tap_values[t] <= '0;
+            for (int t = 0; t < 8; t++) begin
+                tap_bottom[t] <= '0;
+                tap_top[t]    <= '0;
+            end
         end else begin
             burst_request <= 1'b0;
             load_deskew   <= 1'b0;
@@ -374,19 +432,20 @@ module deskew_train (
                 state <= IDLE;
             end else begin
                 case (state)
-                    // Sweep the coarse tap with every deskew code at mid range
+                    // Sweep the coarse tap, each tap near the bottom and then near the top of the range
                     IDLE: begin
                         if (start) begin
-                            flags     <= '0;
-                            odd_half  <= 1'b0;
-                            coarse    <= 1'b1;
-                            tap_probe <= '0;
-                            tap       <= '0;
+                            flags      <= '0;
+                            odd_half   <= 1'b0;
+                            coarse     <= 1'b1;
+                            coarse_top <= 1'b0;
+                            tap_probe  <= '0;
+                            tap        <= '0;
                             for (int dq = 0; dq < 8; dq++) begin
-                                code[dq]      <= deskew_limit >> 1;
+                                code[dq]      <= code_at(sweep_bottom, deskew_limit);
                                 found[dq]     <= '0;
-                                trim_rise[dq] <= PHASE_MIDDLE;
-                                trim_fall[dq] <= PHASE_MIDDLE;
+                                trim_rise[dq] <= trim_at(sweep_bottom, deskew_limit);
+                                trim_fall[dq] <= trim_at(sweep_bottom, deskew_limit);
                             end
                             load_deskew <= 1'b1;
                             state       <= SET;
@@ -418,42 +477,50 @@ module deskew_train (
                     EVALUATE: begin
                         odd_half <= 1'b0;
                         if (coarse) begin
-                            tap_values[tap_probe] <= value;
-                            if (tap_probe == 3'd7) begin
-                                settle <= '0;
-                                state  <= SETTLE;
-                            end else begin
-                                tap_probe   <= tap_probe + 3'd1;
-                                tap         <= tap_probe + 3'd1;
+                            // Read the top of the range at the same tap
+                            if (!coarse_top) begin
+                                tap_bottom[tap_probe] <= value;
+                                coarse_top            <= 1'b1;
+                                for (int dq = 0; dq < 8; dq++) begin
+                                    code[dq]      <= code_at(sweep_top, deskew_limit);
+                                    trim_rise[dq] <= trim_at(sweep_top, deskew_limit);
+                                    trim_fall[dq] <= trim_at(sweep_top, deskew_limit);
+                                end
                                 load_deskew <= 1'b1;
                                 state       <= SET;
+                            end else begin
+                                tap_top[tap_probe] <= value;
+                                coarse_top         <= 1'b0;
+                                if (tap_probe == 3'd7) begin
+                                    settle <= '0;
+                                    state  <= SETTLE;
+                                end else begin
+                                    tap_probe <= tap_probe + 3'd1;
+                                    tap       <= tap_probe + 3'd1;
+                                    for (int dq = 0; dq < 8; dq++) begin
+                                        code[dq]      <= code_at(sweep_bottom, deskew_limit);
+                                        trim_rise[dq] <= trim_at(sweep_bottom, deskew_limit);
+                                        trim_fall[dq] <= trim_at(sweep_bottom, deskew_limit);
+                                    end
+                                    load_deskew <= 1'b1;
+                                    state       <= SET;
+                                end
                             end
                         end else begin
+                            // Halve each slicer's interval
                             for (int dq = 0; dq < 8; dq++) begin
-                                case (step)
-                                    STEP_BOTTOM: begin
-                                        bottom_value[dq] <= here[dq];
-                                        code[dq]         <= deskew_limit;
-                                    end
+                                low[dq]       <= next_low[dq];
+                                high[dq]      <= next_high[dq];
+                                position[dq]  <= next_position[dq];
+                                code[dq]      <= code_at(next_position[dq], deskew_limit);
+                                trim_rise[dq] <= trim_at(next_position[dq], deskew_limit);
+                                trim_fall[dq] <= trim_at(next_position[dq], deskew_limit);
 
-                                    // Look for one crossing inside the deskew range
-                                    STEP_TOP: begin
-                                        found[dq][search] <= (here[dq] != bottom_value[dq]);
-                                        code[dq] <= deskew_limit >> 1;
-                                    end
-
-                                    default: begin
-                                        code[dq] <= 5'((6'(next_low[dq]) + 6'(next_high[dq])) >> 1);
-                                    end
-                                endcase
-                                low[dq]  <= next_low[dq];
-                                high[dq] <= next_high[dq];
-
-                                // Note the crossing, flagged at an end code
+                                // Note the crossing, flagged at an end of the range
                                 if (step == STEP_LAST) begin
                                     crossing[search][dq] <= next_low[dq];
-                                    if (found[dq][search] && (next_low[dq] == 5'd0
-                                        || next_high[dq] == deskew_limit)) begin
+                                    if (found[dq][search] && (next_low[dq] == POSITION_BOTTOM
+                                        || next_high[dq] == top_position)) begin
                                         flags[search[1] ? 8 + dq : dq] <= 1'b1;
                                     end
                                     if (!found[dq][search]) begin
@@ -467,10 +534,19 @@ module deskew_train (
                                     settle <= '0;
                                     state  <= SETTLE;
                                 end else begin
-                                    search <= search + 2'd1;
-                                    step   <= STEP_BOTTOM;
-                                    tap    <= search[0] ? first_tap : second_tap;
-                                    for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
+                                    search <= next_search;
+                                    step   <= '0;
+                                    tap    <= start_tap;
+                                    for (int dq = 0; dq < 8; dq++) begin
+                                        bottom_value[dq]           <= start_bottom[dq];
+                                        found[dq][next_search]     <= start_found[dq];
+                                        low[dq]                    <= POSITION_BOTTOM;
+                                        high[dq]                   <= top_position;
+                                        position[dq]               <= start_position;
+                                        code[dq]                   <= code_at(start_position, deskew_limit);
+                                        trim_rise[dq]              <= trim_at(start_position, deskew_limit);
+                                        trim_fall[dq]              <= trim_at(start_position, deskew_limit);
+                                    end
                                     load_deskew <= 1'b1;
                                     state       <= SET;
                                 end
@@ -486,10 +562,19 @@ module deskew_train (
                     CENTRE: begin
                         coarse        <= 1'b0;
                         operating_tap <= best_tap;
-                        tap           <= (best_tap < 3'd2) ? best_tap + 3'd2 : best_tap - 3'd2;
-                        search        <= '0;
-                        step          <= STEP_BOTTOM;
-                        for (int dq = 0; dq < 8; dq++) code[dq] <= '0;
+                        tap           <= start_tap;
+                        search        <= next_search;
+                        step          <= '0;
+                        for (int dq = 0; dq < 8; dq++) begin
+                            bottom_value[dq]       <= start_bottom[dq];
+                            found[dq][next_search] <= start_found[dq];
+                            low[dq]                <= POSITION_BOTTOM;
+                            high[dq]               <= top_position;
+                            position[dq]           <= start_position;
+                            code[dq]               <= code_at(start_position, deskew_limit);
+                            trim_rise[dq]          <= trim_at(start_position, deskew_limit);
+                            trim_fall[dq]          <= trim_at(start_position, deskew_limit);
+                        end
                         load_deskew <= 1'b1;
                         state       <= SET;
                     end
