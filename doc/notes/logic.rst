@@ -33,7 +33,16 @@ Offset calibration probes every trim at code 0 and code 63 with ``cal`` set,
 fails a slicer that decides alike at both, and halves the others' intervals six
 times. Vref training halves two intervals per DQ, zeros read as zeros from the
 window's bottom up and ones read as ones from its top down, and sets the centre.
-Deskew training is described in the notes below.
+Deskew training first sweeps the coarse tap. Its search range runs over the
+deskew codes at the middle phase trim and goes on by the trim, four trim steps
+below code 0 and three above the highest code. At each of the eight taps the
+sweep reads the clock pattern one position inside each end of that range, and a
+slicer whose two reads differ has a crossing within reach at that tap. Training
+takes the lowest operating tap whose two training taps reach every slicer's
+crossing. A lower tap is a shorter strobe path, so it gives the smallest bit
+order m that the reach allows. Training then finds each slicer's crossing at
+both training taps by halving, and centres the slicer between them, as the
+design failures below describe.
 
 ==========================================  =============  =============  =============  =============
 Figure (model)                              tt             ss             ss_cold        ff
@@ -62,16 +71,63 @@ With a slicer offset of 0.2 V on DQ3's falling slicer, training ends with
 training ends with ``gate_timeout`` and ``train_done`` set and status 0x0216
 (failed step 2, the gate).
 
-The self-checking logic bench (``tb/run_logic.py``) was run on a scratch copy
-of the logic of commit d19795d, with ``gate_search`` declared in the harness
-and the model's receiver taking its idle offset from ``gate_search`` and the
-gate enable. 20 of its 25 cases passed, ``gate_return_sweep`` with both signs
-of receiver offset among them, in 143 CPU seconds. The four cases on the
-0.55 UI eye failed (see the design failures), and so did
-``deskew_operating_taps_1_4_8``, because training takes operating taps 0 to 3
-(taps 1 to 4 counted from 1), each of which has a twin four taps later one bit
-further along. The worst sampling point of the corner cases lay 24.8 ps from
-its eye centre (``train_tt``).
+The table above was run before the deskew tap choice changed. The present
+logic's figures on every corner file are under "Best-scored tap took m = 5 on
+the measured slow corner" below.
+
+You run the self-checking logic bench with ``make logic``. It was run on
+commit dc03020 (model, hand-written parameter files) and took 136 CPU
+seconds. 23 of its 25 cases passed, and no model assertion failed. The two
+failures are listed misses.
+
+=========================================  ======  ==========================  ========
+Case                                       Result  Worst sampling point from   Bit
+                                                   its eye centre (ps)         order m
+=========================================  ======  ==========================  ========
+``train_tt``                               pass    13.4                        3
+``bursts_varied_gaps``                     pass
+``prbs_stuck_low_dq2``                     pass
+``prbs_vref_above_eye_dq2``                pass
+``train_ss_skew50``                        pass    -12.6                       4
+``train_ss_cold_skew50``                   pass    -13.6                       4
+``train_ff``                               pass    -9.9                        3
+``cal_fail_dq3_rising``                    pass
+``no_dqs``                                 pass
+``dll_span_0p4t_2p3t``                     pass    -16.1                       3
+``dll_stall_slow_codes``                   pass    13.4                        3
+``gate_return_sweep``                      pass
+``single_burst_m4_earliest_close``         pass
+``eye_measurement_known_answer``           pass
+``deskew_eye055_tap161p6_offset0``         pass    -41.1                       3
+``deskew_eye055_tap161p6_offset2``         pass    -44.5                       3
+``deskew_eye055_tap164p9_offset1``         FAIL    -48.9                       3
+``deskew_eye055_tap164p9_offset3``         pass    -40.0                       3
+``deskew_eye080_tap161p6_offset0``         pass    -34.8                       3
+``deskew_eye080_tap161p6_offset2``         pass    -32.3                       3
+``deskew_eye080_tap164p9_offset1``         pass    -18.0                       3
+``deskew_eye080_tap164p9_offset3``         pass    -26.4                       3
+``params_garbled_line_refused``            pass
+``params_missing_name_refused``            pass
+``deskew_operating_taps_1_4_8``            FAIL
+=========================================  ======  ==========================  ========
+
+Listed misses:
+
+* ``deskew_eye055_tap164p9_offset1`` samples 48.9 ps early on the 0.55 UI eye,
+  against the 45 ps row. The other three cases on that eye pass, 40.0 to
+  44.5 ps early, so none has more than 5 ps to spare. The cause is the
+  clock pattern's early centre (see "Heavy ISI puts the eye's centre after the
+  clock pattern's").
+* ``deskew_operating_taps_1_4_8`` saw operating taps 1 and 2 only (tap codes 0
+  and 1). Training takes the lowest tap that reaches the byte, so the twin tap
+  four taps later, one bit further along, is never taken, and tap 8 cannot be.
+
+The eight ``deskew_*`` cases now train on tap codes 0 and 1, which step back
+one bit from the eye four taps later, where they trained on tap codes 0 to 3
+before. The model notes give the bench's results on commit bbb2ae7, with the
+earlier tap choice: the four 0.55 UI cases failed at -47.8 to -53.1 ps and the
+0.8 UI cases passed at -22.3 to -26.4 ps. The 0.8 UI eye's worst case is now
+-34.8 ps.
 
 Registers
 ---------
@@ -128,7 +184,85 @@ gave m = 5 on every slicer. The model asserted 192 times and PRBS7 counted 15
 errors.
 
 Fix. The operating tap is the best of taps 0 to 3, the shorter path. Taps 0 and
-1 train at k + 2 and k + 6 and step back one bit from the eye at k + 4.
+1 train at k + 2 and k + 6 and step back one bit from the eye at k + 4. That
+choice failed in turn on the measured ss parameters, as the next failure
+describes.
+
+Best-scored tap took m = 5 on the measured slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. Training took the best-scored of operating taps 0 to 3, the tap whose
+slicers sat farthest from a change of bit at the middle deskew code. With the
+model parameters that the block benches measured at ss, the strobe path from
+the DQS pads to the sampling instant, less the DQS flight, is about 2890 ps at
+tap 0, deskew code 0 and trim code 0, added up from those parameters with the
+master line at T less the detector's aperture. Each coarse tap adds 149.5 ps,
+the deskew line up to 329 ps and the phase trim up to 114 ps. m <= 4 needs the sampling
+point before 3125 ps, so only tap 0 with code 0 and a low trim keeps m = 4
+there. The rising slicers' crossing at training tap 2 lay below code 0 at the
+middle trim, out of the search's reach, and the score took tap 3. Training
+ended at tap 3 and code 15 with m = 5 on every slicer. Bit 0 of each burst had
+no strobe edge, PRBS7 counted 13 errors and the model asserted 192 times.
+
+Fix. The crossing search reaches on by the phase trim, as in the table below,
+and training takes the lowest operating tap whose two training taps reach every
+slicer's crossing (see "How training runs"). When no tap reaches the whole
+byte, training takes the tap that reaches the most slicers, and the others end
+flagged. The two-crossing centring, the end-code flag and the time-outs are
+unchanged. The end flag now marks a crossing at position -4 or at the highest
+code + 3.
+
+=====================  ==================  ==========================
+Search position        Deskew code         Phase trim code
+=====================  ==================  ==========================
+-4 to -1               0                   position + 4
+0 to limit             position            4
+limit + 1 to limit+3   limit               position - limit + 4
+=====================  ==================  ==========================
+
+A position beyond the codes is one trim step, as the shared code and the trims
+already assume. The measured trims take 11 to 17 ps a step against 9 to 11 ps
+a code, so a centre that leans on the trim keeps some of that difference. The
+sweep takes two probes a tap instead of one, and each search skips its two end
+probes, which the sweep has read, and halves six times instead of five. The
+deskew step is 80 bursts instead of 72, and training 1.2 us longer.
+Synthesis (``make rtl``) gave 20880 cells, against 19276 for commit d9fd0b0
+in the same synthesis, mostly from the second sweep probe's 128 flops and the
+wider positions. The trial synthesis on the ss library was not repeated for
+this change, so the new search and sweep paths are not timed.
+
+The figures below come from the training top (model,
+``vvp -n training_tb +params=FILE`` on commit dc03020). The measured corners
+use the parameter files that the block benches measured, which are not kept in
+the repository, and the hand-written ones ``tests/cases/model_CORNER.txt``.
+Every run ended with ``prbs_errors = 0``, ``deskew_flag`` 0x0000,
+``model_assertions = 0`` and exit status 0. The sampling error is DQ1's
+sampling point less its eye centre.
+
+====================  ======  ============  ==========  ==========  ==  =============  =======
+Parameters            Coarse  Deskew codes  Rise trims  Fall trims  m   DQ1 error,     time_us
+                      tap                                               rise, fall
+                                                                        (ps)
+====================  ======  ============  ==========  ==========  ==  =============  =======
+measured tt           1       24            2, 3        5, 6        4   -11.8, 10.0    18.99
+measured ss           0       0             1           4, 5        4   -11.2, 8.7     18.98
+measured ss_cold      0       6             5           4           4   3.2, -17.0     18.89
+measured ff           0       10, 11        2, 3        6           3   -6.6, -3.9     19.07
+hand-written tt       0       13            4           4           3   8.0, 11.5      19.02
+hand-written ss       0       31            4           4           4   9.7, -8.5      18.96
+hand-written ss_cold  1       31            6           6           4   10.5, 7.7      18.91
+hand-written ff       0       30            4           4           3   -4.9, 1.1      19.07
+====================  ======  ============  ==========  ==========  ==  =============  =======
+
+Before the change (the same runs on commit d9fd0b0) the measured corners
+trained at taps 1, 3, 0 and 0. At measured tt all eight falling slicers were
+flagged (``deskew_flag`` 0xff00) and DQ1's falling slicer sampled 35.9 ps
+early. At measured ss m was 5 as above. A first version of the fix swept each
+tap at the end positions themselves. On the hand-written ss_cold file it took
+tap 0 with m = 3 and flagged all eight falling slicers, whose crossing at
+training tap 6 lay between positions -4 and -3. The sweep's probes one
+position inside the ends leave such a tap out, and training takes tap 1 with
+m = 4 there.
 
 Stepping back one bit carried the crossing asymmetry
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
