@@ -202,7 +202,9 @@ Case                                  Checks                                    
 ====================================  =================================================================  =============
 
 Results of ``make logic`` on a clean clone of commit bbb2ae7 (model,
-hand-written parameter files, the final training logic).
+hand-written parameter files), on the training logic before it took the lowest
+coarse tap that centres the byte. The results on the current logic, with two
+listed misses, are in the training logic design notes.
 
 =========================================  ======  ===============================================
 Case                                       Result  Worst sampling point from its eye centre (ps)
@@ -242,7 +244,9 @@ receiver offset.
 Listed misses
 ~~~~~~~~~~~~~
 
-These cases fail on the final logic and stay in the bench.
+These cases failed on the logic of commit bbb2ae7 and stay in the bench. On the
+current logic ``deskew_eye055_tap164p9_offset1`` and
+``deskew_operating_taps_1_4_8`` still fail.
 
 * ``deskew_eye055_*`` (four cases): on the 0.555 UI eye the worst trained
   sampling points lie 47.8 to 53.1 ps early of the PRBS7 eye centre. Training
