@@ -150,6 +150,12 @@ busy with other runs.
    * - Icarus model run
      - 8.6
 
+Runs of the same kind at ss and ff, with the machine's load average near 10 on
+its 8 cores, took 150.7 and 183.4 CPU seconds for all decks but the detector.
+The deskew deck is the largest share at every corner (29 to 41 s). A coarser
+time step there saved a quarter of its time but moved its delays by up to
+12.5 ps, most of a code step, so the deck keeps a 20 ps step.
+
 Failures met while building the decks
 -------------------------------------
 
