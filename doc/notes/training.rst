@@ -110,9 +110,9 @@ The table gives the CPU seconds of each deck at tt, from one run of the decks
 through the bench's own runner with the corner header and ``.spiceinit`` that
 ``signoff sim`` writes. In that run the slave line and the clock driver, which
 are not in this tree yet, were their designs in progress with the agreed ports,
-and the detector deck was left out because it stops the bench (below). The
-detector's figure comes from ``signoff sim signoff/levar.toml training --corner
-tt`` (schematic). The run is no sign-off run, and its parameters are not used
+and the detector deck was left out. The detector's figure comes from
+``signoff sim signoff/levar.toml training --corner tt`` (schematic), which then
+stopped at the slave deck. The run is no sign-off run, and its parameters are not used
 anywhere. The same decks took up to 40 % more CPU time while the machine was
 busy with other runs.
 
@@ -130,7 +130,7 @@ busy with other runs.
    * - ``model_aperture``
      - 15.8
    * - ``model_detector``
-     - 11.2
+     - 13.7
    * - ``model_master``
      - 19.2
    * - ``model_dac``
@@ -146,7 +146,7 @@ busy with other runs.
    * - ``model_channel``
      - 24.7
    * - all decks
-     - 144.9, against 180 for block benches in the command
+     - 147.4, against 180 for block benches in the command
    * - Icarus model run
      - 8.6
 
@@ -206,12 +206,13 @@ Pulses 4 ns apart overlapped
    the model leaves out.
 
 The detector's decided flag did not toggle
-   Cause. In the phase detector of the working tree ``done`` toggles on each
-   decision but ``decided`` stays at 0 V for 5 ns, including after the second
-   line edge. The deck reads no resolve time and the bench stops. This is a
-   fault of the block, not of the deck, and is open.
-   Fix. None yet. The deck times ``decided`` from the second line edge, so a
-   flop that starts in an arbitrary state at rest is not counted against it.
+   Cause. In a version of the phase detector before its decided toggle was
+   committed, ``done`` toggled on each decision but ``decided`` stayed at 0 V
+   for 5 ns, and the deck read no resolve time. The deck also timed the first
+   line edge after rest, where the toggle flop starts in an arbitrary state.
+   Fix. The committed detector toggles ``decided``, and the deck times it from
+   the second line edge. ``signoff sim signoff/levar.toml training --corner
+   tt`` (schematic) then read 411.6 ps from the line edge to the toggle.
 
 Open items
 ----------
