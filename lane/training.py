@@ -19,6 +19,10 @@ CHANNEL_POINTS = 600
 CHANNEL_START = 1.0e-9
 CHANNEL_PADS = {"victim": "v(dq1_far)", "lower": "v(lower_dq1_far)", "upper": "v(upper_dq1_far)"}
 DQS_PULSES = 4
+STROBE_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)",
+                "v(spine)"]
+CHANNEL_NODES = ["v(dq1_far)", "v(lower_dq1_far)", "v(upper_dq1_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(strobe_rx)",
+                 "v(strobe_gated)"]
 DQS_START = 2.0e-9
 DRIFT_STEP = 20.0
 HOT_LIMIT = 105.0
@@ -295,6 +299,7 @@ def measure(setup, decks, parameters):
     master = decks.run("model_master", [f"master_delay_ps_{code}" for code in range(DLL_CODES)])
     delays = master_delays(table(master, "master_delay_ps", DLL_CODES, 1.0))
     parameters["master_delay"] = delays
+
     # Lock where the detector, sampling the reference one aperture after the line's edge, sees its crossing
     lock = lock_code(delays, PERIOD - parameters["pd_aperture"])
     start = lock + SETTLE_STEP if lock + SETTLE_STEP < DLL_CODES else lock - SETTLE_STEP
@@ -349,11 +354,6 @@ def measure(setup, decks, parameters):
     decks.run("model_channel", [])
     channel = decks.waves("model_channel.dat", CHANNEL_NODES)
     parameters.update(channel_figures(channel, vdd))
-
-
-STROBE_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)",
-                "v(spine)"]
-CHANNEL_NODES = ["v(dq1_far)", "v(lower_dq1_far)", "v(upper_dq1_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(strobe_rx)", "v(strobe_gated)"]
 
 
 def strobe_delays(waves, vdd):
