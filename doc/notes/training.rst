@@ -106,15 +106,14 @@ gives such a step.
 Cost
 ----
 
-The table gives the CPU seconds of each deck at tt, from one run of the decks
-through the bench's own runner with the corner header and ``.spiceinit`` that
+The table gives the CPU seconds of each deck at tt, from one run of the whole
+bench through its own runner with the corner header and ``.spiceinit`` that
 ``signoff sim`` writes. In that run the slave line and the clock driver, which
 are not in this tree yet, were their designs in progress with the agreed ports,
-and the detector deck was left out. The detector's figure comes from
-``signoff sim signoff/levar.toml training --corner tt`` (schematic), which then
-stopped at the slave deck. The run is no sign-off run, and its parameters are not used
-anywhere. The same decks took up to 40 % more CPU time while the machine was
-busy with other runs.
+and the strobe path was a copy whose slave line has the new ports. Every other
+block was this tree's. The run is no sign-off run, and its parameters and
+training figures are not used anywhere. The same decks took up to 40 % more
+CPU time while the machine was busy with other runs.
 
 .. list-table::
    :header-rows: 1
@@ -122,36 +121,37 @@ busy with other runs.
    * - Deck
      - CPU s
    * - ``model_vref``
-     - 2.3
+     - 3.4
    * - ``model_frontend``
-     - 1.4
+     - 2.1
    * - ``model_slicer``
-     - 18.9
+     - 18.8
    * - ``model_aperture``
-     - 15.8
+     - 18.8
    * - ``model_detector``
-     - 13.7
+     - 13.9
    * - ``model_master``
-     - 19.2
+     - 23.3
    * - ``model_dac``
      - 0.6
    * - ``model_slave``
-     - 8.7
+     - 9.1
    * - ``model_deskew``
-     - 28.9
+     - 32.1
    * - ``model_driver``
-     - 2.7
+     - 1.8
    * - ``model_strobe``
-     - 10.5
+     - 7.0
    * - ``model_channel``
-     - 24.7
+     - 24.0
    * - all decks
-     - 147.4, against 180 for block benches in the command
+     - 154.9, against 180 for block benches in the command
    * - Icarus model run
-     - 8.6
+     - 5.8
 
 Runs of the same kind at ss and ff, with the machine's load average near 10 on
-its 8 cores, took 150.7 and 183.4 CPU seconds for all decks but the detector.
+its 8 cores, took 150.7 and 183.4 CPU seconds for all decks but the detector,
+which took 13.7 s at tt.
 The deskew deck is the largest share at every corner (29 to 41 s). A coarser
 time step there saved a quarter of its time but moved its delays by up to
 12.5 ps, most of a code step, so the deck keeps a 20 ps step.
