@@ -136,6 +136,16 @@ echo "delay_min_ps = $&delay_min_ps"
 echo "longest_code_toggles = $&longest_code_toggles"
 echo "range_error_seen = $&range_error_seen"
 
+* List the codes through the microsecond after lock, one each update
+let update = 0
+while update < 26
+  let sample_at = locked_at + update*40e-9 + 30e-9
+  meas tran code_sample find codev at=$&sample_at
+  let sample_ns = sample_at*1e9
+  echo "dll: code $&code_sample at $&sample_ns ns"
+  let update = update + 1
+end
+
 * Follow one edge through the line at code 0 when it toggles
 if longest_code_toggles
   meas tran edge_start when v(ref)=$&half rise=1 td=$&probe_from
