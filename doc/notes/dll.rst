@@ -1,8 +1,162 @@
-DLL lines and control DAC: design notes
-=======================================
+Master DLL: design notes
+========================
+
+The master DLL locks eight current-starved stages (``master_line``) to one
+period of the 800 MHz reference. ``control_dac`` turns a 6-bit code into the
+stages' bias, ``phase_detector`` compares the buffered line output with the
+buffered reference, and the RTL loop ``dll_loop`` sets the code from the
+detector's decisions. The slave line, the spine and the deskew lines copy the
+master's bias.
+
+Blocks and ports
+----------------
+
+===================  ==============================================================  ==========================================
+Block                Ports                                                           Function
+===================  ==============================================================  ==========================================
+``master_dll``       ref code5..code0 early decided vbn vbp vdd vss                  DAC, line, two clock buffers and detector
+``phase_detector``   ref fb early decided vdd vss                                    copy of the data slicer clocked by ``fb``
+``control_dac``      code5..code0 vbn vbp vdd vss                                    6-bit bias DAC, larger code is faster
+``master_line``      ref out vbn vbp vdd vss                                         eight ``delay_stage``
+``dll_loop`` (RTL)   clk_word rst_n enable preset preset_code[5:0] pd_early          search, tracking, lock and range flags
+                     pd_decided code[5:0] locked range_error
+===================  ==============================================================  ==========================================
+
+Code 0 is the least current and the longest delay, code 63 the shortest.
+``early`` is high when the line's edge reached the detector before the
+reference's, so the line is too short. ``decided`` toggles once for every
+resolved decision of the detector.
+
+Loop operation
+--------------
+
+After reset, or when ``enable`` rises, the loop sets code 63 and steps 8 codes
+at a time towards longer delay. It records each code that the detector calls
+early. At the first late decision after an early one it binary-searches between
+those two codes, then tracks with a bang-bang integrator of one code. It
+updates every four word clocks, so the loop dithers between two codes.
+
+=================  ==========================================================
+Output             Meaning
+=================  ==========================================================
+``code``           the DAC code, 63 while ``enable`` is low and in reset
+``locked``         high while the loop tracks
+``range_error``    the search reached code 0 without an early-to-late change
+=================  ==========================================================
+
+The loop reads ``pd_early`` through two flops. At an update it acts on the
+detector as it stood in the second word clock after the last code step, when
+the bias has settled to the new code.
+
+A line that does not toggle gives the detector no clock, and ``early`` then
+holds its last value. The loop therefore also watches ``decided``. A flag
+clocked by ``pd_decided`` is cleared for the word clock after each code step
+and set by the next rising toggle. The flag passes through two flops, and an
+update that finds it clear reads the detector as silent and the line as too
+slow. Codes 0 to about 3 stall the line at tt, and the search treats them as
+late.
+
+With ``preset`` high when ``enable`` rises, or when ``preset`` rises while
+``enable`` is high, the loop loads ``preset_code`` and tracks from there. The
+first update comes four word clocks after the load.
+
+``pd_decided`` clocks the activity flag. Give it its own clock definition or a
+false path in the flow, because it runs at up to 400 MHz and is asynchronous
+to ``clk_word``.
+
+DAC reference and start-up
+--------------------------
+
+The reference holds 22 squares of xhigh_po at one lvt gate-source voltage.
+An lvt PMOS mirror, 2 um long, copies the current into the unit gate. Its low
+gate-source voltage leaves the follower a large drain-source voltage at every
+corner. A start-up device pulls the mirror's gate down while ``sense`` is at
+0 V and turns off when the reference runs.
+
+The ``dll`` bench
+-----------------
+
+The ``dll`` bench runs the master DLL from a supply ramp and a reset at each
+corner, with ``dll_loop`` in Icarus through ``d_cosim``. Run it with
+
+    make dll CORNER=ss_cold
+
+or ``signoff sim signoff/levar.toml dll --corner ss_cold``. The deck first runs
+``bench/dll_build.sh``, which compiles ``bench/dll_bench.sv`` and
+``rtl/dll_loop.sv`` with ``iverilog``. The deck stops with an error when the
+build fails or ``iverilog`` is missing.
+
+The supply ramps from 0 to vdd in 50 ns and the reset is released at 150 ns.
+``dll_bench`` divides the reference by 8 into the word clock, runs the loop,
+and holds code 0 for 8 word clocks once the loop has tracked for 1.02 us. A
+second DAC on its own supply steps to +5 % and -5 % of vdd and gives the
+reference's supply sensitivity.
+
+============================  ==========================================================================
+Figure                        Definition
+============================  ==========================================================================
+``lock_ns``                   reset release to ``locked`` rising (row ``dll_lock_time``, at most 1500 ns)
+``lock_code``                 the code 5 ns after lock
+``dither_span_codes``         highest minus lowest code in the microsecond after lock, plus one
+``follower_headroom_mv``      ``top`` over ``sense`` in the DAC, averaged over that microsecond
+``startup_gate_mv``           the start-up device's gate over that microsecond
+``reference_start_ns``        time from the ramp's start until ``sense`` is within 10 % of its value
+``reference_change_*_pct``    change of the reference current for +5 % and -5 % of vdd
+``delay_min_ps``              line delay at code 63, before the reset release
+``longest_code_toggles``      1 when the line still toggles at code 0
+``delay_max_ps``              line delay at code 0, printed only when it toggles
+``range_error_seen``          1 when ``range_error`` rose during the run
+============================  ==========================================================================
+
+Results
+-------
+
+Every figure below is from the schematic, one run of
+``signoff sim signoff/levar.toml dll --corner X`` at each corner, with the
+loop RTL in Icarus. CPU seconds are the run's user time on this machine while
+seven other workers shared its eight cores.
+
+==============================  =========  =========  =========  =========
+Figure                          tt         ss         ss_cold    ff
+==============================  =========  =========  =========  =========
+``lock_ns`` (at most 1500)      423.9      343.9      343.9      463.9
+``lock_code``                   18         36         38         8
+``dither_span_codes``           2          2          4          2
+``follower_headroom_mv``        534.9      525.9      231.4      562.1
+``startup_gate_mv``             35.5       33.4       27.1       37.6
+``reference_start_ns``          52.5       55.8       57.8       49.5
+``reference_change_high_pct``   +0.090     +0.119     +0.158     +0.072
+``reference_change_low_pct``    -0.126     -0.184     -0.340     -0.093
+``delay_min_ps`` (code 63)      833.5      1178.3     1075.1     622.8
+``delay_max_ps`` (code 0)       stalls     stalls     stalls     1452
+``range_error_seen``            0          0          0          0
+CPU seconds                     612        512        694        625
+==============================  =========  =========  =========  =========
+
+The loop locks at every corner inside the 500 ns budget. The shortest
+delay stays below T at ss (1178 ps) and the longest passes T at ff (1452 ps),
+the two conditions of the step-up search. At tt, ss and ss_cold the line
+stalls at code 0, which the loop reads as too slow.
+
+At tt, ss and ff the code alternates between two codes at every update
+through the whole microsecond (tt 18 and 19, ss 36 and 35, ff 8 and 7, from
+the codes that the deck lists after lock). At ss_cold the codes spanned 36 to
+39 in that microsecond, against at most 2. That run predates the code list, so
+whether the span comes from the first updates after the search or from the
+tracking itself has not been read.
+
+The bench takes 8.5 to 11.6 CPU minutes a corner against the 5 budgeted. Its
+one microsecond of tracking sets the simulated time, and its 163 MOSFETs
+cost 0.28 to 0.39 CPU seconds a simulated nanosecond.
+
+Design failures and fixes
+-------------------------
+
+Lines and DAC
+~~~~~~~~~~~~~
 
 Pulses lost at long delays
---------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Cause: a starved stage needs its output to swing past the next threshold within
 the 625 ps half period. Above about 190 ps a stage the pulse shrinks from stage
@@ -16,7 +170,7 @@ the stall. At the slower corners the lowest codes still stall (the bench prints
 it never reaches them.
 
 Delay taken modulo T
---------------------
+^^^^^^^^^^^^^^^^^^^^
 
 Cause: the first bench paired the third rising edge of ``ref`` with the third
 of ``out``. When the first pulse was lost after start-up, the pairing added one
@@ -27,7 +181,7 @@ than T/2, and counts a code as stalled when ``out`` no longer swings rail to
 rail.
 
 Reference spread across corners
--------------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Cause: a resistor from vdd to an NMOS diode sets (vdd - Vgs)/R, which fell to
 0.63 of its tt value at ss_cold. The line then missed 0.85 T at code 63 at
@@ -37,7 +191,7 @@ Fix: a self-biased reference holds the resistor at one NMOS gate-source
 voltage. The remaining spread is mostly the resistor's own corner.
 
 Reference without headroom at ss_cold
--------------------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Cause: in the first self-biased reference the PMOS diode took 1.3 V at ss_cold,
 which left the follower NMOS with no drain-source voltage, and the reference
@@ -47,7 +201,7 @@ Fix: lvt NMOS for the sense and follower devices and a four-times wider PMOS
 mirror.
 
 Sources too small for the fast end
-----------------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Cause: stage sources of 2/0.3 um (PMOS) and 0.75/0.3 um (NMOS) ran out of
 headroom at high current, so code 63 stayed at 1.3 ns at ss.
@@ -55,7 +209,7 @@ headroom at high current, so code 63 stayed at 1.3 ns at ss.
 Fix: sources of 6/0.5 um and 2.2/0.5 um with switches of 2 and 1 um.
 
 Slow bias settling
-------------------
+^^^^^^^^^^^^^^^^^^
 
 Cause: with the bias diodes at twice a stage's current, an 8-code step took
 13.8 ns to settle to 1 LSB on ``vbn`` into the bias load of 96 static stages.
@@ -66,7 +220,7 @@ average of ``vbn``, tt, schematic). A full-scale step (code 0 to 63) still
 takes 17.9 ns.
 
 Slave line shortens the strobe's high time
-------------------------------------------
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
 Cause: a tap buffer reads the slow edge of a starved stage, about 300 ps from
 10 to 90 %, so a small shift of its threshold moves one edge against the
@@ -98,3 +252,71 @@ lower than tap 2 at every corner, which is the second stage pair's own loss.
 With a scale-2 delay stage as load instead, the duty stays between -7.9 and
 +7.2 ps. Behind the two stages the mux now adds about 150 ps at tt (rising
 edge 454 ps from ``in`` against 303 ps at the second stage).
+
+Loop, detector and bench
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Reference without headroom at ss_cold, second time
+   Cause: the plain PMOS mirror took 1.16 V of gate-source voltage at
+   ss_cold, which left 7.5 mV across the follower, and the reference current
+   followed vdd by 12 % for +5 %. Fix: the mirror and its copy into the unit
+   gate are lvt, 2 um long. The DAC alone at code 16, by operating point,
+   gives 232 mV across the follower at ss_cold and a reference change of
+   +0.16 % and -0.34 % for +-5 % vdd. With 0.5 um the copy into the unit gate,
+   at about twice the mirror's drain-source voltage, raised the unit gate by
+   38 mV at tt. At 2 um it sits 5 mV above the plain mirror's at tt and ff.
+
+Start-up wired dead
+   Cause: the start-up PMOS had its gate on vdd and never conducted, so the
+   reference started from leakage. A first repair turned the off device on
+   from ``loop``, but ``loop`` floats up with vdd while no current flows, so
+   the start-up never fired and the reference took 75 ns after the ramp's
+   start. Fix: the PMOS gate is on vss and the off device's gate on ``sense``,
+   which the resistor holds at 0 V until current flows. The off device is lvt
+   and 2 um wide so that it holds the start-up off at ss_cold.
+
+Decision toggle aliased by the word clock
+   Cause: ``decided`` toggles at 400 MHz, an exact multiple of the word clock,
+   so a synchroniser sampling it can read the same value every word clock.
+   Fix: a flag clocked by ``pd_decided`` and cleared after each code step.
+
+Silent line read one update late
+   Cause: the first loop counted two word clocks without a change of the
+   synchronised toggle. A line that stalled at a code step was read as silent
+   one update late, so the loop took one more step on the held ``early`` and
+   dithered over three codes. Fix: the activity flag covers the same word
+   clock as the ``early`` that an update reads.
+
+Decision toggle flop did not toggle
+   Cause: the master's input transmission gate had its gate and source
+   swapped, so ``done_n`` was loaded by the flop's master and rose to only
+   0.66 V. The loop saw a silent detector at every code and ran the search
+   to ``range_error`` at tt. Fix: the gate is wired as drawn in the other
+   three transmission gates.
+
+d_cosim gives no error for a missing simulation file
+   Cause: with the Icarus file missing, ngspice logs a warning and runs on,
+   and in one run it hung. Fix: ``dll_build.sh`` writes a small marker deck
+   only when the build succeeds, and the deck sources it before the
+   transient. Sourcing a missing file stops ngspice with an error. The marker
+   loads as a circuit of its own, so the deck removes it with ``remcirc``.
+
+Time reversals in the Icarus shim
+   Cause: with the output delay of ``d_cosim`` at 10 ps and time steps up to
+   50 ps, Icarus output often arrived more than the delay after its cause,
+   and ``d_cosim`` cut back a step that ngspice had accepted. Inputs were then
+   replayed behind Icarus's time, and the run logged
+   ``time reversal in Icarus Shim VPI`` errors. Fix: the output delay is
+   100 ps, twice the longest step, so the output is always sent directly.
+
+Slow transient with XSPICE
+   Cause: ngspice drops ``trtol`` from 7 to 1 when a deck holds XSPICE
+   devices, and a 200 ns run at tt took 133 CPU seconds with 25 ps steps.
+   Fix: the deck sets ``xtrtol=7`` and a 50 ps longest step, as the pure
+   analog benches do, which took the same 200 ns to 78 CPU seconds.
+
+Bench wrapper never reset the loop
+   Cause: the first wrapper held its reference divider in reset, so the word
+   clock did not run while ``rst_n`` was low and the reset synchroniser never
+   cleared. The loop's state stayed unknown. Fix: the divider runs freely, as
+   the SoC's word clock does.
