@@ -61,8 +61,9 @@ Cdemux_r q_r 0 5f
 Cdemux_f q_f 0 5f
 
 * Drive the strobe pads through 40 ohm, common mode and difference set by the control block
+* Hold the difference's pulse at 100 ns until the burst, since its corners added 20 time points to every search step.
 Vstrobe_cm strobe_cm 0 dc 0
-Vstrobe_diff strobe_diff 0 dc 0 pulse(0 0 0.1n 400p 400p 225p 1.25n)
+Vstrobe_diff strobe_diff 0 dc 0 pulse(0 0 100n 400p 400p 225p 1.25n)
 Estrobe_t strobe_t_source strobe_cm strobe_diff 0 0.5
 Estrobe_c strobe_c_source strobe_cm strobe_diff 0 -0.5
 Rstrobe_t strobe_t_source strobe_t_pad 40
@@ -111,8 +112,12 @@ let untrimmed = vector(2)
 let trimmed = vector(2)
 let codes = vector(2)
 let trial = vector(2)
-let bit = 0
-let weight = 0
+let retry = 0
+let edge_hit = 0
+let below = vector(2)
+let above = vector(2)
+let stride = vector(2)
+let searching = 0
 let pin = 0
 let untrimmed_mv = 0
 let trimmed_mv = 0
@@ -123,13 +128,21 @@ let dqs_duty_error_ps = 0
 
 * Search both pad-referred thresholds at trim code 32, then at the trimmed codes
 * Each step fires both slicers at one pad level, the middle of the wider of the two open windows, and
-* narrows every window that holds the level. The untrimmed window is +-64 mV, closed to 2 mV, and the
-* trimmed window +-4 mV, closed to 0.5 mV. A search that ends on its window edge voids the figures.
+* narrows every window that holds the level. The untrimmed search runs in +-16 mV, and again in +-64 mV
+* when a threshold lies on that edge, closed to 2 mV. Both windows halve onto the same 2 mV grid, so the
+* narrow search finds the bin that the wide one would. The trimmed window is +-4 mV, closed to 0.5 mV.
+* A search that ends on its window edge voids the figures.
 let pass = 0
+let window = 0
 while pass < 2
   if pass = 0
-    echo searching the untrimmed thresholds at trim code 32
-    let window = 0.064
+    if window = 0
+      echo searching the untrimmed thresholds at trim code 32 in +-16 mV
+      let window = 0.016
+    else
+      echo searching the untrimmed thresholds again in +-64 mV
+      let window = 0.064
+    end
     let resolution = 0.002
   else
     echo searching the trimmed thresholds at codes $&codes
@@ -137,6 +150,7 @@ while pass < 2
     let window = 0.004
     let resolution = 0.0005
   end
+  let edge_hit = 0
   let lows[0] = -window
   let lows[1] = -window
   let highs[0] = window
@@ -152,12 +166,13 @@ while pass < 2
     alter vdq dc = $&level
 
     * End the run once the rising slicer has decided when only its window is open
+    * Let the time step grow to 100 ps while the circuit is still, which drops a third of each step's time points.
     let last = 1
     if side = 0 & highs[1] - lows[1] < resolution*1.01
       let last = 0
-      tran 20p 1n
+      tran 20p 1n 0 100p
     else
-      tran 20p 1.5n
+      tran 20p 1.5n 0 100p
     end
     let decisions[0] = v(q_r)[length(v(q_r))-1]
     let decisions[1] = v(q_f)[length(v(q_f))-1]
@@ -186,13 +201,13 @@ while pass < 2
   let k = 0
   while k < 2
     if lows[k] = -window
-      let window_hit = 1
+      let edge_hit = 1
     end
     if highs[k] = window
-      let window_hit = 1
+      let edge_hit = 1
     end
     if lows[k] > highs[k]
-      let window_hit = 1
+      let edge_hit = 1
     end
     if pass = 0
       let untrimmed[k] = 1000*(lows[k] + highs[k])/2
@@ -202,22 +217,40 @@ while pass < 2
     let k = k + 1
   end
 
+  * Repeat a search in its wide window when a threshold lies on the narrow one's edge
+  let retry = 0
+  if pass = 0 & edge_hit = 1 & window < 0.064
+    let retry = 1
+  end
+  if retry = 0 & edge_hit = 1
+    let window_hit = 1
+  end
+
   * Search both trim codes on the slicers' own decisions with cal tying both inputs to Vref
-  * Keep each bit while the slicer still decides high, that is while its threshold lies below Vref.
-  if pass = 0
+  * A slicer decides high below its code and low above it, and its code is the highest code that
+  * decides high, or 0, as a successive approximation from the top bit finds it. Each slicer starts at
+  * the code that its untrimmed threshold predicts, about 2.5 mV a code at the pad, and steps away
+  * by 1, 2, 4 codes until its decision turns, then halves the bracket. A wrong guess costs steps only.
+  if pass = 0 & retry = 0
     echo untrimmed thresholds $&untrimmed mV after $&steps steps
     echo searching the trim codes with cal set
     alter vcal dc = $&vdd_value
-    let codes[0] = 0
-    let codes[1] = 0
-    let bit = 5
-    while bit >= 0
-      let weight = 2^bit
-      let k = 0
-      while k < 2
-        let trial[k] = codes[k] + weight
-        let k = k + 1
+    let k = 0
+    while k < 2
+      let below[k] = -1
+      let above[k] = 64
+      let stride[k] = 1
+      let trial[k] = floor(32 - untrimmed[k]/2.5)
+      if trial[k] < 0
+        let trial[k] = 0
       end
+      if trial[k] > 63
+        let trial[k] = 63
+      end
+      let k = k + 1
+    end
+    let searching = 1
+    while searching > 0
 
       * Apply both trial codes
       let pin = 0
@@ -228,19 +261,52 @@ while pass < 2
         alter vtrim_f$&pin dc = $&level
         let pin = pin + 1
       end
-      tran 20p 1.5n
+      tran 20p 1.5n 0 100p
       let decisions[0] = v(q_r)[length(v(q_r))-1]
       let decisions[1] = v(q_f)[length(v(q_f))-1]
       destroy $curplot
       let steps = steps + 1
+
+      * Narrow each open bracket and choose the next trial
+      let searching = 0
       let k = 0
       while k < 2
-        if decisions[k] > half
-          let codes[k] = trial[k]
+        if above[k] - below[k] > 1
+          if decisions[k] > half
+            let below[k] = trial[k]
+          else
+            let above[k] = trial[k]
+          end
+        end
+        if above[k] - below[k] > 1
+          let searching = 1
+          if below[k] >= 0 & above[k] < 64
+            let trial[k] = floor((below[k] + above[k])/2)
+          else
+            if below[k] >= 0
+              let trial[k] = below[k] + stride[k]
+              if trial[k] > 63
+                let trial[k] = 63
+              end
+            else
+              let trial[k] = above[k] - stride[k]
+              if trial[k] < 0
+                let trial[k] = 0
+              end
+            end
+            let stride[k] = 2*stride[k]
+          end
         end
         let k = k + 1
       end
-      let bit = bit - 1
+    end
+    let k = 0
+    while k < 2
+      let codes[k] = below[k]
+      if codes[k] < 0
+        let codes[k] = 0
+      end
+      let k = k + 1
     end
 
     * Apply the codes found
@@ -253,7 +319,9 @@ while pass < 2
       let pin = pin + 1
     end
   end
-  let pass = pass + 1
+  if retry = 0
+    let pass = pass + 1
+  end
 end
 echo trimmed thresholds $&trimmed mV after $&steps steps in all
 
