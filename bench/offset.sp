@@ -133,7 +133,6 @@ let dqs_duty_error_ps = 0
 * narrow search finds the bin that the wide one would. The trimmed window is +-4 mV, closed to 0.5 mV.
 * A search that ends on its window edge voids the figures.
 let pass = 0
-let window = 0
 while pass < 2
   if pass = 0
     if window = 0

@@ -35,18 +35,27 @@ slicer's falls, so the falling slicer decides while the rising one resets, as
 in the slice. Every search step is one transient from the operating point at a
 new input, and reads both decisions at its end. A step in which only the
 rising slicer's window is still open ends at 1 ns, after that slicer's
-decision.
+decision. A step's time step may grow to 100 ps where the circuit is still.
+The strobe's pulse source waits at 100 ns until the burst, so its corners
+break no search step.
 
 A search runs in four parts.
 
 1. It finds both slicers' thresholds at trim code 32, as the DQ pad voltage
    less Vref. Each step sets one pad level, the middle of the wider of the
    two open windows, and narrows every window that holds that level. The
-   window is +-64 mV and closes to 2 mV.
-2. It sets ``cal``, which ties both preamp inputs to Vref, and searches each
-   slicer's trim code from the most significant bit down on that slicer's own
-   decisions. A bit stays set while the slicer still decides high. Both
-   slicers are searched in the same six steps.
+   window is +-16 mV and closes to 2 mV. When a threshold lies on its edge,
+   the search runs again in +-64 mV. Both windows halve onto the same 2 mV
+   grid, so the narrow one finds the bin that the wide one would.
+2. It sets ``cal``, which ties both preamp inputs to Vref, and finds each
+   slicer's trim code on that slicer's own decisions. The code is the highest
+   code at which the slicer still decides high, or 0, which is what a
+   successive approximation from the top bit finds. Each slicer starts at the
+   code that its untrimmed threshold predicts at 2.5 mV a code, steps away
+   by 1, 2, 4 codes until its decision turns, and then halves the bracket.
+   Both slicers step together, usually in two steps. A wrong prediction
+   costs steps, never a different code, as long as the decision turns once
+   over the codes.
 3. It clears ``cal`` and finds both thresholds again at the codes found, in a
    window of +-4 mV that closes to 0.5 mV.
 4. It finds the strobe receiver's offset on operating points, as the pad
@@ -80,41 +89,184 @@ bench at one corner with
     make offset CORNER=tt
 
 The figures below come from ``signoff sim signoff/levar.toml offset --corner
-tt --samples 20`` (schematic), one run a sample with seeds 1 to 20.
+tt --samples 20 -j 2`` (schematic), one run a sample with seeds 1 to 20. The
+columns "before" come from the same command on the bench before the changes
+in the next section, which gave the same figures as its first 20-sample run.
 
-=================================  ========  ========  ========  ========
-Figure over 20 samples at tt       Mean      Sigma     Least     Most
-=================================  ========  ========  ========  ========
-``untrimmed_mv`` (mV)              7.9       3.9       1.0       17.0
-``trimmed_mv`` (mV)                2.0       0.64      0.75      3.25
-``dqs_offset_mv`` (mV)             -0.37     3.14      -4.95     5.83
-``dqs_duty_error_ps`` (ps)         -3.3      9.8       -23.4     11.4
-``dqs_idle_v`` (uV)                                              0.17
-=================================  ========  ========  ========  ========
+===========================  ======  ======  ======  ======  ======  ======  ======  ======
+Figure                       Mean    Mean    Sigma   Sigma   Least   Least   Most    Most
+(20 samples at tt)           before  after   before  after   before  after   before  after
+===========================  ======  ======  ======  ======  ======  ======  ======  ======
+``untrimmed_mv`` (mV)        7.9     7.8     3.9     3.69    1.0     1.0     17.0    15.0
+``trimmed_mv`` (mV)          2.0     1.98    0.64    0.57    0.75    0.75    3.25    2.75
+``dqs_offset_mv`` (mV)       -0.37   -0.37   3.14    3.14    -4.95   -4.95   5.83    5.83
+``dqs_duty_error_ps`` (ps)   -3.3    -3.3    9.8     9.8     -23.4   -23.4   11.4    11.4
+``dqs_idle_v`` (uV)                                                          0.17    0.17
+===========================  ======  ======  ======  ======  ======  ======  ======  ======
 
 Every sample meets ``offset_trimmed`` (at most 12 mV) and its 6 mV stretch.
-The trim codes found lie between 26 and 38. Each search took 17 to 23 steps.
-Two samples each at ss, ss_cold and ff are in the next section.
+The trim codes found lie between 26 and 38. Each search took 10 to 20 steps,
+against 17 to 23 before. Samples 16 and 20, with untrimmed thresholds of -15
+mV, ran the untrimmed search again in +-64 mV. The strobe figures kept their
+values in every sample. Sample by sample against the earlier bench:
+
+* Samples 2, 6, 7, 8, 9, 10, 12, 13 and 17 kept every figure.
+* One trimmed threshold moved by one 0.5 mV bin in samples 1, 11, 14 and
+  19, and both in samples 3 and 5.
+* One trim code moved by one in samples 4, 15, 16 and 18, and with it that
+  slicer's trimmed threshold, by 2.0 mV (samples 4, 16, 18) and 2.5 mV
+  (sample 15). The other slicer's moved by one bin in samples 4 and 15.
+* Sample 20's untrimmed rising threshold moved from -17 to -15 mV, one bin.
+* ``dqs_duty_error_ps`` moved by 0.0002 and 0.005 ps in samples 15 and 19.
+
+These moves come from the 100 ps time step, not from the new searches. The
+new deck with the old 20 ps time step found sample 4's codes and thresholds
+exactly as the earlier bench did, and the earlier bench with a 100 ps time
+step found code 37 as the new deck does. With a 10 ps time step the earlier
+bench found code 37 too, an untrimmed rising threshold of -11 mV in place of
+-13 mV, and a trimmed one of -1.75 mV (ngspice on copies of sample 4's
+deck). The thresholds therefore carry about one bin of time-step error with
+either deck, and the 20 ps bench was no nearer the 10 ps result than the
+100 ps one.
 
 Cost
 ----
 
-The 20-sample run at tt took 1406 CPU seconds, 70 s a sample, against the
-plan's 30 s a sample. The run at ss_cold with two samples
-(``signoff sim signoff/levar.toml offset --corner ss_cold --samples 2``)
-took 153 CPU seconds, 76 s a sample, and gave ``trimmed_mv`` of 0.75 and
-1.25 mV and ``untrimmed_mv`` of 5 mV in both. The same run at ff took 205 CPU
-seconds, 102 s a sample, and gave ``trimmed_mv`` of 1.75 and 2.25 mV and
-``untrimmed_mv`` of 5 and 7 mV, and at ss 105 CPU seconds, 52 s a sample,
-with ``trimmed_mv`` of 1.25 and 1.75 mV and ``untrimmed_mv`` of 7 and 9 mV.
-Other simulations shared the machine's eight cores during these runs.
+The plan allows 30 CPU seconds a sample, 40 CPU minutes for the 80 runs of
+the rows. The table gives the CPU seconds a sample before the changes below
+(the bench as it stood, with the runs named in each cell) and after them.
 
-At 52 to 102 s a sample, the 80 runs of the rows cost about 100 CPU minutes,
-where the plan allows 40. A search step costs 2 to 3.5 CPU seconds, and a
-sample takes 17 to 23 steps and about 10 s more for its strobe figures and
-start-up. The Vref ladder's 126 switches and the slicers' trim drivers hold
-still through every step but are evaluated at every time point. A scratch
-step with the ladder replaced by a source took 1.2 s against 2.0 s.
+========  ==========================  ==========================
+Corner    Before (s a sample)         After (s a sample)
+========  ==========================  ==========================
+tt        66 (20), 70 (20), 82 (2)    37 (20 samples)
+ss        52 (2)                      32, 39
+ss_cold   76 (2), 75 (sample 2)       44, 44
+ff        102 (2)                     69, 59
+========  ==========================  ==========================
+
+The "before" figures at tt come from the earlier bench's runs with
+``--samples 20 -j 2`` beside the new run (1321.7 CPU s), with ``--samples
+20`` in an earlier round, and with ``--samples 2``. At ss, ss_cold and ff they
+come from ``signoff sim signoff/levar.toml offset --corner X --samples 2`` in
+an earlier round, and the ss_cold sample 2 figure from ngspice on that run's
+deck. The "after" figures at ss, ss_cold and ff come from ``signoff sim
+signoff/levar.toml offset --corner ss,ss_cold,ff --samples 2 -j 1``, one run
+at a time, as each run's wall time (286.8 CPU s for the six runs, 288.9 s of
+wall time). The tt figure comes from the 20-sample run of the previous
+section, 742.6 CPU s for 20 runs. Four long lane runs and other benches shared the machine's
+eight cores during every run here, and the same search of tt sample 1 cost 38.8 and
+46.6 CPU s at two times (ngspice on that run's deck), so a figure holds to
+about 20 %.
+
+The budget is still missed. At these figures the 80 runs of the rows cost
+about 60 CPU minutes against 40, and a sample at ff costs about 1.6 times
+one at tt.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+Newton iterations measure the work without the machine's load. Both decks
+ran side by side on tt sample 1 (ngspice on a copy of the run's deck with
+``signoff``'s start-up settings, ``rusage all`` between the parts).
+
+==============================  ======================  ======================
+Part of the run                 Before (steps, iter.)   After (steps, iter.)
+==============================  ======================  ======================
+Untrimmed thresholds            11, 6040                7, 3442
+Trim codes                      6, 3578                 2, 1034
+Trimmed thresholds              6, 3392                 6, 2544
+Strobe offset, 9 op points      1561                    1561
+Strobe burst, 3 ns              1272                    1272
+Whole run                       23 steps, 15843         15 steps, 9853
+==============================  ======================  ======================
+
+Matrix loading took 1.72 s of a step's 2.41 s of transient (one step at tt
+before the changes), and the Vref ladder and the trim drivers, which hold
+still through every step, are 218 of the bench's 312 MOS devices, all
+evaluated at every time point.
+
+Changes kept
+~~~~~~~~~~~~
+
+Each was measured on the same seeds against the run before it.
+
+1. Park the strobe pulse at 100 ns during the searches and let a search
+   step's time step grow to 100 ps. A step fell from 120 to 72 time points
+   and from 440 to 304 transient iterations (one step at tt, 0.16 V at the
+   pad). Search the untrimmed thresholds in +-16 mV first. On tt samples 1
+   and 2 (``signoff sim signoff/levar.toml offset --corner tt --samples 2``)
+   this took 86.2 CPU s against 163.7 s, and 19 steps against 23. Sample 1's
+   trimmed rising threshold moved from -0.75 to -0.25 mV, one 0.5 mV bin, from
+   the larger time step. Every other figure kept its value.
+2. Find the trim codes by stepping out from the predicted code. The same run
+   took 81.7 CPU s, 15 steps a sample, with the same codes and figures.
+3. Run the untrimmed search again in +-64 mV on an edge. A copy of the deck
+   with a +-4 mV first window ran the wide search on tt sample 1 and gave the
+   same thresholds, codes and figures in 22 steps.
+
+On the seeds run with both decks the figures after the changes are:
+
+================  =================  ==========  ==================  =============  ==============
+Sample            Untrimmed r, f     Codes r, f  Trimmed r, f (mV)   dqs_offset_mv  dqs_duty_error
+================  =================  ==========  ==================  =============  ==============
+tt 1 before       -5, 5              34, 29      -0.75, -2.25        -2.99341       9.6792
+tt 1 after        -5, 5              34, 29      -0.25, -2.25        -2.99341       9.6792
+tt 2 before       1, -7              31, 34      -0.75, -2.75        -4.95223       1.8635
+tt 2 after        1, -7              31, 34      -0.75, -2.75        -4.95223       1.8635
+ss_cold 2 before  1, -5              31, 35      -0.25, -0.75        -3.70987       12.8587
+ss_cold 2 after   1, -5              31, 35      -0.25, -1.25        -3.70987       12.8587
+================  =================  ==========  ==================  =============  ==============
+
+The before figures at tt come from ``signoff sim signoff/levar.toml offset
+--corner tt --samples 2`` on the earlier deck, and at ss_cold from ngspice
+on the earlier deck with that corner's sample 2 header. At ss, ss_cold and ff
+the earlier runs recorded ``untrimmed_mv`` and ``trimmed_mv`` only, as pairs:
+ss 7 and 9, 1.25 and 1.75 mV, ss_cold 5 and 5, 0.75 and 1.25 mV, ff 5 and 7,
+1.75 and 2.25 mV. After the changes they are ss 7 and 9, 1.75 and 1.25 mV,
+ss_cold 5 and 5, 1.25 and 1.25 mV, ff 5 and 7, 2.25 and 1.75 mV. Trimmed
+thresholds move by one 0.5 mV bin in some samples, from the changed time
+points. Every sample at every corner finished and meets ``offset_trimmed``
+and its stretch.
+
+Changes tried and dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``.option klu``
+   One search step at tt took 332 transient iterations against 304 and
+   1.56 s against 1.57 s. Matrix loading, not factoring, dominates, so KLU
+   does not help here. It was not run at the other corners, so its "Timestep
+   too small" hazard under ``ngbehavior=hsa`` was not checked here.
+``.option bypass=1``
+   On tt samples 1 and 2 it took 89.7 CPU s against 81.7 s without it. It
+   moved sample 1's falling trim code from 29 to 30 and its ``trimmed_mv``
+   from 2.25 to 0.75 mV, and the duty errors by 0.11 and 0.25 ps.
+DC sweeps for the strobe offset
+   A 6.25 mV sweep and a 0.78 mV sweep inside its bracket gave the same
+   ``dqs_offset_mv``, but took 3092 iterations against 1561 for the nine
+   operating points, about 70 for each of the 42 sweep points.
+A larger time step in the strobe burst
+   With 20, 50 and 100 ps in place of 10 ps, tt sample 1's
+   ``dqs_duty_error_ps`` read 8.84, 12.48 and 9.42 against 9.68 ps, for 4.3 s
+   against 6.0 s at 20 ps. A move of 3 ps is too much for this figure.
+Shorter search steps
+   Starting the clocks 0.25 ns earlier and ending at 1.25 ns cut one step
+   from 304 to 269 transient iterations. The falling slicer's output crosses
+   mid-supply about 1.15 ns into a step at tt with the pad 0.16 V from Vref,
+   far from balance. How much later it decides near balance and at the slow
+   corners was not measured, so the 1.5 ns end stays.
+A narrow trimmed window about the predicted threshold
+   A +-2 mV window about each slicer's untrimmed threshold plus 2.5 mV a code
+   gave thresholds off the 0.5 mV grid (-0.5625 and -2.90625 mV on tt
+   samples 1 and 2), since the other slicer's level cut a window into three
+   bins. With levels rounded onto the grid, a model of the search on random
+   thresholds needed 5.5 steps against 6.1 for the +-4 mV window, so it was
+   dropped rather than given its own retry.
+
+The trapezoidal rule was not run again. The stall recorded below stands.
+
+Further cuts that would change a figure's resolution, a 1 mV trimmed bin or a
+4 mV untrimmed bin, would save about two steps each. They were not made.
 
 Design failures and fixes
 -------------------------
@@ -142,6 +294,10 @@ Not run
 -------
 
 * The bench ran 20 samples at tt only, and two at ss, ss_cold and ff.
+* ``.option klu`` ran one search step at tt only, and the trapezoidal rule
+  was not run on the present search.
+* The time step's effect on the thresholds was checked on tt sample 4 only,
+  at 10, 20 and 100 ps.
 * The trim search takes the code below the threshold's zero crossing. Whether
   the logic takes that code or the nearer of the two is for ``offset_cal`` to
   settle, and the residual here is up to one trim step plus the difference
