@@ -53,7 +53,7 @@ A search runs in four parts.
    successive approximation from the top bit finds. Each slicer starts at the
    code that its untrimmed threshold predicts at 2.5 mV a code, steps away
    by 1, 2, 4 codes until its decision turns, and then halves the bracket.
-   Both slicers step together, usually in two steps. A wrong prediction
+   Both slicers step together, in two steps on tt sample 1. A wrong prediction
    costs steps, never a different code, as long as the decision turns once
    over the codes.
 3. It clears ``cal`` and finds both thresholds again at the codes found, in a
@@ -160,7 +160,7 @@ eight cores during every run here, and the same search of tt sample 1 cost 38.8 
 about 20 %.
 
 The budget is still missed. At these figures the 80 runs of the rows cost
-about 60 CPU minutes against 40, and a sample at ff costs about 1.6 times
+about 60 CPU minutes against 40, and a sample at ff costs about 1.7 times
 one at tt.
 
 Where the time goes
