@@ -36,7 +36,7 @@ frontend slicer demux master driver:
 
 # Offset mismatch bench at one corner, 20 samples
 offset:
-	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 20
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples 20 -j 2
 
 # Master DLL with its loop RTL in d_cosim, at one corner
 dll:

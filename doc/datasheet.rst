@@ -6,17 +6,23 @@ differential DQS) at 1.6 Gb/s per DQ, on SKY130 at 1.8 V. Each DQ is compared
 against a register-set Vref by a PMOS-input preamp, sampled at half rate by two
 StrongARM slicers with trim DACs, one on each strobe edge, and deserialised 1:4
 by a transistor demultiplexer, giving eight bits at 200 MHz. The strobe is
-received, gated, delayed by a quarter period in a slave line, spread along the
-byte by a spine, and delayed once more per DQ by a deskew line. The slave and
-deskew lines copy the control of a master DLL that locks eight matched
+received, gated, delayed by the byte's coarse tap in a slave line, spread along
+the byte by a spine, delayed once more per DQ by a deskew line, and split into
+the two slicer clocks, each with a phase trim of its own. The slave and deskew
+lines copy the control of a master DLL that locks eight matched
 current-starved stages to the 800 MHz reference over one period. The master's
 phase detector is a copy of the data slicer behind two identical clock
-buffers, so its setup time and the buffers' drift cancel.
+buffers, so its setup time and the buffers' drift cancel, and its loop is
+logic.
 
-This release holds one DQ and the strobe path in transistors. The logic, the
-real-number model and the layout are not built yet (see ``signoff/pending``).
-Every figure below is from schematic simulation with estimated wire loads. None
-comes from the model or an extracted layout.
+The training logic (``rtl/``, top ``levar_logic``) locks the DLL, places the
+strobe gate, calibrates each slicer's offset, sets each DQ's Vref, picks the
+byte's coarse tap and each slicer's phase, and checks PRBS7. It is trained on a
+SystemVerilog real-number model of the byte (``model/``) whose parameters are
+measured from the transistor blocks at each corner, and the transistor lane
+then runs at the codes that it found. The slicer pair is not drawn yet, so
+every transistor figure below comes from schematic simulation with estimated
+wire loads, and every model figure says so.
 
 Operating conditions
 --------------------
