@@ -27,6 +27,7 @@ DESKEW_CODES = 32
 DLL_CODES = 64
 PHASE_CODES = 8
 SETTLE_STEP = 8
+LINE_AGREEMENT = 10e-12
 BLOCK_CPU_BUDGET = 180.0
 MODEL_SOURCES = ("rtl", "model")
 TESTBENCH = ("tb/levar_harness.sv", "tb/training_tb.sv")
@@ -105,6 +106,19 @@ def lock_code(delays, target):
     if not live:
         raise BenchError("no master code toggles")
     return min(live)[1]
+
+
+def flip_aperture(delays, flip_code):
+    """Model aperture that puts the detector's flip halfway between flip_code - 1 (late) and flip_code (early)."""
+    if not math.isfinite(flip_code) or flip_code != int(flip_code) or not 1 <= flip_code < len(delays):
+        raise BenchError(f"detector flip code {flip_code} is not a code above 0")
+    flip_code = int(flip_code)
+    late, early = delays[flip_code - 1], delays[flip_code]
+    if late <= 0 or early <= 0:
+        raise BenchError(f"the master line stalls next to the detector's flip at code {flip_code}")
+    if late <= early:
+        raise BenchError(f"the master delay does not fall from code {flip_code - 1} to the flip code {flip_code}")
+    return PERIOD - (late + early) / 2
 
 
 def slave_fit(tap_delays, master_stage):
@@ -282,21 +296,33 @@ def measure(setup, decks, parameters):
         "source_low": (middle - 0.1) / ratio, "source_high": (middle + 0.1) / ratio, "pad_middle": middle})
     parameters["slicer_aperture"] = aperture["aperture_ps"] * 1e-12
 
-    # Phase detector
-    detector = decks.run("model_detector", ["pd_aperture_ps", "pd_resolve_ps", "buffer_ps"])
-    if detector["pd_resolve_ps"] <= 0 or detector["buffer_ps"] <= 0:
+    # Phase detector on the master line, both sides through their clock buffers as in master_dll
+    detector = decks.run("model_detector", ["pd_flip_code", "pd_line_delay_ps", "pd_resolve_ps", "line_buffer_ps",
+                                            "reference_buffer_ps", "line_rise_ps", "reference_rise_ps"])
+    if detector["pd_resolve_ps"] <= 0 or detector["line_buffer_ps"] <= 0 or detector["reference_buffer_ps"] <= 0:
         raise BenchError("the detector's decided flag or a clock buffer did not follow the line edge")
-    parameters["pd_aperture"] = detector["pd_aperture_ps"] * 1e-12
     parameters["pd_resolve_delay"] = detector["pd_resolve_ps"] * 1e-12
+    say(f"detector flips to early at code {detector['pd_flip_code']:.0f}, line buffer "
+        f"{detector['line_buffer_ps']:.0f} ps on a {detector['line_rise_ps']:.0f} ps edge, reference buffer "
+        f"{detector['reference_buffer_ps']:.0f} ps on a {detector['reference_rise_ps']:.0f} ps edge")
 
     # Take the gate enable's retiming as one clock_buffer on a master-line tap
     # The retiming flop is standard-cell logic with no transistor netlist, so only its tap buffer is simulated.
-    parameters["gate_enable_delay"] = detector["buffer_ps"] * 1e-12
+    parameters["gate_enable_delay"] = detector["line_buffer_ps"] * 1e-12
 
     # Master line at every code, and the lock code for the other lines' bias
     master = decks.run("model_master", [f"master_delay_ps_{code}" for code in range(DLL_CODES)])
     delays = master_delays(table(master, "master_delay_ps", DLL_CODES, 1.0))
     parameters["master_delay"] = delays
+
+    # Place the model's flip halfway between the codes where the transistor detector flips
+    parameters["pd_aperture"] = flip_aperture(delays, detector["pd_flip_code"])
+    line_error = detector["pd_line_delay_ps"] * 1e-12 - delays[int(detector["pd_flip_code"])]
+    say(f"detector aperture {parameters['pd_aperture'] * 1e12:.1f} ps, flip code's delay "
+        f"{line_error * 1e12:+.1f} ps from the master table")
+    if abs(line_error) > LINE_AGREEMENT:
+        raise BenchError(f"the detector deck's line is {line_error * 1e12:+.1f} ps from the master table at its flip code")
+
     # Lock where the detector, sampling the reference one aperture after the line's edge, sees its crossing
     lock = lock_code(delays, PERIOD - parameters["pd_aperture"])
     start = lock + SETTLE_STEP if lock + SETTLE_STEP < DLL_CODES else lock - SETTLE_STEP

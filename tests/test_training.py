@@ -67,6 +67,35 @@ def test_lock_code_takes_the_delay_nearest_one_period_from_either_side():
         training.lock_code([-1.0, -1.0], period)
 
 
+def test_flip_aperture_puts_the_model_flip_between_the_detector_codes():
+    print("checking the aperture from a flip at code 3 and the lock code it gives")
+    period = 1250 * PS
+    delays = [-1.0, 1300 * PS, 1270 * PS, 1230 * PS, 1200 * PS]
+    aperture = training.flip_aperture(delays, 3.0)
+    assert aperture == pytest.approx(period - 1250 * PS)
+    assert training.lock_code(delays, period - aperture) in (2, 3)
+    assert training.flip_aperture(delays, 4) == pytest.approx(period - 1215 * PS)
+
+
+@pytest.mark.parametrize("flip_code, reason", [
+    (0, "a flip at code 0"),
+    (5, "a flip past the top code"),
+    (2.5, "a flip between codes"),
+    (math.nan, "a flip code that is not a number"),
+    (1, "a stalled code below the flip"),
+])
+def test_flip_aperture_refuses_a_flip_the_table_cannot_place(flip_code, reason):
+    print(f"checking that {reason} fails")
+    with pytest.raises(BenchError):
+        training.flip_aperture([-1.0, 1300 * PS, 1270 * PS, 1230 * PS, 1200 * PS], flip_code)
+
+
+def test_flip_aperture_refuses_a_delay_that_does_not_fall():
+    print("checking that a table rising into the flip code fails")
+    with pytest.raises(BenchError):
+        training.flip_aperture([1200 * PS, 1230 * PS], 1)
+
+
 def test_slave_fit_recovers_ratio_and_selector_delay():
     print("checking the slave fit on taps of 1.1 master stages and a 120 ps selector")
     stage = 150 * PS
