@@ -57,9 +57,13 @@ runs. All decks use the KLU solver.
        bisected against the clock
      - ``slicer_aperture``, from the step's zero crossing at the slicer inputs
    * - ``model_detector``
-     - reference bisected against the line edge, both through clock buffers
-     - ``pd_aperture``, ``pd_resolve_delay`` (line edge to a ``decided``
-       toggle), ``gate_enable_delay``
+     - the master line on the DAC at each code of a bisection, its output
+       through one clock buffer and the reference through the other, as in
+       ``master_dll``, then the first early code with the reference 100 ps
+       late
+     - the flip code, from which ``pd_aperture`` follows on the master
+       table, ``pd_resolve_delay`` (line edge to a ``decided`` toggle),
+       ``gate_enable_delay`` (the line-side buffer)
    * - ``model_master``
      - every DLL code, the reference's second rising edge followed through the
        line stage by stage
@@ -92,6 +96,16 @@ runs. All decks use the KLU solver.
        10 ps), ``channel_dqs_delay``, ``receiver_delay``,
        ``receiver_duty_error``, ``gate_delay``
 
+The detector deck finds the flip code, the lowest code at which the detector
+says early on the line's second edge after rest. A code whose line output no
+longer swings across the rails counts as late, as the loop reads a silent
+detector. The bench sets ``pd_aperture`` to one period less the mean of the
+master delays at the flip code and the code below it, so the model's detector
+flips halfway between the two codes where the transistor detector flips. The
+bench stops when the detector deck's line delay at the flip code is more than
+10 ps from the master table, which would mean that the two decks load the line
+differently.
+
 The lock code that biases the slave, deskew and strobe decks is the code whose
 master delay is nearest one period less the detector's aperture, because the
 detector samples the reference one aperture after the line's edge.
@@ -102,6 +116,83 @@ was up to 53 ps later, so the first edge is never used. A master or deskew
 table whose delay moves the wrong way, or by a quarter period between two
 codes, stops the bench, because only an edge paired with the wrong period
 gives such a step.
+
+Detector flip
+-------------
+
+The table gives the detector deck's figures and the model's lock code from
+one ``signoff sim signoff/levar.toml training --corner X`` run at each corner
+(schematic, model), against the lock codes of the transistor master with its
+loop on the ``dll`` bench (schematic), which was not rerun for this note. The
+edges are 20 to
+80 % at the buffer inputs, the buffer delays 50 % to 50 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - Flip code (late below it)
+     - 19
+     - 36
+     - 39
+     - 8
+   * - Line output edge (ps)
+     - 183
+     - 166
+     - 141
+     - 204
+   * - Reference edge (ps)
+     - 30
+     - 30
+     - 30
+     - 30
+   * - Line-side buffer (ps)
+     - 130
+     - 160
+     - 150
+     - 101
+   * - Reference-side buffer (ps)
+     - 72
+     - 91
+     - 87
+     - 57
+   * - ``pd_aperture`` (ps)
+     - 113.0
+     - 136.1
+     - 135.3
+     - 83.1
+   * - Model ``dll_code``
+     - 19
+     - 36
+     - 39
+     - 8
+   * - Transistor master lock code
+     - 18 to 19
+     - 35 to 36
+     - 38
+     - 7 to 8
+   * - Detector deck (CPU s)
+     - 14.6
+     - 12.7
+     - 21.0
+     - 17.8
+   * - All block decks (CPU s)
+     - 190.2
+     - 154.6
+     - 173.8
+     - 193.3
+
+The block decks' total ran over the bench's 180 CPU s at tt and ff in these
+runs, which shared the machine with other work. The same Vref deck took
+2.3 CPU s in the cost table below and 10.7 CPU s in the ff run. Run alternately
+on the tt header and the same netlist, the detector deck took 9.9 and 9.8 CPU s
+and the deck it replaced took 9.7 and 11.7 CPU s, so the new deck costs no more.
+The earlier deck, with both buffers on 50 ps edges, read ``pd_aperture`` as
+58.2 ps at tt, and the model then locked at code 16.
 
 Cost
 ----
@@ -198,6 +289,22 @@ Pulses 4 ns apart overlapped
    Fix. Each pulse runs on its own copy of the channel from rest, and the
    tables hold 6 ns. The victim still reads 1.1 mV at the table's end, which
    the model leaves out.
+
+The model's master locked two codes short of the transistor master's
+   Cause. The detector deck drove both clock buffers with 50 ps edges, so the
+   two buffers cancelled and ``pd_aperture`` read 58 ps at tt. In
+   ``master_dll`` the line-side buffer takes the starved line's output, whose
+   edge is five to seven times slower than the reference's, and that buffer is
+   44 to 69 ps slower than the reference-side one (Detector flip, above). The real
+   detector therefore flips at a line delay that much shorter, and the model
+   locked at code 16 at tt against 18 to 19 on the ``dll`` bench.
+   Fix. The detector deck drives the detector as ``master_dll`` does, with
+   the master line on the DAC behind one buffer and the reference behind the
+   other, and bisects the code at which ``early`` changes. ``pd_aperture``
+   puts the model's flip halfway between that code and the one below it.
+   ``gate_enable_delay`` now takes the line-side buffer, because the gate's
+   buffer also sits on a master-line tap. At tt the aperture grew by 55 ps,
+   which is the buffers' difference of 58 ps to within the code step.
 
 The detector's decided flag did not toggle
    Cause. In the phase detector of the working tree ``done`` toggles on each
