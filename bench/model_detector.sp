@@ -6,7 +6,7 @@
 Vdd vdd 0 {vdd}
 
 * Line and reference clocks, 800 MHz through 50 ohm with 50 ps edges
-* The reference source is shifted against the line's by the search, in place of the one ref node of master_dll.
+* Two sources stand in for the one ref node of master_dll, so that the timing run can move the reference alone.
 Vline line_source 0 pulse(0 {vdd} 300p 50p 50p 575p 1.25n)
 Vreference reference_source 0 pulse(0 {vdd} 300p 50p 50p 575p 1.25n)
 Rline line_source ref 50
@@ -56,7 +56,7 @@ destroy all
 let code = 0
 
 * Bisect the code between code 0 (taken as late) and code 63 (taken as early), reference unshifted
-* The decision read is the one on the line's second edge after rest, from the reference's second edge.
+* The decision read is the last before the run ends, on the line's second output edge after rest or a later one.
 * A code at which fb no longer swings across the rails in the last period gives no decision and counts as late,
 * as the loop reads a silent detector.
 let code_late = 0

@@ -97,7 +97,8 @@ runs. All decks use the KLU solver.
        ``receiver_duty_error``, ``gate_delay``
 
 The detector deck finds the flip code, the lowest code at which the detector
-says early on the line's second edge after rest. A code whose line output no
+says early on its last decision of a 4.2 ns run, which follows the line's
+second output edge after rest or a later one. A code whose line output no
 longer swings across the rails counts as late, as the loop reads a silent
 detector. The bench sets ``pd_aperture`` to one period less the mean of the
 master delays at the flip code and the code below it, so the model's detector
@@ -313,6 +314,9 @@ The detector's decided flag did not toggle
    fault of the block, not of the deck, and is open.
    Fix. None yet. The deck times ``decided`` from the second line edge, so a
    flop that starts in an arbitrary state at rest is not counted against it.
+   With the detector of this tree, ``decided`` toggled in the detector deck
+   at all four corners of the Detector flip runs, 308 to 542 ps after the
+   line edge.
 
 Open items
 ----------
