@@ -90,3 +90,30 @@ clean:
 .PHONY: logic
 logic:
 	$(PYTHON) tb/run_logic.py
+
+# Each block's shortest bench at the crossed corners, one run at a time, outside CI
+# A failed run is reported and the sweep goes on. Each run's log and CPU time go to build/sweeps.
+SWEEPS := bench/sweeps.toml
+SWEEP_BENCHES ?= dll deskew frontend demux driver master slicer
+SWEEP_CORNERS ?= ff_hot_low ss_cold_high sf fs ff_rc_high ss_rc_low
+
+.PHONY: sweeps
+sweeps:
+	@mkdir -p build/sweeps
+	@failed=""; \
+	for corner in $(SWEEP_CORNERS); do \
+		for bench in $(SWEEP_BENCHES); do \
+			log=build/sweeps/$$bench.$$corner.log; \
+			echo "sweeps: $$bench at $$corner, log in $$log"; \
+			if /usr/bin/time -f "sweeps: cpu %U s user %S s system %e s wall" \
+				signoff sim $(SWEEPS) $$bench --corner $$corner > $$log 2>&1; then \
+				grep "^$$bench $$corner:" $$log; tail -n 1 $$log; \
+			else \
+				echo "sweeps: $$bench at $$corner FAILED, a missed row or a void run"; \
+				grep "^$$bench $$corner:\|^row .* missed" $$log; tail -n 3 $$log; \
+				failed="$$failed $$bench.$$corner"; \
+			fi; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "sweeps: failed runs:$$failed"; exit 1; fi; \
+	echo "sweeps: every run finished and met its rows"
