@@ -46,6 +46,7 @@ destroy all
 let code = 0
 
 * Sweep every code, pairing the second rising edges of the input and the output
+* Pair the first falling edges too, which fit the same run.
 while code < 32
   setplot const
   let level4 = supply*(floor(code/16) - 2*floor(code/32))
@@ -62,16 +63,26 @@ while code < 32
   let edge_in = -1
   let edge_out = -1
   let delay_ps = -1
+  let fall_in = -1
+  let fall_out = -1
+  let fall_ps = -1
   meas tran edge_in when v(in)=$&const.half rise=2
   meas tran edge_out when v(out)=$&const.half rise=2
+  meas tran fall_in when v(in)=$&const.half fall=1
+  meas tran fall_out when v(out)=$&const.half fall=1
   if edge_out > edge_in
     let delay_ps = 1e12*(edge_out - edge_in)
   end
+  if fall_out > fall_in
+    let fall_ps = 1e12*(fall_out - fall_in)
+  end
   set delay_value = "$&delay_ps"
+  set fall_value = "$&fall_ps"
   set code_value = "$&const.code"
   setplot const
   destroy all
   echo "deskew_delay_ps_$code_value = $delay_value"
+  echo "deskew_fall_ps_$code_value = $fall_value"
   let code = code + 1
 end
 .endc

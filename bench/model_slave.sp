@@ -47,6 +47,7 @@ let code = 0
 
 * Sweep the eight taps, pairing the reference's second rising edge with the output's second matching edge
 * An output that rests high inverts, so its second falling edge answers the input's second rising edge.
+* Pair the input's first falling edge with the output's first matching edge, which fits the same run.
 while code < 8
   setplot const
   let level2 = supply*(floor(code/4) - 2*floor(code/8))
@@ -59,20 +60,31 @@ while code < 8
   let edge_in = -1
   let edge_out = -1
   let delay_ps = -1
+  let fall_in = -1
+  let fall_out = -1
+  let fall_ps = -1
   meas tran edge_in when v(in)=$&const.half rise=2
+  meas tran fall_in when v(in)=$&const.half fall=1
   if v(out)[0] < const.half
     meas tran edge_out when v(out)=$&const.half rise=2
+    meas tran fall_out when v(out)=$&const.half fall=1
   else
     meas tran edge_out when v(out)=$&const.half fall=2
+    meas tran fall_out when v(out)=$&const.half rise=1
   end
   if edge_out > edge_in
     let delay_ps = 1e12*(edge_out - edge_in)
   end
+  if fall_out > fall_in
+    let fall_ps = 1e12*(fall_out - fall_in)
+  end
   set delay_value = "$&delay_ps"
+  set fall_value = "$&fall_ps"
   set code_value = "$&const.code"
   setplot const
   destroy all
   echo "slave_tap_ps_$code_value = $delay_value"
+  echo "slave_fall_ps_$code_value = $fall_value"
   let code = code + 1
 end
 .endc

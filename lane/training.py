@@ -99,6 +99,22 @@ def deskew_delays(delays):
     return delays
 
 
+def duty_changes(rise_delays, fall_delays, line):
+    """Falling-edge delay less rising-edge delay per code, which is the change of a strobe's high time."""
+    if len(rise_delays) != len(fall_delays):
+        raise BenchError(f"the {line} gives {len(rise_delays)} rising and {len(fall_delays)} falling delays")
+    changes = []
+    for code, (rise, fall) in enumerate(zip(rise_delays, fall_delays)):
+        if fall <= 0:
+            raise BenchError(f"the {line} passed no falling edge at code {code}")
+
+        # Refuse a change of a quarter period, which only an edge paired with the wrong period gives
+        if abs(fall - rise) >= PERIOD / 4:
+            raise BenchError(f"the {line}'s high time changes by {(fall - rise) * 1e12:.0f} ps at code {code}")
+        changes.append(fall - rise)
+    return changes
+
+
 def lock_code(delays, target):
     """Toggling code whose master delay is nearest the target."""
     live = [(abs(delay - target), code) for code, delay in enumerate(delays) if delay > 0]
@@ -314,15 +330,26 @@ def measure(setup, decks, parameters):
     parameters["dac_settle_time"] = settle
 
     # Slave taps on the lock bias
-    slave = decks.run("model_slave", [f"slave_tap_ps_{code}" for code in range(SLAVE_TAPS)], codes)
+    slave = decks.run("model_slave", [f"slave_{edge}_ps_{code}" for edge in ("tap", "fall")
+                                      for code in range(SLAVE_TAPS)], codes)
     taps = table(slave, "slave_tap_ps", SLAVE_TAPS, 1e-12)
     if min(taps) <= 0:
         raise BenchError("a slave tap passed no edge")
     parameters["slave_ratio"], parameters["slave_mux_delay"] = slave_fit(taps, delays[lock] / 8)
+    parameters["slave_duty_change"] = duty_changes(taps, table(slave, "slave_fall_ps", SLAVE_TAPS, 1e-12),
+                                                   "slave line")
 
     # Deskew line on the lock bias
-    deskew = decks.run("model_deskew", [f"deskew_delay_ps_{code}" for code in range(DESKEW_CODES)], codes)
+    deskew = decks.run("model_deskew", [f"deskew_{edge}_ps_{code}" for edge in ("delay", "fall")
+                                        for code in range(DESKEW_CODES)], codes)
     parameters["deskew_delay"] = deskew_delays(table(deskew, "deskew_delay_ps", DESKEW_CODES, 1e-12))
+    parameters["deskew_duty_change"] = duty_changes(parameters["deskew_delay"],
+                                                    table(deskew, "deskew_fall_ps", DESKEW_CODES, 1e-12),
+                                                    "deskew line")
+    say(f"duty change {min(parameters['slave_duty_change']) * 1e12:.1f} to "
+        f"{max(parameters['slave_duty_change']) * 1e12:.1f} ps over the slave taps, "
+        f"{min(parameters['deskew_duty_change']) * 1e12:.1f} to "
+        f"{max(parameters['deskew_duty_change']) * 1e12:.1f} ps over the deskew codes")
 
     # Clock driver trims, and its delay at code 0 at the drift temperature
     drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP

@@ -140,7 +140,22 @@ module byte_model (
   // Take the byte's 200 MHz clock from DQ0's rising demux4
   assign rclk200 = clk200[0];
 
+  // Deskew line's duty change at a lane's code
+  function automatic real deskew_duty_change(input integer lane);
+    case (lane)
+      0: deskew_duty_change = dq_lane[0].dq_slice.deskew_line.duty_change[deskew_code[4:0]];
+      1: deskew_duty_change = dq_lane[1].dq_slice.deskew_line.duty_change[deskew_code[9:5]];
+      2: deskew_duty_change = dq_lane[2].dq_slice.deskew_line.duty_change[deskew_code[14:10]];
+      3: deskew_duty_change = dq_lane[3].dq_slice.deskew_line.duty_change[deskew_code[19:15]];
+      4: deskew_duty_change = dq_lane[4].dq_slice.deskew_line.duty_change[deskew_code[24:20]];
+      5: deskew_duty_change = dq_lane[5].dq_slice.deskew_line.duty_change[deskew_code[29:25]];
+      6: deskew_duty_change = dq_lane[6].dq_slice.deskew_line.duty_change[deskew_code[34:30]];
+      default: deskew_duty_change = dq_lane[7].dq_slice.deskew_line.duty_change[deskew_code[39:35]];
+    endcase
+  endfunction
+
   // Strobe delay from the driver's edge to a slicer's sampling instant
+  // A falling slicer's clock also carries every duty change on the way, receiver, slave tap and deskew code.
   function automatic real strobe_delay(input integer lane, input bit falling);
     real total;
     total = channel_dqs_delay + dqs_rx.delay + dqs_rx.drift() + dqs_gate.delay
@@ -174,7 +189,7 @@ module byte_model (
       default: total = total + dq_lane[7].dq_slice.clock_driver.fall_delay();
     endcase
     if (falling)
-      total = total + dqs_rx.duty_error;
+      total = total + dqs_rx.duty_error + slave_line.duty_change[coarse_tap] + deskew_duty_change(lane);
     strobe_delay = total + dq_lane[0].dq_slice.slicer_rise.aperture;
   endfunction
 

@@ -31,7 +31,9 @@
 //   master_delay[0..63]     s     master line delay from ref to out per DLL code, negative for a code that stalls the line
 //   slave_ratio             1     one slave stage's delay over one master stage's
 //   slave_mux_delay         s     slave selector and output buffer, added to every tap
+//   slave_duty_change[0..7]  s    slave tap's delay from the input's falling edge less that from its rising edge
 //   deskew_delay[0..31]     s     deskew line delay per code
+//   deskew_duty_change[0..31]  s  deskew line's delay from the input's falling edge less that from its rising edge
 //   phase_rise_delay[0..7]  s     clock driver trim, added from its input's rising edge to outp rising, per code
 //   phase_fall_delay[0..7]  s     clock driver trim, added from its input's falling edge to outn rising, per code
 //   receiver_delay          s     DQS pads' zero crossing to the dqs_rx output, rising edge

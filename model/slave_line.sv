@@ -10,10 +10,14 @@ module slave_line_model (
 
   real ratio;
   real mux_delay;
+  real duty_change [0:7];
 
+  integer i;
   initial begin
     ratio = model_params.value("slave_ratio");
     mux_delay = model_params.time_ps("slave_mux_delay");
+    for (i = 0; i < 8; i = i + 1)
+      duty_change[i] = model_params.entry_ps("slave_duty_change", i);
     out = 1'b0;
   end
 
@@ -22,12 +26,17 @@ module slave_line_model (
     tap_delay = mux_delay + (real'(code) + 1.0) * ratio * master_delay / 8.0;
   endfunction
 
+  // Falling edge's delay, the tap delay plus the tap's duty change
+  function automatic real fall_delay(input logic [2:0] code);
+    fall_delay = tap_delay(code) + duty_change[code];
+  endfunction
+
   // Delay each edge, and pass nothing while the line is stalled
   always @(in) begin
     if ($isunknown(tap))
       model_params.fail("slave_line: tap unknown");
     else if (master_delay > 0.0)
-      out <= #(tap_delay(tap)) in;
+      out <= #(in ? tap_delay(tap) : fall_delay(tap)) in;
   end
 
 endmodule

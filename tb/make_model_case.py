@@ -10,27 +10,35 @@ TABLE_LENGTH = 280
 
 # Typical values of each corner, typed from the datasheet's block figures and
 # the strobe path budget (schematic), and from the design notes of the DLL.
+# The slave taps' duty changes span the notes' least and most in the shape of
+# the training bench's tt run (schematic), where an even code passes an odd
+# stage. The deskew line's run from 0 at code 0 to the notes' largest at
+# code 31, with the sign of that run.
 CORNERS = {
     "tt": dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0.290,
                aperture=61.8e-12, resolve=255e-12, trim_range=152.9e-3, pd_aperture=-54.8e-12,
                master63=775e-12, lock_code=14, stall_codes=4, slave_mux=145e-12,
                deskew_mid=1145e-12, deskew_range=515e-12, receiver=312e-12, duty=-6.8e-12,
-               gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9),
+               gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9,
+               slave_duty_most=5.8e-12, slave_duty_least=-47.4e-12, deskew_duty_most=5.8e-12),
     "ss": dict(temperature=105, vdd=1.71, vddq=0.475, gain=2.7, pole=1.5e9, vref63=0.270,
                aperture=75.9e-12, resolve=332e-12, trim_range=146.9e-3, pd_aperture=-66.5e-12,
                master63=963e-12, lock_code=25, stall_codes=12, slave_mux=182e-12,
                deskew_mid=1202e-12, deskew_range=518e-12, receiver=407e-12, duty=-10.3e-12,
-               gate=108e-12, spine=298e-12, driver=226e-12, settle=9.0e-9),
+               gate=108e-12, spine=298e-12, driver=226e-12, settle=9.0e-9,
+               slave_duty_most=9.7e-12, slave_duty_least=-13.3e-12, deskew_duty_most=16.2e-12),
     "ss_cold": dict(temperature=-40, vdd=1.71, vddq=0.475, gain=3.6, pole=1.9e9, vref63=0.280,
                     aperture=79.0e-12, resolve=317e-12, trim_range=147.6e-3, pd_aperture=-68.9e-12,
                     master63=1031e-12, lock_code=35, stall_codes=22, slave_mux=177e-12,
                     deskew_mid=1120e-12, deskew_range=444e-12, receiver=323e-12, duty=2.2e-12,
-                    gate=103e-12, spine=295e-12, driver=222e-12, settle=9.0e-9),
+                    gate=103e-12, spine=295e-12, driver=222e-12, settle=9.0e-9,
+                    slave_duty_most=31.6e-12, slave_duty_least=-37.9e-12, deskew_duty_most=3.0e-12),
     "ff": dict(temperature=-40, vdd=1.89, vddq=0.525, gain=3.2, pole=2.0e9, vref63=0.310,
                aperture=47.6e-12, resolve=197e-12, trim_range=159.6e-3, pd_aperture=-43.0e-12,
                master63=614e-12, lock_code=6, stall_codes=0, slave_mux=114e-12,
                deskew_mid=1076e-12, deskew_range=508e-12, receiver=240e-12, duty=-3.7e-12,
-               gate=62e-12, spine=180e-12, driver=146e-12, settle=6.0e-9),
+               gate=62e-12, spine=180e-12, driver=146e-12, settle=6.0e-9,
+               slave_duty_most=6.6e-12, slave_duty_least=-75.7e-12, deskew_duty_most=12.6e-12),
 }
 
 # Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at
@@ -39,6 +47,8 @@ CORNERS = {
 # the datasheet's -32.5 dB per aggressor at 800 MHz against the victim's -5 dB,
 # and its sign is that of a coupled line whose inductive coupling (0.123)
 # exceeds its capacitive one (0.035).
+SLAVE_DUTY_SHAPE = (0.53, 0.0, 0.71, 0.13, 0.83, 0.32, 1.0, 0.42)
+
 FLIGHT = 600e-12
 CHANNEL_POLE = 0.902e9
 FEXT_TIME = -10 ** ((-32.5 + 5.0) / 20) / (2 * math.pi * 800e6)
@@ -102,6 +112,11 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
         bow = 0.04 * corner["deskew_range"] * math.sin(math.pi * code / 31)
         delay = corner["deskew_mid"] + (code - 16) * step + bow
         print(f"deskew_delay[{code}] {delay:.6g}", file=out)
+    for code in range(32):
+        print(f"deskew_duty_change[{code}] {0.0 - corner['deskew_duty_most'] * code / 31:.6g}", file=out)
+    for code, share in enumerate(SLAVE_DUTY_SHAPE):
+        change = corner["slave_duty_most"] + (corner["slave_duty_least"] - corner["slave_duty_most"]) * share
+        print(f"slave_duty_change[{code}] {change:.6g}", file=out)
     for code in range(8):
         print(f"phase_rise_delay[{code}] {(code - 4) * 16e-12:.6g}", file=out)
         print(f"phase_fall_delay[{code}] {(code - 4) * 17e-12:.6g}", file=out)

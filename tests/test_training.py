@@ -58,6 +58,20 @@ def test_deskew_delays_grow_in_small_steps():
         training.deskew_delays(good[:31] + [good[30] + 1250 * PS])
 
 
+def test_duty_changes_are_falling_less_rising_delays():
+    print("checking duty changes of either sign, then a missing falling edge, a mismatched table and a period slip")
+    rises = [500 * PS, 640 * PS, 800 * PS]
+    falls = [481 * PS, 645 * PS, 773 * PS]
+    changes = training.duty_changes(rises, falls, "slave line")
+    assert [round(change / PS, 6) for change in changes] == [-19, 5, -27]
+    with pytest.raises(BenchError, match="no falling edge at code 1"):
+        training.duty_changes(rises, [481 * PS, -1 * PS, 773 * PS], "slave line")
+    with pytest.raises(BenchError, match="2 falling"):
+        training.duty_changes(rises, falls[:2], "slave line")
+    with pytest.raises(BenchError, match="changes by 1250 ps at code 2"):
+        training.duty_changes(rises, falls[:2] + [2050 * PS], "deskew line")
+
+
 def test_lock_code_takes_the_delay_nearest_one_period_from_either_side():
     print("checking the lock code with the nearer delay below and then above one period")
     period = 1250 * PS
