@@ -33,10 +33,10 @@ Module                            Equation
 ``dqs_rx_model``                  out = (DQS + offset + idle x idle offset > 0), delayed by the receiver delay
                                   plus the untracked drift, falling edges also by the duty error
 ``dqs_gate_model``                takes the enable only while its input is low
-``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, no output while
-                                  the master line stalls
+``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, falling edges
+                                  also by the tap's duty change, no output while the master line stalls
 ``spine_model``                   delay = spine delay
-``deskew_line_model``             delay = table[code]
+``deskew_line_model``             delay = table[code], falling edges also by the code's duty change
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
                                   driver delay plus its own phase trim
 ``master_line_model``             delay = table[code] one DAC settling time after a code step, no output on a
@@ -49,6 +49,17 @@ Module                            Equation
                                   detector, retimer and eight DQ, with the receiver's idle = ``gate_search``
                                   or not the gate enable
 ================================  =========================================================================
+
+A falling slicer's clock follows the strobe's falling edge, so its delay from
+the driver is the rising slicer's path plus three duty changes, each a falling
+edge's delay less a rising edge's.
+
+    falling path = rising path + receiver duty error + slave duty change[tap]
+                   + deskew duty change[code] + (phase fall delay - phase rise delay)
+
+``byte_model.strobe_delay`` adds them in this way, and the event path gives the
+same sum, since ``dqs_rx_model``, ``slave_line_model`` and ``deskew_line_model``
+each delay a falling edge by their own duty change.
 
 The untracked drift of DR15 is ``drift_per_kelvin`` times the difference
 between ``byte_model.operating_temperature`` and the temperature at which the
@@ -151,6 +162,100 @@ The sampling error is the sampling point less the eye centre. The shift is
 given for the rising and then the falling slicer. ``dll_code`` is the code at
 the moment of printing, one of the two that the loop dithers between. The machine was shared with other simulations, and the same runs took
 6.0 to 7.1 CPU seconds in the worktree shortly before, with the same figures.
+
+Duty changes of the strobe path
+-------------------------------
+
+The training bench measures the slave and deskew lines' duty changes in the
+same runs as their delays, so the decks cost no more time. ``model_slave``
+pairs the reference's first falling edge with the output's first matching
+edge at each tap (a rising edge where the tap inverts), and ``model_deskew``
+pairs the first falling edges at each code. ``slave_duty_change`` and
+``deskew_duty_change`` are those delays less the rising edges' delays, and the
+bench refuses a missing falling edge or a change of a quarter period or more.
+
+These are the duty changes of ``signoff sim signoff/levar.toml training``
+(schematic) at the master's lock bias, with the receiver's duty error behind
+the channel for comparison.
+
+==================================  ===============================  ===============================
+Duty change (ps)                    tt                               ff
+==================================  ===============================  ===============================
+Receiver, behind the channel        -31.5                            -36.4
+Slave, codes 0, 2, 4, 6             -18.9, -26.9, -32.9, -41.0       -43.3, -54.4, -63.2, -75.6
+Slave, codes 1, 3, 5, 7             5.3, -0.7, -9.3, -14.1           7.3, -0.9, -12.3, -20.2
+Deskew, code 0 to code 31           -6.6 to -19.2                    -15.2 to -30.8
+Clock driver trim reach             93.5                             81.6
+==================================  ===============================  ===============================
+
+An even slave code passes an odd stage, whose output inverts, and those taps
+shorten the high time most. The trim reach is ``phase_fall_delay[7]`` less
+``phase_rise_delay[0]``, the most that the clock driver can move the falling
+slicer after the rising one.
+
+Training at the measured parameters, before and after the duty changes were
+carried (schematic blocks, model, ``signoff sim signoff/levar.toml training
+--corner X``, before on commit 250f977). A sampling error is DQ1's sampling
+point less its eye centre.
+
+==================================  =============  =============  =============  =============
+Figure                              tt before      tt after       ff before      ff after
+==================================  =============  =============  =============  =============
+``dll_code``                        16             16             6              6
+``coarse_tap``                      1              2              0              0
+``deskew_code_dq1``                 24             12             10             14
+``phase_rise_dq1``                  2              0              3              0
+``phase_fall_dq1``                  6              7              6              7
+``deskew_flag``                     0x0000         0x5500         0x0000         0xffff
+Sampling error, rising (ps)         -11.8          -24.8          -6.6           -1.1
+Sampling error, falling (ps)        10.0           4.5            -3.9           -15.6
+``margin_model_ps``                 258.0          244.7          262.0          259.9
+``block_cpu_s``                     150.0          164.3          191.7          180.2
+==================================  =============  =============  =============  =============
+
+After the change every DQ at both corners trains its rising trim to code 0 and
+its falling trim to code 7, and training flags the slicers whose crossings it
+cannot centre, the even DQ's falling slicers at tt and all sixteen at ff. The
+duty changes on the falling path add up to about -66 ps at tt (coarse tap 2,
+deskew code 12) and -98 ps at ff (coarse tap 0, deskew code 14), against a trim
+reach of 93.5 and 81.6 ps. The decks simulate the same time as before, and the
+block CPU time moved by 10 and 6 % between runs on the shared machine, up at tt
+and down at ff.
+
+At the codes trained before the change (tt, slave code 1, deskew code 24) the
+slave and deskew lines change the high time by 5.3 and -12.2 ps, about -7 ps
+together. The gate and the spine are modelled with one delay for both edges,
+and their duty changes are not measured. The transistor lane has not been run
+at the codes trained after the change.
+
+The hand-written parameter files carry the duty changes too, as
+``tb/make_model_case.py`` describes. ``make logic`` before and after the change
+(model, hand-written files, before on commit 250f977) gave these results where a case's result or worst
+sampling point moved by more than 5 ps. Every other case kept its result.
+
+=========================================  ================  ================
+Case                                       Before (ps)       After (ps)
+=========================================  ================  ================
+``train_tt``                               pass, 13.4        pass, 20.7
+``train_ss_skew50``                        pass, -12.6       pass, 9.2
+``train_ff``                               pass, -9.9        pass, -40.5
+``dll_span_0p4t_2p3t``                     pass, -16.1       pass, 22.6
+``dll_stall_slow_codes``                   pass, 13.4        pass, 20.7
+``deskew_eye055_tap161p6_offset0``         pass, -41.1       FAIL, -49.0
+``deskew_eye055_tap161p6_offset2``         pass, -44.5       FAIL, -51.7
+``deskew_eye055_tap164p9_offset1``         FAIL, -48.9       pass, -38.7
+``deskew_eye055_tap164p9_offset3``         pass, -40.0       FAIL, -50.9
+``deskew_eye080_tap161p6_offset0``         pass, -34.8       pass, -25.8
+``deskew_eye080_tap164p9_offset3``         pass, -26.4       pass, -33.2
+=========================================  ================  ================
+
+That is 25 cases and 2 failures before, and 4 after, in 125 CPU seconds. Three ``deskew_eye055``
+cases newly fail. Before the change they sat within 5 ps of the 45 ps check,
+early by the channel's tail as the listed misses below describe. Training
+infers the operating tap's eye from training taps two to six taps away, whose
+slave duty changes can differ from the operating tap's by the gap between an
+even and an odd code. That is the likely cause of the added error, and no run
+here has isolated it.
 
 Logic bench
 -----------
