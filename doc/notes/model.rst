@@ -371,6 +371,15 @@ These cases fail on the final logic and stay in the bench.
 Design failures
 ---------------
 
+Falling slicer's clock without the lines' duty changes. The model delayed a
+falling slicer's clock by the rising path and the receiver's duty error alone,
+while the transistor slave line changes a 50 % strobe's high time by -47 to
++6 ps at tt depending on the tap and the deskew line by up to 16 ps over its
+codes (deskew line design notes). Training on the model then chose phase trims
+for a falling edge later than the transistors give it. The training bench now
+measures both lines' falling edges, and the model delays each falling edge by
+the tap's and the code's duty change.
+
 Receiver without an idle input. The model's receiver compared the strobe
 against its own offset alone, and the harness did not declare the logic's
 ``gate_search``, so the logic bench and the training top stopped compiling
