@@ -198,29 +198,33 @@ carried (schematic blocks, model, ``signoff sim signoff/levar.toml training
 --corner X``, before on commit 250f977). A sampling error is DQ1's sampling
 point less its eye centre.
 
-==================================  =============  =============  =============  =============
-Figure                              tt before      tt after       ff before      ff after
-==================================  =============  =============  =============  =============
-``dll_code``                        16             16             6              6
-``coarse_tap``                      1              2              0              0
-``deskew_code_dq1``                 24             12             10             14
-``phase_rise_dq1``                  2              0              3              0
-``phase_fall_dq1``                  6              7              6              7
-``deskew_flag``                     0x0000         0x5500         0x0000         0xffff
-Sampling error, rising (ps)         -11.8          -24.8          -6.6           -1.1
-Sampling error, falling (ps)        10.0           4.5            -3.9           -15.6
-``margin_model_ps``                 258.0          244.7          262.0          259.9
-``block_cpu_s``                     150.0          164.3          191.7          180.2
-==================================  =============  =============  =============  =============
+================================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                            tt before   tt after    ss before   ss after    ff before   ff after
+================================  ==========  ==========  ==========  ==========  ==========  ==========
+``dll_code``                      16          16          30          30          6           6
+``coarse_tap``                    1           2           0           0           0           0
+``deskew_code_dq1``               24          12          0           0           10          14
+``phase_rise_dq1``                2           0           1           0           3           0
+``phase_fall_dq1``                6           7           5           4           6           7
+``deskew_flag``                   0x0000      0x5500      0x0000      0x00ff      0x0000      0xffff
+Sampling error, rising (ps)       -11.8       -24.8       -11.2       -28.4       -6.6        -1.1
+Sampling error, falling (ps)      10.0        4.5         8.7         8.8         -3.9        -15.6
+``margin_model_ps``               258.0       244.7       258.7       245.1       262.0       259.9
+``block_cpu_s``                   150.0       164.3       117.0       112.4       191.7       180.2
+================================  ==========  ==========  ==========  ==========  ==========  ==========
 
-After the change every DQ at both corners trains its rising trim to code 0 and
+After the change every DQ at tt and ff trains its rising trim to code 0 and
 its falling trim to code 7, and training flags the slicers whose crossings it
 cannot centre, the even DQ's falling slicers at tt and all sixteen at ff. The
 duty changes on the falling path add up to about -66 ps at tt (coarse tap 2,
 deskew code 12) and -98 ps at ff (coarse tap 0, deskew code 14), against a trim
-reach of 93.5 and 81.6 ps. The decks simulate the same time as before, and the
-block CPU time moved by 10 and 6 % between runs on the shared machine, up at tt
-and down at ff.
+reach of 93.5 and 81.6 ps. At ss the slave and deskew lines lengthen the high
+time instead (13.2 ps at slave code 0, 2.6 ps at deskew code 0, against a
+receiver duty error of -42.8 ps), the byte sits at deskew code 0 before and
+after, and the rising slicers, whose trim is now at code 0, are flagged.
+
+The decks simulate the same time as before. The block CPU time moved by
++10, -4 and -6 % at tt, ss and ff between runs on the shared machine.
 
 At the codes trained before the change (tt, slave code 1, deskew code 24) the
 slave and deskew lines change the high time by 5.3 and -12.2 ps, about -7 ps
@@ -230,8 +234,9 @@ at the codes trained after the change.
 
 The hand-written parameter files carry the duty changes too, as
 ``tb/make_model_case.py`` describes. ``make logic`` before and after the change
-(model, hand-written files, before on commit 250f977) gave these results where a case's result or worst
-sampling point moved by more than 5 ps. Every other case kept its result.
+(model, hand-written files, before on commit 250f977) gave these results
+where a case's result or worst sampling point moved by more than 5 ps. Every
+other case kept its result.
 
 =========================================  ================  ================
 Case                                       Before (ps)       After (ps)
