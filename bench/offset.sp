@@ -130,9 +130,11 @@ let dqs_duty_error_ps = 0
 * Each step fires both slicers at one pad level, the middle of the wider of the two open windows, and
 * narrows every window that holds the level. The untrimmed search runs in +-16 mV, and again in +-64 mV
 * when a threshold lies on that edge, closed to 2 mV. Both windows halve onto the same 2 mV grid, so the
-* narrow search finds the bin that the wide one would. The trimmed window is +-4 mV, closed to 0.5 mV.
-* A search that ends on its window edge voids the figures.
+* narrow search finds the bin that the wide one would. The trimmed search runs in +-4 mV, and again in
+* +-16 mV when a threshold lies on that edge, closed to 0.5 mV. A search that ends on its widest window's
+* edge voids the figures.
 let pass = 0
+let trimmed_window = 0.004
 while pass < 2
   if pass = 0
     if window = 0
@@ -144,9 +146,9 @@ while pass < 2
     end
     let resolution = 0.002
   else
-    echo searching the trimmed thresholds at codes $&codes
+    echo searching the trimmed thresholds at codes $&codes in +-$&trimmed_window V
     alter vcal dc = 0
-    let window = 0.004
+    let window = trimmed_window
     let resolution = 0.0005
   end
   let edge_hit = 0
@@ -220,6 +222,10 @@ while pass < 2
   let retry = 0
   if pass = 0 & edge_hit = 1 & window < 0.064
     let retry = 1
+  end
+  if pass = 1 & edge_hit = 1 & trimmed_window < 0.016
+    let retry = 1
+    let trimmed_window = 0.016
   end
   if retry = 0 & edge_hit = 1
     let window_hit = 1

@@ -88,8 +88,13 @@ No compliance with a standard is claimed.
 Block figures
 -------------
 
-The runs are ``signoff sim signoff/levar.toml BENCH --corner CORNER`` on the
-schematics.
+Each figure below comes from schematic simulation of the block's own bench,
+``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
+of the specification) or ``bench/blocks.toml`` (block benches that no row
+reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
+sign-off run that the README names, except the offset at ss and the DLL at tt
+and ff, whose runs the README gives. The ``demux`` figures were taken with the
+clock driver before its phase trims.
 
 =====================================  =======  =======  =======  =======  ==========
 Figure                                 tt       ss       ss_cold  ff       Bench
@@ -100,62 +105,111 @@ Vref at code 63 (mV)                   290      270      280      310      front
 Largest Vref step (mV)                 4.60     4.29     4.44     4.92     frontend
 Preamp gain at 1 GHz                   2.56     2.21     3.19     2.85     frontend
 Preamp output common mode (mV)         481      465      411      499      frontend
-Preamp current (uA)                    676      553      526      838      frontend
-DQS receiver duty error (ps)           -6.8     -10.3    2.2      -3.7     frontend
+DQS receiver duty error, slow (ps)     0.3      6.4      15.4     -9.5     frontend
 Slicer resolve time, 6 mV (ps)         255      332      317      197      slicer
 Slicer aperture offset (ps)            61.8     75.9     79.0     47.6     slicer
-Detector aperture offset (ps)          -54.8    -66.5    -68.9    -43.0    slicer
+Aperture behind the preamp (ps)        61.9     73.6     77.1     47.8     slicer
 Largest trim step (mV)                 5.34     4.97     5.16     5.16     slicer
 Trim range (mV)                        152.9    146.9    147.6    159.6    slicer
-Slicer current (uA)                    185      177      151      196      slicer
-Master delay at code 63 (ps)           775      963      1031     614      master
-Master lock code                       14       25       35       6        master
-Slave tap 2 delay at lock (ps)         470      511      507      437      master
-Deskew range (ps)                      515      518      444      508      deskew
-Largest deskew step (ps)               19.8     21.8     22.2     19.4     deskew
-Deskew duty error, worst code (ps)     72.4     53.9     19.3     92.8     deskew
-Demux bit order errors                 0        0        0        0        demux
+Phase trim range, codes 0 to 7 (ps)    92.6     112.8    119.8    78.2     driver
+Largest phase trim step (ps)           14.0     17.1     17.7     11.8     driver
+Mean slave tap length (ps)             152.9    158.3    161.4    149.1    master
+Slave selector delay (ps)              338-360  450-459  452-462  248-287  master
+Demux bit order errors (32 bits)       0        0        0        0        demux
+Offset after trim, worst of 20 (mV)    2.75     3.75     1.75     2.75     offset
+Offset before trim, worst of 20 (mV)   15       21       11       13       offset
+DLL lock from reset (ns)               423.9    343.9    343.9    463.9    dll
+DLL lock code                          18       36       38       8        dll
+DLL codes visited 1 us after lock      2        2        4        2        dll
+DAC follower headroom (mV)             534.9    525.9    231.4    562.1    dll
+Deskew range (ps)                      343.9    343.4    300.3    336.6    deskew
+Largest deskew step (ps)               14.3     15.9     15.8     12.3     deskew
+Deskew duty change (ps)                6.7      16.1     3.1      12.7     deskew
+First pulse through deskew (ps)        378.0    381.0    508.6    414.2    deskew
 =====================================  =======  =======  =======  =======  ==========
 
 The slicer's aperture offset is the time after the clock's 50 % crossing at
-which an input step must arrive to flip the decision. The deskew duty error is
-the largest change of high time through the line for a 50 % input, over all
-codes.
+which an input step must arrive to flip the decision. The second aperture is
+measured with the pad receiver, Vref ladder and preamp in front, on the lane's
+pad swing and edge rate, and is the one that the training bench measures for
+the model and the lane.
+
+Training logic
+--------------
+
+``levar_logic`` runs in the 100 MHz word clock ``clk_word`` and the byte's
+strobe-derived ``rclk200``. You start training through the register port, and
+the sequencer then locks the DLL, places the gate, calibrates each slicer's
+offset with ``cal`` set, sets each DQ's Vref, picks the byte's coarse tap and
+each slicer's deskew and phase codes, and frames the bursts again. Every step
+has a time-out. The ports, the gate retiming outputs, the read patterns and the
+register map are given in the training logic design notes (sections How
+training runs and Registers).
+
+The training time below is from the training bench at each corner, the logic
+trained on the model with parameters measured from the transistor blocks at
+that corner (model). The row is at most 40 us.
+
+=====================================  =======  =======  =======  =======
+Figure (model)                         tt       ss       ss_cold  ff
+=====================================  =======  =======  =======  =======
+Training time, DLL lock included (us)  19.05    18.90    18.89    19.03
+Temperature step after training (K)    +65      -65      +65      +65
+Shift of DQ1's sampling point (ps)     38.4     -30.5    4.4      37.4
+=====================================  =======  =======  =======  =======
+
+The untracked share of the strobe path (receiver, gate, spine, clock driver)
+drifts with temperature, and the logic does not track it after training. The
+training top steps the model's temperature by 65 K after training (towards
+-40 C from the hot corner) and prints the shift of DQ1's sampling point
+without retraining. At 0.5 to 0.6 ps/K (tt, ss, ff), you retrain when the die
+temperature has moved by about 40 K, which spends half of the 45 ps row.
 
 Lane
 ----
 
-The lane carries PRBS7 from the DRAM bench through the channel into one
-transistor DQ, with the strobe path, the master DLL and a spine loaded by the
-byte's eight deskew lines. The victim's two neighbours carry other patterns.
-The bits out of both ``demux4`` are merged in time order, aligned to the sent
-PRBS7 and compared bit by bit. The tt column comes from ``signoff sim
-signoff/levar.toml lane --corner tt`` with 484 bits sent, its bits compared by
-the current measurement code on that run's recorded waveforms. The ss and
-ss_cold columns come from earlier runs of the bench with 524 bits sent and the
-arithmetic mean at calibration, and have not been remade. ff has no lane
-figures from this machine, where its run has not finished within the bench's
-limit.
+The lane carries 152 bits of PRBS7 from the DRAM bench through the channel into
+one transistor DQ, with the strobe path, the master DLL and a spine loaded by
+the byte's eight deskew lines. The victim's two neighbours carry other
+patterns. The lane first measures the blocks at the corner and trains the logic
+on the model, then runs at the codes that the logic found for DQ1, with the
+master DLL's loop as RTL in ``d_cosim`` preset to the trained code. The bits
+out of both ``demux4`` are merged in time order, aligned to the sent PRBS7 and
+compared bit by bit. The figures come from the sign-off run that the README
+names (schematic, ``signoff run signoff/levar.toml``, bench ``lane``).
 
-=======================================  =========  =========  =========
-Figure                                   tt         ss         ss_cold
-=======================================  =========  =========  =========
-Bit errors                               0          2          72
-Bits compared                            471        520        513
-Eye height at the slicer input (mV)      244        256        424
-Eye width at the slicer input (UI)       0.748      0.758      0.768
-Sampling error, rising slicer (ps)       34.8       45.4       -303.1
-Sampling error, falling slicer (ps)      0.8        -121.5     290.9
-Energy (pJ/bit)                          2.64       2.35       2.17
-Vref code                                33         35         33
-Master code                              14         25         35
-Deskew code                              9          26         16
-Strobe path delay at code 16 (ps)        2401       2735       2547
-=======================================  =========  =========  =========
+=======================================  =========  =========  =========  =========
+Figure                                   tt         ss         ss_cold    ff
+=======================================  =========  =========  =========  =========
+Bit errors                               0          0          0          0
+Bits compared                            137        144        144        138
+Eye height at the slicer input (mV)      275.5      240.9      449.9      284.4
+Eye width at the slicer input (UI)       0.769      0.771      0.780      0.727
+Sampling error, rising slicer (ps)       -85.9      -123.1     -44.4      -73.7
+Sampling error, falling slicer (ps)      -105.3     -123.7     -141.7     -82.3
+Sampling margin, lane (ps)               121.4      102.1      96.9       152.7
+Sampling margin, model (ps)              258.1      240.3      243.6      256.2
+Aperture behind the preamp (ps)          61.0       72.5       75.9       48.3
+Detector early share                     0.575      0.713      0.908      0.621
+DLL code, trained, and largest move      19, 1      36, 1      39, 2      8, 1
+Coarse tap code                          2          0          0          0
+Deskew code                              17         2          12         16
+Phase trim, rising and falling           1, 6       2, 6       7, 2       0, 7
+Vref code                                27         30         28         24
+Energy (pJ/bit)                          2.84       2.43       2.32       3.30
+Strobe path, pads to slicer clock (ps)   2814       2787       2834       2189
+=======================================  =========  =========  =========  =========
 
-Energy is vdd times the charge drawn by the DQ slice plus an eighth of the
-strobe path's (receiver, gate, slave, spine and master DLL) over three whole
-PRBS7 periods, per bit. The termination draws from VDDQ and is not counted.
+The sampling error is each slicer's clock at 50 % plus the aperture, against
+the middle of the eye width of the preamp's differential output folded on the
+sent UI grid. Both slicers sample early of their eye centres by 44 to 142 ps,
+where the model placed them within 30 ps, so the lane misses the sampling row
+and the model misses its agreement row. The model's DLL lock point, the slave
+and deskew lines' duty and the receiver's duty were traced and carried into the
+model. The rest of the gap is not found yet. Energy is vdd times the charge
+drawn by the DQ slice plus an eighth of the strobe path's (receiver, gate,
+slave, spine and master DLL) over one whole PRBS7 period, per bit. The
+termination draws from VDDQ and is not counted.
 
 Area
 ----

@@ -61,3 +61,25 @@ deskew line design notes):
 
 The lane has not been rerun with the new blocks, so the table above is not
 remade and the path's total with the coarse tap is not measured yet.
+
+Trained lane
+------------
+
+The table gives the same stages in the lane at the codes that the logic found
+on the model, from the sign-off run that the README names (schematic, bench
+``lane``, median over the last eight rising strobe edges). The coarse tap and
+deskew codes differ from corner to corner, so the rows are not comparable
+across corners stage by stage.
+
+========================================  ========  ========  ========  ========
+Stage (ps)                                tt        ss        ss_cold   ff
+========================================  ========  ========  ========  ========
+Receiver (pads to ``dqs_rx`` output)      468.4     593.1     501.8     370.5
+Gate                                      113.7     151.9     160.0     83.6
+Slave line with its selector              773.2     568.7     550.0     425.2
+Spine (four inverters)                    229.0     296.8     292.6     181.8
+Deskew line                               1000.4    869.1     929.0     956.7
+Clock driver                              229.4     307.8     401.1     171.0
+Total                                     2814.1    2787.4    2834.4    2188.7
+Coarse tap code, deskew code              2, 17     0, 2      0, 12     0, 16
+========================================  ========  ========  ========  ========

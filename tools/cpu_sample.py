@@ -10,10 +10,13 @@ import time
 # Processes that do the simulating
 PROGRAMS = ("ngspice", "vvp", "iverilog", "python3")
 
-# Run folders: build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]/...
-FOLDER = re.compile(r"/build/signoff/[^/]+/spec/([^/]+)/([^/]+)")
+# Run folders of a sign-off run: ROOT/build/signoff/CONFIG/spec/BENCH/CORNER[_sample_N]/...
+FOLDER = re.compile(r"(.*/build/signoff/[^/]+)/spec/([^/]+)/([^/]+)")
 
 TICKS = os.sysconf("SC_CLK_TCK")
+
+# The sign-off run to sample, set from the command line
+RUN = ""
 
 
 def where(pid):
@@ -29,8 +32,8 @@ def where(pid):
             return None
         for place in places:
             match = FOLDER.search(place)
-            if match:
-                return match.group(1), match.group(2)
+            if match and match.group(1).endswith(RUN):
+                return match.group(2), match.group(3)
         pid = parent
     return None
 
@@ -62,10 +65,13 @@ def sample(seen):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: python3 tools/cpu_sample.py STOP_FILE REPORT", file=sys.stderr)
+    global RUN
+    if len(sys.argv) != 4:
+        print("usage: python3 tools/cpu_sample.py RUN_FOLDER STOP_FILE REPORT", file=sys.stderr)
+        print("RUN_FOLDER is the run's build/signoff/CONFIG, as an absolute path", file=sys.stderr)
         return 2
-    stop, report = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
+    RUN = str(pathlib.Path(sys.argv[1]).resolve())
+    stop, report = pathlib.Path(sys.argv[2]), pathlib.Path(sys.argv[3])
     seen = {}
 
     # Sample until the stop file appears

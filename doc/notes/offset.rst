@@ -271,6 +271,25 @@ Further cuts that would change a figure's resolution, a 1 mV trimmed bin or a
 Design failures and fixes
 -------------------------
 
+Trimmed search window too narrow
+   In the sign-off run of commit fccfe71, sample 9 at ss trimmed its falling
+   slicer to -3.75 mV, in the last 0.5 mV bin of the +-4 mV trimmed window.
+   The search read that as its window edge and the run printed no offset
+   figure, so ``offset_trimmed`` failed at ss. The trimmed search now repeats
+   in +-16 mV when a threshold lies on the narrow window's edge, and voids the
+   figures only on the wide window's edge. ``signoff sim signoff/levar.toml
+   offset --corner ss --samples 20`` with that change found the same
+   thresholds for sample 9 in the wide window (-2.75 and -3.75 mV, 3.75 mV
+   worst). Samples whose search stays inside the narrow window run exactly
+   as before.
+
+Search step stalled on a fixed deck
+   In that rerun, sample 10 at ss stopped advancing in the first transient
+   step of its untrimmed search and had used 11 CPU minutes when it was
+   stopped, while the same sample on the same deck, header and cells had
+   finished normally in the sign-off run. The cause is not found, and the
+   stall is listed.
+
 Search step stalled on a slicer held near balance
    With the trapezoidal rule, one sample's search step at tt, at a pad level
    near its falling slicer's threshold, had not finished its 1.5 ns transient
