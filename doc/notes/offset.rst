@@ -283,12 +283,13 @@ Trimmed search window too narrow
    worst). Samples whose search stays inside the narrow window run exactly
    as before.
 
-Search step stalled on a fixed deck
-   In that rerun, sample 10 at ss stopped advancing in the first transient
-   step of its untrimmed search and had used 11 CPU minutes when it was
-   stopped, while the same sample on the same deck, header and cells had
-   finished normally in the sign-off run. The cause is not found, and the
-   stall is listed.
+One sample slow in its first step
+   Sample 10 at ss spends about 10 minutes in the first transient step of its
+   untrimmed search, where a whole sample takes about 1 minute. In the
+   sign-off run it finished after 11 minutes of wall time, and in the rerun
+   above it was stopped after 11 CPU minutes in that step. The deck that the
+   sign-off run used behaves the same when run alone. The cause is not found,
+   and the slow sample is listed.
 
 Search step stalled on a slicer held near balance
    With the trapezoidal rule, one sample's search step at tt, at a pad level

@@ -78,7 +78,7 @@ Every transistor figure here is from schematic simulation with estimated wire lo
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 492 output bits |
 | Flow rows (`flow_*`) | | not built |
 
-The ss and ss_cold `dll_lock_time` figures come from that run. At tt and ff its `dll` runs were stopped by the bench's 20-minute limit while all 8 cores were busy, and the figures there are those recorded in the DLL design notes (Results), from `signoff sim signoff/levar.toml dll --corner tt` and `--corner ff` on the same bench and blocks. The bench's limit is now 60 minutes. At ss, one offset sample's trimmed threshold lay 0.25 mV inside the edge of its +-4 mV search window, so that run printed no figure. The bench now repeats such a search in +-16 mV, and the ss column is from `signoff sim signoff/levar.toml offset --corner ss --samples 20` with that bench, 19 of whose samples finished (sample 10 stalled in its first transient step and was stopped after 11 CPU minutes, while the same sample finished in the sign-off run).
+The ss and ss_cold `dll_lock_time` figures come from that run. At tt and ff its `dll` runs were stopped by the bench's 20-minute limit while all 8 cores were busy, and the figures there are those recorded in the DLL design notes (Results), from `signoff sim signoff/levar.toml dll --corner tt` and `--corner ff` on the same bench and blocks. The bench's limit is now 60 minutes. At ss, one offset sample's trimmed threshold lay 0.25 mV inside the edge of its +-4 mV search window, so that run printed no figure. The bench now repeats such a search in +-16 mV, and the ss column is from `signoff sim signoff/levar.toml offset --corner ss --samples 20` with that bench. Sample 10 of that rerun was stopped after 11 CPU minutes in the first step of its untrimmed search, which the unchanged part of the bench spends about 10 minutes on for that sample (11 minutes of wall time in the sign-off run, against about 1 minute for a whole sample), so its figure there is from the sign-off run.
 
 Every row that is not met is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
 
