@@ -86,6 +86,17 @@ def circular_mean(errors, unit):
     return float(unit / 2 if mean <= -unit / 2 else mean)
 
 
+def next_edge_delays(first_edges, second_edges):
+    """Time from each edge of one list to the next edge of the other, for the edges that have one."""
+    second = np.asarray(second_edges, dtype=float)
+    delays = []
+    for edge in np.asarray(first_edges, dtype=float):
+        later = second[second > edge]
+        if later.size:
+            delays.append(float(later[0] - edge))
+    return delays
+
+
 def edge_spacing(first_edges, second_edges, count=8):
     """Median time from each of the last count edges of one clock to the next edge of another.
 
@@ -97,11 +108,7 @@ def edge_spacing(first_edges, second_edges, count=8):
         raise ValueError("clock edges must be increasing times")
 
     # Pair each of the last edges with the next edge of the other clock
-    spacings = []
-    for edge in first:
-        later = second[second > edge]
-        if later.size:
-            spacings.append(later[0] - edge)
+    spacings = next_edge_delays(first, second)
     if len(spacings) < count:
         raise ValueError(f"only {len(spacings)} edges are followed by an edge of the other clock, {count} are needed")
     return float(np.median(spacings[-count:]))

@@ -10,7 +10,7 @@ import sys
 
 import numpy
 
-from lane import waveform
+from lane import timing, waveform
 from lane.simulation import PERIOD, ROOT, UI, BenchError, block_bench, corner
 
 DQS_EDGE = 80e-12
@@ -223,11 +223,7 @@ def stage_delay(time, before, after, level_before, level_after, count=3):
     """Median delay from each of the last count rising edges of before to the next rising edge of after."""
     starts = waveform.crossings(time, before, level_before, "rise")
     ends = waveform.crossings(time, after, level_after, "rise")
-    delays = []
-    for start in starts:
-        later = ends[ends > start]
-        if later.size:
-            delays.append(later[0] - start)
+    delays = timing.next_edge_delays(starts, ends)
     if len(delays) < count:
         raise BenchError(f"only {len(delays)} edges pass the stage, {count} are needed")
     delays = numpy.asarray(delays[-count:])

@@ -90,3 +90,10 @@ def test_sampling_margin_from_either_side():
         timing.sampling_margin(0.0, (500 * PS, 100 * PS), 625 * PS)
     with pytest.raises(ValueError):
         timing.sampling_margin(float("nan"), edges, 625 * PS)
+
+
+def test_next_edge_delays_pair_each_edge_with_the_next():
+    print("checking the pairing of edges with the next edge of another list")
+    assert timing.next_edge_delays([1.0, 3.0, 5.0], [2.5, 3.5]) == pytest.approx([1.5, 0.5])
+    assert timing.next_edge_delays([3.0], [1.0, 2.0]) == []
+    assert timing.next_edge_delays([2.0, 1.0], [1.5, 2.2]) == pytest.approx([0.2, 0.5])
