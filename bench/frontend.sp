@@ -161,7 +161,7 @@ echo "pad_cap_ff = $&pad_cap_ff"
 let halfv = vddv/2
 let lsb = vr[63]/63
 set halfv = "$&halfv"
-tran 2p 24n 0 5p
+tran 2p 45n 0 5p
 meas tran dqs_high trig v(dqsout) val=$halfv td=7.375n rise=1 targ v(dqsout) val=$halfv td=7.375n fall=1
 meas tran dqs_period trig v(dqsout) val=$halfv td=7.375n rise=1 targ v(dqsout) val=$halfv td=7.375n rise=2
 meas tran dqs_sharp_high trig v(sharpout) val=$halfv td=7.29n rise=1 targ v(sharpout) val=$halfv td=7.29n fall=1
@@ -169,7 +169,7 @@ meas tran dqs_idle_start find v(dqsout) at=0.9n
 meas tran dqs_idle_end find v(dqsout) at=17n
 meas tran dqs_sharp_idle_start find v(sharpout) at=0.9n
 meas tran dqs_sharp_idle_end find v(sharpout) at=17n
-meas tran vref_final find v(vrefstep) at=24n
+meas tran vref_final find v(vrefstep) at=45n
 set opname = $curplot
 setplot const
 let vref_settled = vr[63] - lsb

@@ -11,7 +11,9 @@
 * stimulus.sp drives every node below that has no driver here.
 
 * Supplies, one for each part whose energy is counted
+* The DQ's deskew line and clock driver sit on the byte's clock supply, here a source of their own.
 Vdq vdd_dq 0 {vdd}
+Vdq_clock vdd_dq_clock 0 {vdd}
 Vstrobe vdd_strobe 0 {vdd}
 Vother vdd_other 0 {vdd}
 
@@ -53,7 +55,17 @@ Cdecided decided 0 5f
 Adll_in [reference early decided] [reference_logic early_logic decided_logic] to_logic
 Adll_loop [reference_logic early_logic decided_logic] [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] dll_logic
 .model dll_logic d_cosim simulation="ivlng" sim_args=["lane_dll"] delay=100p
-Adll_out [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] [dll5 dll4 dll3 dll2 dll1 dll0 clk_word] to_analog
+Adll_out [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] [dll5_loop dll4_loop dll3_loop dll2_loop dll1_loop dll0_loop clk_word] to_analog
+
+* Hold the DAC at the preset code through the operating point and the first half nanosecond.
+* XSPICE gives the loop's outputs as zero at the operating point, and the bias then takes over 50 ns to
+* settle from code 0, which would move the sampling clock through the whole compared pattern.
+Bdll5 dll5 0 V = time < 0.5n ? {dll_preset5} : v(dll5_loop)
+Bdll4 dll4 0 V = time < 0.5n ? {dll_preset4} : v(dll4_loop)
+Bdll3 dll3 0 V = time < 0.5n ? {dll_preset3} : v(dll3_loop)
+Bdll2 dll2 0 V = time < 0.5n ? {dll_preset2} : v(dll2_loop)
+Bdll1 dll1 0 V = time < 0.5n ? {dll_preset1} : v(dll1_loop)
+Bdll0 dll0 0 V = time < 0.5n ? {dll_preset0} : v(dll0_loop)
 
 * Strobe path and spine
 Xstrobe dqs_t_far dqs_c_far gate_enable idle tap2 tap1 tap0 spine vbn vbp vdd_strobe 0 strobe_path
@@ -62,7 +74,7 @@ Xstrobe dqs_t_far dqs_c_far gate_enable idle tap2 tap1 tap0 spine vbn vbp vdd_st
 Xdq dq1_far spine 0 reset 0 0 0 0 vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
 + deskew4 deskew3 deskew2 deskew1 deskew0 phaser2 phaser1 phaser0 phasef2 phasef1 phasef0
-+ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq 0 dq_slice
++ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq_clock vdd_dq 0 dq_slice
 
 * The other seven deskew lines, each modelled by its first two stages
 Xother_first0 spine other_first0 vbn vbp vdd_other 0 delay_stage scale=4

@@ -29,9 +29,12 @@ Cupper_dram0 upper_dq0_near 0 200f
 Cupper_dram1 upper_dq1_near 0 200f
 Cupper_dram2 upper_dq2_near 0 200f
 
-* DQS driven low from the start and toggling from 2 ns, 800 MHz, on the victim's copy
-Vdqs_t dqs_t_source 0 pulse(0 {vddq} 2n 80p 80p 545p 1.25n 4)
-Vdqs_c dqs_c_source 0 pulse({vddq} 0 2n 80p 80p 545p 1.25n 4)
+* DQS toggling from 2 ns, 800 MHz, four pulses on the victim's copy
+* Both legs start at half the swing, so the pads' mean is settled from the first pulse and the later pulses
+* time the receiver and the gate as a burst's steady edges do. After a static low the pads' mean was still
+* settling at the fourth pulse, and the receiver's duty error came out 24 ps short at tt.
+Vdqs_t dqs_t_source 0 pwl(0 {vddq/2} 2n {vddq/2} 2.080n {vddq} 2.625n {vddq} 2.705n 0 3.250n 0 3.330n {vddq} 3.875n {vddq} 3.955n 0 4.500n 0 4.580n {vddq} 5.125n {vddq} 5.205n 0 5.750n 0 5.830n {vddq} 6.375n {vddq} 6.455n 0)
+Vdqs_c dqs_c_source 0 pwl(0 {vddq/2} 2n {vddq/2} 2.080n 0 2.625n 0 2.705n {vddq} 3.250n {vddq} 3.330n 0 3.875n 0 3.955n {vddq} 4.500n {vddq} 4.580n 0 5.125n 0 5.205n {vddq} 5.750n {vddq} 5.830n 0 6.375n 0 6.455n {vddq})
 Rdqs_t dqs_t_source dqs_t_near 40
 Rdqs_c dqs_c_source dqs_c_near 40
 Cdram_t dqs_t_near 0 200f
@@ -66,6 +69,26 @@ Xpad_upper2 upper_dq2_far upper_in2 vdd 0 pad_rx
 Xpad_t dqs_t_far dqs_t_in vdd 0 pad_rx
 Xpad_c dqs_c_far dqs_c_in vdd 0 pad_rx
 
+* Front end behind the victim's pad, whose output times the preamp's delay beyond its pole
+* Vref at code 28, near the middle of a long run's levels, and the slicers' trims at code 32
+Vvref_code5 vref_code5 0 0
+Vvref_code4 vref_code4 0 {vdd}
+Vvref_code3 vref_code3 0 {vdd}
+Vvref_code2 vref_code2 0 {vdd}
+Vvref_code1 vref_code1 0 0
+Vvref_code0 vref_code0 0 0
+Xvictim_vref vref_code5 vref_code4 vref_code3 vref_code2 vref_code1 vref_code0 victim_vref vdd 0 vref_ladder
+Xvictim_preamp victim_in1 victim_vref 0 victim_outp victim_outn vdd 0 preamp
+Cwire_outp victim_outp 0 8f
+Cwire_outn victim_outn 0 8f
+Vtrim trim_high 0 {vdd}
+* Clock the slicers at 800 MHz, each rising edge half a unit interval from the pulse's crossings as in a trained lane.
+* Clocked slicers load the preamp's output harder than idle ones, which adds about 15 ps to its delay at tt.
+Vvictim_clkr victim_clkr 0 pulse(0 {vdd} 0.69n 50p 50p 575p 1.25n)
+Vvictim_clkf victim_clkf 0 pulse(0 {vdd} 1.315n 50p 50p 575p 1.25n)
+Xvictim_slicer_r victim_outp victim_outn victim_clkr trim_high 0 0 0 0 0 victim_qr victim_qrb vdd 0 slicer
+Xvictim_slicer_f victim_outp victim_outn victim_clkf trim_high 0 0 0 0 0 victim_qf victim_qfb vdd 0 slicer
+
 * Strobe receiver and gate, the gate held open, the receiver's idle offset released
 Vidle idle 0 0
 Venable enable 0 {vdd}
@@ -92,5 +115,6 @@ tran 10p 7.1n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata model_channel.dat v(dq1_far) v(lower_dq1_far) v(upper_dq1_far) v(dqs_t_far) v(dqs_c_far) v(strobe_rx) v(strobe_gated)
++ v(victim_outp) v(victim_outn) v(victim_vref)
 .endc
 .end

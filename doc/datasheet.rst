@@ -36,11 +36,27 @@ Termination        60 ohm of res_high_po to ground at the receiver
 Data rate          1.6 Gb/s per DQ, strobe 800 MHz
 =================  =================================================
 
+Supplies
+~~~~~~~~
+
+You give the byte two 1.8 V supplies. The clock supply carries the master DLL
+with its DAC, the strobe path and every DQ's deskew line and clock driver, and
+the bias voltages ``vbn`` and ``vbp`` are referred to it. Each DQ's own supply
+carries its pad receiver, Vref ladder, preamp, slicers and demultiplexers,
+whose current follows that DQ's data. Decouple the clock supply as one net
+across the byte. Its current follows the strobe alone, the same in training as
+in a read, so a static drop on it is trained out, while 20 mV on one line's
+clock supply alone moves that DQ's clock by up to the ``droop`` bench's
+``clock_supply_droop_shift_ps``. 20 mV of droop on a DQ's own supply moves its
+sampling point by the bench's ``droop_sampling_shift_ps``, which is given in
+the block figures below.
+
 Blocks
 ------
 
 Each block is one subcircuit in ``spice/``. The levels above them are
-``dq_slice``, ``strobe_path`` and ``master_dll``.
+``dq_slice``, ``strobe_path`` and ``master_dll``. ``dq_slice`` has a ``vdd_clock`` pin for its deskew line and
+clock driver beside its ``vdd``.
 
 ==================  ======================================================  =====================================
 Block               Ports                                                   Function

@@ -269,9 +269,16 @@ was recorded.
      - The bias is a voltage against the DAC's supply, while each deskew
        line sits on its DQ's supply.
      - serious
-     - Not yet chosen between a locally mirrored current and one supply.
-     - Not yet covered, listed. No bench applies a static droop to a DQ's
-       supply yet.
+     - One supply. The DAC, the strobe path and every DQ's deskew line and
+       clock driver sit on the byte's clock supply, and each DQ's front
+       end, slicers and demultiplexers on that DQ's own supply, as the
+       datasheet states.
+     - The ``droop`` bench (``make droop``, outside the sign-off) lowers one
+       DQ's supply by 20 mV. Its sampling point moved by -0.4 to -0.8 ps
+       over the corners (schematic, ``signoff sim bench/blocks.toml droop
+       --corner X``), against 20 to 27 ps at tt with
+       the line and driver on the DQ's supply. 20 mV on one line's clock
+       supply alone still moves its clock by up to 40.3 ps (ss_cold).
    * - DR21
      - The sampling error added an aperture measured under another stimulus.
      - serious

@@ -78,8 +78,10 @@ def stimulus(setup, codes, data):
               f"Vidle idle 0 {pwl([(0.0, vdd), (quiet + 1.5e-9, vdd), (quiet + 1.6e-9, 0.0)])}",
               f"Vreset reset 0 {pwl([(0.0, vdd), (release, vdd), (release + 100e-12, 0.0)])}"]
 
-    # Static register outputs
+    # Static register outputs, and the DLL code that the DAC holds until the loop's own output takes over
     lines += ["", "* Register codes", "Vgate_enable gate_enable 0 {vdd}"]
+    levels = code_nodes(codes["dll"], 6, f"{vdd}").split()
+    lines.append(".param " + " ".join(f"dll_preset{bit}={level}" for bit, level in zip(reversed(range(6)), levels)))
     for name, width in (("tap", 3), ("vref", 6), ("trimr", 6), ("trimf", 6), ("deskew", 5), ("phaser", 3), ("phasef", 3)):
         key = {"trimr": "trim_r", "trimf": "trim_f", "phaser": "phase_r", "phasef": "phase_f"}.get(name, name)
         levels = code_nodes(codes[key], width, "{vdd}").split()
@@ -127,6 +129,7 @@ PROBES = {
     "early": "v(early)", "decided": "v(decided)",
     "dll5": "v(dll5)", "dll4": "v(dll4)", "dll3": "v(dll3)", "dll2": "v(dll2)", "dll1": "v(dll1)", "dll0": "v(dll0)",
     "current_dq": "-i(vdq)",
+    "current_dq_clock": "-i(vdq_clock)",
     "current_strobe": "-i(vstrobe)",
 }
 
@@ -303,8 +306,8 @@ def lane():
     # Energy over one whole PRBS period
     window = ENERGY_PERIODS * prbs.PERIOD * UI
     window_start = data_start + 8 * UI
-    per_bit = energy.energy_per_bit(waves["time"], waves["current_dq"], setup["vdd"], window_start, window_start + window,
-                                    ENERGY_PERIODS * prbs.PERIOD)
+    per_bit = sum(energy.energy_per_bit(waves["time"], waves[current], setup["vdd"], window_start, window_start + window,
+                                        ENERGY_PERIODS * prbs.PERIOD) for current in ("current_dq", "current_dq_clock"))
     per_bit += energy.energy_per_bit(waves["time"], waves["current_strobe"], setup["vdd"], window_start,
                                      window_start + window, ENERGY_PERIODS * prbs.PERIOD) / 8
 

@@ -13,7 +13,6 @@ import numpy
 from lane import timing, waveform
 from lane.simulation import PERIOD, ROOT, UI, BenchError, block_bench, corner
 
-DQS_EDGE = 80e-12
 CHANNEL_STEP = 10e-12
 CHANNEL_POINTS = 600
 CHANNEL_START = 1.0e-9
@@ -22,7 +21,7 @@ DQS_PULSES = 4
 STROBE_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)",
                 "v(spine)"]
 CHANNEL_NODES = ["v(dq1_far)", "v(lower_dq1_far)", "v(upper_dq1_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(strobe_rx)",
-                 "v(strobe_gated)"]
+                 "v(strobe_gated)", "v(victim_outp)", "v(victim_outn)", "v(victim_vref)"]
 DQS_START = 2.0e-9
 DRIFT_STEP = 20.0
 HOT_LIMIT = 105.0
@@ -396,6 +395,7 @@ def measure(setup, decks, parameters):
         untracked.append(stages["receiver"] + stages["gate"] + stages["spine"])
         if file_name == "model_strobe.dat":
             parameters["spine_delay"] = stages["spine"]
+            parameters["spine_duty_change"] = spine_duty_change(decks.waves(file_name, STROBE_NODES), vdd)
     untracked[1] += driver["phase_rise_drift_ps"] * 1e-12 - rises[0]
     parameters["drift_per_kelvin"] = (untracked[1] - untracked[0]) / (drift_temperature - temperature)
 
@@ -403,6 +403,11 @@ def measure(setup, decks, parameters):
     decks.run("model_channel", [])
     channel = decks.waves("model_channel.dat", CHANNEL_NODES)
     parameters.update(channel_figures(channel, vdd))
+
+    # Preamp's delay beyond its pole, on the victim's pulse behind the channel
+    parameters["preamp_delay"] = preamp_delay(channel, parameters["channel_victim"], parameters["preamp_pole_hz"],
+                                              parameters["preamp_offset"])
+    say(f"preamp delay beyond its pole {parameters['preamp_delay'] * 1e12:.1f} ps")
 
 
 def strobe_delays(waves, vdd):
@@ -415,6 +420,12 @@ def strobe_delays(waves, vdd):
         "gate": stage_delay(time, waves["v(xstrobe.strobe_rx)"], waves["v(xstrobe.strobe_gated)"], half, half),
         "spine": stage_delay(time, waves["v(xstrobe.strobe_shifted)"], waves["v(spine)"], half, half),
     }
+
+
+def spine_duty_change(waves, vdd):
+    """The spine's output high time less its input's, over the last three pulses."""
+    return high_time_error(waves["time"], waves["v(xstrobe.strobe_shifted)"], waves["v(spine)"], vdd / 2, vdd / 2,
+                           count=3)
 
 
 def channel_figures(waves, vdd):
@@ -432,16 +443,62 @@ def channel_figures(waves, vdd):
         if abs(values[0]) > 0.01 * peak or abs(values[-1]) > 0.02 * peak:
             raise BenchError(f"the {name} pulse response does not start and end at rest inside its window")
 
-    # Time the strobe behind the channel
+    # Time the strobe behind the channel from the start of each driver edge, as the pulse responses are timed
+    # The first pulse, which leaves the static low, is left out. Rising and falling flights are averaged, because a
+    # few pulses after a static low leave the pads' mean still settling, which delays the rising crossings and
+    # advances the falling ones by about 15 ps each at tt.
     pad = waves["v(dqs_t_far)"] - waves["v(dqs_c_far)"]
     half = vdd / 2
-    source_edges = DQS_START + DQS_EDGE / 2 + PERIOD * numpy.arange(DQS_PULSES)
-    flights = first_after(waveform.crossings(time, pad, 0.0, "rise"), source_edges) - source_edges
-    found["channel_dqs_delay"] = float(numpy.median(flights))
+    source_edges = DQS_START + PERIOD * numpy.arange(1, DQS_PULSES)
+    flights = [first_after(waveform.crossings(time, pad, 0.0, direction), source_edges + shift) - source_edges - shift
+               for direction, shift in (("rise", 0.0), ("fall", UI))]
+    found["channel_dqs_delay"] = float(numpy.mean(flights))
     found["receiver_delay"] = stage_delay(time, pad, waves["v(strobe_rx)"], 0.0, half)
     found["receiver_duty_error"] = high_time_error(time, pad, waves["v(strobe_rx)"], 0.0, half, count=3)
     found["gate_delay"] = stage_delay(time, waves["v(strobe_rx)"], waves["v(strobe_gated)"], half, half)
+    found["gate_duty_change"] = high_time_error(time, waves["v(strobe_rx)"], waves["v(strobe_gated)"], half, half,
+                                                count=3)
     return found
+
+
+def one_pole(samples, step, pole_hz):
+    """Samples through one pole, stepped exactly with the input linear between samples, as the model filters."""
+    tau = 1 / (2 * math.pi * pole_hz)
+    decay = math.exp(-step / tau)
+    output = []
+    value = before = 0.0
+    for sample in samples:
+        slope_tau = (sample - before) * tau / step
+        value = sample - slope_tau + (value - before + slope_tau) * decay
+        before = sample
+        output.append(value)
+    return numpy.asarray(output)
+
+
+def preamp_delay(waves, victim, pole_hz, offset):
+    """Mean delay of the transistor preamp's output crossings after the model's, on the victim's pulse.
+
+    The model's output is the pad's pulse response through the measured pole, against Vref less the offset. The
+    pulse crosses Vref once rising and once falling, and the two delays are averaged.
+    """
+    time = waves["time"]
+    vref = float(numpy.median(waves["v(victim_vref)"]))
+    model_time = CHANNEL_START + CHANNEL_STEP * numpy.arange(len(victim))
+    model_output = one_pole(victim, CHANNEL_STEP, pole_hz) - vref + offset
+    transistor_output = waves["v(victim_outp)"] - waves["v(victim_outn)"]
+    keep = time >= CHANNEL_START
+    delays = []
+    for direction in ("rise", "fall"):
+        model_edges = waveform.crossings(model_time, model_output, 0.0, direction)
+        transistor_edges = waveform.crossings(time[keep], transistor_output[keep], 0.0, direction)
+        if len(model_edges) != 1 or len(transistor_edges) != 1:
+            raise BenchError(f"the victim's pulse gives {len(model_edges)} model and {len(transistor_edges)} "
+                             f"transistor {direction} crossings of Vref, against one each")
+        delays.append(transistor_edges[0] - model_edges[0])
+    delay = sum(delays) / 2
+    if delay < 0:
+        raise BenchError(f"the preamp's output crosses {-delay * 1e12:.1f} ps before its one-pole model")
+    return float(delay)
 
 
 # Parameter file

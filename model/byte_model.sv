@@ -155,7 +155,7 @@ module byte_model (
   endfunction
 
   // Strobe delay from the driver's edge to a slicer's sampling instant
-  // A falling slicer's clock also carries every duty change on the way, receiver, slave tap and deskew code.
+  // A falling slicer's clock also carries every duty change on the way: receiver, gate, slave tap, spine and deskew code.
   function automatic real strobe_delay(input integer lane, input bit falling);
     real total;
     total = channel_dqs_delay + dqs_rx.delay + dqs_rx.drift() + dqs_gate.delay
@@ -189,7 +189,8 @@ module byte_model (
       default: total = total + dq_lane[7].dq_slice.clock_driver.fall_delay();
     endcase
     if (falling)
-      total = total + dqs_rx.duty_error + slave_line.duty_change[coarse_tap] + deskew_duty_change(lane);
+      total = total + dqs_rx.duty_error + dqs_gate.duty_change + slave_line.duty_change[coarse_tap]
+            + spine.duty_change + deskew_duty_change(lane);
     strobe_delay = total + dq_lane[0].dq_slice.slicer_rise.aperture;
   endfunction
 

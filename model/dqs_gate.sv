@@ -9,9 +9,11 @@ module dqs_gate_model (
 );
 
   real delay;
+  real duty_change;
 
   initial begin
     delay = model_params.time_ps("gate_delay");
+    duty_change = model_params.time_ps("gate_duty_change");
     open = 1'b0;
     out = 1'b0;
   end
@@ -24,8 +26,8 @@ module dqs_gate_model (
       open = en;
   end
 
-  // Pass the strobe through the open gate
+  // Pass the strobe through the open gate, a falling edge also delayed by the duty change
   always @(in or open)
-    out <= #(delay) in & open;
+    out <= #((in & open) ? delay : delay + duty_change) in & open;
 
 endmodule

@@ -15,10 +15,11 @@
 //   channel_victim[i]       V     a DQ's pad voltage at i*channel_step after its own driver starts a one-UI high pulse, driver idle low
 //   channel_lower[i]        V     the same pad's voltage for a one-UI high pulse on its lower neighbour
 //   channel_upper[i]        V     the same pad's voltage for a one-UI high pulse on its upper neighbour
-//   channel_dqs_delay       s     driver's DQS edge to the differential zero crossing at the DQS pads
+//   channel_dqs_delay       s     start of the driver's DQS edge to the differential zero crossing at the DQS pads, rising and falling edges averaged
 //   preamp_gain             V/V   differential gain at low frequency
 //   preamp_pole_hz          Hz    the preamp's one pole
 //   preamp_offset           V     input-referred offset, added to the pad voltage
+//   preamp_delay            s     the preamp's output delay beyond its pole, on the channel's pulse with the slicers clocked
 //   vref_volts[0..63]       V     Vref ladder output per code
 //   slicer_aperture         s     time after the clock's 50 % crossing at which the slicer takes its input
 //   slicer_resolve_delay    s     clock's 50 % crossing to a settled decision
@@ -39,8 +40,10 @@
 //   receiver_delay          s     DQS pads' zero crossing to the dqs_rx output, rising edge
 //   receiver_duty_error     s     dqs_rx output's high time minus the input's
 //   gate_delay              s     dqs_gate, in to out
+//   gate_duty_change        s     dqs_gate output's high time minus the input's
 //   gate_enable_delay       s     master-line tap to the gate enable at dqs_gate
 //   spine_delay             s     slave line output to a deskew line input
+//   spine_duty_change       s     the spine's output high time minus the input's
 //   driver_delay            s     clock driver, input to outp at trim code 0, and falling input to outn at code 0
 //   drift_per_kelvin        s/K   change of the untracked delay (receiver, gate, spine, driver) per kelvin above temperature
 //

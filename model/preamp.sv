@@ -9,14 +9,18 @@ module preamp_model (
   real gain;
   real pole_hz;
   real offset;
+  real delay;
 
   // Read the gain, pole and offset, and pass the pole to the channel's tables
   initial begin
     gain = model_params.value("preamp_gain");
     pole_hz = model_params.value("preamp_pole_hz");
     offset = model_params.value("preamp_offset");
+    delay = model_params.time_ps("preamp_delay");
     if (gain <= 0.0 || pole_hz <= 0.0)
       $fatal(1, "preamp_model: gain and pole must be positive");
+    if (delay < 0.0)
+      $fatal(1, "preamp_model: delay must not be negative");
 
     // Wait for the channel's own tables
     #0.5;
@@ -28,13 +32,13 @@ module preamp_model (
     if ($isunknown(cal))
       model_params.fail("preamp: cal unknown");
 
-  // Differential output at time t: gain times the pole-filtered input, offset input-referred.
-  // Vref is taken as settled, because the ladder settles within 20 ns of a code step.
+  // Differential output at time t: gain times the pole-filtered input one delay earlier, offset input-referred.
+  // Vref is taken as settled, because the ladder settles within 31 ns of a code step.
   function real output_voltage(input real t);
     if (cal)
       output_voltage = gain * offset;
     else
-      output_voltage = gain * (channel.filtered_voltage(t) - vref + offset);
+      output_voltage = gain * (channel.filtered_voltage(t - delay) - vref + offset);
   endfunction
 
 endmodule

@@ -7,14 +7,16 @@ module spine_model (
 );
 
   real delay;
+  real duty_change;
 
   initial begin
     delay = model_params.time_ps("spine_delay");
+    duty_change = model_params.time_ps("spine_duty_change");
     out = 1'b0;
   end
 
-  // Delay each edge
+  // Delay a rising edge, and a falling edge also by the duty change
   always @(in)
-    out <= #(delay) in;
+    out <= #(in ? delay : delay + duty_change) in;
 
 endmodule

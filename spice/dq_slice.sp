@@ -6,7 +6,7 @@
 + deskew4 deskew3 deskew2 deskew1 deskew0
 + phaser2 phaser1 phaser0 phasef2 phasef1 phasef0
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200
-+ vbn vbp vdd vss
++ vbn vbp vdd_clock vdd vss
 
 * Receive and compare against Vref
 Xpad pad padin vdd vss pad_rx
@@ -21,9 +21,9 @@ Cwire_outn outn vss 8f
 Xslicer_r outp outn clkr trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 qr qrb vdd vss slicer
 Xslicer_f outp outn clkf trimf5 trimf4 trimf3 trimf2 trimf1 trimf0 qf qfb vdd vss slicer
 
-* Deskew and clock split
-Xdeskew strobe deskew4 deskew3 deskew2 deskew1 deskew0 strobe_late vbn vbp vdd vss deskew_line
-Xdriver strobe_late phaser2 phaser1 phaser0 phasef2 phasef1 phasef0 clkr clkf vdd vss clock_driver
+* Deskew and clock split, on the byte's clock supply, so that the DQ's own traffic does not move its clock
+Xdeskew strobe deskew4 deskew3 deskew2 deskew1 deskew0 strobe_late vbn vbp vdd_clock vss deskew_line
+Xdriver strobe_late phaser2 phaser1 phaser0 phasef2 phasef1 phasef0 clkr clkf vdd_clock vss clock_driver
 
 * Clock wires to the slicers and demultiplexers, about 60 um each
 Cwire_clkr clkr vss 10f

@@ -1,4 +1,4 @@
-"""Model parameter files for the logic bench."""
+"""Typed model parameter files for the logic bench's special cases."""
 
 import math
 import pathlib
@@ -8,38 +8,22 @@ UI = 625e-12
 STEP = 10e-12
 TABLE_LENGTH = 280
 
-# Typical values of each corner, typed from the datasheet's block figures and
-# the strobe path budget (schematic), and from the design notes of the DLL.
-# The slave taps' duty changes span the notes' least and most in the shape of
-# the training bench's tt run (schematic), where an even code passes an odd
-# stage. The deskew line's run from 0 at code 0 to the notes' largest at
-# code 31, with the sign of that run.
-CORNERS = {
-    "tt": dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0.290,
+# Typical values, typed from the datasheet's block figures and the strobe path
+# budget (schematic), and from the design notes of the DLL. The slave taps'
+# duty changes span the notes' least and most in the shape of the training
+# bench's tt run (schematic), where an even code passes an odd stage. The
+# deskew line's run from 0 at code 0 to the notes' largest at code 31, with the
+# sign of that run. The preamp's delay beyond its pole and the gate's and the
+# spine's duty changes are those of the training bench's channel and strobe
+# decks (schematic). The corners' own files are measured by make model-params.
+TYPICAL = dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0.290,
                aperture=61.8e-12, resolve=255e-12, trim_range=152.9e-3, pd_aperture=-54.8e-12,
                master63=775e-12, lock_code=14, stall_codes=4, slave_mux=145e-12,
                deskew_mid=1145e-12, deskew_range=515e-12, receiver=312e-12, duty=-6.8e-12,
                gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9,
-               slave_duty_most=5.8e-12, slave_duty_least=-47.4e-12, deskew_duty_most=5.8e-12),
-    "ss": dict(temperature=105, vdd=1.71, vddq=0.475, gain=2.7, pole=1.5e9, vref63=0.270,
-               aperture=75.9e-12, resolve=332e-12, trim_range=146.9e-3, pd_aperture=-66.5e-12,
-               master63=963e-12, lock_code=25, stall_codes=12, slave_mux=182e-12,
-               deskew_mid=1202e-12, deskew_range=518e-12, receiver=407e-12, duty=-10.3e-12,
-               gate=108e-12, spine=298e-12, driver=226e-12, settle=9.0e-9,
-               slave_duty_most=9.7e-12, slave_duty_least=-13.3e-12, deskew_duty_most=16.2e-12),
-    "ss_cold": dict(temperature=-40, vdd=1.71, vddq=0.475, gain=3.6, pole=1.9e9, vref63=0.280,
-                    aperture=79.0e-12, resolve=317e-12, trim_range=147.6e-3, pd_aperture=-68.9e-12,
-                    master63=1031e-12, lock_code=35, stall_codes=22, slave_mux=177e-12,
-                    deskew_mid=1120e-12, deskew_range=444e-12, receiver=323e-12, duty=2.2e-12,
-                    gate=103e-12, spine=295e-12, driver=222e-12, settle=9.0e-9,
-                    slave_duty_most=31.6e-12, slave_duty_least=-37.9e-12, deskew_duty_most=3.0e-12),
-    "ff": dict(temperature=-40, vdd=1.89, vddq=0.525, gain=3.2, pole=2.0e9, vref63=0.310,
-               aperture=47.6e-12, resolve=197e-12, trim_range=159.6e-3, pd_aperture=-43.0e-12,
-               master63=614e-12, lock_code=6, stall_codes=0, slave_mux=114e-12,
-               deskew_mid=1076e-12, deskew_range=508e-12, receiver=240e-12, duty=-3.7e-12,
-               gate=62e-12, spine=180e-12, driver=146e-12, settle=6.0e-9,
-               slave_duty_most=6.6e-12, slave_duty_least=-75.7e-12, deskew_duty_most=12.6e-12),
-}
+               slave_duty_most=5.8e-12, slave_duty_least=-47.4e-12, deskew_duty_most=5.8e-12,
+               preamp_delay=41.8e-12, gate_duty=-27.2e-12,
+               spine_duty=-12.0e-12)
 
 # Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at
 # 800 MHz, 60 ohm against a 40 ohm driver, and far-end crosstalk that is the
@@ -84,20 +68,23 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
     swing = corner["vddq"] * 60 / (40 + 60)
     tau = 1.0 / (2 * math.pi * channel_pole)
     print("# Hand-written test input: typical values typed into tb/make_model_case.py, which writes this file", file=out)
-    print(note or f"# corner {name}, until the training bench's generator writes the corner's measured file", file=out)
+    print(note or f"# typical values of corner {name}", file=out)
     scalars = [
         ("ui", UI), ("temperature", corner["temperature"]), ("vdd", corner["vdd"]),
         ("vddq", corner["vddq"]), ("channel_step", STEP),
         ("channel_dqs_delay", FLIGHT + 1.678 * tau),
         ("preamp_gain", corner["gain"]), ("preamp_pole_hz", corner["pole"]), ("preamp_offset", 0.0),
+        ("preamp_delay", corner["preamp_delay"]),
         ("slicer_aperture", corner["aperture"]), ("slicer_resolve_delay", corner["resolve"]),
         ("slicer_trim_step", corner["trim_range"] / 63), ("slicer_offset_rise", -0.38e-3),
         ("slicer_offset_fall", -0.38e-3), ("pd_aperture", corner["pd_aperture"]),
         ("pd_resolve_delay", corner["resolve"]), ("dac_settle_time", corner["settle"]),
         ("slave_ratio", 1.0), ("slave_mux_delay", corner["slave_mux"]),
         ("receiver_delay", corner["receiver"]), ("receiver_duty_error", corner["duty"]),
-        ("gate_delay", corner["gate"]), ("gate_enable_delay", 100e-12),
-        ("spine_delay", corner["spine"]), ("driver_delay", corner["driver"]),
+        ("gate_delay", corner["gate"]), ("gate_duty_change", corner["gate_duty"]),
+        ("gate_enable_delay", 100e-12),
+        ("spine_delay", corner["spine"]), ("spine_duty_change", corner["spine_duty"]),
+        ("driver_delay", corner["driver"]),
         ("drift_per_kelvin", 0.7e-12),
     ]
     for key, value in scalars:
@@ -135,12 +122,12 @@ EYES = {"eye055": 0.492e9, "eye080": 0.718e9}
 
 
 def write_known_eye(out):
-    """Typical values with a trapezoid channel of 100 ps ramps, no crosstalk and no preamp pole.
+    """Typical values with a trapezoid channel of 100 ps ramps, no crosstalk and no preamp pole or delay.
 
     With Vref at half the swing, every 0 V crossing lies on a bit boundary at the
     pad, so each eye is exactly one UI wide and its centre half a UI after the boundary.
     """
-    corner = dict(CORNERS["tt"], gain=1.0, pole=1e14)
+    corner = dict(TYPICAL, gain=1.0, pole=1e14, preamp_delay=0.0)
     lines = []
 
     class Collect:
@@ -171,18 +158,20 @@ def write_known_eye(out):
 
 def main():
     folder = pathlib.Path(sys.argv[1] if len(sys.argv) > 1 else "tests/cases")
-    for name, corner in CORNERS.items():
-        path = folder / f"model_{name}.txt"
-        with path.open("w") as out:
-            write_case(name, corner, out)
-        print(f"wrote {path}")
     path = folder / "model_eye_known.txt"
     with path.open("w") as out:
         write_known_eye(out)
     print(f"wrote {path}")
 
     # Broken files, which the model must refuse
-    typical = (folder / "model_tt.txt").read_text().splitlines()
+    lines = []
+
+    class Collect:
+        def write(self, text):
+            lines.append(text)
+
+    write_case("tt", TYPICAL, Collect())
+    typical = "".join(lines).splitlines()
     path = folder / "model_garbled.txt"
     typical[1] = "# a broken copy of the typical file, which the model must refuse"
     garbled = [line if not line.startswith("slicer_aperture ") else "slicer_aperture sixty-two picoseconds" for line in typical]
@@ -196,7 +185,7 @@ def main():
     for name, pole in EYES.items():
         path = folder / f"model_{name}.txt"
         with path.open("w") as out:
-            write_case(f"tt with a channel pole of {pole / 1e9:.3f} GHz", CORNERS["tt"], out, pole)
+            write_case(f"tt with a channel pole of {pole / 1e9:.3f} GHz", TYPICAL, out, pole)
         print(f"wrote {path}")
 
 

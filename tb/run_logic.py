@@ -20,7 +20,8 @@ RUNS = [
     ("model_ss.txt", ["+cases=train", "+skew=50"], ["train_ss_skew50"]),
     ("model_ss_cold.txt", ["+cases=train", "+skew=50"], ["train_ss_cold_skew50"]),
     ("model_ff.txt", ["+cases=train"], ["train_ff"]),
-    ("model_tt.txt", ["+cases=cal_fail", "+offset_slicer=3", "+offset_volts=0.1"], ["cal_fail_dq3_rising"]),
+    # A slicer offset of 200 mV, outside the measured tt trim reach of -153 to +149 mV at the slicer's input
+    ("model_tt.txt", ["+cases=cal_fail", "+offset_slicer=3", "+offset_volts=0.2"], ["cal_fail_dq3_rising"]),
     ("model_tt.txt", ["+cases=no_dqs"], ["no_dqs"]),
     ("model_tt.txt", ["+cases=dll_line", "+span_low=0.4", "+span_high=2.3"], ["dll_span_0p4t_2p3t"]),
     ("model_tt.txt", ["+cases=dll_line", "+stall_below=12"], ["dll_stall_slow_codes"]),

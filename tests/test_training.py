@@ -213,7 +213,7 @@ def test_channel_figures_of_a_known_record():
     assert int(np.argmax(found["channel_victim"])) == 100
     assert min(found["channel_upper"]) == pytest.approx(-0.01, rel=1e-3)
     pad_edge = training.DQS_START + 640 * PS + 10 * PS
-    assert found["channel_dqs_delay"] == pytest.approx(pad_edge - training.DQS_START - 40 * PS, abs=1 * PS)
+    assert found["channel_dqs_delay"] == pytest.approx(pad_edge - training.DQS_START, abs=1 * PS)
     assert found["receiver_delay"] == pytest.approx(300 * PS, abs=1 * PS)
     assert found["receiver_duty_error"] == pytest.approx(-10 * PS, abs=1 * PS)
     assert found["gate_delay"] == pytest.approx(90 * PS, abs=1 * PS)
@@ -223,6 +223,42 @@ def test_channel_figures_refuse_a_response_still_ringing():
     print("checking that a victim response not at rest at the window's end fails")
     with pytest.raises(BenchError):
         training.channel_figures(channel_record(victim_tail=0.02), 1.8)
+
+
+def test_one_pole_follows_a_ramp_one_time_constant_late():
+    print("checking the model's pole on a ramp, which it must follow one time constant late once settled")
+    step = 10 * PS
+    pole = 3e9
+    ramp = 1e8 * step * np.arange(400)
+    filtered = training.one_pole(ramp, step, pole)
+    tau = 1 / (2 * np.pi * pole)
+    assert filtered[-1] == pytest.approx(ramp[-1] - 1e8 * tau, rel=1e-9)
+
+
+def preamp_record(delay):
+    """The victim's pulse and a preamp output that is the model's output moved later by delay."""
+    pole = 3e9
+    vref = 0.1
+    model_time = training.CHANNEL_START + training.CHANNEL_STEP * np.arange(training.CHANNEL_POINTS)
+    victim = 0.2 * np.exp(-((model_time - training.CHANNEL_START - 1.0e-9) / 0.2e-9) ** 2)
+    time = np.arange(0, 7.1e-9, 2 * PS)
+    output = 2.5 * (np.interp(time - delay, model_time, training.one_pole(victim, training.CHANNEL_STEP, pole)) - vref)
+    waves = {"time": time, "v(victim_outp)": output / 2, "v(victim_outn)": -output / 2,
+             "v(victim_vref)": np.full_like(time, vref)}
+    return waves, list(victim), pole
+
+
+def test_preamp_delay_of_a_known_record():
+    print("checking the preamp's delay beyond its pole on a record moved 30 ps later than the model")
+    waves, victim, pole = preamp_record(30 * PS)
+    assert training.preamp_delay(waves, victim, pole, 0.0) == pytest.approx(30 * PS, abs=0.5 * PS)
+
+
+def test_preamp_delay_refuses_an_output_ahead_of_the_model():
+    print("checking that a preamp output ahead of its one-pole model fails")
+    waves, victim, pole = preamp_record(-20 * PS)
+    with pytest.raises(BenchError):
+        training.preamp_delay(waves, victim, pole, 0.0)
 
 
 def parameters_for(names):

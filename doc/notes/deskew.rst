@@ -95,6 +95,34 @@ while other work shared its cores.
 Design failures and fixes
 -------------------------
 
+Clock moved by its DQ's supply
+   The deskew line's pull-ups are starved by ``vbp``, a voltage against the
+   DAC's supply, and the line and the clock driver sat on their DQ's supply.
+   20 mV of droop on that supply moved the slicer clock by 20 to 27 ps at tt
+   over DAC codes 8 to 38, while the preamp's output moved by 0.4 ps (first
+   ``droop`` deck, tt). Regenerating ``vbp`` in each line from its own supply
+   cut that to 5 to 9 ps at tt but left 22 ps at ss_cold, where the stages'
+   own swing sets the delay, and it raised the line's duty change at ss from
+   16.1 to 27.8 ps against the 30 ps row (``deskew`` bench). The line and the
+   clock driver now sit on the byte's clock supply with the DAC (``vdd_clock``
+   of ``dq_slice``), and ``vbp`` stays the DAC's.
+
+   ``signoff sim bench/blocks.toml droop --corner X`` (schematic) gives these
+   shifts for 20 mV of droop, the worst over DAC codes 14, 26 and 38.
+
+   =======================================  ======  ======  =======  ======
+   Shift for 20 mV (ps)                     tt      ss      ss_cold  ff
+   =======================================  ======  ======  =======  ======
+   Sampling point, DQ's supply low          -0.64   -0.82   -0.56    -0.42
+   Preamp output, DQ's supply low           0.37    0.54    0.31     0.24
+   Slicer clock, one line's clock supply    27.2    28.5    40.3     23.3
+   =======================================  ======  ======  =======  ======
+
+   A drop on the clock supply moves the clock as before, so the clock supply
+   is one decoupled net across the byte. It carries the strobe's current
+   alone, the same in training as in a read, so a static drop on it is
+   trained out.
+
 NMOS-switched loads distorted the duty cycle
    Cause. A load behind an NMOS switch charges only to vdd minus a threshold,
    so it slows a rising node much more than a falling one. At the higher codes

@@ -60,6 +60,21 @@ Ladder settling too slow
    capacitor is now 0.2 pF and every switch 4 um, and the step settles in
    9.3 to 16.5 ns over the corners (``frontend`` bench).
 
+Vref bounced with the data
+   With 0.2 pF on ``vref``, the preamp's input pair coupled the data onto
+   the ladder's output, which swung from 110 to 140 mV under 32 bits of
+   PRBS7 behind the channel at tt (scratch deck of the channel, pad, ladder
+   at code 27, preamp and both slicers clocked at 800 MHz). The preamp's
+   output crossings then wandered by 38 to 65 ps behind the pad's, against
+   40 to 42 ps with an ideal Vref, and the model, which holds Vref still,
+   could not follow. The hold capacitor is now about 1 pF (22 x 22 um MIM),
+   which holds the swing to 121 to 130 mV and the crossings to 38 to 44 ps
+   behind the pad. About 2 pF held it to 123 to 128 mV, but a step from code
+   0 to 63 then took 50 ns (tt) and 59 ns (ss_cold) to settle to 1 LSB,
+   against 26 and 31 ns with 1 pF (scratch ladder deck), and a read's first
+   data bit comes 35 ns after vref training sets a code when the DRAM's
+   read latency is 20 ns.
+
 Ladder step above 5 mV at ff
    The string top is a fixed share of ``vdd``, and the head-dominated string
    units and the body-dominated top resistor drift apart with temperature.
@@ -161,8 +176,6 @@ Open points
 * The input offset sigma of the preamp is estimated from the kit's mismatch
   coefficients at about 2.8 mV (pair 2.8 mV, loads 0.2 mV). No mismatch run
   was made.
-* Kickback from the preamp's ``inn`` gate onto ``vref`` during data was not
-  simulated.
 * ``dqs_rx`` reads low on an undriven strobe only while ``idle`` is high. The
   logic must hold ``idle`` high while the gate is closed and take it low only
   once the DRAM drives the strobe low. The ``frontend`` bench takes it low

@@ -35,8 +35,8 @@ Lane too slow to simulate
    maximum step was 10 ps. The seven lines are now modelled by their first two
    stages (two full lines at codes 0 and 31 remain in the calibration run,
    where they measure the deskew step), the maximum step is 25 ps, and the
-   run begins 6 ns before the preamble, since the operating point already
-   settles every bias.
+   run begins 6 ns before the preamble. The operating point settles every
+   bias only since the DAC's code is held there (below).
 
 Strobe edges paired across a lost pulse
    The first pulse after the preamble can be narrowed away inside the path, so
@@ -70,6 +70,20 @@ KLU stopped the lane under the sign-off's start-up file
    the same deck without that start-up file ran through 39 ns. The lane runs
    with the default solver again, and its cost is cut by the shorter record
    instead (152 bits).
+
+DLL bias settled through the compared pattern
+   The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of
+   their eye centres. Reading its tt waveforms showed that the master's bias
+   was still moving through the whole record. XSPICE gives the loop's outputs
+   as zero at the operating point, so the DAC started from code 0 and reached
+   the preset code 19 only after the first time step. ``vbn`` rose from 877 mV
+   to 992 mV by 12 ns and then fell to 953 mV by 85 ns, and the slave line's
+   delay went from 743 to 778 ps and the deskew line's from 943 to 1006 ps.
+   The slicer clocks moved about 100 ps later over the compared bits, and the
+   sampling error was their mean. The deck now holds the DAC's code pins at the
+   preset code through the operating point and the first 0.5 ns, with
+   behavioural sources that then follow the loop's own output, so the lane
+   starts on the bias of a locked master.
 
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the

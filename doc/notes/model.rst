@@ -21,7 +21,7 @@ Module                            Equation
 ``channel_model``                 pad voltage v(t) = sum over level changes of +-s(t - t_change), with
                                   s(t) = p(t) + s(t - UI) built from the one-UI pulse response p, for the
                                   victim and both neighbours
-``preamp_model``                  out(t) = gain x (pole-filtered v(t) - Vref + offset), and
+``preamp_model``                  out(t) = gain x (pole-filtered v(t - delay) - Vref + offset), and
                                   out = gain x offset while ``cal`` is high. The channel's step responses are
                                   filtered by the pole once, at time 0, since the preamp is linear.
 ``vref_ladder_model``             Vref = table[code]
@@ -32,10 +32,11 @@ Module                            Equation
                                   ``clk200`` two samples after each load
 ``dqs_rx_model``                  out = (DQS + offset + idle x idle offset > 0), delayed by the receiver delay
                                   plus the untracked drift, falling edges also by the duty error
-``dqs_gate_model``                takes the enable only while its input is low
+``dqs_gate_model``                takes the enable only while its input is low, delays a falling edge also by
+                                  its duty change
 ``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, falling edges
                                   also by the tap's duty change, no output while the master line stalls
-``spine_model``                   delay = spine delay
+``spine_model``                   delay = spine delay, a falling edge also by its duty change
 ``deskew_line_model``             delay = table[code], falling edges also by the code's duty change
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
                                   driver delay plus its own phase trim
@@ -51,15 +52,17 @@ Module                            Equation
 ================================  =========================================================================
 
 A falling slicer's clock follows the strobe's falling edge, so its delay from
-the driver is the rising slicer's path plus three duty changes, each a falling
+the driver is the rising slicer's path plus five duty changes, each a falling
 edge's delay less a rising edge's.
 
-    falling path = rising path + receiver duty error + slave duty change[tap]
+    falling path = rising path + receiver duty error + gate duty change
+                   + slave duty change[tap] + spine duty change
                    + deskew duty change[code] + (phase fall delay - phase rise delay)
 
 ``byte_model.strobe_delay`` adds them in this way, and the event path gives the
-same sum, since ``dqs_rx_model``, ``slave_line_model`` and ``deskew_line_model``
-each delay a falling edge by their own duty change.
+same sum, since ``dqs_rx_model``, ``dqs_gate_model``, ``slave_line_model``,
+``spine_model`` and ``deskew_line_model`` each delay a falling edge by their
+own duty change.
 
 The untracked drift of DR15 is ``drift_per_kelvin`` times the difference
 between ``byte_model.operating_temperature`` and the temperature at which the
@@ -90,15 +93,19 @@ comment. The names, their units and their meaning are listed once, in the
 comments of ``model/model_params.sv``. A missing name or a line that does not
 parse stops the simulation.
 
-Until the training bench writes the measured file of each corner, the benches
-use hand-written files in ``tests/cases/`` (``model_tt.txt``, ``model_ss.txt``,
-``model_ss_cold.txt``, ``model_ff.txt``), written by ``tb/make_model_case.py``
-from the datasheet's block figures, the strobe path budget and the DLL notes.
-Their channel is a two-pole response with 600 ps of flight and 5 dB of loss at
-800 MHz, and far-end crosstalk at the datasheet's -32.5 dB per aggressor. The
-same script writes ``model_eye055.txt`` and ``model_eye080.txt``, the typical
-corner with a slower channel pole (0.492 and 0.718 GHz), whose PRBS7 eyes at DQ1
-measure 0.555 and 0.802 UI with the training top.
+The logic bench reads the measured file of each corner, ``model_tt.txt``,
+``model_ss.txt``, ``model_ss_cold.txt`` and ``model_ff.txt`` in
+``tests/cases/``, which ``make model-params`` writes with the training bench's
+block runs (schematic) and which you regenerate after a change to a block.
+``tb/make_model_case.py`` writes the files of the special cases from typical
+values typed from the datasheet's block figures, the strobe path budget and
+the DLL notes. Their channel is a two-pole response with 600 ps of flight and
+5 dB of loss at 800 MHz, and far-end crosstalk at the datasheet's -32.5 dB per
+aggressor. ``model_eye055.txt`` and ``model_eye080.txt`` are the typical values
+with a slower channel pole (0.492 and 0.718 GHz), whose PRBS7 eyes at DQ1
+measure 0.555 and 0.802 UI with the training top. ``model_eye_known.txt`` has
+a trapezoid channel, and ``model_garbled.txt`` and ``model_missing.txt`` are
+broken copies of the typical file.
 
 Training top
 ------------
@@ -228,9 +235,8 @@ The decks simulate the same time as before. The block CPU time moved by
 
 At the codes trained before the change (tt, slave code 1, deskew code 24) the
 slave and deskew lines change the high time by 5.3 and -12.2 ps, about -7 ps
-together. The gate and the spine are modelled with one delay for both edges,
-and their duty changes are not measured. The transistor lane has not been run
-at the codes trained after the change.
+together. The gate's and the spine's duty changes were added later, as the
+design failures below describe.
 
 The hand-written parameter files carry the duty changes too, as
 ``tb/make_model_case.py`` describes. ``make logic`` before and after the change
@@ -286,7 +292,7 @@ Case                                  Checks                                    
                                       sent, every gate placed
 ``prbs_stuck_low_dq2``,               the checker counts errors of a stuck-low DQ and of a Vref at       review_prbs_stuck_low
 ``prbs_vref_above_eye_dq2``           code 63
-``cal_fail_dq3_rising``               a slicer offset of 100 mV, outside the trim range, gives           DR4
+``cal_fail_dq3_rising``               a slicer offset of 200 mV, outside the trim range, gives           DR4
                                       ``cal_fail`` on that slicer alone and a clean end
 ``no_dqs``                            no strobe at all gives the gate time-out and a clean end           DR3
 ``dll_span_0p4t_2p3t``                a master line from 0.4T to 2.3T locks within one code of T less    DR6
@@ -379,6 +385,41 @@ current logic ``deskew_eye055_tap164p9_offset1`` and
 
 Design failures
 ---------------
+
+Preamp faster than the transistors. The model's preamp was its gain and the
+one pole of its small-signal response, and the lane's preamp output crossed
+35 to 57 ps later than that pole predicts on the lane's own pad waveform
+(sign-off run of commit fccfe71, all four corners). Its small-signal group
+delay at 100 MHz is 76 ps at tt against the pole's 49 ps, the clocked slicers'
+kickback adds about 15 ps, and a 0.2 pF ``vref`` bounced by +-15 mV with the
+data (``vref_ladder``, front end notes). The training bench now puts the whole
+front end behind the victim's pad in its channel deck, with Vref from the
+ladder and both slicers clocked, and ``preamp_delay`` is how much later than
+the one-pole model the output crosses Vref on the victim's pulse, the rising
+and falling crossings averaged. The model delays the filtered pad voltage by
+it.
+
+Gate, spine and receiver duty. In the lane of the same working tree, once its
+bias started settled (``signoff sim signoff/levar.toml lane``), the falling
+slicer's clock came 13 ps (tt), 33 ps (ss) and 48 ps (ss_cold) earlier
+against the rising one than the model put it. Reading the high time of each
+node of the strobe path in those runs, the gate shortened it by 26 to 47 ps
+and the spine by 11 to 22 ps, neither of which the model carried, and the
+receiver by 8 ps at tt and ss where the model took 32 and 43 ps. The channel
+deck timed the receiver on four pulses after a static low, when the pads'
+mean was still settling. The model now delays the gate's and the spine's
+falling edges by their own duty changes, measured in the channel deck and the
+strobe deck, and the channel deck starts both strobe legs at half the swing.
+
+DQS flight timed from the middle of the driver's edge. The pulse responses
+start at the start of the driver's edge, and the strobe's flight was timed
+from its middle, 40 ps later. The flight was also the median of four rising
+edges after a static low, whose pads' mean was still settling, which made it
+about 20 ps long. Together the model's strobe arrived about 20 ps early
+against its data (600 ps from the edge's middle). The flight is
+now timed from the start of each edge and averaged over the rising and
+falling edges of the last three pulses, 621 ps at every corner against 619 to
+620 ps in the lane.
 
 Falling slicer's clock without the lines' duty changes. The model delayed a
 falling slicer's clock by the rising path and the receiver's duty error alone,

@@ -42,7 +42,7 @@ and the unit tests of the project's own measurement, channel and model code with
 | `make deskew` | the deskew line on the locked master's bias |
 | `make budget` | the lane, then its strobe-path stage delays and energy per bit |
 | `make sweeps` | the block benches at the crossed corners, outside the sign-off |
-| `make frontend`, `slicer`, `demux`, `master`, `driver` | block benches that no row reads |
+| `make frontend`, `slicer`, `demux`, `master`, `driver`, `droop` | block benches that no row reads, `droop` the sampling point's shift for 20 mV on a DQ's supply |
 | `make model-params` | the logic bench's parameter files, measured at every corner |
 | `make signoff` | the whole sign-off, which `.ci/run` also runs |
 
