@@ -49,8 +49,10 @@ wire, a ``demux4`` and a copy of the slicer's clock inverter with the gates
 that inverter drives. It sets both outputs to each code in turn and measures
 the third period. A last run sets ``outp`` to code 7 and ``outn`` to code 0,
 and ``phase_cross_ps`` is the change of ``outn``'s delay from code 0 on
-both. The figures come from ``signoff sim signoff/levar.toml
-driver --corner X`` at each corner, schematic.
+both. The figures come from ``signoff sim bench/blocks.toml driver --corner
+X`` at each corner, schematic, on the driver whose outn path has no
+transmission gate. The CPU seconds are those of the runs before that change,
+which were not timed again.
 
 Delay from the input's 50 % crossing to each output's rising 50 % crossing,
 in ps:
@@ -59,26 +61,26 @@ in ps:
 code  outp    outn    outp    outn    outp     outn     outp    outn
       tt      tt      ss      ss      ss_cold  ss_cold  ff      ff
 ====  ======  ======  ======  ======  =======  =======  ======  ======
-0     209.9   210.9   266.1   264.1   278.4    281.9    168.5   172.2
-1     223.9   224.9   283.2   281.2   296.0    299.7    180.3   184.0
-2     237.4   238.5   299.8   297.9   313.3    317.2    192.0   195.4
-3     250.9   252.0   316.4   314.5   330.8    334.5    203.3   206.7
-4     264.1   265.2   332.7   330.6   347.8    351.5    214.4   217.8
-5     277.0   278.1   348.5   346.5   364.6    368.5    225.3   228.8
-6     289.9   291.1   364.0   361.9   381.6    385.3    236.1   239.7
-7     302.5   303.8   379.2   376.9   398.3    401.9    246.8   250.4
+0      208.4   189.8   264.3   233.9    276.8    256.8   167.4   157.0
+1      222.4   203.8   281.3   250.9    294.4    274.5   179.1   168.7
+2      236.0   217.3   297.9   267.7    311.6    291.9   190.7   180.3
+3      249.3   230.7   314.5   284.3    329.1    309.2   202.1   191.7
+4      262.6   244.0   330.7   300.4    346.1    326.3   213.1   202.8
+5      275.5   256.9   346.5   316.2    362.9    343.2   224.1   213.8
+6      288.3   269.7   362.0   331.8    379.8    360.0   234.9   224.5
+7      300.9   282.5   377.1   346.7    396.5    376.6   245.5   235.1
 ====  ======  ======  ======  ======  =======  =======  ======  ======
 
 =================================  =====  =====  =======  =====
 Figure                             tt     ss     ss_cold  ff
 =================================  =====  =====  =======  =====
-``phase_range_ps``, code 0 to 7    92.6   112.8  119.8    78.2
-``phase_early_ps``, code 4 to 0    54.2   66.5   69.4     45.6
-``phase_late_ps``, code 4 to 7     38.4   46.2   50.4     32.4
-``phase_step_max_ps``              14.0   17.1   17.7     11.8
-``phase_step_min_ps``              12.6   14.9   16.6     10.7
-``outp_outn_spacing_code4_ps``     626.0  622.9  628.6    628.3
-``edge_max_ps``, 10-90 %           46.6   57.1   48.4     40.9
+``phase_range_ps``, code 0 to 7     92.4  112.8    119.8   78.0
+``phase_early_ps``, code 4 to 0     54.1   66.4     69.4   45.6
+``phase_late_ps``, code 4 to 7      38.3   46.4     50.3   32.3
+``phase_step_max_ps``               14.0   17.0     17.7   11.7
+``phase_step_min_ps``               12.6   15.0     16.7   10.6
+``outp_outn_spacing_code4_ps``     606.3  594.6    605.1  614.7
+``edge_max_ps``, 10-90 %            45.2   55.2     45.9   39.4
 ``phase_cross_ps``                 0.003  0.001  0.002    0.002
 CPU seconds a run                  47.7   45.9   44.0     54.5
 =================================  =====  =====  =======  =====
@@ -115,6 +117,16 @@ The spread of the driver's delay from ff to ss_cold grows from 70 ps to
 
 Design failures and fixes
 -------------------------
+
+Trim reach short of the strobe path's duty loss
+   The lane's strobe path shortened the high phase by about 100 ps at tt and
+   120 ps at ff at the trained taps (``signoff sim signoff/levar.toml lane``,
+   schematic), and training then set the falling trims to code 7 and flagged
+   the slicers that it could not centre. With the gate and the spine mended
+   (clocking design notes), the outn path's stand-in transmission gate is
+   gone too, so the outn path has three inverters against outp's four and
+   outn rises about 20 ps less than half a period after outp at equal codes.
+   That leans the trims' reach toward the shortened high phase.
 
 Trimmed node on the output stage's gate
    The first version loaded the third-stage nodes, which drove the output

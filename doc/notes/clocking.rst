@@ -108,6 +108,19 @@ Strobe duty skewed by the gate
    followed by two inverters of equal fanout, and the gate's duty error is
    -1 to +5 ps.
 
+Strobe high time cut by the gate and the spine
+   Behind the channel, the receiver's output rises slowly and falls fast,
+   and the first stages of the gate and of the spine, each with a pfet
+   twice its nfet, tripped late on those rising edges. In the lane (``signoff
+   sim signoff/levar.toml lane``, schematic) the gate shortened the strobe's
+   high time by 26 to 47 ps and the spine by 11 to 22 ps over tt, ss and
+   ss_cold. The gate's first inverter now has its nfet as wide as its pfet,
+   and the spine's first nfet is 0.6 um. On the training bench's channel and
+   strobe decks the gate now changes the high time by -22 to +5 ps over the
+   corners (against -16 to -51 ps) and the spine by +4 ps at tt and -1 ps at
+   ss_cold (against -12 and -25 ps), and the gate and the spine each lose
+   13 to 21 ps of delay at tt and ss_cold.
+
 Driver spacing spread over temperature
    With a 0.42/0.84 um first inverter, the spacing of the outp and outn
    rising edges moved from -6 ps at ``ss`` to +7 ps at ``ff`` for a 50 %
