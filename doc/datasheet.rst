@@ -108,17 +108,18 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
-sign-off run that the README names, except the offset at ss and the DLL at tt
-and ff, whose runs the README gives. The ``demux`` figures were taken with the
-clock driver before its phase trims.
+sign-off run that the README names. The ``demux`` figures were taken with the
+clock driver before its phase trims, and the ``slicer`` and ``master``
+figures before the gate, the spine and the clock driver were last changed.
 
 =====================================  =======  =======  =======  =======  ==========
 Figure                                 tt       ss       ss_cold  ff       Bench
 =====================================  =======  =======  =======  =======  ==========
 Termination (ohm)                      60.0     70.5     66.5     50.5     frontend
-Pad capacitance with preamp (fF)       210      221      201      200      frontend
+Pad capacitance with preamp (fF)       212      223      202      202      frontend
 Vref at code 63 (mV)                   290      270      280      310      frontend
 Largest Vref step (mV)                 4.60     4.29     4.44     4.92     frontend
+Vref settling, code 0 to 63 (ns)       28.3     38.6     33.7     20.7     frontend
 Preamp gain at 1 GHz                   2.56     2.21     3.19     2.85     frontend
 Preamp output common mode (mV)         481      465      411      499      frontend
 DQS receiver duty error, slow (ps)     0.3      6.4      15.4     -9.5     frontend
@@ -127,12 +128,12 @@ Slicer aperture offset (ps)            61.8     75.9     79.0     47.6     slice
 Aperture behind the preamp (ps)        61.9     73.6     77.1     47.8     slicer
 Largest trim step (mV)                 5.34     4.97     5.16     5.16     slicer
 Trim range (mV)                        152.9    146.9    147.6    159.6    slicer
-Phase trim range, codes 0 to 7 (ps)    92.6     112.8    119.8    78.2     driver
-Largest phase trim step (ps)           14.0     17.1     17.7     11.8     driver
+Phase trim range, codes 0 to 7 (ps)    92.4     112.8    119.8    78.0     driver
+Largest phase trim step (ps)           14.0     17.0     17.7     11.7     driver
 Mean slave tap length (ps)             152.9    158.3    161.4    149.1    master
 Slave selector delay (ps)              338-360  450-459  452-462  248-287  master
 Demux bit order errors (32 bits)       0        0        0        0        demux
-Offset after trim, worst of 20 (mV)    2.75     3.75     1.75     2.75     offset
+Offset after trim, worst of 20 (mV)    2.25     3.25     1.75     2.75     offset
 Offset before trim, worst of 20 (mV)   15       21       11       13       offset
 DLL lock from reset (ns)               423.9    343.9    343.9    463.9    dll
 DLL lock code                          18       36       38       8        dll
@@ -169,16 +170,16 @@ that corner (model). The row is at most 40 us.
 =====================================  =======  =======  =======  =======
 Figure (model)                         tt       ss       ss_cold  ff
 =====================================  =======  =======  =======  =======
-Training time, DLL lock included (us)  19.05    18.90    18.89    19.03
+Training time, DLL lock included (us)  18.99    18.90    18.90    19.03
 Temperature step after training (K)    +65      -65      +65      +65
-Shift of DQ1's sampling point (ps)     38.4     -30.5    4.4      37.4
+Shift of DQ1's sampling point (ps)     35.3     -27.0    -1.7     34.4
 =====================================  =======  =======  =======  =======
 
 The untracked share of the strobe path (receiver, gate, spine, clock driver)
 drifts with temperature, and the logic does not track it after training. The
 training top steps the model's temperature by 65 K after training (towards
 -40 C from the hot corner) and prints the shift of DQ1's sampling point
-without retraining. At 0.5 to 0.6 ps/K (tt, ss, ff), you retrain when the die
+without retraining. At 0.4 to 0.55 ps/K (tt, ss, ff), you retrain when the die
 temperature has moved by about 40 K, which spends half of the 45 ps row.
 
 Lane
@@ -198,34 +199,36 @@ names (schematic, ``signoff run signoff/levar.toml``, bench ``lane``).
 Figure                                   tt         ss         ss_cold    ff
 =======================================  =========  =========  =========  =========
 Bit errors                               0          0          0          0
-Bits compared                            137        144        144        138
-Eye height at the slicer input (mV)      275.5      240.9      449.9      284.4
-Eye width at the slicer input (UI)       0.769      0.771      0.780      0.727
-Sampling error, rising slicer (ps)       -85.9      -123.1     -44.4      -73.7
-Sampling error, falling slicer (ps)      -105.3     -123.7     -141.7     -82.3
-Sampling margin, lane (ps)               121.4      102.1      96.9       152.7
-Sampling margin, model (ps)              258.1      240.3      243.6      256.2
+Bits compared                            144        144        144        138
+Eye height at the slicer input (mV)      276.5      252.3      447.3      315.1
+Eye width at the slicer input (UI)       0.811      0.802      0.793      0.778
+Sampling error, rising slicer (ps)       -31.5      -57.0      -47.9      -78.5
+Sampling error, falling slicer (ps)      -20.8      -41.4      -42.6      -36.8
+Sampling margin, lane (ps)               222.0      193.7      202.7      164.7
+Sampling margin, model (ps)              263.1      246.5      251.9      242.8
 Aperture behind the preamp (ps)          61.0       72.5       75.9       48.3
-Detector early share                     0.575      0.713      0.908      0.621
-DLL code, trained, and largest move      19, 1      36, 1      39, 2      8, 1
-Coarse tap code                          2          0          0          0
-Deskew code                              17         2          12         16
-Phase trim, rising and falling           1, 6       2, 6       7, 2       0, 7
+Detector early share                     0.402      0.621      0.598      0.621
+DLL code, trained, and largest move      18, 1      36, 1      38, 1      8, 1
+Coarse tap code                          2          0          0          1
+Deskew code                              22         11         20         4
+Phase trim, rising and falling           2, 7       3, 5       4, 3       2, 7
 Vref code                                27         30         28         24
-Energy (pJ/bit)                          2.84       2.43       2.32       3.30
-Strobe path, pads to slicer clock (ps)   2814       2787       2834       2189
+Energy (pJ/bit)                          2.87       2.45       2.34       3.26
+Strobe path, pads to slicer clock (ps)   2831       2833       2817       2164
 =======================================  =========  =========  =========  =========
 
 The sampling error is each slicer's clock at 50 % plus the aperture, against
 the middle of the eye width of the preamp's differential output folded on the
-sent UI grid. Both slicers sample early of their eye centres by 44 to 142 ps,
-where the model placed them within 30 ps, so the lane misses the sampling row
-and the model misses its agreement row. The model's DLL lock point, the slave
-and deskew lines' duty and the receiver's duty were traced and carried into the
-model. The rest of the gap is not found yet. Energy is vdd times the charge
-drawn by the DQ slice plus an eighth of the strobe path's (receiver, gate,
-slave, spine and master DLL) over one whole PRBS7 period, per bit. The
-termination draws from VDDQ and is not counted.
+sent UI grid. The falling slicers sample within 45 ps of their eye centres at
+every corner, and the rising slicers 31.5 to 78.5 ps early, so the lane misses
+the sampling row at ss, ss_cold and ff, and the model its agreement row there.
+The lane's rising strobe path is 21 to 54 ps shorter than the model's sum of
+stage delays, each stage of the model being timed in its own deck with that
+deck's input edge (model design notes, Against the transistor lane). Energy is
+vdd times the charge drawn by the DQ slice, its clock path's included, plus an
+eighth of the strobe path's (receiver, gate, slave, spine and master DLL) over
+one whole PRBS7 period, per bit. The termination draws from VDDQ and is not
+counted.
 
 Area
 ----

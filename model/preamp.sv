@@ -33,7 +33,7 @@ module preamp_model (
       model_params.fail("preamp: cal unknown");
 
   // Differential output at time t: gain times the pole-filtered input one delay earlier, offset input-referred.
-  // Vref is taken as settled, because the ladder settles within 31 ns of a code step.
+  // Vref is taken as settled, and the ladder settles to 1 LSB within 39 ns of a full-scale code step.
   function real output_voltage(input real t);
     if (cal)
       output_voltage = gain * offset;

@@ -219,7 +219,6 @@ XMS5_1 m4_1 code5 vref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.
 
 * hold vref against the preamp's kickback
 * About 1 pF, for +-5 mV of bounce on the channel's data at tt against +-15 mV with 0.2 pF. A step from code 0
-* to 63 settles to 1 LSB in 26 ns at tt and 31 ns at ss_cold, inside the 35 ns from a code change to the first
-* data bit of a read with 20 ns of latency.
+* to 63 settles to 1 LSB in 20.7 to 38.6 ns over the corners, the slowest at ss.
 XCD vref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends

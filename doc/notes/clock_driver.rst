@@ -166,12 +166,12 @@ Open
 The design goal was a range of about +-60 ps around code 4 at every corner,
 with no step above 20 ps. The unit load is set by the largest step, 17.7 ps
 at ss_cold. The step follows the second stage's drive, which is 1.5 times
-stronger at ff than at ss_cold, so at ff the range is -45.6/+32.4 ps around
+stronger at ff than at ss_cold, so at ff the range is -45.6/+32.3 ps around
 code 4. A larger unit would pass 20 ps at ss_cold. A step that tracks the
 corners needs a bias that follows the process, which the driver's ports do
 not carry.
 
-The edge at ss, code 7, is 57 ps against the goal of about 50 ps.
+The edge at ss, code 7, is 55 ps against the goal of about 50 ps.
 
 Not run
 -------

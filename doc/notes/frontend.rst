@@ -71,9 +71,13 @@ Vref bounced with the data
    which holds the swing to 121 to 130 mV and the crossings to 38 to 44 ps
    behind the pad. About 2 pF held it to 123 to 128 mV, but a step from code
    0 to 63 then took 50 ns (tt) and 59 ns (ss_cold) to settle to 1 LSB,
-   against 26 and 31 ns with 1 pF (scratch ladder deck), and a read's first
-   data bit comes 35 ns after vref training sets a code when the DRAM's
-   read latency is 20 ns.
+   against 26 and 31 ns with 1 pF (scratch ladder deck). On the ``frontend``
+   bench, with a preamp's input on the ladder, the step now settles in 28.3,
+   38.6, 33.7 and 20.7 ns at tt, ss, ss_cold and ff, against 9.3 to 16.5 ns
+   with 0.2 pF. A read's first data bit comes about 35 ns after vref
+   training sets a code when the DRAM's read latency is 20 ns, so a full
+   step at ss may still be about 1 LSB away when the first bit is read,
+   which no run checked (listed).
 
 Ladder step above 5 mV at ff
    The string top is a fixed share of ``vdd``, and the head-dominated string
@@ -87,8 +91,9 @@ Pad capacitance over budget
    120 fF. At tt the pad came to 321 fF with a make-up MIM capacitor
    (scratch AC deck) and to 243 fF without it (``frontend`` bench). The ESD
    diodes were then cut from 100 to 60 um of junction edge each, and the pad
-   with the preamp is now 200 to 221 fF over the corners (``frontend``
-   bench). The diodes' ESD rating was not checked.
+   with the preamp came to 200 to 221 fF over the corners (``frontend``
+   bench), and to 202 to 223 fF with the 1 pF Vref hold capacitor below.
+   The diodes' ESD rating was not checked.
 
 Strobe receiver offset from its converter and mirror
    With a 2 x 0.15 um mirror and an 8 x 0.35 um converter pair, the

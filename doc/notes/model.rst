@@ -464,14 +464,52 @@ the logic's asynchronous reset has acted, so the first run failed the checks of 
 at time 0. The harness now asserts reset with an edge at time 0, and the
 checks skip time 0.
 
+Against the transistor lane
+--------------------------
+
+The lane runs at the codes that training found on the model, and the table
+compares each stage of the rising strobe path, read from the lane's waveforms,
+with the model's parameter at the same codes. The figures come from the
+sign-off run of commit acb6f25 (``signoff run signoff/levar.toml``, bench
+``lane``, schematic blocks).
+
+====================================  ======  ======  =======  ======
+Lane less model (ps)                  tt      ss      ss_cold  ff
+====================================  ======  ======  =======  ======
+Receiver                              -0.2    +0.2    +0.1     -0.5
+Gate                                  -6.8    -10.6   -10.7    -7.2
+Slave line at the trained tap         -9.1    -9.4    -21.1    -26.0
+Spine                                 +1.3    +2.4    +1.6     +0.4
+Deskew line at the trained code       -6.0    +4.3    +13.4    -14.1
+Clock driver at the trained trim      -6.3    -8.0    -13.7    -6.7
+Whole rising path                     -27.2   -21.2   -30.5    -54.2
+Rising slicer's error, model          -8.9    -23.4   -8.1     -6.3
+Rising slicer's error, lane           -31.5   -57.0   -47.9    -78.5
+====================================  ======  ======  =======  ======
+
+Each stage's delay in the model comes from a deck that drives the stage with
+an edge of its own, while in the lane each stage sees the edge of the stage
+before it. The gate, the slave line and the clock driver are faster in the
+lane. The slave line's model is one selector delay plus equal stages, and its
+odd and even taps differ (``review_slave_tap_parity``). The strobe deck, which
+chains the receiver, gate, slave line at tap 1 and spine, puts the slave
+line 30, 23, 3 and 32 ps faster than the model at tt, ss, ss_cold and ff. The
+falling slicers sample within -20.8 to -42.6 ps of their eye centres in the
+same run.
+
+A model that took the gate's delay from the strobe deck and gave each slave
+tap its own error from the straight line, plus the strobe deck's tap 1 less
+the slave deck's, was tried on measured parameter files of that commit's
+blocks (training top alone, no lane). At tt and ss it trained two deskew codes
+later, but at ss_cold it took coarse tap 1 and flagged all eight falling
+slicers, since the odd slave taps there shorten the high time by 29 to 35 ps
+and the even ones lengthen it by 40 to 45 ps. It was not kept.
+
 Not run
 -------
 
 The model's strobe edges are steps, so the idle leg that a search gate keeps
 in moves no strobe edge in the model, while the transistor receiver's
-crossings move on the channel's slow edges. The model has not been compared
-with the transistor lane (``margin_model_error_pct``), because the lane does
-not yet run at the codes that the logic finds on the model. No file measured by the block benches has
-been run here, only the hand-written ones. The eye measurement scans in 8 ps
+crossings move on the channel's slow edges. The eye measurement scans in 8 ps
 steps and skips an instant whose level has not crossed at the present edge
 distance, which misses a crossing that returns within that distance.

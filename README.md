@@ -48,23 +48,23 @@ and the unit tests of the project's own measurement, channel and model code with
 
 ## Results
 
-Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit fccfe71 on a clean clone, on this project's machine of 8 cores (`signoff run signoff/levar.toml`). That run ended in `SIGNOFF FAIL` on the two items described below the table, which were then mended in the `offset` bench and the `dll` bench's time limit, and no full run has been made since. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
+Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit acb6f25 on a clean clone with an empty HOME, on this project's machine of 8 cores (`signoff run signoff/levar.toml`), which ended in `SIGNOFF OPEN` in 51 minutes of wall time. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 137 | 144 | 144 | 138 |
-| Sampling point from eye centre, worse slicer (`sampling_error`) | within 45 ps | -105.3 ps | -123.7 ps | -141.7 ps | -82.3 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 275.5 mV | 240.9 mV | 449.9 mV | 284.4 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.769 UI | 0.771 UI | 0.780 UI | 0.727 UI |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.84 pJ/bit | 2.43 | 2.32 | 3.30 |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 112.6 % | 135.5 % | 151.5 % | 67.8 % |
-| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 2 | 1 |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.575 | 0.713 | 0.908 | 0.621 |
-| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.792 UI | 0.788 UI | 0.785 UI | 0.792 UI |
-| Training time, DLL lock included, model (`training_time`) | at most 40 us | 19.05 us | 18.90 us | 18.89 us | 19.03 us |
+| PRBS7 bits compared (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 144 | 144 | 144 | 138 |
+| Sampling point from eye centre, worse slicer (`sampling_error`) | within 45 ps | -31.5 ps | -57.0 ps | -47.9 ps | -78.5 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 276.5 mV | 252.3 mV | 447.3 mV | 315.1 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.811 UI | 0.802 UI | 0.793 UI | 0.778 UI |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.87 pJ/bit | 2.45 | 2.34 | 3.26 |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 18.5 % | 27.3 % | 24.3 % | 47.5 % |
+| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.402 | 0.621 | 0.598 | 0.621 |
+| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.783 UI | 0.784 UI | 0.782 UI | 0.756 UI |
+| Training time, DLL lock included, model (`training_time`) | at most 40 us | 18.99 us | 18.90 us | 18.90 us | 19.03 us |
 | Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 423.9 ns | 343.9 ns | 343.9 ns | 463.9 ns |
-| Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.75 mV | 3.75 mV | 1.75 mV | 2.75 mV |
+| Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.25 mV | 3.25 mV | 1.75 mV | 2.75 mV |
 | Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 15 mV | 21 mV | 11 mV | 13 mV |
 | Deskew range (`deskew_range`) | at least 200 ps | 343.9 ps | 343.4 ps | 300.3 ps | 336.6 ps |
 | Largest deskew step (`deskew_step`) | at most 25 ps | 14.3 ps | 15.9 ps | 15.8 ps | 12.3 ps |
@@ -73,12 +73,10 @@ Every transistor figure here is from schematic simulation with estimated wire lo
 
 | Row of the logic (no corner) | Limit | Result |
 |---|---|---|
-| Logic bench failures (`logic_failures`) | 0 | 4 of 25 cases fail |
+| Logic bench failures (`logic_failures`) | 0 | 5 of 25 cases fail |
 | Logic bench cases (`logic_cases`) | at least 5 | 25 |
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 492 output bits |
 | Flow rows (`flow_*`) | | not built |
-
-The ss and ss_cold `dll_lock_time` figures come from that run. At tt and ff its `dll` runs were stopped by the bench's 20-minute limit while all 8 cores were busy, and the figures there are those recorded in the DLL design notes (Results), from `signoff sim signoff/levar.toml dll --corner tt` and `--corner ff` on the same bench and blocks. The bench's limit is now 60 minutes. At ss, one offset sample's trimmed threshold lay 0.25 mV inside the edge of its +-4 mV search window, so that run printed no figure. The bench now repeats such a search in +-16 mV, and the ss column is from `signoff sim signoff/levar.toml offset --corner ss --samples 20` with that bench. Sample 10 of that rerun was stopped after 11 CPU minutes in the first step of its untrimmed search, which the unchanged part of the bench spends about 10 minutes on for that sample (11 minutes of wall time in the sign-off run, against about 1 minute for a whole sample), so its figure there is from the sign-off run.
 
 Every row that is not met is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
 
@@ -88,15 +86,15 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, 152-bit transient) | 38.7 | 36.6 | 36.6 | 43.2 |
-| `training` | 3.4 | 3.6 | 4.5 | 5.1 |
-| `offset` (20 samples) | 15.8 | about 30 | 48.7 | 28.0 |
-| `dll` | 16.8 | 14.1 | 15.7 | 16.7 |
-| `deskew` | 8.6 | 8.2 | 8.4 | 9.5 |
-| `logic` (no corner) | 3.2 | | | |
+| `lane` (block runs, training on the model, 152-bit transient) | 34.5 | 34.8 | 34.3 | 39.8 |
+| `training` | 3.3 | 3.0 | 3.3 | 6.3 |
+| `offset` (20 samples) | 14.7 | 29.6 | 44.6 | 26.4 |
+| `dll` | 12.4 | 10.5 | 10.8 | 14.8 |
+| `deskew` | 6.9 | 6.6 | 6.8 | 7.4 |
+| `logic` (no corner) | 3.0 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The whole run took 59 minutes of wall time and about 395 CPU minutes, against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The sampler also counted a rerun of the `offset` bench at ss that ran beside it, so the ss offset figure is the sampled 60.8 CPU minutes less that rerun's share, estimated from its sample count. The lane's transient, about 32 to 38 CPU minutes a corner on the busy machine, is the largest item. Every budget that is missed is listed in `signoff/pending`.
+The whole run took 51 minutes of wall time and 354 CPU minutes by the sampler (357 minutes of user time by the shell's `time`), against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The lane, about 34 to 40 CPU minutes a corner, is the largest item, and about one CPU minute of each lane run is ngspice's expansion and parsing of the netlist before the transient (a scratch run with `rusage`). Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
