@@ -444,9 +444,8 @@ def channel_figures(waves, vdd):
             raise BenchError(f"the {name} pulse response does not start and end at rest inside its window")
 
     # Time the strobe behind the channel from the start of each driver edge, as the pulse responses are timed
-    # The first pulse, which leaves the static low, is left out. Rising and falling flights are averaged, because a
-    # few pulses after a static low leave the pads' mean still settling, which delays the rising crossings and
-    # advances the falling ones by about 15 ps each at tt.
+    # The first pulse, which starts from half the swing, is left out. Rising and falling flights are averaged, so
+    # that what is left of the pads' settling mean, which delays one edge and advances the other, cancels.
     pad = waves["v(dqs_t_far)"] - waves["v(dqs_c_far)"]
     half = vdd / 2
     source_edges = DQS_START + PERIOD * numpy.arange(1, DQS_PULSES)

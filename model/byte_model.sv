@@ -155,7 +155,7 @@ module byte_model (
   endfunction
 
   // Strobe delay from the driver's edge to a slicer's sampling instant
-  // A falling slicer's clock also carries every duty change on the way: receiver, gate, slave tap, spine and deskew code.
+  // A falling slicer's clock also carries every duty change: receiver, gate, slave tap, spine and deskew code.
   function automatic real strobe_delay(input integer lane, input bit falling);
     real total;
     total = channel_dqs_delay + dqs_rx.delay + dqs_rx.drift() + dqs_gate.delay

@@ -2,7 +2,7 @@
 .subckt clock_driver in phase_r2 phase_r1 phase_r0 phase_f2 phase_f1 phase_f0 outp outn vdd vss
 
 * Split the clock
-* The outn path has three inverters against the outp path's four, so at equal codes outn rises about 20 ps less
+* The outn path has three inverters against the outp path's four, so at equal codes outn rises 10 to 30 ps less
 * than half a period after outp for a 50 % input. The strobe path shortens the high phase at most taps and
 * corners, and this leans the phase trims' reach toward that.
 XMP1 p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94

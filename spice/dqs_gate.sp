@@ -23,7 +23,8 @@ XMN7 pass latchb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as
 
 * Buffer for the slave line's input and its wire, equal fanout in both stages
 * The first inverter's nfet is as wide as its pfet, so that it trips early on the receiver's slow rising edge.
-* At 2:1 the gate shortened the strobe's high time by 27 to 50 ps behind the channel, and now changes it by -22 to +5 ps.
+* At 2:1 the gate shortened the strobe's high time by 27 to 50 ps behind the channel, and now it changes it
+* by -22 to +5 ps.
 XMP8 outb pass vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN8 outb pass vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP9 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78

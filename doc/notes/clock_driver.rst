@@ -125,8 +125,9 @@ Trim reach short of the strobe path's duty loss
    the slicers that it could not centre. With the gate and the spine mended
    (clocking design notes), the outn path's stand-in transmission gate is
    gone too, so the outn path has three inverters against outp's four and
-   outn rises about 20 ps less than half a period after outp at equal codes.
-   That leans the trims' reach toward the shortened high phase.
+   outn rises 10 to 30 ps less than half a period after outp at equal codes
+   (``outp_outn_spacing_code4_ps`` below). That leans the trims' reach toward
+   the shortened high phase.
 
 Trimmed node on the output stage's gate
    The first version loaded the third-stage nodes, which drove the output
