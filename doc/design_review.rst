@@ -40,9 +40,10 @@ Findings of the first review
        then returns to tap 2. The deskew line is designed for a reach of at
        least 580 ps in steps of at most 20 ps.
      - Reach and step at every corner: the ``deskew`` bench. Crossing
-       training: the logic bench's ``deskew_eye*`` cases, of which the four
-       on the 0.55 UI eye are listed misses (about 50 ps early), and the
-       lane's ``sampling_error`` row.
+       training: the logic bench's ``deskew_eye*`` cases, of which three of
+       the four on the 0.55 UI eye are listed misses (two 45 to 51 ps early,
+       one with its odd DQ's falling slicers flagged), and the lane's
+       ``sampling_error`` row.
    * - DR3
      - Before a burst the logic has only the word clock, so the gate enable
        moves in 10 ns steps and serves about one arrival phase in eight.
@@ -159,7 +160,9 @@ Cases of the second review
      - Replaced by the coarse tap (DR12, DR25): the deskew line now needs
        about 300 ps and reaches 301 to 343 ps. The logic bench's
        ``train_ss_skew50`` and ``train_ss_cold_skew50`` train with +-50 ps
-       of skew.
+       of skew. ``train_ss_cold_skew50`` is a listed miss on the measured
+       ss_cold file, its even DQ's falling slicers flagged at the end of
+       their phase trim.
    * - R4
      - A self-synchronising PRBS7 checker reads a stuck-low DQ, or a Vref
        above the eye, as error-free.

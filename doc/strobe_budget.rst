@@ -74,12 +74,12 @@ across corners stage by stage.
 ========================================  ========  ========  ========  ========
 Stage (ps)                                tt        ss        ss_cold   ff
 ========================================  ========  ========  ========  ========
-Receiver (pads to ``dqs_rx`` output)      468.4     593.1     501.8     370.5
-Gate                                      113.7     151.9     160.0     83.6
-Slave line with its selector              773.2     568.7     550.0     425.2
-Spine (four inverters)                    229.0     296.8     292.6     181.8
-Deskew line                               1000.4    869.1     929.0     956.7
-Clock driver                              229.4     307.8     401.1     171.0
-Total                                     2814.1    2787.4    2834.4    2188.7
-Coarse tap code, deskew code              2, 17     0, 2      0, 12     0, 16
+Receiver (pads to ``dqs_rx`` output)      471.1     596.2     505.1     373.7
+Gate                                      97.0      126.5     142.1     70.7
+Slave line with its selector              768.2     568.0     551.1     538.7
+Spine (four inverters)                    214.7     271.0     271.5     169.8
+Deskew line                               1039.3    949.8     997.7     818.5
+Clock driver                              240.6     321.7     349.1     192.0
+Total                                     2830.8    2833.2    2816.6    2163.5
+Coarse tap code, deskew code              2, 22     0, 11     0, 20     1, 4
 ========================================  ========  ========  ========  ========

@@ -317,10 +317,35 @@ Case                                  Checks                                    
 ``params_missing_name_refused``       ``preamp_gain``, stops the simulation with its message
 ====================================  =================================================================  =============
 
+The logic bench in the sign-off run of commit acb6f25 (model, the corner
+files measured by ``make model-params``, the special cases from typed values)
+gave these results. A case's worst sampling point is from its eye centre.
+
+=========================================  ======  ===============================================
+Case                                       Result  Worst sampling point (ps) or what failed
+=========================================  ======  ===============================================
+``train_tt``                               pass    -22.8
+``train_ss_skew50``                        pass    -36.0
+``train_ss_cold_skew50``                   FAIL    -54.8, even DQ's falling slicers flagged
+``train_ff``                               pass    -32.4
+``dll_span_0p4t_2p3t``                     pass    -22.8
+``dll_stall_slow_codes``                   pass    -22.8
+``deskew_eye055_tap161p6_offset0``         FAIL    -51.3
+``deskew_eye055_tap161p6_offset2``         pass    -33.2
+``deskew_eye055_tap164p9_offset1``         FAIL    -45.3
+``deskew_eye055_tap164p9_offset3``         FAIL    odd DQ's falling slicers flagged, PRBS7 errors
+``deskew_eye080_*`` (four cases)           pass    -18.0 to -30.3
+``deskew_operating_taps_1_4_8``            FAIL    operating taps 1 and 2 seen
+=========================================  ======  ===============================================
+
+Every other case passed, 5 of 25 failed, and no model assertion failed.
+``cal_fail_dq3_rising`` now sets 200 mV of offset, because the measured trim
+reaches -153 to +149 mV at the slicer's input at tt, against about +-77 mV in
+the typed file for which 100 mV was chosen.
+
 Results of ``make logic`` on a clean clone of commit bbb2ae7 (model,
 hand-written parameter files), on the training logic before it took the lowest
-coarse tap that centres the byte. The results on the current logic, with two
-listed misses, are in the training logic design notes.
+coarse tap that centres the byte.
 
 =========================================  ======  ===============================================
 Case                                       Result  Worst sampling point from its eye centre (ps)
