@@ -85,6 +85,32 @@ DLL bias settled through the compared pattern
    behavioural sources that then follow the loop's own output, so the lane
    starts on the bias of a locked master.
 
+Open: rising slicer early of its eye centre
+   The ``sampling_error`` row (within 45 ps at every corner) and the
+   ``model_agreement`` row (20 %) are still missed. These attempts are
+   recorded, each with the worst slicer's error at tt, ss, ss_cold and ff
+   (schematic lane at the codes trained on the model).
+
+   ======================================================  ==============================
+   Attempt                                                 Sampling error (ps)
+   ======================================================  ==============================
+   DLL lock point and the slave and deskew lines' duty     -105.3, -123.7, -141.7, -82.3
+   in the model (sign-off run of commit fccfe71)
+   The DAC held at the preset code, the preamp's delay,    -46.8, -59.7, -112.9, -49.3
+   the DQS flight from the edge's start and 2 pF on Vref
+   (``signoff sim signoff/levar.toml lane``, working tree
+   before commit cc51cc7, which has 1 pF)
+   The gate's, spine's and receiver's duty in the model,   -31.5, -57.0, -47.9, -78.5
+   the gate and spine balanced, the driver's outn path
+   one stage shorter (sign-off run of commit acb6f25)
+   ======================================================  ==============================
+
+   The last run is the best at ss_cold and the worst at ff. Its falling
+   slicers sample within 45 ps everywhere, and the rising ones 31.5 to
+   78.5 ps early. The model design notes (Against the transistor lane) give
+   the stage-by-stage gap and two further model changes that were tried on
+   the training bench and not kept.
+
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
    starved line shortens its short phase near its speed limit, so the two

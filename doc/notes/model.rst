@@ -528,7 +528,12 @@ the slave deck's, was tried on measured parameter files of that commit's
 blocks (training top alone, no lane). At tt and ss it trained two deskew codes
 later, but at ss_cold it took coarse tap 1 and flagged all eight falling
 slicers, since the odd slave taps there shorten the high time by 29 to 35 ps
-and the even ones lengthen it by 40 to 45 ps. It was not kept.
+and the even ones lengthen it by 40 to 45 ps. It was not kept. Two smaller
+changes were then tried on the training bench alone at every corner: the
+gate's delay from the strobe deck (7.9 ps shorter at tt) and the driver deck's
+input ramps slowed to the deskew line's own edges, which made the model's
+driver 12.5 ps slower at tt rather than faster. Training at tt then chose the
+same codes as before, so neither was kept.
 
 Not run
 -------
