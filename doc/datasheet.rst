@@ -230,6 +230,13 @@ eighth of the strobe path's (receiver, gate, slave, spine and master DLL) over
 one whole PRBS7 period, per bit. The termination draws from VDDQ and is not
 counted.
 
+The eye below is the preamp's differential output at ss, folded on the sent
+UI grid over the compared bits, with each slicer's sampling point (clock plus
+aperture), from the same run. ``python3 -m tools.plot_eye`` writes it from a
+lane run's folder.
+
+.. image:: eye_ss.png
+
 Area
 ----
 

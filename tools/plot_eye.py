@@ -1,0 +1,72 @@
+"""Eye plot of a lane run"""
+
+import pathlib
+import sys
+
+import numpy
+
+from lane import bench, prbs, waveform
+from lane.simulation import UI
+
+
+def plot(run_folder, output, title):
+    """Fold the preamp's differential output of one lane run on its UI grid and mark both slicers' sampling points."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+
+    # Read the run and its aperture
+    run_folder = pathlib.Path(run_folder)
+    waves = waveform.read_wrdata(run_folder / "prbs" / "lane.dat", list(bench.PROBES))
+    aperture = None
+    for line in (run_folder / "model_parameters.txt").read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "slicer_aperture":
+            aperture = float(fields[1])
+    if aperture is None:
+        raise SystemExit(f"plot_eye: {run_folder / 'model_parameters.txt'} gives no slicer_aperture")
+    vdd = float(waves["clkr"].max())
+
+    # Align the sent bits and take the compared part of the record
+    first, _ = bench.eye_alignment(waves, prbs.prbs7(bench.LANE_BITS))
+    time = waves["time"]
+    difference = waves["outp"] - waves["outn"]
+    start = first + 8 * UI
+    stop = first + (bench.LANE_BITS - 8) * UI
+
+    # Fold two UI at a time, one trace a bit
+    figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=80)
+    for begin in numpy.arange(start, stop, UI):
+        keep = (time >= begin - 0.5 * UI) & (time <= begin + 1.5 * UI)
+        axes.plot((time[keep] - begin) * 1e12, difference[keep] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
+
+    # Mark each slicer's sampling point, folded onto the same grid
+    for clock, colour, label in (("clkr", "tab:red", "rising slicer"), ("clkf", "tab:green", "falling slicer")):
+        edges = waveform.crossings(time, waves[clock], vdd / 2, "rise")
+        edges = edges[(edges > start) & (edges < stop)]
+        turns = numpy.exp(2j * numpy.pi * (edges + aperture - start) / UI).mean()
+        phase = (numpy.angle(turns) % (2 * numpy.pi)) * UI / (2 * numpy.pi)
+        axes.axvline(phase * 1e12, color=colour, linewidth=1.0, label=label)
+
+    # Label the plot
+    axes.set_xlim(-0.5 * UI * 1e12, 1.5 * UI * 1e12)
+    axes.set_xlabel("time in the unit interval (ps)")
+    axes.set_ylabel("preamp output (mV)")
+    axes.set_title(title, fontsize=8)
+    axes.legend(fontsize=7, loc="lower right")
+    axes.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+    print(f"plot_eye: wrote {output}")
+
+
+def main():
+    if len(sys.argv) != 4:
+        print("usage: python3 -m tools.plot_eye LANE_RUN_FOLDER OUTPUT.png TITLE", file=sys.stderr)
+        return 2
+    plot(sys.argv[1], sys.argv[2], sys.argv[3])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

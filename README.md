@@ -109,5 +109,5 @@ The whole run took 51 minutes of wall time and 354 CPU minutes by the sampler (3
 | `channel/` | the channel generator and the subcircuit it writes |
 | `signoff/` | the sign-off configuration, the specification's limits and the list of open items |
 | `tests/` | unit tests and their inputs |
-| `tools/` | the sampler of a sign-off run's CPU time by bench and corner |
+| `tools/` | the sampler of a sign-off run's CPU time by bench and corner, and the eye plot of a lane run |
 | `doc/` | datasheet, design review, strobe budget, design notes and plots |
