@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane budget frontend slicer demux master driver droop deskew offset dll training model-params signoff clean rtl reset
+.PHONY: all channel test lane budget frontend slicer demux master driver droop deskew offset dll training model-params signoff clean rtl reset plots
 
 all: channel
 
@@ -82,6 +82,21 @@ model-params: channel
 		LEVAR_PARAMETERS=$(CURDIR)/tests/cases/model_$$corner.txt signoff sim $(CONFIG) training --corner $$corner; \
 		test -s tests/cases/model_$$corner.txt || { echo "no parameter file at $$corner"; exit 1; }; \
 	done
+
+# Training trace and bathtub of the model on the measured tt file, and the ss eye of a lane run made before
+# with make lane CORNER=ss
+PLOTS := build/plots
+
+plots:
+	@mkdir -p $(PLOTS)
+	iverilog -g2012 -o $(PLOTS)/training_tb tb/training_tb.sv tb/levar_harness.sv model/*.sv rtl/*.sv
+	vvp -n $(PLOTS)/training_tb +params=tests/cases/model_tt.txt +trace=$(PLOTS)/trace_tt.txt > $(PLOTS)/training_tt.log
+	$(PYTHON) -m tools.plot_training $(PLOTS)/trace_tt.txt doc/training_tt.png \
+		"DQ1's codes in training, tt, model on tests/cases/model_tt.txt"
+	$(PYTHON) -m tools.plot_bathtub $(PLOTS)/training_tt.log doc/bathtub_tt.png \
+		"DQ1 at tt, model with 3 ps rms jitter on tests/cases/model_tt.txt"
+	$(PYTHON) -m tools.plot_eye build/signoff/levar.sim.lane/spec/lane/ss doc/eye_ss.png \
+		"Eye at the slicer input, ss, schematic lane of make lane CORNER=ss"
 
 # Whole sign-off
 signoff: channel

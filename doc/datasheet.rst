@@ -182,6 +182,17 @@ training top steps the model's temperature by 65 K after training (towards
 without retraining. At 0.4 to 0.55 ps/K (tt, ss, ff), you retrain when the die
 temperature has moved by about 40 K, which spends half of the 45 ps row.
 
+The trace below shows DQ1's codes while the logic trains on the model at tt,
+and the bathtub the bit error rate of DQ1's two slicers across their eyes at
+the trained codes, each eye edge spread by 3 ps rms of random jitter, which is
+how the 1e-12 margin is estimated. Both come from ``make plots``, the training
+top on the tt parameter file that ``make model-params`` measured at commit
+acb6f25 (model).
+
+.. image:: training_tt.png
+
+.. image:: bathtub_tt.png
+
 Lane
 ----
 
@@ -233,7 +244,7 @@ counted.
 The eye below is the preamp's differential output at ss, folded on the sent
 UI grid over the compared bits, with each slicer's sampling point (clock plus
 aperture), from the same run. ``python3 -m tools.plot_eye`` writes it from a
-lane run's folder.
+lane run's folder, and ``make plots`` from that of ``make lane CORNER=ss``.
 
 .. image:: eye_ss.png
 

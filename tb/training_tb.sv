@@ -11,6 +11,25 @@ module training_tb;
 
   levar_harness harness ();
 
+  // Trace DQ1's codes while training, when +trace=PATH is given
+  string trace_path;
+  integer trace_file = 0;
+
+  initial
+    if ($value$plusargs("trace=%s", trace_path)) begin
+      trace_file = $fopen(trace_path, "w");
+      if (trace_file == 0)
+        $fatal(1, "training: cannot write the trace %s", trace_path);
+      $fdisplay(trace_file, "time_ns dll_code coarse_tap vref_code deskew_code phase_rise phase_fall trim_rise trim_fall");
+    end
+
+  always @(harness.dll_code or harness.coarse_tap or harness.vref_code[11:6] or harness.deskew_code[9:5]
+           or harness.phase_rise[5:3] or harness.phase_fall[5:3] or harness.trim_rise[11:6] or harness.trim_fall[11:6])
+    if (trace_file != 0 && !harness.train_finished)
+      $fdisplay(trace_file, "%0.3f %0d %0d %0d %0d %0d %0d %0d %0d", $realtime / 1000.0, harness.dll_code,
+                harness.coarse_tap, harness.vref_code[11:6], harness.deskew_code[9:5], harness.phase_rise[5:3],
+                harness.phase_fall[5:3], harness.trim_rise[11:6], harness.trim_fall[11:6]);
+
   integer dq;
   integer slicer;
   real worst_margin;
@@ -67,6 +86,8 @@ module training_tb;
       $display("eye_centre_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise", harness.eye_centre[slicer]);
       $display("sampling_point_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise", harness.sampling_phase[slicer]);
       $display("sampled_bits_%s_dq1 = %0d", edge_index ? "fall" : "rise", harness.eye_instances[slicer]);
+      $display("eye_left_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise", harness.eye_left[slicer]);
+      $display("eye_right_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise", harness.eye_right[slicer]);
       phase_cold[edge_index] = harness.sampling_phase[slicer];
       if (harness.margin(slicer) < worst_margin)
         worst_margin = harness.margin(slicer);

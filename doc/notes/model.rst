@@ -131,11 +131,16 @@ codes                          ``dll_code``, ``coarse_tap``, and per DQ ``vref_c
 ``bit_order_rise_dqN``         m of each slicer
 ``eye_centre_*_dq1_ps``        the middle of the slicer's eye at 0 V, from the bit's start at the pad
 ``sampling_point_*_dq1_ps``    the clock edge plus the slicer's aperture, from the bit's start at the pad
+``eye_left_*_dq1_ps``,         the distances from the sampling point to the eye's left and right edges
+``eye_right_*_dq1_ps``
 ``margin_model_ps``            the shorter distance from a sampling point to its eye's edges, worse slicer
 ``eye_width_dq1_ui``           the eye's opening at 0 V around the sampling point, worse slicer
 ``margin_1e12_ui``             that opening less 2 x 7.03 x 3 ps of random jitter, in UI
 ``sampling_shift_*_dq1_ps``    the sampling point's move after +65 K, untrained (DR15)
 =============================  ====================================================================
+
+With ``+trace=PATH`` the top also writes DQ1's codes, a line for each change
+while training runs, which ``make plots`` draws.
 
 The eye is the preamp's differential output around each slicer's own sampling
 instants on the data bits of the PRBS7 bursts, its edges the nearest 0 V

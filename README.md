@@ -44,6 +44,7 @@ and the unit tests of the project's own measurement, channel and model code with
 | `make sweeps` | the block benches at the crossed corners, outside the sign-off |
 | `make frontend`, `slicer`, `demux`, `master`, `driver`, `droop` | block benches that no row reads, `droop` the sampling point's shift for 20 mV on a DQ's supply |
 | `make model-params` | the logic bench's parameter files, measured at every corner |
+| `make plots` | the training trace and bathtub of the model at tt, and the ss eye of a lane run made before |
 | `make signoff` | the whole sign-off, which `.ci/run` also runs |
 
 ## Results
@@ -109,5 +110,5 @@ The whole run took 51 minutes of wall time and 354 CPU minutes by the sampler (3
 | `channel/` | the channel generator and the subcircuit it writes |
 | `signoff/` | the sign-off configuration, the specification's limits and the list of open items |
 | `tests/` | unit tests and their inputs |
-| `tools/` | the sampler of a sign-off run's CPU time by bench and corner, and the eye plot of a lane run |
+| `tools/` | the sampler of a sign-off run's CPU time by bench and corner, and the plots of `make plots` |
 | `doc/` | datasheet, design review, strobe budget, design notes and plots |
