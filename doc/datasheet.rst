@@ -108,7 +108,8 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
-sign-off run that the README names. The ``demux`` figures were taken with the
+sign-off run that the README names, and the ``droop`` figures are from the
+blocks of commit 457937a. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
 figures before the gate, the spine and the clock driver were last changed.
 
@@ -143,6 +144,8 @@ Deskew range (ps)                      343.9    343.4    300.3    336.6    deske
 Largest deskew step (ps)               14.3     15.9     15.8     12.3     deskew
 Deskew duty change (ps)                6.7      16.1     3.1      12.7     deskew
 First pulse through deskew (ps)        378.0    381.0    508.6    414.2    deskew
+Sampling shift, 20 mV on vdd (ps)      -0.59    -0.82    -0.56    -0.43    droop
+Clock shift, 20 mV on vdd_clock (ps)   26.8     28.2     40.0     23.2     droop
 =====================================  =======  =======  =======  =======  ==========
 
 The slicer's aperture offset is the time after the clock's 50 % crossing at

@@ -285,7 +285,7 @@ was recorded.
        over the corners (schematic, ``signoff sim bench/blocks.toml droop
        --corner X``), against 20 to 27 ps at tt with
        the line and driver on the DQ's supply. 20 mV on one line's clock
-       supply alone still moves its clock by up to 40.3 ps (ss_cold).
+       supply alone still moves its clock by up to 40.0 ps (ss_cold).
    * - DR21
      - The sampling error added an aperture measured under another stimulus.
      - serious

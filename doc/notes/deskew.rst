@@ -107,15 +107,16 @@ Clock moved by its DQ's supply
    clock driver now sit on the byte's clock supply with the DAC (``vdd_clock``
    of ``dq_slice``), and ``vbp`` stays the DAC's.
 
-   ``signoff sim bench/blocks.toml droop --corner X`` (schematic) gives these
-   shifts for 20 mV of droop, the worst over DAC codes 14, 26 and 38.
+   ``signoff sim bench/blocks.toml droop --corner X`` (schematic, the blocks
+   of commit 457937a) gives these shifts for 20 mV of droop, the worst over
+   DAC codes 14, 26 and 38.
 
    =======================================  ======  ======  =======  ======
    Shift for 20 mV (ps)                     tt      ss      ss_cold  ff
    =======================================  ======  ======  =======  ======
-   Sampling point, DQ's supply low          -0.64   -0.82   -0.56    -0.42
+   Sampling point, DQ's supply low          -0.59   -0.82   -0.56    -0.43
    Preamp output, DQ's supply low           0.37    0.54    0.31     0.24
-   Slicer clock, one line's clock supply    27.2    28.5    40.3     23.3
+   Slicer clock, one line's clock supply    26.8    28.2    40.0     23.2
    =======================================  ======  ======  =======  ======
 
    A drop on the clock supply moves the clock as before, so the clock supply
