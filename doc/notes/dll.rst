@@ -27,6 +27,11 @@ Code 0 is the least current and the longest delay, code 63 the shortest.
 reference's, so the line is too short. ``decided`` toggles once for every
 resolved decision of the detector.
 
+The detector's sampling core is written out device for device from the data
+slicer's, because ``decided`` needs the latch outputs, which the slicer does
+not bring out. ``tests/test_detector_copy.py`` (``make test``) fails when a
+device's kit model or sizes differ between the two cores.
+
 Loop operation
 --------------
 
