@@ -495,7 +495,7 @@ at time 0. The harness now asserts reset with an edge at time 0, and the
 checks skip time 0.
 
 Against the transistor lane
---------------------------
+---------------------------
 
 The lane runs at the codes that training found on the model, and the table
 compares each stage of the rising strobe path, read from the lane's waveforms,
