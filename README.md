@@ -49,7 +49,7 @@ and the unit tests of the project's own measurement, channel and model code with
 
 ## Results
 
-Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit acb6f25 on a clean clone with an empty HOME, on this project's machine of 8 cores (`signoff run signoff/levar.toml`), which ended in `SIGNOFF OPEN` in 51 minutes of wall time. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
+Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit 16e525b on a clean clone with an empty HOME, on this project's machine of 8 cores (`signoff run signoff/levar.toml`), which ended in `SIGNOFF OPEN` in 46 minutes of wall time. An earlier run of commit acb6f25, whose blocks, model and benches are the same, gave the same figures, and the design notes name that one. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
@@ -87,15 +87,15 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, 152-bit transient) | 34.5 | 34.8 | 34.3 | 39.8 |
-| `training` | 3.3 | 3.0 | 3.3 | 6.3 |
-| `offset` (20 samples) | 14.7 | 29.6 | 44.6 | 26.4 |
-| `dll` | 12.4 | 10.5 | 10.8 | 14.8 |
-| `deskew` | 6.9 | 6.6 | 6.8 | 7.4 |
-| `logic` (no corner) | 3.0 | | | |
+| `lane` (block runs, training on the model, 152-bit transient) | 32.3 | 32.8 | 32.7 | 37.8 |
+| `training` | 3.4 | 3.2 | 3.1 | 5.8 |
+| `offset` (20 samples) | 12.0 | 29.4 | 45.6 | 24.7 |
+| `dll` | 10.6 | 9.3 | 9.9 | 12.5 |
+| `deskew` | 5.8 | 6.1 | 5.8 | 6.9 |
+| `logic` (no corner) | 2.7 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The whole run took 51 minutes of wall time and 354 CPU minutes by the sampler (357 minutes of user time by the shell's `time`), against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The lane, about 34 to 40 CPU minutes a corner, is the largest item, and about one CPU minute of each lane run is ngspice's expansion and parsing of the netlist before the transient (a scratch run with `rusage`). Every budget that is missed is listed in `signoff/pending`.
+The whole run took 46 minutes of wall time and 333 CPU minutes by the sampler (336 minutes of user time by the shell's `time`), against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The lane, about 32 to 38 CPU minutes a corner, is the largest item, and about one CPU minute of each lane run is ngspice's expansion and parsing of the netlist before the transient (a scratch run with `rusage`). Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
