@@ -21,7 +21,16 @@ DQS_PULSES = 4
 STROBE_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)",
                 "v(spine)"]
 CHANNEL_NODES = ["v(dq1_far)", "v(lower_dq1_far)", "v(upper_dq1_far)", "v(dqs_t_far)", "v(dqs_c_far)", "v(strobe_rx)",
-                 "v(strobe_gated)", "v(victim_outp)", "v(victim_outn)", "v(victim_vref)"]
+                 "v(victim_outp)", "v(victim_outn)", "v(victim_vref)"]
+PATH_STAGES = [("gate", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)"),
+               ("slave", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)"),
+               ("spine", "v(xstrobe.strobe_shifted)", "v(spine)"),
+               ("deskew", "v(spine)", "v(xdq.strobe_late)")]
+PATH_NODES = ["v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)", "v(spine)",
+              "v(xdq.strobe_late)", "v(xdq.clkr)", "v(xdq.clkf)"]
+PATH_TAP = 1
+PATH_DESKEW = 16
+PATH_PHASE = 4
 DQS_START = 2.0e-9
 DRIFT_STEP = 20.0
 HOT_LIMIT = 105.0
@@ -218,10 +227,10 @@ def high_time_error(time, reference, output, reference_level, output_level, coun
     return float(numpy.median(errors[-count:]))
 
 
-def stage_delay(time, before, after, level_before, level_after, count=3):
-    """Median delay from each of the last count rising edges of before to the next rising edge of after."""
-    starts = waveform.crossings(time, before, level_before, "rise")
-    ends = waveform.crossings(time, after, level_after, "rise")
+def stage_delay(time, before, after, level_before, level_after, count=3, edges=("rise", "rise")):
+    """Median delay from each of the last count edges of before to the next edge of after, rising by default."""
+    starts = waveform.crossings(time, before, level_before, edges[0])
+    ends = waveform.crossings(time, after, level_after, edges[1])
     delays = timing.next_edge_delays(starts, ends)
     if len(delays) < count:
         raise BenchError(f"only {len(delays)} edges pass the stage, {count} are needed")
@@ -360,6 +369,9 @@ def measure(setup, decks, parameters):
     if min(taps) <= 0:
         raise BenchError("a slave tap passed no edge")
     parameters["slave_ratio"], parameters["slave_mux_delay"] = slave_fit(taps, delays[lock] / 8)
+    parameters["slave_tap_offset"] = [tap - parameters["slave_mux_delay"]
+                                      - (code + 1) * parameters["slave_ratio"] * delays[lock] / 8
+                                      for code, tap in enumerate(taps)]
     parameters["slave_duty_change"] = duty_changes(taps, table(slave, "slave_fall_ps", SLAVE_TAPS, 1e-12),
                                                    "slave line")
 
@@ -393,11 +405,16 @@ def measure(setup, decks, parameters):
     for file_name in ("model_strobe.dat", "model_strobe_drift.dat"):
         stages = strobe_delays(decks.waves(file_name, STROBE_NODES), vdd)
         untracked.append(stages["receiver"] + stages["gate"] + stages["spine"])
-        if file_name == "model_strobe.dat":
-            parameters["spine_delay"] = stages["spine"]
-            parameters["spine_duty_change"] = spine_duty_change(decks.waves(file_name, STROBE_NODES), vdd)
     untracked[1] += driver["phase_rise_drift_ps"] * 1e-12 - rises[0]
     parameters["drift_per_kelvin"] = (untracked[1] - untracked[0]) / (drift_temperature - temperature)
+
+    # Whole strobe path from pad to slicer clock, as in the lane, at the reference codes
+    decks.run("model_path", [], dict(codes, **bits_of("tap", PATH_TAP, 3), **bits_of("deskew", PATH_DESKEW, 5),
+                                     **bits_of("phase", PATH_PHASE, 3)))
+    path = path_stages(decks.waves("model_path.dat", PATH_NODES), vdd)
+    anchor_to_path(parameters, path, taps[PATH_TAP], rises[PATH_PHASE], falls[PATH_PHASE])
+    say(f"path stages at tap {PATH_TAP}, deskew code {PATH_DESKEW}, trim code {PATH_PHASE}: " + ", ".join(
+        f"{name} {rise * 1e12:.1f}/{fall * 1e12:.1f} ps" for name, (rise, fall) in path.items()))
 
     # Channel pulse responses and the strobe receiver behind the channel
     decks.run("model_channel", [])
@@ -422,14 +439,56 @@ def strobe_delays(waves, vdd):
     }
 
 
-def spine_duty_change(waves, vdd):
-    """The spine's output high time less its input's, over the last three pulses."""
-    return high_time_error(waves["time"], waves["v(xstrobe.strobe_shifted)"], waves["v(spine)"], vdd / 2, vdd / 2,
-                           count=3)
+def path_stages(waves, vdd):
+    """Rising and falling delay of each stage of the chained strobe path, slicer clock driver included.
+
+    The driver's falling delay runs from its input's falling edge to the falling slicer's rising clock edge.
+    """
+    time = waves["time"]
+    half = vdd / 2
+    found = {}
+    for name, before, after in PATH_STAGES:
+        found[name] = tuple(stage_delay(time, waves[before], waves[after], half, half, edges=(edge, edge))
+                            for edge in ("rise", "fall"))
+    late = waves["v(xdq.strobe_late)"]
+    found["driver"] = (stage_delay(time, late, waves["v(xdq.clkr)"], half, half),
+                       stage_delay(time, late, waves["v(xdq.clkf)"], half, half, edges=("fall", "rise")))
+    return found
+
+
+def anchor_to_path(parameters, path, slave_tap, driver_rise, driver_fall):
+    """Move each stage's measured tables onto the chained path's delays at its reference codes.
+
+    Each block deck drives its stage from an ideal source into a stand-in load, which put the lane's strobe path
+    21 to 54 ps short of the model's sum. The block decks keep how each stage moves with its code, and the chained
+    path, whose edges and loads are the lane's, gives where it sits. slave_tap, driver_rise and driver_fall are the
+    block decks' own delays at the reference codes.
+    """
+    parameters["gate_delay"] = path["gate"][0]
+    parameters["gate_duty_change"] = path["gate"][1] - path["gate"][0]
+    parameters["spine_delay"] = path["spine"][0]
+    parameters["spine_duty_change"] = path["spine"][1] - path["spine"][0]
+
+    # Shift the slave taps and the deskew codes by their error at the reference code, both edges
+    slave_rise, slave_fall = path["slave"]
+    parameters["slave_mux_delay"] += slave_rise - slave_tap
+    shift = (slave_fall - slave_rise) - parameters["slave_duty_change"][PATH_TAP]
+    parameters["slave_duty_change"] = [change + shift for change in parameters["slave_duty_change"]]
+    deskew_rise, deskew_fall = path["deskew"]
+    shift = deskew_rise - parameters["deskew_delay"][PATH_DESKEW]
+    parameters["deskew_delay"] = [delay + shift for delay in parameters["deskew_delay"]]
+    shift = (deskew_fall - deskew_rise) - parameters["deskew_duty_change"][PATH_DESKEW]
+    parameters["deskew_duty_change"] = [change + shift for change in parameters["deskew_duty_change"]]
+
+    # Keep the driver's trim steps, and take both outputs' delays at the reference trim from the path
+    rise_shift = path["driver"][0] - driver_rise
+    fall_shift = path["driver"][1] - driver_fall
+    parameters["driver_delay"] += rise_shift
+    parameters["phase_fall_delay"] = [delay + fall_shift - rise_shift for delay in parameters["phase_fall_delay"]]
 
 
 def channel_figures(waves, vdd):
-    """Pulse responses at the victim's pad, DQS flight and the receiver and gate delays behind the channel."""
+    """Pulse responses at the victim's pad, DQS flight and the receiver's delay behind the channel."""
     time = waves["time"]
     found = {"channel_step": CHANNEL_STEP}
     for name, node in CHANNEL_PADS.items():
@@ -454,9 +513,6 @@ def channel_figures(waves, vdd):
     found["channel_dqs_delay"] = float(numpy.mean(flights))
     found["receiver_delay"] = stage_delay(time, pad, waves["v(strobe_rx)"], 0.0, half)
     found["receiver_duty_error"] = high_time_error(time, pad, waves["v(strobe_rx)"], 0.0, half, count=3)
-    found["gate_delay"] = stage_delay(time, waves["v(strobe_rx)"], waves["v(strobe_gated)"], half, half)
-    found["gate_duty_change"] = high_time_error(time, waves["v(strobe_rx)"], waves["v(strobe_gated)"], half, half,
-                                                count=3)
     return found
 
 

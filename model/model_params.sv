@@ -32,6 +32,7 @@
 //   master_delay[0..63]     s     master line delay from ref to out per DLL code, negative for a code that stalls the line
 //   slave_ratio             1     one slave stage's delay over one master stage's
 //   slave_mux_delay         s     slave selector and output buffer, added to every tap
+//   slave_tap_offset[0..7]  s     slave tap's measured delay less the straight line of ratio and selector
 //   slave_duty_change[0..7]  s    slave tap's delay from the input's falling edge less that from its rising edge
 //   deskew_delay[0..31]     s     deskew line delay per code
 //   deskew_duty_change[0..31]  s  deskew line's delay from the input's falling edge less that from its rising edge
@@ -44,7 +45,7 @@
 //   gate_enable_delay       s     master-line tap to the gate enable at dqs_gate
 //   spine_delay             s     slave line output to a deskew line input
 //   spine_duty_change       s     the spine's output high time minus the input's
-//   driver_delay            s     clock driver, input to outp at trim code 0, and falling input to outn at code 0
+//   driver_delay            s     clock driver, input to outp at trim code 0
 //   drift_per_kelvin        s/K   change of the untracked delay (receiver, gate, spine, driver) per kelvin above temperature
 //
 // Times are returned in picoseconds, because the model runs on a 1 ps time unit.

@@ -104,6 +104,10 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
     for code, share in enumerate(SLAVE_DUTY_SHAPE):
         change = corner["slave_duty_most"] + (corner["slave_duty_least"] - corner["slave_duty_most"]) * share
         print(f"slave_duty_change[{code}] {change:.6g}", file=out)
+
+    # Put every slave tap on its straight line
+    for code in range(8):
+        print(f"slave_tap_offset[{code}] 0", file=out)
     for code in range(8):
         print(f"phase_rise_delay[{code}] {(code - 4) * 16e-12:.6g}", file=out)
         print(f"phase_fall_delay[{code}] {(code - 4) * 17e-12:.6g}", file=out)

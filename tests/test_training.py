@@ -199,10 +199,8 @@ def channel_record(victim_tail=0.0):
     pad_true = square(time, 1.25e-9, 625 * PS, training.DQS_START + 640 * PS, 0.0, 0.3)
     pad_complement = 0.3 - pad_true
     receiver = square(time, 1.25e-9, 615 * PS, training.DQS_START + 940 * PS)
-    gate = square(time, 1.25e-9, 615 * PS, training.DQS_START + 1030 * PS)
     return {"time": time, "v(dq1_far)": victim, "v(lower_dq1_far)": lower, "v(upper_dq1_far)": -lower,
-            "v(dqs_t_far)": pad_true, "v(dqs_c_far)": pad_complement, "v(strobe_rx)": receiver,
-            "v(strobe_gated)": gate}
+            "v(dqs_t_far)": pad_true, "v(dqs_c_far)": pad_complement, "v(strobe_rx)": receiver}
 
 
 def test_channel_figures_of_a_known_record():
@@ -216,7 +214,61 @@ def test_channel_figures_of_a_known_record():
     assert found["channel_dqs_delay"] == pytest.approx(pad_edge - training.DQS_START, abs=1 * PS)
     assert found["receiver_delay"] == pytest.approx(300 * PS, abs=1 * PS)
     assert found["receiver_duty_error"] == pytest.approx(-10 * PS, abs=1 * PS)
-    assert found["gate_delay"] == pytest.approx(90 * PS, abs=1 * PS)
+
+
+def path_record():
+    """A chained strobe path whose stages have known delays, and high times changed by known amounts."""
+    time = np.arange(0.0, 10e-9, 2 * PS)
+    period = 1.25e-9
+    start, high = 1e-9, 625 * PS
+    nodes = {}
+    stages = [("v(xstrobe.strobe_rx)", 0, 0), ("v(xstrobe.strobe_gated)", 100, -4), ("v(xstrobe.strobe_shifted)", 600, 10),
+              ("v(spine)", 200, 2), ("v(xdq.strobe_late)", 900, -6), ("v(xdq.clkr)", 250, 0)]
+    for node, delay, change in stages:
+        start += delay * PS
+        high += change * PS
+        nodes[node] = square(time, period, high, start)
+
+    # Rise the falling slicer's clock 280 ps after the driver's input falls
+    late_fall = start - 250 * PS + high
+    nodes["v(xdq.clkf)"] = square(time, period, 300 * PS, late_fall + 280 * PS)
+    return dict(nodes, time=time)
+
+
+def test_path_stages_of_a_known_record():
+    print("checking each chained stage's rising and falling delay on a synthetic record")
+    found = training.path_stages(path_record(), 1.8)
+    expected = {"gate": (100, 96), "slave": (600, 610), "spine": (200, 202), "deskew": (900, 894),
+                "driver": (250, 280)}
+    for name, (rise, fall) in expected.items():
+        assert found[name][0] == pytest.approx(rise * PS, abs=1 * PS), name
+        assert found[name][1] == pytest.approx(fall * PS, abs=1 * PS), name
+
+
+def test_anchor_to_path_keeps_code_steps_and_takes_the_path_delays():
+    print("checking that anchoring moves each table by its error at the reference code")
+    parameters = {"slave_mux_delay": 300 * PS, "slave_duty_change": [code * PS for code in range(8)],
+                  "deskew_delay": [(800 + 10 * code) * PS for code in range(32)],
+                  "deskew_duty_change": [-1 * PS] * 32, "driver_delay": 200 * PS,
+                  "phase_rise_delay": [code * 15 * PS for code in range(8)],
+                  "phase_fall_delay": [(code * 15 - 20) * PS for code in range(8)]}
+    path = {"gate": (100 * PS, 96 * PS), "slave": (610 * PS, 620 * PS), "spine": (200 * PS, 202 * PS),
+            "deskew": (950 * PS, 944 * PS), "driver": (270 * PS, 275 * PS)}
+    training.anchor_to_path(parameters, path, slave_tap=600 * PS, driver_rise=260 * PS, driver_fall=250 * PS)
+    assert parameters["gate_delay"] == pytest.approx(100 * PS)
+    assert parameters["gate_duty_change"] == pytest.approx(-4 * PS)
+    assert parameters["spine_duty_change"] == pytest.approx(2 * PS)
+    assert parameters["slave_mux_delay"] == pytest.approx(310 * PS)
+    assert parameters["slave_duty_change"][training.PATH_TAP] == pytest.approx(10 * PS)
+    assert parameters["slave_duty_change"][5] - parameters["slave_duty_change"][4] == pytest.approx(1 * PS)
+    assert parameters["deskew_delay"][training.PATH_DESKEW] == pytest.approx(950 * PS)
+    assert parameters["deskew_delay"][1] - parameters["deskew_delay"][0] == pytest.approx(10 * PS)
+    assert parameters["deskew_duty_change"][0] == pytest.approx(-6 * PS)
+    assert parameters["driver_delay"] == pytest.approx(210 * PS)
+    assert parameters["phase_rise_delay"][3] == pytest.approx(45 * PS)
+
+    # The falling slicer's clock sits 25 ps later at every trim code, less the rising clock's 10 ps
+    assert parameters["phase_fall_delay"][2] == pytest.approx((30 - 20 + 25 - 10) * PS)
 
 
 def test_channel_figures_refuse_a_response_still_ringing():

@@ -1,0 +1,96 @@
+* Strobe path from pad to slicer clock for the model
+.include $ROOT/spice/slave_line.sp
+.include $ROOT/spice/deskew_line.sp
+.include $ROOT/spice/strobe_path.sp
+.include $ROOT/spice/dq_slice.sp
+.include model_codes.inc
+
+* Supply
+Vdd vdd 0 {vdd}
+
+* DQS through the 40 ohm drivers with 80 ps edges, driven low from the start and toggling from 1 ns
+Vdqs_t dqs_t_source 0 pulse(0 {vddq} 1n 80p 80p 545p 1.25n 6)
+Vdqs_c dqs_c_source 0 pulse({vddq} 0 1n 80p 80p 545p 1.25n 6)
+Rdqs_t dqs_t_source dqs_t 40
+Rdqs_c dqs_c_source dqs_c 40
+Cdram_t dqs_t 0 200f
+Cdram_c dqs_c 0 200f
+
+* Bias at the master's lock code, held by ideal sources at the DAC's operating point
+* A burst's first strobe edges kick the DAC's outputs, which then recover over tens of nanoseconds. The lane
+* compares its bits after that, so the path is timed on the settled bias.
+Vcode5 code5 0 {lock5*vdd}
+Vcode4 code4 0 {lock4*vdd}
+Vcode3 code3 0 {lock3*vdd}
+Vcode2 code2 0 {lock2*vdd}
+Vcode1 code1 0 {lock1*vdd}
+Vcode0 code0 0 {lock0*vdd}
+Xdac code5 code4 code3 code2 code1 code0 vbn_dac vbp_dac vdd 0 control_dac
+Vbn vbn 0 0
+Vbp vbp 0 0
+
+* Reference codes from the script, each bit a static level
+Vtap2 tap2 0 {tap2*vdd}
+Vtap1 tap1 0 {tap1*vdd}
+Vtap0 tap0 0 {tap0*vdd}
+Vdeskew4 deskew4 0 {deskew4*vdd}
+Vdeskew3 deskew3 0 {deskew3*vdd}
+Vdeskew2 deskew2 0 {deskew2*vdd}
+Vdeskew1 deskew1 0 {deskew1*vdd}
+Vdeskew0 deskew0 0 {deskew0*vdd}
+Vphase2 phase2 0 {phase2*vdd}
+Vphase1 phase1 0 {phase1*vdd}
+Vphase0 phase0 0 {phase0*vdd}
+
+* Strobe path, gate open, receiver's idle offset released
+Vidle idle 0 0
+Venable enable 0 {vdd}
+Vlow low 0 0
+Vhigh high 0 {vdd}
+Xstrobe dqs_t dqs_c enable idle tap2 tap1 tap0 spine vbn vbp vdd 0 strobe_path
+
+* DQ slice as in the lane, both phase trims at one code, its pad held high so that both slicers resolve
+* Vref and both slicer trims sit at code 32.
+Vpad pad 0 {vddq}
+Xdq pad spine low low low low low low
++ high low low low low low high low low low low low high low low low low low
++ deskew4 deskew3 deskew2 deskew1 deskew0 phase2 phase1 phase0 phase2 phase1 phase0
++ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd vdd 0 dq_slice
+
+* The other seven deskew lines, each modelled by its first two stages as in the lane
+Xother_first0 spine other_first0 vbn vbp vdd 0 delay_stage scale=4
+Xother_second0 other_first0 other_second0 vbn vbp vdd 0 delay_stage scale=4
+Xother_first1 spine other_first1 vbn vbp vdd 0 delay_stage scale=4
+Xother_second1 other_first1 other_second1 vbn vbp vdd 0 delay_stage scale=4
+Xother_first2 spine other_first2 vbn vbp vdd 0 delay_stage scale=4
+Xother_second2 other_first2 other_second2 vbn vbp vdd 0 delay_stage scale=4
+Xother_first3 spine other_first3 vbn vbp vdd 0 delay_stage scale=4
+Xother_second3 other_first3 other_second3 vbn vbp vdd 0 delay_stage scale=4
+Xother_first4 spine other_first4 vbn vbp vdd 0 delay_stage scale=4
+Xother_second4 other_first4 other_second4 vbn vbp vdd 0 delay_stage scale=4
+Xother_first5 spine other_first5 vbn vbp vdd 0 delay_stage scale=4
+Xother_second5 other_first5 other_second5 vbn vbp vdd 0 delay_stage scale=4
+Xother_first6 spine other_first6 vbn vbp vdd 0 delay_stage scale=4
+Xother_second6 other_first6 other_second6 vbn vbp vdd 0 delay_stage scale=4
+
+* Use the KLU solver, which runs these decks many times faster than the default one
+.option klu
+
+.control
+set num_threads=1
+
+* Set the bias sources to the DAC's outputs
+op
+let bias_n = v(vbn_dac)
+let bias_p = v(vbp_dac)
+alter vbn dc = $&bias_n
+alter vbp dc = $&bias_p
+destroy all
+
+* Time the path
+tran 10p 10n 0 10p
+set wr_singlescale
+set wr_vecnames
+wrdata model_path.dat v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine) v(xdq.strobe_late) v(xdq.clkr) v(xdq.clkf)
+.endc
+.end
