@@ -16,7 +16,7 @@ Rdqs_c dqs_c_source dqs_c 40
 Cdram_t dqs_t 0 200f
 Cdram_c dqs_c 0 200f
 
-* Bias at the master's lock code, held by ideal sources at the DAC's operating point
+* Bias at the master's lock code, held at the DAC's operating point by 100 pF on each output
 * A burst's first strobe edges kick the DAC's outputs, which then recover over tens of nanoseconds. The lane
 * compares its bits after that, so the path is timed on the settled bias.
 Vcode5 code5 0 {lock5*vdd}
@@ -25,9 +25,9 @@ Vcode3 code3 0 {lock3*vdd}
 Vcode2 code2 0 {lock2*vdd}
 Vcode1 code1 0 {lock1*vdd}
 Vcode0 code0 0 {lock0*vdd}
-Xdac code5 code4 code3 code2 code1 code0 vbn_dac vbp_dac vdd 0 control_dac
-Vbn vbn 0 0
-Vbp vbp 0 0
+Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
+Csettled_n vbn 0 100p
+Csettled_p vbp 0 100p
 
 * Reference codes from the script, each bit a static level
 Vtap2 tap2 0 {tap2*vdd}
@@ -78,16 +78,6 @@ Xother_second6 other_first6 other_second6 vbn vbp vdd 0 delay_stage scale=4
 
 .control
 set num_threads=1
-
-* Set the bias sources to the DAC's outputs
-op
-let bias_n = v(vbn_dac)
-let bias_p = v(vbp_dac)
-alter vbn dc = $&bias_n
-alter vbp dc = $&bias_p
-destroy all
-
-* Time the path
 tran 10p 10n 0 10p
 set wr_singlescale
 set wr_vecnames
