@@ -379,6 +379,7 @@ def measure(setup, decks, parameters):
     deskew = decks.run("model_deskew", [f"deskew_{edge}_ps_{code}" for edge in ("delay", "fall")
                                         for code in range(DESKEW_CODES)], codes)
     parameters["deskew_delay"] = deskew_delays(table(deskew, "deskew_delay_ps", DESKEW_CODES, 1e-12))
+    parameters["deskew_bias_delay"] = delays[lock]
     parameters["deskew_duty_change"] = duty_changes(parameters["deskew_delay"],
                                                     table(deskew, "deskew_fall_ps", DESKEW_CODES, 1e-12),
                                                     "deskew line")

@@ -126,7 +126,7 @@ module byte_model (
         .victim(dq[lane]),
         .lower(lane > 0 ? dq[(lane > 0 ? lane - 1 : 0)] : 1'b0),
         .upper(lane < 7 ? dq[(lane < 7 ? lane + 1 : 7)] : 1'b0),
-        .strobe(spine_out), .gate_open(gate_open), .cal(cal),
+        .strobe(spine_out), .master_delay(master_delay), .gate_open(gate_open), .cal(cal),
         .vref_code(vref_code[6 * lane +: 6]), .deskew_code(deskew_code[5 * lane +: 5]),
         .trim_rise(trim_rise[6 * lane +: 6]), .trim_fall(trim_fall[6 * lane +: 6]),
         .phase_rise(phase_rise[3 * lane +: 3]), .phase_fall(phase_fall[3 * lane +: 3]),
@@ -143,14 +143,14 @@ module byte_model (
   // Deskew line's duty change at a lane's code
   function automatic real deskew_duty_change(input integer lane);
     case (lane)
-      0: deskew_duty_change = dq_lane[0].dq_slice.deskew_line.duty_change[deskew_code[4:0]];
-      1: deskew_duty_change = dq_lane[1].dq_slice.deskew_line.duty_change[deskew_code[9:5]];
-      2: deskew_duty_change = dq_lane[2].dq_slice.deskew_line.duty_change[deskew_code[14:10]];
-      3: deskew_duty_change = dq_lane[3].dq_slice.deskew_line.duty_change[deskew_code[19:15]];
-      4: deskew_duty_change = dq_lane[4].dq_slice.deskew_line.duty_change[deskew_code[24:20]];
-      5: deskew_duty_change = dq_lane[5].dq_slice.deskew_line.duty_change[deskew_code[29:25]];
-      6: deskew_duty_change = dq_lane[6].dq_slice.deskew_line.duty_change[deskew_code[34:30]];
-      default: deskew_duty_change = dq_lane[7].dq_slice.deskew_line.duty_change[deskew_code[39:35]];
+      0: deskew_duty_change = dq_lane[0].dq_slice.deskew_line.duty();
+      1: deskew_duty_change = dq_lane[1].dq_slice.deskew_line.duty();
+      2: deskew_duty_change = dq_lane[2].dq_slice.deskew_line.duty();
+      3: deskew_duty_change = dq_lane[3].dq_slice.deskew_line.duty();
+      4: deskew_duty_change = dq_lane[4].dq_slice.deskew_line.duty();
+      5: deskew_duty_change = dq_lane[5].dq_slice.deskew_line.duty();
+      6: deskew_duty_change = dq_lane[6].dq_slice.deskew_line.duty();
+      default: deskew_duty_change = dq_lane[7].dq_slice.deskew_line.duty();
     endcase
   endfunction
 
@@ -161,14 +161,14 @@ module byte_model (
     total = channel_dqs_delay + dqs_rx.delay + dqs_rx.drift() + dqs_gate.delay
           + slave_line.tap_delay(coarse_tap) + spine_delay;
     case (lane)
-      0: total = total + dq_lane[0].dq_slice.deskew_line.delay[deskew_code[4:0]];
-      1: total = total + dq_lane[1].dq_slice.deskew_line.delay[deskew_code[9:5]];
-      2: total = total + dq_lane[2].dq_slice.deskew_line.delay[deskew_code[14:10]];
-      3: total = total + dq_lane[3].dq_slice.deskew_line.delay[deskew_code[19:15]];
-      4: total = total + dq_lane[4].dq_slice.deskew_line.delay[deskew_code[24:20]];
-      5: total = total + dq_lane[5].dq_slice.deskew_line.delay[deskew_code[29:25]];
-      6: total = total + dq_lane[6].dq_slice.deskew_line.delay[deskew_code[34:30]];
-      default: total = total + dq_lane[7].dq_slice.deskew_line.delay[deskew_code[39:35]];
+      0: total = total + dq_lane[0].dq_slice.deskew_line.rise_delay();
+      1: total = total + dq_lane[1].dq_slice.deskew_line.rise_delay();
+      2: total = total + dq_lane[2].dq_slice.deskew_line.rise_delay();
+      3: total = total + dq_lane[3].dq_slice.deskew_line.rise_delay();
+      4: total = total + dq_lane[4].dq_slice.deskew_line.rise_delay();
+      5: total = total + dq_lane[5].dq_slice.deskew_line.rise_delay();
+      6: total = total + dq_lane[6].dq_slice.deskew_line.rise_delay();
+      default: total = total + dq_lane[7].dq_slice.deskew_line.rise_delay();
     endcase
     case ({lane[2:0], falling})
       4'b0000: total = total + dq_lane[0].dq_slice.clock_driver.rise_delay();

@@ -4,11 +4,13 @@
 module deskew_line_model (
   input  logic       in,
   input  logic [4:0] code,
+  input  real        master_delay,     // the master line's delay at its present code, negative when stalled
   output logic       out
 );
 
   real delay [0:31];
   real duty_change [0:31];
+  real bias_delay;
 
   integer i;
   initial begin
@@ -16,15 +18,31 @@ module deskew_line_model (
       delay[i] = model_params.entry_ps("deskew_delay", i);
       duty_change[i] = model_params.entry_ps("deskew_duty_change", i);
     end
+    bias_delay = model_params.time_ps("deskew_bias_delay");
     out = 1'b0;
   end
 
+  // Scale the tables with the master's delay, because every stage starves on the master's bias
+  function automatic real scaled(input real table_value);
+    scaled = table_value * master_delay / bias_delay;
+  endfunction
+
+  // Present code's delay and duty change, on the present bias
+  function automatic real rise_delay();
+    rise_delay = scaled(delay[code]);
+  endfunction
+
+  function automatic real duty();
+    duty = scaled(duty_change[code]);
+  endfunction
+
   // Delay a rising edge by the code's table entry, a falling edge also by its duty change
+  // Pass nothing while the line is stalled, as the slave line does.
   always @(in) begin
     if ($isunknown(code))
       model_params.fail("deskew_line: code unknown");
-    else
-      out <= #(in ? delay[code] : delay[code] + duty_change[code]) in;
+    else if (master_delay > 0.0)
+      out <= #(in ? rise_delay() : rise_delay() + duty()) in;
   end
 
 endmodule

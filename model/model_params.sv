@@ -35,6 +35,7 @@
 //   slave_tap_offset[0..7]  s     slave tap's measured delay less the straight line of ratio and selector
 //   slave_duty_change[0..7]  s    slave tap's delay from the input's falling edge less that from its rising edge
 //   deskew_delay[0..31]     s     deskew line delay per code
+//   deskew_bias_delay       s     master line delay on the bias at which the deskew tables were measured
 //   deskew_duty_change[0..31]  s  deskew line's delay from the input's falling edge less that from its rising edge
 //   phase_rise_delay[0..7]  s     clock driver trim, added from its input's rising edge to outp rising, per code
 //   phase_fall_delay[0..7]  s     clock driver trim, added from its input's falling edge to outn rising, per code

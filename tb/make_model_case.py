@@ -85,6 +85,7 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
         ("gate_enable_delay", 100e-12),
         ("spine_delay", corner["spine"]), ("spine_duty_change", corner["spine_duty"]),
         ("driver_delay", corner["driver"]),
+        ("deskew_bias_delay", 1250e-12 - corner["pd_aperture"]),
         ("drift_per_kelvin", 0.7e-12),
     ]
     for key, value in scalars:
