@@ -4,7 +4,8 @@
 module dram_model (
   input  logic       read,             // a rising edge requests one BL16 burst
   input  logic [2:0] pattern,          // 0 zeros, 1 ones, 2 clock 1010, 3 pairs 1100, 4 PRBS7,
-                                       // 5 clock on even DQ with odd DQ low, 6 clock on odd DQ with even DQ low
+                                       // 5 clock on even DQ with odd DQ low, 6 clock on odd DQ with even DQ low,
+                                       // 7 training PRBS7 from each DQ's seed
   input  logic [7:0] stuck_low,        // DQ held at 0 V whatever the pattern
   input  real        read_latency,     // request to the start of the static low, ps
   input  real        return_delay,     // strobe return delay, ps
@@ -17,6 +18,8 @@ module dram_model (
   real ui;
   real skew [0:7];
   logic [6:0] prbs [0:7];
+  logic [6:0] training [0:7];
+  logic [2:0] last_pattern = 3'd0;
   integer bursts = 0;
   real last_release = -1.0e9;
 
@@ -42,6 +45,11 @@ module dram_model (
     dqs = 0.0;
   end
 
+  // Seed of one lane's training PRBS7, the same in the logic
+  function automatic logic [6:0] training_seed(input integer lane);
+    training_seed = 7'h7f ^ (7'(lane) * 7'd19);
+  endfunction
+
   // Step one lane's PRBS7, x^7 + x^6 + 1
   function automatic logic next_bit(input integer lane, input integer bit_index);
     logic feedback;
@@ -57,6 +65,11 @@ module dram_model (
       end
       3'd5: next_bit = (lane % 2) == 0 && (bit_index % 2) == 0;
       3'd6: next_bit = (lane % 2) == 1 && (bit_index % 2) == 0;
+      3'd7: begin
+        feedback = training[lane][6] ^ training[lane][5];
+        training[lane] = {training[lane][5:0], feedback};
+        next_bit = feedback;
+      end
       default: begin
         model_params.fail($sformatf("dram: read pattern %b is not defined", pattern));
         next_bit = 1'b0;
@@ -79,6 +92,12 @@ module dram_model (
     start = now + read_latency + return_delay;
     bursts = bursts + 1;
     this_burst = bursts;
+
+    // Restart the training sequence on the first training burst after another pattern
+    if (pattern == 3'd7 && last_pattern != 3'd7)
+      for (lane = 0; lane < 8; lane = lane + 1)
+        training[lane] = training_seed(lane);
+    last_pattern = pattern;
 
     // Check that the burst does not overlap the one before
     if (bursts > 1 && start < last_release - 3.0 * ui)

@@ -30,8 +30,8 @@ module deskew_train (
     output logic         done
 );
 
-    localparam logic [2:0] PATTERN_CLOCK_EVEN = 3'd5;
-    localparam logic [2:0] PATTERN_CLOCK_ODD  = 3'd6;
+    localparam logic [2:0] PATTERN_CLOCK    = 3'd2;
+    localparam logic [2:0] PATTERN_TRAINING = 3'd7;
     localparam logic [2:0] PHASE_MIDDLE  = 3'd4;
 
     localparam logic [3:0] IDLE     = 4'd0;
@@ -41,7 +41,6 @@ module deskew_train (
     localparam logic [3:0] EVALUATE = 4'd4;
     localparam logic [3:0] CENTRE   = 4'd5;
     localparam logic [3:0] FINISH   = 4'd6;
-    localparam logic [3:0] HOLD     = 4'd7;
     localparam logic [3:0] SETTLE   = 4'd8;
 
     // Searches: rising slicers at the two training taps, then falling slicers at both
@@ -66,17 +65,39 @@ module deskew_train (
     logic signed [6:0] crossing [4][8];
     logic [3:0]  found       [8];
     logic [7:0]  bottom_value;
-    logic [15:0] tap_bottom  [8];
-    logic [15:0] tap_top     [8];
+    logic [15:0] open_reach  [8];
+    logic [15:0] close_reach [8];
+    logic [15:0] clock_reach [8];
+    logic [15:0] clock_bottom [8];
+    logic [6:0]  bottom_match [16];
     logic [2:0]  trim_rise   [8];
     logic [2:0]  trim_fall   [8];
-    logic [15:0] burst_value;
-    logic [15:0] even_value;
     logic [15:0] value;
-    logic        odd_half;
     logic [15:0] flags;
 
-    assign burst_pattern = odd_half ? PATTERN_CLOCK_ODD : PATTERN_CLOCK_EVEN;
+    // Eye edge searches on the training sequence
+    // Step 0 reads the first training tap at the top of the range and step 1 the second
+    // training tap at the bottom, steps 2 to 5 find the edges listed at edge_which.
+    localparam logic [1:0] SWEEP_BURSTS = 2'd2;
+    localparam logic [1:0] EDGE_BURSTS  = 2'd3;
+
+    logic              edge_phase;
+    logic [2:0]        edge_index;
+    logic [1:0]        edge_burst;
+    logic [1:0]        edge_which;
+    logic [6:0]        expected_state  [8];
+    logic [15:0]       expected_bits   [8];
+    logic [6:0]        match_now       [16];
+    logic [6:0]        match_all       [16];
+    logic [2:0]        alignment_top   [16];
+    logic [2:0]        alignment_bottom [16];
+    logic [15:0]       top_matched;
+    logic [15:0]       bottom_matched;
+    logic signed [6:0] eye_edge        [4][8];
+    logic [3:0]        edge_found      [8];
+
+    assign edge_which    = 2'(edge_index - 3'd2);
+    assign burst_pattern = (coarse || edge_phase) ? PATTERN_TRAINING : PATTERN_CLOCK;
     assign busy          = (state != IDLE);
     assign coarse_tap    = tap;
     assign deskew_flag   = flags;
@@ -98,19 +119,112 @@ module deskew_train (
                         + 3'(last_rise[dq * 4]) + 3'(last_rise[dq * 4 + 1]);
             fall_ones = 3'(first_fall[dq * 4 + 2]) + 3'(first_fall[dq * 4 + 3])
                         + 3'(last_fall[dq * 4]) + 3'(last_fall[dq * 4 + 1]);
-            burst_value[dq]     = (rise_ones >= 3'd3);
-            burst_value[8 + dq] = (fall_ones >= 3'd3);
+            value[dq]     = (rise_ones >= 3'd3);
+            value[8 + dq] = (fall_ones >= 3'd3);
         end
     end
 
-    // Take each DQ from the burst in which its neighbours were held low
-    // A probe is two bursts, the clock pattern on the even DQ and then on the odd DQ, because
-    // neighbours that toggle in step move the crossings by their crosstalk, which PRBS7 data
-    // averages out.
+    // Run each DQ's training sequence over one burst
+    // The DRAM sends PRBS7 (x^7 + x^6 + 1) from the same seeds, restarted on the first
+    // training burst after a burst of another pattern, and continued from burst to burst.
+    function automatic logic [6:0] training_seed(input int dq);
+        return 7'h7f ^ 7'(dq * 19);
+    endfunction
+
+    function automatic logic [22:0] run_sequence(input logic [6:0] state_in);
+        logic [6:0]  shift;
+        logic [15:0] bits;
+        shift = state_in;
+        for (int i = 0; i < 16; i++) begin
+            bits[i] = shift[6] ^ shift[5];
+            shift   = {shift[5:0], bits[i]};
+        end
+        return {shift, bits};
+    endfunction
+
+    logic [22:0] sequence_run [8];
+
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) sequence_run[dq] = run_sequence(expected_state[dq]);
+    end
+
+    always_ff @(posedge clk_word or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int dq = 0; dq < 8; dq++) expected_bits[dq] <= '0;
+        end else begin
+            for (int dq = 0; dq < 8; dq++) expected_bits[dq] <= sequence_run[dq][15:0];
+        end
+    end
+
+    // Compare each slicer's eight samples with the sequence at seven alignments
+    // Alignment a reads sample i as bit 2i + a - 3 (rising) or 2i + a - 2 (falling), so that
+    // the search may move a slicer by up to three bits from the burst's framing. A bit outside
+    // the burst is the low preamble or postamble.
+    function automatic logic expected_at(input logic [15:0] bits, input int index);
+        if (index < 0 || index > 15) return 1'b0;
+        return bits[index];
+    endfunction
+
     always_comb begin
         for (int dq = 0; dq < 8; dq++) begin
-            value[dq]     = (dq % 2 == 0) ? even_value[dq] : burst_value[dq];
-            value[8 + dq] = (dq % 2 == 0) ? even_value[8 + dq] : burst_value[8 + dq];
+            for (int a = 0; a < 7; a++) begin
+                logic rise_equal;
+                logic fall_equal;
+                rise_equal = 1'b1;
+                fall_equal = 1'b1;
+                for (int i = 0; i < 8; i++) begin
+                    logic rise_sample;
+                    logic fall_sample;
+                    rise_sample = (i < 4) ? first_rise[dq * 4 + i] : last_rise[dq * 4 + i - 4];
+                    fall_sample = (i < 4) ? first_fall[dq * 4 + i] : last_fall[dq * 4 + i - 4];
+                    if (rise_sample != expected_at(expected_bits[dq], 2 * i + a - 3)) rise_equal = 1'b0;
+                    if (fall_sample != expected_at(expected_bits[dq], 2 * i + a - 2)) fall_equal = 1'b0;
+                end
+                match_now[dq][a]     = rise_equal;
+                match_now[8 + dq][a] = fall_equal;
+            end
+        end
+    end
+
+    // Take the earliest alignment that matched every burst of a probe
+    function automatic logic [3:0] earliest_alignment(input logic [6:0] hits);
+        logic [3:0] result;
+        result = '0;
+        for (int a = 6; a >= 0; a--) begin
+            if (hits[a]) result = {1'b1, 3'(a)};
+        end
+        return result;
+    endfunction
+
+    // Judge the searched slicer of each DQ against the alignment read at the range's end
+    // An opening edge is searched where the top of the range reads the eye, so a position
+    // below it fails. A closing edge is searched where the bottom reads the eye. The top of
+    // the first training tap and the bottom of the second read the same bit, so an end that
+    // lies on its edge and matched nothing takes the other end's alignment.
+    logic [15:0] edge_usable;
+    logic [2:0]  edge_reference [16];
+
+    always_comb begin
+        for (int slicer = 0; slicer < 16; slicer++) begin
+            edge_usable[slicer] = top_matched[slicer] || bottom_matched[slicer];
+            if (edge_which[0])
+                edge_reference[slicer] = bottom_matched[slicer] ? alignment_bottom[slicer] : alignment_top[slicer];
+            else
+                edge_reference[slicer] = top_matched[slicer] ? alignment_top[slicer] : alignment_bottom[slicer];
+        end
+    end
+
+    logic [7:0] edge_low_side;
+
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            logic [6:0] hits;
+            logic [2:0] reference;
+            logic       pass;
+            hits      = edge_which[1] ? match_all[8 + dq] : match_all[dq];
+            reference = edge_which[1] ? edge_reference[8 + dq] : edge_reference[dq];
+            pass      = hits[reference];
+            edge_low_side[dq] = edge_which[0] ? pass : !pass;
         end
     end
 
@@ -156,21 +270,37 @@ module deskew_train (
             here[dq]      = search[1] ? value[8 + dq] : value[dq];
             next_low[dq]  = low[dq];
             next_high[dq] = high[dq];
-            if (here[dq] == bottom_value[dq]) next_low[dq]  = position[dq];
-            else                              next_high[dq] = position[dq];
+            if (edge_phase ? edge_low_side[dq] : (here[dq] == bottom_value[dq])) next_low[dq]  = position[dq];
+            else                                                                 next_high[dq] = position[dq];
             sum = $signed({next_low[dq][6], next_low[dq]}) + $signed({next_high[dq][6], next_high[dq]});
             next_position[dq] = 7'(sum >>> 1);
         end
     end
 
-    // Mark the slicers whose crossing lies within reach at each tap
-    // The coarse sweep reads every tap one position inside each end of the extended range. A
-    // slicer whose two probes read different bits has a crossing that the search finds clear of
-    // the end positions, which would flag it.
-    logic [15:0] in_reach [8];
+    // Mark what lies within reach at a tap
+    // The coarse sweep reads the training sequence one position inside each end of the
+    // extended range. An opening edge lies within reach where the top reads an alignment that
+    // the bottom does not, and a closing edge where the bottom reads one that the top does not.
+    // A clock crossing lies within reach where the two alignments are an odd count of bits
+    // apart, and the clock pattern (bit 0 a one) reads a one at the bottom where the bottom's
+    // alignment takes even bits.
+    logic [15:0] sweep_open;
+    logic [15:0] sweep_close;
+    logic [15:0] sweep_clock;
+    logic [15:0] sweep_bottom_value;
 
     always_comb begin
-        for (int t = 0; t < 8; t++) in_reach[t] = tap_bottom[t] ^ tap_top[t];
+        for (int slicer = 0; slicer < 16; slicer++) begin
+            logic [3:0] top_alignment;
+            logic [3:0] bottom_alignment;
+            top_alignment    = earliest_alignment(match_all[slicer]);
+            bottom_alignment = earliest_alignment(bottom_match[slicer]);
+            sweep_open[slicer]  = top_alignment[3] && !bottom_match[slicer][top_alignment[2:0]];
+            sweep_close[slicer] = bottom_alignment[3] && !match_all[slicer][bottom_alignment[2:0]];
+            sweep_clock[slicer] = top_alignment[3] && bottom_alignment[3]
+                                  && (top_alignment[0] != bottom_alignment[0]);
+            sweep_bottom_value[slicer] = (slicer >= 8) ^ bottom_alignment[0];
+        end
     end
 
     // Pick the two training taps four apart of an operating tap, inside the line
@@ -189,12 +319,23 @@ module deskew_train (
         return count;
     endfunction
 
-    // Take the lowest operating tap whose training taps reach every slicer's crossing
+    // Take the lowest operating tap whose training taps reach every slicer's eye edges
     // A lower tap samples with a shorter path, and so with an earlier strobe edge, and its
-    // eye lies within the deskew and trim reach when both its crossings do. The lowest such tap
-    // gives the smallest bit order m. When no tap reaches the whole byte, the tap that reaches
-    // the most slicers is taken, and the others end flagged. The counts are registered and
-    // settle in SETTLE before the operating tap is taken.
+    // eye lies within the deskew and trim reach when the opening edge lies within reach at its
+    // first training tap and the closing edge at its second. Operating taps 1 and 2 also need
+    // both clock crossings, for the tap excess. The lowest such tap gives the smallest bit order
+    // m. When no tap reaches the whole byte, the tap that reaches the most slicers is taken, and
+    // the others end flagged. The counts are registered and settle in SETTLE before the
+    // operating tap is taken.
+    logic [15:0] tap_reach [4];
+
+    always_comb begin
+        for (int k = 0; k < 4; k++) begin
+            tap_reach[k] = open_reach[first_of(3'(k))] & close_reach[second_of(3'(k))];
+            if (k < 2) tap_reach[k] = tap_reach[k] & clock_reach[first_of(3'(k))] & clock_reach[second_of(3'(k))];
+        end
+    end
+
     logic [4:0] reach_count [4];
     logic [3:0] reach_all;
     logic [2:0] best_tap;
@@ -223,8 +364,8 @@ module deskew_train (
         end else begin
             best_tap <= next_best_tap;
             for (int k = 0; k < 4; k++) begin
-                reach_all[k]   <= &(in_reach[first_of(3'(k))] & in_reach[second_of(3'(k))]);
-                reach_count[k] <= count_ones(in_reach[first_of(3'(k))] & in_reach[second_of(3'(k))]);
+                reach_all[k]   <= &tap_reach[k];
+                reach_count[k] <= count_ones(tap_reach[k]);
             end
         end
     end
@@ -244,24 +385,28 @@ module deskew_train (
 
     always_comb begin
         for (int dq = 0; dq < 8; dq++) begin
-            start_bottom[dq] = next_search[1] ? tap_bottom[start_tap][8 + dq] : tap_bottom[start_tap][dq];
-            start_found[dq]  = next_search[1] ? in_reach[start_tap][8 + dq] : in_reach[start_tap][dq];
+            start_bottom[dq] = next_search[1] ? clock_bottom[start_tap][8 + dq] : clock_bottom[start_tap][dq];
+            start_found[dq]  = next_search[1] ? clock_reach[start_tap][8 + dq] : clock_reach[start_tap][dq];
         end
     end
 
-    // Centre each slicer from its two crossings
-    // The crossings x1 at the first tap and x2 at the second are one bit apart in the data.
-    // With the training taps at k - 2 and k + 2 the eye at tap k lies halfway between them,
-    // (x1 + x2) / 2, whatever a tap's length. With taps k + 2 and k + 6 the midpoint is the eye
-    // at tap k + 4, and the eye at tap k lies one bit earlier in the data, which is four taps
-    // less one bit, x1 - x2, later in deskew codes. The two slicers of a DQ see crossings of
-    // opposite direction at the same tap, so their mean of x1 - x2 cancels the difference
-    // between rising and falling crossings, and the byte's mean is used when every crossing
-    // was found. Positions are in half positions, a crossing between positions c and c + 1
-    // being 2c + 1. The shared deskew code takes the mean of the DQ's two slicers, inside the
-    // code range, and each slicer's phase trim takes up its own remainder, taken as one trim
-    // step a position.
-    // The arithmetic runs in four registered stages, which settle while the FSM waits in
+    // Centre each slicer between the edges of its eye
+    // The eye opens at the first training tap and closes at the second, each edge the first
+    // position that reads the training sequence at the end's alignment, or the last one that
+    // does. With the training taps at k - 2 and k + 2 the eye at tap k lies halfway between the
+    // two edges, whatever a tap's length. With taps k + 2 and k + 6 the midpoint is the eye at
+    // tap k + 4, and the eye at tap k lies one bit earlier in the data, which is four taps less
+    // one bit later in deskew codes. That excess comes from the clock pattern's crossings x1 at
+    // the first tap and x2 at the second, which are one bit apart in the data, as x1 - x2. The
+    // clock pattern runs on every DQ at once, and its crosstalk moves both crossings alike. The
+    // two slicers of a DQ see crossings of opposite direction at the same tap, so their mean
+    // of x1 - x2 cancels the difference between rising and falling crossings, and the byte's
+    // mean is used when every crossing was found. A slicer whose edges were not both found is
+    // flagged. Positions are in half positions, an edge or a
+    // crossing between positions c and c + 1 being 2c + 1. The shared deskew code takes the
+    // mean of the DQ's two slicers, moved into the codes that both trims reach, and each
+    // slicer's phase trim takes up its own remainder, taken as one trim step a position.
+    // The arithmetic runs in five registered stages, which settle while the FSM waits in
     // SETTLE, so that no path through it takes more than a word clock.
     logic signed [8:0] tap_excess    [8];
     logic signed [8:0] rise_middle   [8];
@@ -274,6 +419,9 @@ module deskew_train (
     logic signed [8:0] fall_half     [8];
     logic [7:0]        rise_outside;
     logic [7:0]        fall_outside;
+    logic signed [8:0] code_mean     [8];
+    logic signed [8:0] code_lowest   [8];
+    logic signed [8:0] code_highest  [8];
     logic [4:0]        centre_code   [8];
     logic [2:0]        centre_rise   [8];
     logic [2:0]        centre_fall   [8];
@@ -335,6 +483,9 @@ module deskew_train (
                 fall_middle[dq] <= '0;
                 rise_half[dq]   <= '0;
                 fall_half[dq]   <= '0;
+                code_mean[dq]    <= '0;
+                code_lowest[dq]  <= '0;
+                code_highest[dq] <= '0;
                 centre_code[dq] <= '0;
             end
         end else begin
@@ -343,10 +494,10 @@ module deskew_train (
             for (int dq = 0; dq < 8; dq++) begin
                 tap_excess[dq]  <= extend(crossing[0][dq]) - extend(crossing[1][dq])
                                    + extend(crossing[2][dq]) - extend(crossing[3][dq]);
-                rise_middle[dq] <= extend(crossing[0][dq]) + extend(crossing[1][dq]) + 9'sd1;
-                fall_middle[dq] <= extend(crossing[2][dq]) + extend(crossing[3][dq]) + 9'sd1;
-                rise_found[dq]  <= found[dq][0] && found[dq][1];
-                fall_found[dq]  <= found[dq][2] && found[dq][3];
+                rise_middle[dq] <= extend(eye_edge[0][dq]) + extend(eye_edge[1][dq]) + 9'sd1;
+                fall_middle[dq] <= extend(eye_edge[2][dq]) + extend(eye_edge[3][dq]) + 9'sd1;
+                rise_found[dq]  <= edge_found[dq][0] && edge_found[dq][1];
+                fall_found[dq]  <= edge_found[dq][2] && edge_found[dq][3];
                 if (!(&found[dq])) all_found <= 1'b0;
             end
 
@@ -363,11 +514,29 @@ module deskew_train (
                                  : (fall_step[dq] > top_half) ? top_half : fall_step[dq];
             end
 
-            // Share the mean, rounded, inside the code range
+            // Bound the shared code by the reach of both trims
+            // A trim reaches from four steps below the code to three above it, so a slicer
+            // centred at half position h takes codes (h - 5) / 2 to (h + 9) / 2, rounded inward.
             for (int dq = 0; dq < 8; dq++) begin
-                if (rise_found[dq] && fall_found[dq])
-                    centre_code[dq] <= code_of((rise_half[dq] + fall_half[dq] + 9'sd2) >>> 2, deskew_limit);
-                else if (rise_found[dq])
+                logic signed [8:0] later;
+                logic signed [8:0] earlier;
+                later   = (rise_half[dq] > fall_half[dq]) ? rise_half[dq] : fall_half[dq];
+                earlier = (rise_half[dq] > fall_half[dq]) ? fall_half[dq] : rise_half[dq];
+                code_mean[dq]    <= (rise_half[dq] + fall_half[dq] + 9'sd2) >>> 2;
+                code_lowest[dq]  <= (later - 9'sd5) >>> 1;
+                code_highest[dq] <= (earlier + 9'sd9) >>> 1;
+            end
+
+            // Share the mean, rounded, inside both trims' reach where one exists, and inside the code range
+            for (int dq = 0; dq < 8; dq++) begin
+                if (rise_found[dq] && fall_found[dq]) begin
+                    if (code_lowest[dq] <= code_highest[dq] && code_mean[dq] < code_lowest[dq])
+                        centre_code[dq] <= code_of(code_lowest[dq], deskew_limit);
+                    else if (code_lowest[dq] <= code_highest[dq] && code_mean[dq] > code_highest[dq])
+                        centre_code[dq] <= code_of(code_highest[dq], deskew_limit);
+                    else
+                        centre_code[dq] <= code_of(code_mean[dq], deskew_limit);
+                end else if (rise_found[dq])
                     centre_code[dq] <= code_of((rise_half[dq] + 9'sd1) >>> 1, deskew_limit);
                 else if (fall_found[dq])
                     centre_code[dq] <= code_of((fall_half[dq] + 9'sd1) >>> 1, deskew_limit);
@@ -386,8 +555,8 @@ module deskew_train (
             fall_trim = trim_for(fall_half[dq], centre_code[dq]);
             centre_rise[dq] = rise_found[dq] ? rise_trim[2:0] : PHASE_MIDDLE;
             centre_fall[dq] = fall_found[dq] ? fall_trim[2:0] : PHASE_MIDDLE;
-            centre_flags[dq]     = rise_found[dq] && (rise_trim[3] || rise_outside[dq]);
-            centre_flags[8 + dq] = fall_found[dq] && (fall_trim[3] || fall_outside[dq]);
+            centre_flags[dq]     = !rise_found[dq] || rise_trim[3] || rise_outside[dq];
+            centre_flags[8 + dq] = !fall_found[dq] || fall_trim[3] || fall_outside[dq];
         end
     end
 
@@ -407,8 +576,17 @@ module deskew_train (
             done          <= 1'b0;
             flags         <= '0;
             bottom_value  <= '0;
-            even_value    <= '0;
-            odd_half      <= 1'b0;
+            edge_phase    <= 1'b0;
+            edge_index    <= '0;
+            edge_burst    <= '0;
+            top_matched   <= '0;
+            bottom_matched <= '0;
+            for (int slicer = 0; slicer < 16; slicer++) begin
+                match_all[slicer]        <= '0;
+                bottom_match[slicer]     <= '0;
+                alignment_top[slicer]    <= '0;
+                alignment_bottom[slicer] <= '0;
+            end
             for (int dq = 0; dq < 8; dq++) begin
                 code[dq]      <= 5'd16;
                 position[dq]  <= '0;
@@ -417,11 +595,16 @@ module deskew_train (
                 found[dq]     <= '0;
                 trim_rise[dq] <= PHASE_MIDDLE;
                 trim_fall[dq] <= PHASE_MIDDLE;
+                expected_state[dq] <= '0;
+                edge_found[dq]     <= '0;
                 for (int i = 0; i < 4; i++) crossing[i][dq] <= '0;
+                for (int i = 0; i < 4; i++) eye_edge[i][dq] <= '0;
             end
             for (int t = 0; t < 8; t++) begin
-                tap_bottom[t] <= '0;
-                tap_top[t]    <= '0;
+                open_reach[t]   <= '0;
+                close_reach[t]  <= '0;
+                clock_reach[t]  <= '0;
+                clock_bottom[t] <= '0;
             end
         end else begin
             burst_request <= 1'b0;
@@ -436,14 +619,17 @@ module deskew_train (
                     IDLE: begin
                         if (start) begin
                             flags      <= '0;
-                            odd_half   <= 1'b0;
+                            edge_phase <= 1'b0;
+                            edge_burst <= '0;
                             coarse     <= 1'b1;
                             coarse_top <= 1'b0;
                             tap_probe  <= '0;
                             tap        <= '0;
                             for (int dq = 0; dq < 8; dq++) begin
+                                expected_state[dq] <= training_seed(dq);
                                 code[dq]      <= code_at(sweep_bottom, deskew_limit);
                                 found[dq]     <= '0;
+                                edge_found[dq] <= '0;
                                 trim_rise[dq] <= trim_at(sweep_bottom, deskew_limit);
                                 trim_fall[dq] <= trim_at(sweep_bottom, deskew_limit);
                             end
@@ -461,26 +647,33 @@ module deskew_train (
                         end
                     end
 
+                    // Keep the alignments that every burst of a probe matched, and run the sequence on
                     LISTEN: begin
                         if (burst_done) begin
-                            state <= odd_half ? EVALUATE : HOLD;
+                            if (coarse || edge_phase) begin
+                                for (int slicer = 0; slicer < 16; slicer++)
+                                    match_all[slicer] <= (edge_burst == 2'd0 ? 7'h7f : match_all[slicer]) & match_now[slicer];
+                                for (int dq = 0; dq < 8; dq++)
+                                    expected_state[dq] <= sequence_run[dq][22:16];
+                                if (edge_burst == (coarse ? SWEEP_BURSTS : EDGE_BURSTS) - 2'd1) begin
+                                    edge_burst <= '0;
+                                    state      <= EVALUATE;
+                                end else begin
+                                    edge_burst <= edge_burst + 2'd1;
+                                    state      <= REQUEST;
+                                end
+                            end else begin
+                                state <= EVALUATE;
+                            end
                         end
                     end
 
-                    // Keep the even DQ's bits and read the odd DQ in a second burst
-                    HOLD: begin
-                        even_value <= burst_value;
-                        odd_half   <= 1'b1;
-                        state      <= REQUEST;
-                    end
-
                     EVALUATE: begin
-                        odd_half <= 1'b0;
                         if (coarse) begin
                             // Read the top of the range at the same tap
                             if (!coarse_top) begin
-                                tap_bottom[tap_probe] <= value;
-                                coarse_top            <= 1'b1;
+                                for (int slicer = 0; slicer < 16; slicer++) bottom_match[slicer] <= match_all[slicer];
+                                coarse_top <= 1'b1;
                                 for (int dq = 0; dq < 8; dq++) begin
                                     code[dq]      <= code_at(sweep_top, deskew_limit);
                                     trim_rise[dq] <= trim_at(sweep_top, deskew_limit);
@@ -489,8 +682,11 @@ module deskew_train (
                                 load_deskew <= 1'b1;
                                 state       <= SET;
                             end else begin
-                                tap_top[tap_probe] <= value;
-                                coarse_top         <= 1'b0;
+                                open_reach[tap_probe]   <= sweep_open;
+                                close_reach[tap_probe]  <= sweep_close;
+                                clock_reach[tap_probe]  <= sweep_clock;
+                                clock_bottom[tap_probe] <= sweep_bottom_value;
+                                coarse_top              <= 1'b0;
                                 if (tap_probe == 3'd7) begin
                                     settle <= '0;
                                     state  <= SETTLE;
@@ -505,6 +701,80 @@ module deskew_train (
                                     load_deskew <= 1'b1;
                                     state       <= SET;
                                 end
+                            end
+                        end else if (edge_phase && edge_index == 3'd0) begin
+                            // Read the second training tap at the bottom of the range
+                            for (int slicer = 0; slicer < 16; slicer++)
+                                {top_matched[slicer], alignment_top[slicer]} <= earliest_alignment(match_all[slicer]);
+                            edge_index <= 3'd1;
+                            tap        <= second_tap;
+                            for (int dq = 0; dq < 8; dq++) begin
+                                code[dq]      <= code_at(sweep_bottom, deskew_limit);
+                                trim_rise[dq] <= trim_at(sweep_bottom, deskew_limit);
+                                trim_fall[dq] <= trim_at(sweep_bottom, deskew_limit);
+                            end
+                            load_deskew <= 1'b1;
+                            state       <= SET;
+                        end else if (edge_phase && edge_index == 3'd1) begin
+                            // Start the rising slicers' opening edge at the first training tap
+                            for (int slicer = 0; slicer < 16; slicer++)
+                                {bottom_matched[slicer], alignment_bottom[slicer]} <= earliest_alignment(match_all[slicer]);
+                            edge_index <= 3'd2;
+                            tap        <= first_tap;
+                            step       <= '0;
+                            for (int dq = 0; dq < 8; dq++) begin
+                                low[dq]       <= POSITION_BOTTOM;
+                                high[dq]      <= top_position;
+                                position[dq]  <= start_position;
+                                code[dq]      <= code_at(start_position, deskew_limit);
+                                trim_rise[dq] <= trim_at(start_position, deskew_limit);
+                                trim_fall[dq] <= trim_at(start_position, deskew_limit);
+                            end
+                            load_deskew <= 1'b1;
+                            state       <= SET;
+                        end else if (edge_phase) begin
+                            // Halve each searched slicer's interval, and note its edge
+                            // An edge counts as found when an end read the eye and the edge lies
+                            // clear of the range's end away from the eye. An edge next to the end
+                            // on the eye's side counts, because the sweep read the eye there.
+                            for (int dq = 0; dq < 8; dq++) begin
+                                low[dq]       <= next_low[dq];
+                                high[dq]      <= next_high[dq];
+                                position[dq]  <= next_position[dq];
+                                code[dq]      <= code_at(next_position[dq], deskew_limit);
+                                trim_rise[dq] <= trim_at(next_position[dq], deskew_limit);
+                                trim_fall[dq] <= trim_at(next_position[dq], deskew_limit);
+                                if (step == STEP_LAST) begin
+                                    eye_edge[edge_which][dq] <= next_low[dq];
+                                    edge_found[dq][edge_which] <= edge_usable[edge_which[1] ? 8 + dq : dq]
+                                        && (edge_which[0] ? next_high[dq] != top_position
+                                                          : next_low[dq] != POSITION_BOTTOM);
+                                end
+                            end
+
+                            if (step == STEP_LAST) begin
+                                if (edge_index == 3'd5) begin
+                                    settle <= '0;
+                                    state  <= SETTLE;
+                                end else begin
+                                    edge_index <= edge_index + 3'd1;
+                                    step       <= '0;
+                                    tap        <= edge_which[0] ? first_tap : second_tap;
+                                    for (int dq = 0; dq < 8; dq++) begin
+                                        low[dq]       <= POSITION_BOTTOM;
+                                        high[dq]      <= top_position;
+                                        position[dq]  <= start_position;
+                                        code[dq]      <= code_at(start_position, deskew_limit);
+                                        trim_rise[dq] <= trim_at(start_position, deskew_limit);
+                                        trim_fall[dq] <= trim_at(start_position, deskew_limit);
+                                    end
+                                    load_deskew <= 1'b1;
+                                    state       <= SET;
+                                end
+                            end else begin
+                                step        <= step + 3'd1;
+                                load_deskew <= 1'b1;
+                                state       <= SET;
                             end
                         end else begin
                             // Halve each slicer's interval
@@ -531,8 +801,18 @@ module deskew_train (
 
                             if (step == STEP_LAST) begin
                                 if (search == 2'd3) begin
-                                    settle <= '0;
-                                    state  <= SETTLE;
+                                    // Read the training sequence at the first training tap's top
+                                    edge_phase <= 1'b1;
+                                    edge_index <= 3'd0;
+                                    tap        <= first_tap;
+                                    for (int dq = 0; dq < 8; dq++) begin
+                                        expected_state[dq] <= training_seed(dq);
+                                        code[dq]           <= code_at(sweep_top, deskew_limit);
+                                        trim_rise[dq]      <= trim_at(sweep_top, deskew_limit);
+                                        trim_fall[dq]      <= trim_at(sweep_top, deskew_limit);
+                                    end
+                                    load_deskew <= 1'b1;
+                                    state       <= SET;
                                 end else begin
                                     search <= next_search;
                                     step   <= '0;
@@ -559,21 +839,33 @@ module deskew_train (
                     end
 
                     // Choose the operating tap and start the crossing searches at its first training tap
+                    // Operating taps 3 to 8 need no tap excess and go straight to the eye edges,
+                    // where the training sequence runs on from the sweep.
                     CENTRE: begin
                         coarse        <= 1'b0;
                         operating_tap <= best_tap;
                         tap           <= start_tap;
-                        search        <= next_search;
-                        step          <= '0;
-                        for (int dq = 0; dq < 8; dq++) begin
-                            bottom_value[dq]       <= start_bottom[dq];
-                            found[dq][next_search] <= start_found[dq];
-                            low[dq]                <= POSITION_BOTTOM;
-                            high[dq]               <= top_position;
-                            position[dq]           <= start_position;
-                            code[dq]               <= code_at(start_position, deskew_limit);
-                            trim_rise[dq]          <= trim_at(start_position, deskew_limit);
-                            trim_fall[dq]          <= trim_at(start_position, deskew_limit);
+                        if (best_tap < 3'd2) begin
+                            search <= next_search;
+                            step   <= '0;
+                            for (int dq = 0; dq < 8; dq++) begin
+                                bottom_value[dq]       <= start_bottom[dq];
+                                found[dq][next_search] <= start_found[dq];
+                                low[dq]                <= POSITION_BOTTOM;
+                                high[dq]               <= top_position;
+                                position[dq]           <= start_position;
+                                code[dq]               <= code_at(start_position, deskew_limit);
+                                trim_rise[dq]          <= trim_at(start_position, deskew_limit);
+                                trim_fall[dq]          <= trim_at(start_position, deskew_limit);
+                            end
+                        end else begin
+                            edge_phase <= 1'b1;
+                            edge_index <= 3'd0;
+                            for (int dq = 0; dq < 8; dq++) begin
+                                code[dq]      <= code_at(sweep_top, deskew_limit);
+                                trim_rise[dq] <= trim_at(sweep_top, deskew_limit);
+                                trim_fall[dq] <= trim_at(sweep_top, deskew_limit);
+                            end
                         end
                         load_deskew <= 1'b1;
                         state       <= SET;

@@ -37,8 +37,11 @@ module levar_logic (
     // read_pattern: 0 all zeros, 1 all ones, 2 clock 1010 (bit 0 is 1), 3 pairs 1100
     // (bits 0 and 1 are 1), 4 PRBS7 (x^7 + x^6 + 1, one sequence per DQ continued from burst to
     // burst), 5 clock 1010 on DQ0, 2, 4 and 6 with the odd DQ low, 6 clock 1010 on DQ1, 3, 5
-    // and 7 with the even DQ low. DQ is low (0 V) in the static low and the preamble before
-    // every burst. Training uses 0, 1, 5, 6 and 4 for PRBS checking.
+    // and 7 with the even DQ low, 7 training PRBS7 (x^7 + x^6 + 1 from the seed 0x7f ^ 19 i on
+    // DQ i, 7 bits wide, restarted on the first pattern 7 burst after a burst of another
+    // pattern and continued from burst to burst). DQ is low (0 V) in the static low and the
+    // preamble before every burst and in the postamble. Training uses 0, 1, 5, 6 and 7, and 4
+    // for PRBS checking.
     // cal ties the preamp inputs to Vref while offset calibration runs.
     output logic         read_request,
     output logic [2:0]   read_pattern,

@@ -40,14 +40,15 @@ module levar_sequencer (
     localparam logic [2:0] FRAME  = 3'd6;
 
     // Time-outs in word clocks
-    // Each step may take about twice its share of the 21 us budget, the deskew step more,
-    // since each of its probes is two bursts. The time-outs add up to 33.5 us, inside 40 us.
+    // Each step may take 1.6 to 2.5 times its time on the model at tt, the deskew step
+    // 1.1 times, because it takes 24 us of the 40 us limit. The time-outs
+    // add up to 39.5 us, so a training that ends on a time-out still ends within 40 us.
     localparam logic [11:0] DLL_LIMIT    = 12'd150;
-    localparam logic [11:0] GATE_LIMIT   = 12'd600;
-    localparam logic [11:0] OFFSET_LIMIT = 12'd300;
-    localparam logic [11:0] VREF_LIMIT   = 12'd600;
-    localparam logic [11:0] DESKEW_LIMIT = 12'd1600;
-    localparam logic [11:0] FRAME_LIMIT  = 12'd100;
+    localparam logic [11:0] GATE_LIMIT   = 12'd450;
+    localparam logic [11:0] OFFSET_LIMIT = 12'd250;
+    localparam logic [11:0] VREF_LIMIT   = 12'd350;
+    localparam logic [11:0] DESKEW_LIMIT = 12'd2700;
+    localparam logic [11:0] FRAME_LIMIT  = 12'd50;
 
     logic [2:0]  step;
     logic [11:0] step_time;

@@ -43,3 +43,10 @@ def test_prbs_check(tmp_path):
 def test_figure_rejects_a_missing_line():
     with pytest.raises(AssertionError):
         figure("cases = 4\n", "failures")
+
+
+def test_deskew_training_sequence(tmp_path):
+    log = run_testbench(ROOT / "tests" / "rtl" / "deskew_sequence_tb.sv", "deskew_sequence_tb", tmp_path)
+    print(log)
+    assert figure(log, "cases") == 10
+    assert figure(log, "failures") == 0, log
