@@ -58,6 +58,7 @@ module deskew_train (
     logic [2:0]  step;
     logic [2:0]  tap;
     logic [2:0]  operating_tap;
+    logic [2:0]  first_tap;
     logic [4:0]  code        [8];
     logic signed [6:0] position [8];
     logic signed [6:0] low      [8];
@@ -77,7 +78,8 @@ module deskew_train (
 
     // Eye edge searches on the training sequence
     // Step 0 reads the first training tap at the top of the range and step 1 the second
-    // training tap at the bottom, steps 2 to 5 find the edges listed at edge_which.
+    // training tap at the bottom, steps 2 to 5 find the edges listed at edge_which, and
+    // steps 6 and 7 calibrate the trim step.
     localparam logic [1:0] SWEEP_BURSTS = 2'd2;
     localparam logic [1:0] EDGE_BURSTS  = 2'd3;
 
@@ -96,8 +98,16 @@ module deskew_train (
     logic signed [6:0] eye_edge        [4][8];
     logic [3:0]        edge_found      [8];
 
+    // Trim calibration: steps 6 and 7 find each rising slicer's clock crossing at the first
+    // training tap in deskew codes, at the middle trim and then at trim 0 or 7
+    logic              calibrating;
+    logic signed [6:0] calibration_crossing [2][8];
+    logic [1:0]        calibration_found    [8];
+    logic [7:0]        calibration_low;
+
     assign edge_which    = 2'(edge_index - 3'd2);
-    assign burst_pattern = (coarse || edge_phase) ? PATTERN_TRAINING : PATTERN_CLOCK;
+    assign calibrating   = edge_phase && edge_index[2:1] == 2'b11;
+    assign burst_pattern = (coarse || (edge_phase && !calibrating)) ? PATTERN_TRAINING : PATTERN_CLOCK;
     assign busy          = (state != IDLE);
     assign coarse_tap    = tap;
     assign deskew_flag   = flags;
@@ -246,6 +256,8 @@ module deskew_train (
     endfunction
 
     logic signed [6:0] top_position;
+    logic signed [6:0] calibration_top;
+    logic signed [6:0] calibration_start;
     logic signed [6:0] sweep_bottom;
     logic signed [6:0] sweep_top;
     logic signed [6:0] start_position;
@@ -253,6 +265,8 @@ module deskew_train (
 
     assign top_position   = $signed({2'b00, deskew_limit}) + 7'sd3;
     assign sweep_bottom   = POSITION_BOTTOM + 7'sd1;
+    assign calibration_top   = $signed({2'b00, deskew_limit}) + 7'sd1;
+    assign calibration_start = $signed({2'b00, deskew_limit}) >>> 1;
     assign sweep_top      = top_position - 7'sd1;
     assign range_sum      = $signed({POSITION_BOTTOM[6], POSITION_BOTTOM})
                             + $signed({top_position[6], top_position});
@@ -270,8 +284,9 @@ module deskew_train (
             here[dq]      = search[1] ? value[8 + dq] : value[dq];
             next_low[dq]  = low[dq];
             next_high[dq] = high[dq];
-            if (edge_phase ? edge_low_side[dq] : (here[dq] == bottom_value[dq])) next_low[dq]  = position[dq];
-            else                                                                 next_high[dq] = position[dq];
+            if (calibrating ? (value[dq] == clock_bottom[first_tap][dq])
+                : edge_phase ? edge_low_side[dq] : (here[dq] == bottom_value[dq])) next_low[dq]  = position[dq];
+            else                                                                  next_high[dq] = position[dq];
             sum = $signed({next_low[dq][6], next_low[dq]}) + $signed({next_high[dq][6], next_high[dq]});
             next_position[dq] = 7'(sum >>> 1);
         end
@@ -371,7 +386,6 @@ module deskew_train (
     end
 
     // Start each search from the sweep's two probes at its tap
-    logic [2:0] first_tap;
     logic [2:0] second_tap;
     logic [1:0] next_search;
     logic [2:0] start_tap;
@@ -405,7 +419,7 @@ module deskew_train (
     // flagged. Positions are in half positions, an edge or a
     // crossing between positions c and c + 1 being 2c + 1. The shared deskew code takes the
     // mean of the DQ's two slicers, moved into the codes that both trims reach, and each
-    // slicer's phase trim takes up its own remainder, taken as one trim step a position.
+    // slicer's phase trim takes up its own remainder at the measured trim step.
     // The arithmetic runs in five registered stages, which settle while the FSM waits in
     // SETTLE, so that no path through it takes more than a word clock.
     logic signed [8:0] tap_excess    [8];
@@ -419,6 +433,12 @@ module deskew_train (
     logic signed [8:0] fall_half     [8];
     logic [7:0]        rise_outside;
     logic [7:0]        fall_outside;
+    logic signed [13:0] ratio_sum;
+    logic [3:0]         ratio_count;
+    logic [3:0]         ratio_slicers;
+    logic signed [15:0] threshold    [9];
+    logic signed [15:0] rise_scaled  [8];
+    logic signed [15:0] fall_scaled  [8];
     logic signed [8:0] code_mean     [8];
     logic signed [8:0] code_lowest   [8];
     logic signed [8:0] code_highest  [8];
@@ -435,17 +455,6 @@ module deskew_train (
         if (centre < 9'sd0)                          return 5'd0;
         else if (centre > $signed({4'd0, limit}))    return limit;
         else                                         return centre[4:0];
-    endfunction
-
-    function automatic logic [3:0] trim_for(input logic signed [8:0] half_codes,
-                                            input logic [4:0] shared_code);
-        logic signed [8:0] rounded;
-        logic signed [8:0] trimmed;
-        rounded = (half_codes - $signed({3'b000, shared_code, 1'b0}) + 9'sd1) >>> 1;
-        trimmed = rounded + 9'sd4;
-        if (trimmed < 9'sd0)      return {1'b1, 3'd0};
-        else if (trimmed > 9'sd7) return {1'b1, 3'd7};
-        else                      return {1'b0, trimmed[2:0]};
     endfunction
 
     logic signed [11:0] excess_sum;
@@ -469,10 +478,68 @@ module deskew_train (
         end
     end
 
+    // Measure the trim step in deskew codes
+    // Each DQ's rising slicer gives twelve trim steps in codes, from its crossing at the middle
+    // trim and at trim 0 (four steps) or trim 7 (three steps). The byte's sum over the DQ whose
+    // two crossings were found, and their count, stand for the ratio, and one trim step is
+    // taken as one code where no DQ gave both.
+    logic signed [10:0] span_twelve [8];
+    logic [7:0]         span_valid;
+    logic signed [13:0] span_sum;
+    logic [3:0]         span_count;
+
+    always_comb begin
+        span_sum   = '0;
+        span_count = '0;
+        for (int dq = 0; dq < 8; dq++) begin
+            logic signed [10:0] difference;
+            difference = 11'(extend(calibration_crossing[1][dq])) - 11'(extend(calibration_crossing[0][dq]));
+            span_twelve[dq] = calibration_low[dq] ? 11'sd3 * difference : -11'sd4 * difference;
+            span_valid[dq]  = (&calibration_found[dq]) && span_twelve[dq] > 11'sd0;
+            if (span_valid[dq]) begin
+                span_sum   = span_sum + 14'(span_twelve[dq]);
+                span_count = span_count + 4'd1;
+            end
+        end
+    end
+
+    // Multiply each slicer's remainder from the shared code by the count of DQ measured
+    logic signed [14:0] rise_product [8];
+    logic signed [14:0] fall_product [8];
+
+    always_comb begin
+        for (int dq = 0; dq < 8; dq++) begin
+            logic signed [9:0] rise_remainder;
+            logic signed [9:0] fall_remainder;
+            rise_remainder = 10'(rise_half[dq]) - $signed({4'b0000, centre_code[dq], 1'b0});
+            fall_remainder = 10'(fall_half[dq]) - $signed({4'b0000, centre_code[dq], 1'b0});
+            rise_product[dq] = 15'(rise_remainder) * $signed({11'd0, ratio_slicers});
+            fall_product[dq] = 15'(fall_remainder) * $signed({11'd0, ratio_slicers});
+        end
+    end
+
+    // Scale a slicer's remainder in half codes by the trim step and round it to a trim code
+    // The trim offset u is 6 n d / S for a remainder of d half codes, so each threshold
+    // (2j + 1) S is compared with 12 n d. The flag is set beyond trims 0 and 7.
+    function automatic logic [3:0] trim_scaled(input logic signed [15:0] scaled);
+        logic [3:0] count;
+        if (scaled >= threshold[8]) return {1'b1, 3'd7};
+        if (scaled < threshold[0])  return {1'b1, 3'd0};
+        count = '0;
+        for (int k = 1; k < 8; k++) begin
+            if (scaled >= threshold[k]) count = count + 4'd1;
+        end
+        return {1'b0, count[2:0]};
+    endfunction
+
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n) begin
             all_found   <= 1'b0;
             byte_excess <= '0;
+            ratio_sum     <= '0;
+            ratio_count   <= '0;
+            ratio_slicers <= '0;
+            for (int k = 0; k < 9; k++) threshold[k] <= '0;
             rise_found  <= '0;
             fall_found  <= '0;
             rise_outside <= '0;
@@ -484,6 +551,8 @@ module deskew_train (
                 rise_half[dq]   <= '0;
                 fall_half[dq]   <= '0;
                 code_mean[dq]    <= '0;
+                rise_scaled[dq]  <= '0;
+                fall_scaled[dq]  <= '0;
                 code_lowest[dq]  <= '0;
                 code_highest[dq] <= '0;
                 centre_code[dq] <= '0;
@@ -501,8 +570,15 @@ module deskew_train (
                 if (!(&found[dq])) all_found <= 1'b0;
             end
 
-            // Average the tap excess over the byte
+            // Average the tap excess over the byte, and keep the trim step's sum
             byte_excess <= 9'((excess_sum + 12'sd4) >>> 3);
+            ratio_sum   <= span_sum;
+            ratio_count <= span_count;
+
+            // Set the rounding thresholds of the trim step, one code a step without a measure
+            ratio_slicers <= (ratio_count == 4'd0) ? 4'd1 : ratio_count;
+            for (int k = 0; k < 9; k++)
+                threshold[k] <= 16'(2 * k - 9) * ((ratio_count == 4'd0) ? 16'sd12 : 16'(ratio_sum));
 
             // Step back one bit from the eye at tap k + 4, and flag a centre out of range
             for (int dq = 0; dq < 8; dq++) begin
@@ -517,6 +593,7 @@ module deskew_train (
             // Bound the shared code by the reach of both trims
             // A trim reaches from four steps below the code to three above it, so a slicer
             // centred at half position h takes codes (h - 5) / 2 to (h + 9) / 2, rounded inward.
+            // The bounds take a trim step as one code, which the measured steps exceed.
             for (int dq = 0; dq < 8; dq++) begin
                 logic signed [8:0] later;
                 logic signed [8:0] earlier;
@@ -543,6 +620,12 @@ module deskew_train (
                 else
                     centre_code[dq] <= deskew_limit >> 1;
             end
+
+            // Scale each slicer's remainder from the shared code, times twelve by shifts
+            for (int dq = 0; dq < 8; dq++) begin
+                rise_scaled[dq] <= (16'(rise_product[dq]) <<< 3) + (16'(rise_product[dq]) <<< 2);
+                fall_scaled[dq] <= (16'(fall_product[dq]) <<< 3) + (16'(fall_product[dq]) <<< 2);
+            end
         end
     end
 
@@ -551,8 +634,8 @@ module deskew_train (
         for (int dq = 0; dq < 8; dq++) begin
             logic [3:0] rise_trim;
             logic [3:0] fall_trim;
-            rise_trim = trim_for(rise_half[dq], centre_code[dq]);
-            fall_trim = trim_for(fall_half[dq], centre_code[dq]);
+            rise_trim = trim_scaled(rise_scaled[dq]);
+            fall_trim = trim_scaled(fall_scaled[dq]);
             centre_rise[dq] = rise_found[dq] ? rise_trim[2:0] : PHASE_MIDDLE;
             centre_fall[dq] = fall_found[dq] ? fall_trim[2:0] : PHASE_MIDDLE;
             centre_flags[dq]     = !rise_found[dq] || rise_trim[3] || rise_outside[dq];
@@ -579,6 +662,7 @@ module deskew_train (
             edge_phase    <= 1'b0;
             edge_index    <= '0;
             edge_burst    <= '0;
+            calibration_low <= '0;
             top_matched   <= '0;
             bottom_matched <= '0;
             for (int slicer = 0; slicer < 16; slicer++) begin
@@ -597,6 +681,9 @@ module deskew_train (
                 trim_fall[dq] <= PHASE_MIDDLE;
                 expected_state[dq] <= '0;
                 edge_found[dq]     <= '0;
+                calibration_found[dq] <= '0;
+                calibration_crossing[0][dq] <= '0;
+                calibration_crossing[1][dq] <= '0;
                 for (int i = 0; i < 4; i++) crossing[i][dq] <= '0;
                 for (int i = 0; i < 4; i++) eye_edge[i][dq] <= '0;
             end
@@ -650,7 +737,7 @@ module deskew_train (
                     // Keep the alignments that every burst of a probe matched, and run the sequence on
                     LISTEN: begin
                         if (burst_done) begin
-                            if (coarse || edge_phase) begin
+                            if (coarse || (edge_phase && !calibrating)) begin
                                 for (int slicer = 0; slicer < 16; slicer++)
                                     match_all[slicer] <= (edge_burst == 2'd0 ? 7'h7f : match_all[slicer]) & match_now[slicer];
                                 for (int dq = 0; dq < 8; dq++)
@@ -732,6 +819,43 @@ module deskew_train (
                             end
                             load_deskew <= 1'b1;
                             state       <= SET;
+                        end else if (calibrating) begin
+                            // Halve each rising slicer's interval in deskew codes at a fixed trim
+                            for (int dq = 0; dq < 8; dq++) begin
+                                low[dq]       <= next_low[dq];
+                                high[dq]      <= next_high[dq];
+                                position[dq]  <= next_position[dq];
+                                code[dq]      <= code_at(next_position[dq], deskew_limit);
+                                if (step == STEP_LAST) begin
+                                    calibration_crossing[edge_index[0]][dq] <= next_low[dq];
+                                    calibration_found[dq][edge_index[0]] <= clock_reach[first_tap][dq]
+                                        && next_low[dq] != -7'sd1 && next_high[dq] != calibration_top;
+                                end
+                            end
+
+                            // Move the crossing away from the nearer end of the codes with the second trim
+                            if (step == STEP_LAST && edge_index == 3'd6) begin
+                                edge_index <= 3'd7;
+                                step       <= '0;
+                                for (int dq = 0; dq < 8; dq++) begin
+                                    calibration_low[dq] <= next_low[dq] < calibration_start;
+                                    low[dq]       <= -7'sd1;
+                                    high[dq]      <= calibration_top;
+                                    position[dq]  <= calibration_start;
+                                    code[dq]      <= code_at(calibration_start, deskew_limit);
+                                    trim_rise[dq] <= (next_low[dq] < calibration_start) ? 3'd0 : 3'd7;
+                                    trim_fall[dq] <= (next_low[dq] < calibration_start) ? 3'd0 : 3'd7;
+                                end
+                                load_deskew <= 1'b1;
+                                state       <= SET;
+                            end else if (step == STEP_LAST) begin
+                                settle <= '0;
+                                state  <= SETTLE;
+                            end else begin
+                                step        <= step + 3'd1;
+                                load_deskew <= 1'b1;
+                                state       <= SET;
+                            end
                         end else if (edge_phase) begin
                             // Halve each searched slicer's interval, and note its edge
                             // An edge counts as found when an end read the eye and the edge lies
@@ -754,8 +878,20 @@ module deskew_train (
 
                             if (step == STEP_LAST) begin
                                 if (edge_index == 3'd5) begin
-                                    settle <= '0;
-                                    state  <= SETTLE;
+                                    // Calibrate the trim step at the first training tap
+                                    edge_index <= 3'd6;
+                                    step       <= '0;
+                                    tap        <= first_tap;
+                                    for (int dq = 0; dq < 8; dq++) begin
+                                        low[dq]       <= -7'sd1;
+                                        high[dq]      <= calibration_top;
+                                        position[dq]  <= calibration_start;
+                                        code[dq]      <= code_at(calibration_start, deskew_limit);
+                                        trim_rise[dq] <= PHASE_MIDDLE;
+                                        trim_fall[dq] <= PHASE_MIDDLE;
+                                    end
+                                    load_deskew <= 1'b1;
+                                    state       <= SET;
                                 end else begin
                                     edge_index <= edge_index + 3'd1;
                                     step       <= '0;

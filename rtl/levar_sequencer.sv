@@ -40,9 +40,9 @@ module levar_sequencer (
     localparam logic [2:0] FRAME  = 3'd6;
 
     // Time-outs in word clocks
-    // Each step may take 1.6 to 2.5 times its time on the model at tt, the deskew step
-    // 1.1 times, because it takes 24 us of the 40 us limit. The time-outs
-    // add up to 39.5 us, so a training that ends on a time-out still ends within 40 us.
+    // Each step may take 1.8 to 3.6 times its time on the model at tt, the deskew step 1.2
+    // times its 22.2 us on operating taps 1 and 2 at ss_cold. The time-outs add up to 39.5 us,
+    // so a training that ends on a time-out still ends within 40 us.
     localparam logic [11:0] DLL_LIMIT    = 12'd150;
     localparam logic [11:0] GATE_LIMIT   = 12'd450;
     localparam logic [11:0] OFFSET_LIMIT = 12'd250;
