@@ -33,16 +33,66 @@ Offset calibration probes every trim at code 0 and code 63 with ``cal`` set,
 fails a slicer that decides alike at both, and halves the others' intervals six
 times. Vref training halves two intervals per DQ, zeros read as zeros from the
 window's bottom up and ones read as ones from its top down, and sets the centre.
-Deskew training first sweeps the coarse tap. Its search range runs over the
-deskew codes at the middle phase trim and goes on by the trim, four trim steps
-below code 0 and three above the highest code. At each of the eight taps the
-sweep reads the clock pattern one position inside each end of that range, and a
-slicer whose two reads differ has a crossing within reach at that tap. Training
-takes the lowest operating tap whose two training taps reach every slicer's
-crossing. A lower tap is a shorter strobe path, so it gives the smallest bit
-order m that the reach allows. Training then finds each slicer's crossing at
-both training taps by halving, and centres the slicer between them, as the
-design failures below describe.
+
+Deskew training centres each slicer on the eye that PRBS7 read traffic sees.
+It reads read pattern 7, PRBS7 from a seed per DQ that the logic also holds,
+restarted on the first pattern 7 burst after a burst of another pattern. The
+logic compares each slicer's eight samples of a burst bit by bit with the
+sequence at seven alignments, three bits either side of the burst's framing,
+where a bit outside the burst is the low preamble or postamble. An alignment
+matches a probe when every sample of the probe's bursts matches.
+
+The search range runs over the deskew codes at the middle phase trim and goes
+on by the trim, four trim steps below code 0 and three above the highest code.
+Training first sweeps the coarse tap. At each of the eight taps it reads two
+bursts one position inside each end of the range. The eye's opening edge lies
+within reach at a tap where the top matches an alignment that the bottom does
+not, and its closing edge where the bottom matches one that the top does not.
+Training takes the lowest operating tap at whose first training tap every
+slicer's opening edge lies within reach and at whose second training tap every
+closing edge does. A lower tap is a shorter strobe path, so it gives the
+smallest bit order m that the reach allows.
+
+On the operating taps 1 and 2 (training taps k + 2 and k + 6) training also
+finds each slicer's crossing of the clock pattern at both training taps by
+halving, with the clock pattern on every DQ at once. The two crossings give the
+tap excess, four taps less one bit, and the sweep also requires them within
+reach on these taps.
+
+Training then reads the first training tap at the top of the range and the
+second at the bottom, and halves four searches of six probes. At the first
+training tap it finds each slicer's opening edge, the first position that
+matches the top's alignment, and at the second training tap its closing edge,
+the last position that matches the bottom's. The slicer is centred halfway
+between the two edges, and on the operating taps 1 and 2 moved by the tap
+excess.
+
+Last, training measures the phase trim's step in deskew codes. At the first
+training tap it finds each rising slicer's clock crossing by halving the codes,
+once at the middle trim and once at trim 0 or trim 7, whichever moves the
+crossing away from the nearer end of the codes. The byte's mean of the two
+crossings' distance gives the trim step. The shared deskew code takes the mean
+of the DQ's two slicers, moved into the codes that both phase trims reach, and
+each trim takes up its slicer's remainder at the measured step. A slicer whose
+edges were not both found, or whose trim or centre lies outside the reach, is
+flagged in ``deskew_flag``.
+
+==============================  =======  ============================  ==========
+Deskew step                     Pattern  Bursts                        Time at tt
+==============================  =======  ============================  ==========
+Coarse sweep                    7        32, two a probe               4.9 us
+Clock crossings                 2        24, on operating taps 1 and   3.7 us
+                                         2 only
+End probes and edge searches    7        78, three a probe             11.9 us
+Trim step                       2        12                            1.8 us
+==============================  =======  ============================  ==========
+
+The deskew step took 18.35 us on operating tap 3 at tt and 22.16 us on
+operating tap 2 at ss_cold (the logic bench's ``train`` cases, model), and the
+whole training 24.76 and 28.50 us.
+
+You can read the reason for this method under "Heavy ISI puts the eye's
+centre after the clock pattern's" below.
 
 ==========================================  =============  =============  =============  =============
 Figure (model)                              tt             ss             ss_cold        ff
@@ -75,59 +125,69 @@ The table above was run before the deskew tap choice changed. The present
 logic's figures on every corner file are under "Best-scored tap took m = 5 on
 the measured slow corner" below.
 
-You run the self-checking logic bench with ``make logic``. It was run on
-commit dc03020 (model, hand-written parameter files) and took 136 CPU
-seconds. 23 of its 25 cases passed, and no model assertion failed. The two
-failures are listed misses.
+You run the self-checking logic bench with ``make logic``. The table gives
+its results (model, ``python3 tb/run_logic.py``) on commit d99acc2, before
+the eye edge training, and on commit a6c36ff. The bench took 193 and 297
+CPU seconds (``/usr/bin/time``). No model assertion failed in either run. The
+failures of the second run are listed misses.
 
-=========================================  ======  ==========================  ========
-Case                                       Result  Worst sampling point from   Bit
-                                                   its eye centre (ps)         order m
-=========================================  ======  ==========================  ========
-``train_tt``                               pass    13.4                        3
-``bursts_varied_gaps``                     pass
-``prbs_stuck_low_dq2``                     pass
-``prbs_vref_above_eye_dq2``                pass
-``train_ss_skew50``                        pass    -12.6                       4
-``train_ss_cold_skew50``                   pass    -13.6                       4
-``train_ff``                               pass    -9.9                        3
-``cal_fail_dq3_rising``                    pass
-``no_dqs``                                 pass
-``dll_span_0p4t_2p3t``                     pass    -16.1                       3
-``dll_stall_slow_codes``                   pass    13.4                        3
-``gate_return_sweep``                      pass
-``single_burst_m4_earliest_close``         pass
-``eye_measurement_known_answer``           pass
-``deskew_eye055_tap161p6_offset0``         pass    -41.1                       3
-``deskew_eye055_tap161p6_offset2``         pass    -44.5                       3
-``deskew_eye055_tap164p9_offset1``         FAIL    -48.9                       3
-``deskew_eye055_tap164p9_offset3``         pass    -40.0                       3
-``deskew_eye080_tap161p6_offset0``         pass    -34.8                       3
-``deskew_eye080_tap161p6_offset2``         pass    -32.3                       3
-``deskew_eye080_tap164p9_offset1``         pass    -18.0                       3
-``deskew_eye080_tap164p9_offset3``         pass    -26.4                       3
-``params_garbled_line_refused``            pass
-``params_missing_name_refused``            pass
-``deskew_operating_taps_1_4_8``            FAIL
-=========================================  ======  ==========================  ========
+=========================================  ==============  ===============  ===
+Case                                       Before          After            m
+                                           (worst, ps)     (worst, ps)      after
+=========================================  ==============  ===============  ===
+``train_tt``                               pass, -22.8     pass, -15.9      4
+``bursts_varied_gaps``                     pass            pass
+``prbs_stuck_low_dq2``                     pass            pass
+``prbs_vref_above_eye_dq2``                pass            pass
+``train_ss_skew50``                        pass, -36.0     pass, -23.5      4
+``train_ss_cold_skew50``                   FAIL, -54.8     pass, -15.9      4
+``train_ff``                               pass, -32.4     pass, -27.8      3
+``cal_fail_dq3_rising``                    pass            pass
+``no_dqs``                                 pass            pass
+``dll_span_0p4t_2p3t``                     pass, -22.8     pass, -22.8      4
+``dll_stall_slow_codes``                   pass, -22.8     pass, -15.9      4
+``gate_return_sweep``                      pass            pass
+``single_burst_m4_earliest_close``         pass            pass
+``eye_measurement_known_answer``           pass            pass
+``deskew_eye055_tap161p6_offset0``         FAIL, -51.3     pass, -30.7      3
+``deskew_eye055_tap161p6_offset2``         pass, -33.2     pass, 36.9       3
+``deskew_eye055_tap164p9_offset1``         FAIL, -45.3     FAIL, 39.3       3
+``deskew_eye055_tap164p9_offset3``         FAIL, 167.4     pass, 28.2       3
+``deskew_eye080_tap161p6_offset0``         pass, -18.0     pass, 36.7       3
+``deskew_eye080_tap161p6_offset2``         pass, -24.6     pass, -22.0      3
+``deskew_eye080_tap164p9_offset1``         pass, -25.1     pass, -14.8      3
+``deskew_eye080_tap164p9_offset3``         pass, -30.3     pass, -21.2      3
+``params_garbled_line_refused``            pass            pass
+``params_missing_name_refused``            pass            pass
+``deskew_operating_taps_1_4_8``            FAIL            FAIL
+=========================================  ==============  ===============  ===
 
 Listed misses:
 
-* ``deskew_eye055_tap164p9_offset1`` samples 48.9 ps early on the 0.55 UI eye,
-  against the 45 ps row. The other three cases on that eye pass, 40.0 to
-  44.5 ps early, so none has more than 5 ps to spare. The cause is the
-  clock pattern's early centre (see "Heavy ISI puts the eye's centre after the
-  clock pattern's").
-* ``deskew_operating_taps_1_4_8`` saw operating taps 1 and 2 only (tap codes 0
-  and 1). Training takes the lowest tap that reaches the byte, so the twin tap
-  four taps later, one bit further along, is never taken, and tap 8 cannot be.
+* ``deskew_eye055_tap164p9_offset1`` samples within 39.3 ps of every eye
+  centre, but ends with ``deskew_flag`` 0x5560. On operating tap 1 the even
+  DQ's falling slicers open their eyes at the last position of the range, and
+  the measured trim step (0.91 codes) leaves their trims half a step short.
+  DQ6's rising opening edge came out six positions early (see "Edges moved
+  outward by a probe that passed by chance"), which put its trim past its end
+  too. Operating tap 2 would move the odd DQ's closing edges to the bottom of
+  the range or below it.
+* ``deskew_operating_taps_1_4_8`` saw operating taps 1, 3 and 4. Tap 8 is
+  never the shortest path (see "Operating taps 4 and 8 train on the same
+  taps").
 
-The eight ``deskew_*`` cases now train on tap codes 0 and 1, which step back
-one bit from the eye four taps later, where they trained on tap codes 0 to 3
-before. The model notes give the bench's results on commit bbb2ae7, with the
-earlier tap choice: the four 0.55 UI cases failed at -47.8 to -53.1 ps and the
-0.8 UI cases passed at -22.3 to -26.4 ps. The 0.8 UI eye's worst case is now
--34.8 ps.
+The training bench (``signoff sim signoff/levar.toml training --corner tt`` on
+commit a6c36ff, blocks in schematic, training on the model) printed
+``time_us`` 24.76, took operating tap 3 with m = 4 on every slicer, and put
+DQ1's rising slicer 1.7 ps and its falling slicer 14.6 ps after their eye
+centres. It took 203 CPU seconds. The other corners were not run.
+
+Synthesis (``make rtl``) gives 36831 cells and 318616 um2 on
+sky130_fd_sc_hd, against 20880 cells and 193215 um2 on commit d99acc2, with no
+latch. Most of the growth is the comparison of 16 slicers' samples at seven
+alignments, the sweep's four reach vectors a tap, and the trims' rounding at
+the measured step. The trial synthesis on the ss library was not repeated, so
+the new paths are not timed.
 
 Registers
 ---------
@@ -174,6 +234,11 @@ Fix. Each probe is two bursts, the clock pattern on the even DQ with the odd DQ
 low (read pattern 5) and then the reverse (pattern 6), and each DQ is read from
 the burst in which its neighbours were quiet. The error fell to -7.9 and
 -1.3 ps at tt.
+
+The crossings now give only the tap excess of the operating taps 1 and 2, the
+difference of two crossings of one slicer, which the neighbours' crosstalk
+moves alike. Their probes therefore read the clock pattern on every DQ at once
+again (read pattern 2), one burst a probe.
 
 Bit 0 left without a strobe edge at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -282,9 +347,15 @@ Deskew step over its time-out
 Cause. With two bursts a probe the deskew step takes 72 bursts, about 11.2 us,
 and ended in its 10 us time-out.
 
-Fix. The deskew time-out is 16 us and the others shorter, 33.5 us in all. The
-deskew step still takes more than its 6 us share of the 21 us budget, and the
-whole training stays within the budget.
+Fix. The deskew time-out was raised to 16 us and the others were shortened,
+33.5 us in all. With the eye edge training the deskew step takes 122 bursts,
+18.35 us at tt, and 146 bursts where the clock crossings are searched, 22.16 us
+at ss_cold. Its time-out is 27 us. The other time-outs are 1.8 to 3.6 times
+their steps' time at tt (DLL 1.5 us, gate 4.5 us, offset 2.5 us, Vref 3.5 us,
+framing 0.5 us), so that the time-outs add up to 39.5 us. A training that ends
+on a time-out therefore still ends within the specification's 40 us. The
+deskew step is over its 6 us share of the plan's 21 us budget, and the whole
+training, 24.76 to 28.60 us on the logic bench, is over that budget.
 
 Search gates read a released strobe at the receiver's own offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -315,17 +386,99 @@ the longest runs, so the centre found from clock-pattern crossings lies early by
 about half the spread of the crossings. On the hand-written 0.55 UI eye the
 slicers sampled 28.4 to 45.4 ps early, against 20 ps for training.
 
-Not fixed. One attempt read the later crossing from bit 0 of the same clock
-bursts, which follows the low preamble, and moved each centre later by half
-the distance between the two crossings. On the 0.55 UI eye the slicers then
-sampled 33.0 to 53.6 ps late, and at tt one slicer 28.5 ps late, so the change
-was taken out. Bit 0 is sampled by the first strobe edge after the static low
-when m = 4, whose delay differs from the later edges', and the preamble's low
-run is longer than any run of PRBS7. The eye's opening edge could instead be
-found on a step inside the burst after a run of PRBS7's length, read with the
-neighbours held low, and its closing edge after an isolated bit. That needs
-more read patterns, so ``read_pattern`` must grow to four bits, and the
-model's DRAM must send them.
+Fix. Each slicer is centred between the edges of the eye that PRBS7 read
+traffic gives, found as in "How training runs". Of the ways to find them, the
+comparison with a known PRBS7 was chosen for three reasons. It reads the same
+run lengths and the same crosstalk as the read traffic, since every DQ sends its
+own sequence at once. It needs one new read pattern and no change of
+``read_pattern``'s width, where patterns of chosen steps and isolated bits need
+several. And a mismatch at any alignment but the reference one fails a probe,
+so the search also tells the slicer's bit apart from its neighbours' bits. The
+clock pattern's crossings are still searched, because they give the tap excess
+of the operating taps 1 and 2, which the eye edges cannot give (the eye is
+narrower than a bit by a width that the logic does not know).
+
+On the logic bench (commit a6c36ff, model) the rising slicers' early bias
+on the corner files is gone (tt -22.8 to -15.9 ps, ss -36.0 to -23.5 ps), and
+the two 0.55 UI cases that sampled 51.3 and 45.3 ps early now sample within
+30.7 and 39.3 ps. The tap choice moved from the clock crossings to the eye
+edges as well, since an eye edge lies up to the crossings' spread beyond the
+crossing. That also mended ``deskew_eye055_tap164p9_offset3``, where the odd
+DQ's clock crossings at operating tap 1 lay at opposite ends of the range for
+the two slicers, the falling ones were flagged and PRBS7 counted errors.
+Training now takes operating tap 4 there. The searches, the sweep and the
+trim step take training from 19.0 us to 24.8 us at tt, and to 28.5 us where
+the crossings are searched too.
+
+Edges moved outward by a probe that passed by chance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. A probe reads 24 bits of each slicer. Just outside the eye only the
+rarer runs fail, so a probe there passes when its bits hold none of them, and
+the halving then keeps the edge outside the eye. With two bursts and six
+samples a burst, DQ3's rising slicer sampled 64.8 ps late in the logic bench's
+case ``deskew_eye055_tap161p6_offset0`` (model).
+
+Fix, in part. A probe is three bursts of eight samples. The same case then
+sampled within 25.4 ps. Four bursts a probe made training 3.6 us longer and
+did not lower the bench's failures in two runs, so three were kept.
+Single slicers still land up to 39 ps from their centres, for example DQ6's
+rising slicer in ``deskew_eye055_tap164p9_offset1``, whose opening edge came out
+six positions before its neighbours'. This stays open.
+
+Sweep and search disagreed at the ends of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The sweep reads two bursts a probe and the edge search three. Where an
+edge lay next to an end of the range, the sweep's probe read the eye by chance,
+the tap was taken, and then the search's end probe matched no alignment or its
+halving ended on the end position. The slicer was flagged and left at its
+middle trim, 64.7 to 96.3 ps from its centre, in
+``deskew_eye080_tap164p9_offset1`` and ``deskew_eye055_tap164p9_offset1``.
+Reading the sweep's probes three positions inside the ends instead flagged two
+falling slicers in ``train_ss_skew50`` and left a slicer of
+``deskew_eye055_tap161p6_offset0`` 185.7 ps from its centre (one run).
+
+Fix. The top of the first training tap and the bottom of the second read the
+same bit, so an end probe that matched nothing takes the other end's
+alignment. An edge next to the end on the eye's side counts as found, because
+the sweep read the eye there. ``deskew_eye080_tap164p9_offset1`` then sampled
+within 14.8 ps.
+
+Trim steps taken as deskew codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The centre arithmetic took one trim step as one deskew code. The
+measured parameter files have trim steps of 1.28 (tt), 1.60 (ss), 1.98
+(ss_cold) and 1.08 (ff) codes. At ss_cold the rising and falling slicers of a
+DQ need positions seven codes apart, the trims took seven steps for it and
+reached their ends, and the rising slicers landed twice as far from the shared
+code as meant. ``train_ss_cold_skew50`` ended with ``deskew_flag`` 0x5500
+before the eye edge training and 0x2e00 with it, and sampled 51.4 ps early.
+
+Fix. Training measures the trim step on each rising slicer's clock crossing, as
+in "How training runs", and rounds each trim at that step. It read 2.09 codes
+at ss_cold, 1.33 at tt and 0.91 on the hand-written eye files, against 1.98,
+1.29 and 0.96 to 1.02 from the files' tables. ``train_ss_cold_skew50`` then
+passed within 15.9 ps with no flag. The step takes 12 bursts, 1.8 us. The
+falling trims are taken to have the rising trims' step, as they do within 2 %
+in the measured files and 6 % in the hand-written ones.
+
+Operating taps 4 and 8 train on the same taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. ``deskew_operating_taps_1_4_8`` checks that the eight ``deskew_*``
+cases train on operating taps 1, 4 and 8. Operating tap 4 trains at taps 2 and
+6, and operating tap 8 at taps 2 and 6 as well (k - 6 and k - 2), and it
+centres the next bit of the same eye. Whatever reaches tap 8's edges reaches
+tap 4's, so the shortest path that centres the byte is never tap 8. It could be
+only where tap 4 gives m below 0, that is where bit 15 has no strobe edge.
+The cases step the data by 0 to 3 T/8, so m stays at 2 to 4, and the logic
+does not know m during deskew training.
+
+Not fixed. The case stays a listed miss. A case for tap 8 needs data later
+than the strobe path by about four bits, and a training that rejects a tap on
+which the last bit gets no strobe edge.
 
 Paths longer than a word clock at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
