@@ -165,13 +165,15 @@ Case                                       Before          After            m
 Listed misses:
 
 * ``deskew_eye055_tap164p9_offset1`` samples within 39.3 ps of every eye
-  centre, but ends with ``deskew_flag`` 0x5560. On operating tap 1 the even
-  DQ's falling slicers open their eyes at the last position of the range, and
-  the measured trim step (0.91 codes) leaves their trims half a step short.
-  DQ6's rising opening edge came out six positions early (see "Edges moved
-  outward by a probe that passed by chance"), which put its trim past its end
-  too. Operating tap 2 would move the odd DQ's closing edges to the bottom of
-  the range or below it.
+  centre, but ends with ``deskew_flag`` 0x5560. No operating tap reaches every
+  slicer. On operating tap 1 the even DQ's falling slicers open their eyes at
+  the top of the range, where the sweep's probe read no alignment, so training
+  took the tap that reaches the most slicers and flagged the others. Operating
+  tap 2 would move the odd DQ's closing edges to the bottom of the range or
+  below it. The rising slicers of DQ5 and DQ6 are flagged as well, because
+  their trims ran past their ends after their edges came out two and six
+  positions wide of their neighbours' (see "Edges moved outward by a probe
+  that passed by chance").
 * ``deskew_operating_taps_1_4_8`` saw operating taps 1, 3 and 4. Tap 8 is
   never the shortest path (see "Operating taps 4 and 8 train on the same
   taps").
