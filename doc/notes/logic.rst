@@ -423,7 +423,10 @@ case ``deskew_eye055_tap161p6_offset0`` (model).
 
 Fix, in part. A probe is three bursts of eight samples. The same case then
 sampled within 25.4 ps. Four bursts a probe made training 3.6 us longer and
-did not lower the bench's failures in two runs, so three were kept.
+did not lower the bench's failures in two runs, so three were kept. One burst
+for the first two halvings and four for the last four, the same bursts in all,
+made four of the 0.55 UI cases fail at 65.5 to 82.1 ps (one run), so the
+halvings far from the edge pass by chance too.
 Single slicers still land up to 39 ps from their centres, for example DQ6's
 rising slicer in ``deskew_eye055_tap164p9_offset1``, whose opening edge came out
 six positions before its neighbours'. This stays open.
