@@ -123,16 +123,34 @@ let untrimmed_mv = 0
 let trimmed_mv = 0
 let resolution = 0
 let window = 0
+let window_low = 0
+let window_high = 0
 let dqs_offset_mv = 0
 let dqs_duty_error_ps = 0
+let attempt = 0
+let reached = 0
+let step_end = 0
+let run_end = 0
+let stalled = 0
+let points = vector(2)
+let step_failed = 0
+
+* Bound each search step by its count of time points
+* A normal step took at most 82 accepted points at the four corners, and backward Euler two to three times as many.
+let step_points = 120
+let euler_points = 500
+let burst_points = 1500
 
 * Search both pad-referred thresholds at trim code 32, then at the trimmed codes
 * Each step fires both slicers at one pad level, the middle of the wider of the two open windows, and
 * narrows every window that holds the level. The untrimmed search runs in +-16 mV, and again in +-64 mV
 * when a threshold lies on that edge, closed to 2 mV. Both windows halve onto the same 2 mV grid, so the
-* narrow search finds the bin that the wide one would. The trimmed search runs in +-4 mV, and again in
-* +-16 mV when a threshold lies on that edge, closed to 0.5 mV. A search that ends on its widest window's
-* edge voids the figures.
+* narrow search finds the bin that the wide one would. The trimmed search runs from -3.5 to +0.5 mV, and
+* again in +-16 mV when a threshold lies on that edge, closed to 0.5 mV. A search that ends on its widest
+* window's edge voids the figures.
+* The trimmed window is one-sided because the trim search takes the code below the zero crossing, which
+* leaves every trimmed threshold below zero. Its 8 bins lie on the +-4 mV window's grid and take one
+* decision less a slicer than that window's 16.
 let pass = 0
 let trimmed_window = 0.004
 while pass < 2
@@ -144,19 +162,28 @@ while pass < 2
       echo searching the untrimmed thresholds again in +-64 mV
       let window = 0.064
     end
+    let window_low = -window
+    let window_high = window
     let resolution = 0.002
   else
-    echo searching the trimmed thresholds at codes $&codes in +-$&trimmed_window V
     alter vcal dc = 0
-    let window = trimmed_window
+    if trimmed_window < 0.016
+      echo searching the trimmed thresholds at codes $&codes from -3.5 to +0.5 mV
+      let window_low = -0.0035
+      let window_high = 0.0005
+    else
+      echo searching the trimmed thresholds again in +-16 mV
+      let window_low = -0.016
+      let window_high = 0.016
+    end
     let resolution = 0.0005
   end
   let edge_hit = 0
-  let lows[0] = -window
-  let lows[1] = -window
-  let highs[0] = window
-  let highs[1] = window
-  let width = 2*window
+  let lows[0] = window_low
+  let lows[1] = window_low
+  let highs[0] = window_high
+  let highs[1] = window_high
+  let width = window_high - window_low
   while width > resolution*1.01
     let side = 0
     if highs[1] - lows[1] > highs[0] - lows[0]
@@ -169,15 +196,59 @@ while pass < 2
     * End the run once the rising slicer has decided when only its window is open
     * Let the time step grow to 100 ps while the circuit is still, which drops a third of each step's time points.
     let last = 1
+    let step_end = 1.5e-9
     if side = 0 & highs[1] - lows[1] < resolution*1.01
       let last = 0
-      tran 20p 1n 0 100p
-    else
-      tran 20p 1.5n 0 100p
+      let step_end = 1e-9
     end
-    let decisions[0] = v(q_r)[length(v(q_r))-1]
-    let decisions[1] = v(q_f)[length(v(q_f))-1]
-    destroy $curplot
+
+    * Run the step, and again 20 ps and 40 ps longer, then with backward Euler, when it stalls
+    * Gear can cut its time step to under 0.3 ps and hold it there, so each attempt stops after a count
+    * of time points that a normal step stays well under. A longer run changes every time point from the
+    * first, and reads the same decision, which has latched by then.
+    let attempt = 0
+    let reached = 0
+    while attempt < 4
+      delete all
+      let run_end = step_end + attempt*20e-12
+      if attempt = 0
+        stop after $&step_points
+      end
+      if attempt = 1
+        echo search step $&steps stalled, running it 20 ps longer
+        stop after $&step_points
+      end
+      if attempt = 2
+        echo search step $&steps stalled again, running it 40 ps longer
+        stop after $&step_points
+      end
+      if attempt = 3
+        echo search step $&steps stalled again, running it with backward Euler
+        let run_end = step_end
+        option maxord=1
+        stop after $&euler_points
+      end
+      tran 20p $&run_end 0 100p
+      let reached = time[length(time)-1]
+      let points[0] = length(time)
+      let decisions[0] = v(q_r)[length(v(q_r))-1]
+      let decisions[1] = v(q_f)[length(v(q_f))-1]
+      destroy $curplot
+      if reached > run_end - 1e-13
+        if attempt = 0 & points[0] > points[1]
+          let points[1] = points[0]
+        end
+        let attempt = 5
+      else
+        let stalled = stalled + 1
+        let attempt = attempt + 1
+      end
+    end
+    if attempt = 4
+      let step_failed = 1
+    end
+    delete all
+    option maxord=2
     let k = 0
     while k <= last
       if decisions[k] > half
@@ -201,10 +272,10 @@ while pass < 2
   * Check the window edges and keep the thresholds
   let k = 0
   while k < 2
-    if lows[k] = -window
+    if lows[k] = window_low
       let edge_hit = 1
     end
-    if highs[k] = window
+    if highs[k] = window_high
       let edge_hit = 1
     end
     if lows[k] > highs[k]
@@ -266,10 +337,54 @@ while pass < 2
         alter vtrim_f$&pin dc = $&level
         let pin = pin + 1
       end
-      tran 20p 1.5n 0 100p
-      let decisions[0] = v(q_r)[length(v(q_r))-1]
-      let decisions[1] = v(q_f)[length(v(q_f))-1]
-      destroy $curplot
+      let step_end = 1.5e-9
+      * Run the step, and again 20 ps and 40 ps longer, then with backward Euler, when it stalls
+      * Gear can cut its time step to under 0.3 ps and hold it there, so each attempt stops after a count
+      * of time points that a normal step stays well under. A longer run changes every time point from the
+      * first, and reads the same decision, which has latched by then.
+      let attempt = 0
+      let reached = 0
+      while attempt < 4
+        delete all
+        let run_end = step_end + attempt*20e-12
+        if attempt = 0
+          stop after $&step_points
+        end
+        if attempt = 1
+          echo search step $&steps stalled, running it 20 ps longer
+          stop after $&step_points
+        end
+        if attempt = 2
+          echo search step $&steps stalled again, running it 40 ps longer
+          stop after $&step_points
+        end
+        if attempt = 3
+          echo search step $&steps stalled again, running it with backward Euler
+          let run_end = step_end
+          option maxord=1
+          stop after $&euler_points
+        end
+        tran 20p $&run_end 0 100p
+        let reached = time[length(time)-1]
+        let points[0] = length(time)
+        let decisions[0] = v(q_r)[length(v(q_r))-1]
+        let decisions[1] = v(q_f)[length(v(q_f))-1]
+        destroy $curplot
+        if reached > run_end - 1e-13
+          if attempt = 0 & points[0] > points[1]
+            let points[1] = points[0]
+          end
+          let attempt = 5
+        else
+          let stalled = stalled + 1
+          let attempt = attempt + 1
+        end
+      end
+      if attempt = 4
+        let step_failed = 1
+      end
+      delete all
+      option maxord=2
       let steps = steps + 1
 
       * Narrow each open bracket and choose the next trial
@@ -333,6 +448,10 @@ echo trimmed thresholds $&trimmed mV after $&steps steps in all
 * Report the worse slicer in absolute value
 let untrimmed_mv = vecmax(abs(untrimmed))
 let trimmed_mv = vecmax(abs(trimmed))
+if step_failed = 1
+  let window_hit = 1
+  echo a search step stalled in every attempt, no offset figures
+end
 if window_hit = 0
   echo untrimmed_mv = $&untrimmed_mv
   echo trimmed_mv = $&trimmed_mv
@@ -384,14 +503,40 @@ destroy $curplot
 * Take the second, since the first follows the long low state before the burst.
 echo running the strobe burst
 alter @vstrobe_diff[pulse] = [ -0.3333 0.3333 0.1n 400p 400p 225p 1.25n ]
-tran 10p 3n
-meas tran dqs_high trig v(strobe) val=$&half rise=2 targ v(strobe) val=$&half fall=2
-let dqs_duty_error_ps = 1e12*dqs_high - 625
+
+* Run the burst, and again 20 ps and 40 ps longer when it stalls
+let attempt = 0
+while attempt < 3
+  delete all
+  stop after $&burst_points
+  let run_end = 3e-9 + attempt*20e-12
+  if attempt > 0
+    echo the strobe burst stalled, running it $&attempt times 20 ps longer
+  end
+  tran 10p $&run_end
+  let reached = time[length(time)-1]
+  if reached > run_end - 1e-13
+    meas tran dqs_high trig v(strobe) val=$&half rise=2 targ v(strobe) val=$&half fall=2
+    let dqs_duty_error_ps = 1e12*dqs_high - 625
+    let attempt = 4
+  else
+    destroy $curplot
+    let stalled = stalled + 1
+    let attempt = attempt + 1
+  end
+end
+delete all
+if attempt = 3
+  let strobe_hit = 1
+end
+let most_step_points = points[1]
+echo stalled_steps = $&stalled
+echo most_step_points = $&most_step_points
 if strobe_hit = 0
   echo dqs_offset_mv = $&dqs_offset_mv
   echo dqs_duty_error_ps = $&dqs_duty_error_ps
 else
-  echo the strobe receiver's offset search ended on its window edge, no strobe figures
+  echo the strobe receiver's offset search ended on its window edge or its burst stalled, no strobe figures
 end
 echo dqs_idle_v = $&dqs_idle_v
 .endc

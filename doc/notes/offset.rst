@@ -39,6 +39,16 @@ decision. A step's time step may grow to 100 ps where the circuit is still.
 The strobe's pulse source waits at 100 ns until the burst, so its corners
 break no search step.
 
+Each search step stops after 120 accepted time points, and the burst after
+1500. A normal step takes 68 to 82 (the runs of the cost section). A step that
+reaches its count before its end time has stalled, and runs again 20 ps
+longer, then 40 ps longer, and then with backward Euler in 500 points. A
+longer run changes every time point from the first, so Gear no longer stalls
+there, and it reads the same decision, which has latched long before. A step
+that stalls in all four attempts voids the offset figures. The bench prints
+the stalled attempts as ``stalled_steps`` and the longest normal step as
+``most_step_points``.
+
 A search runs in four parts.
 
 1. It finds both slicers' thresholds at trim code 32, as the DQ pad voltage
@@ -57,7 +67,12 @@ A search runs in four parts.
    costs steps, never a different code, as long as the decision turns once
    over the codes.
 3. It clears ``cal`` and finds both thresholds again at the codes found, in a
-   window of +-4 mV that closes to 0.5 mV.
+   window from -3.5 to +0.5 mV that closes to 0.5 mV, and again in +-16 mV
+   when a threshold lies on that edge. The code found is the one below the
+   threshold's zero crossing, so every trimmed threshold lies below zero, as
+   all 160 of the sign-off run of commit 16e525b did (-3.25 to -0.25 mV). The
+   window's 8 bins lie on the grid of a +-4 mV window and take one decision
+   less a slicer than its 16.
 4. It finds the strobe receiver's offset on operating points, as the pad
    difference at which the output flips, with ``idle`` low, in a window of
    +-60 mV that closes to 0.5 mV. It then drives a +-200 mV strobe at the pads
@@ -80,6 +95,8 @@ Figure                   Meaning
 ``dqs_offset_mv``        strobe receiver's offset at the pads, ``idle`` low
 ``dqs_duty_error_ps``    strobe receiver's high time less 625 ps
 ``dqs_idle_v``           receiver output on an undriven strobe, ``idle`` high
+``stalled_steps``        attempts that reached their count of time points
+``most_step_points``     accepted time points of the longest normal step
 =======================  =====================================================
 
 The rows ``offset_trimmed`` (at most 12 mV, stretch 6 mV) and
@@ -268,6 +285,65 @@ The trapezoidal rule was not run again. The stall recorded below stands.
 Further cuts that would change a figure's resolution, a 1 mV trimmed bin or a
 4 mV untrimmed bin, would save about two steps each. They were not made.
 
+Stalled steps and the one-sided trimmed window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+This round bounded each step by its count of time points (Design) and
+narrowed the trimmed window to -3.5 to +0.5 mV. Each step's decision at a
+pad level does not depend on the search's path, since every step starts
+from its own operating point, so a window on the same grid finds the same
+bin. Every sample run with the present deck gave the sign-off run's figures
+(commit 16e525b, ``signoff run signoff/levar.toml``, schematic), within
+0.2 mV for the offsets and 0.01 ps for ``dqs_duty_error_ps``.
+
+============  =========================  ===========================================
+Corner        Samples compared           Same figures as the sign-off run
+============  =========================  ===========================================
+tt            1 to 5                     all 5
+ss            1 to 10                    all 10
+ss_cold       1 to 5                     all 5
+ff            1 to 6                     all 6
+============  =========================  ===========================================
+
+The table gives CPU seconds a sample. "Sign-off" is that run's average over
+20 samples (``tools/cpu_sample.py``, 8 busy cores) and its slow samples' wall
+time. "Now" comes from ``signoff sim signoff/levar.toml offset --corner X
+--samples N -j 1`` with a sampler of each run's process every second, and for
+the stalled samples from ngspice on the sign-off run's header with the
+present deck, one run at a time. Lane runs of other work shared the machine's
+8 cores throughout, so a figure holds to about 20 %.
+
+========  ==============================  =====================================
+Corner    Sign-off, 16e525b               Now
+========  ==============================  =====================================
+tt        36 average                      40 average of 1 to 5
+ss        88 average, sample 10 661       26 to 34, 4 79, 9 105, 10 67
+ss_cold   137 average, 4 1241, 5 711      4 76, 5 63
+ff        74 average, sample 6 382        56 to 64, 3 82, 6 120
+========  ==============================  =====================================
+
+At tt the five samples took 201 CPU s with ``-j 2``. At ss the first value
+covers samples 1 to 3 and 5 to 8, and at ff samples 1, 2, 4 and 5. ss_cold
+samples 1 to 3 were not timed one by one. ss samples 9 and 10, ss_cold 4 and
+5 and ff 3 and 6 stalled one to three times and took 20 to 75 CPU s more
+than a normal sample. ss sample 9's eighth step stalled at its end time and
+at 20 ps and 40 ps more, and read its decision with backward Euler, which
+kept the sign-off run's figures. A normal sample runs the steps of the earlier bench with one
+trimmed step fewer, so it gains 2 to 3 CPU s, and the figures between this
+round's runs and the sign-off run's averages differ mostly by the machine's
+load.
+
+A stall now costs 15 to 30 CPU s, the points up to the count, which are
+dear because Gear repeats each one, and the rerun. ss sample 4 ran the
+untrimmed search again in +-64 mV (23 steps), and ss sample 9 the trimmed
+search again in +-16 mV, its falling threshold lying at -3.25 mV in the
+window's lowest bin.
+
+The bench still misses 30 CPU s a sample at ss_cold and ff, and at tt on a
+busy machine. A step costs 2 to 3 CPU s, 72 to 82 time points of 312
+transistors, of which the Vref ladder and the trim drivers are 218 that hold
+still in every step.
+
 Design failures and fixes
 -------------------------
 
@@ -283,13 +359,38 @@ Trimmed search window too narrow
    worst). Samples whose search stays inside the narrow window run exactly
    as before.
 
-One sample slow in its first step
-   Sample 10 at ss spends about 10 minutes in the first transient step of its
-   untrimmed search, where a whole sample takes about 1 minute. In the
-   sign-off run it finished after 11 minutes of wall time, and in the rerun
-   above it was stopped after 11 CPU minutes in that step. The deck that the
-   sign-off run used behaves the same when run alone. The cause is not found,
-   and the slow sample is listed.
+Samples slow in one search step
+   Cause: in the sign-off run of commit 16e525b, ss sample 10, ss_cold
+   samples 4 and 5 and ff sample 6 took 382 to 1241 s of wall time against 50
+   to 230 s for the others. In each, one search step's Gear integration held
+   its time step between 0.07 and 0.29 ps for minutes while every node stood
+   still to within a microvolt. ss_cold sample 5's third step (pad 0.242 V,
+   codes 32) ran to 1.4 ns in 2.5 CPU s, and run to 1.45 ns or to 1.5 ns it
+   had not ended after 5 CPU minutes. The same step to 1.52 ns or 1.54 ns took 74
+   and 75 time points and read the same decisions. The stall follows the
+   time points, not a tolerance: with ``reltol=1e-4``, ``abstol=1e-10``,
+   ``vntol=1e-4``, ``chgtol=1e-12``, ``trtol=50``, ``rshunt=1e12`` or
+   ``itl4=100`` the step still stalled at the same time. Rerun alone,
+   ngspice reproduces each stall only with the run folder's ``.spiceinit``
+   (``ngbehavior=hsa``), since without it the mismatch draws differ.
+   Fix: each step stops after 120 accepted points and runs again 20 ps and
+   40 ps longer, then with backward Euler (Design). With ``signoff sim
+   signoff/levar.toml offset --corner ss_cold --samples 5`` the stalled
+   samples 4 and 5 gave the sign-off run's figures exactly, and the results
+   table below gives the others.
+
+Trapezoidal rule as the fallback for a stalled step
+   Cause: a first fix reran a stalled step with the trapezoidal rule. At ff
+   sample 3, whose -0.5 mV step stalls under Gear at the trimmed codes (28,
+   30), the trapezoidal rule read both slicers low, against high at -1.5 mV
+   and at 0 mV. Both windows then closed on contradicting decisions, the
+   search ended on its edge and the run printed no offset figure (``signoff
+   sim signoff/levar.toml offset --corner ff --samples 6``). Backward Euler
+   read both high there, as did Gear run to 1.52 ns. The trapezoidal rule
+   on every step of ss_cold samples 2 and 4 (ngspice on the runs' decks) also
+   moved sample 2's falling untrimmed threshold from -5 to -7 mV and three
+   trimmed thresholds by 0.5 or 1 mV. Fix:
+   the fallback keeps Gear and moves the step's end.
 
 Search step stalled on a slicer held near balance
    With the trapezoidal rule, one sample's search step at tt, at a pad level
@@ -313,7 +414,9 @@ Slow preamp settling after a level step
 Not run
 -------
 
-* The bench ran 20 samples at tt only, and two at ss, ss_cold and ff.
+* The bench ran 20 samples at tt only, and two at ss, ss_cold and ff, before
+  this round. This round ran ss samples 1 to 10, ss_cold and tt samples 1 to
+  5 and ff samples 1 to 6, not all 20 at each corner.
 * ``.option klu`` ran one search step at tt only, and the trapezoidal rule
   was not run on the present search.
 * The time step's effect on the thresholds was checked on tt sample 4 only,
