@@ -23,11 +23,6 @@ Cdecided decided 0 5f
 * Bias load of the slave line, spine and eight deskew lines, held static
 Xbias 0 biasout vbn vbp vdd 0 delay_stage scale=104
 
-* Second DAC on its own supply for the reference's supply sensitivity
-* Steps to +5 % at 300 ns and to -5 % at 400 ns, 10 ns each.
-Vaux vaux 0 pwl(0 0 50n {vdd} 300n {vdd} 310n {1.05*vdd} 400n {1.05*vdd} 410n {0.95*vdd} 500n {0.95*vdd} 510n {vdd})
-Xaux code5 code4 code3 code2 code1 code0 auxbn auxbp vaux 0 control_dac
-
 * Bridges with 10 ps delays in place of XSPICE's 1 ns defaults
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
@@ -37,9 +32,11 @@ Ain [ref rst early decided] [ref_d rst_d early_d decided_d] to_logic
 * Inputs and outputs follow the ports of dll_bench, each vector's most significant bit first.
 * Give the outputs 100 ps, twice the longest time step, so that d_cosim never cuts back an
 * accepted step. A cut step replays inputs behind Icarus's time and logs a time reversal.
-Aloop [ref_d rst_d early_d decided_d] [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d] dll_logic
+* Keep the word clock's bridge, whose edges set time points, so that the run up to the hold's end
+* keeps the earlier bench's time points and figures.
+Aloop [ref_d rst_d early_d decided_d] [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d finished_d] dll_logic
 .model dll_logic d_cosim simulation="ivlng" sim_args=["dll_bench"] delay=100p
-Aout [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d] [code5 code4 code3 code2 code1 code0 locked range_error word hold] to_analog
+Aout [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d finished_d] [code5 code4 code3 code2 code1 code0 locked range_error word hold finished] to_analog
 
 .control
 set num_threads=1
@@ -53,9 +50,19 @@ remcirc
 * XSPICE drops trtol from 7 to 1 when a deck holds A devices, which about doubles the time points here.
 set xtrtol=7
 
+* Create the values that the reference's circuit fills
+let sense_nominal = 0
+let sense_high = 0
+let sense_low = 0
+let aux_supply = 0
+let level = 0
+
 * Run from the ramp through lock, one microsecond of tracking and the hold at code 0
-echo "dll: transient to 1.8 us"
+* Stop once the hold has ended, or at 1.8 us.
+echo "dll: transient from the ramp until the hold ends"
+stop when v(finished) > 0.9
 tran 10p 1.8u 0 50p
+delete all
 
 * Read the supply and the reset release
 meas tran supply find v(vdd) at=140n
@@ -68,11 +75,6 @@ let headroom = v(xdll.xdac.top) - v(xdll.xdac.sense)
 meas tran sense_final find v(xdll.xdac.sense) at=145n
 let sense_start = 0.9*sense_final
 meas tran reference_start when v(xdll.xdac.sense)=$&sense_start rise=1
-
-* Reference change for +-5 % supply, seen across its resistor
-meas tran sense_nominal avg v(xaux.sense) from=250n to=300n
-meas tran sense_high avg v(xaux.sense) from=350n to=400n
-meas tran sense_low avg v(xaux.sense) from=450n to=500n
 
 * Follow one edge through the line at code 63, each stage being shorter than T/2
 meas tran edge_start when v(ref)=$&half rise=1 td=120n
@@ -120,8 +122,6 @@ let longest_code_toggles = (longest_high gt 0.75*supply) and (longest_low lt 0.2
 let follower_headroom_mv = follower*1e3
 let startup_gate_mv = startup_gate*1e3
 let reference_start_ns = reference_start*1e9
-let reference_change_high_pct = (sense_high/sense_nominal - 1)*100
-let reference_change_low_pct = (sense_low/sense_nominal - 1)*100
 meas tran range_flag max v(range_error)
 let range_error_seen = range_flag gt half
 echo "lock_ns = $&lock_ns"
@@ -130,8 +130,6 @@ echo "dither_span_codes = $&dither_span_codes"
 echo "follower_headroom_mv = $&follower_headroom_mv"
 echo "startup_gate_mv = $&startup_gate_mv"
 echo "reference_start_ns = $&reference_start_ns"
-echo "reference_change_high_pct = $&reference_change_high_pct"
-echo "reference_change_low_pct = $&reference_change_low_pct"
 echo "delay_min_ps = $&delay_min_ps"
 echo "longest_code_toggles = $&longest_code_toggles"
 echo "range_error_seen = $&range_error_seen"
@@ -168,6 +166,29 @@ if longest_code_toggles
   let delay_max_ps = (longest_end - edge_start)*1e12
   echo "delay_max_ps = $&delay_max_ps"
 end
+
+* Read the reference at vdd and at +-5 % on operating points of a DAC in its own circuit
+* A second DAC in the transient cost its 26 devices at every time point.
+echo "dll: reference at vdd and +-5 %"
+source dll_reference.cir
+op
+let aux_supply = v(nominal)
+let sense_nominal = v(xaux.sense)
+destroy $curplot
+let level = 1.05*aux_supply
+alter vaux dc = $&level
+op
+let sense_high = v(xaux.sense)
+destroy $curplot
+let level = 0.95*aux_supply
+alter vaux dc = $&level
+op
+let sense_low = v(xaux.sense)
+destroy $curplot
+let reference_change_high_pct = (sense_high/sense_nominal - 1)*100
+let reference_change_low_pct = (sense_low/sense_nominal - 1)*100
+echo "reference_change_high_pct = $&reference_change_high_pct"
+echo "reference_change_low_pct = $&reference_change_low_pct"
 .endc
 
 .end

@@ -5,7 +5,8 @@
 // word clock, synchronises the reset release, runs dll_loop, and after one
 // microsecond of tracking holds the code at the longest delay for the bench's
 // delay measurement. The two clocks between keep the code's step to 0 out of the
-// microsecond that the bench reads.
+// microsecond that the bench reads. The bench stops its transient when finished
+// rises at the end of the hold.
 module dll_bench (
   input  logic       ref_clk,
   input  logic       rst_n_async,
@@ -15,7 +16,8 @@ module dll_bench (
   output logic       locked,
   output logic       range_error,
   output logic       clk_word,
-  output logic       hold_longest
+  output logic       hold_longest,
+  output logic       finished
 );
 
   // Word clocks of tracking before the hold, one microsecond and two more
@@ -70,5 +72,8 @@ module dll_bench (
   assign hold_longest = (clocks_locked >= 8'(TRACK_CLOCKS))
                      && (clocks_locked < 8'(TRACK_CLOCKS + HOLD_CLOCKS));
   assign code = hold_longest ? 6'd0 : loop_code;
+
+  // Flag the end of the hold
+  assign finished = clocks_locked >= 8'(TRACK_CLOCKS + HOLD_CLOCKS);
 
 endmodule

@@ -93,9 +93,28 @@ build fails or ``iverilog`` is missing.
 
 The supply ramps from 0 to vdd in 50 ns and the reset is released at 150 ns.
 ``dll_bench`` divides the reference by 8 into the word clock, runs the loop,
-and holds code 0 for 8 word clocks once the loop has tracked for 1.02 us. A
-second DAC on its own supply steps to +5 % and -5 % of vdd and gives the
-reference's supply sensitivity.
+and holds code 0 for 8 word clocks once the loop has tracked for 1.02 us. Its
+output ``finished`` rises as the hold ends, and the deck stops the transient
+there, or at 1.8 us if it never rises. After the transient the deck loads
+``dll_reference.cir``, a second circuit that ``dll_build.sh`` writes from the
+run's own header (corner, models and cells) with one ``control_dac`` at code 0
+on its own supply, and reads the reference's supply sensitivity on operating
+points at vdd and at +5 % and -5 %.
+
+===================  ==================================================
+Port of dll_bench    Meaning
+===================  ==================================================
+``ref_clk``          reference clock, from ``ref`` through a bridge
+``rst_n_async``      reset, released at 150 ns
+``pd_early``         detector's ``early``
+``pd_decided``       detector's ``decided`` toggle
+``code``             DAC code, the loop's or 0 in the hold
+``locked``           the loop's ``locked``
+``range_error``      the loop's ``range_error``
+``clk_word``         the reference divided by 8
+``hold_longest``     high through the hold at code 0
+``finished``         high from the hold's end
+===================  ==================================================
 
 ============================  ==========================================================================
 Figure                        Definition
@@ -146,13 +165,83 @@ stalls at code 0, which the loop reads as too slow.
 At tt, ss and ff the code alternates between two codes at every update
 through the whole microsecond (tt 18 and 19, ss 36 and 35, ff 8 and 7, from
 the codes that the deck lists after lock). At ss_cold the codes spanned 36 to
-39 in that microsecond, against at most 2. That run predates the code list, so
-whether the span comes from the first updates after the search or from the
-tracking itself has not been read.
+39 in that microsecond, against at most 2. The code list of the sign-off run
+of commit 16e525b (``signoff run signoff/levar.toml``, schematic) shows that
+the span comes from the tracking, not from the first updates after the
+search: the code reads 38, 39, 38, 37 in the first four updates and 38, 37,
+36 in the last three, with 37 to 39 between.
 
-The bench takes 8.5 to 11.6 CPU minutes a corner against the 5 budgeted. Its
+The bench took 8.5 to 11.6 CPU minutes a corner against the 5 budgeted. Its
 one microsecond of tracking sets the simulated time, and its 163 MOSFETs
 cost 0.28 to 0.39 CPU seconds a simulated nanosecond.
+
+Cost
+----
+
+The plan allows 5 CPU minutes a corner. These runs measured where the time
+goes, each 400 ns of the tt deck of the sign-off run of commit 16e525b, run
+alone with ngspice and ``rusage all``, while other work shared the machine.
+
+=========================================  =======  ===============  ==========
+Variant (400 ns at tt)                     CPU s    Accepted points  Iterations
+=========================================  =======  ===============  ==========
+as the bench stood                         121.9    13590            71507
+loop and bridges replaced by code 18       112.6    13505            65506
+second DAC left out                        105.1    13585            71527
+longest step 100 ps in place of 50 ps      119.6    12311            72252
+reference clock without breakpoints        116.2    8901             56283
+=========================================  =======  ===============  ==========
+
+Matrix loading took 94.5 s of the 121.9. The ``d_cosim`` bridge costs about
+8 % and the second DAC, 26 transistors of 169, about 14 %. A longer step limit
+saves little, since the line's edges fill every period. The reference's four
+pulse corners a period each restart the time step, and a tanh-shaped clock of
+the same 40 ps edges took a third fewer points, but in a whole run at tt it
+let the code wander from 17 to 20 in the microsecond after lock, against 18
+and 19, so it was dropped. The record after lock is the row's microsecond
+and the 80 ns hold, and the run ended 90 to 130 ns after the hold.
+
+Two changes were kept. The run stops when ``finished`` rises, which drops
+the tail after the hold, and the second DAC moved into its own circuit after
+the transient. The table gives CPU seconds a corner from ``signoff sim
+signoff/levar.toml dll --corner X -j 2`` with a sampler of each run's process
+every second, against the sign-off run's runs (Results).
+
+=========  ===========================  =====================  =====================
+Corner     Sign-off run, 16e525b (s)    Stop at the hold (s)   Both changes (s)
+=========  ===========================  =====================  =====================
+tt         636                          662                    620
+ss         558                          532                    571
+ss_cold    594                          not run                544
+ff         750                          not run                889
+=========  ===========================  =====================  =====================
+
+The sign-off column is that run's ``tools/cpu_sample.py`` figure, with all 8
+cores busy. The other runs shared the machine with other work's lane runs,
+and their CPU seconds moved with its load by more than these changes save,
+so the 400 ns runs above are the better measure of the saving, about 14 %
+for the second DAC and 5 % for the tail. The bench still takes 9 to 15 CPU
+minutes a corner against 5.
+
+With both changes every corner kept ``lock_ns``, ``dither_span_codes`` and
+``follower_headroom_mv`` of the sign-off run (schematic):
+
+==============================  ===============  ===============  ===============  ===============
+Figure (sign-off, now)          tt               ss               ss_cold          ff
+==============================  ===============  ===============  ===============  ===============
+``lock_ns``                     423.92, 423.92   343.92, 343.92   343.92, 343.92   463.91, 463.92
+``lock_code``                   18, 18           36, 36           38, 36           8, 8
+``dither_span_codes``           2, 2             2, 2             4, 4             2, 2
+``follower_headroom_mv``        534.94, 534.94   525.91, 525.91   231.40, 231.40   562.06, 562.06
+``reference_change_high_pct``   0.0896, 0.0896   0.1188, 0.1189   0.1577, 0.1577   0.0722, 0.0722
+``reference_change_low_pct``    -0.1255, -0.1255 -0.1838, -0.1838 -0.3398, -0.3397 -0.0931, -0.0931
+``delay_min_ps``                833.5, 833.5     1178.3, 1178.3   1075.1, 1075.1   622.8, 620.8
+==============================  ===============  ===============  ===============  ===============
+
+Without the second DAC the time points move, and at ss_cold the search ended
+two codes lower, at 36, and tracked 36 to 39 as before. At ff the code-63
+delay read 2 ps shorter. The stop at the hold alone changed no time point
+before it, and kept every figure at tt and ss.
 
 Design failures and fixes
 -------------------------
@@ -319,6 +408,21 @@ Slow transient with XSPICE
    devices, and a 200 ns run at tt took 133 CPU seconds with 25 ps steps.
    Fix: the deck sets ``xtrtol=7`` and a 50 ps longest step, as the pure
    analog benches do, which took the same 200 ns to 78 CPU seconds.
+
+Operating points before the transient stop the loop
+   Cause: a first move of the reference's supply sensitivity to operating
+   points put them before the transient in the bench's own circuit. Each
+   analysis restarts ``d_cosim``, and from the second one on it logged
+   ``mismatched XSPICE/co-simulator input counts: 4/0``, the loop never ran
+   and no measure after the transient found its edge (``signoff sim
+   signoff/levar.toml dll --corner tt``). Fix: the operating points run on a
+   DAC in a second circuit after the transient.
+
+Breakpoint-free reference clock widened the dither
+   Cause: a tanh-shaped reference clock with the pulse's 40 ps edges cut the
+   time points by a third, but at tt the code then wandered over 17 to 20 in
+   the microsecond after lock, against 18 and 19 with the pulse source, and
+   ``delay_min_ps`` read 829.4 against 833.5 ps. Fix: the pulse source stays.
 
 Bench wrapper never reset the loop
    Cause: the first wrapper held its reference divider in reset, so the word
