@@ -199,7 +199,8 @@ pulse corners a period each restart the time step, and a tanh-shaped clock of
 the same 40 ps edges took a third fewer points, but in a whole run at tt it
 let the code wander from 17 to 20 in the microsecond after lock, against 18
 and 19, so it was dropped. The record after lock is the row's microsecond
-and the 80 ns hold, and the run ended 90 to 130 ns after the hold.
+and the 80 ns hold, and the run went on 86 to 206 ns after the hold, 5 to 11 %
+of its 1.8 us (ff and ss, sign-off run).
 
 Two changes were kept. The run stops when ``finished`` rises, which drops
 the tail after the hold, and the second DAC moved into its own circuit after
@@ -220,23 +221,23 @@ The sign-off column is that run's ``tools/cpu_sample.py`` figure, with all 8
 cores busy. The other runs shared the machine with other work's lane runs,
 and their CPU seconds moved with its load by more than these changes save,
 so the 400 ns runs above are the better measure of the saving, about 14 %
-for the second DAC and 5 % for the tail. The bench still takes 9 to 15 CPU
+for the second DAC and 5 to 11 % for the tail. The bench still takes 9 to 15 CPU
 minutes a corner against 5.
 
 With both changes every corner kept ``lock_ns``, ``dither_span_codes`` and
 ``follower_headroom_mv`` of the sign-off run (schematic):
 
-==============================  ===============  ===============  ===============  ===============
-Figure (sign-off, now)          tt               ss               ss_cold          ff
-==============================  ===============  ===============  ===============  ===============
-``lock_ns``                     423.92, 423.92   343.92, 343.92   343.92, 343.92   463.91, 463.92
-``lock_code``                   18, 18           36, 36           38, 36           8, 8
-``dither_span_codes``           2, 2             2, 2             4, 4             2, 2
-``follower_headroom_mv``        534.94, 534.94   525.91, 525.91   231.40, 231.40   562.06, 562.06
-``reference_change_high_pct``   0.0896, 0.0896   0.1188, 0.1189   0.1577, 0.1577   0.0722, 0.0722
-``reference_change_low_pct``    -0.1255, -0.1255 -0.1838, -0.1838 -0.3398, -0.3397 -0.0931, -0.0931
-``delay_min_ps``                833.5, 833.5     1178.3, 1178.3   1075.1, 1075.1   622.8, 620.8
-==============================  ===============  ===============  ===============  ===============
+==============================  =================  =================  =================  =================
+Figure (sign-off, now)          tt                 ss                 ss_cold            ff
+==============================  =================  =================  =================  =================
+``lock_ns``                     423.92, 423.92     343.92, 343.92     343.92, 343.92     463.91, 463.92
+``lock_code``                   18, 18             36, 36             38, 36             8, 8
+``dither_span_codes``           2, 2               2, 2               4, 4               2, 2
+``follower_headroom_mv``        534.94, 534.94     525.91, 525.91     231.40, 231.40     562.06, 562.06
+``reference_change_high_pct``   0.0896, 0.0896     0.1188, 0.1189     0.1577, 0.1577     0.0722, 0.0722
+``reference_change_low_pct``    -0.1255, -0.1255   -0.1838, -0.1838   -0.3398, -0.3397   -0.0931, -0.0931
+``delay_min_ps``                833.5, 833.5       1178.3, 1178.3     1075.1, 1075.1     622.8, 620.8
+==============================  =================  =================  =================  =================
 
 Without the second DAC the time points move, and at ss_cold the search ended
 two codes lower, at 36, and tracked 36 to 39 as before. At ff the code-63
