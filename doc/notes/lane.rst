@@ -67,9 +67,10 @@ KLU stopped the lane under the sign-off's start-up file
    default solver, so the lane deck took it up. Under ``signoff sim``, whose
    start-up file sets ``ngbehavior=hsa``, the 64-bit calibration run at tt then
    stopped at 12.75 ns with "Timestep too small" on the pad's ESD diode, while
-   the same deck without that start-up file ran through 39 ns. The lane runs
-   with the default solver again, and its cost is cut by the shorter record
-   instead (152 bits).
+   the same deck without that start-up file ran through 39 ns. The lane ran
+   with the default solver again until the cost runs below, which put KLU
+   back. The bench now reruns the lane once with the default solver if KLU
+   stops on a too small time step, and says so.
 
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of
