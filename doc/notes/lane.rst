@@ -67,10 +67,10 @@ KLU stopped the lane under the sign-off's start-up file
    default solver, so the lane deck took it up. Under ``signoff sim``, whose
    start-up file sets ``ngbehavior=hsa``, the 64-bit calibration run at tt then
    stopped at 12.75 ns with "Timestep too small" on the pad's ESD diode, while
-   the same deck without that start-up file ran through 39 ns. The lane ran
-   with the default solver again until the cost runs below, which put KLU
-   back. The bench now reruns the lane once with the default solver if KLU
-   stops on a too small time step, and says so.
+   the same deck without that start-up file ran through 39 ns. The lane runs
+   with the default solver again, and its cost is cut by the shorter record
+   instead (152 bits). The whole KLU runs under Simulation cost below passed
+   without this failure, but moved a figure more than allowed.
 
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of
@@ -127,3 +127,122 @@ Open: slicer clocks drift apart with the strobe's duty cycle
    more strobe splits did not finish its PRBS7 run at any corner within the
    bench's 105-minute limit on this machine, so it has no lane figures and
    the slice keeps one line.
+
+Simulation cost
+---------------
+
+The lane transient runs 115.5 ns: 6 ns of settling, the preamble, 152 PRBS7
+bits and 12 ns for the last bits to reach the demultiplexers. The plan gives
+it 10 CPU minutes at tt and 20 at ff.
+
+The runs below are reruns of the lane decks of the sign-off run of commit
+16e525b (schematic, at the codes that the run's training found), made with
+ngspice 45 directly under the sign-off's start-up file (``ngbehavior=hsa``),
+one thread a run, on the 8-core machine while other work shared it. CPU
+seconds are ngspice's user time from ``/usr/bin/time -v``. Step counts and
+the split of the time come from ``rusage all``, which the analysis now writes
+at the end of ``lane.log``, and the bench prints the transient's CPU seconds
+(both added with these runs, without a change to the simulation).
+The default solver's reruns gave the sign-off run's figures to the printed
+digit at tt and ff.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+Whole run at tt with the default solver (1678 CPU s):
+
+=================================================  ==========
+Part                                               CPU s
+=================================================  ==========
+Netlist loading, subcircuit expansion, parsing     21.6
+Device evaluation and matrix load                  961
+LU factorisation                                   373
+Forward and back solves                            195
+=================================================  ==========
+
+The operating point takes 225 of the run's 59,752 Newton iterations. The
+transient accepts 11,021 time points and rejects 2,491. The median step is
+8.4 ps, and only 6 % of the steps reach the 25 ps limit, so the truncation
+error of the switching nodes sets the step and not the limit. In a 30 ns
+KLU run ``itl4=30`` gave the same counts as the default of 10, so its
+rejected steps are truncation-error rejections, not Newton failures. The
+channel's "incomplete set of K couplings" warnings (the 40 three-line inductive systems, whose DQ0 to DQ2 coupling
+ngspice takes as zero) are printed once, before the operating point.
+
+Options tried on 30 ns runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each run stops at 30 ns at tt. The clock shift is the mean shift of the
+rising slicer clock's edges against the default solver's 30 ns run, with the
+largest single edge's in brackets. The last column says whether the option
+was kept.
+
+=========================================  ======  ===============  ==========  ===============  ==========
+Option                                     CPU s   Accepted,        Newton      Clock shift
+                                                   rejected points  iterations  (ps)
+=========================================  ======  ===============  ==========  ===============  ==========
+Default solver                             436.9   2852, 604        14,866      0                before
+``.option klu``                            266.1   2825, 623        14,930      +0.14 (3.8)      see below
+KLU, ``method=gear``                       317.5   3482, 797        18,017      +0.42 (5.7)      no
+KLU, 50 ps step limit, loop delay 200 ps   270.6   2724, 649        14,487      +0.49 (6.4)      no
+KLU, ``itl4=30``                           276.7   2825, 623        14,930      +0.14 (3.8)      no
+KLU, ``bypass=1``                          227.9   2831, 600        14,217      -5.0 (8.9)       no
+KLU, ``xtrtol=14``                         239.6   2405, 399        12,461      +2.8 (8.9)       no
+=========================================  ======  ===============  ==========  ===============  ==========
+
+Gear integration takes more steps than the trapezoidal rule. The 50 ps limit
+saves 4 % of the points and no CPU time, and ``itl4`` changes nothing. Device
+bypass and a looser truncation tolerance cut 15 % and 10 % of KLU's time
+but move both slicer clocks by more than the 1 ps that the sampling error
+may move, and bypass also moves the DQ supply's charge by 0.7 %. The saved
+vectors were already the 38 that the bench reads.
+
+Whole runs
+~~~~~~~~~~
+
+=======================================  ========  ========  ========  ========
+Run, CPU s                               tt        ss        ss_cold   ff
+=======================================  ========  ========  ========  ========
+Default solver, 25 ps step limit         1678                          1951
+KLU, 25 ps step limit                    1068      1039      1147      1463
+KLU, 15 ps step limit                    1226                          1316
+=======================================  ========  ========  ========  ========
+
+The default solver was not rerun at ss and ss_cold. The figures of each
+whole run follow, as default solver, KLU with 25 ps and KLU with 15 ps, with
+the sign-off run's figures for the default solver at ss and ss_cold.
+
+=====================  ======================  ===============  ===============  ======================
+Figure                 tt                      ss               ss_cold          ff
+=====================  ======================  ===============  ===============  ======================
+Bit errors             0, 0, 0                 0, 0             0, 0             0, 0, 0
+Bits compared          144, 144, 144           144, 144         144, 144         138, 138, 138
+Sampling error (ps)    -31.5, -31.7, -33.4     -57.0, -56.9     -47.9, -48.2     -78.5, -78.9, -79.0
+Eye height (mV)        276.5, 276.6, 275.1     252.3, 251.9     447.3, 447.5     315.1, 318.0, 316.9
+Eye width (UI)         0.811, 0.811, 0.811     0.802, 0.802     0.793, 0.793     0.778, 0.779, 0.778
+Energy (pJ/bit)        2.865, 2.865, 2.864     2.451, 2.451     2.336, 2.336     3.261, 3.261, 3.260
+=====================  ======================  ===============  ===============  ======================
+
+A change may move the figures by 0 bit errors on the same bits, 1 ps of
+sampling error, 2 mV of eye height, 0.005 UI of eye width and 0.5 % of
+energy. KLU with the 25 ps limit stays inside that at tt, ss and ss_cold,
+and ran every corner through without a too small time step, but moves the
+ff eye height by 2.9 mV. That eye's lowest one (bit 139) sits where the
+preamp output still rises at about 1 mV/ps, and there the two solvers'
+solutions differ by about 2.5 mV at the same time. KLU with a 15 ps limit
+brings the ff eye height's move down to 1.8 mV, but moves the tt sampling error by
+1.9 ps and the tt strobe delay by 2.8 ps. So neither is kept, and the lane
+still runs with the default solver and the 25 ps limit, at 1678 CPU s at tt
+and 1951 at ff against the plan's 600 and 1200.
+
+The step limit alone moves the figures by about as much. KLU with 15 ps
+against KLU with 25 ps moves the tt sampling error by 1.7 ps, the tt strobe
+delay by 3.8 ps and the ff eye height by 1.1 mV, so 25 ps steps leave a few
+picoseconds of truncation error in the strobe path and a few millivolts on
+the steep parts of the preamp output. The allowed moves are about that
+size, so a faster solver or step passes them only where the two runs'
+truncation errors happen to agree.
+
+About three quarters of KLU's time is device evaluation at 4.7 Newton
+iterations a time point, so a large further cut needs fewer devices or
+simulated nanoseconds rather than another option.
