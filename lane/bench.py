@@ -2,6 +2,7 @@
 
 import math
 import re
+import resource
 import subprocess
 import sys
 
@@ -20,6 +21,12 @@ VICTIM = 1
 
 def say(text):
     print(f"lane: {text}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of every finished child process so far."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def pwl(times_levels):
@@ -105,6 +112,8 @@ tran 10p {stop:.6e} 0 25p
 set wr_singlescale
 set wr_vecnames
 wrdata lane.dat {' '.join(probes)}
+* Log the time points, iterations and CPU time of each part of the run
+rusage all
 quit
 .endc
 """
@@ -161,7 +170,11 @@ def run_lane(setup, codes, count, name):
     build_loop(folder, codes["dll"])
     (folder / "stimulus.sp").write_text(stimulus(setup, codes, data))
     (folder / "analysis.sp").write_text(analysis(stop, probes))
+
+    # Run the transient and count its CPU time
+    before = cpu_seconds()
     run_spice(deck(setup, "lane"), folder, "lane")
+    say(f"the lane transient took {cpu_seconds() - before:.0f} CPU s")
     waves = waveform.read_wrdata(folder / "lane.dat", list(probes))
     return data, waves
 
