@@ -1,21 +1,88 @@
-"""Tests of the lane's analysis"""
+"""Tests of the lane's analysis and solver rerun"""
 
-from lane import bench
+import pytest
+
+from lane import bench, simulation
 
 PROBES = {"clkr": "v(xdq.clkr)", "current_dq": "-i(vdq)"}
 
 
-def test_analysis_keeps_the_default_solver_and_step():
-    print("checking the lane analysis's solver, step limit and saved vectors")
-    lines = bench.analysis(115.5e-9, PROBES).splitlines()
-    assert not any("klu" in line.lower() for line in lines)
+def test_analysis_uses_klu_outside_control():
+    print("checking that the lane analysis asks for KLU as a netlist option")
+    text = bench.analysis(115.5e-9, PROBES)
+    lines = text.splitlines()
+    assert ".option klu" in lines
+    assert lines.index(".option klu") < lines.index(".control")
     assert "tran 10p 1.155000e-07 0 25p" in lines
     assert "set xtrtol=7" in lines
     assert "save v(xdq.clkr) i(vdq)" in lines
-    assert lines.index("set xtrtol=7") < lines.index("tran 10p 1.155000e-07 0 25p")
+    assert lines.index("rusage all") < lines.index("quit")
 
 
-def test_analysis_logs_its_cost_before_quitting():
-    print("checking that the lane analysis logs its step counts and CPU time")
-    lines = bench.analysis(30e-9, PROBES).splitlines()
-    assert lines.index("wrdata lane.dat clkr current_dq") < lines.index("rusage all") < lines.index("quit")
+def test_analysis_default_solver_drops_klu():
+    print("checking that the rerun's analysis has no KLU option")
+    text = bench.analysis(30e-9, PROBES, "sparse")
+    assert "klu" not in text.lower()
+    assert "tran 10p 3.000000e-08 0 25p" in text.splitlines()
+    with pytest.raises(simulation.BenchError, match="unknown solver"):
+        bench.analysis(30e-9, PROBES, "nosolver")
+
+
+class FakeSpice:
+    """Stands in for ngspice: writes a log for each run, failing the runs listed."""
+
+    def __init__(self, failures):
+        self.failures = list(failures)
+        self.solvers = []
+
+    def __call__(self, deck, folder, name):
+        solver = "klu" if ".option klu" in (folder / "analysis.sp").read_text() else "sparse"
+        self.solvers.append(solver)
+        failure = self.failures.pop(0) if self.failures else None
+        (folder / f"{name}.log").write_text(failure or "ngspice-45 done\n")
+        if failure:
+            raise simulation.BenchError(f"ngspice reported a failure on {name}: {failure.strip()}")
+        return "ngspice-45 done\n"
+
+
+@pytest.fixture
+def fake(monkeypatch, tmp_path):
+    def install(failures):
+        spice = FakeSpice(failures)
+        monkeypatch.setattr(bench, "run_spice", spice)
+        monkeypatch.setattr(bench, "deck", lambda setup, name: "* lane\n")
+        return spice
+    return install
+
+
+def test_transient_runs_klu_once_when_it_passes(fake, tmp_path):
+    print("checking that a passing KLU run is the only run")
+    spice = fake([])
+    bench.transient({}, tmp_path, 30e-9, PROBES)
+    assert spice.solvers == ["klu"]
+    assert not (tmp_path / "lane_klu.log").exists()
+
+
+def test_transient_reruns_with_default_solver_on_small_step(fake, tmp_path):
+    print("checking the default solver's rerun after KLU stops on its time step")
+    spice = fake(["doAnalyses: TRAN:  Timestep too small; time = 1.275e-08, timestep = 1.25e-22\n"])
+    bench.transient({}, tmp_path, 30e-9, PROBES)
+    assert spice.solvers == ["klu", "sparse"]
+    assert "Timestep too small" in (tmp_path / "lane_klu.log").read_text()
+    assert "klu" not in (tmp_path / "analysis.sp").read_text().lower()
+
+
+def test_transient_fails_on_other_errors(fake, tmp_path):
+    print("checking that any other ngspice failure stops the bench without a rerun")
+    spice = fake(["Error: unknown subckt: absent_cell\n"])
+    with pytest.raises(simulation.BenchError, match="unknown subckt"):
+        bench.transient({}, tmp_path, 30e-9, PROBES)
+    assert spice.solvers == ["klu"]
+
+
+def test_transient_fails_when_the_rerun_fails(fake, tmp_path):
+    print("checking that a failed rerun stops the bench")
+    spice = fake(["Timestep too small\n", "Timestep too small\n"])
+    with pytest.raises(simulation.BenchError, match="Timestep too small"):
+        bench.transient({}, tmp_path, 30e-9, PROBES)
+    assert spice.solvers == ["klu", "sparse"]
