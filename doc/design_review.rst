@@ -39,11 +39,13 @@ Findings of the first review
      - Training finds the middle of the data crossing with the slave on tap 4,
        then returns to tap 2. The deskew line is designed for a reach of at
        least 580 ps in steps of at most 20 ps.
-     - Reach and step at every corner: the ``deskew`` bench. Crossing
-       training: the logic bench's ``deskew_eye*`` cases, of which three of
-       the four on the 0.55 UI eye are listed misses (two 45 to 51 ps early,
-       one with its odd DQ's falling slicers flagged), and the lane's
-       ``sampling_error`` row.
+     - Reach and step at every corner: the ``deskew`` bench. Training now
+       centres each slicer between the edges of its PRBS7 read eye, found bit
+       by bit on a training sequence, rather than on clock-pattern crossings
+       (logic design notes). The logic bench's ``deskew_eye*`` cases, of which
+       ``deskew_eye055_tap164p9_offset1`` (slicers flagged) and
+       ``deskew_eye080_tap161p6_offset0`` (45.7 ps) are listed misses, and the
+       lane's ``sampling_error`` row.
    * - DR3
      - Before a burst the logic has only the word clock, so the gate enable
        moves in 10 ns steps and serves about one arrival phase in eight.
@@ -299,8 +301,10 @@ was recorded.
      - serious
      - Training finds crossings at taps four apart and assumes no tap length.
      - The logic bench's ``deskew_eye*`` cases with taps of 161.6 and
-       164.9 ps. ``deskew_operating_taps_1_4_8`` is a listed miss, because
-       training takes the shortest path on taps 0 to 3.
+       164.9 ps. ``deskew_operating_taps_1_4_8`` is a listed miss. It sees
+       operating taps 1, 3 and 4, because taps 4 and 8 train at the same taps
+       and the shortest path takes tap 8 only where tap 4 leaves bit 15
+       without a strobe edge, which the case's data steps never give.
    * - DR23
      - A burst frames only if bit 0 is sampled by a preamble edge (m <= 4).
      - serious

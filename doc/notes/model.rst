@@ -34,10 +34,12 @@ Module                            Equation
                                   plus the untracked drift, falling edges also by the duty error
 ``dqs_gate_model``                takes the enable only while its input is low, delays a falling edge also by
                                   its duty change
-``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8, falling edges
-                                  also by the tap's duty change, no output while the master line stalls
+``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8 + tap c's offset,
+                                  falling edges also by the tap's duty change, no output while the master line
+                                  stalls
 ``spine_model``                   delay = spine delay, a falling edge also by its duty change
-``deskew_line_model``             delay = table[code], falling edges also by the code's duty change
+``deskew_line_model``             delay = table[code] x master delay / bias delay, falling edges also by the
+                                  code's duty change on the same scale, no output while the master line stalls
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
                                   driver delay plus its own phase trim
 ``master_line_model``             delay = table[code] one DAC settling time after a code step, no output on a
@@ -498,47 +500,44 @@ Against the transistor lane
 ---------------------------
 
 The lane runs at the codes that training found on the model, and the table
-compares each stage of the rising strobe path, read from the lane's waveforms,
-with the model's parameter at the same codes. The figures come from the
-sign-off run of commit acb6f25 (``signoff run signoff/levar.toml``, bench
-``lane``, schematic blocks).
+compares each stage of the rising strobe path, read from the lane's waveforms
+over its last strobe edges, with the model's parameters at the same codes.
+The figures come from ``signoff sim signoff/levar.toml lane`` at each corner
+on commit be6133f (22d956c at ff), schematic blocks, with the model's stage
+tables moved onto the chained path deck (training bench notes).
 
 ====================================  ======  ======  =======  ======
 Lane less model (ps)                  tt      ss      ss_cold  ff
 ====================================  ======  ======  =======  ======
-Receiver                              -0.2    +0.2    +0.1     -0.5
-Gate                                  -6.8    -10.6   -10.7    -7.2
-Slave line at the trained tap         -9.1    -9.4    -21.1    -26.0
-Spine                                 +1.3    +2.4    +1.6     +0.4
-Deskew line at the trained code       -6.0    +4.3    +13.4    -14.1
-Clock driver at the trained trim      -6.3    -8.0    -13.7    -6.7
-Whole rising path                     -27.2   -21.2   -30.5    -54.2
-Rising slicer's error, model          -8.9    -23.4   -8.1     -6.3
-Rising slicer's error, lane           -31.5   -57.0   -47.9    -78.5
+Receiver                              -0.2    +0.2    +0.2     -0.3
+Gate                                  +0.8    -0.9    -1.5     -0.2
+Slave line at the trained tap         -2.4    +5.0    +6.1     -0.7
+Spine                                 +1.5    +2.6    +0.9     +2.7
+Deskew line at the trained code       -5.2    +2.6    +7.4     -4.9
+Clock driver at the trained trim      +1.0    +1.0    +1.3     +2.5
+Whole rising path                     -4.5    +10.4   +14.2    -1.0
+Rising slicer's error, lane           -9.1    -10.4   -23.4    -36.2
+Falling slicer's error, lane          -24.2   -24.5   +16.3    -41.4
+``margin_model_error_pct``            17.6    17.9    6.0      15.5
 ====================================  ======  ======  =======  ======
 
-Each stage's delay in the model comes from a deck that drives the stage with
-an edge of its own, while in the lane each stage sees the edge of the stage
-before it. The gate, the slave line and the clock driver are faster in the
-lane. The slave line's model is one selector delay plus equal stages, and its
-odd and even taps differ (``review_slave_tap_parity``). The strobe deck, which
-chains the receiver, gate, slave line at tap 1 and spine, puts the slave
-line 30, 23, 3 and 32 ps faster than the model at tt, ss, ss_cold and ff. The
-falling slicers sample within -20.8 to -42.6 ps of their eye centres in the
-same run.
+The lane's last strobe edges fall where its DLL has moved one code from the
+code that training found (19, 35, 37 and 7 against 18, 36, 38 and 8), which
+moves the slave and deskew lines by several picoseconds. The model did not
+yet scale the deskew line with the master's delay in these runs.
 
-A model that took the gate's delay from the strobe deck and gave each slave
-tap its own error from the straight line, plus the strobe deck's tap 1 less
-the slave deck's, was tried on measured parameter files of that commit's
-blocks (training top alone, no lane). At tt and ss it trained two deskew codes
-later, but at ss_cold it took coarse tap 1 and flagged all eight falling
-slicers, since the odd slave taps there shorten the high time by 29 to 35 ps
-and the even ones lengthen it by 40 to 45 ps. It was not kept. Two smaller
-changes were then tried on the training bench alone at every corner: the
-gate's delay from the strobe deck (7.9 ps shorter at tt) and the driver deck's
-input ramps slowed to the deskew line's own edges, which made the model's
-driver 12.5 ps slower at tt rather than faster. Training at tt then chose the
-same codes as before, so neither was kept.
+Before the chained deck, in the sign-off run of commit acb6f25, each stage's
+delay came from a deck that drives the stage with an edge of its own, and the
+whole rising path was 27.2, 21.2, 30.5 and 54.2 ps shorter in the lane than in
+the model at tt, ss, ss_cold and ff. The gate was 6.8 to 10.7 ps faster in
+the lane, the slave line 9.1 to 26.0 ps and the clock driver 6.3 to 13.7 ps,
+and the rising slicers sampled 31.5 to 78.5 ps early. A model that gave each
+slave tap its own offset from the slave deck alone was tried then on measured
+parameter files (training top alone, no lane). At ss_cold it took coarse tap 1
+and flagged all eight falling slicers, since the odd slave taps there shorten
+the high time by 29 to 35 ps and the even ones lengthen it by 40 to 45 ps, and
+it was not kept. With the whole path anchored, training at ss_cold also takes
+tap 1, and the falling slicers there end at phase trim 7 without a flag.
 
 Not run
 -------

@@ -74,7 +74,8 @@ runs. All decks use the KLU solver.
      - ``dac_settle_time``, until ``vbn`` and ``vbp`` stay within half an LSB
    * - ``model_slave``
      - the eight taps on the lock code's bias
-     - ``slave_ratio``, ``slave_mux_delay`` (a straight-line fit of the taps)
+     - ``slave_ratio``, ``slave_mux_delay`` (a straight-line fit of the taps),
+       ``slave_tap_offset`` (each tap less the line)
    * - ``model_deskew``
      - every deskew code on the lock code's bias
      - ``deskew_delay``
@@ -87,14 +88,47 @@ runs. All decks use the KLU solver.
      - DQS through the 40 ohm drivers into the strobe path, the spine loaded
        by eight deskew inputs, at the corner's temperature and at the drift
        temperature, 20 degrees from it
-     - ``spine_delay``, ``drift_per_kelvin`` (receiver, gate and spine, with
-       the driver's drift from ``model_driver``)
+     - ``drift_per_kelvin`` (receiver, gate and spine, with the driver's
+       drift from ``model_driver``)
+   * - ``model_path``
+     - DQS through the 40 ohm drivers into the whole strobe path as the lane
+       has it, strobe path, spine with the other seven deskew inputs and one
+       ``dq_slice``, at slave tap 1, deskew code 16 and both phase trims at 4,
+       the bias held at the DAC's operating point
+     - ``gate_delay``, ``gate_duty_change``, ``spine_delay``,
+       ``spine_duty_change``, and the shift of the slave, deskew and driver
+       tables described below
    * - ``model_channel``
      - three copies of the channel, each carrying one DQ's one-UI pulse from
        rest, with pads at both ends, and DQS into the receiver and gate
      - ``channel_victim``, ``channel_lower``, ``channel_upper`` (600 points of
        10 ps), ``channel_dqs_delay``, ``receiver_delay``,
-       ``receiver_duty_error``, ``gate_delay``
+       ``receiver_duty_error``
+
+Each block deck drives its stage from a source of its own into a stand-in
+load, and in the sign-off run of commit acb6f25 the lane's rising strobe path
+came out 21 to 54 ps shorter than the model's sum of those stages. The
+``model_path`` deck chains the stages as the lane does, so each stage sees the
+edge of the stage before it and the load after it. The script keeps how the
+slave taps, the deskew codes and the driver trims move with their codes from
+the block decks, and moves each table, rising and falling edges apart, by its
+error against the chained deck at the reference code. Each slave tap keeps its
+own departure from the straight line (``slave_tap_offset``), because odd and
+even taps leave the selector by different paths.
+
+The path deck holds the bias on 100 pF at the DAC's operating point. With the
+DAC alone, the first strobe edges of a burst kick its outputs, and the deskew
+line's delay was still rising by 3 to 4 ps a pulse at the end of the deck's
+six pulses. The lane compares its bits after the bias has recovered, and at
+tt on the lane's own codes the held deck's slave and deskew delays came within
+5 and 1 ps of the lane's at the same DLL code. Ideal sources set to the DAC's
+output were tried first, and their first operating point, with both bias
+lines at 0 V, failed to converge at ff.
+
+The deskew line starves on the master's bias, so the model scales its tables
+by the master's present delay over ``deskew_bias_delay``, the master's delay
+on the bias at which they were measured. A DLL code step of one LSB then moves
+the deskew line as it moves the slave line, about 15 ps at tt.
 
 The detector deck finds the flip code, the lowest code at which the detector
 says early on its last decision of a 4.2 ns run, which follows the line's
@@ -327,13 +361,10 @@ The detector's decided flag did not toggle
 Open items
 ----------
 
-* ``model_slave``, ``model_driver`` and ``model_strobe`` are written to the
-  slave line's, clock driver's and strobe path's agreed ports, which the
-  blocks of this tree do not have yet. They ran on those blocks' designs in
-  progress, with a copy of the strobe path whose slave line has the new ports.
 * The gate enable's retiming flop is standard-cell logic with no transistor
   netlist, so ``gate_enable_delay`` is one clock buffer on a master-line tap.
 * The deskew table and the slave taps are measured on the lock code's bias
-  only.
+  only. The model scales the deskew table with the master's delay and the
+  slave taps with the master's stage delay.
 * The receiver's delay is measured behind the channel, and its drift with
   temperature on the strobe deck without the channel.
