@@ -161,8 +161,10 @@ Training logic
 strobe-derived ``rclk200``. You start training through the register port, and
 the sequencer then locks the DLL, places the gate, calibrates each slicer's
 offset with ``cal`` set, sets each DQ's Vref, picks the byte's coarse tap and
-each slicer's deskew and phase codes, and frames the bursts again. Every step
-has a time-out. The ports, the gate retiming outputs, the read patterns and the
+each slicer's deskew and phase codes, and frames the bursts again. It centres
+each slicer between the edges of its eye on a PRBS7 read pattern (read
+pattern 7), which it checks bit by bit, so the eye it centres on is the one
+that read traffic sees. Every step has a time-out. The ports, the gate retiming outputs, the read patterns and the
 register map are given in the training logic design notes (sections How
 training runs and Registers).
 
@@ -173,9 +175,9 @@ that corner (model). The row is at most 40 us.
 =====================================  =======  =======  =======  =======
 Figure (model)                         tt       ss       ss_cold  ff
 =====================================  =======  =======  =======  =======
-Training time, DLL lock included (us)  18.99    18.90    18.90    19.03
+Training time, DLL lock included (us)  24.77    28.50    28.50    28.63
 Temperature step after training (K)    +65      -65      +65      +65
-Shift of DQ1's sampling point (ps)     35.3     -27.0    -1.7     34.4
+Shift of DQ1's sampling point (ps)     34.8     -25.3    -2.9     35.1
 =====================================  =======  =======  =======  =======
 
 The untracked share of the strobe path (receiver, gate, spine, clock driver)
@@ -190,7 +192,7 @@ and the bathtub the bit error rate of DQ1's two slicers across their eyes at
 the trained codes, each eye edge spread by 3 ps rms of random jitter, which is
 how the 1e-12 margin is estimated. Both come from ``make plots``, the training
 top on the tt parameter file that ``make model-params`` measured at commit
-acb6f25 (model).
+dc95dbe (model).
 
 .. image:: training_tt.png
 
@@ -214,34 +216,33 @@ Figure                                   tt         ss         ss_cold    ff
 =======================================  =========  =========  =========  =========
 Bit errors                               0          0          0          0
 Bits compared                            144        144        144        138
-Eye height at the slicer input (mV)      276.5      252.3      447.3      315.1
-Eye width at the slicer input (UI)       0.811      0.802      0.793      0.778
-Sampling error, rising slicer (ps)       -31.5      -57.0      -47.9      -78.5
-Sampling error, falling slicer (ps)      -20.8      -41.4      -42.6      -36.8
-Sampling margin, lane (ps)               222.0      193.7      202.7      164.7
-Sampling margin, model (ps)              263.1      246.5      251.9      242.8
+Eye height at the slicer input (mV)      291.6      263.8      420.0      311.5
+Eye width at the slicer input (UI)       0.811      0.799      0.808      0.803
+Sampling error, rising slicer (ps)       3.1        -10.4      18.7       -26.9
+Sampling error, falling slicer (ps)      2.0        -24.5      6.5        -31.7
+Sampling margin, lane (ps)               242.3      221.7      233.7      216.2
+Sampling margin, model (ps)              236.3      253.3      255.4      239.4
 Aperture behind the preamp (ps)          61.0       72.5       75.9       48.3
-Detector early share                     0.402      0.621      0.598      0.621
+Detector early share                     0.402      0.621      0.586      0.621
 DLL code, trained, and largest move      18, 1      36, 1      38, 1      8, 1
-Coarse tap code                          2          0          0          1
-Deskew code                              22         11         20         4
-Phase trim, rising and falling           2, 7       3, 5       4, 3       2, 7
+Coarse tap code                          2          0          1          1
+Deskew code                              25         14         11         8
+Phase trim, rising and falling           2, 6       4, 4       3, 6       3, 4
 Vref code                                27         30         28         24
-Energy (pJ/bit)                          2.87       2.45       2.34       3.26
-Strobe path, pads to slicer clock (ps)   2831       2833       2817       2164
+Energy (pJ/bit)                          2.87       2.46       2.31       3.27
+Strobe path, pads to slicer clock (ps)   2867       2880       2884       2217
 =======================================  =========  =========  =========  =========
 
 The sampling error is each slicer's clock at 50 % plus the aperture, against
 the middle of the eye width of the preamp's differential output folded on the
-sent UI grid. The falling slicers sample within 45 ps of their eye centres at
-every corner, and the rising slicers 31.5 to 78.5 ps early, so the lane misses
-the sampling row at ss, ss_cold and ff, and the model its agreement row there.
-The lane's rising strobe path is 21 to 54 ps shorter than the model's sum of
-stage delays, each stage of the model being timed in its own deck with that
-deck's input edge (model design notes, Against the transistor lane). Energy is
-vdd times the charge drawn by the DQ slice, its clock path's included, plus an
-eighth of the strobe path's (receiver, gate, slave, spine and master DLL) over
-one whole PRBS7 period, per bit. The termination draws from VDDQ and is not
+sent UI grid. Both slicers sample within 32 ps of their eye centres at every
+corner, and the model's sampling margin is within 15 % of the lane's. The
+model's strobe path sits within 19 ps of the lane's at the trained codes, each
+stage timed in a deck that chains the path as the lane has it (model design
+notes, Against the transistor lane). Energy is vdd times the charge drawn by
+the DQ slice, its clock path's included, plus an eighth of the strobe path's
+(receiver, gate, slave, spine and master DLL) over one whole PRBS7 period, per
+bit. The termination draws from VDDQ and is not
 counted.
 
 The eye below is the preamp's differential output at ss, folded on the sent

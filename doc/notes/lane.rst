@@ -110,13 +110,17 @@ Rising slicer early of its eye centre
    deck, each slave tap with its own offset
    (``signoff sim signoff/levar.toml lane`` at each
    corner, commit be6133f, and 22d956c at ff)
+   Training centred on the PRBS7 read eye, the model's     3.1, -24.5, 18.7, -31.7
+   deskew line following the master's delay, the lane on
+   KLU (sign-off run of commit 1793a43)
    ======================================================  ==============================
 
-   The third attempt is the first within 45 ps at every corner. Each stage
-   in the model now sits within 8 ps of the lane's, and the whole rising path
-   within 15 ps (model design notes, Against the transistor lane). It trained
-   on the clock-pattern crossings, before the deskew training moved to the
-   PRBS7 read eye.
+   The third attempt was the first within 45 ps at every corner, with each
+   stage in the model within 8 ps of the lane's. The fourth, which the
+   sign-off now runs, centres each slicer between the edges of its PRBS7 eye
+   rather than between clock-pattern crossings, and puts both slicers within
+   32 ps of their eye centres (model design notes, Against the transistor
+   lane).
 
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the

@@ -162,6 +162,12 @@ Case                                       Before          After            m
 ``deskew_operating_taps_1_4_8``            FAIL            FAIL
 =========================================  ==============  ===============  ===
 
+In the sign-off run of commit 1793a43, whose model takes the strobe path from
+the chained deck and scales its deskew line with the master's delay, 3 of 25
+cases fail. ``deskew_eye080_tap161p6_offset0`` is the third: it flags DQ7's
+rising slicer and puts DQ7's falling slicer 45.7 ps from its eye centre. The
+model design notes give that run's table.
+
 Listed misses:
 
 * ``deskew_eye055_tap164p9_offset1`` samples within 39.3 ps of every eye

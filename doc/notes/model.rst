@@ -324,28 +324,35 @@ Case                                  Checks                                    
 ``params_missing_name_refused``       ``preamp_gain``, stops the simulation with its message
 ====================================  =================================================================  =============
 
-The logic bench in the sign-off run of commit acb6f25 (model, the corner
+The logic bench in the sign-off run of commit 1793a43 (model, the corner
 files measured by ``make model-params``, the special cases from typed values)
-gave these results. A case's worst sampling point is from its eye centre.
+gave these results, with deskew training on the PRBS7 read eye. A case's worst
+sampling point is from its eye centre.
 
 =========================================  ======  ===============================================
 Case                                       Result  Worst sampling point (ps) or what failed
 =========================================  ======  ===============================================
-``train_tt``                               pass    -22.8
-``train_ss_skew50``                        pass    -36.0
-``train_ss_cold_skew50``                   FAIL    -54.8, even DQ's falling slicers flagged
+``train_tt``                               pass    20.1
+``train_ss_skew50``                        pass    -20.8
+``train_ss_cold_skew50``                   pass    27.0
 ``train_ff``                               pass    -32.4
-``dll_span_0p4t_2p3t``                     pass    -22.8
-``dll_stall_slow_codes``                   pass    -22.8
-``deskew_eye055_tap161p6_offset0``         FAIL    -51.3
-``deskew_eye055_tap161p6_offset2``         pass    -33.2
-``deskew_eye055_tap164p9_offset1``         FAIL    -45.3
-``deskew_eye055_tap164p9_offset3``         FAIL    odd DQ's falling slicers flagged, PRBS7 errors
-``deskew_eye080_*`` (four cases)           pass    -18.0 to -30.3
-``deskew_operating_taps_1_4_8``            FAIL    operating taps 1 and 2 seen
+``dll_span_0p4t_2p3t``                     pass    -21.6
+``dll_stall_slow_codes``                   pass    20.1
+``deskew_eye055_tap161p6_offset0``         pass    35.4
+``deskew_eye055_tap161p6_offset2``         pass    44.4
+``deskew_eye055_tap164p9_offset1``         FAIL    35.8, even DQ's falling slicers flagged
+``deskew_eye055_tap164p9_offset3``         pass    30.7
+``deskew_eye080_tap161p6_offset0``         FAIL    45.7, DQ7's rising slicer flagged
+``deskew_eye080_tap161p6_offset2``         pass    -25.9
+``deskew_eye080_tap164p9_offset1``         pass    -25.3
+``deskew_eye080_tap164p9_offset3``         pass    -40.9
+``deskew_operating_taps_1_4_8``            FAIL    operating taps 1, 3 and 4 seen
 =========================================  ======  ===============================================
 
-Every other case passed, 5 of 25 failed, and no model assertion failed.
+Every other case passed, 3 of 25 failed, and no model assertion failed. In the
+sign-off run of commit acb6f25, with training on clock-pattern crossings, 5 of
+25 failed: ``train_ss_cold_skew50`` (-54.8 ps, falling slicers flagged), three
+of the four 0.55 UI cases and ``deskew_operating_taps_1_4_8``.
 ``cal_fail_dq3_rising`` now sets 200 mV of offset, because the measured trim
 reaches -153 to +149 mV at the slicer's input at tt, against about +-77 mV in
 the typed file for which 100 mV was chosen.
@@ -502,29 +509,32 @@ Against the transistor lane
 The lane runs at the codes that training found on the model, and the table
 compares each stage of the rising strobe path, read from the lane's waveforms
 over its last strobe edges, with the model's parameters at the same codes.
-The figures come from ``signoff sim signoff/levar.toml lane`` at each corner
-on commit be6133f (22d956c at ff), schematic blocks, with the model's stage
-tables moved onto the chained path deck (training bench notes).
+The figures come from the sign-off run of commit 1793a43 (``signoff run
+signoff/levar.toml``, bench ``lane``, schematic blocks), with the model's
+stage tables moved onto the chained path deck (training bench notes).
 
 ====================================  ======  ======  =======  ======
 Lane less model (ps)                  tt      ss      ss_cold  ff
 ====================================  ======  ======  =======  ======
-Receiver                              -0.2    +0.2    +0.2     -0.3
-Gate                                  +0.8    -0.9    -1.5     -0.2
-Slave line at the trained tap         -2.4    +5.0    +6.1     -0.7
-Spine                                 +1.5    +2.6    +0.9     +2.7
-Deskew line at the trained code       -5.2    +2.6    +7.4     -4.9
-Clock driver at the trained trim      +1.0    +1.0    +1.3     +2.5
-Whole rising path                     -4.5    +10.4   +14.2    -1.0
-Rising slicer's error, lane           -9.1    -10.4   -23.4    -36.2
-Falling slicer's error, lane          -24.2   -24.5   +16.3    -41.4
-``margin_model_error_pct``            17.6    17.9    6.0      15.5
+Receiver                              -0.4    +0.3    -0.1     -0.2
+Gate                                  +1.3    -0.9    -1.1     +0.4
+Slave line at the trained tap         -1.9    +4.8    +6.0     +3.0
+Spine                                 +1.2    +2.5    +0.7     +0.8
+Deskew line at the trained code       -3.6    +10.7   +1.6     +6.2
+Clock driver at the trained trim      +1.2    +0.9    +0.7     +0.3
+Whole rising path                     -2.2    +18.3   +7.7     +10.5
+Rising slicer's error, lane           +3.1    -10.4   +18.7    -26.9
+Falling slicer's error, lane          +2.0    -24.5   +6.5     -31.7
+``margin_model_error_pct``            2.5     14.2    9.3      10.7
 ====================================  ======  ======  =======  ======
 
 The lane's last strobe edges fall where its DLL has moved one code from the
 code that training found (19, 35, 37 and 7 against 18, 36, 38 and 8), which
-moves the slave and deskew lines by several picoseconds. The model did not
-yet scale the deskew line with the master's delay in these runs.
+moves the slave and deskew lines by several picoseconds, while the model's
+figures are at the trained code. Runs of commit be6133f (22d956c at ff),
+before the deskew line followed the master's delay and before training moved
+to the PRBS7 read eye, gave whole-path gaps of -4.5, +10.4, +14.2 and -1.0 ps
+and sampling errors of -24.2, -24.5, -23.4 and -41.4 ps on the same deck.
 
 Before the chained deck, in the sign-off run of commit acb6f25, each stage's
 delay came from a deck that drives the stage with an edge of its own, and the

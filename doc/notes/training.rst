@@ -119,11 +119,13 @@ even taps leave the selector by different paths.
 The path deck holds the bias on 100 pF at the DAC's operating point. With the
 DAC alone, the first strobe edges of a burst kick its outputs, and the deskew
 line's delay was still rising by 3 to 4 ps a pulse at the end of the deck's
-six pulses. The lane compares its bits after the bias has recovered, and at
-tt on the lane's own codes the held deck's slave and deskew delays came within
-5 and 1 ps of the lane's at the same DLL code. Ideal sources set to the DAC's
-output were tried first, and their first operating point, with both bias
-lines at 0 V, failed to converge at ff.
+six pulses. The lane compares its bits after the bias has recovered. At tt
+on the lane's own codes, with the bias on ideal sources at the DAC's operating
+point, the deck's slave and deskew delays came within 5 and 1 ps of the lane's
+while the lane's DLL stayed on the same code, and the deck on 100 pF gives the
+same delays within 1 ps. The ideal sources were set from an operating point
+with both bias lines at 0 V, which failed to converge at ff, so the deck holds
+the DAC's own outputs instead.
 
 The deskew line starves on the master's bias, so the model scales its tables
 by the master's present delay over ``deskew_bias_delay``, the master's delay
@@ -232,14 +234,9 @@ The earlier deck, with both buffers on 50 ps edges, read ``pd_aperture`` as
 Cost
 ----
 
-The table gives the CPU seconds of each deck at tt, from one run of the whole
-bench through its own runner with the corner header and ``.spiceinit`` that
-``signoff sim`` writes. In that run the slave line and the clock driver, which
-are not in this tree yet, were their designs in progress with the agreed ports,
-and the strobe path was a copy whose slave line has the new ports. Every other
-block was this tree's. The run is no sign-off run, and its parameters and
-training figures are not used anywhere. The same decks took up to 40 % more
-CPU time while the machine was busy with other runs.
+The table gives the CPU seconds of each deck at tt, as the training bench
+printed them in the sign-off run of commit 1793a43, on 8 cores that the other
+benches kept busy.
 
 .. list-table::
    :header-rows: 1
@@ -249,36 +246,39 @@ CPU time while the machine was busy with other runs.
    * - ``model_vref``
      - 3.4
    * - ``model_frontend``
-     - 2.1
+     - 1.5
    * - ``model_slicer``
-     - 18.8
+     - 18.1
    * - ``model_aperture``
-     - 18.8
+     - 19.4
    * - ``model_detector``
      - 13.9
    * - ``model_master``
-     - 23.3
+     - 25.9
    * - ``model_dac``
-     - 0.6
+     - 0.9
    * - ``model_slave``
-     - 9.1
+     - 13.4
    * - ``model_deskew``
-     - 32.1
+     - 29.6
    * - ``model_driver``
-     - 1.8
+     - 1.9
    * - ``model_strobe``
-     - 7.0
+     - 14.2
+   * - ``model_path``
+     - 74.1
    * - ``model_channel``
-     - 24.0
+     - 60.9
    * - all decks
-     - 154.9, against 180 for block benches in the command
+     - 277.2, against 180 for block benches in the command
    * - Icarus model run
-     - 5.8
+     - 14.5
 
-Runs of the same kind at ss and ff, with the machine's load average near 10 on
-its 8 cores, took 150.7 and 183.4 CPU seconds for all decks but the detector,
-which took 13.7 s at tt.
-The deskew deck is the largest share at every corner (29 to 41 s). A coarser
+The same run's decks took 272.0 and 260.9 CPU s at ss and ss_cold and the ff
+run's about twice that, its channel deck the largest share. The chained path
+deck is a quarter of the total at tt.
+
+The deskew deck takes 29 to 41 s at every corner. A coarser
 time step there saved a quarter of its time but moved its delays by up to
 12.5 ps, most of a code step, so the deck keeps a 20 ps step.
 

@@ -49,21 +49,21 @@ and the unit tests of the project's own measurement, channel and model code with
 
 ## Results
 
-Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit 16e525b on a clean clone with an empty HOME, on this project's machine of 8 cores (`signoff run signoff/levar.toml`), which ended in `SIGNOFF OPEN` in 46 minutes of wall time. An earlier run of commit acb6f25, whose blocks, model and benches are the same, gave the same figures, and the design notes name that one. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
+Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit 1793a43 on a clean clone with an empty HOME, on this project's machine of 8 cores (`signoff run signoff/levar.toml`), which ended in `SIGNOFF OPEN` in 45.5 minutes of wall time. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 144 | 144 | 144 | 138 |
-| Sampling point from eye centre, worse slicer (`sampling_error`) | within 45 ps | -31.5 ps | -57.0 ps | -47.9 ps | -78.5 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 276.5 mV | 252.3 mV | 447.3 mV | 315.1 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.811 UI | 0.802 UI | 0.793 UI | 0.778 UI |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.87 pJ/bit | 2.45 | 2.34 | 3.26 |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 18.5 % | 27.3 % | 24.3 % | 47.5 % |
+| Sampling point from eye centre, worse slicer (`sampling_error`) | within 45 ps | 3.1 ps | -24.5 ps | 18.7 ps | -31.7 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 291.6 mV | 263.8 mV | 420.0 mV | 311.5 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.811 UI | 0.799 UI | 0.808 UI | 0.803 UI |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.87 pJ/bit | 2.46 | 2.31 | 3.27 |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 2.5 % | 14.2 % | 9.3 % | 10.7 % |
 | DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.402 | 0.621 | 0.598 | 0.621 |
-| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.783 UI | 0.784 UI | 0.782 UI | 0.756 UI |
-| Training time, DLL lock included, model (`training_time`) | at most 40 us | 18.99 us | 18.90 us | 18.90 us | 19.03 us |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.402 | 0.621 | 0.586 | 0.621 |
+| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.746 UI | 0.783 UI | 0.783 UI | 0.724 UI |
+| Training time, DLL lock included, model (`training_time`) | at most 40 us | 24.77 us | 28.50 us | 28.50 us | 28.63 us |
 | Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 423.9 ns | 343.9 ns | 343.9 ns | 463.9 ns |
 | Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.25 mV | 3.25 mV | 1.75 mV | 2.75 mV |
 | Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 15 mV | 21 mV | 11 mV | 13 mV |
@@ -74,7 +74,7 @@ Every transistor figure here is from schematic simulation with estimated wire lo
 
 | Row of the logic (no corner) | Limit | Result |
 |---|---|---|
-| Logic bench failures (`logic_failures`) | 0 | 5 of 25 cases fail |
+| Logic bench failures (`logic_failures`) | 0 | 3 of 25 cases fail |
 | Logic bench cases (`logic_cases`) | at least 5 | 25 |
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 492 output bits |
 | Flow rows (`flow_*`) | | not built |
@@ -87,15 +87,16 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, 152-bit transient) | 32.3 | 32.8 | 32.7 | 37.8 |
-| `training` | 3.4 | 3.2 | 3.1 | 5.8 |
-| `offset` (20 samples) | 12.0 | 29.4 | 45.6 | 24.7 |
-| `dll` | 10.6 | 9.3 | 9.9 | 12.5 |
-| `deskew` | 5.8 | 6.1 | 5.8 | 6.9 |
-| `logic` (no corner) | 2.7 | | | |
+| `lane` (block runs, training on the model, 152-bit transient) | 27.1 | 24.9 | 28.0 | 35.5 |
+| of which the lane transient, by the bench's own count | 21.8 | 19.7 | 22.9 | 26.0 |
+| `training` | 4.8 | 4.7 | 4.4 | 7.3 |
+| `offset` (20 samples) | 15.0 | 23.4 | 19.5 | 25.6 |
+| `dll` | 10.2 | 7.1 | 8.3 | 10.8 |
+| `deskew` | 6.9 | 6.9 | 6.8 | 7.8 |
+| `logic` (no corner) | 4.7 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The whole run took 46 minutes of wall time and 333 CPU minutes by the sampler (336 minutes of user time by the shell's `time`), against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The lane, about 32 to 38 CPU minutes a corner, is the largest item, and about one CPU minute of each lane run is ngspice's expansion and parsing of the netlist before the transient (a scratch run with `rusage`). Every budget that is missed is listed in `signoff/pending`.
+The whole run took 45.5 minutes of wall time and 290 CPU minutes by the sampler (293 minutes of user time by the shell's `time`, the build and unit tests included), against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The lane, 25 to 36 CPU minutes a corner, is the largest item. Its transient runs on KLU, and about three quarters of it is device evaluation (lane design notes, Simulation cost). Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
