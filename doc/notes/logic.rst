@@ -168,6 +168,13 @@ cases fail. ``deskew_eye080_tap161p6_offset0`` is the third: it flags DQ7's
 rising slicer and puts DQ7's falling slicer 45.7 ps from its eye centre. The
 model design notes give that run's table.
 
+The deskew line's delay now moves about 14 ps with each DLL code, and the
+loop dithers by one code while training probes. Run alone under Icarus with
+the model's deskew line held on the trained code's delay, the same case
+flagged nothing and put DQ7's falling slicer 13.6 ps from its centre. Holding
+the loop's code through deskew training, as a read-training sequence in a
+memory PHY commonly does, is the fix to try. It is not built yet.
+
 Listed misses:
 
 * ``deskew_eye055_tap164p9_offset1`` samples within 39.3 ps of every eye

@@ -349,6 +349,9 @@ Case                                       Result  Worst sampling point (ps) or 
 ``deskew_operating_taps_1_4_8``            FAIL    operating taps 1, 3 and 4 seen
 =========================================  ======  ===============================================
 
+The 0.8 UI case fails on the DLL's one-code dither during training, which now
+moves the deskew line (logic design notes).
+
 Every other case passed, 3 of 25 failed, and no model assertion failed. In the
 sign-off run of commit acb6f25, with training on clock-pattern crossings, 5 of
 25 failed: ``train_ss_cold_skew50`` (-54.8 ps, falling slicers flagged), three
