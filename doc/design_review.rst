@@ -162,9 +162,8 @@ Cases of the second review
      - Replaced by the coarse tap (DR12, DR25): the deskew line now needs
        about 300 ps and reaches 301 to 343 ps. The logic bench's
        ``train_ss_skew50`` and ``train_ss_cold_skew50`` train with +-50 ps
-       of skew. ``train_ss_cold_skew50`` is a listed miss on the measured
-       ss_cold file, its even DQ's falling slicers flagged at the end of
-       their phase trim.
+       of skew, and both pass on the measured files with the eye-edge
+       training (sign-off run of commit 1793a43).
    * - R4
      - A self-synchronising PRBS7 checker reads a stuck-low DQ, or a Vref
        above the eye, as error-free.
