@@ -171,9 +171,15 @@ model design notes give that run's table.
 The deskew line's delay now moves about 14 ps with each DLL code, and the
 loop dithers by one code while training probes. Run alone under Icarus with
 the model's deskew line held on the trained code's delay, the same case
-flagged nothing and put DQ7's falling slicer 13.6 ps from its centre. Holding
-the loop's code through deskew training, as a read-training sequence in a
-memory PHY commonly does, is the fix to try. It is not built yet.
+flagged nothing and put DQ7's falling slicer 13.6 ps from its centre.
+
+Holding the loop's code while deskew training runs (a ``hold`` input on
+``dll_loop`` driven by the deskew step's busy flag) was tried and not kept.
+That case then passed, but the logic bench failed 6 of 25, among them
+``train_ff`` at -45.9 ps and ``dll_span_0p4t_2p3t`` at 49.7 ps: after training
+the loop settled one code away from the held one, which moved every deskew
+line by that code's delay. A DAC step moves the deskew line by about 1.4 % of
+its 1000 ps, so the dither's share is the design's to reduce.
 
 Listed misses:
 
