@@ -4,6 +4,7 @@
 module byte_model (
   input  logic         ref_clock,      // 800 MHz reference
   input  logic         clk_word,       // reference / 8
+  input  logic         rst_n,          // the logic's reset, in which the slave code may step at any time
 
   // Read requests
   input  logic         read_request,
@@ -28,6 +29,7 @@ module byte_model (
   input  logic [23:0]  phase_fall,
   input  logic [15:0]  start_rise,
   input  logic [15:0]  start_fall,
+  input  logic [5:0]   slave_code,     // biases the slave line and the deskew lines
 
   // Data and detector
   output logic         rclk200,
@@ -64,6 +66,7 @@ module byte_model (
   logic master_out;
   real master_delay;
   real master_tap;
+  real slave_delay;
   logic [7:0] clk200;
 
   real channel_dqs_delay;
@@ -102,7 +105,9 @@ module byte_model (
 
   dqs_gate_model dqs_gate (.in(received), .en(gate_enable), .out(gated), .open(gate_open));
 
-  slave_line_model slave_line (.in(gated), .tap(coarse_tap), .master_delay(master_delay), .out(slave_out));
+  slave_bias_model slave_bias (.code(slave_code), .delay(slave_delay));
+
+  slave_line_model slave_line (.in(gated), .tap(coarse_tap), .slave_delay(slave_delay), .out(slave_out));
 
   spine_model spine (.in(slave_out), .out(spine_out));
 
@@ -126,7 +131,7 @@ module byte_model (
         .victim(dq[lane]),
         .lower(lane > 0 ? dq[(lane > 0 ? lane - 1 : 0)] : 1'b0),
         .upper(lane < 7 ? dq[(lane < 7 ? lane + 1 : 7)] : 1'b0),
-        .strobe(spine_out), .master_delay(master_delay), .gate_open(gate_open), .cal(cal),
+        .strobe(spine_out), .slave_delay(slave_delay), .gate_open(gate_open), .cal(cal),
         .vref_code(vref_code[6 * lane +: 6]), .deskew_code(deskew_code[5 * lane +: 5]),
         .trim_rise(trim_rise[6 * lane +: 6]), .trim_fall(trim_fall[6 * lane +: 6]),
         .phase_rise(phase_rise[3 * lane +: 3]), .phase_fall(phase_fall[3 * lane +: 3]),
@@ -193,6 +198,46 @@ module byte_model (
             + spine.duty_change + deskew_duty_change(lane);
     strobe_delay = total + dq_lane[0].dq_slice.slicer_rise.aperture;
   endfunction
+
+  // Longest strobe path from the pads to a sampling instant
+  function automatic real longest_strobe_delay();
+    integer which;
+    real delay;
+    longest_strobe_delay = 0.0;
+    for (which = 0; which < 16; which = which + 1) begin
+      delay = strobe_delay(which % 8, which / 8);
+      if (delay > longest_strobe_delay)
+        longest_strobe_delay = delay;
+    end
+  endfunction
+
+  // Assert that the slave bias holds while a burst is in the lines.
+  // A burst is in them while the gate is open, and after the gate last passed an edge for the
+  // longest strobe path from the pads, which bounds the lines' share. The bias moves from a code
+  // step until one DAC settling time later.
+  // Steps in the logic's reset are not counted.
+  integer slave_steps = 0;
+  integer slave_steps_in_burst = 0;
+  real last_gated_edge = -1.0e12;
+  real last_slave_step = -1.0e12;
+
+  always @(gated)
+    if ($realtime > 0.0) begin
+      last_gated_edge = $realtime;
+      if ($realtime < last_slave_step + slave_bias.settle)
+        model_params.fail("byte_model: a strobe edge entered the lines while the slave bias settled");
+    end
+
+  always @(slave_code)
+    if ($realtime > 0.0 && !$isunknown(slave_code) && rst_n === 1'b1) begin
+      slave_steps = slave_steps + 1;
+      last_slave_step = $realtime;
+      if (gate_open || $realtime < last_gated_edge + longest_strobe_delay()) begin
+        slave_steps_in_burst = slave_steps_in_burst + 1;
+        model_params.fail($sformatf("byte_model: slave code changed to %0d while a burst was in the lines",
+                                    slave_code));
+      end
+    end
 
   // Bit order: bit n is sampled by the edge that began bit n - m
   function automatic integer bit_order(input integer lane, input bit falling);

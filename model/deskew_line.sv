@@ -4,7 +4,7 @@
 module deskew_line_model (
   input  logic       in,
   input  logic [4:0] code,
-  input  real        master_delay,     // the master line's delay at its present code, negative when stalled
+  input  real        slave_delay,      // the master line's delay on the slave bias, negative when stalled
   output logic       out
 );
 
@@ -22,9 +22,9 @@ module deskew_line_model (
     out = 1'b0;
   end
 
-  // Scale the tables with the master's delay, because every stage starves on the master's bias
+  // Scale the tables with the delay on the slave bias, on which every stage starves
   function automatic real scaled(input real table_value);
-    scaled = table_value * master_delay / bias_delay;
+    scaled = table_value * slave_delay / bias_delay;
   endfunction
 
   // Present code's delay and duty change, on the present bias
@@ -41,7 +41,7 @@ module deskew_line_model (
   always @(in) begin
     if ($isunknown(code))
       model_params.fail("deskew_line: code unknown");
-    else if (master_delay > 0.0)
+    else if (slave_delay > 0.0)
       out <= #(in ? rise_delay() : rise_delay() + duty()) in;
   end
 

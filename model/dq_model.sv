@@ -6,7 +6,7 @@ module dq_model (
   input  logic       lower,
   input  logic       upper,
   input  logic       strobe,           // spine output
-  input  real        master_delay,     // the master line's delay, which biases the deskew line
+  input  real        slave_delay,      // the master line's delay on the slave bias, which biases the deskew line
   input  logic       gate_open,
   input  logic       cal,
   input  logic [5:0] vref_code,
@@ -38,7 +38,7 @@ module dq_model (
 
   preamp_model preamp (.cal(cal), .vref(vref));
 
-  deskew_line_model deskew_line (.in(strobe), .code(deskew_code), .master_delay(master_delay), .out(deskewed));
+  deskew_line_model deskew_line (.in(strobe), .code(deskew_code), .slave_delay(slave_delay), .out(deskewed));
 
   clock_driver_model clock_driver (
     .in(deskewed), .phase_rise(phase_rise), .phase_fall(phase_fall),

@@ -4,7 +4,7 @@
 module slave_line_model (
   input  logic       in,
   input  logic [2:0] tap,              // tap c passes the output of stage c+1
-  input  real        master_delay,     // the master line's delay at its present code, negative when stalled
+  input  real        slave_delay,      // the master line's delay on the slave bias, negative when stalled
   output logic       out
 );
 
@@ -27,7 +27,7 @@ module slave_line_model (
   // Tap delay, (c + 1) master stages scaled by the slave's ratio, and the tap's own offset
   // Odd and even taps leave the selector by different paths, so each tap departs from the line.
   function automatic real tap_delay(input logic [2:0] code);
-    tap_delay = mux_delay + (real'(code) + 1.0) * ratio * master_delay / 8.0 + tap_offset[code];
+    tap_delay = mux_delay + (real'(code) + 1.0) * ratio * slave_delay / 8.0 + tap_offset[code];
   endfunction
 
   // Falling edge's delay, the tap delay plus the tap's duty change
@@ -39,7 +39,7 @@ module slave_line_model (
   always @(in) begin
     if ($isunknown(tap))
       model_params.fail("slave_line: tap unknown");
-    else if (master_delay > 0.0)
+    else if (slave_delay > 0.0)
       out <= #(in ? tap_delay(tap) : fall_delay(tap)) in;
   end
 

@@ -30,7 +30,8 @@ module deser16 (
     output logic [31:0]  last_rise,
     output logic [31:0]  last_fall,
     output logic [127:0] read_word,
-    output logic         read_valid
+    output logic         read_valid,
+    output logic         quiet
 );
 
     localparam logic [2:0] IDLE    = 3'd0;
@@ -178,6 +179,13 @@ module deser16 (
     end
 
     assign ready = (state == IDLE) && !burst_done;
+
+    // Flag the strobe lines free of any burst
+    // COLLECT starts at least two word clocks after the retimed gate has closed, and a burst's
+    // last edge leaves the slave, spine and deskew lines about 3 ns after the gate. A word clock
+    // with a request pending is not quiet, so a code step leaves at least 30 ns before the next
+    // burst's first strobe edge.
+    assign quiet = (state == COLLECT) || (state == DONE) || ((state == IDLE) && !burst_request);
 
     // Interleave each DQ's samples in time order
     // The rising slicer takes bits 0, 2, 4 ... unless bit 0 fell to the falling slicer.

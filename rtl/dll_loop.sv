@@ -11,7 +11,8 @@ module dll_loop (
   input  logic       pd_decided,
   output logic [5:0] code,
   output logic       locked,
-  output logic       range_error
+  output logic       range_error,
+  output logic       update
 );
 
   // Code 63 is the shortest delay, code 0 the longest.
@@ -177,5 +178,11 @@ module dll_loop (
 
   assign locked = (state == TRACK);
   assign range_error = (state == RANGE);
+
+  // Flag each update for one word clock, with the new code
+  always_ff @(posedge clk_word or negedge rst_n) begin
+    if (!rst_n) update <= 1'b0;
+    else update <= enable && !start && !load && (phase == 2'd3) && (state != IDLE);
+  end
 
 endmodule

@@ -83,6 +83,11 @@ module levar_logic (
     output logic [15:0]  start_rise,
     output logic [15:0]  start_fall,
 
+    // Slave bias code, clk_word, added after the first port list
+    // slave_code biases the slave line and the eight deskew lines. It follows dll_code through
+    // slave_code's filter and changes only while no burst is in the strobe lines.
+    output logic [5:0]   slave_code,
+
     // Analog side
     // data_rise and data_fall are each demux4's q3..q0 (q0 the earliest sample), 4 bits a DQ,
     // sampled in rclk200 and, for a burst's last word, in clk_word after the gate has closed.
@@ -159,6 +164,7 @@ module levar_logic (
         .deskew_flag            (deskew_flag),
         .vref_fail              (vref_fail),
         .dll_code               (dll_code),
+        .slave_code             (slave_code),
         .train_time             (train_time),
         .bit_order              (bit_order),
         .load_gate              (gate_load_gate),
@@ -241,6 +247,9 @@ module levar_logic (
     );
 
     // Master DLL loop
+    logic dll_update;
+    logic lines_quiet;
+
     dll_loop master_loop (
         .clk_word    (clk_word),
         .rst_n       (rst_n),
@@ -251,7 +260,19 @@ module levar_logic (
         .pd_decided  (pd_decided),
         .code        (dll_code),
         .locked      (dll_locked),
-        .range_error (dll_range_error)
+        .range_error (dll_range_error),
+        .update      (dll_update)
+    );
+
+    // Slave bias code, stepped only between bursts
+    slave_code slave_filter (
+        .clk_word    (clk_word),
+        .rst_n       (rst_n),
+        .master_code (dll_code),
+        .locked      (dll_locked),
+        .update      (dll_update),
+        .quiet       (lines_quiet),
+        .code        (slave_code)
     );
 
     // Burst reader
@@ -292,7 +313,8 @@ module levar_logic (
         .last_rise          (last_rise),
         .last_fall          (last_fall),
         .read_word          (read_word),
-        .read_valid         (read_valid)
+        .read_valid         (read_valid),
+        .quiet              (lines_quiet)
     );
 
     // Gate training

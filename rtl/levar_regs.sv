@@ -25,6 +25,7 @@ module levar_regs (
     input  logic [15:0]  deskew_flag,
     input  logic [7:0]   vref_fail,
     input  logic [5:0]   dll_code,
+    input  logic [5:0]   slave_code,
     input  logic [15:0]  train_time,
     input  logic [23:0]  bit_order,
 
@@ -88,6 +89,7 @@ module levar_regs (
     localparam logic [5:0] BIT0_FALL   = 6'h0a;
     localparam logic [5:0] ORDER_LOW   = 6'h0b;
     localparam logic [5:0] ORDER_HIGH  = 6'h0c;
+    localparam logic [5:0] SLAVE       = 6'h0d;
 
     // Per DQ registers at 0x10 + DQ, 0x18 + DQ and 0x20 + DQ
     localparam logic [2:0] DQ_VREF  = 3'd2;
@@ -218,6 +220,7 @@ module levar_regs (
             BIT0_FALL:   reg_read_data = {8'd0, bit0_fall};
             ORDER_LOW:   reg_read_data = {4'd0, bit_order[11:0]};
             ORDER_HIGH:  reg_read_data = {4'd0, bit_order[23:12]};
+            SLAVE:       reg_read_data = {10'd0, slave_code};
             default: begin
                 case (reg_address[5:3])
                     DQ_VREF:  reg_read_data = {3'd0, deskew_code[dq * 5 +: 5], 2'd0,

@@ -38,7 +38,7 @@ module levar_harness;
   // Nets, so that a bench may force a read from the DRAM alone
   wire read_request;
   wire [2:0] read_pattern;
-  logic [5:0] gate_length_cycles, dll_code;
+  logic [5:0] gate_length_cycles, dll_code, slave_code;
   logic [47:0] vref_code, trim_rise, trim_fall;
   logic [39:0] deskew_code;
   logic [23:0] phase_rise, phase_fall;

@@ -6,6 +6,7 @@ module logic_tb;
   localparam real LIMIT_US = 60.0;
   localparam real ROW_PS = 45.0;
   localparam real T = 1250.0;
+  localparam real DRIFT_STEP = 1.015;
 
   levar_harness harness ();
 
@@ -37,6 +38,7 @@ module logic_tb;
   integer stall_below = -1;
   real span_low = 0.0;
   real span_high = 0.0;
+  integer flip_code = -1;
 
   initial begin
     if (!$value$plusargs("cases=%s", case_list))
@@ -52,6 +54,7 @@ module logic_tb;
     void'($value$plusargs("stall_below=%d", stall_below));
     void'($value$plusargs("span_low=%f", span_low));
     void'($value$plusargs("span_high=%f", span_high));
+    void'($value$plusargs("flip_code=%d", flip_code));
   end
 
   // Set the model, after its blocks have read their parameters
@@ -78,9 +81,17 @@ module logic_tb;
     if (span_high > 0.0)
       for (code = 0; code < 64; code = code + 1)
         harness.byte_model.master_line.table_delay[code] = T * span_high * $pow(span_low / span_high, code / 63.0);
+    // Place the detector's flip between flip_code - 1 and flip_code, one code a DRIFT_STEP of delay
+    if (flip_code >= 0)
+      for (code = 0; code < 64; code = code + 1)
+        harness.byte_model.master_line.table_delay[code] = (T - harness.byte_model.phase_detector.aperture)
+          * $pow(DRIFT_STEP, flip_code - 0.5 - code);
 
-    // Refresh the line's present delay from its new table
+    // Copy the table to the slave bias, a copy of the master's DAC, and refresh both present delays
+    for (code = 0; code < 64; code = code + 1)
+      harness.byte_model.slave_bias.table_delay[code] = harness.byte_model.master_line.table_delay[code];
     harness.byte_model.master_line.delay = harness.byte_model.master_line.table_delay[harness.byte_model.master_line.settled_code];
+    harness.byte_model.slave_bias.delay = harness.byte_model.slave_bias.table_delay[harness.byte_model.slave_bias.settled_code];
   end
 
   // Move one slicer's offset, rising slicers 0 to 7 and falling 8 to 15
@@ -193,6 +204,10 @@ module logic_tb;
         run_single_burst();
       else if (case_name == "eye_known")
         run_eye_known();
+      else if (case_name == "slave_hold")
+        run_slave_hold();
+      else if (case_name == "dll_flip")
+        run_dll_flip();
       else
         $fatal(1, "logic: unknown case %s", case_name);
 
@@ -467,5 +482,125 @@ module logic_tb;
   function automatic bit near(input real value, input real expected);
     near = value - expected < 0.5 && expected - value < 0.5;
   endfunction
+
+  // Record the slave code that the filter takes at each lock, and the master's range after it
+  integer slave_taken = -1;
+  integer master_at_take = -1;
+  integer master_low = 64;
+  integer master_high = -1;
+
+  always @(posedge harness.logic_top.slave_filter.taken) begin
+    @(negedge harness.clk_word);
+    slave_taken = harness.slave_code;
+    master_at_take = harness.dll_code;
+    master_low = 64;
+    master_high = -1;
+  end
+
+  // Record the master codes at the loop's updates
+
+  integer master_now;
+
+  always @(posedge harness.clk_word)
+    if (harness.logic_top.dll_update === 1'b1) begin
+      master_now = harness.dll_code;
+      if (master_now < master_low)
+        master_low = master_now;
+      if (master_now > master_high)
+        master_high = master_now;
+    end
+
+  // Slow the master line and the lines on the slave bias alike by one code's delay
+  task automatic drift_one_code();
+    integer step_code;
+    for (step_code = 0; step_code < 64; step_code = step_code + 1) begin
+      harness.byte_model.master_line.table_delay[step_code] = harness.byte_model.master_line.table_delay[step_code] * DRIFT_STEP;
+      harness.byte_model.slave_bias.table_delay[step_code] = harness.byte_model.slave_bias.table_delay[step_code] * DRIFT_STEP;
+    end
+    harness.byte_model.master_line.delay = harness.byte_model.master_line.table_delay[harness.byte_model.master_line.settled_code];
+    harness.byte_model.slave_bias.delay = harness.byte_model.slave_bias.table_delay[harness.byte_model.slave_bias.settled_code];
+  endtask
+
+  // Run PRBS7 bursts back to back, drifting one code after every drift_every bursts, drifts times
+  task automatic run_drifting_prbs(input integer bursts, input integer drifts, input integer drift_every);
+    integer first;
+    integer done_drifts;
+    real started;
+    harness.write_register(6'h00, 16'h000a);
+    first = harness.checked_bursts;
+    done_drifts = 0;
+    started = $realtime;
+    while (harness.checked_bursts - first < bursts && ($realtime - started) < 200.0e6) begin
+      @(negedge harness.clk_word);
+      if (done_drifts < drifts && harness.checked_bursts - first >= (done_drifts + 1) * drift_every) begin
+        drift_one_code();
+        done_drifts = done_drifts + 1;
+        $display("logic: %s: lines slowed by one code after burst %0d, dll_code %0d, slave_code %0d",
+                 case_name, harness.checked_bursts - first, harness.dll_code, harness.slave_code);
+      end
+    end
+    harness.read_register(6'h07, errors);
+    locked = harness.prbs_locked;
+    harness.write_register(6'h00, 16'h0000);
+    #(1.0e6);
+  endtask
+
+  // Step the slave code only between bursts while the lines drift three codes under back-to-back reads
+  task automatic run_slave_hold();
+    integer steps;
+    integer steps_in_burst;
+    ensure_trained();
+    clear_counts();
+    harness.comparing = 1;
+    harness.checking_gate = 1;
+    steps = harness.byte_model.slave_steps;
+    steps_in_burst = harness.byte_model.slave_steps_in_burst;
+    run_drifting_prbs(40, 12, 3);
+    harness.read_register(6'h0d, register);
+    $display("logic: %s: %0d slave code steps, %0d inside a burst, slave_code %0d (register %0d), dll_code %0d, %0d PRBS errors, %0d bits differ",
+             case_name, harness.byte_model.slave_steps - steps, harness.byte_model.slave_steps_in_burst - steps_in_burst,
+             harness.slave_code, register[5:0], harness.dll_code, errors, harness.mismatched_bits);
+    check(harness.byte_model.slave_steps - steps >= 12, "the slave code stepped at least twelve times");
+    check(harness.byte_model.slave_steps_in_burst == steps_in_burst, "no slave code step inside a burst");
+    check(register[5:0] == harness.slave_code, "the register reads the slave code");
+    check(harness.slave_code + 1 >= harness.dll_code && harness.slave_code <= harness.dll_code + 1,
+          "the slave code ends within one code of the master's");
+    check(errors == 0 && locked && harness.mismatched_bits == 0, "PRBS7 error-free through the drift");
+    check(harness.misplaced_gates == 0, "every gate passes exactly one burst's edges");
+  endtask
+
+  // Take the master's code at lock with the flip at flip_code, hold it through the dither, and
+  // follow a drift of one code between bursts
+  task automatic run_dll_flip();
+    integer steps;
+    integer steps_in_burst;
+    train_cleanly(0, 16'h0000);
+    trained = 1;
+    $display("logic: %s: slave took %0d with the master at %0d; after training slave_code %0d, dll_code %0d, updates in %0d to %0d",
+             case_name, slave_taken, master_at_take, harness.slave_code, harness.dll_code, master_low, master_high);
+    check(master_at_take == flip_code && slave_taken == flip_code, "the slave takes the flip code when tracking starts");
+    check(master_low == flip_code - 1 && master_high == flip_code, "the master dithers over the flip");
+    check(harness.slave_code == flip_code, "the slave holds the flip code through the dither");
+
+    // Dither over the flip
+    master_low = 64;
+    master_high = -1;
+    clear_counts();
+    harness.comparing = 1;
+    harness.checking_gate = 1;
+    steps = harness.byte_model.slave_steps;
+    steps_in_burst = harness.byte_model.slave_steps_in_burst;
+    run_drifting_prbs(24, 1, 8);
+    $display("logic: %s: after the drift slave_code %0d, dll_code %0d, updates in %0d to %0d, %0d slave steps, %0d inside a burst, %0d PRBS errors",
+             case_name, harness.slave_code, harness.dll_code, master_low, master_high,
+             harness.byte_model.slave_steps - steps, harness.byte_model.slave_steps_in_burst - steps_in_burst, errors);
+    check(harness.slave_code == flip_code + 1, "the slave follows the drift by one code");
+    check(harness.byte_model.slave_steps - steps == 1, "the slave steps once");
+    check(harness.byte_model.slave_steps_in_burst == steps_in_burst, "no slave code step inside a burst");
+    check(errors == 0 && locked && harness.mismatched_bits == 0, "PRBS7 error-free through the drift");
+
+    // Sample at the trained points again on the drifted line
+    check_sampling(6);
+  endtask
 
 endmodule

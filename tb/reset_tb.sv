@@ -43,6 +43,7 @@ module reset_tb;
     logic [23:0]  phase_fall;
     logic [15:0]  start_rise;
     logic [15:0]  start_fall;
+    logic [5:0]   slave_code;
     logic [127:0] read_word;
     logic         read_valid;
     logic [15:0]  prbs_errors;
@@ -54,14 +55,14 @@ module reset_tb;
     always #5 clk_word = ~clk_word;
 
     // Gather every output bit
-    logic [491:0] outputs;
+    logic [497:0] outputs;
 
     assign outputs = {reg_read_data, train_done, train_busy, dll_locked, dll_range_error,
                       gate_timeout, cal_fail, deskew_flag, step_timeout, read_request,
                       read_pattern, cal, gate_start, gate_ref_cycles, gate_tap,
                       gate_length_cycles, gate_search, dll_code, coarse_tap, vref_code, deskew_code,
                       trim_rise, trim_fall, phase_rise, phase_fall, start_rise, start_fall,
-                      read_word, read_valid, prbs_errors, prbs_locked};
+                      slave_code, read_word, read_valid, prbs_errors, prbs_locked};
 
     integer unknown;
 
