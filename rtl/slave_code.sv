@@ -48,24 +48,20 @@ module slave_code (
         code  <= master_code;
         taken <= 1'b1;
       end
-    end else begin
-      // Step one code between bursts
-      if (quiet && moving) begin
-        code      <= move_up ? code + 6'd1 : code - 6'd1;
-        move_up   <= 1'b0;
-        move_down <= 1'b0;
-      end
-
+    end else if (quiet && moving) begin
+      // Step one code between bursts, and compare the next two updates against the new code
+      code      <= move_up ? code + 6'd1 : code - 6'd1;
+      move_up   <= 1'b0;
+      move_down <= 1'b0;
+      seen      <= 1'b0;
+    end else if (update) begin
       // Arm a step after two updates on the same side.
-      // A step armed earlier waits for its quiet word clock, and no new one is armed beside it,
-      // since this update compared against the code before that step.
-      if (update) begin
-        seen       <= 1'b1;
-        last_above <= above;
-        if (!moving) begin
-          move_up   <= seen && above && last_above && (master_code != code);
-          move_down <= seen && !above && !last_above;
-        end
+      // An armed step waits for a quiet word clock, and no update re-arms it meanwhile.
+      seen       <= 1'b1;
+      last_above <= above;
+      if (!moving) begin
+        move_up   <= seen && above && last_above && (master_code != code);
+        move_down <= seen && !above && !last_above;
       end
     end
   end

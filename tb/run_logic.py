@@ -14,8 +14,10 @@ T = 1250.0
 # Each run: parameter file, plusargs, and the names of its cases in order.
 # The cases after the first in a run use the first one's training.
 RUNS = [
-    ("model_tt.txt", ["+cases=train,bursts,stuck_low,vref_high", "+stuck_lane=2"],
-     ["train_tt", "bursts_varied_gaps", "prbs_stuck_low_dq2", "prbs_vref_above_eye_dq2"]),
+    # The hold case comes last, because it slows the lines' tables by twelve codes
+    ("model_tt.txt", ["+cases=train,bursts,stuck_low,vref_high,slave_hold", "+stuck_lane=2"],
+     ["train_tt", "bursts_varied_gaps", "prbs_stuck_low_dq2", "prbs_vref_above_eye_dq2",
+      "slave_code_held_in_bursts"]),
     # The slow corners with +50 ps of skew on the even DQ and -50 ps on the odd DQ
     ("model_ss.txt", ["+cases=train", "+skew=50"], ["train_ss_skew50"]),
     ("model_ss_cold.txt", ["+cases=train", "+skew=50"], ["train_ss_cold_skew50"]),
@@ -25,6 +27,8 @@ RUNS = [
     ("model_tt.txt", ["+cases=no_dqs"], ["no_dqs"]),
     ("model_tt.txt", ["+cases=dll_line", "+span_low=0.4", "+span_high=2.3"], ["dll_span_0p4t_2p3t"]),
     ("model_tt.txt", ["+cases=dll_line", "+stall_below=12"], ["dll_stall_slow_codes"]),
+    # The detector's flip at code 18, then a drift of the lines by one code under PRBS7 reads
+    ("model_tt.txt", ["+cases=dll_flip", "+flip_code=18"], ["dll_flip18_drift19"]),
     ("model_tt.txt", ["+cases=gate_sweep"], ["gate_return_sweep"]),
 
     # Data half a UI ahead of the strobe, so that the shortest centring path has m = 4

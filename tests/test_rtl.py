@@ -50,3 +50,34 @@ def test_deskew_training_sequence(tmp_path):
     print(log)
     assert figure(log, "cases") == 10
     assert figure(log, "failures") == 0, log
+
+
+def test_slave_code(tmp_path):
+    log = run_testbench(ROOT / "tests" / "rtl" / "slave_code_tb.sv", "slave_code_tb", tmp_path)
+    print(log)
+    assert figure(log, "cases") == 13
+    assert figure(log, "failures") == 0, log
+
+
+def test_slave_hold_case_catches_a_step_inside_a_burst(tmp_path):
+    print("applying the deliberate slave code bug to a copy and running the logic bench's hold case")
+    for tool in ("iverilog", "vvp", "git"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not installed")
+    for folder in ("rtl", "model", "tb"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    patch = ROOT / "tests" / "cases" / "slave_code_ignores_quiet.patch"
+    applied = subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert applied.returncode == 0, applied.stderr
+    sources = (["tb/logic_tb.sv", "tb/levar_harness.sv"] + sorted(f"model/{path.name}" for path in (tmp_path / "model").glob("*.sv"))
+               + sorted(f"rtl/{path.name}" for path in (tmp_path / "rtl").glob("*.sv")))
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "logic_tb"] + sources, cwd=tmp_path, capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", "logic_tb", f"+params={ROOT / 'tests' / 'cases' / 'model_tt.txt'}",
+                          "+cases=train,slave_hold"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    log = ran.stdout
+    print("\n".join(line for line in log.splitlines() if "slave_hold" in line or "MODEL ASSERTION" in line))
+    assert ran.returncode == 0, log + ran.stderr
+    assert "logic: slave_hold: result fail" in log
+    assert "logic: slave_hold: check failed: no slave code step inside a burst" in log
+    assert "slave code changed to" in log
