@@ -181,10 +181,53 @@ the loop settled one code away from the held one, which moved every deskew
 line by that code's delay. A DAC step moves the deskew line by about 1.4 % of
 its 1000 ps, so the dither's share is the design's to reduce.
 
+The slave and deskew lines now take the slave code (see "Slave code"), which
+holds through every burst and through the dither. The table gives ``make
+logic`` before, on commit cae9e17, and after, on commit 66b906f, with the
+worst sampling point from its eye centre (model, ``python3 tb/run_logic.py``,
+322 and 358 CPU seconds under ``/usr/bin/time`` on the shared machine). The
+third column is the filter of the design failure "Slave resting on the lower
+code of the dither", tried and not kept. No model assertion failed in the
+second run.
+
+=========================================  ================  ================  ================
+Case                                       Before (ps)       After (ps)        Lower rest (ps)
+=========================================  ================  ================  ================
+``train_tt``                               pass, 20.1        pass, -18.5       pass, 16.6
+``slave_code_held_in_bursts``              (new)             pass              pass
+``train_ss_skew50``                        pass, -20.8       pass, -15.7       pass, -21.5
+``train_ss_cold_skew50``                   pass, 27.0        FAIL, 14.9        pass, 17.6
+``train_ff``                               pass, -32.4       pass, -19.1       pass, -40.8
+``dll_span_0p4t_2p3t``                     pass, -21.6       pass, -21.2       pass, 16.1
+``dll_stall_slow_codes``                   pass, 20.1        pass, -18.5       pass, 16.6
+``dll_flip18_drift19``                     (new)             pass, -15.4       FAIL, 16.9
+``deskew_eye055_tap161p6_offset0``         pass, 35.4        FAIL, 57.3        pass, 40.9
+``deskew_eye055_tap161p6_offset2``         pass, 44.4        FAIL, 32.1        pass, 32.1
+``deskew_eye055_tap164p9_offset1``         FAIL, 35.8        FAIL, -39.4       FAIL, 54.9
+``deskew_eye055_tap164p9_offset3``         pass, 30.7        pass, 43.1        pass, 34.4
+``deskew_eye080_tap161p6_offset0``         FAIL, 45.7        pass, 25.9        pass, 33.3
+``deskew_eye080_tap161p6_offset2``         pass, -25.9       pass, 29.8        pass, 20.1
+``deskew_eye080_tap164p9_offset1``         pass, -25.3       pass, 18.5        FAIL, 40.7
+``deskew_eye080_tap164p9_offset3``         pass, -40.9       pass, 22.5        pass, -22.1
+``deskew_operating_taps_1_4_8``            FAIL              FAIL              FAIL
+=========================================  ================  ================  ================
+
+Every other case passed in all three runs. That is 3 of 25 failures before,
+5 of 27 after and 4 of 27 with the lower rest. The four corner files now train
+within 19.1 ps of every eye centre, against 32.4 ps before, and the four 0.8 UI
+cases within 29.8 ps, against 45.7 ps.
+
+``deskew_eye080_tap161p6_offset0`` passes because the deskew lines no longer
+move while training probes. The slave took code 15 before gate training ended
+and held it through deskew training while the loop dithered between 14 and
+15, and DQ7's falling slicer, 45.7 ps from its centre before with its rising
+slicer flagged, sampled 18.7 ps from its centre with no flag (the case run
+alone).
+
 Listed misses:
 
-* ``deskew_eye055_tap164p9_offset1`` samples within 39.3 ps of every eye
-  centre, but ends with ``deskew_flag`` 0x5560. No operating tap reaches every
+* ``deskew_eye055_tap164p9_offset1`` samples within 39.4 ps of every eye
+  centre, but ends with ``deskew_flag`` 0x5500 (commit 66b906f). No operating tap reaches every
   slicer. On operating tap 1 the even DQ's falling slicers open their eyes at
   the top of the range, where the sweep's probe read no alignment, so training
   took the tap that reaches the most slicers and flagged the others. Operating
@@ -196,6 +239,18 @@ Listed misses:
 * ``deskew_operating_taps_1_4_8`` saw operating taps 1, 3 and 4. Tap 8 is
   never the shortest path (see "Operating taps 4 and 8 train on the same
   taps").
+* ``train_ss_cold_skew50`` samples within 14.9 ps of every eye centre but
+  flags DQ0's falling slicer (``deskew_flag`` 0x0100). Its closing-edge search
+  at training tap 7 ended at an end of the range or its end probe matched no
+  alignment. The lower-rest run, whose slave rests one code longer, passed it,
+  so the case lies within about one code of the reach at ss_cold
+  (``review_deskew_reach``).
+* ``deskew_eye055_tap161p6_offset0`` flags nothing but samples 57.3 ps (DQ2)
+  and 52.3 ps (DQ5) late on the falling slicers, whose phase trims ended at
+  codes 6 and 7 with the rising trims at 0 and 1. The falling trim has no
+  reach left to take up the rest.
+* ``deskew_eye055_tap161p6_offset2`` samples within 32.1 ps but flags DQ4's
+  rising slicer (0x0010), whose trim ran past its end.
 
 The training bench (``signoff sim signoff/levar.toml training --corner tt`` on
 commit a6c36ff, blocks in schematic, training on the model) printed
@@ -209,6 +264,64 @@ latch. Most of the growth is the comparison of 16 slicers' samples at seven
 alignments, the sweep's four reach vectors a tap, and the trims' rounding at
 the measured step. The trial synthesis on the ss library was not repeated, so
 the new paths are not timed.
+
+Slave code
+----------
+
+The slave line and the eight deskew lines run on a bias of their own, and
+``slave_code`` gives its code. It follows the DLL's code through a filter, so
+that the loop's one-code dither leaves the slicer clocks still and no code
+step falls inside a burst. One code moves a slicer clock by about 22.7 ps at
+tt, against 17 ps on the master.
+
+=================  =========  ===============================================
+Port               Direction  Meaning
+=================  =========  ===============================================
+``clk_word``       in         word clock
+``rst_n``          in         asynchronous reset, code 63 in reset
+``master_code``    in         ``dll_loop``'s code
+``locked``         in         ``dll_loop``'s tracking flag
+``update``         in         high for one word clock after each loop update,
+                              with the new code
+``quiet``          in         high while no burst is in the strobe lines
+``code``           out        the slave bias's code, ``slave_code`` of
+                              ``levar_logic`` and register 0x0d
+=================  =========  ===============================================
+
+When ``locked`` rises, the code takes ``master_code`` on the first quiet word
+clock. At each update the filter notes whether ``master_code`` is at or above
+its code, or below it. Two updates in a row on the same side arm one step
+toward ``master_code``, and the step waits for a quiet word clock. The next two
+updates are then compared against the new code. While ``locked`` is low the
+code holds.
+
+A master code equal to the slave's counts as above. The slave therefore rests
+on the upper code of the dither, the code at which the detector says early,
+and a drift of one code either way moves it. With the detector's flip at code
+18 the loop ends its search on 18 and dithers between 17 and 18, and the slave
+takes 18 and holds it. When the flip drifts to 19 the loop dithers between 18
+and 19, and the slave steps to 19. The slave's place in the dither is the
+same after every drift, so the sampling points that training set hold.
+
+``deser16`` gives ``quiet``. It is high in its COLLECT and DONE states, and in
+IDLE while no burst is requested. COLLECT begins at least two word clocks after
+the retimed gate has closed, and a burst's last edge leaves the slave, spine
+and deskew lines about 3 ns after the gate. A step taken on a quiet word clock
+comes at least 30 ns before the next burst's first strobe edge reaches the
+gate, because the next request leaves on the following word clock at the
+earliest and the DRAM answers 12 ns or more after the edge that samples it.
+That covers the DAC's settling time of 7.4 to 15.6 ns in the parameter files.
+
+You read the code in register 0x0d. ``dll_loop``'s ``update`` output is a
+registered flag, high for the word clock after each search or tracking step.
+
+``tests/rtl/slave_code_tb.sv`` checks the filter alone and behind ``dll_loop``
+in 13 cases, among them the flip at 18 drifting to 19 and the flip at 58 of
+DR40. The logic bench's ``slave_code_held_in_bursts`` and
+``dll_flip18_drift19`` check it on the model. ``tests/test_rtl.py`` applies a
+deliberate bug to a copy, a filter told that the lines are always quiet, and
+requires ``slave_code_held_in_bursts`` to fail on it. In one run that copy
+stepped the code 14 times, twice inside a burst.
 
 Registers
 ---------
@@ -234,6 +347,7 @@ Address  Contents
 0x0a     bit 0 taken by the falling slicer, one bit a DQ
 0x0b     bit order m of DQ0 to DQ3, 3 bits each
 0x0c     bit order m of DQ4 to DQ7
+0x0d     5:0 slave code, read only
 0x10+i   DQ i: 5:0 Vref code, 12:8 deskew code
 0x18+i   DQ i: 5:0 rising trim, 13:8 falling trim
 0x20+i   DQ i: 2:0 rising phase trim, 6:4 falling phase trim, 9:8 rising
@@ -539,3 +653,33 @@ to 444 bits, and the 47 most significant bits of the 491 were dropped.
 
 Fix. The vector is 491 bits wide, and the test prints the number of bits it
 checked.
+
+Slave step compared against the code before it
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. The first ``slave_code`` kept the side of the update before a step.
+After a step down from 19 to 18, with the loop dithering between 17 and 18,
+the next update at 17 made a second update below in a row, and the slave
+walked on to 17, the lower code of the dither. The unit test
+``tests/rtl/slave_code_tb.sv`` showed it in its case
+``follows_a_drift_of_one_code_down`` (logic alone, no model).
+
+Fix. A step clears the filter's history, so the next two updates are compared
+against the new code. An update on the word clock of a step is not counted.
+
+Slave resting on the lower code of the dither
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. With the slave on the upper code of the dither, three cases that passed
+before fail, as the table above gives. All three sit at an end of the deskew
+or trim reach. To see whether the resting code itself moved them, a copy of
+the filter counted a master code equal to the slave's as below, so that the
+slave rests on the lower code, one code longer.
+
+Not kept. That run (model, ``make logic`` on a copy of commit 66b906f with the
+one comparison changed) passed those three, but flagged
+``deskew_eye080_tap164p9_offset1`` (0x5500) and failed
+``dll_flip18_drift19``, whose slave then drops from 18 to 17 at lock and
+follows the drift only to 18. Either resting code leaves some case within one
+code of a reach, so the cases stay listed misses and the filter keeps the upper
+code, which follows a drift of one code either way.

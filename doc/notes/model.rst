@@ -34,12 +34,14 @@ Module                            Equation
                                   plus the untracked drift, falling edges also by the duty error
 ``dqs_gate_model``                takes the enable only while its input is low, delays a falling edge also by
                                   its duty change
-``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x master delay / 8 + tap c's offset,
-                                  falling edges also by the tap's duty change, no output while the master line
-                                  stalls
+``slave_bias_model``              delay = master line's table[slave code] one DAC settling time after a code
+                                  step, the delay that the slave and deskew lines' stages see
+``slave_line_model``              tap c: mux delay + (c + 1) x slave ratio x slave delay / 8 + tap c's offset,
+                                  falling edges also by the tap's duty change, no output on a stalled slave
+                                  code
 ``spine_model``                   delay = spine delay, a falling edge also by its duty change
-``deskew_line_model``             delay = table[code] x master delay / bias delay, falling edges also by the
-                                  code's duty change on the same scale, no output while the master line stalls
+``deskew_line_model``             delay = table[code] x slave delay / bias delay, falling edges also by the
+                                  code's duty change on the same scale, no output on a stalled slave code
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
                                   driver delay plus its own phase trim
 ``master_line_model``             delay = table[code] one DAC settling time after a code step, no output on a
@@ -49,8 +51,8 @@ Module                            Equation
 ``gate_retimer_model``            enable rises at E + ``gate_ref_cycles`` x T + ``gate_tap`` x (master delay / 8)
                                   + enable delay, and falls ``gate_length_cycles`` x T later
 ``byte_model``                    the byte: DRAM, channel of the strobe (a delay), strobe path, master line,
-                                  detector, retimer and eight DQ, with the receiver's idle = ``gate_search``
-                                  or not the gate enable
+                                  detector, retimer, slave bias and eight DQ, with the receiver's idle =
+                                  ``gate_search`` or not the gate enable
 ================================  =========================================================================
 
 A falling slicer's clock follows the strobe's falling edge, so its delay from
@@ -85,6 +87,21 @@ m = floor((strobe delay from the driver to the sampling instant - data flight
 - DQ skew) / UI), where bit n is sampled by the edge that began bit n - m, and
 fails when m exceeds 4. The data flight is taken as the strobe channel's delay,
 since the DQ and DQS lines of the channel are alike.
+
+The slave and deskew lines run on the slave bias, whose code is the logic's
+``slave_code``, while the gate retimer keeps the master line's taps. The slave
+bias is a copy of the master's DAC, so it reads the master line's table and
+settling time. A bench that changes the master line's table copies it to
+``slave_bias`` too, since both lines starve alike.
+
+The model asserts that the slave code holds while a burst is in the lines. A
+burst is in them while the gate is open, and after the gate last passed an
+edge for the longest strobe path from the pads, which bounds the lines'
+share. A step of the slave code inside that time fails a check, and so does a
+strobe edge that enters the lines within one DAC settling time of a step.
+``byte_model`` counts the steps in ``slave_steps`` and those inside a burst in
+``slave_steps_in_burst``. Steps while the logic's ``rst_n`` is low are not
+counted, since a reset may come at any time.
 
 Parameter file
 --------------
@@ -316,6 +333,17 @@ Case                                  Checks                                    
                                       delayed by 0 to 3 T/8 against the strobe, +50 ps of skew on the    DR22, DR25
                                       even DQ and -50 ps on the odd DQ, every slicer within 45 ps
 ``deskew_operating_taps_1_4_8``       the deskew cases together trained onto operating taps 1, 4 and 8   DR22
+``slave_code_held_in_bursts``         after ``train_tt``, 40 PRBS7 bursts back to back while the lines    DR28
+                                      slow by one code after every third burst twelve times: at least
+                                      twelve slave code steps, none inside a burst, the slave within one
+                                      code of the master, register 0x0d reads the code, PRBS7 error-free
+                                      and every burst read as sent
+``dll_flip18_drift19``                a master line whose detector flips at code 18, 1.5 % a code: the   DR40
+                                      slave takes 18 when tracking starts and holds it while the loop
+                                      dithers between 17 and 18, then under 24 PRBS7 bursts the lines
+                                      slow by one code, and the slave steps once, to 19, outside every
+                                      burst, with PRBS7 error-free and every slicer within 45 ps after
+                                      the drift
 ``eye_measurement_known_answer``      on a trapezoid channel without crosstalk or preamp pole, sampling
                                       instants placed 200 ps and 500 ps into every bit find their eye's
                                       edges on the bit boundaries, the centre at 312.5 ps and the
