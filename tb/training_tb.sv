@@ -56,6 +56,7 @@ module training_tb;
     // Print the codes
     $display("time_us = %0.3f", harness.train_time_us);
     $display("dll_code = %0d", harness.dll_code);
+    $display("slave_code = %0d", harness.slave_code);
     $display("coarse_tap = %0d", harness.coarse_tap);
     for (dq = 0; dq < 8; dq = dq + 1) begin
       $display("vref_code_dq%0d = %0d", dq, harness.vref_code[6 * dq +: 6]);

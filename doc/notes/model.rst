@@ -144,7 +144,7 @@ within 60 us, or when a model check failed. Compile and run it with
 Figure                         Meaning
 =============================  ====================================================================
 ``time_us``                    reset release to ``train_done``
-codes                          ``dll_code``, ``coarse_tap``, and per DQ ``vref_code_dqN``,
+codes                          ``dll_code``, ``slave_code``, ``coarse_tap``, and per DQ ``vref_code_dqN``,
                                ``deskew_code_dqN``, ``phase_rise_dqN``, ``phase_fall_dqN``,
                                ``trim_rise_dqN``, ``trim_fall_dqN``, ``start_rise_dqN``, ``start_fall_dqN``
 ``bit_order_rise_dqN``         m of each slicer
