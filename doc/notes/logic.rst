@@ -263,7 +263,9 @@ sky130_fd_sc_hd, against 20880 cells and 193215 um2 on commit d99acc2, with no
 latch. Most of the growth is the comparison of 16 slicers' samples at seven
 alignments, the sweep's four reach vectors a tap, and the trims' rounding at
 the measured step. The trial synthesis on the ss library was not repeated, so
-the new paths are not timed.
+the new paths are not timed. With the slave code (commit 66b906f) it gives
+37022 cells and 320016 um2, 191 cells and 1400 um2 more than commit cae9e17,
+with no latch.
 
 Slave code
 ----------
