@@ -313,6 +313,11 @@ comes at least 30 ns before the next burst's first strobe edge reaches the
 gate, because the next request leaves on the following word clock at the
 earliest and the DRAM answers 12 ns or more after the edge that samples it.
 That covers the DAC's settling time of 7.4 to 15.6 ns in the parameter files.
+In the logic bench's ``train_tt`` and ``slave_code_held_in_bursts`` cases
+(model, commit 66b906f, one run with a monitor that is not kept) COLLECT began
+at least 41.1 ns after the gate closed, and every slave step came at least
+63.7 ns before the next strobe edge entered the lines. A slave bias that
+settles more slowly than that needs a longer quiet time before a read.
 
 You read the code in register 0x0d. ``dll_loop``'s ``update`` output is a
 registered flag, high for the word clock after each search or tracking step.
