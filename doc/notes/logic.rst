@@ -227,8 +227,8 @@ alone).
 Listed misses:
 
 * ``deskew_eye055_tap164p9_offset1`` samples within 39.4 ps of every eye
-  centre, but ends with ``deskew_flag`` 0x5500 (commit 66b906f). No operating tap reaches every
-  slicer. On operating tap 1 the even DQ's falling slicers open their eyes at
+  centre on commit 66b906f, but ends with ``deskew_flag`` 0x5500. No
+  operating tap reaches every slicer. On operating tap 1 the even DQ's falling slicers open their eyes at
   the top of the range, where the sweep's probe read no alignment, so training
   took the tap that reaches the most slicers and flagged the others. Operating
   tap 2 would move the odd DQ's closing edges to the bottom of the range or
@@ -247,8 +247,8 @@ Listed misses:
   (``review_deskew_reach``).
 * ``deskew_eye055_tap161p6_offset0`` flags nothing but samples 57.3 ps (DQ2)
   and 52.3 ps (DQ5) late on the falling slicers, whose phase trims ended at
-  codes 6 and 7 with the rising trims at 0 and 1. The falling trim has no
-  reach left to take up the rest.
+  code 7 with their rising trims at code 0. The falling trims have no reach
+  left to take up the rest.
 * ``deskew_eye055_tap161p6_offset2`` samples within 32.1 ps but flags DQ4's
   rising slicer (0x0010), whose trim ran past its end.
 
@@ -256,7 +256,13 @@ The training bench (``signoff sim signoff/levar.toml training --corner tt`` on
 commit a6c36ff, blocks in schematic, training on the model) printed
 ``time_us`` 24.76, took operating tap 3 with m = 4 on every slicer, and put
 DQ1's rising slicer 1.7 ps and its falling slicer 14.6 ps after their eye
-centres. It took 203 CPU seconds. The other corners were not run.
+centres. It took 203 CPU seconds. The other corners were not run. On commit
+66b906f, with the slave code, the same bench printed ``time_us`` 24.77,
+``dll_code`` 18, no flag and ``model_assertions`` 0, and put DQ1's rising
+slicer 1.4 ps and its falling slicer 10.6 ps after their eye centres. It took
+256 CPU seconds of user time on the shared machine. The trained slave code was
+19, the upper code of the dither (the training top run again on that run's
+parameter file, with the print of ``slave_code`` added).
 
 Synthesis (``make rtl``) gives 36831 cells and 318616 um2 on
 sky130_fd_sc_hd, against 20880 cells and 193215 um2 on commit d99acc2, with no
