@@ -92,7 +92,13 @@ The slave and deskew lines run on the slave bias, whose code is the logic's
 ``slave_code``, while the gate retimer keeps the master line's taps. The slave
 bias is a copy of the master's DAC, so it reads the master line's table and
 settling time. A bench that changes the master line's table copies it to
-``slave_bias`` too, since both lines starve alike.
+``slave_bias`` too, since both lines starve alike. The training bench measures
+the slave, deskew and strobe-path decks on the bias of the lock code it finds,
+18 at tt, the last code at which the detector reads late, while the slave
+code rests on the upper code of the dither, 19 there. The model scales the
+lines by the slave bias's delay, about 1.5 % a code, so it carries that
+difference, and a lane run at the trained codes biases its slave and deskew
+lines at ``slave_code``, not ``dll_code``.
 
 The model asserts that the slave code holds while a burst is in the lines. A
 burst is in them while the gate is open, and after the gate last passed an
