@@ -664,8 +664,8 @@ Reset test read too few outputs
 Cause. The vector that gathers the outputs was sized by an expression that came
 to 444 bits, and the 47 most significant bits of the 491 were dropped.
 
-Fix. The vector is 491 bits wide, and the test prints the number of bits it
-checked.
+Fix. The vector is as wide as the outputs, 498 bits with the slave code, and
+the test prints the number of bits it checked.
 
 Slave step compared against the code before it
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
