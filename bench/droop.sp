@@ -159,6 +159,7 @@ let run_end = 0
 let window = 0
 let next_phase = 0
 let max_step = 0
+let jump = 0
 
 * Run the cases one after another
 * Phase 0 bisects the flip code on nominal supplies, between code 0 (taken as late) and code 63 (taken as
@@ -311,7 +312,8 @@ while phase < 5
 
   * Step the search
   * On the lowered supplies the flip lies between a late code and the early code above it. The walk moves down
-  * from an early code and up from a late one until both sides of the flip have been run.
+  * from an early code and up from a late one until both sides of the flip have been run. Its first step is the
+  * master's move in codes, rounded, so that a move of several codes at ss_cold costs no run a code.
   let next_phase = phase + 1
   if phase = 0
     if found_early > 0.5
@@ -328,6 +330,13 @@ while phase < 5
   end
   if phase = 1
     let next_phase = 1
+    let jump = 1
+    if (code = flip_nominal) and (nominal_master[code - 1] > 0) and (master_lag > 0)
+      let jump = floor(abs((master_lag - nominal_master[code])/(nominal_master[code - 1] - nominal_master[code])) + 0.5)
+      if jump < 1
+        let jump = 1
+      end
+    end
     if found_early > 0.5
       if code < 0.5
         let flip_low = 0
@@ -335,7 +344,7 @@ while phase < 5
         if low_run[code - 1] > 0.5
           let flip_low = code
         else
-          let code = code - 1
+          let code = code - jump
         end
       end
     else
@@ -345,9 +354,15 @@ while phase < 5
         if low_run[code + 1] > 0.5
           let flip_low = code + 1
         else
-          let code = code + 1
+          let code = code + jump
         end
       end
+    end
+    if code > 63
+      let code = 63
+    end
+    if code < 0
+      let code = 0
     end
     if (flip_low ge 0) or (abs(code - flip_nominal) gt 8)
       let next_phase = 2
