@@ -32,8 +32,8 @@ PATH_TAP = 1
 PATH_DESKEW = 16
 PATH_PHASE = 4
 DQS_START = 2.0e-9
-DRIFT_STEP = 20.0
 HOT_LIMIT = 105.0
+COLD_LIMIT = -40.0
 SLAVE_TAPS = 8
 DESKEW_CODES = 32
 DLL_CODES = 64
@@ -160,6 +160,20 @@ def slave_fit(tap_delays, master_stage):
     if slope <= 0:
         raise BenchError("the slave taps do not grow later with the tap code")
     return float(slope / master_stage), float(intercept)
+
+
+def far_end(temperature):
+    """The end of the operating range farther from temperature, hot on a tie.
+
+    The untracked delay is far from linear in temperature: at ss and 1.71 V it moved -0.02 ps/K from -40 to -20 C
+    and 0.42 ps/K from 85 to 105 C. The model's one slope is therefore the chord to the end of the range that a lane
+    trained at this temperature can reach furthest.
+    """
+    if not math.isfinite(temperature) or not COLD_LIMIT <= temperature <= HOT_LIMIT:
+        raise BenchError(f"temperature {temperature} C lies outside the operating range {COLD_LIMIT} to {HOT_LIMIT} C")
+    if temperature - COLD_LIMIT > HOT_LIMIT - temperature:
+        return COLD_LIMIT
+    return HOT_LIMIT
 
 
 def settle_time(time, values, step_time, band):
@@ -388,8 +402,8 @@ def measure(setup, decks, parameters):
         f"{min(parameters['deskew_duty_change']) * 1e12:.1f} to "
         f"{max(parameters['deskew_duty_change']) * 1e12:.1f} ps over the deskew codes")
 
-    # Clock driver trims, and its delay at code 0 at the drift temperature
-    drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP
+    # Clock driver trims, and its delay at code 0 at the far end of the operating range
+    drift_temperature = far_end(temperature)
     names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]
     driver = decks.run("model_driver", names + ["phase_rise_drift_ps"], {"drift_temperature": drift_temperature})
     rises = table(driver, "phase_rise_ps", PHASE_CODES, 1e-12)
@@ -400,7 +414,7 @@ def measure(setup, decks, parameters):
     parameters["phase_rise_delay"] = [delay - rises[0] for delay in rises]
     parameters["phase_fall_delay"] = [delay - rises[0] for delay in falls]
 
-    # Strobe path at the corner's temperature and at the drift temperature
+    # Strobe path at the corner's temperature and at the far end of the operating range
     decks.run("model_strobe", [], dict(codes, drift_temperature=drift_temperature))
     untracked = []
     for file_name in ("model_strobe.dat", "model_strobe_drift.dat"):

@@ -6,8 +6,8 @@ module training_tb;
   localparam real LIMIT_US = 60.0;
   localparam real JITTER_PS = 3.0;
   localparam real Q_1E12 = 7.034;
-  localparam real TEMPERATURE_STEP = 65.0;
   localparam real HOT_LIMIT = 105.0;
+  localparam real COLD_LIMIT = -40.0;
 
   levar_harness harness ();
 
@@ -37,6 +37,11 @@ module training_tb;
   real width;
   real step;
   real phase_cold [0:1];
+  real phase_trained [0:15];
+  real shift [0:1][0:15];
+  real worst_shift [0:1];
+  real ends [0:1] = '{HOT_LIMIT, COLD_LIMIT};
+  real trained_temperature;
   logic [15:0] status;
 
   initial begin
@@ -73,7 +78,9 @@ module training_tb;
     // Measure DQ1's eyes on PRBS7 at the trained codes, with the bit order checked
     $display("training: measuring on PRBS7");
     harness.byte_model.check_bit_order = 1;
-    harness.measure(8, 16'h0202);
+    harness.measure(8, 16'hffff);
+    for (slicer = 0; slicer < 16; slicer = slicer + 1)
+      phase_trained[slicer] = harness.sampling_phase[slicer];
     $display("prbs_errors = %0d", harness.measured_errors);
     $display("prbs_locked = %0d", harness.measured_locked);
     for (slicer = 0; slicer < 16; slicer = slicer + 1)
@@ -99,18 +106,30 @@ module training_tb;
     $display("eye_width_dq1_ui = %0.3f", worst_width / harness.UI);
     $display("margin_1e12_ui = %0.3f", (worst_width - 2.0 * Q_1E12 * JITTER_PS) / harness.UI);
 
-    // Step the temperature without retraining
-    // Step towards the cold end from a corner whose step would leave the operating range.
-    if (harness.byte_model.operating_temperature + TEMPERATURE_STEP > HOT_LIMIT)
-      step = -TEMPERATURE_STEP;
-    else
-      step = TEMPERATURE_STEP;
-    $display("temperature_step_c = %0.1f", step);
-    harness.byte_model.operating_temperature = harness.byte_model.operating_temperature + step;
-    harness.measure(4, 16'h0202);
+    // Step the temperature to each end of the operating range without retraining
+    // A corner that sits on an end steps by 0 K that way. The drift per kelvin spans the whole range.
+    trained_temperature = harness.byte_model.operating_temperature;
+    foreach (ends[end_index]) begin
+      step = ends[end_index] - trained_temperature;
+      $display("temperature_step_%s_c = %0.1f", end_index ? "cold" : "hot", step);
+      harness.byte_model.operating_temperature = ends[end_index];
+      harness.measure(4, 16'hffff);
+      worst_shift[end_index] = 0.0;
+      for (slicer = 0; slicer < 16; slicer = slicer + 1) begin
+        shift[end_index][slicer] = harness.sampling_phase[slicer] - phase_trained[slicer];
+        if ((shift[end_index][slicer] < 0.0 ? -shift[end_index][slicer] : shift[end_index][slicer])
+            > (worst_shift[end_index] < 0.0 ? -worst_shift[end_index] : worst_shift[end_index]))
+          worst_shift[end_index] = shift[end_index][slicer];
+      end
+      foreach (phase_cold[edge_index])
+        $display("sampling_shift_%s_%s_dq1_ps = %0.1f", end_index ? "cold" : "hot", edge_index ? "fall" : "rise",
+                 shift[end_index][1 + 8 * edge_index]);
+      $display("sampling_shift_%s_byte_ps = %0.1f", end_index ? "cold" : "hot", worst_shift[end_index]);
+    end
+    harness.byte_model.operating_temperature = trained_temperature;
     foreach (phase_cold[edge_index])
-      $display("sampling_shift_%s_dq1_ps = %0.1f", edge_index ? "fall" : "rise",
-               harness.sampling_phase[1 + 8 * edge_index] - phase_cold[edge_index]);
+      $display("sampling_drift_%s_dq1_ps_per_k = %0.3f", edge_index ? "fall" : "rise",
+               (shift[0][1 + 8 * edge_index] - shift[1][1 + 8 * edge_index]) / (ends[0] - ends[1]));
     $display("model_assertions = %0d", harness.model_params.assertion_failures);
     if (harness.model_params.assertion_failures != 0)
       $fatal(1, "model assertions failed");

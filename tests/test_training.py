@@ -129,6 +129,20 @@ def test_slave_fit_refuses_taps_that_do_not_grow():
         training.slave_fit([100 * PS], 150 * PS)
 
 
+@pytest.mark.parametrize("temperature, end", [(27.0, 105.0), (105.0, -40.0), (-40.0, 105.0), (40.0, -40.0),
+                                              (30.0, 105.0), (32.5, 105.0)])
+def test_far_end_takes_the_farther_end_of_the_range(temperature, end):
+    print(f"checking the far end of the range from {temperature} C")
+    assert training.far_end(temperature) == end
+
+
+@pytest.mark.parametrize("temperature", [-41.0, 106.0, math.nan, math.inf])
+def test_far_end_refuses_a_temperature_outside_the_range(temperature):
+    print(f"checking that {temperature} C fails")
+    with pytest.raises(BenchError, match="operating range"):
+        training.far_end(temperature)
+
+
 def test_settle_time_of_an_exponential():
     print("checking the settling of a 2 ns exponential to 1 % of its step")
     time = np.linspace(0, 25e-9, 25001)

@@ -68,7 +68,12 @@ own duty change.
 
 The untracked drift of DR15 is ``drift_per_kelvin`` times the difference
 between ``byte_model.operating_temperature`` and the temperature at which the
-parameters were measured, lumped into the receiver.
+parameters were measured, lumped into the receiver. The training bench measures
+``drift_per_kelvin`` between the corner's temperature and the end of the
+operating range farther from it, so it is the chord of a delay that is far
+from linear in temperature. The model takes the slave and deskew lines as
+following the master's relock exactly, so the slope holds the receiver, gate,
+spine and clock driver alone.
 
 The strobe receiver's idle leg is a setting of ``byte_model``,
 ``receiver_idle_offset``, at -0.24 of the swing. That is the transistor
@@ -115,31 +120,38 @@ Training top
 ``tb/training_tb.sv`` resets the logic, trains from ``train_start`` to
 ``train_done``, and prints the time and the codes as ``name = value`` lines.
 It then runs the logic's PRBS7 checker for eight bursts (one PRBS7 period per
-DQ) with the bit order checked, measures DQ1's eyes at the trained codes, steps
-the temperature by 65 K without retraining, and measures again. It exits
+DQ) with the bit order checked, measures every slicer's eye at the trained
+codes, steps the temperature to each end of the operating range (105 C, then
+-40 C) without retraining, and measures again after each step. It exits
 non-zero when training ends in a time-out, when ``train_done`` does not come
 within 60 us, or when a model check failed. Compile and run it with
 
     iverilog -g2012 -o training_tb tb/training_tb.sv tb/levar_harness.sv model/*.sv rtl/*.sv
     vvp -n training_tb +params=PATH
 
-=============================  ====================================================================
-Figure                         Meaning
-=============================  ====================================================================
-``time_us``                    reset release to ``train_done``
-codes                          ``dll_code``, ``coarse_tap``, and per DQ ``vref_code_dqN``,
-                               ``deskew_code_dqN``, ``phase_rise_dqN``, ``phase_fall_dqN``,
-                               ``trim_rise_dqN``, ``trim_fall_dqN``, ``start_rise_dqN``, ``start_fall_dqN``
-``bit_order_rise_dqN``         m of each slicer
-``eye_centre_*_dq1_ps``        the middle of the slicer's eye at 0 V, from the bit's start at the pad
-``sampling_point_*_dq1_ps``    the clock edge plus the slicer's aperture, from the bit's start at the pad
-``eye_left_*_dq1_ps``,         the distances from the sampling point to the eye's left and right edges
+==================================  ====================================================================
+Figure                              Meaning
+==================================  ====================================================================
+``time_us``                         reset release to ``train_done``
+codes                               ``dll_code``, ``coarse_tap``, and per DQ ``vref_code_dqN``,
+                                    ``deskew_code_dqN``, ``phase_rise_dqN``, ``phase_fall_dqN``,
+                                    ``trim_rise_dqN``, ``trim_fall_dqN``, ``start_rise_dqN``, ``start_fall_dqN``
+``bit_order_rise_dqN``              m of each slicer
+``eye_centre_*_dq1_ps``             the middle of the slicer's eye at 0 V, from the bit's start at the pad
+``sampling_point_*_dq1_ps``         the clock edge plus the slicer's aperture, from the bit's start at the pad
+``eye_left_*_dq1_ps``,              the distances from the sampling point to the eye's left and right edges
 ``eye_right_*_dq1_ps``
-``margin_model_ps``            the shorter distance from a sampling point to its eye's edges, worse slicer
-``eye_width_dq1_ui``           the eye's opening at 0 V around the sampling point, worse slicer
-``margin_1e12_ui``             that opening less 2 x 7.03 x 3 ps of random jitter, in UI
-``sampling_shift_*_dq1_ps``    the sampling point's move after +65 K, untrained (DR15)
-=============================  ====================================================================
+``margin_model_ps``                 the shorter distance from a sampling point to its eye's edges, worse slicer
+``eye_width_dq1_ui``                the eye's opening at 0 V around the sampling point, worse slicer
+``margin_1e12_ui``                  that opening less 2 x 7.03 x 3 ps of random jitter, in UI
+``temperature_step_hot_c``,         the steps to 105 C and to -40 C from the trained temperature, 0 at a
+``temperature_step_cold_c``         corner that sits on that end
+``sampling_shift_hot_*_dq1_ps``     DQ1's rising and falling slicers' moves after each step, untrained
+``sampling_shift_cold_*_dq1_ps``    (DR15, DR34)
+``sampling_shift_hot_byte_ps``,     the largest move of the sixteen slicers after each step
+``sampling_shift_cold_byte_ps``
+``sampling_drift_*_dq1_ps_per_k``   each slicer's move from -40 C to 105 C over 145 K
+==================================  ====================================================================
 
 With ``+trace=PATH`` the top also writes DQ1's codes, a line for each change
 while training runs, which ``make plots`` draws.

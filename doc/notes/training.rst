@@ -87,7 +87,8 @@ runs. All decks use the KLU solver.
    * - ``model_strobe``
      - DQS through the 40 ohm drivers into the strobe path, the spine loaded
        by eight deskew inputs, at the corner's temperature and at the drift
-       temperature, 20 degrees from it
+       temperature, the end of the operating range (-40 or 105 C) farther
+       from it
      - ``drift_per_kelvin`` (receiver, gate and spine, with the driver's
        drift from ``model_driver``)
    * - ``model_path``
