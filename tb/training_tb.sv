@@ -42,6 +42,7 @@ module training_tb;
   real worst_shift [0:1];
   real ends [0:1] = '{HOT_LIMIT, COLD_LIMIT};
   real trained_temperature;
+  string side;
   logic [15:0] status;
 
   initial begin
@@ -110,8 +111,13 @@ module training_tb;
     // A corner that sits on an end steps by 0 K that way. The drift per kelvin spans the whole range.
     trained_temperature = harness.byte_model.operating_temperature;
     foreach (ends[end_index]) begin
+      // Name each end by its own string, since a conditional of unequal literals pads the shorter with a NUL
+      if (end_index == 0)
+        side = "hot";
+      else
+        side = "cold";
       step = ends[end_index] - trained_temperature;
-      $display("temperature_step_%s_c = %0.1f", end_index ? "cold" : "hot", step);
+      $display("temperature_step_%s_c = %0.1f", side, step);
       harness.byte_model.operating_temperature = ends[end_index];
       harness.measure(4, 16'hffff);
       worst_shift[end_index] = 0.0;
@@ -122,9 +128,9 @@ module training_tb;
           worst_shift[end_index] = shift[end_index][slicer];
       end
       foreach (phase_cold[edge_index])
-        $display("sampling_shift_%s_%s_dq1_ps = %0.1f", end_index ? "cold" : "hot", edge_index ? "fall" : "rise",
+        $display("sampling_shift_%s_%s_dq1_ps = %0.1f", side, edge_index ? "fall" : "rise",
                  shift[end_index][1 + 8 * edge_index]);
-      $display("sampling_shift_%s_byte_ps = %0.1f", end_index ? "cold" : "hot", worst_shift[end_index]);
+      $display("sampling_shift_%s_byte_ps = %0.1f", side, worst_shift[end_index]);
     end
     harness.byte_model.operating_temperature = trained_temperature;
     foreach (phase_cold[edge_index])
