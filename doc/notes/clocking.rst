@@ -2,9 +2,10 @@ Clocking design notes
 =====================
 
 These notes cover ``clock_buffer``, ``clock_driver``, ``demux4`` and
-``dqs_gate``. Every figure below comes from schematic simulation, on the
-``demux`` bench or on a scratch deck of one or two blocks, as stated with
-each note.
+``dqs_gate``, and how far the sampling clock moves after training with the
+clock supply and the temperature. Every figure below comes from schematic
+simulation, on the ``demux`` or ``droop`` bench or on a scratch deck of one or
+two blocks, or from the model, as stated with each note.
 
 Demultiplexer design
 --------------------
@@ -210,6 +211,65 @@ Held word read at the end of the run
    the transient. Those eight measures failed and counted as wrong bits.
    The bench now reads the word at 39.8 ns.
 
+Clock supply droop left by the relock
+   20 mV less on the whole clock supply (the DAC, the master line and
+   detector, the strobe path and the deskew lines and clock drivers) moves
+   DQ1's rising slicer clock 34.1 ps later and its falling one 27.7 ps later
+   at tt, while the master, as its detector sees it, moves 5.1 ps, 0.30 of a
+   code (``droop`` bench, schematic, commit 856a162). The detector flips at
+   code 19 on both supplies, so the loop keeps its code and the slicer
+   clocks stay where the droop put them. The bias is a voltage against the
+   DAC's supply, and the slave line, the deskew line and the untracked
+   stages hold about twice the master's delay, so their share of the
+   move is not taken up by a relock that moves the master by less than a
+   code. The corners are in Sampling clock after training, below. The
+   design is not changed. A drop that is there while training runs is
+   trained out, and a change after it counts against the 45 ps row, which
+   the retraining rule in that section covers.
+
+Drift measured over 20 K near the corner's temperature
+   The training bench measured ``drift_per_kelvin`` between the corner's
+   temperature and one 20 K away, and the model extrapolated that slope. At
+   ss_cold it read -0.02 ps/K between -40 and -20 C, and the training top
+   then moved the sampling point by -2.9 ps after +65 K, while at ss it read
+   0.42 ps/K between 85 and 105 C (committed parameter files of ``make
+   model-params``, model). At ss and 1.71 V the untracked stages barely slow
+   from -40 to -20 C and slow fastest near 105 C, so a slope taken at one end
+   says nothing of the other. The bench now measures the drift between the
+   corner's temperature and the end of the operating range farther from it,
+   and the training top steps to both ends. At ss_cold the slope is now
+   0.155 ps/K and the step to 105 C moves both DQ1 slicers 21.1 ps later
+   (``signoff sim signoff/levar.toml training --corner ss_cold``, commit
+   3fdb30e, model).
+
+Model drift without the lines' own drift
+   The model moves only the untracked stages with temperature and takes the
+   slave and deskew lines as following the master's relock exactly. A lane
+   trained on the model at ss_cold and run on transistors at ss, with the
+   master relocked at ss's code, sampled 99.6 ps late (falling slicer) and
+   72.9 ps late (rising), about 0.69 ps/K (design review, DR34, schematic
+   lane). The model's chord over the same 145 K is given in Sampling clock
+   after training. The difference is not in the model yet, so the datasheet
+   must take its per-kelvin figure from the lane run.
+
+Stopped runs read as late codes in the droop bench
+   The first deck of the whole clock supply case ran each transient from the
+   previous one's last state with a 10 ps first step, and about one run in
+   five stopped at its first time point with "Timestep too small" on a pad's
+   ESD diode. The bisection read the stopped run at code 31 as late and
+   found the flip at code 32 at tt, where the training bench finds 19. Code
+   18 at tt stopped the same way on a deck of that one run, with or without
+   an operating point first. A 1 ps first step carried it through, and each
+   run now starts with it. A run that still stops ends the deck with no
+   figures.
+
+Trapezoidal integration quadrupled the droop bench's runs
+   With the trapezoidal rule the deck took 7.7 Newton iterations a time
+   point at tt and 13.8 with the clock supply 20 mV low, and one run of the
+   whole path took 48 and 97 CPU s on scratch copies. Gear integration took
+   4.1 and 4.2 iterations a point and cut the lowered run to 26 CPU s. The
+   deck runs with Gear.
+
 Behaviour that you must allow for
 ---------------------------------
 
@@ -294,3 +354,131 @@ after each rising clock edge, the slicer's resolve time at the corner, and
 burst's last whole word, read 2.8 ns after ``rst`` rises, was right on both
 sides in all 16 runs (schematic simulation). The scratch deck checks only
 the held words, not the words at the ``clk200`` edges.
+
+Sampling clock after training
+-----------------------------
+
+Training centres each slicer on the supply and temperature at which it runs.
+A later change moves the slicer clocks, and only the part that the master's
+relock takes up goes away. The ``droop`` bench measures the supply's share
+and the training top the temperature's.
+
+Clock supply droop
+~~~~~~~~~~~~~~~~~~
+
+Run the bench at one corner with::
+
+    make droop CORNER=ss
+
+which calls ``signoff sim bench/blocks.toml droop --corner ss``. No row reads
+it. The deck holds ``master_dll``, the strobe path at slave tap 1 with the
+other seven deskew lines' first two stages, DQ1's deskew line at code 16 and
+clock driver at trim code 4, and DQ1's pad, Vref ladder and preamp. DQS comes
+through the 40 ohm drivers, and the bias is held on 100 pF at the DAC's
+operating point. One ``control_dac`` biases the master, the slave line and the
+deskew lines, as ``master_dll`` does today. A design that gives the slave and
+deskew lines a bias of their own must put that DAC on the lowered supply as
+well.
+
+The deck finds the detector's flip code by bisection on nominal supplies,
+with the strobe held low, and then walks to the flip code with the clock
+supplies 20 mV low. That code is the upper of the two codes that the loop
+dithers between. On the ``dll`` bench the loop locked at 18 to 19 (tt), 35 to
+36 (ss), 38 (ss_cold) and 7 to 8 (ff), where this deck finds 19, 36, 38 and
+8. A loop run in ``d_cosim`` on both supplies would cost the ``dll`` bench's
+7 to 11 CPU minutes twice over. The bench then times DQ1's slicer clocks
+from the DQS pads on the third strobe edges, at the nominal flip code on
+nominal supplies and in each of three cases:
+
+=================================  ==============================================================
+Case                               Supplies lowered by 20 mV
+=================================  ==============================================================
+DQ supply                          the DQ's front end and its slicers' clock inputs (``vdd_dq``)
+DQ's clock supply                  DQ1's deskew line and clock driver alone (``vdd_clock``)
+Whole clock supply                 ``vdd_clock`` and ``vdd_byte``, which carries the DAC, the
+                                   master and detector, the strobe path and the other deskew lines
+=================================  ==============================================================
+
+Schematic simulation, ``signoff sim bench/blocks.toml droop --corner X``
+(tt, ss and ff at commit 856a162, ss_cold at commit 61be584, which changed
+only the walk's first step, one code at the other three corners). Moves are
+later for positive figures, in ps.
+
+=========================================  ======  ======  =======  ======
+Figure                                     tt      ss      ss_cold  ff
+=========================================  ======  ======  =======  ======
+Flip code, nominal (``flip_code``)          19      36      38       8
+Flip code, whole clock supply low           19      37      42       8
+Master's move before the relock             5.1     10.9    26.8     1.5
+Master's move in codes                      0.30    1.16    2.92     0.05
+Rising clock, before the relock             34.1    48.1    78.8     18.4
+Falling clock, before the relock            27.7    43.3    65.3     15.8
+Rising clock, after the relock              34.1    38.2    43.9     18.4
+Falling clock, after the relock             27.7    32.8    34.0     15.8
+Rising clock, DQ's clock supply alone       26.4    24.4    37.0     23.6
+Falling clock, DQ's clock supply alone      37.6    35.2    44.4     39.2
+Sampling point, DQ supply                   -0.60   -0.82   -0.58    -0.53
+Preamp output, DQ supply                    0.37    0.53    0.31     0.23
+CPU s                                       324     250     437      372
+=========================================  ======  ======  =======  ======
+
+The figures are ``clock_droop_*_relock_ps``, ``clock_droop_master_*``,
+``clock_supply_droop_*_ps``, ``droop_sampling_shift_ps`` and
+``droop_data_shift_ps``. The worse slicer's figures are
+``clock_droop_before_relock_ps``, ``clock_droop_after_relock_ps`` and
+``clock_supply_droop_shift_ps``. The master's move is its buffered line edge
+less its buffered reference edge, at the nominal flip code. CPU seconds are
+the user time of each ``signoff sim`` command on 8 cores that other work kept
+busy.
+
+A relock of one code moves the slicer clocks back by 9 to 10 ps at ss and
+ss_cold, while the droop moves them by several codes' worth and the master by
+at most three codes. The relock therefore leaves 16 to 44 ps of the move, and
+all of it wherever the master stays inside its code (tt and ff). On the DQ's
+own clock supply the falling clock moves 7 to 16 ps more than the rising one,
+which this deck does not explain.
+
+Temperature
+~~~~~~~~~~~
+
+The training top trains on the model, measures every slicer, steps the
+temperature to 105 C and then to -40 C without retraining and measures again
+(model notes, Training top). The model moves only the untracked stages, by
+``drift_per_kelvin``, which the training bench measures between the corner's
+temperature and the end of the range farther from it.
+
+The tt run is ``signoff sim signoff/levar.toml training --corner tt`` at
+commit 41988fd, whose parameter file the training top of commit 3fdb30e then
+ran under ``vvp``, and the ss_cold run is the same bench at commit 3fdb30e.
+The ss and ff columns are the training top of commit 3fdb30e run on the
+logic bench's parameter files of ``make model-params`` (commit 73ddde5),
+whose ``drift_per_kelvin`` is still the slope over 20 K near the corner's
+temperature. All are model figures, in ps unless marked.
+
+=========================================  ======  ======  =======  ======
+Figure                                     tt      ss      ss_cold  ff
+=========================================  ======  ======  =======  ======
+``drift_per_kelvin`` (ps/K)                0.715   0.419   0.155    0.526
+measured between (C)                       27,     105,    -40,     -40,
+                                           105     85      105      -20
+Step to 105 C (K)                          78      0       145      145
+DQ1 rising, falling                        55.1,   1.9,    21.1,    77.2,
+                                           55.6    2.0     21.1     77.0
+Step to -40 C (K)                          -67     -145    0        0
+DQ1 rising, falling                        -47.2,  -62.7,  1.4,     -0.9,
+                                           -47.7   -62.7   1.4      -0.6
+Worst of the 16 slicers, hot step          55.6    2.0     21.1     77.2
+Worst of the 16 slicers, cold step         -47.7   -62.7   1.5      -0.9
+Rising, falling (ps/K, over 145 K)         0.706,  0.445,  0.135,   0.538,
+                                           0.713   0.446   0.135    0.535
+=========================================  ======  ======  =======  ======
+
+A step of 0 K moves the sampling point by up to 2 ps, because the trained
+point is the mean over eight bursts and each step's over four. The model
+lumps the drift into the shared receiver, so every slicer of the byte moves
+alike. On transistors a lane trained on the model at ss_cold and run at ss
+with the master relocked sampled 72.9 ps (rising) and 99.6 ps (falling) late
+(design review, DR34), against the model's 21.1 ps over the same 145 K, so
+at least 50 ps of the move at ss lies in what the model leaves out: the
+slave and deskew lines' departure from the master's relock, and the lane's
+residual error at ss_cold.
