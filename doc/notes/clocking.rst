@@ -447,9 +447,9 @@ temperature to 105 C and then to -40 C without retraining and measures again
 ``drift_per_kelvin``, which the training bench measures between the corner's
 temperature and the end of the range farther from it.
 
-The tt run is ``signoff sim signoff/levar.toml training --corner tt`` at
-commit 41988fd, whose parameter file the training top of commit 3fdb30e then
-ran under ``vvp``, and the ss_cold run is the same bench at commit 3fdb30e.
+The tt and ss_cold columns are ``signoff sim signoff/levar.toml training
+--corner X`` at commits 6fe5270 and 3fdb30e, whose training top and drift
+measurement are the same.
 The ss and ff columns are the training top of commit 3fdb30e run on the
 logic bench's parameter files of ``make model-params`` (commit 73ddde5),
 whose ``drift_per_kelvin`` is still the slope over 20 K near the corner's
