@@ -26,7 +26,7 @@ PATH_STAGES = [("gate", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)"),
                ("slave", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)"),
                ("spine", "v(xstrobe.strobe_shifted)", "v(spine)"),
                ("deskew", "v(spine)", "v(xdq.strobe_late)")]
-PATH_NODES = ["v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)", "v(spine)",
+PATH_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)", "v(spine)",
               "v(xdq.strobe_late)", "v(xdq.clkr)", "v(xdq.clkf)"]
 PATH_TAP = 1
 PATH_DESKEW = 16
@@ -38,6 +38,8 @@ SLAVE_TAPS = 8
 DESKEW_CODES = 32
 DLL_CODES = 64
 PHASE_CODES = 8
+DESKEW_SAMPLED = (0, 8, 16, 24, 31)
+APERTURE_STROBE_EDGE = 350e-12
 SETTLE_STEP = 8
 LINE_AGREEMENT = 10e-12
 BLOCK_CPU_BUDGET = 180.0
@@ -160,6 +162,88 @@ def slave_fit(tap_delays, master_stage):
     if slope <= 0:
         raise BenchError("the slave taps do not grow later with the tap code")
     return float(slope / master_stage), float(intercept)
+
+
+def slicer_apertures(rise_ps, fall_ps, resolve):
+    """Both slicers' apertures in seconds, each between 0 and the resolve delay, as the model needs."""
+    apertures = []
+    for edge, value in (("rising", rise_ps), ("falling", fall_ps)):
+        if not math.isfinite(value) or not 0 <= value * 1e-12 < resolve:
+            raise BenchError(f"the {edge} slicer's aperture {value} ps lies outside 0 to its resolve delay")
+        apertures.append(value * 1e-12)
+    return tuple(apertures)
+
+
+def side_codes(delays, lock):
+    """The two toggling master codes nearest the lock code, one either side where both exist."""
+    live = [code for code, delay in enumerate(delays) if delay > 0 and code != lock]
+    below = [code for code in live if code < lock]
+    above = [code for code in live if code > lock]
+    if below and above:
+        return below[-1], above[0]
+    nearest = sorted(live, key=lambda code: abs(code - lock))
+    if len(nearest) < 2:
+        raise BenchError(f"fewer than two toggling master codes lie beside the lock code {lock}")
+    return tuple(sorted(nearest[:2]))
+
+
+def deskew_scale_fit(rise_table, fall_table, lock_delay, measured):
+    """Fit how the deskew delays move with the master's delay; return (scale, fixed delay, rms residual).
+
+    measured holds (master delay, code, rising delay, falling delay) on the bias of master codes beside the lock
+    code. The model moves each table entry d by scale x (d - fixed) x (master / lock_delay - 1), so the share
+    above the fixed delay follows the master, and both edges are fitted together.
+    """
+    if not math.isfinite(lock_delay) or lock_delay <= 0:
+        raise BenchError(f"lock delay {lock_delay} is not a positive time")
+    rows = []
+    moves = []
+    for master, code, rise, fall in measured:
+        if not 0 <= code < len(rise_table) or master <= 0:
+            raise BenchError(f"deskew code {code} or master delay {master} does not fit the fit")
+        for edge, delay, lock_value in (("rising", rise, rise_table[code]), ("falling", fall, fall_table[code])):
+            if not math.isfinite(delay) or delay <= 0:
+                raise BenchError(f"the deskew line passed no {edge} edge at code {code} beside the lock code")
+            change = master / lock_delay - 1
+            rows.append((change * lock_value, -change))
+            moves.append(delay - lock_value)
+    rows = numpy.asarray(rows, dtype=float)
+    moves = numpy.asarray(moves, dtype=float)
+    if len(set(numpy.round(rows[:, 1], 12))) < 2:
+        raise BenchError("the deskew scale needs delays on the bias of two master codes")
+    (scale, offset), *_ = numpy.linalg.lstsq(rows, moves, rcond=None)
+    if not 0 < scale < 2:
+        raise BenchError(f"the deskew delays scale by {scale:.3f} of the master's, outside 0 to 2")
+    residual = float(numpy.sqrt(numpy.mean((rows @ numpy.array([scale, offset]) - moves) ** 2)))
+    return float(scale), float(offset / scale), residual
+
+
+def first_pulse(waves, vdd, path):
+    """First rising and falling edges after static low, pad to slicer clock, less the steady path's delays.
+
+    path holds the steady rising and falling delay of each stage from path_stages. The receiver's steady delay is
+    taken here, from the pads to its output on the last edges.
+    """
+    time = waves["time"]
+    pad = waves["v(dqs_t)"] - waves["v(dqs_c)"]
+    half = vdd / 2
+    receiver = tuple(stage_delay(time, pad, waves["v(xstrobe.strobe_rx)"], 0.0, half, edges=(edge, edge))
+                     for edge in ("rise", "fall"))
+    extra = []
+    for index, (edge, clock) in enumerate((("rise", "v(xdq.clkr)"), ("fall", "v(xdq.clkf)"))):
+        steady = receiver[index] + sum(stage[index] for stage in path.values())
+        pad_edges = waveform.crossings(time, pad, 0.0, edge)
+        clock_edges = waveform.crossings(time, waves[clock], half, "rise")
+        if pad_edges.size == 0 or clock_edges.size == 0:
+            raise BenchError(f"no {edge} strobe edge reaches the slicer clock")
+
+        # Refuse a first pulse lost in the path, which pairs the first clock edge with the second strobe edge
+        first = clock_edges[0] - pad_edges[0]
+        if abs(first - steady) >= PERIOD / 4:
+            raise BenchError(f"the first {edge} strobe edge reaches the slicer clock {first * 1e12:.0f} ps after the "
+                             f"pad against {steady * 1e12:.0f} ps steady, a lost pulse")
+        extra.append(float(first - steady))
+    return tuple(extra)
 
 
 def settle_time(time, values, step_time, band):
@@ -313,11 +397,28 @@ def measure(setup, decks, parameters):
     parameters["slicer_offset_fall"] = slicer["threshold_mv_32"] * 1e-3
     parameters["slicer_resolve_delay"] = resolve * 1e-12
 
-    # Slicer aperture behind the preamp, on the lane's pad swing
+    # Clock driver trims, and its delay at code 0 at the drift temperature
+    drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP
+    names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]
+    driver = decks.run("model_driver", names + ["phase_rise_drift_ps"], {"drift_temperature": drift_temperature})
+    rises = table(driver, "phase_rise_ps", PHASE_CODES, 1e-12)
+    driver_falls = table(driver, "phase_fall_ps", PHASE_CODES, 1e-12)
+    if min(rises + driver_falls + [driver["phase_rise_drift_ps"]]) <= 0:
+        raise BenchError("the clock driver passed no edge at some trim code")
+    parameters["driver_delay"] = rises[0]
+    parameters["phase_rise_delay"] = [delay - rises[0] for delay in rises]
+    parameters["phase_fall_delay"] = [delay - rises[0] for delay in driver_falls]
+
+    # Each slicer's aperture behind the preamp on the lane's pad swing, clocked by its own clock driver output
     middle = vddq * ratio / 2
-    aperture = decks.run("model_aperture", ["aperture_ps"], {
-        "source_low": (middle - 0.1) / ratio, "source_high": (middle + 0.1) / ratio, "pad_middle": middle})
-    parameters["slicer_aperture"] = aperture["aperture_ps"] * 1e-12
+    aperture = decks.run("model_aperture", ["aperture_rise_ps", "aperture_fall_ps"], dict(
+        bits_of("phase", PATH_PHASE, 3), source_low=(middle - 0.1) / ratio, source_high=(middle + 0.1) / ratio,
+        pad_middle=middle, clock_rise=APERTURE_STROBE_EDGE + rises[PATH_PHASE],
+        clock_fall=APERTURE_STROBE_EDGE + driver_falls[PATH_PHASE]))
+    parameters["slicer_aperture"], parameters["slicer_aperture_fall"] = slicer_apertures(
+        aperture["aperture_rise_ps"], aperture["aperture_fall_ps"], parameters["slicer_resolve_delay"])
+    say(f"slicer aperture {parameters['slicer_aperture'] * 1e12:.1f} ps behind outp, "
+        f"{parameters['slicer_aperture_fall'] * 1e12:.1f} ps behind outn")
 
     # Phase detector on the master line, both sides through their clock buffers as in master_dll
     detector = decks.run("model_detector", ["pd_flip_code", "pd_line_delay_ps", "pd_resolve_ps", "line_buffer_ps",
@@ -375,30 +476,32 @@ def measure(setup, decks, parameters):
     parameters["slave_duty_change"] = duty_changes(taps, table(slave, "slave_fall_ps", SLAVE_TAPS, 1e-12),
                                                    "slave line")
 
-    # Deskew line on the lock bias
-    deskew = decks.run("model_deskew", [f"deskew_{edge}_ps_{code}" for edge in ("delay", "fall")
-                                        for code in range(DESKEW_CODES)], codes)
+    # Deskew line on the lock bias, and five codes on the bias of the codes either side
+    sides = side_codes(delays, lock)
+    names = [f"deskew_{edge}_ps_{code}" for edge in ("delay", "fall") for code in range(DESKEW_CODES)]
+    names += [f"deskew_side_{edge}_ps_{side * DESKEW_CODES + code}" for edge in ("delay", "fall")
+              for side in range(2) for code in DESKEW_SAMPLED]
+    deskew = decks.run("model_deskew", names, dict(codes, below=sides[0], above=sides[1]))
     parameters["deskew_delay"] = deskew_delays(table(deskew, "deskew_delay_ps", DESKEW_CODES, 1e-12))
     parameters["deskew_bias_delay"] = delays[lock]
-    parameters["deskew_duty_change"] = duty_changes(parameters["deskew_delay"],
-                                                    table(deskew, "deskew_fall_ps", DESKEW_CODES, 1e-12),
-                                                    "deskew line")
+    falls = table(deskew, "deskew_fall_ps", DESKEW_CODES, 1e-12)
+    parameters["deskew_duty_change"] = duty_changes(parameters["deskew_delay"], falls, "deskew line")
+
+    # Fit how the table scales with the master's delay, on both edges at the side codes
+    measured = []
+    for side, code_side in enumerate(sides):
+        for code in DESKEW_SAMPLED:
+            key = side * DESKEW_CODES + code
+            measured.append((delays[code_side], code, deskew[f"deskew_side_delay_ps_{key}"] * 1e-12,
+                             deskew[f"deskew_side_fall_ps_{key}"] * 1e-12))
+    fit = deskew_scale_fit(parameters["deskew_delay"], falls, delays[lock], measured)
+    parameters["deskew_scale"], parameters["deskew_fixed_delay"], residual = fit
+    say(f"deskew scale {parameters['deskew_scale']:.3f} above a fixed {parameters['deskew_fixed_delay'] * 1e12:.1f} ps, "
+        f"fitted at master codes {sides[0]} and {sides[1]} around {lock}, rms residual {residual * 1e12:.2f} ps")
     say(f"duty change {min(parameters['slave_duty_change']) * 1e12:.1f} to "
         f"{max(parameters['slave_duty_change']) * 1e12:.1f} ps over the slave taps, "
         f"{min(parameters['deskew_duty_change']) * 1e12:.1f} to "
         f"{max(parameters['deskew_duty_change']) * 1e12:.1f} ps over the deskew codes")
-
-    # Clock driver trims, and its delay at code 0 at the drift temperature
-    drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP
-    names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]
-    driver = decks.run("model_driver", names + ["phase_rise_drift_ps"], {"drift_temperature": drift_temperature})
-    rises = table(driver, "phase_rise_ps", PHASE_CODES, 1e-12)
-    falls = table(driver, "phase_fall_ps", PHASE_CODES, 1e-12)
-    if min(rises + falls + [driver["phase_rise_drift_ps"]]) <= 0:
-        raise BenchError("the clock driver passed no edge at some trim code")
-    parameters["driver_delay"] = rises[0]
-    parameters["phase_rise_delay"] = [delay - rises[0] for delay in rises]
-    parameters["phase_fall_delay"] = [delay - rises[0] for delay in falls]
 
     # Strobe path at the corner's temperature and at the drift temperature
     decks.run("model_strobe", [], dict(codes, drift_temperature=drift_temperature))
@@ -412,10 +515,16 @@ def measure(setup, decks, parameters):
     # Whole strobe path from pad to slicer clock, as in the lane, at the reference codes
     decks.run("model_path", [], dict(codes, **bits_of("tap", PATH_TAP, 3), **bits_of("deskew", PATH_DESKEW, 5),
                                      **bits_of("phase", PATH_PHASE, 3)))
-    path = path_stages(decks.waves("model_path.dat", PATH_NODES), vdd)
-    anchor_to_path(parameters, path, taps[PATH_TAP], rises[PATH_PHASE], falls[PATH_PHASE])
+    path_waves = decks.waves("model_path.dat", PATH_NODES)
+    path = path_stages(path_waves, vdd)
+    anchor_to_path(parameters, path, taps[PATH_TAP], rises[PATH_PHASE], driver_falls[PATH_PHASE])
     say(f"path stages at tap {PATH_TAP}, deskew code {PATH_DESKEW}, trim code {PATH_PHASE}: " + ", ".join(
         f"{name} {rise * 1e12:.1f}/{fall * 1e12:.1f} ps" for name, (rise, fall) in path.items()))
+
+    # First pulse after static low, against the steady path, both edges
+    parameters["first_pulse_rise_delay"], parameters["first_pulse_fall_delay"] = first_pulse(path_waves, vdd, path)
+    say(f"first pulse after static low {parameters['first_pulse_rise_delay'] * 1e12:+.1f} ps on its rising edge, "
+        f"{parameters['first_pulse_fall_delay'] * 1e12:+.1f} ps on its falling edge, against the steady path")
 
     # Channel pulse responses and the strobe receiver behind the channel
     decks.run("model_channel", [])

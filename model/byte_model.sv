@@ -156,6 +156,7 @@ module byte_model (
 
   // Strobe delay from the driver's edge to a slicer's sampling instant
   // A falling slicer's clock also carries every duty change: receiver, gate, slave tap, spine and deskew code.
+  // Each slicer adds its own aperture, which is the same on every DQ.
   function automatic real strobe_delay(input integer lane, input bit falling);
     real total;
     total = channel_dqs_delay + dqs_rx.delay + dqs_rx.drift() + dqs_gate.delay
@@ -191,7 +192,7 @@ module byte_model (
     if (falling)
       total = total + dqs_rx.duty_error + dqs_gate.duty_change + slave_line.duty_change[coarse_tap]
             + spine.duty_change + deskew_duty_change(lane);
-    strobe_delay = total + dq_lane[0].dq_slice.slicer_rise.aperture;
+    strobe_delay = total + (falling ? dq_lane[0].dq_slice.slicer_fall.aperture : dq_lane[0].dq_slice.slicer_rise.aperture);
   endfunction
 
   // Bit order: bit n is sampled by the edge that began bit n - m

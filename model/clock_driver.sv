@@ -9,9 +9,17 @@ module clock_driver_model (
   output logic       outn              // falling slicer's clock, rising once a period
 );
 
+  // Take an input low for longer than one strobe period as static low
+  localparam real STATIC_LOW = 1250.0;
+
   real delay;
   real rise_trim [0:7];
   real fall_trim [0:7];
+  real first_rise;
+  real first_fall;
+  real low_since;
+  real extra;
+  bit first_pulse;
 
   integer i;
   initial begin
@@ -20,17 +28,30 @@ module clock_driver_model (
       rise_trim[i] = model_params.entry_ps("phase_rise_delay", i);
       fall_trim[i] = model_params.entry_ps("phase_fall_delay", i);
     end
+    first_rise = model_params.time_ps("first_pulse_rise_delay");
+    first_fall = model_params.time_ps("first_pulse_fall_delay");
+    if (first_fall - first_rise <= -model_params.time_ps("ui") / 2.0)
+      $fatal(1, "clock_driver_model: the first pulse after static low narrows away");
+    low_since = -1.0e12;
+    first_pulse = 1'b0;
     outp = 1'b0;
     outn = 1'b0;
   end
 
   // Delay each output by its own trim
+  // The first pulse after static low carries the strobe path's own first-pulse delays, on both edges and both
+  // outputs, because the path ahead of the driver delays the input edge itself.
   always @(in) begin
     if ($isunknown(phase_rise) || $isunknown(phase_fall))
       model_params.fail("clock_driver: phase trim unknown");
     else begin
-      outp <= #(delay + rise_trim[phase_rise]) in;
-      outn <= #(delay + fall_trim[phase_fall]) ~in;
+      if (in)
+        first_pulse = $realtime - low_since > STATIC_LOW;
+      else
+        low_since = $realtime;
+      extra = first_pulse ? (in ? first_rise : first_fall) : 0.0;
+      outp <= #(delay + rise_trim[phase_rise] + extra) in;
+      outn <= #(delay + fall_trim[phase_fall] + extra) ~in;
     end
   end
 

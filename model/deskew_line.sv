@@ -11,6 +11,8 @@ module deskew_line_model (
   real delay [0:31];
   real duty_change [0:31];
   real bias_delay;
+  real scale;
+  real fixed_delay;
 
   integer i;
   initial begin
@@ -19,21 +21,24 @@ module deskew_line_model (
       duty_change[i] = model_params.entry_ps("deskew_duty_change", i);
     end
     bias_delay = model_params.time_ps("deskew_bias_delay");
+    scale = model_params.value("deskew_scale");
+    fixed_delay = model_params.time_ps("deskew_fixed_delay");
     out = 1'b0;
   end
 
-  // Scale the tables with the master's delay, because every stage starves on the master's bias
+  // Move the share of a delay above the fixed delay with the master's, as fitted beside the lock code
   function automatic real scaled(input real table_value);
-    scaled = table_value * master_delay / bias_delay;
+    scaled = table_value + scale * (table_value - fixed_delay) * (master_delay / bias_delay - 1.0);
   endfunction
 
   // Present code's delay and duty change, on the present bias
+  // The duty change is a difference of two delays, so the fixed delay drops out of it.
   function automatic real rise_delay();
     rise_delay = scaled(delay[code]);
   endfunction
 
   function automatic real duty();
-    duty = scaled(duty_change[code]);
+    duty = duty_change[code] * (1.0 + scale * (master_delay / bias_delay - 1.0));
   endfunction
 
   // Delay a rising edge by the code's table entry, a falling edge also by its duty change

@@ -21,7 +21,8 @@
 //   preamp_offset           V     input-referred offset, added to the pad voltage
 //   preamp_delay            s     the preamp's output delay beyond its pole, on the channel's pulse with the slicers clocked
 //   vref_volts[0..63]       V     Vref ladder output per code
-//   slicer_aperture         s     time after the clock's 50 % crossing at which the slicer takes its input
+//   slicer_aperture         s     time after outp's 50 % crossing at which the rising slicer takes its input
+//   slicer_aperture_fall    s     time after outn's 50 % crossing at which the falling slicer takes its input
 //   slicer_resolve_delay    s     clock's 50 % crossing to a settled decision
 //   slicer_trim_step        V     threshold change per trim code at the slicer input, code 32 is zero trim and a higher code raises the threshold
 //   slicer_offset_rise      V     rising slicer's threshold at trim code 32, at its input
@@ -36,6 +37,8 @@
 //   slave_duty_change[0..7]  s    slave tap's delay from the input's falling edge less that from its rising edge
 //   deskew_delay[0..31]     s     deskew line delay per code
 //   deskew_bias_delay       s     master line delay on the bias at which the deskew tables were measured
+//   deskew_scale            1     share of a deskew delay above deskew_fixed_delay that follows the master's delay
+//   deskew_fixed_delay      s     deskew delay that does not follow the master's delay, fitted with deskew_scale
 //   deskew_duty_change[0..31]  s  deskew line's delay from the input's falling edge less that from its rising edge
 //   phase_rise_delay[0..7]  s     clock driver trim, added from its input's rising edge to outp rising, per code
 //   phase_fall_delay[0..7]  s     clock driver trim, added from its input's falling edge to outn rising, per code
@@ -47,6 +50,8 @@
 //   spine_delay             s     slave line output to a deskew line input
 //   spine_duty_change       s     the spine's output high time minus the input's
 //   driver_delay            s     clock driver, input to outp at trim code 0
+//   first_pulse_rise_delay  s     first rising strobe edge after static low, pad to outp, less the steady delay
+//   first_pulse_fall_delay  s     first falling strobe edge after static low, pad to outn, less the steady delay
 //   drift_per_kelvin        s/K   change of the untracked delay (receiver, gate, spine, driver) per kelvin above temperature
 //
 // Times are returned in picoseconds, because the model runs on a 1 ps time unit.

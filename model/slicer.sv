@@ -19,8 +19,9 @@ module slicer_model #(
   logic decision;
 
   // Read the offset, aperture and trim
+  // The rising slicer's aperture keeps its first name, slicer_aperture, which the lane reads.
   initial begin
-    aperture = model_params.time_ps("slicer_aperture");
+    aperture = model_params.time_ps(EDGE == "rise" ? "slicer_aperture" : "slicer_aperture_fall");
     resolve = model_params.time_ps("slicer_resolve_delay");
     trim_step = model_params.value("slicer_trim_step");
     offset = model_params.value({"slicer_offset_", EDGE});

@@ -285,6 +285,73 @@ module levar_harness;
     eye_centre[slicer] = sampling_phase[slicer] + (eye_right[slicer] - eye_left[slicer]) / 2.0;
   endtask
 
+  // Find each slicer's worst sampling edge against the middle of its folded eye at 0 V
+  // The eye's edges are the latest crossing before and the earliest after any sampling instant, each in the
+  // instant's bit, so the eye does not depend on where the slicer samples. Every instant from each burst's first
+  // bit counts, and the worst is the signed error of largest size.
+  real edge_eye_start [0:15];
+  real edge_eye_end [0:15];
+  real worst_edge_error [0:15];
+  integer worst_edge_instances [0:15];
+
+  task automatic measure_worst_edge(input integer slicer);
+    integer which_lane;
+    integer k;
+    integer burst;
+    real flight;
+    real bit_start;
+    real position;
+    real phase;
+    real limit;
+    real error;
+    which_lane = slicer % 8;
+    flight = byte_model.channel_dqs_delay + byte_model.dram.skew[which_lane];
+    edge_eye_start[slicer] = -1.5 * UI;
+    edge_eye_end[slicer] = 2.5 * UI;
+    worst_edge_instances[slicer] = 0;
+
+    // Bound the eye by every instant's nearest crossings
+    burst = 0;
+    for (k = 0; k < sample_count[slicer]; k = k + 1) begin
+      while (burst + 1 < byte_model.dram.bursts
+             && byte_model.dram.data_start[burst + 1] + flight <= sample_time[slicer][k])
+        burst = burst + 1;
+      bit_start = byte_model.dram.data_start[burst] + flight;
+      position = (sample_time[slicer][k] - bit_start) / UI;
+      if (position >= 0.0 && position < 16.0) begin
+        phase = (position - $floor(position)) * UI;
+        limit = phase - edge_eye_start[slicer];
+        if (limit > 0.0)
+          edge_eye_start[slicer] = phase - crossing_distance(which_lane, sample_time[slicer][k], -1.0, limit);
+        limit = edge_eye_end[slicer] - phase;
+        if (limit > 0.0)
+          edge_eye_end[slicer] = phase + crossing_distance(which_lane, sample_time[slicer][k], 1.0, limit);
+        worst_edge_instances[slicer] = worst_edge_instances[slicer] + 1;
+      end
+    end
+    if (worst_edge_instances[slicer] == 0)
+      $fatal(1, "harness: slicer %0d sampled no data bit, so it has no worst edge", slicer);
+    if (edge_eye_end[slicer] <= edge_eye_start[slicer])
+      $fatal(1, "harness: slicer %0d's eye does not open at 0 V", slicer);
+
+    // Take the instant farthest from the eye's middle
+    worst_edge_error[slicer] = 0.0;
+    burst = 0;
+    for (k = 0; k < sample_count[slicer]; k = k + 1) begin
+      while (burst + 1 < byte_model.dram.bursts
+             && byte_model.dram.data_start[burst + 1] + flight <= sample_time[slicer][k])
+        burst = burst + 1;
+      bit_start = byte_model.dram.data_start[burst] + flight;
+      position = (sample_time[slicer][k] - bit_start) / UI;
+      if (position >= 0.0 && position < 16.0) begin
+        error = (position - $floor(position)) * UI - (edge_eye_start[slicer] + edge_eye_end[slicer]) / 2.0;
+        if ((error < 0.0 ? -error : error) > (worst_edge_error[slicer] < 0.0 ? -worst_edge_error[slicer]
+                                                                              : worst_edge_error[slicer]))
+          worst_edge_error[slicer] = error;
+      end
+    end
+  endtask
+
   // Record the sampling instants over the PRBS checker's own bursts, then measure every slicer
   logic [15:0] measured_errors;
   logic measured_locked;

@@ -446,6 +446,36 @@ module logic_tb;
       check(near(harness.eye_centre[slicer], T / 4.0), "centre half a UI after the boundary");
       check(near(harness.margin(slicer), expected_margin), "margin the shorter distance");
     end
+
+    // Alternate each slicer's instants between two phases, the larger error late on the rising slicer and early
+    // on the falling one, and find the worst edge against the eye's middle at 312.5 ps
+    foreach (phase[edge_index]) begin
+      slicer = 1 + 8 * edge_index;
+      place_two_phases(slicer, edge_index ? 200.0 : 250.0, edge_index ? 380.0 : 420.0);
+      harness.measure_worst_edge(slicer);
+      $display("logic: %s: slicer %0d: eye from %0.2f to %0.2f ps, worst edge %0.2f ps from its middle, %0d bits",
+               case_name, slicer, harness.edge_eye_start[slicer], harness.edge_eye_end[slicer],
+               harness.worst_edge_error[slicer], harness.worst_edge_instances[slicer]);
+      check(harness.worst_edge_instances[slicer] == 128, "every placed instant in the worst edge");
+      check(near(harness.edge_eye_start[slicer], 0.0) && near(harness.edge_eye_end[slicer], T / 2.0),
+            "eye edges on the bit boundaries");
+      check(near(harness.worst_edge_error[slicer], edge_index ? -112.5 : 107.5), "worst edge signed and largest");
+    end
+  endtask
+
+  // Place instants at one phase in even bits and another in odd bits
+  task automatic place_two_phases(input integer slicer, input real even_phase, input real odd_phase);
+    integer burst;
+    integer bit_index;
+    real flight;
+    flight = harness.byte_model.channel_dqs_delay + harness.byte_model.dram.skew[slicer % 8];
+    harness.sample_count[slicer] = 0;
+    for (burst = 0; burst < harness.byte_model.dram.bursts; burst = burst + 1)
+      for (bit_index = 0; bit_index < 16; bit_index = bit_index + 1) begin
+        harness.sample_time[slicer][harness.sample_count[slicer]] = harness.byte_model.dram.data_start[burst]
+          + flight + bit_index * T / 2.0 + (bit_index % 2 ? odd_phase : even_phase);
+        harness.sample_count[slicer] = harness.sample_count[slicer] + 1;
+      end
   endtask
 
   // Place one sampling instant at a phase of every data bit of the DRAM's bursts

@@ -15,7 +15,9 @@ TABLE_LENGTH = 280
 # deskew line's run from 0 at code 0 to the notes' largest at code 31, with the
 # sign of that run. The preamp's delay beyond its pole and the gate's and the
 # spine's duty changes are those of the training bench's channel and strobe
-# decks (schematic). The corners' own files are measured by make model-params.
+# decks (schematic). The falling slicer's aperture, the deskew line's fitted
+# scale and the first pulse after static low are those of the training bench's
+# tt run (schematic). The corners' own files are measured by make model-params.
 TYPICAL = dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0.290,
                aperture=61.8e-12, resolve=255e-12, trim_range=152.9e-3, pd_aperture=-54.8e-12,
                master63=775e-12, lock_code=14, stall_codes=4, slave_mux=145e-12,
@@ -23,7 +25,8 @@ TYPICAL = dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0
                gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9,
                slave_duty_most=5.8e-12, slave_duty_least=-47.4e-12, deskew_duty_most=5.8e-12,
                preamp_delay=41.8e-12, gate_duty=-27.2e-12,
-               spine_duty=-12.0e-12)
+               spine_duty=-12.0e-12, aperture_fall=AP_FALL, deskew_scale=DS_SCALE, deskew_fixed=DS_FIXED,
+               first_rise=FP_RISE, first_fall=FP_FALL)
 
 # Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at
 # 800 MHz, 60 ohm against a 40 ohm driver, and far-end crosstalk that is the
@@ -75,7 +78,8 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
         ("channel_dqs_delay", FLIGHT + 1.678 * tau),
         ("preamp_gain", corner["gain"]), ("preamp_pole_hz", corner["pole"]), ("preamp_offset", 0.0),
         ("preamp_delay", corner["preamp_delay"]),
-        ("slicer_aperture", corner["aperture"]), ("slicer_resolve_delay", corner["resolve"]),
+        ("slicer_aperture", corner["aperture"]), ("slicer_aperture_fall", corner["aperture_fall"]),
+        ("slicer_resolve_delay", corner["resolve"]),
         ("slicer_trim_step", corner["trim_range"] / 63), ("slicer_offset_rise", -0.38e-3),
         ("slicer_offset_fall", -0.38e-3), ("pd_aperture", corner["pd_aperture"]),
         ("pd_resolve_delay", corner["resolve"]), ("dac_settle_time", corner["settle"]),
@@ -86,6 +90,8 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
         ("spine_delay", corner["spine"]), ("spine_duty_change", corner["spine_duty"]),
         ("driver_delay", corner["driver"]),
         ("deskew_bias_delay", 1250e-12 - corner["pd_aperture"]),
+        ("deskew_scale", corner["deskew_scale"]), ("deskew_fixed_delay", corner["deskew_fixed"]),
+        ("first_pulse_rise_delay", corner["first_rise"]), ("first_pulse_fall_delay", corner["first_fall"]),
         ("drift_per_kelvin", 0.7e-12),
     ]
     for key, value in scalars:

@@ -395,3 +395,118 @@ def test_table_refuses_a_missing_entry():
     with pytest.raises(BenchError):
         training.table(found, "delay", 3, 1.0)
     assert training.table({"delay_0": 1.0, "delay_1": 2.0}, "delay", 2, 1e-12) == [1e-12, 2e-12]
+
+
+def edges_wave(time, rises, falls, low=0.0, high=1.8):
+    """A waveform that starts low and steps at each listed edge with a 20 ps linear ramp."""
+    level = np.zeros_like(time)
+    for rise in rises:
+        level += np.clip((time - rise) / (20 * PS) + 0.5, 0.0, 1.0)
+    for fall in falls:
+        level -= np.clip((time - fall) / (20 * PS) + 0.5, 0.0, 1.0)
+    return low + (high - low) * level
+
+
+def first_pulse_record(first_rise, first_fall):
+    """Six strobe pulses from rest through a chained path, the first pulse's clock edges moved by known amounts."""
+    time = np.arange(0.0, 10e-9, 2 * PS)
+    pad_rises = 1e-9 + 1.25e-9 * np.arange(6)
+    pad_falls = pad_rises + 625 * PS
+    nodes = {"v(dqs_t)": edges_wave(time, pad_rises, pad_falls, 0.0, 0.5)}
+    nodes["v(dqs_c)"] = 0.5 - nodes["v(dqs_t)"]
+    rises, falls = pad_rises + 300 * PS, pad_falls + 290 * PS
+    nodes["v(xstrobe.strobe_rx)"] = edges_wave(time, rises, falls)
+    for node, rise, fall in (("v(xstrobe.strobe_gated)", 100, 96), ("v(xstrobe.strobe_shifted)", 400, 410),
+                             ("v(spine)", 200, 202), ("v(xdq.strobe_late)", 900, 894)):
+        rises, falls = rises + rise * PS, falls + fall * PS
+        nodes[node] = edges_wave(time, rises, falls)
+    clock_rises = rises + 250 * PS
+    clock_rises[0] += first_rise
+    nodes["v(xdq.clkr)"] = edges_wave(time, clock_rises, clock_rises + 300 * PS)
+
+    # Rest the falling slicer's clock high, falling on the driver's rising input and rising 280 ps after its fall
+    clock_falls = falls + 280 * PS
+    clock_falls[0] += first_fall
+    nodes["v(xdq.clkf)"] = edges_wave(time, clock_falls, rises + 240 * PS) + 1.8
+    return dict(nodes, time=time)
+
+
+@pytest.mark.parametrize("first_rise, first_fall", [(12 * PS, -7 * PS), (-9 * PS, 30 * PS)])
+def test_first_pulse_of_a_known_record(first_rise, first_fall):
+    print(f"checking first-pulse delays of {first_rise / PS:+.0f} and {first_fall / PS:+.0f} ps on a chained record")
+    waves = first_pulse_record(first_rise, first_fall)
+    path = training.path_stages(waves, 1.8)
+    rise, fall = training.first_pulse(waves, 1.8, path)
+    assert rise == pytest.approx(first_rise, abs=1 * PS)
+    assert fall == pytest.approx(first_fall, abs=1 * PS)
+
+
+def test_first_pulse_refuses_a_lost_pulse():
+    print("checking that a first pulse narrowed away, which pairs the clock with the next strobe edge, fails")
+    waves = first_pulse_record(0.0, 0.0)
+    time = waves["time"]
+    late = waves["v(xdq.clkr)"]
+    waves["v(xdq.clkr)"] = np.where(time < 4.5e-9, 0.0, late)
+    path = training.path_stages(waves, 1.8)
+    with pytest.raises(BenchError, match="lost pulse"):
+        training.first_pulse(waves, 1.8, path)
+
+
+def test_slicer_apertures_keep_each_slicer_and_refuse_a_bad_one():
+    print("checking unequal apertures in both orders, then a negative one and one past the resolve delay")
+    assert training.slicer_apertures(48.0, 61.0, 250 * PS) == pytest.approx((48 * PS, 61 * PS))
+    assert training.slicer_apertures(61.0, 48.0, 250 * PS) == pytest.approx((61 * PS, 48 * PS))
+    with pytest.raises(BenchError, match="falling"):
+        training.slicer_apertures(48.0, -3.0, 250 * PS)
+    with pytest.raises(BenchError, match="rising"):
+        training.slicer_apertures(260.0, 48.0, 250 * PS)
+    with pytest.raises(BenchError):
+        training.slicer_apertures(math.nan, 48.0, 250 * PS)
+
+
+def test_side_codes_take_the_toggling_neighbours():
+    print("checking the codes beside the lock code, in the middle, at the top and next to a stalled code")
+    delays = [-1.0, -1.0] + [(1500 - 10 * code) * PS for code in range(2, 64)]
+    assert training.side_codes(delays, 20) == (19, 21)
+    assert training.side_codes(delays, 63) == (61, 62)
+    assert training.side_codes(delays, 2) == (3, 4)
+    with pytest.raises(BenchError):
+        training.side_codes([-1.0] * 63 + [700 * PS], 63)
+
+
+def deskew_case(scale, fixed):
+    """Deskew tables at the lock bias and at two side biases that follow the fit's own law exactly."""
+    rise = [(900 + 16 * code) * PS for code in range(32)]
+    fall = [delay - 10 * PS for delay in rise]
+    lock = 1200 * PS
+    measured = []
+    for master in (1185 * PS, 1216 * PS):
+        change = master / lock - 1
+        for code in training.DESKEW_SAMPLED:
+            measured.append((master, code, rise[code] + scale * (rise[code] - fixed) * change,
+                             fall[code] + scale * (fall[code] - fixed) * change))
+    return rise, fall, lock, measured
+
+
+@pytest.mark.parametrize("scale, fixed", [(0.9, 350 * PS), (0.45, 100 * PS), (1.0, 0.0)])
+def test_deskew_scale_fit_recovers_the_law(scale, fixed):
+    print(f"checking that the deskew fit recovers a scale of {scale} above {fixed / PS:.0f} ps")
+    found_scale, found_fixed, residual = training.deskew_scale_fit(*deskew_case(scale, fixed))
+    assert found_scale == pytest.approx(scale, rel=1e-6)
+    assert found_fixed == pytest.approx(fixed, abs=0.01 * PS)
+    assert residual < 0.01 * PS
+
+
+def test_deskew_scale_fit_refuses_a_missing_edge_one_bias_or_a_wrong_direction():
+    print("checking that a missing edge, one side bias and delays moving against the master fail")
+    rise, fall, lock, measured = deskew_case(0.9, 350 * PS)
+    broken = list(measured)
+    broken[3] = (broken[3][0], broken[3][1], -1.0, broken[3][3])
+    with pytest.raises(BenchError, match="no rising edge"):
+        training.deskew_scale_fit(rise, fall, lock, broken)
+    with pytest.raises(BenchError, match="two master codes"):
+        training.deskew_scale_fit(rise, fall, lock, measured[:5])
+    backwards = [(master, code, 2 * rise[code] - delay, 2 * fall[code] - falling)
+                 for master, code, delay, falling in measured]
+    with pytest.raises(BenchError, match="outside 0 to 2"):
+        training.deskew_scale_fit(rise, fall, lock, backwards)
