@@ -6,7 +6,7 @@ Vdd vdd 0 {vdd}
 
 * Deskewed strobe, 800 MHz through 50 ohm with 100 ps edges, as the deskew line's last stage gives
 * The rising slicer's search starts it low, so that outp rises first, and the falling slicer's starts it high.
-Vstrobe strobe_source 0 pulse(0 {vdd} 300p 100p 100p 525p 1.25n)
+Vstrobe strobe_source 0 pulse(0 {vdd} 150p 100p 100p 525p 1.25n)
 Rstrobe strobe_source strobe 50
 
 * Clock driver at the path deck's trim code, each output loaded by its slicer, a demux4 and its wire, as in the lane
@@ -77,26 +77,33 @@ compose clock_edges values $clock_rise_value $clock_fall_value
 destroy all
 
 * Search each slicer in turn, the rising one on outp's first edge and the falling one on outn's
+* The rising search spans 320 ps in seven halvings. The falling slicer is the same cell, so its search spans
+* 80 ps around the rising slicer's step in five halvings, both ending on 2.5 ps.
 let slicer = 0
+let window_start = -300p
+let window_end = 20p
+let halvings = 7
 while slicer < 2
   setplot const
   let clock_edge = clock_edges[slicer]
-  let stop_time = clock_edge + 0.55n
+  let stop_time = clock_edge + 0.5n
   if slicer < 1
-    alter @vstrobe[pulse] = [ 0 $&supply 300p 100p 100p 525p 1.25n ]
+    alter @vstrobe[pulse] = [ 0 $&supply 150p 100p 100p 525p 1.25n ]
   else
-    alter @vstrobe[pulse] = [ $&supply 0 300p 100p 100p 525p 1.25n ]
+    alter @vstrobe[pulse] = [ $&supply 0 150p 100p 100p 525p 1.25n ]
   end
 
-  * Bisect the step time against the clock edge, 2.5 ps after eight halvings
-  let early_step = clock_edge - 0.45n
-  let late_step = clock_edge + 0.2n
+  * Bisect the step time against the clock edge
+  * The search runs on a 10 ps step limit, which took every decision as 5 ps did at tt in 40 % less time. The
+  * final run times the crossing on 2 ps.
+  let early_step = clock_edge + window_start
+  let late_step = clock_edge + window_end
   let halving = 0
-  while halving < 8
+  while halving < halvings
     setplot const
     let step_time = (early_step + late_step)/2
     alter @vdq[pulse] = [ $&source_low $&source_high $&step_time 150p 150p 10n 20n ]
-    tran 5p $&stop_time
+    tran 10p $&stop_time
     if const.slicer < 1
       let decision = v(qr)[length(v(qr)) - 1]
     else
@@ -129,7 +136,10 @@ while slicer < 2
   set aperture_value = "$&aperture_ps"
   setplot const
   destroy all
-  let ends = (early_step gt clock_edge - 0.449n) and (late_step lt clock_edge + 0.199n)
+  let ends = (early_step gt clock_edge + window_start + 1p) and (late_step lt clock_edge + window_end - 1p)
+  let window_start = step_time - clock_edge - 40p
+  let window_end = step_time - clock_edge + 40p
+  let halvings = 5
   if slicer < 1
     if ends
       echo "aperture_rise_ps = $aperture_value"

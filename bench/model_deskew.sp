@@ -97,9 +97,9 @@ while code < 32
   let code = code + 1
 end
 
-* Repeat five codes on the bias of each side code, to fit how the table scales with the master's delay
+* Repeat three codes on the bias of each side code, to fit how the table scales with the master's delay
 * Each is printed under side x 32 + code.
-compose sampled values 0 8 16 24 31
+compose sampled values 0 16 31
 let side = 0
 while side < 2
   setplot const
@@ -117,7 +117,7 @@ while side < 2
   alter vcode1 dc = $&bias1
   alter vcode0 dc = $&bias0
   let index = 0
-  while index < 5
+  while index < 3
     setplot const
     let code = sampled[index]
     let level4 = supply*(floor(code/16) - 2*floor(code/32))

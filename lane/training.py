@@ -38,8 +38,8 @@ SLAVE_TAPS = 8
 DESKEW_CODES = 32
 DLL_CODES = 64
 PHASE_CODES = 8
-DESKEW_SAMPLED = (0, 8, 16, 24, 31)
-APERTURE_STROBE_EDGE = 350e-12
+DESKEW_SAMPLED = (0, 16, 31)
+APERTURE_STROBE_EDGE = 200e-12
 SETTLE_STEP = 8
 LINE_AGREEMENT = 10e-12
 BLOCK_CPU_BUDGET = 180.0
@@ -476,7 +476,7 @@ def measure(setup, decks, parameters):
     parameters["slave_duty_change"] = duty_changes(taps, table(slave, "slave_fall_ps", SLAVE_TAPS, 1e-12),
                                                    "slave line")
 
-    # Deskew line on the lock bias, and five codes on the bias of the codes either side
+    # Deskew line on the lock bias, and three codes on the bias of the codes either side
     sides = side_codes(delays, lock)
     names = [f"deskew_{edge}_ps_{code}" for edge in ("delay", "fall") for code in range(DESKEW_CODES)]
     names += [f"deskew_side_{edge}_ps_{side * DESKEW_CODES + code}" for edge in ("delay", "fall")
