@@ -188,11 +188,11 @@ def side_codes(delays, lock):
 
 
 def deskew_scale_fit(rise_table, fall_table, lock_delay, measured):
-    """Fit how the deskew delays move with the master's delay; return (scale, fixed delay, rms residual).
+    """Fit how the deskew delays move with the master's delay; return (scale, offset, rms residual).
 
     measured holds (master delay, code, rising delay, falling delay) on the bias of master codes beside the lock
-    code. The model moves each table entry d by scale x (d - fixed) x (master / lock_delay - 1), so the share
-    above the fixed delay follows the master, and both edges are fitted together.
+    code. The model moves each table entry d by (scale x d + offset) x (master / lock_delay - 1), and both edges
+    are fitted together. A scale of 1 with no offset is the whole table following the master.
     """
     if not math.isfinite(lock_delay) or lock_delay <= 0:
         raise BenchError(f"lock delay {lock_delay} is not a positive time")
@@ -205,7 +205,7 @@ def deskew_scale_fit(rise_table, fall_table, lock_delay, measured):
             if not math.isfinite(delay) or delay <= 0:
                 raise BenchError(f"the deskew line passed no {edge} edge at code {code} beside the lock code")
             change = master / lock_delay - 1
-            rows.append((change * lock_value, -change))
+            rows.append((change * lock_value, change))
             moves.append(delay - lock_value)
     rows = numpy.asarray(rows, dtype=float)
     moves = numpy.asarray(moves, dtype=float)
@@ -215,7 +215,7 @@ def deskew_scale_fit(rise_table, fall_table, lock_delay, measured):
     if not 0 < scale < 2:
         raise BenchError(f"the deskew delays scale by {scale:.3f} of the master's, outside 0 to 2")
     residual = float(numpy.sqrt(numpy.mean((rows @ numpy.array([scale, offset]) - moves) ** 2)))
-    return float(scale), float(offset / scale), residual
+    return float(scale), float(offset), residual
 
 
 def first_pulse(waves, vdd, path):
@@ -495,8 +495,8 @@ def measure(setup, decks, parameters):
             measured.append((delays[code_side], code, deskew[f"deskew_side_delay_ps_{key}"] * 1e-12,
                              deskew[f"deskew_side_fall_ps_{key}"] * 1e-12))
     fit = deskew_scale_fit(parameters["deskew_delay"], falls, delays[lock], measured)
-    parameters["deskew_scale"], parameters["deskew_fixed_delay"], residual = fit
-    say(f"deskew scale {parameters['deskew_scale']:.3f} above a fixed {parameters['deskew_fixed_delay'] * 1e12:.1f} ps, "
+    parameters["deskew_scale"], parameters["deskew_scale_offset"], residual = fit
+    say(f"deskew scale {parameters['deskew_scale']:.3f} with an offset of {parameters['deskew_scale_offset'] * 1e12:.1f} ps, "
         f"fitted at master codes {sides[0]} and {sides[1]} around {lock}, rms residual {residual * 1e12:.2f} ps")
     say(f"duty change {min(parameters['slave_duty_change']) * 1e12:.1f} to "
         f"{max(parameters['slave_duty_change']) * 1e12:.1f} ps over the slave taps, "

@@ -12,7 +12,7 @@ module deskew_line_model (
   real duty_change [0:31];
   real bias_delay;
   real scale;
-  real fixed_delay;
+  real scale_offset;
 
   integer i;
   initial begin
@@ -22,17 +22,17 @@ module deskew_line_model (
     end
     bias_delay = model_params.time_ps("deskew_bias_delay");
     scale = model_params.value("deskew_scale");
-    fixed_delay = model_params.time_ps("deskew_fixed_delay");
+    scale_offset = model_params.time_ps("deskew_scale_offset");
     out = 1'b0;
   end
 
-  // Move the share of a delay above the fixed delay with the master's, as fitted beside the lock code
+  // Move a delay with the master's, by the law fitted beside the lock code
   function automatic real scaled(input real table_value);
-    scaled = table_value + scale * (table_value - fixed_delay) * (master_delay / bias_delay - 1.0);
+    scaled = table_value + (scale * table_value + scale_offset) * (master_delay / bias_delay - 1.0);
   endfunction
 
   // Present code's delay and duty change, on the present bias
-  // The duty change is a difference of two delays, so the fixed delay drops out of it.
+  // The duty change is a difference of two delays, so the offset drops out of it.
   function automatic real rise_delay();
     rise_delay = scaled(delay[code]);
   endfunction

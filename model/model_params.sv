@@ -37,8 +37,8 @@
 //   slave_duty_change[0..7]  s    slave tap's delay from the input's falling edge less that from its rising edge
 //   deskew_delay[0..31]     s     deskew line delay per code
 //   deskew_bias_delay       s     master line delay on the bias at which the deskew tables were measured
-//   deskew_scale            1     share of a deskew delay above deskew_fixed_delay that follows the master's delay
-//   deskew_fixed_delay      s     deskew delay that does not follow the master's delay, fitted with deskew_scale
+//   deskew_scale            1     a deskew delay d moves by (deskew_scale x d + deskew_scale_offset) x (master delay / deskew_bias_delay - 1)
+//   deskew_scale_offset     s     fitted with deskew_scale on the bias of the master codes beside the lock code
 //   deskew_duty_change[0..31]  s  deskew line's delay from the input's falling edge less that from its rising edge
 //   phase_rise_delay[0..7]  s     clock driver trim, added from its input's rising edge to outp rising, per code
 //   phase_fall_delay[0..7]  s     clock driver trim, added from its input's falling edge to outn rising, per code

@@ -25,7 +25,7 @@ TYPICAL = dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0
                gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9,
                slave_duty_most=5.8e-12, slave_duty_least=-47.4e-12, deskew_duty_most=5.8e-12,
                preamp_delay=41.8e-12, gate_duty=-27.2e-12,
-               spine_duty=-12.0e-12, aperture_fall=AP_FALL, deskew_scale=DS_SCALE, deskew_fixed=DS_FIXED,
+               spine_duty=-12.0e-12, aperture_fall=AP_FALL, deskew_scale=DS_SCALE, deskew_offset=DS_OFFSET,
                first_rise=FP_RISE, first_fall=FP_FALL)
 
 # Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at
@@ -90,7 +90,7 @@ def write_case(name, corner, out, channel_pole=CHANNEL_POLE, note=None):
         ("spine_delay", corner["spine"]), ("spine_duty_change", corner["spine_duty"]),
         ("driver_delay", corner["driver"]),
         ("deskew_bias_delay", 1250e-12 - corner["pd_aperture"]),
-        ("deskew_scale", corner["deskew_scale"]), ("deskew_fixed_delay", corner["deskew_fixed"]),
+        ("deskew_scale", corner["deskew_scale"]), ("deskew_scale_offset", corner["deskew_offset"]),
         ("first_pulse_rise_delay", corner["first_rise"]), ("first_pulse_fall_delay", corner["first_fall"]),
         ("drift_per_kelvin", 0.7e-12),
     ]

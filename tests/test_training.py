@@ -474,7 +474,7 @@ def test_side_codes_take_the_toggling_neighbours():
         training.side_codes([-1.0] * 63 + [700 * PS], 63)
 
 
-def deskew_case(scale, fixed):
+def deskew_case(scale, offset):
     """Deskew tables at the lock bias and at two side biases that follow the fit's own law exactly."""
     rise = [(900 + 16 * code) * PS for code in range(32)]
     fall = [delay - 10 * PS for delay in rise]
@@ -483,29 +483,29 @@ def deskew_case(scale, fixed):
     for master in (1185 * PS, 1216 * PS):
         change = master / lock - 1
         for code in training.DESKEW_SAMPLED:
-            measured.append((master, code, rise[code] + scale * (rise[code] - fixed) * change,
-                             fall[code] + scale * (fall[code] - fixed) * change))
+            measured.append((master, code, rise[code] + (scale * rise[code] + offset) * change,
+                             fall[code] + (scale * fall[code] + offset) * change))
     return rise, fall, lock, measured
 
 
-@pytest.mark.parametrize("scale, fixed", [(0.9, 350 * PS), (0.45, 100 * PS), (1.0, 0.0)])
-def test_deskew_scale_fit_recovers_the_law(scale, fixed):
-    print(f"checking that the deskew fit recovers a scale of {scale} above {fixed / PS:.0f} ps")
-    found_scale, found_fixed, residual = training.deskew_scale_fit(*deskew_case(scale, fixed))
+@pytest.mark.parametrize("scale, offset", [(0.64, 265 * PS), (0.45, -100 * PS), (1.0, 0.0)])
+def test_deskew_scale_fit_recovers_the_law(scale, offset):
+    print(f"checking that the deskew fit recovers a scale of {scale} with an offset of {offset / PS:.0f} ps")
+    found_scale, found_offset, residual = training.deskew_scale_fit(*deskew_case(scale, offset))
     assert found_scale == pytest.approx(scale, rel=1e-6)
-    assert found_fixed == pytest.approx(fixed, abs=0.01 * PS)
+    assert found_offset == pytest.approx(offset, abs=0.01 * PS)
     assert residual < 0.01 * PS
 
 
 def test_deskew_scale_fit_refuses_a_missing_edge_one_bias_or_a_wrong_direction():
     print("checking that a missing edge, one side bias and delays moving against the master fail")
-    rise, fall, lock, measured = deskew_case(0.9, 350 * PS)
+    rise, fall, lock, measured = deskew_case(0.64, 265 * PS)
     broken = list(measured)
     broken[3] = (broken[3][0], broken[3][1], -1.0, broken[3][3])
     with pytest.raises(BenchError, match="no rising edge"):
         training.deskew_scale_fit(rise, fall, lock, broken)
     with pytest.raises(BenchError, match="two master codes"):
-        training.deskew_scale_fit(rise, fall, lock, measured[:5])
+        training.deskew_scale_fit(rise, fall, lock, measured[:len(training.DESKEW_SAMPLED)])
     backwards = [(master, code, 2 * rise[code] - delay, 2 * fall[code] - falling)
                  for master, code, delay, falling in measured]
     with pytest.raises(BenchError, match="outside 0 to 2"):

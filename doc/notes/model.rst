@@ -26,7 +26,8 @@ Module                            Equation
                                   filtered by the pole once, at time 0, since the preamp is linear.
 ``vref_ladder_model``             Vref = table[code]
 ``slicer_model``                  decides out(t_clk + aperture) > offset + (trim - 32) x trim step, and
-                                  presents the decision one resolve delay after the clock
+                                  presents the decision one resolve delay after the clock, each slicer with
+                                  its own aperture
 ``demux4_model``                  held in reset while the gate is closed, skips ``start`` samples, loads four
                                   samples (earliest in q0), holds q until the next opening, and raises
                                   ``clk200`` two samples after each load
@@ -38,10 +39,13 @@ Module                            Equation
                                   falling edges also by the tap's duty change, no output while the master line
                                   stalls
 ``spine_model``                   delay = spine delay, a falling edge also by its duty change
-``deskew_line_model``             delay = table[code] x master delay / bias delay, falling edges also by the
-                                  code's duty change on the same scale, no output while the master line stalls
+``deskew_line_model``             delay = table[code] + (scale x table[code] + offset) x (master delay / bias
+                                  delay - 1), falling edges also by the code's duty change x (1 + scale x
+                                  (master delay / bias delay - 1)), no output while the master line stalls
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
-                                  driver delay plus its own phase trim
+                                  driver delay plus its own phase trim, both outputs also by the strobe
+                                  path's first-pulse delay of that edge when the input was low for more than
+                                  one period before the pulse
 ``master_line_model``             delay = table[code] one DAC settling time after a code step, no output on a
                                   stalled code (a negative table entry)
 ``phase_detector_model``          on each rising line edge, ``early`` = reference low at the edge plus the
@@ -138,6 +142,8 @@ codes                          ``dll_code``, ``coarse_tap``, and per DQ ``vref_c
 ``margin_model_ps``            the shorter distance from a sampling point to its eye's edges, worse slicer
 ``eye_width_dq1_ui``           the eye's opening at 0 V around the sampling point, worse slicer
 ``margin_1e12_ui``             that opening less 2 x 7.03 x 3 ps of random jitter, in UI
+``sampling_model_rise_ps``,    DQ1's worst sampling instant against the middle of its eye, each slicer,
+``sampling_model_fall_ps``     on every instant from each burst's first bit (DR27, DR39)
 ``sampling_shift_*_dq1_ps``    the sampling point's move after +65 K, untrained (DR15)
 =============================  ====================================================================
 
@@ -149,6 +155,17 @@ instants on the data bits of the PRBS7 bursts, its edges the nearest 0 V
 crossings on either side over all instants, found in 8 ps steps and
 interpolated. The crosstalk in the 1e-12 estimate is what the neighbours'
 own PRBS7 sequences give over those bursts, not a worst-case alignment.
+
+``sampling_model_rise_ps`` and ``sampling_model_fall_ps`` judge each sampling
+instant on its own, as the lane does. The eye for them is bounded by the
+latest 0 V crossing before any instant and the earliest after any instant,
+each in the instant's own bit, so its middle does not move with the instants'
+spread. Each instant's error is its place in the bit less that middle, and
+the figure is the error of largest size, with its sign (positive samples
+late). The first instants of a burst carry the strobe path's first-pulse
+delay, so with m = 4 bit 0 is sampled by the first pulse after static low.
+The training top stops when a slicer sampled no data bit or its eye does not
+open.
 
 The figures below come from the training top on the hand-written parameter
 files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``, on a

@@ -53,9 +53,14 @@ runs. All decks use the KLU solver.
      - ``slicer_offset_rise``, ``slicer_offset_fall``, ``slicer_trim_step``
        (code 0 to 63 over 63), ``slicer_resolve_delay``
    * - ``model_aperture``
-     - a 200 mV pad step with 150 ps edges through the pad and the preamp,
-       bisected against the clock
-     - ``slicer_aperture``, from the step's zero crossing at the slicer inputs
+     - a 200 mV pad step with 150 ps edges through the pad and the preamp
+       into both slicers, each clocked by its own clock driver output at trim
+       code 4 from an 800 MHz strobe with 100 ps edges; the step is bisected
+       against outp's first rising edge with the strobe starting low, then
+       against outn's with the strobe starting high
+     - ``slicer_aperture`` (rising slicer, behind outp) and
+       ``slicer_aperture_fall`` (falling slicer, behind outn), each from the
+       step's zero crossing at the slicer inputs to its clock's 50 % crossing
    * - ``model_detector``
      - the master line on the DAC at each code of a bisection, its output
        through one clock buffer and the reference through the other, as in
@@ -77,8 +82,10 @@ runs. All decks use the KLU solver.
      - ``slave_ratio``, ``slave_mux_delay`` (a straight-line fit of the taps),
        ``slave_tap_offset`` (each tap less the line)
    * - ``model_deskew``
-     - every deskew code on the lock code's bias
-     - ``deskew_delay``
+     - every deskew code on the lock code's bias, then codes 0, 16 and 31 on
+       the bias of the master codes either side of it
+     - ``deskew_delay``, ``deskew_duty_change``, and ``deskew_scale`` and
+       ``deskew_scale_offset`` fitted as described below
    * - ``model_driver``
      - every trim code of the clock driver, both outputs at once, then code 0
        at the drift temperature
@@ -96,8 +103,10 @@ runs. All decks use the KLU solver.
        ``dq_slice``, at slave tap 1, deskew code 16 and both phase trims at 4,
        the bias held at the DAC's operating point
      - ``gate_delay``, ``gate_duty_change``, ``spine_delay``,
-       ``spine_duty_change``, and the shift of the slave, deskew and driver
-       tables described below
+       ``spine_duty_change``, the shift of the slave, deskew and driver
+       tables described below, and ``first_pulse_rise_delay`` and
+       ``first_pulse_fall_delay``, the first pulse from rest against the
+       steady path
    * - ``model_channel``
      - three copies of the channel, each carrying one DQ's one-UI pulse from
        rest, with pads at both ends, and DQS into the receiver and gate
