@@ -25,7 +25,7 @@ TYPICAL = dict(temperature=27, vdd=1.8, vddq=0.5, gain=3.0, pole=1.6e9, vref63=0
                gate=83e-12, spine=232e-12, driver=179e-12, settle=7.4e-9,
                slave_duty_most=5.8e-12, slave_duty_least=-47.4e-12, deskew_duty_most=5.8e-12,
                preamp_delay=41.8e-12, gate_duty=-27.2e-12,
-               spine_duty=-12.0e-12, aperture_fall=61.5e-12, deskew_scale=0.640, deskew_offset=264.6e-12,
+               spine_duty=-12.0e-12, aperture_fall=59.9e-12, deskew_scale=0.640, deskew_offset=264.6e-12,
                first_rise=19.9e-12, first_fall=-8.3e-12)
 
 # Channel shape: 600 ps of flight, two equal poles that give 5 dB of loss at

@@ -523,6 +523,74 @@ the logic's asynchronous reset has acted, so the first run failed the checks of 
 at time 0. The harness now asserts reset with an edge at time 0, and the
 checks skip time 0.
 
+One aperture for both slicers (DR38). The aperture deck clocked the rising
+slicer alone from a 50 ps edge through 50 ohm, with the falling slicer's clock
+held low, and the model gave that aperture to the falling slicer too. The deck
+now clocks each slicer from its own clock driver output, outp or outn, with
+the other slicer clocked as in the lane. ``make model-params`` on commit
+441faab (schematic) measured these apertures.
+
+==========================  ======  ======  =======  ======
+Aperture (ps)               tt      ss      ss_cold  ff
+==========================  ======  ======  =======  ======
+Rising slicer, behind outp  60.3    75.4    77.3     48.1
+Falling slicer, behind outn 59.9    76.5    78.8     46.8
+Old deck, rising alone      61.0    72.5    75.9     48.3
+==========================  ======  ======  =======  ======
+
+The old deck's figures are those of the parameter files of commit cae9e17,
+written by ``make model-params`` before the change. The two slicers differ by
+at most 1.5 ps, and the new deck moves the rising slicer by at most 2.9 ps
+(ss), so the aperture does not explain the 30 ps of DR39.
+
+A first version of the deck timed both slicers in one run from a 300 ps strobe
+pulse, which left the falling slicer 300 ps of reset before its edge. At tt it
+read 62.0 ps rising and 53.1 ps falling (``signoff sim signoff/levar.toml
+training --corner tt`` before commit cd9d946). The strobe now starts low for
+the rising slicer's search and high for the falling one's, so each slicer has
+been reset since the operating point.
+
+Deskew table scaled whole (DR38). The model multiplied the whole deskew table,
+its intrinsic delay included, by the master's delay over the delay at which
+the table was measured. The deskew deck now repeats codes 0, 16 and 31 on the
+bias of the two master codes beside the lock code, and the model takes the
+law fitted there. In the same runs, one DLL code below the lock code moved the
+deskew line by these amounts.
+
+==============================  ======  ======  =======  ======
+Move for one DLL code (ps)      tt      ss      ss_cold  ff
+==============================  ======  ======  =======  ======
+Code 0, whole table scaled      13.0    7.2     6.1      19.9
+Code 0, fitted law              12.5    7.0     5.4      18.7
+Code 31, whole table scaled     18.1    9.9     8.1      27.9
+Code 31, fitted law             15.8    9.1     7.5      23.4
+``deskew_scale``                0.640   0.787   1.053    0.590
+``deskew_scale_offset`` (ps)    264.6   153.0   -128.8   277.8
+==============================  ======  ======  =======  ======
+
+The fit's rms residual was 0.58, 0.38, 0.15 and 1.09 ps. The old scaling
+overstated the move by at most 4.5 ps a code (ff, code 31), so it is not the
+14 ps a code of the 0.8 UI logic bench case, which the line does move.
+
+Steady strobe edges only (DR27, DR44). Every pulse of the model's strobe path
+had the steady delay, while the chained path deck's first pulse from rest
+reaches the rising slicer's clock later and the falling slicer's earlier than
+the steady path, a narrower pulse.
+
+==============================  ======  ======  =======  ======
+First pulse less steady (ps)    tt      ss      ss_cold  ff
+==============================  ======  ======  =======  ======
+Rising edge, pad to outp        +19.9   +27.9   -2.9     +17.0
+Falling edge, pad to outn       -8.3    -11.7   -7.5     -5.8
+==============================  ======  ======  =======  ======
+
+These are schematic figures at slave tap 1, deskew code 16 and trim code 4,
+with the bias held on 100 pF, from the same runs. The clock driver model now
+delays both outputs by the first pulse's own delays whenever its input was low
+for more than a period, which a closed gate always gives. With m = 4 that
+pulse samples bit 0 on the rising slicer, and with m = 3 the falling slicer's
+first edge samples bit 0.
+
 Against the transistor lane
 ---------------------------
 

@@ -136,10 +136,31 @@ same delays within 1 ps. The ideal sources were set from an operating point
 with both bias lines at 0 V, which failed to converge at ff, so the deck holds
 the DAC's own outputs instead.
 
-The deskew line starves on the master's bias, so the model scales its tables
-by the master's present delay over ``deskew_bias_delay``, the master's delay
-on the bias at which they were measured. A DLL code step of one LSB then moves
-the deskew line as it moves the slave line, about 15 ps at tt.
+The deskew line starves on the master's bias, so its delay follows the
+master's. The deck repeats codes 0, 16 and 31 on the bias of the master codes
+either side of the lock code, and the bench fits one law to both edges by
+least squares: a table delay d moves by (``deskew_scale`` x d +
+``deskew_scale_offset``) x (master delay / ``deskew_bias_delay`` - 1), where
+``deskew_bias_delay`` is the master's delay at the lock code. The earlier model
+moved the whole table by the master's ratio, a scale of 1 and no offset. The
+bench prints the fit's rms residual.
+
+Each slicer's aperture is timed from its own clock driver output, since the
+model clocks the rising slicer from outp and the falling one from outn. The
+strobe into the driver starts low for the rising slicer's search and high for
+the falling one's, so each slicer has been reset since the operating point,
+and the other slicer's clock moves at the same edge as in the lane. The
+falling slicer's search spans 80 ps around the rising slicer's answer, so a
+falling aperture more than 40 ps from the rising one ends the search on its
+window edge and stops the bench.
+
+The chained path deck starts from its operating point with DQS low, so its
+first strobe pulse leaves a path that has rested as long as a closed gate
+keeps it, at least the 2T of static low before a preamble. The bench pairs the
+first rising and falling edges at the pads with the first edges of the two
+slicer clocks, and takes off the steady path, the sum of the stage delays on
+the last edges and the receiver's. A first edge more than a quarter period
+from the steady path means a pulse lost in the path, and stops the bench.
 
 The detector deck finds the flip code, the lowest code at which the detector
 says early on its last decision of a 4.2 ns run, which follows the line's
@@ -372,8 +393,12 @@ Open items
 
 * The gate enable's retiming flop is standard-cell logic with no transistor
   netlist, so ``gate_enable_delay`` is one clock buffer on a master-line tap.
-* The deskew table and the slave taps are measured on the lock code's bias
-  only. The model scales the deskew table with the master's delay and the
-  slave taps with the master's stage delay.
+* The slave taps are measured on the lock code's bias only, and the model
+  scales them with the master's stage delay. The deskew line's law is fitted
+  on three codes at the two master codes beside the lock code.
+* The first pulse after static low is measured at slave tap 1, deskew code 16
+  and trim code 4 with the bias held on 100 pF, and the model applies it at
+  every code. The deskew bench's first pulse narrows more at the top codes
+  (DR44).
 * The receiver's delay is measured behind the channel, and its drift with
   temperature on the strobe deck without the channel.
