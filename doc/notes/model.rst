@@ -336,7 +336,10 @@ Case                                  Checks                                    
 ``eye_measurement_known_answer``      on a trapezoid channel without crosstalk or preamp pole, sampling
                                       instants placed 200 ps and 500 ps into every bit find their eye's
                                       edges on the bit boundaries, the centre at 312.5 ps and the
-                                      shorter distance as margin, each within 0.5 ps
+                                      shorter distance as margin, each within 0.5 ps; instants that
+                                      alternate between 250 and 420 ps (rising slicer) or 200 and
+                                      380 ps (falling slicer) give worst edges of +107.5 and -112.5 ps
+                                      against the eye's middle
 ``params_garbled_line_refused``,      a parameter file with a garbled line, or without
 ``params_missing_name_refused``       ``preamp_gain``, stops the simulation with its message
 ====================================  =================================================================  =============
@@ -376,6 +379,35 @@ of the four 0.55 UI cases and ``deskew_operating_taps_1_4_8``.
 ``cal_fail_dq3_rising`` now sets 200 mV of offset, because the measured trim
 reaches -153 to +149 mV at the slicer's input at tt, against about +-77 mV in
 the typed file for which 100 mV was chosen.
+
+``make logic`` on commit 7914cf7 (model, the corner files of ``make
+model-params`` with each slicer's aperture, the deskew scale and the first
+pulse, the special cases from typed values) failed the same three cases, in
+341 CPU seconds on a busy machine. No model assertion failed.
+
+=========================================  ======  ===============================================
+Case                                       Result  Worst sampling point (ps) or what failed
+=========================================  ======  ===============================================
+``train_tt``                               pass    20.0
+``train_ss_skew50``                        pass    21.4
+``train_ss_cold_skew50``                   pass    -23.0
+``train_ff``                               pass    -37.9
+``dll_span_0p4t_2p3t``                     pass    -21.1
+``dll_stall_slow_codes``                   pass    20.0
+``deskew_eye055_tap161p6_offset0``         pass    36.3
+``deskew_eye055_tap161p6_offset2``         pass    44.5
+``deskew_eye055_tap164p9_offset1``         FAIL    -48.1, even DQ's falling slicers flagged
+``deskew_eye055_tap164p9_offset3``         pass    27.3
+``deskew_eye080_tap161p6_offset0``         FAIL    46.3
+``deskew_eye080_tap161p6_offset2``         pass    -23.0
+``deskew_eye080_tap164p9_offset1``         pass    -27.6
+``deskew_eye080_tap164p9_offset3``         pass    -43.4
+``deskew_operating_taps_1_4_8``            FAIL    operating taps 1, 3 and 4 seen
+=========================================  ======  ===============================================
+
+Every other case passed. ``train_ff`` moved from -32.4 to -37.9 ps, and
+``deskew_eye080_tap161p6_offset0`` no longer flags DQ7's rising slicer but
+samples DQ7's falling one 46.3 ps from its centre.
 
 Results of ``make logic`` on a clean clone of commit bbb2ae7 (model,
 hand-written parameter files), on the training logic before it took the lowest
@@ -590,6 +622,38 @@ delays both outputs by the first pulse's own delays whenever its input was low
 for more than a period, which a closed gate always gives. With m = 4 that
 pulse samples bit 0 on the rising slicer, and with m = 3 the falling slicer's
 first edge samples bit 0.
+
+The training top on the measured parameter files of commit df93f08 (model,
+``vvp -n training_tb +params=tests/cases/model_CORNER.txt``), with the new
+terms and with them taken out (the falling aperture set to the rising one, a
+deskew scale of 1 with no offset, no first-pulse delays), gave these figures
+for DQ1. A mean is the sampling point less the eye centre, and a worst edge is
+``sampling_model_rise_ps`` or ``sampling_model_fall_ps``.
+
+=================================  =============  =============  =============  =============
+Figure                             tt             ss             ss_cold        ff
+=================================  =============  =============  =============  =============
+Codes, new terms                   18, 2, 25,     36, 0, 14,     38, 1, 11,     8, 1, 7,
+                                   2, 6           4, 4           3, 6           3, 5
+Codes, terms taken out             the same       the same       the same       8, 1, 8,
+                                                                                4, 5
+m, both slicers                    4              4              4              3
+Mean, rising (ps)                  -4.3           -9.5           +18.3          -14.8
+Mean, falling (ps)                 +17.9          +8.1           +9.6           -9.7
+Worst edge, rising (ps)            +24.7          +22.6          +22.1          -27.5
+Worst edge, falling (ps)           +28.3          -11.9          +17.8          -28.2
+Worst edge rising, terms out (ps)  -17.9          -14.1          +22.7          +18.6
+Worst edge falling, terms out (ps) +28.7          +7.2           +16.8          +16.3
+=================================  =============  =============  =============  =============
+
+The codes are ``dll_code``, ``coarse_tap``, ``deskew_code_dq1``,
+``phase_rise_dq1`` and ``phase_fall_dq1``. With m = 4 the rising slicer's
+worst edge at tt and ss is bit 0, sampled by the first pulse's late rising
+edge, and at ss the falling slicer's is bit 1, sampled by its early falling
+edge. At ff the new deskew law trains DQ1 one deskew code and one rising trim
+code lower, and the model now finds both slicers early on the mean, the
+direction in which the lane missed in DR39. No run here has put the lane at
+these codes.
 
 Against the transistor lane
 ---------------------------
