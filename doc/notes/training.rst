@@ -312,6 +312,49 @@ The deskew deck takes 29 to 41 s at every corner. A coarser
 time step there saved a quarter of its time but moved its delays by up to
 12.5 ps, most of a code step, so the deck keeps a 20 ps step.
 
+Each slicer's own aperture and the deskew line beside the lock code added to
+two decks. The table gives them from ``signoff sim signoff/levar.toml
+training`` on commit 7914cf7 at tt, and from ``make model-params`` on commit
+441faab at the other corners, all schematic, on 8 cores that other work kept
+busy (load average about 7). The runs before the change are those of the
+sign-off run of commit 1793a43 above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU s
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - ``model_aperture``
+     - 85.1
+     - 42.3
+     - 25.8
+     - 59.8
+   * - ``model_deskew``
+     - 43.5
+     - 41.4
+     - 35.5
+     - 52.0
+   * - all decks
+     - 373.6
+     - 319.7
+     - 284.3
+     - 548.6
+
+The same tt run's other decks took 1.2 to 1.6 times their figures above, so
+the machine's load accounts for much of the rise. Run alone one after the
+other on the tt header with the sign-off's ngspice settings, the aperture deck
+took 36.7 CPU s against 22.3 s for the deck it replaced. Its falling search
+starts from a strobe held high, whose operating point needs gmin stepping,
+and each of its runs took about 1.5 times a rising one. A 20 ps step limit in
+the searches took it to 24.4 s, but moved the rising slicer's answer by one
+2.5 ps search step (60.3 to 62.9 ps), and a run that ended 0.45 ns after the
+clock instead of 0.5 ns moved it by the same step. The deck keeps 10 ps and
+0.5 ns. The deskew deck's six runs beside the lock code add about a fifth of
+its time.
+
 Failures met while building the decks
 -------------------------------------
 
