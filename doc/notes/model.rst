@@ -647,10 +647,13 @@ Worst edge falling, terms out (ps) +28.7          +7.2           +16.8          
 =================================  =============  =============  =============  =============
 
 The codes are ``dll_code``, ``coarse_tap``, ``deskew_code_dq1``,
-``phase_rise_dq1`` and ``phase_fall_dq1``. With m = 4 the rising slicer's
-worst edge at tt and ss is bit 0, sampled by the first pulse's late rising
-edge, and at ss the falling slicer's is bit 1, sampled by its early falling
-edge. At ff the new deskew law trains DQ1 one deskew code and one rising trim
+``phase_rise_dq1`` and ``phase_fall_dq1``. With m = 4 the first pulse's
+rising edge samples bit 0 and its falling edge bit 1. At tt and ss, at the
+same codes, the rising slicer's worst edge is late with the new terms and
+early without them, as the first pulse's late rising edge (+19.9 and +27.9 ps)
+would make it, and at ss the falling slicer's turns early (-11.9 ps) with the
+first pulse's early falling edge (-11.7 ps). The runs did not print which
+instant was worst. At ff the new deskew law trains DQ1 one deskew code and one rising trim
 code lower, and the model now finds both slicers early on the mean, the
 direction in which the lane missed in DR39. No run here has put the lane at
 these codes.
