@@ -26,8 +26,8 @@ PATH_STAGES = [("gate", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)"),
                ("slave", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)"),
                ("spine", "v(xstrobe.strobe_shifted)", "v(spine)"),
                ("deskew", "v(spine)", "v(xdq.strobe_late)")]
-PATH_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)", "v(spine)",
-              "v(xdq.strobe_late)", "v(xdq.clkr)", "v(xdq.clkf)"]
+PATH_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)",
+              "v(xstrobe.strobe_shifted)", "v(spine)", "v(xdq.strobe_late)", "v(xdq.clkr)", "v(xdq.clkf)"]
 PATH_TAP = 1
 PATH_DESKEW = 16
 PATH_PHASE = 4
@@ -39,7 +39,7 @@ DESKEW_CODES = 32
 DLL_CODES = 64
 PHASE_CODES = 8
 DESKEW_SAMPLED = (0, 16, 31)
-APERTURE_STROBE_EDGE = 200e-12
+APERTURE_STROBE_EDGE = 200e-12  # the aperture deck's first strobe edge at half the supply
 SETTLE_STEP = 8
 LINE_AGREEMENT = 10e-12
 BLOCK_CPU_BUDGET = 180.0
@@ -200,7 +200,7 @@ def deskew_scale_fit(rise_table, fall_table, lock_delay, measured):
     moves = []
     for master, code, rise, fall in measured:
         if not 0 <= code < len(rise_table) or master <= 0:
-            raise BenchError(f"deskew code {code} or master delay {master} does not fit the fit")
+            raise BenchError(f"deskew code {code} lies outside the table or master delay {master} is not a time")
         for edge, delay, lock_value in (("rising", rise, rise_table[code]), ("falling", fall, fall_table[code])):
             if not math.isfinite(delay) or delay <= 0:
                 raise BenchError(f"the deskew line passed no {edge} edge at code {code} beside the lock code")
@@ -496,8 +496,9 @@ def measure(setup, decks, parameters):
                              deskew[f"deskew_side_fall_ps_{key}"] * 1e-12))
     fit = deskew_scale_fit(parameters["deskew_delay"], falls, delays[lock], measured)
     parameters["deskew_scale"], parameters["deskew_scale_offset"], residual = fit
-    say(f"deskew scale {parameters['deskew_scale']:.3f} with an offset of {parameters['deskew_scale_offset'] * 1e12:.1f} ps, "
-        f"fitted at master codes {sides[0]} and {sides[1]} around {lock}, rms residual {residual * 1e12:.2f} ps")
+    say(f"deskew scale {parameters['deskew_scale']:.3f} with an offset of "
+        f"{parameters['deskew_scale_offset'] * 1e12:.1f} ps, fitted at master codes {sides[0]} and {sides[1]} "
+        f"around {lock}, rms residual {residual * 1e12:.2f} ps")
     say(f"duty change {min(parameters['slave_duty_change']) * 1e12:.1f} to "
         f"{max(parameters['slave_duty_change']) * 1e12:.1f} ps over the slave taps, "
         f"{min(parameters['deskew_duty_change']) * 1e12:.1f} to "
