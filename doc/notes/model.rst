@@ -655,8 +655,20 @@ would make it, and at ss the falling slicer's turns early (-11.9 ps) with the
 first pulse's early falling edge (-11.7 ps). The runs did not print which
 instant was worst. At ff the new deskew law trains DQ1 one deskew code and one rising trim
 code lower, and the model now finds both slicers early on the mean, the
-direction in which the lane missed in DR39. No run here has put the lane at
-these codes.
+direction in which the lane missed in DR39.
+
+The continuous lane of this branch (``signoff sim signoff/levar.toml lane
+--corner ff`` on commit bc5efc6, schematic) trained on the new model at these
+ff codes sampled 35.5 ps (rising) and 33.1 ps (falling) early on the mean of
+its edges after the eighth UI, with no bit error in 138 bits and a sampling
+margin of 207.7 ps against the model's 233.4 ps (12.4 %). The model's means
+at the same codes are 14.8 and 9.7 ps early, so the model and the
+transistors still disagree by about 21 and 23 ps at ff, against 27 and 32 ps
+in DR39 and the 10 ps that DR39 asks for. That lane reads the falling slicer
+with the rising slicer's aperture, 1.3 ps longer than its own at ff. The
+lane's DLL sat one code from the trained one, which moves the deskew line by
+about 19 ps at code 7 (fitted law above), and the model does not hold the code
+through a burst (DR28), so that term is still missing.
 
 Against the transistor lane
 ---------------------------
