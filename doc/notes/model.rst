@@ -26,7 +26,8 @@ Module                            Equation
                                   filtered by the pole once, at time 0, since the preamp is linear.
 ``vref_ladder_model``             Vref = table[code]
 ``slicer_model``                  decides out(t_clk + aperture) > offset + (trim - 32) x trim step, and
-                                  presents the decision one resolve delay after the clock
+                                  presents the decision one resolve delay after the clock, each slicer with
+                                  its own aperture
 ``demux4_model``                  held in reset while the gate is closed, skips ``start`` samples, loads four
                                   samples (earliest in q0), holds q until the next opening, and raises
                                   ``clk200`` two samples after each load
@@ -40,10 +41,13 @@ Module                            Equation
                                   falling edges also by the tap's duty change, no output on a stalled slave
                                   code
 ``spine_model``                   delay = spine delay, a falling edge also by its duty change
-``deskew_line_model``             delay = table[code] x slave delay / bias delay, falling edges also by the
-                                  code's duty change on the same scale, no output on a stalled slave code
+``deskew_line_model``             delay = table[code] + (scale x table[code] + offset) x (slave delay / bias
+                                  delay - 1), falling edges also by the code's duty change x (1 + scale x
+                                  (slave delay / bias delay - 1)), no output on a stalled slave code
 ``clock_driver_model``            outp on the input's rising edge and outn on its falling edge, each with the
-                                  driver delay plus its own phase trim
+                                  driver delay plus its own phase trim, both outputs also by the strobe
+                                  path's first-pulse delay of that edge when the input was low for more than
+                                  one period before the pulse
 ``master_line_model``             delay = table[code] one DAC settling time after a code step, no output on a
                                   stalled code (a negative table entry)
 ``phase_detector_model``          on each rising line edge, ``early`` = reference low at the edge plus the
@@ -152,17 +156,6 @@ within 60 us, or when a model check failed. Compile and run it with
     iverilog -g2012 -o training_tb tb/training_tb.sv tb/levar_harness.sv model/*.sv rtl/*.sv
     vvp -n training_tb +params=PATH
 
-Figure                         Meaning
-=============================  ====================================================================
-``time_us``                    reset release to ``train_done``
-codes                          ``dll_code``, ``slave_code``, ``coarse_tap``, and per DQ ``vref_code_dqN``,
-                               ``deskew_code_dqN``, ``phase_rise_dqN``, ``phase_fall_dqN``,
-                               ``trim_rise_dqN``, ``trim_fall_dqN``, ``start_rise_dqN``, ``start_fall_dqN``
-``bit_order_rise_dqN``         m of each slicer
-``eye_centre_*_dq1_ps``        the middle of the slicer's eye at 0 V, from the bit's start at the pad
-``sampling_point_*_dq1_ps``    the clock edge plus the slicer's aperture, from the bit's start at the pad
-``eye_left_*_dq1_ps``,         the distances from the sampling point to the eye's left and right edges
-=======
 ==================================  ====================================================================
 Figure                              Meaning
 ==================================  ====================================================================
@@ -178,6 +171,8 @@ codes                               ``dll_code``, ``slave_code``, ``coarse_tap``
 ``margin_model_ps``                 the shorter distance from a sampling point to its eye's edges, worse slicer
 ``eye_width_dq1_ui``                the eye's opening at 0 V around the sampling point, worse slicer
 ``margin_1e12_ui``                  that opening less 2 x 7.03 x 3 ps of random jitter, in UI
+``sampling_model_rise_ps``,         DQ1's worst sampling instant against the middle of its eye, each slicer,
+``sampling_model_fall_ps``          on every instant from each burst's first bit (DR27, DR39)
 ``temperature_step_hot_c``,         the steps to 105 C and to -40 C from the trained temperature, 0 at a
 ``temperature_step_cold_c``         corner that sits on that end
 ``sampling_shift_hot_*_dq1_ps``     DQ1's rising and falling slicers' moves after each step, untrained
@@ -195,6 +190,17 @@ instants on the data bits of the PRBS7 bursts, its edges the nearest 0 V
 crossings on either side over all instants, found in 8 ps steps and
 interpolated. The crosstalk in the 1e-12 estimate is what the neighbours'
 own PRBS7 sequences give over those bursts, not a worst-case alignment.
+
+``sampling_model_rise_ps`` and ``sampling_model_fall_ps`` judge each sampling
+instant on its own, as the lane does. The eye for them is bounded by the
+latest 0 V crossing before any instant and the earliest after any instant,
+each in the instant's own bit, so its middle does not move with the instants'
+spread. Each instant's error is its place in the bit less that middle, and
+the figure is the error of largest size, with its sign (positive samples
+late). The first instants of a burst carry the strobe path's first-pulse
+delay, so with m = 4 bit 0 is sampled by the first pulse after static low.
+The training top stops when a slicer sampled no data bit or its eye does not
+open.
 
 The figures below come from the training top on the hand-written parameter
 files (model, ``vvp -n training_tb +params=tests/cases/model_CORNER.txt``, on a
@@ -376,7 +382,10 @@ Case                                  Checks                                    
 ``eye_measurement_known_answer``      on a trapezoid channel without crosstalk or preamp pole, sampling
                                       instants placed 200 ps and 500 ps into every bit find their eye's
                                       edges on the bit boundaries, the centre at 312.5 ps and the
-                                      shorter distance as margin, each within 0.5 ps
+                                      shorter distance as margin, each within 0.5 ps; instants that
+                                      alternate between 250 and 420 ps (rising slicer) or 200 and
+                                      380 ps (falling slicer) give worst edges of +107.5 and -112.5 ps
+                                      against the eye's middle
 ``params_garbled_line_refused``,      a parameter file with a garbled line, or without
 ``params_missing_name_refused``       ``preamp_gain``, stops the simulation with its message
 ====================================  =================================================================  =============
@@ -416,6 +425,35 @@ of the four 0.55 UI cases and ``deskew_operating_taps_1_4_8``.
 ``cal_fail_dq3_rising`` now sets 200 mV of offset, because the measured trim
 reaches -153 to +149 mV at the slicer's input at tt, against about +-77 mV in
 the typed file for which 100 mV was chosen.
+
+``make logic`` on commit 7914cf7 (model, the corner files of ``make
+model-params`` with each slicer's aperture, the deskew scale and the first
+pulse, the special cases from typed values) failed the same three cases, in
+341 CPU seconds on a busy machine. No model assertion failed.
+
+=========================================  ======  ===============================================
+Case                                       Result  Worst sampling point (ps) or what failed
+=========================================  ======  ===============================================
+``train_tt``                               pass    20.0
+``train_ss_skew50``                        pass    21.4
+``train_ss_cold_skew50``                   pass    -23.0
+``train_ff``                               pass    -37.9
+``dll_span_0p4t_2p3t``                     pass    -21.1
+``dll_stall_slow_codes``                   pass    20.0
+``deskew_eye055_tap161p6_offset0``         pass    36.3
+``deskew_eye055_tap161p6_offset2``         pass    44.5
+``deskew_eye055_tap164p9_offset1``         FAIL    -48.1, even DQ's falling slicers flagged
+``deskew_eye055_tap164p9_offset3``         pass    27.3
+``deskew_eye080_tap161p6_offset0``         FAIL    46.3
+``deskew_eye080_tap161p6_offset2``         pass    -23.0
+``deskew_eye080_tap164p9_offset1``         pass    -27.6
+``deskew_eye080_tap164p9_offset3``         pass    -43.4
+``deskew_operating_taps_1_4_8``            FAIL    operating taps 1, 3 and 4 seen
+=========================================  ======  ===============================================
+
+Every other case passed. ``train_ff`` moved from -32.4 to -37.9 ps, and
+``deskew_eye080_tap161p6_offset0`` no longer flags DQ7's rising slicer but
+samples DQ7's falling one 46.3 ps from its centre.
 
 Results of ``make logic`` on a clean clone of commit bbb2ae7 (model,
 hand-written parameter files), on the training logic before it took the lowest
@@ -562,6 +600,121 @@ Checks on unknown inputs at time 0. Every input of the model is unknown until
 the logic's asynchronous reset has acted, so the first run failed the checks of every block
 at time 0. The harness now asserts reset with an edge at time 0, and the
 checks skip time 0.
+
+One aperture for both slicers (DR38). The aperture deck clocked the rising
+slicer alone from a 50 ps edge through 50 ohm, with the falling slicer's clock
+held low, and the model gave that aperture to the falling slicer too. The deck
+now clocks each slicer from its own clock driver output, outp or outn, with
+the other slicer clocked as in the lane. ``make model-params`` on commit
+441faab (schematic) measured these apertures.
+
+==========================  ======  ======  =======  ======
+Aperture (ps)               tt      ss      ss_cold  ff
+==========================  ======  ======  =======  ======
+Rising slicer, behind outp  60.3    75.4    77.3     48.1
+Falling slicer, behind outn 59.9    76.5    78.8     46.8
+Old deck, rising alone      61.0    72.5    75.9     48.3
+==========================  ======  ======  =======  ======
+
+The old deck's figures are those of the parameter files of commit cae9e17,
+written by ``make model-params`` before the change. The two slicers differ by
+at most 1.5 ps, and the new deck moves the rising slicer by at most 2.9 ps
+(ss), so the aperture does not explain the 30 ps of DR39.
+
+A first version of the deck timed both slicers in one run from a 300 ps strobe
+pulse, which left the falling slicer 300 ps of reset before its edge. At tt it
+read 62.0 ps rising and 53.1 ps falling (``signoff sim signoff/levar.toml
+training --corner tt`` before commit cd9d946). The strobe now starts low for
+the rising slicer's search and high for the falling one's, so each slicer has
+been reset since the operating point.
+
+Deskew table scaled whole (DR38). The model multiplied the whole deskew table,
+its intrinsic delay included, by the master's delay over the delay at which
+the table was measured. The deskew deck now repeats codes 0, 16 and 31 on the
+bias of the two master codes beside the lock code, and the model takes the
+law fitted there. In the same runs, one DLL code below the lock code moved the
+deskew line by these amounts.
+
+==============================  ======  ======  =======  ======
+Move for one DLL code (ps)      tt      ss      ss_cold  ff
+==============================  ======  ======  =======  ======
+Code 0, whole table scaled      13.0    7.2     6.1      19.9
+Code 0, fitted law              12.5    7.0     5.4      18.7
+Code 31, whole table scaled     18.1    9.9     8.1      27.9
+Code 31, fitted law             15.8    9.1     7.5      23.4
+``deskew_scale``                0.640   0.787   1.053    0.590
+``deskew_scale_offset`` (ps)    264.6   153.0   -128.8   277.8
+==============================  ======  ======  =======  ======
+
+The fit's rms residual was 0.58, 0.38, 0.15 and 1.09 ps. The old scaling
+overstated the move by at most 4.5 ps a code (ff, code 31), so it is not the
+14 ps a code of the 0.8 UI logic bench case, which the line does move.
+
+Steady strobe edges only (DR27, DR44). Every pulse of the model's strobe path
+had the steady delay, while the chained path deck's first pulse from rest
+reaches the rising slicer's clock later and the falling slicer's earlier than
+the steady path, a narrower pulse.
+
+==============================  ======  ======  =======  ======
+First pulse less steady (ps)    tt      ss      ss_cold  ff
+==============================  ======  ======  =======  ======
+Rising edge, pad to outp        +19.9   +27.9   -2.9     +17.0
+Falling edge, pad to outn       -8.3    -11.7   -7.5     -5.8
+==============================  ======  ======  =======  ======
+
+These are schematic figures at slave tap 1, deskew code 16 and trim code 4,
+with the bias held on 100 pF, from the same runs. The clock driver model now
+delays both outputs by the first pulse's own delays whenever its input was low
+for more than a period, which a closed gate always gives. With m = 4 that
+pulse samples bit 0 on the rising slicer, and with m = 3 the falling slicer's
+first edge samples bit 0.
+
+The training top on the measured parameter files of commit df93f08 (model,
+``vvp -n training_tb +params=tests/cases/model_CORNER.txt``), with the new
+terms and with them taken out (the falling aperture set to the rising one, a
+deskew scale of 1 with no offset, no first-pulse delays), gave these figures
+for DQ1. A mean is the sampling point less the eye centre, and a worst edge is
+``sampling_model_rise_ps`` or ``sampling_model_fall_ps``.
+
+=================================  =============  =============  =============  =============
+Figure                             tt             ss             ss_cold        ff
+=================================  =============  =============  =============  =============
+Codes, new terms                   18, 2, 25,     36, 0, 14,     38, 1, 11,     8, 1, 7,
+                                   2, 6           4, 4           3, 6           3, 5
+Codes, terms taken out             the same       the same       the same       8, 1, 8,
+                                                                                4, 5
+m, both slicers                    4              4              4              3
+Mean, rising (ps)                  -4.3           -9.5           +18.3          -14.8
+Mean, falling (ps)                 +17.9          +8.1           +9.6           -9.7
+Worst edge, rising (ps)            +24.7          +22.6          +22.1          -27.5
+Worst edge, falling (ps)           +28.3          -11.9          +17.8          -28.2
+Worst edge rising, terms out (ps)  -17.9          -14.1          +22.7          +18.6
+Worst edge falling, terms out (ps) +28.7          +7.2           +16.8          +16.3
+=================================  =============  =============  =============  =============
+
+The codes are ``dll_code``, ``coarse_tap``, ``deskew_code_dq1``,
+``phase_rise_dq1`` and ``phase_fall_dq1``. With m = 4 the first pulse's
+rising edge samples bit 0 and its falling edge bit 1. At tt and ss, at the
+same codes, the rising slicer's worst edge is late with the new terms and
+early without them, as the first pulse's late rising edge (+19.9 and +27.9 ps)
+would make it, and at ss the falling slicer's turns early (-11.9 ps) with the
+first pulse's early falling edge (-11.7 ps). The runs did not print which
+instant was worst. At ff the new deskew law trains DQ1 one deskew code and one rising trim
+code lower, and the model now finds both slicers early on the mean, the
+direction in which the lane missed in DR39.
+
+The continuous lane of this branch (``signoff sim signoff/levar.toml lane
+--corner ff`` on commit bc5efc6, schematic) trained on the new model at these
+ff codes sampled 35.5 ps (rising) and 33.1 ps (falling) early on the mean of
+its edges after the eighth UI, with no bit error in 138 bits and a sampling
+margin of 207.7 ps against the model's 233.4 ps (12.4 %). The model's means
+at the same codes are 14.8 and 9.7 ps early, so the model and the
+transistors still disagree by about 21 and 23 ps at ff, against 27 and 32 ps
+in DR39 and the 10 ps that DR39 asks for. That lane reads the falling slicer
+with the rising slicer's aperture, 1.3 ps longer than its own at ff. The
+lane's DLL sat one code from the trained one, which moves the deskew line by
+about 19 ps at code 7 (fitted law above), and the model does not hold the code
+through a burst (DR28), so that term is still missing.
 
 Against the transistor lane
 ---------------------------

@@ -53,9 +53,14 @@ runs. All decks use the KLU solver.
      - ``slicer_offset_rise``, ``slicer_offset_fall``, ``slicer_trim_step``
        (code 0 to 63 over 63), ``slicer_resolve_delay``
    * - ``model_aperture``
-     - a 200 mV pad step with 150 ps edges through the pad and the preamp,
-       bisected against the clock
-     - ``slicer_aperture``, from the step's zero crossing at the slicer inputs
+     - a 200 mV pad step with 150 ps edges through the pad and the preamp
+       into both slicers, each clocked by its own clock driver output at trim
+       code 4 from an 800 MHz strobe with 100 ps edges; the step is bisected
+       against outp's first rising edge with the strobe starting low, then
+       against outn's with the strobe starting high
+     - ``slicer_aperture`` (rising slicer, behind outp) and
+       ``slicer_aperture_fall`` (falling slicer, behind outn), each from the
+       step's zero crossing at the slicer inputs to its clock's 50 % crossing
    * - ``model_detector``
      - the master line on the DAC at each code of a bisection, its output
        through one clock buffer and the reference through the other, as in
@@ -77,8 +82,10 @@ runs. All decks use the KLU solver.
      - ``slave_ratio``, ``slave_mux_delay`` (a straight-line fit of the taps),
        ``slave_tap_offset`` (each tap less the line)
    * - ``model_deskew``
-     - every deskew code on the lock code's bias
-     - ``deskew_delay``
+     - every deskew code on the lock code's bias, then codes 0, 16 and 31 on
+       the bias of the master codes either side of it
+     - ``deskew_delay``, ``deskew_duty_change``, and ``deskew_scale`` and
+       ``deskew_scale_offset`` fitted as described below
    * - ``model_driver``
      - every trim code of the clock driver, both outputs at once, then code 0
        at the drift temperature
@@ -97,8 +104,10 @@ runs. All decks use the KLU solver.
        ``dq_slice``, at slave tap 1, deskew code 16 and both phase trims at 4,
        the bias held at the DAC's operating point
      - ``gate_delay``, ``gate_duty_change``, ``spine_delay``,
-       ``spine_duty_change``, and the shift of the slave, deskew and driver
-       tables described below
+       ``spine_duty_change``, the shift of the slave, deskew and driver
+       tables described below, and ``first_pulse_rise_delay`` and
+       ``first_pulse_fall_delay``, the first pulse from rest against the
+       steady path
    * - ``model_channel``
      - three copies of the channel, each carrying one DQ's one-UI pulse from
        rest, with pads at both ends, and DQS into the receiver and gate
@@ -128,10 +137,31 @@ same delays within 1 ps. The ideal sources were set from an operating point
 with both bias lines at 0 V, which failed to converge at ff, so the deck holds
 the DAC's own outputs instead.
 
-The deskew line starves on the master's bias, so the model scales its tables
-by the master's present delay over ``deskew_bias_delay``, the master's delay
-on the bias at which they were measured. A DLL code step of one LSB then moves
-the deskew line as it moves the slave line, about 15 ps at tt.
+The deskew line starves on the master's bias, so its delay follows the
+master's. The deck repeats codes 0, 16 and 31 on the bias of the master codes
+either side of the lock code, and the bench fits one law to both edges by
+least squares: a table delay d moves by (``deskew_scale`` x d +
+``deskew_scale_offset``) x (master delay / ``deskew_bias_delay`` - 1), where
+``deskew_bias_delay`` is the master's delay at the lock code. The earlier model
+moved the whole table by the master's ratio, a scale of 1 and no offset. The
+bench prints the fit's rms residual.
+
+Each slicer's aperture is timed from its own clock driver output, since the
+model clocks the rising slicer from outp and the falling one from outn. The
+strobe into the driver starts low for the rising slicer's search and high for
+the falling one's, so each slicer has been reset since the operating point,
+and the other slicer's clock moves at the same edge as in the lane. The
+falling slicer's search spans 80 ps around the rising slicer's answer, so a
+falling aperture more than 40 ps from the rising one ends the search on its
+window edge and stops the bench.
+
+The chained path deck starts from its operating point with DQS low, so its
+first strobe pulse leaves a path that has rested as long as a closed gate
+keeps it, at least the 2T of static low before a preamble. The bench pairs the
+first rising and falling edges at the pads with the first edges of the two
+slicer clocks, and takes off the steady path, the sum of the stage delays on
+the last edges and the receiver's. A first edge more than a quarter period
+from the steady path means a pulse lost in the path, and stops the bench.
 
 The detector deck finds the flip code, the lowest code at which the detector
 says early on its last decision of a 4.2 ns run, which follows the line's
@@ -283,6 +313,49 @@ The deskew deck takes 29 to 41 s at every corner. A coarser
 time step there saved a quarter of its time but moved its delays by up to
 12.5 ps, most of a code step, so the deck keeps a 20 ps step.
 
+Each slicer's own aperture and the deskew line beside the lock code added to
+two decks. The table gives them from ``signoff sim signoff/levar.toml
+training`` on commit 7914cf7 at tt, and from ``make model-params`` on commit
+441faab at the other corners, all schematic, on 8 cores that other work kept
+busy (load average about 7). The runs before the change are those of the
+sign-off run of commit 1793a43 above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CPU s
+     - tt
+     - ss
+     - ss_cold
+     - ff
+   * - ``model_aperture``
+     - 85.1
+     - 42.3
+     - 25.8
+     - 59.8
+   * - ``model_deskew``
+     - 43.5
+     - 41.4
+     - 35.5
+     - 52.0
+   * - all decks
+     - 373.6
+     - 319.7
+     - 284.3
+     - 548.6
+
+The same tt run's other decks took 1.2 to 1.6 times their figures above, so
+the machine's load accounts for much of the rise. Run alone one after the
+other on the tt header with the sign-off's ngspice settings, the aperture deck
+took 36.7 CPU s against 22.3 s for the deck it replaced. Its falling search
+starts from a strobe held high, whose operating point needs gmin stepping,
+and each of its runs took about 1.5 times a rising one. A 20 ps step limit in
+the searches took it to 24.4 s, but moved the rising slicer's answer by one
+2.5 ps search step (60.3 to 62.9 ps), and a run that ended 0.45 ns after the
+clock instead of 0.5 ns moved it by the same step. The deck keeps 10 ps and
+0.5 ns. The deskew deck's six runs beside the lock code add about a fifth of
+its time.
+
 Failures met while building the decks
 -------------------------------------
 
@@ -364,8 +437,12 @@ Open items
 
 * The gate enable's retiming flop is standard-cell logic with no transistor
   netlist, so ``gate_enable_delay`` is one clock buffer on a master-line tap.
-* The deskew table and the slave taps are measured on the lock code's bias
-  only. The model scales the deskew table with the master's delay and the
-  slave taps with the master's stage delay.
+* The slave taps are measured on the lock code's bias only, and the model
+  scales them with the master's stage delay. The deskew line's law is fitted
+  on three codes at the two master codes beside the lock code.
+* The first pulse after static low is measured at slave tap 1, deskew code 16
+  and trim code 4 with the bias held on 100 pF, and the model applies it at
+  every code. The deskew bench's first pulse narrows more at the top codes
+  (DR44).
 * The receiver's delay is measured behind the channel, and its drift with
   temperature on the strobe deck without the channel.
