@@ -20,8 +20,9 @@ Xdll ref code5 code4 code3 code2 code1 code0 early decided vbn vbp vdd 0 master_
 Cearly early 0 5f
 Cdecided decided 0 5f
 
-* Bias load of the slave line, spine and eight deskew lines, held static
-Xbias 0 biasout vbn vbp vdd 0 delay_stage scale=104
+* No bias load beside master_dll's own
+* The slave and deskew lines take slave_bias, a DAC of their own, so the master's DAC carries only the
+* master line, the replica stage and the dummy next stage, all inside master_dll.
 
 * Bridges with 10 ps delays in place of XSPICE's 1 ns defaults
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
@@ -77,7 +78,8 @@ let sense_start = 0.9*sense_final
 meas tran reference_start when v(xdll.xdac.sense)=$&sense_start rise=1
 
 * Follow one edge through the line at code 63, each stage being shorter than T/2
-meas tran edge_start when v(ref)=$&half rise=1 td=120n
+* The line starts at the replica stage's output, line_in.
+meas tran edge_start when v(xdll.line_in)=$&half rise=1 td=120n
 set tprev = "$&edge_start"
 meas tran tnext when v(xdll.xline.t1)=$&half fall=1 td=$tprev
 set tprev = "$&tnext"
@@ -134,19 +136,87 @@ echo "delay_min_ps = $&delay_min_ps"
 echo "longest_code_toggles = $&longest_code_toggles"
 echo "range_error_seen = $&range_error_seen"
 
-* List the codes through the microsecond after lock, one each update
+* Time the line and both buffers at each update through the microsecond after lock
+* Each update's edge leaves the replica 30 ns after the code step, on a settled bias. The 25th update
+* is the last before the hold at code 0, which starts 1.02 us after lock. The line's edge is
+* followed stage by stage, and each buffer's delay is taken on its rising output, the edge the detector reads.
+let period = 1.25e-9
+let updates = 25
+let master_sum = 0
+let master_low = 1e6
+let master_high = 0
+let reference_sum = 0
+let line_sum = 0
+let difference_worst = 0
+let shift_sum = 0
 let update = 0
-while update < 26
+while update < updates
   let sample_at = locked_at + update*40e-9 + 30e-9
   meas tran code_sample find codev at=$&sample_at
+  meas tran line_start when v(xdll.line_in)=$&half rise=1 td=$&sample_at
+  set tprev = "$&line_start"
+  meas tran tnext when v(xdll.xline.t1)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t2)=$&half rise=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t3)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t4)=$&half rise=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t5)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t6)=$&half rise=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran tnext when v(xdll.xline.t7)=$&half fall=1 td=$tprev
+  set tprev = "$&tnext"
+  meas tran line_end when v(xdll.line_out)=$&half rise=1 td=$tprev
+  meas tran reference_out when v(xdll.xdetector_side.ref_buffered)=$&half rise=1 td=$&line_start
+  meas tran line_buffered_out when v(xdll.xdetector_side.line_buffered)=$&half rise=1 td=$&line_end
+  meas tran shifted_out when v(xdll.xdetector_side.ref_shifted)=$&half rise=1 td=$&reference_out
+  let master_ps = (line_end - line_start)*1e12
+  let reference_ps = (reference_out - line_start)*1e12
+  let line_ps = (line_buffered_out - line_end)*1e12
+  let difference_ps = line_ps - reference_ps
+  let shift_ps = (shifted_out - reference_out)*1e12
+  let shift_sum = shift_sum + shift_ps
+  let master_sum = master_sum + master_ps
+  let reference_sum = reference_sum + reference_ps
+  let line_sum = line_sum + line_ps
+  if master_ps < master_low
+    let master_low = master_ps
+  end
+  if master_ps > master_high
+    let master_high = master_ps
+  end
+  if abs(difference_ps) > abs(difference_worst)
+    let difference_worst = difference_ps
+  end
   let sample_ns = sample_at*1e9
-  echo "dll: code $&code_sample at $&sample_ns ns"
+  echo "dll: code $&code_sample at $&sample_ns ns, master $&master_ps ps, buffers $&reference_ps (reference) and $&line_ps (line) ps"
   let update = update + 1
 end
 
+* Print the lock point against T, the tap and both buffers, averaged over the updates
+let master_minus_period_ps = master_sum/updates - period*1e12
+let master_minus_period_low_ps = master_low - period*1e12
+let master_minus_period_high_ps = master_high - period*1e12
+let tap_ps = master_sum/updates/8
+let buffer_reference_ps = reference_sum/updates
+let buffer_line_ps = line_sum/updates
+let buffer_difference_ps = difference_worst
+let shift_buffer_ps = shift_sum/updates
+echo "master_minus_period_ps = $&master_minus_period_ps"
+echo "master_minus_period_low_ps = $&master_minus_period_low_ps"
+echo "master_minus_period_high_ps = $&master_minus_period_high_ps"
+echo "tap_ps = $&tap_ps"
+echo "buffer_reference_ps = $&buffer_reference_ps"
+echo "buffer_line_ps = $&buffer_line_ps"
+echo "buffer_difference_ps = $&buffer_difference_ps"
+echo "shift_buffer_ps = $&shift_buffer_ps"
+
 * Follow one edge through the line at code 0 when it toggles
 if longest_code_toggles
-  meas tran edge_start when v(ref)=$&half rise=1 td=$&probe_from
+  meas tran edge_start when v(xdll.line_in)=$&half rise=1 td=$&probe_from
   set tprev = "$&edge_start"
   meas tran tnext when v(xdll.xline.t1)=$&half fall=1 td=$tprev
   set tprev = "$&tnext"
