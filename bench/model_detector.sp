@@ -1,20 +1,26 @@
 * Phase detector flip on the master line
 .include $ROOT/spice/master_line.sp
 .include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/master_dll.sp
 
 * Supply
 Vdd vdd 0 {vdd}
 
 * Line and reference clocks, 800 MHz through 50 ohm with 50 ps edges
 * Two sources stand in for the one ref node of master_dll, so that the timing run can move the reference alone.
-Vline line_source 0 pulse(0 {vdd} 300p 50p 50p 575p 1.25n)
-Vreference reference_source 0 pulse(0 {vdd} 300p 50p 50p 575p 1.25n)
+* Start them high, so that the inverting replica's output rises one stage after 300 ps, where the clocks rose without it.
+Vline line_source 0 pulse({vdd} 0 300p 50p 50p 575p 1.25n)
+Vreference reference_source 0 pulse({vdd} 0 300p 50p 50p 575p 1.25n)
 Rline line_source ref 50
 Rreference reference_source reference 50
 
-* Load each source node as master_dll loads its one ref node, with the line input and the buffer input
-Xdummy_buffer ref dummy_buffered vdd 0 clock_buffer
-Xdummy_stage reference dummy_stage vbn vbp vdd 0 delay_stage
+* Replica stage on each source, as master_dll's one replica drives the line and the reference buffer
+Xreplica_line ref line_in vbn vbp vdd 0 replica_stage
+Xreplica_reference reference reference_in vbn vbp vdd 0 replica_stage
+
+* Load each replica as master_dll loads its one, with the line's first stage and the reference buffer
+Xdummy_buffer line_in dummy_buffered vdd 0 clock_buffer
+Xdummy_stage reference_in dummy_stage vbn vbp vdd 0 delay_stage
 
 * DAC code pins, set by the code search
 Vcode5 code5 0 0
@@ -25,18 +31,16 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
 
-* Line, both clock buffers and the detector, as in master_dll
-Xline ref line_out vbn vbp vdd 0 master_line
-Xbuffer_line line_out fb vdd 0 clock_buffer
-Xbuffer_reference reference ref_buffered vdd 0 clock_buffer
-Cwire_fb fb 0 10f
-Cwire_ref ref_buffered 0 10f
-Xdetector ref_buffered fb early decided vdd 0 phase_detector
+* Line, its dummy next stage, both clock buffers and the detector, as in master_dll
+Xline line_in line_out vbn vbp vdd 0 master_line
+Xline_next line_out line_next vbn vbp vdd 0 delay_stage
+Xside reference_in line_out early decided vdd 0 detector_side
 Cload_early early 0 5f
 Cload_decided decided 0 5f
 
-* Bias load of the slave, the spine and eight deskew lines, held static, as in model_master
-Xbias 0 bias_out vbn vbp vdd 0 delay_stage scale=96
+* No bias load beside the master line's own
+* The slave and deskew lines take slave_bias, a DAC of their own, so the master's DAC carries only the
+* master line, the replica stage and the dummy next stage.
 
 * Use the KLU solver, which runs these decks many times faster than the default one
 .option klu
@@ -77,8 +81,8 @@ while code_early - code_late > 1
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
   tran 5p 4.2n 0 20p
-  meas tran top max v(fb) from=2.95n to=4.2n
-  meas tran bottom min v(fb) from=2.95n to=4.2n
+  meas tran top max v(xside.line_buffered) from=2.95n to=4.2n
+  meas tran bottom min v(xside.line_buffered) from=2.95n to=4.2n
   let decision = v(early)[length(v(early)) - 1]
   let toggling = (top gt 0.75*const.supply) and (bottom lt 0.25*const.supply)
   let found_early = toggling and (decision gt const.half)
@@ -107,9 +111,9 @@ alter vcode3 dc = $&level3
 alter vcode2 dc = $&level2
 alter vcode1 dc = $&level1
 alter vcode0 dc = $&level0
-alter @vreference[pulse] = [ 0 $&supply 400p 50p 50p 575p 1.25n ]
+alter @vreference[pulse] = [ $&supply 0 400p 50p 50p 575p 1.25n ]
 tran 2p 4.2n 0 10p
-let line_in = -1
+let line_start = -1
 let line_edge = -1
 let line_low = -1
 let line_high = -1
@@ -121,17 +125,31 @@ let buffered_edge = -1
 let decided_edge = -1
 let low_level = 0.2*const.supply
 let high_level = 0.8*const.supply
-meas tran line_in when v(ref)=$&const.half rise=2
-meas tran line_edge when v(line_out)=$&const.half rise=1 td=$&line_in
-meas tran line_low when v(line_out)=$&low_level rise=1 td=$&line_in
+meas tran line_start when v(line_in)=$&const.half rise=2
+
+* Follow the edge stage by stage, since the line near its lock can be longer than T
+set edge_value = "$&line_start"
+let stage = 1
+while stage le 7
+  let following = -1
+  if stage eq 2*floor(stage/2)
+    meas tran following when v(xline.t$&stage)=$&const.half rise=1 td=$edge_value
+  else
+    meas tran following when v(xline.t$&stage)=$&const.half fall=1 td=$edge_value
+  end
+  set edge_value = "$&following"
+  let stage = stage + 1
+end
+meas tran line_edge when v(line_out)=$&const.half rise=1 td=$edge_value
+meas tran line_low when v(line_out)=$&low_level rise=1 td=$edge_value
 meas tran line_high when v(line_out)=$&high_level rise=1 td=$&line_low
-meas tran fb_edge when v(fb)=$&const.half rise=1 td=$&line_edge
-meas tran reference_edge when v(reference)=$&const.half rise=1 td=$&line_in
-meas tran reference_low when v(reference)=$&low_level rise=1 td=$&line_in
-meas tran reference_high when v(reference)=$&high_level rise=1 td=$&reference_low
-meas tran buffered_edge when v(ref_buffered)=$&const.half rise=1 td=$&reference_edge
+meas tran fb_edge when v(xside.line_buffered)=$&const.half rise=1 td=$&line_edge
+meas tran reference_edge when v(reference_in)=$&const.half rise=1 td=$&line_start
+meas tran reference_low when v(reference_in)=$&low_level rise=1 td=$&line_start
+meas tran reference_high when v(reference_in)=$&high_level rise=1 td=$&reference_low
+meas tran buffered_edge when v(xside.ref_buffered)=$&const.half rise=1 td=$&reference_edge
 meas tran decided_edge when v(decided)=$&const.half cross=1 td=$&fb_edge
-let line_delay_ps = 1e12*(line_edge - line_in)
+let line_delay_ps = 1e12*(line_edge - line_start)
 let line_buffer_ps = 1e12*(fb_edge - line_edge)
 let reference_buffer_ps = 1e12*(buffered_edge - reference_edge)
 let line_rise_ps = 1e12*(line_high - line_low)

@@ -1,11 +1,14 @@
 * Master line delay at each DLL code
 .include $ROOT/spice/master_line.sp
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/master_dll.sp
 
 * Supply
 Vdd vdd 0 {vdd}
 
 * Reference clock, 800 MHz through 50 ohm with 50 ps edges
-Vclock clock_source 0 pulse(0 {vdd} 100p 50p 50p 575p 1.25n)
+* Start it high, so that the inverting replica's output rises one stage after 100 ps, where the clock rose without it.
+Vclock clock_source 0 pulse({vdd} 0 100p 50p 50p 575p 1.25n)
 Rclock clock_source ref 50
 
 * DAC code pins, set by the sweep
@@ -17,13 +20,19 @@ Vcode1 code1 0 0
 Vcode0 code0 0 0
 Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
 
-* Line with the detector's clock buffer on its output, as in master_dll
-Xline ref out vbn vbp vdd 0 master_line
+* Replica stage in front of the line, loaded by the reference buffer, as in master_dll
+Xreplica ref line_in vbn vbp vdd 0 replica_stage
+Xreference_buffer line_in reference_buffered vdd 0 clock_buffer
+
+* Line with its dummy next stage and the detector's clock buffer on its output, as in master_dll
+Xline line_in out vbn vbp vdd 0 master_line
+Xline_next out line_next vbn vbp vdd 0 delay_stage
 Xbuffer out buffered vdd 0 clock_buffer
 Cwire_buffered buffered 0 10f
 
-* Bias load of the slave, the spine and eight deskew lines, held static
-Xbias 0 bias_out vbn vbp vdd 0 delay_stage scale=96
+* No bias load beside the master line's own
+* The slave and deskew lines take slave_bias, a DAC of their own, so the master's DAC carries only the
+* master line, the replica stage and the dummy next stage.
 
 * Use the KLU solver, which runs these decks many times faster than the default one
 .option klu
@@ -40,7 +49,7 @@ let supply = $supply_value
 let half = supply/2
 let code = 0
 
-* Sweep every code, following the reference's second rising edge through the line stage by stage
+* Sweep every code, following the replica's second rising edge through the line stage by stage
 * Each stage's following edge answers the edge before it while no stage takes half a period, so a pulse that the
 * line dropped while it started from rest is not counted. A code counts as stalled when the output no longer
 * swings across the rails in the last 1.25 ns, or when a stage takes half a period or more.
@@ -65,7 +74,7 @@ while code < 64
   let delay_ps = -1
   if toggling
     let edge_in = -1
-    meas tran edge_in when v(ref)=$&const.half rise=2
+    meas tran edge_in when v(line_in)=$&const.half rise=2
     let edge = edge_in
     let longest = 0
     let stage = 1
