@@ -1,6 +1,8 @@
 * Master and slave delay lines against the DAC code
 .include $ROOT/spice/master_line.sp
 .include $ROOT/spice/slave_line.sp
+.include $ROOT/spice/phase_detector.sp
+.include $ROOT/spice/master_dll.sp
 
 * Supplies, the DAC on its own source for its current
 Vdd vdd 0 {vdd}
@@ -19,9 +21,13 @@ Vc1 code1 0 0
 Vc0 code0 0 0
 Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdac 0 control_dac
 
-* Master line, loaded by the detector's clock buffer as in master_dll
-Xmaster ref out vbn vbp vdd 0 master_line
-Xmload out mload vdd 0 clock_buffer
+* Master line behind its replica stage, with the dummy next stage, both buffers and the detector, as in master_dll
+Xreplica ref line_in vbn vbp vdd 0 replica_stage
+Xmaster line_in out vbn vbp vdd 0 master_line
+Xline_next out line_next vbn vbp vdd 0 delay_stage
+Xside line_in out early decided vdd 0 detector_side
+Cearly early 0 5f
+Cdecided decided 0 5f
 
 * Slave line on its tap code, loaded by the spine's first inverter
 Vtap2 tap2 0 0
@@ -41,6 +47,10 @@ Xbias6 0 biasout6 vbn vbp vdd 0 delay_stage scale=32
 Xbias7 0 biasout7 vbn vbp vdd 0 delay_stage scale=32
 Xbias8 0 biasout8 vbn vbp vdd 0 delay_stage scale=32
 
+* Use the KLU solver
+* With the detector side in the deck, the default solver stopped every transient at its first time step.
+.option klu
+
 .control
 set num_threads=1
 
@@ -53,6 +63,7 @@ let supply = $supplyv
 let half = supply/2
 let period = 1.25e-9
 let delay = vector(64)*0
+let early_at = vector(64)*0
 let dacamps = vector(64)*0
 let stalled = 0
 let code = 0
@@ -78,7 +89,11 @@ while code < 64
   meas tran outhigh max v(out) from=4n to=7n
   meas tran outlow min v(out) from=4n to=7n
   meas tran idac avg i(vdac) from=5n to=6.25n
-  meas tran tstart when v(ref)=$&const.half rise=4
+  * Start from the replica's third rising edge, which the reference's third falling edge makes
+  * The line's longest delays then end inside the 7 ns run.
+  meas tran tstart when v(line_in)=$&const.half rise=3
+  let decision = v(early)[length(v(early)) - 1]
+  set decisionv = "$&decision"
   set highv = "$&outhigh"
   set lowv = "$&outlow"
   set idacv = "$&idac"
@@ -109,6 +124,7 @@ while code < 64
   end
   setplot const
   let dacamps[code] = -$idacv
+  let early_at[code] = $togglingv and ($decisionv gt half)
   if $togglingv
     let delay[code] = $endline - $startv
   else
@@ -120,14 +136,14 @@ end
 
 * Find the code nearest one period among the toggling codes
 setplot const
-let lock = 63
+let nearest = 63
 let longest = 63
 let nonmonotonic = 0
 let code = 62
 while code >= 0
   if delay[code] > 0
-    if abs(delay[code] - period) < abs(delay[lock] - period)
-      let lock = code
+    if abs(delay[code] - period) < abs(delay[nearest] - period)
+      let nearest = code
     end
     if delay[code] <= delay[code + 1]
       let nonmonotonic = nonmonotonic + 1
@@ -135,6 +151,29 @@ while code >= 0
     let longest = code
   end
   let code = code - 1
+end
+
+* Find the lock, the code where the detector flips
+* The loop steps down from code 63 until the detector calls the line late, then dithers across that step,
+* so the lock is the lowest early code above the highest late one, as in the training's detector deck.
+* A code that does not toggle gives no decision and counts as late, as the loop reads a silent detector.
+let lock = -1
+let code = 63
+while code >= 0
+  if early_at[code] < 0.5
+    let lock = code + 1
+    let code = -1
+  end
+  let code = code - 1
+end
+let lock_found = (lock ge 1) and (lock le 63)
+if lock eq 64
+  echo "master: the detector calls code 63 late, so the loop has no lock"
+  let lock = 63
+end
+if lock eq -1
+  echo "master: the detector calls every code early, so the loop has no lock"
+  let lock = 0
 end
 
 * Sweep the slave's tap codes at the lock code
@@ -224,6 +263,8 @@ end
 let delay_min_ps = delay[63]*1e12
 let delay_max_ps = delay[longest]*1e12
 let lock_delay_ps = delay[lock]*1e12
+let lock_minus_period_ps = (delay[lock] - period)*1e12
+let nearest_delay_ps = delay[nearest]*1e12
 let slave_tap1_ps = taps[0]*1e12
 let slave_tap2_ps = taps[1]*1e12
 let slave_tap3_ps = taps[2]*1e12
@@ -244,8 +285,12 @@ echo "delay_max_ps = $&delay_max_ps"
 echo "delay_max_code = $&longest"
 echo "stalled_codes = $&stalled"
 echo "nonmonotonic_steps = $&nonmonotonic"
+echo "lock_found = $&lock_found"
 echo "lock_code = $&lock"
 echo "lock_delay_ps = $&lock_delay_ps"
+echo "lock_minus_period_ps = $&lock_minus_period_ps"
+echo "nearest_period_code = $&nearest"
+echo "nearest_period_delay_ps = $&nearest_delay_ps"
 echo "slave_tap1_ps = $&slave_tap1_ps"
 echo "slave_tap2_ps = $&slave_tap2_ps"
 echo "slave_tap3_ps = $&slave_tap3_ps"
