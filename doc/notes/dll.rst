@@ -5,8 +5,18 @@ The master DLL locks eight current-starved stages (``master_line``) to one
 period of the 800 MHz reference. ``control_dac`` turns a 6-bit code into the
 stages' bias, ``phase_detector`` compares the buffered line output with the
 buffered reference, and the RTL loop ``dll_loop`` sets the code from the
-detector's decisions. The slave line, the spine and the deskew lines copy the
-master's bias.
+detector's decisions. The slave line and the deskew lines take a bias of their
+own, ``slave_bias``, so the master's DAC carries only the master line and the
+detector side.
+
+A replica of a master stage (``replica_stage``, a ``delay_stage`` with a tap's
+load) takes the reference and drives both the line's input and the reference
+buffer. Exactly eight stages then lie between the two clock buffers' inputs,
+and both buffers take a starved stage's edge. A dummy next stage on the line's
+output gives the last stage the replica's load. Inside ``detector_side`` the
+level shifter sits behind a buffer of its own, and each of the two matched
+buffers drives one buffer input and one copy of the detector's clock input, so
+their loads are equal too.
 
 Blocks and ports
 ----------------
@@ -14,7 +24,9 @@ Blocks and ports
 ===================  ==============================================================  ==========================================
 Block                Ports                                                           Function
 ===================  ==============================================================  ==========================================
-``master_dll``       ref code5..code0 early decided vbn vbp vdd vss                  DAC, line, two clock buffers and detector
+``master_dll``       ref code5..code0 early decided vbn vbp vdd vss                  DAC, replica stage, line, dummy next stage, detector side
+``replica_stage``    in out vbn vbp vdd vss                                          one ``delay_stage`` with a tap's load and wire
+``detector_side``    reference line early decided vdd vss                            two matched clock buffers, the level shifter's buffer, dummies, detector
 ``phase_detector``   ref fb early decided vdd vss                                    copy of the data slicer clocked by ``fb``
 ``control_dac``      code5..code0 vbn vbp vdd vss                                    6-bit bias DAC, larger code is faster
 ``master_line``      ref out vbn vbp vdd vss                                         eight ``delay_stage``
@@ -116,29 +128,93 @@ Port of dll_bench    Meaning
 ``finished``         high from the hold's end
 ===================  ==================================================
 
-============================  ==========================================================================
-Figure                        Definition
-============================  ==========================================================================
-``lock_ns``                   reset release to ``locked`` rising (row ``dll_lock_time``, at most 1500 ns)
-``lock_code``                 the code 5 ns after lock
-``dither_span_codes``         highest minus lowest code in the microsecond after lock, plus one
-``follower_headroom_mv``      ``top`` over ``sense`` in the DAC, averaged over that microsecond
-``startup_gate_mv``           the start-up device's gate over that microsecond
-``reference_start_ns``        time from the ramp's start until ``sense`` is within 10 % of its value
-``reference_change_*_pct``    change of the reference current for +5 % and -5 % of vdd
-``delay_min_ps``              line delay at code 63, before the reset release
-``longest_code_toggles``      1 when the line still toggles at code 0
-``delay_max_ps``              line delay at code 0, printed only when it toggles
-``range_error_seen``          1 when ``range_error`` rose during the run
-============================  ==========================================================================
+================================  ==========================================================================
+Figure                            Definition
+================================  ==========================================================================
+``lock_ns``                       reset release to ``locked`` rising (row ``dll_lock_time``, at most 1500 ns)
+``lock_code``                     the code 5 ns after lock
+``dither_span_codes``             highest minus lowest code in the microsecond after lock, plus one
+``follower_headroom_mv``          ``top`` over ``sense`` in the DAC, averaged over that microsecond
+``startup_gate_mv``               the start-up device's gate over that microsecond
+``reference_start_ns``            time from the ramp's start until ``sense`` is within 10 % of its value
+``reference_change_*_pct``        change of the reference current for +5 % and -5 % of vdd
+``delay_min_ps``                  line delay at code 63, before the reset release
+``longest_code_toggles``          1 when the line still toggles at code 0
+``delay_max_ps``                  line delay at code 0, printed only when it toggles
+``range_error_seen``              1 when ``range_error`` rose during the run
+``master_minus_period_ps``        line delay less T, averaged over 25 updates after lock (the lock point)
+``master_minus_period_low_ps``    the shortest of those 25, less T
+``master_minus_period_high_ps``   the longest of those 25, less T
+``tap_ps``                        the average line delay over eight, one tap
+``buffer_reference_ps``           reference buffer, replica output to its rising output, averaged
+``buffer_line_ps``                line buffer, line output to its rising output, averaged
+``buffer_difference_ps``          line buffer less reference buffer, the update furthest from zero
+``shift_buffer_ps``               the level shifter's own buffer, averaged
+================================  ==========================================================================
+
+The timing figures are read at each of the 25 updates after lock, on the edge
+that leaves the replica 30 ns after the update, and each buffer on its rising
+output, the edge that the detector reads. The deck carries no bias load
+beside ``master_dll``'s own, since the slave and deskew lines take
+``slave_bias``.
 
 Results
 -------
 
 Every figure below is from the schematic, one run of
-``signoff sim signoff/levar.toml dll --corner X`` at each corner, with the
-loop RTL in Icarus. CPU seconds are the run's user time on this machine while
-seven other workers shared its eight cores.
+``signoff sim signoff/levar.toml dll --corner X`` at each corner on commit
+ba2f834 (later commits leave ``master_dll`` and the deck unchanged), with the
+loop RTL in Icarus. CPU seconds are the run's user time while other work
+shared the machine's eight cores.
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss          ss_cold
+==================================  ==========  ==========  ==========
+``lock_ns`` (at most 1500)          463.9       383.9       383.9
+``lock_code``                       14          26          30
+codes over the 25 updates           13, 14      26, 27      29 to 31
+``dither_span_codes``               2           2           3
+``master_minus_period_ps``          +28.0       +40.3       +23.5
+``master_minus_period_low_ps``      +17.0       +33.0       +7.1
+``master_minus_period_high_ps``     +39.6       +46.6       +31.4
+``tap_ps``                          159.7       161.3       159.2
+``buffer_reference_ps``             145.1       178.3       163.8
+``buffer_line_ps``                  145.3       177.5       168.1
+``buffer_difference_ps``            -2.8        -2.2        +10.0
+``shift_buffer_ps``                 73.8        92.8        88.1
+``follower_headroom_mv``            534.9       525.9       231.4
+``startup_gate_mv``                 35.5        33.4        27.1
+``reference_start_ns``              52.5        55.8        57.7
+``reference_change_high_pct``       +0.090      +0.119      +0.158
+``reference_change_low_pct``        -0.125      -0.184      -0.340
+``delay_min_ps`` (code 63)          874.8       1186.4      1122.9
+``delay_max_ps`` (code 0)           stalls      stalls      stalls
+``range_error_seen``                0           0           0
+CPU seconds                         696         635         685
+==================================  ==========  ==========  ==========
+
+The loop locks inside the 500 ns budget at every corner run. With the replica
+stage the master locks above T, by the level shifter's own buffer less the
+detector's aperture: 28.0 ps at tt, 40.3 ps at ss and 23.5 ps at ss_cold,
+averaged over the dither. A tap is 159.2 to 161.3 ps against T/8 = 156.25 ps,
+so two taps are 318.4 to 322.6 ps against 312.5 ps.
+
+At tt and ss the two buffers stay within 2.8 ps of each other at every
+update. At ss_cold they stay within 2 ps at code 29 but differ by -1.0 to
++10.0 ps at code 30 and +4.0 to +7.2 ps at code 31, 4.3 ps on average,
+against the plan's 5 ps. At code 30 the reference buffer's delay moves from
+160.0 to 166.0 ps from update to update, while at code 29 it stays within
+0.1 ps. The cause was not found in the time this work had.
+
+At ss_cold the code took 29, 30 and 31 (two visits to 31 in 25 updates), a
+span of 3 codes against 4 before the replica stage. At tt and ss it
+alternated between two codes at every update.
+
+Before the replica stage
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The same bench on the circuit without the replica stage, with the bias load
+of the slave and deskew lines, gave:
 
 ==============================  =========  =========  =========  =========
 Figure                          tt         ss         ss_cold    ff
@@ -174,6 +250,29 @@ search: the code reads 38, 39, 38, 37 in the first four updates and 38, 37,
 The bench took 8.5 to 11.6 CPU minutes a corner against the 5 budgeted. Its
 one microsecond of tracking sets the simulated time, and its 163 MOSFETs
 cost 0.28 to 0.39 CPU seconds a simulated nanosecond.
+
+The ``master`` bench
+--------------------
+
+The ``master`` bench sweeps the master line over every code on the DAC, with
+the replica stage, the dummy next stage and the detector side of
+``master_dll``, then sweeps the slave's taps at the lock. Run it with
+``signoff sim bench/blocks.toml master --corner tt``. It reads the detector's
+last decision of each code's 7 ns run, and takes as the lock the lowest early
+code above the highest late one, where the loop's step-up search stops. A
+code whose line does not toggle counts as late, as the loop reads a silent
+detector. The bench prints ``lock_found`` (0 when code 63 is late or every
+code is early), ``lock_code``, ``lock_delay_ps`` and ``lock_minus_period_ps``,
+and beside them the code nearest T, ``nearest_period_code``, which biased the
+bench before.
+
+At tt the bench found the lock at code 15, 1247.8 ps (T less 2.2 ps), which is
+also the code nearest T, and 6 stalled codes (schematic, commit e8282b6,
+17.7 CPU minutes while other work shared the machine). The ``dll`` bench
+dithers over codes 13 and 14 at tt and the training's detector deck flips at
+code 14, so the bench's single decision per code, read at the end of a run
+from rest, sits one code above the loop's lock. The detector's decision 10 ps
+from its flip resolves slowly, and that was not looked into further.
 
 Cost
 ----
@@ -350,6 +449,47 @@ edge 454 ps from ``in`` against 303 ps at the second stage).
 
 Loop, detector and bench
 ~~~~~~~~~~~~~~~~~~~~~~~~
+
+Clock buffers on unequal edges and loads
+   Cause: ``master_dll`` fed the line and the reference buffer from the same
+   raw reference. The reference buffer took the reference's 30 ps edge into
+   the detector's level shifter, and the line buffer took the line's 141 to
+   204 ps edge into the detector's clock input. The two buffers measured 44
+   to 69 ps apart over the corners (training bench, before this change), so
+   the master locked at T less 83 to 136 ps and each tap was 139 to 146 ps.
+   Fix: a replica stage with a tap's load takes the reference and drives both
+   the line and the reference buffer, and a dummy next stage loads the line's
+   output as the line's first stage loads the replica. The level shifter
+   sits behind a buffer of its own, and each matched buffer drives one buffer
+   input and one copy of the detector's clock input. A replica in front of
+   the reference buffer alone was not built, because it would lock seven
+   stages to T. The results are in the table of the next section.
+
+Master bench biased at the code nearest T
+   Cause: the ``master`` bench biased the slave line at the code whose master
+   delay was nearest T, while the loop locks where the detector flips. Before
+   the replica stage the two were 2 to 12 codes apart over the corners. Fix: the bench carries
+   the detector side and biases at the flip. With the replica stage the lock
+   sits near T, and at tt both codes are 15.
+
+Default solver stopped the master bench
+   Cause: with the detector side in the ``master`` bench, ngspice's default
+   solver stopped every transient at its first time step (``Timestep too
+   small; initial timepoint: cause unrecorded``), so every code read as
+   stalled. The same deck ran on KLU. Fix: the bench runs on KLU, as the
+   training's line decks do.
+
+Dummy level shifter ran away at the supply ramp
+   Cause: a first matched load copied the detector's level shifter, 18
+   xhigh_po units, onto the line buffer's output. The kit's xhigh_po model
+   lowers its resistance with the voltage across it, and below zero far
+   outside the rails. From the ``dll`` bench's supply ramp the copy's middle
+   node ran to -4e14 V, the line buffer's output sat at 3.8 V, the detector
+   never decided, and the loop ran to ``range_error`` (``signoff sim
+   signoff/levar.toml dll --corner tt``, schematic). A copy of the input
+   pair's gate on that node stopped the run at its first time point instead.
+   At a fixed supply the same circuit ran. Fix: the level shifter sits
+   behind a buffer of its own, so every dummy is a MOS gate.
 
 Reference without headroom at ss_cold, second time
    Cause: the plain PMOS mirror took 1.16 V of gate-source voltage at
