@@ -167,39 +167,40 @@ ba2f834 (later commits leave ``master_dll`` and the deck unchanged), with the
 loop RTL in Icarus. CPU seconds are the run's user time while other work
 shared the machine's eight cores.
 
-==================================  ==========  ==========  ==========
-Figure                              tt          ss          ss_cold
-==================================  ==========  ==========  ==========
-``lock_ns`` (at most 1500)          463.9       383.9       383.9
-``lock_code``                       14          26          30
-codes over the 25 updates           13, 14      26, 27      29 to 31
-``dither_span_codes``               2           2           3
-``master_minus_period_ps``          +28.0       +40.3       +23.5
-``master_minus_period_low_ps``      +17.0       +33.0       +7.1
-``master_minus_period_high_ps``     +39.6       +46.6       +31.4
-``tap_ps``                          159.7       161.3       159.2
-``buffer_reference_ps``             145.1       178.3       163.8
-``buffer_line_ps``                  145.3       177.5       168.1
-``buffer_difference_ps``            -2.8        -2.2        +10.0
-``shift_buffer_ps``                 73.8        92.8        88.1
-``follower_headroom_mv``            534.9       525.9       231.4
-``startup_gate_mv``                 35.5        33.4        27.1
-``reference_start_ns``              52.5        55.8        57.7
-``reference_change_high_pct``       +0.090      +0.119      +0.158
-``reference_change_low_pct``        -0.125      -0.184      -0.340
-``delay_min_ps`` (code 63)          874.8       1186.4      1122.9
-``delay_max_ps`` (code 0)           stalls      stalls      stalls
-``range_error_seen``                0           0           0
-CPU seconds                         696         635         685
-==================================  ==========  ==========  ==========
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt          ss          ss_cold     ff
+==================================  ==========  ==========  ==========  ==========
+``lock_ns`` (at most 1500)          463.9       383.9       383.9       503.9
+``lock_code``                       14          26          30          6
+codes over the 25 updates           13, 14      26, 27      29 to 31    3 to 6
+``dither_span_codes``               2           2           3           4
+``master_minus_period_ps``          +28.0       +40.3       +23.5       +9.6
+``master_minus_period_low_ps``      +17.0       +33.0       +7.1        -19.0
+``master_minus_period_high_ps``     +39.6       +46.6       +31.4       +54.8
+``tap_ps``                          159.7       161.3       159.2       157.4
+``buffer_reference_ps``             145.1       178.3       163.8       107.4
+``buffer_line_ps``                  145.3       177.5       168.1       107.6
+``buffer_difference_ps``            -2.8        -2.2        +10.0       -2.0
+``shift_buffer_ps``                 73.8        92.8        88.1        24.3
+``follower_headroom_mv``            534.9       525.9       231.4       562.1
+``startup_gate_mv``                 35.5        33.4        27.1        37.6
+``reference_start_ns``              52.5        55.8        57.7        49.5
+``reference_change_high_pct``       +0.090      +0.119      +0.158      +0.072
+``reference_change_low_pct``        -0.125      -0.184      -0.340      -0.093
+``delay_min_ps`` (code 63)          874.8       1186.4      1122.9      655.3
+``delay_max_ps`` (code 0)           stalls      stalls      stalls      stalls
+``range_error_seen``                0           0           0           0
+CPU seconds                         696         635         685         1322
+==================================  ==========  ==========  ==========  ==========
 
-The loop locks inside the 500 ns budget at every corner run. With the replica
-stage the master locks above T, by the level shifter's own buffer less the
-detector's aperture: 28.0 ps at tt, 40.3 ps at ss and 23.5 ps at ss_cold,
-averaged over the dither. A tap is 159.2 to 161.3 ps against T/8 = 156.25 ps,
-so two taps are 318.4 to 322.6 ps against 312.5 ps.
+The loop locks inside the 1500 ns row at every corner, and inside the 500 ns
+budget at all but ff (503.9 ns). With the replica stage the master locks
+above T, by the level shifter's own buffer less the detector's aperture:
+28.0 ps at tt, 40.3 ps at ss, 23.5 ps at ss_cold and 9.6 ps at ff, averaged
+over the dither. A tap is 157.4 to 161.3 ps against T/8 = 156.25 ps, so two
+taps are 314.9 to 322.6 ps against 312.5 ps.
 
-At tt and ss the two buffers stay within 2.8 ps of each other at every
+At tt, ss and ff the two buffers stay within 2.8 ps of each other at every
 update. At ss_cold they stay within 2 ps at code 29 but differ by -1.0 to
 +10.0 ps at code 30 and +4.0 to +7.2 ps at code 31, 4.3 ps on average,
 against the plan's 5 ps. At code 30 the reference buffer's delay moves from
@@ -207,8 +208,11 @@ against the plan's 5 ps. At code 30 the reference buffer's delay moves from
 0.1 ps. The cause was not found in the time this work had.
 
 At ss_cold the code took 29, 30 and 31 (two visits to 31 in 25 updates), a
-span of 3 codes against 4 before the replica stage. At tt and ss it
-alternated between two codes at every update.
+span of 3 codes against 4 before the replica stage. At ff it took 3 to 6, a
+span of 4 against 2 before, and the line now stalls at code 0 at ff, 3 codes
+below the lowest code the loop visited. At tt and ss it alternated between
+two codes at every update. The ff run took 22 CPU minutes against 10.4 to 14.8
+before the replica stage, which was not looked into.
 
 Before the replica stage
 ~~~~~~~~~~~~~~~~~~~~~~~~
