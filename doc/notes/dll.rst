@@ -205,7 +205,16 @@ update. At ss_cold they stay within 2 ps at code 29 but differ by -1.0 to
 +10.0 ps at code 30 and +4.0 to +7.2 ps at code 31, 4.3 ps on average,
 against the plan's 5 ps. At code 30 the reference buffer's delay moves from
 160.0 to 166.0 ps from update to update, while at code 29 it stays within
-0.1 ps. The cause was not found in the time this work had.
+0.1 ps. A fixed-code run of ``master_dll`` alone, on the kit's ss models at
+-40 C and 1.71 V (a line about 90 ps shorter than the bench's at the same
+code, so not the sign-off corner), gave 4.7 ps between the buffers at codes
+30 and 31 with a 10 ps time step, and 8.7 ps at code 30 with the bench's
+50 ps step. So part of the spread is the bench's time step, and about 5 ps is
+the circuit's. In that run the replica's output edge (20 to 80 %) was 9 ps
+faster than the line's last stage's, because the replica takes the
+reference's 50 ps edge and the line's stages take starved edges. A second
+replica stage in front of the first would give the first a starved input
+edge too. It was not built or simulated.
 
 At ss_cold the code took 29, 30 and 31 (two visits to 31 in 25 updates), a
 span of 3 codes against 4 before the replica stage. At ff it took 3 to 6, a
