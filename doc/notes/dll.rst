@@ -211,10 +211,11 @@ code, so not the sign-off corner), gave 4.7 ps between the buffers at codes
 30 and 31 with a 10 ps time step, and 8.7 ps at code 30 with the bench's
 50 ps step. So part of the spread is the bench's time step, and about 5 ps is
 the circuit's. In that run the replica's output edge (20 to 80 %) was 9 ps
-faster than the line's last stage's, because the replica takes the
-reference's 50 ps edge and the line's stages take starved edges. A second
-replica stage in front of the first would give the first a starved input
-edge too. It was not built or simulated.
+faster than the line's last stage's. A second replica stage in front of the
+first, tried in the same fixed-code run and not kept, gave the first a
+starved input edge but left its output edge 8.5 ps faster and the buffers
+6.6 ps apart, so the reference's fast edge is not the cause. The cause was
+not found in the time this work had.
 
 At ss_cold the code took 29, 30 and 31 (two visits to 31 in 25 updates), a
 span of 3 codes against 4 before the replica stage. At ff it took 3 to 6, a
