@@ -7,6 +7,7 @@
 .include $ROOT/spice/dq_slice.sp
 .include $ROOT/spice/strobe_path.sp
 .include $ROOT/spice/master_dll.sp
+.include $ROOT/spice/slave_bias.sp
 * The script writes the sources, the register codes and the analysis into the run folder.
 * stimulus.sp drives every node below that has no driver here.
 
@@ -67,30 +68,28 @@ Bdll2 dll2 0 V = time < 0.5n ? {dll_preset2} : v(dll2_loop)
 Bdll1 dll1 0 V = time < 0.5n ? {dll_preset1} : v(dll1_loop)
 Bdll0 dll0 0 V = time < 0.5n ? {dll_preset0} : v(dll0_loop)
 
+* Slave bias for the slave line and the eight deskew lines, at the DLL's preset code, held static
+Vslave5 slave5 0 {dll_preset5}
+Vslave4 slave4 0 {dll_preset4}
+Vslave3 slave3 0 {dll_preset3}
+Vslave2 slave2 0 {dll_preset2}
+Vslave1 slave1 0 {dll_preset1}
+Vslave0 slave0 0 {dll_preset0}
+Xslave_bias slave5 slave4 slave3 slave2 slave1 slave0 slave_vbn slave_vbp vdd_strobe 0 slave_bias
+
 * Strobe path and spine
-Xstrobe dqs_t_far dqs_c_far gate_enable idle tap2 tap1 tap0 spine vbn vbp vdd_strobe 0 strobe_path
+Xstrobe dqs_t_far dqs_c_far gate_enable idle tap2 tap1 tap0 spine slave_vbn slave_vbp vdd_strobe 0 strobe_path
 
 * DQ slice under test
 Xdq dq1_far spine 0 reset 0 0 0 0 vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
 + deskew4 deskew3 deskew2 deskew1 deskew0 phaser2 phaser1 phaser0 phasef2 phasef1 phasef0
-+ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq_clock vdd_dq 0 dq_slice
++ qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 slave_vbn slave_vbp vdd_dq_clock vdd_dq 0 dq_slice
 
-* The other seven deskew lines, each modelled by its first two stages
-Xother_first0 spine other_first0 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second0 other_first0 other_second0 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_first1 spine other_first1 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second1 other_first1 other_second1 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_first2 spine other_first2 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second2 other_first2 other_second2 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_first3 spine other_first3 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second3 other_first3 other_second3 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_first4 spine other_first4 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second4 other_first4 other_second4 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_first5 spine other_first5 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second5 other_first5 other_second5 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_first6 spine other_first6 vbn vbp vdd_other 0 delay_stage scale=4
-Xother_second6 other_first6 other_second6 vbn vbp vdd_other 0 delay_stage scale=4
+* The other seven deskew lines, one line seven times over at the victim's code, each into a clock driver's input
+* They switch with the victim, so the slave bias sees the whole byte's kick at a burst's start.
+Xother_lines spine deskew4 deskew3 deskew2 deskew1 deskew0 other_late slave_vbn slave_vbp vdd_other 0 deskew_line m=7
+Cother_late other_late 0 70f
 
 .include stimulus.sp
 .include analysis.sp

@@ -3,6 +3,7 @@
 .include $ROOT/spice/deskew_line.sp
 .include $ROOT/spice/strobe_path.sp
 .include $ROOT/spice/dq_slice.sp
+.include $ROOT/spice/slave_bias.sp
 .include model_codes.inc
 
 * Supply
@@ -16,18 +17,14 @@ Rdqs_c dqs_c_source dqs_c 40
 Cdram_t dqs_t 0 200f
 Cdram_c dqs_c 0 200f
 
-* Bias at the master's lock code, held at the DAC's operating point by 100 pF on each output
-* A burst's first strobe edges kick the DAC's outputs, which then recover over tens of nanoseconds. The lane
-* compares its bits after that, so the path is timed on the settled bias.
+* Slave bias at the master's lock code
 Vcode5 code5 0 {lock5*vdd}
 Vcode4 code4 0 {lock4*vdd}
 Vcode3 code3 0 {lock3*vdd}
 Vcode2 code2 0 {lock2*vdd}
 Vcode1 code1 0 {lock1*vdd}
 Vcode0 code0 0 {lock0*vdd}
-Xdac code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 control_dac
-Csettled_n vbn 0 100p
-Csettled_p vbp 0 100p
+Xbias code5 code4 code3 code2 code1 code0 vbn vbp vdd 0 slave_bias
 
 * Reference codes from the script, each bit a static level
 Vtap2 tap2 0 {tap2*vdd}
@@ -57,21 +54,9 @@ Xdq pad spine low low low low low low
 + deskew4 deskew3 deskew2 deskew1 deskew0 phase2 phase1 phase0 phase2 phase1 phase0
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd vdd 0 dq_slice
 
-* The other seven deskew lines, each modelled by its first two stages as in the lane
-Xother_first0 spine other_first0 vbn vbp vdd 0 delay_stage scale=4
-Xother_second0 other_first0 other_second0 vbn vbp vdd 0 delay_stage scale=4
-Xother_first1 spine other_first1 vbn vbp vdd 0 delay_stage scale=4
-Xother_second1 other_first1 other_second1 vbn vbp vdd 0 delay_stage scale=4
-Xother_first2 spine other_first2 vbn vbp vdd 0 delay_stage scale=4
-Xother_second2 other_first2 other_second2 vbn vbp vdd 0 delay_stage scale=4
-Xother_first3 spine other_first3 vbn vbp vdd 0 delay_stage scale=4
-Xother_second3 other_first3 other_second3 vbn vbp vdd 0 delay_stage scale=4
-Xother_first4 spine other_first4 vbn vbp vdd 0 delay_stage scale=4
-Xother_second4 other_first4 other_second4 vbn vbp vdd 0 delay_stage scale=4
-Xother_first5 spine other_first5 vbn vbp vdd 0 delay_stage scale=4
-Xother_second5 other_first5 other_second5 vbn vbp vdd 0 delay_stage scale=4
-Xother_first6 spine other_first6 vbn vbp vdd 0 delay_stage scale=4
-Xother_second6 other_first6 other_second6 vbn vbp vdd 0 delay_stage scale=4
+* The other seven deskew lines, one line seven times over at the path's code, each into a clock driver's input
+Xother_lines spine deskew4 deskew3 deskew2 deskew1 deskew0 other_late vbn vbp vdd 0 deskew_line m=7
+Cother_late other_late 0 70f
 
 * Use the KLU solver, which runs these decks many times faster than the default one
 .option klu
