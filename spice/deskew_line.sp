@@ -7,14 +7,18 @@
 * through every code, where the longer one lost it from code 28.
 * The last stage carries no load, so the output edge does not depend on the code.
 * Scale 4 keeps the varactors' fixed junction load small against each node.
-X1 in n1 vbn vbp vdd vss delay_stage scale=4
-X2 n1 n2 vbn vbp vdd vss delay_stage scale=4
-X3 n2 n3 vbn vbp vdd vss delay_stage scale=4
-X4 n3 n4 vbn vbp vdd vss delay_stage scale=4
-X5 n4 n5 vbn vbp vdd vss delay_stage scale=4
-X6 n5 n6 vbn vbp vdd vss delay_stage scale=4
-X7 n6 n7 vbn vbp vdd vss delay_stage scale=4
-X8 n7 out vbn vbp vdd vss delay_stage scale=4
+* Switches at half the stage's size let each node settle within a half period, so that the first strobe pulse
+* after static low leaves within 10 ps of the steady delay. At full size a node still stood tens of millivolts
+* off its rail at the next edge, held by the next stage's slow edge through its gate-drain capacitance, and the
+* first pulse left code 31 16.7 ps late at tt. Half size also lowers each node's load, which lengthens the reach.
+X1 in n1 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X2 n1 n2 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X3 n2 n3 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X4 n3 n4 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X5 n4 n5 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X6 n5 n6 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X7 n6 n7 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X8 n7 out vbn vbp vdd vss delay_stage scale=4 switch=0.5
 
 * Decode code4..code2 to a seven-segment thermometer, minimum size as the outputs are static
 * d1 = not(code4 | code3 | code2)
