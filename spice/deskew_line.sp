@@ -109,14 +109,16 @@ XT7N t7 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XB7P tb7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XB7N tb7 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Load n1 with the binary bits, one LSB for code0 and two for code1, two thirds of the first tuning
+* Load n1 with the binary bits, one LSB for code0 and two for code1
+* 0.72 and 0.74 um long, 1.3 times two thirds of the first tuning: with the half-size switches a segment grew to
+* five LSB, and the step at every fourth code reached 24.3 ps at ss. At these lengths a segment is four LSB again.
 * Each load is an NMOS varactor gated by the bit and a PMOS varactor gated by its complement,
 * so the added charge is about the same for rising and falling edges.
 * n1 carries no segment, so the LSB stays the same size as the segments fill.
-XL0N n1 c0_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL0P n1 c0_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1N n1 c1_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.57 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1P n1 c1_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.57 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL0N n1 c0_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL0P n1 c0_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1N n1 c1_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.74 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1P n1 c1_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.74 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Slow the rise of n1 with an NMOS varactor held on
 * X1 alone sees the sharp input edge, and without this load n1's low phase came out 23 ps short
