@@ -10,18 +10,20 @@ Design
 
 The eight DQ share the untracked part of the strobe path, so the byte takes it
 up with one coarse step and each DQ takes up only what remains. The slave line
-has eight stages on the master's bias, and a 3-bit tap code c passes the output
+has eight stages on the slave bias, and a 3-bit tap code c passes the output
 of stage c + 1, so the taps are one master stage (T/8) apart and code 1 is the
 earlier tap 2. Training picks the byte's tap code. Each DQ's deskew line then
 needs a usable reach of one coarse step, the DQ-to-DQS skew and two clean codes,
-about 300 ps. A code is usable when it and every lower code pass a 50 % clock,
-a steady 45/55 strobe and the first strobe pulse after 2T of static low.
+about 300 ps. A code is usable when it and every lower code pass a 50 % clock
+and a steady 45/55 strobe, and the first strobe pulse after 2T of static low
+leaves the line within 10 ps of the steady delay on both edges.
 
 =================  =========================================  ==================================================
 Block              Ports                                      Function
 =================  =========================================  ==================================================
 ``slave_line``     in tap2 tap1 tap0 out vbn vbp vdd vss      eight taps, code c passes stage c + 1
-``deskew_line``    in code4..code0 out vbn vbp vdd vss        32 codes on the master's bias, every code usable
+``deskew_line``    in code4..code0 out vbn vbp vdd vss        32 codes on the slave bias
+``slave_bias``     code5..code0 vbn vbp vdd vss               a copy of the master's DAC, decoupled
 =================  =========================================  ==================================================
 
 Each slave stage drives the next stage, a tap buffer of the master's size and
@@ -33,30 +35,103 @@ sees the same gates and the same node load on its way to ``out``. An odd stage
 inverts, so the shared node feeds a two-phase splitter copied from
 ``clock_driver``, and ``tap0`` passes the in-phase copy to ``out``.
 
+Slave bias
+----------
+
+The slave line and the eight deskew lines run on ``slave_bias``, not on the
+master's DAC. ``slave_bias`` is a ``control_dac`` of its own, so at the master's
+code it gives the master's bias, and a stack of MIM capacitors on each output.
+The master's DAC inside ``master_dll`` carries only the master line and the
+detector side. ``strobe_path`` and ``dq_slice`` keep their ports, and their
+``vbn`` and ``vbp`` take the slave bias.
+
+======================  ==========================================================
+Part                    Size and reason
+======================  ==========================================================
+DAC                     ``control_dac``, the master's copy
+Decoupling, ``vbp``     24 cells of 25 x 25 um, MIM on met3 and on met4, 61 pF to ``vdd``
+Decoupling, ``vbn``     the same, to ``vss``
+Area                    15,000 um2 each output, 30,000 um2 in all
+Load                    264 unit stages: the slave line (8) and eight deskew lines (32 each)
+======================  ==========================================================
+
+A burst that starts from rest pulls both outputs as the 264 stages start to
+switch, and the DAC brings them back over tens of nanoseconds. The decoupling
+is sized on a scratch deck of the strobe path from the DQS pads (receiver, gate,
+slave line at tap 4, spine), the victim's deskew line at code 31 with its clock
+driver, and the other seven deskew lines at code 16 as one instance of seven,
+all on the slave bias at the loop's lock code. DQS toggles ten pulses after 2T
+of static low. The table gives the worst slicer clock edge of the ten against
+the same edge with an ideal bias (1 uF on each output). These runs had the
+deskew stages' switches at full size. ``signoff sim bench/blocks.toml
+bias_kick --corner X`` repeats the measurement on the line as built, with the
+flip code found as in the ``deskew`` bench.
+
+=======================================  ======  ======  =======  ======
+Worst edge against an ideal bias (ps)    tt      ss      ss_cold  ff
+=======================================  ======  ======  =======  ======
+Lock code                                18      36      38       8
+Ideal 30 pF on each output               4.8
+Kit varactors, 270 cells of 5 x 5 um     2.8     1.7     1.3      4.8
+MIM, 24 stacked cells (61 pF)            2.6     1.3     1.0      4.6
+First edge only, MIM 24 cells            1.5     0.7     0.6      1.8
+Ideal 100 pF on each output              1.6
+=======================================  ======  ======  =======  ======
+
+At ff the error grows through the burst rather than at its start, so more
+capacitance slows it but does not remove it. Of the sizes run, 61 pF of MIM is
+the smallest that keeps the first edge within 2 ps at every corner. In the
+design review (DR27), a deck at tt with the master's 1 pF and the byte's whole
+load moved the slicer clock 52 ps from pulse 2 to pulse 10.
+
+The same capacitance slows a code step. On a scratch deck of ``slave_bias``
+with the 264 stages as a static load, a one-code step brings ``vbn`` within
+10 % of the step in 183 ns at tt (code 18 to 19) and 127 ns at ss_cold (code
+38 to 39), and ``vbp`` in 115 and 66 ns, taking the level 294 ns after the
+step as the end. The slave code should therefore step only where no burst
+follows within about 200 ns.
+
+=====================================  ======  =======
+One-code step, to 10 % of the step      tt      ss_cold
+=====================================  ======  =======
+``vbn`` (ns)                           183     127
+``vbp`` (ns)                           115     66
+=====================================  ======  =======
+
 Results
 -------
 
 The deskew figures come from ``signoff sim signoff/levar.toml deskew --corner X``
-(schematic), which finds the master's lock code at the corner and sweeps the line
-on that bias. The rows print as ``lock_code``, ``usable_codes``, ``range_ps``,
+(schematic). The bench bisects the DAC code at which the master's detector in
+``master_dll`` flips to early, which is where the loop locks, and sweeps the line
+on a ``slave_bias`` at that code, loaded statically by the slave line and seven
+other deskew lines. It prints ``bias_code``, ``usable_codes``, ``range_ps``,
 ``max_step_ps``, ``min_step_ps``, ``delay0_ps``, ``duty_error_max_ps``,
+``first_rise_error_max_ps``, ``first_fall_error_max_ps``,
 ``narrow_third_min_ps`` and ``narrow_first_min_ps``, and ``narrow_high_min_ps``
-is the shorter of the last two.
+is the shorter of the last two. Each code's line gives the first pulse's
+rising and falling edge against the third pulse's. A code is usable when it
+and every lower code pass every pulse with both first edges within 10 ps.
 
-===============================  ========  ========  ========  ========
-Figure                           tt        ss        ss_cold   ff
-===============================  ========  ========  ========  ========
-Master lock code                 14        24        34        6
-Usable codes                     32        32        32        32
-Range, usable codes (ps)         341.5     343.4     301.0     337.0
-Largest step (ps)                14.6      15.9      15.8      12.3
-Smallest step (ps)               9.9       9.5       8.1       8.3
-Delay at code 0 (ps)             893.0     943.7     913.0     841.8
-50 % clock duty error (ps)       5.8       16.2      3.0       12.6
-45/55 strobe, steady (ps)        470.5     463.7     526.7     461.6
-45/55 strobe, first pulse (ps)   404.1     380.5     507.3     411.7
-CPU seconds, one run             403       370       374       540
-===============================  ========  ========  ========  ========
+================================  ========  ========  ========  ========
+Figure                            tt        ss        ss_cold   ff      
+================================  ========  ========  ========  ========
+Bias code (detector flip)         19        35        38        8       
+Usable codes                      32        32        32        32      
+Range, usable codes (ps)          388.6     412.9     344.9     377.6   
+Largest step (ps)                 14.2      15.2      15.4      14.7    
+Smallest step (ps)                4.4       9.9       9.2       0.6     
+Delay at code 0 (ps)              606.9     704.4     678.9     539.7   
+50 % clock duty error (ps)        4.5       13.8      18.4      6.9     
+First pulse, leading edge (ps)    4.9       7.3       2.3       3.2     
+First pulse, trailing edge (ps)   0.4       1.0       0.1       0.2     
+45/55 strobe, steady (ps)         554.8     558.7     568.0     549.8   
+45/55 strobe, first pulse (ps)    549.4     550.9     565.7     546.3   
+CPU seconds, one run              710       -         705       816     
+================================  ========  ========  ========  ========
+
+The CPU seconds are the user time of one run while six workers shared the
+machine's eight cores. The ss run was not timed.
 
 The slave figures come from ``make master CORNER=X``, which runs ``signoff sim``
 on the ``master`` bench (schematic), at the master's lock code, with the
@@ -251,41 +326,137 @@ Two benches in one output folder
 
    Fix. Each corner run while another is running gets its own ``--out``.
 
+A burst's start moved every slicer clock through the shared bias
+   Cause. The slave line and the eight deskew lines sat on the master's DAC,
+   with about 1 pF on each output. When a burst starts from rest the 264
+   stages pull the bias, and the DAC takes it back over tens of nanoseconds.
+   The design review's deck at tt with the byte's whole load (DR27) moved the
+   slicer clock 52 ps from pulse 2 to pulse 10 (schematic).
+
+   Fix. ``slave_bias``, a DAC of their own with 61 pF of MIM capacitors on
+   each output (the table under Slave bias). Every edge of a ten-pulse burst
+   now stays within 2.6 ps of an ideal bias at tt and 4.6 ps at ff, and the
+   first within 1.8 ps at every corner (scratch deck, schematic).
+
+MOS capacitors decoupled almost nothing
+   Cause. The first ``slave_bias`` used ``nfet_01v8_lvt`` and ``pfet_01v8_lvt``
+   gates of 5 x 5 um as capacitors. 400 of them on each output left the kick
+   at tt within 20 % of 40 of them. A scratch deck that ramps the gate of one
+   device with source, drain and body tied gave about 3.5 fF for a 5 um wide
+   gate at lengths of 0.5, 2 and 8 um, at tt (schematic): the kit's transistor
+   models give the gate its overlap and fringe but almost none of its area.
+
+   Fix. The kit's capacitors. ``cap_var_lvt`` gave 151 fF for 5 x 5 um at
+   0.9 V and ss_cold, and ``cap_mim_m3_1`` 981 fF for 22 x 22 um.
+
+The kit's varactor model overflowed at ff
+   Cause. ``cap_var_lvt`` takes its charge from ``log(cosh(...))`` of its
+   voltage. With 400 cells on each output the ff run stopped on
+   "out of range for cosh" in its first steps (scratch deck).
+
+   Fix. MIM capacitors, on met3 with a second on met4 above them, about
+   4 fF per um2 of the stack. Their model is linear and held at every corner.
+
+Half-size switches made every fourth step too large
+   Cause. With the deskew stages' switches at half size, a thermometer
+   segment on n2 to n7 added about five binary LSB on n1, not four, so the
+   step at every fourth code, where code1 and code0 fall back to 0 as a
+   segment comes in, stood out. The ``deskew`` bench gave largest steps of
+   20.4 ps (tt), 24.3 ps (ss), 22.9 ps (ss_cold) and 17.0 ps (ff), against the
+   plan's 20 ps and the row's 25 ps, with reaches of 379.2, 403.8, 337.5 and
+   367.9 ps.
+
+   Fix. The binary varactors on n1 are 1.3 times their length, 0.72 and
+   0.74 um. A scratch run at ss on the bench's bias gave 12.3 ps for code 0 to
+   1 and 11.5 ps for code 3 to 4, against 9.6 and 19.6 ps before. On the
+   ``deskew`` bench the largest step is now 15.4 ps or less at every corner
+   (table above). At tt the binary step is the larger, 14.0 ps, and the step
+   at every fourth code falls to 4.4 to 10.8 ps, and at ff one such step is
+   0.6 ps. A length between the two would even the steps out.
+
+A bias load too wide for the models
+   Cause. The deskew bench stood for the slave line and seven deskew lines
+   with one ``delay_stage`` of scale 232. Its 1392 um pull-up is outside the
+   kit's model bins, and ngspice found no model.
+
+   Fix. Eight parts of scale 29.
+
+The first strobe pulse after static low left the line late
+   The first 45/55 pulse after 2T of static low left the deskew line with
+   its leading edge late and its trailing edge early against the steady
+   pulse, by more at higher codes. At code 31 it kept 378 ps (tt), 381 ps
+   (ss), 508.6 ps (ss_cold) and 414.2 ps (ff) of its 562.5 ps high phase on
+   the ``deskew`` bench biased at the code nearest T. Counting only codes whose
+   first pulse stays within 10 ps on both edges, the same bench at the flip
+   code gave a usable reach of 193.1 ps at tt (20 codes) and 148.2 ps at ss,
+   against the 200 ps row. The whole strobe path on an ideal bias, from the
+   DQS pads through receiver, gate, slave tap 4, spine, the deskew line at
+   code 31 and the clock driver, gave these first clock edges against the
+   tenth pulse's, in ps (scratch deck of the slave bias sizing, 1 uF on each
+   bias output):
+
+   ======================  ======  ======  =======  ======
+   First against tenth     tt      ss      ss_cold  ff
+   ======================  ======  ======  =======  ======
+   Rising slicer clock     +41.8   +22.7   -1.9     +75.4
+   Falling slicer clock    -16.4   -10.1   -5.9     -89.2
+   ======================  ======  ======  =======  ======
+
+   Cause, found on a short deck at tt (scratch, the deskew line alone at
+   code 31 on DAC code 18 held by 1 uF, a 45/55 strobe after 2.7 ns of static
+   low, schematic):
+
+   #. The memory lasts one period. The second pulse leaves within 0.6 ps of
+      the steady delay, the first 16.7 ps late on its leading edge and 8.8 ps
+      early on its trailing edge. Each loaded node adds 2 to 3 ps to the
+      leading edge's lateness, the unloaded last stage 0.2 ps.
+   #. The varactor gate lines hold none of it: with every varactor gate tied
+      to its rail the errors were +16.4 and -8.5 ps.
+   #. A chain of eight scale-4 stages with linear 40 fF loads has it too
+      (8.4 ps at n2), so it is the starved stage's, not the varactors'.
+   #. One stage, driven by an ideal input with 200 ps edges: its output rises
+      through the starving PMOS in triode with a time constant of about
+      125 ps, and after 687 ps of low input it stands 34 mV short of vdd when
+      the next edge comes. After 2T of rest it stands at vdd, so its first
+      edge has further to go and comes 2.3 ps later.
+   #. In the line, the node also waits on the next stage. 260 ps after n2
+      fell it still stood at 31 mV with a restoring pull-down on, held up
+      through the next stage's gate-drain capacitance by n3, which was still
+      rising.
+
+   Attempts, each a scratch run at tt, code 31:
+
+   #. A restoring pair on each node, switched by the stage's input and the
+      next stage's output: it fights the starved edge until the next stage
+      answers. 0.42 um devices gave +18.2 and -16.5 ps, 2 and 1 um devices
+      +25.0 and -110.8 ps.
+   #. A restoring pair switched by the node's own inverter and by the node
+      two stages back, which turns it off before the next edge arrives: 1 and
+      0.5 um gave +16.6 and -13.7 ps, 3 and 1.5 um +13.8 and -24.3 ps, and the
+      added load slowed the line by 110 and 240 ps at code 31.
+   #. The same restore on one stage, turned off by an ideal enable 80 ps
+      before the next input edge: the error fell from 2.3 to 0.34 ps with
+      3 um devices, and the stage's delay grew by 28 ps.
+
+   #. Switches at half their size in the deskew stages (``delay_stage``
+      with ``switch`` 0.5): +5.1 and -0.5 ps at code 31 and +0.3 and 0.0 ps at
+      code 0 at tt, and +6.8 and -1.1 ps at code 31 at ff, against +18.9 and
+      -73.5 ps at full size there. The line's delay at code 0 fell from 857 to
+      639 ps and its reach at tt grew from 340 to 387 ps. A third of the size
+      gave +4.1 and -0.3 ps at tt and a reach of 433 ps.
+
+   Fix. The deskew stages take switches at half size. On the ``deskew``
+   bench the first pulse's leading edge now leaves at most 7.3 ps (ss) late
+   and its trailing edge at most 1.0 ps early at any code and corner, and
+   every code is usable (table above). A restore removes a
+   stage's own tail but not what the next stage's slow edge couples back; the
+   narrower switch cuts both the node's load and that coupling. The master and
+   slave stages keep full switches (``switch`` defaults to 1), so their delays
+   do not move.
+
+
 Open items
 ----------
-
-The first strobe pulse after static low is narrower than the steady strobe
-   Every code passes every pulse at every corner, but the first 45/55 pulse
-   after 2T of static low keeps only 380.5 ps (ss), 404.1 ps (tt) and
-   411.7 ps (ff) of its 562.5 ps high phase at code 31, against the project's
-   row of 450 ps. The steady strobe keeps 461.6 ps or more. The row is met at
-   ss_cold alone. The falling slicer samples on that pulse's falling edge, so
-   at m = 4 it would sample the burst's second bit up to 83 ps (ss) earlier
-   than the trained steady strobe places it.
-
-   In the scratch run at tt, code 31, the first pulse's leading edge reaches
-   each node later than the steady strobe's (4.7 ps at n1, 17.5 ps at n4), and
-   its high phase falls further behind from node to node (557.5 ps against
-   564.3 ps at n1, 485.5 against 520.6 at n4, 404.1 against 470.5 at
-   ``out``). With vbn and vbp held by ideal sources at the DAC's operating
-   point, the same run still gave 395.4 ps against 451.4 ps at ``out``, so the
-   line's own nodes, not the bias, hold most of that memory. Which node
-   charge holds it is not found yet.
-
-   Attempts, each at tt on the ``deskew`` bench or a scratch run:
-
-   #. Varactors at 0.7 of their first length: the first pulse kept 336 ps at
-      code 31, with a reach of 372 ps.
-   #. Varactors at 0.55: 411 ps, with a reach of 298 ps, which scales to
-      about 265 ps at ss_cold (estimated from the ratio of the two corners at
-      two thirds, not run).
-   #. Varactors at two thirds with the fixed varactor on n1: 404 ps, with a
-      reach of 341 ps.
-   #. Wider switches in X2 to X8: the first pulse's short phase was already
-      down to 461 ps at n2 at code 0, against 537 ps.
-
-   The line keeps the two-thirds varactors and the fixed varactor on n1,
-   which hold the reach that the coarse step needs.
 
 Odd and even slave taps drift apart over the corners
    Each tap buffer reads a slow starved edge, rising at an even stage and
@@ -296,7 +467,9 @@ Odd and even slave taps drift apart over the corners
    that. The coarse step then alternates between a short and a long one, and
    the long one is what each deskew line must reach across. At ss_cold the
    long step is 177 ps, so one step, 100 ps of skew and two codes of 16 ps
-   need about 309 ps, against the line's usable reach of 301 ps.
+   need about 309 ps. The line's usable reach there was 301 ps, and with the
+   half-size switches it is 344.9 ps (``deskew`` bench), so the long step is
+   now covered.
 
    Attempts, each recorded with its run:
 
