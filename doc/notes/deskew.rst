@@ -424,7 +424,7 @@ The first strobe pulse after static low left the line late
       through the next stage's gate-drain capacitance by n3, which was still
       rising.
 
-   Attempts, each a scratch run at tt, code 31:
+   Attempts, each a scratch run at tt unless named, code 31:
 
    #. A restoring pair on each node, switched by the stage's input and the
       next stage's output: it fights the starved edge until the next stage
@@ -437,7 +437,6 @@ The first strobe pulse after static low left the line late
    #. The same restore on one stage, turned off by an ideal enable 80 ps
       before the next input edge: the error fell from 2.3 to 0.34 ps with
       3 um devices, and the stage's delay grew by 28 ps.
-
    #. Switches at half their size in the deskew stages (``delay_stage``
       with ``switch`` 0.5): +5.1 and -0.5 ps at code 31 and +0.3 and 0.0 ps at
       code 0 at tt, and +6.8 and -1.1 ps at code 31 at ff, against +18.9 and
@@ -448,11 +447,10 @@ The first strobe pulse after static low left the line late
    Fix. The deskew stages take switches at half size. On the ``deskew``
    bench the first pulse's leading edge now leaves at most 7.3 ps (ss) late
    and its trailing edge at most 1.0 ps early at any code and corner, and
-   every code is usable (table above). A restore removes a
-   stage's own tail but not what the next stage's slow edge couples back; the
-   narrower switch cuts both the node's load and that coupling. The master and
-   slave stages keep full switches (``switch`` defaults to 1), so their delays
-   do not move.
+   every code is usable (table above). A restore removes a stage's own tail
+   but not what the next stage's slow edge couples back. The narrower switch
+   lowers both the node's load and that coupling. The master and slave stages
+   keep full switches (``switch`` defaults to 1), so their delays do not move.
 
 
 Open items
