@@ -11,7 +11,8 @@
 * The first copy runs on slave_bias as it is, the second on slave_bias held by 1 uF on each output.
 * It prints the worst slicer clock edge of the first copy against the second (the bias's kick), and the first
 * pulse's clock edges against the tenth's on the second copy (the lines' own memory).
-* Both copies hang on one pair of DQS sources, so each pad sees twice its load, the same for both.
+* Both copies hang on one pair of DQS sources, so each pad sees twice its load, the same for both, and the DQS
+* edges are timed where the pair crosses.
 
 * Set the supply and the master code
 .param master5=0 master4=0 master3=0 master2=0 master1=0 master0=0
@@ -137,16 +138,30 @@ tran 5p 20n 0 10p
 let threshold = v(vdd)[0]/2
 let kick = vector(20)
 let memory = vector(4)
+let missed = 0
 
 * Time each slicer clock edge from its DQS edge, on both copies
+* A measure that fails keeps its earlier value, so each starts from -1 and a negative time counts as missed.
 let pulse = 1
 while pulse le 10
-  meas tran dqs_rise when v(dqs_t)=0.25 rise=$&pulse td=3.5n
-  meas tran dqs_fall when v(dqs_t)=0.25 fall=$&pulse td=3.5n
+  let dqs_rise = -1
+  let dqs_fall = -1
+  let clkr_edge = -1
+  let clkf_edge = -1
+  let ideal_clkr_edge = -1
+  let ideal_clkf_edge = -1
+  meas tran dqs_rise when v(dqs_t,dqs_c)=0 rise=$&pulse td=3.5n
+  meas tran dqs_fall when v(dqs_t,dqs_c)=0 fall=$&pulse td=3.5n
   meas tran clkr_edge when v(clkr)=$&threshold rise=$&pulse td=3.5n
   meas tran clkf_edge when v(clkf)=$&threshold rise=$&pulse td=3.5n
   meas tran ideal_clkr_edge when v(ideal_clkr)=$&threshold rise=$&pulse td=3.5n
   meas tran ideal_clkf_edge when v(ideal_clkf)=$&threshold rise=$&pulse td=3.5n
+  if (dqs_rise lt 0) or (dqs_fall lt 0) or (clkr_edge lt 0) or (clkf_edge lt 0)
+    let missed = missed + 1
+  end
+  if (ideal_clkr_edge lt 0) or (ideal_clkf_edge lt 0)
+    let missed = missed + 1
+  end
   let kick[2*pulse - 2] = clkr_edge - ideal_clkr_edge
   let kick[2*pulse - 1] = clkf_edge - ideal_clkf_edge
   if pulse eq 1
@@ -163,8 +178,8 @@ while pulse le 10
   let pulse = pulse + 1
 end
 
-* Report
-if searched
+* Report, unless the search ended at an end code or an edge was missed
+if searched and (missed eq 0)
   let kick_worst_ps = vecmax(abs(kick))*1e12
   let kick_first_ps = vecmax(abs(kick[0,1]))*1e12
   let first_rise_error_ps = (memory[0] - memory[2])*1e12
@@ -175,7 +190,7 @@ if searched
   echo "path_first_rise_error_ps = $&first_rise_error_ps"
   echo "path_first_fall_error_ps = $&first_fall_error_ps"
 else
-  echo "error: the detector's code search ended on code 0 or code 63"
+  echo "error: the detector's code search ended on code 0 or code 63, or $&missed pulses missed an edge"
 end
 .endc
 
