@@ -139,6 +139,7 @@ let threshold = v(vdd)[0]/2
 let kick = vector(20)
 let memory = vector(4)
 let missed = 0
+let dqs_pair = v(dqs_t) - v(dqs_c)
 
 * Time each slicer clock edge from its DQS edge, on both copies
 * A measure that fails keeps its earlier value, so each starts from -1 and a negative time counts as missed.
@@ -150,8 +151,8 @@ while pulse le 10
   let clkf_edge = -1
   let ideal_clkr_edge = -1
   let ideal_clkf_edge = -1
-  meas tran dqs_rise when v(dqs_t,dqs_c)=0 rise=$&pulse td=3.5n
-  meas tran dqs_fall when v(dqs_t,dqs_c)=0 fall=$&pulse td=3.5n
+  meas tran dqs_rise when dqs_pair=0 rise=$&pulse td=3.5n
+  meas tran dqs_fall when dqs_pair=0 fall=$&pulse td=3.5n
   meas tran clkr_edge when v(clkr)=$&threshold rise=$&pulse td=3.5n
   meas tran clkf_edge when v(clkf)=$&threshold rise=$&pulse td=3.5n
   meas tran ideal_clkr_edge when v(ideal_clkr)=$&threshold rise=$&pulse td=3.5n

@@ -65,7 +65,11 @@ of static low. The table gives the worst slicer clock edge of the ten against
 the same edge with an ideal bias (1 uF on each output). These runs had the
 deskew stages' switches at full size. ``signoff sim bench/blocks.toml
 bias_kick --corner X`` repeats the measurement on the line as built, with the
-flip code found as in the ``deskew`` bench.
+flip code found as in the ``deskew`` bench. Its run at tt on the line as built,
+at bias code 19, gave 1.63 ps for the worst edge of the burst and 0.93 ps for
+the first. That run timed the DQS edges on a level that the doubled pad load
+never reached, so it gave no first-pulse figure for the path, and the bench now
+times them where the pair crosses, which has not been run yet.
 
 =======================================  ======  ======  =======  ======
 Worst edge against an ideal bias (ps)    tt      ss      ss_cold  ff
