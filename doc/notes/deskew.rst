@@ -65,11 +65,12 @@ of static low. The table gives the worst slicer clock edge of the ten against
 the same edge with an ideal bias (1 uF on each output). These runs had the
 deskew stages' switches at full size. ``signoff sim bench/blocks.toml
 bias_kick --corner X`` repeats the measurement on the line as built, with the
-flip code found as in the ``deskew`` bench. Its run at tt on the line as built,
-at bias code 19, gave 1.63 ps for the worst edge of the burst and 0.93 ps for
-the first. That run timed the DQS edges on a level that the doubled pad load
-never reached, so it gave no first-pulse figure for the path, and the bench now
-times them where the pair crosses, which has not been run yet.
+flip code found as in the ``deskew`` bench. Two runs at tt on the line as
+built, at bias code 19, gave 1.63 ps for the worst edge of the burst and
+0.93 ps for the first. Neither gave the path's first-pulse figure. The first
+timed the DQS edges at a level that the doubled pad load never reached, and the
+second named a differential vector that ngspice's measure does not take. The
+bench now times them on the pair's difference, which has not been run.
 
 =======================================  ======  ======  =======  ======
 Worst edge against an ideal bias (ps)    tt      ss      ss_cold  ff
