@@ -7,14 +7,18 @@
 * through every code, where the longer one lost it from code 28.
 * The last stage carries no load, so the output edge does not depend on the code.
 * Scale 4 keeps the varactors' fixed junction load small against each node.
-X1 in n1 vbn vbp vdd vss delay_stage scale=4
-X2 n1 n2 vbn vbp vdd vss delay_stage scale=4
-X3 n2 n3 vbn vbp vdd vss delay_stage scale=4
-X4 n3 n4 vbn vbp vdd vss delay_stage scale=4
-X5 n4 n5 vbn vbp vdd vss delay_stage scale=4
-X6 n5 n6 vbn vbp vdd vss delay_stage scale=4
-X7 n6 n7 vbn vbp vdd vss delay_stage scale=4
-X8 n7 out vbn vbp vdd vss delay_stage scale=4
+* Switches at half the stage's size let each node settle within a half period, so that the first strobe pulse
+* after static low leaves within 10 ps of the steady delay. At full size a node still stood tens of millivolts
+* off its rail at the next edge, held by the next stage's slow edge through its gate-drain capacitance, and the
+* first pulse left code 31 16.7 ps late at tt. Half size also lowers each node's load, which lengthens the reach.
+X1 in n1 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X2 n1 n2 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X3 n2 n3 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X4 n3 n4 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X5 n4 n5 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X6 n5 n6 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X7 n6 n7 vbn vbp vdd vss delay_stage scale=4 switch=0.5
+X8 n7 out vbn vbp vdd vss delay_stage scale=4 switch=0.5
 
 * Decode code4..code2 to a seven-segment thermometer, minimum size as the outputs are static
 * d1 = not(code4 | code3 | code2)
@@ -105,14 +109,16 @@ XT7N t7 d7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.243
 XB7P tb7 t7 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XB7N tb7 t7 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* Load n1 with the binary bits, one LSB for code0 and two for code1, two thirds of the first tuning
+* Load n1 with the binary bits, one LSB for code0 and two for code1
+* 0.72 and 0.74 um long, 1.3 times two thirds of the first tuning: with the half-size switches a segment grew to
+* five LSB, and the step at every fourth code reached 24.3 ps at ss. At these lengths a segment is four LSB again.
 * Each load is an NMOS varactor gated by the bit and a PMOS varactor gated by its complement,
 * so the added charge is about the same for rising and falling edges.
 * n1 carries no segment, so the LSB stays the same size as the segments fill.
-XL0N n1 c0_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL0P n1 c0_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.55 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1N n1 c1_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.57 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XL1P n1 c1_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.57 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL0N n1 c0_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL0P n1 c0_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.72 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1N n1 c1_t n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.74 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XL1P n1 c1_b n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.74 nf=1 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Slow the rise of n1 with an NMOS varactor held on
 * X1 alone sees the sharp input edge, and without this load n1's low phase came out 23 ps short
