@@ -67,6 +67,66 @@ def sampling_error(clock_edges, aperture, eye_centre_times):
     return worst, means
 
 
+def edge_errors(clock_edges, aperture, centres, reach):
+    """Sampling error of the clock edge that samples each bit, one error for each centre, in order.
+
+    clock_edges are one slicer's clock rising 50 % crossings, aperture its aperture offset (sampling after the edge
+    is positive) and centres the absolute times of the middle of the eye width for the bits that it samples. Each
+    bit takes the edge whose sampling point lies nearest its centre, and that point must lie within reach of it.
+    A bit with no sampling point in reach, or two bits taking one edge, fails, so that a lost clock edge can never
+    pass as a small error. A positive error samples late.
+    """
+    edges = _times(clock_edges, "clock edges")
+    centres = _times(centres, "eye centres")
+    if not np.isfinite(aperture):
+        raise ValueError("the aperture is NaN or infinity")
+    if not np.isfinite(reach) or reach <= 0:
+        raise ValueError(f"reach must be a positive time, not {reach}")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(centres) <= 0):
+        raise ValueError("clock edges and eye centres must be increasing times")
+
+    # Take the nearest sampling point for each bit
+    points = edges + aperture
+    right = np.clip(np.searchsorted(points, centres), 0, points.size - 1)
+    left = np.maximum(right - 1, 0)
+    nearest = np.where(np.abs(points[left] - centres) <= np.abs(points[right] - centres), left, right)
+    errors = points[nearest] - centres
+
+    # Refuse a bit that no edge samples
+    missing = np.abs(errors) > reach
+    if np.any(missing):
+        where = int(np.argmax(missing))
+        raise ValueError(f"the bit centred at {centres[where]:.6g} s has no clock edge within "
+                         f"{reach * 1e12:.0f} ps (nearest sampling point {errors[where] * 1e12:+.1f} ps from it)")
+    if np.any(np.diff(nearest) == 0):
+        where = int(np.argmax(np.diff(nearest) == 0))
+        raise ValueError(f"the bits centred at {centres[where]:.6g} s and {centres[where + 1]:.6g} s take one "
+                         "clock edge")
+    return errors
+
+
+def worst_error(errors):
+    """The error of largest magnitude, with its sign."""
+    values = np.asarray(errors, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no errors to take the worst of")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("an error is NaN or infinity")
+    return float(values[int(np.argmax(np.abs(values)))])
+
+
+def worst_by_label(errors, labels):
+    """The worst error of each label (for example the DLL code at each edge), as a dict in label order."""
+    values = np.asarray(errors, dtype=float)
+    labels = list(labels)
+    if values.ndim != 1 or values.size == 0 or len(labels) != values.size:
+        raise ValueError(f"{values.size} errors against {len(labels)} labels")
+    found = {}
+    for label in sorted(set(labels)):
+        found[label] = worst_error([value for value, mark in zip(values, labels) if mark == label])
+    return found
+
+
 def circular_mean(errors, unit):
     """Mean of sampling errors taken on a circle of one unit interval, in (-unit/2, unit/2].
 
