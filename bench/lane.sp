@@ -47,15 +47,15 @@ Xdll reference dll5 dll4 dll3 dll2 dll1 dll0 early decided vbn vbp vdd_strobe 0 
 Cearly early 0 5f
 Cdecided decided 0 5f
 
-* DLL loop in Icarus, preset to the code that training found, built into the run folder as lane_dll
+* DLL loop and gate logic in Icarus, preset to the codes that training found, built into the run folder as lane_dll
 * The bridges' delays are set, because XSPICE's default is 1 ns. The loop's output delay is four times the
 * longest time step, so that d_cosim never cuts back an accepted step and replays inputs behind Icarus's time.
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)
 Adll_in [reference early decided] [reference_logic early_logic decided_logic] to_logic
-Adll_loop [reference_logic early_logic decided_logic] [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] dll_logic
+Adll_loop [reference_logic early_logic decided_logic] [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic gate_launch_logic reset_logic] dll_logic
 .model dll_logic d_cosim simulation="ivlng" sim_args=["lane_dll"] delay=100p
-Adll_out [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic] [dll5_loop dll4_loop dll3_loop dll2_loop dll1_loop dll0_loop clk_word] to_analog
+Adll_out [dll5_logic dll4_logic dll3_logic dll2_logic dll1_logic dll0_logic word_logic gate_launch_logic reset_logic] [dll5_loop dll4_loop dll3_loop dll2_loop dll1_loop dll0_loop clk_word gate_launch reset] to_analog
 
 * Hold the DAC at the preset code through the operating point and the first half nanosecond.
 * XSPICE gives the loop's outputs as zero at the operating point, and the bias then takes over 50 ns to
@@ -67,11 +67,21 @@ Bdll2 dll2 0 V = time < 0.5n ? {dll_preset2} : v(dll2_loop)
 Bdll1 dll1 0 V = time < 0.5n ? {dll_preset1} : v(dll1_loop)
 Bdll0 dll0 0 V = time < 0.5n ? {dll_preset0} : v(dll0_loop)
 
+* Gate enable flop, clocked by the trained master-line tap
+* A kit flop on the strobe supply takes the retimer's launch on the tap's rising edge, so that the gate enable
+* has a transistor edge. Its inverted output is the strobe receiver's idle input. stimulus.sp inverts the trained
+* tap's buffer output inside the master line into gate_clock with a kit clock inverter, since the master DLL
+* has no tap port.
+Cgate_clock gate_clock 0 5f
+Xgate_flop gate_clock gate_launch 0 0 vdd_strobe vdd_strobe gate_enable idle sky130_fd_sc_hd__dfxbp_1
+Cgate_enable gate_enable 0 5f
+Cidle idle 0 5f
+
 * Strobe path and spine
 Xstrobe dqs_t_far dqs_c_far gate_enable idle tap2 tap1 tap0 spine vbn vbp vdd_strobe 0 strobe_path
 
 * DQ slice under test
-Xdq dq1_far spine 0 reset 0 0 0 0 vref5 vref4 vref3 vref2 vref1 vref0
+Xdq dq1_far spine 0 reset startr1 startr0 startf1 startf0 vref5 vref4 vref3 vref2 vref1 vref0
 + trimr5 trimr4 trimr3 trimr2 trimr1 trimr0 trimf5 trimf4 trimf3 trimf2 trimf1 trimf0
 + deskew4 deskew3 deskew2 deskew1 deskew0 phaser2 phaser1 phaser0 phasef2 phasef1 phasef0
 + qr3 qr2 qr1 qr0 clkr200 qf3 qf2 qf1 qf0 clkf200 vbn vbp vdd_dq_clock vdd_dq 0 dq_slice

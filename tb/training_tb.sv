@@ -57,6 +57,11 @@ module training_tb;
     $display("time_us = %0.3f", harness.train_time_us);
     $display("dll_code = %0d", harness.dll_code);
     $display("coarse_tap = %0d", harness.coarse_tap);
+    $display("gate_word_delay = %0d", harness.logic_top.gate_word_delay);
+    $display("gate_ref_cycles = %0d", harness.gate_ref_cycles);
+    $display("gate_tap = %0d", harness.gate_tap);
+    $display("gate_length_cycles = %0d", harness.gate_length_cycles);
+    $display("read_latency_ps = %0.1f", harness.byte_model.read_latency);
     for (dq = 0; dq < 8; dq = dq + 1) begin
       $display("vref_code_dq%0d = %0d", dq, harness.vref_code[6 * dq +: 6]);
       $display("deskew_code_dq%0d = %0d", dq, harness.deskew_code[5 * dq +: 5]);
