@@ -69,9 +69,9 @@ Bdll0 dll0 0 V = time < 0.5n ? {dll_preset0} : v(dll0_loop)
 
 * Gate enable flop, clocked by the trained master-line tap
 * A kit flop on the strobe supply takes the retimer's launch on the tap's rising edge, so that the gate enable
-* has a transistor edge. Its inverted output is the strobe receiver's idle input. stimulus.sp inverts the trained
-* tap's buffer output inside the master line into gate_clock with a kit clock inverter, since the master DLL
-* has no tap port.
+* has a transistor edge. Its inverted output is the strobe receiver's idle input. stimulus.sp drives gate_clock
+* from the trained tap's buffer output inside the master line through a kit clock inverter or buffer, since the
+* master DLL has no tap port.
 Cgate_clock gate_clock 0 5f
 Xgate_flop gate_clock gate_launch 0 0 vdd_strobe vdd_strobe gate_enable idle sky130_fd_sc_hd__dfxbp_1
 Cgate_enable gate_enable 0 5f

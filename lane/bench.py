@@ -135,14 +135,22 @@ def tap_stage(tap):
     return f"xdll.xline.t{tap}" if tap else "xdll.xline.out"
 
 
-def tap_node(tap):
-    """The master line's tap buffer output that clocks the gate flop: stage tap, or the last stage for tap 0.
+def tap_direction(tap):
+    """The edge of a tap's stage that follows the reference's rising edge, since every stage inverts."""
+    return "fall" if tap % 2 else "rise"
 
-    The last stage's edge is one locked period behind the reference, so it serves as tap 0 of the next cycle.
+
+def tap_clock(tap):
+    """The gate flop's clock: the tap's buffer output inside the master line, and the kit cell that drives the clock.
+
+    Every master stage inverts, and so does its tap buffer, so an odd tap's buffer output rises on the
+    reference's rising edge and takes a clock buffer, while an even tap's takes a clock inverter. The last stage's
+    edge is one locked period behind the reference, so it serves as tap 0 of the next cycle.
     """
     if not 0 <= tap < 8:
         raise BenchError(f"gate tap {tap} is not a master-line tap")
-    return f"xdll.xline.tb{tap if tap else 8}"
+    cell = "sky130_fd_sc_hd__clkbuf_1" if tap % 2 else "sky130_fd_sc_hd__clkinv_1"
+    return f"xdll.xline.tb{tap if tap else 8}", cell
 
 
 def stimulus(setup, codes, data, starts):
@@ -165,9 +173,9 @@ def stimulus(setup, codes, data, starts):
     lines.append(f"Vdqs_c dqs_c_source 0 {level_source(strobe_complement, vddq)}")
 
     # Clock the gate flop from the trained tap
+    node, cell = tap_clock(codes["gate_tap"])
     lines += ["", "* Gate flop's clock from the trained master-line tap",
-              f"Xgate_clock {tap_node(codes['gate_tap'])} 0 0 vdd_strobe vdd_strobe gate_clock "
-              "sky130_fd_sc_hd__clkinv_1"]
+              f"Xgate_clock {node} 0 0 vdd_strobe vdd_strobe gate_clock {cell}"]
 
     # Static register outputs, and the DLL code that the DAC holds until the loop's own output takes over
     lines += ["", "* Register codes"]
@@ -461,7 +469,7 @@ def received(waves, vdd, starts):
     return reads
 
 
-def gate_timing(waves, vdd, starts):
+def gate_timing(waves, vdd, starts, tap):
     """Gate enable against the strobe at the gate's input, and the enable's delay behind its tap's stage.
 
     Returns the least time from the enable's rise to the first strobe edge at the gate's input, the least time from
@@ -485,8 +493,8 @@ def gate_timing(waves, vdd, starts):
         if len(resets):
             reset_lag.append(resets[0] - strobe[-1])
 
-        # Time the enable behind the rising edge of the tap's stage before it
-        taps = edges_between(waves, "tap_stage", vdd / 2, "rise", opens[0] - PERIOD, opens[0])
+        # Time the enable behind the edge of the tap's stage before it
+        taps = edges_between(waves, "tap_stage", vdd / 2, tap_direction(tap), opens[0] - PERIOD, opens[0])
         if len(taps) == 0:
             raise BenchError(f"no tap clock edge precedes the gate enable of read {read}")
         delays.append(opens[0] - taps[-1])
@@ -583,7 +591,7 @@ def lane():
     per_bit /= charge_bits
 
     # Gate placement against the strobe
-    lead, lag, reset_lag, enable_delay = gate_timing(waves, setup["vdd"], starts)
+    lead, lag, reset_lag, enable_delay = gate_timing(waves, setup["vdd"], starts, codes["gate_tap"])
 
     # Print the lane's figures
     for name, value in codes.items():

@@ -108,3 +108,13 @@ def test_a_swapped_word_is_counted_as_errors_not_hidden():
     reads = bench.received(burst_waves(starts, shuffled), VDD, starts)
     assert reads[0] != sent[0]
     assert bench.received(waves, VDD, starts)[0] == sent[0]
+
+
+def test_gate_clock_follows_the_reference_edge_at_every_tap():
+    print("tap_clock: odd taps take a clock buffer, even taps and tap 0 (the last stage) a clock inverter")
+    assert bench.tap_clock(5) == ("xdll.xline.tb5", "sky130_fd_sc_hd__clkbuf_1")
+    assert bench.tap_clock(4) == ("xdll.xline.tb4", "sky130_fd_sc_hd__clkinv_1")
+    assert bench.tap_clock(0) == ("xdll.xline.tb8", "sky130_fd_sc_hd__clkinv_1")
+    assert bench.tap_direction(5) == "fall" and bench.tap_direction(2) == "rise"
+    with pytest.raises(BenchError):
+        bench.tap_clock(8)
