@@ -5,7 +5,7 @@ import sys
 
 import numpy
 
-from lane import bench, prbs, waveform
+from lane import bench, waveform
 from lane.simulation import UI
 
 
@@ -15,7 +15,7 @@ def plot(run_folder, output, title):
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    # Read the run and its aperture
+    # Read the run, its aperture and its reads
     run_folder = pathlib.Path(run_folder)
     waves = waveform.read_wrdata(run_folder / "prbs" / "lane.dat", list(bench.PROBES))
     aperture = None
@@ -25,18 +25,28 @@ def plot(run_folder, output, title):
             aperture = float(fields[1])
     if aperture is None:
         raise SystemExit(f"plot_eye: {run_folder / 'model_parameters.txt'} gives no slicer_aperture")
+    printed = {}
+    for line in (run_folder / "model" / "training.log").read_text().splitlines():
+        fields = line.split(" = ")
+        if len(fields) == 2 and fields[0] in ("gate_word_delay", "read_latency_ps"):
+            printed.setdefault(fields[0], float(fields[1]))
+    if len(printed) != 2:
+        raise SystemExit(f"plot_eye: {run_folder / 'model' / 'training.log'} gives no gate word delay or read latency")
+    _, starts = bench.read_plan({"word_delay": int(printed["gate_word_delay"]),
+                                 "read_latency": printed["read_latency_ps"] * 1e-12}, 4)
     vdd = float(waves["clkr"].max())
 
-    # Align the sent bits and take the compared part of the record
-    first, _ = bench.eye_alignment(waves, prbs.prbs7(bench.LANE_BITS))
+    # Align the sent bits and take each read's data
+    grid_start, grid, offsets = bench.sent_grid(starts, bench.read_data(len(starts))["victim"])
+    first, _ = bench.eye_alignment(waves, grid_start, grid)
     time = waves["time"]
     difference = waves["outp"] - waves["outn"]
-    start = first + 8 * UI
-    stop = first + (bench.LANE_BITS - 8) * UI
+    begins = numpy.concatenate([first + (offset + numpy.arange(bench.READ_BITS)) * UI for offset in offsets])
+    start, stop = begins[0], begins[-1] + UI
 
     # Fold two UI at a time, one trace a bit
     figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=80)
-    for begin in numpy.arange(start, stop, UI):
+    for begin in begins:
         keep = (time >= begin - 0.5 * UI) & (time <= begin + 1.5 * UI)
         axes.plot((time[keep] - begin) * 1e12, difference[keep] * 1e3, color="tab:blue", linewidth=0.4, alpha=0.3)
 

@@ -6,6 +6,93 @@ These notes cover the levels above the blocks (``dq_slice``, ``strobe_path``,
 runs of the lane deck at tt, with 64 PRBS7 bits at deskew code 16, unless
 stated otherwise.
 
+Reads from rest
+---------------
+
+The lane bench sends the victim one running PRBS7 of 128 bits in four reads,
+each of two seamless BL16 bursts, and compares every bit of every burst in
+order. Each read starts from rest as the plan's Bursts and gating section
+describes it: DQS released (both legs at 0 V behind the DRAM's 40 ohm, as the
+terminations hold an undriven strobe), 2T driven low, a 2T preamble, 32 data
+edges, a 1.5T postamble low and release. The aggressors send their own PRBS9
+and PRBS7 in the same bursts, and every DQ is low outside them.
+
+A read is requested on a word clock edge, so reads lie a whole number of word
+clocks apart. Three word clocks is the shortest spacing whose gate opens after
+the last read's gate has closed and its demultiplexers have been reset.
+
+====  ===============  ==================  ==============================
+Read  Word clock edge  Static low from     Rest before it
+====  ===============  ==================  ==============================
+0     0                3.98 ns             from the start of the record
+1     3                33.98 ns            3.1 ns, the shortest
+2     7                73.97 ns            13.1 ns
+3     10               103.98 ns           3.1 ns
+====  ===============  ==================  ==============================
+
+The record ends 3 ns after the last release, 133.8 ns in all.
+
+Gate and demultiplexer control
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``bench/lane_dll.sv`` runs in ``d_cosim`` (Icarus) beside ``dll_loop``. It
+requests each read's gate at the trained gate code through ``gate_retimer``
+(``rtl/``), which counts reference cycles from the word clock edge E that
+samples ``gate_start``. The DRAM starts each read's static low 20 ns (the
+model's read latency) after the word clock edge that took its request, and
+the gate logic samples ``gate_start`` ``gate_word_delay`` + 1 word clocks
+after that edge, as on the model.
+
+===================  ==========================================================
+Signal               Source in the lane
+===================  ==========================================================
+``gate_launch``      ``gate_retimer``, half a period ahead of the tap edge that
+                     takes it: on the reference's falling edge for taps 0 to 2,
+                     on its rising edge for taps 3 to 7
+``gate_enable``      the kit's ``sky130_fd_sc_hd__dfxbp_1`` on the strobe
+                     supply, clocked by the trained master-line tap
+``idle``             the same flop's inverted output
+``reset``            ``gate_retimer``, two reference periods after the close is
+                     launched until E + ``gate_ref_cycles`` T of the next read
+start pins           the trained start counts, static
+===================  ==========================================================
+
+The master DLL has no tap port, so the deck takes the trained tap's buffer
+output inside ``master_line`` by its hierarchical name, through the kit's
+``sky130_fd_sc_hd__clkinv_1`` for even taps and ``sky130_fd_sc_hd__clkbuf_1``
+for odd taps, since every master stage inverts. Tap 0 is the last stage's
+buffer, one locked period behind the reference. The tap selector is not built.
+The gate stays open 20 T, the 12 T that ``gate_train`` sets for one burst and
+8 T for the second, seamless burst.
+
+Reading the bursts
+~~~~~~~~~~~~~~~~~~
+
+Each word that a ``demux4`` loads is read from ``q`` 100 ps after its word
+latch shuts, as the latch's enable inside the demultiplexer marks it. The
+first four words of each side in a read are its two bursts, and a read with
+fewer fails the bench. Both sides' words, placed in time order, must give 32
+bits a read, which are compared bit for bit with the 32 bits that the read
+sent. The bench prints ``bursts`` and ``bits_compared``, which the rows
+``prbs7_bits`` read.
+
+Figures of the reads
+~~~~~~~~~~~~~~~~~~~~
+
+``sampling_error_ps`` is the worst edge of either slicer, each bit's clock edge
+plus the aperture that the training bench measured under the lane's
+stimulus, against the middle of the eye width, on every bit from each burst's
+first to its last (``timing.edge_errors``). A bit with no clock edge within
+half a UI of its eye centre fails the bench. Beside it the bench prints the
+mean, each slicer's worst edge at each DLL code it saw, and the worst of each
+burst's first four edges. The sampling margin still takes each slicer's mean.
+
+Energy per bit is the supply charge of the DQ slice, its clock supply and an
+eighth of the strobe path over each read's 32 data bits, moved by the strobe
+path's delay, per bit sent. The strobe path's stage delays are the median over
+the last eight rising edges of every read, all inside its second burst, so
+they are steady delays. The first edges are judged by the sampling error.
+
 Design failures and fixes
 -------------------------
 
@@ -122,6 +209,44 @@ Rising slicer early of its eye centre
    32 ps of their eye centres (model design notes, Against the transistor
    lane).
 
+Gate flop clocked half a period late at odd taps
+   The first lane in reads took the trained tap's buffer output through a
+   clock inverter at every tap. Every master stage inverts, so at the trained
+   tap 5 the flop took the launch on the reference's falling edge, and
+   ``gate_enable`` rose 1.25 ns after the launch instead of about 0.6 ns. The
+   gate opened only 701.6 ps ahead of the first strobe edge at its input
+   (``signoff sim signoff/levar.toml lane --corner tt`` at commit a3053f6,
+   schematic). Odd taps now take a clock buffer, and the rerun at commit
+   313f777 opened the gate 1204.6 ps ahead of that edge and closed it
+   1912.0 ps after the last one.
+
+First edges of every read far from the eye centre
+   Judged on every edge (``signoff sim signoff/levar.toml lane --corner tt``,
+   commit 313f777, schematic at the codes trained on the model), the lane's
+   128 bits passed with no error, but the first clock edges of each read sat
+   far from the eye centre, and the rest within 25 ps of it at the loop's
+   code 18. The edge errors of each read's first four bits, and the range of
+   each slicer's errors over the read's second burst, were:
+
+   ====  ====================  ===================  ====================  ========
+   Read  Bits 0 to 3 (ps)      Second burst,        Second burst,         DLL code
+                               rising slicer (ps)   falling slicer (ps)
+   ====  ====================  ===================  ====================  ========
+   0     +50, -88, -6, -32     +15 to +21           +6 to +14             18
+   1     +63, -105, +9, -44    +17 to +24           +4 to +15             18
+   2     +86, -92, +28, -15    +44 to +50           +26 to +37            17
+   3     +68, -111, +9, -45    +14 to +21           -1 to +8              18
+   ====  ====================  ===================  ====================  ========
+
+   The first rising clock edge comes late and the first falling edge early,
+   so the first strobe pulse after 2T of static low leaves the lines short.
+   That is the loss in the lines' own nodes and the bias kick of DR27 and
+   DR44, which the slave bias and the deskew line must cure. Read 2 ran at the
+   loop's other dither code, 17, and both slicers sat about 25 ps later
+   through it (DR28). The figures are schematic. ``sampling_error`` (-111.3 ps against 45 ps) is in the
+   pending list. The second burst of each read, seamless behind the first,
+   had its first four edges within 45.3 ps.
+
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
    starved line shortens its short phase near its speed limit, so the two
@@ -141,9 +266,14 @@ Open: slicer clocks drift apart with the strobe's duty cycle
 Simulation cost
 ---------------
 
-The lane transient runs 115.5 ns: 6 ns of settling, the preamble, 152 PRBS7
-bits and 12 ns for the last bits to reach the demultiplexers. The plan gives
-it 10 CPU minutes at tt and 20 at ff.
+The lane transient runs 133.8 ns: four reads from rest (Reads from rest) and
+3 ns after the last release for the last word to load. The plan gives it 15
+CPU minutes at tt and 20 at ff on a quiet machine. In reads it took 1114 CPU s
+(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, by the bench's own
+count, while other work's benches kept six to seven of the machine's 8 cores
+busy. The rest of this section covers the continuous lane of 115.5 ns that
+came before the reads.
+
 
 The runs below are reruns of the lane decks of the sign-off run of commit
 16e525b (schematic, at the codes that the run's training found), made with
