@@ -243,9 +243,18 @@ First edges of every read far from the eye centre
    That is the loss in the lines' own nodes and the bias kick of DR27 and
    DR44, which the slave bias and the deskew line must cure. Read 2 ran at the
    loop's other dither code, 17, and both slicers sat about 25 ps later
-   through it (DR28). The figures are schematic. ``sampling_error`` (-111.3 ps against 45 ps) is in the
-   pending list. The second burst of each read, seamless behind the first,
-   had its first four edges within 45.3 ps.
+   through it (DR28). The second burst of each read, seamless behind the
+   first, had its first four edges within 45.3 ps.
+
+   At ff (the same bench and commit) every bit passed too, and the first
+   falling edge of each read sat at -104.6, -106.2, -75.7 and -104.2 ps. Over
+   each read's second burst both slicers also sat early, the rising slicer
+   -31 to -39 ps and the falling slicer -38 to -47 ps at the loop's code 8,
+   and -1 to -8 ps and -11 to -19 ps through read 2 at code 7. The ff lane
+   therefore misses the row on steady edges as well, as DR39 found for
+   training on the model.
+   ``sampling_error`` is in the pending list with these figures, which are
+   schematic.
 
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
@@ -269,9 +278,11 @@ Simulation cost
 The lane transient runs 133.8 ns: four reads from rest (Reads from rest) and
 3 ns after the last release for the last word to load. The plan gives it 15
 CPU minutes at tt and 20 at ff on a quiet machine. In reads it took 1114 CPU s
-(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, by the bench's own
-count, while other work's benches kept six to seven of the machine's 8 cores
-busy. The rest of this section covers the continuous lane of 115.5 ns that
+(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, and 1565 CPU s at ff
+(commit 313f777), by the bench's own count, while other work's benches kept six
+to seven of the machine's 8 cores busy. The first ff run, at commit a3053f6
+with the gate flop clocked on the wrong edge, had run 55 CPU minutes without
+finishing when it was stopped; its cause was not looked into. The rest of this section covers the continuous lane of 115.5 ns that
 came before the reads.
 
 
