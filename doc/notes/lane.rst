@@ -253,8 +253,18 @@ First edges of every read far from the eye centre
    and -1 to -8 ps and -11 to -19 ps through read 2 at code 7. The ff lane
    therefore misses the row on steady edges as well, as DR39 found for
    training on the model.
+   At ss every bit passed as well, the first falling edge of each read sat at
+   -86.7 to -102.0 ps, and the loop stepped from code 36 to 35 and 34 over the
+   record, which moved both slicers about 12 ps later at each step.
    ``sampling_error`` is in the pending list with these figures, which are
    schematic.
+
+Loop two codes from the model's at ss
+   In the same ss run the loop stepped down from the model's code 36 to 35 at
+   64.8 ns and to 34 at 104.8 ns, so ``dll_code_offset_lsb`` read 2 against
+   the ``dll_code_match`` row's 1. The continuous lane of 115.5 ns ended one
+   code away in the sign-off run of commit 1793a43. The cause was not looked
+   into, and the row is in the pending list.
 
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
@@ -278,8 +288,8 @@ Simulation cost
 The lane transient runs 133.8 ns: four reads from rest (Reads from rest) and
 3 ns after the last release for the last word to load. The plan gives it 15
 CPU minutes at tt and 20 at ff on a quiet machine. In reads it took 1114 CPU s
-(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, and 1565 CPU s at ff
-(commit 313f777), by the bench's own count, while other work's benches kept six
+(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, 1147 CPU s at ss and
+1565 CPU s at ff (commit 313f777), by the bench's own count, while other work's benches kept six
 to seven of the machine's 8 cores busy. The first ff run, at commit a3053f6
 with the gate flop clocked on the wrong edge, had run 55 CPU minutes without
 finishing when it was stopped; its cause was not looked into. The rest of this section covers the continuous lane of 115.5 ns that
