@@ -256,8 +256,10 @@ First edges of every read far from the eye centre
    At ss every bit passed as well, the first falling edge of each read sat at
    -86.7 to -102.0 ps, and the loop stepped from code 36 to 35 and 34 over the
    record, which moved both slicers about 12 ps later at each step.
-   ``sampling_error`` is in the pending list with these figures, which are
-   schematic.
+   At ss_cold every bit passed, and the worst edge was each read's first
+   rising edge, +44.6 to +58.3 ps late, with the falling slicer within
+   -45.0 ps. ``sampling_error`` is in the pending list with these figures,
+   which are schematic.
 
 Loop two codes from the model's at ss
    In the same ss run the loop stepped down from the model's code 36 to 35 at
@@ -288,8 +290,8 @@ Simulation cost
 The lane transient runs 133.8 ns: four reads from rest (Reads from rest) and
 3 ns after the last release for the last word to load. The plan gives it 15
 CPU minutes at tt and 20 at ff on a quiet machine. In reads it took 1114 CPU s
-(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, 1147 CPU s at ss and
-1565 CPU s at ff (commit 313f777), by the bench's own count, while other work's benches kept six
+(commit a3053f6) and 1234 CPU s (commit 313f777) at tt, 1147 CPU s at ss,
+1237 CPU s at ss_cold and 1565 CPU s at ff (commit 313f777), by the bench's own count, while other work's benches kept six
 to seven of the machine's 8 cores busy. The first ff run, at commit a3053f6
 with the gate flop clocked on the wrong edge, had run 55 CPU minutes without
 finishing when it was stopped; its cause was not looked into. The rest of this section covers the continuous lane of 115.5 ns that
