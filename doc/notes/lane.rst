@@ -291,11 +291,12 @@ The lane transient runs 133.8 ns: four reads from rest (Reads from rest) and
 3 ns after the last release for the last word to load. The plan gives it 15
 CPU minutes at tt and 20 at ff on a quiet machine. In reads it took 1114 CPU s
 (commit a3053f6) and 1234 CPU s (commit 313f777) at tt, 1147 CPU s at ss,
-1237 CPU s at ss_cold and 1565 CPU s at ff (commit 313f777), by the bench's own count, while other work's benches kept six
-to seven of the machine's 8 cores busy. The first ff run, at commit a3053f6
-with the gate flop clocked on the wrong edge, had run 55 CPU minutes without
-finishing when it was stopped; its cause was not looked into. The rest of this section covers the continuous lane of 115.5 ns that
-came before the reads.
+1237 CPU s at ss_cold and 1565 CPU s at ff (commit 313f777), by the bench's
+own count, while other work's benches kept six to seven of the machine's 8
+cores busy. The first ff run, at commit a3053f6 with the gate flop clocked on
+the wrong edge, had run 55 CPU minutes without finishing when it was stopped.
+Its cause was not looked into. The rest of this section covers the continuous
+lane of 115.5 ns that came before the reads.
 
 
 The runs below are reruns of the lane decks of the sign-off run of commit
