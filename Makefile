@@ -5,7 +5,7 @@ CONFIG := signoff/levar.toml
 BLOCKS := bench/blocks.toml
 CORNER ?= tt
 
-.PHONY: all channel test lane budget frontend slicer demux master driver droop deskew offset dll training model-params signoff clean rtl reset plots
+.PHONY: all channel test lane budget frontend slicer demux master driver droop bias_kick deskew offset dll training model-params signoff clean rtl reset plots
 
 all: channel
 
@@ -31,7 +31,7 @@ budget: lane
 deskew:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-frontend slicer demux master driver droop:
+frontend slicer demux master driver droop bias_kick:
 	signoff sim $(BLOCKS) $@ --corner $(CORNER)
 
 # Offset mismatch bench at one corner, 20 samples

@@ -8,12 +8,16 @@ StrongARM slicers with trim DACs, one on each strobe edge, and deserialised 1:4
 by a transistor demultiplexer, giving eight bits at 200 MHz. The strobe is
 received, gated, delayed by the byte's coarse tap in a slave line, spread along
 the byte by a spine, delayed once more per DQ by a deskew line, and split into
-the two slicer clocks, each with a phase trim of its own. The slave and deskew
-lines copy the control of a master DLL that locks eight matched
-current-starved stages to the 800 MHz reference over one period. The master's
-phase detector is a copy of the data slicer behind two identical clock
-buffers, so its setup time and the buffers' drift cancel, and its loop is
-logic.
+the two slicer clocks, each with a phase trim of its own. A master DLL locks
+eight matched current-starved stages to the 800 MHz reference over one period.
+Its phase detector is a copy of the data slicer behind two identical clock
+buffers, and a replica of a master stage drives both the line and the
+reference buffer, so that both buffers take a starved stage's edge into the
+same load. The slave and deskew lines run on a copy of the master's DAC,
+``slave_bias``, decoupled so that a burst's start does not move it. Its code
+follows the master's through ``slave_code`` only between bursts, so the
+loop's one-code dither never moves a slicer clock inside a burst. The loop and
+the slave code are logic.
 
 The training logic (``rtl/``, top ``levar_logic``) locks the DLL, places the
 strobe gate, calibrates each slicer's offset, sets each DQ's Vref, picks the
@@ -40,12 +44,12 @@ Supplies
 ~~~~~~~~
 
 You give the byte two 1.8 V supplies. The clock supply carries the master DLL
-with its DAC, the strobe path and every DQ's deskew line and clock driver, and
-the bias voltages ``vbn`` and ``vbp`` are referred to it. Each DQ's own supply
+with its DAC, the slave bias, the strobe path and every DQ's deskew line and
+clock driver, and the bias voltages are referred to it. Each DQ's own supply
 carries its pad receiver, Vref ladder, preamp, slicers and demultiplexers,
 whose current follows that DQ's data. Decouple the clock supply as one net
 across the byte. Its current follows the strobe alone, the same in training as
-in a read, so a static drop on it is trained out, while 20 mV on one line's
+in a read, so a drop that is present while training runs is trained out, while 20 mV on one line's
 clock supply alone moves that DQ's clock by up to the ``droop`` bench's
 ``clock_supply_droop_shift_ps``. 20 mV of droop on a DQ's own supply moves its
 sampling point by the bench's ``droop_sampling_shift_ps``, which is given in
@@ -71,11 +75,13 @@ Block               Ports                                                   Func
 ``clock_driver``    in phase_r2..0 phase_f2..0 outp outn vdd vss            phase split, each output trimmed by its own 3-bit code
 ``demux4``          d clk rst start1 start0 q3..q0 clk200 vdd vss           1:4, takes d 329 to 578 ps after each rising clk edge, skips ``start`` samples after reset
 ``dqs_gate``        in en out vdd vss                                       opens and closes only while DQS is low
-``delay_stage``     in out vbn vbp vdd vss (scale)                          current-starved inverter
+``delay_stage``     in out vbn vbp vdd vss (scale, switch)                  current-starved inverter, ``switch`` scales the switches against the sources
 ``master_line``     ref out vbn vbp vdd vss                                 eight stages, locks to T
 ``slave_line``      in tap2..0 out vbn vbp vdd vss                          eight taps behind a one-hot selector, code c passes stage c+1
 ``control_dac``     code5..code0 vbn vbp vdd vss                            6-bit bias DAC, larger code is faster
-``deskew_line``     in code4..code0 out vbn vbp vdd vss                     32 codes on the master's bias, about 300 ps of reach
+``deskew_line``     in code4..code0 out vbn vbp vdd vss                     32 codes on the slave bias, half-size switches, 345 to 413 ps of reach
+``slave_bias``      code5..code0 vbn vbp vdd vss                            copy of ``control_dac`` with 61 pF of MIM on each output, 30,000 um2
+``master_dll``      ref code5..code0 early decided vbn vbp vdd vss          replica stage, master line, detector behind matched buffers
 ==================  ======================================================  =====================================
 
 Channel

@@ -332,3 +332,189 @@ was recorded.
        fault aimed at a short bench.
      - The README's table of CPU minutes per bench and corner from the last
        ``signoff run``.
+
+Findings of the review of the trained lane
+------------------------------------------
+
+The trained lane was rerun whole on a clean clone, its waveforms were read
+edge by edge, its netlists and logic were read against the plan, and four lane
+runs that the sign-off does not make were added (skew at ss and ff, a lane
+trained at ss_cold and run at ss, and ff at 1.71 V and 105 C). The revised plan
+was read once more. Each finding below was checked against a netlist, a figure
+of that run or a short run before it was recorded. The figures in the last
+column are schematic. Lane figures come from ``signoff sim`` runs of the
+branches that built each part, as the notes say, until the sign-off run named
+in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR27
+     - The first clock edges of every read sampled 94 to 101 ps from the eye
+       centre at tt, ss and ff, while ``sampling_error`` took the mean of the
+       edges after the eighth.
+     - serious
+     - ``sampling_error_ps`` is the worst edge of either slicer from each
+       burst's first bit to its last. The slave and deskew lines run on
+       ``slave_bias``, a DAC of their own with 61 pF of MIM capacitance on
+       each output. The deskew stages have half-size switches, so that their
+       nodes forget the rest before the first pulse (DR44).
+     - The lane, in reads from rest at every corner, prints the worst edge,
+       the mean, each slicer's worst edge at each DLL code and the worst of
+       each burst's first four edges. The row is still missed on the first
+       edges of each read (listed with its figures). ``make bias_kick``
+       (outside the sign-off) prints the slave bias's kick over a burst from
+       rest.
+   * - DR28
+     - The loop's one-code dither moved every slicer clock by about 23 ps,
+       inside a burst.
+     - serious
+     - ``slave_code`` gives the slave bias a code of its own. It takes the
+       master's code when the loop locks and then steps one code toward it
+       only after two updates on the same side, and only while no burst is in
+       the lines.
+     - The logic bench's ``slave_code_held_in_bursts`` (40 bursts while the
+       lines drift 12 codes, no step inside a burst) and the unit bench of
+       ``slave_code``, with a planted bug that ignores ``quiet``, which the
+       hold case must catch. The lane holds the slave bias at the trained
+       slave code, since one step takes about 200 ns to settle, longer than
+       the record (listed).
+   * - DR29
+     - The detector's two buffers saw different edges and loads and differed
+       by 44 to 69 ps.
+     - serious
+     - A replica of a master stage drives the master line and the reference
+       buffer. Both buffers drive matched loads, and the level shifter sits
+       behind a buffer of its own.
+     - The ``dll`` bench prints both buffers' delays, their difference and
+       the master's delay against T at every corner. The difference is within
+       2.8 ps at tt, ss and ff and reaches 10.0 ps at ss_cold (listed).
+   * - DR30
+     - The deskew and master benches biased the lines at the code nearest T,
+       up to 12 codes from the loop's lock.
+     - serious
+     - Both benches find the detector's flip code on ``master_dll`` and bias
+       there.
+     - The ``deskew`` bench prints ``bias_code`` beside ``range_ps`` and
+       ``max_step_ps`` at every corner. The ``master`` bench prints its lock
+       code.
+   * - DR31
+     - The lane and the ``dll`` bench loaded the bias with under half of the
+       byte's stages.
+     - serious
+     - The slave bias carries the slave line and all eight deskew lines in
+       every deck that has it (the lane, the chained path deck, the
+       ``deskew`` bench). The master's DAC carries only the master line and
+       its detector side.
+     - The lane and the training bench at every corner.
+   * - DR32
+     - The front end's input pairs leave saturation at ff, 1.71 V and 105 C.
+     - serious
+     - The output common mode must follow the PMOS threshold.
+     - Not yet covered. The front end is not redesigned yet, and
+       ``sweep_preamp_gain_ff_hot_low`` stays listed.
+   * - DR33
+     - The lane held the gate open, tied the start pins to 0 and toggled the
+       strobe through one record, so no burst boundary reached transistors.
+     - serious
+     - The lane reads four times from rest, each read two seamless BL16
+       bursts with a postamble and a release. ``gate_retimer`` in ``rtl/``
+       counts reference cycles in ``d_cosim`` and launches the enable into a
+       kit flop clocked by the trained master tap. The start pins take the
+       trained codes, and ``demux4`` is reset after the gate closes.
+     - The lane at every corner prints ``bursts`` and ``bits_compared`` and
+       compares every bit of every burst in order, and prints the gate's
+       lead and lag and the reset's lag. The lane reaches the tap inside the
+       master line by its node name, since the DLL has no tap selector
+       (listed).
+   * - DR34
+     - The sampling point drifts with temperature and clock supply after
+       training.
+     - serious
+     - The datasheet gives the drift and a retraining rule.
+     - ``make droop`` lowers the whole clock supply by 20 mV and finds the
+       relocked code at every corner. The training top steps the temperature
+       to both ends of the range. The model carries about a third of the
+       lane's drift at ss_cold (listed).
+   * - DR35
+     - The deskew search is built sixteen times over.
+     - serious
+     - One search engine visits the slicers in turn.
+     - Not yet covered. The logic is unchanged in area
+       (``review_logic_area_timing``, listed).
+   * - DR36
+     - The logic cannot retrain after a DLL range error, and a deskew
+       time-out leaves search codes.
+     - serious
+     - Drop the DLL's enable at each training start, and load middle codes on
+       a deskew time-out.
+     - Not yet covered.
+   * - DR37
+     - The logic and reset scripts exit 0 when a case fails.
+     - serious
+     - Exit non-zero when the count is above zero.
+     - Not yet covered.
+   * - DR38
+     - The model scaled the whole deskew table by one ratio and gave both
+       slicers the rising slicer's aperture.
+     - serious
+     - The training bench measures the falling slicer's aperture behind the
+       clock driver's ``outn`` and fits the deskew table's move from the codes
+       beside the lock code.
+     - The training bench prints both apertures and the fitted scale at every
+       corner. The two apertures differ by at most 1.5 ps.
+   * - DR39
+     - The model trained the ff lane about 30 ps early and believed it
+       centred.
+     - serious
+     - The lane prints each slicer's worst edge on the model beside the
+       transistors' (``sampling_model_error_ps``), and the model gains the
+       missing terms.
+     - The lane at every corner. The two still differ by more than 10 ps
+       (listed).
+   * - DR40
+     - A slave code that waits for two moves the same way is stranded.
+     - serious
+     - The slave steps when the master's code has sat on the same side of it
+       at two updates in a row.
+     - The logic bench's ``dll_flip18_drift19`` and the unit bench of
+       ``slave_code``, with the flip at 58.
+   * - DR41
+     - A replica in front of the reference buffer alone locks seven stages to
+       T.
+     - serious
+     - The replica drives both the master line and the reference buffer.
+     - The ``dll`` bench prints the master's delay against T at every corner.
+   * - DR42
+     - Eight bursts from rest do not fit the lane's budget.
+     - serious
+     - Four reads of two seamless bursts, 133.8 ns.
+     - The README's cost table. The lane transient is over the plan's budget
+       (listed).
+   * - DR43
+     - A shared search engine must not lengthen the probes.
+     - serious
+     - The engine finishes a pass inside the next probe's read latency.
+     - Not yet covered, with DR35.
+   * - DR44
+     - The first pulse after static low is lost in the lines' own nodes.
+     - serious
+     - The deskew stages have half-size switches (``switch`` parameter of
+       ``delay_stage``, 1 in the master and slave lines), and only codes whose
+       first pulse stays within 10 ps count in the reach.
+     - The ``deskew`` bench prints the first pulse's edge errors at every code
+       and corner, and the project row ``deskew_narrow_high``. The whole
+       path's first pulse since the change is not measured (listed).
+   * - DR45
+     - At ff, 1.71 V and 105 C the lane trains its falling slicer outside the
+       eye.
+     - serious
+     - The front end of DR32 and a phase trim that covers the duty error at
+       every legal corner.
+     - Not yet covered, with DR32.

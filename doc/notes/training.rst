@@ -137,8 +137,8 @@ same delays within 1 ps. The ideal sources were set from an operating point
 with both bias lines at 0 V, which failed to converge at ff, so the deck holds
 the DAC's own outputs instead.
 
-The deskew line starves on the master's bias, so its delay follows the
-master's. The deck repeats codes 0, 16 and 31 on the bias of the master codes
+The deskew line starves on the slave bias, a copy of the master's DAC, so at
+the same code its delay follows the master's. The deck repeats codes 0, 16 and 31 on the bias of the master codes
 either side of the lock code, and the bench fits one law to both edges by
 least squares: a table delay d moves by (``deskew_scale`` x d +
 ``deskew_scale_offset``) x (master delay / ``deskew_bias_delay`` - 1), where

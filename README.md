@@ -1,19 +1,20 @@
 # LEVAR
 
-LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors, and the whole byte in synthesisable training logic around a SystemVerilog real-number model. The strobe is shifted onto the data eye by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers, so the detector's setup time and the buffers' drift cancel. The training logic finds every code on the model, and the transistor lane then runs at those codes.
+LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors, and the whole byte in synthesisable training logic around a SystemVerilog real-number model. The strobe is shifted onto the data eye by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers. A replica of a master stage drives both the master line and the reference buffer, so both buffers see a starved stage's edge and the same load. The slave and deskew lines run on a bias of their own, whose code follows the master's only between bursts, so the loop's dither never moves a slicer clock inside a burst. The training logic finds every code on the model, and the transistor lane then runs at those codes.
 
 ```
  DRAM bench (40 ohm, VDDQ 0.5 V, 80 ps edges)            800 MHz reference
   DQ0 DQ1 DQ2    DQS_t DQS_c                                     |
-   |   |   |       |     |     coupled RLGC channel          master_line (8 delay_stage)
+   |   |   |       |     |     coupled RLGC channel          replica stage
  pad_rx (ESD, 60 ohm to ground, 0 to 300 mV)                 |           \
-   |DQ1              |DQS                            clock_buffer   clock_buffer
- preamp <- vref_ladder  dqs_rx                                \      /
-   |                    dqs_gate                          phase_detector (dummy slicer)
- slicer_r  slicer_f     slave_line (8 taps)                   early, decided
-   |         |          spine (4 inverters)                     |
- demux4    demux4       deskew_line -> clock_driver       dll_loop <- vbn, vbp <- control_dac
-   |         |            (phase trim per slicer)
+   |DQ1              |DQS                            master_line       clock_buffer
+ preamp <- vref_ladder  dqs_rx <- idle                  |  (8 stages)      |
+   |                    dqs_gate <- gate flop <- tap  clock_buffer        |
+ slicer_r  slicer_f     slave_line (8 taps)                   \          /
+   |         |          spine (4 inverters)            phase_detector (dummy slicer)
+ demux4    demux4       deskew_line -> clock_driver       early, decided
+   |         |            (phase trim per slicer)               |
+   |         |          slave_bias <- slave_code        dll_loop -> control_dac
    8 bits at 200 MHz -> levar_logic: deser16, prbs_check, training, registers
 ```
 
@@ -39,10 +40,10 @@ and the unit tests of the project's own measurement, channel and model code with
 | `make rtl` | Verilator lint, Icarus compile and Yosys synthesis of the logic on sky130_fd_sc_hd |
 | `make dll` | the master DLL with its loop from a supply ramp and reset |
 | `make offset` | the slicer pair, preamp and strobe receiver with mismatch, 20 samples |
-| `make deskew` | the deskew line on the locked master's bias |
+| `make deskew` | the deskew line on the slave bias at the code where the master's detector flips, with the first pulse after static low at every code |
 | `make budget` | the lane, then its strobe-path stage delays and energy per bit |
 | `make sweeps` | the block benches at the crossed corners, outside the sign-off |
-| `make frontend`, `slicer`, `demux`, `master`, `driver`, `droop` | block benches that no row reads, `droop` the sampling point's shift for 20 mV on a DQ's supply |
+| `make frontend`, `slicer`, `demux`, `master`, `driver`, `droop`, `bias_kick` | block benches that no row reads, `droop` the sampling point's shift for 20 mV on a DQ's supply and on the whole clock supply, `bias_kick` the slave bias's move over a burst from rest |
 | `make model-params` | the logic bench's parameter files, measured at every corner |
 | `make plots` | the training trace and bathtub of the model at tt, and the ss eye of a lane run made before |
 | `make signoff` | the whole sign-off, which `.ci/run` also runs |
