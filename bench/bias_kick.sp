@@ -83,7 +83,9 @@ let code_late = 0
 let code_early = 63
 
 * Bisect the code where the detector flips, between code 0 (taken as late) and code 63 (taken as early)
-* The decision read is the last before the run ends. A code at which the buffered line output no longer swings
+* The decision read is the last before the run ends, 6.7 ns after the start, because with the replica stage
+* the decisions of the first three periods can still read early on a slow code (code 7 at tt, which reads late
+* from 5.4 ns on, against the flip at code 15). A code at which the buffered line output no longer swings
 * across the rails in the last period gives no decision and counts as late, as the loop reads a silent detector.
 while code_early - code_late gt 1
   let code = floor((code_late + code_early)/2)
@@ -100,10 +102,10 @@ while code_early - code_late gt 1
   alterparam master1 = $&bit1
   alterparam master0 = $&bit0
   reset
-  tran 5p 4.2n 0 20p
+  tran 5p 6.7n 0 20p
   let supply = v(vdd)[0]
-  meas tran fb_top max v(xdll.line_buffered) from=2.95n to=4.2n
-  meas tran fb_bottom min v(xdll.line_buffered) from=2.95n to=4.2n
+  meas tran fb_top max v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
+  meas tran fb_bottom min v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
   let decision = v(early)[length(v(early)) - 1]
   let toggling = (fb_top gt 0.75*supply) and (fb_bottom lt 0.25*supply)
   let found_early = toggling and (decision gt supply/2)
