@@ -411,8 +411,8 @@ def measure(setup, decks, parameters):
     parameters["slicer_offset_fall"] = slicer["threshold_mv_32"] * 1e-3
     parameters["slicer_resolve_delay"] = resolve * 1e-12
 
-    # Clock driver trims, and its delay at code 0 at the drift temperature
-    drift_temperature = temperature - DRIFT_STEP if temperature + DRIFT_STEP > HOT_LIMIT else temperature + DRIFT_STEP
+    # Clock driver trims, and its delay at code 0 at the far end of the operating range
+    drift_temperature = far_end(temperature)
     names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]
     driver = decks.run("model_driver", names + ["phase_rise_drift_ps"], {"drift_temperature": drift_temperature})
     rises = table(driver, "phase_rise_ps", PHASE_CODES, 1e-12)
@@ -518,22 +518,7 @@ def measure(setup, decks, parameters):
         f"{min(parameters['deskew_duty_change']) * 1e12:.1f} to "
         f"{max(parameters['deskew_duty_change']) * 1e12:.1f} ps over the deskew codes")
 
-    # Clock driver trims, and its delay at code 0 at the far end of the operating range
-    drift_temperature = far_end(temperature)
-    names = [f"phase_{edge}_ps_{code}" for edge in ("rise", "fall") for code in range(PHASE_CODES)]
-    driver = decks.run("model_driver", names + ["phase_rise_drift_ps"], {"drift_temperature": drift_temperature})
-    rises = table(driver, "phase_rise_ps", PHASE_CODES, 1e-12)
-    falls = table(driver, "phase_fall_ps", PHASE_CODES, 1e-12)
-    if min(rises + falls + [driver["phase_rise_drift_ps"]]) <= 0:
-        raise BenchError("the clock driver passed no edge at some trim code")
-    parameters["driver_delay"] = rises[0]
-    parameters["phase_rise_delay"] = [delay - rises[0] for delay in rises]
-    parameters["phase_fall_delay"] = [delay - rises[0] for delay in falls]
-
     # Strobe path at the corner's temperature and at the far end of the operating range
-
-
-    # Strobe path at the corner's temperature and at the drift temperature
     decks.run("model_strobe", [], dict(codes, drift_temperature=drift_temperature))
     untracked = []
     for file_name in ("model_strobe.dat", "model_strobe_drift.dat"):
