@@ -53,6 +53,8 @@ let code = 0
 * Each stage's following edge answers the edge before it while no stage takes half a period, so a pulse that the
 * line dropped while it started from rest is not counted. A code counts as stalled when the output no longer
 * swings across the rails in the last 1.25 ns, or when a stage takes half a period or more.
+* The run lasts 5.85 ns, because at ss_cold the start-up pulses of codes 1 to 3 still swung across the rails
+* at 4.6 ns while codes 4 to 9 did not, and from 4.6 ns on every code up to 10 stays stalled.
 while code < 64
   setplot const
   let level5 = supply*(floor(code/32) - 2*floor(code/64))
@@ -67,9 +69,9 @@ while code < 64
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
-  tran 5p 4.6n 0 20p
-  meas tran top max v(out) from=3.35n to=4.6n
-  meas tran bottom min v(out) from=3.35n to=4.6n
+  tran 5p 5.85n 0 20p
+  meas tran top max v(out) from=4.6n to=5.85n
+  meas tran bottom min v(out) from=4.6n to=5.85n
   let toggling = (top gt 0.75*const.supply) and (bottom lt 0.25*const.supply)
   let delay_ps = -1
   if toggling

@@ -114,8 +114,9 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
-sign-off run that the README names, and the ``droop`` figures are from the
-blocks of commit 457937a. The ``demux`` figures were taken with the
+sign-off run that the README names, and the ``droop`` figures are from
+commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
+master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
 figures before the gate, the spine and the clock driver were last changed.
 
@@ -150,8 +151,10 @@ Deskew range (ps)                      343.9    343.4    300.3    336.6    deske
 Largest deskew step (ps)               14.3     15.9     15.8     12.3     deskew
 Deskew duty change (ps)                6.7      16.1     3.1      12.7     deskew
 First pulse through deskew (ps)        378.0    381.0    508.6    414.2    deskew
-Sampling shift, 20 mV on vdd (ps)      -0.59    -0.82    -0.56    -0.43    droop
-Clock shift, 20 mV on vdd_clock (ps)   26.8     28.2     40.0     23.2     droop
+Sampling shift, 20 mV on vdd (ps)      -0.60    -0.82    -0.58    -0.53    droop
+Clock, 20 mV on one line (ps)          37.6     35.2     44.4     39.2     droop
+Clock, 20 mV on all, held (ps)         34.1     48.1     78.8     18.4     droop
+Clock, 20 mV on all, relocked (ps)     34.1     38.2     43.9     18.4     droop
 =====================================  =======  =======  =======  =======  ==========
 
 The slicer's aperture offset is the time after the clock's 50 % crossing at
@@ -207,15 +210,22 @@ dc95dbe (model).
 Lane
 ----
 
-The lane carries 152 bits of PRBS7 from the DRAM bench through the channel into
-one transistor DQ, with the strobe path, the master DLL and a spine loaded by
-the byte's eight deskew lines. The victim's two neighbours carry other
-patterns. The lane first measures the blocks at the corner and trains the logic
-on the model, then runs at the codes that the logic found for DQ1, with the
-master DLL's loop as RTL in ``d_cosim`` preset to the trained code. The bits
-out of both ``demux4`` are merged in time order, aligned to the sent PRBS7 and
-compared bit by bit. The figures come from the sign-off run that the README
-names (schematic, ``signoff run signoff/levar.toml``, bench ``lane``).
+The lane reads PRBS7 from the DRAM bench through the channel into one
+transistor DQ, with the strobe path, the master DLL, the slave bias and a spine
+loaded by the byte's eight deskew lines. It reads four times from rest, each
+read two seamless BL16 bursts: DQS released, driven low for 2T, a 2T
+preamble, 32 bits, a 1.5T postamble and a release, with gaps of 3.1, 13.1 and
+3.1 ns between reads. The victim carries one running PRBS7 of 128 bits and its
+two neighbours other patterns. The lane first measures the blocks at the
+corner and trains the logic on the model, then runs at the codes that the
+logic found for DQ1. The master DLL's loop and the gate retimer run as RTL in
+``d_cosim``, the loop preset to the trained code, and the gate enable leaves a
+kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
+slave bias is held at the trained slave code. Every bit of every burst is
+compared in order, and every slicer clock edge from each burst's first bit to
+its last is judged against its eye centre. The figures come from the sign-off
+run that the README names (schematic, ``signoff run signoff/levar.toml``, bench
+``lane``).
 
 =======================================  =========  =========  =========  =========
 Figure                                   tt         ss         ss_cold    ff

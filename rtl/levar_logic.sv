@@ -265,13 +265,20 @@ module levar_logic (
     );
 
     // Slave bias code, stepped only between bursts
+    // Hold the slave code through the gate search
+    // The search opens a 63 T gate, longer than the register gate that deser16 counts, so its bursts
+    // can still be in the lines when deser16 reads them back.
+    logic slave_quiet;
+
+    assign slave_quiet = lines_quiet && !gate_search;
+
     slave_code slave_filter (
         .clk_word    (clk_word),
         .rst_n       (rst_n),
         .master_code (dll_code),
         .locked      (dll_locked),
         .update      (dll_update),
-        .quiet       (lines_quiet),
+        .quiet       (slave_quiet),
         .code        (slave_code)
     );
 

@@ -270,6 +270,77 @@ Trapezoidal integration quadrupled the droop bench's runs
    4.1 and 4.2 iterations a point and cut the lowered run to 26 CPU s. The
    deck runs with Gear.
 
+First strobe pulse after static low through the strobe path
+   A read's first slicer clock edges left their steady place, so the path
+   was probed stage by stage. The deck is ``bias_kick``'s path on the slave
+   bias as built, one copy: DQS static low for 3.5 ns, then ten 45/55 pulses
+   with 80 ps edges through 40 ohm, slave tap code 3, the victim's deskew
+   line at code 31 with its clock driver, and the other seven deskew lines
+   at code 16. The DAC sits at code 19 (tt) and 8 (ff). Each figure is a
+   node's first edge less its tenth, each timed from its own DQS crossing,
+   in ps (scratch deck, schematic). The leading edge follows DQS rising and
+   sets the rising slicer clock, the trailing edge sets the falling one.
+
+   ======================  ==============  ==============
+   Stage                   tt              ff
+                           lead, trail     lead, trail
+   ======================  ==============  ==============
+   Pads and ``dqs_rx``     -8.3, -6.0      -6.3, -3.5
+   ``dqs_gate``            -0.1, +0.1      +0.0, -0.2
+   Slave stages 1 to 4     +9.7, -0.9      +9.1, -0.4
+   Slave selector          +0.3, -0.1      +0.3, -0.2
+   Spine                   +0.2, -0.1      +0.1, +0.3
+   ``deskew_line``         +9.1, +1.0      +6.0, -0.5
+   ``clock_driver``        +0.0, +0.0      -0.1, +0.0
+   Rising slicer clock     +10.8           +9.1
+   Falling slicer clock    -6.1            -4.5
+   ======================  ==============  ==============
+
+   At the lock codes of the ``dll`` bench, 14 (tt) and 6 (ff), the same deck
+   gave +22.2/-9.2 ps (tt) and +13.3/-5.8 ps (ff) on the rising and falling
+   clocks, the deskew line's share growing on the slower bias. The gate, the
+   spine and the clock driver add less than 0.5 ps. Three parts carry the
+   error.
+
+   #. The starved slave stages leave the leading edge 2 to 3 ps late each,
+      for the same cause as the deskew stages did before their switches were
+      halved (deskew line design notes).
+   #. The deskew line at code 31 leaves it 6 to 14 ps late.
+   #. The receiver leaves the whole first pulse early. Its bias ``pb``, a
+      diode-connected 2 um pfet, feeds the current sources' gates. When the
+      burst starts, ``o2`` drops from vdd to a mean of 0.8 V and ``tail2``
+      rises by 0.1 V, and both kick ``pb`` through the sources' gate-drain
+      capacitance. ``pb`` falls 8 mV over the first period and is back by the
+      ninth, so the sources carry more current for the first pulse.
+
+   The receiver's early pulse offsets part of the lines' late leading edge.
+   The path alone therefore moves a read's first clock edges by at most
+   about 22 ps, well short of the 87 to 111 ps that the lane in reads showed
+   before the slave bias and the deskew line's half switches.
+
+   Attempts, each at tt and ff on the deck above:
+
+   #. Switches at half size in every stage of ``master_line``,
+      ``slave_line``, the replica stage and the dummy next stage, nothing
+      else. The stages got faster, and at ff the master stood at 1119 ps at
+      code 1, so it could no longer reach T. Dropped.
+   #. Half switches as in the first attempt, with a minimum inverter
+      (0.42/0.42 um) on every stage input to give back the gate load. The
+      rising clock's first edge fell from +10.8 to +4.4 ps (tt) and from
+      +9.1 to +2.7 ps (ff) at the codes above, and from +22.2 to +17.4 ps and
+      +13.3 to +8.9 ps at the lock codes, which moved to 12 (tt) and 4 (ff).
+      At code 63 the stages were slower, so the master reached the old lock
+      delay near code 44 at ss_cold against 30, and the deskew line's reach
+      there fell from 360.3 to 332.6 ps (line alone, ideal bias). Not kept in
+      this revision, because the change moves every lock code and the
+      deskew reach, and it was not run through the ``dll`` bench at ss and
+      ss_cold, the ``deskew`` bench, the training bench or the lane.
+   #. A 25 x 25 um MIM cell, about 1.3 pF, from ``pb`` to vdd. The
+      receiver's share fell to -1.4/-0.8 ps (tt) and -1.1/-0.6 ps (ff), but
+      the rising clock then stood at +20.1 ps (tt) and +15.1 ps (ff), later
+      than without the cell, since the cancellation was gone. Not kept until
+      the lines' share is cut as well.
+
 Behaviour that you must allow for
 ---------------------------------
 
