@@ -83,8 +83,8 @@ model-params: channel
 		test -s tests/cases/model_$$corner.txt || { echo "no parameter file at $$corner"; exit 1; }; \
 	done
 
-# Training trace and bathtub of the model on the measured tt file, and the ss eye of a lane run made before
-# with make lane CORNER=ss
+# Training trace and bathtub of the model on the measured tt file, and the tt eye of a lane run made before
+# with make lane
 PLOTS := build/plots
 
 plots:
@@ -95,8 +95,8 @@ plots:
 		"DQ1's codes in training, tt, model on tests/cases/model_tt.txt"
 	$(PYTHON) -m tools.plot_bathtub $(PLOTS)/training_tt.log doc/bathtub_tt.png \
 		"DQ1 at tt, model with 3 ps rms jitter on tests/cases/model_tt.txt"
-	$(PYTHON) -m tools.plot_eye build/signoff/levar.sim.lane/spec/lane/ss doc/eye_ss.png \
-		"Eye at the slicer input, ss, schematic lane of make lane CORNER=ss"
+	$(PYTHON) -m tools.plot_eye build/signoff/levar.sim.lane/spec/lane/tt doc/eye_tt.png \
+		"Eye at the slicer input, tt, schematic lane of make lane"
 
 # Whole sign-off
 signoff: channel

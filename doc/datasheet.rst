@@ -143,19 +143,36 @@ Slave selector delay (ps)              338-360  450-459  452-462  248-287  maste
 Demux bit order errors (32 bits)       0        0        0        0        demux
 Offset after trim, worst of 20 (mV)    2.25     3.25     1.75     2.75     offset
 Offset before trim, worst of 20 (mV)   15       21       11       13       offset
-DLL lock from reset (ns)               423.9    343.9    343.9    463.9    dll
-DLL lock code                          18       36       38       8        dll
-DLL codes visited 1 us after lock      2        2        4        2        dll
+DLL lock from reset (ns)               463.9    383.9    383.9    503.9    dll
+DLL lock code                          14       26       30       6        dll
+DLL codes visited 1 us after lock      2        2        3        4        dll
+Master delay less T at lock (ps)       28.0     40.3     23.5     9.6      dll
+Master tap at lock (ps)                159.7    161.3    159.2    157.4    dll
+Detector buffers, reference (ps)       145.1    178.3    163.8    107.4    dll
+Detector buffers, worst gap (ps)       -2.8     -2.2     10.0     -2.0     dll
 DAC follower headroom (mV)             534.9    525.9    231.4    562.1    dll
-Deskew range (ps)                      343.9    343.4    300.3    336.6    deskew
-Largest deskew step (ps)               14.3     15.9     15.8     12.3     deskew
-Deskew duty change (ps)                6.7      16.1     3.1      12.7     deskew
-First pulse through deskew (ps)        378.0    381.0    508.6    414.2    deskew
+Deskew bias code (detector flip)       15       28       31       5        deskew
+Deskew usable codes                    32       31       32       32       deskew
+Deskew range (ps)                      411.9    417.3    360.3    405.4    deskew
+Largest deskew step (ps)               15.3     14.8     15.1     16.0     deskew
+Deskew duty change (ps)                4.5      12.4     15.8     7.3      deskew
+First 45/55 pulse's high phase (ps)    542.7    539.8    561.6    540.0    deskew
+First pulse's leading edge late (ps)   6.6      9.8      2.9      5.2      deskew
 Sampling shift, 20 mV on vdd (ps)      -0.60    -0.82    -0.58    -0.53    droop
 Clock, 20 mV on one line (ps)          37.6     35.2     44.4     39.2     droop
 Clock, 20 mV on all, held (ps)         34.1     48.1     78.8     18.4     droop
 Clock, 20 mV on all, relocked (ps)     34.1     38.2     43.9     18.4     droop
 =====================================  =======  =======  =======  =======  ==========
+
+The master locks where the detector flips, 9.6 to 40.3 ps above T over the
+corners, since the level shifter's own buffer delays the reference by more
+than the detector's aperture advances it. A tap is then 157.4 to 161.3 ps, and
+two taps 314.9 to 322.6 ps. The two detector buffers see the same starved edge
+and load and stay within 2.8 ps of each other over the dll bench's updates at
+tt, ss and ff, and within 10.0 ps at ss_cold, against the plan's 5 ps
+(listed). The deskew figures are taken on the slave bias at the detector's flip
+code, and a code counts as usable only when the first pulse after 2T of static
+low leaves the line within 10 ps of the steady delay on both edges.
 
 The slicer's aperture offset is the time after the clock's 50 % crossing at
 which an input step must arrive to flip the decision. The second aperture is
@@ -227,46 +244,55 @@ its last is judged against its eye centre. The figures come from the sign-off
 run that the README names (schematic, ``signoff run signoff/levar.toml``, bench
 ``lane``).
 
-=======================================  =========  =========  =========  =========
-Figure                                   tt         ss         ss_cold    ff
-=======================================  =========  =========  =========  =========
-Bit errors                               0          0          0          0
-Bits compared                            144        144        144        138
-Eye height at the slicer input (mV)      291.6      263.8      420.0      311.5
-Eye width at the slicer input (UI)       0.811      0.799      0.808      0.803
-Sampling error, rising slicer (ps)       3.1        -10.4      18.7       -26.9
-Sampling error, falling slicer (ps)      2.0        -24.5      6.5        -31.7
-Sampling margin, lane (ps)               242.3      221.7      233.7      216.2
-Sampling margin, model (ps)              236.3      253.3      255.4      239.4
-Aperture behind the preamp (ps)          61.0       72.5       75.9       48.3
-Detector early share                     0.402      0.621      0.586      0.621
-DLL code, trained, and largest move      18, 1      36, 1      38, 1      8, 1
-Coarse tap code                          2          0          1          1
-Deskew code                              25         14         11         8
-Phase trim, rising and falling           2, 6       4, 4       3, 6       3, 4
-Vref code                                27         30         28         24
-Energy (pJ/bit)                          2.87       2.46       2.31       3.27
-Strobe path, pads to slicer clock (ps)   2867       2880       2884       2217
-=======================================  =========  =========  =========  =========
+=========================================  ===========  ===========  ===========  ===========
+Figure                                     tt           ss           ss_cold      ff
+=========================================  ===========  ===========  ===========  ===========
+Bit errors                                 0            running      0            running
+Bits compared, 8 bursts                    128          running      128          running
+Eye height at the slicer input (mV)        301.6        running      428.0        running
+Eye width at the slicer input (UI)         0.799        running      0.825        running
+Worst edge, rising slicer (ps)             -22.8        running      31.8         running
+Worst edge, falling slicer (ps)            -28.1        running      -40.3        running
+Mean, rising slicer (ps)                   -16.8        running      -13.4        running
+Mean, falling slicer (ps)                  -2.5         running      -9.6         running
+Worst of each burst's first four (ps)      -28.1        running      -40.3        running
+Worst edge on the model, rise, fall        -8.5, 14.3   running      -18.1, 5.4   running
+Sampling margin, lane (ps)                 232.8        running      239.9        running
+Sampling margin, model (ps)                254.4        255.4        255.1        237.2
+Aperture, rising and falling (ps)          60.3, 59.9   running      77.3, 78.8   running
+Detector early share                       0.327        running      0.288        running
+DLL code, trained, and largest move        14, 1        running      30, 1        running
+Slave code                                 14           running      30           running
+Coarse tap code                            0            running      1            running
+Deskew code                                8            running      18           running
+Phase trim, rising and falling             2, 6         running      2, 5         running
+Vref code                                  27           running      28           running
+Energy (pJ/bit)                            2.70         running      2.26         running
+Strobe path, pads to slicer clock (ps)     2230         running      2839         running
+Gate opens before first strobe edge (ps)   1851         running      1472         running
+demux4 reset after last strobe edge (ps)   3436         running      3385         running
+=========================================  ===========  ===========  ===========  ===========
 
-The sampling error is each slicer's clock at 50 % plus the aperture, against
-the middle of the eye width of the preamp's differential output folded on the
-sent UI grid. Both slicers sample within 32 ps of their eye centres at every
-corner, and the model's sampling margin is within 15 % of the lane's. The
-model's strobe path sits within 19 ps of the lane's at the trained codes, each
-stage timed in a deck that chains the path as the lane has it (model design
-notes, Against the transistor lane). Energy is vdd times the charge drawn by
-the DQ slice, its clock path's included, plus an eighth of the strobe path's
-(receiver, gate, slave, spine and master DLL) over one whole PRBS7 period, per
-bit. The termination draws from VDDQ and is not
-counted.
+The sampling error is each slicer clock edge at 50 % plus that slicer's
+aperture, against the middle of the eye width of the preamp's differential
+output folded on the sent UI grid, judged on every edge from each burst's first
+bit to its last. "Running" marks the ss and ff lanes, which had not finished
+when this page was written. At tt and ss_cold the worst edge, the first of a
+read, sits within 41 ps of the eye centre, and the steady edges within about
+20 ps. The model's worst edge still differs from the lane's by up to 50 ps
+(listed), while the model's sampling margin is within 10 % of the lane's.
+Energy is vdd times the charge drawn by the DQ slice, its clock path's
+included, plus an eighth of the strobe path's (receiver, gate, slave bias,
+slave, spine and master DLL) over each read's data, per bit. The termination
+draws from VDDQ and is not counted.
 
-The eye below is the preamp's differential output at ss, folded on the sent
-UI grid over the compared bits, with each slicer's sampling point (clock plus
-aperture), from the same run. ``python3 -m tools.plot_eye`` writes it from a
-lane run's folder, and ``make plots`` from that of ``make lane CORNER=ss``.
+The eye below is the preamp's differential output at tt, folded on the sent
+UI grid over the compared bits, with each slicer's sampling points (clock plus
+aperture): a tick for each steady edge, a ring for each edge within a burst's
+first four bits, and a line at each slicer's mean, from the tt run above. ``python3 -m tools.plot_eye`` writes it from a
+lane run's folder, and ``make plots`` from that of ``make lane``.
 
-.. image:: eye_ss.png
+.. image:: eye_tt.png
 
 Area
 ----

@@ -367,10 +367,13 @@ in the README.
        nodes forget the rest before the first pulse (DR44).
      - The lane, in reads from rest at every corner, prints the worst edge,
        the mean, each slicer's worst edge at each DLL code and the worst of
-       each burst's first four edges. The row is still missed on the first
-       edges of each read (listed with its figures). ``make bias_kick``
-       (outside the sign-off) prints the slave bias's kick over a burst from
-       rest.
+       each burst's first four edges. With the slave bias and the deskew
+       line's half switches the worst edge, the first of a read, sits at
+       -28.1 ps (tt) and -40.3 ps (ss_cold), against -111.3 ps and +58.3 ps
+       before (lane in reads, schematic, ``signoff sim`` of a02446e and
+       313f777). The ss and ff lanes of a02446e had not finished when this
+       table was written. ``make bias_kick`` (outside the sign-off) prints
+       the slave bias's kick over a burst from rest.
    * - DR28
      - The loop's one-code dither moved every slicer clock by about 23 ps,
        inside a burst.
@@ -476,8 +479,8 @@ in the README.
      - The lane prints each slicer's worst edge on the model beside the
        transistors' (``sampling_model_error_ps``), and the model gains the
        missing terms.
-     - The lane at every corner. The two still differ by more than 10 ps
-       (listed).
+     - The lane at every corner. The two differ by 42.4 ps (tt) and 49.9 ps
+       (ss_cold) on the worst edge (listed).
    * - DR40
      - A slave code that waits for two moves the same way is stranded.
      - serious

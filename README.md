@@ -30,7 +30,7 @@ and the unit tests of the project's own measurement, channel and model code with
 
     make test
 
-`make lane CORNER=ss` runs another corner (`tt`, `ss`, `ss_cold`, `ff`). The lane first measures the blocks at the corner, trains the logic on the model with those measurements, and then runs the transistor lane at the codes that the logic found, with the DLL loop in `d_cosim`.
+`make lane CORNER=ss` runs another corner (`tt`, `ss`, `ss_cold`, `ff`). The lane first measures the blocks at the corner, trains the logic on the model with those measurements, and then runs the transistor lane at the codes that the logic found, with the DLL loop and the gate retimer in `d_cosim`. The lane reads four times from rest, each read two seamless BL16 bursts, and judges every slicer clock edge from each burst's first bit to its last.
 
 | Target | What it runs |
 |---|---|
@@ -45,59 +45,63 @@ and the unit tests of the project's own measurement, channel and model code with
 | `make sweeps` | the block benches at the crossed corners, outside the sign-off |
 | `make frontend`, `slicer`, `demux`, `master`, `driver`, `droop`, `bias_kick` | block benches that no row reads, `droop` the sampling point's shift for 20 mV on a DQ's supply and on the whole clock supply, `bias_kick` the slave bias's move over a burst from rest |
 | `make model-params` | the logic bench's parameter files, measured at every corner |
-| `make plots` | the training trace and bathtub of the model at tt, and the ss eye of a lane run made before |
+| `make plots` | the training trace and bathtub of the model at tt, and the tt eye of a lane run made before |
 | `make signoff` | the whole sign-off, which `.ci/run` also runs |
 
 ## Results
 
-Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. The figures come from one `.ci/run` of commit 1793a43 on a clean clone with an empty HOME, on this project's machine of 8 cores (`signoff run signoff/levar.toml`), which ended in `SIGNOFF OPEN` in 45.5 minutes of wall time. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
+Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
+
+The lane and training figures come from `signoff sim signoff/levar.toml lane --corner X` on clean clones of commit a02446e, one corner a run, on this project's machine of 8 cores. The lane at ss and ff had not finished when these figures were written, so those cells say so. The offset, dll and deskew figures come from one `.ci/run` of commit 583b425 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), whose decks and blocks are those of a02446e. That run ended in `SIGNOFF FAIL`, because its lane and training benches stopped at ss and ss_cold on two faults that a02446e mends (a slave code step during the gate search, and the master table read on the start-up pulses). The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 144 | 144 | 144 | 138 |
-| Sampling point from eye centre, worse slicer (`sampling_error`) | within 45 ps | 3.1 ps | -24.5 ps | 18.7 ps | -31.7 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 291.6 mV | 263.8 mV | 420.0 mV | 311.5 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.811 UI | 0.799 UI | 0.808 UI | 0.803 UI |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.87 pJ/bit | 2.46 | 2.31 | 3.27 |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 2.5 % | 14.2 % | 9.3 % | 10.7 % |
-| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.402 | 0.621 | 0.586 | 0.621 |
-| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.746 UI | 0.783 UI | 0.783 UI | 0.724 UI |
-| Training time, DLL lock included, model (`training_time`) | at most 40 us | 24.77 us | 28.50 us | 28.50 us | 28.63 us |
-| Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 423.9 ns | 343.9 ns | 343.9 ns | 463.9 ns |
+| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | not finished | 0 | not finished |
+| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | not finished | 128 | not finished |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -28.1 ps | not finished | -40.3 ps | not finished |
+| Sampling point, mean of every edge (reported) |  | -9.7 ps | not finished | -11.5 ps | not finished |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 301.6 mV | not finished | 428.0 mV | not finished |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.799 UI | not finished | 0.825 UI | not finished |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | not finished | 2.26 | not finished |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 9.3 % | not finished | 6.3 % | not finished |
+| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -42.4 ps | not finished | 49.9 ps | not finished |
+| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | not finished | 1 | not finished |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | not finished | 0.288 | not finished |
+| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.783 UI | 0.784 UI | 0.783 UI | 0.767 UI |
+| Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.62 us | 28.57 us | 28.55 us | 24.83 us |
+| Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 383.9 ns | 503.9 ns |
 | Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.25 mV | 3.25 mV | 1.75 mV | 2.75 mV |
 | Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 15 mV | 21 mV | 11 mV | 13 mV |
-| Deskew range (`deskew_range`) | at least 200 ps | 343.9 ps | 343.4 ps | 300.3 ps | 336.6 ps |
-| Largest deskew step (`deskew_step`) | at most 25 ps | 14.3 ps | 15.9 ps | 15.8 ps | 12.3 ps |
-| First strobe pulse through the deskew line (`deskew_narrow_high`, project row) | at least 450 ps | 378.0 ps | 381.0 ps | 508.6 ps | 414.2 ps |
-| Duty change through the deskew line (`deskew_duty_error`, project row) | at most 30 ps | 6.7 ps | 16.1 ps | 3.1 ps | 12.7 ps |
+| Deskew range (`deskew_range`) | at least 200 ps | 411.9 ps | 417.3 ps | 360.3 ps | 405.4 ps |
+| Largest deskew step (`deskew_step`) | at most 25 ps | 15.3 ps | 14.8 ps | 15.1 ps | 16.0 ps |
+| First strobe pulse through the deskew line (`deskew_narrow_high`, project row) | at least 450 ps | 542.7 ps | 539.8 ps | 561.6 ps | 540.0 ps |
+| Duty change through the deskew line (`deskew_duty_error`, project row) | at most 30 ps | 4.5 ps | 12.4 ps | 15.8 ps | 7.3 ps |
 
 | Row of the logic (no corner) | Limit | Result |
 |---|---|---|
-| Logic bench failures (`logic_failures`) | 0 | 3 of 25 cases fail |
-| Logic bench cases (`logic_cases`) | at least 5 | 25 |
-| Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 492 output bits |
+| Logic bench failures (`logic_failures`) | 0 | 4 of 27 cases fail (make logic on a02446e) |
+| Logic bench cases (`logic_cases`) | at least 5 | 27 |
+| Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 498 output bits |
 | Flow rows (`flow_*`) | | not built |
 
 Every row that is not met is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
 
 ## Simulation cost
 
-The CPU minutes below were sampled every 2 s from the simulator processes of the same sign-off run (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. The machine's 8 cores were all busy, which slows each process against a quiet machine. The plan's budget is 200 CPU minutes for the whole sign-off, 10 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
+The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 583b425 (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. The machine's 8 cores were all busy, and up to four more runs of this work shared them, which slows each process against a quiet machine. The plan's budget is 200 CPU minutes for the whole sign-off, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, 152-bit transient) | 27.1 | 24.9 | 28.0 | 35.5 |
-| of which the lane transient, by the bench's own count | 21.8 | 19.7 | 22.9 | 26.0 |
-| `training` | 4.8 | 4.7 | 4.4 | 7.3 |
-| `offset` (20 samples) | 15.0 | 23.4 | 19.5 | 25.6 |
-| `dll` | 10.2 | 7.1 | 8.3 | 10.8 |
-| `deskew` | 6.9 | 6.9 | 6.8 | 7.8 |
-| `logic` (no corner) | 4.7 | | | |
+| `lane` (block runs, training on the model, transient of four reads) | 26.5 | stopped | stopped | over 76.8 |
+| lane transient of 133.8 ns, by the bench's own count (runs of a02446e) | 19.0 | over 35 | 17.9 | over 31 |
+| `training` | 6.1 | 5.2 | stopped | 8.5 |
+| `offset` (20 samples) | 14.0 | 18.5 | 14.7 | 19.7 |
+| `dll` | 10.7 | 9.4 | 9.8 | 16.4 |
+| `deskew` | 12.8 | 12.0 | 12.4 | 16.6 |
+| `logic` (no corner) | 5.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The whole run took 45.5 minutes of wall time and 290 CPU minutes by the sampler (293 minutes of user time by the shell's `time`, the build and unit tests included), against the plan's 200, so it does not fit CI's 120 minutes on a machine of 2 cores. The lane, 25 to 36 CPU minutes a corner, is the largest item. Its transient runs on KLU, and about three quarters of it is device evaluation (lane design notes, Simulation cost). Every budget that is missed is listed in `signoff/pending`.
+"Stopped" marks the benches that ended on the two faults that a02446e mends, and "over" a run that was still going when the sampler stopped. The sampled benches add up to 305 CPU minutes without the lanes at ss and ss_cold and the rest of the lane at ff, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss and ff runs two to four times as long as at tt and ss_cold for a cause not found yet. Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
