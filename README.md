@@ -52,7 +52,7 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-The lane and training figures come from `signoff sim signoff/levar.toml lane --corner X` on clean clones of commit a02446e, one corner a run, on this project's machine of 8 cores. The lane at ss and ff had not finished when these figures were written, so those cells say so. The offset, dll and deskew figures come from one `.ci/run` of commit 583b425 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), whose decks and blocks are those of a02446e. That run ended in `SIGNOFF FAIL`, because its lane and training benches stopped at ss and ss_cold on two faults that a02446e mends (a slave code step during the gate search, and the master table read on the start-up pulses). The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
+The lane and training figures come from `signoff sim signoff/levar.toml lane --corner X` on clean clones of commit a02446e, one corner a run, on this project's machine of 8 cores. The lane at ss and ff had not finished when these figures were written, so those cells say so. The offset, dll and deskew figures come from one `.ci/run` of commit 583b425 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), whose decks and blocks are those of a02446e. That run ended in `SIGNOFF FAIL` after 90.6 minutes, because its lane and training benches stopped at ss and ss_cold on two faults that a02446e mends (a slave code step during the gate search, and the master table read on the start-up pulses), and its lane at ff was still in its transient when the spec check stopped at 5400 s. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
