@@ -93,7 +93,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | `lane` (block runs, training on the model, transient of four reads) | 26.5 | stopped | stopped | over 76.8 |
-| lane transient of 133.8 ns, by the bench's own count (runs of a02446e) | 19.0 | over 35 | 17.9 | over 31 |
+| lane transient of 133.8 ns, by the bench's own count (runs of a02446e) | 19.0 | over 51 | 17.9 | over 47 |
 | `training` | 6.1 | 5.2 | stopped | 8.5 |
 | `offset` (20 samples) | 14.0 | 18.5 | 14.7 | 19.7 |
 | `dll` | 10.7 | 9.4 | 9.8 | 16.4 |
