@@ -196,22 +196,31 @@ training runs and Registers).
 
 The training time below is from the training bench at each corner, the logic
 trained on the model with parameters measured from the transistor blocks at
-that corner (model). The row is at most 40 us.
+that corner (model, the training runs inside ``signoff sim signoff/levar.toml
+lane --corner X`` of commit a02446e). The row is at most 40 us.
 
-=====================================  =======  =======  =======  =======
-Figure (model)                         tt       ss       ss_cold  ff
-=====================================  =======  =======  =======  =======
-Training time, DLL lock included (us)  24.77    28.50    28.50    28.63
-Temperature step after training (K)    +65      -65      +65      +65
-Shift of DQ1's sampling point (ps)     34.8     -25.3    -2.9     35.1
-=====================================  =======  =======  =======  =======
+=========================================  =======  =======  =======  =======
+Figure (model)                             tt       ss       ss_cold  ff
+=========================================  =======  =======  =======  =======
+Training time, DLL lock included (us)      28.62    28.57    28.55    24.83
+Step to 105 C, largest slicer move (ps)    55.8     0.0      22.6     131.0
+Step to -40 C, largest slicer move (ps)    -48.0    -22.6    0.0      0.0
+Drift over -40 to 105 C (ps/K)             0.716    0.156    0.156    0.903
+=========================================  =======  =======  =======  =======
 
 The untracked share of the strobe path (receiver, gate, spine, clock driver)
 drifts with temperature, and the logic does not track it after training. The
-training top steps the model's temperature by 65 K after training (towards
--40 C from the hot corner) and prints the shift of DQ1's sampling point
-without retraining. At 0.4 to 0.55 ps/K (tt, ss, ff), you retrain when the die
-temperature has moved by about 40 K, which spends half of the 45 ps row.
+training top steps the model's temperature to each end of the range after
+training and prints the largest move of the sixteen slicers without
+retraining (0 where the corner sits on that end). The model carries only that
+untracked share, and a lane trained at ss_cold and run at ss moved 72.9 to
+99.6 ps (design review, DR34), so the model's figures understate the drift
+(listed). 20 mV less on the whole clock supply moves the slicer clock by 18.4
+to 78.8 ps before the loop relocks (``droop`` bench above). The first edges of
+a read already sit up to 40.3 ps from the eye centre at tt and ss_cold, so
+little of the 45 ps row is left for drift: you retrain after any change of
+temperature or clock supply that moves the sampling point by more than the
+row's remaining margin at your corner.
 
 The trace below shows DQ1's codes while the logic trains on the model at tt,
 and the bathtub the bit error rate of DQ1's two slicers across their eyes at
