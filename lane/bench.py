@@ -210,6 +210,10 @@ set num_threads=1
 save {saves}
 * Keep the analog truncation tolerance, which XSPICE lowers from 7 to 1 in a deck with A devices
 set xtrtol=7
+* Shorten the operating point's last resort to 10 ns in 100 ps steps, from ngspice's 10 us in 100 ns steps.
+* KLU's gmin and source stepping fail on this deck at ss and ff, and the default pseudo-transient then ran
+* for over an hour. The short one reaches the default solver's operating point in about 3 CPU minutes at ff.
+optran 1 1 1 100p 10n 0
 tran 10p {stop:.6e} 0 25p
 {lets}
 set wr_singlescale
