@@ -160,6 +160,25 @@ KLU stopped the lane under the sign-off's start-up file
    without this failure at every corner, and the lane runs on KLU again with
    one rerun on the default solver should it stop.
 
+Operating point at ss and ff left to a 10 us pseudo-transient
+   The lane in reads at ss and ff ran for over 47 CPU minutes without ending
+   (``signoff sim`` of commit a02446e), against 19 at tt. Reruns of their decks
+   showed why. KLU's dynamic and true gmin stepping and its source stepping all
+   failed on the operating point at ss and ff, and ngspice then fell back on
+   its default pseudo-transient of 10 us in 100 ns steps. The default solver
+   found an operating point at ss with dynamic gmin stepping in 20 CPU s, and
+   at ff with true gmin stepping in 90 CPU s, where a 10 ns pseudo-transient on
+   KLU reached the same bias voltages to eight digits (scratch runs of the ss
+   and ff decks). With the pseudo-transient cut to 10 ns (commit ba13a3b), KLU
+   next stopped the ss transient at 85.9 ns with a too small time step on the
+   strobe pad's ESD diode, and the bench's rerun on the default solver doubled
+   the run. The fix ties every node to ground through 1 Tohm (``.option
+   rshunt``). KLU then finds the operating point directly at tt and by dynamic
+   gmin stepping at ss and ss_cold, and ran the whole ss lane in 1097 CPU s
+   (scratch run of the ss deck of ba13a3b). At ff KLU's stepping still fails,
+   and the 10 ns pseudo-transient finds the operating point in a few CPU
+   minutes.
+
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of
    their eye centres. Reading its tt waveforms showed that the master's bias
