@@ -341,6 +341,36 @@ First strobe pulse after static low through the strobe path
       than without the cell, since the cancellation was gone. Not kept until
       the lines' share is cut as well.
 
+First strobe pulse after a read's rest, in the lane
+   The lane in reads gives the same split on the whole byte's bias, after
+   each read's rest with the gate closed rather than after 2T of static low.
+   Each figure is a stage's delay on a read's first strobe pulse less its
+   mean over the read's eighth to seventeenth pulses, averaged over the four
+   reads, in ps, rising edge then falling edge (lane in reads, ``signoff
+   sim`` of commit a02446e at tt and ss_cold and of ba13a3b at ss and ff,
+   schematic). The ``dqs_rx`` row is timed from the pad's differential
+   crossing.
+
+   ======================  ==============  ==============  ==============  ==============
+   Stage                   tt              ss              ss_cold         ff
+   ======================  ==============  ==============  ==============  ==============
+   Pads and ``dqs_rx``     +9.9, -10.4     +14.3, -19.0    +4.9, -11.8     +9.1, -9.2
+   ``dqs_gate``            -1.3, -0.3      +0.4, +0.8      +0.6, -1.3      +0.5, -0.1
+   ``slave_line``          +4.6, -3.5      +7.4, -6.5      +3.8, -8.8      +12.0, -17.2
+   Spine                   +0.1, +0.6      +0.8, -0.6      +1.0, -0.2      -1.6, +0.8
+   ``deskew_line``         +2.3, -3.4      +9.3, -11.0     +4.4, -2.0      +1.1, -6.9
+   ``clock_driver``        +0.1, -0.3      -0.1, -1.6      -0.7, -0.0      -0.2, -0.1
+   Whole path              +15.8, -17.4    +32.1, -37.8    +14.0, -24.2    +21.0, -32.9
+   ======================  ==============  ==============  ==============  ==============
+
+   The rising slicer clock's first edge is late and the falling one's early
+   at every corner, and by more than the chained path deck gives the model
+   after 2T of static low (+18.6/-10.7 ps at ss and +6.5/-4.5 ps at ff in the
+   same runs). The receiver's share grows at ss, and the slave line's at ff,
+   where it runs at slave code 5 near the DAC's slow end. These first edges
+   set the lane's worst sampling edges, -70.3 ps at ss and -68.0 ps at ff,
+   against means of -11.7 and -3.2 ps.
+
 Behaviour that you must allow for
 ---------------------------------
 

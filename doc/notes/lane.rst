@@ -280,12 +280,24 @@ First edges of every read far from the eye centre
    -45.0 ps. ``sampling_error`` is in the pending list with these figures,
    which are schematic.
 
+   With the slave bias, the deskew line's half switches and the master's
+   replica stage, every bit passed at every corner, and the worst edges sat
+   at -28.1 ps (tt), -70.3 ps (ss), -40.3 ps (ss_cold) and -68.0 ps (ff),
+   each on a read's first falling edges, with each slicer's mean within
+   27 ps of its eye centre (``signoff sim`` of commit a02446e at tt and
+   ss_cold and of ba13a3b at ss and ff, schematic). The second burst of each
+   read had its first four edges within 23.3 ps at ff. The first strobe
+   pulse after a read's rest sets the worst edges (clocking design notes,
+   First strobe pulse after a read's rest, in the lane), so the row stays
+   in the pending list.
+
 Loop two codes from the model's at ss
    In the same ss run the loop stepped down from the model's code 36 to 35 at
    64.8 ns and to 34 at 104.8 ns, so ``dll_code_offset_lsb`` read 2 against
    the ``dll_code_match`` row's 1. The continuous lane of 115.5 ns ended one
    code away in the sign-off run of commit 1793a43. The cause was not looked
-   into, and the row is in the pending list.
+   into. In the lane in reads of commit ba13a3b at ss the loop stayed within
+   one code of the model's 27, and the row was met at every corner.
 
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
