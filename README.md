@@ -52,21 +52,21 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-The lane and training figures come from `signoff sim signoff/levar.toml lane --corner X` on clean clones of commit a02446e, one corner a run, on this project's machine of 8 cores. The lane at ss and ff had not finished when these figures were written, so those cells say so. The offset, dll and deskew figures come from one `.ci/run` of commit 583b425 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), whose decks and blocks are those of a02446e. That run ended in `SIGNOFF FAIL` after 90.6 minutes, because its lane and training benches stopped at ss and ss_cold on two faults that a02446e mends (a slave code step during the gate search, and the master table read on the start-up pulses), and its lane at ff was still in its transient when the spec check stopped at 5400 s. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
+The lane and training figures come from `signoff sim signoff/levar.toml lane --corner X` on clean clones, one corner a run, on this project's machine of 8 cores: commit a02446e at tt and ss_cold, and commit ba13a3b at ss and ff, whose circuits, decks and logic are those of a02446e and whose lane finds its operating point at ss and ff in minutes rather than hours. The offset, dll and deskew figures come from one `.ci/run` of commit 583b425 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), whose decks and blocks are those of a02446e. That run ended in `SIGNOFF FAIL` after 90.6 minutes, because its lane and training benches stopped at ss and ss_cold on two faults that a02446e mends (a slave code step during the gate search, and the master table read on the start-up pulses), and its lane at ff was still in its transient when the spec check stopped at 5400 s. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | not finished | 0 | not finished |
-| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | not finished | 128 | not finished |
-| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -28.1 ps | not finished | -40.3 ps | not finished |
-| Sampling point, mean of every edge (reported) |  | -9.7 ps | not finished | -11.5 ps | not finished |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 301.6 mV | not finished | 428.0 mV | not finished |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.799 UI | not finished | 0.825 UI | not finished |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | not finished | 2.26 | not finished |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 9.3 % | not finished | 6.3 % | not finished |
-| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -42.4 ps | not finished | 49.9 ps | not finished |
-| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | not finished | 1 | not finished |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | not finished | 0.288 | not finished |
+| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | 128 |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -28.1 ps | -70.3 ps | -40.3 ps | -68.0 ps |
+| Sampling point, mean of every edge (reported) |  | -9.7 ps | -11.7 ps | -11.5 ps | -3.2 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 301.6 mV | 269.6 mV | 428.0 mV | 320.8 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.799 UI | 0.819 UI | 0.825 UI | 0.817 UI |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | 2.39 | 2.26 | 3.18 |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 9.3 % | 14.8 % | 6.3 % | 4.1 % |
+| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -42.4 ps | -81.1 ps | 49.9 ps | -47.2 ps |
+| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.327 | 0.288 | 0.298 |
 | Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.783 UI | 0.784 UI | 0.783 UI | 0.767 UI |
 | Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.62 us | 28.57 us | 28.55 us | 24.83 us |
 | Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 383.9 ns | 503.9 ns |
@@ -93,7 +93,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | `lane` (block runs, training on the model, transient of four reads) | 26.5 | stopped | stopped | over 76.8 |
-| lane transient of 133.8 ns, by the bench's own count (runs of a02446e) | 19.0 | over 51 | 17.9 | over 47 |
+| lane transient of 133.8 ns, by the bench's own count (tt and ss_cold runs of a02446e, ss and ff of ba13a3b) | 19.0 | 18.3 | 17.9 | 29.3 |
 | `training` | 6.1 | 5.2 | stopped | 8.5 |
 | `offset` (20 samples) | 14.0 | 18.5 | 14.7 | 19.7 |
 | `dll` | 10.7 | 9.4 | 9.8 | 16.4 |
@@ -101,7 +101,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | `logic` (no corner) | 5.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-"Stopped" marks the benches that ended on the two faults that a02446e mends, and "over" a run that was still going when the sampler stopped. The sampled benches add up to 305 CPU minutes without the lanes at ss and ss_cold and the rest of the lane at ff, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss and ff runs two to four times as long as at tt and ss_cold for a cause not found yet. Every budget that is missed is listed in `signoff/pending`.
+"Stopped" marks the benches that ended on the two faults that a02446e mends, and "over" a run that was still going when the sampler stopped. The sampled benches add up to 305 CPU minutes without the lanes at ss and ss_cold and the rest of the lane at ff, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss and ff ran for hours in that run, because ngspice's default pseudo-transient of 10 us took over the operating point that KLU's gmin stepping could not find (lane design notes). The ss figure above is the ss deck rerun with the fix, 1 Tohm from every node to ground, and the ff figure includes a 10 ns pseudo-transient. Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
