@@ -249,47 +249,49 @@ logic found for DQ1. The master DLL's loop and the gate retimer run as RTL in
 kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
 slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
-its last is judged against its eye centre. The figures come from the sign-off
-run that the README names (schematic, ``signoff run signoff/levar.toml``, bench
-``lane``).
+its last is judged against its eye centre. The figures come from the lane
+runs that the README names (schematic, ``signoff sim signoff/levar.toml lane``
+at each corner).
 
 =========================================  ===========  ===========  ===========  ===========
 Figure                                     tt           ss           ss_cold      ff
 =========================================  ===========  ===========  ===========  ===========
-Bit errors                                 0            running      0            running
-Bits compared, 8 bursts                    128          running      128          running
-Eye height at the slicer input (mV)        301.6        running      428.0        running
-Eye width at the slicer input (UI)         0.799        running      0.825        running
-Worst edge, rising slicer (ps)             -22.8        running      31.8         running
-Worst edge, falling slicer (ps)            -28.1        running      -40.3        running
-Mean, rising slicer (ps)                   -16.8        running      -13.4        running
-Mean, falling slicer (ps)                  -2.5         running      -9.6         running
-Worst of each burst's first four (ps)      -28.1        running      -40.3        running
-Worst edge on the model, rise, fall        -8.5, 14.3   running      -18.1, 5.4   running
-Sampling margin, lane (ps)                 232.8        running      239.9        running
+Bit errors                                 0            0            0            0
+Bits compared, 8 bursts                    128          128          128          128
+Eye height at the slicer input (mV)        301.6        269.6        428.0        320.8
+Eye width at the slicer input (UI)         0.799        0.819        0.825        0.817
+Worst edge, rising slicer (ps)             -22.8        63.8         31.8         34.4
+Worst edge, falling slicer (ps)            -28.1        -70.3        -40.3        -68.0
+Mean, rising slicer (ps)                   -16.8        3.5          -13.4        19.6
+Mean, falling slicer (ps)                  -2.5         -26.9        -9.6         -26.0
+Worst of each burst's first four (ps)      -28.1        -70.3        -40.3        -68.0
+Worst edge on the model, rise, fall        -8.5, 14.3   19.4, 10.8   -18.1, 5.4   23.7, -20.8
+Sampling margin, lane (ps)                 232.8        222.6        239.9        228.0
 Sampling margin, model (ps)                254.4        255.4        255.1        237.2
-Aperture, rising and falling (ps)          60.3, 59.9   running      77.3, 78.8   running
-Detector early share                       0.327        running      0.288        running
-DLL code, trained, and largest move        14, 1        running      30, 1        running
-Slave code                                 14           running      30           running
-Coarse tap code                            0            running      1            running
-Deskew code                                8            running      18           running
-Phase trim, rising and falling             2, 6         running      2, 5         running
-Vref code                                  27           running      28           running
-Energy (pJ/bit)                            2.70         running      2.26         running
-Strobe path, pads to slicer clock (ps)     2230         running      2839         running
-Gate opens before first strobe edge (ps)   1851         running      1472         running
-demux4 reset after last strobe edge (ps)   3436         running      3385         running
+Aperture, rising and falling (ps)          60.3, 59.9   75.4, 76.5   77.3, 78.8   48.1, 46.8
+Detector early share                       0.327        0.327        0.288        0.298
+DLL code, trained, and largest move        14, 1        27, 1        30, 1        4, 1
+Slave code                                 14           27           30           5
+Coarse tap code                            0            0            1            2
+Deskew code                                8            19           18           13
+Phase trim, rising and falling             2, 6         4, 4         2, 5         2, 6
+Vref code                                  27           30           28           24
+Energy (pJ/bit)                            2.70         2.39         2.26         3.18
+Strobe path, pads to slicer clock (ps)     2230         2879         2839         2256
+Gate opens before first strobe edge (ps)   1851         1630         1472         1811
+demux4 reset after last strobe edge (ps)   3436         3318         3385         3546
 =========================================  ===========  ===========  ===========  ===========
 
 The sampling error is each slicer clock edge at 50 % plus that slicer's
 aperture, against the middle of the eye width of the preamp's differential
 output folded on the sent UI grid, judged on every edge from each burst's first
-bit to its last. "Running" marks the ss and ff lanes, which had not finished
-when this page was written. At tt and ss_cold the worst edge, the first of a
-read, sits within 41 ps of the eye centre, and the steady edges within about
-20 ps. The model's worst edge still differs from the lane's by up to 50 ps
-(listed), while the model's sampling margin is within 10 % of the lane's.
+bit to its last. The worst edge is a read's first at every corner. It sits
+within 41 ps of the eye centre at tt and ss_cold, and 70.3 ps (ss) and 68.0 ps
+(ff) from it (listed), since the first strobe pulse after a read's rest
+leaves the strobe path up to 39 ps from its steady place. Each slicer's mean
+lies within 27 ps of its eye centre. The model's worst edge differs from the
+lane's by up to 81 ps (listed), while the model's sampling margin is within
+15 % of the lane's.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination
