@@ -369,11 +369,14 @@ in the README.
        the mean, each slicer's worst edge at each DLL code and the worst of
        each burst's first four edges. With the slave bias and the deskew
        line's half switches the worst edge, the first of a read, sits at
-       -28.1 ps (tt) and -40.3 ps (ss_cold), against -111.3 ps and +58.3 ps
-       before (lane in reads, schematic, ``signoff sim`` of a02446e and
-       313f777). The ss and ff lanes of a02446e had not finished when this
-       table was written. ``make bias_kick`` (outside the sign-off) prints
-       the slave bias's kick over a burst from rest.
+       -28.1 ps (tt), -70.3 ps (ss), -40.3 ps (ss_cold) and -68.0 ps (ff),
+       against -111.3, -102.0, +58.3 and -106.2 ps before (lane in reads,
+       schematic, ``signoff sim`` of a02446e at tt and ss_cold, of ba13a3b
+       at ss and ff, and of 313f777). The ss and ff rows miss 45 ps, because
+       the first strobe pulse after a read's rest still leaves the receiver,
+       the slave line and the deskew line early or late (listed).
+       ``make bias_kick`` (outside the sign-off) prints the slave bias's kick
+       over a burst from rest.
    * - DR28
      - The loop's one-code dither moved every slicer clock by about 23 ps,
        inside a burst.
@@ -479,8 +482,8 @@ in the README.
      - The lane prints each slicer's worst edge on the model beside the
        transistors' (``sampling_model_error_ps``), and the model gains the
        missing terms.
-     - The lane at every corner. The two differ by 42.4 ps (tt) and 49.9 ps
-       (ss_cold) on the worst edge (listed).
+     - The lane at every corner. The two differ by 42.4 ps (tt), 81.1 ps
+       (ss), 49.9 ps (ss_cold) and 47.2 ps (ff) on the worst edge (listed).
    * - DR40
      - A slave code that waits for two moves the same way is stranded.
      - serious
@@ -512,8 +515,10 @@ in the README.
        ``delay_stage``, 1 in the master and slave lines), and only codes whose
        first pulse stays within 10 ps count in the reach.
      - The ``deskew`` bench prints the first pulse's edge errors at every code
-       and corner, and the project row ``deskew_narrow_high``. The whole
-       path's first pulse since the change is not measured (listed).
+       and corner, and the project row ``deskew_narrow_high``. The lane in
+       reads at every corner gives the whole path's first pulse after a
+       read's rest stage by stage, up to +34/-39 ps at ss and +21/-37 ps at
+       ff (clocking design notes, listed).
    * - DR45
      - At ff, 1.71 V and 105 C the lane trains its falling slicer outside the
        eye.
