@@ -1,4 +1,5 @@
-* Strobe path from pad to slicer clock for the model
+* Strobe path from the DRAM's driver to slicer clock for the model
+.include $ROOT/channel/channel.sp
 .include $ROOT/spice/slave_line.sp
 .include $ROOT/spice/deskew_line.sp
 .include $ROOT/spice/strobe_path.sp
@@ -9,13 +10,27 @@
 * Supply
 Vdd vdd 0 {vdd}
 
-* DQS through the 40 ohm drivers with 80 ps edges, driven low from the start and toggling from 1 ns
-Vdqs_t dqs_t_source 0 pulse(0 {vddq} 1n 80p 80p 545p 1.25n 6)
-Vdqs_c dqs_c_source 0 pulse({vddq} 0 1n 80p 80p 545p 1.25n 6)
-Rdqs_t dqs_t_source dqs_t 40
-Rdqs_c dqs_c_source dqs_c 40
-Cdram_t dqs_t 0 200f
-Cdram_c dqs_c 0 200f
+* DQS through the 40 ohm drivers with 80 ps edges and the lane's channel, as a read starts in the lane
+* Both legs rest released at 0 V, the static low starts at 0.5 ns, and eight pulses follow from 3 ns, so that
+* each edge after static low carries the pads' settling and the receiver's history of a read from rest.
+Vdqs_t dqs_t_source 0 pulse(0 {vddq} 3n 80p 80p 545p 1.25n 8)
+Vdqs_c dqs_c_source 0 pwl(0 0 0.5n 0 0.58n {vddq} 3n {vddq} 3.08n 0 3.625n 0 3.705n {vddq} 4.25n {vddq} 4.33n 0
++ 4.875n 0 4.955n {vddq} 5.5n {vddq} 5.58n 0 6.125n 0 6.205n {vddq} 6.75n {vddq} 6.83n 0 7.375n 0 7.455n {vddq}
++ 8n {vddq} 8.08n 0 8.625n 0 8.705n {vddq} 9.25n {vddq} 9.33n 0 9.875n 0 9.955n {vddq} 10.5n {vddq} 10.58n 0
++ 11.125n 0 11.205n {vddq} 11.75n {vddq} 11.83n 0 12.375n 0 12.455n {vddq})
+Rdqs_t dqs_t_source dqs_t_near 40
+Rdqs_c dqs_c_source dqs_c_near 40
+Cdram_t dqs_t_near 0 200f
+Cdram_c dqs_c_near 0 200f
+
+* Channel, its DQ held low through their drivers and ending in receiver pads
+Rdq0 dq0_near 0 40
+Rdq1 dq1_near 0 40
+Rdq2 dq2_near 0 40
+Xchannel dq0_near dq1_near dq2_near dqs_t_near dqs_c_near dq0_far dq1_far dq2_far dqs_t dqs_c 0 channel
+Xpad_dq0 dq0_far dq0_in vdd 0 pad_rx
+Xpad_dq1 dq1_far dq1_in vdd 0 pad_rx
+Xpad_dq2 dq2_far dq2_in vdd 0 pad_rx
 
 * Slave bias at the master's lock code
 Vcode5 code5 0 {lock5*vdd}
@@ -39,9 +54,10 @@ Vphase2 phase2 0 {phase2*vdd}
 Vphase1 phase1 0 {phase1*vdd}
 Vphase0 phase0 0 {phase0*vdd}
 
-* Strobe path, gate open, receiver's idle offset released
-Vidle idle 0 0
-Venable enable 0 {vdd}
+* Strobe path, the gate opening and the receiver's idle leg released 1.8 ns after the static low starts, where
+* the lane's trained gate opens
+Vidle idle 0 pwl(0 {vdd} 2.3n {vdd} 2.35n 0)
+Venable enable 0 pwl(0 0 2.3n 0 2.35n {vdd})
 Vlow low 0 0
 Vhigh high 0 {vdd}
 Xstrobe dqs_t dqs_c enable idle tap2 tap1 tap0 spine vbn vbp vdd 0 strobe_path
@@ -63,9 +79,9 @@ Cother_late other_late 0 70f
 
 .control
 set num_threads=1
-tran 10p 10n 0 10p
+tran 10p 16n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata model_path.dat v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine) v(xdq.strobe_late) v(xdq.clkr) v(xdq.clkf)
+wrdata model_path.dat v(dqs_t_source) v(dqs_c_source) v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine) v(xdq.strobe_late) v(xdq.clkr) v(xdq.clkf)
 .endc
 .end

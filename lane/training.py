@@ -26,11 +26,13 @@ PATH_STAGES = [("gate", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)"),
                ("slave", "v(xstrobe.strobe_gated)", "v(xstrobe.strobe_shifted)"),
                ("spine", "v(xstrobe.strobe_shifted)", "v(spine)"),
                ("deskew", "v(spine)", "v(xdq.strobe_late)")]
-PATH_NODES = ["v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)",
+PATH_NODES = ["v(dqs_t_source)", "v(dqs_c_source)", "v(dqs_t)", "v(dqs_c)", "v(xstrobe.strobe_rx)", "v(xstrobe.strobe_gated)",
               "v(xstrobe.strobe_shifted)", "v(spine)", "v(xdq.strobe_late)", "v(xdq.clkr)", "v(xdq.clkf)"]
 PATH_TAP = 1
 PATH_DESKEW = 16
 PATH_PHASE = 4
+PATH_PULSES = 8
+PATH_FIRST_RISE = 3.0e-9  # the path deck's first rising driver edge after its static low
 DQS_START = 2.0e-9
 HOT_LIMIT = 105.0
 COLD_LIMIT = -40.0
@@ -232,32 +234,33 @@ def deskew_scale_fit(rise_table, fall_table, lock_delay, measured):
     return float(scale), float(offset), residual
 
 
-def first_pulse(waves, vdd, path):
-    """First rising and falling edges after static low, pad to slicer clock, less the steady path's delays.
+def start_edges(waves, vdd, steady_rise, steady_fall):
+    """Each slicer clock edge of a read from rest, from the start of its driver edge, less the steady path.
 
-    path holds the steady rising and falling delay of each stage from path_stages. The receiver's steady delay is
-    taken here, from the pads to its output on the last edges.
+    The path deck sends PATH_PULSES strobe pulses from PATH_FIRST_RISE after a static low, through the lane's
+    channel. steady_rise and steady_fall are the model's steady delays from the start of a rising or falling driver
+    edge to the rising or falling slicer's clock. Returns one list of extra delays for each clock, edge 0 first.
     """
     time = waves["time"]
-    pad = waves["v(dqs_t)"] - waves["v(dqs_c)"]
     half = vdd / 2
-    receiver = tuple(stage_delay(time, pad, waves["v(xstrobe.strobe_rx)"], 0.0, half, edges=(edge, edge))
-                     for edge in ("rise", "fall"))
     extra = []
-    for index, (edge, clock) in enumerate((("rise", "v(xdq.clkr)"), ("fall", "v(xdq.clkf)"))):
-        steady = receiver[index] + sum(stage[index] for stage in path.values())
-        pad_edges = waveform.crossings(time, pad, 0.0, edge)
-        clock_edges = waveform.crossings(time, waves[clock], half, "rise")
-        if pad_edges.size == 0 or clock_edges.size == 0:
-            raise BenchError(f"no {edge} strobe edge reaches the slicer clock")
+    for shift, clock, steady in ((0.0, "v(xdq.clkr)", steady_rise), (UI, "v(xdq.clkf)", steady_fall)):
+        sources = PATH_FIRST_RISE + shift + PERIOD * numpy.arange(PATH_PULSES)
+        try:
+            clocks = waveform.crossings(time, waves[clock], half, "rise")
+        except ValueError:
+            clocks = numpy.array([])
 
-        # Refuse a first pulse lost in the path, which pairs the first clock edge with the second strobe edge
-        first = clock_edges[0] - pad_edges[0]
-        if abs(first - steady) >= PERIOD / 4:
-            raise BenchError(f"the first {edge} strobe edge reaches the slicer clock {first * 1e12:.0f} ps after the "
-                             f"pad against {steady * 1e12:.0f} ps steady, a lost pulse")
-        extra.append(float(first - steady))
-    return tuple(extra)
+        # Refuse a lost or an added pulse, which would pair each clock edge with the wrong driver edge
+        if clocks.size != PATH_PULSES:
+            raise BenchError(f"{clock} shows {clocks.size} rising edges for the path deck's {PATH_PULSES} strobe "
+                             "pulses")
+        delays = clocks - sources - steady
+        if numpy.max(numpy.abs(delays)) >= PERIOD / 4:
+            raise BenchError(f"a strobe edge after static low reaches {clock} {numpy.max(numpy.abs(delays)) * 1e12:.0f} "
+                             "ps from the steady path, a pulse paired with the wrong edge")
+        extra.append([float(value) for value in delays])
+    return extra
 
 
 def settle_time(time, values, step_time, band):
@@ -536,11 +539,6 @@ def measure(setup, decks, parameters):
     say(f"path stages at tap {PATH_TAP}, deskew code {PATH_DESKEW}, trim code {PATH_PHASE}: " + ", ".join(
         f"{name} {rise * 1e12:.1f}/{fall * 1e12:.1f} ps" for name, (rise, fall) in path.items()))
 
-    # First pulse after static low, against the steady path, both edges
-    parameters["first_pulse_rise_delay"], parameters["first_pulse_fall_delay"] = first_pulse(path_waves, vdd, path)
-    say(f"first pulse after static low {parameters['first_pulse_rise_delay'] * 1e12:+.1f} ps on its rising edge, "
-        f"{parameters['first_pulse_fall_delay'] * 1e12:+.1f} ps on its falling edge, against the steady path")
-
     # Channel pulse responses and the strobe receiver behind the channel
     decks.run("model_channel", [])
     channel = decks.waves("model_channel.dat", CHANNEL_NODES)
@@ -550,6 +548,17 @@ def measure(setup, decks, parameters):
     parameters["preamp_delay"] = preamp_delay(channel, parameters["channel_victim"], parameters["preamp_pole_hz"],
                                               parameters["preamp_offset"])
     say(f"preamp delay beyond its pole {parameters['preamp_delay'] * 1e12:.1f} ps")
+
+    # Edges of a read from rest, driver to slicer clock through the channel, against the model's steady path
+    steady_rise = (parameters["channel_dqs_delay"] + parameters["receiver_delay"]
+                   + sum(rise for rise, _ in path.values()))
+    steady_fall = (parameters["channel_dqs_delay"] + parameters["receiver_delay"] + parameters["receiver_duty_error"]
+                   + sum(fall for _, fall in path.values()))
+    rises, falls = start_edges(path_waves, vdd, steady_rise, steady_fall)
+    parameters["start_edge_rise_delay"], parameters["start_edge_fall_delay"] = rises, falls
+    parameters["first_pulse_rise_delay"], parameters["first_pulse_fall_delay"] = rises[0], falls[0]
+    say("edges after static low against the steady path, rising " + ", ".join(f"{value * 1e12:+.1f}" for value in rises)
+        + " ps, falling " + ", ".join(f"{value * 1e12:+.1f}" for value in falls) + " ps")
 
 
 def strobe_delays(waves, vdd):

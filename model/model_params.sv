@@ -50,8 +50,11 @@
 //   spine_delay             s     slave line output to a deskew line input
 //   spine_duty_change       s     the spine's output high time minus the input's
 //   driver_delay            s     clock driver, input to outp at trim code 0
-//   first_pulse_rise_delay  s     first rising strobe edge after static low, pad to outp, less the steady delay
-//   first_pulse_fall_delay  s     first falling strobe edge after static low, pad to outn, less the steady delay
+//   first_pulse_rise_delay  s     first rising strobe edge after static low, driver to outp, less the steady delay
+//   first_pulse_fall_delay  s     first falling strobe edge after static low, driver to outn, less the steady delay
+//   start_edge_rise_delay[0..7]  s  rising strobe edge k after static low, driver through the channel to outp, less the
+//                                   steady delay; a file without it gives edge 0 first_pulse_rise_delay and the rest 0
+//   start_edge_fall_delay[0..7]  s  the same for falling edge k and outn
 //   drift_per_kelvin        s/K   change of the untracked delay (receiver, gate, spine, driver) per kelvin above temperature
 //
 // Times are returned in picoseconds, because the model runs on a 1 ps time unit.

@@ -421,49 +421,61 @@ def edges_wave(time, rises, falls, low=0.0, high=1.8):
     return low + (high - low) * level
 
 
-def first_pulse_record(first_rise, first_fall):
-    """Six strobe pulses from rest through a chained path, the first pulse's clock edges moved by known amounts."""
-    time = np.arange(0.0, 10e-9, 2 * PS)
-    pad_rises = 1e-9 + 1.25e-9 * np.arange(6)
-    pad_falls = pad_rises + 625 * PS
-    nodes = {"v(dqs_t)": edges_wave(time, pad_rises, pad_falls, 0.0, 0.5)}
-    nodes["v(dqs_c)"] = 0.5 - nodes["v(dqs_t)"]
-    rises, falls = pad_rises + 300 * PS, pad_falls + 290 * PS
-    nodes["v(xstrobe.strobe_rx)"] = edges_wave(time, rises, falls)
-    for node, rise, fall in (("v(xstrobe.strobe_gated)", 100, 96), ("v(xstrobe.strobe_shifted)", 400, 410),
-                             ("v(spine)", 200, 202), ("v(xdq.strobe_late)", 900, 894)):
-        rises, falls = rises + rise * PS, falls + fall * PS
-        nodes[node] = edges_wave(time, rises, falls)
-    clock_rises = rises + 250 * PS
-    clock_rises[0] += first_rise
-    nodes["v(xdq.clkr)"] = edges_wave(time, clock_rises, clock_rises + 300 * PS)
-
-    # Rest the falling slicer's clock high, falling on the driver's rising input and rising 280 ps after its fall
-    clock_falls = falls + 280 * PS
-    clock_falls[0] += first_fall
-    nodes["v(xdq.clkf)"] = edges_wave(time, clock_falls, rises + 240 * PS) + 1.8
-    return dict(nodes, time=time)
+def start_edge_record(rise_extra, fall_extra, pulses=training.PATH_PULSES):
+    """The path deck's slicer clocks after static low, each edge moved from the steady path by a known amount."""
+    time = np.arange(0.0, 16e-9, 2 * PS)
+    rises = training.PATH_FIRST_RISE + 1.25e-9 * np.arange(pulses)
+    clock_rises = rises + STEADY_RISE + np.resize(rise_extra, pulses)
+    clock_falls = rises + 625 * PS + STEADY_FALL + np.resize(fall_extra, pulses)
+    return {"time": time, "v(xdq.clkr)": edges_wave(time, clock_rises, clock_rises + 600 * PS),
+            "v(xdq.clkf)": edges_wave(time, clock_falls, clock_falls + 600 * PS)}
 
 
-@pytest.mark.parametrize("first_rise, first_fall", [(12 * PS, -7 * PS), (-9 * PS, 30 * PS)])
-def test_first_pulse_of_a_known_record(first_rise, first_fall):
-    print(f"checking first-pulse delays of {first_rise / PS:+.0f} and {first_fall / PS:+.0f} ps on a chained record")
-    waves = first_pulse_record(first_rise, first_fall)
-    path = training.path_stages(waves, 1.8)
-    rise, fall = training.first_pulse(waves, 1.8, path)
-    assert rise == pytest.approx(first_rise, abs=1 * PS)
-    assert fall == pytest.approx(first_fall, abs=1 * PS)
+STEADY_RISE = 2850 * PS
+STEADY_FALL = 2866 * PS
+DECAYING = [46 * PS, 12 * PS, 8 * PS, 3 * PS, 1 * PS, 0.0, 0.0, 0.0]
+GROWING = [-26 * PS, -12 * PS, -6 * PS, -5 * PS, -3 * PS, -3 * PS, -2 * PS, 0.0]
 
 
-def test_first_pulse_refuses_a_lost_pulse():
-    print("checking that a first pulse narrowed away, which pairs the clock with the next strobe edge, fails")
-    waves = first_pulse_record(0.0, 0.0)
+@pytest.mark.parametrize("rise_extra, fall_extra", [(DECAYING, GROWING), (GROWING, DECAYING)])
+def test_start_edges_of_a_known_record(rise_extra, fall_extra):
+    print("checking each slicer clock edge after static low against the steady path, both orders of the tables")
+    waves = start_edge_record(rise_extra, fall_extra)
+    rises, falls = training.start_edges(waves, 1.8, STEADY_RISE, STEADY_FALL)
+    assert rises == pytest.approx(rise_extra, abs=0.5 * PS)
+    assert falls == pytest.approx(fall_extra, abs=0.5 * PS)
+
+
+def test_start_edges_keep_the_sign_of_the_steady_path():
+    print("checking that a steady path given 40 ps long moves every edge 40 ps early")
+    waves = start_edge_record(DECAYING, GROWING)
+    rises, falls = training.start_edges(waves, 1.8, STEADY_RISE + 40 * PS, STEADY_FALL)
+    assert rises == pytest.approx([value - 40 * PS for value in DECAYING], abs=0.5 * PS)
+    assert falls == pytest.approx(GROWING, abs=0.5 * PS)
+
+
+def test_start_edges_refuse_a_lost_pulse():
+    print("checking that a clock edge lost after static low, which pairs the rest with the wrong edges, fails")
+    waves = start_edge_record(DECAYING, GROWING)
     time = waves["time"]
-    late = waves["v(xdq.clkr)"]
-    waves["v(xdq.clkr)"] = np.where(time < 4.5e-9, 0.0, late)
-    path = training.path_stages(waves, 1.8)
-    with pytest.raises(BenchError, match="lost pulse"):
-        training.first_pulse(waves, 1.8, path)
+    waves["v(xdq.clkr)"] = np.where(time < training.PATH_FIRST_RISE + 3.5e-9, 0.0, waves["v(xdq.clkr)"])
+    with pytest.raises(BenchError, match="rising edges"):
+        training.start_edges(waves, 1.8, STEADY_RISE, STEADY_FALL)
+
+
+def test_start_edges_refuse_a_clock_a_period_off():
+    print("checking that clock edges a whole period from the steady path fail")
+    waves = start_edge_record(DECAYING, GROWING)
+    with pytest.raises(BenchError, match="wrong edge"):
+        training.start_edges(waves, 1.8, STEADY_RISE + 1.25e-9, STEADY_FALL)
+
+
+def test_start_edges_refuse_a_missing_clock():
+    print("checking that a record without the falling slicer's clock fails")
+    waves = start_edge_record(DECAYING, GROWING)
+    del waves["v(xdq.clkf)"]
+    with pytest.raises(KeyError):
+        training.start_edges(waves, 1.8, STEADY_RISE, STEADY_FALL)
 
 
 def test_slicer_apertures_keep_each_slicer_and_refuse_a_bad_one():

@@ -99,15 +99,20 @@ runs. All decks use the KLU solver.
      - ``drift_per_kelvin`` (receiver, gate and spine, with the driver's
        drift from ``model_driver``)
    * - ``model_path``
-     - DQS through the 40 ohm drivers into the whole strobe path as the lane
-       has it, strobe path, spine with the other seven deskew inputs and one
-       ``dq_slice``, at slave tap 1, deskew code 16 and both phase trims at 4,
-       the bias held at the DAC's operating point
+     - DQS through the 40 ohm drivers and the lane's channel into the whole
+       strobe path as the lane has it, strobe path, spine with the other
+       seven deskew inputs and one ``dq_slice``, at slave tap 1, deskew code
+       16 and both phase trims at 4, the bias held at the DAC's operating
+       point. The strobe starts released, is driven low for 2T and toggles
+       for eight pulses, and the gate opens 1.8 ns into the static low, as a
+       lane read starts.
      - ``gate_delay``, ``gate_duty_change``, ``spine_delay``,
        ``spine_duty_change``, the shift of the slave, deskew and driver
-       tables described below, and ``first_pulse_rise_delay`` and
-       ``first_pulse_fall_delay``, the first pulse from rest against the
-       steady path
+       tables described below, and ``start_edge_rise_delay`` and
+       ``start_edge_fall_delay``, each of the eight slicer clock edges from
+       the start of its driver edge, less the model's steady path
+       (``first_pulse_rise_delay`` and ``first_pulse_fall_delay`` are their
+       first entries)
    * - ``model_channel``
      - three copies of the channel, each carrying one DQ's one-UI pulse from
        rest, with pads at both ends, and DQS into the receiver and gate
