@@ -722,35 +722,36 @@ static low a delay of its own, measured on pads driven straight from the
 40 ohm drivers. In the lane the strobe comes out of the channel after 2T of
 static low, which follows a released strobe, and the pads' mean is still
 settling for several pulses, so the first edges reach the slicer clocks late
-(rising) and early (falling). The lane runs of commit a02446e (``signoff sim
-signoff/levar.toml lane``, schematic, run folders of that commit) were broken
-up edge by edge at every stage, ``strobe_rx``, ``strobe_gated``,
+(rising) and early (falling). The lane runs of commit a02446e at tt and
+ss_cold and of commit ba13a3b at ff (``signoff sim signoff/levar.toml lane``,
+schematic, same circuits) were broken up edge by edge at every stage, ``strobe_rx``, ``strobe_gated``,
 ``strobe_shifted``, ``spine``, ``strobe_late`` and the slicer clocks, against
 the driver's edge. On the steady edges (the 12th edge of a read onwards)
 the lane's path and the model's at the lane's codes agree.
 
-==============================  ==============  ==============
-Lane less model, steady (ps)    tt              ss_cold
-==============================  ==============  ==============
-Codes (tap, deskew)             0, 8            1, 18
-Flight, rising/falling          +1.2/-0.7       +1.1/-0.7
-Receiver                        +0.6/-3.2       +0.9/-3.0
-Gate                            +0.7/+2.8       -0.8/+2.0
-Slave line                      -3.7/-6.7       -0.2/-0.7
-Spine                           +3.9/+4.8       +0.2/+0.2
-Deskew line                     -0.4/-4.0       +0.3/-0.3
-Clock driver                    -0.9/-1.3       +0.8/+0.4
-Whole path                      +1.4/-8.2       +2.2/-2.1
-==============================  ==============  ==============
+==============================  ==============  ==============  ==============
+Lane less model, steady (ps)    tt              ss_cold         ff
+==============================  ==============  ==============  ==============
+Codes (tap, deskew)             0, 8            1, 18           2, 13
+Flight, rising/falling          +1.2/-0.7       +1.1/-0.7       +1.3/-0.8
+Receiver                        +0.6/-3.2       +0.9/-3.0       +0.5/-1.3
+Gate                            +0.7/+2.8       -0.8/+2.0       +0.0/+1.6
+Slave line                      -3.7/-6.7       -0.2/-0.7       -0.9/-1.1
+Spine                           +3.9/+4.8       +0.2/+0.2       +2.1/+4.4
+Deskew line                     -0.4/-4.0       +0.3/-0.3       +0.9/-2.8
+Clock driver                    -0.9/-1.3       +0.8/+0.4       +2.1/-0.4
+Whole path                      +1.4/-8.2       +2.2/-2.1       +6.0/-0.3
+==============================  ==============  ==============  ==============
 
 The first edges of each read part from the steady path by far more, and
 mostly ahead of the gate. At tt the first rising edge is +30.6 ps late at
 the pads and +10.0 ps more at the receiver's output, the first falling edge
 -9.5 and -10.2 ps early, and the next pulses keep +6.5/-4.2 ps and
 +3.7/-2.8 ps at the pads. The old path deck's receiver led by 7.7 and 5.8 ps
-on its first edges instead, since its pads saw the drivers' own edges. With
-m = 4 (ss_cold) the rising slicer's first edge samples bit 0, and with m = 3
-(tt) the falling slicer's does, which made each corner's worst edge.
+on its first edges instead, since its pads saw the drivers' own edges. At ff
+the slave line at tap 2 adds -17.7 ps to the first falling edge. With m = 4
+(ss_cold) the rising slicer's first edge samples bit 0, and with m = 3 (tt,
+ff) the falling slicer's does, which made each corner's worst edge.
 
 The path deck now sends the strobe through the lane's channel as a lane
 read starts, and the model takes each of its first eight pulses' delays.
@@ -759,50 +760,67 @@ the model's steady path at the lane's codes (mean of four reads), beside the
 new deck's at its reference codes (scratch runs of ``bench/model_path.sp``
 with each lane run's header and netlist, schematic).
 
-==============================  ===========================  ===========================
-Edge after static low (ps)      tt, lane / deck              ss_cold, lane / deck
-==============================  ===========================  ===========================
-Rising 0, 1, 2, 3               +48.1 / +52.9, +13.2 /       +48.4 / +43.4, +9.7 / +6.9,
-                                +11.9, +9.8 / +6.1, +4.2 /   +6.6 / +3.7, +4.8 / +3.0
-                                +4.0
-Falling 0, 1, 2, 3              -34.4 / -40.1, -20.2 /       -35.4 / -34.0, -16.3 /
-                                -17.0, -13.9 / -10.8,        -14.4, -9.1 / -9.0, -7.0 /
-                                -13.4 / -7.1                 -6.3
-==============================  ===========================  ===========================
+==========================  ==================  ==================  ==================
+Edge after static low (ps)  tt, lane / deck     ss_cold             ff
+==========================  ==================  ==================  ==================
+Rising 0                    +48.1 / +52.9       +48.4 / +43.4       +53.9 / +45.7
+Rising 1                    +13.2 / +11.9       +9.7 / +6.9         +20.2 / +13.3
+Rising 2                    +9.8 / +6.1         +6.6 / +3.7         +15.0 / +6.7
+Rising 3                    +4.2 / +4.0         +4.8 / +3.0         +11.6 / +4.3
+Falling 0                   -34.4 / -40.1       -35.4 / -34.0       -43.2 / -36.2
+Falling 1                   -20.2 / -17.0       -16.3 / -14.4       -17.3 / -14.4
+Falling 2                   -13.9 / -10.8       -9.1 / -9.0         -11.1 / -8.8
+Falling 3                   -13.4 / -7.1        -7.0 / -6.3         -7.3 / -5.7
+==========================  ==================  ==================  ==================
 
 At tt the lane's falling edges keep about -8 ps to the end of the read, the
 steady falling path's gap above, made of the receiver's duty error (the
 channel deck times it on pulses that start at half the swing), the slave
 tap 0's and the deskew code 8's duty changes, which the block decks give
 3 to 4 ps apart from the lane, and the spine, 4 ps slower behind tap 0 than
-behind the path deck's tap 1. The model takes a single spine delay.
+behind the path deck's tap 1. The model takes a single spine delay. At ff
+the lane's rising edges keep +6 to +8 ps to the end of the read, the steady
+rising gap above, mostly the spine and the clock driver.
 
 Each slicer's worst edge at the lane's codes, on the model before and after,
 against the lane's. The model's figures after the change are worked out
 from the model's equations with the new parameters at the lane's codes and
 eye, because training on the new model picks other trims (tt: phase trims
-1 and 7 against 2 and 6, ss_cold: 2 and 6 against 2 and 5).
+1 and 7 against 2 and 6, ss_cold: 2 and 6 against 2 and 5, ff: 0 and 7
+against 2 and 6). The same arithmetic on the old parameters gives the
+training top's printed figures within 1 ps.
 
-==============================  ==========  ==========  ==========  ==========
-Worst edge (ps)                 tt rising   tt falling  ss_cold     ss_cold
-                                                        rising      falling
-==============================  ==========  ==========  ==========  ==========
-Lane                            -22.8       -28.1       +31.8       -40.3
-Model before                    -8.5        +14.3       -18.1       +5.4
-Model after                     +6.6        -29.2       +28.8       -29.2
-Lane less model before          -14.3       -42.4       +49.9       -45.7
-Lane less model after           -29.4       +1.1        +3.0        -11.1
-==============================  ==========  ==========  ==========  ==========
+================================  ===========  ===========  ===========
+Worst edge, rising/falling (ps)   tt           ss_cold      ff
+================================  ===========  ===========  ===========
+Lane                              -22.8/-28.1  +31.8/-40.3  +34.4/-68.0
+Model before                      -8.5/+14.3   -18.1/+5.4   +23.7/-20.8
+Model after                       +6.6/-29.2   +28.8/-29.2  +39.6/-55.3
+Lane less model before            -14.3/-42.4  +49.9/-45.7  +10.7/-47.2
+Lane less model after             -29.4/+1.1   +3.0/-11.1   -5.2/-12.7
+================================  ===========  ===========  ===========
+
+The training bench on the new deck (``signoff sim signoff/levar.toml training
+--corner tt``, commit 4fafd8d, schematic) measured the tt tables above, trained
+dll code 14, coarse tap 0, deskew code 8 and phase trims 1 and 7, and gave
+worst edges of -19.2 ps (rising) and +19.4 ps (falling) with a margin of
+246.5 ps, where the old model trained trims 2 and 6 and gave -8.5, +14.3 and
+254.4 ps. Its block runs took 397.9 CPU s, the path deck 145.8 of them
+against 63.1 in the lane run of commit a02446e, on 8 busy cores. The logic
+bench (``python3 tb/run_logic.py``, model) gave the same 27 results,
+4 failing, before and after, because the parameter files in ``tests/cases``
+predate the tables and keep the first pulse's delay alone.
 
 The rising slicer at tt now misses by more, because its worst edge on the
 model is the first pulse's bit 1 (+11.9 ps on a steady -5.2 ps), while the
 lane's steady rising edges already sit at -18 ps. That 13 ps, and the 8 ps
 of the falling slicer at ss_cold, are the eye centre's. Both lanes' eyes sit
 later than the model's, on the odd bits by 11.7 (tt) and 9.6 ps (ss_cold),
-on the even bits by 5.7 and 4.8 ps. The model's own eye on the lane's four
+on the even bits by 6.1 and 4.8 ps. The model's own eye on the lane's four
 reads, built from its pulse responses, pole and preamp delay, sits 4 to 7 ps
 later than on its PRBS7 bursts, so most of that comes from the two benches'
-patterns. The rest is in the front end: on the same bits the lane's pads
+patterns. At ff the lane's eye sits 12.2 ps (odd bits) and 4.0 ps (even bits)
+later. The rest is in the front end: on the same bits the lane's pads
 cross Vref 2.2 ps early on rising and 3.4 ps late on falling edges against
 the model's superposition (tt, 3.1 and 4.5 ps at ss_cold), and the preamp's
 output 5.2 ps early and 6.8 ps late on the mean, spread to 13.7 ps early and
