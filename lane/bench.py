@@ -435,6 +435,24 @@ def sampling(waves, first, eyes, apertures, vdd, offsets):
     return min(candidates, key=lambda candidate: candidate[0])[2]
 
 
+def eye_centre_gaps(lane_centres, trained, flight):
+    """Each slicer's eye centre in the lane less the model's, both from the start of the driver's bit.
+
+    lane_centres holds the lane's centre of each slicer's eye by label, "rising" and "falling", in seconds. The
+    model's training top prints each slicer's centre from the bit's start at the pad, so the strobe's flight,
+    flight, is added to it. A positive gap puts the lane's eye later, which makes the lane sample earlier.
+    """
+    gaps = {}
+    for label, key in (("rising", "eye_centre_rise_dq1_ps"), ("falling", "eye_centre_fall_dq1_ps")):
+        if label not in lane_centres or key not in trained:
+            raise BenchError(f"no {label} eye centre from the lane or no {key} from the model")
+        model = trained[key] * 1e-12 + flight
+        if not (math.isfinite(lane_centres[label]) and math.isfinite(model)):
+            raise BenchError(f"the {label} eye centre is not a finite time")
+        gaps[label] = lane_centres[label] - model
+    return gaps
+
+
 def read_words(waves, side, vdd, starts):
     """Words that one demux4 loaded in each read, as (load time, [q0, q1, q2, q3]).
 
@@ -627,6 +645,12 @@ def lane():
         print(f"sampling_model_{label}_ps = {trained[key]:.1f}")
         print(f"sampling_model_error_{label}_ps = {against_model[label] * 1e12:.1f}")
     print(f"sampling_model_error_ps = {timing.worst_error(list(against_model.values())) * 1e12:.1f}")
+
+    # Split off the eye centre's share of each slicer's gap
+    centres = {label: first - grid_start + eyes[slicers[slicer]["parity"]]["centre"]
+               for slicer, label in (("clkr", "rising"), ("clkf", "falling"))}
+    for label, gap in eye_centre_gaps(centres, trained, parameters["channel_dqs_delay"]).items():
+        print(f"eye_centre_model_error_{label}_ps = {gap * 1e12:.1f}")
     print(f"margin_lane_ps = {margin * 1e12:.1f}")
     print(f"margin_model_error_pct = {abs(trained['margin_model_ps'] * 1e-12 - margin) / margin * 100:.1f}")
     print(f"pd_early_share = {share:.3f}")

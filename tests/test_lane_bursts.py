@@ -118,3 +118,24 @@ def test_gate_clock_follows_the_reference_edge_at_every_tap():
     assert bench.tap_direction(5) == "fall" and bench.tap_direction(2) == "rise"
     with pytest.raises(BenchError):
         bench.tap_clock(8)
+
+
+MODEL_CENTRES = {"eye_centre_rise_dq1_ps": 424.4, "eye_centre_fall_dq1_ps": 424.0}
+
+
+@pytest.mark.parametrize("rising, falling", [(1054.9e-12, 1048.9e-12), (1048.9e-12, 1054.9e-12)])
+def test_eye_centre_gaps_add_the_flight_to_the_model(rising, falling):
+    print("checking each slicer's eye centre gap against the model's, unequal centres in both orders")
+    gaps = bench.eye_centre_gaps({"rising": rising, "falling": falling}, MODEL_CENTRES, 618.8e-12)
+    assert gaps["rising"] == pytest.approx(rising - 1043.2e-12, abs=0.01e-12)
+    assert gaps["falling"] == pytest.approx(falling - 1042.8e-12, abs=0.01e-12)
+
+
+def test_eye_centre_gaps_refuse_a_missing_centre():
+    print("checking that a model run without a falling eye centre, or a lane without one, fails")
+    with pytest.raises(BenchError, match="eye_centre_fall_dq1_ps"):
+        bench.eye_centre_gaps({"rising": 1e-9, "falling": 1e-9}, {"eye_centre_rise_dq1_ps": 424.4}, 618.8e-12)
+    with pytest.raises(BenchError, match="falling"):
+        bench.eye_centre_gaps({"rising": 1e-9}, MODEL_CENTRES, 618.8e-12)
+    with pytest.raises(BenchError, match="finite"):
+        bench.eye_centre_gaps({"rising": float("nan"), "falling": 1e-9}, MODEL_CENTRES, 618.8e-12)

@@ -828,6 +828,13 @@ output 5.2 ps early and 6.8 ps late on the mean, spread to 13.7 ps early and
 opens 18.3 ps later than the model's on the same bits at tt, behind those
 late falling crossings. No model term for that is measured yet.
 
+The lane bench now prints that share beside ``sampling_model_error_ps``, as
+``eye_centre_model_error_rising_ps`` and ``eye_centre_model_error_falling_ps``,
+each slicer's eye centre in the lane less the model's
+(``eye_centre_rise_dq1_ps`` or ``eye_centre_fall_dq1_ps`` plus the strobe's
+flight), both from the start of the driver's bit. On the runs above they read
++11.7/+6.1 ps (tt), +4.8/+9.6 ps (ss_cold) and +12.2/+4.0 ps (ff).
+
 Against the transistor lane
 ---------------------------
 
