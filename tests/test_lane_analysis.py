@@ -19,10 +19,16 @@ def test_analysis_uses_klu_outside_control():
     assert lines.index("rusage all") < lines.index("quit")
 
 
+def solver_options(text):
+    """The deck's KLU option lines, which comments that name the solver do not count as."""
+    return [line.strip().lower() for line in text.splitlines() if line.strip().lower().startswith(".option klu")]
+
+
 def test_analysis_default_solver_drops_klu():
     print("checking that the rerun's analysis has no KLU option")
     text = bench.analysis(30e-9, PROBES, "sparse")
-    assert "klu" not in text.lower()
+    assert not solver_options(text)
+    assert solver_options(bench.analysis(30e-9, PROBES, "klu")) == [".option klu"]
     assert "tran 10p 3.000000e-08 0 25p" in text.splitlines()
     with pytest.raises(simulation.BenchError, match="unknown solver"):
         bench.analysis(30e-9, PROBES, "nosolver")
@@ -69,7 +75,7 @@ def test_transient_reruns_with_default_solver_on_small_step(fake, tmp_path):
     bench.transient({}, tmp_path, 30e-9, PROBES)
     assert spice.solvers == ["klu", "sparse"]
     assert "Timestep too small" in (tmp_path / "lane_klu.log").read_text()
-    assert "klu" not in (tmp_path / "analysis.sp").read_text().lower()
+    assert not solver_options((tmp_path / "analysis.sp").read_text())
 
 
 def test_transient_fails_on_other_errors(fake, tmp_path):
