@@ -723,25 +723,33 @@ static low a delay of its own, measured on pads driven straight from the
 static low, which follows a released strobe, and the pads' mean is still
 settling for several pulses, so the first edges reach the slicer clocks late
 (rising) and early (falling). The lane runs of commit a02446e at tt and
-ss_cold and of commit ba13a3b at ff (``signoff sim signoff/levar.toml lane``,
-schematic, same circuits) were broken up edge by edge at every stage, ``strobe_rx``, ``strobe_gated``,
+ss_cold and of commit ba13a3b at ss and ff (``signoff sim signoff/levar.toml
+lane``, schematic, same circuits) were broken up edge by edge at every stage, ``strobe_rx``, ``strobe_gated``,
 ``strobe_shifted``, ``spine``, ``strobe_late`` and the slicer clocks, against
 the driver's edge. On the steady edges (the 12th edge of a read onwards)
-the lane's path and the model's at the lane's codes agree.
+the lane's path and the model's at the lane's codes agree within a few ps a
+stage.
 
-==============================  ==============  ==============  ==============
-Lane less model, steady (ps)    tt              ss_cold         ff
-==============================  ==============  ==============  ==============
-Codes (tap, deskew)             0, 8            1, 18           2, 13
-Flight, rising/falling          +1.2/-0.7       +1.1/-0.7       +1.3/-0.8
-Receiver                        +0.6/-3.2       +0.9/-3.0       +0.5/-1.3
-Gate                            +0.7/+2.8       -0.8/+2.0       +0.0/+1.6
-Slave line                      -3.7/-6.7       -0.2/-0.7       -0.9/-1.1
-Spine                           +3.9/+4.8       +0.2/+0.2       +2.1/+4.4
-Deskew line                     -0.4/-4.0       +0.3/-0.3       +0.9/-2.8
-Clock driver                    -0.9/-1.3       +0.8/+0.4       +2.1/-0.4
-Whole path                      +1.4/-8.2       +2.2/-2.1       +6.0/-0.3
-==============================  ==============  ==============  ==============
+=============================  ============  ============  ============  ============
+Lane less model, steady (ps)   tt            ss            ss_cold       ff
+=============================  ============  ============  ============  ============
+Codes (tap, deskew)            0, 8          0, 19         1, 18         2, 13
+Flight, rising/falling         +1.2/-0.7     +1.2/-0.6     +1.1/-0.7     +1.3/-0.8
+Receiver                       +0.6/-3.2     +5.6/-7.0     +0.9/-3.0     +0.5/-1.3
+Gate                           +0.7/+2.8     -3.5/+1.7     -0.8/+2.0     +0.0/+1.6
+Slave line                     -3.7/-6.7     +3.6/-10.2    -0.2/-0.7     -0.9/-1.1
+Spine                          +3.9/+4.8     +1.1/+3.6     +0.2/+0.2     +2.1/+4.4
+Deskew line                    -0.4/-4.0     +5.8/-1.9     +0.3/-0.3     +0.9/-2.8
+Clock driver                   -0.9/-1.3     -0.3/+3.7     +0.8/+0.4     +2.1/-0.4
+Whole path                     +1.4/-8.2     +13.5/-10.7   +2.2/-2.1     +6.0/-0.3
+Whole path, new deck           -1.8/-4.0     +4.5/-1.9     +1.8/-0.6     +3.4/+3.1
+=============================  ============  ============  ============  ============
+
+The last row takes the new path deck below, whose steady stages end eight
+pulses into a read. The old deck's ended six pulses after a static low from
+the operating point, and at ss its slave and deskew lines were 8.7 ps short
+on the rising edge and 8.9 ps long on the falling edge against the new
+deck's.
 
 The first edges of each read part from the steady path by far more, and
 mostly ahead of the gate. At tt the first rising edge is +30.6 ps late at
@@ -756,25 +764,34 @@ ff) the falling slicer's does, which made each corner's worst edge.
 The path deck now sends the strobe through the lane's channel as a lane
 read starts, and the model takes each of its first eight pulses' delays.
 Here are the lane's edges from the driver's edge to the slicer clock, less
-the model's steady path at the lane's codes (mean of four reads), beside the
-new deck's at its reference codes (scratch runs of ``bench/model_path.sp``
-with each lane run's header and netlist, schematic).
+the new model's steady path at the lane's codes (mean of four reads), beside
+the new deck's at its reference codes (scratch runs of ``bench/model_path.sp``
+with each lane run's header and netlist and the sign-off's ngspice start-up
+settings, schematic).
 
-==========================  ==================  ==================  ==================
-Edge after static low (ps)  tt, lane / deck     ss_cold             ff
-==========================  ==================  ==================  ==================
-Rising 0                    +48.1 / +52.9       +48.4 / +43.4       +53.9 / +45.7
-Rising 1                    +13.2 / +11.9       +9.7 / +6.9         +20.2 / +13.3
-Rising 2                    +9.8 / +6.1         +6.6 / +3.7         +15.0 / +6.7
-Rising 3                    +4.2 / +4.0         +4.8 / +3.0         +11.6 / +4.3
-Falling 0                   -34.4 / -40.1       -35.4 / -34.0       -43.2 / -36.2
-Falling 1                   -20.2 / -17.0       -16.3 / -14.4       -17.3 / -14.4
-Falling 2                   -13.9 / -10.8       -9.1 / -9.0         -11.1 / -8.8
-Falling 3                   -13.4 / -7.1        -7.0 / -6.3         -7.3 / -5.7
-==========================  ==================  ==================  ==================
+==========================  ===============  ===============  ===============  ===============
+Edge after static low (ps)  tt, lane / deck  ss               ss_cold          ff
+==========================  ===============  ===============  ===============  ===============
+Rising 0                    +44.9 / +52.9    +70.0 / +63.6    +48.0 / +43.4    +51.3 / +45.7
+Rising 1                    +10.0 / +11.9    +18.1 / +13.5    +9.3 / +6.9      +17.6 / +13.3
+Rising 2                    +6.6 / +6.1      +11.7 / +6.5     +6.2 / +3.7      +12.4 / +6.7
+Rising 3                    +1.0 / +4.0      +9.1 / +4.2      +4.4 / +3.0      +9.0 / +4.3
+Falling 0                   -30.2 / -40.1    -48.5 / -63.8    -33.9 / -34.0    -39.8 / -36.2
+Falling 1                   -16.0 / -17.0    -18.1 / -22.0    -14.8 / -14.4    -13.9 / -14.4
+Falling 2                   -9.7 / -10.8     -12.1 / -14.0    -7.6 / -9.0      -7.7 / -8.8
+Falling 3                   -9.2 / -7.1      -8.4 / -9.9      -5.5 / -6.3      -3.9 / -5.7
+==========================  ===============  ===============  ===============  ===============
 
-At tt the lane's falling edges keep about -8 ps to the end of the read, the
-steady falling path's gap above, made of the receiver's duty error (the
+The pads agree within 1.5 ps on every first edge (+30.7/-9.3 ps in the deck
+against +30.6/-9.5 ps in the lane at tt). Most of the rest is the slave
+line, whose first-edge share grows with the tap: on the first falling edge
+the lane's slave line adds -2.9 ps at tap 0 (tt), -6.6 ps at tap 0 (ss),
+-8.8 ps at tap 1 (ss_cold) and -17.7 ps at tap 2 (ff), against the deck's
+-13.0, -19.5, -8.5 and -13.4 ps at tap 1. The model takes the deck's delays
+at every tap.
+
+At tt the lane's falling edges kept about -8 ps to the end of the read
+against the old parameters, the steady falling path's gap above, made of the receiver's duty error (the
 channel deck times it on pulses that start at half the swing), the slave
 tap 0's and the deskew code 8's duty changes, which the block decks give
 3 to 4 ps apart from the lane, and the spine, 4 ps slower behind tap 0 than
@@ -787,18 +804,20 @@ against the lane's. The model's figures after the change are worked out
 from the model's equations with the new parameters at the lane's codes and
 eye, because training on the new model picks other trims (tt: phase trims
 1 and 7 against 2 and 6, ss_cold: 2 and 6 against 2 and 5, ff: 0 and 7
-against 2 and 6). The same arithmetic on the old parameters gives the
-training top's printed figures within 1 ps.
+against 2 and 6). Each slicer's steady error is taken from the training
+top's printed worst edge less the old start delay of that edge, and the new
+error of each bit is that steady error, plus the steady path's move at the
+lane's codes, plus the new start delay of the edge that samples the bit.
 
-================================  ===========  ===========  ===========
-Worst edge, rising/falling (ps)   tt           ss_cold      ff
-================================  ===========  ===========  ===========
-Lane                              -22.8/-28.1  +31.8/-40.3  +34.4/-68.0
-Model before                      -8.5/+14.3   -18.1/+5.4   +23.7/-20.8
-Model after                       +6.6/-29.2   +28.8/-29.2  +39.6/-55.3
-Lane less model before            -14.3/-42.4  +49.9/-45.7  +10.7/-47.2
-Lane less model after             -29.4/+1.1   +3.0/-11.1   -5.2/-12.7
-================================  ===========  ===========  ===========
+================================  ===========  ===========  ===========  ===========
+Worst edge, rising/falling (ps)   tt           ss           ss_cold      ff
+================================  ===========  ===========  ===========  ===========
+Lane                              -22.8/-28.1  +63.8/-70.3  +31.8/-40.3  +34.4/-68.0
+Model before                      -8.5/+14.3   +19.4/+10.8  -18.1/+5.4   +23.7/-20.8
+Model after                       +6.7/-29.9   +73.4/-61.8  +28.5/-30.1  +39.6/-55.9
+Lane less model before            -14.3/-42.4  +44.4/-81.1  +49.9/-45.7  +10.7/-47.2
+Lane less model after             -29.5/+1.8   -9.6/-8.5    +3.3/-10.2   -5.2/-12.1
+================================  ===========  ===========  ===========  ===========
 
 The training bench on the new deck (``signoff sim signoff/levar.toml training
 --corner tt``, commit 4fafd8d, schematic) measured the tt tables above, trained
@@ -809,7 +828,30 @@ worst edges of -19.2 ps (rising) and +19.4 ps (falling) with a margin of
 against 63.1 in the lane run of commit a02446e, on 8 busy cores. The logic
 bench (``python3 tb/run_logic.py``, model) gave the same 27 results,
 4 failing, before and after, because the parameter files in ``tests/cases``
-predate the tables and keep the first pulse's delay alone.
+predate the tables and keep the first pulse's delay alone. On copies whose
+four corner files were the lane runs' own parameter files, once as measured
+and once with the new deck's tables, 6 and 7 cases failed. The case that
+changed its result is ``train_ss_skew50``, which passed at -24.9 ps and now
+fails with DQ3's rising slicer 53.3 ps early, since training on the mean
+cannot centre edges that the first pulses move by 40 to 64 ps (DR27). These
+cases moved their worst sampling point (ps, measured files, then with the
+tables).
+
+=========================  ==============  ==============
+Case                       Measured        With tables
+=========================  ==============  ==============
+``train_tt``               pass, +28.2     pass, -23.7
+``train_ss_skew50``        pass, -24.9     FAIL, -53.3
+``train_ss_cold_skew50``   pass, -26.9     pass, -20.9
+``train_ff``               FAIL, +27.1     FAIL, -26.1
+``dll_span_0p4t_2p3t``     pass, +34.6     pass, +23.7
+``dll_stall_slow_codes``   FAIL, +251.8    FAIL, +257.8
+``dll_flip18_drift19``     pass, -27.8     pass, -28.8
+=========================  ==============  ==============
+
+``train_ff`` and ``dll_stall_slow_codes`` fail on the lane runs' files with
+or without the tables, and the four cases that fail on the committed files
+fail on both copies. Those two failures were not looked into here.
 
 The rising slicer at tt now misses by more, because its worst edge on the
 model is the first pulse's bit 1 (+11.9 ps on a steady -5.2 ps), while the
@@ -820,7 +862,7 @@ on the even bits by 6.1 and 4.8 ps. The model's own eye on the lane's four
 reads, built from its pulse responses, pole and preamp delay, sits 4 to 7 ps
 later than on its PRBS7 bursts, so most of that comes from the two benches'
 patterns. At ff the lane's eye sits 12.2 ps (odd bits) and 4.0 ps (even bits)
-later. The rest is in the front end: on the same bits the lane's pads
+later, and at ss 17.4 and 2.8 ps. The rest is in the front end: on the same bits the lane's pads
 cross Vref 2.2 ps early on rising and 3.4 ps late on falling edges against
 the model's superposition (tt, 3.1 and 4.5 ps at ss_cold), and the preamp's
 output 5.2 ps early and 6.8 ps late on the mean, spread to 13.7 ps early and
@@ -833,7 +875,8 @@ The lane bench now prints that share beside ``sampling_model_error_ps``, as
 each slicer's eye centre in the lane less the model's
 (``eye_centre_rise_dq1_ps`` or ``eye_centre_fall_dq1_ps`` plus the strobe's
 flight), both from the start of the driver's bit. On the runs above they read
-+11.7/+6.1 ps (tt), +4.8/+9.6 ps (ss_cold) and +12.2/+4.0 ps (ff).
++11.7/+6.1 ps (tt), +2.8/+17.4 ps (ss), +4.8/+9.6 ps (ss_cold) and
++12.2/+4.0 ps (ff).
 
 Against the transistor lane
 ---------------------------
