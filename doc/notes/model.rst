@@ -125,7 +125,11 @@ You pass the file as ``+params=PATH``. Each line is ``name value`` or
 ``name[index] value`` in SI units, and a line that begins with ``#`` is a
 comment. The names, their units and their meaning are listed once, in the
 comments of ``model/model_params.sv``. A missing name or a line that does not
-parse stops the simulation.
+parse stops the simulation. The tables ``start_edge_rise_delay`` and
+``start_edge_fall_delay`` are the one exception. A file without them gives
+the first pulse after static low its ``first_pulse_rise_delay`` and
+``first_pulse_fall_delay`` and the later pulses none, which is how the files
+in ``tests/cases`` written before the tables run.
 
 The logic bench reads the measured file of each corner, ``model_tt.txt``,
 ``model_ss.txt``, ``model_ss_cold.txt`` and ``model_ff.txt`` in
