@@ -209,6 +209,9 @@ def analysis(stop, probes, solver="klu"):
 * Without it KLU's gmin stepping failed on the operating point at ss, and KLU stopped the ss transient at
 * 85.9 ns with a too small time step on the strobe pad's ESD diode.
 .option rshunt=1e12
+* Start the operating point with gmin stepping. At tt the plain Newton iteration converged on nodes of the
+* detector's trim divider at up to 2e9 V, and the loop then never saw an early decision in the whole record.
+.option noopiter
 .control
 set num_threads=1
 save {saves}
