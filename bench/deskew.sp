@@ -1,41 +1,27 @@
 * Deskew line bench
-.include $ROOT/spice/master_line.sp
-.include $ROOT/spice/phase_detector.sp
-.include $ROOT/spice/master_dll.sp
 .include $ROOT/spice/slave_bias.sp
 .include $ROOT/spice/deskew_line.sp
-* The deck finds the code at which the master's detector flips to early at this corner, which is where the loop
-* locks, then sweeps the deskew line over its 32 codes on a slave bias at that code, one short run a code.
-* A code is usable when it and every lower code pass every pulse, and the first strobe pulse after static low
-* leaves the line within 10 ps of the steady delay on both edges. The figures cover the usable codes.
+* The deck sweeps the deskew line over its 32 codes on a slave bias at the code where the master's detector flips,
+* which the lock search finds first and gives as bias_code, one short run a code. Each run alters the code sources
+* and keeps the parsed circuit, because a reset parses the whole deck again. A code is usable when it and every
+* lower code pass every pulse, and the first strobe pulse after static low leaves the line within 10 ps of the
+* steady delay on both edges. The figures cover the usable codes.
 
-* Set the supply and the master code
-.param master5=0 master4=0 master3=0 master2=0 master1=0 master0=0
+* Set the supply and the master code at the flip
 Vdd vdd 0 {vdd}
-Vmaster5 master_code5 0 {master5*vdd}
-Vmaster4 master_code4 0 {master4*vdd}
-Vmaster3 master_code3 0 {master3*vdd}
-Vmaster2 master_code2 0 {master2*vdd}
-Vmaster1 master_code1 0 {master1*vdd}
-Vmaster0 master_code0 0 {master0*vdd}
+Vmaster5 master_code5 0 {vdd*floor(bias_code/32)}
+Vmaster4 master_code4 0 {vdd*(floor(bias_code/16) - 2*floor(bias_code/32))}
+Vmaster3 master_code3 0 {vdd*(floor(bias_code/8) - 2*floor(bias_code/16))}
+Vmaster2 master_code2 0 {vdd*(floor(bias_code/4) - 2*floor(bias_code/8))}
+Vmaster1 master_code1 0 {vdd*(floor(bias_code/2) - 2*floor(bias_code/4))}
+Vmaster0 master_code0 0 {vdd*(bias_code - 2*floor(bias_code/2))}
 
-* Lock the master to an 800 MHz reference through 50 ohm, as in the lane
-* The reference stops while the deskew line is swept, where the master plays no part.
-.param reference_on=1
-Vref ref_source 0 pulse(0 {vdd*reference_on} 0.2n 50p 50p 575p 1.25n)
-Rref ref_source ref 50
-Xdll ref master_code5 master_code4 master_code3 master_code2 master_code1 master_code0 early decided
-+ master_vbn master_vbp vdd 0 master_dll
-Cearly early 0 5f
-Cdecided decided 0 5f
-
-* Set the deskew code
-.param deskew4=0 deskew3=0 deskew2=0 deskew1=0 deskew0=0
-Vdeskew4 deskew_code4 0 {deskew4*vdd}
-Vdeskew3 deskew_code3 0 {deskew3*vdd}
-Vdeskew2 deskew_code2 0 {deskew2*vdd}
-Vdeskew1 deskew_code1 0 {deskew1*vdd}
-Vdeskew0 deskew_code0 0 {deskew0*vdd}
+* Set the deskew code, which each run alters
+Vdeskew4 deskew_code4 0 dc 0
+Vdeskew3 deskew_code3 0 dc 0
+Vdeskew2 deskew_code2 0 dc 0
+Vdeskew1 deskew_code1 0 dc 0
+Vdeskew0 deskew_code0 0 dc 0
 
 * Bias the deskew line from the slave bias, at the master's code
 * The slave line and the other seven deskew lines load the bias as in the byte, held static:
@@ -48,13 +34,14 @@ Vin in_source 0 pulse(0 {vdd} 0.2n 50p 50p 575p 1.25n)
 Rin in_source in 50
 Xdeskew in deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 out vbn vbp vdd 0 deskew_line
 
-* Drive a second line with a 45/55 strobe, 562.5 ps high at half supply, after 2T of static low
+* Drive a second line with a 45/55 strobe, 562.5 ps high at half supply, from static low
 * Bias it from a slave bias of its own at the same code and load, so that its stages stop toggling without moving
-* the first line's bias.
+* the first line's bias. Each run starts from the operating point, the line at rest with the strobe low, which is
+* where 2T of static low leaves every node, so the first pulse comes 0.2 ns after the start, with the clock's.
 Xbias_narrow master_code5 master_code4 master_code3 master_code2 master_code1 master_code0 vbn_narrow vbp_narrow
 + vdd 0 slave_bias
 Xbias_narrow_load 0 bias_narrow_load vbn_narrow vbp_narrow vdd 0 delay_stage scale=29 m=8
-Vnarrow narrow_source 0 pulse(0 {vdd} 2.7n 50p 50p 512.5p 1.25n)
+Vnarrow narrow_source 0 pulse(0 {vdd} 0.2n 50p 50p 512.5p 1.25n)
 Rnarrow narrow_source narrow_in 50
 Xnarrow narrow_in deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_code0 narrow_out vbn_narrow vbp_narrow
 + vdd 0 deskew_line
@@ -63,17 +50,23 @@ Xnarrow narrow_in deskew_code4 deskew_code3 deskew_code2 deskew_code1 deskew_cod
 Cload out 0 10f
 Cnarrow narrow_out 0 10f
 
-* Use the KLU solver, because the default one stops at the first time point with master_dll's detector side
+* Keep only the vectors that the figures read
+.save v(vdd) v(in) v(out) v(narrow_in) v(narrow_out)
+
+* Use the KLU solver
 .option klu
 
 .control
 set num_threads=1
 let period = 1.25e-9
 let edge_limit = 10e-12
+let no_crossing = 1
+let supply = @vdd[dc]
+let threshold = supply/2
+set thresholdv = "$&threshold"
+let stop_time = 6.2e-9
 
-* Keep the results in the const plot, which every run can see
-let bias_code = 0
-let searched = 0
+* Keep the results in the const plot
 let delays = vector(32)
 let duty_errors = vector(32)
 let narrow_highs = vector(32)
@@ -82,66 +75,8 @@ let rise_errors = vector(32)
 let fall_errors = vector(32)
 let dead = vector(32)*0
 
-* Bisect the code where the detector flips, between code 0 (taken as late) and code 63 (taken as early)
-* The decision read is the last before the run ends, 6.7 ns after the start, because with the replica stage
-* the decisions of the first three periods can still read early on a slow code (code 7 at tt, which reads late
-* from 5.4 ns on, against the flip at code 15). A code at which the buffered line output no longer swings
-* across the rails in the last period gives no decision and counts as late, as the loop reads a silent detector.
-let code_late = 0
-let code_early = 63
-while code_early - code_late gt 1
-  let code = floor((code_late + code_early)/2)
-  let bit5 = floor(code/32)
-  let bit4 = floor(code/16) - 2*floor(code/32)
-  let bit3 = floor(code/8) - 2*floor(code/16)
-  let bit2 = floor(code/4) - 2*floor(code/8)
-  let bit1 = floor(code/2) - 2*floor(code/4)
-  let bit0 = code - 2*floor(code/2)
-  alterparam master5 = $&bit5
-  alterparam master4 = $&bit4
-  alterparam master3 = $&bit3
-  alterparam master2 = $&bit2
-  alterparam master1 = $&bit1
-  alterparam master0 = $&bit0
-  reset
-  tran 5p 6.7n 0 20p
-  let supply = v(vdd)[0]
-  meas tran fb_top max v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
-  meas tran fb_bottom min v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
-  let decision = v(early)[length(v(early)) - 1]
-  let toggling = (fb_top gt 0.75*supply) and (fb_bottom lt 0.25*supply)
-  let found_early = toggling and (decision gt supply/2)
-  echo searching: code $&code early $&found_early
-  if found_early
-    let code_early = code
-  else
-    let code_late = code
-  end
-end
-let searched = (code_early lt 63) and (code_late gt 0)
-if searched eq 0
-  echo "error: the detector's code search ended on code 0 or code 63"
-end
-
-* Hold the flip code on the master and on both slave biases
-let bias_code = code_early
-let code = bias_code
-let bit5 = floor(code/32)
-let bit4 = floor(code/16) - 2*floor(code/32)
-let bit3 = floor(code/8) - 2*floor(code/16)
-let bit2 = floor(code/4) - 2*floor(code/8)
-let bit1 = floor(code/2) - 2*floor(code/4)
-let bit0 = code - 2*floor(code/2)
-alterparam master5 = $&bit5
-alterparam master4 = $&bit4
-alterparam master3 = $&bit3
-alterparam master2 = $&bit2
-alterparam master1 = $&bit1
-alterparam master0 = $&bit0
-alterparam reference_on = 0
-
-* Sweep the deskew line over its codes at that bias
-* Each run measures the 50 % clock's fourth pulse, and the 45/55 strobe's first and third pulses.
+* Sweep the line over its codes at that bias
+* Each run takes the 50 % clock to its fourth pulse and the strobe to its third.
 let code = 0
 while code lt 32
   let bit4 = floor(code/16)
@@ -149,33 +84,48 @@ while code lt 32
   let bit2 = floor(code/4) - 2*floor(code/8)
   let bit1 = floor(code/2) - 2*floor(code/4)
   let bit0 = code - 2*floor(code/2)
-  alterparam deskew4 = $&bit4
-  alterparam deskew3 = $&bit3
-  alterparam deskew2 = $&bit2
-  alterparam deskew1 = $&bit1
-  alterparam deskew0 = $&bit0
-  reset
-  tran 2p 7.6n 0 10p
-  let threshold = v(vdd)[0]/2
-  set thresholdv = "$&threshold"
+  let level4 = bit4*supply
+  let level3 = bit3*supply
+  let level2 = bit2*supply
+  let level1 = bit1*supply
+  let level0 = bit0*supply
+  alter vdeskew4 dc = $&level4
+  alter vdeskew3 dc = $&level3
+  alter vdeskew2 dc = $&level2
+  alter vdeskew1 dc = $&level1
+  alter vdeskew0 dc = $&level0
+  tran 2p 6.2n 0 10p
 
-  * Check that both outputs swing across half supply
-  meas tran out_top max v(out) from=5n to=7.6n
-  meas tran out_bottom min v(out) from=5n to=7.6n
-  meas tran narrow_top max v(narrow_out) from=2.7n to=7.6n
-  meas tran narrow_bottom min v(narrow_out) from=2.7n to=7.6n
+  * Check that both outputs swing across half supply in the last two periods
+  * A failed measure keeps the value it had before, so each measure starts from a value that fails its check,
+  * a time that no crossing can have or a level that no swing reaches.
+  let out_top = 0
+  let out_bottom = supply
+  let narrow_top = 0
+  let narrow_bottom = supply
+  meas tran out_top max v(out) from=3.7n to=6.2n
+  meas tran out_bottom min v(out) from=3.7n to=6.2n
+  meas tran narrow_top max v(narrow_out) from=0.2n to=6.2n
+  meas tran narrow_bottom min v(narrow_out) from=0.2n to=6.2n
   let out_alive = (out_top gt threshold) and (out_bottom lt threshold)
   let narrow_alive = (narrow_top gt threshold) and (narrow_bottom lt threshold)
 
   * Measure the delay and the high time of the 50 % clock's fourth pulse
+  let in_rise = no_crossing
+  let in_fall = no_crossing
+  let out_rise = no_crossing
+  let out_fall = no_crossing
   if out_alive
     meas tran in_rise when v(in)=$thresholdv rise=4
     meas tran in_fall when v(in)=$thresholdv fall=4
     meas tran out_rise when v(out)=$thresholdv rise=4
     meas tran out_fall when v(out)=$thresholdv fall=1 td=$&out_rise
+  end
+  if out_alive and (out_fall lt stop_time)
     let delays[code] = out_rise - in_rise
     let duty_errors[code] = (out_fall - out_rise) - (in_fall - in_rise)
   else
+    let out_alive = 0
     let dead[code] = 1
   end
 
@@ -193,12 +143,16 @@ while code lt 32
     meas tran narrow_in_third_fall when v(narrow_in)=$thresholdv fall=3
     let window_first = narrow_in_first + delays[code] - period/4
     let window_third = narrow_in_third + delays[code] - period/4
+    let narrow_first_rise = no_crossing
+    let narrow_first_fall = no_crossing
+    let narrow_third_rise = no_crossing
+    let narrow_third_fall = no_crossing
     meas tran narrow_first_rise when v(narrow_out)=$thresholdv rise=1 td=$&window_first
     meas tran narrow_first_fall when v(narrow_out)=$thresholdv fall=1 td=$&narrow_first_rise
     meas tran narrow_third_rise when v(narrow_out)=$thresholdv rise=1 td=$&window_third
     meas tran narrow_third_fall when v(narrow_out)=$thresholdv fall=1 td=$&narrow_third_rise
-    let first_found = narrow_first_rise lt (window_first + period/2)
-    let third_found = narrow_third_rise lt (window_third + period/2)
+    let first_found = (narrow_first_rise lt (window_first + period/2)) and (narrow_first_fall lt stop_time)
+    let third_found = (narrow_third_rise lt (window_third + period/2)) and (narrow_third_fall lt stop_time)
     if first_found
       let first_high = narrow_first_fall - narrow_first_rise
     end
@@ -240,13 +194,9 @@ while code lt 32
 end
 
 * Report the figures over the usable codes, or none if fewer than two
-if searched
-  echo "bias_code = $&bias_code"
-end
 if usable lt 2
   echo "error: the deskew line passes every pulse on time at only $&usable codes"
-end
-if searched and (usable ge 2)
+else
   let top = usable - 1
   let steps = delays[1,top] - delays[0,top-1]
   let usable_codes = usable
