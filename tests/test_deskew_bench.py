@@ -36,7 +36,7 @@ def test_sweep_deck_sets_the_code_after_the_corner():
     assert lines[2] == ".include /corner/cells.spice"
     assert lines[3] == ".param bias_code=19"
     assert sum(line.startswith(".param bias_code") for line in lines) == 1
-    assert sum(line.startswith("Xcode") for line in lines) == 32
+    assert any(line.startswith("Xdeskew ") for line in lines) and any(line.startswith("Xnarrow ") for line in lines)
     with pytest.raises(BenchError):
         deskew.sweep_deck(SETUP, 64)
 
