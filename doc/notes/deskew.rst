@@ -125,24 +125,24 @@ pulse with both first edges within 10 ps.
 ================================  ========  ========  ========  ========
 Figure                            tt        ss        ss_cold   ff
 ================================  ========  ========  ========  ========
-Bias code (detector flip)         15        28        31        -
-Usable codes                      32        31        32        -
-Range, usable codes (ps)          411.9     417.3     360.3     -
-Largest step (ps)                 15.3      14.8      15.1      -
-Smallest step (ps)                3.8       9.0       8.5       -
-Delay at code 0 (ps)              634.7     731.1     703.1     -
-50 % clock duty error (ps)        4.5       12.4      15.8      -
-First pulse, leading edge (ps)    6.6       9.8       2.9       -
-First pulse, trailing edge (ps)   0.9       1.8       0.2       -
-45/55 strobe, steady (ps)         550.2     551.5     564.5     -
-45/55 strobe, first pulse (ps)    542.7     539.8     561.6     -
-CPU seconds, one run              229       233       251       -
+Bias code (detector flip)         15        28        31        5
+Usable codes                      32        31        32        32
+Range, usable codes (ps)          411.9     417.3     360.3     405.4
+Largest step (ps)                 15.3      14.8      15.1      16.0
+Smallest step (ps)                3.8       9.0       8.5       0.4
+Delay at code 0 (ps)              634.7     731.1     703.1     571.8
+50 % clock duty error (ps)        4.5       12.4      15.8      7.3
+First pulse, leading edge (ps)    6.6       9.8       2.9       5.2
+First pulse, trailing edge (ps)   0.9       1.8       0.2       0.6
+45/55 strobe, steady (ps)         550.2     551.5     564.5     545.8
+45/55 strobe, first pulse (ps)    542.7     539.8     561.6     540.0
+CPU seconds, one run              229       233       251       271
 ================================  ========  ========  ========  ========
 
 The figures are from ``signoff sim`` runs of commit 4926617, one corner at a
 time. The CPU seconds are the user time of one such run while three other
 workers and two lane runs shared the machine's eight cores. The one-deck bench
-of commit ba13a3b took 794 (tt), 649 (ss), 715 (ss_cold) and FF_BEFORE (ff) CPU
+of commit ba13a3b took 794 (tt), 649 (ss), 715 (ss_cold) and 917 (ff) CPU
 seconds on the same machine, and printed the same figures within 0.01 ps.
 
 At ss, code 31's first pulse leaves its leading edge 10.1 ps late, just past
