@@ -36,6 +36,9 @@ in the slice. Every search step is one transient from the operating point at a
 new input, and reads both decisions at its end. A step in which only the
 rising slicer's window is still open ends at 1 ns, after that slicer's
 decision. A step's time step may grow to 100 ps where the circuit is still.
+Every operating point steps gmin down by up to a factor of 100 at a time,
+except the burst's, which keeps steps of 10, and the run keeps only the
+vectors it reads.
 The strobe's pulse source waits at 100 ns until the burst, so its corners
 break no search step.
 
@@ -344,8 +347,94 @@ busy machine. A step costs 2 to 3 CPU s, 72 to 82 time points of 312
 transistors, of which the Vref ladder and the trim drivers are 218 that hold
 still in every step.
 
+Operating points
+~~~~~~~~~~~~~~~~
+
+This round counted Newton iterations by part of the run, with ngspice on
+copies of the runs' decks and ``signoff``'s start-up settings, ``rusage``
+between the parts, one run at a time on a busy machine.
+
+=====================================  ================  ================  ================  ================
+Part of the run                        tt 1, gmin 10     tt 1, gmin 100    ff 4, gmin 10     ff 4, gmin 100
+=====================================  ================  ================  ================  ================
+Untrimmed thresholds (in op)           3442 (840)        2997 (411)        3940 (1980)       3760 (1911)
+Trim codes, trimmed thresholds (op)    3146 (1094)       2404 (366)        4865 (2264)       4177 (1919)
+Strobe offset, 10 op points            1561              460               2521              2507
+Strobe burst                           1272              1149              1385              1375
+Whole run, iterations                  9421              7010              12711             11819
+Whole run, CPU s                       52.8              36.1              70.6              62.9
+=====================================  ================  ================  ================  ================
+
+"gmin 10" is the earlier deck, whose operating points step gmin down by at
+most 10 at a time, and "gmin 100" the present one. With steps of 10 the
+operating points took 39 % of all iterations at tt sample 1 and 55 % at ff
+sample 4, where each took about 283 iterations against 63 to 170 at tt.
+Steps of 100 cut them to about 50 at tt and by 7 % at ff. Keeping only the
+vectors the run reads took tt sample 1 from 36.1 to 34.0 CPU s.
+
+On 12 operating points of tt sample 1 (six pad levels, ``cal`` set, four
+strobe levels), steps of 30, 50, 100, 200 and 300 took 665, 1567, 619, 1916
+and 1487 iterations, since a gmin step that fails falls back to smaller ones.
+A whole run with steps of 1000 took 9754. On the same 12 points of ff sample
+4, steps of 10 and 100 took 3386 and 3293, source stepping in place of gmin
+stepping 1743, the direct Newton start first 4598, and a 1 Gohm resistor on
+each slicer output 3386. Source stepping was not tried on a whole run.
+
+The burst keeps steps of 10, because its operating point under steps of 100
+moved tt sample 5's ``dqs_duty_error_ps`` from -17.2004 to -17.2007 ps.
+
+Every figure of 20 samples at tt and ff was compared with the earlier deck
+(``signoff sim signoff/levar.toml offset --corner X -j 1``). The table gives
+CPU seconds a sample, from each run's user time.
+
+========  ======================  ======================
+Corner    Earlier deck            Present deck
+========  ======================  ======================
+tt        42.8 (855 s of wall)    33.8 (675.8 s)
+ff        55.6 (1111.3 s)         59.6 (1191.7 s)
+========  ======================  ======================
+
+The tt figure of the earlier deck is its wall time for one run at a time,
+since its user time was lost. The tt run of the present deck ran before the
+burst kept steps of 10. ss and ss_cold were not run this round. The machine's
+load rose from 2 to 4 busy cores during the earlier ff run to 7 during the
+present one, which is why ff took more CPU time with fewer iterations. The
+iteration counts above are the measure that holds.
+
+These figures moved, the thresholds by one bin:
+
+* tt sample 1, falling slicer's trimmed threshold -2.25 to -1.75 mV, and
+  ``trimmed_mv`` 2.25 to 1.75 mV.
+* tt sample 16, falling slicer's trimmed threshold -0.75 to -1.25 mV, with
+  ``trimmed_mv`` kept at 2.25 mV.
+* tt sample 5, ``dqs_duty_error_ps`` -17.2004 to -17.2007 ps, before the
+  burst kept steps of 10.
+* ff sample 4, falling slicer's trimmed threshold -0.75 to -0.25 mV, and
+  ``trimmed_mv`` 0.75 to 0.25 mV, in 13 steps against 14.
+
+Every other threshold, code and strobe figure kept its value. Neither deck
+is the more right. A bisection of tt sample 1's falling threshold at codes
+34 and 29 to 4 uV found -2.029 mV with steps of 10 and -1.955 mV with steps
+of 100, both within 0.08 mV of the bin edge at -2.0 mV, and its rising
+threshold at code 32 came out -5.207 mV both ways. The move comes from the
+slicers' output keepers (next section).
+
 Design failures and fixes
 -------------------------
+
+Output keepers at an arbitrary state in the operating point
+   Cause: with both clocks low, each slicer holds ``q`` and ``qb`` with its
+   minimum keeper only, which is bistable, so an operating point leaves them
+   at mid-supply (0.81 to 0.85 V at tt sample 1 with gmin steps of 10) or at
+   either rail, by the path of its gmin stepping. Of the deck's 1438 nodes,
+   only these and the latch feet ``x1`` and ``x2`` (by 80 uV) differed
+   between steps of 10 and 100. The keepers' start moved tt sample 1's
+   falling trimmed threshold by 0.074 mV and one 0.5 mV bin (previous
+   section, schematic). Fix: none yet. A ``.nodeset`` on the outputs did not
+   hold through gmin stepping (tt sample 1), and a 1 Gohm resistor on each
+   output left ff sample 4's operating points at the same iterations, its
+   keepers' state not read. A trimmed threshold carries this 0.1 mV besides
+   the time step's error.
 
 Trimmed search window too narrow
    In the sign-off run of commit fccfe71, sample 9 at ss trimmed its falling
@@ -414,6 +503,10 @@ Slow preamp settling after a level step
 Not run
 -------
 
+* The round that cut the operating points' cost ran 20 samples at tt and ff
+  with both decks, and none at ss and ss_cold, so their figures and cost with
+  the present deck are not measured.
+* Source stepping ran on 12 operating points of ff sample 4 only.
 * The bench ran 20 samples at tt only, and two at ss, ss_cold and ff, before
   this round. This round ran ss samples 1 to 10, ss_cold and tt samples 1 to
   5 and ff samples 1 to 6, not all 20 at each corner.
