@@ -77,7 +77,7 @@ Xreceiver strobe_t_in strobe_c_in idle strobe vdd 0 dqs_rx
 Cwire_strobe strobe 0 10f
 
 * Skip the direct Newton start of each operating point, which ended in gmin stepping anyway and took a sixth of each step.
-* Step gmin down by up to 100 at a time, which cut each operating point from about 120 to about 50 iterations.
+* Step gmin down by up to 100 at a time, which cut an operating point from about 120 to about 50 iterations at tt, and by 3 to 6 % at ff.
 * Integrate with Gear, since the trapezoidal rule stalled for minutes on a probe near one slicer's balance point.
 .option noopiter gminfactor=100 method=gear
 

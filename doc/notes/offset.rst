@@ -381,7 +381,10 @@ stepping 1743, the direct Newton start first 4598, and a 1 Gohm resistor on
 each slicer output 3386. Source stepping was not tried on a whole run.
 
 The burst keeps steps of 10, because its operating point under steps of 100
-moved tt sample 5's ``dqs_duty_error_ps`` from -17.2004 to -17.2007 ps.
+moved tt sample 5's ``dqs_duty_error_ps`` from -17.2004 to -17.2007 ps. The
+present deck on tt samples 1 to 5 (``--samples 5``, 186.5 CPU s with 7 busy
+cores of 8) gave -17.2004 ps again and the same figures as the tt run below
+for the other four.
 
 Every figure of 20 samples at tt and ff was compared with the earlier deck
 (``signoff sim signoff/levar.toml offset --corner X -j 1``). The table gives
