@@ -33,11 +33,21 @@ Ain [ref rst early decided] [ref_d rst_d early_d decided_d] to_logic
 * Inputs and outputs follow the ports of dll_bench, each vector's most significant bit first.
 * Give the outputs 100 ps, twice the longest time step, so that d_cosim never cuts back an
 * accepted step. A cut step replays inputs behind Icarus's time and logs a time reversal.
-* Keep the word clock's bridge, whose edges set time points, so that the run up to the hold's end
-* keeps the earlier bench's time points and figures.
-Aloop [ref_d rst_d early_d decided_d] [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d finished_d] dll_logic
+* The word clock stays inside the logic. Its bridge set two time points every 5 ns and fed nothing.
+Aloop [ref_d rst_d early_d decided_d] [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d hold_d finished_d] dll_logic
 .model dll_logic d_cosim simulation="ivlng" sim_args=["dll_bench"] delay=100p
-Aout [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d word_d hold_d finished_d] [code5 code4 code3 code2 code1 code0 locked range_error word hold finished] to_analog
+Aout [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d hold_d finished_d] [code5 code4 code3 code2 code1 code0 locked range_error hold finished] to_analog
+
+* Solve with KLU
+* The transient starts from a supply at 0 V, so its operating point needs no gmin stepping.
+.option klu
+
+* Save only the nodes that the measures read
+.save v(vdd) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(locked) v(range_error) v(hold) v(finished)
+.save v(xdll.xdac.sense) v(xdll.xdac.top) v(xdll.xdac.kick)
+.save v(xdll.line_in) v(xdll.xline.t1) v(xdll.xline.t2) v(xdll.xline.t3) v(xdll.xline.t4)
+.save v(xdll.xline.t5) v(xdll.xline.t6) v(xdll.xline.t7) v(xdll.line_out)
+.save v(xdll.xdetector_side.ref_buffered) v(xdll.xdetector_side.line_buffered) v(xdll.xdetector_side.ref_shifted)
 
 .control
 set num_threads=1
@@ -170,14 +180,22 @@ while update < updates
   meas tran tnext when v(xdll.xline.t7)=$&half fall=1 td=$tprev
   set tprev = "$&tnext"
   meas tran line_end when v(xdll.line_out)=$&half rise=1 td=$tprev
-  meas tran reference_out when v(xdll.xdetector_side.ref_buffered)=$&half rise=1 td=$&line_start
-  meas tran line_buffered_out when v(xdll.xdetector_side.line_buffered)=$&half rise=1 td=$&line_end
-  meas tran shifted_out when v(xdll.xdetector_side.ref_shifted)=$&half rise=1 td=$&reference_out
-  let master_ps = (line_end - line_start)*1e12
-  let reference_ps = (reference_out - line_start)*1e12
-  let line_ps = (line_buffered_out - line_end)*1e12
+  let line_from = line_start - 10e-12
+  let end_from = line_end - 10e-12
+
+  * Take each delay as one trig and targ measure
+  * A when measure keeps seven digits of its absolute time, 1 ps after 1 us, and the substituted
+  * start times six, so each search starts 10 ps early. The shifted reference is searched from the
+  * replica's edge, because at ff it crosses close to the reference buffer's own crossing.
+  meas tran master_delay trig v(xdll.line_in) val=$&half rise=1 td=$&line_from targ v(xdll.line_out) val=$&half rise=1 td=$&end_from
+  meas tran reference_delay trig v(xdll.line_in) val=$&half rise=1 td=$&line_from targ v(xdll.xdetector_side.ref_buffered) val=$&half rise=1 td=$&line_from
+  meas tran line_delay trig v(xdll.line_out) val=$&half rise=1 td=$&end_from targ v(xdll.xdetector_side.line_buffered) val=$&half rise=1 td=$&end_from
+  meas tran shift_delay trig v(xdll.xdetector_side.ref_buffered) val=$&half rise=1 td=$&line_from targ v(xdll.xdetector_side.ref_shifted) val=$&half rise=1 td=$&line_from
+  let master_ps = master_delay*1e12
+  let reference_ps = reference_delay*1e12
+  let line_ps = line_delay*1e12
   let difference_ps = line_ps - reference_ps
-  let shift_ps = (shifted_out - reference_out)*1e12
+  let shift_ps = shift_delay*1e12
   let shift_sum = shift_sum + shift_ps
   let master_sum = master_sum + master_ps
   let reference_sum = reference_sum + reference_ps
@@ -192,7 +210,7 @@ while update < updates
     let difference_worst = difference_ps
   end
   let sample_ns = sample_at*1e9
-  echo "dll: code $&code_sample at $&sample_ns ns, master $&master_ps ps, buffers $&reference_ps (reference) and $&line_ps (line) ps"
+  echo "dll: code $&code_sample at $&sample_ns ns, master $&master_ps ps, buffers $&reference_ps (reference) and $&line_ps (line) ps, shift buffer $&shift_ps ps"
   let update = update + 1
 end
 

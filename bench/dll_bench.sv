@@ -15,7 +15,6 @@ module dll_bench (
   output logic [5:0] code,
   output logic       locked,
   output logic       range_error,
-  output logic       clk_word,
   output logic       hold_longest,
   output logic       finished
 );
@@ -28,6 +27,7 @@ module dll_bench (
 
   // Divide the reference by eight, free-running as the SoC's word clock is
   logic [2:0] divider = '0;
+  logic clk_word;
 
   always_ff @(posedge ref_clk) divider <= divider + 3'd1;
 
