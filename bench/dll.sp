@@ -180,13 +180,14 @@ while update < updates
   meas tran tnext when v(xdll.xline.t7)=$&half fall=1 td=$tprev
   set tprev = "$&tnext"
   meas tran line_end when v(xdll.line_out)=$&half rise=1 td=$tprev
-  let line_from = line_start - 10e-12
-  let end_from = line_end - 10e-12
+  let line_from = line_start - 300e-12
+  let end_from = line_end - 300e-12
 
   * Take each delay as one trig and targ measure
-  * A when measure keeps seven digits of its absolute time, 1 ps after 1 us, and the substituted
-  * start times six, so each search starts 10 ps early. The shifted reference is searched from the
-  * replica's edge, because at ff it crosses close to the reference buffer's own crossing.
+  * A when measure keeps seven digits of its absolute time, 1 ps after 1 us, and a measure misses a
+  * crossing inside the time step that holds its start. Each search therefore starts 300 ps before
+  * the edge, where its signal is low. The shifted reference is searched from there too, because
+  * at ff it crosses close to the reference buffer's own crossing.
   meas tran master_delay trig v(xdll.line_in) val=$&half rise=1 td=$&line_from targ v(xdll.line_out) val=$&half rise=1 td=$&end_from
   meas tran reference_delay trig v(xdll.line_in) val=$&half rise=1 td=$&line_from targ v(xdll.xdetector_side.ref_buffered) val=$&half rise=1 td=$&line_from
   meas tran line_delay trig v(xdll.line_out) val=$&half rise=1 td=$&end_from targ v(xdll.xdetector_side.line_buffered) val=$&half rise=1 td=$&end_from
