@@ -123,7 +123,6 @@ Port of dll_bench    Meaning
 ``code``             DAC code, the loop's or 0 in the hold
 ``locked``           the loop's ``locked``
 ``range_error``      the loop's ``range_error``
-``clk_word``         the reference divided by 8
 ``hold_longest``     high through the hold at code 0
 ``finished``         high from the hold's end
 ===================  ==================================================
@@ -154,18 +153,145 @@ Figure                            Definition
 
 The timing figures are read at each of the 25 updates after lock, on the edge
 that leaves the replica 30 ns after the update, and each buffer on its rising
-output, the edge that the detector reads. The deck carries no bias load
-beside ``master_dll``'s own, since the slave and deskew lines take
-``slave_bias``.
+output, the edge that the detector reads. The deck prints each update's code
+and delays on a line of its own. The deck carries no bias load beside
+``master_dll``'s own, since the slave and deskew lines take ``slave_bias``.
+
+Each delay is one trig and targ measure, whose result keeps seven digits of
+the delay itself. A ``when`` measure keeps seven digits of its absolute time,
+which is 1 ps after 1 us. Each search starts 300 ps before its edge, because
+a measure misses a crossing inside the time step that holds its start.
+
+The transient runs on KLU and saves only the nodes that the measures read.
+Its operating point is at a supply of 0 V and needs no gmin stepping. The
+word clock stays inside ``dll_bench``, since a bridge to an analog node would
+set two time points every 5 ns for nothing.
+
+Window after lock
+~~~~~~~~~~~~~~~~~
+
+The run keeps the whole microsecond after lock, which sets most of its
+length. The design review's test for the dither reads the code span over
+1 us past lock, and the span and the master's extremes are set by rare
+updates. In the ff run of commit ba13a3b the code reached 3 once, at the 6th
+of 25 updates, and that update alone gave the span of 4 and the longest
+master delay (T + 54.8 ps). The reset release at 150 ns also stays. The
+code-63 delay is read at 120 ns, after the reference has started (at most
+58 ns), and the lock time counts from the release, so a shorter lead-in
+would change the conditions that the row's figure is read under, for under
+6 % of the run.
 
 Results
 -------
 
 Every figure below is from the schematic, one run of
+``signoff sim signoff/levar.toml dll --corner X`` at each corner, with the
+loop RTL in Icarus. The ss and ss_cold runs are of commit 893e09b. The tt
+run is of commit 9658c36, which has the netlist and options of 893e09b, and
+its master and buffer figures are taken from the crossings that its log
+prints, at the ``when`` measures' resolution, because that commit's delay
+measures missed their edges. The ff run had the same netlist and options with
+the measures of ba13a3b, so its ``shift_buffer_ps`` is that deck's broken
+figure. CPU seconds are the run's user time under ``/usr/bin/time``, one run
+at a time while 5 to 7 of the machine's 8 cores ran other work.
+
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt          ss          ss_cold     ff
+==================================  ==========  ==========  ==========  ==========
+``lock_ns`` (at most 1500)          463.9       383.9       343.9       503.9
+``lock_code``                       14          26          32          6
+codes over the 25 updates           13, 14      26, 27      29 to 32    4 to 6
+``dither_span_codes``               2           2           4           3
+``master_minus_period_ps``          +28.9       +41.1       +17.7       +10.8
+``master_minus_period_low_ps``      +18.0       +33.6       -1.1        -15.0
+``master_minus_period_high_ps``     +42.0       +47.1       +32.3       +34.0
+``tap_ps``                          159.9       161.4       158.5       157.6
+``buffer_reference_ps``             145.5       178.4       161.1       107.5
+``buffer_line_ps``                  145.8       177.5       167.6       107.4
+``buffer_difference_ps``            +2.0        -2.1        +9.5        -2.0
+``shift_buffer_ps``                 72.0        93.0        85.7        broken
+``follower_headroom_mv``            534.9       525.9       231.4       562.1
+``startup_gate_mv``                 35.5        33.4        27.1        37.6
+``reference_start_ns``              52.5        55.8        57.7        49.5
+``reference_change_high_pct``       +0.090      +0.119      +0.158      +0.072
+``reference_change_low_pct``        -0.125      -0.184      -0.340      -0.093
+``delay_min_ps`` (code 63)          874.9       1186.2      1123.6      655.9
+``delay_max_ps`` (code 0)           stalls      stalls      stalls      stalls
+``range_error_seen``                0           0           0           0
+CPU seconds                         530         486         559         931
+==================================  ==========  ==========  ==========  ==========
+
+The same runs of ba13a3b, the deck before KLU, gave:
+
+==================================  ==========  ==========  ==========
+Figure                              tt          ss_cold     ff
+==================================  ==========  ==========  ==========
+``lock_ns`` (at most 1500)          463.9       383.9       503.9
+``lock_code``                       14          30          6
+codes over the 25 updates           13, 14      29 to 31    3 to 6
+``dither_span_codes``               2           3           4
+``master_minus_period_ps``          +28.0       +23.5       +9.6
+``master_minus_period_low_ps``      +17.0       +7.1        -19.0
+``master_minus_period_high_ps``     +39.6       +31.4       +54.8
+``tap_ps``                          159.7       159.2       157.4
+``buffer_reference_ps``             145.1       163.8       107.4
+``buffer_line_ps``                  145.3       168.1       107.6
+``buffer_difference_ps``            -2.8        +10.0       -2.0
+``shift_buffer_ps``                 73.8        88.1        broken
+``follower_headroom_mv``            534.9       231.4       562.1
+``startup_gate_mv``                 35.5        27.1        37.6
+``reference_start_ns``              52.5        57.7        49.5
+``reference_change_high_pct``       +0.090      +0.158      +0.072
+``reference_change_low_pct``        -0.125      -0.340      -0.093
+``delay_min_ps`` (code 63)          874.8       1122.9      655.3
+``delay_max_ps`` (code 0)           stalls      stalls      stalls
+``range_error_seen``                0           0           0
+CPU seconds                         538         578         1138
+==================================  ==========  ==========  ==========
+
+The lock time and code, the reference's figures and the follower kept their
+values at tt and ff, and the loop took the same codes at tt.
+``reference_start_ns`` moved by 1.5 ps at tt, on a 50 ns ramp. The figures
+that moved by more than their resolution follow.
+
+* At ss_cold the search ended one update sooner and two codes higher, at
+  343.9 ns and code 32 against 383.9 ns and code 30, and the tracking then
+  took 29 to 32, a span of 4 against 3. The buffers differed by up to
+  9.5 ps against 10.0 ps, and ``delay_min_ps`` read 1123.6 against
+  1122.9 ps. A search decision near the flip turns on less than a
+  picosecond, so the solver's rounding can change it. Neither run is the
+  wrong one. The later lock, 383.9 ns, is the worst seen, and both meet the
+  1500 ns row and the plan's 500 ns.
+
+* At ff the code no longer reached 3 in the microsecond after lock, so the
+  span fell from 4 to 3 and the longest master delay from T + 54.8 ps to
+  T + 34.0 ps. The bang-bang loop sits on the detector's flip, where a
+  decision turns on less than a picosecond, so the solver's rounding sends
+  it along another path. Neither run is the wrong one. The span is the
+  largest that a run meets, and 4 at ff stands as the worst seen.
+* At tt the master's delay at one code spread over 1284 to 1292 ps from
+  update to update, against 1288.0 to 1289.6 ps before, when the word
+  clock's bridge set the same time points every update. The extremes over
+  25 updates moved with it (T + 42.0 ps against T + 39.6 ps). Both runs
+  carry the 50 ps step's error, and a run with a finer step would decide.
+* ``delay_min_ps`` at ff read 655.9 ps against 655.3 ps, again within the
+  step's error.
+
+``shift_buffer_ps`` before this deck read its edge wrongly at ff (Design
+failures), so its ff figures of 24.3 and 87.0 ps are not the buffer's. At
+tt, ss and ss_cold it moved by 0.2 to 2.4 ps. At ss, against the run of
+ba2f834 (the same deck as ba13a3b), the lock and the codes stayed, and the
+master's figures moved by 0.5 to 0.8 ps.
+
+Results of commit ba2f834
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from one run of
 ``signoff sim signoff/levar.toml dll --corner X`` at each corner on commit
-ba2f834 (later commits leave ``master_dll`` and the deck unchanged), with the
-loop RTL in Icarus. CPU seconds are the run's user time while other work
-shared the machine's eight cores.
+ba2f834, with the loop RTL in Icarus. The deck and the master's netlist were
+those of ba13a3b, and that commit's runs at tt and ff repeated every figure.
+CPU seconds are the run's user time while other work shared the machine's
+eight cores.
 
 ==================================  ==========  ==========  ==========  ==========
 Figure                              tt          ss          ss_cold     ff
@@ -357,6 +483,33 @@ two codes lower, at 36, and tracked 36 to 39 as before. At ff the code-63
 delay read 2 ps shorter. The stop at the hold alone changed no time point
 before it, and kept every figure at tt and ss.
 
+KLU and fewer saved nodes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Commit 893e09b runs the transient on KLU, saves 27 nodes in place of every
+node and branch, and drops the word clock's bridge. The table gives the
+user time of ``signoff sim signoff/levar.toml dll --corner X`` under
+``/usr/bin/time``, one run at a time while 5 to 7 of the 8 cores ran other
+work (the runs of Results).
+
+=========  ===================  ===================
+Corner     ba13a3b (CPU s)      893e09b (CPU s)
+=========  ===================  ===================
+tt         538                  530
+ss         not run              486
+ss_cold    578                  559
+ff         1138                 931
+=========  ===================  ===================
+
+The ff run saved 18 % and the tt run 1.5 %, which is less than the load
+moves one deck's time (the same deck took 696 s at tt on ba2f834). The
+resident memory fell from 520 to 570 MB to about 200 MB. The bench still
+takes 8.1 to 15.5 CPU minutes a corner against 5. The device models take
+about four fifths of its time, which the solver does not touch, and the
+run needs 1.59 to 1.75 us of simulated time for the lock and the
+microsecond after it, at 0.30 (ss) to 0.53 (ff) CPU s a nanosecond. At ff
+the lock alone, 654 ns from the ramp's start, takes more than 5 CPU minutes.
+
 Design failures and fixes
 -------------------------
 
@@ -463,6 +616,28 @@ edge 454 ps from ``in`` against 303 ps at the second stage).
 
 Loop, detector and bench
 ~~~~~~~~~~~~~~~~~~~~~~~~
+
+Shifted reference read on the wrong edge
+   Cause: the deck searched the level shifter's buffer output from the
+   reference buffer's 50 % crossing. At ff the two cross within a few ps of
+   each other, so the search found the next period's edge or a garbled one,
+   and the per-update delays of the ff run of commit ba13a3b ran from -207.8
+   to +52.1 ps (``shift_buffer_ps`` 24.3 ps on average). Fix: the search
+   starts 300 ps before the replica's edge.
+
+Delays read in 1 ps steps after 1 us
+   Cause: ngspice keeps a measure's result to seven digits, so a crossing
+   time after 1 us lands on a 1 ps grid, and ``$&`` substitution keeps six.
+   The updates after 1 us printed whole picoseconds, and each delay and the
+   buffer difference could move by 1 ps. Fix: each delay is one trig and
+   targ measure, which keeps seven digits of the delay itself.
+
+Delay measure missed its edge
+   Cause: a first trig and targ version started each search 10 ps before the
+   edge. A measure ignores a crossing inside the time step that holds its
+   start, so it took the next period's edge, and the tt run of commit
+   9658c36 printed buffer delays near -1105 ps. Fix: each search starts
+   300 ps early, where its signal is low.
 
 Clock buffers on unequal edges and loads
    Cause: ``master_dll`` fed the line and the reference buffer from the same
