@@ -501,9 +501,14 @@ ss_cold    578                  559
 ff         1138                 931
 =========  ===================  ===================
 
-The ff run saved 18 % and the tt run 1.5 %, which is less than the load
-moves one deck's time (the same deck took 696 s at tt on ba2f834). The
-resident memory fell from 520 to 570 MB to about 200 MB. The bench still
+The ff run saved 18 % and the tt run 1.5 %, but the load moves one deck's
+time by more (the same deck took 696 s at tt on ba2f834). The first 400 ns
+at ss_cold, run alone with ngspice and ``rusage all``, took 109.9 CPU s with
+13714 accepted points before and 107.4 s with 13476 after, so the change
+saves about 2 %. Loading the device models took 84.8 and 85.1 s of that,
+and KLU's factoring 7.9 s against 7.0 s for the default solver on these
+1018 equations. The resident memory fell from 520 to 570 MB to about
+200 MB. The bench still
 takes 8.1 to 15.5 CPU minutes a corner against 5. The device models take
 about four fifths of its time, which the solver does not touch, and the
 run needs 1.59 to 1.75 us of simulated time for the lock and the
