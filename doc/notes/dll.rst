@@ -486,7 +486,7 @@ before it, and kept every figure at tt and ss.
 KLU and fewer saved nodes
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Commit 893e09b runs the transient on KLU, saves 27 nodes in place of every
+Commit 893e09b runs the transient on KLU, saves 26 nodes in place of every
 node and branch, and drops the word clock's bridge. The table gives the
 user time of ``signoff sim signoff/levar.toml dll --corner X`` under
 ``/usr/bin/time``, one run at a time while 5 to 7 of the 8 cores ran other
