@@ -112,7 +112,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | `rtl/` | the training logic in synthesisable SystemVerilog, top `levar_logic` |
 | `model/` | the real-number model of the byte, one module a block |
 | `tb/` | the logic bench, the training top and the reset test |
-| `lane/` | the lane and training benches and the measurements they make |
+| `lane/` | the lane and training benches and the measurements they make, and the deskew bench's two decks run one after the other (`lane/deskew.py`) |
 | `channel/` | the channel generator and the subcircuit it writes |
 | `signoff/` | the sign-off configuration, the specification's limits and the list of open items |
 | `tests/` | unit tests and their inputs |
