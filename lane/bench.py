@@ -205,22 +205,18 @@ def analysis(stop, probes, solver="klu"):
     lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
     return f"""* Lane analysis, written by lane/bench.py
 {SOLVERS[solver]}
-* Tie every node to ground through 1 Tohm. Its 1.9 pA at most moves a 5 fF node by under 0.1 mV in the record.
-* Without it KLU's gmin stepping failed on the operating point at ss, and KLU stopped the ss transient at
-* 85.9 ns with a too small time step on the strobe pad's ESD diode.
-.option rshunt=1e12
-* Start the operating point with gmin stepping. At tt the plain Newton iteration converged on nodes of the
-* detector's trim divider at up to 2e9 V, and the loop then never saw an early decision in the whole record.
-.option noopiter
 .control
 set num_threads=1
 save {saves}
 * Keep the analog truncation tolerance, which XSPICE lowers from 7 to 1 in a deck with A devices
 set xtrtol=7
-* Shorten the operating point's last resort to 10 ns in 100 ps steps, from ngspice's 10 us in 100 ns steps.
-* KLU's gmin and source stepping fail on this deck at ff, and the default pseudo-transient then ran for over
-* an hour. The short one reached the default solver's operating point in a few CPU minutes in a scratch run at ff.
-optran 1 1 1 100p 10n 0
+* Find the operating point by gmin stepping, then source stepping, then a pseudo-transient of 10 ns in 100 ps
+* steps, and never by plain Newton iteration. Plain Newton converged at tt on nodes of the detector's trim
+* divider at up to 4e14 V on the default solver, and at 2e9 V on KLU with 1 Tohm on every node, and the loop
+* then never saw an early decision. KLU's stepping fails at ss and ff, where ngspice's default pseudo-transient
+* of 10 us ran for over an hour, while the short one reached the default solver's operating point at ff in a
+* few CPU minutes.
+optran 0 1 1 100p 10n 0
 tran 10p {stop:.6e} 0 25p
 {lets}
 set wr_singlescale

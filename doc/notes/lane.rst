@@ -169,15 +169,23 @@ Operating point at ss and ff left to a 10 us pseudo-transient
    found an operating point at ss with dynamic gmin stepping in 20 CPU s, and
    at ff with true gmin stepping in 90 CPU s, where a 10 ns pseudo-transient on
    KLU reached the same bias voltages to eight digits (scratch runs of the ss
-   and ff decks). With the pseudo-transient cut to 10 ns (commit ba13a3b), KLU
-   next stopped the ss transient at 85.9 ns with a too small time step on the
-   strobe pad's ESD diode, and the bench's rerun on the default solver doubled
-   the run. The fix ties every node to ground through 1 Tohm (``.option
-   rshunt``). KLU then finds the operating point directly at tt and by dynamic
-   gmin stepping at ss and ss_cold, and ran the whole ss lane in 1097 CPU s
-   (scratch run of the ss deck of ba13a3b). At ff KLU's stepping still fails,
-   and the 10 ns pseudo-transient finds the operating point in a few CPU
+   and ff decks). The bench now cuts the pseudo-transient to 10 ns in 100 ps
+   steps. With it, KLU stopped the ss transient at 85.9 ns with a too small
+   time step on the strobe pad's ESD diode, and the bench's rerun on the
+   default solver doubled the run (commit ba13a3b), which ended in 55.5 CPU
    minutes.
+
+   A further attempt was dropped. 1 Tohm from every node to ground (``.option
+   rshunt``) let KLU find the ss operating point by dynamic gmin stepping and
+   run the whole ss lane in 1097 CPU s, but at tt the plain Newton iteration
+   then converged with nodes of the detector's trim divider at 2e9 V, and the
+   lane's loop saw no early decision in the whole record and stepped two codes
+   (``signoff sim`` of commit 39abd1a, tt), and at ff the pseudo- transient ran
+   past 15 CPU minutes. The default solver's plain Newton iteration converged
+   at tt with the same nodes at 4e14 V. The bench therefore never takes an
+   operating point from plain Newton iteration (``optran 0 1 1``), so that gmin
+   stepping, whose operating points were sound in every run checked, comes
+   first.
 
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of

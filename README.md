@@ -93,7 +93,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
 | `lane` (block runs, training on the model, transient of four reads) | 26.5 | stopped | stopped | over 76.8 |
-| lane transient of 133.8 ns, by the bench's own count (tt and ss_cold runs of a02446e, ss and ff of ba13a3b) | 19.0 | 18.3 | 17.9 | 29.3 |
+| lane transient of 133.8 ns, by the bench's own count (tt and ss_cold runs of a02446e, ss and ff of ba13a3b) | 19.0 | about 45, two runs | 17.9 | 29.3 |
 | `training` | 6.1 | 5.2 | stopped | 8.5 |
 | `offset` (20 samples) | 14.0 | 18.5 | 14.7 | 19.7 |
 | `dll` | 10.7 | 9.4 | 9.8 | 16.4 |
@@ -101,7 +101,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | `logic` (no corner) | 5.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-"Stopped" marks the benches that ended on the two faults that a02446e mends, and "over" a run that was still going when the sampler stopped. The sampled benches add up to 305 CPU minutes without the lanes at ss and ss_cold and the rest of the lane at ff, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss and ff ran for hours in that run, because ngspice's default pseudo-transient of 10 us took over the operating point that KLU's gmin stepping could not find (lane design notes). The ss figure above is the ss deck rerun with the fix, 1 Tohm from every node to ground, and the ff figure includes a 10 ns pseudo-transient. Every budget that is missed is listed in `signoff/pending`.
+"Stopped" marks the benches that ended on the two faults that a02446e mends, and "over" a run that was still going when the sampler stopped. The sampled benches add up to 305 CPU minutes without the lanes at ss and ss_cold and the rest of the lane at ff, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss and ff ran for hours in that run, because ngspice's default pseudo-transient of 10 us took over the operating point that KLU's gmin stepping could not find (lane design notes). The bench now cuts that pseudo-transient to 10 ns. At ss KLU then stops at 85.9 ns on the strobe pad's ESD diode and the bench reruns the lane on the default solver, which the ss figure above includes, and the ff figure includes the 10 ns pseudo-transient. Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
