@@ -180,7 +180,7 @@ Operating point at ss and ff left to a 10 us pseudo-transient
    run the whole ss lane in 1097 CPU s, but at tt the plain Newton iteration
    then converged with nodes of the detector's trim divider at 2e9 V, and the
    lane's loop saw no early decision in the whole record and stepped two codes
-   (``signoff sim`` of commit 39abd1a, tt), and at ff the pseudo- transient ran
+   (``signoff sim`` of commit 39abd1a, tt), and at ff the pseudo-transient ran
    past 15 CPU minutes. The default solver's plain Newton iteration converged
    at tt with the same nodes at 4e14 V. The bench therefore never takes an
    operating point from plain Newton iteration (``optran 0 1 1``), so that gmin
