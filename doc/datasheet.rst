@@ -258,28 +258,28 @@ Figure                                     tt           ss           ss_cold    
 =========================================  ===========  ===========  ===========  ===========
 Bit errors                                 0            0            0            0
 Bits compared, 8 bursts                    128          128          128          128
-Eye height at the slicer input (mV)        301.6        269.6        428.0        320.8
-Eye width at the slicer input (UI)         0.799        0.819        0.825        0.817
-Worst edge, rising slicer (ps)             -22.8        63.8         31.8         34.4
-Worst edge, falling slicer (ps)            -28.1        -70.3        -40.3        -68.0
-Mean, rising slicer (ps)                   -16.8        3.5          -13.4        19.6
-Mean, falling slicer (ps)                  -2.5         -26.9        -9.6         -26.0
-Worst of each burst's first four (ps)      -28.1        -70.3        -40.3        -68.0
-Worst edge on the model, rise, fall        -8.5, 14.3   19.4, 10.8   -18.1, 5.4   23.7, -20.8
-Sampling margin, lane (ps)                 232.8        222.6        239.9        228.0
-Sampling margin, model (ps)                254.4        255.4        255.1        237.2
+Eye height at the slicer input (mV)        295.0        266.5        428.0        320.8
+Eye width at the slicer input (UI)         0.802        0.823        0.826        0.817
+Worst edge, rising slicer (ps)             -35.9        45.5         32.6         34.4
+Worst edge, falling slicer (ps)            16.2         39.1         -23.7        -68.0
+Mean, rising slicer (ps)                   -29.6        -15.4        -13.5        19.6
+Mean, falling slicer (ps)                  9.2          30.9         7.1          -26.0
+Worst of each burst's first four (ps)      -34.8        45.5         32.6         -68.0
+Worst edge on the model, rise, fall        -19.2, 19.4  52.6, 57.0   28.5, 17.8   23.7, -20.8
+Sampling margin, lane (ps)                 220.8        216.7        242.3        228.0
+Sampling margin, model (ps)                246.5        211.9        250.0        237.2
 Aperture, rising and falling (ps)          60.3, 59.9   75.4, 76.5   77.3, 78.8   48.1, 46.8
 Detector early share                       0.327        0.327        0.288        0.298
 DLL code, trained, and largest move        14, 1        27, 1        30, 1        4, 1
 Slave code                                 14           27           30           5
 Coarse tap code                            0            0            1            2
-Deskew code                                8            19           18           13
-Phase trim, rising and falling             2, 6         4, 4         2, 5         2, 6
+Deskew code                                8            21           18           13
+Phase trim, rising and falling             1, 7         1, 6         2, 6         2, 6
 Vref code                                  27           30           28           24
 Energy (pJ/bit)                            2.70         2.39         2.26         3.18
-Strobe path, pads to slicer clock (ps)     2230         2879         2839         2256
+Strobe path, pads to slicer clock (ps)     2219         2859         2839         2256
 Gate opens before first strobe edge (ps)   1851         1630         1472         1811
-demux4 reset after last strobe edge (ps)   3436         3318         3385         3546
+demux4 reset after last strobe edge (ps)   3436         3317         3385         3546
 =========================================  ===========  ===========  ===========  ===========
 
 The sampling error is each slicer clock edge at 50 % plus that slicer's

@@ -28,6 +28,7 @@ TAIL = 3e-9
 VICTIM = 1
 STEADY_EDGES = 8
 SOLVERS = {"klu": ".option klu", "sparse": "* Default solver"}
+OPERATING_POINT = {"klu": "1 1 1", "sparse": "0 1 1"}
 STEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -210,13 +211,12 @@ set num_threads=1
 save {saves}
 * Keep the analog truncation tolerance, which XSPICE lowers from 7 to 1 in a deck with A devices
 set xtrtol=7
-* Find the operating point by gmin stepping, then source stepping, then a pseudo-transient of 10 ns in 100 ps
-* steps, and never by plain Newton iteration. Plain Newton converged at tt on nodes of the detector's trim
-* divider at up to 4e14 V on the default solver, and at 2e9 V on KLU with 1 Tohm on every node, and the loop
-* then never saw an early decision. KLU's stepping fails at ss and ff, where ngspice's default pseudo-transient
-* of 10 us ran for over an hour, while the short one reached the default solver's operating point at ff in a
-* few CPU minutes.
-optran 0 1 1 100p 10n 0
+* Shorten the operating point's last resort to a pseudo-transient of 10 ns in 100 ps steps, from ngspice's
+* 10 us in 100 ns steps, which ran for over an hour at ss and ff, where KLU's gmin and source stepping fail.
+* KLU starts with plain Newton iteration, which fails at every corner, because skipping it left the ff
+* pseudo-transient 54 CPU minutes long. The default solver's rerun starts with gmin stepping, because its
+* plain Newton iteration converged at tt on nodes of the detector's trim divider at 4e14 V.
+optran {OPERATING_POINT[solver]} 100p 10n 0
 tran 10p {stop:.6e} 0 25p
 {lets}
 set wr_singlescale

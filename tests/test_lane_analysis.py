@@ -34,6 +34,15 @@ def test_analysis_default_solver_drops_klu():
         bench.analysis(30e-9, PROBES, "nosolver")
 
 
+def test_operating_point_order_by_solver():
+    print("checking that only KLU's run starts its operating point with plain Newton iteration")
+    klu = bench.analysis(30e-9, PROBES, "klu").splitlines()
+    sparse = bench.analysis(30e-9, PROBES, "sparse").splitlines()
+    assert [line for line in klu if line.startswith("optran")] == ["optran 1 1 1 100p 10n 0"]
+    assert [line for line in sparse if line.startswith("optran")] == ["optran 0 1 1 100p 10n 0"]
+    assert klu.index("optran 1 1 1 100p 10n 0") < klu.index("tran 10p 3.000000e-08 0 25p")
+
+
 class FakeSpice:
     """Stands in for ngspice: writes a log for each run, failing the runs listed."""
 

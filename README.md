@@ -56,18 +56,18 @@ The lane and training figures come from `signoff sim signoff/levar.toml lane --c
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | 128 |
-| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -28.1 ps | -70.3 ps | -40.3 ps | -68.0 ps |
-| Sampling point, mean of every edge (reported) |  | -9.7 ps | -11.7 ps | -11.5 ps | -3.2 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 301.6 mV | 269.6 mV | 428.0 mV | 320.8 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.799 UI | 0.819 UI | 0.825 UI | 0.817 UI |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | 2.39 | 2.26 | 3.18 |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 9.3 % | 14.8 % | 6.3 % | 4.1 % |
-| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -42.4 ps | -81.1 ps | 49.9 ps | -47.2 ps |
-| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.327 | 0.288 | 0.298 |
-| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.783 UI | 0.784 UI | 0.783 UI | 0.767 UI |
+| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | not finished |
+| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | not finished |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -35.9 ps | 45.5 ps | 32.6 ps | not finished |
+| Sampling point, mean of every edge (reported) |  | -10.2 ps | 7.7 ps | -3.2 ps | not finished |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 295.0 mV | 266.5 mV | 428.0 mV | not finished |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.802 UI | 0.823 UI | 0.826 UI | not finished |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | 2.39 pJ/bit | 2.26 pJ/bit | not finished |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 11.6 % | 2.2 % | 3.2 % | not finished |
+| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -16.7 ps | -17.9 ps | -41.5 ps | not finished |
+| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | not finished |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.327 | 0.288 | not finished |
+| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.776 UI | 0.731 UI | 0.782 UI | 0.767 UI |
 | Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.62 us | 28.57 us | 28.55 us | 24.83 us |
 | Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 383.9 ns | 503.9 ns |
 | Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.25 mV | 3.25 mV | 1.75 mV | 2.75 mV |
