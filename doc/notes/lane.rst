@@ -182,10 +182,17 @@ Operating point at ss and ff left to a 10 us pseudo-transient
    lane's loop saw no early decision in the whole record and stepped two codes
    (``signoff sim`` of commit 39abd1a, tt), and at ff the pseudo-transient ran
    past 15 CPU minutes. The default solver's plain Newton iteration converged
-   at tt with the same nodes at 4e14 V. The bench therefore never takes an
-   operating point from plain Newton iteration (``optran 0 1 1``), so that gmin
-   stepping, whose operating points were sound in every run checked, comes
-   first.
+   at tt with the same nodes at 4e14 V.
+
+   The ``.ci/run`` of commit 9c012db then skipped plain Newton iteration on
+   both solvers. Its tt, ss and ss_cold lanes were sound, but at ff KLU's
+   pseudo-transient took 54 CPU minutes after failed stepping, the transient
+   then stopped on a too small time step, and the rerun on the default solver
+   ran past the bench's 90 minutes. The bench now starts KLU's operating point
+   with plain Newton iteration, which fails at every corner and leaves the ff
+   pseudo-transient a few minutes long as in the ff lane of ba13a3b, and starts
+   the default solver's rerun with gmin stepping (``optran 0 1 1``). That order
+   is not yet through a whole sign-off.
 
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of
