@@ -77,15 +77,11 @@ Xreceiver strobe_t_in strobe_c_in idle strobe vdd 0 dqs_rx
 Cwire_strobe strobe 0 10f
 
 * Skip the direct Newton start of each operating point, which ended in gmin stepping anyway and took a sixth of each step.
-* Step gmin down by up to 100 at a time, which cut an operating point from about 120 to about 50 iterations at tt, and by 3 to 6 % at ff.
 * Integrate with Gear, since the trapezoidal rule stalled for minutes on a probe near one slicer's balance point.
-.option noopiter gminfactor=100 method=gear
+.option noopiter method=gear
 
 .control
 set num_threads=1
-
-* Keep only the vectors read below
-save vdd dq_source dq_pad vref q_r q_f strobe strobe_t_pad strobe_c_pad
 
 * Read the undriven strobe with idle high, and the DQ pad's share of its source
 op
@@ -507,9 +503,6 @@ destroy $curplot
 * Take the second, since the first follows the long low state before the burst.
 echo running the strobe burst
 alter @vstrobe_diff[pulse] = [ -0.3333 0.3333 0.1n 400p 400p 225p 1.25n ]
-
-* Start the burst from gmin steps of 10, as before, because its operating point under steps of 100 moved a duty error by 0.0003 ps
-option gminfactor=10
 
 * Run the burst, and again 20 ps and 40 ps longer when it stalls
 let attempt = 0

@@ -36,9 +36,7 @@ in the slice. Every search step is one transient from the operating point at a
 new input, and reads both decisions at its end. A step in which only the
 rising slicer's window is still open ends at 1 ns, after that slicer's
 decision. A step's time step may grow to 100 ps where the circuit is still.
-Every operating point steps gmin down by up to a factor of 100 at a time,
-except the burst's, which keeps steps of 10, and the run keeps only the
-vectors it reads.
+Every operating point steps gmin down by ngspice's default factor of 10.
 The strobe's pulse source waits at 100 ns until the burst, so its corners
 break no search step.
 
@@ -349,6 +347,14 @@ still in every step.
 
 Operating points
 ~~~~~~~~~~~~~~~~
+
+The round below stepped gmin by 100 and saved only the vectors the bench
+reads. It was taken out again after the ``.ci/run`` of commit 9c012db, where
+ss_cold sample 17's search step 10 stopped with "Too many iterations without
+convergence", its rerun 20 ps longer passed, and the run's ngspice errors
+voided the ``offset_trimmed`` row at ss_cold. That deck had not been run at ss
+or ss_cold before. The bench runs the earlier deck again, which the
+``.ci/run`` of commit 583b425 ran at every corner.
 
 This round counted Newton iterations by part of the run, with ngspice on
 copies of the runs' decks and ``signoff``'s start-up settings, ``rusage``
