@@ -52,7 +52,7 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-The lane and training figures come from `signoff sim signoff/levar.toml lane --corner X` on clean clones, one corner a run, on this project's machine of 8 cores: commit a02446e at tt and ss_cold, and commit ba13a3b at ss and ff, whose circuits, decks and logic are those of a02446e and whose lane finds its operating point at ss and ff in minutes rather than hours. The offset, dll and deskew figures come from one `.ci/run` of commit 583b425 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), whose decks and blocks are those of a02446e. That run ended in `SIGNOFF FAIL` after 90.6 minutes, because its lane and training benches stopped at ss and ss_cold on two faults that a02446e mends (a slave code step during the gate search, and the master table read on the start-up pulses), and its lane at ff was still in its transient when the spec check stopped at 5400 s. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
+Every figure in the table below comes from one `.ci/run` of commit 9c012db on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores. That run ended in `SIGNOFF FAIL` after 90.6 minutes, because its lane at ff ran past the bench's 90 minutes (lane design notes) and its offset sample 17 at ss_cold stopped on a non-converging step under gmin steps that the bench has since dropped (offset design notes). The ff lane cells therefore say "not finished", and the offset rows come from the `.ci/run` of commit 583b425, whose offset deck the bench runs again. The datasheet's ff lane column comes from `signoff sim signoff/levar.toml lane --corner ff` of commit ba13a3b, trained on the model before its start-edge tables. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ The lane and training figures come from `signoff sim signoff/levar.toml lane --c
 | Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.327 | 0.288 | not finished |
 | Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.776 UI | 0.731 UI | 0.782 UI | 0.767 UI |
 | Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.62 us | 28.57 us | 28.55 us | 24.83 us |
-| Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 383.9 ns | 503.9 ns |
+| Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 343.9 ns | 503.9 ns |
 | Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.25 mV | 3.25 mV | 1.75 mV | 2.75 mV |
 | Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 15 mV | 21 mV | 11 mV | 13 mV |
 | Deskew range (`deskew_range`) | at least 200 ps | 411.9 ps | 417.3 ps | 360.3 ps | 405.4 ps |
@@ -88,20 +88,20 @@ Every row that is not met is listed, with its reason, in `signoff/pending`. The 
 
 ## Simulation cost
 
-The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 583b425 (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. The machine's 8 cores were all busy, and up to four more runs of this work shared them, which slows each process against a quiet machine. The plan's budget is 200 CPU minutes for the whole sign-off, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
+The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 9c012db (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores until its last 20 minutes, when one ff lane of a later commit shared them. The whole run took 90.6 minutes of wall time and 347.7 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, transient of four reads) | 26.5 | stopped | stopped | over 76.8 |
-| lane transient of 133.8 ns, by the bench's own count (tt and ss_cold runs of a02446e, ss and ff of ba13a3b) | 19.0 | about 45, two runs | 17.9 | 29.3 |
-| `training` | 6.1 | 5.2 | stopped | 8.5 |
-| `offset` (20 samples) | 14.0 | 18.5 | 14.7 | 19.7 |
-| `dll` | 10.7 | 9.4 | 9.8 | 16.4 |
-| `deskew` | 12.8 | 12.0 | 12.4 | 16.6 |
-| `logic` (no corner) | 5.1 | | | |
+| `lane` (block runs, training on the model, transient of four reads) | 28.4 | 51.1 | 27.3 | 89.0, timed out |
+| lane transient of 133.8 ns, by the bench's own count | 20.9 | 43.1, two runs | 20.7 | not finished |
+| `training` | 7.4 | 7.8 | 6.6 | 10.2 |
+| `offset` (20 samples) | 12.7 | 18.2 | 14.7 | 21.1 |
+| `dll` | 9.6 | 8.0 | 8.9 | 16.9 |
+| `deskew` | 4.3 | 4.2 | 4.4 | 5.4 |
+| `logic` (no corner) | 6.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-"Stopped" marks the benches that ended on the two faults that a02446e mends, and "over" a run that was still going when the sampler stopped. The sampled benches add up to 305 CPU minutes without the lanes at ss and ss_cold and the rest of the lane at ff, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss and ff ran for hours in that run, because ngspice's default pseudo-transient of 10 us took over the operating point that KLU's gmin stepping could not find (lane design notes). The bench now cuts that pseudo-transient to 10 ns. At ss KLU then stops at 85.9 ns on the strobe pad's ESD diode and the bench reruns the lane on the default solver, which the ss figure above includes, and the ff figure includes the 10 ns pseudo-transient. Every budget that is missed is listed in `signoff/pending`.
+The sampled benches add up to 362 CPU minutes, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss runs twice, because KLU stops at 85.9 ns on the strobe pad's ESD diode and the bench reruns it on the default solver. At ff that run's operating point took 54 CPU minutes on KLU's pseudo-transient, the transient stopped, and the rerun ran past the bench's 90 minutes (lane design notes). The deskew bench fell from 12 to 17 CPU minutes a corner to 4 to 5 with its two decks. Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
