@@ -113,8 +113,9 @@ Block figures
 Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
-reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
-sign-off run that the README names, and the ``droop`` figures are from
+reads). The ``deskew`` and ``dll`` figures are those of the ``.ci/run`` of
+commit 9c012db, the ``offset`` figures those of the ``.ci/run`` of commit
+583b425, whose offset deck the bench runs again, and the ``droop`` figures are from
 commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
@@ -143,11 +144,11 @@ Slave selector delay (ps)              338-360  450-459  452-462  248-287  maste
 Demux bit order errors (32 bits)       0        0        0        0        demux
 Offset after trim, worst of 20 (mV)    2.25     3.25     1.75     2.75     offset
 Offset before trim, worst of 20 (mV)   15       21       11       13       offset
-DLL lock from reset (ns)               463.9    383.9    383.9    503.9    dll
-DLL lock code                          14       26       30       6        dll
-DLL codes visited 1 us after lock      2        2        3        4        dll
-Master delay less T at lock (ps)       28.0     40.3     23.5     9.6      dll
-Master tap at lock (ps)                159.7    161.3    159.2    157.4    dll
+DLL lock from reset (ns)               463.9    383.9    343.9    503.9    dll
+DLL lock code                          14       26       32       6        dll
+DLL codes visited 1 us after lock      2        2        4        3        dll
+Master delay less T at lock (ps)       29.1     41.1     17.7     10.8     dll
+Master tap at lock (ps)                159.9    161.4    158.5    157.6    dll
 Detector buffers, reference (ps)       145.1    178.3    163.8    107.4    dll
 Detector buffers, worst gap (ps)       -2.8     -2.2     10.0     -2.0     dll
 DAC follower headroom (mV)             534.9    525.9    231.4    562.1    dll
@@ -197,7 +198,8 @@ training runs and Registers).
 The training time below is from the training bench at each corner, the logic
 trained on the model with parameters measured from the transistor blocks at
 that corner (model, the training runs inside ``signoff sim signoff/levar.toml
-lane --corner X`` of commit a02446e). The row is at most 40 us.
+lane --corner X`` of commit a02446e, and the training bench of the ``.ci/run``
+of commit 9c012db gave the same times). The row is at most 40 us.
 
 =========================================  =======  =======  =======  =======
 Figure (model)                             tt       ss       ss_cold  ff
@@ -249,9 +251,11 @@ logic found for DQ1. The master DLL's loop and the gate retimer run as RTL in
 kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
 slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
-its last is judged against its eye centre. The figures come from the lane
-runs that the README names (schematic, ``signoff sim signoff/levar.toml lane``
-at each corner).
+its last is judged against its eye centre. The tt, ss and ss_cold figures come
+from the ``.ci/run`` of commit 9c012db, and the ff figures from ``signoff sim
+signoff/levar.toml lane --corner ff`` of commit ba13a3b, trained on the model
+before its start-edge tables, since the ff lane of 9c012db did not finish
+(schematic).
 
 =========================================  ===========  ===========  ===========  ===========
 Figure                                     tt           ss           ss_cold      ff
@@ -285,13 +289,13 @@ demux4 reset after last strobe edge (ps)   3436         3317         3385       
 The sampling error is each slicer clock edge at 50 % plus that slicer's
 aperture, against the middle of the eye width of the preamp's differential
 output folded on the sent UI grid, judged on every edge from each burst's first
-bit to its last. The worst edge is a read's first at every corner. It sits
-within 41 ps of the eye centre at tt and ss_cold, and 70.3 ps (ss) and 68.0 ps
-(ff) from it (listed), since the first strobe pulse after a read's rest
-leaves the strobe path up to 39 ps from its steady place. Each slicer's mean
-lies within 27 ps of its eye centre. The model's worst edge differs from the
-lane's by up to 81 ps (listed), while the model's sampling margin is within
-15 % of the lane's.
+bit to its last. The worst edge is a read's first at every corner, since a
+read's first strobe edges reach the slicer clocks 40 to 70 ps from the steady
+ones. With the model timing those edges, the worst edge sits within 36 ps of
+the eye centre at tt and ss_cold and 45.5 ps from it at ss (listed), and the
+ff column, trained before those tables, misses by more (listed). The model's
+worst edge differs from the lane's by up to 41.5 ps (listed), while the
+model's sampling margin is within 12 % of the lane's.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination
