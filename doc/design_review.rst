@@ -372,9 +372,10 @@ in the README.
        -28.1 ps (tt), -70.3 ps (ss), -40.3 ps (ss_cold) and -68.0 ps (ff),
        against -111.3, -102.0, +58.3 and -106.2 ps before (lane in reads,
        schematic, ``signoff sim`` of a02446e at tt and ss_cold, of ba13a3b
-       at ss and ff, and of 313f777). The ss and ff rows miss 45 ps, because
-       the first strobe pulse after a read's rest still leaves the receiver,
-       the slave line and the deskew line early or late (listed).
+       at ss and ff, and of 313f777). With the model's start-edge tables
+       training moved the worst edges to -35.9 ps (tt), +45.5 ps (ss) and
+       +32.6 ps (ss_cold) (``.ci/run`` of 9c012db, whose ff lane did not
+       finish), so the row is still missed at ss (listed).
        ``make bias_kick`` (outside the sign-off) prints the slave bias's kick
        over a burst from rest.
    * - DR28
@@ -482,8 +483,12 @@ in the README.
      - The lane prints each slicer's worst edge on the model beside the
        transistors' (``sampling_model_error_ps``), and the model gains the
        missing terms.
-     - The lane at every corner. The two differ by 42.4 ps (tt), 81.1 ps
-       (ss), 49.9 ps (ss_cold) and 47.2 ps (ff) on the worst edge (listed).
+     - The lane at every corner. Before the model timed a read's first
+       strobe edges through the channel, the two differed by 42.4 ps (tt),
+       81.1 ps (ss), 49.9 ps (ss_cold) and 47.2 ps (ff) on the worst edge.
+       With it they differ by 16.7 ps (tt), 17.9 ps (ss) and 41.5 ps
+       (ss_cold) in the ``.ci/run`` of 9c012db, whose ff lane did not finish
+       (listed).
    * - DR40
      - A slave code that waits for two moves the same way is stranded.
      - serious
