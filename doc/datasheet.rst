@@ -304,7 +304,7 @@ draws from VDDQ and is not counted.
 The eye below is the preamp's differential output at tt, folded on the sent
 UI grid over the compared bits, with each slicer's sampling points (clock plus
 aperture): a tick for each steady edge, a ring for each edge within a burst's
-first four bits, and a line at each slicer's mean, from the tt run above. ``python3 -m tools.plot_eye`` writes it from a
+first four bits, and a line at each slicer's mean, from the tt lane of ``signoff sim`` of commit a02446e, before the model's start-edge tables. ``python3 -m tools.plot_eye`` writes it from a
 lane run's folder, and ``make plots`` from that of ``make lane``.
 
 .. image:: eye_tt.png
