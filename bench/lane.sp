@@ -49,7 +49,7 @@ Cearly early 0 5f
 Cdecided decided 0 5f
 
 * DLL loop and gate logic in Icarus, preset to the codes that training found, built into the run folder as lane_dll
-* The bridges' delays are set, because XSPICE's default is 1 ns. The loop's output delay is four times the
+* The bridges' delays are set, because XSPICE's default is 1 ns. The loop's output delay is longer than the
 * longest time step, so that d_cosim never cuts back an accepted step and replays inputs behind Icarus's time.
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f t_rise=50p t_fall=50p)

@@ -27,9 +27,6 @@ POSTAMBLE_UI = 3
 TAIL = 3e-9
 VICTIM = 1
 STEADY_EDGES = 8
-SOLVERS = {"klu": ".option klu", "sparse": "* Default solver"}
-OPERATING_POINT = {"klu": "1 1 1", "sparse": "0 1 1"}
-STEP_TOO_SMALL = re.compile(r"timestep too small", re.IGNORECASE)
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
@@ -194,30 +191,28 @@ def stimulus(setup, codes, data, starts):
     return "\n".join(lines) + "\n"
 
 
-def analysis(stop, probes, solver="klu"):
+def analysis(stop, probes):
     """The transient and the probes written to lane.dat, for analysis.sp in the run folder.
 
-    The solver is KLU, which ran the whole tt transient in 36 % less CPU time than the default solver. The
-    default solver remains for the one rerun that transient() makes when KLU stops on a too small time step.
+    The lane runs on ngspice's default solver. KLU took about a third less CPU time, but its operating point
+    failed at ff, and its transient stopped on a too small time step at a strobe pad's ESD diode at ss, ff and tt
+    as its options changed (lane design notes).
     """
-    if solver not in SOLVERS:
-        raise BenchError(f"unknown solver {solver}")
     saves = " ".join(dict.fromkeys(re.findall(r"[vi]\([^)]*\)", " ".join(probes.values()))))
     lets = "\n".join(f"let {name} = {expression}" for name, expression in probes.items())
     return f"""* Lane analysis, written by lane/bench.py
-{SOLVERS[solver]}
 .control
 set num_threads=1
 save {saves}
 * Keep the analog truncation tolerance, which XSPICE lowers from 7 to 1 in a deck with A devices
 set xtrtol=7
-* Shorten the operating point's last resort to a pseudo-transient of 10 ns in 100 ps steps, from ngspice's
-* 10 us in 100 ns steps, which ran for over an hour at ss and ff, where KLU's gmin and source stepping fail.
-* KLU starts with plain Newton iteration, which fails at every corner, because skipping it left the ff
-* pseudo-transient 54 CPU minutes long. The default solver's rerun starts with gmin stepping, because its
-* plain Newton iteration converged at tt on nodes of the detector's trim divider at 4e14 V.
-optran {OPERATING_POINT[solver]} 100p 10n 0
-tran 10p {stop:.6e} 0 25p
+* Find the operating point by gmin stepping, then source stepping, then a pseudo-transient of 10 ns in 100 ps
+* steps. Skip plain Newton iteration, which converged at tt on nodes of the detector's trim divider at 4e14 V,
+* and cut ngspice's default pseudo-transient of 10 us in 100 ns steps, which ran for over an hour on KLU.
+optran 0 1 1 100p 10n 0
+* Limit the step to 10 ps, because 25 ps steps moved single slicer clock edges by up to 16.6 ps against 5 ps
+* steps on the starved lines' slow edges, and 10 ps steps by at most 2.3 ps.
+tran 10p {stop:.6e} 0 10p
 {lets}
 set wr_singlescale
 set wr_vecnames
@@ -283,21 +278,8 @@ def build_loop(folder, codes, edges):
 
 
 def transient(setup, folder, stop, probes):
-    """Run the lane deck in folder with KLU, and once more with the default solver if KLU stops on its time step.
-
-    KLU once stopped an earlier lane with a too small time step on a pad's ESD diode, which the default solver
-    passed, so that failure alone gets the rerun and the bench says so.
-    """
-    (folder / "analysis.sp").write_text(analysis(stop, probes, "klu"))
-    try:
-        return run_spice(deck(setup, "lane"), folder, "lane")
-    except BenchError:
-        log = folder / "lane.log"
-        if not (log.is_file() and STEP_TOO_SMALL.search(log.read_text())):
-            raise
-    (folder / "lane.log").rename(folder / "lane_klu.log")
-    say("KLU stopped on a too small time step (lane_klu.log); running the lane again with the default solver")
-    (folder / "analysis.sp").write_text(analysis(stop, probes, "sparse"))
+    """Run the lane deck in folder."""
+    (folder / "analysis.sp").write_text(analysis(stop, probes))
     return run_spice(deck(setup, "lane"), folder, "lane")
 
 

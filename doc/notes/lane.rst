@@ -188,11 +188,42 @@ Operating point at ss and ff left to a 10 us pseudo-transient
    both solvers. Its tt, ss and ss_cold lanes were sound, but at ff KLU's
    pseudo-transient took 54 CPU minutes after failed stepping, the transient
    then stopped on a too small time step, and the rerun on the default solver
-   ran past the bench's 90 minutes. The bench now starts KLU's operating point
-   with plain Newton iteration, which fails at every corner and leaves the ff
-   pseudo-transient a few minutes long as in the ff lane of ba13a3b, and starts
-   the default solver's rerun with gmin stepping (``optran 0 1 1``). That order
-   is not yet through a whole sign-off.
+   ran past the bench's 90 minutes. Starting KLU with plain Newton iteration
+   again did not help. In the ``.ci/run`` of commit 086074c KLU's stepping and
+   pseudo-transient alternated seven times at ff, because every event of the
+   loop's logic calls the operating point again, the transient then stopped at
+   3.0 ns on a too small time step at the strobe pad's ESD diode, and the rerun
+   on the default solver ran past the bench's 90 minutes once more. Source
+   stepping also reported a singular matrix at the slicer's node ``fn``.
+
+KLU's operating point failed at ff and its transient stopped on pad diodes
+   Cause. At ff KLU's gmin and source stepping failed, source stepping on a
+   singular matrix at the slicer's node ``fn``, which only off transistors
+   hold at the operating point, and a pseudo-transient alone stopped at its
+   first time point on the demultiplexer's node ``shift0``. KLU's transients
+   stopped on a too small time step at a strobe pad's ESD diode, at 85.9 ns
+   at ss and 3.0 ns at ff with a 25 ps step limit, while the default solver
+   ran through both decks. Why the diodes stop KLU was not found. Four attempts
+   to keep KLU failed. On the ss deck with 25 ps steps, Gear integration
+   stopped at 9.1 ns and a relative pivot tolerance of 0.1 at 18.4 ns. On the
+   ff deck KLU refused the default solver's operating point as node sets,
+   since its matrix cannot take the elements that they add. A gmin of
+   1e-10 S let KLU find the ff operating point in 3.2 CPU minutes, but the tt
+   transient then stopped at 38.3 ns on the complementary strobe pad's diode.
+   Fix. The lane runs on the default solver at every corner. Its operating
+   point comes from dynamic gmin stepping at tt, ss and ss_cold and from true
+   gmin stepping at ff (88.6 CPU s), with the 10 ns pseudo-transient kept as
+   the last resort. The whole runs' CPU time is under Simulation cost.
+
+Slicer clock edges moved by the time step
+   Cause. The lane limited its step to 25 ps, and on the starved lines' slow
+   edges ngspice takes steps that long. The chained path deck of the model
+   (``model_path``, 8 strobe pulses from rest), rerun at tt on the parameters
+   of the sign-off run of commit 9c012db with step limits of 5, 10, 15 and
+   25 ps, put each slicer clock edge within 2.3 ps of the 5 ps run with 10 ps
+   steps, within 6.3 ps with 15 ps and within 16.6 ps with 25 ps, different
+   on every pulse, so a worst edge carried up to 16.6 ps of step error.
+   Fix. The lane limits its step to 10 ps, as the model's decks do.
 
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of

@@ -437,6 +437,20 @@ The detector's decided flag did not toggle
    The detector deck of the flip runs below saw ``decided`` toggle at all
    four corners, 308 to 542 ps after the line edge.
 
+Delay decks ran with a 20 ps step limit
+   Cause. The master, slave, deskew, detector and clock driver decks let
+   ngspice take steps of up to 20 ps on the starved stages' slow edges. Rerun
+   with a 5 ps limit (``signoff sim signoff/levar.toml training --corner tt``
+   on scratch copies of commit 086074c, schematic), the master table moved by
+   up to 2.2 ps and ``deskew_scale_offset`` from -110.6 to -103.2 ps, and two
+   of the sixteen phase trims moved one code. With a 10 ps limit the master
+   table stayed within 0.4 ps of the 5 ps one, ``deskew_scale_offset`` read
+   -107.8 ps, and training found the same codes as with 20 ps.
+   Fix. Every deck that times an edge limits its step to 10 ps. The block
+   runs at tt took 365.3 CPU s against 425.4 s in the sign-off run of commit
+   9c012db, and 569.9 s with 5 ps, all on busy cores. The DAC deck, which
+   times a settling of about 16 ns, keeps its 50 ps limit.
+
 Open items
 ----------
 
