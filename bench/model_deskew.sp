@@ -70,7 +70,7 @@ while code < 32
   alter vdeskew2 dc = $&level2
   alter vdeskew1 dc = $&level1
   alter vdeskew0 dc = $&level0
-  tran 5p 3.4n 0 10p
+  tran 5p 3.4n 0 20p
   let edge_in = -1
   let edge_out = -1
   let delay_ps = -1
@@ -130,7 +130,7 @@ while side < 2
     alter vdeskew2 dc = $&level2
     alter vdeskew1 dc = $&level1
     alter vdeskew0 dc = $&level0
-    tran 5p 3.4n 0 10p
+    tran 5p 3.4n 0 20p
     let edge_in = -1
     let edge_out = -1
     let delay_ps = -1

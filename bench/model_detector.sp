@@ -80,7 +80,7 @@ while code_early - code_late > 1
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
-  tran 5p 4.2n 0 10p
+  tran 5p 4.2n 0 20p
   meas tran top max v(xside.line_buffered) from=2.95n to=4.2n
   meas tran bottom min v(xside.line_buffered) from=2.95n to=4.2n
   let decision = v(early)[length(v(early)) - 1]

@@ -60,7 +60,7 @@ while code < 8
   alter vphase_f2 dc = $&level2
   alter vphase_f1 dc = $&level1
   alter vphase_f0 dc = $&level0
-  tran 5p 3.4n 0 10p
+  tran 5p 3.4n 0 20p
   let in_rise = -1
   let in_fall = -1
   let outp_rise = -1
@@ -97,7 +97,7 @@ alter vphase_f2 dc = 0
 alter vphase_f1 dc = 0
 alter vphase_f0 dc = 0
 option temp = $other_value
-tran 5p 3.4n 0 10p
+tran 5p 3.4n 0 20p
 let in_rise = -1
 let outp_rise = -1
 let drift_ps = -1

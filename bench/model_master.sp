@@ -69,7 +69,7 @@ while code < 64
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
-  tran 5p 5.85n 0 10p
+  tran 5p 5.85n 0 20p
   meas tran top max v(out) from=4.6n to=5.85n
   meas tran bottom min v(out) from=4.6n to=5.85n
   let toggling = (top gt 0.75*const.supply) and (bottom lt 0.25*const.supply)

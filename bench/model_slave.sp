@@ -56,7 +56,7 @@ while code < 8
   alter vtap2 dc = $&level2
   alter vtap1 dc = $&level1
   alter vtap0 dc = $&level0
-  tran 5p 4.2n 0 10p
+  tran 5p 4.2n 0 20p
   let edge_in = -1
   let edge_out = -1
   let delay_ps = -1

@@ -223,7 +223,21 @@ Slicer clock edges moved by the time step
    25 ps, put each slicer clock edge within 2.3 ps of the 5 ps run with 10 ps
    steps, within 6.3 ps with 15 ps and within 16.6 ps with 25 ps, different
    on every pulse, so a worst edge carried up to 16.6 ps of step error.
-   Fix. The lane limits its step to 10 ps, as the model's decks do.
+   Fix. The lane limits its step to 10 ps, as the model's chained path deck does. Reruns
+   of the tt and ss lane decks of the ``.ci/run`` of commit 086074c on KLU
+   with the 10 ps limit, read by the bench's own analysis, moved the figures
+   as follows (schematic). KLU ran the ss deck through with 10 ps steps.
+
+   ==============================  ===============  ===============
+   Figure, 25 ps then 10 ps        tt               ss
+   ==============================  ===============  ===============
+   Worst edge (ps)                 -35.9, -36.6     +45.5, +43.2
+   Mean of every edge (ps)         -10.2, -14.5     +7.7, +5.7
+   Rising slicer's mean (ps)       -29.6, -33.6     -15.4, -18.0
+   Falling slicer's worst (ps)     +16.2, -19.9     +39.1, +37.3
+   Eye height (mV)                 295.0, 293.4     266.5, 265.4
+   Transient (CPU s)               1072, 1169       stopped, 1128
+   ==============================  ===============  ===============
 
 DLL bias settled through the compared pattern
    The sign-off run of commit fccfe71 put both slicers 82 to 142 ps early of
@@ -474,11 +488,13 @@ whose lowest bit (139) sits where the preamp output still rises at about
 1 mV/ps, by 2.9 mV against 315.1 mV, where no row reads ff. It ran every
 corner through without a too small time step.
 
-The lane therefore runs on KLU with the 25 ps limit, 36 % less CPU time at tt
-and 25 % at ff, still over the plan's 600 and 1200 CPU s. If KLU stops on a
-too small time step, as it once did on a pad's ESD diode, the bench says so
-and runs the transient once more on the default solver, which then costs a
-second transient.
+The lane ran on KLU with the 25 ps limit from then on, until KLU failed at ff
+and on the pads' diodes and the step limit proved too long for single edges
+(Design failures and fixes). It now runs on the default solver with a 10 ps
+limit. Reruns of the lane decks of the ``.ci/run`` of commit 086074c that
+way took 2130 (tt), 2095 (ss), 2185 (ss_cold) and 2298 CPU s (ff), with four
+to seven other runs on the 8 cores, against 1169 and 1128 CPU s on KLU with
+10 ps steps at tt and ss.
 
 About three quarters of KLU's time is device evaluation at 4.7 Newton
 iterations a time point, so a large further cut needs fewer devices or

@@ -437,7 +437,7 @@ The detector's decided flag did not toggle
    The detector deck of the flip runs below saw ``decided`` toggle at all
    four corners, 308 to 542 ps after the line edge.
 
-Delay decks ran with a 20 ps step limit
+Delay decks run with a 20 ps step limit
    Cause. The master, slave, deskew, detector and clock driver decks let
    ngspice take steps of up to 20 ps on the starved stages' slow edges. Rerun
    with a 5 ps limit (``signoff sim signoff/levar.toml training --corner tt``
@@ -445,11 +445,16 @@ Delay decks ran with a 20 ps step limit
    up to 2.2 ps and ``deskew_scale_offset`` from -110.6 to -103.2 ps, and two
    of the sixteen phase trims moved one code. With a 10 ps limit the master
    table stayed within 0.4 ps of the 5 ps one, ``deskew_scale_offset`` read
-   -107.8 ps, and training found the same codes as with 20 ps.
-   Fix. Every deck that times an edge limits its step to 10 ps. The block
-   runs at tt took 365.3 CPU s against 425.4 s in the sign-off run of commit
-   9c012db, and 569.9 s with 5 ps, all on busy cores. The DAC deck, which
-   times a settling of about 16 ns, keeps its 50 ps limit.
+   -107.8 ps, and training found the same codes as with 20 ps. The block runs
+   at tt took 365.3 CPU s with 10 ps, 425.4 s with 20 ps (sign-off run of
+   commit 9c012db) and 569.9 s with 5 ps, all on busy cores.
+   Not fixed. With 10 ps steps the master deck at ff found its slowest code
+   stalled, where 20 ps steps had passed a pulse through it at 1456 ps, and
+   the model's loop then stopped at code 0 after 0.40 us, so that the model
+   run ended without a sampled bit (``make model-params`` and the model run
+   on its ff file, scratch worktree). The decks keep 20 ps until the loop's
+   search past a stalled slowest code is mended (the logic bench's
+   ``dll_stall_slow_codes`` case fails as well).
 
 Open items
 ----------
