@@ -114,7 +114,7 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew`` and ``dll`` figures are those of the ``.ci/run`` of
-commit 9c012db, the ``offset`` figures those of the ``.ci/run`` of commit
+commit 090a280, the ``offset`` figures those of the ``.ci/run`` of commit
 583b425, whose offset deck the bench runs again, and the ``droop`` figures are from
 commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
@@ -199,7 +199,7 @@ The training time below is from the training bench at each corner, the logic
 trained on the model with parameters measured from the transistor blocks at
 that corner (model, the training runs inside ``signoff sim signoff/levar.toml
 lane --corner X`` of commit a02446e, and the training bench of the ``.ci/run``
-of commit 9c012db gave the same times). The row is at most 40 us.
+of commit 090a280 gave the same times). The row is at most 40 us.
 
 =========================================  =======  =======  =======  =======
 Figure (model)                             tt       ss       ss_cold  ff
@@ -251,39 +251,37 @@ logic found for DQ1. The master DLL's loop and the gate retimer run as RTL in
 kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
 slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
-its last is judged against its eye centre. The tt, ss and ss_cold figures come
-from the ``.ci/run`` of commit 9c012db, and the ff figures from ``signoff sim
-signoff/levar.toml lane --corner ff`` of commit ba13a3b, trained on the model
-before its start-edge tables, since the ff lane of 9c012db did not finish
-(schematic).
+its last is judged against its eye centre. The figures come from the
+``.ci/run`` of commit 090a280, on ngspice's default solver with a 10 ps step
+limit (schematic).
 
 =========================================  ===========  ===========  ===========  ===========
 Figure                                     tt           ss           ss_cold      ff
 =========================================  ===========  ===========  ===========  ===========
 Bit errors                                 0            0            0            0
 Bits compared, 8 bursts                    128          128          128          128
-Eye height at the slicer input (mV)        295.0        266.5        428.0        320.8
-Eye width at the slicer input (UI)         0.802        0.823        0.826        0.817
-Worst edge, rising slicer (ps)             -35.9        45.5         32.6         34.4
-Worst edge, falling slicer (ps)            16.2         39.1         -23.7        -68.0
-Mean, rising slicer (ps)                   -29.6        -15.4        -13.5        19.6
-Mean, falling slicer (ps)                  9.2          30.9         7.1          -26.0
-Worst of each burst's first four (ps)      -34.8        45.5         32.6         -68.0
-Worst edge on the model, rise, fall        -19.2, 19.4  52.6, 57.0   28.5, 17.8   23.7, -20.8
-Sampling margin, lane (ps)                 220.8        216.7        242.3        228.0
-Sampling margin, model (ps)                246.5        211.9        250.0        237.2
+Eye height at the slicer input (mV)        293.4        265.6        429.2        308.6
+Eye width at the slicer input (UI)         0.801        0.823        0.825        0.792
+Worst edge, rising slicer (ps)             -36.6        43.1         27.9         -9.7
+Worst edge, falling slicer (ps)            -19.9        37.3         -26.8        -62.4
+Mean, rising slicer (ps)                   -33.7        -18.1        -15.0        -5.8
+Mean, falling slicer (ps)                  4.6          29.4         3.9          -21.8
+Worst of each burst's first four (ps)      -36.1        43.1         27.9         -62.4
+Worst edge on the model, rise, fall        -19.2, 19.4  52.6, 57.0   28.5, 17.8   15.9, -44.8
+Sampling margin, lane (ps)                 216.6        218.1        243.0        232.5
+Sampling margin, model (ps)                246.5        211.9        250.0        250.0
 Aperture, rising and falling (ps)          60.3, 59.9   75.4, 76.5   77.3, 78.8   48.1, 46.8
-Detector early share                       0.327        0.327        0.288        0.298
+Detector early share                       0.327        0.317        0.298        0.308
 DLL code, trained, and largest move        14, 1        27, 1        30, 1        4, 1
 Slave code                                 14           27           30           5
 Coarse tap code                            0            0            1            2
 Deskew code                                8            21           18           13
-Phase trim, rising and falling             1, 7         1, 6         2, 6         2, 6
+Phase trim, rising and falling             1, 7         1, 6         2, 6         0, 7
 Vref code                                  27           30           28           24
-Energy (pJ/bit)                            2.70         2.39         2.26         3.18
-Strobe path, pads to slicer clock (ps)     2219         2859         2839         2256
-Gate opens before first strobe edge (ps)   1851         1630         1472         1811
-demux4 reset after last strobe edge (ps)   3436         3317         3385         3546
+Energy (pJ/bit)                            2.70         2.39         2.26         3.17
+Strobe path, pads to slicer clock (ps)     2214         2857         2838         2230
+Gate opens before first strobe edge (ps)   1851         1632         1475         1814
+demux4 reset after last strobe edge (ps)   3439         3314         3383         3540
 =========================================  ===========  ===========  ===========  ===========
 
 The sampling error is each slicer clock edge at 50 % plus that slicer's
@@ -291,11 +289,10 @@ aperture, against the middle of the eye width of the preamp's differential
 output folded on the sent UI grid, judged on every edge from each burst's first
 bit to its last. The worst edge is a read's first at every corner, since a
 read's first strobe edges reach the slicer clocks 40 to 70 ps from the steady
-ones. With the model timing those edges, the worst edge sits within 36 ps of
-the eye centre at tt and ss_cold and 45.5 ps from it at ss (listed), and the
-ff column, trained before those tables, misses by more (listed). The model's
-worst edge differs from the lane's by up to 41.5 ps (listed), while the
-model's sampling margin is within 12 % of the lane's.
+ones. It sits within 45 ps of the eye centre at tt, ss and ss_cold, and
+62.4 ps early at ff on the falling slicer (listed). The model's worst edge
+differs from the lane's by up to 44.6 ps (listed), while the model's sampling
+margin is within 14 % of the lane's.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination

@@ -375,7 +375,9 @@ in the README.
        at ss and ff, and of 313f777). With the model's start-edge tables
        training moved the worst edges to -35.9 ps (tt), +45.5 ps (ss) and
        +32.6 ps (ss_cold) (``.ci/run`` of 9c012db, whose ff lane did not
-       finish), so the row is still missed at ss (listed).
+       finish). On the default solver with a 10 ps step limit they sit at
+       -36.6 ps (tt), +43.1 ps (ss), +27.9 ps (ss_cold) and -62.4 ps (ff)
+       (``.ci/run`` of 090a280), so the row is still missed at ff (listed).
        ``make bias_kick`` (outside the sign-off) prints the slave bias's kick
        over a burst from rest.
    * - DR28
@@ -487,8 +489,10 @@ in the README.
        strobe edges through the channel, the two differed by 42.4 ps (tt),
        81.1 ps (ss), 49.9 ps (ss_cold) and 47.2 ps (ff) on the worst edge.
        With it they differ by 16.7 ps (tt), 17.9 ps (ss) and 41.5 ps
-       (ss_cold) in the ``.ci/run`` of 9c012db, whose ff lane did not finish
-       (listed).
+       (ss_cold) in the ``.ci/run`` of 9c012db, whose ff lane did not finish,
+       and by 39.3 ps (tt), 19.7 ps (ss), 44.6 ps (ss_cold) and 25.6 ps (ff)
+       on the default solver with 10 ps steps (``.ci/run`` of 090a280,
+       listed).
    * - DR40
      - A slave code that waits for two moves the same way is stranded.
      - serious

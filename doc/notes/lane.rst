@@ -223,10 +223,12 @@ Slicer clock edges moved by the time step
    25 ps, put each slicer clock edge within 2.3 ps of the 5 ps run with 10 ps
    steps, within 6.3 ps with 15 ps and within 16.6 ps with 25 ps, different
    on every pulse, so a worst edge carried up to 16.6 ps of step error.
-   Fix. The lane limits its step to 10 ps, as the model's chained path deck does. Reruns
-   of the tt and ss lane decks of the ``.ci/run`` of commit 086074c on KLU
-   with the 10 ps limit, read by the bench's own analysis, moved the figures
-   as follows (schematic). KLU ran the ss deck through with 10 ps steps.
+   Fix. The lane limits its step to 10 ps, as the model's chained path deck
+   does. Reruns of the tt and ss lane decks of the ``.ci/run`` of commit
+   9c012db on KLU with the 10 ps limit, their operating point started by
+   plain Newton iteration as in commit 086074c and read by the bench's own
+   analysis, moved the figures as follows (schematic). KLU ran the ss deck
+   through with 10 ps steps.
 
    ==============================  ===============  ===============
    Figure, 25 ps then 10 ps        tt               ss

@@ -52,21 +52,21 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-Every figure in the table below comes from one `.ci/run` of commit 9c012db on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores. That run ended in `SIGNOFF FAIL` after 90.6 minutes, because its lane at ff ran past the bench's 90 minutes (lane design notes) and its offset sample 17 at ss_cold stopped on a non-converging step under gmin steps that the bench has since dropped (offset design notes). The ff lane cells therefore say "not finished", and the offset rows come from the `.ci/run` of commit 583b425, whose offset deck the bench runs again. The datasheet's ff lane column comes from `signoff sim signoff/levar.toml lane --corner ff` of commit ba13a3b, trained on the model before its start-edge tables. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest.
+Every figure in the table below comes from one `.ci/run` of commit 090a280 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 57.1 minutes. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
-| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | not finished |
-| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | not finished |
-| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -35.9 ps | 45.5 ps | 32.6 ps | not finished |
-| Sampling point, mean of every edge (reported) |  | -10.2 ps | 7.7 ps | -3.2 ps | not finished |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 295.0 mV | 266.5 mV | 428.0 mV | not finished |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.802 UI | 0.823 UI | 0.826 UI | not finished |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | 2.39 pJ/bit | 2.26 pJ/bit | not finished |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 11.6 % | 2.2 % | 3.2 % | not finished |
-| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -16.7 ps | -17.9 ps | -41.5 ps | not finished |
-| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | not finished |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.327 | 0.288 | not finished |
+| PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | 128 |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -36.6 ps | 43.1 ps | 27.9 ps | -62.4 ps |
+| Sampling point, mean of every edge (reported) |  | -14.5 ps | 5.7 ps | -5.5 ps | -13.8 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 293.4 mV | 265.6 mV | 429.2 mV | 308.6 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.801 UI | 0.823 UI | 0.825 UI | 0.792 UI |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.70 pJ/bit | 2.39 pJ/bit | 2.26 pJ/bit | 3.17 pJ/bit |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 13.8 % | 2.8 % | 2.9 % | 7.5 % |
+| Model against transistors on the worst edge (`sampling_model_error_ps`, reported) |  | -39.3 ps | -19.7 ps | -44.6 ps | -25.6 ps |
+| DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.317 | 0.298 | 0.308 |
 | Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.776 UI | 0.731 UI | 0.782 UI | 0.767 UI |
 | Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.62 us | 28.57 us | 28.55 us | 24.83 us |
 | Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 343.9 ns | 503.9 ns |
@@ -79,7 +79,7 @@ Every figure in the table below comes from one `.ci/run` of commit 9c012db on a 
 
 | Row of the logic (no corner) | Limit | Result |
 |---|---|---|
-| Logic bench failures (`logic_failures`) | 0 | 4 of 27 cases fail (make logic on a02446e) |
+| Logic bench failures (`logic_failures`) | 0 | 4 of 27 cases fail (`.ci/run` of 090a280) |
 | Logic bench cases (`logic_cases`) | at least 5 | 27 |
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 498 output bits |
 | Flow rows (`flow_*`) | | not built |
@@ -88,20 +88,20 @@ Every row that is not met is listed, with its reason, in `signoff/pending`. The 
 
 ## Simulation cost
 
-The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 9c012db (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores until its last 20 minutes, when one ff lane of a later commit shared them. The whole run took 90.6 minutes of wall time and 347.7 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
+The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 090a280 (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores. The whole run took 57.1 minutes of wall time and 378.8 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, transient of four reads) | 28.4 | 51.1 | 27.3 | 89.0, timed out |
-| lane transient of 133.8 ns, by the bench's own count | 20.9 | 43.1, two runs | 20.7 | not finished |
-| `training` | 7.4 | 7.8 | 6.6 | 10.2 |
-| `offset` (20 samples) | 12.7 | 18.2 | 14.7 | 21.1 |
-| `dll` | 9.6 | 8.0 | 8.9 | 16.9 |
-| `deskew` | 4.3 | 4.2 | 4.4 | 5.4 |
+| `lane` (block runs, training on the model, transient of four reads) | 49.0 | 48.5 | 49.3 | 55.3 |
+| lane transient of 133.8 ns, by the bench's own count | 43.0 | 41.7 | 44.0 | 45.9 |
+| `training` | 7.8 | 8.2 | 6.9 | 11.1 |
+| `offset` (20 samples) | 10.2 | 17.3 | 14.5 | 21.5 |
+| `dll` | 11.2 | 9.6 | 10.2 | 20.1 |
+| `deskew` | 4.4 | 4.3 | 4.6 | 5.5 |
 | `logic` (no corner) | 6.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The sampled benches add up to 362 CPU minutes, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient at ss runs twice, because KLU stops at 85.9 ns on the strobe pad's ESD diode and the bench reruns it on the default solver. At ff that run's operating point took 54 CPU minutes on KLU's pseudo-transient, the transient stopped, and the rerun ran past the bench's 90 minutes (lane design notes). The deskew bench fell from 12 to 17 CPU minutes a corner to 4 to 5 with its two decks. Every budget that is missed is listed in `signoff/pending`.
+The sampled benches add up to 376 CPU minutes, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). On KLU with 10 ps steps the tt and ss transients took 1169 and 1128 CPU s. The deskew bench fell from 12 to 17 CPU minutes a corner to 4 to 5 with its two decks. Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
