@@ -194,7 +194,7 @@ def stimulus(setup, codes, data, starts):
 def analysis(stop, probes):
     """The transient and the probes written to lane.dat, for analysis.sp in the run folder.
 
-    The lane runs on ngspice's default solver. KLU took about a third less CPU time, but its operating point
+    The lane runs on ngspice's default solver. KLU took about half the CPU time, but its operating point
     failed at ff, and its transient stopped on a too small time step at a strobe pad's ESD diode at ss, ff and tt
     as its options changed (lane design notes).
     """

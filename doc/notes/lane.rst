@@ -190,11 +190,11 @@ Operating point at ss and ff left to a 10 us pseudo-transient
    then stopped on a too small time step, and the rerun on the default solver
    ran past the bench's 90 minutes. Starting KLU with plain Newton iteration
    again did not help. In the ``.ci/run`` of commit 086074c KLU's stepping and
-   pseudo-transient alternated seven times at ff, because every event of the
-   loop's logic calls the operating point again, the transient then stopped at
-   3.0 ns on a too small time step at the strobe pad's ESD diode, and the rerun
-   on the default solver ran past the bench's 90 minutes once more. Source
-   stepping also reported a singular matrix at the slicer's node ``fn``.
+   pseudo-transient alternated seven times at ff before the transient began,
+   which then stopped at 3.0 ns on a too small time step at the strobe pad's
+   ESD diode, and the rerun on the default solver ran past the bench's 90
+   minutes once more. Source stepping also reported a singular matrix at the
+   slicer's node ``fn``.
 
 KLU's operating point failed at ff and its transient stopped on pad diodes
    Cause. At ff KLU's gmin and source stepping failed, source stepping on a
@@ -238,7 +238,7 @@ Slicer clock edges moved by the time step
    Rising slicer's mean (ps)       -29.6, -33.6     -15.4, -18.0
    Falling slicer's worst (ps)     +16.2, -19.9     +39.1, +37.3
    Eye height (mV)                 295.0, 293.4     266.5, 265.4
-   Transient (CPU s)               1072, 1169       stopped, 1128
+   Transient (CPU s)               1254, 1169       stopped, 1128
    ==============================  ===============  ===============
 
 DLL bias settled through the compared pattern
