@@ -496,7 +496,7 @@ and on the pads' diodes and the step limit proved too long for single edges
 limit. Reruns of the lane decks of the ``.ci/run`` of commit 086074c that
 way took 2130 (tt), 2095 (ss), 2185 (ss_cold) and 2298 CPU s (ff), with four
 to seven other runs on the 8 cores, against 1169 and 1128 CPU s on KLU with
-10 ps steps at tt and ss.
+10 ps steps at tt and ss in the reruns of commit 9c012db's decks above.
 
 About three quarters of KLU's time is device evaluation at 4.7 Newton
 iterations a time point, so a large further cut needs fewer devices or

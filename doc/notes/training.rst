@@ -449,7 +449,8 @@ Delay decks run with a 20 ps step limit
    at tt took 365.3 CPU s with 10 ps, 425.4 s with 20 ps (sign-off run of
    commit 9c012db) and 569.9 s with 5 ps, all on busy cores.
    Not fixed. With 10 ps steps the master deck at ff found its slowest code
-   stalled, where 20 ps steps had passed a pulse through it at 1456 ps, and
+   stalled, where 20 ps steps had passed a pulse through it at 1456 ps in the
+   sign-off run of commit 086074c, and
    the model's loop then stopped at code 0 after 0.40 us, so that the model
    run ended without a sampled bit (``make model-params`` and the model run
    on its ff file, scratch worktree). The decks keep 20 ps until the loop's

@@ -101,7 +101,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | `logic` (no corner) | 6.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The sampled benches add up to 376 CPU minutes, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). On KLU with 10 ps steps the tt and ss transients took 1169 and 1128 CPU s. The deskew bench fell from 12 to 17 CPU minutes a corner to 4 to 5 with its two decks. Every budget that is missed is listed in `signoff/pending`.
+The sampled benches add up to 376 CPU minutes, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). On KLU with 10 ps steps the tt and ss transients took 1169 and 1128 CPU s, in reruns of the lane decks of the `.ci/run` of commit 9c012db (lane design notes). The deskew bench fell from 12 to 17 CPU minutes a corner to 4 to 5 with its two decks. Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
