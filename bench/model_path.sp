@@ -79,7 +79,9 @@ Cother_late other_late 0 70f
 
 .control
 set num_threads=1
-tran 10p 16n 0 10p
+
+* Run 4.6 ns past the last falling driver edge, which reaches outn about 3.6 ns later at ss
+tran 10p 17n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata model_path.dat v(dqs_t_source) v(dqs_c_source) v(dqs_t) v(dqs_c) v(xstrobe.strobe_rx) v(xstrobe.strobe_gated) v(xstrobe.strobe_shifted) v(spine) v(xdq.strobe_late) v(xdq.clkr) v(xdq.clkf)

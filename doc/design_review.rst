@@ -199,9 +199,10 @@ was recorded.
      - Each slicer's phase is trained on its own. ``clock_driver`` has a
        3-bit phase trim on each output, and ``deskew_train`` sets each
        slicer's trim on its own crossings. The gate and the spine keep the
-       strobe's high phase, and the driver's outn path is one stage shorter,
-       so that the trims' reach leans toward the path's remaining duty loss
-       (clocking and clock driver design notes). The model delays a falling
+       strobe's high phase, and the driver's outn path has one inverter
+       more than its outp path, so that outn comes 30 to 45 ps later than
+       half a period after outp and training leaves the trims off their end
+       codes (clocking and clock driver design notes). The model delays a falling
        edge by each stage's duty change, the gate's and the spine's included.
      - The lane's ``sampling_error`` row, the worse of both slicers, at every
        corner. The ``driver`` bench prints each output's trim at every code.

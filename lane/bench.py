@@ -623,11 +623,17 @@ def lane():
     print(f"aperture_rising_ps = {apertures['clkr'] * 1e12:.1f}")
     print(f"aperture_falling_ps = {apertures['clkf'] * 1e12:.1f}")
 
-    # Compare each slicer's worst edge with the model's on the same codes
+    # Compare each slicer's earliest and latest edge with the model's on the same codes
     against_model = {}
-    for slicer, label, key in (("clkr", "rising", "sampling_model_rise_ps"), ("clkf", "falling", "sampling_model_fall_ps")):
-        against_model[label] = timing.worst_error(slicers[slicer]["errors"]) - trained[key] * 1e-12
-        print(f"sampling_model_{label}_ps = {trained[key]:.1f}")
+    for slicer, label, key in (("clkr", "rising", "sampling_model_rise"), ("clkf", "falling", "sampling_model_fall")):
+        early, late = timing.extreme_gaps(slicers[slicer]["errors"], trained[f"{key}_earliest_ps"] * 1e-12,
+                                          trained[f"{key}_latest_ps"] * 1e-12)
+        against_model[label] = timing.worst_error([early, late])
+        print(f"sampling_model_{label}_ps = {trained[f'{key}_ps']:.1f}")
+        print(f"sampling_model_{label}_earliest_ps = {trained[f'{key}_earliest_ps']:.1f}")
+        print(f"sampling_model_{label}_latest_ps = {trained[f'{key}_latest_ps']:.1f}")
+        print(f"sampling_model_error_{label}_earliest_ps = {early * 1e12:.1f}")
+        print(f"sampling_model_error_{label}_latest_ps = {late * 1e12:.1f}")
         print(f"sampling_model_error_{label}_ps = {against_model[label] * 1e12:.1f}")
     print(f"sampling_model_error_ps = {timing.worst_error(list(against_model.values())) * 1e12:.1f}")
 

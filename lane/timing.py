@@ -115,6 +115,22 @@ def worst_error(errors):
     return float(values[int(np.argmax(np.abs(values)))])
 
 
+def extreme_gaps(errors, earliest, latest):
+    """The earliest and the latest error less the model's earliest and latest, as (early gap, late gap).
+
+    Comparing each end with its own end keeps a slicer whose edges straddle its eye centre from being judged
+    on one end here and the other end in the model.
+    """
+    values = np.asarray(errors, dtype=float).ravel()
+    if values.size == 0:
+        raise ValueError("no errors to compare")
+    if not np.all(np.isfinite(values)) or not np.isfinite(earliest) or not np.isfinite(latest):
+        raise ValueError("an error is NaN or infinity")
+    if earliest > latest:
+        raise ValueError(f"the model's earliest edge {earliest} lies after its latest {latest}")
+    return float(values.min() - earliest), float(values.max() - latest)
+
+
 def worst_by_label(errors, labels):
     """The worst error of each label (for example the DLL code at each edge), as a dict in label order."""
     values = np.asarray(errors, dtype=float)

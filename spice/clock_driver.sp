@@ -2,17 +2,23 @@
 .subckt clock_driver in phase_r2 phase_r1 phase_r0 phase_f2 phase_f1 phase_f0 outp outn vdd vss
 
 * Split the clock
-* The outn path has three inverters against the outp path's four, so at equal codes outn rises 10 to 30 ps less
-* than half a period after outp for a 50 % input. The strobe path shortens the high phase at most taps and
-* corners, and this leans the phase trims' reach toward that.
+* The outn path has five inverters against the outp path's four, so at equal codes outn rises 30 to 45 ps more
+* than half a period after outp for a 50 % input. That takes up part of the high phase that the strobe path loses
+* at most taps and corners, so that training leaves the phase trims off their end codes.
 XMP1 p1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN1 p1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* Delay outn's input by two inverters of the first stage's size, 40 to 67 ps over the corners
+XMP5 a1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN5 a1 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP6 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN6 a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Drive the trimmed nodes p2 and n2, whose strength against the unit load sets the step
 XMP3 p2 p1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN3 p2 p1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP4 n2 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMN4 n2 in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP4 n2 a2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN4 n2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * Restore the edge after the trimmed node, fanout of about two into the output stage
 XMP7 p3 p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=10.58

@@ -292,6 +292,8 @@ module levar_harness;
   real edge_eye_start [0:15];
   real edge_eye_end [0:15];
   real worst_edge_error [0:15];
+  real earliest_edge_error [0:15];
+  real latest_edge_error [0:15];
   integer worst_edge_instances [0:15];
 
   task automatic measure_worst_edge(input integer slicer);
@@ -334,8 +336,10 @@ module levar_harness;
     if (edge_eye_end[slicer] <= edge_eye_start[slicer])
       $fatal(1, "harness: slicer %0d's eye does not open at 0 V", slicer);
 
-    // Take the instant farthest from the eye's middle
+    // Take the instant farthest from the eye's middle, and the earliest and latest
     worst_edge_error[slicer] = 0.0;
+    earliest_edge_error[slicer] = 1.0e9;
+    latest_edge_error[slicer] = -1.0e9;
     burst = 0;
     for (k = 0; k < sample_count[slicer]; k = k + 1) begin
       while (burst + 1 < byte_model.dram.bursts
@@ -348,6 +352,10 @@ module levar_harness;
         if ((error < 0.0 ? -error : error) > (worst_edge_error[slicer] < 0.0 ? -worst_edge_error[slicer]
                                                                               : worst_edge_error[slicer]))
           worst_edge_error[slicer] = error;
+        if (error < earliest_edge_error[slicer])
+          earliest_edge_error[slicer] = error;
+        if (error > latest_edge_error[slicer])
+          latest_edge_error[slicer] = error;
       end
     end
   endtask

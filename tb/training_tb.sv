@@ -111,11 +111,15 @@ module training_tb;
     end
     $display("margin_model_ps = %0.1f", worst_margin);
 
-    // Print each slicer's worst edge against its eye's middle, from each burst's first bit
+    // Print each slicer's worst, earliest and latest edge against its eye's middle, from each burst's first bit
     harness.measure_worst_edge(1);
     harness.measure_worst_edge(9);
     $display("sampling_model_rise_ps = %0.1f", harness.worst_edge_error[1]);
     $display("sampling_model_fall_ps = %0.1f", harness.worst_edge_error[9]);
+    $display("sampling_model_rise_earliest_ps = %0.1f", harness.earliest_edge_error[1]);
+    $display("sampling_model_rise_latest_ps = %0.1f", harness.latest_edge_error[1]);
+    $display("sampling_model_fall_earliest_ps = %0.1f", harness.earliest_edge_error[9]);
+    $display("sampling_model_fall_latest_ps = %0.1f", harness.latest_edge_error[9]);
     $display("eye_width_dq1_ui = %0.3f", worst_width / harness.UI);
     $display("margin_1e12_ui = %0.3f", (worst_width - 2.0 * Q_1E12 * JITTER_PS) / harness.UI);
 

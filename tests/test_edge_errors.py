@@ -103,3 +103,21 @@ def test_garbled_inputs_fail():
         timing.worst_error([1e-12, np.nan])
     with pytest.raises(ValueError):
         timing.worst_by_label([1e-12, 2e-12], [18])
+
+
+def test_extremes_compare_end_with_end():
+    print("extreme_gaps: edges from -20 to +5 ps against a model from -10 to +19 ps differ by -10 and -14 ps")
+    early, late = timing.extreme_gaps([-20e-12, -3e-12, 5e-12], -10e-12, 19e-12)
+    assert early == pytest.approx(-10e-12)
+    assert late == pytest.approx(-14e-12)
+    assert timing.worst_error([early, late]) == pytest.approx(-14e-12)
+
+
+def test_extremes_refuse_bad_input():
+    print("extreme_gaps: no edges, a NaN edge or a model whose earliest edge lies after its latest fail")
+    with pytest.raises(ValueError):
+        timing.extreme_gaps([], -1e-12, 1e-12)
+    with pytest.raises(ValueError):
+        timing.extreme_gaps([np.nan], -1e-12, 1e-12)
+    with pytest.raises(ValueError):
+        timing.extreme_gaps([0.0], 2e-12, 1e-12)

@@ -10,13 +10,16 @@ figure below comes from schematic simulation.
 Design
 ------
 
-The driver has two paths of four stages. ``outp`` follows ``in`` through four
-inverters and rises on the strobe's rising edge. ``outn`` follows ``in``
-through an always-on transmission gate and three inverters, so it is the
-inverse of ``in`` and rises on the strobe's falling edge. Each output
-therefore rises once a strobe period and clocks its slicer on that edge.
+``outp`` follows ``in`` through four inverters and rises on the strobe's
+rising edge. ``outn`` follows ``in`` through five, so it is the inverse of
+``in`` and rises on the strobe's falling edge. Each output therefore rises
+once a strobe period and clocks its slicer on that edge. The first two
+inverters of the outn path are a fixed delay of 40 to 67 ps over the
+corners, because the strobe path shortens the high phase, and without it
+training set every falling trim to 6 or 7 and every rising trim to 0 to 3
+(design failures below).
 
-The second stage of each path drives a trimmed node, ``p2`` for ``outp`` and
+The stage before each output's last two drives a trimmed node, ``p2`` for ``outp`` and
 ``n2`` for ``outn``. Three binary-weighted loads of 1, 2 and 4 units sit on
 each trimmed node. A unit is a pair of MOS varactors, an NMOS one gated by the
 bit and a PMOS one gated by its complement, so the load adds about the same
@@ -50,9 +53,9 @@ that inverter drives. It sets both outputs to each code in turn and measures
 the third period. A last run sets ``outp`` to code 7 and ``outn`` to code 0,
 and ``phase_cross_ps`` is the change of ``outn``'s delay from code 0 on
 both. The figures come from ``signoff sim bench/blocks.toml driver --corner
-X`` at each corner, schematic, on the driver whose outn path has no
-transmission gate. The CPU seconds are those of the runs before that change,
-which were not timed again.
+X`` at each corner, schematic, on the driver with the two delay inverters
+in the outn path. The CPU seconds are those of the runs before the outn
+path's transmission gate came out, which were not timed again.
 
 Delay from the input's 50 % crossing to each output's rising 50 % crossing,
 in ps:
@@ -61,27 +64,27 @@ in ps:
 code  outp    outn    outp    outn    outp     outn     outp    outn
       tt      tt      ss      ss      ss_cold  ss_cold  ff      ff
 ====  ======  ======  ======  ======  =======  =======  ======  ======
-0      208.4   189.8   264.3   233.9    276.8    256.8   167.4   157.0
-1      222.4   203.8   281.3   250.9    294.4    274.5   179.1   168.7
-2      236.0   217.3   297.9   267.7    311.6    291.9   190.7   180.3
-3      249.3   230.7   314.5   284.3    329.1    309.2   202.1   191.7
-4      262.6   244.0   330.7   300.4    346.1    326.3   213.1   202.8
-5      275.5   256.9   346.5   316.2    362.9    343.2   224.1   213.8
-6      288.3   269.7   362.0   331.8    379.8    360.0   234.9   224.5
-7      300.9   282.5   377.1   346.7    396.5    376.6   245.5   235.1
+0      208.5   241.1   264.3   301.4    276.9    322.0   167.4   197.4
+1      222.5   255.0   281.3   318.5    294.5    339.7   179.1   209.2
+2      236.0   268.5   298.0   335.3    311.7    357.2   190.7   220.8
+3      249.4   282.0   314.5   351.8    329.2    374.4   202.1   232.2
+4      262.7   295.1   330.8   367.9    346.2    391.4   213.2   243.3
+5      275.6   308.1   346.6   383.9    363.0    408.4   224.1   254.2
+6      288.4   320.9   362.1   399.3    379.9    425.1   234.9   264.9
+7      301.0   333.6   377.2   414.5    396.6    441.8   245.5   275.5
 ====  ======  ======  ======  ======  =======  =======  ======  ======
 
 =================================  =====  =====  =======  =====
 Figure                             tt     ss     ss_cold  ff
 =================================  =====  =====  =======  =====
-``phase_range_ps``, code 0 to 7     92.4  112.8    119.8   78.0
-``phase_early_ps``, code 4 to 0     54.1   66.4     69.4   45.6
+``phase_range_ps``, code 0 to 7     92.5  112.9    119.7   78.1
+``phase_early_ps``, code 4 to 0     54.0   66.5     69.4   45.8
 ``phase_late_ps``, code 4 to 7      38.3   46.4     50.3   32.3
-``phase_step_max_ps``               14.0   17.0     17.7   11.7
-``phase_step_min_ps``               12.6   15.0     16.7   10.6
-``outp_outn_spacing_code4_ps``     606.3  594.6    605.1  614.7
-``edge_max_ps``, 10-90 %            45.2   55.2     45.9   39.4
-``phase_cross_ps``                 0.003  0.001  0.002    0.002
+``phase_step_max_ps``               14.0   17.0     17.7   11.8
+``phase_step_min_ps``               12.6   15.1     16.6   10.6
+``outp_outn_spacing_code4_ps``     657.4  662.1    670.2  654.9
+``edge_max_ps``, 10-90 %            45.1   55.0     46.3   39.5
+``phase_cross_ps``                 0.000  0.000  0.000    0.000
 CPU seconds a run                  47.7   45.9   44.0     54.5
 =================================  =====  =====  =======  =====
 
@@ -93,6 +96,11 @@ and 49 ps at ss.
 
 What the trim covers
 --------------------
+
+At equal codes outn rises 30 to 45 ps more than half a period after outp
+(``outp_outn_spacing_code4_ps``), which takes up part of the high phase that
+the strobe path loses at most taps and corners, so that the trims sit off
+their end codes and cover the spread around it.
 
 Training sets the pair's common phase with the deskew code and the
 difference with the two trims. The falling slicer's clock can then move
@@ -123,11 +131,30 @@ Trim reach short of the strobe path's duty loss
    120 ps at ff at the trained taps (``signoff sim signoff/levar.toml lane``,
    schematic), and training then set the falling trims to code 7 and flagged
    the slicers that it could not centre. With the gate and the spine mended
-   (clocking design notes), the outn path's stand-in transmission gate is
-   gone too, so the outn path has three inverters against outp's four and
-   outn rises 10 to 30 ps less than half a period after outp at equal codes
-   (``outp_outn_spacing_code4_ps`` below). That leans the trims' reach toward
-   the shortened high phase.
+   (clocking design notes), the outn path's stand-in transmission gate came
+   out as well, so that the outn path had three inverters against outp's four
+   and outn rose 10 to 30 ps less than half a period after outp at equal
+   codes. That moved the falling slicer the wrong way.
+
+Outn early at every corner
+   Cause. With three inverters in the outn path, training on the model set
+   the falling trims to 6 or 7 and the rising trims to 0 to 3 at every corner,
+   and at ff both trims sat on their end codes (rising 0, falling 7), so the
+   falling slicer could not reach the middle of its edges. In the lane its
+   first edges sampled 62.4 ps early (``.ci/run`` of 090a280, schematic).
+
+   Fix. The outn path now starts with two inverters of the first stage's size,
+   40 to 67 ps over the corners. A first try with four inverters (81 to 135 ps)
+   brought the trims to rising 4 to 6 and falling 2 to 3 and the worst edges
+   to -30.3 ps (tt), +36.7 ps (ss) and +37.2 ps (ss_cold), but the ff lane's
+   operating point then failed in gmin stepping, source stepping and the
+   10 ns pseudo-transient after 2955 CPU s (``signoff sim
+   signoff/levar.toml lane --corner X`` on scratch copies, schematic). With two
+   inverters training set rising and falling trims 2 and 5 (tt), 4 and 4 (ss
+   and ss_cold) and 3 and 6 (ff, coarse tap 1), every lane read its 128 bits
+   with no error, and the worst edges were -26.2 ps (tt), -45.2 ps (ss, the
+   falling slicer's first edges), +39.7 ps (ss_cold) and -28.9 ps (ff), on
+   the same scratch runs.
 
 Trimmed node on the output stage's gate
    The first version loaded the third-stage nodes, which drove the output

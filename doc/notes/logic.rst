@@ -696,3 +696,32 @@ one comparison changed) passed those three, but flagged
 follows the drift only to 18. Either resting code leaves some case within one
 code of a reach, so the cases stay listed misses and the filter keeps the upper
 code, which follows a drift of one code either way.
+
+Slow code read as alive while the DAC settles
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Cause. ``make model-params`` on the circuits with the clock driver's delayed
+outn path wrote the parameter files in ``tests/cases`` with the start-edge
+tables, and the logic bench (``python3 tb/run_logic.py``, model, 319 CPU s)
+on them failed 5 of 27 cases: the four deskew cases listed before, with the
+same figures, and ``dll_stall_slow_codes``. In that case codes 0 to 11 stall. The new tt table
+puts code 15 on the early side (1249.8 ps against a target of 1277.9 ps), so
+the coarse search steps from 15 to the stalled code 7, where the loop read
+early again and stepped on to code 0. A monitor of the loop showed why. The
+loop reads the detector as it stood 10 to 20 ns after a code step, while the
+new file's DAC settles in 16.4 ns (14.9 ns in the old one), so decisions of
+the code before the step set the activity flag and hold ``early``. From
+code 0 the search tracked up through the stalled codes one update at a time,
+the slave line followed a stalled code, gate training timed out at 0.76 us
+and the loop stood at the stalled code 12 (worst slicer 258.7 ps from its eye
+centre).
+
+Not mended. Clearing the flag for two word clocks after each step left it
+set only after the update had read it, since the two-flop synchroniser reads
+the flag as it stood two word clocks earlier, and the loop then saw every
+code as silent and stopped at code 0 with a range error (the same case, one
+run). A window that opens after the DAC settles needs a longer update period
+or a faster DAC, which moves the lock time, so the case stays a listed miss
+(``dll_window_before_settle`` in ``signoff/pending``). ``train_ff`` and
+``train_ss_skew50``, which failed on the earlier copies with the tables, pass
+on the new files (worst slicers -38.3 and +30.3 ps).

@@ -177,6 +177,8 @@ codes                               ``dll_code``, ``slave_code``, ``coarse_tap``
 ``margin_1e12_ui``                  that opening less 2 x 7.03 x 3 ps of random jitter, in UI
 ``sampling_model_rise_ps``,         DQ1's worst sampling instant against the middle of its eye, each slicer,
 ``sampling_model_fall_ps``          on every instant from each burst's first bit (DR27, DR39)
+``sampling_model_*_earliest_ps``,   the earliest and the latest of those instants against the same middle,
+``sampling_model_*_latest_ps``      which the lane compares end with end
 ``temperature_step_hot_c``,         the steps to 105 C and to -40 C from the trained temperature, 0 at a
 ``temperature_step_cold_c``         corner that sits on that end
 ``sampling_shift_hot_*_dq1_ps``     DQ1's rising and falling slicers' moves after each step, untrained
@@ -855,7 +857,10 @@ Case                       Measured        With tables
 
 ``train_ff`` and ``dll_stall_slow_codes`` fail on the lane runs' files with
 or without the tables, and the four cases that fail on the committed files
-fail on both copies. Those two failures were not looked into here.
+fail on both copies. Those two failures were not looked into here. The files
+in ``tests/cases`` now carry the tables, regenerated on the clock driver with
+the delayed outn path, and ``train_ff`` passes on them (logic design notes,
+"Slow code read as alive while the DAC settles").
 
 The rising slicer at tt now misses by more, because its worst edge on the
 model is the first pulse's bit 1 (+11.9 ps on a steady -5.2 ps), while the
@@ -881,6 +886,33 @@ each slicer's eye centre in the lane less the model's
 flight), both from the start of the driver's bit. On the runs above they read
 +11.7/+6.1 ps (tt), +2.8/+17.4 ps (ss), +4.8/+9.6 ps (ss_cold) and
 +12.2/+4.0 ps (ff).
+
+Where a slicer's edges straddle its eye centre, its signed worst edge can lie
+on one side in the lane and on the other in the model, and the gap then jumps
+by about twice the edge. At tt the lane's falling slicer read -19.9 ps
+against the model's +19.4 ps, a gap of -39.3 ps, while its earliest and
+latest edges lay within 2.3 and 10.0 ps of the model's. The lane now compares
+each slicer's earliest edge with the model's earliest and its latest with the
+model's latest, prints both gaps (``sampling_model_error_*_earliest_ps`` and
+``sampling_model_error_*_latest_ps``), and takes the larger as
+``sampling_model_error_*_ps``. The lane bench's analysis, rerun with that
+comparison on the lane waveforms of the ``.ci/run`` of 67e7117 and the
+training top rerun on each lane run's own parameter file (schematic), gives:
+
+=====================================  ======  ======  =======  ======
+Lane less model (ps)                   tt      ss      ss_cold  ff
+=====================================  ======  ======  =======  ======
+Rising slicer, earliest edge           -17.4   -9.1    -6.9     -12.3
+Rising slicer, latest edge             -16.2   -9.5    -0.6     -8.2
+Falling slicer, earliest edge          -2.3    -13.3   -13.4    -17.6
+Falling slicer, latest edge            -10.0   -19.7   -8.9     -4.2
+``sampling_model_error_ps``            -17.4   -19.7   -13.4    -17.6
+Signed worst edges, as before          -39.3   -19.7   -44.6    -25.6
+=====================================  ======  ======  =======  ======
+
+Every gap is negative: the lane samples 1 to 20 ps earlier than the model
+at both ends of each slicer's edges, which leaves DR39's 10 ps missed at
+every corner.
 
 Against the transistor lane
 ---------------------------
