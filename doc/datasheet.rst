@@ -114,7 +114,8 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew`` and ``dll`` figures are those of the ``.ci/run`` of
-commit 090a280, the ``offset`` figures those of the ``.ci/run`` of commit
+commit 090a280, the ``driver`` figures those of the bench on the driver with
+the delayed outn path, the ``offset`` figures those of the ``.ci/run`` of commit
 583b425, whose offset deck the bench runs again, and the ``droop`` figures are from
 commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
@@ -137,8 +138,8 @@ Slicer aperture offset (ps)            61.8     75.9     79.0     47.6     slice
 Aperture behind the preamp (ps)        61.9     73.6     77.1     47.8     slicer
 Largest trim step (mV)                 5.34     4.97     5.16     5.16     slicer
 Trim range (mV)                        152.9    146.9    147.6    159.6    slicer
-Phase trim range, codes 0 to 7 (ps)    92.4     112.8    119.8    78.0     driver
-Largest phase trim step (ps)           14.0     17.0     17.7     11.7     driver
+Phase trim range, codes 0 to 7 (ps)    92.5     112.9    119.7    78.1     driver
+Largest phase trim step (ps)           14.0     17.0     17.7     11.8     driver
 Mean slave tap length (ps)             152.9    158.3    161.4    149.1    master
 Slave selector delay (ps)              338-360  450-459  452-462  248-287  master
 Demux bit order errors (32 bits)       0        0        0        0        demux
@@ -198,15 +199,17 @@ training runs and Registers).
 The training time below is from the training bench at each corner, the logic
 trained on the model with parameters measured from the transistor blocks at
 that corner (model, the training runs inside ``signoff sim signoff/levar.toml
-lane --corner X`` of commit a02446e, and the training bench of the ``.ci/run``
-of commit 090a280 gave the same times). The row is at most 40 us.
+lane --corner X`` of commit a02446e gave the same times at tt, ss and ss_cold).
+The figures are those of the training bench in the ``.ci/run`` of commit
+b5fc435, where the ff training took coarse tap 1, whose deskew search runs
+longer than at tap 2 (24.83 us before). The row is at most 40 us.
 
 =========================================  =======  =======  =======  =======
 Figure (model)                             tt       ss       ss_cold  ff
 =========================================  =======  =======  =======  =======
-Training time, DLL lock included (us)      28.62    28.57    28.55    24.83
-Step to 105 C, largest slicer move (ps)    55.8     0.0      22.6     131.0
-Step to -40 C, largest slicer move (ps)    -48.0    -22.6    0.0      0.0
+Training time, DLL lock included (us)      28.62    28.57    28.55    28.67
+Step to 105 C, largest slicer move (ps)    55.8     0.0      22.6     130.9
+Step to -40 C, largest slicer move (ps)    -47.9    -22.6    0.0      0.0
 Drift over -40 to 105 C (ps/K)             0.716    0.156    0.156    0.903
 =========================================  =======  =======  =======  =======
 
@@ -219,8 +222,8 @@ untracked share, and a lane trained at ss_cold and run at ss moved 72.9 to
 99.6 ps (design review, DR34), so the model's figures understate the drift
 (listed). 20 mV less on the whole clock supply moves the slicer clock by 18.4
 to 78.8 ps before the loop relocks (``droop`` bench above). The first edges of
-a read already sit up to 40.3 ps from the eye centre at tt and ss_cold, so
-little of the 45 ps row is left for drift: you retrain after any change of
+a read already sit up to 45.2 ps from the eye centre at ss and 39.7 ps at
+ss_cold, so little of the 45 ps row is left for drift: you retrain after any change of
 temperature or clock supply that moves the sampling point by more than the
 row's remaining margin at your corner.
 
@@ -252,7 +255,7 @@ kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
 slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
 its last is judged against its eye centre. The figures come from the
-``.ci/run`` of commit 090a280, on ngspice's default solver with a 10 ps step
+``.ci/run`` of commit b5fc435, on ngspice's default solver with a 10 ps step
 limit (schematic).
 
 =========================================  ===========  ===========  ===========  ===========
@@ -260,26 +263,27 @@ Figure                                     tt           ss           ss_cold    
 =========================================  ===========  ===========  ===========  ===========
 Bit errors                                 0            0            0            0
 Bits compared, 8 bursts                    128          128          128          128
-Eye height at the slicer input (mV)        293.4        265.6        429.2        308.6
-Eye width at the slicer input (UI)         0.801        0.823        0.825        0.792
-Worst edge, rising slicer (ps)             -36.6        43.1         27.9         -9.7
-Worst edge, falling slicer (ps)            -19.9        37.3         -26.8        -62.4
-Mean, rising slicer (ps)                   -33.7        -18.1        -15.0        -5.8
-Mean, falling slicer (ps)                  4.6          29.4         3.9          -21.8
-Worst of each burst's first four (ps)      -36.1        43.1         27.9         -62.4
-Worst edge on the model, rise, fall        -19.2, 19.4  52.6, 57.0   28.5, 17.8   15.9, -44.8
-Sampling margin, lane (ps)                 216.6        218.1        243.0        232.5
-Sampling margin, model (ps)                246.5        211.9        250.0        250.0
-Aperture, rising and falling (ps)          60.3, 59.9   75.4, 76.5   77.3, 78.8   48.1, 46.8
+Eye height at the slicer input (mV)        300.2        261.8        427.3        295.8
+Eye width at the slicer input (UI)         0.801        0.823        0.826        0.790
+Worst edge, rising slicer (ps)             -26.2        -34.6        39.7         -28.9
+Worst edge, falling slicer (ps)            22.4         -45.2        -28.4        23.3
+Mean, rising slicer (ps)                   -23.2        -27.0        -2.9         -24.8
+Mean, falling slicer (ps)                  17.8         -1.4         2.3          16.8
+Worst of each burst's first four (ps)      -25.9        -45.2        39.7         -28.5
+Worst edge on the model, rise, fall        -8.5, 32.5   44.3, -41.1  41.2, 16.1   -17.5, 21.5
+Lane less model, worse end, rise, fall     -17.7, -10.1 -11.7, -18.7 -7.7, -13.5  -11.4, -4.5
+Sampling margin, lane (ps)                 227.2        230.2        246.9        221.9
+Sampling margin, model (ps)                237.3        244.7        251.8        240.1
+Aperture, rising and falling (ps)          60.5, 61.6   75.3, 76.1   78.0, 76.7   46.4, 46.5
 Detector early share                       0.327        0.317        0.298        0.308
 DLL code, trained, and largest move        14, 1        27, 1        30, 1        4, 1
 Slave code                                 14           27           30           5
-Coarse tap code                            0            0            1            2
-Deskew code                                8            21           18           13
-Phase trim, rising and falling             1, 7         1, 6         2, 6         0, 7
+Coarse tap code                            0            0            1            1
+Deskew code                                7            17           16           23
+Phase trim, rising and falling             2, 5         4, 4         4, 4         3, 6
 Vref code                                  27           30           28           24
-Energy (pJ/bit)                            2.70         2.39         2.26         3.17
-Strobe path, pads to slicer clock (ps)     2214         2857         2838         2230
+Energy (pJ/bit)                            2.71         2.40         2.27         3.25
+Strobe path, pads to slicer clock (ps)     2224         2848         2849         2212
 Gate opens before first strobe edge (ps)   1851         1632         1475         1814
 demux4 reset after last strobe edge (ps)   3439         3314         3383         3540
 =========================================  ===========  ===========  ===========  ===========
@@ -289,10 +293,11 @@ aperture, against the middle of the eye width of the preamp's differential
 output folded on the sent UI grid, judged on every edge from each burst's first
 bit to its last. The worst edge is a read's first at every corner, since a
 read's first strobe edges reach the slicer clocks 40 to 70 ps from the steady
-ones. It sits within 45 ps of the eye centre at tt, ss and ss_cold, and
-62.4 ps early at ff on the falling slicer (listed). The model's worst edge
-differs from the lane's by up to 44.6 ps (listed), while the model's sampling
-margin is within 14 % of the lane's.
+ones. It sits within 45 ps of the eye centre at tt, ss_cold and ff, and
+45.2 ps early at ss on the falling slicer (listed). Compared end with end,
+each slicer's earliest and latest edges sit 4.5 to 18.7 ps earlier in the
+lane than on the model (listed), while the model's sampling margin is within
+9 % of the lane's.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination

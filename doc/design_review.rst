@@ -378,7 +378,10 @@ in the README.
        +32.6 ps (ss_cold) (``.ci/run`` of 9c012db, whose ff lane did not
        finish). On the default solver with a 10 ps step limit they sit at
        -36.6 ps (tt), +43.1 ps (ss), +27.9 ps (ss_cold) and -62.4 ps (ff)
-       (``.ci/run`` of 090a280), so the row is still missed at ff (listed).
+       (``.ci/run`` of 090a280). With the clock driver's outn path one
+       inverter longer they sit at -26.2 ps (tt), -45.2 ps (ss), +39.7 ps
+       (ss_cold) and -28.9 ps (ff) (``.ci/run`` of b5fc435), so the row is
+       still missed at ss by 0.2 ps (listed).
        ``make bias_kick`` (outside the sign-off) prints the slave bias's kick
        over a burst from rest.
    * - DR28
@@ -483,17 +486,19 @@ in the README.
      - The model trained the ff lane about 30 ps early and believed it
        centred.
      - serious
-     - The lane prints each slicer's worst edge on the model beside the
-       transistors' (``sampling_model_error_ps``), and the model gains the
-       missing terms.
+     - The lane prints each slicer's earliest and latest edge on the model
+       beside the transistors' and their gaps (``sampling_model_error_ps``,
+       the larger), and the model gains the missing terms.
      - The lane at every corner. Before the model timed a read's first
        strobe edges through the channel, the two differed by 42.4 ps (tt),
        81.1 ps (ss), 49.9 ps (ss_cold) and 47.2 ps (ff) on the worst edge.
        With it they differ by 16.7 ps (tt), 17.9 ps (ss) and 41.5 ps
        (ss_cold) in the ``.ci/run`` of 9c012db, whose ff lane did not finish,
        and by 39.3 ps (tt), 19.7 ps (ss), 44.6 ps (ss_cold) and 25.6 ps (ff)
-       on the default solver with 10 ps steps (``.ci/run`` of 090a280,
-       listed).
+       on the default solver with 10 ps steps (``.ci/run`` of 090a280).
+       Compared end with end, the lane samples earlier than the model by
+       17.7 ps (tt), 18.7 ps (ss), 13.5 ps (ss_cold) and 11.4 ps (ff)
+       (``.ci/run`` of b5fc435, listed).
    * - DR40
      - A slave code that waits for two moves the same way is stranded.
      - serious

@@ -121,7 +121,9 @@ At code 4 the new driver takes 98, 126, 142 and 78 ps longer. About 44 ps
 of that at tt is the fixed load of the varactors, which are off at code 0,
 and the larger last two stages, and the rest is the four units of code 4.
 The spread of the driver's delay from ff to ss_cold grows from 70 ps to
-133 ps, which the byte's coarse tap and the deskew reach must take up.
+133 ps, which the byte's coarse tap and the deskew reach must take up. The
+outn path's two delay inverters add 40 to 67 ps on top of that to the falling
+slicer's clock.
 
 Design failures and fixes
 -------------------------

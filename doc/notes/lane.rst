@@ -353,6 +353,15 @@ First edges of every read far from the eye centre
    First strobe pulse after a read's rest, in the lane), so the row stays
    in the pending list.
 
+   With the model's start-edge tables, the 10 ps step limit and the clock
+   driver's outn path one inverter longer than its outp path, the worst
+   edges sit at -26.2 ps (tt), -45.2 ps (ss), +39.7 ps (ss_cold) and
+   -28.9 ps (ff), each on a read's first edges (``.ci/run`` of b5fc435,
+   schematic). Before the driver change both phase trims at ff sat on their
+   end codes and the falling slicer's first edges read -62.4 ps (``.ci/run``
+   of 090a280, clock driver design notes). The row stays in the pending list,
+   missed at ss by 0.2 ps.
+
 Loop two codes from the model's at ss
    In the same ss run the loop stepped down from the model's code 36 to 35 at
    64.8 ns and to 34 at 104.8 ns, so ``dll_code_offset_lsb`` read 2 against
