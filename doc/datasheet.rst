@@ -114,8 +114,9 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew`` and ``dll`` figures are those of the ``.ci/run`` of
-commit 090a280, the ``driver`` figures those of the bench on the driver with
-the delayed outn path, the ``offset`` figures those of the ``.ci/run`` of commit
+commit 090a280, the ``driver`` figures those of the bench at each corner on a
+scratch copy whose clock driver differs from that of commit b5fc435 in
+comments only, the ``offset`` figures those of the ``.ci/run`` of commit
 583b425, whose offset deck the bench runs again, and the ``droop`` figures are from
 commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
@@ -295,9 +296,11 @@ bit to its last. The worst edge is a read's first at every corner, since a
 read's first strobe edges reach the slicer clocks 40 to 70 ps from the steady
 ones. It sits within 45 ps of the eye centre at tt, ss_cold and ff, and
 45.2 ps early at ss on the falling slicer (listed). Compared end with end,
-each slicer's earliest and latest edges sit 4.5 to 18.7 ps earlier in the
-lane than on the model (listed), while the model's sampling margin is within
-9 % of the lane's.
+fifteen of the sixteen earliest and latest edges (two slicers, four corners)
+sit 1.5 to 18.7 ps earlier in the lane than on the model and one 1.8 ps later
+(ff, the falling slicer's latest edge), so each slicer's worse end differs by
+4.5 to 18.7 ps (listed), while the model's sampling margin is within 9 % of
+the lane's.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination

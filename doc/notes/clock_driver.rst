@@ -53,8 +53,9 @@ that inverter drives. It sets both outputs to each code in turn and measures
 the third period. A last run sets ``outp`` to code 7 and ``outn`` to code 0,
 and ``phase_cross_ps`` is the change of ``outn``'s delay from code 0 on
 both. The figures come from ``signoff sim bench/blocks.toml driver --corner
-X`` at each corner, schematic, on the driver with the two delay inverters
-in the outn path. The CPU seconds are those of the runs before the outn
+X`` at each corner, schematic, on a scratch copy whose driver, with the two
+delay inverters in the outn path, differs from that of commit b5fc435 in
+comments only. The CPU seconds are those of the runs before the outn
 path's transmission gate came out, which were not timed again.
 
 Delay from the input's 50 % crossing to each output's rising 50 % crossing,
