@@ -6,6 +6,9 @@ XRB vdd nb vss sky130_fd_pr__res_high_po w=0.5 l=60
 XMB1 nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB2 pb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* hold pb, two 25 x 25 um MIM cells, about 2.5 pF
+* A burst's start kicked pb by up to 17 mV through the sources' gate-drain capacitance and left a read's first pulse 3 to 8 ps early.
+XCB pb vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
 
 * input stage, the preamp's pair, tail and loads
 XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=13.92 as=13.92 pd=61.92 ps=61.92
@@ -25,13 +28,18 @@ XMON on vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 * convert, PMOS pair on the 0.5 V stage output with an NMOS mirror, 8 times the reference
 * Size the pair and the mirror so that the input pair sets the offset, about 3 mV sigma at the pads.
 XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-* pair 16 x 0.5 um lvt, 8 um2 a side, about 1 mV at the pads behind the input stage's gain of 2.7
-XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
-XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+* pair 27 x 0.35 um lvt, 9.5 um2 a side, about 0.9 mV at the pads behind the input stage's gain of 2.7
+* Take the shortest lvt length for transconductance, since the 0.5 um pair left o1 slow to leave the rail.
+XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 nf=4 ad=7.83 as=7.83 pd=29.32 ps=29.32
+XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 nf=4 ad=7.83 as=7.83 pd=29.32 ps=29.32
 * mirror 8 x 0.35 um in two 4 um fingers, nine times the old gate area
 * A 10 x 0.5 um mirror shortened the high phase by 60 to 108 ps at ss_cold.
 XMM1 mn mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
 XMM2 o1 mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* clamp o1 to the mirror diode, 20 kohm
+* Keep o1 off the rails, since a read's first edge after static low left it later than the steady edges.
+* The resistor carries no current where the mirror balances, so it sets no offset.
+XRC o1 mn vss sky130_fd_pr__res_high_po w=1 l=60.4
 
 * gain on o1, two copies of one mirror finger against two copies of a quarter of the converter tail
 * Trip where the mirror balances at every corner, because an inverter's trip sits 0.15 V below the diode and gave 11 to 19 mV of offset.
@@ -40,7 +48,7 @@ XMG1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 m=2 ad=1.16 as=1.16 
 XMG1P o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 m=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
 * restore full swing, out rises when inp leads
-* Set the trip low with a 2 to 1.15 um ratio, so that the slow rise of o2 on its 120 uA pull-up ends the high phase on time at tt.
-XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Set the trip with a 1.1 to 1.15 um ratio, so that the slow rise of o2 on its 120 uA pull-up ends the high phase on time.
+XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
 XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
 .ends
