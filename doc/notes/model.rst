@@ -914,6 +914,40 @@ Every gap is negative: the lane samples 1 to 20 ps earlier than the model
 at both ends of each slicer's edges, which leaves DR39's 10 ps missed at
 every corner.
 
+Where the eye-centre gap comes from
+   The lane's eye centre was split into the model's physics and the model's
+   pattern, on the lane runs of commit db9be33 at tt and ss (``signoff sim
+   signoff/levar.toml lane``, schematic, same figures as its ``.ci/run``). A
+   scratch script outside the project rebuilt the model's front end on the
+   lane's own bits: the three DQ's pulse responses from the run's parameter
+   file superposed with the lane's data, through the preamp's pole and mean
+   delay, folded like the lane's eye. Centres are from the start of the
+   driver's bit, in ps.
+
+   ==========================================  ==========  ==========  ==========  ==========
+   Eye centre (ps)                             tt rising   tt falling  ss rising   ss falling
+   ==========================================  ==========  ==========  ==========  ==========
+   Lane, preamp output                         1055.1      1049.3      1077.3      1084.7
+   Model's front end on the lane's bits        1048.0      1050.7      1077.0      1074.6
+   Training top, its own PRBS7 bursts          1045.9      1041.1      1065.5      1074.7
+   ==========================================  ==========  ==========  ==========  ==========
+
+   The first row less the second is the model's physics, +7.1, -1.4, +0.3
+   and +10.1 ps. The second less the third is the pattern, the lane's four
+   reads against the training top's 184 bursts, +2.1, +9.6, +11.5 and
+   -0.1 ps. Each is up to about 11 ps, and they fall on different slicers.
+
+   Crossing by crossing on the same bits, the lane's pads cross Vref 2.2 ps
+   (tt) and 3.5 ps (ss) early on rising edges and 3.2 and 5.0 ps late on
+   falling edges against the superposition, and the preamp output 1.2 and
+   1.0 ps early and 2.2 and 4.6 ps late against the pole on the lane's own
+   pads, spread from -8.7 to +13.0 ps. On the channel deck's single pulse the
+   preamp's rising crossing is instead the later one, 45.8 against 37.8 ps
+   beyond the pole at tt and 54.7 against 51.2 ps at ss, so a fixed delay for
+   each edge direction would move the model the wrong way on PRBS7 and was not
+   added. The physics share depends on the pattern through the pads' and the
+   preamp's large-signal behaviour, which the linear model does not have.
+
 Against the transistor lane
 ---------------------------
 
