@@ -10,14 +10,22 @@ XMB3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 * A burst's start kicked pb by up to 17 mV through the sources' gate-drain capacitance and left a read's first pulse 3 to 8 ps early.
 XCB pb vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=2
 
-* input stage, the preamp's pair, tail and loads
-XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=13.92 as=13.92 pd=61.92 ps=61.92
-XMP1 sn inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
-XMP2 sp inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
+* input stage, the preamp's pair and loads on a split tail with peaking
+* Peak the stage against the channel's loss, since a read's first edge after static low left the channel about 31 ps late.
+* tail halves, 24 um each, so that the pair's current is unchanged
+XMTN tailn pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=30.96 ps=30.96
+XMTP tailp pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=12 ad=6.96 as=6.96 pd=30.96 ps=30.96
+* degenerate, about 610 ohm, for a DC gain of 1.65 against 2.76 at tt, so that the idle leg still gives 100 mV or more
+XRS tailn tailp vss sky130_fd_pr__res_high_po w=2 l=2.5
+* zero at about 270 MHz, 22 x 22 um MIM of about 0.98 pF, which lifts the gain to 2.2 at 800 MHz against the channel's 5 dB there
+* A 20 x 20 um cell left the first rising edge 14 ps late at ff, and 23 x 23 um 14 ps early at ss_cold.
+XCS tailn tailp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMP1 sn inp tailn vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
+XMP2 sp inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
 XRLN sn vss vss sky130_fd_pr__res_high_po w=2 l=8.3
 XRLP sp vss vss sky130_fd_pr__res_high_po w=2 l=8.3
 
-* switch the idle offset, a 1.2x load leg on sp that gives 48 to 68 mV of input offset over the corners
+* switch the idle offset, a 1.2x load leg on sp that gives 101 to 127 mV of input offset over the corners behind the peaking
 * Apply the offset only while idle is high, so that an undriven strobe reads low and a driven one has no offset.
 XROP sp op vss sky130_fd_pr__res_high_po w=2 l=10
 XMOP op idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -26,9 +34,9 @@ XRON sn on vss sky130_fd_pr__res_high_po w=2 l=10
 XMON on vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * convert, PMOS pair on the 0.5 V stage output with an NMOS mirror, 8 times the reference
-* Size the pair and the mirror so that the input pair sets the offset, about 3 mV sigma at the pads.
+* Size the pair and the mirror for about 3 mV of offset sigma at the pads behind the undegenerated stage.
 XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
-* pair 27 x 0.35 um lvt, 9.5 um2 a side, about 0.9 mV at the pads behind the input stage's gain of 2.7
+* pair 27 x 0.35 um lvt, 9.5 um2 a side
 * Take the shortest lvt length for transconductance, since the 0.5 um pair left o1 slow to leave the rail.
 XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 nf=4 ad=7.83 as=7.83 pd=29.32 ps=29.32
 XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 nf=4 ad=7.83 as=7.83 pd=29.32 ps=29.32

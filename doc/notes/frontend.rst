@@ -252,8 +252,9 @@ First strobe pulse late and short after a read's rest
    9.3 ps late and its falling edge 6.4 ps early, and at ss_cold the rising
    edge is 5.6 ps late. On a stage split at ss most of what is left comes
    from the gain stage, whose 120 uA pull-up slews ``o2`` slowly, so the
-   first edge's smaller overdrive still shows. A faster gain stage needs more current, and no run tried
-   peaking in the input stage.
+   first edge's smaller overdrive still shows. A faster gain stage needs
+   more current. Peaking in the input stage came after this revision (next
+   entry).
 
    Attempts, on the scratch deck above (``pb`` held by an ideal 1 uF
    capacitor unless a MIM cell is named):
@@ -324,6 +325,146 @@ First strobe pulse late and short after a read's rest
    offset search with 150 mV of common mode reads 46.6 mV at ss_cold before
    and after, under the 48 mV that an earlier scratch DC sweep gave, which
    was not rerun.
+
+First strobe edges late behind the channel
+   A read's first strobe edge after 2T of static low leaves the channel from
+   a fully settled level, so the pads' first rising crossing comes about
+   +31 ps late and the first falling one about -10 ps early against the
+   steady edges (model design notes). Timed from the DRAM driver's edge,
+   the receiver's output then carried +31.8 to +42.8 ps on its first rising
+   edge and -14.1 to -16.0 ps on its first falling edge. The channel's
+   share is several times the receiver's, so the receiver's input stage now
+   peaks against the channel's loss.
+
+   The input pair's tail is split in two halves, one on each source, with
+   a degeneration resistor and a MIM capacitor between the sources. The
+   resistor takes the stage's DC gain from 2.76 to 1.65 at tt, and the
+   capacitor puts the zero at about 270 MHz, so that the gain at 800 MHz
+   is 2.21 (scratch AC deck, pads driven at 150 mV of common mode, idle
+   low, schematic).
+
+   ::
+
+              vdd                        vdd
+               |                          |
+         pb --| XMTN 24 um         pb --| XMTP 24 um
+               |                          |
+             tailn --+-- XRS 610 ohm --+-- tailp
+                     +-- XCS 0.98 pF --+
+               |                          |
+        inp --| XMP1 88 um lvt     inn --| XMP2 88 um lvt
+               |                          |
+              sn -> converter            sp -> converter
+               |                          |
+             XRLN                       XRLP, idle leg XROP
+               |                          |
+              vss                        vss
+
+   The figures come from the scratch deck of the entry above (``dqs_gate``
+   on the output, idle leg released at 2.3 ns, ngspice with the ``signoff
+   sim`` corner headers, default solver, 5 ps step limit, schematic), but
+   each edge is timed from the driver's differential crossing, the ideal
+   source behind the 40 ohm drivers, rather than from the pads'. Each
+   figure is an output edge less the mean of the eighth to seventeenth,
+   rising edge then falling edge, in ps.
+
+   ===========================  ===============  ===============  ===============  ===============
+   Edge, from the driver        tt               ss               ss_cold          ff
+   ===========================  ===============  ===============  ===============  ===============
+   First, before                +35.9, -14.8     +42.8, -16.0     +38.0, -14.1     +31.8, -14.8
+   Second, before               +8.5, -6.9       +9.0, -6.8       +7.5, -6.3       +8.8, -7.2
+   Third, before                +4.4, -4.1       +4.7, -4.1       +3.9, -3.7       +4.6, -4.3
+   Fourth, before               +2.5, -2.6       +2.7, -2.6       +2.2, -2.4       +2.6, -2.7
+   First, after                 +3.7, -2.7       +2.5, +2.6       -11.7, +5.8      +8.7, -6.7
+   Second, after                +3.9, -4.1       +0.5, -2.7       -0.2, -2.2       +5.8, -4.7
+   Third, after                 +3.0, -2.7       +2.6, -2.5       +1.5, -2.0       +3.4, -2.8
+   Fourth, after                +1.8, -1.8       +1.9, -1.7       +1.0, -1.4       +2.0, -1.8
+   Worst, before                35.9             42.8             38.0             31.8
+   Worst, after                 4.1              2.7              11.7             8.7
+   Pads' first edge, after      +30.8, -9.9      +33.1, -9.4      +32.2, -9.6      +28.5, -10.4
+   Steady delay before (ps)     1002.2           1121.0           1041.8           911.2
+   Steady delay after (ps)      978.5            1101.1           1012.8           884.6
+   ===========================  ===============  ===============  ===============  ===============
+
+   The worst first-edge error over the first four edges fell by 23.1 to
+   40.1 ps at every corner. The pads' row is the first edge timed from the
+   driver to the pads, which the receiver's input moves by under 0.5 ps.
+   The steady delay is the rising edge from the driver, and behind the pads
+   it is now 398.8, 520.9, 433.7 and 305.4 ps against 422.2, 540.5, 462.5
+   and 331.5 ps. The spread over the corners follows the zero. The
+   resistor reads 606, 708, 670 and 512 ohm and the capacitor 0.98, 1.10,
+   1.10 and 0.87 pF at tt, ss, ss_cold and ff, and the colder pair's higher
+   transconductance peaks ss_cold the most, 1.94 at DC against 2.88 at
+   800 MHz.
+
+   The receiver's other figures, before and after. The ``frontend`` rows
+   come from a scratch copy of the bench's strobe section under ``signoff
+   sim``, and the offset rows from a scratch copy of the ``offset`` bench's
+   strobe section with an idle-high search at 150 mV of common mode up to
+   360 mV at the pads, 100 mismatch samples a corner under ``signoff sim``
+   (schematic throughout).
+
+   =======================================  ==============  ==============  ==============  ==============
+   Figure                                   tt              ss              ss_cold         ff
+   =======================================  ==============  ==============  ==============  ==============
+   Duty error, slow burst (ps)              -1.4 / +0.7     -2.4 / -0.9     +11.1 / +13.0   -5.3 / -3.1
+   Duty error, sharp burst (ps)             -1.5 / -1.2     +2.3 / +3.2     +6.9 / +7.5     -9.5 / -9.8
+   Current, ``out`` low (uA)                885.6 / 885.6   724.6 / 724.4   688.6 / 688.5   1098.6 / 1098.7
+   Undriven strobe, idle high (uV)          0.25 / 0.28     2.9 / 3.2       0.002 / 0.066   0.027 / 0.030
+   Idle offset, no mismatch (mV)            62.7 / 126.3    66.3 / 127.3    46.7 / 100.9    59.1 / 125.8
+   Least idle offset, 100 samples (mV)      52.4 / 112.3    55.1 / 113.2    37.6 / 87.0     49.2 / 111.4
+   Offset sigma, 100 samples (mV)           3.46 / 4.65     3.67 / 4.83     3.12 / 4.19     3.31 / 4.52
+   Worst offset, 100 samples (mV)           9.7 / 16.3      10.4 / 16.8     8.3 / 14.2      9.4 / 15.8
+   Duty mean, 100 samples (ps)              -2.2 / +1.2     -4.1 / +2.9     +15.1 / +20.8   -6.4 / -4.5
+   Duty sigma, 100 samples (ps)             9.4 / 9.4       11.3 / 11.0     10.2 / 9.8      8.5 / 9.0
+   Worst duty, 100 samples (ps)             26.6 / -29.8    29.4 / -31.6    41.0 / 43.6     -25.9 / -34.7
+   =======================================  ==============  ==============  ==============  ==============
+
+   The steady duty error on the ``frontend`` strobe stays within 13.0 ps
+   at every corner, and the current moves by under 0.1 %. The idle leg now
+   gives 100.9 to 127.3 mV with no mismatch and 87.0 mV in the least
+   sample, where it gave 46.7 mV at ss_cold before and 37.6 mV in the
+   least sample. The cost is offset. The offset sigma rose by about 1.2 mV
+   and the worst sample by 5.9 to 6.6 mV, the offset bench's duty mean at
+   ss_cold by 5.8 ps, and its worst duty sample at ff from -25.9 to -34.7
+   ps. The duty sigma grew by 0.5 ps at most. In 20-sample runs at
+   tt the offset sigma was 3.0, 4.3, 4.9 and 5.8 mV for DC gains of 2.76,
+   1.65, 1.43 and 1.21, and the halves of a 1.43 stage with 48 x 1 um tail
+   sources or 4 x 16.8 um loads moved it by under 0.3 mV at every corner,
+   so the converter and the stages behind it, seen through the lower gain, set the growth.
+   The input pair stays in saturation where the mirror balances, 351 mV of
+   source-drain voltage against a saturation voltage of 187 mV at tt, as
+   before, and its least source-drain voltage on the scratch deck rose
+   from 114.0 to 137.8 mV at tt (108 to 169 mV before, 133 to 241 mV after,
+   over the corners). The kit's MIM model carries no bottom-plate
+   capacitance, which adds to one tail node only, and no run estimated it.
+
+   On the ``frontend`` bench at tt (``signoff sim bench/blocks.toml
+   frontend --corner tt``, schematic), the strobe's duty error is +0.75 ps
+   on the slow burst against -1.41 ps, and -1.20 ps on the sharp burst
+   against -1.48 ps. The current with ``out`` low is 885.55 uA against
+   885.59 uA, and an undriven strobe reads 0.30 uV against 0.25 uV. The
+   bench's other rows, which do not measure ``dqs_rx``, did not move.
+
+   Attempts, on the scratch deck above with the resistor as ``res_high_po``
+   at 2 um width. Worst first-edge errors from the driver are given at tt,
+   ss, ss_cold and ff where all four ran.
+
+   #. 1.17 kohm and 14 x 14 um (DC gain 1.21): 5.0, 3.2, 12.6 and 10.7 ps.
+      Dropped, because the ``frontend`` slow burst's duty error came to
+      +15.1 ps at ss_cold and the offset sigma to 5.2 to 6.0 mV (20
+      samples).
+   #. 1.17 kohm and 20 x 20 um: the first rising edge 23.5 ps early at tt.
+      About 2.3 kohm and 14 x 14 um (DC gain 0.79): 34.3 ps early at tt.
+   #. About 860 ohm and 16 x 16 um (DC gain 1.43): 9.0, 5.8, 7.8 and 14.8
+      ps, with +14.4 ps on the slow burst at ss_cold and 4.5 to 5.1 mV of
+      offset sigma (20 samples). Its tail sources at 48 x 1 um each cut the
+      current by 7 % and moved the sharp burst to -17.3 ps at ff.
+   #. 610 ohm and 20 x 20 um (DC gain 1.65): 9.7, 8.5, 6.7 and 14.2 ps.
+      With 23 x 23 um: 3.8, 4.4, 13.9 and 6.1 ps. With 22 x 22 um: 4.1,
+      2.7, 11.7 and 8.7 ps, which was kept.
+   #. About 470 ohm at 4 um width and 23 x 23 um (DC gain 1.82): 12.8 ps
+      at tt and 16.3 ps at ff.
 
 Open points
 -----------
