@@ -69,10 +69,11 @@ let aux_supply = 0
 let level = 0
 
 * Run from the ramp through lock, one microsecond of tracking and the hold at code 0
-* Stop once the hold has ended, or at 1.8 us.
+* Stop once the hold has ended, or at 2.8 us, which still leaves a lock at the row's 1500 ns
+* after the 150 ns reset its microsecond of tracking and its hold.
 echo "dll: transient from the ramp until the hold ends"
 stop when v(finished) > 0.9
-tran 10p 1.8u 0 50p
+tran 10p 2.8u 0 50p
 delete all
 
 * Read the supply and the reset release
@@ -147,11 +148,13 @@ echo "longest_code_toggles = $&longest_code_toggles"
 echo "range_error_seen = $&range_error_seen"
 
 * Time the line and both buffers at each update through the microsecond after lock
-* Each update's edge leaves the replica 30 ns after the code step, on a settled bias. The 25th update
-* is the last before the hold at code 0, which starts 1.02 us after lock. The line's edge is
-* followed stage by stage, and each buffer's delay is taken on its rising output, the edge the detector reads.
+* Each update's edge leaves the replica 30 ns after the code step, on a settled bias, as the loop's
+* detector window opens. The loop updates every 60 ns, so the 17th update is the last before the hold at
+* code 0, which starts 1.02 us after lock. The line's edge is followed stage by stage, and each buffer's
+* delay is taken on its rising output, the edge the detector reads.
 let period = 1.25e-9
-let updates = 25
+let update_period = 60e-9
+let updates = 17
 let master_sum = 0
 let master_low = 1e6
 let master_high = 0
@@ -161,7 +164,7 @@ let difference_worst = 0
 let shift_sum = 0
 let update = 0
 while update < updates
-  let sample_at = locked_at + update*40e-9 + 30e-9
+  let sample_at = locked_at + update*update_period + 30e-9
   meas tran code_sample find codev at=$&sample_at
   meas tran line_start when v(xdll.line_in)=$&half rise=1 td=$&sample_at
   set tprev = "$&line_start"

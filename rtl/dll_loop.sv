@@ -20,6 +20,15 @@ module dll_loop (
   localparam logic [5:0] LONGEST = 6'd0;
   localparam logic [6:0] STEP = 7'd8;
 
+  // Update every six word clocks, and open the detector window 30 ns after each code step.
+  // The master DAC settles in 12.7 (ss_cold) to 18.3 ns (ss) after an 8-code step (the model
+  // parameter files of make model-params), and the line then still carries decisions of the
+  // code before it for one line delay and the detector's resolve time, up to 20.4 ns at ss.
+  // The window runs from 30 to 40 ns after the step, 9.6 ns after that at the slowest corner.
+  // The two-flop synchroniser hands the window's flag and early to the update 20 ns later.
+  localparam logic [2:0] LAST_PHASE = 3'd5;
+  localparam logic [2:0] OPEN_PHASE = 3'd3;
+
   typedef enum logic [2:0] {
     IDLE,
     STEP_UP,
@@ -29,7 +38,8 @@ module dll_loop (
   } state_t;
 
   state_t state;
-  logic [1:0] phase;
+  logic [2:0] phase;
+  logic [2:0] next_phase;
   logic [5:0] early_code;
   logic [5:0] late_code;
   logic seen_early;
@@ -42,12 +52,15 @@ module dll_loop (
   assign start = enable && !enable_q;
   assign load = enable && preset && !preset_q;
 
-  // Clear the activity flag for the word clock after each code step
+  // Count the word clocks since the last code step
+  assign next_phase = (start || load || phase == LAST_PHASE) ? 3'd0 : phase + 3'd1;
+
+  // Clear the activity flag until the DAC has settled
   logic window_clear;
 
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) window_clear <= 1'b1;
-    else window_clear <= (phase == 2'd3) || start || load || !enable;
+    else window_clear <= (next_phase < OPEN_PHASE) || !enable;
   end
 
   // Flag decisions in the window.
@@ -78,8 +91,8 @@ module dll_loop (
 
   // Read a detector with no decision in the window as a line that is too slow.
   // Both synchronised inputs are read at an update as they stood two word clocks
-  // earlier, so early and the window both cover the second word clock after a code
-  // step, when the bias has settled.
+  // earlier, at the window's end 40 ns after the code step, so the flag covers the
+  // window alone and early is the last decision in it.
   logic silent;
   logic early;
   assign silent = !decided_sync[1];
@@ -111,7 +124,7 @@ module dll_loop (
     end else begin
       enable_q <= enable;
       preset_q <= preset;
-      phase <= phase + 2'd1;
+      phase <= next_phase;
 
       if (!enable) begin
         state <= IDLE;
@@ -119,16 +132,14 @@ module dll_loop (
         seen_early <= 1'b0;
       end else if (load || (start && preset)) begin
         state <= TRACK;
-        phase <= '0;
         code <= preset_code;
       end else if (start) begin
         state <= STEP_UP;
-        phase <= '0;
         code <= SHORTEST;
         early_code <= SHORTEST;
         late_code <= LONGEST;
         seen_early <= 1'b0;
-      end else if (phase == 2'd3) begin
+      end else if (phase == LAST_PHASE) begin
         case (state)
           IDLE: ;
 
@@ -182,7 +193,7 @@ module dll_loop (
   // Flag each update for one word clock, with the new code
   always_ff @(posedge clk_word or negedge rst_n) begin
     if (!rst_n) update <= 1'b0;
-    else update <= enable && !start && !load && (phase == 2'd3) && (state != IDLE);
+    else update <= enable && !start && !load && (phase == LAST_PHASE) && (state != IDLE);
   end
 
 endmodule

@@ -43,6 +43,8 @@ module levar_sequencer (
     // Each step may take 1.8 to 3.6 times its time on the model at tt, the deskew step 1.2
     // times its 22.2 us on operating taps 1 and 2 at ss_cold. The time-outs add up to 39.5 us,
     // so a training that ends on a time-out still ends within 40 us.
+    // The DLL's 1.5 us is the lock row's limit, 2.2 times its lock of 670 ns on the model at tt
+    // and 2.1 times the 730 ns at ff, with the loop's update every six word clocks.
     localparam logic [11:0] DLL_LIMIT    = 12'd150;
     localparam logic [11:0] GATE_LIMIT   = 12'd450;
     localparam logic [11:0] OFFSET_LIMIT = 12'd250;

@@ -125,12 +125,26 @@ module logic_tb;
     trained = 1;
   endtask
 
+  // Time the DLL's first lock after each enable
+  real dll_enabled_at = 0.0;
+  real dll_lock_ns = -1.0;
+
+  always @(posedge harness.logic_top.dll_enable) begin
+    dll_enabled_at = $realtime;
+    dll_lock_ns = -1.0;
+  end
+
+  always @(posedge harness.dll_locked)
+    if (dll_lock_ns < 0.0)
+      dll_lock_ns = ($realtime - dll_enabled_at) / 1000.0;
+
   // Train and check that training ended cleanly
   task automatic train_cleanly(input bit expect_gate_timeout, input logic [15:0] expect_cal_fail);
     harness.reset();
     harness.train(LIMIT_US);
     $display("logic: %s: trained in %0.2f us, dll_code %0d, coarse_tap %0d, cal_fail 0x%h, deskew_flag 0x%h",
              case_name, harness.train_time_us, harness.dll_code, harness.coarse_tap, harness.cal_fail, harness.deskew_flag);
+    $display("logic: %s: DLL locked %0.1f ns after its enable", case_name, dll_lock_ns);
     check(harness.train_finished, "train_done within the limit");
     check(harness.train_time_us <= 40.0, "training within 40 us");
     check(!harness.step_timeout, "no step time-out");
@@ -585,7 +599,12 @@ module logic_tb;
     harness.checking_gate = 1;
     steps = harness.byte_model.slave_steps;
     steps_in_burst = harness.byte_model.slave_steps_in_burst;
-    run_drifting_prbs(40, 12, 3);
+
+    // Drift after every fourth burst, so that the filter's steps fall at several phases of the bursts.
+    // The reads come every 13 word clocks and the loop updates every six. Drifts three bursts apart
+    // put every step at one of two phases, both between bursts, and a filter that ignores quiet then
+    // went unseen.
+    run_drifting_prbs(52, 12, 4);
     harness.read_register(6'h0d, register);
     $display("logic: %s: %0d slave code steps, %0d inside a burst, slave_code %0d (register %0d), dll_code %0d, %0d PRBS errors, %0d bits differ",
              case_name, harness.byte_model.slave_steps - steps, harness.byte_model.slave_steps_in_burst - steps_in_burst,

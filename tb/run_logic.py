@@ -114,7 +114,8 @@ def run(binary, parameters, plusargs, names):
             if assertions <= 5:
                 print(line)
             continue
-        if "check failed" in line or "misplaced" in line or "operating tap" in line or "trained in" in line:
+        if ("check failed" in line or "misplaced" in line or "operating tap" in line or "trained in" in line
+                or "DLL locked" in line):
             print(line)
         match = RESULT.match(line)
         if match:

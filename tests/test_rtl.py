@@ -59,6 +59,13 @@ def test_slave_code(tmp_path):
     assert figure(log, "failures") == 0, log
 
 
+def test_dll_window_opens_after_the_dac_settles(tmp_path):
+    log = run_testbench(ROOT / "tests" / "rtl" / "dll_window_tb.sv", "dll_window_tb", tmp_path)
+    print(log)
+    assert figure(log, "cases") == 2
+    assert figure(log, "failures") == 0, log
+
+
 def test_slave_hold_case_catches_a_step_inside_a_burst(tmp_path):
     print("applying the deliberate slave code bug to a copy and running the logic bench's hold case")
     for tool in ("iverilog", "vvp", "git"):

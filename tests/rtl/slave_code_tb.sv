@@ -72,14 +72,14 @@ module slave_code_tb;
     repeat (2) @(negedge clk_word);
   endtask
 
-  // One loop update with a new master code, four word clocks apart
+  // One loop update with a new master code, six word clocks apart as in dll_loop
   task automatic update_to(input logic [5:0] value);
     @(negedge clk_word);
     master_code = value;
     update = 1'b1;
     @(negedge clk_word);
     update = 1'b0;
-    repeat (2) @(negedge clk_word);
+    repeat (4) @(negedge clk_word);
   endtask
 
   // Dither the master between two codes for a count of updates
@@ -253,10 +253,10 @@ module slave_code_tb;
     check(loop_slave == 6'd19, "slave at 19 after the flip drifts to 19");
     $display("slave_code: took %0d, slave %0d with the loop at %0d", taken_code, loop_slave, loop_code);
 
-    begin_case("loop_flags_one_update_every_four_word_clocks");
+    begin_case("loop_flags_one_update_every_six_word_clocks");
     count_before = update_count;
-    repeat (40) @(negedge clk_word);
-    check(update_count - count_before == 10 && longest_update_run == 1, "10 single-clock updates in 40 word clocks");
+    repeat (60) @(negedge clk_word);
+    check(update_count - count_before == 10 && longest_update_run == 1, "10 single-clock updates in 60 word clocks");
 
     begin_case("loop_flip_58_takes_58");
     run_loop(58, 20);
