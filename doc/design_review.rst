@@ -70,7 +70,7 @@ Findings of the first review
        detector decision every cycle, so no dither can be shown.
      - serious
      - The DLL loop runs as RTL in ``d_cosim`` in the lane, preset to the
-       model's code, updating every 4 word clocks, for at least 300 ns.
+       model's code, updating every 6 word clocks, for at least 300 ns.
      - The lane runs ``dll_loop`` in ``d_cosim`` preset to the trained code
        and prints ``pd_early_share`` and ``dll_code_offset_lsb`` (rows
        ``dll_dither`` and ``dll_code_match``). The lane record is about

@@ -51,7 +51,7 @@ After reset, or when ``enable`` rises, the loop sets code 63 and steps 8 codes
 at a time towards longer delay. It records each code that the detector calls
 early. At the first late decision after an early one it binary-searches between
 those two codes, then tracks with a bang-bang integrator of one code. It
-updates every four word clocks, so the loop dithers between two codes.
+updates every six word clocks, 60 ns, so the loop dithers between two codes.
 
 =================  ==========================================================
 Output             Meaning
@@ -61,21 +61,32 @@ Output             Meaning
 ``range_error``    the search reached code 0 without an early-to-late change
 =================  ==========================================================
 
-The loop reads ``pd_early`` through two flops. At an update it acts on the
-detector as it stood in the second word clock after the last code step, when
-the bias has settled to the new code.
+The loop reads the detector only in a window from 30 to 40 ns after each code
+step, when the bias has settled to the new code. The model's DAC settles in
+12.7 ns (ss_cold) to 18.3 ns (ss) after an 8-code step, and the line still
+carries decisions of the code before the step for one line delay and the
+detector's resolve time after that, up to 20.4 ns at ss. The window opens
+9.6 ns later than that at the slowest corner.
+
+=========================  =====================================================
+Time after a code step     Loop
+=========================  =====================================================
+0 to 30 ns                 activity flag held clear
+30 to 40 ns                window open, the first rising toggle sets the flag
+40 ns                      flag and ``pd_early`` sampled into two flops each
+60 ns                      update reads both and may step the code
+=========================  =====================================================
 
 A line that does not toggle gives the detector no clock, and ``early`` then
 holds its last value. The loop therefore also watches ``decided``. A flag
-clocked by ``pd_decided`` is cleared for the word clock after each code step
-and set by the next rising toggle. The flag passes through two flops, and an
-update that finds it clear reads the detector as silent and the line as too
-slow. Codes 0 to about 3 stall the line at tt, and the search treats them as
-late.
+clocked by ``pd_decided`` is held clear until the window opens and set by the
+next rising toggle. An update that finds it clear reads the detector as silent
+and the line as too slow, and ``early`` counts only with the flag set. Codes 0
+to about 3 stall the line at tt, and the search treats them as late.
 
 With ``preset`` high when ``enable`` rises, or when ``preset`` rises while
 ``enable`` is high, the loop loads ``preset_code`` and tracks from there. The
-first update comes four word clocks after the load.
+first update comes six word clocks after the load.
 
 ``pd_decided`` clocks the activity flag. Give it its own clock definition or a
 false path in the flow, because it runs at up to 400 MHz and is asynchronous
@@ -107,7 +118,7 @@ The supply ramps from 0 to vdd in 50 ns and the reset is released at 150 ns.
 ``dll_bench`` divides the reference by 8 into the word clock, runs the loop,
 and holds code 0 for 8 word clocks once the loop has tracked for 1.02 us. Its
 output ``finished`` rises as the hold ends, and the deck stops the transient
-there, or at 1.8 us if it never rises. After the transient the deck loads
+there, or at 2.8 us if it never rises. After the transient the deck loads
 ``dll_reference.cir``, a second circuit that ``dll_build.sh`` writes from the
 run's own header (corner, models and cells) with one ``control_dac`` at code 0
 on its own supply, and reads the reference's supply sensitivity on operating
@@ -141,9 +152,9 @@ Figure                            Definition
 ``longest_code_toggles``          1 when the line still toggles at code 0
 ``delay_max_ps``                  line delay at code 0, printed only when it toggles
 ``range_error_seen``              1 when ``range_error`` rose during the run
-``master_minus_period_ps``        line delay less T, averaged over 25 updates after lock (the lock point)
-``master_minus_period_low_ps``    the shortest of those 25, less T
-``master_minus_period_high_ps``   the longest of those 25, less T
+``master_minus_period_ps``        line delay less T, averaged over 17 updates after lock (the lock point)
+``master_minus_period_low_ps``    the shortest of those 17, less T
+``master_minus_period_high_ps``   the longest of those 17, less T
 ``tap_ps``                        the average line delay over eight, one tap
 ``buffer_reference_ps``           reference buffer, replica output to its rising output, averaged
 ``buffer_line_ps``                line buffer, line output to its rising output, averaged
@@ -151,8 +162,8 @@ Figure                            Definition
 ``shift_buffer_ps``               the level shifter's own buffer, averaged
 ================================  ==========================================================================
 
-The timing figures are read at each of the 25 updates after lock, on the edge
-that leaves the replica 30 ns after the update, and each buffer on its rising
+The timing figures are read at each of the 17 updates in the microsecond after
+lock, on the edge that leaves the replica 30 ns after the update, and each buffer on its rising
 output, the edge that the detector reads. The deck prints each update's code
 and delays on a line of its own. The deck carries no bias load beside
 ``master_dll``'s own, since the slave and deskew lines take ``slave_bias``.
@@ -515,6 +526,43 @@ run needs 1.59 to 1.75 us of simulated time for the lock and the
 microsecond after it, at 0.30 (ss) to 0.53 (ff) CPU s a nanosecond. At ff
 the lock alone, 654 ns from the ramp's start, takes more than 5 CPU minutes.
 
+Update every six word clocks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop now updates every 60 ns instead of 40 ns (see "Loop operation"), so
+the search takes half as long again and the bench's run grows with the lock.
+The table gives one run of ``signoff sim signoff/levar.toml dll --corner tt``
+before the change (commit db9be33, in a scratch copy) and one after it,
+schematic, each under ``/usr/bin/time`` while other simulations shared the
+machine's 8 cores. The figures after lock come from 25 updates before and 17
+after, the updates that fit the microsecond after lock.
+
+==================================  ==============  ==============
+Figure at tt                        Before          After
+==================================  ==============  ==============
+``lock_ns`` (at most 1500)          463.92          683.92
+``lock_code``                       14              14
+codes over the updates              13, 14          13, 14
+``dither_span_codes``               2               2
+``master_minus_period_ps``          +29.1           +29.3
+``master_minus_period_low_ps``      +18.1           +17.8
+``master_minus_period_high_ps``     +41.9           +42.7
+``tap_ps``                          159.9           159.9
+``buffer_difference_ps``            -1.7            +1.6
+``delay_min_ps`` (code 63)          874.9           874.9
+``range_error_seen``                0               0
+simulated time (us)                 1.714           1.934
+CPU seconds                         253.0           247.5
+==================================  ==============  ==============
+
+The run after the change simulates 220 ns more and took 5.5 CPU s less, so
+the machine's load moved the time by more than the longer run did. At 0.30
+to 0.53 CPU s a simulated nanosecond (see "KLU and fewer saved nodes") the
+longer lock costs about 70 to 120 CPU s a corner, an estimate from the tt
+run's 220 ns. The ss, ss_cold and ff runs were not repeated. The transient
+now stops at 2.8 us at the latest instead of 1.8 us, which a run reaches only
+when ``finished`` never rises.
+
 Design failures and fixes
 -------------------------
 
@@ -708,6 +756,16 @@ Decision toggle aliased by the word clock
    Cause: ``decided`` toggles at 400 MHz, an exact multiple of the word clock,
    so a synchroniser sampling it can read the same value every word clock.
    Fix: a flag clocked by ``pd_decided`` and cleared after each code step.
+
+Stalled code read as early while the DAC settled
+   Cause: the loop updated every four word clocks and read the detector as
+   it stood 10 to 20 ns after a code step, while the model's DAC settles in
+   up to 18.3 ns, so decisions of the code before a step set the activity
+   flag and held ``early`` on a stalled code. The logic bench's
+   ``dll_stall_slow_codes`` ended on the stalled code 12. Fix: the loop
+   updates every six word clocks and reads the detector from 30 to 40 ns
+   after each step (training logic design notes, "Slow code read as alive
+   while the DAC settles").
 
 Silent line read one update late
    Cause: the first loop counted two word clocks without a change of the

@@ -318,7 +318,7 @@ and deskew lines about 3 ns after the gate. A step taken on a quiet word clock
 comes at least 30 ns before the next burst's first strobe edge reaches the
 gate, because the next request leaves on the following word clock at the
 earliest and the DRAM answers 12 ns or more after the edge that samples it.
-That covers the DAC's settling time of 7.4 to 15.6 ns in the parameter files.
+That covers the DAC's settling time of 12.7 to 18.3 ns in the parameter files.
 In the logic bench's ``train_tt`` and ``slave_code_held_in_bursts`` cases
 (model, commit 66b906f, one run with a monitor that is not kept) COLLECT began
 at least 41.1 ns after the gate closed, and every slave step came at least
@@ -708,20 +708,80 @@ same figures, and ``dll_stall_slow_codes``. In that case codes 0 to 11 stall. Th
 puts code 15 on the early side (1249.8 ps against a target of 1277.9 ps), so
 the coarse search steps from 15 to the stalled code 7, where the loop read
 early again and stepped on to code 0. A monitor of the loop showed why. The
-loop reads the detector as it stood 10 to 20 ns after a code step, while the
-new file's DAC settles in 16.4 ns (14.9 ns in the old one), so decisions of
-the code before the step set the activity flag and hold ``early``. From
-code 0 the search tracked up through the stalled codes one update at a time,
-the slave line followed a stalled code, gate training timed out at 0.76 us
-and the loop stood at the stalled code 12 (worst slicer 258.7 ps from its eye
-centre).
+loop updated every four word clocks and read the detector as it stood 10 to
+20 ns after a code step, while the new file's DAC settles in 16.4 ns (14.9 ns
+in the old one), so decisions of the code before the step set the activity
+flag and held ``early``. From code 0 the search tracked up through the stalled
+codes one update at a time, the slave line followed a stalled code, gate
+training timed out at 0.76 us and the loop stood at the stalled code 12
+(worst slicer 258.7 ps from its eye centre).
 
-Not mended. Clearing the flag for two word clocks after each step left it
-set only after the update had read it, since the two-flop synchroniser reads
-the flag as it stood two word clocks earlier, and the loop then saw every
-code as silent and stopped at code 0 with a range error (the same case, one
-run). A window that opens after the DAC settles needs a longer update period
-or a faster DAC, which moves the lock time, so the case stays a listed miss
-(``dll_window_before_settle`` in ``signoff/pending``). ``train_ff`` and
-``train_ss_skew50``, which failed on the earlier copies with the tables, pass
-on the new files (worst slicers -38.3 and +30.3 ps).
+Clearing the flag for two word clocks after each step was tried first. It
+left the flag set only after the update had read it, since the two-flop
+synchroniser reads the flag as it stood two word clocks earlier, and the loop
+then saw every code as silent and stopped at code 0 with a range error (the
+same case, one run).
+
+Fix. ``dll_loop`` updates every six word clocks, 60 ns. It holds the activity
+flag clear for three word clocks after each code step and samples the flag and
+``early`` 40 ns after the step, so both come from a window 30 to 40 ns after
+it, and the update reads them through the synchroniser at 60 ns. The parameter
+files give the DAC 12.7 ns (ss_cold) to 18.3 ns (ss) to settle after an
+8-code step, and the code before the step can still give a decision one line
+delay and one detector resolve time later, at most 20.4 ns after the step at
+ss. The window opens 9.6 ns after that. The master DLL design notes give the
+window's timing. The rules of the search, the tracking and ``slave_code`` are
+unchanged. The sequencer's DLL time-out stays at 1.5 us, the lock row's limit.
+
+``tests/rtl/dll_window_tb.sv`` (``make test``) runs the loop alone against a
+detector that takes each code one settling time after the step, with codes
+below 12 stalled and the flip at 15. It settles at 18.3 ns and at 27.5 ns, and
+the loop must track over the flip and never on a stalled code. In a scratch
+run the loop before the change failed both cases and tracked down to code 6.
+
+The longer period hid the planted bug of ``slave_code_held_in_bursts``, a
+filter told that the lines are always quiet, which ``tests/test_rtl.py``
+applies to a copy. The copy stepped 14 times, never inside a burst, and the
+case passed. The logic's PRBS7 reads come every 13 word clocks, and with
+drifts three bursts apart every step fell at one of two phases of the reads,
+both between bursts. The case now drifts after every fourth burst and reads 52
+bursts. The copy then stepped 14 times, 3 of them inside a burst, and failed,
+while the design passed (model, one run each).
+
+The logic bench (model, ``python3 tb/run_logic.py``) ran before the change, on
+commit db9be33 in a scratch copy, and after it with the hold case's new
+drifts, on the same machine while other simulations shared its 8 cores. It
+took 152.6 and 170.3 CPU s under ``/usr/bin/time``, the hold case's 12 more
+bursts among them. ``dll_stall_slow_codes`` now passes. The loop locks
+at code 13 there, training ends in 28.84 us and the worst slicer samples
+33.9 ps from its eye centre. No other case changed its result. The failures
+fell from 5 of 27 to 4 of 27.
+
+====================================  ========  ========  ==========  ==========
+Corner file and case                  Lock      Lock      Training    Training
+                                      before    after     before      after
+                                      (ns)      (ns)      (us)        (us)
+====================================  ========  ========  ==========  ==========
+tt, ``train_tt``                      450       670       28.62       28.84
+ss, ``train_ss_skew50``               410       550       28.57       28.71
+ss_cold, ``train_ss_cold_skew50``     370       550       28.55       28.73
+ff, ``train_ff``                      490       730       28.67       28.91
+====================================  ========  ========  ==========  ==========
+
+The lock is timed from the loop's enable to ``locked``, which the bench now
+prints for every training. The lock times before the change come from the same
+``train`` cases run alone on the logic before the change with that print added.
+Training stays under the plan's 30 us and the specification's 40 us. The
+worst slicers of the corner files moved only at ss, from +30.3 to -31.0 ps,
+for a cause not traced. The loop's code at the end of training moved by one
+at ss_cold (30 to 29) and ff (4 to 5).
+
+Synthesis (``make rtl``) gives 36765 cells and 319003 um2 with no latch,
+against 36962 cells and 319453 um2 on commit db9be33 with the same tools, and
+Verilator's lint passes. The reset test (``make reset``) finds 0 unknown bits
+of 498 outputs, before and after the change.
+
+The ``dll`` bench at tt (schematic) locked in 683.9 ns from the reset release
+against 463.9 ns before, with the same lock code and dither. Its run is
+220 ns longer, and its CPU time is in the master DLL design notes under
+"Update every six word clocks". The other corners were not run.

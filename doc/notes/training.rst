@@ -454,8 +454,10 @@ Delay decks run with a 20 ps step limit
    the model's loop then stopped at code 0 after 0.40 us, so that the model
    run ended without a sampled bit (``make model-params`` and the model run
    on its ff file, scratch worktree). The decks keep 20 ps until the loop's
-   search past a stalled slowest code is mended (the logic bench's
-   ``dll_stall_slow_codes`` case fails as well).
+   search past a stalled slowest code is mended. The loop now reads its
+   detector only after the DAC has settled, and ``dll_stall_slow_codes``
+   passes (logic design notes, "Slow code read as alive while the DAC
+   settles"), but the decks were not run again with 10 ps steps.
 
 Open items
 ----------
