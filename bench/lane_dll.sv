@@ -2,8 +2,9 @@
 `timescale 1ns / 1ps
 
 // The lane runs this module in d_cosim. It divides the reference into the word
-// clock, runs dll_loop preset to the code that training found on the model, and
-// places the gate of each read with gate_retimer at the trained gate code.
+// clock, runs dll_loop preset to the lock code that training found on the model,
+// the upper code of the model's dither, and places the gate of each read with
+// gate_retimer at the trained gate code.
 // Until the loop has loaded that code, the master is held at it too, so the lane's
 // bias never visits the loop's reset code.
 module lane_dll #(

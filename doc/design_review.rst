@@ -71,9 +71,10 @@ Findings of the first review
      - serious
      - The DLL loop runs as RTL in ``d_cosim`` in the lane, preset to the
        model's code, updating every 6 word clocks, for at least 300 ns.
-     - The lane runs ``dll_loop`` in ``d_cosim`` preset to the trained code
-       and prints ``pd_early_share`` and ``dll_code_offset_lsb`` (rows
-       ``dll_dither`` and ``dll_code_match``). The lane record is about
+     - The lane runs ``dll_loop`` in ``d_cosim`` preset to the model's lock
+       code, the upper code of its dither, and prints ``pd_early_share``
+       and ``dll_code_offset_lsb`` (rows ``dll_dither`` and
+       ``dll_code_match``). The lane record is about
        110 ns, not 300 ns, by the revised budget (DR26).
    * - DR6
      - A binary search from mid code at ``ss`` probes past 3T/2 and locks at

@@ -177,7 +177,7 @@ def stimulus(setup, codes, data, starts):
 
     # Static register outputs, and the DLL code that the DAC holds until the loop's own output takes over
     lines += ["", "* Register codes"]
-    levels = code_nodes(codes["dll"], 6, f"{vdd}").split()
+    levels = code_nodes(codes["lock"], 6, f"{vdd}").split()
     lines.append(".param " + " ".join(f"dll_preset{bit}={level}" for bit, level in zip(reversed(range(6)), levels)))
     levels = code_nodes(codes["slave"], 6, f"{vdd}").split()
     lines.append(".param " + " ".join(f"slave_preset{bit}={level}" for bit, level in zip(reversed(range(6)), levels)))
@@ -262,7 +262,7 @@ def build_loop(folder, codes, edges):
     """
     if len(edges) != 4:
         raise BenchError(f"the lane's gate logic takes four reads, not {len(edges)}")
-    settings = {"PRESET": codes["dll"], "GATE_REF_CYCLES": codes["gate_ref_cycles"], "GATE_TAP": codes["gate_tap"],
+    settings = {"PRESET": codes["lock"], "GATE_REF_CYCLES": codes["gate_ref_cycles"], "GATE_TAP": codes["gate_tap"],
                 "GATE_LENGTH": codes["gate_length"]}
     settings.update({f"READ{index}": edge for index, edge in enumerate(edges)})
     command = ["iverilog", "-g2012", "-s", "lane_dll", *[f"-Plane_dll.{name}={value}" for name, value in settings.items()],
@@ -519,7 +519,11 @@ def lane():
     # Train the logic on the model, from block runs at this corner
     trained = training.train(setup)
     parameters = training.read_parameters(setup["folder"] / "model_parameters.txt")
-    codes = {"dll": int(trained["dll_code"]), "slave": int(trained["slave_code"]), "tap": int(trained["coarse_tap"]),
+    # Preset the master at the model's lock code, the upper code of its dither, which the slave code holds.
+    # The loop's own code when training ends is either code of the dither, and the lane's record holds one
+    # update of the loop, 60 ns after its load, so from the lower code it may never reach the lane's flip.
+    codes = {"dll": int(trained["dll_code"]), "slave": int(trained["slave_code"]), "lock": int(trained["slave_code"]),
+             "tap": int(trained["coarse_tap"]),
              "gate_ref_cycles": int(trained["gate_ref_cycles"]), "gate_tap": int(trained["gate_tap"]),
              "gate_length": int(trained["gate_length_cycles"]) + (BURSTS_PER_READ - 1) * BURST_BITS // 2}
     for name, key in (("vref", "vref_code"), ("deskew", "deskew_code"), ("trim_r", "trim_rise"),
@@ -577,7 +581,7 @@ def lane():
     share, decisions = loop.early_share(waves["time"], waves["early"], waves["decided"], setup["vdd"], SETTLE)
     read = loop.codes(waves["time"], [waves[f"dll{bit}"] for bit in reversed(range(6))], setup["vdd"], SETTLE,
                       PERIOD)
-    offset, changes = loop.code_offset(read, codes["dll"])
+    offset, changes = loop.code_offset(read, codes["lock"])
 
     # Label each slicer edge with the DLL code in force
     for found in slicers.values():

@@ -163,8 +163,8 @@ Figure                            Definition
 ================================  ==========================================================================
 
 The timing figures are read at each of the 17 updates in the microsecond after
-lock, on the edge that leaves the replica 30 ns after the update, and each buffer on its rising
-output, the edge that the detector reads. The deck prints each update's code
+lock, on the edge that leaves the replica 30 ns after the update, and each
+buffer on its rising output, the edge that the detector reads. The deck prints each update's code
 and delays on a line of its own. The deck carries no bias load beside
 ``master_dll``'s own, since the slave and deskew lines take ``slave_bias``.
 

@@ -370,6 +370,47 @@ Loop two codes from the model's at ss
    into. In the lane in reads of commit ba13a3b at ss the loop stayed within
    one code of the model's 27, and the row was met at every corner.
 
+Loop preset on the lower code of the model's dither
+   With the loop's update every six word clocks (master DLL design notes),
+   the lane's record of 133.8 ns holds one update, 60 ns after the loop's
+   load at about 24 ns. The lane preset the loop to the code at which the
+   model's loop stood when training ended, either code of its dither. At tt
+   that was 13, the lower code, while the lane's detector flips at 15. The
+   loop stepped to 14 at 84.1 ns, every one of the 104 decisions after
+   3.5 ns but the first read late, and ``pd_early_share`` read 0.000 against
+   the ``dll_dither`` row's 0.2 (``signoff sim signoff/levar.toml lane
+   --corner tt``, schematic, 1047 CPU s for the transient). Fix: the lane
+   presets the loop to the model's lock code, the upper code of its dither,
+   which the slave code holds, and ``dll_code_offset_lsb`` counts from that
+   code. The same bench at every corner (``--corner tt,ss,ss_cold,ff -j 3``,
+   schematic) then gave:
+
+   ============================  =======  =======  =======  =======
+   Figure                        tt       ss       ss_cold  ff
+   ============================  =======  =======  =======  =======
+   Model's code at the end,      13, 14   27, 27   29, 30   5, 5
+   lock code
+   ``pd_early_share``            0.375    0.365    0.356    0.635
+   ``dll_code_offset_lsb``       1        1        1        1
+   Loop's code changes           1        1        1        1
+   Transient (CPU s)             1180     1163     1144     1187
+   ============================  =======  =======  =======  =======
+
+   Before the change (``.ci/run`` of commit b5fc435) the shares were 0.327,
+   0.317, 0.298 and 0.308. At tt, ss and ss_cold the lane's detector says
+   late at the lock code and early one code above it, at ff early at the lock
+   code, so the share sits near a third or two thirds by the time left after
+   the one update. The lane's other rows kept their figures at tt, ss_cold
+   and ff to the last printed digit or one unit of it. At ss
+   ``model_agreement`` read 7.0 % against 6.3 %, ``sampling_model_error_ps``
+   -11.2 ps against -18.7 ps and ``timing_margin_1e12`` 0.745 UI against
+   0.733 UI, for a cause not traced, with the same trained DLL and slave
+   code 27 as before. A lane in which the
+   detector flips one code below the model's lock code would read early
+   throughout and miss the row above 0.8, since one update fits the record.
+   The whole run took 5658.6 CPU s of user time and 47.9 minutes on 3 of the
+   machine's 8 cores while other simulations shared the rest.
+
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
    starved line shortens its short phase near its speed limit, so the two
