@@ -785,3 +785,9 @@ The ``dll`` bench at tt (schematic) locked in 683.9 ns from the reset release
 against 463.9 ns before, with the same lock code and dither. Its run is
 220 ns longer, and its CPU time is in the master DLL design notes under
 "Update every six word clocks". The other corners were not run.
+
+The lane, whose record holds one update of the loop at the new period, read
+no early decision at tt when its loop was preset to the lower code of the
+model's dither. It now presets the loop to the model's lock code, and
+``dll_dither`` and ``dll_code_match`` are met at every corner (lane design
+notes, "Loop preset on the lower code of the model's dither").
