@@ -490,7 +490,8 @@ def gate_timing(waves, vdd, starts, tap):
     lead, lag, reset_lag, delays = [], [], [], []
     for read, start in enumerate(starts):
         stop = start + READ_SPACING_WORDS[0] * WORD
-        opens = edges_between(waves, "gate_enable", vdd / 2, "rise", start - WORD, stop)
+        # Count no opening before SETTLE, since the gate flop has no reset and may power up set until its first clock.
+        opens = edges_between(waves, "gate_enable", vdd / 2, "rise", max(start - WORD, SETTLE), stop)
         closes = edges_between(waves, "gate_enable", vdd / 2, "fall", start, stop)
         resets = edges_between(waves, "reset", vdd / 2, "rise", start, stop)
         strobe = edges_between(waves, "strobe_rx", vdd / 2, "both", start, stop)
