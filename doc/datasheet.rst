@@ -68,7 +68,7 @@ Block               Ports                                                   Func
 ``pad_rx``          pad out vdd vss                                         ESD, 60 ohm termination, 200 fF pad
 ``vref_ladder``     code5..code0 vref vdd vss                               0 to 290 mV in 64 steps
 ``preamp``          inp inn cal outp outn vdd vss                           PMOS-input preamp, ``cal`` ties both inputs to Vref
-``dqs_rx``          inp inn idle out vdd vss                                strobe receiver, idles low while ``idle`` is high
+``dqs_rx``          inp inn idle out vdd vss                                strobe receiver with a peaking input stage against the channel's loss, idles low while ``idle`` is high
 ``slicer``          inp inn clk trim5..trim0 q qb vdd vss                   StrongARM, decides on clk rising, code 32 is zero trim
 ``phase_detector``  ref fb early decided vdd vss                            a slicer clocked by fb, sampling ref, ``decided`` toggles on each decision
 ``clock_buffer``    in out vdd vss                                          the detector's two identical buffers
@@ -122,6 +122,10 @@ commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
 figures before the gate, the spine and the clock driver were last changed.
+The DQS receiver's row is the ``frontend`` bench's at tt on commit 10566f5,
+whose receiver holds its bias on MIM and peaks its input stage, and a
+scratch copy of the bench's strobe section at the other corners (frontend
+design notes).
 
 =====================================  =======  =======  =======  =======  ==========
 Figure                                 tt       ss       ss_cold  ff       Bench
@@ -133,7 +137,7 @@ Largest Vref step (mV)                 4.60     4.29     4.44     4.92     front
 Vref settling, code 0 to 63 (ns)       28.3     38.6     33.7     20.7     frontend
 Preamp gain at 1 GHz                   2.56     2.21     3.19     2.85     frontend
 Preamp output common mode (mV)         481      465      411      499      frontend
-DQS receiver duty error, slow (ps)     0.3      6.4      15.4     -9.5     frontend
+DQS receiver duty error, slow (ps)     0.7      -0.9     13.0     -3.1     frontend
 Slicer resolve time, 6 mV (ps)         255      332      317      197      slicer
 Slicer aperture offset (ps)            61.8     75.9     79.0     47.6     slicer
 Aperture behind the preamp (ps)        61.9     73.6     77.1     47.8     slicer

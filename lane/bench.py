@@ -206,10 +206,11 @@ set num_threads=1
 save {saves}
 * Keep the analog truncation tolerance, which XSPICE lowers from 7 to 1 in a deck with A devices
 set xtrtol=7
-* Find the operating point by gmin stepping, then source stepping, then a pseudo-transient of 10 ns in 100 ps
-* steps. Skip plain Newton iteration, which converged at tt on nodes of the detector's trim divider at 4e14 V,
-* and cut ngspice's default pseudo-transient of 10 us in 100 ns steps, which ran for over an hour on KLU.
-optran 0 1 1 100p 10n 0
+* Find the operating point by gmin stepping, then source stepping, then a pseudo-transient of 10 us in 10 ns
+* steps. Skip plain Newton iteration, which converged at tt on nodes of the detector's trim divider at 4e14 V.
+* Run the pseudo-transient long enough for the slave bias's 61 pF to settle from any start, since one of 10 ns
+* left the ff slave bias at 0.43 V against 0.92 V and its lines dead through the first read.
+optran 0 1 1 10n 10u 0
 * Limit the step to 10 ps, because 25 ps steps moved single slicer clock edges by up to 16.6 ps against 5 ps
 * steps on the starved lines' slow edges, and 10 ps steps by at most 2.3 ps.
 tran 10p {stop:.6e} 0 10p

@@ -16,10 +16,10 @@ def test_analysis_runs_on_the_default_solver():
 
 
 def test_operating_point_skips_plain_newton():
-    print("checking that the operating point starts with gmin stepping and ends in a 10 ns pseudo-transient")
+    print("checking that the operating point starts with gmin stepping and ends in a 10 us pseudo-transient")
     lines = bench.analysis(30e-9, PROBES).splitlines()
-    assert [line for line in lines if line.startswith("optran")] == ["optran 0 1 1 100p 10n 0"]
-    assert lines.index("optran 0 1 1 100p 10n 0") < lines.index("tran 10p 3.000000e-08 0 10p")
+    assert [line for line in lines if line.startswith("optran")] == ["optran 0 1 1 10n 10u 0"]
+    assert lines.index("optran 0 1 1 10n 10u 0") < lines.index("tran 10p 3.000000e-08 0 10p")
 
 
 def test_transient_runs_the_lane_once(monkeypatch, tmp_path):

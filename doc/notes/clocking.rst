@@ -371,6 +371,29 @@ First strobe pulse after a read's rest, in the lane
    set the lane's worst sampling edges, -70.3 ps at ss and -68.0 ps at ff,
    against means of -11.7 and -3.2 ps.
 
+   The receiver now holds its bias on MIM and peaks its input stage against
+   the channel's loss (frontend design notes). Timed from the DRAM driver's
+   edge, the path deck through the lane's channel gives a read's first
+   edges at the slicer clock against the steady path as below, rising edge
+   then falling edge, in ps (schematic, slave tap 1, deskew code 16). The
+   first row comes from the training inside the lane runs of commit db9be33
+   at tt and ss (``signoff sim signoff/levar.toml lane``), the others from
+   ``make model-params``, each corner's ``signoff sim signoff/levar.toml
+   training`` on the commits named.
+
+   ======================  ==============  ==============  ==============  ==============
+   Receiver                tt              ss              ss_cold         ff
+   ======================  ==============  ==============  ==============  ==============
+   As before (db9be33)     +52.9, -40.0    +63.4, -62.9    not run         not run
+   Bias held (45dca4b)     +51.7, -30.9    +63.3, -40.2    +45.7, -25.5    +44.2, -30.1
+   Peaking (600e644)       +19.2, -2.6     +22.1, +5.4     -5.8, +11.8     +21.2, -10.0
+   ======================  ==============  ==============  ==============  ==============
+
+   On the receiver's own deck the peaking takes its first edges from the
+   driver to within 11.7 ps, so most of the rising edge's remaining 19 to
+   22 ps at tt, ss and ff lies in the starved slave and deskew lines, whose
+   leading edge leaves the rest late.
+
 Behaviour that you must allow for
 ---------------------------------
 

@@ -411,6 +411,21 @@ Loop preset on the lower code of the model's dither
    The whole run took 5658.6 CPU s of user time and 47.9 minutes on 3 of the
    machine's 8 cores while other simulations shared the rest.
 
+Gate flop set at power-up counted as a read's opening
+   On the peaking strobe receiver the ff lane stopped after its transient
+   with "read 0 has 2 gate openings, 1 closings and 36 strobe edges at the
+   gate's input" (``signoff sim signoff/levar.toml lane --corner ff`` on a
+   scratch clone of commit 600e644, schematic, 1358 CPU s for the
+   transient). The gate flop, a kit cell without reset, came out of the
+   operating point set, so ``gate_enable`` stood high from 0.56 ns until the
+   flop's first clock at 1.88 ns, and the bench looked for read 0's opening
+   from one word clock before its static low, at -6.0 ns. No strobe edge
+   comes before the first read. Fix: the bench counts an opening only after
+   its settling time of 3.5 ns, as it does every clock edge. The same
+   waveforms, analysed again with the fix, gave no bit error in 128 bits and
+   a worst edge of -33.0 ps. The operating point's choice of the flop's
+   state moves with the netlist, which is why no earlier run met it.
+
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
    starved line shortens its short phase near its speed limit, so the two
