@@ -278,7 +278,9 @@ while pass < 2
     if highs[k] = window_high
       let edge_hit = 1
     end
-    if lows[k] > highs[k]
+    * Take decisions that cross over by one resolution step as the threshold between them, since a slicer near
+    * its threshold can decide against the probe's sign there (ss sample 6, offset design notes), and flag more.
+    if lows[k] > highs[k] + resolution*1.01
       let edge_hit = 1
     end
     if pass = 0

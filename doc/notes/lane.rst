@@ -426,6 +426,24 @@ Gate flop set at power-up counted as a read's opening
    a worst edge of -33.0 ps. The operating point's choice of the flop's
    state moves with the netlist, which is why no earlier run met it.
 
+Slave bias left unsettled by a short pseudo-transient
+   The ff lane of a ``.ci/run`` of commit 908ac8b, run with every bench on 2
+   of the machine's cores (``taskset -c 0,1``, ended after its lanes), failed
+   with "fewer than 8 strobe edges of read 0 reached strobe_shifted". Gmin stepping and source
+   stepping failed, as at every corner, and the 10 ns pseudo-transient that
+   ends the operating point left ``slave_vbn`` at 0.43 V and ``slave_vbp``
+   at 1.10 V against 0.92 and 0.51 V. Through its 61 pF of MIM the slave
+   bias had only reached 0.44 V by the end of the record, so the slave line
+   passed no strobe edge at all. The ff lane of commit 600e644, whose DLL
+   was preset one code lower, had found the right point with the same
+   method (its bias stood at 0.917 and 0.514 V from the first time point), so
+   the short pseudo-transient found the bias only where it started near it.
+   Fix: the pseudo-transient runs 10 us in 10 ns steps, long enough for the
+   slave bias to settle from any start. On a copy of the failed run's deck
+   it gave 0.915 and 0.513 V, and the operating point with 2 ns of transient
+   took 246 CPU s (ngspice, default solver, one run on an otherwise busy
+   machine).
+
 Open: slicer clocks drift apart with the strobe's duty cycle
    The falling slicer samples on the deskew line's falling edge, and the
    starved line shortens its short phase near its speed limit, so the two
@@ -455,6 +473,16 @@ cores busy. The first ff run, at commit a3053f6 with the gate flop clocked on
 the wrong edge, had run 55 CPU minutes without finishing when it was stopped.
 Its cause was not looked into. The rest of this section covers the continuous
 lane of 115.5 ns that came before the reads.
+
+How busy the machine is moves the CPU time by about a factor of two. On the
+default solver with 10 ps steps the transient took 2057 to 2216 CPU s in the
+``.ci/run`` of commit b5fc435 on 8 busy cores, 967 (ss) and 1024 CPU s (tt)
+on the same netlist with four other runs beside it (``signoff sim`` of commit
+db9be33), and 1149 (tt), 1132 (ss) and 1097 CPU s (ss_cold) in a
+``.ci/run`` of commit 908ac8b whose benches were held to 2 of the cores by
+``taskset -c 0,1``, so that no more than two simulations ran at once. That
+is the machine that CI may have, and there the lane's transient sits 4 to
+5 CPU minutes over the plan's 15 at tt.
 
 
 The runs below are reruns of the lane decks of the sign-off run of commit

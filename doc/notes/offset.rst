@@ -81,7 +81,23 @@ A search runs in four parts.
    and takes the second high phase at the output against 625 ps.
 
 A search that ends on its window edge prints no figure, so the row fails
-rather than passing on a clipped value.
+rather than passing on a clipped value. So does a search whose last high
+decision lies more than one resolution step below its last low one. Within
+one step the bench takes the middle of the two as the threshold.
+
+Slicer deciding against the probe's sign at its threshold
+   The ``.ci/run`` of commit 9f89c98 failed ``offset_trimmed`` because ss
+   sample 6 printed no figure. Its strobe receiver has new devices, so the
+   sample's mismatch draws were new. The trimmed search ended with the
+   rising slicer deciding high at -2.0 mV and low at -1.5 mV, so its low
+   bound lay 0.5 mV above its high bound, which the bench read as a window
+   edge, in both the narrow and the wide window. The falling slicer's
+   bounds were -2.0 and -1.5 mV the usual way round. A rerun of the
+   sample's deck under the sign-off's start-up file gave the same bounds.
+   Fix: a crossing of one resolution step is the threshold between the two
+   probes, and a larger one still fails. The rerun then gave trimmed
+   thresholds of -1.75 and -1.75 mV after 13 steps and 1.75 mV for the row
+   (ngspice on the sample's deck, schematic).
 
 Figures
 -------
