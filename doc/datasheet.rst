@@ -114,10 +114,10 @@ Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew`` and ``dll`` figures are those of the ``.ci/run`` of
-commit 090a280, the ``driver`` figures those of the bench at each corner on a
+commit 5154e9f, the ``driver`` figures those of the bench at each corner on a
 scratch copy whose clock driver differs from that of commit b5fc435 in
 comments only, the ``offset`` figures those of the ``.ci/run`` of commit
-583b425, whose offset deck the bench runs again, and the ``droop`` figures are from
+5154e9f, and the ``droop`` figures are from
 commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
@@ -148,15 +148,15 @@ Largest phase trim step (ps)           14.0     17.0     17.7     11.8     drive
 Mean slave tap length (ps)             152.9    158.3    161.4    149.1    master
 Slave selector delay (ps)              338-360  450-459  452-462  248-287  master
 Demux bit order errors (32 bits)       0        0        0        0        demux
-Offset after trim, worst of 20 (mV)    2.25     3.25     1.75     2.75     offset
+Offset after trim, worst of 20 (mV)    3.25     2.75     2.25     3.75     offset
 Offset before trim, worst of 20 (mV)   15       21       11       13       offset
-DLL lock from reset (ns)               463.9    383.9    343.9    503.9    dll
-DLL lock code                          14       26       32       6        dll
-DLL codes visited 1 us after lock      2        2        4        3        dll
-Master delay less T at lock (ps)       29.1     41.1     17.7     10.8     dll
-Master tap at lock (ps)                159.9    161.4    158.5    157.6    dll
-Detector buffers, reference (ps)       145.1    178.3    163.8    107.4    dll
-Detector buffers, worst gap (ps)       -2.8     -2.2     10.0     -2.0     dll
+DLL lock from reset (ns)               683.9    563.9    563.9    743.9    dll
+DLL lock code                          14       26       30       6        dll
+DLL codes visited 1 us after lock      2        3        3        3        dll
+Master delay less T at lock (ps)       29.3     31.7     23.6     2.3      dll
+Master tap at lock (ps)                159.9    160.2    159.2    156.5    dll
+Detector buffers, reference (ps)       145.8    177.2    162.1    107.4    dll
+Detector buffers, worst gap (ps)       1.6      -2.0     9.7      -2.1     dll
 DAC follower headroom (mV)             534.9    525.9    231.4    562.1    dll
 Deskew bias code (detector flip)       15       28       31       5        deskew
 Deskew usable codes                    32       31       32       32       deskew
@@ -171,13 +171,15 @@ Clock, 20 mV on all, held (ps)         34.1     48.1     78.8     18.4     droop
 Clock, 20 mV on all, relocked (ps)     34.1     38.2     43.9     18.4     droop
 =====================================  =======  =======  =======  =======  ==========
 
-The master locks where the detector flips, 9.6 to 40.3 ps above T over the
-corners, since the level shifter's own buffer delays the reference by more
-than the detector's aperture advances it. A tap is then 157.4 to 161.3 ps, and
-two taps 314.9 to 322.6 ps. The two detector buffers see the same starved edge
-and load and stay within 2.8 ps of each other over the dll bench's updates at
-tt, ss and ff, and within 10.0 ps at ss_cold, against the plan's 5 ps
-(listed). The deskew figures are taken on the slave bias at the detector's flip
+The master locks where the detector flips, 2.3 to 31.7 ps above T on the
+mean of the dll bench's 17 updates after lock, over the corners, since the
+level shifter's own buffer delays the reference by more than the detector's
+aperture advances it. A tap is then 156.5 to 160.2 ps, and two taps 313.1 to
+320.4 ps. The loop updates every six word clocks, 60 ns, and reads its
+detector only after the DAC has settled, so it locks 564 to 744 ns after
+reset. The two detector buffers see the same starved edge and load and stay
+within 2.1 ps of each other over the dll bench's updates at tt, ss and ff,
+and within 9.7 ps at ss_cold, against the plan's 5 ps (listed). The deskew figures are taken on the slave bias at the detector's flip
 code, and a code counts as usable only when the first pulse after 2T of static
 low leaves the line within 10 ps of the steady delay on both edges.
 
@@ -206,16 +208,17 @@ trained on the model with parameters measured from the transistor blocks at
 that corner (model, the training runs inside ``signoff sim signoff/levar.toml
 lane --corner X`` of commit a02446e gave the same times at tt, ss and ss_cold).
 The figures are those of the training bench in the ``.ci/run`` of commit
-b5fc435, where the ff training took coarse tap 1, whose deskew search runs
-longer than at tap 2 (24.83 us before). The row is at most 40 us.
+5154e9f, where the ff training took coarse tap 2, whose deskew search runs
+shorter than at tap 1 (28.67 us on tap 1 in the ``.ci/run`` of commit
+b5fc435). The row is at most 40 us.
 
 =========================================  =======  =======  =======  =======
 Figure (model)                             tt       ss       ss_cold  ff
 =========================================  =======  =======  =======  =======
-Training time, DLL lock included (us)      28.62    28.57    28.55    28.67
-Step to 105 C, largest slicer move (ps)    55.8     0.0      22.6     130.9
-Step to -40 C, largest slicer move (ps)    -47.9    -22.6    0.0      0.0
-Drift over -40 to 105 C (ps/K)             0.716    0.156    0.156    0.903
+Training time, DLL lock included (us)      28.84    28.71    28.73    25.07
+Step to 105 C, largest slicer move (ps)    42.6     0.0      25.4     110.5
+Step to -40 C, largest slicer move (ps)    -36.6    -25.2    0.0      0.0
+Drift over -40 to 105 C (ps/K)             0.547    0.173    0.175    0.762
 =========================================  =======  =======  =======  =======
 
 The untracked share of the strobe path (receiver, gate, spine, clock driver)
@@ -226,11 +229,16 @@ retraining (0 where the corner sits on that end). The model carries only that
 untracked share, and a lane trained at ss_cold and run at ss moved 72.9 to
 99.6 ps (design review, DR34), so the model's figures understate the drift
 (listed). 20 mV less on the whole clock supply moves the slicer clock by 18.4
-to 78.8 ps before the loop relocks (``droop`` bench above). The first edges of
-a read already sit up to 45.2 ps from the eye centre at ss and 39.7 ps at
-ss_cold, so little of the 45 ps row is left for drift: you retrain after any change of
-temperature or clock supply that moves the sampling point by more than the
-row's remaining margin at your corner.
+to 78.8 ps before the loop relocks and 18.4 to 43.9 ps after (``droop`` bench
+above, taken before the slave bias). The worst edges of a read sit 22.7 ps
+(tt), 25.2 ps (ss), 15.4 ps (ss_cold) and 33.0 ps (ff) from the eye centre
+(lane below), which leaves 22.3, 19.8, 29.6 and 12.0 ps of the 45 ps row for
+drift. On the model's drift that is 41 K at tt, 114 K at ss and 16 K at ff,
+and on the droop bench's relocked figures 10 to 13 mV of clock supply. You
+retrain after any change of temperature or clock supply that moves the
+sampling point by more than the row's remaining margin at your corner. Since
+the model understates the drift, take 16 K and 10 mV as upper bounds of the
+interval between trainings.
 
 The trace below shows DQ1's codes while the logic trains on the model at tt,
 and the bathtub the bit error rate of DQ1's two slicers across their eyes at
@@ -255,12 +263,13 @@ preamble, 32 bits, a 1.5T postamble and a release, with gaps of 3.1, 13.1 and
 two neighbours other patterns. The lane first measures the blocks at the
 corner and trains the logic on the model, then runs at the codes that the
 logic found for DQ1. The master DLL's loop and the gate retimer run as RTL in
-``d_cosim``, the loop preset to the trained code, and the gate enable leaves a
+``d_cosim``, the loop preset to the model's lock code, the upper code of its
+dither, and the gate enable leaves a
 kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
 slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
 its last is judged against its eye centre. The figures come from the
-``.ci/run`` of commit b5fc435, on ngspice's default solver with a 10 ps step
+``.ci/run`` of commit 5154e9f, on ngspice's default solver with a 10 ps step
 limit (schematic).
 
 =========================================  ===========  ===========  ===========  ===========
@@ -268,43 +277,43 @@ Figure                                     tt           ss           ss_cold    
 =========================================  ===========  ===========  ===========  ===========
 Bit errors                                 0            0            0            0
 Bits compared, 8 bursts                    128          128          128          128
-Eye height at the slicer input (mV)        300.2        261.8        427.3        295.8
-Eye width at the slicer input (UI)         0.801        0.823        0.826        0.790
-Worst edge, rising slicer (ps)             -26.2        -34.6        39.7         -28.9
-Worst edge, falling slicer (ps)            22.4         -45.2        -28.4        23.3
-Mean, rising slicer (ps)                   -23.2        -27.0        -2.9         -24.8
-Mean, falling slicer (ps)                  17.8         -1.4         2.3          16.8
-Worst of each burst's first four (ps)      -25.9        -45.2        39.7         -28.5
-Worst edge on the model, rise, fall        -8.5, 32.5   44.3, -41.1  41.2, 16.1   -17.5, 21.5
-Lane less model, worse end, rise, fall     -17.7, -10.1 -11.7, -18.7 -7.7, -13.5  -11.4, -4.5
-Sampling margin, lane (ps)                 227.2        230.2        246.9        221.9
-Sampling margin, model (ps)                237.3        244.7        251.8        240.1
+Eye height at the slicer input (mV)        294.1        263.8        425.9        305.3
+Eye width at the slicer input (UI)         0.822        0.820        0.825        0.790
+Worst edge, rising slicer (ps)             -22.7        -25.2        -7.9         -11.4
+Worst edge, falling slicer (ps)            -6.7         5.6          15.4         -33.0
+Mean, rising slicer (ps)                   -21.0        -21.5        -2.0         -8.1
+Mean, falling slicer (ps)                  -1.9         2.7          7.6          -19.6
+Worst of each burst's first four (ps)      -22.4        -24.5        15.4         -33.0
+Worst edge on the model, rise, fall        -7.4, 10.4   -15.4, 17.3  3.8, 24.8    8.5, -24.9
+Lane less model, worse end, rise, fall     -15.3, -11.9 -9.8, -14.2  -4.8, -11.2  -12.0, -8.1
+Sampling margin, lane (ps)                 228.3        234.8        242.0        235.4
+Sampling margin, model (ps)                258.3        251.4        249.2        244.6
 Aperture, rising and falling (ps)          60.5, 61.6   75.3, 76.1   78.0, 76.7   46.4, 46.5
-Detector early share                       0.327        0.317        0.298        0.308
-DLL code, trained, and largest move        14, 1        27, 1        30, 1        4, 1
+Detector early share                       0.375        0.365        0.356        0.635
+DLL code, trained, and largest move        13, 1        27, 1        29, 1        5, 1
 Slave code                                 14           27           30           5
-Coarse tap code                            0            0            1            1
-Deskew code                                7            17           16           23
-Phase trim, rising and falling             2, 5         4, 4         4, 4         3, 6
+Coarse tap code                            0            0            1            2
+Deskew code                                11           22           21           16
+Phase trim, rising and falling             4, 4         5, 3         5, 4         3, 5
 Vref code                                  27           30           28           24
-Energy (pJ/bit)                            2.71         2.40         2.27         3.25
-Strobe path, pads to slicer clock (ps)     2224         2848         2849         2212
-Gate opens before first strobe edge (ps)   1851         1632         1475         1814
-demux4 reset after last strobe edge (ps)   3439         3314         3383         3540
+Energy (pJ/bit)                            2.73         2.42         2.29         3.21
+Strobe path, pads to slicer clock (ps)     2228         2858         2854         2231
+Gate opens before first strobe edge (ps)   1744         1738         1612         1721
+demux4 reset after last strobe edge (ps)   3506         3385         3453         3599
 =========================================  ===========  ===========  ===========  ===========
 
 The sampling error is each slicer clock edge at 50 % plus that slicer's
 aperture, against the middle of the eye width of the preamp's differential
 output folded on the sent UI grid, judged on every edge from each burst's first
-bit to its last. The worst edge is a read's first at every corner, since a
-read's first strobe edges reach the slicer clocks 40 to 70 ps from the steady
-ones. It sits within 45 ps of the eye centre at tt, ss_cold and ff, and
-45.2 ps early at ss on the falling slicer (listed). Compared end with end,
-fifteen of the sixteen earliest and latest edges (two slicers, four corners)
-sit 1.5 to 18.7 ps earlier in the lane than on the model and one 1.8 ps later
-(ff, the falling slicer's latest edge), so each slicer's worse end differs by
-4.5 to 18.7 ps (listed), while the model's sampling margin is within 9 % of
-the lane's.
+bit to its last. The worst edge lies among a burst's first four at every
+corner, and within 33.0 ps of the eye centre. The strobe receiver holds its
+bias on MIM and peaks its input stage, so a read's first strobe edges reach
+the slicer clocks within 22.1 ps of the steady ones, against 40 to 70 ps
+before (clocking design notes). Compared end with end, all sixteen earliest
+and latest edges (two slicers, four corners) sit 2.9 to 15.3 ps earlier in
+the lane than on the model, so each slicer's worse end differs by 8.1 to
+15.3 ps against DR39's 10 ps (listed), while the model's sampling margin is
+within 13.1 % of the lane's.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination
@@ -313,7 +322,7 @@ draws from VDDQ and is not counted.
 The eye below is the preamp's differential output at tt, folded on the sent
 UI grid over the compared bits, with each slicer's sampling points (clock plus
 aperture): a tick for each steady edge, a ring for each edge within a burst's
-first four bits, and a line at each slicer's mean, from the tt lane of ``signoff sim`` of commit a02446e, before the model's start-edge tables. ``python3 -m tools.plot_eye`` writes it from a
+first four bits, and a line at each slicer's mean, from the tt lane of the ``.ci/run`` of commit 5154e9f. ``python3 -m tools.plot_eye`` writes it from a
 lane run's folder, and ``make plots`` from that of ``make lane``.
 
 .. image:: eye_tt.png

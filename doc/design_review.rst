@@ -270,11 +270,14 @@ was recorded.
        became strobe duty error.
      - serious
      - The converter pair and mirror were enlarged, so the input pair sets
-       the offset (2.9 to 3.5 mV sigma). The phase trims of DR11 take out
-       the rest.
+       the offset (2.9 to 3.5 mV sigma on 20 samples). The phase trims of
+       DR11 take out the rest. The peaking input stage of the present
+       receiver lowers its gain, and its offset is 4.2 to 4.8 mV sigma on
+       100 samples.
      - The ``offset`` bench prints the receiver's duty error for every
-       mismatch sample. Its duty error is still 25 to 34 ps at 3 sigma
-       against the plan's 20 ps, listed.
+       mismatch sample. On 100 samples a corner its duty error is 26 to
+       36 ps at 3 sigma against the plan's 20 ps (frontend design notes,
+       listed).
    * - DR20
      - The bias is a voltage against the DAC's supply, while each deskew
        line sits on its DQ's supply.
@@ -381,8 +384,11 @@ in the README.
        -36.6 ps (tt), +43.1 ps (ss), +27.9 ps (ss_cold) and -62.4 ps (ff)
        (``.ci/run`` of 090a280). With the clock driver's outn path one
        inverter longer they sit at -26.2 ps (tt), -45.2 ps (ss), +39.7 ps
-       (ss_cold) and -28.9 ps (ff) (``.ci/run`` of b5fc435), so the row is
-       still missed at ss by 0.2 ps (listed).
+       (ss_cold) and -28.9 ps (ff) (``.ci/run`` of b5fc435). With the strobe
+       receiver's bias held on MIM and its input stage peaking against the
+       channel's loss they sit at -22.7 ps (tt), -25.2 ps (ss), +15.4 ps
+       (ss_cold) and -33.0 ps (ff) (``.ci/run`` of 5154e9f), and the row is
+       met at every corner.
        ``make bias_kick`` (outside the sign-off) prints the slave bias's kick
        over a burst from rest.
    * - DR28
@@ -499,7 +505,11 @@ in the README.
        on the default solver with 10 ps steps (``.ci/run`` of 090a280).
        Compared end with end, the lane samples earlier than the model by
        17.7 ps (tt), 18.7 ps (ss), 13.5 ps (ss_cold) and 11.4 ps (ff)
-       (``.ci/run`` of b5fc435, listed).
+       (``.ci/run`` of b5fc435), and by 15.3, 14.2, 11.2 and 12.0 ps with
+       the peaking strobe receiver (``.ci/run`` of 5154e9f, listed). Most of
+       the gap is the eye centre, which the linear model places up to about
+       11 ps off on its physics and up to about 11 ps off on its pattern
+       (model design notes, where the eye-centre gap comes from).
    * - DR40
      - A slave code that waits for two moves the same way is stranded.
      - serious
@@ -534,7 +544,13 @@ in the README.
        and corner, and the project row ``deskew_narrow_high``. The lane in
        reads at every corner gives the whole path's first pulse after a
        read's rest stage by stage, up to +34/-39 ps at ss and +21/-37 ps at
-       ff (clocking design notes, listed).
+       ff (clocking design notes). With the strobe receiver's bias held and
+       its input stage peaking, the path deck puts a read's first edges
+       within 22.1 ps (rising) and 11.8 ps (falling) of the steady path from
+       the DRAM driver at every corner, against +63.4/-62.9 ps at ss before
+       (``make model-params``, schematic), and the rest of the
+       rising edge lies in the starved lines (clocking design notes,
+       listed).
    * - DR45
      - At ff, 1.71 V and 105 C the lane trains its falling slicer outside the
        eye.

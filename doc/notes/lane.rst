@@ -359,8 +359,14 @@ First edges of every read far from the eye centre
    -28.9 ps (ff), each on a read's first edges (``.ci/run`` of b5fc435,
    schematic). Before the driver change both phase trims at ff sat on their
    end codes and the falling slicer's first edges read -62.4 ps (``.ci/run``
-   of 090a280, clock driver design notes). The row stays in the pending list,
-   missed at ss by 0.2 ps.
+   of 090a280, clock driver design notes).
+
+   The strobe receiver then took its bias onto MIM and a peaking input stage
+   (frontend design notes), which brought a read's first edges within 22.1 ps
+   of the steady ones at the slicer clock (clocking design notes). The worst
+   edges now sit at -22.7 ps (tt), -25.2 ps (ss), +15.4 ps (ss_cold) and
+   -33.0 ps (ff), against means of -11.4, -9.4, +2.8 and -13.8 ps
+   (``.ci/run`` of 5154e9f, schematic), and the row is met at every corner.
 
 Loop two codes from the model's at ss
    In the same ss run the loop stepped down from the model's code 36 to 35 at

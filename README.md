@@ -1,6 +1,6 @@
 # LEVAR
 
-LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors, and the whole byte in synthesisable training logic around a SystemVerilog real-number model. The strobe is shifted onto the data eye by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers. A replica of a master stage drives both the master line and the reference buffer, so both buffers see a starved stage's edge and the same load. The slave and deskew lines run on a bias of their own, whose code follows the master's only between bursts, so the loop's dither never moves a slicer clock inside a burst. The training logic finds every code on the model, and the transistor lane then runs at those codes.
+LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors, and the whole byte in synthesisable training logic around a SystemVerilog real-number model. The strobe is shifted onto the data eye by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers. A replica of a master stage drives both the master line and the reference buffer, so both buffers see a starved stage's edge and the same load. The slave and deskew lines run on a bias of their own, whose code follows the master's only between bursts, so the loop's dither never moves a slicer clock inside a burst. The strobe receiver peaks against the channel's loss and holds its bias on MIM, so a read's first strobe edges after the DRAM's static low reach the slicer clocks within about 22 ps of the steady ones. The training logic finds every code on the model, and the transistor lane then runs at those codes.
 
 ```
  DRAM bench (40 ohm, VDDQ 0.5 V, 80 ps edges)            800 MHz reference
@@ -52,25 +52,25 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-Every figure in the table below comes from one `.ci/run` of commit b5fc435 on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 48.0 minutes. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
+Every figure in the table below comes from one `.ci/run` of commit 5154e9f on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 30.1 minutes. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | 128 |
-| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -26.2 ps | -45.2 ps | 39.7 ps | -28.9 ps |
-| Sampling point, mean of every edge (reported) |  | -2.7 ps | -14.2 ps | -0.3 ps | -4.0 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 300.2 mV | 261.8 mV | 427.3 mV | 295.8 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.801 UI | 0.823 UI | 0.826 UI | 0.790 UI |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.71 pJ/bit | 2.40 pJ/bit | 2.27 pJ/bit | 3.25 pJ/bit |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 4.5 % | 6.3 % | 2.0 % | 8.2 % |
-| Model against transistors on each slicer's earliest and latest edges (`sampling_model_error_ps`, reported) |  | -17.7 ps | -18.7 ps | -13.5 ps | -11.4 ps |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -22.7 ps | -25.2 ps | 15.4 ps | -33.0 ps |
+| Sampling point, mean of every edge (reported) |  | -11.4 ps | -9.4 ps | 2.8 ps | -13.8 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 294.1 mV | 263.8 mV | 425.9 mV | 305.3 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.822 UI | 0.820 UI | 0.825 UI | 0.790 UI |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.73 pJ/bit | 2.42 pJ/bit | 2.29 pJ/bit | 3.21 pJ/bit |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 13.1 % | 7.1 % | 3.0 % | 3.9 % |
+| Model against transistors on each slicer's earliest and latest edges (`sampling_model_error_ps`, reported) |  | -15.3 ps | -14.2 ps | -11.2 ps | -12.0 ps |
 | DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
-| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.327 | 0.317 | 0.298 | 0.308 |
-| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.777 UI | 0.733 UI | 0.783 UI | 0.767 UI |
-| Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.62 us | 28.57 us | 28.55 us | 28.67 us |
-| Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 463.9 ns | 383.9 ns | 343.9 ns | 503.9 ns |
-| Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 2.25 mV | 3.25 mV | 1.75 mV | 2.75 mV |
+| Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.375 | 0.365 | 0.356 | 0.635 |
+| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.782 UI | 0.786 UI | 0.784 UI | 0.762 UI |
+| Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.84 us | 28.71 us | 28.73 us | 25.07 us |
+| Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 683.9 ns | 563.9 ns | 563.9 ns | 743.9 ns |
+| Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 3.25 mV | 2.75 mV | 2.25 mV | 3.75 mV |
 | Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 15 mV | 21 mV | 11 mV | 13 mV |
 | Deskew range (`deskew_range`) | at least 200 ps | 411.9 ps | 417.3 ps | 360.3 ps | 405.4 ps |
 | Largest deskew step (`deskew_step`) | at most 25 ps | 15.3 ps | 14.8 ps | 15.1 ps | 16.0 ps |
@@ -79,7 +79,7 @@ Every figure in the table below comes from one `.ci/run` of commit b5fc435 on a 
 
 | Row of the logic (no corner) | Limit | Result |
 |---|---|---|
-| Logic bench failures (`logic_failures`) | 0 | 5 of 27 cases fail (`.ci/run` of b5fc435) |
+| Logic bench failures (`logic_failures`) | 0 | 4 of 27 cases fail (`.ci/run` of 5154e9f) |
 | Logic bench cases (`logic_cases`) | at least 5 | 27 |
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 498 output bits |
 | Flow rows (`flow_*`) | | not built |
@@ -88,20 +88,20 @@ Every row that is not met is listed, with its reason, in `signoff/pending`. The 
 
 ## Simulation cost
 
-The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit b5fc435 (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores. The whole run took 48.0 minutes of wall time and 306.8 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
+The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 5154e9f (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores. The whole run took 30.1 minutes of wall time and 166.4 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, transient of four reads) | 41.5 | 41.7 | 41.3 | 46.8 |
-| lane transient of 133.8 ns, by the bench's own count | 35.3 | 34.3 | 35.3 | 36.9 |
-| `training` | 5.2 | 6.5 | 5.5 | 8.8 |
-| `offset` (20 samples) | 12.2 | 16.2 | 12.1 | 16.8 |
-| `dll` | 6.8 | 5.4 | 6.3 | 12.6 |
-| `deskew` | 3.1 | 3.0 | 3.4 | 3.8 |
-| `logic` (no corner) | 4.6 | | | |
+| `lane` (block runs, training on the model, transient of four reads) | 23.2 | 21.7 | 23.7 | 29.5 |
+| lane transient of 133.8 ns, by the bench's own count | 20.3 | 18.9 | 20.8 | 23.6 |
+| `training` | 3.4 | 3.3 | 3.2 | 5.9 |
+| `offset` (20 samples) | 4.3 | 4.3 | 4.3 | 6.8 |
+| `dll` | 4.4 | 3.8 | 4.2 | 8.6 |
+| `deskew` | 1.6 | 1.6 | 1.4 | 1.9 |
+| `logic` (no corner) | 2.1 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The sampled benches add up to 303 CPU minutes, so the whole sign-off is well over the plan's 200 and does not fit CI's 120 minutes on a machine of 2 cores. The same benches took 376 sampled CPU minutes in the `.ci/run` of commit 090a280, whose lane transients took 2503 to 2752 CPU s against 2057 to 2216 here, with the lane's netlist changed only in the clock driver, so the same work ran about a fifth faster in this run for a cause not found. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). On KLU with 10 ps steps the tt and ss transients took 1169 and 1128 CPU s, in reruns of the lane decks of the `.ci/run` of commit 9c012db (lane design notes). The deskew bench fell from 12 to 17 CPU minutes a corner to 4 to 5 with its two decks. Every budget that is missed is listed in `signoff/pending`.
+The sampled benches add up to 163 CPU minutes, inside the plan's 200. The same benches took 303 sampled CPU minutes in the `.ci/run` of commit b5fc435, on a machine of the same kind before it was replaced, where the lane transients took 2057 to 2216 CPU s against 1131 to 1414 here, so a run's CPU time depends on the machine as much as on the circuits. Held to 2 cores (`taskset -c 0,1`), so that no more than two simulations ran at once, a `.ci/run` of commit 908ac8b took 1097 to 1149 CPU s for the tt, ss and ss_cold lane transients, and it was ended after its lanes, so its total on 2 cores is not measured. On 166 CPU minutes a machine of 2 cores would need about 85 minutes, inside CI's 120. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
