@@ -122,10 +122,10 @@ commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
 figures before the gate, the spine and the clock driver were last changed.
-The DQS receiver's row is the ``frontend`` bench's at tt on commit 10566f5,
-whose receiver holds its bias on MIM and peaks its input stage, and a
-scratch copy of the bench's strobe section at the other corners (frontend
-design notes).
+The DQS receiver's row is the ``frontend`` bench's at tt, run on a scratch
+clone whose receiver is that of commit 10566f5, which holds its bias on MIM
+and peaks its input stage, and a scratch copy of the bench's strobe section
+at the other corners (frontend design notes).
 
 =====================================  =======  =======  =======  =======  ==========
 Figure                                 tt       ss       ss_cold  ff       Bench
