@@ -40,6 +40,12 @@ Termination        60 ohm of res_high_po to ground at the receiver
 Data rate          1.6 Gb/s per DQ, strobe 800 MHz
 =================  =================================================
 
+The lane is shown at the four corners. At ff, 1.71 V and 105 C, inside these
+ranges, the preamp's gain falls to 1.17 at 1 GHz (the frontend bench of ``make
+sweeps`` at ``ff_hot_low``, schematic), and the design review finds that the
+lane trains its falling slicer outside the eye there (DR45), which no run of
+the lane at that corner has covered yet (listed).
+
 Supplies
 ~~~~~~~~
 
@@ -205,12 +211,18 @@ training runs and Registers).
 
 The training time below is from the training bench at each corner, the logic
 trained on the model with parameters measured from the transistor blocks at
-that corner (model, the training runs inside ``signoff sim signoff/levar.toml
+that corner, at the model's read latency of 20 ns from the request to the
+static low (model, the training runs inside ``signoff sim signoff/levar.toml
 lane --corner X`` of commit a02446e gave the same times at tt, ss and ss_cold).
 The figures are those of the training bench in the ``.ci/run`` of commit
 5154e9f, where the ff training took coarse tap 2, whose deskew search runs
 shorter than at tap 1 (28.67 us on tap 1 in the ``.ci/run`` of commit
 b5fc435). The row is at most 40 us.
+
+Training completes only at the shorter latencies of the window that the gate
+retiming outputs allow (``levar_logic`` port notes). At long latencies inside
+it the deskew step times out and training ends unfinished, because its
+time-out counts word clocks.
 
 =========================================  =======  =======  =======  =======
 Figure (model)                             tt       ss       ss_cold  ff

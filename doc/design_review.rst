@@ -557,4 +557,5 @@ in the README.
      - serious
      - The front end of DR32 and a phase trim that covers the duty error at
        every legal corner.
-     - Not yet covered, with DR32.
+     - Not yet covered, with DR32. The datasheet's operating conditions name
+       the corner, and ``lane_ff_hot_low`` is listed.

@@ -56,7 +56,9 @@ module levar_logic (
     // (register 0x06). gate_ref_cycles, gate_tap and gate_length_cycles are static from
     // gate_start until the gate has closed. Gate training opens a 63 T gate from the first
     // word clock on, so the first preamble rising edge must reach the gate 12 to 75 ns after
-    // the edge that samples read_request.
+    // the edge that samples read_request. Training completes only at the shorter latencies of
+    // this window. At long latencies inside it the deskew step times out and training ends
+    // unfinished, because its time-out counts word clocks.
     output logic         gate_start,
     output logic [2:0]   gate_ref_cycles,
     output logic [2:0]   gate_tap,
