@@ -20,8 +20,9 @@ XRS tailn tailp vss sky130_fd_pr__res_high_po w=2 l=2.5
 * zero at about 270 MHz, 22 x 22 um MIM of about 0.98 pF, which lifts the gain to 2.2 at 800 MHz against the channel's 5 dB there
 * A 20 x 20 um cell left the first rising edge 14 ps late at ff, and 23 x 23 um 14 ps early at ss_cold.
 XCS tailn tailp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMP1 sn inp tailn vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
-XMP2 sp inn tailp vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
+* pair 88 x 0.18 um standard threshold, as in the preamp
+XMP1 sn inp tailn vdd sky130_fd_pr__pfet_01v8 w=88 l=0.18 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
+XMP2 sp inn tailp vdd sky130_fd_pr__pfet_01v8 w=88 l=0.18 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
 XRLN sn vss vss sky130_fd_pr__res_high_po w=2 l=8.3
 XRLP sp vss vss sky130_fd_pr__res_high_po w=2 l=8.3
 
@@ -56,7 +57,7 @@ XMG1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 m=2 ad=1.16 as=1.16 
 XMG1P o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 m=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
 * restore full swing, out rises when inp leads
-* Set the trip with a 1.1 to 1.15 um ratio, so that the slow rise of o2 on its 120 uA pull-up ends the high phase on time.
+* Set the trip with a 1.1 to 1.3 um ratio, so that the slow rise of o2 on its 120 uA pull-up ends the high phase on time.
 XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.15 l=0.15 nf=1 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 .ends

@@ -21,9 +21,11 @@ XMB3 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.5
 * tail, 24 times the reference
 XMT tail pb vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=0.5 nf=24 ad=13.92 as=13.92 pd=61.92 ps=61.92
 
-* input pair, 88 x 0.35 um lvt for 2.8 mV offset sigma and headroom at ss_cold
-XMP1 outn gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
-XMP2 outp gn tail vdd sky130_fd_pr__pfet_01v8_lvt w=88 l=0.35 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
+* input pair, 88 x 0.18 um standard threshold
+* Take the standard threshold, since the lvt pair's source sat so low at ff, 1.71 V, 105 C that the pair left saturation and the gain fell to 1.17.
+* The short length keeps the tail in saturation at ss, 1.71 V, -40 C and the pad under 210 fF.
+XMP1 outn gp tail vdd sky130_fd_pr__pfet_01v8 w=88 l=0.18 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
+XMP2 outp gn tail vdd sky130_fd_pr__pfet_01v8 w=88 l=0.18 nf=8 ad=25.52 as=25.52 pd=92.64 ps=92.64
 
 * loads, 1.55 kohm for a 0.48 V output common mode
 XRLP outp vss vss sky130_fd_pr__res_high_po w=2 l=8.3
