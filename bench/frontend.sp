@@ -131,14 +131,22 @@ let term_ohm = 40*{$opname}.v(dqpad)/({$opname}.v(dqsrc) - {$opname}.v(dqpad))
 let dqlevel = {$opname}.v(vref)*(40 + term_ohm)/term_ohm
 alter vdq dc = dqlevel
 op
+
+* take the input pair's and the tail's margins to saturation, source-drain voltage less the model's vdsat
+let pair_margin = v(xpre.tail) - v(outn) - @m.xpre.xmp1.msky130_fd_pr__pfet_01v8[vdsat]
+let tail_margin = v(vddpre) - v(xpre.tail) - @m.xpre.xmt.msky130_fd_pr__pfet_01v8[vdsat]
 set opname = $curplot
 setplot const
 let preamp_cm_mv = 500*({$opname}.v(outp) + {$opname}.v(outn))
+let preamp_pair_margin_mv = 1000*{$opname}.pair_margin
+let preamp_tail_margin_mv = 1000*{$opname}.tail_margin
 let preamp_ua = -1e6*{$opname}.i(vpre)
 let dqs_ua = -1e6*{$opname}.i(vdqs)
 echo "term_ohm = $&term_ohm"
 echo "preamp_cm_mv = $&preamp_cm_mv"
 echo "preamp_ua = $&preamp_ua"
+echo "preamp_pair_margin_mv = $&preamp_pair_margin_mv"
+echo "preamp_tail_margin_mv = $&preamp_tail_margin_mv"
 echo "dqs_ua = $&dqs_ua"
 
 * take gain from the pad, and the pad's capacitance
