@@ -111,7 +111,11 @@ Cwire_gated strobe_gated 0 5f
 
 .control
 set num_threads=1
-tran 10p 7.1n 0 10p
+
+* Run to 8 ns, so that the fourth strobe pulse leaves the receiver inside the record at the slowest corner
+* The high time is then taken on the three pulses after the first, which starts from half the swing and, with
+* the idle leg released, from a receiver output that rests at its trip point.
+tran 10p 8.0n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata model_channel.dat v(dq1_far) v(lower_dq1_far) v(upper_dq1_far) v(dqs_t_far) v(dqs_c_far) v(strobe_rx) v(strobe_gated)
