@@ -72,6 +72,10 @@ Xothers_driver_ideal ideal_others_late low low high low low high ideal_others_cl
 * Use the KLU solver, which runs these decks many times faster than the default one
 .option klu
 
+* Give each transient a 1 ps print step, since ngspice sizes its first steps from it.
+* With a 5 ps print step the search's transients stopped after first steps of 0.05 ps on a too small time step
+* at a strobe pad's ESD diode at ff 1.71 V 105 C, fs and ss 1.89 V -40 C.
+
 .control
 set num_threads=1
 let period = 1.25e-9
@@ -102,7 +106,7 @@ while code_early - code_late gt 1
   alterparam master1 = $&bit1
   alterparam master0 = $&bit0
   reset
-  tran 5p 6.7n 0 20p
+  tran 1p 6.7n 0 20p
   let supply = v(vdd)[0]
   meas tran fb_top max v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
   meas tran fb_bottom min v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
@@ -136,7 +140,7 @@ alterparam master0 = $&bit0
 alterparam reference_on = 0
 alterparam burst_on = 1
 reset
-tran 5p 20n 0 10p
+tran 1p 20n 0 10p
 let threshold = v(vdd)[0]/2
 let kick = vector(20)
 let memory = vector(4)
