@@ -113,7 +113,7 @@ logic:
 # Each block's shortest bench at the crossed corners, one run at a time, outside CI
 # A failed run is reported and the sweep goes on. Each run's log and CPU time go to build/sweeps.
 SWEEPS := bench/sweeps.toml
-SWEEP_BENCHES ?= dll deskew frontend demux driver master slicer
+SWEEP_BENCHES ?= dll deskew frontend demux driver master slicer bias_kick
 SWEEP_CORNERS ?= ff_hot_low ss_cold_high sf fs ff_rc_high ss_rc_low
 
 .PHONY: sweeps
