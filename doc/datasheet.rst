@@ -41,10 +41,12 @@ Data rate          1.6 Gb/s per DQ, strobe 800 MHz
 =================  =================================================
 
 The lane is shown at the four corners. At ff, 1.71 V and 105 C, inside these
-ranges, the preamp's gain falls to 1.17 at 1 GHz (the frontend bench of ``make
-sweeps`` at ``ff_hot_low``, schematic), and the design review finds that the
-lane trains its falling slicer outside the eye there (DR45), which no run of
-the lane at that corner has covered yet (listed).
+ranges, the lane in reads also met every lane row, with 0 errors in 128 bits,
+a worst edge of -21.4 ps and an eye of 354.1 mV and 0.824 UI (``signoff sim
+bench/sweeps.toml lane --corner ff_hot_low`` of commit 363f3eb, schematic).
+Each block's bench was also run at six crossed corners of process, supply,
+temperature and passives (sweeps design notes), and what those runs found
+open is listed.
 
 Supplies
 ~~~~~~~~
@@ -128,22 +130,20 @@ commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
 figures before the gate, the spine and the clock driver were last changed.
-The DQS receiver's row is the ``frontend`` bench's at tt, run on a scratch
-clone whose receiver is that of commit 10566f5, which holds its bias on MIM
-and peaks its input stage, and a scratch copy of the bench's strobe section
-at the other corners (frontend design notes).
+The ``frontend`` figures are the bench's at each corner on commit 363f3eb,
+with the standard-threshold input pairs (frontend design notes).
 
 =====================================  =======  =======  =======  =======  ==========
 Figure                                 tt       ss       ss_cold  ff       Bench
 =====================================  =======  =======  =======  =======  ==========
 Termination (ohm)                      60.0     70.5     66.5     50.5     frontend
-Pad capacitance with preamp (fF)       212      223      202      202      frontend
+Pad capacitance with preamp (fF)       199      207      209      188      frontend
 Vref at code 63 (mV)                   290      270      280      310      frontend
 Largest Vref step (mV)                 4.60     4.29     4.44     4.92     frontend
-Vref settling, code 0 to 63 (ns)       28.3     38.6     33.7     20.7     frontend
-Preamp gain at 1 GHz                   2.56     2.21     3.19     2.85     frontend
-Preamp output common mode (mV)         481      465      411      499      frontend
-DQS receiver duty error, slow (ps)     0.7      -0.9     13.0     -3.1     frontend
+Vref settling, code 0 to 63 (ns)       28.3     38.4     34.1     20.7     frontend
+Preamp gain at 1 GHz                   3.78     3.31     4.18     3.84     frontend
+Preamp output common mode (mV)         465      451      393      482      frontend
+DQS receiver duty error, slow (ps)     -2.9     -2.7     14.5     -3.4     frontend
 Slicer resolve time, 6 mV (ps)         255      332      317      197      slicer
 Slicer aperture offset (ps)            61.8     75.9     79.0     47.6     slicer
 Aperture behind the preamp (ps)        61.9     73.6     77.1     47.8     slicer

@@ -436,9 +436,15 @@ in the README.
    * - DR32
      - The front end's input pairs leave saturation at ff, 1.71 V and 105 C.
      - serious
-     - The output common mode must follow the PMOS threshold.
-     - Not yet covered. The front end is not redesigned yet, and
-       ``sweep_preamp_gain_ff_hot_low`` stays listed.
+     - The preamp's and the strobe receiver's input pairs are standard
+       threshold PMOS at 0.18 um, whose source sits 0.32 to 0.36 V higher,
+       so the output common mode and the slicer's trim reference stay where
+       they were.
+     - The ``frontend`` bench prints the pair's and the tail's margins to
+       saturation, and the block benches' row ``preamp_pair_saturation``
+       holds the pair's to 100 mV at the locked corners and, through
+       ``make sweeps``, at the six crossed ones (front end and sweeps
+       design notes).
    * - DR33
      - The lane held the gate open, tied the start pins to 0 and toggled the
        strobe through one record, so no burst boundary reached transistors.
@@ -557,5 +563,6 @@ in the README.
      - serious
      - The front end of DR32 and a phase trim that covers the duty error at
        every legal corner.
-     - Not yet covered, with DR32. The datasheet's operating conditions name
-       the corner, and ``lane_ff_hot_low`` is listed.
+     - The lane at ff, 1.71 V and 105 C through ``make sweeps``, outside CI,
+       with its worst edge and bit count in the sweeps design notes. The
+       strobe receiver's duty error at the other crossed corners is listed.

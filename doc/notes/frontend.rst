@@ -466,12 +466,90 @@ First strobe edges late behind the channel
    #. About 470 ohm at 4 um width and 23 x 23 um (DC gain 1.82): 12.8 ps
       at tt and 16.3 ps at ff.
 
+Input pairs out of saturation at ff, 1.71 V, 105 C
+   Cause. The preamp's and the strobe receiver's input pairs were
+   ``pfet_01v8_lvt`` at 88 x 0.35 um. Their source sits one lvt threshold
+   above the pads' common mode, and at ff, 1.71 V and 105 C that threshold
+   is so low that the source came within the saturation voltage of the
+   outputs, which the loads hold near 0.46 V. The preamp's gain fell to 1.20
+   at DC and 1.17 at 1 GHz, and at fs to 2.00 and 1.91 (``make sweeps`` of
+   commit 3cc2ff4, schematic). A scratch DC deck of the preamp alone, both
+   inputs at 80 mV, gave the pair's source-drain voltage less the model's
+   saturation voltage as -122 mV at ff, 1.71 V, 105 C and -30 mV at fs.
+
+   Fix. Both pairs are now ``pfet_01v8`` at 88 x 0.18 um, with their wells
+   still on vdd. The standard threshold lifts the source by 0.32 to 0.36 V
+   at tt, ss_cold and ff, 1.71 V, 105 C (scratch DC deck, inputs at 130 mV),
+   so the outputs, the loads and the slicer's trim reference stay where they
+   were. A 0.35 um standard pair lifted it by 0.53 V at tt and left the tail
+   out of saturation at ss_cold, so the pair is short, and the tail keeps
+   94 mV of margin at ss_cold with the inputs at Vref code 32. The
+   receiver's output inverter pfet went from 1.15 to 1.3 um, which gave back
+   the 8 to 10 ps of high phase that the new pair took from the slow burst
+   (runs at tt, fs, ff, 1.71 V, 105 C and ss, 1.89 V, -40 C). Standard
+   pairs with their wells on their sources, and twice or three times the
+   tail, were tried on the scratch DC deck and not taken, since the pair
+   with its well on vdd held both margins.
+
+   The ``frontend`` bench now prints the pair's and the tail's margins to
+   saturation at Vref code 32 (``preamp_pair_margin_mv``,
+   ``preamp_tail_margin_mv``), and the block benches' configuration judges
+   the pair's margin against 100 mV (``preamp_pair_saturation``), which
+   ``make sweeps`` also runs at every crossed corner. The table gives the
+   bench's figures before (commit 3cc2ff4) and after (commit 363f3eb), with
+   ``signoff sim bench/sweeps.toml frontend --corner CORNER`` (schematic).
+
+   ====================  ==========  ==========  ===========  ============  ==============  ==============  ==========
+   Corner                Gain 1 GHz  Gain DC     Pad (fF)     Margin (mV)   Duty slow (ps)  Duty sharp      Preamp uA
+   ====================  ==========  ==========  ===========  ============  ==============  ==============  ==========
+   tt                    2.56, 3.78  2.75, 4.22  212, 199     579, 210      +0.7, -2.9      -1.2, -12.6     676, 655
+   ss                    2.21, 3.31  2.47, 3.99  223, 207     488, 201      -0.9, -2.7      +3.2, -8.8      553, 539
+   ss_cold               3.18, 4.18  3.55, 4.90  202, 209     786, 94       +13.0, +14.5    +7.5, +13.6     526, 505
+   ff                    2.84, 3.84  2.98, 4.03  202, 188     631, 257      -3.1, -3.4      -9.8, -19.1     838, 811
+   sf                    2.85, 3.83  3.10, 4.30  198, 191     625, 139      +10.6, +17.5    +12.3, +17.1    698, 677
+   fs                    1.91, 3.72  2.00, 4.11  230, 207     535, 282      -29.1, -28.8    -29.7, -47.2    652, 631
+   ff, 1.71 V, 105 C     1.17, 2.92  1.20, 3.14  225, 188     404, 244      -47.3, -29.4    -48.4, -35.9    721, 700
+   ss, 1.89 V, -40 C     3.47, 4.72  3.82, 5.47  205, 209     731, 194      +33.6, +36.1    +31.9, +33.9    641, 622
+   ff, 1.89 V, -40 C     2.97, 4.03  3.18, 4.34  199, 190     612, 319      +8.4, -2.2      +2.7, -14.2     649, 628
+   ss, 1.71 V, 105 C     2.15, 3.22  2.32, 3.63  224, 206     515, 129      -23.6, -12.5    -17.4, -16.3    706, 685
+   ====================  ==========  ==========  ===========  ============  ==============  ==============  ==========
+
+   Each cell is before, after. The margin is the pair's and then the tail's,
+   after the change only. The pair's output impedance rose with the standard
+   threshold, so the DC gain rose by about half, and the preamp's fitted
+   pole fell from 3.24 to 2.59 GHz at tt (``make model-params``). The
+   sharp burst's duty error grew in size by 5.6 to 11.4 ps at the locked
+   corners, and the receiver's spread over the ten corners on the slow burst
+   fell from 80.9 to 65.5 ps, which the falling slicers' phase trims take
+   up. The receiver at fs and at ss, 1.89 V, -40 C stays beyond the
+   plan's 20 ps (listed).
+
+   The lane in reads, run once at each locked corner on commit 77e31d9
+   (``signoff sim signoff/levar.toml lane --corner CORNER``, schematic, the
+   channel deck's record then 7.1 ns), read 0 errors in 128 bits with worst
+   edges of -29.0 ps (tt), -23.2 ps (ss), +13.7 ps (ss_cold) and -18.7 ps
+   (ff) and eyes of 504.1, 483.2, 563.3 and 492.1 mV, against -22.7, -25.2,
+   +15.4 and -33.0 ps and 294.1, 263.8, 425.9 and 305.3 mV in the
+   ``.ci/run`` of 5154e9f. At ff, 1.71 V, 105 C see the sweeps note.
+
+   At ff, 1.71 V, 105 C the receiver's output with the pads balanced and
+   ``idle`` low now rests at 0.905 V, above half the supply, where it rested
+   at 0.764 V before. The training bench's channel deck took the receiver's
+   high time on the last three whole pulses of a 7.1 ns record, and the
+   first pulse's rise from that rest was no longer seen, so only two whole
+   pulses were left and the lane stopped (lane bench at that corner, commit
+   77e31d9). The deck now runs to 8 ns, so the high time is taken on the
+   three pulses after the first.
+
 Open points
 -----------
 
-* The preamp's small-signal gain drops when both inputs sit near 0 V, because
-  the pair leaves saturation. A scratch AC run at ss with 0 V common mode gave
-  1.7, against 2.5 at 150 mV. The bench measures the gain at code 32.
+* The preamp's pair keeps at least 286 mV of margin to saturation with both
+  inputs at 0 V at every one of the ten corners, and its tail keeps 112 mV
+  at 150 mV at ss_cold (scratch DC deck of the preamp alone). With both inputs
+  at 300 mV, the top of the Vref ladder, the tail reaches the edge of
+  saturation at ss_cold (-10 mV) and ss, 1.71 V, 105 C (17 mV). The bench
+  measures the gain at code 32.
 * The input offset sigma of the preamp is estimated from the kit's mismatch
   coefficients at about 2.8 mV (pair 2.8 mV, loads 0.2 mV). No mismatch run
   was made.
