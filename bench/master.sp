@@ -92,6 +92,14 @@ while code < 64
   * Start from the replica's third rising edge, which the reference's third falling edge makes
   * The line's longest delays then end inside the 7 ns run.
   meas tran tstart when v(line_in)=$&const.half rise=3
+
+  * Stop if the detector's divider left the supply, a false solution that decides nothing
+  meas tran sample_top max v(xside.xdetector.sample) from=1n to=7n
+  meas tran sample_bottom min v(xside.xdetector.sample) from=1n to=7n
+  if (sample_top gt const.supply) or (sample_bottom lt -0.1*const.supply)
+    echo "error: the detector's divider left the supply at code $&const.code"
+    quit 1
+  end
   let decision = v(early)[length(v(early)) - 1]
   set decisionv = "$&decision"
   set highv = "$&outhigh"
@@ -157,22 +165,28 @@ end
 * The loop steps down from code 63 until the detector calls the line late, then dithers across that step,
 * so the lock is the lowest early code above the highest late one, as in the training's detector deck.
 * A code that does not toggle gives no decision and counts as late, as the loop reads a silent detector.
+* Skip the late codes above the first early one, as the loop's search does. At ff the line at code 63 is
+* only 12 ps longer than T/2, so the detector's clock lands in the reference's own high phase and reads late.
 let lock = -1
+let seen_early = 0
 let code = 63
 while code >= 0
-  if early_at[code] < 0.5
+  if early_at[code] > 0.5
+    let seen_early = 1
+  end
+  if (early_at[code] < 0.5) and seen_early
     let lock = code + 1
     let code = -1
   end
   let code = code - 1
 end
 let lock_found = (lock ge 1) and (lock le 63)
-if lock eq 64
-  echo "master: the detector calls code 63 late, so the loop has no lock"
+if seen_early eq 0
+  echo "master: the detector calls every code late, so the loop has no lock"
   let lock = 63
 end
-if lock eq -1
-  echo "master: the detector calls every code early, so the loop has no lock"
+if (lock eq -1) and seen_early
+  echo "master: the detector calls every code below its first early one early, so the loop has no lock"
   let lock = 0
 end
 

@@ -1,46 +1,43 @@
 * Phase detector
 .subckt phase_detector ref fb early decided vdd vss
 
-* Map ref onto 0.2 to 0.8 V (vdd/9 + ref/3) with 1 kohm source, 6, 2 and 10 units of 17.5 kohm in parallel
-XRref0 ref sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRref1 ref sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRref2 ref sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRref3 ref sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRref4 ref sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRref5 ref sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRup0 vdd sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRup1 vdd sample vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown0 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown1 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown2 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown3 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown4 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown5 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown6 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown7 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown8 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRdown9 sample vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
+* Map ref onto 0.2 to 0.8 V (vdd/9 + ref/3) with 1 kohm source, 3, 1 and 5 units of 8.75 kohm in parallel
+* Units are high_po, whose kit model is linear. The kit's xhigh_po falls with the voltage across it and turns
+* negative near 40 V, so operating points and long transient steps across the latch's kickback could land on
+* a divider tens of volts outside the supply, which then ran away and stopped the detector (master DLL notes).
+* Half-length units keep the poly's capacitance on sample low, which holds the detector's flip within 1.2 ps
+* of the xhigh_po divider's at the four corners and at ff, 1.89 V, -40 C with res and cap high.
+XRref0 ref sample vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRref1 ref sample vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRref2 ref sample vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRup0 vdd sample vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRdown0 sample vss vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRdown1 sample vss vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRdown2 sample vss vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRdown3 sample vss vss sky130_fd_pr__res_high_po_0p35 l=7.85
+XRdown4 sample vss vss sky130_fd_pr__res_high_po_0p35 l=7.85
 
 * Replica divider with ref held at vdd/2, so the decision falls at the 50 % point of ref
 * The two sides match in ratio and in source resistance at every corner, so kickback lands alike.
-XRlevelup0 vdd level vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRlevelup1 vdd level vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRlevelup2 vdd level vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRlevelup3 vdd level vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRlevelup4 vdd level vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown0 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown1 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown2 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown3 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown4 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown5 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown6 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown7 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown8 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown9 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown10 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown11 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
-XRleveldown12 level vss vss sky130_fd_pr__res_xhigh_po_0p35 l=2.4
+* 5 and 13 units of 17.5 kohm, since 5/18 of vdd takes eighteen units
+XRlevelup0 vdd level vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRlevelup1 vdd level vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRlevelup2 vdd level vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRlevelup3 vdd level vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRlevelup4 vdd level vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown0 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown1 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown2 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown3 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown4 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown5 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown6 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown7 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown8 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown9 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown10 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown11 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
+XRleveldown12 level vss vss sky130_fd_pr__res_high_po_0p35 l=16.6
 
 * Sampling core, a device-for-device copy of the data slicer (spice/slicer.sp) at trim code 32
 * It is written out here because decided needs the latch outputs, which the slicer does not bring out.

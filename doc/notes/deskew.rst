@@ -110,7 +110,9 @@ The deskew figures come from ``signoff sim signoff/levar.toml deskew --corner X`
 (schematic). The bench is ``python3 -m lane.deskew``, which runs two decks in a
 row. ``bench/deskew_search.sp`` bisects the DAC code at which the master's
 detector in ``master_dll`` flips to early, which is where the loop locks, with
-the master DLL alone in the deck. ``bench/deskew.sp`` then sweeps the line over
+the master DLL alone in the deck. The search stops with an error when the
+detector's ``sample`` node leaves the supply, the mark of a false operating
+point (master DLL notes). ``bench/deskew.sp`` then sweeps the line over
 its 32 codes, one run a code, on a ``slave_bias`` at that code, loaded
 statically by the slave line and seven other deskew lines. A second line on a
 ``slave_bias`` of its own carries the 45/55 strobe. It prints ``bias_code``,

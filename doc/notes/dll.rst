@@ -402,6 +402,83 @@ The bench took 8.5 to 11.6 CPU minutes a corner against the 5 budgeted. Its
 one microsecond of tracking sets the simulated time, and its 163 MOSFETs
 cost 0.28 to 0.39 CPU seconds a simulated nanosecond.
 
+With the high_po level shifter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures are from the schematic, one run at each corner on the commit
+that brought the high_po level shifter, with the loop RTL in Icarus. The
+four locked corners ran as ``signoff sim signoff/levar.toml dll --corner X``
+and ff at 1.89 V and -40 C with res and cap high as ``signoff sim
+bench/sweeps.toml dll --corner ff_rc_high``. CPU seconds are the run's user
+time under ``/usr/bin/time``, three runs at a time while other work shared
+the machine's eight cores.
+
+==================================  ========  ========  ========  ========  ============
+Figure                              tt        ss        ss_cold   ff        ff_rc_high
+==================================  ========  ========  ========  ========  ============
+``lock_ns`` (at most 1500)          683.9     563.9     563.9     743.9     623.9
+``lock_code``                       14        26        30        4         18
+codes over the 17 updates           13, 14    26 to 28  29 to 31  4 to 6    15 to 18
+``dither_span_codes``               2         3         3         3         4
+``master_minus_period_ps``          +28.2     +33.7     +22.0     +10.3     +13.5
+``master_minus_period_low_ps``      +17.9     +24.1     +8.9      -11.6     -20.9
+``master_minus_period_high_ps``     +39.8     +47.2     +33.3     +35.3     +33.6
+``tap_ps``                          159.8     160.5     159.0     157.5     157.9
+``buffer_reference_ps``             146.0     177.5     161.4     107.7     107.4
+``buffer_line_ps``                  145.8     177.6     167.9     107.5     107.5
+``buffer_difference_ps``            -3.0      -2.1      +9.9      -2.2      +1.5
+``shift_buffer_ps``                 73.3      93.1      87.2      52.6      56.1
+``delay_min_ps`` (code 63)          874.9     1186.2    1123.0    656.2     798.9
+``range_error_seen``                0         0         0         0         0
+CPU seconds                         126       108       119       243       226
+==================================  ========  ========  ========  ========  ============
+
+At the four locked corners the lock times and code spans are those of the
+.ci/run of 5154e9f (``dll_lock_budget`` and ``dll_dither_span`` on the open
+list), and at tt the master sits where the ba13a3b run put it (T + 28.0 ps).
+At ff with res and cap high the runaway is gone, but the code took 15 to 18,
+a span of 4 codes against 2 to 3, and T - 20.9 to T + 33.6 ps. The search
+ended at code 18 and the tracking came down to 15 and 16 over five updates,
+visiting 17 and 18 twice on the way, and again 17 at the eleventh update.
+Why the decisions at 17 and 18 went both ways was not looked into.
+
+The other crossed corners of the sweeps note ran the same way, as
+``signoff sim bench/sweeps.toml dll --corner X``. Beside each figure is the
+crossed-corner sweep's run on the xhigh_po divider.
+
+==================  ============  =====  ===================  ==========  ==========  =======
+Corner              ``lock_ns``   Code   Codes after lock     Master      Buffers     CPU s
+                                         (xhigh_po)           less T      (ps)
+                                                              (ps)
+==================  ============  =====  ===================  ==========  ==========  =======
+``sf``              623.9         18     15 to 18 (15 to 17)  +13.1       +5.1        128
+``fs``              683.9         12     12 to 14 (12 to 14)  +22.2       -4.7        128
+``ff_hot_low``      683.9         10     9, 10 (8 to 10)      +19.1       -3.6        120
+``ss_cold_high``    623.9         20     20 to 22 (20 to 22)  +34.0       +4.7        136
+``ss_rc_low``       683.9         12     12, 13 (12, 13)      +40.0       -2.1        116
+==================  ============  =====  ===================  ==========  ==========  =======
+
+Every lock time equals the xhigh_po run's. At ``sf`` the code took 15 to 18, a
+span of 4, as at ``ff_rc_high``, with the search ending at 18 and the tracking
+coming down to 15 and 16 over nine updates. The ``master`` bench at ``sf``,
+``ff_hot_low`` and ``ff_rc_high`` gave the xhigh_po divider's locks again,
+codes 17, 10 and 16 at T + 0.1, T - 2.1 and T + 4.3 ps (179, 175 and 222 CPU
+s).
+
+A first high_po level shifter of 6, 2 and 10 units of 17.5 kohm on the
+sample side locked one code longer at tt (above). At ff with res and cap
+high it locked at code 10, the lowest code that still toggles there, and
+dithered on 9 and 10 at T - 29.9 ps with the buffers 24.3 ps apart. The
+``master`` bench at that corner, on the xhigh_po divider, finds codes 0 to 9
+stalled and code 10 at 1239.4 ps, shorter than code 16's 1254.3 ps, so the
+line's delay there falls again toward the stall and the detector reads code
+10 early. The step-up search then has a second early-to-late change at the
+stall's edge, and the lock at code 10 suggests that the search ended there
+after a stalled code, though the bench does not print the search's codes.
+The same shape is in the ``master`` bench at sf and at ss,
+1.89 V, -40 C (codes 0 to 9 and 0 to 10 stalled). The kept divider's run
+searched past it, which no run shows to hold on every path.
+
 The ``master`` bench
 --------------------
 
@@ -410,12 +487,15 @@ the replica stage, the dummy next stage and the detector side of
 ``master_dll``, then sweeps the slave's taps at the lock. Run it with
 ``signoff sim bench/blocks.toml master --corner tt``. It reads the detector's
 last decision of each code's 7 ns run, and takes as the lock the lowest early
-code above the highest late one, where the loop's step-up search stops. A
-code whose line does not toggle counts as late, as the loop reads a silent
-detector. The bench prints ``lock_found`` (0 when code 63 is late or every
-code is early), ``lock_code``, ``lock_delay_ps`` and ``lock_minus_period_ps``,
-and beside them the code nearest T, ``nearest_period_code``, which biased the
-bench before.
+code above the highest late one, where the loop's step-up search stops. Late
+codes above the first early one are skipped, as the search skips them. A code
+whose line does not toggle counts as late, as the loop reads a silent
+detector. The bench prints ``lock_found`` (0 when every code is late, or every
+code below the first early one is early), ``lock_code``, ``lock_delay_ps`` and
+``lock_minus_period_ps``, and beside them the code nearest T,
+``nearest_period_code``, which biased the bench before. The bench stops with
+an error when the detector's ``sample`` node leaves the supply in a code's
+run, the mark of a false operating point (Design failures).
 
 At tt the bench found the lock at code 15, 1247.8 ps (T less 2.2 ps), which is
 also the code nearest T, and 6 stalled codes (schematic, commit e8282b6,
@@ -424,6 +504,32 @@ dithers over codes 13 and 14 at tt and the training's detector deck flips at
 code 14, so the bench's single decision per code, read at the end of a run
 from rest, sits one code above the loop's lock. The detector's decision 10 ps
 from its flip resolves slowly, and that was not looked into further.
+
+With the high_po level shifter the bench gives the figures below (schematic,
+one run a corner of ``signoff sim bench/blocks.toml master --corner X`` or,
+at the crossed corners of the sweeps note, ``signoff sim bench/sweeps.toml
+master --corner X``, CPU seconds as in the ``dll`` table above). On the
+xhigh_po divider the crossed-corner sweep printed ``lock_found = 0`` and
+``lock_code = 63`` at ``fs`` and ``ss_rc_low`` and the lock at code 62,
+T - 379.2 ps, at ``ss_cold_high``, from false operating points (Design
+failures). The ``dll`` bench's sweep run at ``ss_cold_high`` locked at
+code 20, two codes below the bench's lock there. The ff row is from the bench
+that skips the late codes above the first early one (Design failures), and
+the other rows from the bench before that change. Code 63 read early at each
+of them, so the skip moves none of their figures.
+
+=================  =========  ===========  ============  =============  =======
+Corner             Lock code  Lock less T  Code nearest  Stalled codes  CPU s
+                              (ps)         T
+=================  =========  ===========  ============  =============  =======
+tt                 15         -2.2         15            6              173
+ss                 28         +17.0        30            12             169
+ss_cold            31         +4.4         31            12             178
+ff                 5          +1.7         5             1              219
+``fs``             13         +9.2         13            2              167
+``ss_rc_low``      14         +9.6         15            2              165
+``ss_cold_high``   22         +4.9         22            11             178
+=================  =========  ===========  ============  =============  =======
 
 Cost
 ----
@@ -732,6 +838,67 @@ Dummy level shifter ran away at the supply ramp
    pair's gate on that node stopped the run at its first time point instead.
    At a fixed supply the same circuit ran. Fix: the level shifter sits
    behind a buffer of its own, so every dummy is a MOS gate.
+
+Level shifter ran away at a long time step
+   Cause: the detector's level shifter was 36 xhigh_po units, whose kit model
+   has the trap of the dummy above. At ff, 1.89 V, -40 C with res and cap
+   high, one 32 ps time step across the latch's kickback took ``sample`` from
+   0.73 to 73 V and ``level`` to -71 V, and both ran on to some 600 kV. The
+   latch stopped deciding, the loop read a silent detector at every update
+   and raised the code by one an update. The crossed-corner sweep's ``dll``
+   run climbed from code 16 to 32 in the 17 updates after lock
+   (``dither_span_codes`` 17, master delay 1271 down to 1022 ps). A copy of
+   that run's deck dithered on codes 15 and 16 and met the same runaway at
+   1421 ns, so the update that meets it turns on the solver's path. Fix: the
+   level shifter is high_po, whose kit model is linear. The sample side has
+   3, 1 and 5 units of 8.75 kohm. With 6, 2 and 10 units of 17.5 kohm, as the
+   xhigh_po divider had, the poly's capacitance on ``sample`` moved the
+   detector's flip by 8.2 ps at tt and the ``dll`` bench's tt lock one code
+   longer (12 to 14, T + 37.0 ps on average).
+
+Master and deskew searches started on a false operating point
+   Cause: the ``master`` bench and the deskew bench's search deck start each
+   code's transient from an operating point at full supply. With the xhigh_po
+   level shifter that operating point could take a second solution, with
+   ``sample`` at 37 V and the shifted reference at -7.7 V, in which the
+   detector calls every code late. It did so at every code at fs, at code 63
+   at ss, 1.71 V, 105 C with res and cap low, and at 6 of 64 codes at ss,
+   1.89 V, -40 C with res and cap high (operating points alone, scratch deck).
+   The master bench printed ``lock_found = 0`` and ``lock_code = 63`` at the
+   first two and the lock at code 62, T less 379.2 ps, at the third. The
+   deskew search read codes 31 to 62 late at fs and stopped. The ``dll``
+   bench starts from 0 V and never met it. Fix: the high_po level shifter
+   has one solution, and every code of the three scans takes it. Each search
+   also stops with an error when ``sample`` leaves the supply, so a false
+   operating point no longer passes for a decision. With the high_po divider
+   the deskew bench at fs finds the flip at code 13 and meets its four rows,
+   411.6 ps of range, 15.4 ps of largest step, a 559.0 ps narrowest high
+   phase and a 21.5 ps duty change (``signoff sim bench/sweeps.toml deskew
+   --corner fs``, schematic, 69 CPU s). The ``master`` bench's figures are
+   in its section. These were tried on the xhigh_po divider first and not
+   kept:
+
+   * nodesets on ``sample``, ``level`` and the shifted reference left codes
+     25 and 30 false at ss, 1.89 V, -40 C;
+   * nodesets on all 91 divider nodes left codes 17, 36 and 44 false there in
+     a scan from code 0 up;
+   * ngspice's source stepping alone left code 43 false there;
+   * clamp diodes on ``sample`` and ``level`` moved the false solution to the
+     shifted reference, at -26 V (fs, code 28);
+   * a 100 ps ramp of the line's and the detector's supply kicked ``vbp`` from
+     0.5 to 1.93 V through the bias load's PMOS gates, and the master bench
+     read 61 codes as stalled at fs.
+
+Master bench stopped on a late code 63 at ff
+   Cause: at ff the line at code 63 is 636.95 ps, 12 ps longer than T/2, so
+   the detector's clock lands 591 ps after the shifted reference's rising
+   edge, inside its high phase, and reads late. The bench took the first late
+   code from the top as the highest late one, printed ``lock_found = 0`` and
+   ``lock_code = 63`` and swept the slave taps at code 63 (one run on the
+   high_po level shifter, 219 CPU s). The xhigh_po divider reads code 63 late
+   there too (fixed-code scratch deck). The loop's search steps past a late
+   code before its first early one, so the ``dll`` bench locks at ff. Fix: the
+   bench skips the late codes above the first early one, as the search does.
 
 Reference without headroom at ss_cold, second time
    Cause: the plain PMOS mirror took 1.16 V of gate-source voltage at
