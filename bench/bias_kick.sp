@@ -112,6 +112,14 @@ while code_early - code_late gt 1
   meas tran fb_bottom min v(xdll.xdetector_side.line_buffered) from=5.45n to=6.7n
   let decision = v(early)[length(v(early)) - 1]
   let toggling = (fb_top gt 0.75*supply) and (fb_bottom lt 0.25*supply)
+
+  * Stop if the detector's divider left the supply, a false solution that decides nothing
+  meas tran sample_top max v(xdll.xdetector_side.xdetector.sample) from=1n to=6.7n
+  meas tran sample_bottom min v(xdll.xdetector_side.xdetector.sample) from=1n to=6.7n
+  if (sample_top gt supply) or (sample_bottom lt -0.1*supply)
+    echo "error: the detector's divider left the supply at code $&code"
+    quit 1
+  end
   let found_early = toggling and (decision gt supply/2)
   echo searching: code $&code early $&found_early
   if found_early
