@@ -4,9 +4,13 @@ Crossed-corner sweeps
 The four locked corners hold the specification's supply and temperature
 range at its usual ends (tt, ss hot and cold at 1.71 V, ff cold at 1.89 V).
 The sweeps run each block's shortest bench once more at the crossings that
-the specification's ranges also allow, outside CI. No row is judged against
-these corners in CI. ``bench/sweeps.toml`` includes ``bench/blocks.toml`` and
-adds the six corners below, so every block bench runs at them.
+the specification's ranges also allow, outside CI. ``bench/sweeps.toml``
+includes ``bench/blocks.toml`` and adds the six corners below, so every block
+bench, and the lane, runs at them. The block benches' configuration has one
+row of its own, ``preamp_pair_saturation``, which the sweeps judge at every
+corner. The specification's rows are judged at these corners only where a
+bench that carries them runs here (the ``deskew``, ``dll`` and ``lane``
+benches).
 
 ================  =======  ======  =====  ===============  =======
 Corner            Process  vdd     Temp   Resistors, caps  vddq
@@ -31,214 +35,231 @@ and its CPU time (from ``/usr/bin/time``) go to
 
     make sweeps SWEEP_BENCHES=deskew SWEEP_CORNERS=ff_hot_low
 
-which runs ``signoff sim bench/sweeps.toml deskew --corner ff_hot_low``.
-The header of each run (kit corner files, ``.temp``, ``vdd`` and ``vddq``)
-is at the top of ``run.sp`` in the run's folder under ``build/signoff/``.
-It was read for the first ``sf`` and ``ff_hot_low`` runs and matched the
-table above.
+which runs ``signoff sim bench/sweeps.toml deskew --corner ff_hot_low``. The
+lane is not in ``SWEEP_BENCHES``, since it takes about 16 CPU minutes a
+corner. You run it at one corner with ``make sweeps SWEEP_BENCHES=lane
+SWEEP_CORNERS=ff_hot_low``. The header of each run (kit corner files,
+``.temp``, ``vdd`` and ``vddq``) is at the top of ``run.sp`` in the run's
+folder under ``build/signoff/``.
 
 Each block has one bench, so the shortest bench of a block is its own bench.
-The ``slicer`` and ``master`` benches take 400 to 600 CPU seconds a corner,
-and the whole sweep of seven benches at six corners costs about four CPU
-hours on this machine, by the run times below and those of the slicer and
-deskew design notes.
+The slave bias's is ``bias_kick``. To run pairs side by side, you give each
+worker its own clone, because a run empties its bench's folder under
+``build/signoff/`` first.
 
 Results
 -------
 
-All figures are from schematic simulation. The CPU seconds are user plus
-system time of the ``signoff sim`` command, on a machine shared with other
-runs. Each run was made with ``make sweeps SWEEP_BENCHES=BENCH
-SWEEP_CORNERS=CORNER``, except the first frontend run at ``sf``, which was
-``signoff sim bench/sweeps.toml frontend --corner sf`` under
-``/usr/bin/time``.
+Every figure is from schematic simulation. The first sweep ran all 48 pairs
+of eight benches and six corners, and the lane at ``ff_hot_low``, on commit
+3cc2ff4, eight runs at once on the machine's 8 cores, each worker in its own
+clone. It took 19 minutes of wall time and 104 CPU minutes for the 48 pairs
+(user time of each ``signoff sim``), and 16.2 for the lane. Its findings
+changed the front end, the detector's level shifter, the training bench's
+channel deck and the ``bias_kick`` and search decks (findings below), and
+the benches that hold those were run again. The tables give the last run of
+each pair and name its commit. CPU seconds were taken with up to eight runs
+sharing the cores.
 
-The DLL bench's own rows are ``dll_lock_time`` (1500 ns) and its design
-targets are a dither of two codes and the reference's headroom.
+The ``slicer``, ``demux`` and ``driver`` benches have no row. Their figures
+stand beside the locked corners' in the datasheet. The table is the first
+sweep's (commit 3cc2ff4). The ``demux`` bench rerun on commit 3b6d924 gave
+the same figures at every crossed corner, and the ``slicer`` bench there its
+aperture behind the standard-threshold preamp within 2.4 ps of the first
+sweep's.
 
-=========  ================  =======================================  ==============  =======
-Bench      Corner            Figures                                  Target          CPU s
-=========  ================  =======================================  ==============  =======
-dll        ``ff_hot_low``    lock 463.9 ns at code 12                 1500 ns (row)   539.5
-                             dither codes 11 to 12 (span 2)
-                             follower headroom 669 mV
-                             code 0 toggles, 1514 ps
-dll        ``ss_cold_high``  lock 383.9 ns at code 26                 1500 ns (row)   757.5
-                             dither codes 26 to 27 (span 2)
-                             follower headroom 409 mV
-                             code 0 does not toggle
-=========  ================  =======================================  ==============  =======
+===========================  ======  ======  ==============  ================  ==============  =============
+Bench                        ``sf``  ``fs``  ``ff_hot_low``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
+===========================  ======  ======  ==============  ================  ==============  =============
+Slicer resolve, 6 mV (ps)    256.0   260.1   245.4           261.1             196.6           331.4
+Slicer aperture (ps)         64.9    60.2    58.7            63.3              47.6            75.9
+Slicer trim step (mV)        5.16    5.34    5.16            4.97              5.34            4.78
+Slicer trim range (mV)       149.9   155.1   149.1           154.4             164.9           143.1
+Demux order errors, 32 bits  0       0       0               0                 0               0
+Demux shift margin (ps)      194.3   179.3   201.2           167.1             134.6           258.1
+Driver phase range (ps)      97.4    88.8    94.1            98.7              78.1            112.9
+Driver largest step (ps)     14.8    13.3    14.2            14.7              11.8            17.0
+Driver slowest edge (ps)     47.1    43.9    50.2            41.7              39.5            55.0
+CPU s, slicer                131     110     113             128               140             105
+CPU s, demux                 37      29      37              34                34              33
+CPU s, driver                17      14      15              15                20              16
+===========================  ======  ======  ==============  ================  ==============  =============
 
-The deskew bench's rows are ``deskew_range`` (at least 200 ps) and
+The ``deskew`` bench's rows are ``deskew_range`` (at least 200 ps) and
 ``deskew_step`` (at most 25 ps) from the specification, and the project's
 ``deskew_narrow_high`` (at least 450 ps) and ``deskew_duty_error`` (at most
-30 ps).
+30 ps). The table is of commit 8eafc26, with the high_po level shifter. In
+the first sweep the bench failed at ``fs`` (below) and gave the same figures
+at the other corners, but for ``ff_rc_high``, where it biased one code lower.
 
-=========  ================  =======================================  ==============  =======
-Bench      Corner            Figures                                  Target          CPU s
-=========  ================  =======================================  ==============  =======
-deskew     ``ff_hot_low``    master lock code 6 (1262.2 ps)                           383.1
-                             usable codes 31 of 32
-                             range 346.9 ps                           200 ps (row)
-                             largest step 18.6 ps                     25 ps (row)
-                             narrow high phase 46.0 ps, **missed**    450 ps (row)
-                             duty error 33.4 ps, **missed**           30 ps (row)
-deskew     ``ss_cold_high``  master lock code 20 (1241.4 ps)                          394.9
-                             usable codes 32 of 32
-                             range 325.4 ps                           200 ps (row)
-                             largest step 15.0 ps                     25 ps (row)
-                             narrow high phase 480.9 ps               450 ps (row)
-                             duty error 5.0 ps                        30 ps (row)
-=========  ================  =======================================  ==============  =======
+==============================  ======  ======  ==============  ================  ==============  =============
+Deskew bench                    ``sf``  ``fs``  ``ff_hot_low``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
+==============================  ======  ======  ==============  ================  ==============  =============
+Bias code (detector flip)       17      13      10              22                17              14
+Usable codes                    32      32      32              32                32              32
+Range (ps)                      416.5   411.6   432.6           382.4             399.6           429.6
+Largest step (ps)               16.5    15.4    15.7            14.0              15.7            14.7
+Narrow high phase (ps)          520.6   559.0   541.9           551.6             541.6           540.9
+Duty change (ps)                18.9    21.5    11.5            2.6               7.2             13.2
+First pulse's rising edge (ps)  7.1     6.5     9.9             3.8               4.7             9.8
+CPU s                           73      68      72              68                83              64
+==============================  ======  ======  ==============  ================  ==============  =============
 
-The frontend's targets are the receiver's 20 ps strobe duty error, a Vref
-step of at most 5 mV, the 60 ohm termination and 200 fF of pad.
+The ``dll`` bench's row is ``dll_lock_time`` (1500 ns). Its design targets
+are a dither of two codes after lock and the reference's headroom. Its runs
+with the xhigh_po level shifter are the first sweep's, and those with the
+high_po one were made on commit 3cc2ff4 with the level shifter of commit
+010bced (master DLL design notes), whose lock times all equal the first
+sweep's.
 
-=========  ================  =======================================  ==============  =======
-Bench      Corner            Figures                                  Target          CPU s
-=========  ================  =======================================  ==============  =======
-frontend   ``sf``            termination 60.0 ohm, pad 195.8 fF       60 ohm, 200 fF  159.8
-                             Vref code 63 289.8 mV, step 4.60 mV      5 mV step
-                             Vref settling 11.7 ns
-                             preamp gain 2.85 at 1 GHz, 3.10 at DC
-                             preamp common mode 497 mV, 698 uA
-                             strobe duty, slow burst +14.7 ps         20 ps
-                             strobe duty, sharp burst +27.4 ps        20 ps
-frontend   ``fs``            termination 60.0 ohm, pad 227.1 fF       60 ohm, 200 fF  491.4
-                             Vref code 63 289.8 mV, step 4.60 mV      5 mV step
-                             Vref settling 13.3 ns
-                             preamp gain 1.91 at 1 GHz, 2.00 at DC
-                             preamp common mode 463 mV, 652 uA
-                             strobe duty, slow burst -34.9 ps         20 ps
-                             strobe duty, sharp burst -11.6 ps        20 ps
-frontend   ``ff_hot_low``    termination 53.4 ohm, pad 222.4 fF       60 ohm, 200 fF  184.3
-                             Vref code 63 270.5 mV, step 4.29 mV      5 mV step
-                             Vref settling 11.0 ns
-                             preamp gain 1.17 at 1 GHz, 1.20 at DC
-                             preamp common mode 460 mV, 721 uA
-                             strobe duty, slow burst -84.0 ps         20 ps
-                             strobe duty, sharp burst -51.2 ps        20 ps
-frontend   ``ss_cold_high``  termination 66.4 ohm, pad 203.7 fF       60 ohm, 200 fF  141.0
-                             Vref code 63 309.2 mV, step 4.91 mV      5 mV step
-                             Vref settling 14.1 ns
-                             preamp gain 3.47 at 1 GHz, 3.82 at DC
-                             preamp common mode 503 mV, 641 uA
-                             strobe duty, slow burst +30.0 ps         20 ps
-                             strobe duty, sharp burst +41.4 ps        20 ps
-=========  ================  =======================================  ==============  =======
+==========================  ========  ========  ==============  ================  ==============  =============
+DLL bench                   ``sf``    ``fs``    ``ff_hot_low``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
+==========================  ========  ========  ==============  ================  ==============  =============
+Lock from reset (ns)        623.9     683.9     683.9           623.9             623.9           683.9
+Lock code, xhigh_po         16        12        10              20                16              12
+Lock code, high_po          18        12        10              20                18              12
+Codes after lock, xhigh_po  15 to 17  12 to 14  8 to 10         20 to 22          16 to 32        12, 13
+Codes after lock, high_po   15 to 18  12 to 14  9, 10           20 to 22          15 to 18        12, 13
+Follower headroom (mV)      456       613       669             409               621             450
+CPU s, xhigh_po             229       224       223             236               381             207
+==========================  ========  ========  ==============  ================  ==============  =============
 
-The demux bench's targets are no order error over 32 bits and 10 words, and
-a positive shift margin.
+The ``master`` bench sweeps the master line over every code and reads the
+detector's last decision of each code's run. The high_po row at ``sf`` and
+``ff_hot_low`` is of commit 8eafc26, and at the other corners of the runs in
+the master DLL design notes.
 
-=========  ================  =======================================  ==============  =======
-Bench      Corner            Figures                                  Target          CPU s
-=========  ================  =======================================  ==============  =======
-demux      ``sf``            order errors 0, 32 bits, 10 words        0 errors        116.6
-                             shift margin 194.9 ps, skew 4.5 ps
-                             last shift 813.2 ps
-demux      ``fs``            order errors 0, 32 bits, 10 words        0 errors        107.6
-                             shift margin 181.3 ps, skew -5.5 ps
-                             last shift 782.3 ps
-=========  ================  =======================================  ==============  =======
+=========================  ======  ======  ==============  ================  ==============  =============
+Master bench               ``sf``  ``fs``  ``ff_hot_low``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
+=========================  ======  ======  ==============  ================  ==============  =============
+Lock code, xhigh_po        17      none    10              62                16              none
+Lock code, high_po         17      13      10              22                16              14
+Code nearest T             17      13      10              22                16              15
+Lock less T, high_po (ps)  0.1     9.2     -2.1            4.9               4.3             9.6
+Stalled codes              10      2       0               11                10              2
+CPU s, xhigh_po            290     275     291             273               323             267
+=========================  ======  ======  ==============  ================  ==============  =============
 
-The clock driver's targets are a monotonic trim (every step positive) and
-625 ps between the outputs' rising edges at code 4. Its range less one
-deskew step (25 ps) is what is left for the strobe's duty error at the
-driver's input.
+The ``bias_kick`` bench finds the master's lock with the detector, biases the
+slave line there and sends a ten-pulse burst from rest. It prints the worst
+slicer clock edge against an ideal bias and the path's first edges. In the
+first sweep its runs at ``fs``, ``ff_hot_low`` and ``ss_cold_high`` stopped
+in their first steps (below). The table is of commit 8eafc26.
 
-=========  ================  =======================================  ==============  =======
-Bench      Corner            Figures                                  Target          CPU s
-=========  ================  =======================================  ==============  =======
-driver     ``sf``            delay code 0 to 7, 211.4 to 312.9 ps                     61.1
-                             range 97.4 ps, steps 13.2 to 14.7 ps     steps above 0
-                             spacing at code 4 628.7 ps               625 ps
-                             slowest edge 47.5 ps
-driver     ``fs``            delay code 0 to 7, 205.9 to 297.0 ps                     38.8
-                             range 88.8 ps, steps 12.1 to 13.3 ps     steps above 0
-                             spacing at code 4 622.8 ps               625 ps
-                             slowest edge 44.2 ps
-driver     ``ff_hot_low``    delay code 0 to 7, 194.8 to 292.5 ps                     37.7
-                             range 94.0 ps, steps 12.9 to 14.2 ps     steps above 0
-                             spacing at code 4 621.4 ps               625 ps
-                             slowest edge 50.1 ps
-driver     ``ss_cold_high``  delay code 0 to 7, 223.6 to 326.1 ps                     40.1
-                             range 98.8 ps, steps 13.5 to 14.8 ps     steps above 0
-                             spacing at code 4 628.6 ps               625 ps
-                             slowest edge 42.4 ps
-driver     ``ff_rc_high``    delay code 0 to 7, 167.5 to 249.1 ps                     37.9
-                             range 78.0 ps, steps 10.6 to 11.9 ps     steps above 0
-                             spacing at code 4 628.3 ps               625 ps
-                             slowest edge 39.5 ps
-driver     ``ss_rc_low``     delay code 0 to 7, 262.6 to 377.5 ps                     30.0
-                             range 112.6 ps, steps 15.0 to 17.1 ps    steps above 0
-                             spacing at code 4 622.9 ps               625 ps
-                             slowest edge 55.3 ps
-=========  ================  =======================================  ==============  =======
+==============================  ======  ======  ==============  ================  ==============  =============
+Bias kick bench                 ``sf``  ``fs``  ``ff_hot_low``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
+==============================  ======  ======  ==============  ================  ==============  =============
+Bias code                       17      13      10              22                17              14
+Worst edge against ideal (ps)   1.67    2.08    2.49            1.70              2.08            1.32
+First edge against ideal (ps)   0.96    1.13    1.40            0.80              1.59            0.67
+Path's first rising edge (ps)   27.9    6.6     22.4            5.1               7.4             26.7
+Path's first falling edge (ps)  2.2     8.0     1.3             6.8               5.5             0.2
+CPU s                           106     96      95              115               145             96
+==============================  ======  ======  ==============  ================  ==============  =============
 
-Of the 42 pairs, 18 were run and 24 were not, for lack of time. No run was
-stopped or voided. These pairs were not run:
+The ``frontend`` bench's figures before and after the change of the input
+pairs, at all ten corners, are in the front end design notes. After it, the
+preamp's gain at 1 GHz is 2.92 to 4.72 over the ten corners, and its pair
+keeps 404 to 786 mV of margin to saturation, against 100 mV in
+``preamp_pair_saturation``.
 
-==============  =====================================================
-Bench           Corners not run
-==============  =====================================================
-dll             ``sf``, ``fs``, ``ff_rc_high``, ``ss_rc_low``
-deskew          ``sf``, ``fs``, ``ff_rc_high``, ``ss_rc_low``
-frontend        ``ff_rc_high``, ``ss_rc_low``
-demux           ``ff_hot_low``, ``ss_cold_high``, ``ff_rc_high``, ``ss_rc_low``
-master          all six
-slicer          all six
-==============  =====================================================
+The lane in reads at ``ff_hot_low`` judged the specification's lane rows
+there, and met every one of them in each run. On commit 363f3eb, between
+the two, it gave the same figures but for 2.71 pJ/bit and 979 CPU s.
 
-The slicer bench was not run even at ``ff_hot_low`` and ``ss_cold_high``,
-the crossings that stress it most, since one run takes 400 to 600 CPU
-seconds.
+==================================  ==============  ==============
+Lane at ``ff_hot_low``              Commit 3cc2ff4  Commit 8eafc26
+==================================  ==============  ==============
+Bit errors, bits compared           0, 128          0, 128
+Worst edge (ps)                     -29.9           -21.4
+Eye height (mV)                     91.4            354.1
+Eye width (UI)                      0.777           0.824
+Energy (pJ/bit)                     2.72            2.70
+Model agreement (%)                 8.8             6.7
+Detector early share                0.375           0.375
+Timing margin at 1e-12, model (UI)  0.754           0.785
+CPU s                               970             813
+==================================  ==============  ==============
 
 Findings
 --------
 
-Deskew line fails at ``ff_hot_low``
-   The master locks at code 6 (1262.2 ps), one code above the stall (codes 3
-   and 5 stall in the bench's search), so the deskew line runs on the
-   starved end of the bias. The first high phase of the 45/55 strobe after
-   2T of static low shrinks from 519.6 ps at code 0 to 451.1 ps at code 15,
-   423.8 ps at code 16, 111.5 ps at code 28 and 46.0 ps at code 30, and is
-   lost at code 31, which leaves 31 usable codes. The steady high phase
-   falls below 450 ps from code 24 (419.8 ps) to 352.6 ps at code 31. The
-   50 % clock's duty error goes above 30 ps at codes 15, 19, 23 and 27
-   (30.3, 30.9, 31.9 and 33.4 ps), so both project rows on the strobe's duty
-   are missed here. Range and step hold. The block was not changed. The
-   locked corners were not rerun for this note.
-
-Deskew line holds at ``ss_cold_high``
-   Every row holds with margin. The master locks at code 20 and code 15
-   stalls in the search.
-
-DLL lock codes differ from the master search
-   The DLL bench locks at code 12 (``ff_hot_low``) and code 26
-   (``ss_cold_high``), six codes above the code at which the deskew bench's
-   search finds the bare master line's delay at T (6 and 20). Both runs lock
-   well inside the 1500 ns row and dither over two codes. The difference was
-   not analysed, and the DLL bench was not run at the locked corners for
-   this note.
+Preamp out of saturation at ``ff_hot_low`` and ``fs``
+   The preamp's gain at 1 GHz was 1.17 at ``ff_hot_low`` and 1.91 at ``fs``,
+   against 2.21 to 3.19 at the locked corners, because its lvt input pair's
+   source sat too low to keep the pair in saturation. The pair is now of
+   standard threshold, and the gain is 2.92 to 4.72 at the ten corners
+   (front end design notes, DR32). The lane at ``ff_hot_low`` read every
+   bit before and after, with an eye of 91.4 mV before and 354.1 mV after.
 
 Strobe receiver duty at ``fs`` and ``ss_cold_high``
-   The slow-edged burst's high phase comes out 34.9 ps short at ``fs``,
-   beyond the receiver's 20 ps target. At ``ss_cold_high`` both bursts come
-   out long, by 30.0 ps (slow) and 41.4 ps (sharp). At ``sf`` the sharp burst's comes out
-   27.4 ps long, as at ss in the frontend design note. The pad with the
-   preamp is 227.1 fF at ``fs``, and the preamp's gain at 1 GHz falls to 1.91.
-   The ``fs`` run took 491 CPU seconds against 160 at ``sf``, for a cause not
-   looked into.
+   On the slow-edged burst the receiver's high phase came out 47.3 ps short
+   at ``ff_hot_low``, 29.1 ps short at ``fs`` and 33.6 ps long at
+   ``ss_cold_high``, and after the change 29.4 ps short, 28.8 ps short and
+   36.1 ps long, against the plan's 20 ps. The sharp burst at ``fs`` comes
+   out 47.2 ps short. The falling slicers' phase trims take it up in the
+   lane at ``ff_hot_low`` (worst edge -21.4 ps). The trims reach 51.6 ps
+   early at ``fs`` (``driver`` bench). Listed.
 
-Front end at ``ff_hot_low``
-   The preamp's gain falls to 1.20 at DC and 1.17 at 1 GHz, against 2.21 to
-   3.19 at 1 GHz at the locked corners in the datasheet. The strobe
-   receiver's high phase comes out 84.0 ps short on the slow-edged burst and
-   51.2 ps short on the sharp one. The first is beyond the clock driver's
-   94.0 ps range less one deskew step at the same corner (69 ps), so the
-   trims could not take it up there. The receiver still reads low on an
-   undriven strobe (33 uV). The cause was not looked into.
+Channel deck lost a strobe pulse at ``ff_hot_low``
+   With the new receiver the training bench's channel deck found only two
+   whole pulses at ``ff_hot_low`` and the lane stopped before its
+   transient. The deck now runs to 8 ns (front end design notes).
 
-Demultiplexer
-   Both skewed corners carry every bit in order with 181 ps or more of shift
-   margin.
+Kick bench stopped in its first steps
+   At ``fs``, ``ff_hot_low`` and ``ss_cold_high`` the ``bias_kick`` bench's
+   transients stopped at 0.05 or 0.1 ps on a too small time step at a strobe
+   pad's ESD diode, on KLU and on the default solver alike. The diode's
+   convergence test counts its junction charge current, whose conductance
+   grows as the step is cut, so no cut recovered. Which start fails was not
+   found, and it changed with the master code. Each transient now takes a
+   1 ps print step, from which ngspice sizes its first steps, and the bench
+   ran through at ``ff_hot_low`` and ``ss_cold_high`` and gave the same
+   figures at tt to the last digit (``signoff sim`` on a scratch clone of
+   commit 3cc2ff4 with the change). Other cures also ran through on scratch
+   copies, each slower: Gear integration (101 CPU s a search transient),
+   ``abstol`` of 1e-11 (62 s) and a 20 ps print step (72 s), against about
+   15 s. At ``fs`` the search then read late at every code, which the
+   detector's level shifter caused (below). On commit 8eafc26 the bench
+   runs at every crossed corner. Its path's first rising edge there reaches
+   27.9 ps at ``sf``, 26.7 ps at ``ss_rc_low`` and 22.4 ps at
+   ``ff_hot_low``, against 14.0 ps at tt on the same commit, which stands
+   with the path's first-edge error that is listed.
+
+Detector's level shifter left the supply
+   The ``dll`` bench at ``ff_rc_high`` locked at code 16 and then raised
+   the code by one at every update, to 32, because one long time step
+   across the latch's kickback took the detector's level shifter of
+   xhigh_po, whose kit model turns negative near 40 V, tens of volts outside
+   the supply, and the loop read the silent detector as late. The same
+   model gave the ``master`` bench and the deskew search, which start each
+   code from an operating point at full supply, a false solution at ``fs``,
+   ``ss_rc_low`` and ``ss_cold_high``, so the master bench found no lock at
+   the first two and a lock 379.2 ps short of T at the third, and the
+   deskew search gave up at ``fs``. The level shifter is now high_po, each
+   search stops with an error when the divider leaves the supply, and the
+   master bench skips a late code 63 as the loop does (master DLL design
+   notes). The ``dll`` bench then locks at every crossed corner and the
+   master bench finds the lock within 9.6 ps of T. At ``sf`` and
+   ``ff_rc_high`` the loop's code still visits four codes after lock,
+   against two to three, and at three crossed corners the master line's
+   delay falls again toward its stall, which gives the search a second
+   early-to-late change that no run has shown the loop to pass on every
+   path. Both are listed.
+
+Deskew line at ``ff_hot_low``
+   The earlier sweep found the deskew line's first high phase lost at code
+   31 at this corner, with the master locked next to the stall. With the
+   slave bias and the half-size deskew switches the line keeps 541.9 ps and
+   a duty change of 11.5 ps at every usable code.
+
+Termination
+   The 60 ohm termination of ``res_high_po`` reads 53.4 ohm with low
+   resistors and 66.7 ohm with high ones at the crossed corners, as it reads
+   50.5 to 70.5 ohm at the locked ones. The design has no calibration of it.
+
+Slicer, demultiplexer and clock driver
+   Every crossed corner keeps the slicer's trim step under 5.4 mV and its
+   range above 143 mV, the demultiplexer's bit order with 134.6 ps or more
+   of shift margin, and the clock driver's phase trim monotonic with 78.1 to
+   112.9 ps of range.

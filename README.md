@@ -1,6 +1,6 @@
 # LEVAR
 
-LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors, and the whole byte in synthesisable training logic around a SystemVerilog real-number model. The strobe is shifted onto the data eye by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers. A replica of a master stage drives both the master line and the reference buffer, so both buffers see a starved stage's edge and the same load. The slave and deskew lines run on a bias of their own, whose code follows the master's only between bursts, so the loop's dither never moves a slicer clock inside a burst. The strobe receiver peaks against the channel's loss and holds its bias on MIM, so a read's first strobe edges after the DRAM's static low reach the slicer clocks within 22.1 ps of the steady ones (the training bench's path deck at every corner, clocking design notes). The training logic finds every code on the model, and the transistor lane then runs at those codes.
+LEVAR is the read path of an LPDDR-style DRAM interface for an SoC, on SKY130 at 1.8 V. It receives one byte (eight DQ and a differential DQS) at 1.6 Gb/s per DQ. One DQ with the strobe path is built in transistors, and the whole byte in synthesisable training logic around a SystemVerilog real-number model. The strobe is shifted onto the data eye by a master-slave DLL whose phase detector is a dummy StrongARM slicer behind two identical clock buffers. A replica of a master stage drives both the master line and the reference buffer, so both buffers see a starved stage's edge and the same load. The slave and deskew lines run on a bias of their own, whose code follows the master's only between bursts, so the loop's dither never moves a slicer clock inside a burst. The strobe receiver peaks against the channel's loss and holds its bias on MIM, so a read's first strobe edges after the DRAM's static low reach the slicer clocks within 12.5 ps of the steady ones (the training bench's path deck at every corner, `make model-params` of commit e2233b2, clocking design notes). The training logic finds every code on the model, and the transistor lane then runs at those codes.
 
 ```
  DRAM bench (40 ohm, VDDQ 0.5 V, 80 ps edges)            800 MHz reference
