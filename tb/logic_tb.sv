@@ -589,7 +589,7 @@ module logic_tb;
     #(1.0e6);
   endtask
 
-  // Step the slave code only between bursts while the lines drift three codes under back-to-back reads
+  // Step the slave code only between bursts while the lines drift thirteen codes under back-to-back reads
   task automatic run_slave_hold();
     integer steps;
     integer steps_in_burst;
@@ -600,11 +600,12 @@ module logic_tb;
     steps = harness.byte_model.slave_steps;
     steps_in_burst = harness.byte_model.slave_steps_in_burst;
 
-    // Drift after every fourth burst, so that the filter's steps fall at several phases of the bursts.
-    // The reads come every 13 word clocks and the loop updates every six. Drifts three bursts apart
-    // put every step at one of two phases, both between bursts, and a filter that ignores quiet then
-    // went unseen.
-    run_drifting_prbs(52, 12, 4);
+    // Drift after every fifth burst, so that the filter's steps fall at every phase of the bursts.
+    // The reads come every 13 word clocks and the loop updates every six, so five reads, 65 word clocks,
+    // move the update by one word clock against the reads. Drifts three bursts apart put every step at
+    // one of two phases, and drifts four apart at one of three, all between bursts on the tt parameter
+    // file of the standard-threshold front end, and a filter that ignores quiet then went unseen.
+    run_drifting_prbs(65, 13, 5);
     harness.read_register(6'h0d, register);
     $display("logic: %s: %0d slave code steps, %0d inside a burst, slave_code %0d (register %0d), dll_code %0d, %0d PRBS errors, %0d bits differ",
              case_name, harness.byte_model.slave_steps - steps, harness.byte_model.slave_steps_in_burst - steps_in_burst,

@@ -14,7 +14,7 @@ T = 1250.0
 # Each run: parameter file, plusargs, and the names of its cases in order.
 # The cases after the first in a run use the first one's training.
 RUNS = [
-    # The hold case comes last, because it slows the lines' tables by twelve codes
+    # The hold case comes last, because it slows the lines' tables by thirteen codes
     ("model_tt.txt", ["+cases=train,bursts,stuck_low,vref_high,slave_hold", "+stuck_lane=2"],
      ["train_tt", "bursts_varied_gaps", "prbs_stuck_low_dq2", "prbs_vref_above_eye_dq2",
       "slave_code_held_in_bursts"]),

@@ -748,6 +748,19 @@ both between bursts. The case now drifts after every fourth burst and reads 52
 bursts. The copy then stepped 14 times, 3 of them inside a burst, and failed,
 while the design passed (model, one run each).
 
+On the parameter files that ``make model-params`` measured on the
+standard-threshold front end, the copy's 14 steps again all fell between
+bursts, since 52 word clocks between drifts leave the updates at only three
+phases of the reads, and ``tests/test_rtl.py`` failed in a ``.ci/run``. The
+copy was still caught, but by a model assertion that a strobe edge entered
+the lines while the slave bias settled, not by the case's own check. The case
+now drifts after every fifth burst and reads 65 bursts, and 65 word clocks
+move the updates one word clock against the reads, so the steps fall at all
+six phases. The copy then stepped 15 times, 2 of them inside a burst, on the
+new tt file and 15 times, 1 inside a burst, on the file before it, and failed
+on the case's check both times, while the design passed both times (model,
+one run each).
+
 The logic bench (model, ``python3 tb/run_logic.py``) ran before the change, on
 commit db9be33 in a scratch copy, and after it with the hold case's new
 drifts, on the same machine while other simulations shared its 8 cores. It
