@@ -121,11 +121,10 @@ Block figures
 Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
-reads). The ``deskew`` and ``dll`` figures are those of the ``.ci/run`` of
-commit 5154e9f, the ``driver`` figures those of the bench at each corner on a
-scratch copy whose clock driver differs from that of commit b5fc435 in
-comments only, the ``offset`` figures those of the ``.ci/run`` of commit
-5154e9f, and the ``droop`` figures are from
+reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
+``.ci/run`` of commit f7d42db, the ``driver`` figures those of the bench at
+each corner on a scratch copy whose clock driver differs from that of commit
+b5fc435 in comments only, and the ``droop`` figures are from
 commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
 master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
 clock driver before its phase trims, and the ``slicer`` and ``master``
@@ -154,15 +153,15 @@ Largest phase trim step (ps)           14.0     17.0     17.7     11.8     drive
 Mean slave tap length (ps)             152.9    158.3    161.4    149.1    master
 Slave selector delay (ps)              338-360  450-459  452-462  248-287  master
 Demux bit order errors (32 bits)       0        0        0        0        demux
-Offset after trim, worst of 20 (mV)    3.25     2.75     2.25     3.75     offset
-Offset before trim, worst of 20 (mV)   15       21       11       13       offset
+Offset after trim, worst of 20 (mV)    1.25     1.25     1.25     1.75     offset
+Offset before trim, worst of 20 (mV)   9        11       9        9        offset
 DLL lock from reset (ns)               683.9    563.9    563.9    743.9    dll
-DLL lock code                          14       26       30       6        dll
+DLL lock code                          14       26       30       4        dll
 DLL codes visited 1 us after lock      2        3        3        3        dll
-Master delay less T at lock (ps)       29.3     31.7     23.6     2.3      dll
-Master tap at lock (ps)                159.9    160.2    159.2    156.5    dll
-Detector buffers, reference (ps)       145.8    177.2    162.1    107.4    dll
-Detector buffers, worst gap (ps)       1.6      -2.0     9.7      -2.1     dll
+Master delay less T at lock (ps)       28.2     33.7     22.0     10.3     dll
+Master tap at lock (ps)                159.8    160.5    159.0    157.5    dll
+Detector buffers, reference (ps)       146.0    177.5    161.4    107.7    dll
+Detector buffers, worst gap (ps)       -3.0     -2.1     9.9      -2.2     dll
 DAC follower headroom (mV)             534.9    525.9    231.4    562.1    dll
 Deskew bias code (detector flip)       15       28       31       5        deskew
 Deskew usable codes                    32       31       32       32       deskew
@@ -177,15 +176,15 @@ Clock, 20 mV on all, held (ps)         34.1     48.1     78.8     18.4     droop
 Clock, 20 mV on all, relocked (ps)     34.1     38.2     43.9     18.4     droop
 =====================================  =======  =======  =======  =======  ==========
 
-The master locks where the detector flips, 2.3 to 31.7 ps above T on the
+The master locks where the detector flips, 10.3 to 33.7 ps above T on the
 mean of the dll bench's 17 updates after lock, over the corners, since the
 level shifter's own buffer delays the reference by more than the detector's
-aperture advances it. A tap is then 156.5 to 160.2 ps, and two taps 313.1 to
-320.4 ps. The loop updates every six word clocks, 60 ns, and reads its
+aperture advances it. A tap is then 157.5 to 160.5 ps, and two taps 315.1 to
+320.9 ps. The loop updates every six word clocks, 60 ns, and reads its
 detector only after the DAC has settled, so it locks 564 to 744 ns after
 reset. The two detector buffers see the same starved edge and load and stay
-within 2.1 ps of each other over the dll bench's updates at tt, ss and ff,
-and within 9.7 ps at ss_cold, against the plan's 5 ps (listed). The deskew figures are taken on the slave bias at the detector's flip
+within 3.0 ps of each other over the dll bench's updates at tt, ss and ff,
+and within 9.9 ps at ss_cold, against the plan's 5 ps (listed). The deskew figures are taken on the slave bias at the detector's flip
 code, and a code counts as usable only when the first pulse after 2T of static
 low leaves the line within 10 ps of the steady delay on both edges.
 
@@ -215,7 +214,7 @@ that corner, at the model's read latency of 20 ns from the request to the
 static low (model, the training runs inside ``signoff sim signoff/levar.toml
 lane --corner X`` of commit a02446e gave the same times at tt, ss and ss_cold).
 The figures are those of the training bench in the ``.ci/run`` of commit
-5154e9f, where the ff training took coarse tap 2, whose deskew search runs
+f7d42db, where the ff training took coarse tap 2, whose deskew search runs
 shorter than at tap 1 (28.67 us on tap 1 in the ``.ci/run`` of commit
 b5fc435). The row is at most 40 us.
 
@@ -227,10 +226,10 @@ time-out counts word clocks.
 =========================================  =======  =======  =======  =======
 Figure (model)                             tt       ss       ss_cold  ff
 =========================================  =======  =======  =======  =======
-Training time, DLL lock included (us)      28.84    28.71    28.73    25.07
-Step to 105 C, largest slicer move (ps)    42.6     0.0      25.4     110.5
-Step to -40 C, largest slicer move (ps)    -36.6    -25.2    0.0      0.0
-Drift over -40 to 105 C (ps/K)             0.547    0.173    0.175    0.762
+Training time, DLL lock included (us)      28.85    28.71    28.73    25.06
+Step to 105 C, largest slicer move (ps)    40.6     0.0      49.4     74.7
+Step to -40 C, largest slicer move (ps)    -34.9    -49.3    0.0      0.0
+Drift over -40 to 105 C (ps/K)             0.521    0.340    0.341    0.515
 =========================================  =======  =======  =======  =======
 
 The untracked share of the strobe path (receiver, gate, spine, clock driver)
@@ -242,22 +241,22 @@ untracked share, and a lane trained at ss_cold and run at ss moved 72.9 to
 99.6 ps (design review, DR34), so the model's figures understate the drift
 (listed). 20 mV less on the whole clock supply moves the slicer clock by 18.4
 to 78.8 ps before the loop relocks and 18.4 to 43.9 ps after (``droop`` bench
-above, taken before the slave bias). The worst edges of a read sit 22.7 ps
-(tt), 25.2 ps (ss), 15.4 ps (ss_cold) and 33.0 ps (ff) from the eye centre
-(lane below), which leaves 22.3, 19.8, 29.6 and 12.0 ps of the 45 ps row for
-drift. On the model's drift that is 41 K at tt, 114 K at ss and 16 K at ff,
-and on the droop bench's relocked figures 10 to 13 mV of clock supply. You
-retrain after any change of temperature or clock supply that moves the
-sampling point by more than the row's remaining margin at your corner. Since
-the model understates the drift, take 16 K and 10 mV as upper bounds of the
-interval between trainings.
+above, taken before the slave bias). The worst edges of a read sit 29.0 ps
+(tt), 23.2 ps (ss), 13.7 ps (ss_cold) and 18.4 ps (ff) from the eye centre
+(lane below), which leaves 16.0, 21.8, 31.3 and 26.6 ps of the 45 ps row for
+drift. On the model's drift that is 31 K at tt, 64 K at ss, 92 K at ss_cold
+and 52 K at ff, and on the droop bench's relocked figures 9 to 29 mV of clock
+supply. You retrain after any change of temperature or clock supply that
+moves the sampling point by more than the row's remaining margin at your
+corner. Since the model understates the drift, take 31 K and 9 mV as upper
+bounds of the interval between trainings.
 
 The trace below shows DQ1's codes while the logic trains on the model at tt,
 and the bathtub the bit error rate of DQ1's two slicers across their eyes at
 the trained codes, each eye edge spread by 3 ps rms of random jitter, which is
 how the 1e-12 margin is estimated. Both come from ``make plots``, the training
 top on the tt parameter file that ``make model-params`` measured at commit
-dc95dbe (model).
+8eafc26 (model).
 
 .. image:: training_tt.png
 
@@ -281,51 +280,55 @@ kit flop (``sky130_fd_sc_hd__dfxbp_1``) clocked by the trained master tap. The
 slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
 its last is judged against its eye centre. The figures come from the
-``.ci/run`` of commit 5154e9f, on ngspice's default solver with a 10 ps step
+``.ci/run`` of commit f7d42db, on ngspice's default solver with a 10 ps step
 limit (schematic).
 
-=========================================  ===========  ===========  ===========  ===========
-Figure                                     tt           ss           ss_cold      ff
-=========================================  ===========  ===========  ===========  ===========
-Bit errors                                 0            0            0            0
-Bits compared, 8 bursts                    128          128          128          128
-Eye height at the slicer input (mV)        294.1        263.8        425.9        305.3
-Eye width at the slicer input (UI)         0.822        0.820        0.825        0.790
-Worst edge, rising slicer (ps)             -22.7        -25.2        -7.9         -11.4
-Worst edge, falling slicer (ps)            -6.7         5.6          15.4         -33.0
-Mean, rising slicer (ps)                   -21.0        -21.5        -2.0         -8.1
-Mean, falling slicer (ps)                  -1.9         2.7          7.6          -19.6
-Worst of each burst's first four (ps)      -22.4        -24.5        15.4         -33.0
-Worst edge on the model, rise, fall        -7.4, 10.4   -15.4, 17.3  3.8, 24.8    8.5, -24.9
-Lane less model, worse end, rise, fall     -15.3, -11.9 -9.8, -14.2  -4.8, -11.2  -12.0, -8.1
-Sampling margin, lane (ps)                 228.3        234.8        242.0        235.4
-Sampling margin, model (ps)                258.3        251.4        249.2        244.6
-Aperture, rising and falling (ps)          60.5, 61.6   75.3, 76.1   78.0, 76.7   46.4, 46.5
-Detector early share                       0.375        0.365        0.356        0.635
-DLL code, trained, and largest move        13, 1        27, 1        29, 1        5, 1
-Slave code                                 14           27           30           5
-Coarse tap code                            0            0            1            2
-Deskew code                                11           22           21           16
-Phase trim, rising and falling             4, 4         5, 3         5, 4         3, 5
-Vref code                                  27           30           28           24
-Energy (pJ/bit)                            2.73         2.42         2.29         3.21
-Strobe path, pads to slicer clock (ps)     2228         2858         2854         2231
-Gate opens before first strobe edge (ps)   1744         1738         1612         1721
-demux4 reset after last strobe edge (ps)   3506         3385         3453         3599
-=========================================  ===========  ===========  ===========  ===========
+========================================  ============  ============  ===========  ===========
+Figure                                    tt            ss            ss_cold      ff
+========================================  ============  ============  ===========  ===========
+Bit errors                                0             0             0            0
+Bits compared, 8 bursts                   128           128           128          128
+Eye height at the slicer input (mV)       504.1         483.2         563.3        491.3
+Eye width at the slicer input (UI)        0.819         0.805         0.816        0.824
+Worst edge, rising slicer (ps)            -29.0         -23.2         -13.0        -18.4
+Worst edge, falling slicer (ps)           7.1           15.4          13.7         -11.8
+Mean, rising slicer (ps)                  -27.8         -14.4         -3.5         -16.2
+Mean, falling slicer (ps)                 4.3           2.6           3.9          -3.9
+Worst of each burst's first four (ps)     -28.6         -23.2         13.7         -17.7
+Worst edge on the model, rise, fall       -14.2, 18.2   -10.5, 29.9   -9.1, 25.2   -7.0, -6.8
+Lane less model, worse end, rise, fall    -14.8, -11.9  -12.7, -15.1  -3.9, -12.5  -11.4, -5.0
+Sampling margin, lane (ps)                220.6         237.0         243.5        233.2
+Sampling margin, model (ps)               250.5         247.0         247.4        258.1
+Aperture, rising and falling (ps)         60.6, 59.3    75.5, 76.2    77.9, 76.9   44.3, 45.1
+Detector early share                      0.375         0.365         0.356        0.635
+DLL code, trained, and largest move       13, 1         27, 1         29, 1        5, 1
+Slave code                                14            27            30           5
+Coarse tap code                           0             0             1            2
+Deskew code                               13            24            23           17
+Phase trim, rising and falling            4, 4          6, 2          5, 3         3, 6
+Vref code                                 27            30            28           24
+Energy (pJ/bit)                           2.71          2.40          2.28         3.18
+Strobe path, pads to slicer clock (ps)    2230          2884          2872         2222
+Gate opens before first strobe edge (ps)  1717          1712          1609         541
+demux4 reset after last strobe edge (ps)  3512          3382          3448         3614
+========================================  ============  ============  ===========  ===========
 
 The sampling error is each slicer clock edge at 50 % plus that slicer's
 aperture, against the middle of the eye width of the preamp's differential
 output folded on the sent UI grid, judged on every edge from each burst's first
-bit to its last. The worst edge lies among a burst's first four at every
-corner, and within 33.0 ps of the eye centre. The strobe receiver holds its
-bias on MIM and peaks its input stage, so a read's first strobe edges reach
-the slicer clocks within 22.1 ps of the steady ones, against 40 to 70 ps
-before (clocking design notes). Compared end with end, all sixteen earliest
-and latest edges (two slicers, four corners) sit 2.9 to 15.3 ps earlier in
-the lane than on the model, so each slicer's worse end differs by 8.1 to
-15.3 ps against DR39's 10 ps (listed), while the model's sampling margin is
-within 13.1 % of the lane's.
+bit to its last. The worst edge lies among a burst's first four at ss and
+ss_cold and within 0.7 ps of them at tt and ff, and within 29.0 ps of the eye
+centre at every corner. The strobe receiver holds its bias on MIM and peaks
+its input stage, so a read's first strobe edges reach the slicer clocks
+within 12.5 ps of the steady ones (``make model-params`` of commit e2233b2),
+against 40 to 70 ps before (clocking design notes). Compared end with end,
+each slicer's worse end sits 3.9 to 15.1 ps earlier in the lane than on the
+model, against DR39's 10 ps (listed), while the model's sampling margin is
+within 13.6 % of the lane's. At ff the gate opens 541 ps before the first
+strobe edge at its input, against 1609 to 1717 ps at the other corners and
+1721 ps at ff in the ``.ci/run`` of 5154e9f, still inside the strobe's
+driven low. Training chose gate tap 3 there and tap 4 at the other corners.
+The move was not traced.
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination
@@ -334,7 +337,7 @@ draws from VDDQ and is not counted.
 The eye below is the preamp's differential output at tt, folded on the sent
 UI grid over the compared bits, with each slicer's sampling points (clock plus
 aperture): a tick for each steady edge, a ring for each edge within a burst's
-first four bits, and a line at each slicer's mean, from the tt lane of the ``.ci/run`` of commit 5154e9f. ``python3 -m tools.plot_eye`` writes it from a
+first four bits, and a line at each slicer's mean, from the tt lane of the ``.ci/run`` of commit f7d42db. ``python3 -m tools.plot_eye`` writes it from a
 lane run's folder, and ``make plots`` from that of ``make lane``.
 
 .. image:: eye_tt.png

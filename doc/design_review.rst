@@ -387,8 +387,10 @@ in the README.
        (ss_cold) and -28.9 ps (ff) (``.ci/run`` of b5fc435). With the strobe
        receiver's bias held on MIM and its input stage peaking against the
        channel's loss they sit at -22.7 ps (tt), -25.2 ps (ss), +15.4 ps
-       (ss_cold) and -33.0 ps (ff) (``.ci/run`` of 5154e9f), and the row is
-       met at every corner.
+       (ss_cold) and -33.0 ps (ff) (``.ci/run`` of 5154e9f). With the
+       standard-threshold input pairs and the high_po level shifter they sit
+       at -29.0 ps (tt), -23.2 ps (ss), +13.7 ps (ss_cold) and -18.4 ps (ff)
+       (``.ci/run`` of f7d42db), and the row is met at every corner.
        ``make bias_kick`` (outside the sign-off) prints the slave bias's kick
        over a burst from rest.
    * - DR28
@@ -511,8 +513,10 @@ in the README.
        on the default solver with 10 ps steps (``.ci/run`` of 090a280).
        Compared end with end, the lane samples earlier than the model by
        17.7 ps (tt), 18.7 ps (ss), 13.5 ps (ss_cold) and 11.4 ps (ff)
-       (``.ci/run`` of b5fc435), and by 15.3, 14.2, 11.2 and 12.0 ps with
-       the peaking strobe receiver (``.ci/run`` of 5154e9f, listed). Most of
+       (``.ci/run`` of b5fc435), by 15.3, 14.2, 11.2 and 12.0 ps with
+       the peaking strobe receiver (``.ci/run`` of 5154e9f), and by 14.8,
+       15.1, 12.5 and 11.4 ps with the standard-threshold input pairs
+       (``.ci/run`` of f7d42db, listed). Most of
        the gap is the eye centre, which the linear model places up to about
        11 ps off on its physics and up to about 11 ps off on its pattern
        (model design notes, where the eye-centre gap comes from).

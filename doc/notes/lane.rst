@@ -367,6 +367,9 @@ First edges of every read far from the eye centre
    edges now sit at -22.7 ps (tt), -25.2 ps (ss), +15.4 ps (ss_cold) and
    -33.0 ps (ff), against means of -11.4, -9.4, +2.8 and -13.8 ps
    (``.ci/run`` of 5154e9f, schematic), and the row is met at every corner.
+   With the standard-threshold input pairs and the high_po level shifter
+   they sit at -29.0, -23.2, +13.7 and -18.4 ps, against means of -11.7,
+   -5.9, +0.2 and -10.0 ps (``.ci/run`` of f7d42db, schematic).
 
 Loop two codes from the model's at ss
    In the same ss run the loop stepped down from the model's code 36 to 35 at

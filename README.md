@@ -52,26 +52,26 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-Every figure in the table below comes from one `.ci/run` of commit 5154e9f on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 30.1 minutes. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
+Every figure in the table below comes from one `.ci/run` of commit f7d42db on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 23.9 minutes. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | 128 |
-| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -22.7 ps | -25.2 ps | 15.4 ps | -33.0 ps |
-| Sampling point, mean of every edge (reported) |  | -11.4 ps | -9.4 ps | 2.8 ps | -13.8 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 294.1 mV | 263.8 mV | 425.9 mV | 305.3 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.822 UI | 0.820 UI | 0.825 UI | 0.790 UI |
-| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.73 pJ/bit | 2.42 pJ/bit | 2.29 pJ/bit | 3.21 pJ/bit |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 13.1 % | 7.1 % | 3.0 % | 3.9 % |
-| Model against transistors on each slicer's earliest and latest edges (`sampling_model_error_ps`, reported) |  | -15.3 ps | -14.2 ps | -11.2 ps | -12.0 ps |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -29.0 ps | -23.2 ps | 13.7 ps | -18.4 ps |
+| Sampling point, mean of every edge (reported) |  | -11.7 ps | -5.9 ps | 0.2 ps | -10.0 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 504.1 mV | 483.2 mV | 563.3 mV | 491.3 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.819 UI | 0.805 UI | 0.816 UI | 0.824 UI |
+| Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.71 pJ/bit | 2.40 pJ/bit | 2.28 pJ/bit | 3.18 pJ/bit |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 13.6 % | 4.2 % | 1.6 % | 10.7 % |
+| Model against transistors on each slicer's earliest and latest edges (`sampling_model_error_ps`, reported) |  | -14.8 ps | -15.1 ps | -12.5 ps | -11.4 ps |
 | DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
 | Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.375 | 0.365 | 0.356 | 0.635 |
-| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.782 UI | 0.786 UI | 0.784 UI | 0.762 UI |
-| Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.84 us | 28.71 us | 28.73 us | 25.07 us |
+| Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.779 UI | 0.774 UI | 0.773 UI | 0.779 UI |
+| Training time, DLL lock included, model (`training_time`) | at most 40 us | 28.85 us | 28.71 us | 28.73 us | 25.06 us |
 | Master DLL lock from reset (`dll_lock_time`) | at most 1500 ns | 683.9 ns | 563.9 ns | 563.9 ns | 743.9 ns |
-| Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 3.25 mV | 2.75 mV | 2.25 mV | 3.75 mV |
-| Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 15 mV | 21 mV | 11 mV | 13 mV |
+| Slicer offset after trim, 20 samples (`offset_trimmed`) | at most 12 mV | 1.25 mV | 1.25 mV | 1.25 mV | 1.75 mV |
+| Slicer offset before trim, 20 samples (`offset_untrimmed`, reported) | | 9 mV | 11 mV | 9 mV | 9 mV |
 | Deskew range (`deskew_range`) | at least 200 ps | 411.9 ps | 417.3 ps | 360.3 ps | 405.4 ps |
 | Largest deskew step (`deskew_step`) | at most 25 ps | 15.3 ps | 14.8 ps | 15.1 ps | 16.0 ps |
 | First strobe pulse through the deskew line (`deskew_narrow_high`, project row) | at least 450 ps | 542.7 ps | 539.8 ps | 561.6 ps | 540.0 ps |
@@ -79,29 +79,29 @@ Every figure in the table below comes from one `.ci/run` of commit 5154e9f on a 
 
 | Row of the logic (no corner) | Limit | Result |
 |---|---|---|
-| Logic bench failures (`logic_failures`) | 0 | 4 of 27 cases fail (`.ci/run` of 5154e9f) |
+| Logic bench failures (`logic_failures`) | 0 | 5 of 27 cases fail (`.ci/run` of f7d42db) |
 | Logic bench cases (`logic_cases`) | at least 5 | 27 |
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 498 output bits |
 | Flow rows (`flow_*`) | | not built |
 
-Every row that is not met is listed, with its reason, in `signoff/pending`. The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
+Every row that is not met is listed, with its reason, in `signoff/pending`. Each block's bench was also run outside CI at six crossed corners of process, supply, temperature and passives, and the lane at ff, 1.71 V, 105 C, where it met every lane row (`make sweeps`, `doc/notes/sweeps.rst`). The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
 
 ## Simulation cost
 
-The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit 5154e9f (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores. The whole run took 30.1 minutes of wall time and 166.4 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
+The CPU minutes below were sampled every 2 s from the simulator processes of the `.ci/run` of commit f7d42db (`python3 tools/cpu_sample.py`), so a process's last 2 s and processes shorter than that are missed. Nothing else ran on the machine's 8 cores. The whole run took 23.9 minutes of wall time and 139.5 CPU minutes of user time. The plan's budget is 200 CPU minutes for the whole sign-off on a quiet machine, 15 CPU minutes for the lane transient at tt and 20 at ff, 3 for the block runs inside a command bench, 5 for the `dll` bench a corner and 0.5 for an offset sample.
 
 | Bench | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| `lane` (block runs, training on the model, transient of four reads) | 23.2 | 21.7 | 23.7 | 29.5 |
-| lane transient of 133.8 ns, by the bench's own count | 20.3 | 18.9 | 20.8 | 23.6 |
-| `training` | 3.4 | 3.3 | 3.2 | 5.9 |
-| `offset` (20 samples) | 4.3 | 4.3 | 4.3 | 6.8 |
-| `dll` | 4.4 | 3.8 | 4.2 | 8.6 |
-| `deskew` | 1.6 | 1.6 | 1.4 | 1.9 |
-| `logic` (no corner) | 2.1 | | | |
+| `lane` (block runs, training on the model, transient of four reads) | 20.6 | 19.2 | 20.1 | 23.3 |
+| lane transient of 133.8 ns, by the bench's own count | 17.4 | 16.3 | 17.0 | 19.1 |
+| `training` | 3.0 | 2.8 | 3.0 | 3.8 |
+| `offset` (20 samples) | 4.2 | 5.1 | 4.4 | 6.6 |
+| `dll` | 2.7 | 2.1 | 2.3 | 4.5 |
+| `deskew` | 2.0 | 1.5 | 1.4 | 1.6 |
+| `logic` (no corner) | 2.0 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The sampled benches add up to 163 CPU minutes, inside the plan's 200. The same benches took 303 sampled CPU minutes in the `.ci/run` of commit b5fc435, on a machine of the same kind before it was replaced, where the lane transients took 2057 to 2216 CPU s against 1131 to 1414 here, so a run's CPU time depends on the machine as much as on the circuits. Held to 2 cores (`taskset -c 0,1`), so that no more than two simulations ran at once, a `.ci/run` of commit 908ac8b took 1097 to 1149 CPU s for the tt, ss and ss_cold lane transients, and it was ended after its lanes, so its total on 2 cores is not measured. On 166 CPU minutes a machine of 2 cores would need about 85 minutes, inside CI's 120. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). Every budget that is missed is listed in `signoff/pending`.
+The sampled benches add up to 136 CPU minutes, inside the plan's 200. The same benches took 163 sampled CPU minutes in the `.ci/run` of commit 5154e9f on this machine, and 303 in the `.ci/run` of commit b5fc435, on a machine of the same kind before it was replaced, where the lane transients took 2057 to 2216 CPU s against 976 to 1147 here, so a run's CPU time depends on the machine as much as on the circuits. Held to 2 cores (`taskset -c 0,1`), so that no more than two simulations ran at once, a `.ci/run` of commit 908ac8b took 1097 to 1149 CPU s for the tt, ss and ss_cold lane transients, and it was ended after its lanes, so its total on 2 cores is not measured. On 140 CPU minutes a machine of 2 cores would need about 72 minutes, an estimate from the CPU total, inside CI's 120. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
