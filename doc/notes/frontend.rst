@@ -468,9 +468,9 @@ First strobe edges late behind the channel
 
 Input pairs out of saturation at ff, 1.71 V, 105 C
    Cause. The preamp's and the strobe receiver's input pairs were
-   ``pfet_01v8_lvt`` at 88 x 0.35 um. Their source sits one lvt threshold
-   above the pads' common mode, and at ff, 1.71 V and 105 C that threshold
-   is so low that the source came within the saturation voltage of the
+   ``pfet_01v8_lvt`` at 88 x 0.35 um. Their source sits one lvt gate-source
+   voltage above the pads' common mode, and at ff, 1.71 V and 105 C that
+   voltage is so low that the source came within the saturation voltage of the
    outputs, which the loads hold near 0.46 V. The preamp's gain fell to 1.20
    at DC and 1.17 at 1 GHz, and at fs to 2.00 and 1.91 (``make sweeps`` of
    commit 3cc2ff4, schematic). A scratch DC deck of the preamp alone, both
@@ -521,8 +521,8 @@ Input pairs out of saturation at ff, 1.71 V, 105 C
    sharp burst's duty error grew in size by 5.6 to 11.4 ps at the locked
    corners, and the receiver's spread over the ten corners on the slow burst
    fell from 80.9 to 65.5 ps, which the falling slicers' phase trims take
-   up. The receiver at fs and at ss, 1.89 V, -40 C stays beyond the
-   plan's 20 ps (listed).
+   up. The receiver at fs, at ff, 1.71 V, 105 C and at ss, 1.89 V, -40 C
+   stays beyond the plan's 20 ps (listed).
 
    The lane in reads, run once at each locked corner on commit 77e31d9
    (``signoff sim signoff/levar.toml lane --corner CORNER``, schematic, the

@@ -198,8 +198,9 @@ Strobe receiver duty at ``fs`` and ``ss_cold_high``
    ``ss_cold_high``, and after the change 29.4 ps short, 28.8 ps short and
    36.1 ps long, against the plan's 20 ps. The sharp burst at ``fs`` comes
    out 47.2 ps short. The falling slicers' phase trims take it up in the
-   lane at ``ff_hot_low`` (worst edge -21.4 ps). The trims reach 51.6 ps
-   early at ``fs`` (``driver`` bench). Listed.
+   lane at ``ff_hot_low`` (worst edge -21.4 ps). At ``fs`` they reach 51.6 ps
+   early and 37.1 ps late around their middle code (``driver`` bench), and
+   the lane was not run there. Listed.
 
 Channel deck lost a strobe pulse at ``ff_hot_low``
    With the new receiver the training bench's channel deck found only two
