@@ -114,10 +114,13 @@ while code_early - code_late gt 1
   let toggling = (fb_top gt 0.75*supply) and (fb_bottom lt 0.25*supply)
 
   * Stop if the detector's divider left the supply, a false solution that decides nothing
+  * Both bounds start outside the supply, so that a measure that fails, which keeps its value, also stops the run.
+  let sample_top = 1e9
+  let sample_bottom = -1e9
   meas tran sample_top max v(xdll.xdetector_side.xdetector.sample) from=1n to=6.7n
   meas tran sample_bottom min v(xdll.xdetector_side.xdetector.sample) from=1n to=6.7n
   if (sample_top gt supply) or (sample_bottom lt -0.1*supply)
-    echo "error: the detector's divider left the supply at code $&code"
+    echo "error: the detector's divider left the supply, or its node was not measured, at code $&code"
     quit 1
   end
   let found_early = toggling and (decision gt supply/2)

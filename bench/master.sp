@@ -94,10 +94,13 @@ while code < 64
   meas tran tstart when v(line_in)=$&const.half rise=3
 
   * Stop if the detector's divider left the supply, a false solution that decides nothing
+  * Both bounds start outside the supply, so that a measure that fails, which keeps its value, also stops the run.
+  let sample_top = 1e9
+  let sample_bottom = -1e9
   meas tran sample_top max v(xside.xdetector.sample) from=1n to=7n
   meas tran sample_bottom min v(xside.xdetector.sample) from=1n to=7n
   if (sample_top gt const.supply) or (sample_bottom lt -0.1*const.supply)
-    echo "error: the detector's divider left the supply at code $&const.code"
+    echo "error: the detector's divider left the supply, or its node was not measured, at code $&const.code"
     quit 1
   end
   let decision = v(early)[length(v(early)) - 1]

@@ -439,9 +439,9 @@ in the README.
      - The front end's input pairs leave saturation at ff, 1.71 V and 105 C.
      - serious
      - The preamp's and the strobe receiver's input pairs are standard
-       threshold PMOS at 0.18 um, whose source sits 0.32 to 0.36 V higher,
-       so the output common mode and the slicer's trim reference stay where
-       they were.
+       threshold PMOS at 0.18 um, whose source sits 0.32 to 0.36 V higher
+       (scratch DC deck, front end design notes), so the output common mode
+       and the slicer's trim reference stay where they were.
      - The ``frontend`` bench prints the pair's and the tail's margins to
        saturation, and the block benches' row ``preamp_pair_saturation``
        holds the pair's to 100 mV at the locked corners and, through
