@@ -181,6 +181,37 @@ Timing margin at 1e-12, model (UI)  0.754           0.785
 CPU s                               970             813
 ==================================  ==============  ==============
 
+The lane at the other five crossed corners ran on commit f188c7d, five runs
+at once on the machine's 8 cores beside two other simulations, each in its
+own clone (``make sweeps SWEEP_BENCHES=lane SWEEP_CORNERS=CORNER``,
+schematic). It met every one of the specification's lane rows at each of
+them. The CPU seconds are each run's user time on that busy machine, about
+three times a quiet run's.
+
+==================================  ======  ======  ================  ==============  =============
+Lane, commit f188c7d                ``sf``  ``fs``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
+==================================  ======  ======  ================  ==============  =============
+Bit errors, bits compared           0, 128  0, 128  0, 128            0, 128          0, 128
+Worst edge (ps)                     -27.1   -16.9   -7.4              +25.3           -23.3
+Worst rising edge (ps)              -27.1   -16.9   -7.4              -11.0           -23.3
+Worst falling edge (ps)             +10.8   +15.2   +5.8              +25.3           -12.8
+Eye height (mV)                     532.9   491.4   693.7             576.8           405.5
+Eye width (UI)                      0.815   0.824   0.822             0.849           0.797
+Energy (pJ/bit)                     2.69    2.72    2.81              2.89            2.63
+Model agreement (%)                 9.3     5.8     5.3               2.6             9.1
+Detector early share                0.375   0.635   0.365             0.644           0.375
+Timing margin at 1e-12, model (UI)  0.776   0.780   0.773             0.794           0.766
+Rising, falling phase trim code     2, 5    6, 3    6, 0              5, 2            5, 3
+Coarse tap, gate tap                0, 4    0, 4    0, 4              1, 4            1, 4
+Gate open ahead of first edge (ps)  1688.4  1766.5  1634.3            1742.3          1652.6
+CPU s                               2939    2889    2965              4041            2785
+==================================  ======  ======  ================  ==============  =============
+
+The falling slicers' phase trim takes up the receiver's duty error at every
+crossed corner. At ``ss_cold_high``, where the receiver's high phase is
+36.1 ps long, training set the falling trim to its end code 0, so the trim
+has no reach left there for a mismatch duty error in the same direction.
+
 Findings
 --------
 
