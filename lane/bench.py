@@ -134,20 +134,27 @@ def tap_stage(tap):
 
 
 def tap_direction(tap):
-    """The edge of a tap's stage that follows the reference's rising edge, since every stage inverts."""
-    return "fall" if tap % 2 else "rise"
+    """The edge of a tap's stage that follows the reference's rising edge.
+
+    Every stage inverts, and the master DLL's replica stage lies between the reference and the line, so stage tap
+    is tap + 1 inversions behind the reference, and the last stage nine.
+    """
+    return "rise" if tap % 2 else "fall"
 
 
 def tap_clock(tap):
     """The gate flop's clock: the tap's buffer output inside the master line, and the kit cell that drives the clock.
 
-    Every master stage inverts, and so does its tap buffer, so an odd tap's buffer output rises on the
-    reference's rising edge and takes a clock buffer, while an even tap's takes a clock inverter. The last stage's
-    edge is one locked period behind the reference, so it serves as tap 0 of the next cycle.
+    The tap buffer inverts the stage's edge (tap_direction), so an even tap's buffer output, and the last stage's,
+    rises on the reference's rising edge and takes a clock buffer, while an odd tap's takes a clock inverter. The
+    last stage's edge is one locked period behind the line's input, so it serves as tap 0 of the next cycle.
+    The flop then takes the edge that the reference's rising edge starts, as the gate retimer expects. Counting
+    the stages from the line's input instead clocked the flop half a period early, and at ff tap 3 then took the
+    retimer's launch 17 ps before its clock edge (lane design notes).
     """
     if not 0 <= tap < 8:
         raise BenchError(f"gate tap {tap} is not a master-line tap")
-    cell = "sky130_fd_sc_hd__clkbuf_1" if tap % 2 else "sky130_fd_sc_hd__clkinv_1"
+    cell = "sky130_fd_sc_hd__clkinv_1" if tap % 2 else "sky130_fd_sc_hd__clkbuf_1"
     return f"xdll.xline.tb{tap if tap else 8}", cell
 
 

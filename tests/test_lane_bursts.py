@@ -111,11 +111,15 @@ def test_a_swapped_word_is_counted_as_errors_not_hidden():
 
 
 def test_gate_clock_follows_the_reference_edge_at_every_tap():
-    print("tap_clock: odd taps take a clock buffer, even taps and tap 0 (the last stage) a clock inverter")
-    assert bench.tap_clock(5) == ("xdll.xline.tb5", "sky130_fd_sc_hd__clkbuf_1")
-    assert bench.tap_clock(4) == ("xdll.xline.tb4", "sky130_fd_sc_hd__clkinv_1")
-    assert bench.tap_clock(0) == ("xdll.xline.tb8", "sky130_fd_sc_hd__clkinv_1")
-    assert bench.tap_direction(5) == "fall" and bench.tap_direction(2) == "rise"
+    print("tap_clock: odd taps take a clock inverter, even taps and tap 0 (the last stage) a clock buffer")
+
+    # Count the inversions from the reference, the replica stage, the line's stages and the tap buffer
+    for tap in range(8):
+        stages = 1 + (tap if tap else 8)
+        buffer_rises = (stages + 1) % 2 == 0
+        cell = "sky130_fd_sc_hd__clkbuf_1" if buffer_rises else "sky130_fd_sc_hd__clkinv_1"
+        assert bench.tap_clock(tap) == (f"xdll.xline.tb{tap if tap else 8}", cell)
+        assert bench.tap_direction(tap) == ("rise" if stages % 2 == 0 else "fall")
     with pytest.raises(BenchError):
         bench.tap_clock(8)
 
