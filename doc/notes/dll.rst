@@ -440,7 +440,8 @@ At ff with res and cap high the runaway is gone, but the code took 15 to 18,
 a span of 4 codes against 2 to 3, and T - 20.9 to T + 33.6 ps. The search
 ended at code 18 and the tracking came down to 15 and 16 over five updates,
 visiting 17 and 18 twice on the way, and again 17 at the eleventh update.
-Why the decisions at 17 and 18 went both ways was not looked into.
+The decisions at 17 and 18 went both ways because of the bench's 50 ps time
+step (Dither and stall edge at the crossed corners, below).
 
 The other crossed corners of the sweeps note ran the same way, as
 ``signoff sim bench/sweeps.toml dll --corner X``. Beside each figure is the
@@ -477,7 +478,206 @@ stall's edge, and the lock at code 10 suggests that the search ended there
 after a stalled code, though the bench does not print the search's codes.
 The same shape is in the ``master`` bench at sf and at ss,
 1.89 V, -40 C (codes 0 to 9 and 0 to 10 stalled). The kept divider's run
-searched past it, which no run shows to hold on every path.
+searched past it. A preset into that region locks there (Dither and stall
+edge at the crossed corners, below).
+
+Dither and stall edge at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs look into the two findings of the high_po level shifter at the
+crossed corners, the four codes after lock at ``sf`` and ``ff_rc_high`` and
+the line's fall toward its stall. Every figure is from the schematic of commit
+f188c7d. The ``dll`` bench ran as ``signoff sim bench/sweeps.toml dll
+--corner ff_rc_high``. The other runs are scratch decks, run with ngspice on
+that run's header (corner files, ``.temp`` and supply) and on the same
+netlists. At ``sf`` and ``ss_cold_high`` the header was written from the
+sweeps note's corner table, and the ``sf`` run of the ``dll`` bench on it
+gave the sweep's headroom again (455.6 mV against 456 mV). CPU seconds are
+user time while five to seven runs of other work shared the machine's eight
+cores, so the same deck took 4.7 times the CPU seconds of the sweeps note's
+``dll`` run at ``ff_rc_high`` (1067 against 226).
+
+Decisions against the master's delay
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+A fixed-code deck runs the DAC, the replica stage, the master line, the
+dummy next stage and the detector side of ``master_dll`` for 7 ns at each
+code from an operating point, with a 10 ps longest step. Lead is the line
+buffer's rising output before the shifted reference's, at half the supply.
+Live codes are those at which ``decided`` rose in the last 4 ns. A code at
+which it did not is silent, and the loop reads it as late.
+
+======  ===============================  ===============================  ===============================
+Code    ``ff_rc_high``                   ``sf``                           ``ss_cold_high``
+        delay (ps), lead (ps), reads     delay (ps), lead (ps), reads     delay (ps), lead (ps), reads
+======  ===============================  ===============================  ===============================
+7       stalls                           stalls                           stalls
+8       1137.3, no detector clock        1124.1, no detector clock        1187.7, no detector clock
+9       1204.8, 103.0, silent            1191.4, 234.2, silent            1263.8, no detector clock
+10      1248.7, 52.6, early              1231.8, 97.8, silent             1305.7, 45.7, silent
+11      1274.7, 26.4, late               1259.5, 56.0, early              1333.0, -7.8, late
+12      1287.9, 13.4, late               1275.5, 38.5, late               1352.8, -32.8, late
+13      1289.2, 10.7, late               1281.5, 31.9, late               1363.0, -45.7, late
+14      1282.5, 16.3, late               1279.8, 32.7, late               1363.9, -48.7, late
+15      1271.2, 27.2, late               1273.2, 37.6, late               1357.8, -43.3, late
+16      1257.0, 38.5, early              1263.5, 45.8, late               1347.2, -33.7, late
+17      1241.2, 54.8, early              1252.0, 56.0, early              1334.1, -20.8, late
+18      1225.0, 71.6, early              1239.4, 69.3, early              1319.5, -6.3, late
+21      1175.2, 121.4, early             1199.1, 110.9, early             1272.4, 39.1, late
+22      1158.9, 137.6, early             1185.6, 124.5, early             1256.5, 53.4, early
+CPU s   106 (codes 6 to 22)              53 (codes 6 to 24)               71 (codes 6 to 24)
+======  ===============================  ===============================  ===============================
+
+The detector flips where the line leads the shifted reference by 27.5 to
+38.5 ps at ``ff_rc_high``, 45.8 to 56.0 ps at ``sf`` and 39.1 to 53.4 ps at
+``ss_cold_high``. Near the lock one code is 14 to 16 ps of master delay.
+
+Cause of the four-code dither
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The ``dll`` bench's run at ``ff_rc_high`` repeated the sweep's figures. The
+search ended at code 18, the tracking reached 15 and 16 after five updates
+and returned to 17 at the twelfth.
+
+A code-sequence deck holds the circuit of the fixed-code deck at the codes of
+that search and tracking, 60 ns each, with no loop. The table gives each
+code's window, 30 to 40 ns after its step, where the loop reads the detector.
+With the ``dll`` bench's 50 ps longest step the deck first held codes 23 and
+15, as the search did.
+
+==========  ===============================================  ===============================================
+Code        10 ps longest step                               50 ps longest step, as the ``dll`` bench
+            master (ps), lead (ps), early of 8 decisions     master (ps), lead (ps), early of 8 decisions
+==========  ===============================================  ===============================================
+19          1209.6, 87.4, 8                                  1215.5 to 1217.6, 79.5 to 82.1, 8
+17          1242.7 to 1243.5, 52.9 to 53.7, 8                1246.6 to 1254.5, 41.8 to 61.6, 3
+18          1225.2 to 1225.6, 71.7 to 72.1, 8                1230.2 to 1233.8, 63.9 to 72.3, 8
+17          1242.3 to 1242.6, 53.8 to 54.1, 8                1247.2 to 1254.2, 40.8 to 62.4, 7
+16          1257.6 to 1257.9, 38.0 to 38.3, 8                1258.3 to 1270.1, 36.1 to 48.5, 7
+15          1271.0 to 1271.2, 27.4 to 27.6, 0                1269.9 to 1285.0, 15.5 to 27.9, 1
+CPU s       255 for 360 ns                                   279 for 480 ns
+==========  ===============================================  ===============================================
+
+With 50 ps steps the master's delay at one code moves by up to 15 ps and the
+lead by up to 22 ps from one decision to the next, against one code's 16 ps,
+and code 17 read late for 11 reference cycles in a row. With 10 ps steps they
+stay within 1 ps and every code reads one way. The ``dll`` bench's own
+measure of the level shifter's buffer ran from 46.7 to 60.2 ps over the 17
+updates, against 46.9 to 49.8 ps in the fixed-code deck. The four codes are
+therefore the bench's time step, not the circuit. With 10 ps steps the loop
+would dither on 15 and 16 at ``ff_rc_high``, whose flip lies between code
+15's lead of 27.6 ps and code 16's of 38.0 ps. The other causes were
+measured and are small.
+
+* The DAC, after the 8-code step from 23 to 15, still sat 1.5 mV high on
+  ``vbp`` at 30 ns, 0.4 of a code, and after the 2-code step from 19 to 17
+  0.3 mV, under 0.1 of a code. A 1-code step to longer delay reads late for
+  about 11 ns and settles well before the window opens.
+* The two clock buffers differ by at most 1.5 ps at every update.
+* The detector's flip lies within a code's 16 ps, and no decision went
+  against its side in the 10 ps deck.
+
+The ``dll`` bench itself, with only its longest step changed to 10 ps in a
+scratch copy of the run's deck, confirms it. At ``ff_rc_high`` its search
+read code 17 early and stepped 23, 15, 19, 17, 16 into tracking at code 16,
+where the 50 ps run had read 17 late and ended at 18. At ``sf`` it stepped
+23, 15, 19, 17, 16 and tracked on 16 and 17.
+
+==================================  ===============  ===============  ===============  ===============
+Figure                              ``ff_rc_high``   ``ff_rc_high``   ``sf``           ``sf``
+                                    50 ps step       10 ps step       50 ps step       10 ps step
+==================================  ===============  ===============  ===============  ===============
+``lock_ns`` (at most 1500)          623.9            623.9            623.9            623.9
+``lock_code``                       18               16               18               16
+codes over the 17 updates           15 to 18         15, 16           15 to 18         16, 17
+``dither_span_codes``               4                2                4                2
+``master_minus_period_ps``          +13.5            +13.5            +13.1            +7.9
+``master_minus_period_low_ps``      -20.9            +6.7             -5.6             +1.5
+``master_minus_period_high_ps``     +33.6            +21.1            +30.2            +13.6
+``buffer_difference_ps``            +1.5             +1.2             +5.1             +1.8
+``shift_buffer_ps``                 56.1             48.2             not given        60.6
+``follower_headroom_mv``            620.7            620.7            456              455.6
+``delay_min_ps`` (code 63)          798.9            797.4            not given        922.3
+CPU s                               1067             832              128              805
+==================================  ===============  ===============  ===============  ===============
+
+The ``sf`` 50 ps column is the run in the section above, of the commit that
+brought the high_po level shifter, with its lowest and highest master delay
+from the open list and its headroom from the sweeps note. At 10 ps the code
+alternates between two codes at every update at both corners, and the lock
+time and the headroom keep their values. The 10 ps run took fewer CPU
+seconds than the 50 ps one at ``ff_rc_high``, but the two ran under
+different loads, so the code-sequence deck's 22 % is the better measure of
+the cost.
+
+The mend is the bench's longest step, not a circuit, so no circuit was
+changed. A 10 ps step costs 0.71 CPU seconds per simulated nanosecond in the
+code-sequence deck against 0.58 at 50 ps, 22 % more. It was not made in
+this work, because it moves every ``dll`` figure at every corner and the ten
+reruns did not fit in its time.
+
+Lock at the stall's edge
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+Near the stall the line's low phase shrinks from stage to stage. At
+``ff_rc_high`` the output's high time grows from 669.5 ps at code 21 to
+887.5 ps at code 10 and 1082.7 ps at code 8. The rising edge then arrives
+early, so the delay falls from 1289.2 ps at code 13 to 1248.7 ps at code 10.
+Below that the detector's latch still falls, but ``decided`` no longer
+toggles, so the loop reads the code as silent, as late. At ``ff_rc_high``
+code 10 reads early above the silent code 9, and at ``sf`` code 11 above the
+silent code 10. That is the second early-to-late change. At
+``ss_cold_high`` code 10 is already silent and 11 reads late, so the fixed-code
+deck shows no second change there.
+
+From reset the step-up search reads code 15 late at all three corners, and
+searches only between 23 and 15, so it never reaches the stall's edge. At
+``ff_rc_high`` and ``sf`` code 15 lies within one code of the flip. If it
+read early, the search would step to the stalled code 7 and try code 11,
+which reads early at ``sf``.
+
+A point between the sweeps' corners reaches it from reset. A scratch run
+meant for ``sf`` kept the deck's closing supply parameter of 1.89 V, so it
+ran ``sf`` at 1.89 V and 27 C, inside the specification's ranges but not one
+of the sweeps' corners (``dll`` bench, 10 ps step, 648 CPU s). Its search read
+code 15 early, the stalled code 7 late, 11 late, 13 and 12 early, and it
+tracked on 11 and 12 from 683.9 ns, with the master at 1194.8 and 1227.4 ps,
+T - 55.3 to T - 22.6 ps. The fixed-code deck at that point (codes 8 to 16,
+35 CPU s) shows why. The delay peaks at code 14 at 1250.3 ps, every live code
+reads early, and codes 10 and 11 are silent, so the line never reaches the
+detector's flip and the only early-to-late change is the stall's edge. The
+loop reports a lock there and no ``range_error``.
+
+A preset reaches it at the sweeps' corners. The ``dll`` bench with
+``preset_code`` at 10 (scratch copy of ``dll_bench``, ``ff_rc_high``, 50 ps step, 700 ns, 458 CPU s) went to
+11 at the first update, 60 ns after the preset, and then held 10 and 9 from
+294.8 ns on. Code 10 read early in every window with the master at 1237.8 to
+1257.3 ps, and code 9 at 1178.3 to 1196.6 ps gave no rising ``decided`` in
+any window. The loop tracked there, 5 to 7 codes below its lock, with the
+master up to 71.7 ps short of T.
+
+No mend was made or tried, so no attempt is recorded. The circuits do not
+offer one within this work.
+
+* The line's pulses shrink once a stage passes about 160 ps at these
+  corners (the delay's peak over eight stages), against T/8 = 156.25 ps, so
+  the lock sits 2 to 4 codes above the peak at ``ff_rc_high`` and ``sf``, and
+  at ``sf`` at 1.89 V the peak falls short of the flip. A line of more, shorter stages would lock
+  further from the stall. That changes the master, the slave taps and every
+  bench that holds them, and was not tried.
+* The base current cannot grow to keep the stall below code 0, because at
+  ff the lock is at codes 4 to 6 with the stall at code 0.
+* The detector's sampling core is a copy of the data slicer's, and a change
+  to its reset would change the slicer.
+
+Part of the mend belongs in ``dll_loop``, which this work did not change. A
+silent update in tracking should end the lock and restart the step-up search
+from code 63, and a search whose last late code was silent should raise
+``range_error`` rather than lock. In the preset run that would restart the
+search, which locked on 15 and 16 from reset at that corner. At ``sf`` at 1.89 V it raises
+``range_error`` in place of a false lock, which the line's range then has to
+remove. A line that toggles gives a rising ``decided`` in every window, so
+neither change moves a lock on a live code.
 
 The ``master`` bench
 --------------------
@@ -687,7 +887,8 @@ ff included, so the longest delay at ff could not reach 1.15 T.
 Fix: the DAC's base current is 24 LSB, which holds code 0 at ff just short of
 the stall. At the slower corners the lowest codes still stall (the bench prints
 ``stalled_codes``). The loop climbs from the shortest delay and stops at T, so
-it never reaches them.
+it never reaches them from reset. A preset near the stall can
+(Dither and stall edge at the crossed corners).
 
 Delay taken modulo T
 ^^^^^^^^^^^^^^^^^^^^
