@@ -31,7 +31,7 @@ Ain [ref rst early decided] [ref_d rst_d early_d decided_d] to_logic
 
 * Loop logic in Icarus, built by bench/dll_build.sh before the transient
 * Inputs and outputs follow the ports of dll_bench, each vector's most significant bit first.
-* Give the outputs 100 ps, twice the longest time step, so that d_cosim never cuts back an
+* Give the outputs 100 ps, ten times the longest time step, so that d_cosim never cuts back an
 * accepted step. A cut step replays inputs behind Icarus's time and logs a time reversal.
 * The word clock stays inside the logic. Its bridge set two time points every 5 ns and fed nothing.
 Aloop [ref_d rst_d early_d decided_d] [code5_d code4_d code3_d code2_d code1_d code0_d locked_d range_d hold_d finished_d] dll_logic
@@ -73,7 +73,9 @@ let level = 0
 * after the 150 ns reset its microsecond of tracking and its hold.
 echo "dll: transient from the ramp until the hold ends"
 stop when v(finished) > 0.9
-tran 10p 2.8u 0 50p
+* Hold the step to 10 ps, since 50 ps steps moved the master's delay at one code by up to 15 ps and the
+* detector's lead by up to 22 ps, and one code then read both ways (master DLL design notes).
+tran 10p 2.8u 0 10p
 delete all
 
 * Read the supply and the reset release
