@@ -541,6 +541,141 @@ Input pairs out of saturation at ff, 1.71 V, 105 C
    77e31d9). The deck now runs to 8 ns, so the high time is taken on the
    three pulses after the first.
 
+Strobe duty error at the crossed corners
+   Cause. On the slow burst the receiver's high phase came out 28.8 ps
+   short at fs, 29.4 ps short at ff, 1.71 V, 105 C and 36.1 ps long at ss,
+   1.89 V, -40 C, and 47.2 ps short on the sharp burst at fs (sweeps design
+   notes). The single converter, the gain stage and the output inverter made
+   the output's rising edge through the gain stage's NMOS and the
+   inverter's PMOS, and its falling edge through the gain stage's current
+   source and the inverter's NMOS. The two delays moved apart with the
+   NMOS to PMOS skew and with the supply.
+
+   Fix. The converter now feeds two mirrors of opposite sense, so that
+   ``o1a`` rises on the strobe's rising edge and ``o1b`` on its falling
+   edge. Each output has its own gain stage and inverter, and the two
+   inverters' outputs ``ia`` and ``ib`` meet in a cross-coupled pair of
+   the same size. A node of the pair switches only once both sides agree,
+   so each output edge is set by one side's fast edge meeting the other
+   side's slow edge, and both output edges are made the same way. ``out``
+   is driven from ``ib``, with a dummy inverter on ``ia``.
+
+   * The pair's four halves are 13.5 x 0.35 um lvt, so that each side keeps
+     9.5 um2 of gate and ``sn`` and ``sp`` see the load they saw.
+   * Each mirror is 4 x 0.35 um, one finger of the old mirror, with its
+     own 20 kohm clamp.
+   * The converter tail is 24 um, 300 uA, so that each branch carries
+     75 uA. Each gain stage is one 4 x 0.35 um mirror finger against a
+     6 um copy of a quarter of the tail, which trips where its mirror
+     balances, as before.
+   * The inverters and the cross-coupled pair are 1 um nfet to 2 um pfet.
+
+   The input stage, the bias reference and the idle leg are unchanged.
+
+   The table gives the receiver's figures on a scratch copy of the
+   ``frontend`` bench's strobe section under ``signoff sim bench/sweeps.toml``
+   (schematic), which gave the bench's duty errors within 0.1 ps at fs and
+   tt before the change. The current is the receiver's with ``out`` low, the
+   delay is the steady rising edge from the pads' crossing on the slow
+   burst, and the first pulse is the slow burst's first rising and falling
+   edge after 2T of static low less the fourth, each timed from the pads'
+   crossing. The offset is the ``offset`` bench's strobe search on a
+   scratch copy of its strobe section, no mismatch, at the locked corners
+   only. Each cell is before (commit f188c7d), after (commit 1d82881).
+
+   =================  ==============  ===============  ============  ==========  ===============  ===============  ============
+   Corner             Duty slow (ps)  Duty sharp (ps)  Current (uA)  Delay (ps)  First rise (ps)  First fall (ps)  Offset (mV)
+   =================  ==============  ===============  ============  ==========  ===============  ===============  ============
+   tt                 -2.9, -2.8      -12.6, -2.9      868, 1034     380, 435    -23.2, -25.5     +4.5, +4.5       +0.23, +0.23
+   ss                 -2.7, -1.4      -8.8, -1.6       712, 849      503, 565    -32.1, -35.7     +9.9, +10.5      +0.25, +2.24
+   ss_cold            +14.5, -7.8     +13.6, -7.6      673, 802      433, 522    -32.8, -32.8     +7.5, +8.7       +0.24, -0.73
+   ff                 -3.4, -3.4      -19.1, -3.4      1076, 1280    280, 329    -12.8, -14.3     +1.4, +1.4       +0.22, -1.09
+   sf                 +17.5, -5.4     +17.1, -5.3      897, 1069     343, 423    -22.0, -24.4     +3.8, +4.1       not run
+   fs                 -28.8, +0.7     -47.2, +0.2      837, 1010     443, 469    -23.2, -27.2     +5.7, +5.1       not run
+   ff, 1.71 V, 105 C  -29.4, +3.4     -35.9, +1.5      940, 1135     401, 433    -17.2, -18.1     +2.7, +2.6       not run
+   ss, 1.89 V, -40 C  +36.1, -5.9     +33.9, -5.8      824, 983      362, 461    -31.9, -33.2     +7.1, +7.8       not run
+   ff, 1.89 V, -40 C  -2.2, -4.9      -14.2, -4.8      833, 989      345, 407    -27.4, -29.4     +7.1, +7.0       not run
+   ss, 1.71 V, 105 C  -12.5, +2.2     -16.3, +1.2      906, 1085     422, 475    -18.1, -19.4     +2.4, +2.4       not run
+   =================  ==============  ===============  ============  ==========  ===============  ===============  ============
+
+   Every duty error is now within 8 ps at the ten corners, against the
+   plan's 20 ps. The current with ``out`` low grew by 18.8 to 20.7 %,
+   because the tail grew by 100 uA and one gain stage now always draws
+   about 75 uA, where the old one drew 100 uA only while ``out`` was high.
+   Over a burst the old gain stage drew about half of that, so the current
+   while the strobe toggles grew by an estimated 13 % at tt, which no run
+   measured. The steady
+   rising delay grew by 26 to 100 ps and the falling delay by 49 to 68 ps,
+   which the latch's wait for the slower side
+   and the junction capacitance of its six inverters make. The undriven
+   strobe still reads 107 uV or less, at ff, 1.71 V, 105 C against 103 uV,
+   and under 4 uV at the other corners.
+
+   On the ``frontend`` bench at tt (``signoff sim bench/sweeps.toml
+   frontend --corner tt``, commit 1d82881, schematic) the duty error is
+   -2.82 ps on the slow burst and -2.89 ps on the sharp one, against -2.91
+   and -12.60 ps, the current with ``out`` low is 1034.5 against 868.1 uA,
+   and an undriven strobe reads 0.35 uV against 0.30 uV. The bench's other
+   rows did not move.
+
+   The ``bias_kick`` bench (``signoff sim bench/blocks.toml bias_kick
+   --corner CORNER``, schematic) gives the path's first rising and falling
+   edges after 2T of static low against the tenth, in ps.
+
+   ==================  ==============  ==============  ==============  ==============
+   First edges         tt              ss              ss_cold         ff
+   ==================  ==============  ==============  ==============  ==============
+   Before, f188c7d     +14.0, +4.8     +26.4, +8.6     -6.2, +7.1      +16.6, -2.3
+   After, 1d82881      +12.5, +4.8     +26.9, +11.1    -7.4, +10.1     +17.7, 0.0
+   ==================  ==============  ==============  ==============  ==============
+
+   The first falling edge moved by up to 3.1 ps (ss_cold) and the first
+   rising edge by up to 1.5 ps. The bench was not run at the crossed corners.
+
+   Under mismatch the results disagree. The ``offset`` bench at tt
+   (``signoff sim signoff/levar.toml offset --corner tt``, 20 samples,
+   schematic) gives a duty sigma of 8.86 ps against 5.32 ps, a range of
+   -15.8 to +13.3 ps against -10.8 to +11.3 ps, and an offset sigma of
+   4.46 mV against 2.95 mV. The scratch copy of its strobe section at tt
+   gives 7.33 ps against 7.76 ps of duty sigma and 3.73 mV against 4.02 mV
+   of offset sigma on 100 samples, and 6.88 against 9.34 ps on 20. The
+   draws follow the netlist's devices, so each receiver meets different
+   samples, and 20 of them spread the sigma by several ps. The bench's
+   figure grew by 3.5 ps, more than the 1 ps this change allowed itself,
+   and the 100 samples show no growth. Which holds was not settled, and
+   ss_cold was not run (listed). With no mismatch the offset is +0.23,
+   +2.24, -0.73 and -1.09 mV at tt, ss, ss_cold and ff, against +0.22 to
+   +0.25 mV, and the search closes to about 0.5 mV at the pads.
+
+   With the pads balanced and ``idle`` low the latch rests at its balance
+   point, ``ia`` and ``ib`` at 0.74 V, and ``out`` at 1.75 V, where it
+   rested at 0.07 V before (scratch operating point, tt). The lane and the
+   training bench's channel deck, whose strobe starts from balanced pads,
+   were not run on the new receiver (listed).
+
+   One attempt ran at all ten corners, the committed design in the table.
+   The trials before it ran on the same scratch deck at the corners named.
+
+   #. The converter tail at 16 um, 50 uA a branch, 40 kohm clamps, two
+      gain-stage copies a side and a cross-coupled pair of 0.42 x 0.84 um:
+      -21.5 ps at tt, -25.0 ps at sf and -36.9 ps at ss, 1.89 V, -40 C on
+      the slow burst. A pair of 1 x 2 um gave -1.7 to -7.7 ps on both bursts
+      at tt, fs, sf and ss, 1.89 V, -40 C. A pair of 1.2 x 2.4 um delayed
+      the falling edge at fs past the sharp burst's window, which expects it
+      within 625 ps of the pads' crossing, and the bench read -1249 ps.
+   #. The same with 20 kohm clamps and the 1 x 2 um pair. The rising edge at
+      ss came 635 ps from the pads, 132 ps later than before, and the window
+      missed the falling edge (-1253 ps). One gain-stage copy a side was 2.5 ps
+      quicker.
+   #. The inverters on ``o1a`` and ``o1b`` directly, without the gain
+      stages: 355 ps from the pads at tt, but -30 to -45 ps of duty error at
+      tt, ss and fs with a 0.5 x 1 um pair, and with a 1 x 2 um pair ``out``
+      read 1.8 V on an undriven strobe at tt.
+   #. The tail at 24 um with one 6 um gain-stage copy a side, as committed,
+      and at 20 um with 5 um copies, both without drain areas on the new
+      devices. At 20 um the current grew by 12.7 % at tt, but the falling
+      edge at ss came 559 ps from the pads against 527 ps at 24 um.
+
 Open points
 -----------
 
@@ -560,8 +695,8 @@ Open points
 * The slow-edged strobe on the ``frontend`` bench is a linear ramp with 150 ps
   20-80 % edges, not the channel's waveform. A scratch run with 240 ps edges
   (1 V/ns differential) gave -13.0 to +2.4 ps over the four corners.
-* The gain stage of ``dqs_rx`` draws two quarters of the converter tail,
-  about 120 uA, while ``out`` is high, and nothing while it is low. The
-  receiver draws 0.89 mA with ``out`` low at tt (``frontend`` bench on the
-  mended converter). The current with ``out`` high was not measured after
-  the gain stage changed.
+* Each of the two gain stages of ``dqs_rx`` draws a quarter of the
+  converter tail, about 75 uA, while its input is high, so one of them
+  always draws it. The receiver draws 1.03 mA with ``out`` low at tt
+  (strobe duty entry above). The current with ``out`` high was not
+  measured.
