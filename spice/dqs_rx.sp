@@ -34,54 +34,30 @@ XMOP op idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 XRON sn on vss sky130_fd_pr__res_high_po w=2 l=10
 XMON on vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* convert, PMOS pair on the 0.5 V stage output into two mirrors of opposite sense
-* Build two converters whose outputs rise on opposite input edges, so that the output latch below takes
-* both of its edges from the same kind of transition. A single converter, gain stage and inverter made the
-* rising and falling edges through different device types and spread the duty error from -47 to +36 ps.
-* tail 24 um, 12 times the reference, so that each of the four branches carries 75 uA
-* At 16 um each branch carried 50 uA and the slower o1a and o1b made the receiver 130 ps later at ss.
-XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=8 ad=6.96 as=6.96 pd=28.64 ps=28.64
-* pair halves 13.5 x 0.35 um lvt, the old 27 um pair split between the two mirrors
-* Each side keeps 9.5 um2 of gate, as in the single converter, for about 3 mV of offset sigma at the pads.
-XMC1A mna sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 nf=2 ad=3.915 as=3.915 pd=14.66 ps=14.66
-XMC2A o1a sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 nf=2 ad=3.915 as=3.915 pd=14.66 ps=14.66
-XMC2B mnb sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 nf=2 ad=3.915 as=3.915 pd=14.66 ps=14.66
-XMC1B o1b sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=13.5 l=0.35 nf=2 ad=3.915 as=3.915 pd=14.66 ps=14.66
-* mirrors 4 x 0.35 um, one finger of the old mirror each
+* convert, PMOS pair on the 0.5 V stage output with an NMOS mirror, 8 times the reference
+* Size the pair and the mirror for about 3 mV of offset sigma at the pads behind the undegenerated stage.
+XMT2 tail2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=8 ad=4.64 as=4.64 pd=20.64 ps=20.64
+* pair 27 x 0.35 um lvt, 9.5 um2 a side
+* Take the shortest lvt length for transconductance, since the 0.5 um pair left o1 slow to leave the rail.
+XMC1 mn sp tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 nf=4 ad=7.83 as=7.83 pd=29.32 ps=29.32
+XMC2 o1 sn tail2 vdd sky130_fd_pr__pfet_01v8_lvt w=27 l=0.35 nf=4 ad=7.83 as=7.83 pd=29.32 ps=29.32
+* mirror 8 x 0.35 um in two 4 um fingers, nine times the old gate area
 * A 10 x 0.5 um mirror shortened the high phase by 60 to 108 ps at ss_cold.
-XMMA1 mna mna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMA2 o1a mna vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMB1 mnb mnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMMB2 o1b mnb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* clamp each output to its mirror diode, 20 kohm
-* Keep o1a and o1b off the rails, since a read's first edge after static low left them later than the steady edges.
-* The resistors carry no current where the mirrors balance, so they set no offset.
-XRCA o1a mna vss sky130_fd_pr__res_high_po w=1 l=60.4
-XRCB o1b mnb vss sky130_fd_pr__res_high_po w=1 l=60.4
+XMM1 mn mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+XMM2 o1 mn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.35 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* clamp o1 to the mirror diode, 20 kohm
+* Keep o1 off the rails, since a read's first edge after static low left it later than the steady edges.
+* The resistor carries no current where the mirror balances, so it sets no offset.
+XRC o1 mn vss sky130_fd_pr__res_high_po w=1 l=60.4
 
-* gain on each output, a copy of one mirror finger against a quarter of the converter tail
+* gain on o1, two copies of one mirror finger against two copies of a quarter of the converter tail
 * Trip where the mirror balances at every corner, because an inverter's trip sits 0.15 V below the diode and gave 11 to 19 mV of offset.
-XMGAN o2a o1a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGAP o2a pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16
-XMGBN o2b o1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMGBP o2b pb vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 nf=2 ad=1.74 as=1.74 pd=7.16 ps=7.16
+* Keep to two copies, since five loaded o1 enough to spread the duty error to 32 ps sigma at ss.
+XMG1N o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 nf=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMG1P o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 m=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 
-* restore full swing into a latch, 1 to 2 um inverters with a cross-coupled pair of the same size
-* Hold each latch node until both sides have switched, so that a fast edge on one side and a slow one on the
-* other meet at a crossing that is the same for both output edges. On a 16 um tail a pair of half the size left
-* the high phase 21 to 37 ps short, and one of 1.2 times the size put the falling edge over 625 ps late at fs.
-XMIAN ia o2a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIAP ia o2a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMIBN ib o2b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMIBP ib o2b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKAN ia ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKAP ia ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMKBN ib ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMKBP ib ia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* drive out from ib, out rises when inp leads, with a dummy of the same size on ia to keep the latch balanced
-XMOBN out ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOBP out ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMOAN balance ia vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMOAP balance ia vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* restore full swing, out rises when inp leads
+* Set the trip with a 1.1 to 1.3 um ratio, so that the slow rise of o2 on its 120 uA pull-up ends the high phase on time.
+XMI2N out o2 vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=0.15 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+XMI2P out o2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
 .ends
