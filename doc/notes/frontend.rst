@@ -545,17 +545,17 @@ Strobe duty error at the crossed corners
    Cause. On the slow burst the receiver's high phase came out 28.8 ps
    short at fs, 29.4 ps short at ff, 1.71 V, 105 C and 36.1 ps long at ss,
    1.89 V, -40 C, and 47.2 ps short on the sharp burst at fs (sweeps design
-   notes). The single converter, the gain stage and the output inverter made
+   notes). The single converter, the gain stage and the output inverter make
    the output's rising edge through the gain stage's NMOS and the
    inverter's PMOS, and its falling edge through the gain stage's current
-   source and the inverter's NMOS. The two delays moved apart with the
+   source and the inverter's NMOS. The two delays move apart with the
    NMOS to PMOS skew and with the supply.
 
-   Fix. The converter now feeds two mirrors of opposite sense, so that
+   Candidate. A converter that feeds two mirrors of opposite sense, so that
    ``o1a`` rises on the strobe's rising edge and ``o1b`` on its falling
-   edge. Each output has its own gain stage and inverter, and the two
-   inverters' outputs ``ia`` and ``ib`` meet in a cross-coupled pair of
-   the same size. A node of the pair switches only once both sides agree,
+   edge, was tried on commit 1d82881. Each output has its own gain stage
+   and inverter, and the two inverters' outputs ``ia`` and ``ib`` meet in a
+   cross-coupled pair of the same size. A node of the pair switches only once both sides agree,
    so each output edge is set by one side's fast edge meeting the other
    side's slow edge, and both output edges are made the same way. ``out``
    is driven from ``ib``, with a dummy inverter on ``ia``.
@@ -653,7 +653,7 @@ Strobe duty error at the crossed corners
    training bench's channel deck, whose strobe starts from balanced pads,
    were not run on the new receiver (listed).
 
-   One attempt ran at all ten corners, the committed design in the table.
+   One attempt ran at all ten corners, the candidate in the table.
    The trials before it ran on the same scratch deck at the corners named.
 
    #. The converter tail at 16 um, 50 uA a branch, 40 kohm clamps, two
@@ -675,6 +675,17 @@ Strobe duty error at the crossed corners
       and at 20 um with 5 um copies, both without drain areas on the new
       devices. At 20 um the current grew by 12.7 % at tt, but the falling
       edge at ss came 559 ps from the pads against 527 ps at 24 um.
+
+   The design keeps the single converter (commit 96f6498 reverts the
+   candidate). The candidate meets the plan's 20 ps at every corner, but it
+   lengthens the strobe path by up to 100 ps at ss, where the path's budget
+   is already short (``review_strobe_budget``), draws about a fifth more
+   current, rests with ``out`` high on balanced pads while ``idle`` is low,
+   and its duty sigma under mismatch is not settled. The lane and the
+   training bench were not run on it. On the single converter the lane met
+   every lane row at all six crossed corners, the falling slicers' phase
+   trims taking up the duty error (sweeps design notes), and the miss stays
+   listed (``sweep_strobe_duty_crossings``).
 
 Open points
 -----------

@@ -59,9 +59,11 @@ start pins           the trained start counts, static
 
 The master DLL has no tap port, so the deck takes the trained tap's buffer
 output inside ``master_line`` by its hierarchical name, through the kit's
-``sky130_fd_sc_hd__clkinv_1`` for even taps and ``sky130_fd_sc_hd__clkbuf_1``
-for odd taps, since every master stage inverts. Tap 0 is the last stage's
-buffer, one locked period behind the reference. The tap selector is not built.
+``sky130_fd_sc_hd__clkbuf_1`` for even taps and ``sky130_fd_sc_hd__clkinv_1``
+for odd taps. Every stage inverts, and the master DLL's replica stage lies
+between the reference and the line, so the flop's clock rises on the edge
+that the reference's rising edge starts. Tap 0 is the last stage's buffer,
+one locked period behind the line's input. The tap selector is not built.
 The gate stays open 20 T, the 12 T that ``gate_train`` sets for one burst and
 8 T for the second, seamless burst.
 
