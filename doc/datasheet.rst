@@ -40,13 +40,13 @@ Termination        60 ohm of res_high_po to ground at the receiver
 Data rate          1.6 Gb/s per DQ, strobe 800 MHz
 =================  =================================================
 
-The lane is shown at the four corners. At ff, 1.71 V and 105 C, inside these
-ranges, the lane in reads also met every lane row, with 0 errors in 128 bits,
-a worst edge of -21.4 ps and an eye of 354.1 mV and 0.824 UI (``signoff sim
-bench/sweeps.toml lane --corner ff_hot_low`` of commit 363f3eb, schematic).
-Each block's bench was also run at six crossed corners of process, supply,
-temperature and passives (sweeps design notes), and what those runs found
-open is listed.
+The lane is shown at the four corners. At the six crossed corners of process,
+supply, temperature and passives inside these ranges, the lane in reads also
+met every lane row, with 0 errors in 128 bits at each, worst edges of -27.1
+to +25.3 ps and eyes of 354.1 to 693.7 mV and 0.797 to 0.849 UI (``make
+sweeps`` of the lane at ff, 1.71 V, 105 C on commit 363f3eb and at the other
+five on commit f188c7d, schematic, sweeps design notes). Each block's bench
+was also run at those corners, and what those runs found open is listed.
 
 Supplies
 ~~~~~~~~

@@ -84,7 +84,7 @@ Every figure in the table below comes from one `.ci/run` of commit f7d42db on a 
 | Outputs unknown after reset, Icarus (`reset_unknown_outputs`) | 0 | 0 of 498 output bits |
 | Flow rows (`flow_*`) | | not built |
 
-Every row that is not met is listed, with its reason, in `signoff/pending`. Each block's bench was also run outside CI at six crossed corners of process, supply, temperature and passives, and the lane at ff, 1.71 V, 105 C, where it met every lane row (`make sweeps`, `doc/notes/sweeps.rst`). The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
+Every row that is not met is listed, with its reason, in `signoff/pending`. Each block's bench and the lane were also run outside CI at six crossed corners of process, supply, temperature and passives, and the lane met every lane row at each of them (`make sweeps`, `doc/notes/sweeps.rst`). The block figures are in `doc/datasheet.rst`, and the design review's findings with the test or run that covers each in `doc/design_review.rst`.
 
 ## Simulation cost
 
