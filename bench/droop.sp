@@ -224,8 +224,8 @@ while phase < 5
   * counts as late, as the loop reads a silent detector.
   let half_dq = const.dq_value/2
   let half_byte = const.byte_value/2
-  meas tran line_top max v(xdll.line_buffered) from=$&const.window to=$&const.run_end > /dev/null
-  meas tran line_bottom min v(xdll.line_buffered) from=$&const.window to=$&const.run_end > /dev/null
+  meas tran line_top max v(xdll.xdetector_side.line_buffered) from=$&const.window to=$&const.run_end > /dev/null
+  meas tran line_bottom min v(xdll.xdetector_side.line_buffered) from=$&const.window to=$&const.run_end > /dev/null
   let decision = v(early)[length(v(early)) - 1]
   let toggling = (line_top gt 1.5*half_byte) and (line_bottom lt 0.5*half_byte)
   let run_early = toggling and (decision gt half_byte)
@@ -235,9 +235,9 @@ while phase < 5
   set master_text = "0"
   if toggling > 0.5
     meas tran reference_edge when v(reference)=$&half_dq rise=2 > /dev/null
-    meas tran buffered_edge when v(xdll.ref_buffered)=$&half_byte rise=1 td=$&reference_edge > /dev/null
+    meas tran buffered_edge when v(xdll.xdetector_side.ref_buffered)=$&half_byte rise=1 td=$&reference_edge > /dev/null
     meas tran line_edge when v(xdll.line_out)=$&half_byte rise=1 td=$&reference_edge > /dev/null
-    meas tran fed_edge when v(xdll.line_buffered)=$&half_byte rise=1 td=$&line_edge > /dev/null
+    meas tran fed_edge when v(xdll.xdetector_side.line_buffered)=$&half_byte rise=1 td=$&line_edge > /dev/null
     let value = fed_edge - buffered_edge
     set master_text = "$&value"
   end
