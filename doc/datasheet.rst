@@ -124,11 +124,12 @@ of the specification) or ``bench/blocks.toml`` (block benches that no row
 reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
 ``.ci/run`` of commit f7d42db, the ``driver`` figures those of the bench at
 each corner on a scratch copy whose clock driver differs from that of commit
-b5fc435 in comments only, and the ``droop`` figures are from
-commits 856a162 (tt, ss, ff) and 61be584 (ss_cold), with one DAC for the
-master, slave and deskew lines, before the slave bias. The ``demux`` figures were taken with the
-clock driver before its phase trims, and the ``slicer`` and ``master``
-figures before the gate, the spine and the clock driver were last changed.
+b5fc435 in comments only, and the ``droop`` and ``slicer`` figures are the
+bench's at each corner on commit 19568a2 and 983d8cc, with the high_po level
+shifter. The droop bench's search found a false flip at tt, so its tt
+figures are not given (listed). The ``demux`` figures were taken with the
+clock driver before its phase trims, and the ``master`` figures before the
+gate, the spine and the clock driver were last changed.
 The ``frontend`` figures are the bench's at each corner on commit 363f3eb,
 with the standard-threshold input pairs (frontend design notes).
 
@@ -143,9 +144,9 @@ Vref settling, code 0 to 63 (ns)       28.3     38.4     34.1     20.7     front
 Preamp gain at 1 GHz                   3.78     3.31     4.18     3.84     frontend
 Preamp output common mode (mV)         465      451      393      482      frontend
 DQS receiver duty error, slow (ps)     -2.9     -2.7     14.5     -3.4     frontend
-Slicer resolve time, 6 mV (ps)         255      332      317      197      slicer
+Slicer resolve time, 6 mV (ps)         255      332      317      196      slicer
 Slicer aperture offset (ps)            61.8     75.9     79.0     47.6     slicer
-Aperture behind the preamp (ps)        61.9     73.6     77.1     47.8     slicer
+Aperture behind the preamp (ps)        61.3     74.2     76.9     47.2     slicer
 Largest trim step (mV)                 5.34     4.97     5.16     5.16     slicer
 Trim range (mV)                        152.9    146.9    147.6    159.6    slicer
 Phase trim range, codes 0 to 7 (ps)    92.5     112.9    119.7    78.1     driver
@@ -170,10 +171,10 @@ Largest deskew step (ps)               15.3     14.8     15.1     16.0     deske
 Deskew duty change (ps)                4.5      12.4     15.8     7.3      deskew
 First 45/55 pulse's high phase (ps)    542.7    539.8    561.6    540.0    deskew
 First pulse's leading edge late (ps)   6.6      9.8      2.9      5.2      deskew
-Sampling shift, 20 mV on vdd (ps)      -0.60    -0.82    -0.58    -0.53    droop
-Clock, 20 mV on one line (ps)          37.6     35.2     44.4     39.2     droop
-Clock, 20 mV on all, held (ps)         34.1     48.1     78.8     18.4     droop
-Clock, 20 mV on all, relocked (ps)     34.1     38.2     43.9     18.4     droop
+Sampling shift, 20 mV on vdd (ps)      listed   -0.75    -0.83    -0.59    droop
+Clock, 20 mV on one line (ps)          listed   32.9     42.3     33.4     droop
+Clock, 20 mV on all, held (ps)         listed   51.8     72.9     24.1     droop
+Clock, 20 mV on all, relocked (ps)     listed   42.5     49.3     24.1     droop
 =====================================  =======  =======  =======  =======  ==========
 
 The master locks where the detector flips, 10.3 to 33.7 ps above T on the
@@ -239,9 +240,9 @@ training and prints the largest move of the sixteen slicers without
 retraining (0 where the corner sits on that end). The model carries only that
 untracked share, and a lane trained at ss_cold and run at ss moved 72.9 to
 99.6 ps (design review, DR34), so the model's figures understate the drift
-(listed). 20 mV less on the whole clock supply moves the slicer clock by 18.4
-to 78.8 ps before the loop relocks and 18.4 to 43.9 ps after (``droop`` bench
-above, taken before the slave bias). The worst edges of a read sit 29.0 ps
+(listed). 20 mV less on the whole clock supply moves the slicer clock by 24.1
+to 72.9 ps before the loop relocks and 24.1 to 49.3 ps after at ss, ss_cold
+and ff (``droop`` bench above). The worst edges of a read sit 29.0 ps
 (tt), 23.2 ps (ss), 13.7 ps (ss_cold) and 18.4 ps (ff) from the eye centre
 (lane below), which leaves 16.0, 21.8, 31.3 and 26.6 ps of the 45 ps row for
 drift. On the model's drift that is 31 K at tt, 64 K at ss, 92 K at ss_cold

@@ -562,6 +562,38 @@ all of it wherever the master stays inside its code (tt and ff). On the DQ's
 own clock supply the falling clock moves 7 to 16 ps more than the rising one,
 which this deck does not explain.
 
+The table above is of the design before the replica stage, the slave bias
+and the high_po level shifter. The replica stage moved the detector's
+buffers into ``detector_side``, and the bench, which no CI run holds, then
+stopped on measures of nodes that no longer existed. It now reads them
+there, and its run at commit 19568a2 (``signoff sim bench/blocks.toml droop
+--corner X``, schematic) gives the figures below.
+
+=========================================  ======  ======  =======  ======
+Figure, commit 19568a2                     tt      ss      ss_cold  ff
+=========================================  ======  ======  =======  ======
+Flip code, nominal (``flip_code``)          7       28      31       5
+Flip code, whole clock supply low           15      29      34       5
+Rising clock, before the relock             34.5    51.8    72.9     24.1
+Falling clock, before the relock            29.3    45.8    64.7     20.8
+Rising clock, after the relock              -132.7  42.5    49.3     24.1
+Falling clock, after the relock             -122.9  36.9    44.0     20.8
+Rising clock, DQ's clock supply alone       29.2    28.0    36.0     25.7
+Falling clock, DQ's clock supply alone      39.3    32.9    42.3     33.4
+Sampling point, DQ supply                   -0.65   -0.75   -0.83    -0.59
+Preamp output, DQ supply                    0.41    0.46    0.56     0.34
+CPU s                                       370     188     225      356
+=========================================  ======  ======  =======  ======
+
+At ss, ss_cold and ff the nominal flip codes equal the ``deskew`` bench's
+bias codes. At tt the bisection, which takes code 0 as late, found code 7,
+where the loop locks at 14. The master line's delay falls again toward its
+stall below the flip (master DLL design notes), and in the bench's 4.2 ns
+static run code 7 read early. The tt column is therefore not of the lock,
+and the relock step of 1241.3 ps that it gives is a period. The loop's own
+search, which steps down from code 63, locked at 14 on the ``dll`` bench.
+The bench's search is not mended (listed).
+
 Temperature
 ~~~~~~~~~~~
 

@@ -294,14 +294,59 @@ Rising slicer early of its eye centre
 
 Gate flop clocked half a period late at odd taps
    The first lane in reads took the trained tap's buffer output through a
-   clock inverter at every tap. Every master stage inverts, so at the trained
-   tap 5 the flop took the launch on the reference's falling edge, and
-   ``gate_enable`` rose 1.25 ns after the launch instead of about 0.6 ns. The
-   gate opened only 701.6 ps ahead of the first strobe edge at its input
+   clock inverter at every tap. At the trained tap 5 ``gate_enable`` rose
+   1.25 ns after the launch instead of the expected 0.6 ns, and the gate
+   opened only 701.6 ps ahead of the first strobe edge at its input
    (``signoff sim signoff/levar.toml lane --corner tt`` at commit a3053f6,
-   schematic). Odd taps now take a clock buffer, and the rerun at commit
-   313f777 opened the gate 1204.6 ps ahead of that edge and closed it
-   1912.0 ps after the last one.
+   schematic). That was read as the flop taking the reference's falling
+   edge, and odd taps were given a clock buffer. The reading counted the
+   stages from the line's input and missed the replica stage, so the
+   inverter had been right at odd taps and wrong at even ones. The 1.25 ns
+   were six stages, the tap buffer, the clock inverter and the flop. The
+   rerun at commit 313f777 opened the gate 1204.6 ps ahead of that edge
+   because the flop then took the edge half a period early (next entry).
+
+Gate flop clocked half a period early
+   Cause. At ff the lane's gate opened 540.5 ps ahead of the first strobe
+   edge at its input, against 1609.2 to 1717.1 ps at the other corners, in
+   the ``.ci/run`` of commit f7d42db. The lane at ff on commit f188c7d
+   (``signoff sim signoff/levar.toml lane --corner ff``, schematic) shows
+   why. Stage 3 of the line rises 682 ps after the reference's rising edge,
+   four inversions behind it with the replica stage, so the clock buffer
+   that odd taps took passed the edge that the reference's falling edge
+   starts. The flop's clock rose 162 ps after a reference rising edge, and
+   the retimer's launch from that edge reached the flop 17 ps ahead of it.
+   Three reads of four missed it and opened the gate one period later. At
+   tap 4 the flops at fs and at ss, 1.89 V, -40 C took the launch with 133
+   to 157 ps of setup, half a period ahead of the edge that the retimer
+   intends (``make sweeps`` of the lane at commit f188c7d).
+
+   Fix. The bench counts the replica stage, so even taps and tap 0 take a
+   clock buffer and odd taps a clock inverter, and the flop's clock rises on
+   the edge that the reference's rising edge starts. The lane at commit
+   f03f504 (``signoff sim signoff/levar.toml lane --corner CORNER``,
+   schematic) met every lane row at the four corners, and the launch now
+   reaches the flop 625 ps (ff, tap 3) to 880 ps (ss_cold, tap 4) ahead of
+   its clock edge.
+
+   ======================================  ======  ======  =======  ======
+   Lane at commit f03f504                   tt      ss      ss_cold  ff
+   ======================================  ======  ======  =======  ======
+   Gate tap                                 4       4       4        3
+   Launch ahead of the flop's clock (ps)    836     853     880      625
+   Gate open ahead of first edge (ps)       982.0   990.5   849.5    1171.1
+   Gate close after last edge (ps)          2072.1  2054.1  2159.5   1904.0
+   Gate close after the release (ps)        576     687     727      301
+   ======================================  ======  ======  =======  ======
+
+   The launch's lead and the close after the release are the least over
+   the four reads, read off the runs' waveforms with a scratch script. At ff on commit f188c7d
+   the gate had opened 540.5 ps ahead of the first edge and closed
+   2554.3 ps after the last.
+
+   The gate now closes after the DRAM releases the strobe, since the model
+   takes the enable to come about one stage and the flop earlier than it
+   does (listed).
 
 First edges of every read far from the eye centre
    Judged on every edge (``signoff sim signoff/levar.toml lane --corner tt``,
