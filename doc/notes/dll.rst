@@ -612,9 +612,31 @@ the cost.
 
 The mend is the bench's longest step, not a circuit, so no circuit was
 changed. A 10 ps step costs 0.71 CPU seconds per simulated nanosecond in the
-code-sequence deck against 0.58 at 50 ps, 22 % more. It was not made in
-this work, because it moves every ``dll`` figure at every corner and the ten
-reruns did not fit in its time.
+code-sequence deck against 0.58 at 50 ps, 22 % more. The bench now takes
+it (commit 355c459), and ran at the ten corners on commit 983d8cc
+(``signoff sim CONFIG dll --corner X`` with ``bench/blocks.toml`` or
+``bench/sweeps.toml``, schematic), with eleven other runs sharing the 8
+cores, so its CPU seconds are about three times a quiet run's.
+
+=================  =====  ====  ============  ================  ========  ========  =====
+Corner             Lock   Code  Codes after   Master less T     Buffers   Headroom  CPU s
+                   (ns)         lock          (ps)              (ps)      (mV)
+=================  =====  ====  ============  ================  ========  ========  =====
+tt                 683.9  14    14, 15        -0.1 to +18.2     +0.2      534.9     741
+ss                 563.9  28    27, 28        +18.2 to +31.1    -1.0      525.9     907
+ss_cold            563.9  30    30, 31        +5.8 to +17.8     +4.8      231.4     925
+ff                 743.9  4     4, 5          +4.1 to +23.1     +1.1      562.1     1023
+``sf``             623.9  16    16, 17        +1.5 to +13.6     +1.8      455.6     711
+``fs``             683.9  12    12, 13        +11.8 to +34.5    -0.9      613.3     938
+``ff_hot_low``     683.9  10    9, 10         +0.9 to +25.1     -2.2      669.3     946
+``ss_cold_high``   623.9  22    21, 22        +6.9 to +24.3     +3.0      409.5     941
+``ff_rc_high``     623.9  16    15, 16        +6.7 to +21.1     +1.2      620.7     721
+``ss_rc_low``      683.9  14    13, 14        +11.1 to +26.9    -0.9      449.9     908
+=================  =====  ====  ============  ================  ========  ========  =====
+
+The code takes two codes in the 17 updates after lock at every corner, and
+every lock time equals the 50 ps runs'. The buffers' gap at ss_cold fell
+from 9.9 ps to 4.8 ps, inside the plan's 5 ps, so that gap too was the step.
 
 Lock at the stall's edge
 ^^^^^^^^^^^^^^^^^^^^^^^^

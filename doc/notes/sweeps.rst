@@ -110,7 +110,8 @@ are a dither of two codes after lock and the reference's headroom. Its runs
 with the xhigh_po level shifter are the first sweep's, and those with the
 high_po one were made on commit 3cc2ff4 with the level shifter of commit
 010bced (master DLL design notes), whose lock times all equal the first
-sweep's.
+sweep's. The 10 ps row is of the bench with its longest time step cut from 50
+to 10 ps, on commit 983d8cc, whose lock times equal the rows above.
 
 ==========================  ========  ========  ==============  ================  ==============  =============
 DLL bench                   ``sf``    ``fs``    ``ff_hot_low``  ``ss_cold_high``  ``ff_rc_high``  ``ss_rc_low``
@@ -120,6 +121,7 @@ Lock code, xhigh_po         16        12        10              20              
 Lock code, high_po          18        12        10              20                18              12
 Codes after lock, xhigh_po  15 to 17  12 to 14  8 to 10         20 to 22          16 to 32        12, 13
 Codes after lock, high_po   15 to 18  12 to 14  9, 10           20 to 22          15 to 18        12, 13
+Codes after lock, 10 ps     16, 17    12, 13    9, 10           21, 22            15, 16          13, 14
 Follower headroom (mV)      456       613       669             409               621             450
 CPU s, xhigh_po             229       224       223             236               381             207
 ==========================  ========  ========  ==============  ================  ==============  =============
@@ -273,11 +275,25 @@ Detector's level shifter left the supply
    master bench skips a late code 63 as the loop does (master DLL design
    notes). The ``dll`` bench then locks at every crossed corner and the
    master bench finds the lock within 9.6 ps of T. At ``sf`` and
-   ``ff_rc_high`` the loop's code still visits four codes after lock,
-   against two to three, and at three crossed corners the master line's
-   delay falls again toward its stall, which gives the search a second
-   early-to-late change that no run has shown the loop to pass on every
-   path. Both are listed.
+   ``ff_rc_high`` the loop's code still visited four codes after lock,
+   against two to three. That was the ``dll`` bench's 50 ps time step,
+   which moved the master's delay at one code by up to 15 ps, and with a
+   10 ps step the code takes two codes at all ten corners (master DLL
+   design notes). At three crossed corners the master line's delay falls
+   again toward its stall, which gives the search a second early-to-late
+   change. From reset the search passes it at every crossed corner, but a
+   preset into it locks there, and at sf, 1.89 V, 27 C, a crossing that
+   the sweeps do not hold, the line never reaches T and the loop locked
+   from reset up to 55.3 ps short of it without raising ``range_error``
+   (scratch runs, master DLL design notes). Both are listed.
+
+Gate flop clocked half a period early
+   The lane at ``fs`` and ``ss_cold_high`` took the gate's launch 133 to
+   157 ps ahead of the flop's clock, and at ff, a locked corner, 17 ps,
+   because the lane bench's stand-in for the tap selector clocked the flop
+   on the wrong edge. It now clocks it on the edge that the retimer
+   intends (lane design notes), and the lanes of the table above ran before
+   that change.
 
 Deskew line at ``ff_hot_low``
    The earlier sweep found the deskew line's first high phase lost at code
