@@ -460,7 +460,10 @@ in the README.
        compares every bit of every burst in order, and prints the gate's
        lead and lag and the reset's lag. The lane reaches the tap inside the
        master line by its node name, since the DLL has no tap selector
-       (listed).
+       (listed). Until commit f03f504 that stand-in clocked the flop half a
+       period early, and at ff the launch missed tap 3's edge in three
+       reads of four (lane design notes). The gate now closes after the
+       strobe's release, and tap 7 races the launch (both listed).
    * - DR34
      - The sampling point drifts with temperature and clock supply after
        training.

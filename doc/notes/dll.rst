@@ -434,8 +434,8 @@ CPU seconds                         126       108       119       243       226
 ==================================  ========  ========  ========  ========  ============
 
 At the four locked corners the lock times and code spans are those of the
-.ci/run of 5154e9f (``dll_lock_budget`` and ``dll_dither_span`` on the open
-list), and at tt the master sits where the ba13a3b run put it (T + 28.0 ps).
+.ci/run of 5154e9f (``dll_lock_budget`` on the open list, and spans that the
+10 ps step below brought to two codes), and at tt the master sits where the ba13a3b run put it (T + 28.0 ps).
 At ff with res and cap high the runaway is gone, but the code took 15 to 18,
 a span of 4 codes against 2 to 3, and T - 20.9 to T + 33.6 ps. The search
 ended at code 18 and the tracking came down to 15 and 16 over five updates,
