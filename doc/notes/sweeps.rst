@@ -228,12 +228,15 @@ Preamp out of saturation at ``ff_hot_low`` and ``fs``
 Strobe receiver duty at ``fs`` and ``ss_cold_high``
    On the slow-edged burst the receiver's high phase came out 47.3 ps short
    at ``ff_hot_low``, 29.1 ps short at ``fs`` and 33.6 ps long at
-   ``ss_cold_high``, and after the change 29.4 ps short, 28.8 ps short and
-   36.1 ps long, against the plan's 20 ps. The sharp burst at ``fs`` comes
-   out 47.2 ps short. The falling slicers' phase trims take it up in the
-   lane at ``ff_hot_low`` (worst edge -21.4 ps). At ``fs`` they reach 51.6 ps
-   early and 37.1 ps late around their middle code (``driver`` bench), and
-   the lane was not run there. Listed.
+   ``ss_cold_high``, and after the change of the input pairs 29.4 ps short,
+   28.8 ps short and 36.1 ps long, against the plan's 20 ps. The sharp burst
+   at ``fs`` comes out 47.2 ps short. The falling slicers' phase trims take
+   it up in the lane at every crossed corner (table above), but at
+   ``ss_cold_high`` training set the falling trim to its end code. A
+   receiver of two converters of opposite sense meeting in a cross-coupled
+   latch held the duty within 8 ps at all ten corners, but it lengthened the
+   strobe path by up to 100 ps at ss and was not taken (front end design
+   notes). Listed.
 
 Channel deck lost a strobe pulse at ``ff_hot_low``
    With the new receiver the training bench's channel deck found only two
