@@ -121,8 +121,9 @@ Block figures
 Each figure below comes from schematic simulation of the block's own bench,
 ``signoff sim CONFIG BENCH --corner CORNER`` with ``signoff/levar.toml`` (rows
 of the specification) or ``bench/blocks.toml`` (block benches that no row
-reads). The ``deskew``, ``dll`` and ``offset`` figures are those of the
-``.ci/run`` of commit f7d42db, the ``driver`` figures those of the bench at
+reads). The ``deskew`` and ``offset`` figures are those of the ``.ci/run``
+of commit f7d42db, the ``dll`` figures the bench's at each corner on commit
+983d8cc with its 10 ps time step (master DLL design notes), the ``driver`` figures those of the bench at
 each corner on a scratch copy whose clock driver differs from that of commit
 b5fc435 in comments only, and the ``droop`` and ``slicer`` figures are the
 bench's at each corner on commit 19568a2 and 983d8cc, with the high_po level
@@ -157,12 +158,12 @@ Demux bit order errors (32 bits)       0        0        0        0        demux
 Offset after trim, worst of 20 (mV)    1.25     1.25     1.25     1.75     offset
 Offset before trim, worst of 20 (mV)   9        11       9        9        offset
 DLL lock from reset (ns)               683.9    563.9    563.9    743.9    dll
-DLL lock code                          14       26       30       4        dll
-DLL codes visited 1 us after lock      2        3        3        3        dll
-Master delay less T at lock (ps)       28.2     33.7     22.0     10.3     dll
-Master tap at lock (ps)                159.8    160.5    159.0    157.5    dll
-Detector buffers, reference (ps)       146.0    177.5    161.4    107.7    dll
-Detector buffers, worst gap (ps)       -3.0     -2.1     9.9      -2.2     dll
+DLL lock code                          14       28       30       4        dll
+DLL codes visited 1 us after lock      2        2        2        2        dll
+Master delay less T at lock (ps)       9.6      24.3     12.1     14.2     dll
+Master tap at lock (ps)                157.4    159.3    157.8    158.0    dll
+Detector buffers, reference (ps)       143.6    177.3    159.5    106.7    dll
+Detector buffers, worst gap (ps)       0.2      -1.0     4.8      1.1      dll
 DAC follower headroom (mV)             534.9    525.9    231.4    562.1    dll
 Deskew bias code (detector flip)       15       28       31       5        deskew
 Deskew usable codes                    32       31       32       32       deskew
@@ -244,13 +245,15 @@ untracked share, and a lane trained at ss_cold and run at ss moved 72.9 to
 to 72.9 ps before the loop relocks and 24.1 to 49.3 ps after at ss, ss_cold
 and ff (``droop`` bench above). The worst edges of a read sit 29.0 ps
 (tt), 23.2 ps (ss), 13.7 ps (ss_cold) and 18.4 ps (ff) from the eye centre
-(lane below), which leaves 16.0, 21.8, 31.3 and 26.6 ps of the 45 ps row for
-drift. On the model's drift that is 31 K at tt, 64 K at ss, 92 K at ss_cold
-and 52 K at ff, and on the droop bench's relocked figures 9 to 29 mV of clock
-supply. You retrain after any change of temperature or clock supply that
-moves the sampling point by more than the row's remaining margin at your
-corner. Since the model understates the drift, take 31 K and 9 mV as upper
-bounds of the interval between trainings.
+in the ``.ci/run`` of commit f7d42db (lane below), which leaves 16.0, 21.8,
+31.3 and 26.6 ps of the 45 ps row for drift. On the model's drift that is
+31 K at tt, 64 K at ss, 92 K at ss_cold and 52 K at ff, and on the droop
+bench's relocked figures 10 mV at ss, 13 mV at ss_cold and 22 mV at ff of
+clock supply. The droop bench gives no tt figure (listed). You retrain after
+any change of temperature or clock supply that moves the sampling point by
+more than the row's remaining margin at your corner. Since the model
+understates the drift, take 31 K and 10 mV as upper bounds of the interval
+between trainings.
 
 The trace below shows DQ1's codes while the logic trains on the model at tt,
 and the bathtub the bit error rate of DQ1's two slicers across their eyes at
@@ -282,7 +285,12 @@ slave bias is held at the trained slave code. Every bit of every burst is
 compared in order, and every slicer clock edge from each burst's first bit to
 its last is judged against its eye centre. The figures come from the
 ``.ci/run`` of commit f7d42db, on ngspice's default solver with a 10 ps step
-limit (schematic).
+limit (schematic). The lane bench's clock of the gate flop changed after
+that run (commit f03f504, lane design notes). The lane at that commit at each
+corner (``signoff sim signoff/levar.toml lane --corner X``, schematic) read
+the same bits, with eyes within 0.2 mV and 0.001 UI of these, worst edges of
+-29.5 (tt), -24.1 (ss), -13.5 (ss_cold) and -18.7 ps (ff), the same codes,
+and the gate opening 982, 991, 850 and 1171 ps before the first strobe edge.
 
 ========================================  ============  ============  ===========  ===========
 Figure                                    tt            ss            ss_cold      ff
@@ -325,11 +333,12 @@ within 12.5 ps of the steady ones (``make model-params`` of commit e2233b2),
 against 40 to 70 ps before (clocking design notes). Compared end with end,
 each slicer's worse end sits 3.9 to 15.1 ps earlier in the lane than on the
 model, against DR39's 10 ps (listed), while the model's sampling margin is
-within 13.6 % of the lane's. At ff the gate opens 541 ps before the first
-strobe edge at its input, against 1609 to 1717 ps at the other corners and
-1721 ps at ff in the ``.ci/run`` of 5154e9f, still inside the strobe's
-driven low. Training chose gate tap 3 there and tap 4 at the other corners.
-The move was not traced.
+within 13.6 % of the lane's. At ff the gate opened 541 ps before the first
+strobe edge at its input, against 1609 to 1717 ps at the other corners,
+because the lane bench clocked the gate flop half a period early and at tap 3
+the launch missed the flop's edge. With the flop on the edge that the
+retimer intends, the gate closes 301 to 736 ps after the strobe's release
+(listed).
 Energy is vdd times the charge drawn by the DQ slice, its clock path's
 included, plus an eighth of the strobe path's (receiver, gate, slave bias,
 slave, spine and master DLL) over each read's data, per bit. The termination

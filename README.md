@@ -52,19 +52,19 @@ and the unit tests of the project's own measurement, channel and model code with
 
 Every transistor figure here is from schematic simulation with estimated wire loads, because the slicer pair is not drawn yet. Model figures say so. ngspice's devices are noiseless in transient, so the lane's bit counts prove no low error rate, and the 1e-12 margin is a model estimate with 3 ps rms random jitter and the crosstalk of the model's aggressors.
 
-Every figure in the table below comes from one `.ci/run` of commit f7d42db on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 23.9 minutes. The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
+Every figure in the table below comes from one `.ci/run` of commit f7d42db on a clean clone with an empty HOME (`signoff run signoff/levar.toml`), on this project's machine of 8 cores, which ended in `SIGNOFF OPEN` after 23.9 minutes, but for the lane's rows (the first twelve) and the DLL lock time. The lane's rows come from `signoff sim signoff/levar.toml lane --corner X` of commit f03f504, after the lane bench's clock of the gate flop changed (lane design notes), and the lock time from the `dll` bench of commit 983d8cc on its 10 ps time step, which gave the same lock times as that run (master DLL design notes). The lane judges every slicer clock edge from each burst's first bit to its last, in four reads from rest, on ngspice's default solver with a 10 ps step limit (lane design notes).
 
 | Row of the specification | Limit | tt | ss | ss_cold | ff |
 |---|---|---|---|---|---|
 | PRBS7 bit errors, transistor lane (`prbs7_errors`, `prbs7_errors_typical`) | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared in 8 bursts (`prbs7_bits`, `prbs7_bits_typical`) | at least 127 | 128 | 128 | 128 | 128 |
-| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -29.0 ps | -23.2 ps | 13.7 ps | -18.4 ps |
-| Sampling point, mean of every edge (reported) |  | -11.7 ps | -5.9 ps | 0.2 ps | -10.0 ps |
-| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 504.1 mV | 483.2 mV | 563.3 mV | 491.3 mV |
-| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.819 UI | 0.805 UI | 0.816 UI | 0.824 UI |
+| Sampling point from eye centre, worst edge of either slicer (`sampling_error`) | within 45 ps | -29.5 ps | -24.1 ps | -13.5 ps | -18.7 ps |
+| Sampling point, mean of every edge (reported) |  | -11.9 ps | -6.2 ps | 0.0 ps | -10.1 ps |
+| Eye height at the slicer input (`eye_height`) | at least 60 mV at ss and ss_cold | 504.3 mV | 483.3 mV | 563.5 mV | 492.0 mV |
+| Eye width at the slicer input (`eye_width`) | at least 0.55 UI at ss and ss_cold | 0.819 UI | 0.804 UI | 0.816 UI | 0.824 UI |
 | Energy, one DQ and an eighth of the strobe path (`energy_per_bit`) | at most 6 pJ/bit at tt | 2.71 pJ/bit | 2.40 pJ/bit | 2.28 pJ/bit | 3.18 pJ/bit |
-| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 13.6 % | 4.2 % | 1.6 % | 10.7 % |
-| Model against transistors on each slicer's earliest and latest edges (`sampling_model_error_ps`, reported) |  | -14.8 ps | -15.1 ps | -12.5 ps | -11.4 ps |
+| Model against transistors on sampling margin (`model_agreement`) | within 20 % | 13.7 % | 4.3 % | 1.5 % | 10.7 % |
+| Model against transistors on each slicer's earliest and latest edges (`sampling_model_error_ps`, reported) |  | -15.3 ps | -16.1 ps | -12.6 ps | -11.7 ps |
 | DLL loop's code against the model's, in the lane (`dll_code_match`) | within 1 code | 1 | 1 | 1 | 1 |
 | Early share of the detector's decisions in the lane (`dll_dither`) | 0.2 to 0.8 | 0.375 | 0.365 | 0.356 | 0.635 |
 | Timing margin at 1e-12, model estimate (`timing_margin_1e12`, stretch) | at least 0.3 UI | 0.779 UI | 0.774 UI | 0.773 UI | 0.779 UI |
@@ -101,7 +101,7 @@ The CPU minutes below were sampled every 2 s from the simulator processes of the
 | `logic` (no corner) | 2.0 | | | |
 | `reset` (no corner) | under 0.1 | | | |
 
-The sampled benches add up to 136 CPU minutes, inside the plan's 200. The same benches took 163 sampled CPU minutes in the `.ci/run` of commit 5154e9f on this machine, and 303 in the `.ci/run` of commit b5fc435, on a machine of the same kind before it was replaced, where the lane transients took 2057 to 2216 CPU s against 976 to 1147 here, so a run's CPU time depends on the machine as much as on the circuits. Held to 2 cores (`taskset -c 0,1`), so that no more than two simulations ran at once, a `.ci/run` of commit 908ac8b took 1097 to 1149 CPU s for the tt, ss and ss_cold lane transients, and it was ended after its lanes, so its total on 2 cores is not measured. On 140 CPU minutes a machine of 2 cores would need about 72 minutes, an estimate from the CPU total, inside CI's 120. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). Every budget that is missed is listed in `signoff/pending`.
+The sampled benches add up to 136 CPU minutes, inside the plan's 200. The `dll` bench's longest time step went from 50 to 10 ps after that run (commit 355c459), which cost 22 % more CPU per simulated nanosecond in a code-sequence deck (master DLL design notes), and its quiet-machine cost on the new step was not sampled (listed). The same benches took 163 sampled CPU minutes in the `.ci/run` of commit 5154e9f on this machine, and 303 in the `.ci/run` of commit b5fc435, on a machine of the same kind before it was replaced, where the lane transients took 2057 to 2216 CPU s against 976 to 1147 here, so a run's CPU time depends on the machine as much as on the circuits. Held to 2 cores (`taskset -c 0,1`), so that no more than two simulations ran at once, a `.ci/run` of commit 908ac8b took 1097 to 1149 CPU s for the tt, ss and ss_cold lane transients, and it was ended after its lanes, so its total on 2 cores is not measured. On 140 CPU minutes a machine of 2 cores would need about 72 minutes, an estimate from the CPU total, inside CI's 120. The lane's transient runs on ngspice's default solver at every corner, because KLU's operating point failed at ff and its transients stopped on the strobe pads' ESD diodes, and with a 10 ps step limit, because 25 ps steps put up to 16.6 ps of error on single slicer clock edges (lane design notes). Every budget that is missed is listed in `signoff/pending`.
 
 ## Layout of the repository
 
